@@ -1,0 +1,78 @@
+* Loop settling with a behavioural oscillator and dividers
+.include header.spice
+.include cells.spice
+.include run.spice
+* f_fit, code_fit: fitted oscillator frequency at fine code code_fit (Hz), at the transistor run's step
+* slope: fitted frequency change a fine code (Hz, negative)
+* prop_codes: weight of the prop unit in fine codes
+* phase_start: oscillator phase at time 0, in oscillator cycles
+* ref_delay: time of the first reference rising edge
+* tmax, tstop, tsave: largest step, end of the run, start of the saved analog record
+* spilc_cosim.vvp: the logic, compiled with this run's presets
+.csparam tmax={tmax}
+.csparam tstop={tstop}
+.csparam tsave={tsave}
+
+.option method=trap
+
+* supplies
+Vvdd vdd 0 {vdd}
+
+* Reference through its source impedance
+Vref ref_source 0 PULSE(0 {vdd} {ref_delay} 30p 30p {4n-30p} 8n)
+Rref ref_source ref 100
+
+* Behavioural oscillator
+* The phase integrator is exact for any step, because its input is constant
+* between code changes; the dividers' edges set the step.
+Bfreq 0 phase I={f_fit + slope*(v(fine_code) + prop_codes*v(prop)/vdd - code_fit)}
+Cphase phase 0 1
+.ic v(phase)={phase_start}
+Bfine fine_code 0 V=(32*v(f5)+16*v(f4)+8*v(f3)+4*v(f2)+2*v(f1)+v(f0))/{vdd}
+
+* Behavioural dividers
+* Johnson bit k is high in the quarter-turns k+1 to k+4 of the divided phase,
+* and div is bit 3 buffered, as in div8.
+.param sharpness=60
+Bdiv div_source 0 V={vdd/2*(1+tanh(sharpness*sin(2*pi*(v(phase)/32-0.5))))}
+Rdiv div_source div 300
+Bs3 s3 0 V={vdd/2*(1+tanh(sharpness*sin(2*pi*(v(phase)/32-0.5))))}
+Bs2 s2 0 V={vdd/2*(1+tanh(sharpness*sin(2*pi*(v(phase)/32-0.375))))}
+Bs1 s1 0 V={vdd/2*(1+tanh(sharpness*sin(2*pi*(v(phase)/32-0.25))))}
+Bs0 s0 0 V={vdd/2*(1+tanh(sharpness*sin(2*pi*(v(phase)/32-0.125))))}
+
+* Transistor detector
+Xbbpd ref div early vdd 0 bbpd
+Cearly early 0 3f
+
+* Logic reset pulse before the first reference edge
+* Only a falling edge of rst_n loads the presets into the co-simulated logic.
+Vrst rst_source 0 PWL(0 {vdd} 0.2n {vdd} 0.23n 0 0.5n 0 0.53n {vdd})
+Rrst rst_source rst_n 100
+
+* Bridges into the logic
+* XSPICE bridges and d_cosim default to 1 ns of delay, so every delay is set.
+Ain [ref rst_n early s3 s2 s1 s0] [ref_d rst_d early_d s3_d s2_d s1_d s0_d] to_logic
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+
+* Loop logic
+Alogic [ref_d rst_d early_d s3_d s2_d s1_d s0_d]
++ [c5_d c4_d c3_d c2_d c1_d c0_d f5_d f4_d f3_d f2_d f1_d f0_d prop_d locked_d track_d
++  i13_d i12_d i11_d i10_d i9_d i8_d i7_d i6_d i5_d i4_d i3_d i2_d i1_d i0_d] spilc
+.model spilc d_cosim simulation="ivlng" sim_args=["spilc_cosim.vvp"] delay=10p
+
+* Bridges out of the logic
+Aout [f5_d f4_d f3_d f2_d f1_d f0_d prop_d] [f5 f4 f3 f2 f1 f0 prop] to_analog
+.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
++ t_rise=30p t_fall=30p
+
+.control
+save v(ref) v(div) v(early) v(fine_code) v(prop) v(phase)
+tran $&tmax $&tstop $&tsave $&tmax
+rusage time
+eprvcd ref_d early_d f5_d f4_d f3_d f2_d f1_d f0_d prop_d locked_d track_d i13_d i12_d i11_d i10_d i9_d i8_d i7_d i6_d i5_d i4_d i3_d i2_d i1_d i0_d > logic.vcd
+wrdata settle.txt v(ref) v(div) v(early) v(fine_code) v(prop)
+echo settle_done = 1
+.endc
+
+.end

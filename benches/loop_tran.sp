@@ -1,0 +1,74 @@
+* Whole loop on transistors from a settled state
+.include header.spice
+.include cells.spice
+.include spilc_core.sp
+.include run.spice
+* PWL(ref_wave): the bench writes the reference edges there, with the phase step built in
+* tmax, tstop, tsave: largest step, end of the run, start of the saved record
+* ta_start: initial differential tank voltage that kicks the oscillator
+* spilc_cosim.vvp: the logic, compiled with this run's presets
+.csparam tmax={tmax}
+.csparam tstop={tstop}
+.csparam tsave={tsave}
+
+.option method=trap
+
+* supplies
+Vvdd vdd 0 {vdd}
+Vvdda vdda 0 {vdda}
+
+* Reference through its source impedance
+Vref ref_source 0 PWL(ref_wave)
+Rref ref_source ref 100
+
+* Bias enable and divider reset
+Ven en_source 0 PWL(0 0 20p {vdd})
+Ren en_source en 1k
+Vdivrst divrst_source 0 PWL(0 0 {div_release} 0 {div_release+30p} {vdd})
+Rdivrst divrst_source rst_n 1k
+
+* Analog core
+Xcore ref rst_n en c5 c4 c3 c2 c1 c0 f5 f4 f3 f2 f1 f0 prop early s3 s2 s1 s0 div clk_out vdd vdda 0
++ spilc_core
+.ic v(xcore.ta)={vdda+ta_start/2} v(xcore.tb)={vdda-ta_start/2}
+
+* Logic input pins
+Cearly early 0 3f
+Cs3 s3 0 2f
+Cs2 s2 0 2f
+Cs1 s1 0 2f
+Cs0 s0 0 2f
+
+* Logic reset pulse before the first reference edge
+* Only a falling edge of rst_n loads the presets into the co-simulated logic.
+Vrst rst_source 0 PWL(0 {vdd} 0.2n {vdd} 0.23n 0 0.5n 0 0.53n {vdd})
+Rrst rst_source logic_rst_n 100
+
+* Bridges into the logic
+* XSPICE bridges and d_cosim default to 1 ns of delay, so every delay is set.
+Ain [ref logic_rst_n early s3 s2 s1 s0] [ref_d rst_d early_d s3_d s2_d s1_d s0_d] to_logic
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+
+* Loop logic
+Alogic [ref_d rst_d early_d s3_d s2_d s1_d s0_d]
++ [c5_d c4_d c3_d c2_d c1_d c0_d f5_d f4_d f3_d f2_d f1_d f0_d prop_d locked_d track_d
++  i13_d i12_d i11_d i10_d i9_d i8_d i7_d i6_d i5_d i4_d i3_d i2_d i1_d i0_d] spilc
+.model spilc d_cosim simulation="ivlng" sim_args=["spilc_cosim.vvp"] delay=10p
+
+* Bridges out of the logic, into the banks' logic inputs
+Aout [c5_d c4_d c3_d c2_d c1_d c0_d f5_d f4_d f3_d f2_d f1_d f0_d prop_d]
++ [c5 c4 c3 c2 c1 c0 f5 f4 f3 f2 f1 f0 prop] to_analog
+.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
++ t_rise=40p t_fall=40p
+
+.control
+save v(ref) v(div) v(early) v(clk_out) v(xcore.ta) v(xcore.tb) v(s3) v(s2) v(s1) v(s0) i(vvdd) i(vvdda)
+tran $&tmax $&tstop $&tsave $&tmax
+rusage time
+eprvcd ref_d early_d f5_d f4_d f3_d f2_d f1_d f0_d prop_d locked_d track_d i13_d i12_d i11_d i10_d i9_d i8_d i7_d i6_d i5_d i4_d i3_d i2_d i1_d i0_d > logic.vcd
+let osc = v(xcore.ta) - v(xcore.tb)
+wrdata loop.txt osc v(ref) v(div) v(early) v(clk_out) v(s3) v(s2) v(s1) v(s0) i(vvdd) i(vvdda)
+echo loop_done = 1
+.endc
+
+.end

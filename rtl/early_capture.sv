@@ -1,0 +1,35 @@
+// Capture of the detector decision
+
+`timescale 1ps / 1ps
+
+module early_capture #(
+    parameter logic PRESET_EARLY    = 1'b0,
+    parameter logic PRESET_PREVIOUS = PRESET_EARLY
+) (
+    input  logic ref_clk,
+    input  logic rst_n,
+    input  logic early,
+    output logic decision,
+    output logic decision_changed
+);
+
+    logic decision_previous;
+
+    // Capture on the falling edge
+    // early moves 250 to 400 ps after the rising edge of ref, so the falling edge
+    // samples it 4 ns clear of that change and the rising-edge logic acts on it
+    // one cycle after the detector decided.
+    always_ff @(negedge ref_clk or negedge rst_n) begin
+        if (!rst_n) decision <= PRESET_EARLY;
+        else        decision <= early;
+    end
+
+    // Keep the decision acted on last cycle
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) decision_previous <= PRESET_PREVIOUS;
+        else        decision_previous <= decision;
+    end
+
+    assign decision_changed = decision != decision_previous;
+
+endmodule

@@ -1,0 +1,69 @@
+// Co-simulation wrapper of the loop logic
+
+`timescale 1ps / 1ps
+
+// One input and one output vector, because the d_cosim bridge maps its pins in
+// port order and vlnggen reorders ports. The first pin of each d_cosim list is
+// the top bit of its vector.
+module spilc_cosim #(
+    parameter logic [5:0]  PRESET_COARSE          = 6'd32,
+    parameter logic [13:0] PRESET_INTEGRAL        = 14'd8192,
+    parameter logic [7:0]  PRESET_SIGMA_DELTA     = 8'd0,
+    parameter logic [5:0]  PRESET_FINE            = PRESET_INTEGRAL[13:8],
+    parameter logic        PRESET_PROP            = 1'b0,
+    parameter logic        PRESET_TRACK           = 1'b0,
+    parameter logic [3:0]  PRESET_ACQUIRE_CHANGES = 4'd0,
+    parameter logic        PRESET_LOCKED          = 1'b0,
+    parameter logic [7:0]  PRESET_STABLE_COUNT    = 8'd0,
+    parameter logic [13:0] PRESET_ANCHOR          = PRESET_INTEGRAL,
+    parameter logic [3:0]  PRESET_RUN_LENGTH      = 4'd0,
+    parameter logic [3:0]  PRESET_RAIL_COUNT      = 4'd0,
+    parameter logic [3:0]  PRESET_DIV_SAMPLED     = 4'b0000,
+    parameter logic [3:0]  PRESET_DIV_AT_LOCK     = PRESET_DIV_SAMPLED,
+    parameter logic        PRESET_EARLY           = 1'b0,
+    parameter logic        PRESET_PREVIOUS        = PRESET_EARLY
+) (
+    input  logic [6:0]  pins_in,
+    output logic [28:0] pins_out
+);
+
+    logic [5:0]  coarse;
+    logic [5:0]  fine;
+    logic        prop;
+    logic        locked;
+    logic        track;
+    logic [13:0] integral;
+
+    spilc_logic #(
+        .PRESET_COARSE          (PRESET_COARSE),
+        .PRESET_INTEGRAL        (PRESET_INTEGRAL),
+        .PRESET_SIGMA_DELTA     (PRESET_SIGMA_DELTA),
+        .PRESET_FINE            (PRESET_FINE),
+        .PRESET_PROP            (PRESET_PROP),
+        .PRESET_TRACK           (PRESET_TRACK),
+        .PRESET_ACQUIRE_CHANGES (PRESET_ACQUIRE_CHANGES),
+        .PRESET_LOCKED          (PRESET_LOCKED),
+        .PRESET_STABLE_COUNT    (PRESET_STABLE_COUNT),
+        .PRESET_ANCHOR          (PRESET_ANCHOR),
+        .PRESET_RUN_LENGTH      (PRESET_RUN_LENGTH),
+        .PRESET_RAIL_COUNT      (PRESET_RAIL_COUNT),
+        .PRESET_DIV_SAMPLED     (PRESET_DIV_SAMPLED),
+        .PRESET_DIV_AT_LOCK     (PRESET_DIV_AT_LOCK),
+        .PRESET_EARLY           (PRESET_EARLY),
+        .PRESET_PREVIOUS        (PRESET_PREVIOUS)
+    ) logic_core (
+        .ref_clk   (pins_in[6]),
+        .rst_n     (pins_in[5]),
+        .early     (pins_in[4]),
+        .div_state (pins_in[3:0]),
+        .coarse    (coarse),
+        .fine      (fine),
+        .prop      (prop),
+        .locked    (locked),
+        .track     (track),
+        .integral  (integral)
+    );
+
+    assign pins_out = {coarse, fine, prop, locked, track, integral};
+
+endmodule

@@ -1,0 +1,508 @@
+# spilc bench measurements
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+from scipy.integrate import trapezoid
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ngspice log patterns
+FIGURE_LINE = re.compile(r"^([A-Za-z_][\w.]*)\s*=\s*(.*)$")
+ERROR_START = re.compile(r"^(error|fatal)\b", re.IGNORECASE)
+ERROR_TEXTS = (
+    "timestep too small",
+    "simulation(s) aborted",
+    "no such vector",
+    "is not available or has zero length",
+)
+MEAS_FAILED = re.compile(r"^\.?meas\b.*\bfailed", re.IGNORECASE)
+NGSPICE_REPORTS = {"Stack"}
+
+# bb_filter acquire gains
+ACQUIRE_GAINS = {"proportional": 8, "integral": 1 / 8}
+FINE_CODE_MAX = 63
+
+
+def _is_number(token):
+    try:
+        float(token)
+    except ValueError:
+        return False
+    return True
+
+
+def read_wrdata(path, names, single_scale=None):
+    path = Path(path)
+    names = list(names)
+    if not names:
+        raise MeasureError(f"read_wrdata: no signal names given for {path}")
+    if not path.is_file():
+        raise MeasureError(f"wrdata file {path} is missing")
+
+    # Split rows, keep line numbers
+    rows = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        tokens = line.split()
+        if tokens:
+            rows.append((number, tokens))
+    if not rows:
+        raise MeasureError(f"wrdata file {path} is empty")
+
+    # Separate the wr_vecnames header
+    header = None
+    if not _is_number(rows[0][1][0]):
+        header_line, header = rows.pop(0)
+    if not rows:
+        raise MeasureError(f"wrdata file {path} has a header but no data rows")
+
+    # Detect the layout
+    pair_columns = 2 * len(names)
+    single_columns = len(names) + 1
+    found_columns = len(rows[0][1])
+    if single_scale is None:
+        if found_columns == pair_columns:
+            single_scale = False
+        elif found_columns == single_columns:
+            single_scale = True
+        else:
+            raise MeasureError(
+                f"wrdata file {path} has {found_columns} columns on line {rows[0][0]}, "
+                f"expected {pair_columns} (x y pairs) or {single_columns} (wr_singlescale) "
+                f"for {len(names)} signals {names}"
+            )
+    columns = single_columns if single_scale else pair_columns
+
+    # Check the header against the names
+    if header is not None:
+        header_names = header[1:] if single_scale else header[1::2]
+        matching = [h.lower() for h in header_names] == [n.lower() for n in names]
+        if len(header) != columns or not matching:
+            raise MeasureError(
+                f"wrdata file {path} line {header_line}: header {header} does not match "
+                f"signals {names}"
+            )
+
+    # Parse the numbers
+    data = np.empty((len(rows), columns))
+    for index, (number, tokens) in enumerate(rows):
+        if len(tokens) != columns:
+            raise MeasureError(
+                f"wrdata file {path} line {number}: {len(tokens)} columns, expected {columns} "
+                f"(truncated or garbled row)"
+            )
+        try:
+            data[index] = [float(token) for token in tokens]
+        except ValueError:
+            raise MeasureError(
+                f"wrdata file {path} line {number}: not a number in '{' '.join(tokens)[:80]}'"
+            ) from None
+
+    # Reject x y pairs read as one scale
+    if single_scale and len(names) > 1 and columns % 2 == 0:
+        scales = data[:, ::2]
+        if np.all(scales == scales[:, :1]):
+            raise MeasureError(
+                f"wrdata file {path} holds x y pairs of {columns // 2} signals, "
+                f"not one scale and {len(names)} signals {names}"
+            )
+
+    # Reject NaN and infinity
+    bad_rows, bad_columns = np.nonzero(~np.isfinite(data))
+    if bad_rows.size:
+        number = rows[bad_rows[0]][0]
+        column = bad_columns[0]
+        if single_scale:
+            signal = "time" if column == 0 else names[column - 1]
+        else:
+            signal = "time" if column % 2 == 0 else names[column // 2]
+        raise MeasureError(f"wrdata file {path} line {number}: {signal} is not finite")
+
+    # Split scale and signals
+    time = data[:, 0]
+    if single_scale:
+        values = {name: data[:, 1 + k] for k, name in enumerate(names)}
+    else:
+        for k, name in enumerate(names):
+            if not np.array_equal(data[:, 2 * k], time):
+                raise MeasureError(
+                    f"wrdata file {path}: the scale column of {name} differs from the first"
+                )
+        values = {name: data[:, 2 * k + 1] for k, name in enumerate(names)}
+
+    # Check time order
+    backwards = np.nonzero(np.diff(time) < 0)[0]
+    if backwards.size:
+        number = rows[backwards[0] + 1][0]
+        raise MeasureError(f"wrdata file {path} line {number}: time goes backwards")
+    return time, values
+
+
+def parse_figures(log_text, required=(), source="ngspice log"):
+    figures = {}
+    problems = []
+    for number, line in enumerate(log_text.splitlines(), start=1):
+        text = line.strip()
+
+        # Read a figure line
+        match = FIGURE_LINE.match(text)
+        if match:
+            name, rest = match.groups()
+            if name in NGSPICE_REPORTS:
+                continue
+            value = rest.split()[0] if rest.split() else ""
+            try:
+                figures[name] = float(value)
+            except ValueError:
+                problems.append(f"line {number}: {name} has no number ('{value}')")
+                continue
+            if not math.isfinite(figures[name]):
+                problems.append(f"line {number}: {name} = {value} is not finite")
+            continue
+
+        # Catch ngspice failures
+        lower = text.lower()
+        failed = ERROR_START.match(text) or MEAS_FAILED.match(text)
+        if failed or any(error in lower for error in ERROR_TEXTS):
+            problems.append(f"line {number}: {text[:120]}")
+
+    if problems:
+        shown = problems[:20]
+        if len(problems) > len(shown):
+            shown.append(f"and {len(problems) - len(shown)} more")
+        raise MeasureError(f"{source} reports failures:\n  " + "\n  ".join(shown))
+
+    # Check the required figures
+    missing = [name for name in required if name not in figures]
+    if missing:
+        raise MeasureError(f"{source} lacks figures: {', '.join(missing)}")
+    return figures
+
+
+def _waveform(t, v, signal):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.ndim != 1:
+        raise MeasureError(f"{signal}: time and value shapes differ, {t.shape} and {v.shape}")
+    if t.size < 2:
+        raise MeasureError(f"{signal}: {t.size} samples, at least 2 are needed")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError(f"{signal}: samples are not finite")
+    return t, v
+
+
+def crossings(t, v, level, edge, signal="signal"):
+    t, v = _waveform(t, v, signal)
+
+    # Find the sample pairs around the level
+    if edge == "rise":
+        index = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
+    elif edge == "fall":
+        index = np.nonzero((v[:-1] > level) & (v[1:] <= level))[0]
+    else:
+        raise MeasureError(f"{signal}: edge must be 'rise' or 'fall', not {edge!r}")
+
+    # Interpolate linearly
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def frequency(t, v, level, t_start=None, t_end=None, signal="signal"):
+    edges = crossings(t, v, level, "rise", signal)
+    if t_start is not None:
+        edges = edges[edges >= t_start]
+    if t_end is not None:
+        edges = edges[edges <= t_end]
+    if edges.size < 3:
+        raise MeasureError(
+            f"{signal}: {edges.size} rising crossings of {level} in the window, "
+            f"at least 3 are needed"
+        )
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def _edges(edges, signal):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise MeasureError(f"{signal}: edge times must be a finite list")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError(f"{signal}: edge times are not increasing")
+    return edges
+
+
+def period_counts(osc_rise, div_rise):
+    osc_rise = _edges(osc_rise, "oscillator edges")
+    div_rise = _edges(div_rise, "divider edges")
+    if div_rise.size < 2:
+        raise MeasureError(f"divider edges: {div_rise.size} given, at least 2 are needed")
+
+    # Count oscillator edges in [div k, div k+1)
+    return np.diff(np.searchsorted(osc_rise, div_rise, side="left"))
+
+
+def count_errors(counts, ratio):
+    return int(np.count_nonzero(np.asarray(counts) != ratio))
+
+
+def pair_edges(ref_rise, div_rise):
+    ref_rise = _edges(ref_rise, "reference edges")
+    div_rise = _edges(div_rise, "divider edges")
+    if ref_rise.size < 2 or div_rise.size < 1:
+        raise MeasureError(
+            f"phase pairing: {ref_rise.size} reference and {div_rise.size} divider edges, "
+            f"at least 2 and 1 are needed"
+        )
+    period = np.median(np.diff(ref_rise))
+
+    # Pair each div edge with its nearest ref edge
+    after = np.clip(np.searchsorted(ref_rise, div_rise), 1, ref_rise.size - 1)
+    before = after - 1
+    nearest = np.where(
+        np.abs(div_rise - ref_rise[before]) <= np.abs(ref_rise[after] - div_rise), before, after
+    )
+    distance = div_rise - ref_rise[nearest]
+    far = np.nonzero(np.abs(distance) >= period / 2)[0]
+    if far.size:
+        k = far[0]
+        raise MeasureError(
+            f"phase pairing: divider edge at {div_rise[k]:.6e} s is {distance[k]:.3e} s from the "
+            f"nearest reference edge, at least half a period ({period:.3e} s)"
+        )
+
+    # Require one div edge a ref cycle, without gaps
+    steps = np.diff(nearest)
+    if np.any(steps != 1):
+        k = np.nonzero(steps != 1)[0][0]
+        what = "two divider edges share" if steps[k] == 0 else "a divider edge is missing after"
+        raise MeasureError(
+            f"phase pairing: {what} the reference edge at {ref_rise[nearest[k]]:.6e} s"
+        )
+    return ref_rise[nearest], div_rise
+
+
+def phase_errors(ref_rise, div_rise):
+    ref_paired, div_paired = pair_edges(ref_rise, div_rise)
+    return div_paired - ref_paired
+
+
+def decision_sign_errors(phase_errors, decisions, dead_band=0.5e-12):
+    errors = np.asarray(phase_errors, dtype=float)
+    decisions = np.asarray(decisions)
+    if errors.shape != decisions.shape:
+        raise MeasureError(
+            f"decision check: {errors.size} phase errors against {decisions.size} decisions"
+        )
+    if not np.all(np.isin(decisions, (0, 1))):
+        raise MeasureError("decision check: decisions must be 0 or 1")
+
+    # Early (1) means div before ref, a negative error
+    judged = np.abs(errors) >= dead_band
+    wrong = ((decisions == 1) & (errors > 0)) | ((decisions == 0) & (errors < 0))
+    return int(np.count_nonzero(wrong & judged)), int(np.count_nonzero(~judged))
+
+
+def code_step_errors(decisions, codes, mode, gains=None, latency=1):
+    decisions = np.asarray(decisions)
+    codes = np.asarray(codes)
+    if decisions.shape != codes.shape or decisions.ndim != 1:
+        raise MeasureError(
+            f"code step check: {decisions.size} decisions against {codes.size} codes"
+        )
+    if not np.all(np.isin(decisions, (0, 1))):
+        raise MeasureError("code step check: decisions must be 0 or 1")
+    if latency < 0 or decisions.size <= latency + 1:
+        raise MeasureError(
+            f"code step check: {decisions.size} cycles are too few for a latency of {latency}"
+        )
+
+    # acquire: step[k] = P*(s[n] - s[n-1]) + integral step in [0, ceil(Ki)]*s[n], s = +1 early, n = k - latency; track: prop[k] = decision[n]
+    if mode == "track":
+        if not np.all(np.isin(codes, (0, 1))):
+            raise MeasureError("code step check: track mode takes the prop bits, 0 or 1")
+        return int(np.count_nonzero(codes[latency:] != decisions[: decisions.size - latency]))
+    if mode != "acquire":
+        raise MeasureError(f"code step check: mode must be 'acquire' or 'track', not {mode!r}")
+
+    gains = ACQUIRE_GAINS if gains is None else gains
+    sign = 2 * decisions.astype(int) - 1
+    step = np.diff(codes.astype(int))[latency:]
+    now = sign[1 : sign.size - latency]
+    before = sign[: sign.size - latency - 1]
+    integral_step = step - gains["proportional"] * (now - before)
+
+    # Judge the sign always, the size off the rails
+    wrong_sign = step * now < 0
+    rails = (0, FINE_CODE_MAX)
+    at_rail = np.isin(codes[latency:-1], rails) | np.isin(codes[latency + 1 :], rails)
+    wrong_size = ~at_rail & (
+        (integral_step * now < 0) | (np.abs(integral_step) > math.ceil(gains["integral"]))
+    )
+    return int(np.count_nonzero(wrong_sign | wrong_size))
+
+
+def _line_residuals(edge_times, signal):
+    edges = _edges(edge_times, signal)
+    if edges.size < 3:
+        raise MeasureError(f"{signal}: {edges.size} edges, at least 3 are needed")
+    index = np.arange(edges.size)
+    slope, intercept = np.polyfit(index, edges, 1)
+    return edges - (intercept + slope * index)
+
+
+def deterministic_jitter_pp(edge_times, signal="clock edges"):
+    residuals = _line_residuals(edge_times, signal)
+    return float(residuals.max() - residuals.min())
+
+
+def reference_spur_dbc(edge_times, f_ref, f_carrier, signal="clock edges"):
+    edges = _edges(edge_times, signal)
+    if f_ref <= 0 or f_carrier <= 0:
+        raise MeasureError(f"{signal}: frequencies must be positive, not {f_ref} and {f_carrier}")
+    if edges.size < 3 or edges[-1] - edges[0] < 2 / f_ref:
+        raise MeasureError(
+            f"{signal}: the edges span less than two reference periods ({2 / f_ref:.3e} s)"
+        )
+    if f_ref >= 0.5 * (edges.size - 1) / (edges[-1] - edges[0]):
+        raise MeasureError(f"{signal}: {f_ref:.4e} Hz is at or above half the edge rate")
+
+    # Fit line, cosine and sine together
+    index = np.arange(edges.size)
+    angle = 2 * np.pi * f_ref * edges
+    basis = np.column_stack([np.ones(edges.size), index, np.cos(angle), np.sin(angle)])
+    coefficients = np.linalg.lstsq(basis, edges, rcond=None)[0]
+
+    # Convert time error to phase
+    beta = 2 * np.pi * f_carrier * math.hypot(coefficients[2], coefficients[3])
+
+    # Treat beta under the resolution of the edge times as zero
+    resolution = 2 * np.pi * f_carrier * 4 * np.finfo(float).eps * np.abs(edges).max()
+    if beta <= resolution:
+        return -math.inf
+    return 20 * math.log10(beta / 2)
+
+
+def static_phase_error(phase_errors):
+    errors = np.asarray(phase_errors, dtype=float)
+    if errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise MeasureError("static phase error: no finite phase errors given")
+    return float(errors.mean())
+
+
+def average_power(t, currents_by_supply, volts_by_supply, t_start, t_end):
+    t = np.asarray(t, dtype=float)
+    if set(currents_by_supply) != set(volts_by_supply):
+        raise MeasureError(
+            f"power: currents for {sorted(currents_by_supply)} but voltages for "
+            f"{sorted(volts_by_supply)}"
+        )
+    if not currents_by_supply:
+        raise MeasureError("power: no supplies given")
+    if t.size < 2 or not (t[0] <= t_start < t_end <= t[-1]):
+        span = f"{t[0]:.4e} to {t[-1]:.4e} s" if t.size else "no data"
+        raise MeasureError(
+            f"power: window {t_start:.4e} to {t_end:.4e} s is outside the data ({span})"
+        )
+
+    # Sum supply power, ngspice branch current flows into the + pin
+    power = np.zeros_like(t)
+    for supply, current in currents_by_supply.items():
+        current = np.asarray(current, dtype=float)
+        volts = np.broadcast_to(np.asarray(volts_by_supply[supply], dtype=float), t.shape)
+        if current.shape != t.shape or not np.all(np.isfinite(current)):
+            raise MeasureError(f"power: current of {supply} is not finite on the time axis")
+        power -= volts * current
+
+    # Integrate over the window
+    inside = (t > t_start) & (t < t_end)
+    window_t = np.concatenate([[t_start], t[inside], [t_end]])
+    ends = np.interp([t_start, t_end], t, power)
+    window_p = np.concatenate([[ends[0]], power[inside], [ends[1]]])
+    mean = trapezoid(window_p, window_t) / (t_end - t_start)
+    if mean < 0:
+        raise MeasureError(
+            f"power: the supplies absorb {-mean:.4e} W on average, check the current signs"
+        )
+    return float(mean)
+
+
+def code_at(t, bit_waveforms, times, level):
+    t = np.asarray(t, dtype=float)
+    times = np.atleast_1d(np.asarray(times, dtype=float))
+    if t.size < 2 or times.size == 0 or times.min() < t[0] or times.max() > t[-1]:
+        raise MeasureError("code_at: sample times are outside the waveform data")
+
+    # Weigh bit k by 2**k
+    code = np.zeros(times.size, dtype=int)
+    for k, waveform in enumerate(bit_waveforms):
+        waveform = np.asarray(waveform, dtype=float)
+        if waveform.shape != t.shape:
+            raise MeasureError(f"code_at: bit {k} waveform does not match the time axis")
+        code += (np.interp(times, t, waveform) > level).astype(int) << k
+    return code
+
+
+# Logic histories
+
+def read_vcd(path, names):
+    """Value changes of single-bit event nodes from ngspice's eprvcd: name -> (times, values)."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no VCD file")
+    text = path.read_text(errors="replace")
+    if "$enddefinitions" not in text:
+        raise MeasureError(f"{path}: no VCD header")
+    header, body = text.split("$enddefinitions", 1)
+    scale = re.search(r"\$timescale\s+(\d+)\s*(fs|ps|ns|us|s)\s+\$end", header)
+    if not scale:
+        raise MeasureError(f"{path}: no timescale")
+    unit = {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9, "us": 1e-6, "s": 1.0}[scale.group(2)] * int(scale.group(1))
+    codes = {name: code for code, name in re.findall(r"\$var\s+\w+\s+1\s+(\S+)\s+(\S+)\s+\$end", header)}
+    missing = [name for name in names if name not in codes]
+    if missing:
+        raise MeasureError(f"{path}: no signal {', '.join(missing)}")
+    wanted = {codes[name]: name for name in names}
+    history = {name: ([], []) for name in names}
+    time = 0.0
+    for number, line in enumerate(body.split("\n"), start=1):
+        line = line.strip()
+        if not line or line.startswith("$"):
+            continue
+        if line.startswith("#"):
+            try:
+                time = int(line[1:]) * unit
+            except ValueError:
+                raise MeasureError(f"{path}: bad time line {line!r} after the header, line {number}") from None
+            continue
+        value, code = line[0], line[1:]
+        if value not in "01xXzZ" or not code:
+            raise MeasureError(f"{path}: unreadable change {line!r} after the header, line {number}")
+        if code in wanted:
+            times, values = history[wanted[code]]
+            times.append(time)
+            values.append(int(value) if value in "01" else -1)
+    return {name: (np.array(times), np.array(values, dtype=int)) for name, (times, values) in history.items()}
+
+
+def value_at(history, times):
+    """The value each history holds at each time (the last change at or before it); -1 is unknown."""
+    change_times, values = history
+    index = np.searchsorted(change_times, np.asarray(times), side="right") - 1
+    if np.any(index < 0):
+        raise MeasureError("a sample time lies before the first recorded value")
+    return values[index]
+
+
+def word_at(histories, names, times):
+    """Unsigned word from bit histories, names most significant first; MeasureError on an unknown bit."""
+    word = np.zeros(len(np.atleast_1d(times)), dtype=int)
+    for name in names:
+        bits = value_at(histories[name], times)
+        if np.any(bits < 0):
+            raise MeasureError(f"bit {name} is unknown at a sample time")
+        word = word * 2 + bits
+    return word

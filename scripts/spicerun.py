@@ -1,0 +1,143 @@
+# spilc simulation runs
+
+import concurrent.futures
+import os
+import resource
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = ["coil", "osc_core", "coarse_bank", "fine_bank", "cml_div2", "cml_cmos_buf",
+         "tspc_div2", "div8", "bbpd", "cgm_bias"]
+WORKERS = max(1, int(os.environ.get("SPILC_JOBS", "3")))
+
+
+def say(text):
+    print(f"bench: {text}", file=sys.stderr, flush=True)
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+# Corner set-up
+
+def corner_header(corner_name):
+    """Models, temperature and supplies of a corner, for runs outside signoff."""
+    limits = tomllib.loads((ROOT / "signoff/spilc.limits.toml").read_text())
+    corners = {corner["name"]: corner for corner in limits["corner"]}
+    if corner_name not in corners:
+        raise SystemExit(f"bench: no corner named {corner_name} in the limits file")
+    corner = corners[corner_name]
+    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
+    process = corner["process"]
+    sections = [("cornerMOSlv.lib", f"mos_{process}"), ("cornerMOShv.lib", f"mos_{process}"),
+                ("cornerRES.lib", f"res_{corner.get('res', 'typ')}"),
+                ("cornerCAP.lib", f"cap_{corner.get('cap', 'typ')}"),
+                ("cornerHBT.lib", f"hbt_{corner.get('hbt', 'typ')}"),
+                ("cornerDIO.lib", f"dio_{process}")]
+    lines = [f"* {corner_name}"] + [f".lib {models / name} {section}" for name, section in sections]
+    lines += [f".include {models / 'sg13g2_bondpad.lib'}", ".option seed=1", f".temp {corner['temp']}",
+              f".param vdd={corner['vdd']}"]
+    lines += [f".param {name}={value}" for name, value in corner.get("params", {}).items()]
+    return "\n".join(lines) + "\n", corner
+
+
+def cells_netlist():
+    return "".join((ROOT / "spice" / f"{cell}.sp").read_text() + "\n" for cell in CELLS)
+
+
+class Setup:
+    """Where a bench works and what it simulates."""
+
+    def __init__(self, corner_name=None, folder=None):
+        header = os.environ.get("SIGNOFF_HEADER")
+        netlist = os.environ.get("SIGNOFF_NETLIST")
+        if header and netlist:
+            self.header = Path(header).read_text()
+            self.cells = Path(netlist).read_text()
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.corner = os.environ.get("SIGNOFF_CORNER", "typ")
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.vdda = float(os.environ["SIGNOFF_VDDA"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+        else:
+            self.corner = corner_name or "typ"
+            self.header, corner = corner_header(self.corner)
+            self.cells = cells_netlist()
+            self.folder = Path(folder or ROOT / "build/bench" / self.corner)
+            self.vdd = float(corner["vdd"])
+            self.vdda = float(corner["params"]["vdda"])
+            self.temp = float(corner["temp"])
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.pdk = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
+
+    def spiceinit(self):
+        lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+        lines += [f"osdi {path}" for path in sorted((self.pdk / "libs.tech/ngspice/osdi").glob("*.osdi"))]
+        lines += [f"setcs sourcepath = ( $sourcepath {self.pdk / 'libs.ref/sg13g2_stdcell/spice'} )"]
+        return "\n".join(lines) + "\n"
+
+    def prepare(self, name, deck, params, extra=()):
+        """A run folder with the corner, the cells, this run's parameters and the deck."""
+        folder = self.folder / name
+        if folder.exists():
+            shutil.rmtree(folder)
+        folder.mkdir(parents=True)
+        (folder / ".spiceinit").write_text(self.spiceinit())
+        (folder / "header.spice").write_text(self.header)
+        (folder / "cells.spice").write_text(self.cells)
+        (folder / "run.spice").write_text(run_parameters(params))
+        shutil.copy(ROOT / "benches" / deck, folder / deck)
+        for path in extra:
+            shutil.copy(ROOT / path, folder / Path(path).name)
+        return folder
+
+
+def run_parameters(params):
+    lines = ["* parameters of this run"]
+    for name, value in params.items():
+        if isinstance(value, str):
+            lines.append(value)
+        else:
+            lines.append(f".param {name}={value:.12g}")
+    return "\n".join(lines) + "\n"
+
+
+def ngspice(folder, deck):
+    """Run one deck in its folder; the figures it printed, or MeasureError."""
+    log = folder / "ngspice.log"
+    with open(log, "w") as stream:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                                stdin=subprocess.DEVNULL, env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        tail = "\n".join(text.splitlines()[-15:])
+        raise measure.MeasureError(f"ngspice exited with {result.returncode} in {folder}:\n{tail}")
+    try:
+        return measure.parse_figures(text)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"{folder}: {error}") from None
+
+
+def simulate(setup, name, deck, params, extra=()):
+    folder = setup.prepare(name, deck, params, extra)
+    return folder, ngspice(folder, deck)
+
+
+def simulate_many(setup, jobs):
+    """jobs: (name, deck, params); run side by side, one ngspice thread each."""
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        futures = {name: pool.submit(simulate, setup, name, deck, params) for name, deck, params in jobs}
+        return {name: future.result() for name, future in futures.items()}
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime

@@ -1,0 +1,458 @@
+# Tests of the bench measurements
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "measure"
+PS = 1e-12
+
+
+def clock_edges(count, period, offsets=0.0, start=1e-9):
+    return start + period * np.arange(count) + offsets
+
+
+def acquire_codes(decisions, latency, proportional=8, integral_gain=1 / 8, integral=24.0):
+    # Model bb_filter in acquire, early adds code
+    codes = []
+    sign = 0
+    for k in range(len(decisions)):
+        n = k - latency
+        if n >= 0:
+            sign = 2 * decisions[n] - 1
+            integral = min(max(integral + integral_gain * sign, 0), 63)
+        codes.append(min(max(math.floor(integral) + proportional * sign, 0), 63))
+    return np.array(codes)
+
+
+# wrdata reading
+
+def test_wrdata_pairs():
+    time, values = measure.read_wrdata(CASES / "pairs.txt", ["ref", "div"])
+    print(f"pairs: time {time}, ref {values['ref']}, div {values['div']}")
+    assert time == pytest.approx([0, 1e-10, 2e-10, 3e-10])
+    assert values["ref"] == pytest.approx([0, 0.4, 0.8, 1.2])
+    assert values["div"] == pytest.approx([1.2, 0.8, 0.4, 0.0])
+
+
+def test_wrdata_single_scale_with_header():
+    time, values = measure.read_wrdata(CASES / "single_named.txt", ["v(ref)", "v(div)", "v(early)"])
+    print(f"single scale: early {values['v(early)']}")
+    assert time[-1] == pytest.approx(3e-10)
+    assert values["v(div)"] == pytest.approx([1.2, 0.8, 0.4, 0.0])
+    assert values["v(early)"] == pytest.approx([0, 0, 1.2, 1.2])
+
+
+def test_wrdata_header_catches_swapped_names():
+    with pytest.raises(MeasureError, match="header"):
+        measure.read_wrdata(CASES / "single_named.txt", ["v(div)", "v(ref)", "v(early)"])
+
+
+def test_wrdata_layout_keyword_mismatch():
+    with pytest.raises(MeasureError, match="line 1: 4 columns, expected 3"):
+        measure.read_wrdata(CASES / "pairs.txt", ["ref", "div"], single_scale=True)
+
+
+@pytest.mark.parametrize(
+    "name, names, message",
+    [
+        ("absent.txt", ["ref"], "absent.txt is missing"),
+        ("empty.txt", ["ref", "div"], "empty.txt is empty"),
+        ("truncated.txt", ["ref", "div"], "truncated.txt line 3: 3 columns"),
+        ("nan.txt", ["ref", "div"], "nan.txt line 2: ref is not finite"),
+        ("garbled.txt", ["ref", "div"], "garbled.txt line 2: not a number"),
+        ("backwards.txt", ["ref", "div"], "backwards.txt line 3: time goes backwards"),
+        ("pairs.txt", ["ref", "div", "early"], "pairs.txt holds x y pairs of 2 signals"),
+        ("single_named.txt", ["v(ref)", "v(div)"], "does not match signals"),
+    ],
+)
+def test_wrdata_bad_files(name, names, message):
+    with pytest.raises(MeasureError, match=message) as caught:
+        measure.read_wrdata(CASES / name, names)
+    print(f"{name}: {caught.value}")
+
+
+# ngspice log parsing
+
+def test_figures_from_log():
+    text = (CASES / "good.log").read_text()
+    figures = measure.parse_figures(text, required=["tper", "vmax", "error_count"])
+    print(f"figures: {figures}")
+    assert figures["tper"] == pytest.approx(2.5e-10)
+    assert figures["vmax"] == pytest.approx(0.7909129)
+    assert figures["error_count"] == 0
+    assert figures["worst_vds"] == pytest.approx(1.213)
+    assert "setcs" not in figures and "sourcepath" not in figures
+
+
+def test_figures_required_missing():
+    text = (CASES / "good.log").read_text()
+    with pytest.raises(MeasureError, match="lacks figures: spur_dbc"):
+        measure.parse_figures(text, required=["tper", "spur_dbc"], source="good.log")
+
+
+@pytest.mark.parametrize(
+    "name, message",
+    [
+        ("error.log", "line 3: Error: unknown subckt"),
+        ("meas_failed.log", "tdelay .* failed"),
+        ("nan.log", "line 2: gain = nan is not finite"),
+        ("timestep.log", "Timestep too small"),
+    ],
+)
+def test_figures_bad_logs(name, message):
+    with pytest.raises(MeasureError, match=message) as caught:
+        measure.parse_figures((CASES / name).read_text(), source=name)
+    print(f"{name}: {caught.value}")
+    assert name in str(caught.value)
+
+
+def test_figures_odd_values():
+    for text, message in [
+        ("freq = ", "freq has no number"),
+        ("freq = 4.0GHz", "freq has no number"),
+        ("ERROR: (internal) no convergence", "ERROR"),
+        ("Warning from checkvalid: vector tper is not available or has zero length.", "tper"),
+        ("Error: no such vector v(xdiv.q)", "no such vector"),
+    ]:
+        with pytest.raises(MeasureError, match=re_escape(message)):
+            measure.parse_figures(text)
+        print(f"'{text}' raises")
+
+
+def re_escape(text):
+    return text.replace("(", r"\(").replace(")", r"\)")
+
+
+# Crossings and frequency
+
+def test_crossings_ramp_exact():
+    t = np.array([0.0, 1e-10, 2e-10, 3e-10])
+    v = np.array([0.0, 0.4, 0.8, 1.2])
+    rise = measure.crossings(t, v, 0.6, "rise")
+    fall = measure.crossings(t, v[::-1], 0.6, "fall")
+    print(f"ramp rise {rise}, fall {fall}")
+    assert rise == pytest.approx([1.5e-10], rel=1e-12)
+    assert fall == pytest.approx([1.5e-10], rel=1e-12)
+    assert measure.crossings(t, v, 0.6, "fall").size == 0
+
+
+def test_crossings_rise_and_fall_of_sine():
+    period = 250 * PS
+    t = np.arange(0, 4 * period, period / 200)
+    v = np.sin(2 * np.pi * t / period)
+    rise = measure.crossings(t, v, 0.5, "rise")
+    fall = measure.crossings(t, v, 0.5, "fall")
+    print(f"sine rise {rise[:2]}, fall {fall[:2]}")
+    assert rise == pytest.approx(period / 12 + period * np.arange(4), abs=1e-4 * period)
+    assert fall == pytest.approx(5 * period / 12 + period * np.arange(4), abs=1e-4 * period)
+
+
+def test_crossings_bad_input():
+    with pytest.raises(MeasureError, match="osc: 1 samples"):
+        measure.crossings([0.0], [1.0], 0.5, "rise", signal="osc")
+    with pytest.raises(MeasureError, match="'rise' or 'fall'"):
+        measure.crossings([0.0, 1.0], [0.0, 1.0], 0.5, "rising")
+
+
+def test_frequency_4ghz():
+    f = 4e9
+    t = np.arange(0, 40 / f, 1 / (50 * f))
+    v = 0.5 + 0.4 * np.sin(2 * np.pi * f * t + 0.7)
+    measured = measure.frequency(t, v, 0.62)
+    print(f"frequency {measured:.6e} Hz against {f:.6e}")
+    assert measured == pytest.approx(f, rel=1e-4)
+
+
+def test_frequency_window():
+    # Step from 2 GHz to 4 GHz at 5 ns
+    t = np.arange(0, 15e-9, 1 / (50 * 4e9))
+    phase = np.where(t < 5e-9, 2e9 * t, 2e9 * 5e-9 + 4e9 * (t - 5e-9))
+    v = np.sin(2 * np.pi * phase)
+    late = measure.frequency(t, v, 0.0, t_start=5.1e-9)
+    early = measure.frequency(t, v, 0.0, t_end=4.9e-9)
+    print(f"window frequencies {early:.4e} then {late:.4e} Hz")
+    assert late == pytest.approx(4e9, rel=1e-4)
+    assert early == pytest.approx(2e9, rel=1e-4)
+
+
+def test_frequency_too_few_crossings():
+    t = np.linspace(0, 0.6e-9, 200)
+    v = np.sin(2 * np.pi * 4e9 * t)
+    with pytest.raises(MeasureError, match="osc: 2 rising crossings"):
+        measure.frequency(t, v, 0.0, t_start=0.01e-9, signal="osc")
+
+
+# Divide ratio
+
+def test_period_counts_and_errors():
+    osc = clock_edges(32 * 5 + 1, 250 * PS, start=10 * PS)
+    div = osc[::32]
+    assert list(measure.period_counts(osc, div)) == [32] * 5
+
+    short = np.delete(osc, 40)
+    counts = measure.period_counts(short, div)
+    print(f"one edge removed: counts {counts.tolist()}")
+    assert list(counts) == [32, 31, 32, 32, 32]
+    assert measure.count_errors(counts, 32) == 1
+
+    extra = np.sort(np.append(osc, osc[100] + 100 * PS))
+    counts = measure.period_counts(extra, div)
+    print(f"one edge added: counts {counts.tolist()}")
+    assert list(counts) == [32, 32, 32, 33, 32]
+    assert measure.count_errors(counts, 32) == 1
+
+
+def test_period_counts_half_open():
+    counts = measure.period_counts([0, 1, 2, 3, 4, 5], [0.5, 2, 4.5])
+    print(f"half-open counts {counts.tolist()}")
+    assert list(counts) == [1, 3]
+    with pytest.raises(MeasureError, match="divider edges: 1 given"):
+        measure.period_counts([0, 1, 2], [0])
+
+
+# Phase errors
+
+def test_phase_errors_sign():
+    ref = clock_edges(10, 8e-9)
+    late = measure.phase_errors(ref, ref + 3 * PS)
+    early = measure.phase_errors(ref, ref - 3 * PS)
+    print(f"div late {late[0] / PS:.3f} ps, div early {early[0] / PS:.3f} ps")
+    assert late == pytest.approx(np.full(10, 3 * PS), abs=1e-15)
+    assert early == pytest.approx(np.full(10, -3 * PS), abs=1e-15)
+
+
+def test_phase_errors_nearest_edge_both_orders():
+    ref = clock_edges(4, 8e-9)
+    after = measure.phase_errors(ref, [ref[1] + 4e-9 - 10 * PS])
+    before = measure.phase_errors(ref, [ref[1] + 4e-9 + 10 * PS])
+    print(f"just under half a period: {after[0]:.4e}, just over: {before[0]:.4e}")
+    assert after[0] == pytest.approx(4e-9 - 10 * PS, rel=1e-9)
+    assert before[0] == pytest.approx(-4e-9 + 10 * PS, rel=1e-9)
+
+
+def test_phase_errors_unpaired():
+    ref = clock_edges(10, 8e-9)
+    with pytest.raises(MeasureError, match="missing after"):
+        measure.phase_errors(ref, np.delete(ref, 4) + 3 * PS)
+    with pytest.raises(MeasureError, match="half a period"):
+        measure.phase_errors(ref, ref + 4e-9)
+    with pytest.raises(MeasureError, match="half a period"):
+        measure.phase_errors(ref, np.append(ref, ref[-1] + 8e-9) + 3 * PS)
+    with pytest.raises(MeasureError, match="share"):
+        measure.phase_errors(ref, [ref[2] - 3 * PS, ref[2] + 3 * PS])
+
+
+def test_static_phase_error():
+    errors = np.array([1, 2, 6]) * PS
+    assert measure.static_phase_error(errors) == pytest.approx(3 * PS)
+    assert measure.static_phase_error(-errors) == pytest.approx(-3 * PS)
+    with pytest.raises(MeasureError, match="no finite"):
+        measure.static_phase_error([])
+
+
+# Detector and filter decisions
+
+def test_decision_sign_errors_both_orders():
+    late = np.full(8, 3 * PS)
+    early_decisions = np.ones(8, dtype=int)
+    late_decisions = np.zeros(8, dtype=int)
+    print("div 3 ps late: early decisions are wrong, late decisions right")
+    assert measure.decision_sign_errors(late, early_decisions) == (8, 0)
+    assert measure.decision_sign_errors(late, late_decisions) == (0, 0)
+    print("div 3 ps early: the reverse")
+    assert measure.decision_sign_errors(-late, early_decisions) == (0, 0)
+    assert measure.decision_sign_errors(-late, late_decisions) == (8, 0)
+
+
+def test_decision_sign_dead_band():
+    errors = np.array([3, 0.2, -0.4, -3, 2]) * PS
+    decisions = [1, 1, 0, 1, 1]
+    wrong, skipped = measure.decision_sign_errors(errors, decisions)
+    print(f"dead band 0.5 ps: {wrong} wrong, {skipped} skipped")
+    assert (wrong, skipped) == (2, 2)
+    assert measure.decision_sign_errors(errors, decisions, dead_band=0.1 * PS) == (4, 0)
+    with pytest.raises(MeasureError, match="5 phase errors against 4"):
+        measure.decision_sign_errors(errors, decisions[:4])
+
+
+def test_code_steps_acquire():
+    decisions = np.random.default_rng(7).integers(0, 2, 200)
+    codes = acquire_codes(decisions, latency=1)
+    print(f"acquire codes {codes[:12].tolist()}")
+    assert measure.code_step_errors(decisions, codes, "acquire") == 0
+
+    reversed_law = acquire_codes(1 - decisions, latency=1)
+    slower = acquire_codes(decisions, latency=2)
+    half_gain = acquire_codes(decisions, latency=1, proportional=4)
+    print(
+        "errors: reversed law",
+        measure.code_step_errors(decisions, reversed_law, "acquire"),
+        "latency 2",
+        measure.code_step_errors(decisions, slower, "acquire"),
+        "half gain",
+        measure.code_step_errors(decisions, half_gain, "acquire"),
+    )
+    assert measure.code_step_errors(decisions, reversed_law, "acquire") > 50
+    assert measure.code_step_errors(decisions, slower, "acquire") > 50
+    assert measure.code_step_errors(decisions, slower, "acquire", latency=2) == 0
+    assert measure.code_step_errors(decisions, half_gain, "acquire") > 50
+    assert measure.code_step_errors(
+        decisions, half_gain, "acquire", gains={"proportional": 4, "integral": 1 / 8}
+    ) == 0
+
+    fast_integral = acquire_codes(decisions, latency=1, integral_gain=2, integral=31.0)
+    print("errors: integral gain 2", measure.code_step_errors(decisions, fast_integral, "acquire"))
+    assert measure.code_step_errors(decisions, fast_integral, "acquire") > 50
+    assert measure.code_step_errors(
+        decisions, fast_integral, "acquire", gains={"proportional": 8, "integral": 2}
+    ) == 0
+
+
+def test_code_steps_acquire_at_rails():
+    decisions = np.array([1] * 40 + [0, 1] * 10 + [0] * 40)
+    codes = acquire_codes(decisions, latency=1, integral=60.0)
+    print(f"codes near the top rail {codes[:8].tolist()}, max {codes.max()}")
+    assert codes.max() == 63
+    assert measure.code_step_errors(decisions, codes, "acquire") == 0
+    assert measure.code_step_errors(decisions, 63 - codes, "acquire") > 20
+
+
+def test_code_steps_track():
+    decisions = np.random.default_rng(3).integers(0, 2, 100)
+    prop = np.concatenate([[0], decisions[:-1]])
+    print("track: prop follows the decision one cycle later")
+    assert measure.code_step_errors(decisions, prop, "track") == 0
+    assert measure.code_step_errors(decisions, 1 - prop, "track") == 99
+    assert measure.code_step_errors(decisions, decisions, "track") > 20
+    with pytest.raises(MeasureError, match="'acquire' or 'track'"):
+        measure.code_step_errors(decisions, prop, "lock")
+
+
+# Jitter and spur
+
+def test_deterministic_jitter_alternating():
+    offsets = 2 * PS * (-1) ** np.arange(201)
+    edges = clock_edges(201, 250.025 * PS, offsets)
+    jitter = measure.deterministic_jitter_pp(edges)
+    print(f"dj {jitter / PS:.4f} ps against 4 ps")
+    assert jitter == pytest.approx(4 * PS, rel=1e-6)
+
+
+def test_deterministic_jitter_single_edge_both_signs():
+    edges = clock_edges(101, 250 * PS)
+    for sign in (1, -1):
+        moved = edges.copy()
+        moved[50] += sign * 3 * PS
+        jitter = measure.deterministic_jitter_pp(moved)
+        print(f"edge 50 moved by {sign * 3} ps: dj {jitter / PS:.4f} ps")
+        assert jitter == pytest.approx(3 * PS, rel=0.01)
+    with pytest.raises(MeasureError, match="at least 3"):
+        measure.deterministic_jitter_pp(edges[:2])
+
+
+def modulated_edges(f_carrier, f_mod, beta, count, start_phase=0.4):
+    # Solve 2*pi*f_carrier*t + beta*sin(2*pi*f_mod*t + start_phase) = 2*pi*k
+    k = np.arange(count)
+    t = k / f_carrier
+    for _ in range(8):
+        t = (k - beta / (2 * np.pi) * np.sin(2 * np.pi * f_mod * t + start_phase)) / f_carrier
+    return 3e-9 + t
+
+
+@pytest.mark.parametrize("periods", [2.3, 4.0, 7.7])
+def test_reference_spur(periods):
+    count = int(periods * 2e9 / 125e6)
+    edges = modulated_edges(2e9, 125e6, 0.01, count)
+    spur = measure.reference_spur_dbc(edges, 125e6, 2e9)
+    expected = 20 * math.log10(0.005)
+    print(f"{periods} reference periods: spur {spur:.3f} dBc against {expected:.3f}")
+    assert spur == pytest.approx(expected, abs=0.2)
+
+    double = measure.reference_spur_dbc(modulated_edges(2e9, 125e6, 0.02, count), 125e6, 2e9)
+    assert double == pytest.approx(expected + 20 * math.log10(2), abs=0.2)
+
+
+def test_reference_spur_limits():
+    clean = clock_edges(64, 0.5e-9)
+    print("clean clock: spur at -inf dBc")
+    assert measure.reference_spur_dbc(clean, 125e6, 2e9) == -math.inf
+    with pytest.raises(MeasureError, match="two reference periods"):
+        measure.reference_spur_dbc(clock_edges(20, 0.5e-9), 125e6, 2e9)
+    with pytest.raises(MeasureError, match="half the edge rate"):
+        measure.reference_spur_dbc(clock_edges(20, 8e-9), 125e6, 125e6)
+
+
+# Power
+
+def test_average_power():
+    t = np.linspace(0, 10e-9, 11)
+    currents = {"vdd": np.full(11, -5e-3), "vdda": -np.linspace(10e-3, 20e-3, 11)}
+    volts = {"vdd": 1.2, "vdda": 1.5}
+    power = measure.average_power(t, currents, volts, 2e-9, 6.5e-9)
+    expected = 1.2 * 5e-3 + 1.5 * (10e-3 + 10e-3 * 4.25 / 10)
+    print(f"power {power * 1e3:.4f} mW against {expected * 1e3:.4f} mW")
+    assert power == pytest.approx(expected, rel=1e-9)
+
+
+def test_average_power_errors():
+    t = np.linspace(0, 10e-9, 11)
+    currents = {"vdd": np.full(11, -5e-3)}
+    with pytest.raises(MeasureError, match="outside the data"):
+        measure.average_power(t, currents, {"vdd": 1.2}, 2e-9, 11e-9)
+    with pytest.raises(MeasureError, match="check the current signs"):
+        measure.average_power(t, {"vdd": np.full(11, 5e-3)}, {"vdd": 1.2}, 0, 10e-9)
+    with pytest.raises(MeasureError, match="voltages for"):
+        measure.average_power(t, currents, {"vdda": 1.5}, 0, 10e-9)
+
+
+# Logic codes
+
+def test_code_at():
+    t = np.linspace(0, 4e-9, 401)
+    f0 = np.where(t < 1e-9, 0.0, 1.2)
+    f1 = np.where(t < 2e-9, 1.2, 0.0)
+    f2 = np.where(t < 3e-9, 0.0, 1.2)
+    codes = measure.code_at(t, [f0, f1, f2], [0.5e-9, 1.5e-9, 2.5e-9, 3.5e-9], 0.6)
+    print(f"codes {codes.tolist()}")
+    assert list(codes) == [2, 3, 1, 5]
+    with pytest.raises(MeasureError, match="outside"):
+        measure.code_at(t, [f0], [5e-9], 0.6)
+
+
+# Logic histories from eprvcd
+
+def test_vcd_word_follows_changes():
+    histories = measure.read_vcd(CASES / "logic.vcd", ["f1_d", "f0_d", "locked_d"])
+    codes = measure.word_at(histories, ["f1_d", "f0_d"], [0.5e-9, 1.5e-9, 2.5e-9])
+    print("vcd codes", codes)
+    assert list(codes) == [0, 1, 2]
+    swapped = measure.word_at(histories, ["f0_d", "f1_d"], [1.5e-9, 2.5e-9])
+    assert list(swapped) == [2, 1]
+
+
+def test_vcd_unknown_bit_is_refused():
+    histories = measure.read_vcd(CASES / "logic.vcd", ["locked_d"])
+    assert list(measure.value_at(histories["locked_d"], [3.5e-9, 4.5e-9])) == [-1, 1]
+    with pytest.raises(measure.MeasureError, match="unknown"):
+        measure.word_at(histories, ["locked_d"], [3.5e-9])
+
+
+def test_vcd_missing_or_garbled():
+    with pytest.raises(measure.MeasureError, match="no VCD file"):
+        measure.read_vcd(CASES / "absent.vcd", ["f0_d"])
+    with pytest.raises(measure.MeasureError, match="no signal"):
+        measure.read_vcd(CASES / "logic.vcd", ["f9_d"])
+    with pytest.raises(measure.MeasureError, match="bad time line"):
+        measure.read_vcd(CASES / "garbled.vcd", ["f0_d"])
+    with pytest.raises(measure.MeasureError, match="before the first"):
+        measure.value_at(measure.read_vcd(CASES / "logic.vcd", ["f0_d"])["f0_d"], [-1e-9])

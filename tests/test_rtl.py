@@ -1,0 +1,196 @@
+# Loop logic tests in Icarus Verilog
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "rtl"
+LOGIC = [ROOT / "rtl" / f"{name}.sv"
+         for name in ("early_capture", "bb_filter", "lock_detect", "spilc_logic")]
+WRAPPER = ROOT / "rtl" / "spilc_cosim.sv"
+BENCH = CASES / "tb_spilc_logic.sv"
+TOP = "tb_spilc_logic"
+
+TRACK = {"PRESET_TRACK": 1}
+LOCKED_HIGH_RAIL = {"PRESET_TRACK": 1, "PRESET_LOCKED": 1, "PRESET_INTEGRAL": 63 * 256,
+                    "PRESET_EARLY": 1}
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not installed or not on PATH; the logic tests need it")
+    return path
+
+
+def run(command, what):
+    print("running:", " ".join(str(part) for part in command))
+    result = subprocess.run(command, capture_output=True, text=True, timeout=300)
+    if result.returncode != 0:
+        pytest.fail(f"{what} failed with exit code {result.returncode}:\n"
+                    f"{result.stdout}\n{result.stderr}")
+    return result
+
+
+@pytest.fixture(scope="module")
+def compiled(tmp_path_factory):
+    """Compile the testbench once for each set of presets."""
+    folder = tmp_path_factory.mktemp("rtl")
+    done = {}
+
+    def build(presets=None):
+        presets = presets or {}
+        key = tuple(sorted(presets.items()))
+        if key not in done:
+            output = folder / f"bench_{len(done)}.vvp"
+            command = [tool("iverilog"), "-g2012", "-Wall", "-s", TOP, "-o", output]
+            for name, value in presets.items():
+                command += ["-P", f"{TOP}.{name}={value}"]
+            result = run(command + LOGIC + [BENCH], "iverilog compile of the logic testbench")
+            if result.stderr.strip():
+                pytest.fail(f"iverilog warned while compiling the testbench:\n{result.stderr}")
+            done[key] = output
+        return done[key]
+
+    return build
+
+
+def simulate(vvp_file, case, *plusargs):
+    print(f"case {case} {' '.join(plusargs)}")
+    result = run([tool("vvp"), "-n", vvp_file, f"+case={case}", *plusargs],
+                 f"vvp run of case {case}")
+    print(result.stdout)
+    lines = result.stdout.splitlines()
+    failures = [line for line in lines if line.startswith("FAIL")]
+    assert not failures, "\n".join(failures)
+    assert f"PASS {case}" in lines, f"case {case} gave no verdict:\n{result.stdout}"
+
+
+# Build checks
+
+def test_logic_compiles_without_warnings(tmp_path):
+    result = run([tool("iverilog"), "-g2012", "-Wall", "-s", "spilc_cosim",
+                  "-o", tmp_path / "spilc_cosim.vvp", *LOGIC, WRAPPER],
+                 "iverilog compile of the logic")
+    assert not result.stderr.strip(), f"iverilog warnings:\n{result.stderr}"
+
+
+def test_logic_synthesises_in_yosys(tmp_path):
+    sources = " ".join(str(path) for path in LOGIC + [WRAPPER])
+    script = f"read_slang {sources} --top spilc_cosim; synth -top spilc_cosim; check -assert"
+    result = run([tool("yosys"), "-q", "-l", tmp_path / "yosys.log", "-p", script],
+                 "yosys synthesis of the logic")
+    log = (tmp_path / "yosys.log").read_text()
+    # ABC notes a purely combinational network inside its own flow
+    warnings = [line for line in log.splitlines()
+                if re.search(r"\bwarning:", line, re.IGNORECASE)
+                and "network is combinational" not in line]
+    assert not warnings, "\n".join(warnings)
+    latches = re.findall(r"^Latch inferred.*$", log, re.MULTILINE)
+    assert not latches, "\n".join(latches)
+
+
+# Filter
+
+def test_early_moves_fine_up(compiled):
+    simulate(compiled(), "sign")
+
+
+def test_capture_on_falling_edge_gives_one_cycle_of_latency(compiled):
+    simulate(compiled(), "capture_edge")
+
+
+def test_acquire_gains(compiled):
+    simulate(compiled(), "acquire_gains")
+
+
+def test_integral_clamps_at_both_rails(compiled):
+    simulate(compiled(), "clamp")
+
+
+def test_track_step_is_one_code_in_64_decisions(compiled):
+    simulate(compiled(TRACK), "track_step")
+
+
+def test_sigma_delta_mean_follows_the_integral(compiled):
+    simulate(compiled({**TRACK, "PRESET_INTEGRAL": 20 * 256 + 77}), "sigma_delta_mean")
+
+
+# Presets
+
+def test_presets_take_effect(compiled):
+    presets = {"PRESET_COARSE": 17, "PRESET_INTEGRAL": 45 * 256 + 128,
+               "PRESET_SIGMA_DELTA": 200, "PRESET_FINE": 46, "PRESET_PROP": 1,
+               "PRESET_TRACK": 1, "PRESET_LOCKED": 1, "PRESET_DIV_SAMPLED": 0b0111,
+               "PRESET_EARLY": 1}
+    # Release reset after a falling edge so the first rising edge acts on the
+    # captured preset
+    simulate(compiled(presets), "presets", "+release=9")
+
+
+@pytest.mark.parametrize("presets, bound", [
+    ({"PRESET_STABLE_COUNT": 250}, "+lock_within=10"),
+    ({"PRESET_STABLE_COUNT": 250, "PRESET_RUN_LENGTH": 14, "PRESET_EARLY": 1},
+     "+lock_after=200"),
+    ({"PRESET_STABLE_COUNT": 250, "PRESET_ANCHOR": 0}, "+lock_after=200"),
+], ids=["stable_count", "run_length", "anchor"])
+def test_lock_counter_presets(compiled, presets, bound):
+    simulate(compiled({**TRACK, **presets}), "preset_counters", bound)
+
+
+@pytest.mark.parametrize("at_lock, lost", [(0b0111, 0), (0b1111, 1)], ids=["slip_1", "slip_2"])
+def test_divider_presets(compiled, at_lock, lost):
+    presets = {**TRACK, "PRESET_LOCKED": 1, "PRESET_DIV_SAMPLED": 0b0011,
+               "PRESET_DIV_AT_LOCK": at_lock}
+    simulate(compiled(presets), "preset_lock", f"+lost={lost}")
+
+
+@pytest.mark.parametrize("changes", [0, 14])
+def test_track_follows_16_sign_changes(compiled, changes):
+    simulate(compiled({"PRESET_ACQUIRE_CHANGES": changes}), "mode_switch")
+
+
+# Lock and loss
+
+@pytest.mark.parametrize("period", [2, 4, 6, 8, 30, 32])
+def test_lock_with_runs_of_decisions(compiled, period):
+    simulate(compiled(TRACK), "lock_period", f"+period={period}")
+
+
+@pytest.mark.parametrize("run_length", [40, 100])
+def test_no_loss_on_a_run_of_equal_decisions(compiled, run_length):
+    simulate(compiled(TRACK), "no_loss_run", f"+run={run_length}")
+
+
+@pytest.mark.parametrize("slip", [-2, -1, 1, 2, 4])
+def test_loss_on_a_divider_slip_over_one_count(compiled, slip):
+    simulate(compiled(TRACK), "loss_slip", f"+slip={slip}")
+
+
+@pytest.mark.parametrize("presets, railed", [
+    (LOCKED_HIGH_RAIL, 15),
+    (LOCKED_HIGH_RAIL, 16),
+    ({**LOCKED_HIGH_RAIL, "PRESET_INTEGRAL": 0, "PRESET_EARLY": 0}, 16),
+    ({**LOCKED_HIGH_RAIL, "PRESET_RAIL_COUNT": 10}, 6),
+], ids=["high_15", "high_16", "low_16", "rail_count_preset"])
+def test_loss_after_16_cycles_at_a_rail(compiled, presets, railed):
+    simulate(compiled(presets), "loss_rail", f"+railed={railed}")
+
+
+# Wrapper
+
+def test_wrapper_passes_presets_and_orders_fields(tmp_path):
+    output = tmp_path / "cosim.vvp"
+    run([tool("iverilog"), "-g2012", "-Wall", "-s", "spilc_cosim", "-s", "tb_spilc_cosim",
+         "-P", "spilc_cosim.PRESET_COARSE=21", "-P", "spilc_cosim.PRESET_INTEGRAL=8320",
+         "-o", output, *LOGIC, WRAPPER, CASES / "tb_spilc_cosim.sv"],
+        "iverilog compile of the wrapper testbench")
+    result = run([tool("vvp"), "-n", output, "+coarse=21", "+integral=8320"],
+                 "vvp run of the wrapper testbench")
+    print(result.stdout)
+    assert "FAIL" not in result.stdout, result.stdout
+    assert "PASS cosim" in result.stdout, result.stdout
