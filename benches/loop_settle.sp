@@ -1,5 +1,6 @@
 * Loop settling with a behavioural oscillator and dividers
 .include header.spice
+.include sg13g2_stdcell.spice
 .include cells.spice
 .include run.spice
 * f_fit, code_fit: fitted oscillator frequency at fine code code_fit (Hz), at the transistor run's step

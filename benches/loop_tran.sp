@@ -1,5 +1,6 @@
 * Whole loop on transistors from a settled state
 .include header.spice
+.include sg13g2_stdcell.spice
 .include cells.spice
 .include spilc_core.sp
 .include run.spice

@@ -13,21 +13,27 @@ CALIBRATION_BANDS = (0, 32, 63)
 TRAN_STEPS_PER_CYCLE = 50
 
 
-def band_states():
-    """Code states of one band: fine 0, each fine bit alone, fine 63, prop alone."""
-    states = {"zero": (0, 0)}
-    states |= {f"bit{bit}": (1 << bit, 0) for bit in FINE_BITS}
-    states |= {"full": (63, 0), "prop": (0, 1)}
-    return states
+BANDS_PER_RUN = 8
+# band_ac.sp sweeps these states in this order
+STATES = ["zero"] + [f"bit{bit}" for bit in FINE_BITS] + ["full", "prop"]
 
 
-def resonance(folder, state):
-    """Frequency where the tank's differential susceptance crosses zero, from the .ac table."""
-    frequency, columns = measure.read_wrdata(folder / f"ac_{state}.txt", ["susceptance"])
-    rising = measure.crossings(frequency, columns["susceptance"], 0.0, "rise")
-    if len(rising) != 1:
-        raise measure.MeasureError(f"{folder}: state {state} has {len(rising)} resonances in the .ac sweep")
-    return rising[0]
+def resonances(printed, band):
+    """Each state's resonance of one band, as band_ac.sp printed it."""
+    values = {}
+    for index, state in enumerate(STATES):
+        name = f"resonance_{100 * band + index}"
+        if name not in printed:
+            raise measure.MeasureError(f"band_ac printed no {name} (band {band}, state {state})")
+        values[state] = printed[name]
+    return values
+
+
+def oscillator_frequency(folder, step):
+    """Frequency of the last third of an oscillator transient, corrected for trap."""
+    time, columns = measure.read_wrdata(folder / "osc.txt", ["vdiff"])
+    measured = measure.frequency(time, columns["vdiff"], 0.0, t_start=time[-1] * 2 / 3, signal="tank")
+    return measured, trap_corrected(measured, step)
 
 
 def trap_corrected(f_measured, step):
@@ -67,28 +73,32 @@ def band_overlap_pct(f_top, f_bottom):
 
 
 def blocks(setup):
-    states = band_states()
-
     # Sweep every band in .ac
-    say(f"tank .ac in {len(BANDS)} bands, {len(states)} code states each")
-    jobs = [(f"band{band:02d}", "band_ac.sp", {"coarse": band}) for band in BANDS]
+    say(f"tank .ac in {len(BANDS)} bands, {len(STATES)} code states each")
+    jobs = [(f"bands{first:02d}", "band_ac.sp", {"coarse": first, "bands": BANDS_PER_RUN})
+            for first in BANDS[::BANDS_PER_RUN]]
     runs = simulate_many(setup, jobs)
-    f_ac = {band: {name: resonance(runs[f"band{band:02d}"][0], name) for name in states} for band in BANDS}
+    f_ac = {band: resonances(runs[f"bands{band - band % BANDS_PER_RUN:02d}"][1], band) for band in BANDS}
 
     # Calibrate by transients at three bands
     say(f"transients at bands {CALIBRATION_BANDS}, {TRAN_STEPS_PER_CYCLE} steps a cycle")
+    steps = {band: 1.0 / (f_ac[band]["zero"] * TRAN_STEPS_PER_CYCLE) for band in CALIBRATION_BANDS}
+    jobs = [(f"tran{band:02d}", "osc_tran.sp",
+             {"coarse": band, "fine": 0, "prop": 0, "tstep": steps[band], "tstop": 20e-9})
+            for band in CALIBRATION_BANDS]
+    runs = simulate_many(setup, jobs)
     ratios = {}
     for band in CALIBRATION_BANDS:
-        guess = f_ac[band]["zero"]
-        step = 1.0 / (guess * TRAN_STEPS_PER_CYCLE)
-        _, printed = simulate(setup, f"tran{band:02d}", "osc_tran.sp",
-                              {"coarse": band, "fine": 0, "prop": 0, "tstep": step, "tstop": 25e-9})
-        f_tran = trap_corrected(printed["f_ghz"] * 1e9, step)
-        ratios[band] = f_tran / guess
-        say(f"band {band}: .ac {guess / 1e9:.5f} GHz, transient {printed['f_ghz']:.5f} GHz, "
-            f"corrected {f_tran / 1e9:.5f} GHz, amplitude {printed['amp_pp_v']:.3f} V pp")
-        figure(f"tran_f_band{band}_ghz", f_tran / 1e9)
-        figure(f"tran_amp_band{band}_vpp", printed["amp_pp_v"])
+        folder, printed = runs[f"tran{band:02d}"]
+        measured, corrected = oscillator_frequency(folder, steps[band])
+        ratios[band] = corrected / f_ac[band]["zero"]
+        say(f"band {band}: .ac {f_ac[band]['zero'] / 1e9:.5f} GHz, transient {measured / 1e9:.5f} GHz, "
+            f"corrected {corrected / 1e9:.5f} GHz, amplitude {printed['amp_pp_v']:.3f} V pp")
+        figure(f"tran_band{band}_ghz", measured / 1e9)
+        figure(f"tran_band{band}_corrected_ghz", corrected / 1e9)
+        figure(f"tran_band{band}_amp_vpp", printed["amp_pp_v"])
+        figure(f"tran_band{band}_i_vdda_ma", printed["i_vdda_ma"])
+        figure(f"tran_band{band}_vlv_max_v", printed["vlv_max_v"])
     calibration = np.interp(list(BANDS), list(CALIBRATION_BANDS), [ratios[band] for band in CALIBRATION_BANDS])
 
     # Range and overlap

@@ -62,20 +62,24 @@ def choose_band(setup):
 
 def fit_oscillator(setup, band):
     """Oscillator frequency at two fine codes from transients at the transistor run's own step."""
-    guess = resonance_ac(setup, "fit_guess", band, 32)
-    step = 1.0 / (guess * STEPS_PER_CYCLE)
+    from blocks import resonances
+    _, printed = simulate(setup, "fit_ac", "band_ac.sp", {"coarse": band, "bands": 1})
+    f_ac = resonances(printed, band)
+    step = 1.0 / (f_ac["zero"] * STEPS_PER_CYCLE)
     codes = (16, 48)
     jobs = [(f"fit{code}", "osc_tran.sp",
              {"coarse": band, "fine": code, "prop": 0, "tstep": step, "tstop": 20e-9}) for code in codes]
     runs = simulate_many(setup, jobs)
-    frequencies = {code: runs[f"fit{code}"][1]["f_ghz"] * 1e9 for code in codes}
+    frequencies = {}
+    for code in codes:
+        time, columns = measure.read_wrdata(runs[f"fit{code}"][0] / "osc.txt", ["vdiff"])
+        frequencies[code] = measure.frequency(time, columns["vdiff"], 0.0, t_start=time[-1] * 2 / 3, signal="tank")
     slope = (frequencies[48] - frequencies[16]) / 32.0
-    prop_shift = resonance_ac(setup, "fit_prop", band, 32, prop=1) - guess
-    code_shift = (resonance_ac(setup, "fit_code", band, 33) - guess)
+    prop_codes = (f_ac["zero"] - f_ac["prop"]) / (f_ac["zero"] - f_ac["bit0"])
     fit = {"band": band, "code": 16, "frequency": frequencies[16], "slope": slope,
-           "prop_codes": prop_shift / code_shift, "step": step}
+           "prop_codes": prop_codes, "step": step}
     say(f"fit at coarse {band}: {frequencies[16] / 1e9:.6f} GHz at fine 16, "
-        f"{slope / frequencies[16] * 1e6:.1f} ppm a code, prop {fit['prop_codes']:.3f} code")
+        f"{-slope / frequencies[16] * 1e6:.1f} ppm a code, prop {prop_codes:.3f} code")
     return fit
 
 

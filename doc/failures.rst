@@ -1,0 +1,85 @@
+Design failures
+===============
+
+Each failure met while the blocks and benches were built, with its cause and fix. The
+runs named are schematic runs at the corner given.
+
+Oscillator and coarse bank
+--------------------------
+
+Band far too high
+   The first tank resonated at 5.70 GHz at typical, because the fixed tank capacitance
+   had been estimated low. A floating fixed cmim pair in the coarse bank now sets the
+   band, sized from the code 0 and code 63 resonances of ``tank_ac``.
+
+Uneven coarse bit weights
+   With equal unit capacitors the MSB step was 35.5 LSBs and the step from code 31 to
+   32 only 1.6 LSBs, because the fixed wire and resistor capacitance at each switch node
+   weighs more on the small bits. Each bit's cmim is now trimmed against its own
+   parasitics, and the six steps are binary within 0.1 % (``tank_ac``, typical).
+
+Oscillator amplitude and saturation
+   With about 0.54 of the tank swing at the npn bases and 7 mA of tail current the
+   amplitude was 1.7 V differential peak and the base-collector junction was forward
+   biased by 0.9 V. The base divider now passes 0.38 of the swing and the tail is set
+   for 5 mA at mid band (``osc_tran``, typical).
+
+Thin-oxide limit in the coarse bank at fast
+   The first bank let an off switch node follow 0.8 of the tank swing, which put
+   1.44 V across an lv device at fast, code 0. A cmim from each switch node to ground
+   now holds the node at 0.7 of the swing, and the worst figure is 1.27 V
+   (``osc_tran``, fast).
+
+CML divider, buffer and bias
+----------------------------
+
+Clock gates too high when hot, tail starved when cold
+   The divider's clock gates were first biased at a long device's Vgs plus a fixed
+   drop. That put them at 1.41 to 1.45 V at slow and collapsed the tail at ss and
+   -40 °C, where 4.6 GHz no longer divided. A clock-device replica stacked on a
+   tail-device replica now sets the gate bias (``cml_chain``, slow and slow-cold).
+
+Keepers made a DC latch in the buffer
+   Cross-coupled keepers on the buffer's second inverters gave two DC solutions and the
+   operating point failed. The keepers were removed, and the resistive self-bias alone
+   sets the duty cycle.
+
+Buffer self-bias settled too slowly
+   The coupling capacitors charged through 100 kohm, a 2 ns time constant, so the
+   duty cycle drifted over the first cycles. The feedback resistor is now 7.7 kohm.
+
+Buffer too weak at slow-cold
+   At ss and -40 °C the 1.2 V inverters did not follow 4.6 GHz. The npn stage's load
+   was raised from 0.6 to 0.8 kohm, for 0.4 V of swing.
+
+Bias start-up stayed off at -40 °C
+   A start-up circuit that sensed the core's base voltage turned off while the core
+   still ran at nanoamperes. It now senses a copy of the core current, through a weak
+   0.5/4 um device (``bias``, fast and slow-cold).
+
+Self-heating broke the bias operating point
+   The npn thermal nodes gave NaN during the operating-point search at -40 °C. The four
+   bias npn devices carry 25 to 70 uA and heat by under 1 K, so they run with
+   ``selft=0``.
+
+Dividers and detector
+---------------------
+
+Mid-rail reference in the sampler
+   A StrongARM sampler comparing div with a 0.6 V reference showed about 100 ps of
+   offset at typical, because it keeps integrating after the clock edge and the
+   full-swing div outweighs the reference. It now compares div with its complement.
+
+Detector without an aperture replica
+   The complement sampler alone had +24, +28 and +18 ps of offset at typical, slow and
+   fast, because the tail must first pull its node down from about vdd - Vt. A replica
+   delay on div now cancels it (``detector``, every corner within 1.2 ps).
+
+RC replica too sensitive to mismatch
+   An RC replica of the aperture tracked the corners within 1 ps, but its slow edges
+   turned threshold mismatch of the restoring inverter into a 3.1 ps sigma. A single
+   inverter with sharp edges replaced it.
+
+Long-length replica drifted with temperature
+   A replica inverter of 0.2 um length gave a sigma of 1.34 ps but drifted to -5.7 ps
+   at ff, 125 °C and 1.14 V. The replica now uses minimum length, like the sampler.
