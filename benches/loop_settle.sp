@@ -8,7 +8,7 @@
 * prop_codes: weight of the prop unit in fine codes
 * phase_start: oscillator phase at time 0, in oscillator cycles
 * ref_delay: time of the first reference rising edge
-* tmax, tstop, tsave: largest step, end of the run, start of the saved analog record
+* tmax, tstop, tsave: largest step, end of the run, start of the saved record
 * spilc_cosim.vvp: the logic, compiled with this run's presets
 .csparam tmax={tmax}
 .csparam tstop={tstop}
@@ -68,11 +68,11 @@ Aout [f5_d f4_d f3_d f2_d f1_d f0_d prop_d] [f5 f4 f3 f2 f1 f0 prop] to_analog
 + t_rise=30p t_fall=30p
 
 .control
-save v(ref) v(div) v(early) v(fine_code) v(prop) v(phase)
+save v(ref) v(div)
 tran $&tmax $&tstop $&tsave $&tmax
 rusage time
 eprvcd ref_d early_d f5_d f4_d f3_d f2_d f1_d f0_d prop_d locked_d track_d i13_d i12_d i11_d i10_d i9_d i8_d i7_d i6_d i5_d i4_d i3_d i2_d i1_d i0_d > logic.vcd
-wrdata settle.txt v(ref) v(div) v(early) v(fine_code) v(prop)
+wrdata settle.txt v(ref) v(div)
 echo settle_done = 1
 .endc
 

@@ -22,8 +22,8 @@ Vvdda vdda 0 {vdda}
 Vref ref_source 0 PWL(ref_wave)
 Rref ref_source ref 100
 
-* Bias enable and divider reset
-Ven en_source 0 PWL(0 0 20p {vdd})
+* Bias enabled from the start, divider reset released after the kick
+Ven en_source 0 {vdd}
 Ren en_source en 1k
 Vdivrst divrst_source 0 PWL(0 0 {div_release} 0 {div_release+30p} {vdd})
 Rdivrst divrst_source rst_n 1k

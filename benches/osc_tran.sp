@@ -71,6 +71,8 @@ Rprop propdrive prop 1k
 
 * tank
 Xcoil ta tb ct 0 coil
+Xwta ta 0 cparasitic c=4f ; tank bus as in spilc_core
+Xwtb tb 0 cparasitic c=4f ; tank bus as in spilc_core
 Xcore ta tb vb vdda 0 osc_core
 Xcoarse ta tb c5 c4 c3 c2 c1 c0 vdd 0 coarse_bank
 Xfine ta tb f5 f4 f3 f2 f1 f0 prop c5 c4 c3 vdd 0 fine_bank

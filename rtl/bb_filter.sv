@@ -10,6 +10,7 @@ module bb_filter #(
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,
+    input  logic        pull_in,
     input  logic        track,
     input  logic        decision,
     output logic [13:0] integral,
@@ -22,11 +23,15 @@ module bb_filter #(
     // Integral in 1/256 code, rails at codes 0 and 63
     localparam int INTEGRAL_MAXIMUM = 63 * 256;
     localparam int ACQUIRE_STEP     = 32;
+    localparam int PULL_IN_STEP     = 8;
     localparam int TRACK_STEP       = 4;
     localparam int ACQUIRE_KICK     = 8;
+    localparam int PULL_IN_KICK     = 1;
 
     int          integral_sum;
     int          acquire_sum;
+    int          step;
+    int          kick;
     logic [13:0] integral_next;
     logic [8:0]  sigma_delta_sum;
     logic [7:0]  sigma_delta;
@@ -43,10 +48,10 @@ module bb_filter #(
     // decision 1 means div came before ref: the oscillator is fast and needs
     // more capacitance, so the fine code goes up.
     always_comb begin
-        if (track) integral_sum = decision ? int'(integral) + TRACK_STEP
-                                           : int'(integral) - TRACK_STEP;
-        else       integral_sum = decision ? int'(integral) + ACQUIRE_STEP
-                                           : int'(integral) - ACQUIRE_STEP;
+        if (track)        step = TRACK_STEP;
+        else if (pull_in) step = PULL_IN_STEP;
+        else              step = ACQUIRE_STEP;
+        integral_sum = decision ? int'(integral) + step : int'(integral) - step;
 
         if (integral_sum < 0)                     integral_next = '0;
         else if (integral_sum > INTEGRAL_MAXIMUM) integral_next = 14'(INTEGRAL_MAXIMUM);
@@ -54,12 +59,14 @@ module bb_filter #(
     end
 
     // Form the fine code
-    // Track adds the carry of a first-order sigma-delta on the fraction. The
-    // integral never exceeds 63.0, so the carry cannot push fine past 63.
+    // Both modes add the carry of a first-order sigma-delta on the fraction,
+    // so the integral carries no truncation bias into track. The integral
+    // never exceeds 63.0, so the carry cannot push fine past 63.
     always_comb begin
         sigma_delta_sum = {1'b0, sigma_delta} + {1'b0, next_fraction};
-        acquire_sum = decision ? int'(next_code) + ACQUIRE_KICK
-                               : int'(next_code) - ACQUIRE_KICK;
+        kick = pull_in ? PULL_IN_KICK : ACQUIRE_KICK;
+        acquire_sum = decision ? int'(next_code) + int'(carry) + kick
+                               : int'(next_code) + int'(carry) - kick;
 
         if (track)                 fine_next = next_code + 6'(carry);
         else if (acquire_sum < 0)  fine_next = '0;
@@ -76,7 +83,7 @@ module bb_filter #(
             prop        <= PRESET_PROP;
         end else begin
             integral <= integral_next;
-            if (track) sigma_delta <= sigma_delta_sum[7:0];
+            sigma_delta <= sigma_delta_sum[7:0];
             fine <= fine_next;
             prop <= track & decision;
         end

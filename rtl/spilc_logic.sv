@@ -8,6 +8,7 @@ module spilc_logic #(
     parameter logic [7:0]  PRESET_SIGMA_DELTA     = 8'd0,
     parameter logic [5:0]  PRESET_FINE            = PRESET_INTEGRAL[13:8],
     parameter logic        PRESET_PROP            = 1'b0,
+    parameter logic        PRESET_PULL_IN         = 1'b0,
     parameter logic        PRESET_TRACK           = 1'b0,
     parameter logic [3:0]  PRESET_ACQUIRE_CHANGES = 4'd0,
     parameter logic        PRESET_LOCKED          = 1'b0,
@@ -37,6 +38,7 @@ module spilc_logic #(
     logic       rail_low;
     logic       rail_high;
     logic [3:0] acquire_changes;
+    logic       pull_in;
 
     // Hold coarse at its preset
     assign coarse = PRESET_COARSE;
@@ -60,6 +62,7 @@ module spilc_logic #(
     ) filter (
         .ref_clk   (ref_clk),
         .rst_n     (rst_n),
+        .pull_in   (pull_in),
         .track     (track),
         .decision  (decision),
         .integral  (integral),
@@ -89,16 +92,23 @@ module spilc_logic #(
         .locked           (locked)
     );
 
-    // Switch from acquire to track
-    // Sixteen sign changes of the decision mean the acquisition has crossed
-    // lock often enough for the slow integral gain.
+    // Shift gears from acquire through pull-in to track
+    // Sixteen sign changes in a gear mean the loop has crossed lock often
+    // enough for the next gear's slower gains. The pull-in gear keeps the
+    // handoff to track inside the quarter code that prop can correct, because
+    // a noiseless bang-bang loop with a larger error stays in a wide limit
+    // cycle.
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
+            pull_in         <= PRESET_PULL_IN;
             track           <= PRESET_TRACK;
             acquire_changes <= PRESET_ACQUIRE_CHANGES;
         end else if (!track && decision_changed) begin
             acquire_changes <= acquire_changes + 4'd1;
-            if (acquire_changes == 4'd15) track <= 1'b1;
+            if (acquire_changes == 4'd15) begin
+                pull_in <= !pull_in;
+                track   <= pull_in;
+            end
         end
     end
 

@@ -21,6 +21,7 @@ STEP_AFTER = 10
 FINE_START_OFFSET = 4
 PHASE_START_ERROR = 150e-12
 SETTLE_CYCLES = 700
+SETTLE_STEP = 20e-12
 RECORD_CYCLES = 40
 RTL = ["early_capture.sv", "bb_filter.sv", "lock_detect.sv", "spilc_logic.sv", "spilc_cosim.sv"]
 LOGIC_BITS = ["ref_d", "early_d", "locked_d", "track_d", "prop_d"]
@@ -113,7 +114,7 @@ def settle_behavioural(setup, fit, fine_start):
     tstop = ref_delay + SETTLE_CYCLES * T_REF + 1e-9
     params = {"f_fit": fit["frequency"], "code_fit": fit["code"], "slope": fit["slope"],
               "prop_codes": fit["prop_codes"], "phase_start": phase_start, "ref_delay": ref_delay,
-              "tmax": 5e-12, "tstop": tstop, "tsave": tstop - RECORD_CYCLES * T_REF}
+              "tmax": SETTLE_STEP, "tstop": tstop, "tsave": 0.0}
     presets = {"PRESET_COARSE": fit["band"], "PRESET_INTEGRAL": fine_start * 256}
     folder = setup.prepare("settle", "loop_settle.sp", params)
     compile_logic(folder, presets)
@@ -133,10 +134,11 @@ def settle_behavioural(setup, fit, fine_start):
     track_cycle = int(np.argmax(cycles["track"] == 1)) if np.any(cycles["track"] == 1) else -1
 
     # Phase at the end
-    time, columns = measure.read_wrdata(folder / "settle.txt", ["ref", "div", "early", "fine_code", "prop"])
+    time, columns = measure.read_wrdata(folder / "settle.txt", ["ref", "div"])
     level = setup.vdd / 2
-    errors = measure.phase_errors(measure.crossings(time, columns["ref"], level, "rise"),
-                                  measure.crossings(time, columns["div"], level, "rise"))
+    recent = time > tstop - RECORD_CYCLES * T_REF
+    errors = measure.phase_errors(measure.crossings(time[recent], columns["ref"][recent], level, "rise"),
+                                  measure.crossings(time[recent], columns["div"][recent], level, "rise"))
     early_histories = histories["early_d"]
     last_early = int(measure.value_at(early_histories, [ref_rise[-1] + 4e-9])[0])
     state = {"integral": int(cycles["integral"][-1]), "track": int(cycles["track"][-1]),

@@ -150,7 +150,7 @@ def test_divider_presets(compiled, at_lock, lost):
 
 
 @pytest.mark.parametrize("changes", [0, 14])
-def test_track_follows_16_sign_changes(compiled, changes):
+def test_gears_shift_after_16_sign_changes_each(compiled, changes):
     simulate(compiled({"PRESET_ACQUIRE_CHANGES": changes}), "mode_switch")
 
 

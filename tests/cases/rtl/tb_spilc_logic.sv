@@ -8,6 +8,7 @@ module tb_spilc_logic #(
     parameter logic [7:0]  PRESET_SIGMA_DELTA     = 8'd0,
     parameter logic [5:0]  PRESET_FINE            = PRESET_INTEGRAL[13:8],
     parameter logic        PRESET_PROP            = 1'b0,
+    parameter logic        PRESET_PULL_IN         = 1'b0,
     parameter logic        PRESET_TRACK           = 1'b0,
     parameter logic [3:0]  PRESET_ACQUIRE_CHANGES = 4'd0,
     parameter logic        PRESET_LOCKED          = 1'b0,
@@ -63,6 +64,7 @@ module tb_spilc_logic #(
         .PRESET_SIGMA_DELTA     (PRESET_SIGMA_DELTA),
         .PRESET_FINE            (PRESET_FINE),
         .PRESET_PROP            (PRESET_PROP),
+        .PRESET_PULL_IN         (PRESET_PULL_IN),
         .PRESET_TRACK           (PRESET_TRACK),
         .PRESET_ACQUIRE_CHANGES (PRESET_ACQUIRE_CHANGES),
         .PRESET_LOCKED          (PRESET_LOCKED),
@@ -105,13 +107,13 @@ module tb_spilc_logic #(
         if (sum < 0) sum = 0;
         if (sum > INTEGRAL_MAXIMUM) sum = INTEGRAL_MAXIMUM;
         model_integral = sum;
+        code = model_sigma_delta + sum % 256;
+        model_sigma_delta = code % 256;
         if (model_track) begin
-            code = model_sigma_delta + sum % 256;
             model_fine = sum / 256 + code / 256;
-            model_sigma_delta = code % 256;
             model_prop = e;
         end else begin
-            code = sum / 256 + (e ? 8 : -8);
+            code = sum / 256 + code / 256 + (e ? 8 : -8);
             model_fine = code < 0 ? 0 : code > 63 ? 63 : code;
             model_prop = 0;
         end
@@ -166,13 +168,13 @@ module tb_spilc_logic #(
         logic [5:0] earlier;
         repeat (9) step(1'b1);
         earlier = fine;
-        repeat (8) step(1'b1);
-        $display("sign: early held at 1 moves fine from %0d to %0d in 8 cycles", earlier, fine);
+        repeat (16) step(1'b1);
+        $display("sign: early held at 1 moves fine from %0d to %0d in 16 cycles", earlier, fine);
         check(fine > earlier, "fine did not rise with early held at 1");
         repeat (2) step(1'b0);
         earlier = fine;
-        repeat (8) step(1'b0);
-        $display("sign: early held at 0 moves fine from %0d to %0d in 8 cycles", earlier, fine);
+        repeat (16) step(1'b0);
+        $display("sign: early held at 0 moves fine from %0d to %0d in 16 cycles", earlier, fine);
         check(fine < earlier, "fine did not fall with early held at 0");
     endtask
 
@@ -215,12 +217,12 @@ module tb_spilc_logic #(
         $display("acquire_gains: 24 early decisions move the integral %0d -> %0d, fine %0d",
                  start, integral, fine);
         check(int'(integral) == start + 24 * 32, "integral step is not 1/8 code");
-        check(int'(fine) == (start + 24 * 32) / 256 + 8, "fine is not the integral + 8");
+        check(int'(fine) - (start + 24 * 32) / 256 == 8 || int'(fine) - (start + 24 * 32) / 256 == 9, "fine is not the integral + 8 with its carry");
         step(1'b0);
         step(1'b0);
         $display("acquire_gains: the first late decision gives integral %0d, fine %0d", integral, fine);
         check(int'(integral) == start + 24 * 32, "integral step down is not 1/8 code");
-        check(int'(fine) == (start + 24 * 32) / 256 - 8, "fine is not the integral - 8");
+        check((start + 24 * 32) / 256 - int'(fine) == 7 || (start + 24 * 32) / 256 - int'(fine) == 8, "fine is not the integral - 8 with its carry");
         repeat (40) step(1'b0);
         pattern(3, 36);
         check(!track, "mode left acquire during the case");
@@ -338,11 +340,13 @@ module tb_spilc_logic #(
 
     task automatic case_mode_switch;
         int needed;
-        needed = 16 - int'(PRESET_ACQUIRE_CHANGES);
-        for (int i = 0; i < 48; i++) begin
+        needed = 32 - int'(PRESET_ACQUIRE_CHANGES);
+        for (int i = 0; i < 80; i++) begin
             step((i / 2) % 2 == 1);
             check(track == (acted_changes >= needed),
                   $sformatf("track %0d after %0d sign changes", track, acted_changes));
+            check(dut.pull_in == (acted_changes >= needed - 16 && acted_changes < needed),
+                  $sformatf("pull-in %0d after %0d sign changes", dut.pull_in, acted_changes));
         end
         $display("mode_switch: track %0d after %0d sign changes, %0d needed", track, acted_changes, needed);
         check(track, "no switch to track");
