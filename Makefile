@@ -1,5 +1,8 @@
 # spilc build and verification
 
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 CORNER ?= typ
 PYTHON ?= python3
 SIGNOFF ?= signoff
@@ -27,8 +30,11 @@ blocks loop detector:
 
 # Settle the whole transistor loop from preset codes
 settle:
-	$(PYTHON) scripts/bench.py settle --corner $(CORNER) --folder build/settle/$(CORNER)
-	$(PYTHON) scripts/record_settle.py build/settle/$(CORNER) runs/settle_$(CORNER)
+	mkdir -p runs
+	$(PYTHON) scripts/bench.py settle --corner $(CORNER) --folder build/settle/$(CORNER) \
+		2>&1 | tee runs/settle_$(CORNER).log
+	cp build/settle/$(CORNER)/settle.json runs/settle_$(CORNER).json
+	$(PYTHON) scripts/plot_settle.py runs/settle_$(CORNER).json runs/settle_$(CORNER).png
 
 ci:
 	bash .ci/run

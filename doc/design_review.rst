@@ -27,7 +27,7 @@ First review of the plan
        is AC-coupled from the tank.
      - ``cml_chain`` bench at slow and fast, 3.5 and 4.6 GHz, printing the least npn
        Vce.
-     - STATUS1
+     - covered at typ, slow, fast and two crossings by the block's own runs; not yet a row
    * - 2
      - An unmatched reference buffer and sampler aperture put 70 to 150 ps between
        ref and div in lock.
@@ -35,7 +35,7 @@ First review of the plan
      - Identical input buffers on ref and div, and a replica of the aperture delay on
        div.
      - ``static_phase_error`` row at every corner.
-     - STATUS2
+     - open: the row is printed by ``loop``
    * - 3
      - With a proportional step of one code and 0.84 ps of detector noise the
        linearised bandwidth is 15 MHz, over 12.5 MHz.
@@ -43,7 +43,7 @@ First review of the plan
      - A quarter-code proportional unit in the tracking groups and a first-order
        sigma-delta on the integral's fraction.
      - ``bandwidth`` row (model), ``deterministic_jitter`` row (transistors).
-     - STATUS3
+     - open: the model is not built yet
    * - 4
      - With one cycle of latency the decisions in lock come in runs of two to four, so
        a detector that waits for alternation never declares lock.
@@ -51,7 +51,7 @@ First review of the plan
      - Lock when the integral stays within one code for 256 cycles and the decision
        changes sign at least once in every 16.
      - ``tests/test_rtl.py`` with decision patterns of period 4, 6 and 8; lock rows.
-     - STATUS4
+     - covered by ``tests/test_rtl.py``; lock rows open
    * - 5
      - ``early`` changes 250 to 400 ps after ref, inside the capture flop's window at
        the end of the clock tree.
@@ -59,7 +59,7 @@ First review of the plan
      - Capture ``early`` on the falling edge of ref, one cycle of latency.
      - ``transistor_correction`` and ``model_agreement`` rows at slow and fast; the
        flow's setup and hold on that path.
-     - STATUS5
+     - built; rows and flow open
    * - 6
      - A binary coarse search leaves up to 0.37 % on one side, which the fine range
        cannot reach from the middle code, and fail is never raised.
@@ -67,7 +67,7 @@ First review of the plan
      - Search coarse at fine 12, clamp the integral, fail when the count after the fine
        search is more than two counts off.
      - Logic bench case sweeping the target over 16 places in a band.
-     - STATUS6
+     - open: the searches are not built yet
    * - 7
      - A stopped divider samples as exactly on frequency, because div8 passes exactly 8
        states a reference cycle.
@@ -75,7 +75,7 @@ First review of the plan
      - Sample div8 on both reference edges. A watchdog repeats the search once, then
        sets fail.
      - Logic bench cases with a dead divider and a dead oscillator.
-     - STATUS7
+     - open: the searches are not built yet
    * - 8
      - One planted step in ten transistor cycles cannot give the sign and agreement
        figures together with the jitter and static error.
@@ -84,14 +84,14 @@ First review of the plan
        after cycle 10.
      - ``deterministic_jitter``, ``static_phase_error``, ``transistor_count`` and
        ``transistor_correction`` rows.
-     - STATUS8
+     - built in ``loop``
    * - 9
      - A new binary search after a loss of lock moves clk_out by 4 to 6 % for 2 us.
      - risk
      - Keep the coarse code and repeat only the fine search; step coarse by one only
        when that search ends on a rail.
      - Logic bench case of a loss of lock at a band edge.
-     - STATUS9
+     - open: the sequencer is not built yet
    * - 10
      - Trap at 50 steps a cycle runs the oscillator 0.13 % slow, so codes fitted there
        start the transistor run 12 codes off lock.
@@ -99,14 +99,14 @@ First review of the plan
      - Fit the start codes and the behavioural oscillator with transients at the
        transistor run's own step, and correct range figures for trap's error.
      - ``loop`` bench prints fitted against transistor frequency; range rows.
-     - STATUS10
+     - built: ``loop`` prints ``fit_error_ppm``, ``blocks`` corrects for trap
    * - 11
      - Oscillator transients, ISF kicks and noise take about 28 CPU-min a corner.
      - risk
      - Band frequencies from the tank admittance, calibrated by transients at three
        bands. Parallel workers.
      - Each bench's CPU time in ``runs/``.
-     - STATUS11
+     - built; CPU time in ``runs/``
 
 Second review of the plan
 -------------------------
@@ -130,7 +130,7 @@ Second review of the plan
        divider state sampled by ref slips by more than one count, or when the
        integral stays clamped at a rail.
      - ``tests/test_rtl.py`` (40 equal decisions keep lock, a two-count slip loses it).
-     - STATUSR1
+     - fixed in ``lock_detect``, covered by ``tests/test_rtl.py``
    * - R2
      - The static phase error row taken from a nominal transistor run leaves out the
        detector's 3-sigma offset, which is measured only in another bench.
@@ -139,7 +139,7 @@ Second review of the plan
        the measured error, and the detector's mismatch run also holds at slow and
        fast (project row ``detector_offset_extremes``).
      - ``static_phase_error`` and ``detector_offset_extremes`` rows.
-     - STATUSR2
+     - fixed in ``loop`` and the project row
    * - R3
      - Fine gain taken from codes 0 and 63 alone hides a wrong or reversed step at a
        major carry and two exchanged bits.
@@ -147,7 +147,7 @@ Second review of the plan
      - The ``blocks`` bench measures each fine bit's weight in every band and reports
        the least and greatest of all 63 steps.
      - ``fine_gain_low`` and ``fine_gain_high`` rows.
-     - STATUSR3
+     - fixed in ``blocks``
    * - R4
      - Ten equal decisions after a 15 ps step correct only 2.7 ps, so the phase error
        never crosses zero and a model with no loop gain agrees within 20 %.
@@ -156,7 +156,7 @@ Second review of the plan
        gains after the step), as a share of the correction made, from identical logic
        states.
      - ``model_agreement`` row.
-     - STATUSR4
+     - open: the model is not built yet; the rule is kept for it
    * - R5
      - Leaving out the small quarter units of the coarse groups makes the
        proportional step fall by 31 % from coarse code 0 to 63.
@@ -164,4 +164,4 @@ Second review of the plan
      - Proportional units in the base group and the groups of coarse bits 4 and 5;
        half of bit 3's share is folded into the base unit.
      - Project rows ``prop_step_low`` and ``prop_step_high`` over every band.
-     - STATUSR5
+     - fixed in ``fine_bank``, rows met at typical

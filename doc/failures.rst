@@ -30,6 +30,32 @@ Thin-oxide limit in the coarse bank at fast
    now holds the node at 0.7 of the swing, and the worst figure is 1.27 V
    (``osc_tran``, fast).
 
+Fine bank
+---------
+
+Switch on-resistance ate the small steps
+   With minimum-width switches the on-resistance took about 3(wRC)^2 off each unit, so
+   the mean step was 13 % low and the major carry 38 % high. Each switch is now sized
+   so that every unit loses the same 1 % to its resistance, and Cb is solved for the
+   on-resistance and the squared off-capacitance terms (``fine_step``, every corner).
+
+Pull-up devices loaded the switch nodes
+   A 1 um long pull-up showed its channel capacitance at the operating point and cost
+   6 % of the step, and a pull-up from a 0.95 V rail saw 1.51 V at fast once a switch
+   opened. Released nodes are now clamped from below by short devices on low rails.
+
+Clamp rail sagged on a mass release
+   The clamps drew their charge from the replica rail, which sagged when many nodes
+   were released at once. The clamp drains now take their charge from a separate
+   follower rail.
+
+Fine bank sized for the planned tank
+   The bank was first sized for the planned 1.10 pF tank, and the fine step read 104 to
+   107 ppm of frequency a code. Its design constants were set from the ``blocks`` bench
+   at typical (tank 1.081 pF at coarse 0, coarse unit 7.87 fF), and the coarse bank's
+   fixed capacitor was enlarged by the 106 fF that the bank presents less than planned.
+   The steps then read 96.5 to 104.6 ppm at typical, slow and fast.
+
 CML divider, buffer and bias
 ----------------------------
 
@@ -83,3 +109,28 @@ RC replica too sensitive to mismatch
 Long-length replica drifted with temperature
    A replica inverter of 0.2 um length gave a sigma of 1.34 ps but drifted to -5.7 ps
    at ff, 125 °C and 1.14 V. The replica now uses minimum length, like the sampler.
+
+Closed loop
+-----------
+
+Bias cell off for the first 260 ns
+   The first transistor loop run ramped the bias enable at time zero, and the bias
+   cell's start-up takes 180 to 350 ns, so the oscillator had no tail current and the
+   dividers counted noise. The loop deck now enables the bias from the operating point.
+
+Truncation bias in the acquire gear
+   The acquire gear used the integer part of the integral, so the integral settled half
+   a code above the lock code and handed that error to track. Both gears now add the
+   sigma-delta carry of the fraction.
+
+Wide limit cycle after the handoff to track
+   In the noiseless behavioural loop, track started with up to 0.7 code of frequency
+   error and 10 ps of phase error, more than the quarter-code prop can turn round. The
+   loop then stayed in a limit cycle of 80 to 100 cycles with runs of 40 to 50 equal
+   decisions, and lock was never declared. A pull-in gear (one code of kick, 1/32 code
+   of integral step) now sits between acquire and track.
+
+Reference edge placed late
+   The transistor run placed the reference source's edge at the divider's edge time, so
+   the pin crossed 18 ps later (half the 30 ps edge and the source resistance). The
+   source edge now leads by that delay.

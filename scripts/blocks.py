@@ -77,7 +77,19 @@ def blocks(setup):
     say(f"tank .ac in {len(BANDS)} bands, {len(STATES)} code states each")
     jobs = [(f"bands{first:02d}", "band_ac.sp", {"coarse": first, "bands": BANDS_PER_RUN})
             for first in BANDS[::BANDS_PER_RUN]]
+    jobs += [("cml_chain", "cml_chain.sp", {"fin": 4.0e9, "ampl": 0.45}),
+             ("divider", "divider.sp", {"fclk": 2.0e9})]
     runs = simulate_many(setup, jobs)
+
+    # Divider chain delays for the loop's fit
+    chain, divider = runs["cml_chain"][1], runs["divider"][1]
+    if chain["div_ok"] != 1 or divider["div_ok"] != 1:
+        raise measure.MeasureError(f"a divider failed: cml_chain div_ok {chain['div_ok']}, "
+                                   f"divider div_ok {divider['div_ok']}")
+    for name in ("t_delay_ps", "duty_pct", "vce_min_v", "i_vdda_ma", "i_vdd_ma"):
+        figure(f"cml_chain_{name}", chain[name])
+    for name in ("t_clk_to_div_ps", "i_vdd_ma"):
+        figure(f"divider_{name}", divider[name])
     f_ac = {band: resonances(runs[f"bands{band - band % BANDS_PER_RUN:02d}"][1], band) for band in BANDS}
 
     # Calibrate by transients at three bands

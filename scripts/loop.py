@@ -20,9 +20,11 @@ CYCLES = 20
 STEP_AFTER = 10
 FINE_START_OFFSET = 4
 PHASE_START_ERROR = 150e-12
-SETTLE_CYCLES = 700
-SETTLE_STEP = 20e-12
+SETTLE_CYCLES = 600
+SETTLE_STEP = 50e-12
 RECORD_CYCLES = 40
+# Half the reference source's 30 ps edge plus its 100 ohm into the detector pin
+REF_PIN_DELAY = 18e-12
 RTL = ["early_capture.sv", "bb_filter.sv", "lock_detect.sv", "spilc_logic.sv", "spilc_cosim.sv"]
 LOGIC_BITS = ["ref_d", "early_d", "locked_d", "track_d", "prop_d"]
 FINE_BITS = [f"f{bit}_d" for bit in range(5, -1, -1)]
@@ -168,7 +170,7 @@ def write_transistor_run(setup, name, fit, presets, ref_edges, tstop, tsave):
     params = {"tmax": fit["step"], "tstop": tstop, "tsave": tsave, "ta_start": 0.3, "div_release": 0.6e-9}
     folder = setup.prepare(name, "loop_tran.sp", params, extra=["spice/spilc_core.sp"])
     deck = (folder / "loop_tran.sp").read_text()
-    deck = deck.replace("PWL(ref_wave)", f"PWL({reference_wave(ref_edges, setup.vdd)})")
+    deck = deck.replace("Vref ref_source 0 PWL(ref_wave)", f"Vref ref_source 0 PWL({reference_wave(ref_edges, setup.vdd)})")
     (folder / "loop_tran.sp").write_text(deck)
     compile_logic(folder, presets)
     return folder
@@ -207,7 +209,7 @@ def run_transistors(setup, fit, state, cycles, step_after, phase_step, name="tra
     say(f"divider's second edge at {start * 1e9:.4f} ns, state {div_state:04b}")
 
     # Run aligned to the settled phase error, with the phase step
-    first_ref = start - state["phase_error"]
+    first_ref = start - state["phase_error"] - REF_PIN_DELAY
     edges = [first_ref + k * T_REF + (phase_step if k >= step_after else 0.0) for k in range(cycles + 1)]
     tstop = edges[-1] + 0.5e-9
     presets = transistor_presets(fit, state, div_state)
@@ -297,14 +299,37 @@ def loop(setup):
     figure("loop_cpu_s", cpu_seconds())
 
 
+SETTLE_TRANSISTOR_CYCLES = 30
+SETTLE_FINE_OFFSET = 3
+SETTLE_PHASE_ERROR = 60e-12
+
+
 def settle(setup):
-    """Whole transistor deck from preset codes with a phase error, until the loop settles."""
+    """Whole transistor deck from preset codes with a phase error, in the acquire gear."""
     band = choose_band(setup)
     fit = fit_oscillator(setup, band)
-    fine_start = int(round(code_for(fit, F_TARGET))) + FINE_START_OFFSET
+    fine_start = int(round(code_for(fit, F_TARGET))) + SETTLE_FINE_OFFSET
     state = {"integral": fine_start * 256, "track": 0, "locked": 0, "early": 0,
-             "phase_error": -PHASE_START_ERROR}
-    cycles = int(setup.settle_cycles) if hasattr(setup, "settle_cycles") else 400
-    folder, edges = run_transistors(setup, fit, state, cycles, cycles + 1, 0.0, name="settle")
-    shutil.copy(folder / "logic.vcd", setup.folder / "settle_logic.vcd")
-    say(f"settling run in {folder}")
+             "phase_error": SETTLE_PHASE_ERROR}
+    cycles = SETTLE_TRANSISTOR_CYCLES
+    say(f"transistor settling from fine {fine_start}, div {SETTLE_PHASE_ERROR * 1e12:.0f} ps late, {cycles} cycles")
+    folder, _ = run_transistors(setup, fit, state, cycles, cycles + 1, 0.0, name="settle")
+    level = setup.vdd / 2
+    time, columns = measure.read_wrdata(folder / "loop.txt", LOOP_COLUMNS)
+    histories = measure.read_vcd(folder / "logic.vcd", ["ref_d", "early_d", "locked_d", "track_d", "prop_d"]
+                                 + FINE_BITS + INTEGRAL_BITS)
+    ref_paired, div_paired = measure.pair_edges(measure.crossings(time, columns["ref"], level, "rise"),
+                                                measure.crossings(time, columns["div"], level, "rise"))
+    errors = (div_paired - ref_paired) * 1e12
+    counts = measure.period_counts(measure.crossings(time, columns["osc"], 0.0, "rise"), div_paired)
+    logic = logic_cycles(histories, ref_paired)
+    record = {"corner": setup.corner, "band": band, "fine_start": fine_start, "fit": fit,
+              "phase_error_ps": errors.tolist(), "fine": logic["fine"].tolist(),
+              "integral": (logic["integral"] / 256).tolist(), "counts": counts.tolist(),
+              "cpu_s": cpu_seconds()}
+    (setup.folder / "settle.json").write_text(json.dumps(record, indent=1))
+    say(f"phase errors (ps) {np.round(errors, 1).tolist()}")
+    say(f"fine codes {logic['fine'].tolist()}")
+    figure("settle_count_errors", measure.count_errors(counts, RATIO))
+    figure("settle_final_phase_error_ps", errors[-1])
+    figure("settle_cpu_s", cpu_seconds())

@@ -143,9 +143,11 @@ def read_wrdata(path, names, single_scale=None):
     return time, values
 
 
-def parse_figures(log_text, required=(), source="ngspice log"):
+def parse_figures(log_text, required=(), source="ngspice log", may_fail=()):
     figures = {}
     problems = []
+    searched = re.compile(r"\bmeas(?:ure)?\s+(?:tran|ac|dc|op|noise)?\s*(" + "|".join(map(re.escape, may_fail)) + r")\s",
+                          re.IGNORECASE) if may_fail else None
     for number, line in enumerate(log_text.splitlines(), start=1):
         text = line.strip()
 
@@ -165,8 +167,10 @@ def parse_figures(log_text, required=(), source="ngspice log"):
                 problems.append(f"line {number}: {name} = {value} is not finite")
             continue
 
-        # Catch ngspice failures
+        # Catch ngspice failures, except a searching measure's expected misses
         lower = text.lower()
+        if searched and searched.search(text):
+            continue
         failed = ERROR_START.match(text) or MEAS_FAILED.match(text)
         if failed or any(error in lower for error in ERROR_TEXTS):
             problems.append(f"line {number}: {text[:120]}")

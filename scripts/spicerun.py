@@ -110,6 +110,10 @@ def run_parameters(params):
     return "\n".join(lines) + "\n"
 
 
+# Measures that search for the end of an edge list and are expected to miss
+SEARCHES = {"cml_chain.sp": ["tk"]}
+
+
 def ngspice(folder, deck):
     """Run one deck in its folder; the figures it printed, or MeasureError."""
     log = folder / "ngspice.log"
@@ -121,7 +125,7 @@ def ngspice(folder, deck):
         tail = "\n".join(text.splitlines()[-15:])
         raise measure.MeasureError(f"ngspice exited with {result.returncode} in {folder}:\n{tail}")
     try:
-        return measure.parse_figures(text)
+        return measure.parse_figures(text, may_fail=SEARCHES.get(deck, ()))
     except measure.MeasureError as error:
         raise measure.MeasureError(f"{folder}: {error}") from None
 

@@ -2,21 +2,20 @@
 .subckt bbpd ref div early vdd vss
 
 * buffer ref to the sampler clock
-XPr1 ra ref vdd vdd sg13_lv_pmos w=7.69u l=0.2u ng=4 as=2.038p ad=1.461p ps=13.65u pd=9.21u ; long and wide against delay mismatch
-XNr1 ra ref vss vss sg13_lv_nmos w=4.62u l=0.2u ng=2 as=1.571p ad=0.8778p ps=10.6u pd=5.38u ; long and wide against delay mismatch
+XPr1 ra ref vdd vdd sg13_lv_pmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; weak, only restores ra between edges
+XNr1 ra ref vss vss sg13_lv_nmos w=20u l=0.2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; low threshold offsets the slow-edge delay, long against mismatch
 XPr2 clk ra vdd vdd sg13_lv_pmos w=11u l=0.13u ng=4 as=2.915p ad=2.09p ps=18.62u pd=12.52u ; fast clock edge, its length mismatch moves the offset most
-XNr2 clk ra vss vss sg13_lv_nmos w=7u l=0.13u ng=4 as=1.855p ad=1.33p ps=12.62u pd=8.52u ; fast clock edge, its length mismatch moves the offset most
+XNr2 clk ra vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; weak, high threshold offsets the slow ra edge
 
 * buffer div as ref is, with the replica between the stages
 * The replica inverts div, so XNd2 drives dn and the complement drives dp.
-XPd1 da div vdd vdd sg13_lv_pmos w=7.69u l=0.2u ng=4 as=2.038p ad=1.461p ps=13.65u pd=9.21u ; copy of XPr1
-XNd1 da div vss vss sg13_lv_nmos w=4.62u l=0.2u ng=2 as=1.571p ad=0.8778p ps=10.6u pd=5.38u ; copy of XNr1
-XPx xa da vdd vdd sg13_lv_pmos w=5.75u l=0.13u ng=2 as=1.955p ad=1.093p ps=12.86u pd=6.51u ; delay equals the sampler aperture, minimum length to track it
-XNx xa da vss vss sg13_lv_nmos w=3.6u l=0.13u ng=2 as=1.224p ad=0.684p ps=8.56u pd=4.36u ; delay equals the sampler aperture, minimum length to track it
-XNxd vss da vss vss sg13_lv_nmos w=3.36u l=0.13u ng=2 as=1.142p ad=0.6384p ps=8.08u pd=4.12u ; tops da up to the XNr2 and XPr2 gate load on ra
-XPxd vdd da vdd vdd sg13_lv_pmos w=5.29u l=0.13u ng=2 as=1.799p ad=1.005p ps=11.94u pd=6.05u ; tops da up to the XNr2 and XPr2 gate load on ra
-XPd2 dn xa vdd vdd sg13_lv_pmos w=11u l=0.13u ng=4 as=2.915p ad=2.09p ps=18.62u pd=12.52u ; copy of XPr2
-XNd2 dn xa vss vss sg13_lv_nmos w=7u l=0.13u ng=4 as=1.855p ad=1.33p ps=12.62u pd=8.52u ; copy of XNr2
+XPd1 da div vdd vdd sg13_lv_pmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; copy of XPr1
+XNd1 da div vss vss sg13_lv_nmos w=20u l=0.2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; copy of XNr1
+XPx xa da vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; delay equals the sampler aperture, minimum length to track it
+XPxd vdd da vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u ; tops da up to the XPr2 gate load on ra
+XNx xa da vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; copy of XNr2
+XPd2 dn xa vdd vdd sg13_lv_pmos w=11u l=0.13u ng=4 as=2.915p ad=2.09p ps=18.62u pd=12.52u ; its load on xa trims the offset to zero
+XNd2 dn xa vss vss sg13_lv_nmos w=7u l=0.13u ng=4 as=1.855p ad=1.33p ps=12.62u pd=8.52u ; pulls dn down on the div edge
 
 * invert dn for the complement
 XPc dp dn vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u ; drives the XN1 gate alone
@@ -30,9 +29,11 @@ XNri2 vss rc vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u p
 
 * copy the sampler clock load onto dn
 XNdt vss dn vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; copy of the tail gate
+XNdb vss dn vss vss sg13_lv_nmos w=0.6u l=1u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u ; copy of the two bypass gates
 XPdr vdd dn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; copy of the four reset gates
 
 * sample dp against dn, dp high sets early
+* The bypass pair keeps the latch regenerating after div swaps the inputs.
 XNt cs clk vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; tail, pulls cs down within the clock edge
 XN1 x1 dp cs vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u ; input pair, 6 mV sigma Vt
 XN2 x2 dn cs vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u ; input pair, 6 mV sigma Vt
@@ -40,14 +41,21 @@ XN3 on op x1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=
 XN4 op on x2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; regenerates within 120 ps
 XP3 on op vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; regenerates within 120 ps
 XP4 op on vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; regenerates within 120 ps
+XNb1 x1 clk cs vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak and long, keeps a pull-down when the inputs swap
+XNb2 x2 clk cs vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak and long, keeps a pull-down when the inputs swap
 XPs1 on clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; reset in 4 ns, small clock load
 XPs2 op clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; reset in 4 ns, small clock load
 XPs3 x1 clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; reset in 4 ns, small clock load
 XPs4 x2 clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; reset in 4 ns, small clock load
 
-* hold the decision in a NAND latch
-Xs sq on sqb vdd vss sg13g2_nand2_1
-Xr sqb op sq vdd vss sg13g2_nand2_1
+* buffer the sampler outputs from the latch
+* The latch gates loaded on and op by its own state, so the last decision biased the next.
+Xbn sn on vdd vss sg13g2_inv_1
+Xbp sp op vdd vss sg13g2_inv_1
+
+* hold the decision in a NOR latch
+Xs sqb sn sq vdd vss sg13g2_nor2_1
+Xr sq sp sqb vdd vss sg13g2_nor2_1
 
 * drive early, with a balancing dummy
 Xo early sqb vdd vss sg13g2_inv_1
@@ -67,4 +75,6 @@ Xw10 x2 vss cparasitic c=0.5f
 Xw11 on vss cparasitic c=1f
 Xw12 op vss cparasitic c=1f
 Xw13 eq vss cparasitic c=1f
+Xw14 sn vss cparasitic c=1f
+Xw15 sp vss cparasitic c=1f
 .ends bbpd

@@ -456,3 +456,15 @@ def test_vcd_missing_or_garbled():
         measure.read_vcd(CASES / "garbled.vcd", ["f0_d"])
     with pytest.raises(measure.MeasureError, match="before the first"):
         measure.value_at(measure.read_vcd(CASES / "logic.vcd", ["f0_d"])["f0_d"], [-1e-9])
+
+
+def test_searching_measure_may_fail_but_no_other():
+    log = ("Error: measure  tk  when(WHEN) : out of interval\n"
+           "meas tran tk when v(clk_out)=6.000000e-01 rise=2.100000e+01 failed!\n"
+           "div_ok = 1\n")
+    assert measure.parse_figures(log, may_fail=["tk"]) == {"div_ok": 1.0}
+    with pytest.raises(MeasureError, match="out of interval"):
+        measure.parse_figures(log)
+    other = log + "Error: measure  t_delay  when(WHEN) : out of interval\n"
+    with pytest.raises(MeasureError, match="t_delay"):
+        measure.parse_figures(other, may_fail=["tk"])
