@@ -35,7 +35,7 @@ First review of the plan
      - Identical input buffers on ref and div, and a replica of the aperture delay on
        div.
      - ``static_phase_error`` row at every corner.
-     - open: the row is printed by ``loop``
+     - open: ``loop`` prints the row, which misses it at typical and fast (14.5 and 16.1 ps)
    * - 3
      - With a proportional step of one code and 0.84 ps of detector noise the
        linearised bandwidth is 15 MHz, over 12.5 MHz.
@@ -84,7 +84,7 @@ First review of the plan
        after cycle 10.
      - ``deterministic_jitter``, ``static_phase_error``, ``transistor_count`` and
        ``transistor_correction`` rows.
-     - built in ``loop``
+     - built in ``loop``; count and sign rows met at typical and fast
    * - 9
      - A new binary search after a loss of lock moves clk_out by 4 to 6 % for 2 us.
      - risk
@@ -99,14 +99,14 @@ First review of the plan
      - Fit the start codes and the behavioural oscillator with transients at the
        transistor run's own step, and correct range figures for trap's error.
      - ``loop`` bench prints fitted against transistor frequency; range rows.
-     - built: ``loop`` prints ``fit_error_ppm``, ``blocks`` corrects for trap
+     - open: ``loop`` prints ``fit_error_ppm``, which reads 83 to 133 ppm, so the fit is not yet close enough
    * - 11
      - Oscillator transients, ISF kicks and noise take about 28 CPU-min a corner.
      - risk
      - Band frequencies from the tank admittance, calibrated by transients at three
        bands. Parallel workers.
      - Each bench's CPU time in ``runs/``.
-     - built; CPU time in ``runs/``
+     - open: CPU times in ``runs/`` are two to three times the budgets
 
 Second review of the plan
 -------------------------
@@ -139,7 +139,7 @@ Second review of the plan
        the measured error, and the detector's mismatch run also holds at slow and
        fast (project row ``detector_offset_extremes``).
      - ``static_phase_error`` and ``detector_offset_extremes`` rows.
-     - fixed in ``loop`` and the project row
+     - fixed in ``loop`` and the project row, which misses at slow (7.78 ps)
    * - R3
      - Fine gain taken from codes 0 and 63 alone hides a wrong or reversed step at a
        major carry and two exchanged bits.
@@ -164,4 +164,14 @@ Second review of the plan
      - Proportional units in the base group and the groups of coarse bits 4 and 5;
        half of bit 3's share is folded into the base unit.
      - Project rows ``prop_step_low`` and ``prop_step_high`` over every band.
-     - fixed in ``fine_bank``, rows met at typical
+     - fixed in ``fine_bank``, rows met at typical, slow and fast
+
+Changes since the review
+------------------------
+
+The bang-bang filter gained a pull-in gear between acquire and track (one code of kick,
+1/32 code of integral step), because the noiseless behavioural loop handed track more
+error than the quarter-code prop can turn round and stayed in a wide limit cycle. Both
+gears now add the sigma-delta carry, so the integral carries no truncation bias into
+track. These changes have not had a review of their own yet, and the lock time budget
+of the plan does not include the pull-in gear's cycles.

@@ -110,6 +110,22 @@ Long-length replica drifted with temperature
    A replica inverter of 0.2 um length gave a sigma of 1.34 ps but drifted to -5.7 ps
    at ff, 125 °C and 1.14 V. The replica now uses minimum length, like the sampler.
 
+Detector decision memory
+   In the behavioural loop the detector turned from late to early only when div led by
+   8.5 ps and back only at 4.6 ps, a memory of about 4 ps that held the loop in a wide
+   limit cycle. Near balance, div swapped the sampler's inputs while it regenerated, the
+   losing output floated near mid-rail, and the NAND latch loaded by the sampler kept
+   its last state. A weak clock-gated bypass now lets the sampler always finish, and
+   inverters isolate it from a NOR latch. ``detector_memory`` shows under 0.1 ps of
+   hysteresis at typical, slow and fast.
+
+Detector offset moves with the pin edge rate
+   The first buffer stage's delay grows as the pin edge slows, so an 80 ps div edge
+   against a 30 ps ref edge moved the offset by 12.4 ps. Opposite threshold shifts in
+   the first two stages cut this to 3 to 6 ps. It does not cancel at every corner, so
+   the loop bench's static phase error, which is taken with the real divider's edge,
+   is the figure to watch.
+
 Closed loop
 -----------
 
@@ -134,3 +150,18 @@ Reference edge placed late
    The transistor run placed the reference source's edge at the divider's edge time, so
    the pin crossed 18 ps later (half the 30 ps edge and the source resistance). The
    source edge now leads by that delay.
+
+Transistor oscillator faster than its fit
+   In the CI run the twenty-cycle transistor run's oscillator ran 83 ppm (typical) and
+   133 ppm (fast) faster than the behavioural fit at the same code, although the fit was
+   taken at the transistor run's own step. Every decision was then early, the phase
+   walked from -6 to -11 ps, and the static phase error and, at fast, the deterministic
+   jitter missed their rows. The fit's deck loads the tank with a stand-in for the
+   buffer and an ideal base bias, where the whole deck has the real buffer, the bias
+   cell and the logic-driven banks. Not fixed yet.
+
+Loop bench over its time limit
+   The twenty-cycle transistor run costs about 17 to 20 CPU-s a nanosecond, 64 minutes
+   a corner, so the loop bench at slow did not finish within 90 minutes in the CI run.
+   The limit was raised to 115 minutes. The cost is mostly the fine bank's switches and
+   gating, and it is not reduced yet.

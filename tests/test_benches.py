@@ -1,0 +1,101 @@
+# Tests of the bench computations
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import blocks  # noqa: E402
+import loop  # noqa: E402
+import measure  # noqa: E402
+
+PPM = 1e-6
+
+
+def binary_weights(step_ppm):
+    """Capacitance weights whose every code step is close to step_ppm of frequency."""
+    return [2 * step_ppm * PPM * (1 << bit) for bit in range(6)]
+
+
+def test_trap_correction_undoes_trap_warping():
+    f_true, step = 4.0e9, 1.0 / (4.0e9 * 50)
+    warped = 2 * math.atan(math.pi * f_true * step) / (2 * math.pi * step)
+    print(f"trap at 50 steps a cycle reads {(warped / f_true - 1) * 1e6:.0f} ppm")
+    assert warped < f_true
+    assert blocks.trap_corrected(warped, step) == pytest.approx(f_true, rel=1e-12)
+
+
+def test_binary_bank_gives_even_steps():
+    steps = blocks.fine_steps_ppm(binary_weights(100))
+    print(f"steps {steps.min():.2f} to {steps.max():.2f} ppm")
+    assert len(steps) == 63
+    assert steps.min() == pytest.approx(100, rel=0.02)
+    assert steps.max() == pytest.approx(100, rel=0.02)
+
+
+def test_short_msb_shows_as_a_negative_step_at_the_carry():
+    weights = binary_weights(100)
+    weights[5] *= 30 / 32
+    steps = blocks.fine_steps_ppm(weights)
+    print(f"step at the major carry {steps[31]:.1f} ppm")
+    assert steps[31] < 0
+    assert steps.mean() == pytest.approx(97, abs=1)
+
+
+def test_exchanged_bits_are_caught():
+    weights = binary_weights(100)
+    weights[0], weights[1] = weights[1], weights[0]
+    steps = blocks.fine_steps_ppm(weights)
+    assert steps.min() < 0 and steps.max() > 150
+
+
+def test_band_overlap_picks_the_least_in_either_order():
+    f_top = np.array([4.40, 4.38, 4.36]) * 1e9
+    f_bottom = f_top * (1 - 0.0063)
+    tight = f_top.copy()
+    tight[2] = f_bottom[1] + 0.1 * (f_top[1] - f_bottom[1])
+    overlap, band = blocks.band_overlap_pct(tight, f_bottom)
+    print(f"least overlap {overlap:.1f} % above band {band}")
+    assert overlap == pytest.approx(10, abs=0.5) and band == 1
+    reversed_top = tight.copy()
+    reversed_top[1] = f_bottom[0] + 0.05 * (f_top[0] - f_bottom[0])
+    overlap, band = blocks.band_overlap_pct(reversed_top, f_bottom)
+    assert band == 0 and overlap == pytest.approx(5, abs=0.5)
+
+
+def test_missing_resonance_fails():
+    printed = {f"resonance_{100 * 3 + index}": 4e9 for index in range(8)}
+    with pytest.raises(measure.MeasureError, match="band 3, state prop"):
+        blocks.resonances(printed, 3)
+
+
+def test_band_figures_read_prop_and_superposition():
+    f_zero = 4.0e9
+    weights = binary_weights(100)
+    f_ac = {"zero": f_zero, "full": f_zero / math.sqrt(1 + sum(weights)),
+            "prop": f_zero / (1 + 25 * PPM)}
+    f_ac |= {f"bit{bit}": f_zero / math.sqrt(1 + weights[bit]) for bit in range(6)}
+    figures = blocks.band_figures(f_ac)
+    assert figures["prop_ppm"] == pytest.approx(25, rel=1e-6)
+    assert abs(figures["superposition_ppm"]) < 1e-6
+
+
+def test_reference_wave_has_rising_edges_where_asked():
+    wave = loop.reference_wave([10e-9, 18e-9], 1.2)
+    values = [float(word) for word in wave.split()]
+    times, levels = values[0::2], values[1::2]
+    assert times == sorted(times)
+    rising = [times[index] for index in range(1, len(times)) if levels[index] > levels[index - 1]]
+    assert rising == pytest.approx([10e-9 + 30e-12, 18e-9 + 30e-12])
+
+
+def test_fitted_code_inverts_the_fit():
+    fit = {"code": 16, "frequency": 4.0064e9, "slope": -400e3}
+    code = loop.code_for(fit, 4.0e9)
+    assert code == pytest.approx(32)
+    assert loop.fitted_frequency(fit, code) == pytest.approx(4.0e9)

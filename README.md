@@ -69,7 +69,41 @@ yet, so the loop starts from preset codes.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from schematic simulations (no layout is drawn yet), made by
+the CI run recorded in `runs/README.md` unless the row says otherwise. Figures of the
+model rows do not exist yet, because the phase-domain model is not built.
+
+| Row | Limit | typ | slow | fast | Bench |
+|---|---|---|---|---|---|
+| Lowest frequency, every bit set | at most 3.90 GHz | 3.625 | 3.459 | 3.818 | blocks |
+| Highest frequency, every bit clear | at least 4.10 GHz | 4.406 | 4.212 | 4.625 | blocks |
+| Least overlap of adjacent bands | at least 30 % | 43.5 | 42.4 | 44.1 | blocks |
+| Least fine step, every band | at least 90 ppm | 96.5 | 95.7 | 95.6 | blocks |
+| Greatest fine step, every band | at most 110 ppm | 104.3 | 104.9 | 103.4 | blocks |
+| Prop step, least and greatest | 22.5 to 27.5 ppm | 23.9, 26.4 | 23.7, 26.4 | 23.6, 26.2 | blocks |
+| Detector offset, mean and 3 sigma (30 seeds) | within 5 ps | 0.72 ± 3.29 | 3.69 ± 4.02 | 0.09 ± 2.50 | detector |
+| Loop reaches and holds lock (typ row and every corner) | 1 | 1 | not recorded | 1 | loop |
+| Divided periods not 32 oscillator periods, 20 cycles | 0 | 0 | not recorded | 0 | loop |
+| Decisions of wrong sign or code step, 20 cycles | 0 | 0 | not recorded | 0 | loop |
+| Static phase error with the detector's 5 ps | at most 10 ps | 14.5 | not recorded | 16.1 | loop |
+| Deterministic jitter, cycles 1 to 10 | at most 4 ps | 2.45 | not recorded | 5.28 | loop |
+| Reference spur | at most -42 dBc | -68.9 | not recorded | -60.4 | loop |
+| Power of both supplies in lock | at most 36 mW | 11.5 | | | loop |
+| Behavioural settling, lock declared at cycle | | 390 | 400 | 389 | loop |
+
+The fast-corner blocks figures come from `make blocks CORNER=fast`, because the CI
+run's blocks bench at fast stopped at its time limit before it finished. The loop bench
+at slow did not finish within its 90-minute limit in that run, so its transistor figures
+at slow are not recorded yet. The static phase error and the jitter at fast miss their
+limits, because the transistor oscillator runs 83 to 133 ppm faster than the
+behavioural fit, so the phase walks early through the twenty transistor cycles. These
+rows are listed in `signoff/pending`.
+
+The tuning curves below show every band's resonance range and the least, mean and
+greatest fine step in each band. `scripts/plot_tuning.py` draws them from the run
+folders of the blocks bench.
+
+![Tuning curves](doc/img/tuning.png)
 
 ## Verification
 
