@@ -47,4 +47,12 @@ now 115 and 90 minutes.
 
 ## Full transistor settling
 
-SETTLE_RECORD
+`make settle CORNER=typ` was started once, on the commit that the CI run tested. It
+chose coarse band 28, fitted 100.4 ppm a code, and started the whole transistor deck
+from fine code 40 (three codes above the fitted lock code) with div 60 ps late, in the
+acquire gear, for 30 reference cycles at 1.244 ps a step. After 92 minutes of CPU the
+run had not finished when the working session ended, so it has no result yet: no lock
+transient plot is committed, and the run must be made again. Settling through the
+pull-in and track gears to a declared lock takes about 390 cycles in the behavioural
+loop, which at about 20 CPU-s a nanosecond would take some 17 CPU-hours on
+transistors.
