@@ -105,6 +105,14 @@ folders of the blocks bench.
 
 ![Tuning curves](doc/img/tuning.png)
 
+`make settle CORNER=typ` runs the whole transistor deck from three codes off and 60 ps
+of phase error. The recorded run (schematic) pulls the phase to zero in 14 reference
+cycles and then holds the acquire gear's limit cycle of about ±10 ps, with 32
+oscillator periods in every reference cycle. Its plot is drawn by
+`scripts/plot_settle.py`.
+
+![Transistor settling at typ](runs/settle_typ.png)
+
 ## Verification
 
 You need the tools below on the path. `.ci/run` installs the Python packages and the

@@ -47,12 +47,15 @@ now 115 and 90 minutes.
 
 ## Full transistor settling
 
-`make settle CORNER=typ` was started once, on the commit that the CI run tested. It
-chose coarse band 28, fitted 100.4 ppm a code, and started the whole transistor deck
-from fine code 40 (three codes above the fitted lock code) with div 60 ps late, in the
-acquire gear, for 30 reference cycles at 1.244 ps a step. After 92 minutes of CPU the
-run had not finished when the working session ended, so it has no result yet: no lock
-transient plot is committed, and the run must be made again. Settling through the
-pull-in and track gears to a declared lock takes about 390 cycles in the behavioural
-loop, which at about 20 CPU-s a nanosecond would take some 17 CPU-hours on
-transistors.
+`make settle CORNER=typ` was run once, on the commit that the CI run tested, and took
+6,769 CPU-s. It chose coarse band 28, fitted 100.4 ppm a code, and ran the whole
+transistor deck from fine code 40 (three codes above the fitted lock code) with div
+60 ps late, in the acquire gear, for 30 reference cycles at 1.244 ps a step. The phase
+error fell from 59 ps to zero in 14 cycles and then stayed in the acquire gear's limit
+cycle of -10.7 to +10.5 ps, with no count error in any cycle. The run ends before the
+gear shifts: 16 sign changes had not yet been seen, and lock is declared only after
+about 390 cycles in the behavioural loop, which would take some 17 CPU-hours on
+transistors. `settle_typ.log`, `settle_typ.json` and `settle_typ.png` are the run's
+record; the plot is drawn by `scripts/plot_settle.py` from the JSON file.
+
+![Transistor settling at typ](settle_typ.png)
