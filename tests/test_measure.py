@@ -432,7 +432,7 @@ def test_code_at():
 # Logic histories from eprvcd
 
 def test_vcd_word_follows_changes():
-    histories = measure.read_vcd(CASES / "logic.vcd", ["f1_d", "f0_d", "locked_d"])
+    histories = measure.read_vcd(CASES / "logic_history.txt", ["f1_d", "f0_d", "locked_d"])
     codes = measure.word_at(histories, ["f1_d", "f0_d"], [0.5e-9, 1.5e-9, 2.5e-9])
     print("vcd codes", codes)
     assert list(codes) == [0, 1, 2]
@@ -441,7 +441,7 @@ def test_vcd_word_follows_changes():
 
 
 def test_vcd_unknown_bit_is_refused():
-    histories = measure.read_vcd(CASES / "logic.vcd", ["locked_d"])
+    histories = measure.read_vcd(CASES / "logic_history.txt", ["locked_d"])
     assert list(measure.value_at(histories["locked_d"], [3.5e-9, 4.5e-9])) == [-1, 1]
     with pytest.raises(measure.MeasureError, match="unknown"):
         measure.word_at(histories, ["locked_d"], [3.5e-9])
@@ -451,11 +451,11 @@ def test_vcd_missing_or_garbled():
     with pytest.raises(measure.MeasureError, match="no VCD file"):
         measure.read_vcd(CASES / "absent.vcd", ["f0_d"])
     with pytest.raises(measure.MeasureError, match="no signal"):
-        measure.read_vcd(CASES / "logic.vcd", ["f9_d"])
+        measure.read_vcd(CASES / "logic_history.txt", ["f9_d"])
     with pytest.raises(measure.MeasureError, match="bad time line"):
-        measure.read_vcd(CASES / "garbled.vcd", ["f0_d"])
+        measure.read_vcd(CASES / "garbled_history.txt", ["f0_d"])
     with pytest.raises(measure.MeasureError, match="before the first"):
-        measure.value_at(measure.read_vcd(CASES / "logic.vcd", ["f0_d"])["f0_d"], [-1e-9])
+        measure.value_at(measure.read_vcd(CASES / "logic_history.txt", ["f0_d"])["f0_d"], [-1e-9])
 
 
 def test_searching_measure_may_fail_but_no_other():
