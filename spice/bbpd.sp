@@ -50,16 +50,16 @@ XPs4 x2 clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u 
 
 * buffer the sampler outputs from the latch
 * The latch gates loaded on and op by its own state, so the last decision biased the next.
-Xbn sn on vdd vss sg13g2_inv_1
-Xbp sp op vdd vss sg13g2_inv_1
+Xbn sn on vdd vss sg13g2_inv_1 ; smallest kit inverter, a light and fixed load on on
+Xbp sp op vdd vss sg13g2_inv_1 ; matches Xbn
 
 * hold the decision in a NOR latch
-Xs sqb sn sq vdd vss sg13g2_nor2_1
-Xr sq sp sqb vdd vss sg13g2_nor2_1
+Xs sqb sn sq vdd vss sg13g2_nor2_1 ; smallest kit NOR, the latch only holds
+Xr sq sp sqb vdd vss sg13g2_nor2_1 ; matches Xs
 
 * drive early, with a balancing dummy
-Xo early sqb vdd vss sg13g2_inv_1
-Xod eq sq vdd vss sg13g2_inv_1
+Xo early sqb vdd vss sg13g2_inv_1 ; drives the capture flop and its route
+Xod eq sq vdd vss sg13g2_inv_1 ; matches Xo so both latch nodes see the same load
 
 * add wire loads
 Xw1 ra vss cparasitic c=1f

@@ -49,16 +49,16 @@
 .param lb={(cb-0.08*wc)/(1.5*wc+0.08)}
 
 * capacitor pairs, bottom plate on the tank
-XCat nat ta cap_cmim w={wc*1u} l={la*1u}
-XCbt nbt ta cap_cmim w={wc*1u} l={lb*1u}
-XCab nab tb cap_cmim w={wc*1u} l={la*1u}
-XCbb nbb tb cap_cmim w={wc*1u} l={lb*1u}
+XCat nat ta cap_cmim w={wc*1u} l={la*1u} ; Ca, smallest legal cmim (1.14 x 1.15 um)
+XCbt nbt ta cap_cmim w={wc*1u} l={lb*1u} ; Cb = Ca + step, solved above
+XCab nab tb cap_cmim w={wc*1u} l={la*1u} ; matches XCat
+XCbb nbb tb cap_cmim w={wc*1u} l={lb*1u} ; matches XCbt
 
 * switch pairs
 XMat nat live_n vss vss sg13_lv_nmos w={wsw*1u} l=0.13u ng=1 as={wsw*0.34p} ad={wsw*0.34p} ps={2*(wsw+0.34)*1u} pd={2*(wsw+0.34)*1u} ; 0.7 to 3.2 um, from epsr
-XMbt nbt live vss vss sg13_lv_nmos w={wsw*1u} l=0.13u ng=1 as={wsw*0.34p} ad={wsw*0.34p} ps={2*(wsw+0.34)*1u} pd={2*(wsw+0.34)*1u}
-XMab nab live_n vss vss sg13_lv_nmos w={wsw*1u} l=0.13u ng=1 as={wsw*0.34p} ad={wsw*0.34p} ps={2*(wsw+0.34)*1u} pd={2*(wsw+0.34)*1u}
-XMbb nbb live vss vss sg13_lv_nmos w={wsw*1u} l=0.13u ng=1 as={wsw*0.34p} ad={wsw*0.34p} ps={2*(wsw+0.34)*1u} pd={2*(wsw+0.34)*1u}
+XMbt nbt live vss vss sg13_lv_nmos w={wsw*1u} l=0.13u ng=1 as={wsw*0.34p} ad={wsw*0.34p} ps={2*(wsw+0.34)*1u} pd={2*(wsw+0.34)*1u} ; matches XMat
+XMab nab live_n vss vss sg13_lv_nmos w={wsw*1u} l=0.13u ng=1 as={wsw*0.34p} ad={wsw*0.34p} ps={2*(wsw+0.34)*1u} pd={2*(wsw+0.34)*1u} ; matches XMat
+XMbb nbb live vss vss sg13_lv_nmos w={wsw*1u} l=0.13u ng=1 as={wsw*0.34p} ad={wsw*0.34p} ps={2*(wsw+0.34)*1u} pd={2*(wsw+0.34)*1u} ; matches XMat
 
 * Clamp each node from the vc rail, gate at vk. A released node charges
 * through its clamp until its troughs sit where the clamp current meets the
@@ -67,9 +67,9 @@ XMbb nbb live vss vss sg13_lv_nmos w={wsw*1u} l=0.13u ng=1 as={wsw*0.34p} ad={ws
 * injects its channel charge and leaves its node swinging about ground; the
 * clamp recharges it from the stiff vc rail within a few cycles.
 XKat vc vk nat vss sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; smallest source, the halo makes 0.3 um ten times stronger than 0.13 um
-XKbt vc vk nbt vss sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XKab vc vk nab vss sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XKbb vc vk nbb vss sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XKbt vc vk nbt vss sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; matches XKat
+XKab vc vk nab vss sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; matches XKat
+XKbb vc vk nbb vss sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; matches XKat
 
 * switch node wiring
 XWat nat vss cparasitic c={cwire*1f}
@@ -87,10 +87,10 @@ XN out in vss vss sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd
 
 * gating of a coarse group
 .subckt fine_gate f c live live_n vdd vss
-X1 dead f c vdd vss sg13g2_nand2_1
-X2 lit dead vdd vss sg13g2_inv_1
-X3 dead live vdd vss fine_driver
-X4 lit live_n vdd vss fine_driver
+X1 dead f c vdd vss sg13g2_nand2_1 ; smallest kit gate, the code changes once a reference cycle
+X2 lit dead vdd vss sg13g2_inv_1 ; smallest kit inverter, complement of X1
+X3 dead live vdd vss fine_driver ; drives the live switches
+X4 lit live_n vdd vss fine_driver ; drives the released switches
 XW1 live_n vss cparasitic c=1.5f
 XW2 live vss cparasitic c=1.5f
 XW3 dead vss cparasitic c=0.5f
@@ -99,10 +99,10 @@ XW4 lit vss cparasitic c=0.5f
 
 * buffering of the base group
 .subckt fine_buffer f live live_n vdd vss
-X1 dead f vdd vss sg13g2_inv_1
-X2 lit dead vdd vss sg13g2_inv_1
-X3 dead live vdd vss fine_driver
-X4 lit live_n vdd vss fine_driver
+X1 dead f vdd vss sg13g2_inv_1 ; smallest kit gate, the code changes once a reference cycle
+X2 lit dead vdd vss sg13g2_inv_1 ; smallest kit inverter, complement of X1
+X3 dead live vdd vss fine_driver ; drives the live switches
+X4 lit live_n vdd vss fine_driver ; drives the released switches
 XW1 live_n vss cparasitic c=1.5f
 XW2 live vss cparasitic c=1.5f
 XW3 dead vss cparasitic c=0.5f
@@ -110,67 +110,67 @@ XW4 lit vss cparasitic c=0.5f
 .ends fine_buffer
 
 * base group
-XG00 f0 l00 n00 vdd vss fine_buffer
-XG01 f1 l01 n01 vdd vss fine_buffer
-XG02 f2 l02 n02 vdd vss fine_buffer
-XG03 f3 l03 n03 vdd vss fine_buffer
-XG04 f4 l04 n04 vdd vss fine_buffer
-XG05 f5 l05 n05 vdd vss fine_buffer
-XG0p prop l0p n0p vdd vss fine_buffer
-XU00 ta tb l00 n00 vk vc vss fine_unit dc={step0}
-XU01 ta tb l01 n01 vk vc vss fine_unit dc={2*step0}
-XU02 ta tb l02 n02 vk vc vss fine_unit dc={4*step0}
-XU03 ta tb l03 n03 vk vc vss fine_unit dc={8*step0}
-XU04 ta tb l04 n04 vk vc vss fine_unit dc={16*step0}
-XU05 ta tb l05 n05 vk vc vss fine_unit dc={32*step0}
+XG00 f0 l00 n00 vdd vss fine_buffer ; one gate a unit, so a unit is live only with its own bits
+XG01 f1 l01 n01 vdd vss fine_buffer ; one gate a unit, so a unit is live only with its own bits
+XG02 f2 l02 n02 vdd vss fine_buffer ; one gate a unit, so a unit is live only with its own bits
+XG03 f3 l03 n03 vdd vss fine_buffer ; one gate a unit, so a unit is live only with its own bits
+XG04 f4 l04 n04 vdd vss fine_buffer ; one gate a unit, so a unit is live only with its own bits
+XG05 f5 l05 n05 vdd vss fine_buffer ; one gate a unit, so a unit is live only with its own bits
+XG0p prop l0p n0p vdd vss fine_buffer ; one gate a unit, so a unit is live only with its own bits
+XU00 ta tb l00 n00 vk vc vss fine_unit dc={step0} ; binary weight of this group's step
+XU01 ta tb l01 n01 vk vc vss fine_unit dc={2*step0} ; binary weight of this group's step
+XU02 ta tb l02 n02 vk vc vss fine_unit dc={4*step0} ; binary weight of this group's step
+XU03 ta tb l03 n03 vk vc vss fine_unit dc={8*step0} ; binary weight of this group's step
+XU04 ta tb l04 n04 vk vc vss fine_unit dc={16*step0} ; binary weight of this group's step
+XU05 ta tb l05 n05 vk vc vss fine_unit dc={32*step0} ; binary weight of this group's step
 * carries half of the coarse bit 3 quarter code, too small to draw there
-XU0p ta tb l0p n0p vk vc vss fine_unit dc={step0/4+step3/8}
+XU0p ta tb l0p n0p vk vc vss fine_unit dc={step0/4+step3/8} ; binary weight of this group's step
 
 * coarse bit 3 group
-XG30 f0 c3 l30 n30 vdd vss fine_gate
-XG31 f1 c3 l31 n31 vdd vss fine_gate
-XG32 f2 c3 l32 n32 vdd vss fine_gate
-XG33 f3 c3 l33 n33 vdd vss fine_gate
-XG34 f4 c3 l34 n34 vdd vss fine_gate
-XG35 f5 c3 l35 n35 vdd vss fine_gate
-XU30 ta tb l30 n30 vk vc vss fine_unit dc={step3}
-XU31 ta tb l31 n31 vk vc vss fine_unit dc={2*step3}
-XU32 ta tb l32 n32 vk vc vss fine_unit dc={4*step3}
-XU33 ta tb l33 n33 vk vc vss fine_unit dc={8*step3}
-XU34 ta tb l34 n34 vk vc vss fine_unit dc={16*step3}
-XU35 ta tb l35 n35 vk vc vss fine_unit dc={32*step3}
+XG30 f0 c3 l30 n30 vdd vss fine_gate ; one gate a unit, so a unit is live only with its own bits
+XG31 f1 c3 l31 n31 vdd vss fine_gate ; one gate a unit, so a unit is live only with its own bits
+XG32 f2 c3 l32 n32 vdd vss fine_gate ; one gate a unit, so a unit is live only with its own bits
+XG33 f3 c3 l33 n33 vdd vss fine_gate ; one gate a unit, so a unit is live only with its own bits
+XG34 f4 c3 l34 n34 vdd vss fine_gate ; one gate a unit, so a unit is live only with its own bits
+XG35 f5 c3 l35 n35 vdd vss fine_gate ; one gate a unit, so a unit is live only with its own bits
+XU30 ta tb l30 n30 vk vc vss fine_unit dc={step3} ; binary weight of this group's step
+XU31 ta tb l31 n31 vk vc vss fine_unit dc={2*step3} ; binary weight of this group's step
+XU32 ta tb l32 n32 vk vc vss fine_unit dc={4*step3} ; binary weight of this group's step
+XU33 ta tb l33 n33 vk vc vss fine_unit dc={8*step3} ; binary weight of this group's step
+XU34 ta tb l34 n34 vk vc vss fine_unit dc={16*step3} ; binary weight of this group's step
+XU35 ta tb l35 n35 vk vc vss fine_unit dc={32*step3} ; binary weight of this group's step
 
 * coarse bit 4 group
-XG40 f0 c4 l40 n40 vdd vss fine_gate
-XG41 f1 c4 l41 n41 vdd vss fine_gate
-XG42 f2 c4 l42 n42 vdd vss fine_gate
-XG43 f3 c4 l43 n43 vdd vss fine_gate
-XG44 f4 c4 l44 n44 vdd vss fine_gate
-XG45 f5 c4 l45 n45 vdd vss fine_gate
-XG4p prop c4 l4p n4p vdd vss fine_gate
-XU40 ta tb l40 n40 vk vc vss fine_unit dc={step4}
-XU41 ta tb l41 n41 vk vc vss fine_unit dc={2*step4}
-XU42 ta tb l42 n42 vk vc vss fine_unit dc={4*step4}
-XU43 ta tb l43 n43 vk vc vss fine_unit dc={8*step4}
-XU44 ta tb l44 n44 vk vc vss fine_unit dc={16*step4}
-XU45 ta tb l45 n45 vk vc vss fine_unit dc={32*step4}
-XU4p ta tb l4p n4p vk vc vss fine_unit dc={step4/4}
+XG40 f0 c4 l40 n40 vdd vss fine_gate ; one gate a unit, so a unit is live only with its own bits
+XG41 f1 c4 l41 n41 vdd vss fine_gate ; one gate a unit, so a unit is live only with its own bits
+XG42 f2 c4 l42 n42 vdd vss fine_gate ; one gate a unit, so a unit is live only with its own bits
+XG43 f3 c4 l43 n43 vdd vss fine_gate ; one gate a unit, so a unit is live only with its own bits
+XG44 f4 c4 l44 n44 vdd vss fine_gate ; one gate a unit, so a unit is live only with its own bits
+XG45 f5 c4 l45 n45 vdd vss fine_gate ; one gate a unit, so a unit is live only with its own bits
+XG4p prop c4 l4p n4p vdd vss fine_gate ; one gate a unit, so a unit is live only with its own bits
+XU40 ta tb l40 n40 vk vc vss fine_unit dc={step4} ; binary weight of this group's step
+XU41 ta tb l41 n41 vk vc vss fine_unit dc={2*step4} ; binary weight of this group's step
+XU42 ta tb l42 n42 vk vc vss fine_unit dc={4*step4} ; binary weight of this group's step
+XU43 ta tb l43 n43 vk vc vss fine_unit dc={8*step4} ; binary weight of this group's step
+XU44 ta tb l44 n44 vk vc vss fine_unit dc={16*step4} ; binary weight of this group's step
+XU45 ta tb l45 n45 vk vc vss fine_unit dc={32*step4} ; binary weight of this group's step
+XU4p ta tb l4p n4p vk vc vss fine_unit dc={step4/4} ; binary weight of this group's step
 
 * coarse bit 5 group
-XG50 f0 c5 l50 n50 vdd vss fine_gate
-XG51 f1 c5 l51 n51 vdd vss fine_gate
-XG52 f2 c5 l52 n52 vdd vss fine_gate
-XG53 f3 c5 l53 n53 vdd vss fine_gate
-XG54 f4 c5 l54 n54 vdd vss fine_gate
-XG55 f5 c5 l55 n55 vdd vss fine_gate
-XG5p prop c5 l5p n5p vdd vss fine_gate
-XU50 ta tb l50 n50 vk vc vss fine_unit dc={step5}
-XU51 ta tb l51 n51 vk vc vss fine_unit dc={2*step5}
-XU52 ta tb l52 n52 vk vc vss fine_unit dc={4*step5}
-XU53 ta tb l53 n53 vk vc vss fine_unit dc={8*step5}
-XU54 ta tb l54 n54 vk vc vss fine_unit dc={16*step5}
-XU55 ta tb l55 n55 vk vc vss fine_unit dc={32*step5}
-XU5p ta tb l5p n5p vk vc vss fine_unit dc={step5/4}
+XG50 f0 c5 l50 n50 vdd vss fine_gate ; one gate a unit, so a unit is live only with its own bits
+XG51 f1 c5 l51 n51 vdd vss fine_gate ; one gate a unit, so a unit is live only with its own bits
+XG52 f2 c5 l52 n52 vdd vss fine_gate ; one gate a unit, so a unit is live only with its own bits
+XG53 f3 c5 l53 n53 vdd vss fine_gate ; one gate a unit, so a unit is live only with its own bits
+XG54 f4 c5 l54 n54 vdd vss fine_gate ; one gate a unit, so a unit is live only with its own bits
+XG55 f5 c5 l55 n55 vdd vss fine_gate ; one gate a unit, so a unit is live only with its own bits
+XG5p prop c5 l5p n5p vdd vss fine_gate ; one gate a unit, so a unit is live only with its own bits
+XU50 ta tb l50 n50 vk vc vss fine_unit dc={step5} ; binary weight of this group's step
+XU51 ta tb l51 n51 vk vc vss fine_unit dc={2*step5} ; binary weight of this group's step
+XU52 ta tb l52 n52 vk vc vss fine_unit dc={4*step5} ; binary weight of this group's step
+XU53 ta tb l53 n53 vk vc vss fine_unit dc={8*step5} ; binary weight of this group's step
+XU54 ta tb l54 n54 vk vc vss fine_unit dc={16*step5} ; binary weight of this group's step
+XU55 ta tb l55 n55 vk vc vss fine_unit dc={32*step5} ; binary weight of this group's step
+XU5p ta tb l5p n5p vk vc vss fine_unit dc={step5/4} ; binary weight of this group's step
 
 * clamp gate rail, a clamp at about 130 nA when its node is grounded
 XRk vdd vk vss rhigh w=0.5u l=100u ; about 330 kohm, 2.7 uA

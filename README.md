@@ -81,7 +81,7 @@ model rows do not exist yet, because the phase-domain model is not built.
 | Least fine step, every band | at least 90 ppm | 96.5 | 95.7 | 95.6 | blocks |
 | Greatest fine step, every band | at most 110 ppm | 104.3 | 104.9 | 103.4 | blocks |
 | Prop step, least and greatest | 22.5 to 27.5 ppm | 23.9, 26.4 | 23.7, 26.4 | 23.6, 26.2 | blocks |
-| Detector offset, mean and 3 sigma (30 seeds) | within 5 ps | 0.72 ± 3.29 | 3.69 ± 4.02 | 0.09 ± 2.50 | detector |
+| Detector offset, mean and 3 sigma (30 seeds, population sigma of the printed samples; signoff reads 7.78 ps at slow) | within 5 ps | 0.72 ± 3.29 | 3.69 ± 4.02 | 0.09 ± 2.50 | detector |
 | Loop reaches and holds lock (typ row and every corner) | 1 | 1 | not recorded | 1 | loop |
 | Divided periods not 32 oscillator periods, 20 cycles | 0 | 0 | not recorded | 0 | loop |
 | Decisions of wrong sign or code step, 20 cycles | 0 | 0 | not recorded | 0 | loop |
