@@ -10,6 +10,11 @@ module bb_filter #(
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,
+    input  logic        load,
+    input  logic [5:0]  load_code,
+    input  logic [3:0]  acquire_shift,
+    input  logic [3:0]  pull_in_shift,
+    input  logic [3:0]  track_shift,
     input  logic        pull_in,
     input  logic        track,
     input  logic        decision,
@@ -22,9 +27,6 @@ module bb_filter #(
 
     // Integral in 1/256 code, rails at codes 0 and 63
     localparam int INTEGRAL_MAXIMUM = 63 * 256;
-    localparam int ACQUIRE_STEP     = 32;
-    localparam int PULL_IN_STEP     = 8;
-    localparam int TRACK_STEP       = 4;
     localparam int ACQUIRE_KICK     = 8;
     localparam int PULL_IN_KICK     = 1;
 
@@ -45,12 +47,14 @@ module bb_filter #(
     assign carry         = sigma_delta_sum[8];
 
     // Step and clamp the integral
-    // decision 1 means div came before ref: the oscillator is fast and needs
-    // more capacitance, so the fine code goes up.
+    // The step is one code shifted right by the gear's Ki shift, so the shifts
+    // 3, 5 and 6 give Ki = 1/8, 1/32 and 1/64 and a shift of 9 or more holds
+    // the integral. decision 1 means div came before ref: the oscillator is
+    // fast and needs more capacitance, so the fine code goes up.
     always_comb begin
-        if (track)        step = TRACK_STEP;
-        else if (pull_in) step = PULL_IN_STEP;
-        else              step = ACQUIRE_STEP;
+        if (track)        step = 256 >> track_shift;
+        else if (pull_in) step = 256 >> pull_in_shift;
+        else              step = 256 >> acquire_shift;
         integral_sum = decision ? int'(integral) + step : int'(integral) - step;
 
         if (integral_sum < 0)                     integral_next = '0;
@@ -75,12 +79,18 @@ module bb_filter #(
     end
 
     // Register the integral and the codes
+    // load holds the filter at the searched code until the loop starts.
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             integral    <= PRESET_INTEGRAL;
             sigma_delta <= PRESET_SIGMA_DELTA;
             fine        <= PRESET_FINE;
             prop        <= PRESET_PROP;
+        end else if (load) begin
+            integral    <= {load_code, 8'd0};
+            sigma_delta <= '0;
+            fine        <= load_code;
+            prop        <= 1'b0;
         end else begin
             integral <= integral_next;
             sigma_delta <= sigma_delta_sum[7:0];

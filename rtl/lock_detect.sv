@@ -18,18 +18,22 @@ module lock_detect #(
     input  logic [13:0] integral,
     input  logic        rail_low,
     input  logic        rail_high,
+    input  logic [9:0]  window,
     input  logic [3:0]  div_state,
+    output logic [3:0]  div_rise,
+    output logic [3:0]  div_fall,
     output logic        locked
 );
 
-    // Integral window of one code in 1/256 code
-    localparam int WINDOW = 256;
+    // Johnson state four counts on, half a reference cycle at 4 GHz
+    localparam logic [3:0] PRESET_DIV_FALL = ~PRESET_DIV_SAMPLED;
 
     logic [7:0]  stable_count;
     logic [13:0] anchor;
     logic [3:0]  run_length;
     logic [3:0]  rail_count;
-    logic [3:0]  div_sampled;
+    logic [3:0]  rise_meta;
+    logic [3:0]  fall_meta;
     logic [3:0]  div_at_lock;
     int          drift;
     logic        long_run;
@@ -37,7 +41,9 @@ module lock_detect #(
     logic        railed;
     logic        rail_stuck;
     logic [2:0]  slip;
+    logic [2:0]  half_count;
     logic        slipped;
+    logic        stopped;
 
     // Decode a Johnson state into its count
     // The eight legal states are thermometer codes, so the count modulo 8 is the
@@ -48,31 +54,57 @@ module lock_detect #(
         johnson_count = state[3] ? 3'd0 - ones : ones;
     endfunction
 
+    // Synchronise div8's state on both edges of ref
+    // In lock every ref edge falls on a div8 transition, so the first flop of
+    // each pair may go metastable and gets a whole reference cycle to resolve.
+    // Johnson states differ in one bit, so a late resolve moves a sample by at
+    // most one count. div_rise holds the state two rising edges back and
+    // div_fall the state one and a half cycles back, so both halves of a
+    // reference cycle reach the logic together.
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            rise_meta <= PRESET_DIV_SAMPLED;
+            div_rise  <= PRESET_DIV_SAMPLED;
+        end else begin
+            rise_meta <= div_state;
+            div_rise  <= rise_meta;
+        end
+    end
+
+    always_ff @(negedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            fall_meta <= PRESET_DIV_FALL;
+            div_fall  <= PRESET_DIV_FALL;
+        end else begin
+            fall_meta <= div_state;
+            div_fall  <= fall_meta;
+        end
+    end
+
     // Judge the window
     // run_length holds the equal decisions of the run so far less one, so a
     // sixteenth equal decision in a row ends the window.
     always_comb begin
         drift     = int'(integral) - int'(anchor);
-        in_window = drift <= WINDOW && drift >= -WINDOW;
+        in_window = drift <= int'(window) && drift >= -int'(window);
         long_run  = !decision_changed && run_length == 4'd14;
     end
 
     // Judge loss
     // A slip of one count is normal, because div8 changes state right at the
-    // sampling edge in lock.
+    // sampling edge in lock. Both the slip and the half-cycle count are taken
+    // from synchronised samples, so they act one cycle after the edge that
+    // sampled them: a stopped divider or oscillator drops lock two to three
+    // reference cycles after it stops.
     always_comb begin
         railed     = rail_low || rail_high;
         rail_stuck = railed && rail_count == 4'd15;
         slipped    = slip != 3'd0 && slip != 3'd1 && slip != 3'd7;
+        stopped    = half_count != 3'd3 && half_count != 3'd4 && half_count != 3'd5;
     end
 
-    assign slip = johnson_count(div_sampled) - johnson_count(div_at_lock);
-
-    // Sample the divider state
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n) div_sampled <= PRESET_DIV_SAMPLED;
-        else        div_sampled <= div_state;
-    end
+    assign slip       = johnson_count(div_rise) - johnson_count(div_at_lock);
+    assign half_count = johnson_count(div_fall) - johnson_count(div_rise);
 
     // Count equal decisions and railed cycles
     always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -102,7 +134,7 @@ module lock_detect #(
             stable_count <= '0;
             anchor       <= integral;
         end else if (locked) begin
-            if (slipped || rail_stuck) begin
+            if (slipped || stopped || rail_stuck) begin
                 locked       <= 1'b0;
                 stable_count <= '0;
                 anchor       <= integral;
@@ -112,7 +144,7 @@ module lock_detect #(
             anchor       <= integral;
         end else if (stable_count == 8'd255) begin
             locked      <= 1'b1;
-            div_at_lock <= div_sampled;
+            div_at_lock <= div_rise;
         end else begin
             stable_count <= stable_count + 8'd1;
         end

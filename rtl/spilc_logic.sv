@@ -1,4 +1,4 @@
-// Loop logic of the first loop
+// Loop core with preset states
 
 `timescale 1ps / 1ps
 
@@ -39,6 +39,8 @@ module spilc_logic #(
     logic       rail_high;
     logic [3:0] acquire_changes;
     logic       pull_in;
+    logic [3:0] div_rise;
+    logic [3:0] div_fall;
 
     // Hold coarse at its preset
     assign coarse = PRESET_COARSE;
@@ -60,16 +62,21 @@ module spilc_logic #(
         .PRESET_FINE        (PRESET_FINE),
         .PRESET_PROP        (PRESET_PROP)
     ) filter (
-        .ref_clk   (ref_clk),
-        .rst_n     (rst_n),
-        .pull_in   (pull_in),
-        .track     (track),
-        .decision  (decision),
-        .integral  (integral),
-        .rail_low  (rail_low),
-        .rail_high (rail_high),
-        .fine      (fine),
-        .prop      (prop)
+        .ref_clk       (ref_clk),
+        .rst_n         (rst_n),
+        .load          (1'b0),
+        .load_code     (6'd0),
+        .acquire_shift (4'd3),
+        .pull_in_shift (4'd5),
+        .track_shift   (4'd6),
+        .pull_in       (pull_in),
+        .track         (track),
+        .decision      (decision),
+        .integral      (integral),
+        .rail_low      (rail_low),
+        .rail_high     (rail_high),
+        .fine          (fine),
+        .prop          (prop)
     );
 
     lock_detect #(
@@ -88,7 +95,10 @@ module spilc_logic #(
         .integral         (integral),
         .rail_low         (rail_low),
         .rail_high        (rail_high),
+        .window           (10'd256),
         .div_state        (div_state),
+        .div_rise         (div_rise),
+        .div_fall         (div_fall),
         .locked           (locked)
     );
 

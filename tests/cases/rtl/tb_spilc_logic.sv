@@ -27,15 +27,21 @@ module tb_spilc_logic #(
     // Johnson state of a count
     function automatic logic [3:0] johnson(input int count);
         int c;
-        c = count % 8;
+        c = ((count % 8) + 8) % 8;
         if (c <= 4) return 4'((1 << c) - 1);
         else        return 4'(4'b1111 << (c - 4));
+    endfunction
+
+    // Count of a Johnson state
+    function automatic int johnson_count(input logic [3:0] state);
+        for (int c = 0; c < 8; c++) if (johnson(c) == state) return c;
+        return -1;
     endfunction
 
     logic        ref_clk = 1'b0;
     logic        rst_n = 1'b0;
     logic        early = 1'b0;
-    logic [3:0]  div_state = PRESET_DIV_SAMPLED;
+    logic [3:0]  div_state;
     logic [5:0]  coarse;
     logic [5:0]  fine;
     logic        prop;
@@ -91,6 +97,21 @@ module tb_spilc_logic #(
 
     // Run the 125 MHz reference
     always #4 ref_clk = ~ref_clk;
+
+    // Run div8 at 4 GHz
+    // The state moves one count a nanosecond, half a nanosecond clear of the
+    // reference edges, and reads its preset at every rising edge of ref.
+    int   div_count = 0;
+    int   div_offset = johnson_count(PRESET_DIV_SAMPLED) - 4;
+    logic div_running = 1'b1;
+
+    assign div_state = johnson(div_count + div_offset);
+
+    initial forever begin
+        #0.5;
+        if (div_running) div_count++;
+        #0.5;
+    end
 
     task automatic check(input logic condition, input string message);
         if (!condition) begin
@@ -389,17 +410,16 @@ module tb_spilc_logic #(
         int base;
         int lost_at;
         if (!$value$plusargs("slip=%d", slip)) slip = 2;
-        base = 2;
-        div_state = johnson(base);
+        base = johnson_count(PRESET_DIV_SAMPLED);
         lock_with_pattern;
-        div_state = johnson(base + slip + 8);
+        div_offset += slip;
         lost_at = -1;
         for (int i = 0; i < 20; i++) begin
             step(i % 4 < 2);
             if (!locked && lost_at < 0) lost_at = i;
         end
         $display("loss_slip: slip of %0d counts (state %b to %b), lock lost after %0d cycles (-1: kept)",
-                 slip, johnson(base), div_state, lost_at);
+                 slip, johnson(base), johnson(base + slip), lost_at);
         if (slip >= -1 && slip <= 1) check(lost_at < 0, "lock lost on a slip of one count");
         else check(lost_at >= 0 && lost_at <= 3, "lock kept on a slip over one count");
     endtask

@@ -1,0 +1,170 @@
+// Coarse and fine band search
+
+`timescale 1ps / 1ps
+
+module band_search #(
+    parameter int SETTLE_CYCLES = 8,
+    parameter int WINDOW_CYCLES = 256
+) (
+    input  logic        ref_clk,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic        search_coarse,
+    input  logic        search_fine,
+    input  logic [5:0]  coarse_start,
+    input  logic [5:0]  fine_start,
+    input  logic [3:0]  div_rise,
+    input  logic [3:0]  div_fall,
+    output logic        busy,
+    output logic        fine_phase,
+    output logic        done,
+    output logic        dead,
+    output logic        rail_low,
+    output logic        rail_high,
+    output logic [5:0]  coarse,
+    output logic [5:0]  fine,
+    output logic [11:0] count,
+    output logic [11:0] check_count
+);
+
+    // Eight div8 states a reference cycle at 4.0 GHz
+    localparam int          TARGET      = 8 * WINDOW_CYCLES;
+    localparam logic [5:0]  COARSE_FINE = 6'd12;
+    localparam logic [8:0]  LAST_CYCLE  = 9'(SETTLE_CYCLES + WINDOW_CYCLES - 1);
+    localparam logic [8:0]  FIRST_COUNT = 9'(SETTLE_CYCLES);
+
+    typedef enum logic [1:0] {IDLE, COARSE, FINE, CHECK} phase_t;
+
+    phase_t      phase;
+    logic        fine_searched;
+    logic [2:0]  bit_index;
+    logic [8:0]  cycle;
+    logic [11:0] total;
+    logic [3:0]  fall_previous;
+    logic [2:0]  first_half;
+    logic [2:0]  second_half;
+    logic [3:0]  increment;
+    logic [11:0] total_next;
+    logic        counting;
+    logic        stalled;
+    logic        keep;
+    logic [5:0]  trial_bit;
+    logic [5:0]  next_bit;
+
+    // Decode a Johnson state into its count
+    function automatic logic [2:0] johnson_count(input logic [3:0] state);
+        logic [2:0] ones;
+        ones = {2'b00, state[0]} + {2'b00, state[1]} + {2'b00, state[2]} + {2'b00, state[3]};
+        johnson_count = state[3] ? 3'd0 - ones : ones;
+    endfunction
+
+    // Count div8 states over one reference cycle
+    // A whole cycle holds eight states at 4 GHz, which modulo 8 reads as none,
+    // so the cycle is counted as its two halves of about four states each. The
+    // halves run from the falling edge before div_rise to div_fall.
+    assign first_half  = johnson_count(div_rise) - johnson_count(fall_previous);
+    assign second_half = johnson_count(div_fall) - johnson_count(div_rise);
+    assign increment   = {1'b0, first_half} + {1'b0, second_half};
+    assign stalled     = first_half == 3'd0 || second_half == 3'd0;
+    assign counting    = phase != IDLE && cycle >= FIRST_COUNT;
+    assign total_next  = total + {8'd0, increment};
+    assign keep        = int'(total_next) >= TARGET;
+
+    // Pick the bit on trial and the next one
+    assign trial_bit = 6'd1 << bit_index;
+    assign next_bit  = bit_index == 3'd0 ? 6'd0 : 6'd1 << (bit_index - 3'd1);
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) fall_previous <= '0;
+        else        fall_previous <= div_fall;
+    end
+
+    // Step the search
+    // A code that keeps the oscillator at or above 4.0 GHz keeps its bit, so
+    // each search ends on the highest code, the most capacitance, still at or
+    // above the target.
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            phase         <= IDLE;
+            fine_searched <= 1'b0;
+            bit_index   <= '0;
+            cycle       <= '0;
+            total       <= '0;
+            done        <= 1'b0;
+            dead        <= 1'b0;
+            rail_low    <= 1'b0;
+            rail_high   <= 1'b0;
+            coarse      <= 6'd32;
+            fine        <= COARSE_FINE;
+            count       <= '0;
+            check_count <= '0;
+        end else begin
+            done <= 1'b0;
+
+            if (start) begin
+                bit_index <= 3'd5;
+                cycle     <= '0;
+                total     <= '0;
+                dead      <= 1'b0;
+                rail_low  <= 1'b0;
+                rail_high <= 1'b0;
+                fine_searched <= search_coarse || search_fine;
+                if (search_coarse) begin
+                    phase  <= COARSE;
+                    coarse <= 6'd32;
+                    fine   <= COARSE_FINE;
+                end else if (search_fine) begin
+                    phase  <= FINE;
+                    coarse <= coarse_start;
+                    fine   <= 6'd32;
+                end else begin
+                    phase  <= CHECK;
+                    coarse <= coarse_start;
+                    fine   <= fine_start;
+                end
+            end else if (phase != IDLE) begin
+                if (counting && stalled) begin
+                    // Abandon the search on a dead divider
+                    phase <= IDLE;
+                    dead  <= 1'b1;
+                    done  <= 1'b1;
+                end else if (cycle == LAST_CYCLE) begin
+                    cycle <= '0;
+                    total <= '0;
+                    count <= total_next;
+                    case (phase)
+                        COARSE: begin
+                            coarse <= (keep ? coarse : coarse & ~trial_bit) | next_bit;
+                            if (bit_index == 3'd0) begin
+                                phase     <= FINE;
+                                bit_index <= 3'd5;
+                                fine      <= 6'd32;
+                            end else begin
+                                bit_index <= bit_index - 3'd1;
+                            end
+                        end
+                        FINE: begin
+                            fine <= (keep ? fine : fine & ~trial_bit) | next_bit;
+                            if (bit_index == 3'd0) phase <= CHECK;
+                            else                   bit_index <= bit_index - 3'd1;
+                        end
+                        default: begin
+                            phase       <= IDLE;
+                            done        <= 1'b1;
+                            check_count <= total_next;
+                            rail_low    <= fine_searched && fine == 6'd0;
+                            rail_high   <= fine_searched && fine == 6'd63;
+                        end
+                    endcase
+                end else begin
+                    cycle <= cycle + 9'd1;
+                    if (counting) total <= total_next;
+                end
+            end
+        end
+    end
+
+    assign busy       = phase != IDLE;
+    assign fine_phase = phase == FINE || phase == CHECK;
+
+endmodule

@@ -1,0 +1,235 @@
+// Start-up sequencer
+
+`timescale 1ps / 1ps
+
+module spilc_seq #(
+    parameter int BIAS_CYCLES     = 128,
+    parameter int RELEASE_CYCLES  = 8,
+    parameter int WATCHDOG_CYCLES = 2000
+) (
+    input  logic        ref_clk,
+    input  logic        rst_n,
+    input  logic        enable,
+    input  logic        override,
+    input  logic [5:0]  manual_coarse,
+    input  logic [5:0]  manual_fine,
+    input  logic        decision_changed,
+    input  logic        lock_found,
+    input  logic        search_fine_phase,
+    input  logic        search_done,
+    input  logic        search_dead,
+    input  logic        search_rail_low,
+    input  logic        search_rail_high,
+    input  logic [5:0]  search_coarse_code,
+    input  logic [11:0] search_check_count,
+    output logic        search_start,
+    output logic        search_coarse,
+    output logic        search_fine,
+    output logic [5:0]  coarse_start,
+    output logic [5:0]  fine_start,
+    output logic        core_enable,
+    output logic        div_rst_n,
+    output logic        filter_load,
+    output logic        pull_in,
+    output logic        track,
+    output logic        lock_enable,
+    output logic [3:0]  state,
+    output logic        locked,
+    output logic        lost,
+    output logic        fail,
+    output logic        dead
+);
+
+    // Count at 4.0 GHz over a search window, and the band it may miss by
+    localparam int TARGET    = 2048;
+    localparam int TOLERANCE = 2;
+
+    typedef enum logic [3:0] {
+        OFF           = 4'd0,
+        ENABLE        = 4'd1,
+        BIAS_SETTLE   = 4'd2,
+        DIV_RELEASE   = 4'd3,
+        COARSE_SEARCH = 4'd4,
+        FINE_SEARCH   = 4'd5,
+        ACQUIRE       = 4'd6,
+        PULL_IN       = 4'd7,
+        TRACK         = 4'd8,
+        LOCKED        = 4'd9,
+        LOST          = 4'd10,
+        FAIL          = 4'd11
+    } state_t;
+
+    state_t      current;
+    logic [10:0] timer;
+    logic [3:0]  changes;
+    logic        repeated;
+    logic        stepped;
+    logic        cold;
+    logic        acquiring;
+    logic        count_off;
+    logic        step_up;
+    logic        step_down;
+    int          error;
+
+    // Judge the search's result
+    always_comb begin
+        error     = int'(search_check_count) - TARGET;
+        count_off = error > TOLERANCE || error < -TOLERANCE;
+        step_up   = search_rail_high && search_coarse_code != 6'd63 && !stepped;
+        step_down = search_rail_low && search_coarse_code != 6'd0 && !stepped;
+        acquiring = current == ACQUIRE || current == PULL_IN || current == TRACK;
+    end
+
+    // Run the states
+    // A repeated search after the watchdog is of the same kind as the search
+    // that preceded it: the whole search from a cold start, the fine search
+    // after a loss of lock. A fine search that ends on a rail moves coarse by
+    // one band once and searches fine again, so clk_out never leaves the two
+    // neighbouring bands while it clocks the SoC.
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            current       <= OFF;
+            timer         <= '0;
+            changes       <= '0;
+            repeated      <= 1'b0;
+            stepped       <= 1'b0;
+            cold          <= 1'b1;
+            search_start  <= 1'b0;
+            search_coarse <= 1'b0;
+            search_fine   <= 1'b0;
+            coarse_start  <= '0;
+            fine_start    <= '0;
+            lost          <= 1'b0;
+            dead          <= 1'b0;
+        end else begin
+            search_start <= 1'b0;
+
+            if (!enable) begin
+                current <= OFF;
+            end else begin
+                case (current)
+                    OFF: begin
+                        current  <= ENABLE;
+                        repeated <= 1'b0;
+                        lost     <= 1'b0;
+                        dead     <= 1'b0;
+                    end
+
+                    ENABLE: begin
+                        current <= BIAS_SETTLE;
+                        timer   <= '0;
+                    end
+
+                    BIAS_SETTLE: begin
+                        timer <= timer + 11'd1;
+                        if (int'(timer) == BIAS_CYCLES - 1) begin
+                            current <= DIV_RELEASE;
+                            timer   <= '0;
+                        end
+                    end
+
+                    DIV_RELEASE: begin
+                        timer <= timer + 11'd1;
+                        if (int'(timer) == RELEASE_CYCLES - 1) begin
+                            current       <= COARSE_SEARCH;
+                            cold          <= 1'b1;
+                            stepped       <= 1'b0;
+                            search_start  <= 1'b1;
+                            search_coarse <= !override;
+                            search_fine   <= !override;
+                            coarse_start  <= manual_coarse;
+                            fine_start    <= manual_fine;
+                        end
+                    end
+
+                    COARSE_SEARCH, FINE_SEARCH: begin
+                        if (search_fine_phase) current <= FINE_SEARCH;
+
+                        if (search_start) begin
+                            // Wait for the search to take its start
+                        end else if (search_done && search_dead) begin
+                            current <= FAIL;
+                            dead    <= 1'b1;
+                        end else if (search_done && (step_up || step_down)) begin
+                            current       <= FINE_SEARCH;
+                            stepped       <= 1'b1;
+                            search_start  <= 1'b1;
+                            search_coarse <= 1'b0;
+                            search_fine   <= 1'b1;
+                            coarse_start  <= step_up ? search_coarse_code + 6'd1
+                                                     : search_coarse_code - 6'd1;
+                        end else if (search_done && count_off) begin
+                            current <= FAIL;
+                        end else if (search_done) begin
+                            current <= ACQUIRE;
+                            timer   <= '0;
+                            changes <= '0;
+                        end
+                    end
+
+                    LOCKED: begin
+                        if (!lock_found) begin
+                            current <= LOST;
+                            lost    <= 1'b1;
+                        end
+                    end
+
+                    LOST: begin
+                        current       <= FINE_SEARCH;
+                        cold          <= 1'b0;
+                        stepped       <= 1'b0;
+                        search_start  <= 1'b1;
+                        search_coarse <= 1'b0;
+                        search_fine   <= !override;
+                        coarse_start  <= override ? manual_coarse : search_coarse_code;
+                        fine_start    <= manual_fine;
+                    end
+
+                    FAIL: begin
+                    end
+
+                    default: begin
+                        // Acquire, pull-in and track under the watchdog
+                        timer <= timer + 11'd1;
+                        if (decision_changed && current != TRACK) begin
+                            changes <= changes + 4'd1;
+                            if (changes == 4'd15 && current == ACQUIRE) current <= PULL_IN;
+                            if (changes == 4'd15 && current == PULL_IN) current <= TRACK;
+                        end
+
+                        if (current == TRACK && lock_found) begin
+                            current  <= LOCKED;
+                            repeated <= 1'b0;
+                        end else if (int'(timer) == WATCHDOG_CYCLES - 1 && repeated) begin
+                            current <= FAIL;
+                        end else if (int'(timer) == WATCHDOG_CYCLES - 1) begin
+                            if (cold) current <= COARSE_SEARCH;
+                            else      current <= FINE_SEARCH;
+                            repeated      <= 1'b1;
+                            stepped       <= 1'b0;
+                            search_start  <= 1'b1;
+                            search_coarse <= cold && !override;
+                            search_fine   <= !override;
+                            coarse_start  <= override ? manual_coarse : search_coarse_code;
+                            fine_start    <= manual_fine;
+                        end
+                    end
+                endcase
+            end
+        end
+    end
+
+    // Drive the core and the loop from the state
+    always_comb begin
+        state       = current;
+        core_enable = current != OFF;
+        div_rst_n   = current != OFF && current != ENABLE && current != BIAS_SETTLE;
+        filter_load = !(acquiring || current == LOCKED);
+        pull_in     = current == PULL_IN;
+        track       = current == TRACK || current == LOCKED;
+        lock_enable = current == TRACK || current == LOCKED;
+        locked      = current == LOCKED;
+        fail        = current == FAIL;
+    end
+
+endmodule

@@ -1,0 +1,202 @@
+// Loop logic top
+
+`timescale 1ps / 1ps
+
+module spilc_top (
+    input  logic        ref_clk,
+    input  logic        rst_n,
+    input  logic        early,
+    input  logic [3:0]  div_state,
+    input  logic        pclk,
+    input  logic        presetn,
+    input  logic        psel,
+    input  logic        penable,
+    input  logic        pwrite,
+    input  logic [7:0]  paddr,
+    input  logic [31:0] pwdata,
+    output logic [31:0] prdata,
+    output logic        pready,
+    output logic        pslverr,
+    output logic        en,
+    output logic        div_rst_n,
+    output logic [5:0]  coarse,
+    output logic [5:0]  fine,
+    output logic        prop,
+    output logic        locked,
+    output logic        fail
+);
+
+    logic        enable;
+    logic        override;
+    logic [5:0]  manual_coarse;
+    logic [5:0]  manual_fine;
+    logic [3:0]  acquire_shift;
+    logic [3:0]  pull_in_shift;
+    logic [3:0]  track_shift;
+    logic [9:0]  window;
+    logic        decision;
+    logic        decision_changed;
+    logic [13:0] integral;
+    logic        rail_low;
+    logic        rail_high;
+    logic [5:0]  filter_fine;
+    logic [3:0]  div_rise;
+    logic [3:0]  div_fall;
+    logic        lock_found;
+    logic        search_start;
+    logic        search_coarse;
+    logic        search_fine;
+    logic [5:0]  coarse_start;
+    logic [5:0]  fine_start;
+    logic        search_busy;
+    logic        search_fine_phase;
+    logic        search_done;
+    logic        search_dead;
+    logic        search_rail_low;
+    logic        search_rail_high;
+    logic [5:0]  search_fine_code;
+    logic [11:0] count;
+    logic [11:0] check_count;
+    logic        filter_load;
+    logic        pull_in;
+    logic        track;
+    logic        lock_enable;
+    logic [3:0]  state;
+    logic        lost;
+    logic        dead;
+
+    spilc_regs registers (
+        .pclk          (pclk),
+        .presetn       (presetn),
+        .psel          (psel),
+        .penable       (penable),
+        .pwrite        (pwrite),
+        .paddr         (paddr),
+        .pwdata        (pwdata),
+        .prdata        (prdata),
+        .pready        (pready),
+        .pslverr       (pslverr),
+        .ref_clk       (ref_clk),
+        .rst_n         (rst_n),
+        .enable        (enable),
+        .override      (override),
+        .manual_coarse (manual_coarse),
+        .manual_fine   (manual_fine),
+        .acquire_shift (acquire_shift),
+        .pull_in_shift (pull_in_shift),
+        .track_shift   (track_shift),
+        .window        (window),
+        .state         (state),
+        .coarse        (coarse),
+        .fine          (fine),
+        .prop          (prop),
+        .integral      (integral),
+        .count         (count),
+        .check_count   (check_count),
+        .locked        (locked),
+        .lost          (lost),
+        .fail          (fail),
+        .dead          (dead)
+    );
+
+    spilc_seq sequencer (
+        .ref_clk            (ref_clk),
+        .rst_n              (rst_n),
+        .enable             (enable),
+        .override           (override),
+        .manual_coarse      (manual_coarse),
+        .manual_fine        (manual_fine),
+        .decision_changed   (decision_changed),
+        .lock_found         (lock_found),
+        .search_fine_phase  (search_fine_phase),
+        .search_done        (search_done),
+        .search_dead        (search_dead),
+        .search_rail_low    (search_rail_low),
+        .search_rail_high   (search_rail_high),
+        .search_coarse_code (coarse),
+        .search_check_count (check_count),
+        .search_start       (search_start),
+        .search_coarse      (search_coarse),
+        .search_fine        (search_fine),
+        .coarse_start       (coarse_start),
+        .fine_start         (fine_start),
+        .core_enable        (en),
+        .div_rst_n          (div_rst_n),
+        .filter_load        (filter_load),
+        .pull_in            (pull_in),
+        .track              (track),
+        .lock_enable        (lock_enable),
+        .state              (state),
+        .locked             (locked),
+        .lost               (lost),
+        .fail               (fail),
+        .dead               (dead)
+    );
+
+    band_search search (
+        .ref_clk       (ref_clk),
+        .rst_n         (rst_n),
+        .start         (search_start),
+        .search_coarse (search_coarse),
+        .search_fine   (search_fine),
+        .coarse_start  (coarse_start),
+        .fine_start    (fine_start),
+        .div_rise      (div_rise),
+        .div_fall      (div_fall),
+        .busy          (search_busy),
+        .fine_phase    (search_fine_phase),
+        .done          (search_done),
+        .dead          (search_dead),
+        .rail_low      (search_rail_low),
+        .rail_high     (search_rail_high),
+        .coarse        (coarse),
+        .fine          (search_fine_code),
+        .count         (count),
+        .check_count   (check_count)
+    );
+
+    early_capture capture (
+        .ref_clk          (ref_clk),
+        .rst_n            (rst_n),
+        .early            (early),
+        .decision         (decision),
+        .decision_changed (decision_changed)
+    );
+
+    bb_filter filter (
+        .ref_clk       (ref_clk),
+        .rst_n         (rst_n),
+        .load          (filter_load),
+        .load_code     (search_fine_code),
+        .acquire_shift (acquire_shift),
+        .pull_in_shift (pull_in_shift),
+        .track_shift   (track_shift),
+        .pull_in       (pull_in),
+        .track         (track),
+        .decision      (decision),
+        .integral      (integral),
+        .rail_low      (rail_low),
+        .rail_high     (rail_high),
+        .fine          (filter_fine),
+        .prop          (prop)
+    );
+
+    lock_detect lock (
+        .ref_clk          (ref_clk),
+        .rst_n            (rst_n),
+        .enable           (lock_enable),
+        .decision_changed (decision_changed),
+        .integral         (integral),
+        .rail_low         (rail_low),
+        .rail_high        (rail_high),
+        .window           (window),
+        .div_state        (div_state),
+        .div_rise         (div_rise),
+        .div_fall         (div_fall),
+        .locked           (lock_found)
+    );
+
+    // Drive fine from the search until the loop runs
+    assign fine = filter_load ? search_fine_code : filter_fine;
+
+endmodule
