@@ -171,6 +171,15 @@ def test_loss_on_a_divider_slip_over_one_count(compiled, slip):
     simulate(compiled(TRACK), "loss_slip", f"+slip={slip}")
 
 
+@pytest.mark.parametrize("stop_at", [0.2, 1.0, 2.7, 3.4, 4.6, 7.5])
+def test_loss_on_a_stopped_divider_within_three_cycles(compiled, stop_at):
+    simulate(compiled(TRACK), "loss_stop", f"+stop_at={stop_at}")
+
+
+def test_synchroniser_latency_is_two_edges(compiled):
+    simulate(compiled(), "sync_latency")
+
+
 @pytest.mark.parametrize("presets, railed", [
     (LOCKED_HIGH_RAIL, 15),
     (LOCKED_HIGH_RAIL, 16),

@@ -444,6 +444,57 @@ module tb_spilc_logic #(
         else check(lost_at < 0, "lock lost before 16 railed edges");
     endtask
 
+    task automatic case_loss_stop;
+        real      stop_at;
+        realtime  stop_time;
+        realtime  lost_time;
+        real      delay;
+        if (!$value$plusargs("stop_at=%f", stop_at)) stop_at = 1.0;
+        lock_with_pattern;
+
+        // Stop div8 at the given time after a rising edge
+        @(posedge ref_clk);
+        #(stop_at) div_running = 1'b0;
+        stop_time = $realtime;
+        lost_time = -1.0;
+        for (int i = 1; i <= 8; i++) begin
+            step(i % 4 < 2);
+            if (!locked && lost_time < 0.0) lost_time = $realtime - 0.3;
+        end
+        delay = (lost_time - stop_time) / 8.0;
+        $display("loss_stop: div8 stopped %.1f ns after a rising edge, lock dropped %.2f cycles later",
+                 stop_at, delay);
+        check(lost_time > 0.0, "lock kept with div8 stopped");
+        check(delay > 0.0 && delay <= 3.0, "lock not dropped within three cycles of the stop");
+    endtask
+
+    task automatic case_sync_latency;
+        logic [3:0] old_state;
+        logic [3:0] new_state;
+
+        // Jump div8 by three counts just after a rising edge
+        step(1'b0);
+        step(1'b0);
+        old_state = div_state;
+        div_offset += 3;
+        new_state = johnson(johnson_count(old_state) + 3);
+        check(dut.lock.div_rise == old_state, "rising sample is not the state old_state the jump");
+
+        // Follow the jump through both synchronisers
+        @(negedge ref_clk);
+        #0.3;
+        check(dut.lock.div_fall == ~old_state, "falling sample moved at the first falling edge");
+        step(1'b0);
+        check(dut.lock.div_rise == old_state, "rising sample moved at the first rising edge");
+        @(negedge ref_clk);
+        #0.3;
+        check(dut.lock.div_fall == ~new_state, "falling sample did not move at the second falling edge");
+        step(1'b0);
+        check(dut.lock.div_rise == new_state, "rising sample did not move at the second rising edge");
+        $display("sync_latency: state %b to %b reached div_rise and div_fall after two edges each",
+                 old_state, new_state);
+    endtask
+
     initial begin
         realtime release_time;
         if (!$value$plusargs("case=%s", case_name)) case_name = "sign";
@@ -468,6 +519,8 @@ module tb_spilc_logic #(
         else if (case_name == "no_loss_run") case_no_loss_run;
         else if (case_name == "loss_slip") case_loss_slip;
         else if (case_name == "loss_rail") case_loss_rail;
+        else if (case_name == "loss_stop") case_loss_stop;
+        else if (case_name == "sync_latency") case_sync_latency;
         else begin
             errors++;
             $display("FAIL unknown case %s", case_name);
