@@ -11,6 +11,9 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "rtl"
 LOGIC = [ROOT / "rtl" / f"{name}.sv"
          for name in ("early_capture", "bb_filter", "lock_detect", "spilc_logic")]
+TOP_LOGIC = [ROOT / "rtl" / f"{name}.sv"
+             for name in ("early_capture", "bb_filter", "lock_detect", "band_search", "spilc_seq",
+                          "spilc_regs", "spilc_top")]
 WRAPPER = ROOT / "rtl" / "spilc_cosim.sv"
 BENCH = CASES / "tb_spilc_logic.sv"
 TOP = "tb_spilc_logic"
@@ -203,3 +206,37 @@ def test_wrapper_passes_presets_and_orders_fields(tmp_path):
     print(result.stdout)
     assert "FAIL" not in result.stdout, result.stdout
     assert "PASS cosim" in result.stdout, result.stdout
+
+
+# Top: search, sequencer and registers
+
+@pytest.fixture(scope="module")
+def top_bench(tmp_path_factory):
+    """The top's testbench, compiled once."""
+    output = tmp_path_factory.mktemp("top") / "top.vvp"
+    result = run([tool("iverilog"), "-g2012", "-Wall", "-s", "tb_spilc_top", "-o", output,
+                  *TOP_LOGIC, CASES / "tb_spilc_top.sv"], "iverilog compile of the top testbench")
+    if result.stderr.strip():
+        pytest.fail(f"iverilog warned while compiling the top testbench:\n{result.stderr}")
+    return output
+
+
+@pytest.mark.parametrize("top", [4.30, 4.40, 4.52, 4.61])
+def test_search_finds_the_band_and_locks(top_bench, top):
+    simulate(top_bench, "search", f"+top={top}")
+
+
+def test_dead_divider_fails_calibration(top_bench):
+    simulate(top_bench, "dead")
+
+
+def test_watchdog_fails_after_one_repeated_search(top_bench):
+    simulate(top_bench, "watchdog")
+
+
+def test_loss_of_lock_repeats_the_fine_search_in_the_same_band(top_bench):
+    simulate(top_bench, "loss")
+
+
+def test_register_writes_and_read_back(top_bench):
+    simulate(top_bench, "registers")
