@@ -4,7 +4,8 @@
 
 module band_search #(
     parameter int SETTLE_CYCLES = 8,
-    parameter int WINDOW_CYCLES = 256
+    parameter int WINDOW_CYCLES = 256,
+    parameter int RAIL_MARGIN   = 8
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,
@@ -82,7 +83,10 @@ module band_search #(
     // Step the search
     // A code that keeps the oscillator at or above 4.0 GHz keeps its bit, so
     // each search ends on the highest code, the most capacitance, still at or
-    // above the target.
+    // above the target. A fine search that ends within the acquire gear's
+    // kick of 8 codes from either end counts as ended on a rail: the kick
+    // would clamp on one side, and the phase would then slew at only the few
+    // codes left towards that rail.
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             phase         <= IDLE;
@@ -152,8 +156,8 @@ module band_search #(
                             phase       <= IDLE;
                             done        <= 1'b1;
                             check_count <= total_next;
-                            rail_low    <= fine_searched && fine == 6'd0;
-                            rail_high   <= fine_searched && fine == 6'd63;
+                            rail_low    <= fine_searched && int'(fine) < RAIL_MARGIN;
+                            rail_high   <= fine_searched && int'(fine) > 63 - RAIL_MARGIN;
                         end
                     endcase
                 end else begin

@@ -3,11 +3,15 @@
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import logic  # noqa: E402
 CASES = ROOT / "tests" / "cases" / "rtl"
 LOGIC = [ROOT / "rtl" / f"{name}.sv"
          for name in ("early_capture", "bb_filter", "lock_detect", "spilc_logic")]
@@ -82,11 +86,13 @@ def test_logic_compiles_without_warnings(tmp_path):
     assert not result.stderr.strip(), f"iverilog warnings:\n{result.stderr}"
 
 
-def test_logic_synthesises_in_yosys(tmp_path):
-    sources = " ".join(str(path) for path in LOGIC + [WRAPPER])
-    script = f"read_slang {sources} --top spilc_cosim; synth -top spilc_cosim; check -assert"
+@pytest.mark.parametrize("top", ["early_capture", "bb_filter", "lock_detect", "band_search", "spilc_seq",
+                                 "spilc_regs", "spilc_logic", "spilc_cosim", "spilc_top"])
+def test_logic_synthesises_in_yosys(tmp_path, top):
+    sources = " ".join(str(path) for path in sorted(set(LOGIC + TOP_LOGIC + [WRAPPER])))
+    script = f"read_slang {sources} --top {top}; synth -top {top}; check -assert; stat"
     result = run([tool("yosys"), "-q", "-l", tmp_path / "yosys.log", "-p", script],
-                 "yosys synthesis of the logic")
+                 f"yosys synthesis of {top}")
     log = (tmp_path / "yosys.log").read_text()
     # ABC notes a purely combinational network inside its own flow
     warnings = [line for line in log.splitlines()
@@ -95,6 +101,10 @@ def test_logic_synthesises_in_yosys(tmp_path):
     assert not warnings, "\n".join(warnings)
     latches = re.findall(r"^Latch inferred.*$", log, re.MULTILINE)
     assert not latches, "\n".join(latches)
+    assert not re.search(r"\$_?(D|SR)?LATCH", log), f"{top} holds a latch cell"
+    cells = re.findall(r"^\s+(\d+) cells$", log, re.MULTILINE)
+    assert cells, f"yosys printed no cell count for {top}"
+    print(f"{top}: {cells[-1]} cells")
 
 
 # Filter
@@ -179,6 +189,10 @@ def test_loss_on_a_stopped_divider_within_three_cycles(compiled, stop_at):
     simulate(compiled(TRACK), "loss_stop", f"+stop_at={stop_at}")
 
 
+def test_lock_holds_with_the_divider_moving_on_the_sampling_edges(compiled):
+    simulate(compiled(TRACK), "edge_sampling", "+div_phase=0", "+div_jitter=0.02")
+
+
 def test_synchroniser_latency_is_two_edges(compiled):
     simulate(compiled(), "sync_latency")
 
@@ -234,9 +248,40 @@ def test_watchdog_fails_after_one_repeated_search(top_bench):
     simulate(top_bench, "watchdog")
 
 
-def test_loss_of_lock_repeats_the_fine_search_in_the_same_band(top_bench):
-    simulate(top_bench, "loss")
+@pytest.mark.parametrize("step, band_moved", [(0.002, 0), (-0.002, -1), (0.005, 1), (-0.005, -1)])
+def test_loss_of_lock_repeats_the_fine_search(top_bench, step, band_moved):
+    simulate(top_bench, "loss", f"+step={step}", f"+band_moved={band_moved}")
 
 
 def test_register_writes_and_read_back(top_bench):
     simulate(top_bench, "registers")
+
+
+# Reset test and logic bench
+
+def test_reset_test_finds_no_unknown_output(tmp_path):
+    figures = logic.reset_test(tmp_path)
+    assert figures == {"unknown_outputs": 0}
+
+
+def test_reset_test_counts_an_unreset_output(tmp_path):
+    figures = logic.reset_test(tmp_path, sources=[CASES / "stub_unreset_top.sv"])
+    assert figures == {"unknown_outputs": 6}
+
+
+@pytest.mark.parametrize("text", ["reset: done\n", "unknown_outputs = 0\nunknown_outputs = 1\n",
+                                  "unknown_outputs = x\n", ""])
+def test_reset_figure_must_appear_once(text):
+    with pytest.raises(logic.LogicError):
+        logic.unknown_outputs(text)
+
+
+def test_reset_test_fails_on_a_missing_source(tmp_path):
+    with pytest.raises(logic.LogicError):
+        logic.reset_test(tmp_path, sources=[tmp_path / "missing.sv"])
+
+
+def test_logic_bench_prints_its_figure(tmp_path):
+    result = run([sys.executable, ROOT / "scripts" / "logic.py", "--folder", tmp_path], "logic bench")
+    print(result.stdout)
+    assert re.search(r"^unknown_outputs = 0$", result.stdout, re.MULTILINE), result.stdout

@@ -99,18 +99,29 @@ module tb_spilc_logic #(
     always #4 ref_clk = ~ref_clk;
 
     // Run div8 at 4 GHz
-    // The state moves one count a nanosecond, half a nanosecond clear of the
-    // reference edges, and reads its preset at every rising edge of ref.
+    // The state moves one count a nanosecond, by default half a nanosecond
+    // clear of the reference edges, and reads its preset at every rising edge
+    // of ref. +div_phase=0 puts every move on a reference edge, and
+    // +div_jitter spreads the moves by a seeded uniform amount in ns.
     int   div_count = 0;
     int   div_offset = johnson_count(PRESET_DIV_SAMPLED) - 4;
     logic div_running = 1'b1;
 
     assign div_state = johnson(div_count + div_offset);
 
-    initial forever begin
-        #0.5;
-        if (div_running) div_count++;
-        #0.5;
+    initial begin
+        real     div_phase;
+        real     div_jitter;
+        realtime move;
+        int      seed;
+        if (!$value$plusargs("div_phase=%f", div_phase)) div_phase = 0.5;
+        if (!$value$plusargs("div_jitter=%f", div_jitter)) div_jitter = 0.0;
+        seed = 7;
+        for (int k = 0; ; k++) begin
+            move = k + div_phase + div_jitter * real'($random(seed) % 1001) / 1000.0;
+            if (move > $realtime) #(move - $realtime);
+            if (div_running) div_count++;
+        end
     end
 
     task automatic check(input logic condition, input string message);
@@ -468,6 +479,36 @@ module tb_spilc_logic #(
         check(delay > 0.0 && delay <= 3.0, "lock not dropped within three cycles of the stop");
     endtask
 
+    task automatic case_edge_sampling;
+        int late_rise;
+        int late_fall;
+        int cycles;
+        int rise_count;
+        int fall_count;
+        lock_with_pattern;
+        late_rise = 0;
+        late_fall = 0;
+        cycles = 2000;
+
+        // Hold lock with div8 moving on the sampling edges
+        for (int i = 0; i < cycles; i++) begin
+            step((i / 2) % 2 == 0);
+            check(locked, "lock lost with div8 moving on the sampling edges");
+            rise_count = johnson_count(dut.lock.div_rise);
+            fall_count = johnson_count(dut.lock.div_fall);
+            check(rise_count == johnson_count(PRESET_DIV_SAMPLED) || rise_count == (johnson_count(PRESET_DIV_SAMPLED) + 1) % 8,
+                  $sformatf("rising sample %b more than one count from its preset", dut.lock.div_rise));
+            check(fall_count == (rise_count + 4) % 8 || fall_count == (rise_count + 5) % 8 || fall_count == (rise_count + 3) % 8,
+                  $sformatf("falling sample %b not four counts on", dut.lock.div_fall));
+            if (rise_count != johnson_count(PRESET_DIV_SAMPLED)) late_rise++;
+            if (fall_count != (johnson_count(PRESET_DIV_SAMPLED) + 4) % 8) late_fall++;
+        end
+        $display("edge_sampling: %0d cycles locked %0d, rising samples on the later state %0d times, falling %0d times",
+                 cycles, locked, late_rise, late_fall);
+        check(late_rise > cycles / 10 && late_rise < cycles - cycles / 10,
+              "rising samples did not fall on both sides of the move");
+    endtask
+
     task automatic case_sync_latency;
         logic [3:0] old_state;
         logic [3:0] new_state;
@@ -521,6 +562,7 @@ module tb_spilc_logic #(
         else if (case_name == "loss_rail") case_loss_rail;
         else if (case_name == "loss_stop") case_loss_stop;
         else if (case_name == "sync_latency") case_sync_latency;
+        else if (case_name == "edge_sampling") case_edge_sampling;
         else begin
             errors++;
             $display("FAIL unknown case %s", case_name);

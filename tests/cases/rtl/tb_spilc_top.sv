@@ -259,32 +259,38 @@ module tb_spilc_top;
 
     task automatic case_loss;
         real waited;
+        real step;
         int  band;
+        int  band_moved;
+        if (!$value$plusargs("step=%f", step)) step = 0.002;
+        if (!$value$plusargs("band_moved=%d", band_moved)) band_moved = 0;
         write_register(CONTROL, 32'd1);
         wait_state(LOCKED, 100.0, waited);
         check(locked, "no first lock");
         band = int'(coarse);
         repeat (300) @(posedge ref_clk);
 
-        // Move the oscillator by 0.2% in one step
+        // Move the oscillator in one step
         watch_excursion = 1'b1;
         peak_excursion = 0.0;
-        top_ghz = top_ghz * 1.002;
-        $display("loss: locked in band %0d fine %0d, oscillator moved by +0.2%%", band, fine);
+        top_ghz = top_ghz * (1.0 + step);
+        $display("loss: locked in band %0d fine %0d, oscillator moved by %+.2f%%", band, fine, step * 100.0);
         waited = 0.0;
         while (!dut.lost && waited < 5.0) begin
             @(posedge ref_clk);
             waited += 0.008;
         end
-        check(dut.lost, "no loss of lock after a 0.2% step");
+        check(dut.lost, "no loss of lock after the step");
         $display("loss: lock lost after %.2f us", waited);
+
+        // Relock in the same band, or the next when fine ends on a rail
         wait_state(LOCKED, 100.0, waited);
         watch_excursion = 1'b0;
         $display("loss: relocked %0d in band %0d fine %0d after %.2f us, greatest excursion %.3f%%",
                  locked, coarse, fine, waited, peak_excursion * 100.0);
         check(locked, "no lock after the loss");
-        check(int'(coarse) == band || int'(coarse) == band + 1, "coarse moved by more than one band");
-        check(peak_excursion < 0.004 + 0.002, "clk_out moved by more than 0.4% beyond the step");
+        check(int'(coarse) == band + band_moved, "coarse is not in the expected band");
+        check(peak_excursion < $abs(step) + 0.004, "the fine search moved clk_out by more than 0.4%");
     endtask
 
     task automatic case_registers;
