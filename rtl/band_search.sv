@@ -2,6 +2,8 @@
 
 `timescale 1ps / 1ps
 
+// The settling cycles after each code change cover the synchronisers and the
+// bank's switching transient.
 module band_search #(
     parameter int SETTLE_CYCLES = 8,
     parameter int WINDOW_CYCLES = 256,
@@ -16,7 +18,6 @@ module band_search #(
     input  logic [5:0]  fine_start,
     input  logic [3:0]  div_rise,
     input  logic [3:0]  div_fall,
-    output logic        busy,
     output logic        fine_phase,
     output logic        done,
     output logic        dead,
@@ -62,7 +63,9 @@ module band_search #(
     // Count div8 states over one reference cycle
     // A whole cycle holds eight states at 4 GHz, which modulo 8 reads as none,
     // so the cycle is counted as its two halves of about four states each. The
-    // halves run from the falling edge before div_rise to div_fall.
+    // halves run from the falling edge before div_rise to div_fall. A window's
+    // total telescopes to its last sample less its first, so a sample that
+    // resolves late in its synchroniser moves the total by one count at most.
     assign first_half  = johnson_count(div_rise) - johnson_count(fall_previous);
     assign second_half = johnson_count(div_fall) - johnson_count(div_rise);
     assign increment   = {1'b0, first_half} + {1'b0, second_half};
@@ -75,6 +78,7 @@ module band_search #(
     assign trial_bit = 6'd1 << bit_index;
     assign next_bit  = bit_index == 3'd0 ? 6'd0 : 6'd1 << (bit_index - 3'd1);
 
+    // Keep the falling-edge sample a cycle
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) fall_previous <= '0;
         else        fall_previous <= div_fall;
@@ -91,27 +95,27 @@ module band_search #(
         if (!rst_n) begin
             phase         <= IDLE;
             fine_searched <= 1'b0;
-            bit_index   <= '0;
-            cycle       <= '0;
-            total       <= '0;
-            done        <= 1'b0;
-            dead        <= 1'b0;
-            rail_low    <= 1'b0;
-            rail_high   <= 1'b0;
-            coarse      <= 6'd32;
-            fine        <= COARSE_FINE;
-            count       <= '0;
-            check_count <= '0;
+            bit_index     <= '0;
+            cycle         <= '0;
+            total         <= '0;
+            done          <= 1'b0;
+            dead          <= 1'b0;
+            rail_low      <= 1'b0;
+            rail_high     <= 1'b0;
+            coarse        <= 6'd32;
+            fine          <= COARSE_FINE;
+            count         <= '0;
+            check_count   <= '0;
         end else begin
             done <= 1'b0;
 
             if (start) begin
-                bit_index <= 3'd5;
-                cycle     <= '0;
-                total     <= '0;
-                dead      <= 1'b0;
-                rail_low  <= 1'b0;
-                rail_high <= 1'b0;
+                bit_index     <= 3'd5;
+                cycle         <= '0;
+                total         <= '0;
+                dead          <= 1'b0;
+                rail_low      <= 1'b0;
+                rail_high     <= 1'b0;
                 fine_searched <= search_coarse || search_fine;
                 if (search_coarse) begin
                     phase  <= COARSE;
@@ -168,7 +172,6 @@ module band_search #(
         end
     end
 
-    assign busy       = phase != IDLE;
     assign fine_phase = phase == FINE || phase == CHECK;
 
 endmodule

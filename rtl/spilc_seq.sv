@@ -2,6 +2,7 @@
 
 `timescale 1ps / 1ps
 
+// Bias settles for 1 us, and the watchdog allows 16 us of acquisition.
 module spilc_seq #(
     parameter int BIAS_CYCLES     = 128,
     parameter int RELEASE_CYCLES  = 8,
@@ -40,7 +41,7 @@ module spilc_seq #(
     output logic        dead
 );
 
-    // Count at 4.0 GHz over a search window, and the band it may miss by
+    // Count at 4.0 GHz over a search window, and the counts it may miss by
     localparam int TARGET    = 2048;
     localparam int TOLERANCE = 2;
 
@@ -220,6 +221,7 @@ module spilc_seq #(
     end
 
     // Drive the core and the loop from the state
+    // locked follows lock_found at once, a cycle ahead of the state.
     always_comb begin
         state       = current;
         core_enable = current != OFF;
@@ -228,7 +230,7 @@ module spilc_seq #(
         pull_in     = current == PULL_IN;
         track       = current == TRACK || current == LOCKED;
         lock_enable = current == TRACK || current == LOCKED;
-        locked      = current == LOCKED;
+        locked      = current == LOCKED && lock_found;
         fail        = current == FAIL;
     end
 

@@ -48,7 +48,6 @@ module spilc_top (
     logic        search_fine;
     logic [5:0]  coarse_start;
     logic [5:0]  fine_start;
-    logic        search_busy;
     logic        search_fine_phase;
     logic        search_done;
     logic        search_dead;
@@ -143,7 +142,6 @@ module spilc_top (
         .fine_start    (fine_start),
         .div_rise      (div_rise),
         .div_fall      (div_fall),
-        .busy          (search_busy),
         .fine_phase    (search_fine_phase),
         .done          (search_done),
         .dead          (search_dead),

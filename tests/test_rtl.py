@@ -244,6 +244,10 @@ def test_dead_divider_fails_calibration(top_bench):
     simulate(top_bench, "dead")
 
 
+def test_oscillator_stopping_in_lock_fails_calibration(top_bench):
+    simulate(top_bench, "stop_in_lock")
+
+
 def test_watchdog_fails_after_one_repeated_search(top_bench):
     simulate(top_bench, "watchdog")
 

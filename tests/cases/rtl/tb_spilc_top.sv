@@ -243,6 +243,31 @@ module tb_spilc_top;
         check(waited < 3.0, "fail came later than the first search window");
     endtask
 
+    task automatic case_stop_in_lock;
+        real         waited;
+        realtime     stop_time;
+        realtime     lost_time;
+        logic [31:0] value;
+        write_register(CONTROL, 32'd1);
+        wait_state(LOCKED, 100.0, waited);
+        check(locked, "no first lock");
+        repeat (100) @(posedge ref_clk);
+
+        // Stop the oscillator in lock
+        #3.1 oscillating = 1'b0;
+        stop_time = $realtime;
+        while (locked && $realtime - stop_time < 100.0) #0.1;
+        lost_time = $realtime;
+        wait_state(FAIL, 10.0, waited);
+        read_register(STATUS, value);
+        $display("stop_in_lock: lock lost %.2f cycles after the stop, fail %0d after %.2f us more, STATUS %h",
+                 (lost_time - stop_time) / 8.0, fail, waited, value);
+        check(!locked && lost_time - stop_time <= 24.0, "lock not lost within three cycles of the stop");
+        check(fail && !locked, "no fail after the stop");
+        check(value[11:8] == 4'b1110, "STATUS does not read dead divider, fail and lost");
+        check(waited < 0.2, "fail came later than the first settling of the fine search");
+    endtask
+
     task automatic case_watchdog;
         real waited;
         detector_stuck = 1'b1;
@@ -361,6 +386,7 @@ module tb_spilc_top;
         if (case_name == "search") case_search;
         else if (case_name == "dead") case_dead;
         else if (case_name == "watchdog") case_watchdog;
+        else if (case_name == "stop_in_lock") case_stop_in_lock;
         else if (case_name == "loss") case_loss;
         else if (case_name == "registers") case_registers;
         else begin
