@@ -240,6 +240,13 @@ def test_search_finds_the_band_and_locks(top_bench, top):
     simulate(top_bench, "search", f"+top={top}")
 
 
+@pytest.mark.parametrize("place", range(16))
+@pytest.mark.parametrize("gains", ["+coarse_step=0.0025 +fine_step=0.9e-4", "+coarse_step=0.0036 +fine_step=1.1e-4"],
+                         ids=["low_gain", "high_gain"])
+def test_search_over_16_places_in_a_band(top_bench, place, gains):
+    simulate(top_bench, "search", f"+place={place}", *gains.split())
+
+
 def test_dead_divider_fails_calibration(top_bench):
     simulate(top_bench, "dead")
 

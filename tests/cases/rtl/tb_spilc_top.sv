@@ -20,11 +20,7 @@ module tb_spilc_top;
     localparam logic [7:0] INTEGRAL = 8'h18;
     localparam logic [7:0] COUNTS   = 8'h1C;
 
-    // Oscillator model: 0.3% a coarse code, 100 ppm a fine code, 25 ppm for prop
-    localparam real COARSE_STEP = 0.003;
-    localparam real FINE_STEP   = 1.0e-4;
-    localparam real PROP_STEP   = 0.25e-4;
-    localparam real TARGET_GHZ  = 4.0;
+    localparam real TARGET_GHZ = 4.0;
 
     logic        ref_clk = 1'b0;
     logic        rst_n = 1'b0;
@@ -95,11 +91,15 @@ module tb_spilc_top;
     endfunction
 
     // Oscillator frequency of a code in GHz
+    // By default 0.3% a coarse code, 100 ppm a fine code and 25 ppm for prop.
     real top_ghz = 4.4;
+    real coarse_step = 0.003;
+    real fine_step = 1.0e-4;
+    real prop_step = 0.25e-4;
 
     function automatic real frequency(input int coarse_code, input int fine_code, input int prop_code);
-        return top_ghz * $exp(-COARSE_STEP * coarse_code)
-               * (1.0 - FINE_STEP * fine_code - PROP_STEP * prop_code);
+        return top_ghz * $exp(-coarse_step * coarse_code)
+               * (1.0 - fine_step * fine_code - prop_step * prop_code);
     endfunction
 
     // Run the oscillator and div8
@@ -208,9 +208,8 @@ module tb_spilc_top;
         check(int'(dut.state) == ACQUIRE, "search did not end in acquire");
         check(!fail, "fail raised");
         check(error_ppm < 1000.0 && error_ppm > -1000.0, "search ended more than 0.1% from the target");
-        check(fine != 6'd0 && fine != 6'd63, "fine ended on a rail");
-        check(int'(coarse) == band || (int'(coarse) == band + 1 && fine <= 6'd16)
-              || (int'(coarse) == band - 1 && fine >= 6'd40), "coarse is not the expected band");
+        check(fine >= 6'd8 && fine <= 6'd55, "fine ended within 8 codes of a rail");
+        check(int'(coarse) >= band - 1 && int'(coarse) <= band + 1, "coarse is more than one band off");
         check(int'(dut.check_count) >= 2046 && int'(dut.check_count) <= 2050, "check count more than two off");
 
         // Read the result back
@@ -378,8 +377,16 @@ module tb_spilc_top;
 
     initial begin
         real top;
+        int  place;
         if (!$value$plusargs("case=%s", case_name)) case_name = "search";
         if ($value$plusargs("top=%f", top)) top_ghz = top;
+        if ($value$plusargs("coarse_step=%f", top)) coarse_step = top;
+        if ($value$plusargs("fine_step=%f", top)) fine_step = top;
+
+        // Put the target at one of 16 places within band 31 at fine 12
+        if ($value$plusargs("place=%d", place))
+            top_ghz = TARGET_GHZ * (1.0 + coarse_step * place / 16.0)
+                      / ($exp(-coarse_step * 31) * (1.0 - fine_step * 12));
         #20 rst_n = 1'b1;
         presetn = 1'b1;
 
