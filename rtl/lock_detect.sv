@@ -92,10 +92,12 @@ module lock_detect #(
 
     // Judge loss
     // A slip of one count is normal, because div8 changes state right at the
-    // sampling edge in lock. Both the slip and the half-cycle count are taken
-    // from synchronised samples, so they act one cycle after the edge that
-    // sampled them: a stopped divider or oscillator drops lock two to three
-    // reference cycles after it stops.
+    // sampling edge in lock. For the same reason the half-cycle count holds
+    // 4 ± 1 only while the reference's duty cycle stays within 38 to 62%.
+    // Both the slip and the half-cycle count are taken from synchronised
+    // samples, so they act one cycle after the edge that sampled them: a
+    // stopped divider or oscillator drops lock two to three reference cycles
+    // after it stops.
     always_comb begin
         railed     = rail_low || rail_high;
         rail_stuck = railed && rail_count == 4'd15;

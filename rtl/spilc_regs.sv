@@ -122,7 +122,8 @@ module spilc_regs #(
     // two flops, so a write lands in the ref domain before pready and a read
     // returns a snapshot taken after its setup phase. With ref stopped the
     // access ends after TIMEOUT_CYCLES with pslverr, and so does an access
-    // that finds the previous one still unanswered.
+    // that finds the previous one still unanswered. A write that timed out
+    // still lands once ref runs.
     always_ff @(posedge pclk or negedge presetn) begin
         if (!presetn) begin
             shadow           <= CONTROL_RESET;

@@ -189,8 +189,9 @@ def test_loss_on_a_stopped_divider_within_three_cycles(compiled, stop_at):
     simulate(compiled(TRACK), "loss_stop", f"+stop_at={stop_at}")
 
 
-def test_lock_holds_with_the_divider_moving_on_the_sampling_edges(compiled):
-    simulate(compiled(TRACK), "edge_sampling", "+div_phase=0", "+div_jitter=0.02")
+@pytest.mark.parametrize("duty", [0.40, 0.50, 0.60])
+def test_lock_holds_with_the_divider_moving_on_the_sampling_edges(compiled, duty):
+    simulate(compiled(TRACK), "edge_sampling", "+div_phase=0", "+div_jitter=0.02", f"+duty={duty}")
 
 
 def test_synchroniser_latency_is_two_edges(compiled):

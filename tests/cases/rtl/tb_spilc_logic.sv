@@ -96,7 +96,18 @@ module tb_spilc_logic #(
     );
 
     // Run the 125 MHz reference
-    always #4 ref_clk = ~ref_clk;
+    // Rising edges fall at 4 ns and every 8 ns after; +duty sets the high time.
+    initial begin
+        real duty;
+        if (!$value$plusargs("duty=%f", duty)) duty = 0.5;
+        #4;
+        forever begin
+            ref_clk = 1'b1;
+            #(8.0 * duty);
+            ref_clk = 1'b0;
+            #(8.0 - 8.0 * duty);
+        end
+    end
 
     // Run div8 at 4 GHz
     // The state moves one count a nanosecond, by default half a nanosecond
