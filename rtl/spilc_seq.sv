@@ -66,6 +66,7 @@ module spilc_seq #(
     logic        repeated;
     logic        stepped;
     logic        cold;
+    logic        in_locked;
     logic        acquiring;
     logic        count_off;
     logic        step_up;
@@ -220,18 +221,33 @@ module spilc_seq #(
         end
     end
 
-    // Drive the core and the loop from the state
-    // locked follows lock_found at once, a cycle ahead of the state.
+    // Drive the loop from the state
     always_comb begin
         state       = current;
-        core_enable = current != OFF;
-        div_rst_n   = current != OFF && current != ENABLE && current != BIAS_SETTLE;
         filter_load = !(acquiring || current == LOCKED);
         pull_in     = current == PULL_IN;
         track       = current == TRACK || current == LOCKED;
         lock_enable = current == TRACK || current == LOCKED;
-        locked      = current == LOCKED && lock_found;
-        fail        = current == FAIL;
     end
+
+    // Register the outputs that leave the logic
+    // A decode of the state could glitch while several state bits change,
+    // and div_rst_n resets div8 asynchronously. locked also falls with
+    // lock_found at once, a cycle ahead of the state.
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            core_enable <= 1'b0;
+            div_rst_n   <= 1'b0;
+            in_locked   <= 1'b0;
+            fail        <= 1'b0;
+        end else begin
+            core_enable <= current != OFF;
+            div_rst_n   <= current != OFF && current != ENABLE && current != BIAS_SETTLE;
+            in_locked   <= current == LOCKED;
+            fail        <= current == FAIL;
+        end
+    end
+
+    assign locked = in_locked && lock_found;
 
 endmodule

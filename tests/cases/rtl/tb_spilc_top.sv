@@ -182,6 +182,10 @@ module tb_spilc_top;
                && $realtime - start < bound_us * 1000.0)
             @(posedge ref_clk);
         waited_us = ($realtime - start) / 1000.0;
+
+        // Let the registered outputs follow the state
+        @(posedge ref_clk);
+        #1;
     endtask
 
     // Expected band: the highest coarse code at or above the target at fine 12
@@ -196,19 +200,21 @@ module tb_spilc_top;
         real         waited;
         real         error_ppm;
         int          band;
+        logic [5:0]  found;
         logic [31:0] value;
 
         band = expected_band();
         $display("search: top of range %.3f GHz, expected band %0d", top_ghz, band);
         write_register(CONTROL, 32'd1);
         wait_state(ACQUIRE, 60.0, waited);
-        error_ppm = (frequency(int'(coarse), int'(fine), 0) / TARGET_GHZ - 1.0) * 1.0e6;
+        found = dut.search_fine_code;
+        error_ppm = (frequency(int'(coarse), int'(found), 0) / TARGET_GHZ - 1.0) * 1.0e6;
         $display("search: coarse %0d fine %0d after %.2f us, %.0f ppm from 4.0 GHz, check count %0d",
-                 coarse, fine, waited, error_ppm, dut.check_count);
+                 coarse, found, waited, error_ppm, dut.check_count);
         check(int'(dut.state) == ACQUIRE, "search did not end in acquire");
         check(!fail, "fail raised");
         check(error_ppm < 1000.0 && error_ppm > -1000.0, "search ended more than 0.1% from the target");
-        check(fine >= 6'd8 && fine <= 6'd55, "fine ended within 8 codes of a rail");
+        check(found >= 6'd8 && found <= 6'd55, "fine ended within 8 codes of a rail");
         check(int'(coarse) >= band - 1 && int'(coarse) <= band + 1, "coarse is more than one band off");
         check(int'(dut.check_count) >= 2046 && int'(dut.check_count) <= 2050, "check count more than two off");
 
