@@ -85,8 +85,9 @@ module spilc_seq #(
     // Run the states
     // A repeated search after the watchdog is of the same kind as the search
     // that preceded it: the whole search from a cold start, the fine search
-    // after a loss of lock. A fine search that ends on a rail moves coarse by
-    // one band once and searches fine again, so clk_out never leaves the two
+    // after a loss of lock. A fine search that ends on a rail, which the band
+    // search takes as its last 8 codes at either end, moves coarse by one band
+    // once and searches fine again, so clk_out never leaves the two
     // neighbouring bands while it clocks the SoC.
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -188,6 +189,7 @@ module spilc_seq #(
                     end
 
                     FAIL: begin
+                        // Hold until enable falls
                     end
 
                     default: begin
