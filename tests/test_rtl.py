@@ -276,6 +276,21 @@ def test_reset_test_finds_no_unknown_output(tmp_path):
     assert figures == {"unknown_outputs": 0}
 
 
+def test_reset_test_finds_no_unknown_output_in_the_synthesised_netlist(tmp_path):
+    netlist = tmp_path / "spilc_top_gates.v"
+    sources = " ".join(str(path) for path in TOP_LOGIC)
+    run([tool("yosys"), "-q", "-p",
+         f"read_slang {sources} --top spilc_top; synth -top spilc_top; write_verilog -noattr {netlist}"],
+        "yosys synthesis of spilc_top")
+    library = Path(run([tool("yosys-config"), "--datdir"], "yosys-config").stdout.strip()) / "simcells.v"
+
+    # Give the netlist and the cell models a time unit
+    timescale = tmp_path / "timescale.v"
+    timescale.write_text("`timescale 1ps / 1ps\n")
+    figures = logic.reset_test(tmp_path, sources=[timescale, netlist, library])
+    assert figures == {"unknown_outputs": 0}
+
+
 def test_reset_test_counts_an_unreset_output(tmp_path):
     figures = logic.reset_test(tmp_path, sources=[CASES / "stub_unreset_top.sv"])
     assert figures == {"unknown_outputs": 6}
