@@ -282,12 +282,13 @@ def test_reset_test_finds_no_unknown_output_in_the_synthesised_netlist(tmp_path)
     run([tool("yosys"), "-q", "-p",
          f"read_slang {sources} --top spilc_top; synth -top spilc_top; write_verilog -noattr {netlist}"],
         "yosys synthesis of spilc_top")
-    library = Path(run([tool("yosys-config"), "--datdir"], "yosys-config").stdout.strip()) / "simcells.v"
+    cells = Path(run([tool("yosys-config"), "--datdir"], "yosys-config").stdout.strip()) / "simcells.v"
 
     # Give the netlist and the cell models a time unit
-    timescale = tmp_path / "timescale.v"
-    timescale.write_text("`timescale 1ps / 1ps\n")
-    figures = logic.reset_test(tmp_path, sources=[timescale, netlist, library])
+    library = tmp_path / "simcells.v"
+    library.write_text("`timescale 1ps / 1ps\n" + cells.read_text())
+    netlist.write_text("`timescale 1ps / 1ps\n" + netlist.read_text())
+    figures = logic.reset_test(tmp_path, sources=[netlist, library])
     assert figures == {"unknown_outputs": 0}
 
 
