@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import logic  # noqa: E402
+
 CASES = ROOT / "tests" / "cases" / "rtl"
 LOGIC = [ROOT / "rtl" / f"{name}.sv"
          for name in ("early_capture", "bb_filter", "lock_detect", "spilc_logic")]
