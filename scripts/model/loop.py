@@ -1,0 +1,296 @@
+# Bang-bang loop stepped at the reference rate
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+import measure
+
+F_REF = 125e6
+T_REF = 1.0 / F_REF
+RATIO = 32
+F_TARGET = RATIO * F_REF
+
+# bb_filter, integral in 1/256 code
+INTEGRAL_MAXIMUM = 63 * 256
+STEP = {"acquire": 32, "pull_in": 8, "track": 4}
+KICK = {"acquire": 8, "pull_in": 1}
+CHANGES_PER_GEAR = 16
+
+# lock_detect
+LOCK_WINDOW = 256
+LOCK_CYCLES = 256
+LONGEST_RUN = 16
+
+# Sequencer and band search
+START_CYCLES = 16
+SEARCH_FINE = 12
+SEARCH_WINDOW = 256
+SEARCH_SETTLE = 2
+STATES_PER_CYCLE = 8
+COUNT_TARGET = SEARCH_WINDOW * STATES_PER_CYCLE
+COUNT_TOLERANCE = 2
+ALIGN_CYCLES = 4
+WATCHDOG_CYCLES = 2000
+SEARCH_TRIES = 2
+
+
+# Bit-true filter
+
+@dataclass
+class Filter:
+    integral: int = 8192
+    sigma_delta: int = 0
+    fine: int = 32
+    prop: int = 0
+
+    def clock(self, decision, gear):
+        """One rising edge of ref; decision 1 (early) raises the code."""
+
+        # Step and clamp the integral
+        step = STEP[gear]
+        total = self.integral + step if decision else self.integral - step
+        integral = min(max(total, 0), INTEGRAL_MAXIMUM)
+
+        # Add the sigma-delta carry of the fraction
+        code, fraction = integral >> 8, integral & 0xFF
+        accumulated = self.sigma_delta + fraction
+        carry = accumulated >> 8
+
+        # Form the fine code
+        if gear == "track":
+            fine = code + carry
+        else:
+            kicked = code + carry + (KICK[gear] if decision else -KICK[gear])
+            fine = min(max(kicked, 0), 63)
+
+        self.integral = integral
+        self.sigma_delta = accumulated & 0xFF
+        self.fine = fine
+        self.prop = int(gear == "track" and decision)
+
+
+@dataclass
+class Gears:
+    """Gear shifts of spilc_logic: 16 sign changes end acquire, 16 more end pull-in."""
+    pull_in: int = 0
+    track: int = 0
+    changes: int = 0
+
+    @property
+    def name(self):
+        return "track" if self.track else "pull_in" if self.pull_in else "acquire"
+
+    def clock(self, changed):
+        if not self.track and changed:
+            if self.changes == CHANGES_PER_GEAR - 1:
+                self.pull_in, self.track = 1 - self.pull_in, self.pull_in
+            self.changes = (self.changes + 1) % CHANGES_PER_GEAR
+
+
+@dataclass
+class LockDetector:
+    """lock_detect without its divider checks: within one code for 256 cycles, a sign change in every 16."""
+    locked: int = 0
+    stable: int = 0
+    anchor: int = 8192
+    run_length: int = 0
+    rail_count: int = 0
+
+    def clock(self, enable, changed, integral):
+        drift = integral - self.anchor
+        in_window = -LOCK_WINDOW <= drift <= LOCK_WINDOW
+        long_run = not changed and self.run_length == LONGEST_RUN - 2
+        railed = integral in (0, INTEGRAL_MAXIMUM)
+        rail_stuck = railed and self.rail_count == 15
+
+        # Count equal decisions and railed cycles
+        self.run_length = 0 if changed else min(self.run_length + 1, 15)
+        self.rail_count = 0 if not railed else min(self.rail_count + 1, 15)
+
+        # Declare and drop lock
+        if not enable:
+            self.locked, self.stable, self.anchor = 0, 0, integral
+        elif self.locked:
+            if rail_stuck:
+                self.locked, self.stable, self.anchor = 0, 0, integral
+        elif not in_window or long_run:
+            self.stable, self.anchor = 0, integral
+        elif self.stable == LOCK_CYCLES - 1:
+            self.locked = 1
+        else:
+            self.stable += 1
+
+
+@dataclass
+class Logic:
+    """Capture, filter, gears and lock detection as clocked by ref."""
+    filter: Filter = field(default_factory=Filter)
+    gears: Gears = field(default_factory=Gears)
+    lock: LockDetector = field(default_factory=LockDetector)
+    decision: int = 0
+    previous: int = 0
+
+    @classmethod
+    def acquiring(cls, fine):
+        return cls(filter=Filter(integral=fine * 256, fine=fine), lock=LockDetector(anchor=fine * 256))
+
+    def rising_edge(self):
+        """Act on the decision captured at the last falling edge."""
+        changed = self.decision != self.previous
+        self.lock.clock(self.gears.track, changed, self.filter.integral)
+        self.filter.clock(self.decision, self.gears.name)
+        self.gears.clock(changed)
+        self.previous = self.decision
+
+    def falling_edge(self, early):
+        self.decision = int(early)
+
+
+# Oscillator
+
+@dataclass
+class Bands:
+    """Frequency of every band at fine 0, and each band's capacitance weights of the fine bits and prop."""
+    f_zero: np.ndarray
+    fine_weights: np.ndarray
+    prop_weight: np.ndarray
+
+    def __post_init__(self):
+        self.f_zero = np.asarray(self.f_zero, dtype=float)
+        self.fine_weights = np.asarray(self.fine_weights, dtype=float)
+        self.prop_weight = np.asarray(self.prop_weight, dtype=float)
+        bands = self.f_zero.size
+        if self.fine_weights.shape != (bands, 6) or self.prop_weight.shape != (bands,):
+            raise measure.MeasureError(f"band table shapes differ: {self.f_zero.shape}, "
+                                       f"{self.fine_weights.shape}, {self.prop_weight.shape}")
+        if not (np.all(np.isfinite(self.f_zero)) and np.all(self.f_zero > 0)):
+            raise measure.MeasureError("band frequencies must be finite and positive")
+        if not (np.all(np.isfinite(self.fine_weights)) and np.all(self.fine_weights > 0)
+                and np.all(np.isfinite(self.prop_weight)) and np.all(self.prop_weight > 0)):
+            raise measure.MeasureError("fine and prop weights must be finite and positive")
+        self.bits = (np.arange(64)[:, None] >> np.arange(6)[None, :]) & 1
+        self.table = self.f_zero[:, None, None] / np.sqrt(
+            1.0 + (self.bits @ self.fine_weights.T).T[:, :, None] + self.prop_weight[:, None, None] * np.arange(2))
+
+    def frequency(self, coarse, fine, prop):
+        return self.table[coarse, fine, prop]
+
+    def scaled(self, factor):
+        return Bands(self.f_zero * factor, self.fine_weights, self.prop_weight)
+
+    def relative_gain(self, coarse, fine=32):
+        """Relative frequency step of one fine code and of prop, in the band and near the code given."""
+        f = self.table[coarse]
+        return (f[fine - 1, 0] / f[fine, 0] - 1.0), (f[fine, 0] / f[fine, 1] - 1.0)
+
+
+# Band search
+
+def window_count(bands, codes, phase):
+    """div8 states counted in one search window, and the oscillator phase (cycles) after it."""
+    cycles = SEARCH_WINDOW * T_REF * bands.frequency(*codes)
+    quarter = phase / 4.0
+    return int(math.floor(quarter + cycles / 4.0) - math.floor(quarter)), phase + cycles
+
+
+def band_search(bands, phase=0.0):
+    """Binary search of coarse at fine 12, then of fine; keep a bit while the count is not below target."""
+    cycles = 0
+    coarse, fine = 0, SEARCH_FINE
+    for bit in reversed(range(6)):
+        trial = coarse | (1 << bit)
+        phase += SEARCH_SETTLE * T_REF * bands.frequency(trial, fine, 0)
+        count, phase = window_count(bands, (trial, fine, 0), phase)
+        cycles += SEARCH_SETTLE + SEARCH_WINDOW
+        if count >= COUNT_TARGET:
+            coarse = trial
+    fine = 0
+    for bit in reversed(range(6)):
+        trial = fine | (1 << bit)
+        phase += SEARCH_SETTLE * T_REF * bands.frequency(coarse, trial, 0)
+        count, phase = window_count(bands, (coarse, trial, 0), phase)
+        cycles += SEARCH_SETTLE + SEARCH_WINDOW
+        if count >= COUNT_TARGET:
+            fine = trial
+
+    # Judge the final codes' count
+    final = SEARCH_WINDOW * T_REF * bands.frequency(coarse, fine, 0) / 4.0
+    failed = abs(final - COUNT_TARGET) > COUNT_TOLERANCE
+    return {"coarse": coarse, "fine": fine, "cycles": cycles, "count_error": final - COUNT_TARGET,
+            "failed": failed}
+
+
+# Closed loop
+
+@dataclass
+class Noise:
+    """Per-cycle noise sequences in seconds: reference and oscillator time errors, detector noise."""
+    reference: np.ndarray = None
+    oscillator: np.ndarray = None
+    detector_sigma: float = 0.0
+    detector_offset: float = 0.0
+    seed: int = 1
+
+
+def track_loop(bands, coarse, logic, error, cycles, noise=None, record=True):
+    """Step the loop for a number of reference cycles from a phase error (s, div late positive).
+
+    Returns the per-cycle phase error at the detector, div time error, decisions, codes and lock flag.
+    """
+    noise = noise or Noise()
+    rng = np.random.default_rng(noise.seed)
+    detector = rng.normal(0.0, noise.detector_sigma, cycles) if noise.detector_sigma > 0 else np.zeros(cycles)
+    reference = noise.reference if noise.reference is not None else np.zeros(cycles + 1)
+    oscillator = noise.oscillator if noise.oscillator is not None else np.zeros(cycles + 1)
+    if reference.size < cycles + 1 or oscillator.size < cycles + 1:
+        raise measure.MeasureError(f"noise sequences hold fewer than {cycles + 1} cycles")
+    table = bands.table[coarse]
+
+    errors = np.empty(cycles)
+    output = np.empty(cycles)
+    decisions = np.empty(cycles, dtype=int)
+    codes = np.empty(cycles)
+    integrals = np.empty(cycles)
+    locked = np.empty(cycles, dtype=int)
+    gears = np.empty(cycles, dtype=int)
+    div_time = error
+    for k in range(cycles):
+
+        # Decide on this cycle's edges, act at the next rising edge
+        measured = div_time - reference[k] + noise.detector_offset + detector[k]
+        errors[k] = measured
+        output[k] = div_time
+        logic.falling_edge(measured < 0.0)
+        decisions[k] = logic.decision
+        logic.rising_edge()
+
+        # Run one divided period on the new codes
+        fine, prop = logic.filter.fine, logic.filter.prop
+        codes[k] = fine + prop * 0.25
+        integrals[k] = logic.filter.integral / 256
+        locked[k] = logic.lock.locked
+        gears[k] = logic.gears.track * 2 + logic.gears.pull_in
+        div_time += RATIO / table[fine, prop] - T_REF + oscillator[k + 1] - oscillator[k]
+    return {"errors": errors, "output": output, "decisions": decisions, "codes": codes,
+            "integrals": integrals, "locked": locked, "gears": gears}
+
+
+def lock_from_reset(bands, align_error, detector_sigma=0.0, seed=1):
+    """Cycles from reset to locked: start-up, band search, alignment, acquisition and detection."""
+    cycles = START_CYCLES
+    for attempt in range(SEARCH_TRIES):
+        search = band_search(bands)
+        cycles += search["cycles"]
+        if search["failed"]:
+            return {"locked": False, "cycles": cycles, "search": search, "reason": "count"}
+        cycles += ALIGN_CYCLES
+        logic = Logic.acquiring(search["fine"])
+        run = track_loop(bands, search["coarse"], logic, align_error, WATCHDOG_CYCLES,
+                         Noise(detector_sigma=detector_sigma, seed=seed + attempt))
+        hits = np.nonzero(run["locked"])[0]
+        if hits.size:
+            return {"locked": True, "cycles": cycles + int(hits[0]) + 1, "search": search, "run": run}
+        cycles += WATCHDOG_CYCLES
+    return {"locked": False, "cycles": cycles, "search": search, "reason": "watchdog", "run": run}

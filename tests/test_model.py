@@ -1,0 +1,280 @@
+# Tests of the phase-domain model
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+from measure import MeasureError  # noqa: E402
+from model import estimate, loop, noise, oscillator, tank  # noqa: E402
+
+BOLTZMANN = 1.380649e-23
+
+
+def nominal_bands(ppm=100.0):
+    codes = np.arange(64)
+    f_zero = 4.40e9 / np.sqrt(1 + 0.0055 * codes)
+    weights = 2e-6 * ppm * 2.0 ** np.arange(6)
+    return loop.Bands(f_zero, np.tile(weights, (64, 1)), np.full(64, 0.5e-6 * ppm))
+
+
+# Bit-true filter against hand-worked cycles
+
+def test_acquire_steps_integral_and_kicks_code():
+    print("acquire: 32.0 up then down")
+    logic_filter = loop.Filter(integral=8192, fine=32)
+    logic_filter.clock(1, "acquire")
+    assert (logic_filter.integral, logic_filter.sigma_delta, logic_filter.fine, logic_filter.prop) == (8224, 32, 40, 0)
+    logic_filter.clock(0, "acquire")
+    assert (logic_filter.integral, logic_filter.sigma_delta, logic_filter.fine) == (8192, 32, 24)
+
+
+def test_track_carries_fraction_and_sets_prop():
+    print("track: fraction 4 then 8 against a sigma-delta of 250")
+    logic_filter = loop.Filter(integral=8192, sigma_delta=250, fine=32)
+    logic_filter.clock(1, "track")
+    assert (logic_filter.integral, logic_filter.sigma_delta, logic_filter.fine, logic_filter.prop) == (8196, 254, 32, 1)
+    logic_filter.clock(1, "track")
+    assert (logic_filter.integral, logic_filter.sigma_delta, logic_filter.fine, logic_filter.prop) == (8200, 6, 33, 1)
+    logic_filter.clock(0, "track")
+    assert (logic_filter.integral, logic_filter.fine, logic_filter.prop) == (8196, 32, 0)
+
+
+def test_filter_clamps_at_both_rails():
+    print("rails: 63.0 up and 0.02 down")
+    high = loop.Filter(integral=63 * 256, fine=63)
+    high.clock(1, "acquire")
+    assert (high.integral, high.fine) == (63 * 256, 63)
+    low = loop.Filter(integral=6, fine=0)
+    low.clock(0, "pull_in")
+    assert (low.integral, low.fine) == (0, 0)
+
+
+def test_gears_shift_after_sixteen_changes_each():
+    print("gears: acquire, pull-in, track")
+    gears = loop.Gears()
+    names = []
+    for _ in range(40):
+        gears.clock(True)
+        names.append(gears.name)
+    assert names[14] == "acquire" and names[15] == "pull_in"
+    assert names[30] == "pull_in" and names[31] == "track" and names[-1] == "track"
+
+
+def test_lock_needs_sign_changes():
+    print("lock: alternating decisions lock, a run of sixteen does not")
+    detector = loop.LockDetector(anchor=8192)
+    for k in range(256):
+        detector.clock(1, k % 2 == 0, 8192)
+    assert detector.locked == 1
+    detector = loop.LockDetector(anchor=8192)
+    for k in range(400):
+        detector.clock(1, k % 20 == 0, 8192)
+    assert detector.locked == 0
+
+
+def test_decision_moves_code_one_cycle_later():
+    print("latency: a late divider lowers the code at the next edge")
+    bands = nominal_bands()
+    logic = loop.Logic.acquiring(32)
+    logic.gears.track = 1
+    run = loop.track_loop(bands, 32, logic, 50e-12, 3)
+    assert run["decisions"][0] == 0
+    assert run["codes"][0] < 32 and run["codes"][0] == pytest.approx(31.0)
+
+
+# Band search and lock from reset
+
+def test_band_search_lands_within_a_few_codes_of_target():
+    print("search: nominal bands")
+    bands = nominal_bands()
+    search = loop.band_search(bands)
+    assert not search["failed"]
+    assert abs(search["count_error"]) <= 2
+    frequency = bands.frequency(search["coarse"], search["fine"], 0)
+    assert abs(frequency / loop.F_TARGET - 1) < 6e-4
+
+
+def test_lock_from_reset_within_budget():
+    print("lock: nominal bands from reset")
+    result = loop.lock_from_reset(nominal_bands(), 0.5e-9, detector_sigma=0.05e-12)
+    assert result["locked"]
+    assert 25 < result["cycles"] * loop.T_REF * 1e6 < 40
+
+
+def test_slowest_lock_is_picked_in_both_orders():
+    print("worst: slower lock wins either way round")
+    fast = {"locked": True, "cycles": 100}
+    slow = {"locked": True, "cycles": 300}
+    assert estimate.slowest([fast, slow]) is slow
+    assert estimate.slowest([slow, fast]) is slow
+    failed = {"locked": False, "cycles": 50}
+    assert estimate.slowest([slow, failed]) is failed
+
+
+# Linear loop
+
+def test_linear_loop_of_known_bandwidth():
+    print("linear: small proportional gain, no latency, against K f / 2 pi")
+    rate = 125e6
+    fine_gain, prop = 1e-4, 0.125
+    detector_gain = 0.02 / (1 / rate * fine_gain * prop)
+    grid = np.logspace(3, math.log10(rate / 2), 4000)
+    gain = noise.open_loop(grid, detector_gain, fine_gain, prop, 0.0, rate, latency=0)
+    expected = -math.log(1 - 0.02) * rate / (2 * math.pi)
+    assert noise.bandwidth(grid, gain) == pytest.approx(expected, rel=0.02)
+
+
+def test_bandwidth_halves_with_half_the_proportional_gain():
+    print("linear: half the prop gain, half the bandwidth")
+    rate = 125e6
+    grid = np.logspace(3, math.log10(rate / 2), 4000)
+    full = noise.bandwidth(grid, noise.open_loop(grid, 1e12, 1e-4, 0.125, 0.0, rate))
+    half = noise.bandwidth(grid, noise.open_loop(grid, 1e12, 1e-4, 0.0625, 0.0, rate))
+    assert 0.45 < half / full < 0.55
+
+
+# Spectra and integration
+
+def test_integral_of_a_flat_spectrum():
+    print("integral: flat 1e-30 s^2/Hz over 10 kHz to 62.5 MHz")
+    frequencies = np.logspace(3, 8, 200)
+    rms = noise.integrate_rms(frequencies, np.full(frequencies.size, 1e-30))
+    assert rms == pytest.approx(math.sqrt(1e-30 * (62.5e6 - 10e3)), rel=1e-6)
+
+
+def test_integral_refuses_a_short_spectrum():
+    print("integral: spectrum ending below the band")
+    frequencies = np.logspace(3, 7, 50)
+    with pytest.raises(MeasureError):
+        noise.integrate_rms(frequencies, np.ones(50))
+    with pytest.raises(MeasureError):
+        noise.integrate_rms(np.logspace(3, 8, 50), np.full(50, np.nan))
+
+
+def test_shaped_sequence_has_its_spectrum():
+    print("sequence: flat spectrum back from Welch")
+    rng = np.random.default_rng(3)
+    values = noise.shaped_sequence(lambda f: np.full(f.size, 4e-30), 2 ** 16, 125e6, rng)
+    frequencies, psd = noise.sequence_psd(values, 125e6, 2 ** 12)
+    assert np.median(psd[10:-10]) == pytest.approx(4e-30, rel=0.1)
+
+
+def test_reference_noise_points():
+    print("reference: -140 dBc/Hz at 10 kHz, -160 floor")
+    assert noise.reference_dbc([10e3])[0] == pytest.approx(-140.0, abs=0.05)
+    assert noise.reference_dbc([100e6])[0] == pytest.approx(-160.0, abs=0.05)
+
+
+# Impulse sensitivity
+
+def kicked_sine(phases_wanted, amplitude=0.6, capacitance=1.3e-12, frequency=4e9, charge=1e-15):
+    """An ideal LC tank sampled every 2.5 ps, with charge kicks that move its state exactly.
+
+    Its amplitude is never restored, so kicks are kept small to hold its drift under 1 %.
+    """
+    omega = 2 * np.pi * frequency
+    period = 1 / frequency
+    kicks = 3e-9 + 2.25e-9 * np.arange(len(phases_wanted)) + np.asarray(phases_wanted) / omega
+    time = np.arange(0.0, kicks[-1] + 2.25e-9, period / 100)
+    values = np.empty(time.size)
+    phase, size, start = 0.0, amplitude, 0.0
+    edges = list(kicks) + [np.inf]
+    index = 0
+    for k, edge in enumerate(edges):
+        inside = (time >= start) & (time < edge)
+        values[inside] = size * np.sin(omega * time[inside] + phase)
+        if np.isfinite(edge):
+            voltage = size * np.sin(omega * edge + phase) - charge / capacitance
+            slope = size * omega * np.cos(omega * edge + phase)
+            size = math.hypot(voltage, slope / omega)
+            phase = math.atan2(voltage, slope / omega) - omega * edge
+            start = edge
+        index += 1
+    return time, values, kicks
+
+
+def test_isf_of_a_sine():
+    print("ISF: ideal tank, h = -cos(x) / (C V)")
+    wanted = 2 * np.pi * np.arange(24) / 24
+    time, values, kicks = kicked_sine(wanted)
+    fit = oscillator.fit_kicks(time, values, kicks)
+    h = oscillator.sensitivity(fit, charge=1e-15)
+    expected = -np.cos(fit["phases"]) / (1.3e-12 * 0.6)
+    assert np.max(np.abs(h - expected)) < 0.03 * np.max(np.abs(expected))
+    assert fit["period"] == pytest.approx(0.25e-9, rel=1e-6)
+
+
+def test_isf_refuses_a_flat_record():
+    print("ISF: no oscillation")
+    time = np.linspace(0, 50e-9, 5000)
+    with pytest.raises(MeasureError):
+        oscillator.fit_kicks(time, np.full(time.size, 0.1), np.array([10e-9, 20e-9]))
+
+
+def test_tank_phase_noise_from_isf():
+    print("phase noise: tank resistance alone, against kT / (R C^2 V^2 dw^2)")
+    resistance, capacitance, amplitude, carrier = 600.0, 1.3e-12, 0.6, 4e9
+    points = 32
+    phases = 2 * np.pi * np.arange(points) / points
+    h = -np.cos(phases) / (capacitance * amplitude)
+    white = 4 * BOLTZMANN * 300.15 / resistance
+    tables = {"low_frequencies": oscillator.LOW_FREQUENCIES,
+              "low": np.full((points, oscillator.LOW_FREQUENCIES.size), white),
+              "high": np.full((points, 4), white), "coil": np.full(4, 1e-40)}
+    offsets = np.array([1e6, 10e6])
+    psd = noise.oscillator_psd(offsets, h, tables, carrier)
+    leeson = BOLTZMANN * 300.15 / (resistance * capacitance ** 2 * amplitude ** 2 * (2 * np.pi * offsets) ** 2)
+    assert psd / 2 == pytest.approx(leeson, rel=0.01)
+    assert noise.tank_phase_psd(offsets, resistance, capacitance, amplitude) / 2 == pytest.approx(leeson, rel=1e-6)
+
+
+# Inputs that must fail
+
+def test_noise_tables_refuse_a_missing_figure():
+    print("noise tables: one figure missing")
+    printed = {f"low_{k}_{j}": 1e-12 for k in range(2) for j in range(oscillator.LOW_FREQUENCIES.size)}
+    printed |= {f"high_{k}_{j}": 1e-12 for k in range(2) for j in range(4)}
+    printed |= {f"coil_{j}": 1e-12 for j in range(4)}
+    assert oscillator.noise_tables(printed, 2, 4e9)["low"].shape == (2, oscillator.LOW_FREQUENCIES.size)
+    del printed["high_1_3"]
+    with pytest.raises(MeasureError):
+        oscillator.noise_tables(printed, 2, 4e9)
+    printed["high_1_3"] = 0.0
+    with pytest.raises(MeasureError):
+        oscillator.noise_tables(printed, 2, 4e9)
+
+
+def test_bands_refuse_garbled_tables():
+    print("bands: negative weight and short table")
+    bands = nominal_bands()
+    with pytest.raises(MeasureError):
+        loop.Bands(bands.f_zero, -bands.fine_weights, bands.prop_weight)
+    with pytest.raises(MeasureError):
+        loop.Bands(bands.f_zero[:10], bands.fine_weights, bands.prop_weight)
+
+
+def test_resonances_refuse_a_missing_state():
+    print("resonances: bit 3 missing")
+    states = {"zero": 4.0e9, "prop": 3.9999e9} | {f"bit{bit}": 4.0e9 * (1 - 1e-4 * 2 ** bit) for bit in range(6)}
+    table = estimate.band_gains_from_resonances({0: dict(states), 1: dict(states)}, [1.0, 1.0])
+    assert table.relative_gain(0, fine=1)[0] == pytest.approx(1e-4, rel=0.01)
+    del states["bit3"]
+    with pytest.raises(MeasureError):
+        estimate.band_gains_from_resonances({0: states, 1: states}, [1.0, 1.0])
+
+
+def test_codes_need_a_fine_bank():
+    print("codes: cells without a fine bank, and both interfaces")
+    with pytest.raises(MeasureError):
+        tank.codes_deck(".subckt other a b\n.ends\n", 32, 12, 0)
+    ports = " ".join([f"on{k}" for k in range(27)] + [f"off{k}" for k in range(27)])
+    deck = tank.codes_deck(f".subckt fine_bank ta tb {ports} vdd vss\n.ends\n", 8, 1, 1)
+    assert "Von0 on0drive 0 {vdd*1}" in deck and "Von7 on7drive 0 {vdd*1}" in deck
+    assert "Von13 on13drive 0 {vdd*0}" in deck and "Voff13 off13drive 0 {vdd*1}" in deck
+    assert "Von6 on6drive 0 {vdd*1}" in deck and "Von19 on19drive 0 {vdd*0}" in deck
