@@ -85,7 +85,9 @@ def test_decision_moves_code_one_cycle_later():
     logic.gears.track = 1
     run = loop.track_loop(bands, 32, logic, 50e-12, 3)
     assert run["decisions"][0] == 0
-    assert run["codes"][0] < 32 and run["codes"][0] == pytest.approx(31.0)
+    assert run["codes"][0] == pytest.approx(32.0)
+    assert run["codes"][1] == pytest.approx(31.0)
+    assert run["output"][1] == pytest.approx(50e-12 + 32 / bands.frequency(32, 32, 0) - loop.T_REF, abs=1e-16)
 
 
 # Band search and lock from reset

@@ -237,7 +237,8 @@ class Noise:
 def track_loop(bands, coarse, logic, error, cycles, noise=None, record=True):
     """Step the loop for a number of reference cycles from a phase error (s, div late positive).
 
-    Returns the per-cycle phase error at the detector, div time error, decisions, codes and lock flag.
+    Returns per cycle the phase error at the detector, the div time error, the decision, and the
+    codes, integral, lock flag and gear in force while that cycle's divided period runs.
     """
     noise = noise or Noise()
     rng = np.random.default_rng(noise.seed)
@@ -258,6 +259,13 @@ def track_loop(bands, coarse, logic, error, cycles, noise=None, record=True):
     div_time = error
     for k in range(cycles):
 
+        # Keep the codes that this cycle's divided period runs on
+        fine, prop = logic.filter.fine, logic.filter.prop
+        codes[k] = fine + prop * 0.25
+        integrals[k] = logic.filter.integral / 256
+        locked[k] = logic.lock.locked
+        gears[k] = logic.gears.track * 2 + logic.gears.pull_in
+
         # Decide on this cycle's edges, act at the next rising edge
         measured = div_time - reference[k] + noise.detector_offset + detector[k]
         errors[k] = measured
@@ -266,12 +274,7 @@ def track_loop(bands, coarse, logic, error, cycles, noise=None, record=True):
         decisions[k] = logic.decision
         logic.rising_edge()
 
-        # Run one divided period on the new codes
-        fine, prop = logic.filter.fine, logic.filter.prop
-        codes[k] = fine + prop * 0.25
-        integrals[k] = logic.filter.integral / 256
-        locked[k] = logic.lock.locked
-        gears[k] = logic.gears.track * 2 + logic.gears.pull_in
+        # Run the divided period to the next edge
         div_time += RATIO / table[fine, prop] - T_REF + oscillator[k + 1] - oscillator[k]
     return {"errors": errors, "output": output, "decisions": decisions, "codes": codes,
             "integrals": integrals, "locked": locked, "gears": gears}
