@@ -280,3 +280,19 @@ def test_codes_need_a_fine_bank():
     assert "Von0 on0drive 0 {vdd*1}" in deck and "Von7 on7drive 0 {vdd*1}" in deck
     assert "Von13 on13drive 0 {vdd*0}" in deck and "Voff13 off13drive 0 {vdd*1}" in deck
     assert "Von6 on6drive 0 {vdd*1}" in deck and "Von19 on19drive 0 {vdd*0}" in deck
+
+
+def test_reference_step_is_corrected_in_sign():
+    print("step: +15 ps reference step from lock in track")
+    bands = nominal_bands()
+    coarse = loop.band_search(bands)["coarse"]
+    code = float(np.interp(loop.F_TARGET, bands.table[coarse, ::-1, 0], np.arange(63, -1, -1)))
+    assert 5 < code < 58
+    logic = loop.Logic.acquiring(int(code))
+    logic.filter.integral = int(round(code * 256))
+    logic.gears.track = 1
+    run = loop.phase_step(bands, coarse, logic, 0.0, 15e-12, 10, 200)
+    assert np.all(run["decisions"][10:20] == 1)
+    assert run["codes"][12] > run["codes"][10]
+    assert abs(np.mean(run["errors"][-50:])) < 2e-12
+    assert run["errors"][11] == pytest.approx(run["output"][11] - 15e-12)

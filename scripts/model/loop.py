@@ -297,3 +297,9 @@ def lock_from_reset(bands, align_error, detector_sigma=0.0, seed=1):
             return {"locked": True, "cycles": cycles + int(hits[0]) + 1, "search": search, "run": run}
         cycles += WATCHDOG_CYCLES
     return {"locked": False, "cycles": cycles, "search": search, "reason": "watchdog", "run": run}
+
+
+def phase_step(bands, coarse, logic, error, step, step_after, cycles):
+    """The loop's answer to a reference edge that moves by step (s, later positive) after step_after cycles."""
+    reference = np.where(np.arange(cycles + 1) >= step_after, step, 0.0)
+    return track_loop(bands, coarse, logic, error, cycles, Noise(reference=reference))
