@@ -19,10 +19,14 @@ Vvdd vdd 0 {vdd}
 * core with tank nodes and bases held at a bias point
 * The coil is left out here, because its series loss at low frequency would
 * appear as a large current into the held nodes that the real tank never sees.
+* The bases are held through 10 H, so that above 1 kHz they follow the bias
+* and the tank through their own resistors and capacitors.
 Vta ta 0 dc {vdda} ac 1
 Vtb tb 0 {vdda}
-Vbasea xcore.basea 0 1.0
-Vbaseb xcore.baseb 0 1.0
+Vbasea heldbasea 0 1.0
+Vbaseb heldbaseb 0 1.0
+Lbasea heldbasea xcore.basea 10
+Lbaseb heldbaseb xcore.baseb 10
 Xwta ta 0 cparasitic c=4f ; tank bus as in spilc_core
 Xwtb tb 0 cparasitic c=4f ; tank bus as in spilc_core
 Xcore ta tb vb vdda 0 osc_core
@@ -32,8 +36,9 @@ Xdiv ta tb divp divn ibdiv vdda 0 cml_div2
 XCbufp divp 0 cap_cmim w=3.6u l=3.6u
 XCbufn divn 0 cap_cmim w=3.6u l=3.6u
 
-* differential current into the held tank, (i(tb) - i(ta)) / 2
-Hsense sense 0 poly(2) Vta Vtb 0 -0.5 0.5
+* half the current into the held ta, the ta side's share of a differential kick
+* The tb side is the same half a cycle later, so it is not measured.
+Hsense sense 0 poly(1) Vta 0 0.5
 
 * coil alone at the centre tap's level
 Vca ca 0 dc {vdda} ac 1

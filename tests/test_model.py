@@ -225,15 +225,17 @@ def test_tank_phase_noise_from_isf():
     points = 32
     phases = 2 * np.pi * np.arange(points) / points
     h = -np.cos(phases) / (capacitance * amplitude)
-    white = 4 * BOLTZMANN * 300.15 / resistance
+    differential = 4 * BOLTZMANN * 300.15 / resistance
+    half_side = differential / 2
     tables = {"low_frequencies": oscillator.LOW_FREQUENCIES,
-              "low": np.full((points, oscillator.LOW_FREQUENCIES.size), white),
-              "high": np.full((points, 4), white), "coil": np.full(4, 1e-40)}
+              "low": np.full((points, oscillator.LOW_FREQUENCIES.size), half_side),
+              "high": np.full((points, 4), half_side), "coil": np.full(4, 1e-40)}
     offsets = np.array([1e6, 10e6])
     psd = noise.oscillator_psd(offsets, h, tables, carrier)
     leeson = BOLTZMANN * 300.15 / (resistance * capacitance ** 2 * amplitude ** 2 * (2 * np.pi * offsets) ** 2)
     assert psd / 2 == pytest.approx(leeson, rel=0.01)
-    assert noise.tank_phase_psd(offsets, resistance, capacitance, amplitude) / 2 == pytest.approx(leeson, rel=1e-6)
+    tables["high"][:], tables["coil"][:] = 1e-40, differential
+    assert noise.oscillator_psd(offsets, h, tables, carrier) / 2 == pytest.approx(leeson, rel=0.01)
 
 
 # Inputs that must fail

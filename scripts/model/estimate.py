@@ -17,6 +17,8 @@ DESIGN_FINE_GAIN = 100e-6
 DESIGN_PROP_CODES = 0.25
 DESIGN_ERROR_RMS = 0.4e-12
 PLACES = 16
+
+# Phase errors that divider alignment may leave, an estimate
 ALIGN_ERRORS = (-1e-9, -0.25e-9, 0.25e-9, 1e-9)
 JITTER_CYCLES = 2 ** 17
 WARMUP_CYCLES = 4096
@@ -75,8 +77,10 @@ def oscillator_noise(setup, codes, f_estimate):
     phases = 2 * np.pi * np.arange(oscillator.BIAS_POINTS) / oscillator.BIAS_POINTS
     f_carrier = 1.0 / fit["period"]
     tables = oscillator.run_noise(setup, codes, points, f_carrier)
+    if "amp_pp_v" not in printed:
+        raise measure.MeasureError("the kick bench printed no amp_pp_v")
     return {"fit": fit, "h": h, "coefficients": coefficients, "h_points": oscillator.fourier_value(coefficients, phases),
-            "tables": tables, "f_carrier": f_carrier, "amp_pp_v": printed.get("amp_pp_v", float("nan"))}
+            "tables": tables, "f_carrier": f_carrier, "amp_pp_v": printed["amp_pp_v"]}
 
 
 # Model runs
@@ -210,6 +214,7 @@ def figures(setup, band_gains):
     result = model_figures(band_gains, oscillator_result, sigma)
 
     # Print the figures, model estimates every one
+    say("model: the figures below are model estimates, random jitter from device noise included")
     offsets = result["offsets"]
     free_dbc = noise.dbc_from_time_psd(result["free_oscillator"], loop.F_TARGET)
     values = {

@@ -24,6 +24,7 @@ LOCK_CYCLES = 256
 LONGEST_RUN = 16
 
 # Sequencer and band search
+# Start-up, settling before each window and divider alignment are estimates of the sequencer.
 START_CYCLES = 16
 SEARCH_FINE = 12
 SEARCH_WINDOW = 256

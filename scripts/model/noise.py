@@ -52,40 +52,37 @@ def integrate_rms(frequencies, psd, band=JITTER_BAND):
 def oscillator_psd(offsets, isf_at_points, noise, f_carrier):
     """Single-sided phase PSD (rad^2/Hz) of the free-running oscillator.
 
-    isf_at_points: phase sensitivity h (rad/C) at the bias points, equally spaced over a cycle
-    noise: current noise tables of the bias point bench (A^2/Hz)
+    isf_at_points: phase sensitivity h (rad/C) to a differential kick, at bias points spaced over a cycle
+    noise: the bias point bench's noise of half the current into ta (A^2/Hz), and the coil's differential noise
     Every harmonic n of h times the noise amplitude folds the noise near n f0 to the offset:
     S_phi(df) = sum over n of |G_n|^2 / (2 pi df)^2, G_n the Fourier coefficient of h sqrt(S).
+    The tb side is the ta side half a cycle later, and the two sides are taken as uncorrelated.
     """
     offsets = np.asarray(offsets, dtype=float)
     h = np.asarray(isf_at_points, dtype=float)
     points = h.size
     low, high, coil = noise["low"], noise["high"], noise["coil"]
-    if low.shape[0] != points or high.shape[0] != points:
-        raise measure.MeasureError(f"{points} sensitivity points against {low.shape[0]} noise points")
+    if low.shape[0] != points or high.shape[0] != points or points % 2:
+        raise measure.MeasureError(f"{points} sensitivity points against {low.shape[0]} noise points, "
+                                   f"an even number of each is needed")
+    turn = np.exp(-2j * np.pi * np.arange(points) / points)
 
-    # Fold the baseband noise with the mean of h sqrt(S)
+    # Fold the baseband noise of each side with the mean of h sqrt(S)
     log_low = np.log(noise["low_frequencies"])
     baseband = np.array([np.exp(np.interp(np.log(offsets), log_low, np.log(row))) for row in low])
-    folded = np.abs(np.mean(h[:, None] * np.sqrt(baseband), axis=0)) ** 2
+    folded = np.zeros(offsets.size)
+    for side in (baseband, np.roll(baseband, -points // 2, axis=0)):
+        folded += np.abs(np.mean(h[:, None] * np.sqrt(side), axis=0)) ** 2
 
     # Fold the noise near every carrier harmonic, both signs of n
     harmonics = high.shape[1]
     for n in range(1, points // 2 + 1):
         column = min(n, harmonics) - 1
-        weights = np.sqrt(high[:, column])
-        coefficient = np.mean(h * weights * np.exp(-1j * n * 2 * np.pi * np.arange(points) / points))
-        stationary = np.mean(h * np.exp(-1j * n * 2 * np.pi * np.arange(points) / points))
-        total = 2 * np.abs(coefficient) ** 2 + 2 * np.abs(stationary) ** 2 * coil[column]
+        total = 2 * np.abs(np.mean(h * turn ** n)) ** 2 * coil[column]
+        for side in (high[:, column], np.roll(high[:, column], -points // 2)):
+            total += 2 * np.abs(np.mean(h * np.sqrt(side) * turn ** n)) ** 2
         folded = folded + total
     return folded / (2 * np.pi * offsets) ** 2
-
-
-def tank_phase_psd(offsets, resistance, capacitance, amplitude, temperature=300.15):
-    """Phase PSD of an ideal LC oscillator whose only noise is its tank's parallel resistance."""
-    boltzmann = 1.380649e-23
-    current = 4 * boltzmann * temperature / resistance
-    return current * 0.5 / (capacitance * amplitude) ** 2 / (2 * np.pi * np.asarray(offsets)) ** 2
 
 
 # Time-domain noise sequences at the reference rate
