@@ -298,3 +298,13 @@ def test_reference_step_is_corrected_in_sign():
     assert run["codes"][12] > run["codes"][10]
     assert abs(np.mean(run["errors"][-50:])) < 2e-12
     assert run["errors"][11] == pytest.approx(run["output"][11] - 15e-12)
+
+
+def test_fourier_fit_refuses_a_half_cycle():
+    print("ISF: kicks on half the cycle only")
+    phases = np.linspace(0.2, 3.0, 20)
+    with pytest.raises(MeasureError):
+        oscillator.fourier_fit(phases, np.sin(phases), 4)
+    spread = np.mod(np.arange(20) * 2 * np.pi * 0.382, 2 * np.pi)
+    coefficients = oscillator.fourier_fit(spread, np.sin(spread), 4)
+    assert coefficients[2] == pytest.approx(1.0, abs=1e-9)

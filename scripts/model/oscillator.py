@@ -19,7 +19,7 @@ FIRST_KICK = 8e-9
 KICK_SPACING = 2.25e-9
 SETTLE_AFTER_KICK = 1.25e-9
 GUARD_BEFORE_KICK = 20e-12
-ISF_HARMONICS = 6
+ISF_HARMONICS = 4
 BIAS_POINTS = 16
 CARRIER_HARMONICS = 4
 ISF_COLUMNS = ["vdiff", "va", "vb", "vbase_a", "vbase_b", "vtail"]
@@ -34,9 +34,13 @@ def prepare(setup, name, deck, params, codes):
 # Kick transient
 
 def kick_times(f_estimate):
-    """Kick starts, each 1/KICKS of a cycle later in phase than the one before."""
+    """Kick starts, each a golden-section share of a cycle later in phase than the one before.
+
+    The golden section spreads the phases over the cycle even when the estimate is
+    off by a few tenths of a percent, which a step of 1/KICKS would not.
+    """
     period = 1.0 / f_estimate
-    spacing = round(KICK_SPACING / period) * period + period / KICKS
+    spacing = round(KICK_SPACING / period) * period + period * (3 - math.sqrt(5)) / 2
     return FIRST_KICK + spacing * np.arange(KICKS)
 
 
@@ -110,6 +114,11 @@ def fourier_fit(phases, values, harmonics):
     phases = np.asarray(phases, dtype=float)
     if phases.size < 2 * harmonics + 2:
         raise measure.MeasureError(f"{phases.size} points cannot fit {harmonics} harmonics")
+    ordered = np.sort(np.mod(phases, 2 * np.pi))
+    widest = np.max(np.diff(np.concatenate([ordered, [ordered[0] + 2 * np.pi]])))
+    if widest > np.pi / harmonics:
+        raise measure.MeasureError(f"the kicks leave a gap of {widest:.2f} rad in the cycle, "
+                                   f"too wide for {harmonics} harmonics")
     columns = [np.ones_like(phases)]
     for n in range(1, harmonics + 1):
         columns += [np.cos(n * phases), np.sin(n * phases)]
