@@ -12,6 +12,17 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 SOURCES = ["reference", "detector", "oscillator", "quantisation"]
+BINS_PER_DECADE = 20
+
+
+def smoothed(offsets, dbc):
+    """Mean power in log-spaced bins, so that the plot stays readable and small."""
+    edges = np.logspace(np.log10(offsets[0]), np.log10(offsets[-1]), int(np.log10(offsets[-1] / offsets[0]) * BINS_PER_DECADE) + 1)
+    index = np.digitize(offsets, edges)
+    power = 10 ** (np.asarray(dbc) / 10)
+    kept = [k for k in range(1, edges.size + 1) if np.any(index == k)]
+    return (np.array([np.exp(np.mean(np.log(offsets[index == k]))) for k in kept]),
+            np.array([10 * np.log10(np.mean(power[index == k])) for k in kept]))
 
 
 def main():
@@ -29,8 +40,8 @@ def main():
     # Draw each source and the stepped loop's total
     figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=90)
     for name in SOURCES:
-        axes.semilogx(offsets, record["sources"][name], label=f"{name} (linearised)", linewidth=1.2)
-    axes.semilogx(offsets, record["total"], color="black", linewidth=0.8, label="stepped loop, total")
+        axes.semilogx(*smoothed(offsets, record["sources"][name]), label=f"{name} (linearised)", linewidth=1.2)
+    axes.semilogx(*smoothed(offsets, record["total"]), color="black", linewidth=0.8, label="stepped loop, total")
 
     # Label the estimate
     figures = record["figures"]

@@ -22,6 +22,7 @@ GUARD_BEFORE_KICK = 20e-12
 ISF_HARMONICS = 4
 BIAS_POINTS = 16
 CARRIER_HARMONICS = 4
+LOW_FREQUENCIES = 10 ** (3 + np.arange(11) / 2)
 ISF_COLUMNS = ["vdiff", "va", "vb", "vbase_a", "vbase_b", "vtail"]
 
 
@@ -162,9 +163,6 @@ def run_noise(setup, codes, points, f_carrier):
         raise measure.MeasureError(f"{folder}: the noise bench wrote no noise.txt")
     printed = measure.parse_figures((folder / "noise.txt").read_text(), source=str(folder / "noise.txt"))
     return noise_tables(printed, count, f_carrier)
-
-
-LOW_FREQUENCIES = 10 ** (3 + np.arange(11) / 2)
 
 
 def noise_tables(printed, count, f_carrier):
