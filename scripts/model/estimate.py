@@ -125,7 +125,7 @@ def model_figures(bands, oscillator_result, sigma):
     rng = np.random.default_rng(SEED)
     cycles = WARMUP_CYCLES + JITTER_CYCLES + 1
 
-    # Oscillator and reference as time errors
+    # Express the oscillator and reference as time errors
     def oscillator_time_psd(frequencies):
         phase = noise.oscillator_psd(frequencies, oscillator_result["h_points"], oscillator_result["tables"],
                                      oscillator_result["f_carrier"])
@@ -138,7 +138,7 @@ def model_figures(bands, oscillator_result, sigma):
                          oscillator=noise.shaped_sequence(oscillator_time_psd, cycles, rate, rng),
                          detector_sigma=sigma, seed=SEED)
 
-    # Jitter of the stepped loop
+    # Integrate the stepped loop's jitter
     run = tracking(bands, coarse, fine, sources)
     frequencies, output_psd = noise.sequence_psd(run["output"], rate, WELCH_SEGMENT)
     jitter = noise.integrate_rms(frequencies[1:], output_psd[1:])
@@ -155,7 +155,7 @@ def model_figures(bands, oscillator_result, sigma):
     code_error = run["codes"] - 0.25 * prop_bits - run["integrals"]
     _, code_error_psd = noise.sequence_psd(code_error, rate, WELCH_SEGMENT)
 
-    # Linear loop and each source's share at the output
+    # Propagate each source through the linear loop
     offsets = frequencies[1:]
     gain = noise.open_loop(offsets, detector_gain, fine_gain, 0.5 * prop_step / fine_gain,
                            loop.STEP["track"] / 256, rate)
@@ -213,7 +213,7 @@ def figures(setup, band_gains):
                                    f"{lock['align_error'] * 1e12:.0f} ps: {lock['reason']}")
     result = model_figures(band_gains, oscillator_result, sigma)
 
-    # Print the figures, model estimates every one
+    # Print the figures
     say("model: the figures below are model estimates, random jitter from device noise included")
     offsets = result["offsets"]
     free_dbc = noise.dbc_from_time_psd(result["free_oscillator"], loop.F_TARGET)

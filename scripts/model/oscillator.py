@@ -103,7 +103,7 @@ def fit_kicks(time, vdiff, kick_centres, settle=SETTLE_AFTER_KICK, guard=GUARD_B
     residual = edges[~fresh] - basis @ solution
     t0, period, _, shifts = solution[0], solution[1], solution[2], solution[3:]
 
-    # Phase of every kick within its cycle, after the shifts of the kicks before it
+    # Place every kick in its cycle, after the shifts of the kicks before it
     before = np.concatenate([[0.0], np.cumsum(shifts)[:-1]])
     phases = 2 * np.pi * np.mod((kick_centres - t0 - before) / period, 1.0)
     return {"t0": t0, "period": period, "shifts": shifts, "phases": phases,
