@@ -308,3 +308,20 @@ def test_fourier_fit_refuses_a_half_cycle():
     spread = np.mod(np.arange(20) * 2 * np.pi * 0.382, 2 * np.pi)
     coefficients = oscillator.fourier_fit(spread, np.sin(spread), 4)
     assert coefficients[2] == pytest.approx(1.0, abs=1e-9)
+
+
+def test_noise_on_half_the_cycle_folds_as_its_effective_isf():
+    print("phase noise: white noise on one side for half a cycle, against the mean of h^2 S")
+    points = 16
+    phases = 2 * np.pi * np.arange(points) / points
+    h = -np.cos(phases) / (1.3e-12 * 0.6) + 0.3e12 * np.sin(2 * phases)
+    half_side = np.where(np.arange(points) < points // 2, 2e-22, 1e-40)
+    tables = {"low_frequencies": oscillator.LOW_FREQUENCIES,
+              "low": np.repeat(half_side[:, None], oscillator.LOW_FREQUENCIES.size, axis=1),
+              "high": np.repeat(half_side[:, None], 4, axis=1), "coil": np.full(4, 1e-40)}
+    offsets = np.array([1e6])
+    psd = noise.oscillator_psd(offsets, h, tables, 4e9)
+    other = np.roll(half_side, -points // 2)
+    expected = (np.mean(h ** 2 * half_side) + np.mean(h ** 2 * other)) / (2 * np.pi * offsets) ** 2
+    assert psd == pytest.approx(expected, rel=0.02)
+    assert psd > 1.9 * np.mean(h ** 2 * half_side) / (2 * np.pi * offsets) ** 2

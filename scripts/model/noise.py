@@ -74,13 +74,14 @@ def oscillator_psd(offsets, isf_at_points, noise, f_carrier):
     for side in (baseband, np.roll(baseband, -points // 2, axis=0)):
         folded += np.abs(np.mean(h[:, None] * np.sqrt(side), axis=0)) ** 2
 
-    # Fold the noise near every carrier harmonic, both signs of n
+    # Fold the noise near every carrier harmonic, both signs of n but the highest once
     harmonics = high.shape[1]
     for n in range(1, points // 2 + 1):
         column = min(n, harmonics) - 1
-        total = 2 * np.abs(np.mean(h * turn ** n)) ** 2 * coil[column]
+        signs = 1 if n == points // 2 else 2
+        total = signs * np.abs(np.mean(h * turn ** n)) ** 2 * coil[column]
         for side in (high[:, column], np.roll(high[:, column], -points // 2)):
-            total += 2 * np.abs(np.mean(h * np.sqrt(side) * turn ** n)) ** 2
+            total += signs * np.abs(np.mean(h * np.sqrt(side) * turn ** n)) ** 2
         folded = folded + total
     return folded / (2 * np.pi * offsets) ** 2
 
