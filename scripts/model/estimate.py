@@ -121,7 +121,7 @@ def model_figures(bands, oscillator_result, sigma):
     """Every model figure from the band table, the oscillator's sensitivity and noise, and the detector."""
     rate = loop.F_REF
     coarse, fine = lock_codes(bands)
-    fine_gain, prop_step = bands.relative_gain(coarse, fine)
+    fine_gain, prop_step = bands.relative_gain(coarse, max(fine, 1))
     rng = np.random.default_rng(SEED)
     cycles = WARMUP_CYCLES + JITTER_CYCLES + 1
 
