@@ -55,12 +55,21 @@ def kick_source(times):
 
 
 def run_kicks(setup, codes, f_estimate):
-    times = kick_times(f_estimate)
+    """A short run without kicks for the frequency at this time step, then the kicked run."""
     step = 1.0 / (f_estimate * STEPS_PER_CYCLE)
+    params = {"tstep": step, "tstop": FIRST_KICK, "tsave": FIRST_KICK / 2, "kicks": "Ikick ta tb 0"}
+    folder = prepare(setup, "osc_isf_probe", "osc_isf.sp", params, codes)
+    say(f"ISF: frequency without kicks at coarse {codes[0]}, fine {codes[1]}, to {FIRST_KICK * 1e9:.0f} ns")
+    ngspice(folder, "osc_isf.sp")
+    time, columns = measure.read_wrdata(folder / "isf.txt", ISF_COLUMNS)
+    f_probe = measure.frequency(time, columns["vdiff"], 0.0, t_start=FIRST_KICK * 3 / 4, signal="vdiff")
+
+    # Place the kicks on the probed frequency
+    times = kick_times(f_probe)
     tstop = times[-1] + KICK_SPACING
-    params = {"tstep": step, "tstop": tstop, "tsave": FIRST_KICK / 2, "kicks": kick_source(times)}
+    params |= {"tstop": tstop, "kicks": kick_source(times)}
     folder = prepare(setup, "osc_isf", "osc_isf.sp", params, codes)
-    say(f"ISF: {KICKS} kicks of {KICK_CHARGE * 1e15:.0f} fC at coarse {codes[0]}, fine {codes[1]}, "
+    say(f"ISF: {KICKS} kicks of {KICK_CHARGE * 1e15:.0f} fC at {f_probe / 1e9:.5f} GHz, "
         f"{STEPS_PER_CYCLE} steps a cycle to {tstop * 1e9:.1f} ns")
     printed = ngspice(folder, "osc_isf.sp")
     time, columns = measure.read_wrdata(folder / "isf.txt", ISF_COLUMNS)
