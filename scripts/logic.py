@@ -2,6 +2,7 @@
 # spilc logic bench
 
 import argparse
+import json
 import os
 import re
 import resource
@@ -16,6 +17,8 @@ TOP_SOURCES = [ROOT / "rtl" / f"{name}.sv"
                for name in ("early_capture", "bb_filter", "lock_detect", "band_search", "spilc_seq",
                             "spilc_regs", "spilc_top")]
 RESET_BENCH = CASES / "tb_spilc_reset.sv"
+CLOSED_LOOP = ROOT / "tests" / "logic"
+CLOSED_LOOP_MODULE = "spilc_cases"
 FIGURE = re.compile(r"^unknown_outputs = (\d+)$")
 
 
@@ -67,9 +70,56 @@ def reset_test(folder, sources=TOP_SOURCES, bench=RESET_BENCH):
     return {"unknown_outputs": unknown_outputs(result.stdout)}
 
 
+def case_results(path):
+    """Cases that the closed-loop bench recorded, each with its verdict."""
+    try:
+        results = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise LogicError(f"the closed-loop bench left no readable results in {path}: {error}") from error
+    if not isinstance(results, list) or not results:
+        raise LogicError(f"the closed-loop bench recorded no case in {path}")
+    errors = [result["case"] for result in results if result.get("error")]
+    if errors:
+        raise LogicError(f"the closed-loop bench broke in case {', '.join(errors)}")
+    return results
+
+
+def closed_loop(folder, sources=TOP_SOURCES, only=None):
+    """Run the cocotb cases around the clock model on the top in Icarus."""
+    try:
+        from cocotb_tools.runner import get_runner
+    except ImportError as error:
+        raise LogicError(f"cocotb is not installed: {error}") from error
+    folder = folder.resolve()
+    results = folder / "cases.json"
+    results.unlink(missing_ok=True)
+    build = folder / "cocotb"
+    runner = get_runner("icarus")
+    say(f"building the closed-loop bench of {len(sources)} modules")
+    runner.build(sources=[str(source) for source in sources], hdl_toplevel="spilc_top", build_dir=build,
+                 always=True, log_file=folder / "cocotb_build.log")
+    say("running the closed-loop cases")
+    # Put the cases on sys.path, because the runner passes sys.path to the simulator as PYTHONPATH
+    for place in (str(ROOT / "scripts"), str(CLOSED_LOOP)):
+        if place not in sys.path:
+            sys.path.insert(0, place)
+    try:
+        runner.test(test_module=CLOSED_LOOP_MODULE, hdl_toplevel="spilc_top", build_dir=build,
+                    test_dir=folder, results_xml=str(folder / "results.xml"), test_filter=only,
+                    extra_env={"LOGIC_RESULTS": str(results), "COCOTB_RANDOM_SEED": "1"},
+                    log_file=folder / "cocotb.log")
+    except (SystemExit, Exception) as error:  # noqa: BLE001
+        raise LogicError(f"the closed-loop run failed: {error}; see {folder / 'cocotb.log'}") from error
+    cases = case_results(results)
+    for case in cases:
+        say(f"case {case['case']}: {'pass' if case['passed'] else 'MISS'}, {case['detail']}")
+    return {"failures": sum(not case["passed"] for case in cases), "cases": len(cases)}
+
+
 def main():
     parser = argparse.ArgumentParser(description="spilc logic bench")
     parser.add_argument("--folder", default=None, help="work folder for runs outside signoff")
+    parser.add_argument("--only", default=None, help="run only the closed-loop cases whose test name matches")
     arguments = parser.parse_args()
     folder = Path(arguments.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
     folder.mkdir(parents=True, exist_ok=True)
@@ -77,6 +127,7 @@ def main():
     figures = {}
     try:
         figures.update(reset_test(folder))
+        figures.update(closed_loop(folder, only=arguments.only))
     except LogicError as error:
         print(f"logic: failed: {error}", file=sys.stderr)
         sys.exit(1)
