@@ -9,6 +9,7 @@ import resource
 import shutil
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -87,7 +88,7 @@ def case_results(path):
 def closed_loop(folder, sources=TOP_SOURCES, only=None):
     """Run the cocotb cases around the clock model on the top in Icarus."""
     try:
-        from cocotb_tools.runner import get_runner
+        from cocotb_tools.runner import get_results, get_runner
     except ImportError as error:
         raise LogicError(f"cocotb is not installed: {error}") from error
     folder = folder.resolve()
@@ -99,19 +100,50 @@ def closed_loop(folder, sources=TOP_SOURCES, only=None):
     runner.build(sources=[str(source) for source in sources], hdl_toplevel="spilc_top", build_dir=build,
                  always=True, log_file=folder / "cocotb_build.log")
     say("running the closed-loop cases")
+
     # Put the cases on sys.path, because the runner passes sys.path to the simulator as PYTHONPATH
     for place in (str(ROOT / "scripts"), str(CLOSED_LOOP)):
         if place not in sys.path:
             sys.path.insert(0, place)
+
+    # Print each case as the simulator records it
+    outcome = {}
+
+    def simulate():
+        try:
+            runner.test(test_module=CLOSED_LOOP_MODULE, hdl_toplevel="spilc_top", build_dir=build,
+                        test_dir=folder, results_xml=str(folder / "results.xml"), test_filter=only,
+                        extra_env={"LOGIC_RESULTS": str(results), "COCOTB_RANDOM_SEED": "1"},
+                        log_file=folder / "cocotb.log")
+        except (SystemExit, Exception) as error:  # noqa: BLE001
+            outcome["error"] = error
+
+    worker = threading.Thread(target=simulate)
+    worker.start()
+    shown = 0
+    while True:
+        worker.join(timeout=2.0)
+        try:
+            recorded = json.loads(results.read_text())
+        except (OSError, ValueError):
+            recorded = []
+        for case in recorded[shown:]:
+            say(f"case {case['case']}: {'pass' if case['passed'] else 'MISS'}, {case['detail']}")
+        shown = max(shown, len(recorded))
+        if not worker.is_alive():
+            break
+
+    # Refuse a run in which a test broke outside its cases
+    if "error" in outcome:
+        raise LogicError(f"the closed-loop run failed: {outcome['error']}; see {folder / 'cocotb.log'}")
     try:
-        runner.test(test_module=CLOSED_LOOP_MODULE, hdl_toplevel="spilc_top", build_dir=build,
-                    test_dir=folder, results_xml=str(folder / "results.xml"), test_filter=only,
-                    extra_env={"LOGIC_RESULTS": str(results), "COCOTB_RANDOM_SEED": "1"},
-                    log_file=folder / "cocotb.log")
-    except (SystemExit, Exception) as error:  # noqa: BLE001
-        raise LogicError(f"the closed-loop run failed: {error}; see {folder / 'cocotb.log'}") from error
+        tests, broken = get_results(folder / "results.xml")
+    except (RuntimeError, OSError, ValueError) as error:
+        raise LogicError(f"the closed-loop run left no readable results.xml: {error}") from error
+    if broken:
+        raise LogicError(f"{broken} of {tests} cocotb tests broke; see {folder / 'cocotb.log'}")
     cases = case_results(results)
-    for case in cases:
+    for case in cases[shown:]:
         say(f"case {case['case']}: {'pass' if case['passed'] else 'MISS'}, {case['detail']}")
     return {"failures": sum(not case["passed"] for case in cases), "cases": len(cases)}
 

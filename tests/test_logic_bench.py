@@ -1,0 +1,147 @@
+# Clock model and band gains of the logic bench
+
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT / "scripts"), str(ROOT / "tests" / "logic")]
+
+import band_gains  # noqa: E402
+import clock_model  # noqa: E402
+from model import loop  # noqa: E402
+
+GENERATOR = ROOT / "scripts" / "band_gains.py"
+
+
+def flat_bands(f_zero=4.0e9, weight=2e-4):
+    """Bands with binary fine weights of `weight` a code and a quarter-code prop."""
+    return loop.Bands(np.full(64, f_zero) * (1 - 0.003 * np.arange(64)),
+                      np.tile(weight * 2.0 ** np.arange(6), (64, 1)), np.full(64, weight / 4))
+
+
+def test_johnson_states_decode_to_their_counts():
+    print("encoding and decoding the eight div8 states")
+    states = [clock_model.johnson_state(count) for count in range(8)]
+    assert states == [0b0000, 0b0001, 0b0011, 0b0111, 0b1111, 0b1110, 0b1100, 0b1000]
+    assert [clock_model.johnson_count(state) for state in states] == list(range(8))
+    assert clock_model.johnson_state(11) == clock_model.johnson_state(3)
+
+
+def test_detector_says_early_when_div_leads():
+    print("placing div 10 ps ahead of ref, then 10 ps behind")
+    model = clock_model.ClockModel(flat_bands(), detector_sigma_ps=0.0)
+    model.set_codes(1, 1, 0, 0, 0)
+    f = model.frequency
+    model.phase = 32 + 10e-12 * f
+    assert model.decide() == 1
+    model.phase = 32 - 10e-12 * f
+    assert model.decide() == 0
+
+
+def test_half_cycle_advances_four_states_at_target():
+    print("running half a reference cycle at 4.0 GHz")
+    bands = flat_bands().scaled(loop.F_TARGET / 4.0e9)
+    model = clock_model.ClockModel(bands, detector_sigma_ps=0.0, start_phase=0.5)
+    model.set_codes(1, 0, 0, 0, 0)
+    model.set_codes(1, 1, 0, 0, 0)
+    before = clock_model.johnson_count(model.sample())
+    model.advance(clock_model.T_REF_PS // 2)
+    assert (clock_model.johnson_count(model.sample()) - before) % 8 == 4
+
+
+def test_placed_puts_the_target_at_each_place():
+    print("placing the target at places 0 and 15 of the home band")
+    bands = flat_bands()
+    for place in (0, 15):
+        scaled, band, code = clock_model.placed(bands, place)
+        assert abs(clock_model.band_frequency(scaled, band, code) / loop.F_TARGET - 1) < 1e-12
+        assert code == pytest.approx((place + 0.5) * 63 / 16)
+
+
+def test_excursion_takes_the_worst_side_in_either_order():
+    print("judging 0.1% above and 0.3% below the target in both orders")
+    high, low = loop.F_TARGET * 1.001, loop.F_TARGET * 0.997
+    assert clock_model.excursion([high, low]) == pytest.approx(0.003)
+    assert clock_model.excursion([low, high]) == pytest.approx(0.003)
+    with pytest.raises(clock_model.ModelError):
+        clock_model.excursion([])
+
+
+def test_gains_file_loads_every_corner():
+    print("reading the committed band gains")
+    tables = clock_model.read_gains()
+    assert sorted(tables) == sorted(clock_model.CORNERS)
+    for bands in tables.values():
+        step, _ = bands.relative_gain(clock_model.home_band(bands), 20)
+        assert 50e-6 < step < 200e-6
+
+
+def test_garbled_or_short_gains_fail(tmp_path):
+    print("reading a gains file with a band missing, then one with a bad number")
+    lines = clock_model.GAINS.read_text().splitlines()
+    short = tmp_path / "short.csv"
+    short.write_text("\n".join(line for line in lines if not line.startswith("slow,40,")))
+    with pytest.raises(clock_model.ModelError, match="63"):
+        clock_model.read_gains(short)
+    garbled = tmp_path / "garbled.csv"
+    garbled.write_text("\n".join(line.replace("typ,3,", "typ,3,x") for line in lines))
+    with pytest.raises(clock_model.ModelError):
+        clock_model.read_gains(garbled)
+
+
+def write_run(folder, band_scale=1.0, drop=None):
+    """A blocks run folder whose bands sit 0.3% apart and whose states add known capacitance."""
+    runs = folder / "run"
+    weights = [1e-4 * 2 ** bit for bit in range(6)]
+    for first in range(0, 64, 8):
+        lines = []
+        for band in range(first, first + 8):
+            f_zero = 4.4e9 * band_scale * (1 - 0.003 * band)
+            lines.append(f"resonance_{100 * band} = {f_zero:.10e}")
+            if band == first + 4:
+                states = weights + [sum(weights), 2.5e-5]
+                for index, weight in enumerate(states, start=1):
+                    lines.append(f"resonance_{100 * band + index} = {f_zero / np.sqrt(1 + weight):.10e}")
+        text = "\n".join(line for line in lines if not (drop and line.startswith(drop)))
+        (runs / f"bands{first:02d}").mkdir(parents=True)
+        (runs / f"bands{first:02d}" / "ngspice.log").write_text(text + "\n")
+    printed = folder / "printed.out"
+    figures = []
+    for band in (0, 32, 63):
+        figures.append(f"tran_band{band}_corrected_ghz = {4.4 * band_scale * (1 - 0.003 * band) * 0.998}")
+        figures += [f"tran_band{band}_bit{bit}_over_ac = 1.0" for bit in range(6)]
+    printed.write_text("\n".join(figures) + "\n")
+    return runs, printed
+
+
+def test_generator_keeps_weights_and_calibrates_frequency(tmp_path):
+    print("generating gains from a made-up run with known weights")
+    runs, printed = write_run(tmp_path)
+    rows = band_gains.corner_table(runs, printed)
+    assert len(rows) == 64
+    band, f_zero, *weights = rows[4]
+    assert f_zero == pytest.approx(4.4e9 * (1 - 0.012) * 0.998, rel=1e-9)
+    assert weights[0] == pytest.approx(1e-4, rel=1e-6)
+    assert weights[5] == pytest.approx(32e-4, rel=1e-6)
+    assert weights[6] == pytest.approx(2.5e-5, rel=1e-6)
+
+    # Scale another band's weights by its tank capacitance
+    _, f_other, *other = rows[0]
+    assert other[0] == pytest.approx(1e-4 * (1 / (1 - 0.012)) ** 2, rel=1e-6)
+
+
+def test_generator_refuses_a_missing_resonance(tmp_path):
+    print("running the generator on a run that lacks one state")
+    runs, printed = write_run(tmp_path, drop="resonance_2003")
+    args = [sys.executable, str(GENERATOR), "--output", str(tmp_path / "out.csv")]
+    for corner in ("typ", "slow", "fast"):
+        args += ["--run", corner, str(runs), str(printed)]
+    result = subprocess.run(args, capture_output=True, text=True)
+    print(result.stdout, result.stderr)
+    assert result.returncode != 0
+    assert "resonance_2003" in result.stderr
+    assert not (tmp_path / "out.csv").exists()
