@@ -18,10 +18,12 @@ from clock_model import ClockModel, T_REF_PS, excursion, placed  # noqa: E402
 # Register addresses and fields
 CONTROL, MANUAL, STATUS, CODES = 0x00, 0x04, 0x10, 0x14
 ENABLE, OVERRIDE = 0x1, 0x2
-LOCKED_BIT, FAIL_BIT, DEAD_BIT = 8, 10, 11
+DEAD_BIT = 11
 COARSE_SEARCH = 4
 
 # Bounds in reference cycles
+# A search is the bias wait, the divider release, then 12 windows and a check of
+# 264 cycles each. A dead divider shows in the first window's first counted cycle.
 LOCK_CYCLES = 7500
 HOLD_CYCLES = 400
 SEARCH_CYCLES = 128 + 8 + 13 * 264
@@ -37,9 +39,9 @@ GAINS = clock_model.read_gains()
 RESULTS = []
 
 
-def report(name, passed, detail):
+def report(name, passed, detail, error=False):
     """One line for each case, kept for the bench's count."""
-    RESULTS.append({"case": name, "passed": bool(passed), "detail": detail})
+    RESULTS.append({"case": name, "passed": bool(passed), "detail": detail, "error": error})
     print(f"case {name}: {'pass' if passed else 'MISS'}, {detail}", flush=True)
     path = os.environ.get("LOGIC_RESULTS")
     if path:
@@ -205,9 +207,7 @@ async def guarded(name, body):
     try:
         await body()
     except Exception as error:  # noqa: BLE001
-        report(name, False, f"bench error: {error!r}")
-        RESULTS[-1]["error"] = True
-        Path(os.environ.get("LOGIC_RESULTS", "/dev/null")).write_text(json.dumps(RESULTS, indent=1))
+        report(name, False, f"bench error: {error!r}", error=True)
         raise
 
 
