@@ -120,7 +120,7 @@ def main():
              "# band frequencies and bit weights calibrated by that run's large-signal transients."]
     for corner in CORNERS:
         folder, figures = runs[corner]
-        lines.append(f"# {corner}: blocks run folder {folder.name}, printed figures {figures.name}")
+        lines.append(f"# {corner}: blocks run folder {folder.parent.name}/{folder.name}, printed figures {figures.name}")
     lines.append("corner,band,f_zero_hz," + ",".join(f"weight{bit}" for bit in FINE_BITS) + ",prop_weight")
 
     try:
