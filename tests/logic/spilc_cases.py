@@ -346,8 +346,10 @@ async def frequency_jump(dut):
         worst = excursion([now["frequency"] for now in after if now["frequency"] > 0])
         searched = any(now.get("state") == COARSE_SEARCH for now in after)
         last = bench.history[-1]
-        moved = abs(last["coarse"] - coarse_before)
-        passed = (relocked is not None and last["locked"] and not searched and moved <= 1
+        # Allow coarse to stay, or to step once towards the rail that the fine code needed
+        toward = 1 if needed == RAIL_HIGH_CODE else -1
+        moved = last["coarse"] - coarse_before
+        passed = (relocked is not None and last["locked"] and not searched and moved in (0, toward)
                   and worst <= EXCURSION_LIMIT)
         relock = "never" if relocked is None else f"{(relocked - start) * T_REF_PS / 1e6:.1f} us"
         report(name, passed, f"{(factor - 1) * 100:+.3f}% step at {codes(before)}: lost after "
