@@ -227,6 +227,8 @@ def figures(setup, band_gains):
         "model_peaking_db": result["peaking_db"],
         "model_lock_place": lock["place"],
         "model_detector_sigma_ps": sigma * 1e12,
+        "model_fine_gain_ppm": result["fine_gain"] * 1e6,
+        "model_prop_step_ppm": result["prop_step"] * 1e6,
         "model_error_rms_ps": result["error_rms"] * 1e12,
         "model_isf_gamma_rms": isf_gamma_rms(oscillator_result),
         "model_osc_pn_1mhz_dbc": float(np.interp(1e6, offsets, free_dbc)),
