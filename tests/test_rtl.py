@@ -3,14 +3,22 @@
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import logic  # noqa: E402
+
 CASES = ROOT / "tests" / "cases" / "rtl"
 LOGIC = [ROOT / "rtl" / f"{name}.sv"
          for name in ("early_capture", "bb_filter", "lock_detect", "spilc_logic")]
+TOP_LOGIC = [ROOT / "rtl" / f"{name}.sv"
+             for name in ("early_capture", "bb_filter", "lock_detect", "band_search", "spilc_seq",
+                          "spilc_regs", "spilc_top")]
 WRAPPER = ROOT / "rtl" / "spilc_cosim.sv"
 BENCH = CASES / "tb_spilc_logic.sv"
 TOP = "tb_spilc_logic"
@@ -79,11 +87,13 @@ def test_logic_compiles_without_warnings(tmp_path):
     assert not result.stderr.strip(), f"iverilog warnings:\n{result.stderr}"
 
 
-def test_logic_synthesises_in_yosys(tmp_path):
-    sources = " ".join(str(path) for path in LOGIC + [WRAPPER])
-    script = f"read_slang {sources} --top spilc_cosim; synth -top spilc_cosim; check -assert"
+@pytest.mark.parametrize("top", ["early_capture", "bb_filter", "lock_detect", "band_search", "spilc_seq",
+                                 "spilc_regs", "spilc_logic", "spilc_cosim", "spilc_top"])
+def test_logic_synthesises_in_yosys(tmp_path, top):
+    sources = " ".join(str(path) for path in sorted(set(LOGIC + TOP_LOGIC + [WRAPPER])))
+    script = f"read_slang {sources} --top {top}; synth -top {top}; check -assert; stat"
     result = run([tool("yosys"), "-q", "-l", tmp_path / "yosys.log", "-p", script],
-                 "yosys synthesis of the logic")
+                 f"yosys synthesis of {top}")
     log = (tmp_path / "yosys.log").read_text()
     # ABC notes a purely combinational network inside its own flow
     warnings = [line for line in log.splitlines()
@@ -92,6 +102,10 @@ def test_logic_synthesises_in_yosys(tmp_path):
     assert not warnings, "\n".join(warnings)
     latches = re.findall(r"^Latch inferred.*$", log, re.MULTILINE)
     assert not latches, "\n".join(latches)
+    assert not re.search(r"\$_?(D|SR)?LATCH", log), f"{top} holds a latch cell"
+    cells = re.findall(r"^\s+(\d+) cells$", log, re.MULTILINE)
+    assert cells, f"yosys printed no cell count for {top}"
+    print(f"{top}: {cells[-1]} cells")
 
 
 # Filter
@@ -171,6 +185,20 @@ def test_loss_on_a_divider_slip_over_one_count(compiled, slip):
     simulate(compiled(TRACK), "loss_slip", f"+slip={slip}")
 
 
+@pytest.mark.parametrize("stop_at", [0.2, 1.0, 2.7, 3.4, 4.6, 7.5])
+def test_loss_on_a_stopped_divider_within_three_cycles(compiled, stop_at):
+    simulate(compiled(TRACK), "loss_stop", f"+stop_at={stop_at}")
+
+
+@pytest.mark.parametrize("duty", [0.40, 0.50, 0.60])
+def test_lock_holds_with_the_divider_moving_on_the_sampling_edges(compiled, duty):
+    simulate(compiled(TRACK), "edge_sampling", "+div_phase=0", "+div_jitter=0.02", f"+duty={duty}")
+
+
+def test_synchroniser_latency_is_two_edges(compiled):
+    simulate(compiled(), "sync_latency")
+
+
 @pytest.mark.parametrize("presets, railed", [
     (LOCKED_HIGH_RAIL, 15),
     (LOCKED_HIGH_RAIL, 16),
@@ -194,3 +222,95 @@ def test_wrapper_passes_presets_and_orders_fields(tmp_path):
     print(result.stdout)
     assert "FAIL" not in result.stdout, result.stdout
     assert "PASS cosim" in result.stdout, result.stdout
+
+
+# Top: search, sequencer and registers
+
+@pytest.fixture(scope="module")
+def top_bench(tmp_path_factory):
+    """The top's testbench, compiled once."""
+    output = tmp_path_factory.mktemp("top") / "top.vvp"
+    result = run([tool("iverilog"), "-g2012", "-Wall", "-s", "tb_spilc_top", "-o", output,
+                  *TOP_LOGIC, CASES / "tb_spilc_top.sv"], "iverilog compile of the top testbench")
+    if result.stderr.strip():
+        pytest.fail(f"iverilog warned while compiling the top testbench:\n{result.stderr}")
+    return output
+
+
+@pytest.mark.parametrize("top", [4.30, 4.40, 4.52, 4.61])
+def test_search_finds_the_band_and_locks(top_bench, top):
+    simulate(top_bench, "search", f"+top={top}")
+
+
+@pytest.mark.parametrize("place", range(16))
+@pytest.mark.parametrize("gains", ["+coarse_step=0.0025 +fine_step=0.9e-4", "+coarse_step=0.0036 +fine_step=1.1e-4"],
+                         ids=["low_gain", "high_gain"])
+def test_search_over_16_places_in_a_band(top_bench, place, gains):
+    simulate(top_bench, "search", f"+place={place}", *gains.split())
+
+
+def test_dead_divider_fails_calibration(top_bench):
+    simulate(top_bench, "dead")
+
+
+def test_oscillator_stopping_in_lock_fails_calibration(top_bench):
+    simulate(top_bench, "stop_in_lock")
+
+
+def test_watchdog_fails_after_one_repeated_search(top_bench):
+    simulate(top_bench, "watchdog")
+
+
+@pytest.mark.parametrize("step, band_moved", [(0.002, 0), (-0.002, -1), (0.005, 1), (-0.005, -1)])
+def test_loss_of_lock_repeats_the_fine_search(top_bench, step, band_moved):
+    simulate(top_bench, "loss", f"+step={step}", f"+band_moved={band_moved}")
+
+
+def test_register_writes_and_read_back(top_bench):
+    simulate(top_bench, "registers")
+
+
+# Reset test and logic bench
+
+def test_reset_test_finds_no_unknown_output(tmp_path):
+    figures = logic.reset_test(tmp_path)
+    assert figures == {"unknown_outputs": 0}
+
+
+def test_reset_test_finds_no_unknown_output_in_the_synthesised_netlist(tmp_path):
+    netlist = tmp_path / "spilc_top_gates.v"
+    sources = " ".join(str(path) for path in TOP_LOGIC)
+    run([tool("yosys"), "-q", "-p",
+         f"read_slang {sources} --top spilc_top; synth -top spilc_top; write_verilog -noattr {netlist}"],
+        "yosys synthesis of spilc_top")
+    cells = Path(run([tool("yosys-config"), "--datdir"], "yosys-config").stdout.strip()) / "simcells.v"
+
+    # Give the netlist and the cell models a time unit
+    library = tmp_path / "simcells.v"
+    library.write_text("`timescale 1ps / 1ps\n" + cells.read_text())
+    netlist.write_text("`timescale 1ps / 1ps\n" + netlist.read_text())
+    figures = logic.reset_test(tmp_path, sources=[netlist, library])
+    assert figures == {"unknown_outputs": 0}
+
+
+def test_reset_test_counts_an_unreset_output(tmp_path):
+    figures = logic.reset_test(tmp_path, sources=[CASES / "stub_unreset_top.sv"])
+    assert figures == {"unknown_outputs": 6}
+
+
+@pytest.mark.parametrize("text", ["reset: done\n", "unknown_outputs = 0\nunknown_outputs = 1\n",
+                                  "unknown_outputs = x\n", ""])
+def test_reset_figure_must_appear_once(text):
+    with pytest.raises(logic.LogicError):
+        logic.unknown_outputs(text)
+
+
+def test_reset_test_fails_on_a_missing_source(tmp_path):
+    with pytest.raises(logic.LogicError):
+        logic.reset_test(tmp_path, sources=[tmp_path / "missing.sv"])
+
+
+def test_logic_bench_prints_its_figure(tmp_path):
+    result = run([sys.executable, ROOT / "scripts" / "logic.py", "--folder", tmp_path], "logic bench")
+    print(result.stdout)
+    assert re.search(r"^unknown_outputs = 0$", result.stdout, re.MULTILINE), result.stdout

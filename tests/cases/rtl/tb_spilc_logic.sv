@@ -27,15 +27,21 @@ module tb_spilc_logic #(
     // Johnson state of a count
     function automatic logic [3:0] johnson(input int count);
         int c;
-        c = count % 8;
+        c = ((count % 8) + 8) % 8;
         if (c <= 4) return 4'((1 << c) - 1);
         else        return 4'(4'b1111 << (c - 4));
+    endfunction
+
+    // Count of a Johnson state
+    function automatic int johnson_count(input logic [3:0] state);
+        for (int c = 0; c < 8; c++) if (johnson(c) == state) return c;
+        return -1;
     endfunction
 
     logic        ref_clk = 1'b0;
     logic        rst_n = 1'b0;
     logic        early = 1'b0;
-    logic [3:0]  div_state = PRESET_DIV_SAMPLED;
+    logic [3:0]  div_state;
     logic [5:0]  coarse;
     logic [5:0]  fine;
     logic        prop;
@@ -90,7 +96,44 @@ module tb_spilc_logic #(
     );
 
     // Run the 125 MHz reference
-    always #4 ref_clk = ~ref_clk;
+    // Rising edges fall at 4 ns and every 8 ns after; +duty sets the high time.
+    initial begin
+        real duty;
+        if (!$value$plusargs("duty=%f", duty)) duty = 0.5;
+        #4;
+        forever begin
+            ref_clk = 1'b1;
+            #(8.0 * duty);
+            ref_clk = 1'b0;
+            #(8.0 - 8.0 * duty);
+        end
+    end
+
+    // Run div8 at 4 GHz
+    // The state moves one count a nanosecond, by default half a nanosecond
+    // clear of the reference edges, and reads its preset at every rising edge
+    // of ref. +div_phase=0 puts every move on a reference edge, and
+    // +div_jitter spreads the moves by a seeded uniform amount in ns.
+    int   div_count = 0;
+    int   div_offset = johnson_count(PRESET_DIV_SAMPLED) - 4;
+    logic div_running = 1'b1;
+
+    assign div_state = johnson(div_count + div_offset);
+
+    initial begin
+        real     div_phase;
+        real     div_jitter;
+        realtime move;
+        int      seed;
+        if (!$value$plusargs("div_phase=%f", div_phase)) div_phase = 0.5;
+        if (!$value$plusargs("div_jitter=%f", div_jitter)) div_jitter = 0.0;
+        seed = 7;
+        for (int k = 0; ; k++) begin
+            move = k + div_phase + div_jitter * real'($random(seed) % 1001) / 1000.0;
+            if (move > $realtime) #(move - $realtime);
+            if (div_running) div_count++;
+        end
+    end
 
     task automatic check(input logic condition, input string message);
         if (!condition) begin
@@ -389,17 +432,16 @@ module tb_spilc_logic #(
         int base;
         int lost_at;
         if (!$value$plusargs("slip=%d", slip)) slip = 2;
-        base = 2;
-        div_state = johnson(base);
+        base = johnson_count(PRESET_DIV_SAMPLED);
         lock_with_pattern;
-        div_state = johnson(base + slip + 8);
+        div_offset += slip;
         lost_at = -1;
         for (int i = 0; i < 20; i++) begin
             step(i % 4 < 2);
             if (!locked && lost_at < 0) lost_at = i;
         end
         $display("loss_slip: slip of %0d counts (state %b to %b), lock lost after %0d cycles (-1: kept)",
-                 slip, johnson(base), div_state, lost_at);
+                 slip, johnson(base), johnson(base + slip), lost_at);
         if (slip >= -1 && slip <= 1) check(lost_at < 0, "lock lost on a slip of one count");
         else check(lost_at >= 0 && lost_at <= 3, "lock kept on a slip over one count");
     endtask
@@ -422,6 +464,87 @@ module tb_spilc_logic #(
                  railed, PRESET_RAIL_COUNT, lost_at);
         if (railed >= needed) check(lost_at == needed, "lock not lost at the 16th railed edge");
         else check(lost_at < 0, "lock lost before 16 railed edges");
+    endtask
+
+    task automatic case_loss_stop;
+        real      stop_at;
+        realtime  stop_time;
+        realtime  lost_time;
+        real      delay;
+        if (!$value$plusargs("stop_at=%f", stop_at)) stop_at = 1.0;
+        lock_with_pattern;
+
+        // Stop div8 at the given time after a rising edge
+        @(posedge ref_clk);
+        #(stop_at) div_running = 1'b0;
+        stop_time = $realtime;
+        lost_time = -1.0;
+        for (int i = 1; i <= 8; i++) begin
+            step(i % 4 < 2);
+            if (!locked && lost_time < 0.0) lost_time = $realtime - 0.3;
+        end
+        delay = (lost_time - stop_time) / 8.0;
+        $display("loss_stop: div8 stopped %.1f ns after a rising edge, lock dropped %.2f cycles later",
+                 stop_at, delay);
+        check(lost_time > 0.0, "lock kept with div8 stopped");
+        check(delay > 0.0 && delay <= 3.0, "lock not dropped within three cycles of the stop");
+    endtask
+
+    task automatic case_edge_sampling;
+        int late_rise;
+        int late_fall;
+        int cycles;
+        int rise_count;
+        int fall_count;
+        lock_with_pattern;
+        late_rise = 0;
+        late_fall = 0;
+        cycles = 2000;
+
+        // Hold lock with div8 moving on the sampling edges
+        for (int i = 0; i < cycles; i++) begin
+            step((i / 2) % 2 == 0);
+            check(locked, "lock lost with div8 moving on the sampling edges");
+            rise_count = johnson_count(dut.lock.div_rise);
+            fall_count = johnson_count(dut.lock.div_fall);
+            check(rise_count == johnson_count(PRESET_DIV_SAMPLED) || rise_count == (johnson_count(PRESET_DIV_SAMPLED) + 1) % 8,
+                  $sformatf("rising sample %b more than one count from its preset", dut.lock.div_rise));
+            check(fall_count == (rise_count + 4) % 8 || fall_count == (rise_count + 5) % 8 || fall_count == (rise_count + 3) % 8,
+                  $sformatf("falling sample %b not four counts on", dut.lock.div_fall));
+            if (rise_count != johnson_count(PRESET_DIV_SAMPLED)) late_rise++;
+            if (fall_count != (johnson_count(PRESET_DIV_SAMPLED) + 4) % 8) late_fall++;
+        end
+        $display("edge_sampling: %0d cycles locked %0d, rising samples on the later state %0d times, falling %0d times",
+                 cycles, locked, late_rise, late_fall);
+        check(late_rise > cycles / 10 && late_rise < cycles - cycles / 10,
+              "rising samples did not fall on both sides of the move");
+    endtask
+
+    task automatic case_sync_latency;
+        logic [3:0] old_state;
+        logic [3:0] new_state;
+
+        // Jump div8 by three counts just after a rising edge
+        step(1'b0);
+        step(1'b0);
+        old_state = div_state;
+        div_offset += 3;
+        new_state = johnson(johnson_count(old_state) + 3);
+        check(dut.lock.div_rise == old_state, "rising sample is not the state old_state the jump");
+
+        // Follow the jump through both synchronisers
+        @(negedge ref_clk);
+        #0.3;
+        check(dut.lock.div_fall == ~old_state, "falling sample moved at the first falling edge");
+        step(1'b0);
+        check(dut.lock.div_rise == old_state, "rising sample moved at the first rising edge");
+        @(negedge ref_clk);
+        #0.3;
+        check(dut.lock.div_fall == ~new_state, "falling sample did not move at the second falling edge");
+        step(1'b0);
+        check(dut.lock.div_rise == new_state, "rising sample did not move at the second rising edge");
+        $display("sync_latency: state %b to %b reached div_rise and div_fall after two edges each",
+                 old_state, new_state);
     endtask
 
     initial begin
@@ -448,6 +571,9 @@ module tb_spilc_logic #(
         else if (case_name == "no_loss_run") case_no_loss_run;
         else if (case_name == "loss_slip") case_loss_slip;
         else if (case_name == "loss_rail") case_loss_rail;
+        else if (case_name == "loss_stop") case_loss_stop;
+        else if (case_name == "sync_latency") case_sync_latency;
+        else if (case_name == "edge_sampling") case_edge_sampling;
         else begin
             errors++;
             $display("FAIL unknown case %s", case_name);
