@@ -44,6 +44,10 @@ module lock_detect #(
     logic [2:0]  half_count;
     logic        slipped;
     logic        stopped;
+    logic [2:0]  fall_half;
+    logic        fall_stopped;
+    logic        stopped_fall;
+    logic        lock_state;
 
     // Decode a Johnson state into its count
     // The eight legal states are thermometer codes, so the count modulo 8 is the
@@ -56,28 +60,29 @@ module lock_detect #(
 
     // Synchronise div8's state on both edges of ref
     // In lock every ref edge falls on a div8 transition, so the first flop of
-    // each pair may go metastable and gets a whole reference cycle to resolve.
-    // Johnson states differ in one bit, so a late resolve moves a sample by at
-    // most one count. div_rise holds the state two rising edges back and
-    // div_fall the state one and a half cycles back, so both halves of a
-    // reference cycle reach the logic together.
+    // each pair may go metastable. Its second flop takes the opposite edge,
+    // which leaves half a reference cycle (4 ns) to resolve and keeps the loss
+    // check within two cycles of a stop. Johnson states differ in one bit, so a
+    // late resolve moves a sample by at most one count. At a rising edge
+    // div_rise holds the state of the rising edge before and div_fall that of
+    // the falling edge before it.
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             rise_meta <= PRESET_DIV_SAMPLED;
-            div_rise  <= PRESET_DIV_SAMPLED;
+            div_fall  <= PRESET_DIV_FALL;
         end else begin
             rise_meta <= div_state;
-            div_rise  <= rise_meta;
+            div_fall  <= fall_meta;
         end
     end
 
     always_ff @(negedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             fall_meta <= PRESET_DIV_FALL;
-            div_fall  <= PRESET_DIV_FALL;
+            div_rise  <= PRESET_DIV_SAMPLED;
         end else begin
             fall_meta <= div_state;
-            div_fall  <= fall_meta;
+            div_rise  <= rise_meta;
         end
     end
 
@@ -94,19 +99,21 @@ module lock_detect #(
     // A slip of one count is normal, because div8 changes state right at the
     // sampling edge in lock. For the same reason the half-cycle count holds
     // 4 ± 1 only while the reference's duty cycle stays within 38 to 62%.
-    // Both the slip and the half-cycle count are taken from synchronised
-    // samples, so they act one cycle after the edge that sampled them: a
-    // stopped divider or oscillator drops lock two to three reference cycles
-    // after it stops.
+    // Each half cycle's count is judged, the half ending on a rising edge at
+    // the next rising edge and the half ending on a falling edge at the next
+    // falling edge, so a stopped divider or oscillator drops lock within two
+    // reference cycles of the stop.
     always_comb begin
         railed     = rail_low || rail_high;
         rail_stuck = railed && rail_count == 4'd15;
         slipped    = slip != 3'd0 && slip != 3'd1 && slip != 3'd7;
         stopped    = half_count != 3'd3 && half_count != 3'd4 && half_count != 3'd5;
+        fall_stopped = fall_half != 3'd3 && fall_half != 3'd4 && fall_half != 3'd5;
     end
 
     assign slip       = johnson_count(div_rise) - johnson_count(div_at_lock);
-    assign half_count = johnson_count(div_fall) - johnson_count(div_rise);
+    assign half_count = johnson_count(div_rise) - johnson_count(div_fall);
+    assign fall_half  = johnson_count(div_fall) - johnson_count(div_rise);
 
     // Count equal decisions and railed cycles
     always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -127,17 +134,17 @@ module lock_detect #(
     // gives about 35 of them and the loop recovers alone.
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
-            locked       <= PRESET_LOCKED;
+            lock_state   <= PRESET_LOCKED;
             stable_count <= PRESET_STABLE_COUNT;
             anchor       <= PRESET_ANCHOR;
             div_at_lock  <= PRESET_DIV_AT_LOCK;
         end else if (!enable) begin
-            locked       <= 1'b0;
+            lock_state   <= 1'b0;
             stable_count <= '0;
             anchor       <= integral;
-        end else if (locked) begin
-            if (slipped || stopped || rail_stuck) begin
-                locked       <= 1'b0;
+        end else if (lock_state) begin
+            if (slipped || stopped || stopped_fall || rail_stuck) begin
+                lock_state   <= 1'b0;
                 stable_count <= '0;
                 anchor       <= integral;
             end
@@ -145,11 +152,23 @@ module lock_detect #(
             stable_count <= '0;
             anchor       <= integral;
         end else if (stable_count == 8'd255) begin
-            locked      <= 1'b1;
+            lock_state  <= 1'b1;
             div_at_lock <= div_rise;
         end else begin
             stable_count <= stable_count + 8'd1;
         end
     end
+
+    // Judge the other half cycle on the falling edge
+    // At a falling edge div_fall holds the falling sample before and div_rise
+    // the rising sample before that, so this is the half from a rising to a
+    // falling edge. Its flag clears locked at once, which keeps the loss
+    // within two cycles of a stop that the other half still counts as three.
+    always_ff @(negedge ref_clk or negedge rst_n) begin
+        if (!rst_n) stopped_fall <= 1'b0;
+        else        stopped_fall <= lock_state && enable && fall_stopped;
+    end
+
+    assign locked = lock_state && !stopped_fall;
 
 endmodule

@@ -186,7 +186,7 @@ def test_loss_on_a_divider_slip_over_one_count(compiled, slip):
 
 
 @pytest.mark.parametrize("stop_at", [0.2, 1.0, 2.7, 3.4, 4.6, 7.5])
-def test_loss_on_a_stopped_divider_within_three_cycles(compiled, stop_at):
+def test_loss_on_a_stopped_divider_within_two_cycles(compiled, stop_at):
     simulate(compiled(TRACK), "loss_stop", f"+stop_at={stop_at}")
 
 

@@ -479,15 +479,21 @@ module tb_spilc_logic #(
         #(stop_at) div_running = 1'b0;
         stop_time = $realtime;
         lost_time = -1.0;
-        for (int i = 1; i <= 8; i++) begin
-            step(i % 4 < 2);
-            if (!locked && lost_time < 0.0) lost_time = $realtime - 0.3;
-        end
+
+        // Time the drop itself, which may come on either edge of ref
+        fork
+            begin
+                @(negedge locked);
+                lost_time = $realtime;
+            end
+        join_none
+        for (int i = 1; i <= 8; i++) step(i % 4 < 2);
+        disable fork;
         delay = (lost_time - stop_time) / 8.0;
         $display("loss_stop: div8 stopped %.1f ns after a rising edge, lock dropped %.2f cycles later",
                  stop_at, delay);
         check(lost_time > 0.0, "lock kept with div8 stopped");
-        check(delay > 0.0 && delay <= 3.0, "lock not dropped within three cycles of the stop");
+        check(delay > 0.0 && delay <= 2.0, "lock not dropped within two cycles of the stop");
     endtask
 
     task automatic case_edge_sampling;
