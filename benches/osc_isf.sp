@@ -44,9 +44,8 @@ let vdiff = v(ta)-v(tb)
 let va = v(ta)
 let vbase_a = v(xcore.basea)
 let vbase_b = v(xcore.baseb)
-let vtail = v(xcore.tail)
 meas tran amp_pp_v pp vdiff
 echo amp_pp_v = $&amp_pp_v
-wrdata isf.txt vdiff va v(tb) vbase_a vbase_b vtail
+wrdata isf.txt vdiff va v(tb) vbase_a vbase_b
 .endc
 .end

@@ -191,6 +191,9 @@ def figures(setup, band_gains):
     """Run the model's benches at this corner and print and return the model's figures.
 
     band_gains: loop.Bands of every band, for example from band_gains_from_resonances.
+    The benches are bbpd_noise.sp, osc_isf.sp (a probe run, then the kicked run at the
+    lock band) and osc_noise.sp, at most two at a time. phase_noise.json is left in the
+    bench's folder for the plot.
     """
     started, cpu_before = time.time(), cpu_seconds()
     coarse, fine = lock_codes(band_gains)

@@ -23,7 +23,7 @@ ISF_HARMONICS = 4
 BIAS_POINTS = 16
 CARRIER_HARMONICS = 4
 LOW_FREQUENCIES = 10 ** (3 + np.arange(11) / 2)
-ISF_COLUMNS = ["vdiff", "va", "vb", "vbase_a", "vbase_b", "vtail"]
+ISF_COLUMNS = ["vdiff", "va", "vb", "vbase_a", "vbase_b"]
 
 
 def prepare(setup, name, deck, params, codes):
