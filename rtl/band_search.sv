@@ -42,7 +42,7 @@ module band_search #(
     logic [2:0]  bit_index;
     logic [8:0]  cycle;
     logic [11:0] total;
-    logic [3:0]  fall_previous;
+    logic [3:0]  rise_previous;
     logic [2:0]  first_half;
     logic [2:0]  second_half;
     logic [3:0]  increment;
@@ -63,11 +63,12 @@ module band_search #(
     // Count div8 states over one reference cycle
     // A whole cycle holds eight states at 4 GHz, which modulo 8 reads as none,
     // so the cycle is counted as its two halves of about four states each. The
-    // halves run from the falling edge before div_rise to div_fall. A window's
+    // halves run from the rising sample before div_rise to div_fall and on to
+    // div_rise, which is the later sample in the ref domain. A window's
     // total telescopes to its last sample less its first, so a sample that
     // resolves late in its synchroniser moves the total by one count at most.
-    assign first_half  = johnson_count(div_rise) - johnson_count(fall_previous);
-    assign second_half = johnson_count(div_fall) - johnson_count(div_rise);
+    assign first_half  = johnson_count(div_fall) - johnson_count(rise_previous);
+    assign second_half = johnson_count(div_rise) - johnson_count(div_fall);
     assign increment   = {1'b0, first_half} + {1'b0, second_half};
     assign stalled     = first_half == 3'd0 || second_half == 3'd0;
     assign counting    = phase != IDLE && cycle >= FIRST_COUNT;
@@ -78,10 +79,10 @@ module band_search #(
     assign trial_bit = 6'd1 << bit_index;
     assign next_bit  = bit_index == 3'd0 ? 6'd0 : 6'd1 << (bit_index - 3'd1);
 
-    // Keep the falling-edge sample a cycle
+    // Keep the rising-edge sample a cycle
     always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n) fall_previous <= '0;
-        else        fall_previous <= div_fall;
+        if (!rst_n) rise_previous <= '0;
+        else        rise_previous <= div_rise;
     end
 
     // Step the search
