@@ -6,20 +6,34 @@
 
 * span_ps: half-width of the first skew bracket (ps)
 * halvings: bisection steps after the bracket check
+* ref_edge_ps: ramp of the reference source, 0 to 100 % (ps)
+* ref_edge_fast_ps, ref_edge_slow_ps: ramps of the edge-range runs (ps)
+* edge_range: 1 to bisect at the fast and slow reference edges too
 .csparam vdd_level={vdd}
 .csparam span_ps={span_ps}
 .csparam halvings={halvings}
+.csparam ref_edge_ps={ref_edge_ps}
+.csparam ref_edge_fast_ps={ref_edge_fast_ps}
+.csparam ref_edge_slow_ps={ref_edge_slow_ps}
+.csparam edge_range={edge_range}
 
 * supplies
 Vdd vdd 0 {vdd}
 Vsrc vsrc 0 {vdd}
 
-* ref and div sources, 200 ohm and 30 ps edges
-* A div period of 9.6 ns leads the first ref edge by 800 ps and lags the second by 800 ps.
-Vref refs 0 PULSE(0 {vdd} 1n 30p 30p 3.97n 8n)
-Rref refs ref 200
-Vdiv divs 0 PULSE(0 {vdd} 0.2n 30p 30p 3.97n 9.6n)
-Rdiv divs div 200
+* reference through its 100 ohm source impedance
+Vref refs 0 PULSE(0 {vdd} 1n {ref_edge_ps*1p} {ref_edge_ps*1p} {4n-ref_edge_ps*1p} 8n)
+Rref refs ref 100
+
+* div through div8's output stage and route
+* A div period of 9.6 ns leads the first ref edge by about 800 ps and lags the second by as much.
+Vdiv divs 0 PULSE(0 {vdd} 0.1n 30p 30p 3.97n 9.6n)
+Rdiv divs divd 200
+Xq s3 divd vsrc 0 sg13g2_buf_1 ; stands in for the last Johnson flip-flop's output
+Xws3 s3 0 cparasitic c=1.5f
+Xbuf divb s3 vsrc 0 sg13g2_buf_2 ; div8's output buffer
+Xwdiv divb 0 cparasitic c=20f ; div8's route to the detector
+Vpin divb div 0
 
 * device under test and its load
 Xdut ref div early vdd 0 bbpd
@@ -33,6 +47,8 @@ Xwe early 0 cparasitic c=10f
 .control
 set noaskquit
 let half = vdd_level / 2
+let low = vdd_level / 10
+let high = vdd_level * 9 / 10
 
 * run one early and one late cycle, 8 ns apart
 tran 5p 14n 0 20p
@@ -63,12 +79,41 @@ echo "t_early_rise_ps = $&t_early_rise_ps"
 echo "t_early_fall_ps = $&t_early_fall_ps"
 echo "t_early_ps = $&t_early_ps"
 
+* read the pin edges and the delay of the div stand-in
+let source_lag = -1
+let div_10 = -1
+let div_90 = -1
+let ref_10 = -1
+let ref_90 = -1
+meas tran source_lag trig v(divs) val=$&half rise=1 targ v(div) val=$&half rise=1
+meas tran div_10 when v(div)=$&low rise=1
+meas tran div_90 when v(div)=$&high rise=1
+meas tran ref_10 when v(ref)=$&low rise=1
+meas tran ref_90 when v(ref)=$&high rise=1
+if source_lag < 0 or div_10 < 0 or div_90 < 0 or ref_10 < 0 or ref_90 < 0
+  echo "error: a pin edge measure failed"
+  quit 1
+end
+let div_edge_ps = (div_90 - div_10) * 1e12
+let ref_pin_edge_ps = (ref_90 - ref_10) * 1e12
+set div_lag = "$&source_lag"
+echo "div_edge_ps = $&div_edge_ps"
+echo "ref_pin_edge_ps = $&ref_pin_edge_ps"
+
+* take the pin capacitance from the charge of one rising edge
+meas tran q_ref integ i(vref) from=0.9n to=1.6n
+meas tran q_div integ i(vpin) from=0.05n to=0.8n
+let c_ref_ff = abs(q_ref) / vdd_level * 1e15
+let c_div_ff = abs(q_div) / vdd_level * 1e15
+echo "c_ref_ff = $&c_ref_ff"
+echo "c_div_ff = $&c_div_ff"
+
 * average detector current over one ref period
 meas tran idet avg i(vdd) from=1n to=9n
 let i_vdd_ua = -idet * 1e6
 echo "i_vdd_ua = $&i_vdd_ua"
 
-* measure kickback at both ref edges with div high and low
+* measure kickback on the pins and the sampler inputs at the ref edges
 meas tran pin_high_rise min v(div) from=0.9n to=2n
 meas tran pin_high_fall min v(div) from=12.9n to=13.6n
 meas tran pin_low_fall max v(div) from=4.9n to=6n
@@ -89,73 +134,102 @@ let kickback_sampler_mv = 1000 * max(kick_high, kick_low)
 echo "kickback_sampler_mv = $&kickback_sampler_mv"
 destroy all
 
-* bisect the skew at which early flips, one ref edge a run
-set lo = "-$&span_ps"
-set hi = "$&span_ps"
-set lo_pin = 0
-set hi_pin = 0
-set step = 0
-let last = halvings + 2
-set last = "$&last"
-while $step < $last
-  if $step = 0
-    set skew = $lo
-  else
-    if $step = 1
-      set skew = $hi
+* list the reference edges to bisect at, the nominal first
+let edges = vector(3)
+let edges[0] = ref_edge_ps
+let edges[1] = ref_edge_fast_ps
+let edges[2] = ref_edge_slow_ps
+if edge_range = 0
+  let edge_count = 1
+else
+  let edge_count = 3
+end
+set edge_count = "$&edge_count"
+
+* bisect the pin skew at which early flips, one ref edge a run
+set case = 0
+while $case < $edge_count
+  let ramp = edges[$case] * 1e-12
+  let ref_width = 4e-9 - ramp
+  set lo = "-$&span_ps"
+  set hi = "$&span_ps"
+  set lo_pin = 0
+  set hi_pin = 0
+  set step = 0
+  let last = halvings + 2
+  set last = "$&last"
+  while $step < $last
+    if $step = 0
+      set skew = $lo
     else
-      let middle = ($lo + $hi) / 2
-      set skew = "$&middle"
+      if $step = 1
+        set skew = $hi
+      else
+        let middle = ($lo + $hi) / 2
+        set skew = "$&middle"
+      end
     end
-  end
-  let tdiv = 0.15e-9 + $skew * 1e-12
-  alter @vdiv[pulse] = [ 0 $&vdd_level $&tdiv 30p 30p 3.97n 8n ]
-  alter @vref[pulse] = [ 0 $&vdd_level 0.15n 30p 30p 3.97n 8n ]
-  tran 3p 1.05n 0 3p
-  let tr = -1
-  let td = -1
-  let decision = -100
-  meas tran tr when v(ref)=$&half rise=1
-  meas tran td when v(div)=$&half rise=1
-  meas tran decision find v(early) at=1.04n
-  if tr < 0 or td < 0 or decision < -50
-    echo "error: a measure failed in the bisection"
-    quit 1
-  end
-  let pin_skew = (td - tr) * 1e12
-  let is_early = decision gt half
-  echo "bisection step $step: skew $&pin_skew ps, early $&is_early"
-  if $step = 0
-    if is_early = 0
-      echo "error: early low with div leading by the whole span"
+
+*   place the div source so that the skew lands at the pins
+    let tdiv = 0.6e-9 + ramp / 2 - 15e-12 - $div_lag + $skew * 1e-12
+    alter @vdiv[pulse] = [ 0 $&vdd_level $&tdiv 30p 30p 3.97n 8n ]
+    alter @vref[pulse] = [ 0 $&vdd_level 0.6n $&ramp $&ramp $&ref_width 8n ]
+    tran 3p 1.5n 0 3p
+    let tr = -1
+    let td = -1
+    let decision = -100
+    meas tran tr when v(ref)=$&half rise=1
+    meas tran td when v(div)=$&half rise=1
+    meas tran decision find v(early) at=1.49n
+    if tr < 0 or td < 0 or decision < -50
+      echo "error: a measure failed in the bisection"
       quit 1
     end
-    set lo_pin = "$&pin_skew"
-  end
-  if $step = 1
-    if is_early = 1
-      echo "error: early high with div lagging by the whole span"
-      quit 1
-    end
-    set hi_pin = "$&pin_skew"
-  end
-  if $step > 1
-    if is_early = 1
-      set lo = $skew
+    let pin_skew = (td - tr) * 1e12
+    let is_early = decision gt half
+    echo "edge $case step $step: skew $&pin_skew ps, early $&is_early"
+    if $step = 0
+      if is_early = 0
+        echo "error: early low with div leading by the whole span"
+        quit 1
+      end
       set lo_pin = "$&pin_skew"
-    else
-      set hi = $skew
+    end
+    if $step = 1
+      if is_early = 1
+        echo "error: early high with div lagging by the whole span"
+        quit 1
+      end
       set hi_pin = "$&pin_skew"
     end
+    if $step > 1
+      if is_early = 1
+        set lo = $skew
+        set lo_pin = "$&pin_skew"
+      else
+        set hi = $skew
+        set hi_pin = "$&pin_skew"
+      end
+    end
+    destroy all
+    let next = $step + 1
+    set step = "$&next"
   end
-  destroy all
-  let next = $step + 1
-  set step = "$&next"
+  let offset = ($lo_pin + $hi_pin) / 2
+  let resolution = $hi_pin - $lo_pin
+  if $case = 0
+    echo "offset_ps = $&offset"
+    echo "offset_resolution_ps = $&resolution"
+  end
+  if $case = 1
+    echo "offset_ref_fast_ps = $&offset"
+  end
+  if $case = 2
+    echo "offset_ref_slow_ps = $&offset"
+  end
+  let next = $case + 1
+  set case = "$&next"
 end
-let offset_ps = ($lo_pin + $hi_pin) / 2
-let resolution_ps = $hi_pin - $lo_pin
-echo "offset_ps = $&offset_ps"
-echo "offset_resolution_ps = $&resolution_ps"
 quit 0
 .endc
 .end

@@ -4,17 +4,17 @@
 * buffer ref to the sampler clock
 XPr1 ra ref vdd vdd sg13_lv_pmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; weak, only restores ra between edges
 XNr1 ra ref vss vss sg13_lv_nmos w=20u l=0.2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; low threshold offsets the slow-edge delay, long against mismatch
-XPr2 clk ra vdd vdd sg13_lv_pmos w=11u l=0.13u ng=4 as=2.915p ad=2.09p ps=18.62u pd=12.52u ; fast clock edge, its length mismatch moves the offset most
+XPr2 clk ra vdd vdd sg13_lv_pmos w=5.5u l=0.13u ng=4 as=1.457p ad=1.045p ps=10.37u pd=7.02u ; its clock edge sets how the offset moves from fast to slow
 XNr2 clk ra vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; weak, high threshold offsets the slow ra edge
 
 * buffer div as ref is, with the replica between the stages
 * The replica inverts div, so XNd2 drives dn and the complement drives dp.
 XPd1 da div vdd vdd sg13_lv_pmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; copy of XPr1
 XNd1 da div vss vss sg13_lv_nmos w=20u l=0.2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; copy of XNr1
-XPx xa da vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; delay equals the sampler aperture, minimum length to track it
-XPxd vdd da vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u ; tops da up to the XPr2 gate load on ra
+XPx xa da vdd vdd sg13_lv_pmos w=15u l=0.13u ng=4 as=3.975p ad=2.85p ps=24.62u pd=16.52u ; delay equals the sampler aperture, minimum length to track it
+XPxd vdd da vdd vdd sg13_lv_pmos w=21.5u l=0.13u ng=4 as=5.697p ad=4.085p ps=34.37u pd=23.02u ; slows da for the slow div edge, centres typ against slow
 XNx xa da vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; copy of XNr2
-XPd2 dn xa vdd vdd sg13_lv_pmos w=11u l=0.13u ng=4 as=2.915p ad=2.09p ps=18.62u pd=12.52u ; its load on xa trims the offset to zero
+XPd2 dn xa vdd vdd sg13_lv_pmos w=19u l=0.13u ng=4 as=5.035p ad=3.61p ps=30.62u pd=20.52u ; its load on xa trims the offset to zero
 XNd2 dn xa vss vss sg13_lv_nmos w=7u l=0.13u ng=4 as=1.855p ad=1.33p ps=12.62u pd=8.52u ; pulls dn down on the div edge
 
 * invert dn for the complement
@@ -28,13 +28,13 @@ XNri1 vss clk vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u 
 XNri2 vss rc vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u ; copy of the XN1 gate
 
 * copy the sampler clock load onto dn
-XNdt vss dn vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; copy of the tail gate
+XNdt vss dn vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u ; copy of the tail gate
 XNdb vss dn vss vss sg13_lv_nmos w=0.6u l=1u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u ; copy of the two bypass gates
 XPdr vdd dn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; copy of the four reset gates
 
 * sample dp against dn, dp high sets early
 * The bypass pair keeps the latch regenerating after div swaps the inputs.
-XNt cs clk vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; tail, pulls cs down within the clock edge
+XNt cs clk vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u ; tail, its aperture tracks the replica best from slow to fast
 XN1 x1 dp cs vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u ; input pair, 6 mV sigma Vt
 XN2 x2 dn cs vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u ; input pair, 6 mV sigma Vt
 XN3 on op x1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; regenerates within 120 ps
