@@ -2,6 +2,7 @@
 
 import os
 
+from measure import MeasureError
 from spicerun import figure, say, simulate
 
 SPAN_PS = 20
@@ -22,5 +23,9 @@ def detector(setup):
     params = {"span_ps": SPAN_PS, "halvings": HALVINGS, "ref_edge_ps": REF_EDGE_PS,
               "ref_edge_fast_ps": REF_EDGE_FAST_PS, "ref_edge_slow_ps": REF_EDGE_SLOW_PS, "edge_range": int(edge_range)}
     _, printed = simulate(setup, "detector", "detector.sp", params)
-    for name in FIGURES + EDGE_FIGURES * edge_range:
+    names = FIGURES + EDGE_FIGURES * edge_range
+    missing = [name for name in names if name not in printed]
+    if missing:
+        raise MeasureError(f"the detector deck printed no {', '.join(missing)}")
+    for name in names:
         figure(name, printed[name])
