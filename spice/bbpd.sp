@@ -9,12 +9,14 @@ XNr2 clk ra vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u 
 
 * buffer div as ref is, with the replica between the stages
 * The replica inverts div, so XNd2 drives dn and the complement drives dp.
+* da carries about three times the ra load on purpose. The low first-stage threshold
+* detects div8's slow edge (170 to 330 ps) early, and the extra load takes that back.
 XPd1 da div vdd vdd sg13_lv_pmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; copy of XPr1
 XNd1 da div vss vss sg13_lv_nmos w=20u l=0.2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; copy of XNr1
 XPx xa da vdd vdd sg13_lv_pmos w=15u l=0.13u ng=4 as=3.975p ad=2.85p ps=24.62u pd=16.52u ; delay equals the sampler aperture, minimum length to track it
-XPxd vdd da vdd vdd sg13_lv_pmos w=21.5u l=0.13u ng=4 as=5.697p ad=4.085p ps=34.37u pd=23.02u ; slows da for the slow div edge, centres typ against slow
+XPxd vdd da vdd vdd sg13_lv_pmos w=21.5u l=0.13u ng=4 as=5.697p ad=4.085p ps=34.37u pd=23.02u ; extra da load, centres the offset for div8's slow edge
 XNx xa da vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; copy of XNr2
-XPd2 dn xa vdd vdd sg13_lv_pmos w=19u l=0.13u ng=4 as=5.035p ad=3.61p ps=30.62u pd=20.52u ; its load on xa trims the offset to zero
+XPd2 dn xa vdd vdd sg13_lv_pmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u ; its load on xa trims the offset to zero
 XNd2 dn xa vss vss sg13_lv_nmos w=7u l=0.13u ng=4 as=1.855p ad=1.33p ps=12.62u pd=8.52u ; pulls dn down on the div edge
 
 * invert dn for the complement
