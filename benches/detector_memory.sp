@@ -43,7 +43,7 @@ let ref_edges[2] = 30
 let div_edges[2] = 80
 let ref_edges[3] = 80
 let div_edges[3] = 30
-let thresholds = vector(8)
+let thresholds = vector(8) * 0
 let worst_slow = 0
 
 set edge_case = 0
@@ -152,31 +152,35 @@ end
 * report hysteresis and offsets, the pin skew is div minus ref
 let hysteresis_ps = thresholds[1] - thresholds[0]
 let offset_ps = (thresholds[0] + thresholds[1]) / 2
-let offset_div45_ps = (thresholds[2] + thresholds[3]) / 2
-let offset_div80_ps = (thresholds[4] + thresholds[5]) / 2
-let offset_ref80_ps = (thresholds[6] + thresholds[7]) / 2
-let hysteresis_div45_ps = thresholds[3] - thresholds[2]
-let hysteresis_div80_ps = thresholds[5] - thresholds[4]
-let hysteresis_ref80_ps = thresholds[7] - thresholds[6]
-let offset_slow_edge_ps = offset_div45_ps
-if abs(offset_div80_ps) > abs(offset_slow_edge_ps)
-  let offset_slow_edge_ps = offset_div80_ps
-end
-if abs(offset_ref80_ps) > abs(offset_slow_edge_ps)
-  let offset_slow_edge_ps = offset_ref80_ps
-end
-let hysteresis_worst_ps = max(max(abs(hysteresis_ps), abs(hysteresis_div45_ps)), max(abs(hysteresis_div80_ps), abs(hysteresis_ref80_ps)))
 let threshold_from_low_ps = thresholds[0]
 let threshold_from_high_ps = thresholds[1]
 echo "threshold_from_low_ps = $&threshold_from_low_ps"
 echo "threshold_from_high_ps = $&threshold_from_high_ps"
 echo "hysteresis_ps = $&hysteresis_ps"
 echo "offset_ps = $&offset_ps"
-echo "offset_div45_ps = $&offset_div45_ps"
-echo "offset_div80_ps = $&offset_div80_ps"
-echo "offset_ref80_ps = $&offset_ref80_ps"
-echo "offset_slow_edge_ps = $&offset_slow_edge_ps"
-echo "hysteresis_worst_ps = $&hysteresis_worst_ps"
+
+* report the unequal edge cases only where they ran
+if edge_cases > 3
+  let offset_div45_ps = (thresholds[2] + thresholds[3]) / 2
+  let offset_div80_ps = (thresholds[4] + thresholds[5]) / 2
+  let offset_ref80_ps = (thresholds[6] + thresholds[7]) / 2
+  let hysteresis_div45_ps = thresholds[3] - thresholds[2]
+  let hysteresis_div80_ps = thresholds[5] - thresholds[4]
+  let hysteresis_ref80_ps = thresholds[7] - thresholds[6]
+  let offset_slow_edge_ps = offset_div45_ps
+  if abs(offset_div80_ps) > abs(offset_slow_edge_ps)
+    let offset_slow_edge_ps = offset_div80_ps
+  end
+  if abs(offset_ref80_ps) > abs(offset_slow_edge_ps)
+    let offset_slow_edge_ps = offset_ref80_ps
+  end
+  let hysteresis_worst_ps = max(max(abs(hysteresis_ps), abs(hysteresis_div45_ps)), max(abs(hysteresis_div80_ps), abs(hysteresis_ref80_ps)))
+  echo "offset_div45_ps = $&offset_div45_ps"
+  echo "offset_div80_ps = $&offset_div80_ps"
+  echo "offset_ref80_ps = $&offset_ref80_ps"
+  echo "offset_slow_edge_ps = $&offset_slow_edge_ps"
+  echo "hysteresis_worst_ps = $&hysteresis_worst_ps"
+end
 quit 0
 .endc
 .end
