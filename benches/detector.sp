@@ -171,16 +171,18 @@ while $case < $edge_count
     end
 
 *   place the div source so that the skew lands at the pins
+*   Both pins start high and fall 4 ns before the trial edge, as in lock. A trial from
+*   a settled low state reads about 2 ps off, because the sampler does not fully reset.
     let tdiv = 0.6e-9 + ramp / 2 - 15e-12 - $div_lag + $skew * 1e-12
-    alter @vdiv[pulse] = [ 0 $&vdd_level $&tdiv 30p 30p 3.97n 8n ]
-    alter @vref[pulse] = [ 0 $&vdd_level 0.6n $&ramp $&ramp $&ref_width 8n ]
-    tran 3p 1.5n 0 3p
+    alter @vdiv[pulse] = [ $&vdd_level 0 $&tdiv 30p 30p 3.97n 8n ]
+    alter @vref[pulse] = [ $&vdd_level 0 0.6n $&ramp $&ramp $&ref_width 8n ]
+    tran 3p 5.5n 0 3p
     let tr = -1
     let td = -1
     let decision = -100
     meas tran tr when v(ref)=$&half rise=1
     meas tran td when v(div)=$&half rise=1
-    meas tran decision find v(early) at=1.49n
+    meas tran decision find v(early) at=5.49n
     if tr < 0 or td < 0 or decision < -50
       echo "error: a measure failed in the bisection"
       quit 1

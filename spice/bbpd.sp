@@ -16,7 +16,7 @@ XNd1 da div vss vss sg13_lv_nmos w=20u l=0.2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=
 XPx xa da vdd vdd sg13_lv_pmos w=15u l=0.13u ng=4 as=3.975p ad=2.85p ps=24.62u pd=16.52u ; delay equals the sampler aperture, minimum length to track it
 XPxd vdd da vdd vdd sg13_lv_pmos w=21.5u l=0.13u ng=4 as=5.697p ad=4.085p ps=34.37u pd=23.02u ; extra da load, centres the offset for div8's slow edge
 XNx xa da vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; copy of XNr2
-XPd2 dn xa vdd vdd sg13_lv_pmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u ; its load on xa trims the offset to zero
+XPd2 dn xa vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; its load on xa trims the offset to zero
 XNd2 dn xa vss vss sg13_lv_nmos w=7u l=0.13u ng=4 as=1.855p ad=1.33p ps=12.62u pd=8.52u ; pulls dn down on the div edge
 
 * invert dn for the complement
