@@ -172,11 +172,12 @@ while $case < $edge_count
 
 *   place the div source so that the skew lands at the pins
 *   Both pins start high and fall 4 ns before the trial edge, as in lock. A trial from
-*   a settled low state reads about 2 ps off, because the sampler does not fully reset.
+*   a settled low state read 1.4 to 2.2 ps away from the periodic offset.
     let tdiv = 0.6e-9 + ramp / 2 - 15e-12 - $div_lag + $skew * 1e-12
     alter @vdiv[pulse] = [ $&vdd_level 0 $&tdiv 30p 30p 3.97n 8n ]
     alter @vref[pulse] = [ $&vdd_level 0 0.6n $&ramp $&ramp $&ref_width 8n ]
-    tran 3p 5.5n 0 3p
+*   Stop at 5.52 ns, because a stop at 5.5 ns failed one sample with a time step too small.
+    tran 3p 5.52n 0 3p
     let tr = -1
     let td = -1
     let decision = -100
