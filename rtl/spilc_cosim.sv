@@ -25,7 +25,7 @@ module spilc_cosim #(
     parameter logic        PRESET_PREVIOUS        = PRESET_EARLY
 ) (
     input  logic [6:0]  pins_in,
-    output logic [28:0] pins_out
+    output logic [82:0] pins_out
 );
 
     logic [5:0]  coarse;
@@ -34,6 +34,8 @@ module spilc_cosim #(
     logic        locked;
     logic        track;
     logic [13:0] integral;
+    logic [26:0] on_units;
+    logic [26:0] off_units;
 
     spilc_logic #(
         .PRESET_COARSE          (PRESET_COARSE),
@@ -66,6 +68,15 @@ module spilc_cosim #(
         .integral  (integral)
     );
 
-    assign pins_out = {coarse, fine, prop, locked, track, integral};
+    fine_decode decode (
+        .fine      (fine),
+        .prop      (prop),
+        .coarse    (coarse[5:3]),
+        .on_units  (on_units),
+        .off_units (off_units)
+    );
+
+    // Drive the bank's units, then read back the codes and state
+    assign pins_out = {coarse, on_units, off_units, fine, prop, locked, track, integral};
 
 endmodule

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "rtl"
 LOGIC = [ROOT / "rtl" / f"{name}.sv"
          for name in ("early_capture", "bb_filter", "lock_detect", "spilc_logic")]
+DECODE = ROOT / "rtl" / "fine_decode.sv"
 WRAPPER = ROOT / "rtl" / "spilc_cosim.sv"
 BENCH = CASES / "tb_spilc_logic.sv"
 TOP = "tb_spilc_logic"
@@ -74,13 +75,13 @@ def simulate(vvp_file, case, *plusargs):
 
 def test_logic_compiles_without_warnings(tmp_path):
     result = run([tool("iverilog"), "-g2012", "-Wall", "-s", "spilc_cosim",
-                  "-o", tmp_path / "spilc_cosim.vvp", *LOGIC, WRAPPER],
+                  "-o", tmp_path / "spilc_cosim.vvp", *LOGIC, DECODE, WRAPPER],
                  "iverilog compile of the logic")
     assert not result.stderr.strip(), f"iverilog warnings:\n{result.stderr}"
 
 
 def test_logic_synthesises_in_yosys(tmp_path):
-    sources = " ".join(str(path) for path in LOGIC + [WRAPPER])
+    sources = " ".join(str(path) for path in LOGIC + [DECODE, WRAPPER])
     script = f"read_slang {sources} --top spilc_cosim; synth -top spilc_cosim; check -assert"
     result = run([tool("yosys"), "-q", "-l", tmp_path / "yosys.log", "-p", script],
                  "yosys synthesis of the logic")
@@ -187,10 +188,24 @@ def test_wrapper_passes_presets_and_orders_fields(tmp_path):
     output = tmp_path / "cosim.vvp"
     run([tool("iverilog"), "-g2012", "-Wall", "-s", "spilc_cosim", "-s", "tb_spilc_cosim",
          "-P", "spilc_cosim.PRESET_COARSE=21", "-P", "spilc_cosim.PRESET_INTEGRAL=8320",
-         "-o", output, *LOGIC, WRAPPER, CASES / "tb_spilc_cosim.sv"],
+         "-o", output, *LOGIC, DECODE, WRAPPER, CASES / "tb_spilc_cosim.sv"],
         "iverilog compile of the wrapper testbench")
     result = run([tool("vvp"), "-n", output, "+coarse=21", "+integral=8320"],
                  "vvp run of the wrapper testbench")
     print(result.stdout)
     assert "FAIL" not in result.stdout, result.stdout
     assert "PASS cosim" in result.stdout, result.stdout
+
+
+# Fine bank gating
+
+def test_fine_decode_gates_every_unit(tmp_path):
+    output = tmp_path / "decode.vvp"
+    result = run([tool("iverilog"), "-g2012", "-Wall", "-s", "tb_fine_decode", "-o", output,
+                  DECODE, CASES / "tb_fine_decode.sv"],
+                 "iverilog compile of the gating testbench")
+    assert not result.stderr.strip(), f"iverilog warnings:\n{result.stderr}"
+    result = run([tool("vvp"), "-n", output], "vvp run of the gating testbench")
+    print(result.stdout)
+    assert "FAIL" not in result.stdout, result.stdout
+    assert "PASS decode" in result.stdout, result.stdout

@@ -10,7 +10,7 @@ module tb_spilc_cosim;
     logic        rst_n = 1'b0;
     logic        early = 1'b1;
     logic [3:0]  div_state = 4'b0011;
-    logic [28:0] pins;
+    logic [82:0] pins;
     int          errors = 0;
     int          expected_coarse;
     int          expected_integral;
@@ -38,11 +38,13 @@ module tb_spilc_cosim;
 
         // Read the presets in their fields
         $display("cosim: coarse %0d fine %0d prop %0d locked %0d track %0d integral %0d",
-                 pins[28:23], pins[22:17], pins[16], pins[15], pins[14], pins[13:0]);
-        check(int'(pins[28:23]) == expected_coarse, "coarse field is not the preset");
+                 pins[82:77], pins[22:17], pins[16], pins[15], pins[14], pins[13:0]);
+        check(int'(pins[82:77]) == expected_coarse, "coarse field is not the preset");
         check(int'(pins[22:17]) == expected_integral / 256, "fine field is not the preset");
         check(int'(pins[13:0]) == expected_integral, "integral field is not the preset");
         check(pins[16:14] == 3'b000, "prop, locked or track set after reset");
+        check(pins[55:50] == pins[22:17], "base group's units are not the fine field");
+        check(pins[49:23] == ~pins[76:50], "off units are not the complement of the on units");
         first_fine = int'(pins[22:17]);
 
         // Hold early for 16 cycles
