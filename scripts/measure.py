@@ -349,6 +349,93 @@ def code_step_errors(decisions, codes, mode, gains=None, latency=1):
     return int(np.count_nonzero(wrong_sign | wrong_size))
 
 
+def _decision_list(decisions, what):
+    decisions = np.asarray(decisions)
+    if decisions.ndim != 1 or decisions.size == 0:
+        raise MeasureError(f"{what}: no decisions given")
+    if not np.all(np.isin(decisions, (0, 1))):
+        raise MeasureError(f"{what}: decisions must be 0 or 1")
+    return decisions.astype(int)
+
+
+def sign_changes(decisions):
+    decisions = _decision_list(decisions, "sign changes")
+    return int(np.count_nonzero(np.diff(decisions)))
+
+
+def step_correction_errors(decisions, codes, step_cycle, step_sign, mode, window=2, latency=1):
+    """1 unless a decision takes the step's sign within window cycles of the step and the code
+    follows latency cycles later, else 0.
+
+    step_sign is +1 for a reference step that puts div before ref (early, decision 1) and -1
+    for the reverse. codes[k] is the code set at the reference edge after decision k-latency,
+    as in code_step_errors.
+    """
+    decisions = _decision_list(decisions, "step correction")
+    codes = np.asarray(codes)
+    if codes.shape != decisions.shape:
+        raise MeasureError(f"step correction: {decisions.size} decisions against {codes.size} codes")
+    if step_sign not in (1, -1):
+        raise MeasureError(f"step correction: step sign must be +1 or -1, not {step_sign!r}")
+    if mode not in ("track", "acquire"):
+        raise MeasureError(f"step correction: mode must be 'acquire' or 'track', not {mode!r}")
+    if step_cycle < 1 or step_cycle + window - 1 + latency >= decisions.size:
+        raise MeasureError(
+            f"step correction: {decisions.size} cycles cannot hold a step at cycle {step_cycle}, "
+            f"{window} cycles to answer and {latency} of latency"
+        )
+    wanted = 1 if step_sign > 0 else 0
+
+    # Find the first decision of the step's sign
+    # The +15 and -15 ps runs share every decision before the step, so when both
+    # pass, at least one of them has changed sign at the step.
+    answered = [k for k in range(step_cycle, step_cycle + window) if decisions[k] == wanted]
+    if not answered:
+        return 1
+    k = answered[0]
+
+    # Check that the code follows it
+    follow = k + latency
+    if mode == "track":
+        return int(codes[follow] != wanted or codes[follow - 1] != decisions[k - 1])
+    step = int(codes[follow]) - int(codes[follow - 1])
+    if decisions[k] != decisions[k - 1]:
+        return int(step * step_sign <= 0)
+    return int(step * step_sign < 0)
+
+
+def write_step_record(path, title, step_sign, decisions, codes):
+    lines = [f"# {title}", f"# step_sign {step_sign}", "# cycle decision code"]
+    lines += [f"{k} {int(d)} {int(c)}" for k, (d, c) in enumerate(zip(decisions, codes))]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_step_record(path):
+    """A step run's sign, decisions and codes, as write_step_record leaves them."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"step record {path} is missing")
+    sign = None
+    rows = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        tokens = line.split()
+        if not tokens:
+            continue
+        if tokens[0] == "#":
+            if len(tokens) == 3 and tokens[1] == "step_sign":
+                sign = int(tokens[2])
+            continue
+        if len(tokens) != 3 or not all(token.lstrip("-").isdigit() for token in tokens):
+            raise MeasureError(f"step record {path} line {number}: expected cycle, decision and code")
+        rows.append([int(token) for token in tokens])
+    if sign is None or not rows:
+        raise MeasureError(f"step record {path}: no step_sign line or no cycles")
+    data = np.array(rows)
+    if not np.array_equal(data[:, 0], np.arange(len(rows))):
+        raise MeasureError(f"step record {path}: cycles are not 0, 1, 2 and on")
+    return sign, data[:, 1], data[:, 2]
+
+
 def _line_residuals(edge_times, signal):
     edges = _edges(edge_times, signal)
     if edges.size < 3:

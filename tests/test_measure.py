@@ -468,3 +468,84 @@ def test_searching_measure_may_fail_but_no_other():
     other = log + "Error: measure  t_delay  when(WHEN) : out of interval\n"
     with pytest.raises(MeasureError, match="t_delay"):
         measure.parse_figures(other, may_fail=["tk"])
+
+
+# Correction of a reference phase step
+
+def test_sign_changes():
+    assert measure.sign_changes([0, 0, 1, 1, 0, 1]) == 3
+    assert measure.sign_changes([1] * 10) == 0
+    assert measure.sign_changes([0] * 10) == 0
+    with pytest.raises(MeasureError, match="no decisions"):
+        measure.sign_changes([])
+    with pytest.raises(MeasureError, match="0 or 1"):
+        measure.sign_changes([0, 2, 1])
+
+
+def step_errors(name, step_sign=None, **options):
+    sign, decisions, codes = measure.read_step_record(CASES / name)
+    sign = sign if step_sign is None else step_sign
+    errors = measure.step_correction_errors(decisions, codes, 1, sign, "track", **options)
+    print(f"{name}, step sign {sign:+d}: {errors} correction errors")
+    return errors
+
+
+def test_step_correction_both_signs():
+    assert step_errors("step_plus.txt") == 0
+    assert step_errors("step_minus.txt") == 0
+    print("the same runs judged against the opposite step")
+    assert step_errors("step_plus.txt", step_sign=-1) == 1
+    assert step_errors("step_minus.txt", step_sign=1) == 1
+
+
+def test_step_correction_fails_a_detector_held_at_early():
+    plus = step_errors("step_plus_stuck_early.txt")
+    minus = step_errors("step_minus_stuck_early.txt")
+    _, decisions, _ = measure.read_step_record(CASES / "step_minus_stuck_early.txt")
+    assert measure.sign_changes(decisions) == 0
+    assert (plus, minus) == (0, 1)
+
+
+def test_step_correction_window_and_code():
+    codes = np.array([1, 0, 0, 0, 1, 1, 1, 1])
+    late_answer = np.array([0, 0, 0, 1, 1, 1, 1, 1])
+    second_cycle = np.array([0, 0, 1, 1, 1, 1, 1, 1])
+    print("early answers in cycle 2 (inside two cycles), then in cycle 3 (outside)")
+    assert measure.step_correction_errors(second_cycle, np.roll(second_cycle, 1), 1, 1, "track") == 0
+    assert measure.step_correction_errors(late_answer, codes, 1, 1, "track") == 1
+    assert measure.step_correction_errors(late_answer, codes, 1, 1, "track", window=3) == 0
+    print("prop that does not follow the answer")
+    assert measure.step_correction_errors(second_cycle, np.zeros(8, dtype=int), 1, 1, "track") == 1
+    assert measure.step_correction_errors(second_cycle, second_cycle, 1, 1, "track") == 1
+
+
+def test_step_correction_acquire_code_direction():
+    decisions = np.array([0, 1, 1, 1, 1, 1])
+    rising = np.array([30, 30, 39, 39, 40, 40])
+    print("acquire: fine must rise after the change to early, and fall for a late step")
+    assert measure.step_correction_errors(decisions, rising, 1, 1, "acquire") == 0
+    assert measure.step_correction_errors(decisions, 60 - rising, 1, 1, "acquire") == 1
+    assert measure.step_correction_errors(1 - decisions, 60 - rising, 1, -1, "acquire") == 0
+    assert measure.step_correction_errors(1 - decisions, rising, 1, -1, "acquire") == 1
+
+
+def test_step_correction_bad_input():
+    with pytest.raises(MeasureError, match="expected cycle, decision and code"):
+        measure.read_step_record(CASES / "step_garbled.txt")
+    with pytest.raises(MeasureError, match="missing"):
+        measure.read_step_record(CASES / "step_absent.txt")
+    with pytest.raises(MeasureError, match="10 decisions against 9 codes"):
+        measure.step_correction_errors([0] * 10, [0] * 9, 1, -1, "track")
+    with pytest.raises(MeasureError, match="cannot hold a step"):
+        measure.step_correction_errors([0, 1, 1], [0, 0, 1], 1, 1, "track")
+    with pytest.raises(MeasureError, match="step sign"):
+        measure.step_correction_errors([0] * 10, [0] * 10, 1, 0, "track")
+
+
+def test_step_record_round_trip(tmp_path):
+    path = tmp_path / "step.txt"
+    measure.write_step_record(path, "step run", -1, [0, 1, 0], [1, 0, 1])
+    sign, decisions, codes = measure.read_step_record(path)
+    assert sign == -1
+    assert decisions.tolist() == [0, 1, 0]
+    assert codes.tolist() == [1, 0, 1]
