@@ -32,15 +32,19 @@ Cphase phase 0 1
 Bfine fine_code 0 V=(32*v(f5)+16*v(f4)+8*v(f3)+4*v(f2)+2*v(f1)+v(f0))/{vdd}
 
 * Behavioural dividers
-* Johnson bit k is high in the quarter-turns k+1 to k+4 of the divided phase,
-* and div is bit 3 buffered, as in div8.
+* Johnson bit k is high in the quarter-turns k+1 to k+4 of the divided phase.
+* The sharpness gives a 47 ps edge at 4 GHz.
 .param sharpness=60
-Bdiv div_source 0 V={vdd/2*(1+tanh(sharpness*sin(2*pi*(v(phase)/32-0.5))))}
-Rdiv div_source div 300
 Bs3 s3 0 V={vdd/2*(1+tanh(sharpness*sin(2*pi*(v(phase)/32-0.5))))}
 Bs2 s2 0 V={vdd/2*(1+tanh(sharpness*sin(2*pi*(v(phase)/32-0.375))))}
 Bs1 s1 0 V={vdd/2*(1+tanh(sharpness*sin(2*pi*(v(phase)/32-0.25))))}
 Bs0 s0 0 V={vdd/2*(1+tanh(sharpness*sin(2*pi*(v(phase)/32-0.125))))}
+
+* Drive the detector through div8's output stage
+* The detector then sees the transistor divider's own edge, so the loop
+* settles at the transistor loop's balance point.
+Xdivbuf div s3 vdd 0 sg13g2_buf_2 ; div8's output buffer
+Xwdiv div 0 cparasitic c=20f ; div8's route to the detector
 
 * Transistor detector
 Xbbpd ref div early vdd 0 bbpd
@@ -58,8 +62,15 @@ Ain [ref rst_n early s3 s2 s1 s0] [ref_d rst_d early_d s3_d s2_d s1_d s0_d] to_l
 
 * Loop logic
 Alogic [ref_d rst_d early_d s3_d s2_d s1_d s0_d]
-+ [c5_d c4_d c3_d c2_d c1_d c0_d f5_d f4_d f3_d f2_d f1_d f0_d prop_d locked_d track_d
-+  i13_d i12_d i11_d i10_d i9_d i8_d i7_d i6_d i5_d i4_d i3_d i2_d i1_d i0_d] spilc
++ [c5_d c4_d c3_d c2_d c1_d c0_d
++ on26_d on25_d on24_d on23_d on22_d on21_d on20_d on19_d on18_d on17_d on16_d on15_d
++ on14_d on13_d on12_d on11_d on10_d on9_d on8_d on7_d on6_d on5_d on4_d on3_d on2_d
++ on1_d on0_d
++ off26_d off25_d off24_d off23_d off22_d off21_d off20_d off19_d off18_d off17_d
++ off16_d off15_d off14_d off13_d off12_d off11_d off10_d off9_d off8_d off7_d off6_d
++ off5_d off4_d off3_d off2_d off1_d off0_d
++ f5_d f4_d f3_d f2_d f1_d f0_d prop_d locked_d track_d
++ i13_d i12_d i11_d i10_d i9_d i8_d i7_d i6_d i5_d i4_d i3_d i2_d i1_d i0_d] spilc
 .model spilc d_cosim simulation="ivlng" sim_args=["spilc_cosim.vvp"] delay=10p
 
 * Bridges out of the logic

@@ -1,13 +1,14 @@
 # spilc closed-loop benches
 
+import concurrent.futures
 import json
-import shutil
 import subprocess
+from time import monotonic as time_now
 
 import numpy as np
 
 import measure
-from spicerun import ROOT, cpu_seconds, figure, say, simulate, simulate_many
+from spicerun import ROOT, WORKERS, cpu_seconds, figure, ngspice, say, simulate
 
 F_REF = 125e6
 T_REF = 1.0 / F_REF
@@ -16,16 +17,23 @@ F_TARGET = RATIO * F_REF
 STEPS_PER_CYCLE = 200
 DETECTOR_LIMIT_PS = 5.0
 PHASE_STEP = 15e-12
-CYCLES = 20
-STEP_AFTER = 10
+CYCLES = 10
+STEP_AFTER = 1
+# Each run's reference step; the +15 and -15 ps runs need opposite decisions
+RUNS = {"quiet": 0.0, "plus": PHASE_STEP, "minus": -PHASE_STEP}
+STEP_WINDOW = 2
+# Decisions within this of the settled balance are not judged for sign
+SIGN_DEAD_BAND = 2e-12
 FINE_START_OFFSET = 4
 PHASE_START_ERROR = 150e-12
 SETTLE_CYCLES = 600
 SETTLE_STEP = 50e-12
 RECORD_CYCLES = 40
+WARM_UP = 16e-9
+WARM_WINDOW = 8e-9
 # Half the reference source's 30 ps edge plus its 100 ohm into the detector pin
 REF_PIN_DELAY = 18e-12
-RTL = ["early_capture.sv", "bb_filter.sv", "lock_detect.sv", "spilc_logic.sv", "spilc_cosim.sv"]
+RTL = ["early_capture.sv", "bb_filter.sv", "lock_detect.sv", "spilc_logic.sv", "fine_decode.sv", "spilc_cosim.sv"]
 LOGIC_BITS = ["ref_d", "early_d", "locked_d", "track_d", "prop_d"]
 FINE_BITS = [f"f{bit}_d" for bit in range(5, -1, -1)]
 INTEGRAL_BITS = [f"i{bit}_d" for bit in range(13, -1, -1)]
@@ -63,27 +71,24 @@ def choose_band(setup):
     return low
 
 
-def fit_oscillator(setup, band):
-    """Oscillator frequency at two fine codes from transients at the transistor run's own step."""
+def fit_band(setup, band):
+    """The band's slope and prop weight from the tank admittance; its frequency comes from the warm-up."""
     from blocks import resonances
     _, printed = simulate(setup, "fit_ac", "band_ac.sp", {"coarse": band, "bands": 1})
     f_ac = resonances(printed, band)
-    step = 1.0 / (f_ac["zero"] * STEPS_PER_CYCLE)
-    codes = (16, 48)
-    jobs = [(f"fit{code}", "osc_tran.sp",
-             {"coarse": band, "fine": code, "prop": 0, "tstep": step, "tstop": 20e-9}) for code in codes]
-    runs = simulate_many(setup, jobs)
-    frequencies = {}
-    for code in codes:
-        time, columns = measure.read_wrdata(runs[f"fit{code}"][0] / "osc.txt", ["vdiff"])
-        frequencies[code] = measure.frequency(time, columns["vdiff"], 0.0, t_start=time[-1] * 2 / 3, signal="tank")
-    slope = (frequencies[48] - frequencies[16]) / 32.0
+    slope = (f_ac["full"] - f_ac["zero"]) / 63.0
     prop_codes = (f_ac["zero"] - f_ac["prop"]) / (f_ac["zero"] - f_ac["bit0"])
-    fit = {"band": band, "code": 16, "frequency": frequencies[16], "slope": slope,
-           "prop_codes": prop_codes, "step": step}
-    say(f"fit at coarse {band}: {frequencies[16] / 1e9:.6f} GHz at fine 16, "
-        f"{-slope / frequencies[16] * 1e6:.1f} ppm a code, prop {prop_codes:.3f} code")
+    fit = {"band": band, "code": 0, "frequency": f_ac["zero"], "slope": slope, "prop_codes": prop_codes,
+           "step": 1.0 / (f_ac["zero"] * STEPS_PER_CYCLE)}
+    say(f"band {band} by .ac: {f_ac['zero'] / 1e9:.6f} GHz at fine 0, "
+        f"{-slope / f_ac['zero'] * 1e6:.1f} ppm a code, prop {prop_codes:.3f} code")
     return fit
+
+
+def corrected_fit(fit, code, frequency):
+    """The fit moved to a measured frequency at one code, with its relative slope kept."""
+    scale = frequency / fitted_frequency(fit, code)
+    return fit | {"code": code, "frequency": frequency, "slope": fit["slope"] * scale}
 
 
 def code_for(fit, frequency):
@@ -122,7 +127,6 @@ def settle_behavioural(setup, fit, fine_start):
     compile_logic(folder, presets)
     say(f"behavioural settling from fine {fine_start}, div {PHASE_START_ERROR * 1e12:.0f} ps late, "
         f"{SETTLE_CYCLES} cycles")
-    from spicerun import ngspice
     ngspice(folder, "loop_settle.sp")
 
     histories = measure.read_vcd(folder / "logic.vcd", ["ref_d", "early_d", "locked_d", "track_d", "prop_d"]
@@ -176,9 +180,10 @@ def write_transistor_run(setup, name, fit, presets, ref_edges, tstop, tsave):
     return folder
 
 
-def transistor_presets(fit, state, div_state):
-    return {"PRESET_COARSE": fit["band"], "PRESET_INTEGRAL": state["integral"], "PRESET_TRACK": state["track"],
-            "PRESET_LOCKED": state["locked"], "PRESET_EARLY": state["early"],
+def transistor_presets(fit, state, warm_code, div_state):
+    """Presets of a transistor run; fine holds the warm-up's code until the first reference edge."""
+    return {"PRESET_COARSE": fit["band"], "PRESET_INTEGRAL": state["integral"], "PRESET_FINE": warm_code,
+            "PRESET_TRACK": state["track"], "PRESET_LOCKED": state["locked"], "PRESET_EARLY": state["early"],
             "PRESET_DIV_SAMPLED": div_state, "PRESET_ACQUIRE_CHANGES": 15 if state["track"] else 0}
 
 
@@ -190,40 +195,71 @@ def johnson_state(columns, time, at, level):
 LOOP_COLUMNS = ["osc", "ref", "div", "early", "clk_out", "s3", "s2", "s1", "s0", "i_vdd", "i_vdda"]
 
 
-def run_transistors(setup, fit, state, cycles, step_after, phase_step, name="tran"):
-    """Find the divider's edges on transistors, then run with the reference aligned to them."""
+def warm_up(setup, fit, code):
+    """The start of every transistor run with the reference held low: frequency and divider edge."""
     level = setup.vdd / 2
-
-    # Find the divider's second edge with the reference held low
-    warm = 16e-9
-    presets = transistor_presets(fit, state, 0)
-    folder = write_transistor_run(setup, f"{name}_warm", fit, presets, [], warm, 0.0)
-    from spicerun import ngspice
+    state = {"integral": code * 256, "track": 0, "locked": 0, "early": 0}
+    folder = write_transistor_run(setup, "warm", fit, transistor_presets(fit, state, code, 0), [], WARM_UP, 0.0)
+    say(f"warm-up of the transistor deck at coarse {fit['band']}, fine {code}, {WARM_UP * 1e9:.0f} ns")
+    before = cpu_seconds()
     ngspice(folder, "loop_tran.sp")
+    cpu = cpu_seconds() - before
     time, columns = measure.read_wrdata(folder / "loop.txt", LOOP_COLUMNS)
+
+    # Measure the oscillator over the end, and its drift between the window's halves
+    window_start = WARM_UP - WARM_WINDOW
+    middle = WARM_UP - WARM_WINDOW / 2
+    frequency = measure.frequency(time, columns["osc"], 0.0, t_start=window_start, signal="tank")
+    first = measure.frequency(time, columns["osc"], 0.0, t_start=window_start, t_end=middle, signal="tank")
+    second = measure.frequency(time, columns["osc"], 0.0, t_start=middle, signal="tank")
+    drift = (second / first - 1.0) * 1e6
+
+    # Find the divider's second edge
     div_rise = measure.crossings(time, columns["div"], level, "rise")
     if len(div_rise) < 2:
-        raise measure.MeasureError(f"{folder}: the divider gave {len(div_rise)} edges in {warm * 1e9:.0f} ns")
+        raise measure.MeasureError(f"{folder}: the divider gave {len(div_rise)} edges in {WARM_UP * 1e9:.0f} ns")
     start = div_rise[1]
     div_state = johnson_state(columns, time, start + 20e-12, level)
-    say(f"divider's second edge at {start * 1e9:.4f} ns, state {div_state:04b}")
-
-    # Run aligned to the settled phase error, with the phase step
-    first_ref = start - state["phase_error"] - REF_PIN_DELAY
-    edges = [first_ref + k * T_REF + (phase_step if k >= step_after else 0.0) for k in range(cycles + 1)]
-    tstop = edges[-1] + 0.5e-9
-    presets = transistor_presets(fit, state, div_state)
-    folder = write_transistor_run(setup, name, fit, presets, edges, tstop, first_ref - 2e-9)
-    say(f"transistor run of {cycles} reference cycles to {tstop * 1e9:.1f} ns at {fit['step'] * 1e12:.3f} ps")
-    ngspice(folder, "loop_tran.sp")
-    return folder, edges
+    say(f"warm-up: {frequency / 1e9:.6f} GHz over the last {WARM_WINDOW * 1e9:.0f} ns, halves differ by "
+        f"{drift:.1f} ppm; divider's second edge at {start * 1e9:.4f} ns, state {div_state:04b}; "
+        f"{cpu:.0f} CPU-s, {cpu / (WARM_UP * 1e9):.1f} CPU-s a ns")
+    return {"code": code, "frequency": frequency, "drift_ppm": drift, "div_edge": start, "div_state": div_state,
+            "cpu_s": cpu}
 
 
-def transistor_figures(setup, fit, state, folder, step_after):
+def reference_edges(warm, phase_error, cycles, step_after, phase_step):
+    """Reference rising edges that meet the divider's second edge at the settled phase error."""
+    first_ref = warm["div_edge"] - phase_error - REF_PIN_DELAY
+    return [first_ref + k * T_REF + (phase_step if k >= step_after else 0.0) for k in range(cycles + 1)]
+
+
+def run_transistors(setup, fit, state, warm, cycles, steps):
+    """The whole deck from the settled state, one run for each reference step, side by side."""
+    presets = transistor_presets(fit, state, warm["code"], warm["div_state"])
+    folders = {}
+    for name, phase_step in steps.items():
+        edges = reference_edges(warm, state["phase_error"], cycles, STEP_AFTER, phase_step)
+        tstop = edges[-1] + 0.5e-9
+        folders[name] = write_transistor_run(setup, name, fit, presets, edges, tstop, edges[0] - 2e-9)
+    say(f"transistor runs {', '.join(steps)} of {cycles} reference cycles to {tstop * 1e9:.1f} ns "
+        f"at {fit['step'] * 1e12:.3f} ps, {min(WORKERS, len(steps))} at once")
+    before = cpu_seconds()
+    started = time_now()
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        futures = [pool.submit(ngspice, folder, "loop_tran.sp") for folder in folders.values()]
+        for future in futures:
+            future.result()
+    cpu = cpu_seconds() - before
+    wall = time_now() - started
+    say(f"transistor runs took {cpu:.0f} CPU-s, {wall:.0f} s wall, "
+        f"{cpu / (len(steps) * tstop * 1e9):.1f} CPU-s a ns")
+    return folders, {"cpu_s": cpu, "wall_s": wall, "cpu_s_per_ns": cpu / (len(steps) * tstop * 1e9)}
+
+
+def transistor_figures(setup, fit, state, folder, step_after, phase_step):
     level = setup.vdd / 2
     time, columns = measure.read_wrdata(folder / "loop.txt", LOOP_COLUMNS)
-    histories = measure.read_vcd(folder / "logic.vcd", ["ref_d", "early_d", "locked_d", "track_d", "prop_d"]
-                                 + FINE_BITS + INTEGRAL_BITS)
+    histories = measure.read_vcd(folder / "logic.vcd", LOGIC_BITS + FINE_BITS + INTEGRAL_BITS)
     ref_rise = measure.crossings(time, columns["ref"], level, "rise")
     ref_fall = measure.crossings(time, columns["ref"], level, "fall")
     div_rise = measure.crossings(time, columns["div"], level, "rise")
@@ -234,68 +270,123 @@ def transistor_figures(setup, fit, state, folder, step_after):
     ref_paired, div_paired = measure.pair_edges(ref_rise, div_rise)
     errors = div_paired - ref_paired
     cycles = len(errors) - 1
+    if cycles < CYCLES:
+        raise measure.MeasureError(f"{folder}: {cycles} paired reference cycles, {CYCLES} were run")
     counts = measure.period_counts(osc_rise, div_paired)
     count_errors = measure.count_errors(counts, RATIO)
 
     # Decisions as the logic captured them, on ref's falling edges
     falls = np.array([ref_fall[np.searchsorted(ref_fall, edge)] for edge in ref_paired[:-1]])
     decisions = np.array([int(np.interp(edge, time, columns["early"]) > level) for edge in falls])
-    wrong_sign, skipped = measure.decision_sign_errors(errors[:-1], decisions)
+
+    # Judge each decision's sign against the settled balance, which holds the detector's offset
+    wrong_sign, skipped = measure.decision_sign_errors(errors[:-1] - state["phase_error"], decisions,
+                                                       dead_band=SIGN_DEAD_BAND)
     logic = logic_cycles(histories, ref_paired)
     track = bool(np.all(logic["track"] == 1))
-    codes = logic["prop"] if track else logic["fine"]
-    wrong_step = measure.code_step_errors(decisions, codes[1:], "track" if track else "acquire")
+    mode = "track" if track else "acquire"
+    codes = (logic["prop"] if track else logic["fine"])[1:]
+    wrong_step = measure.code_step_errors(decisions, codes, mode)
     locked_through = bool(np.all(logic["locked"] == 1))
+    step_failed = 0
+    if phase_step:
+        step_failed = measure.step_correction_errors(decisions, codes, step_after, 1 if phase_step > 0 else -1,
+                                                     mode, window=STEP_WINDOW)
 
-    # Unperturbed cycles: static error, jitter, spur, power
-    quiet = slice(0, step_after)
-    static = abs(measure.static_phase_error(errors[quiet])) * 1e12 + DETECTOR_LIMIT_PS
-    window = (ref_paired[0], ref_paired[step_after])
+    # Oscillator against the corrected fit, at the codes in force over the run
+    window = (ref_paired[0], ref_paired[cycles])
+    osc_window = osc_rise[(osc_rise >= window[0]) & (osc_rise < window[1])]
+    f_osc = (len(osc_window) - 1) / (osc_window[-1] - osc_window[0])
+    mean_code = float(np.mean(logic["fine"][1:]) + fit["prop_codes"] * np.mean(logic["prop"][1:]))
+    fit_error = (f_osc / fitted_frequency(fit, mean_code) - 1.0) * 1e6
+
+    say(f"{folder.name}: counts {counts.tolist()}, phase errors (ps) {np.round(errors * 1e12, 2).tolist()}")
+    say(f"{folder.name}: decisions {decisions.tolist()}, prop {logic['prop'].tolist()}, "
+        f"fine {logic['fine'].tolist()}, {mode}")
+    measure.write_step_record(folder / "step_record.txt",
+                              f"{folder.name} run: reference {phase_step * 1e12:+.0f} ps from cycle {step_after}, "
+                              f"{mode} gear, {setup.corner}",
+                              1 if phase_step >= 0 else -1, decisions, codes[:decisions.size])
+    result = {"cycles": cycles, "count_errors": count_errors, "wrong_sign": wrong_sign, "wrong_step": wrong_step,
+              "step_failed": step_failed, "skipped": skipped, "locked_through": locked_through,
+              "sign_changes": measure.sign_changes(decisions), "decisions": decisions.tolist(),
+              "f_osc_ghz": f_osc / 1e9, "mean_code": mean_code, "fit_error_ppm": fit_error,
+              "errors_ps": (errors * 1e12).tolist(), "counts": counts.tolist(),
+              "fine": logic["fine"].tolist(), "prop": logic["prop"].tolist()}
+    if phase_step:
+        return result
+
+    # Quiet run: static error, jitter, spur, power
+    static = measure.static_phase_error(errors[:cycles])
     clock_edges = clock_rise[(clock_rise >= window[0]) & (clock_rise < window[1])]
     jitter = measure.deterministic_jitter_pp(clock_edges)
     f_clock = (len(clock_edges) - 1) / (clock_edges[-1] - clock_edges[0])
     spur = measure.reference_spur_dbc(clock_edges, F_REF, f_clock)
     power = measure.average_power(time, {"vdd": columns["i_vdd"], "vdda": columns["i_vdda"]},
                                   {"vdd": setup.vdd, "vdda": setup.vdda}, *window)
-    osc_window = osc_rise[(osc_rise >= window[0]) & (osc_rise < window[1])]
-    f_osc = (len(osc_window) - 1) / (osc_window[-1] - osc_window[0])
-    mean_code = float(np.mean(logic["fine"][quiet]) + fit["prop_codes"] * np.mean(logic["prop"][quiet]))
-    fit_error = (f_osc / fitted_frequency(fit, mean_code) - 1.0) * 1e6
-
-    say(f"{cycles} cycles: counts {list(counts)}, phase errors (ps) {np.round(errors * 1e12, 2).tolist()}")
-    say(f"decisions {decisions.tolist()}, prop {logic['prop'].tolist()}, fine {logic['fine'].tolist()}")
-    return {"cycles": cycles, "count_errors": count_errors, "sign_errors": wrong_sign + wrong_step,
-            "wrong_sign": wrong_sign, "wrong_step": wrong_step, "skipped": skipped,
-            "locked_through": locked_through, "static_phase_error_ps": static,
-            "phase_error_ps": measure.static_phase_error(errors[quiet]) * 1e12,
-            "dj_pp_ps": jitter * 1e12, "ref_spur_dbc": spur, "power_mw": power * 1e3,
-            "f_osc_ghz": f_osc / 1e9, "fit_error_ppm": fit_error, "errors_ps": (errors * 1e12).tolist()}
+    return result | {"phase_error_ps": static * 1e12,
+                     "static_phase_error_ps": abs(static) * 1e12 + DETECTOR_LIMIT_PS,
+                     "dj_pp_ps": jitter * 1e12, "ref_spur_dbc": spur, "power_mw": power * 1e3}
 
 
 def loop(setup):
+    # Fit the band, then move the fit to the deck's own warm-up
     band = choose_band(setup)
-    fit = fit_oscillator(setup, band)
-    fine_start = int(round(code_for(fit, F_TARGET))) + FINE_START_OFFSET
+    fit = fit_band(setup, band)
+    warm_code = int(np.clip(round(code_for(fit, F_TARGET)), 0, 63))
+    warm = warm_up(setup, fit, warm_code)
+    offset = (warm["frequency"] / fitted_frequency(fit, warm_code) - 1.0) * 1e6
+    fit = corrected_fit(fit, warm_code, warm["frequency"])
+    say(f"warm-up runs {offset:+.1f} ppm from the .ac fit at fine {warm_code}; "
+        f"lock expected at fine {code_for(fit, F_TARGET):.2f}")
     figure("loop_band", band)
     figure("loop_fit_ppm_per_code", -fit["slope"] / fit["frequency"] * 1e6)
-    state, _ = settle_behavioural(setup, fit, fine_start)
-    folder, _ = run_transistors(setup, fit, state, CYCLES, STEP_AFTER, PHASE_STEP)
-    result = transistor_figures(setup, fit, state, folder, STEP_AFTER)
-    locked = state["held"] and result["locked_through"] and result["count_errors"] == 0
-    (setup.folder / "loop.json").write_text(json.dumps({"fit": fit, "state": state, "result": result}, indent=1))
+    figure("warm_offset_ppm", offset)
+    figure("warm_drift_ppm", warm["drift_ppm"])
 
-    figure("locked", int(locked))
-    figure("count_errors", result["count_errors"])
-    figure("sign_errors", result["sign_errors"])
-    figure("decision_sign_errors", result["wrong_sign"])
-    figure("code_step_errors", result["wrong_step"])
-    figure("decisions_in_dead_band", result["skipped"])
-    figure("static_phase_error_ps", result["static_phase_error_ps"])
-    figure("measured_phase_error_ps", result["phase_error_ps"])
-    figure("dj_pp_ps", result["dj_pp_ps"])
-    figure("ref_spur_dbc", result["ref_spur_dbc"])
-    figure("power_mw", result["power_mw"])
-    figure("fit_error_ppm", result["fit_error_ppm"])
+    # Settle the behavioural loop at the transistor loop's balance
+    fine_start = int(np.clip(round(code_for(fit, F_TARGET)) + FINE_START_OFFSET, 0, 63))
+    before = cpu_seconds()
+    state, _ = settle_behavioural(setup, fit, fine_start)
+    figure("settle_cpu_s", cpu_seconds() - before)
+    figure("fit_cpu_s", cpu_seconds())
+
+    # Run the quiet and the two step runs side by side
+    folders, cost = run_transistors(setup, fit, state, warm, CYCLES, RUNS)
+    results = {name: transistor_figures(setup, fit, state, folders[name], STEP_AFTER, RUNS[name])
+               for name in RUNS}
+    (setup.folder / "loop.json").write_text(json.dumps(
+        {"fit": fit, "warm": warm, "state": state, "cost": cost, "results": results}, indent=1))
+
+    count = sum(result["count_errors"] for result in results.values())
+    wrong_sign = sum(result["wrong_sign"] for result in results.values())
+    wrong_step = sum(result["wrong_step"] for result in results.values())
+    step_failed = sum(result["step_failed"] for result in results.values())
+    held = all(result["locked_through"] for result in results.values())
+    quiet = results["quiet"]
+    figure("locked", int(state["held"] and held and count == 0))
+    figure("count_errors", count)
+    figure("sign_errors", wrong_sign + wrong_step + step_failed)
+    figure("decision_sign_errors", wrong_sign)
+    figure("code_step_errors", wrong_step)
+    figure("step_correction_errors", step_failed)
+    figure("decisions_in_dead_band", sum(result["skipped"] for result in results.values()))
+    figure("quiet_sign_changes", quiet["sign_changes"])
+    figure("fit_error_ppm", quiet["fit_error_ppm"])
+    figure("transistor_cpu_s", cost["cpu_s"])
+    figure("transistor_wall_s", cost["wall_s"])
+    figure("deck_cpu_s_per_ns", cost["cpu_s_per_ns"])
+
+    # Refuse the quiet figures of a run that never crossed its balance
+    if quiet["sign_changes"] == 0:
+        raise measure.MeasureError(
+            f"the quiet run's {len(quiet['decisions'])} decisions never change sign "
+            f"({quiet['decisions']}), so it holds no balance point to measure")
+    figure("static_phase_error_ps", quiet["static_phase_error_ps"])
+    figure("measured_phase_error_ps", quiet["phase_error_ps"])
+    figure("dj_pp_ps", quiet["dj_pp_ps"])
+    figure("ref_spur_dbc", quiet["ref_spur_dbc"])
+    figure("power_mw", quiet["power_mw"])
     figure("loop_cpu_s", cpu_seconds())
 
 
@@ -307,17 +398,20 @@ SETTLE_PHASE_ERROR = 60e-12
 def settle(setup):
     """Whole transistor deck from preset codes with a phase error, in the acquire gear."""
     band = choose_band(setup)
-    fit = fit_oscillator(setup, band)
-    fine_start = int(round(code_for(fit, F_TARGET))) + SETTLE_FINE_OFFSET
+    fit = fit_band(setup, band)
+    warm_code = int(np.clip(round(code_for(fit, F_TARGET)), 0, 63))
+    warm = warm_up(setup, fit, warm_code)
+    fit = corrected_fit(fit, warm_code, warm["frequency"])
+    fine_start = int(np.clip(round(code_for(fit, F_TARGET)) + SETTLE_FINE_OFFSET, 0, 63))
     state = {"integral": fine_start * 256, "track": 0, "locked": 0, "early": 0,
              "phase_error": SETTLE_PHASE_ERROR}
     cycles = SETTLE_TRANSISTOR_CYCLES
     say(f"transistor settling from fine {fine_start}, div {SETTLE_PHASE_ERROR * 1e12:.0f} ps late, {cycles} cycles")
-    folder, _ = run_transistors(setup, fit, state, cycles, cycles + 1, 0.0, name="settle")
+    folders, _ = run_transistors(setup, fit, state, warm, cycles, {"settle": 0.0})
+    folder = folders["settle"]
     level = setup.vdd / 2
     time, columns = measure.read_wrdata(folder / "loop.txt", LOOP_COLUMNS)
-    histories = measure.read_vcd(folder / "logic.vcd", ["ref_d", "early_d", "locked_d", "track_d", "prop_d"]
-                                 + FINE_BITS + INTEGRAL_BITS)
+    histories = measure.read_vcd(folder / "logic.vcd", LOGIC_BITS + FINE_BITS + INTEGRAL_BITS)
     ref_paired, div_paired = measure.pair_edges(measure.crossings(time, columns["ref"], level, "rise"),
                                                 measure.crossings(time, columns["div"], level, "rise"))
     errors = (div_paired - ref_paired) * 1e12
