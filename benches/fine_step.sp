@@ -12,6 +12,7 @@
 .include run.spice
 .param ctankc={ctank*(ctrack*cap_carea/1.5e-15+1-ctrack)}
 .param tsw={max(tstop-10n,5n)}
+.csparam band={8*c3v+16*c4v+32*c5v}
 
 * hand parameters to the control section
 Rpctank pctank 0 {ctankc*1e15}
@@ -30,59 +31,150 @@ Vtb tb1 0 dc {vdda} ac 0.5 180
 Bta ta ta1 v=amp*min(time/4n,1)*sin(2*pi*4e9*time)
 Btb tb tb1 v=-amp*min(time/4n,1)*sin(2*pi*4e9*time)
 
-* codes through 200 ohm, fine 21 to 42 and prop on 10 ns before the end of the transient
-Vf0 f0s 0 dc 0 pwl(0 {vdd} {tsw} {vdd} {tsw+30p} 0)
-Vf1 f1s 0 dc 0 pwl(0 0 {tsw} 0 {tsw+30p} {vdd})
-Vf2 f2s 0 dc 0 pwl(0 {vdd} {tsw} {vdd} {tsw+30p} 0)
-Vf3 f3s 0 dc 0 pwl(0 0 {tsw} 0 {tsw+30p} {vdd})
-Vf4 f4s 0 dc 0 pwl(0 {vdd} {tsw} {vdd} {tsw+30p} 0)
-Vf5 f5s 0 dc 0 pwl(0 0 {tsw} 0 {tsw+30p} {vdd})
-Vpr prs 0 dc 0 pwl(0 0 {tsw} 0 {tsw+30p} {vdd})
-Vc3 c3s 0 dc {c3v*vdd}
-Vc4 c4s 0 dc {c4v*vdd}
-Vc5 c5s 0 dc {c5v*vdd}
-Rf0 f0s f0 200
-Rf1 f1s f1 200
-Rf2 f2s f2 200
-Rf3 f3s f3 200
-Rf4 f4s f4 200
-Rf5 f5s f5 200
-Rpr prs prop 200
-Rc3 c3s c3 200
-Rc4 c4s c4 200
-Rc5 c5s c5 200
+* unit controls through 200 ohm, fine 21 to 42 and prop on 10 ns before the end
+* of the transient, decoded as the logic does
+.param lb0={1} la0={0}
+.param lb1={0} la1={1}
+.param lb2={1} la2={0}
+.param lb3={0} la3={1}
+.param lb4={1} la4={0}
+.param lb5={0} la5={1}
+.param lb6={0} la6={1}
+.param lb7={1*c3v} la7={0*c3v}
+.param lb8={0*c3v} la8={1*c3v}
+.param lb9={1*c3v} la9={0*c3v}
+.param lb10={0*c3v} la10={1*c3v}
+.param lb11={1*c3v} la11={0*c3v}
+.param lb12={0*c3v} la12={1*c3v}
+.param lb13={1*c4v} la13={0*c4v}
+.param lb14={0*c4v} la14={1*c4v}
+.param lb15={1*c4v} la15={0*c4v}
+.param lb16={0*c4v} la16={1*c4v}
+.param lb17={1*c4v} la17={0*c4v}
+.param lb18={0*c4v} la18={1*c4v}
+.param lb19={0*c4v} la19={1*c4v}
+.param lb20={1*c5v} la20={0*c5v}
+.param lb21={0*c5v} la21={1*c5v}
+.param lb22={1*c5v} la22={0*c5v}
+.param lb23={0*c5v} la23={1*c5v}
+.param lb24={1*c5v} la24={0*c5v}
+.param lb25={0*c5v} la25={1*c5v}
+.param lb26={0*c5v} la26={1*c5v}
+Von0 on0s 0 dc 0 pwl(0 {vdd*lb0} {tsw} {vdd*lb0} {tsw+30p} {vdd*la0})
+Voff0 off0s 0 dc 0 pwl(0 {vdd-vdd*lb0} {tsw} {vdd-vdd*lb0} {tsw+30p} {vdd-vdd*la0})
+Ron0 on0s on0 200
+Roff0 off0s off0 200
+Von1 on1s 0 dc 0 pwl(0 {vdd*lb1} {tsw} {vdd*lb1} {tsw+30p} {vdd*la1})
+Voff1 off1s 0 dc 0 pwl(0 {vdd-vdd*lb1} {tsw} {vdd-vdd*lb1} {tsw+30p} {vdd-vdd*la1})
+Ron1 on1s on1 200
+Roff1 off1s off1 200
+Von2 on2s 0 dc 0 pwl(0 {vdd*lb2} {tsw} {vdd*lb2} {tsw+30p} {vdd*la2})
+Voff2 off2s 0 dc 0 pwl(0 {vdd-vdd*lb2} {tsw} {vdd-vdd*lb2} {tsw+30p} {vdd-vdd*la2})
+Ron2 on2s on2 200
+Roff2 off2s off2 200
+Von3 on3s 0 dc 0 pwl(0 {vdd*lb3} {tsw} {vdd*lb3} {tsw+30p} {vdd*la3})
+Voff3 off3s 0 dc 0 pwl(0 {vdd-vdd*lb3} {tsw} {vdd-vdd*lb3} {tsw+30p} {vdd-vdd*la3})
+Ron3 on3s on3 200
+Roff3 off3s off3 200
+Von4 on4s 0 dc 0 pwl(0 {vdd*lb4} {tsw} {vdd*lb4} {tsw+30p} {vdd*la4})
+Voff4 off4s 0 dc 0 pwl(0 {vdd-vdd*lb4} {tsw} {vdd-vdd*lb4} {tsw+30p} {vdd-vdd*la4})
+Ron4 on4s on4 200
+Roff4 off4s off4 200
+Von5 on5s 0 dc 0 pwl(0 {vdd*lb5} {tsw} {vdd*lb5} {tsw+30p} {vdd*la5})
+Voff5 off5s 0 dc 0 pwl(0 {vdd-vdd*lb5} {tsw} {vdd-vdd*lb5} {tsw+30p} {vdd-vdd*la5})
+Ron5 on5s on5 200
+Roff5 off5s off5 200
+Von6 on6s 0 dc 0 pwl(0 {vdd*lb6} {tsw} {vdd*lb6} {tsw+30p} {vdd*la6})
+Voff6 off6s 0 dc 0 pwl(0 {vdd-vdd*lb6} {tsw} {vdd-vdd*lb6} {tsw+30p} {vdd-vdd*la6})
+Ron6 on6s on6 200
+Roff6 off6s off6 200
+Von7 on7s 0 dc 0 pwl(0 {vdd*lb7} {tsw} {vdd*lb7} {tsw+30p} {vdd*la7})
+Voff7 off7s 0 dc 0 pwl(0 {vdd-vdd*lb7} {tsw} {vdd-vdd*lb7} {tsw+30p} {vdd-vdd*la7})
+Ron7 on7s on7 200
+Roff7 off7s off7 200
+Von8 on8s 0 dc 0 pwl(0 {vdd*lb8} {tsw} {vdd*lb8} {tsw+30p} {vdd*la8})
+Voff8 off8s 0 dc 0 pwl(0 {vdd-vdd*lb8} {tsw} {vdd-vdd*lb8} {tsw+30p} {vdd-vdd*la8})
+Ron8 on8s on8 200
+Roff8 off8s off8 200
+Von9 on9s 0 dc 0 pwl(0 {vdd*lb9} {tsw} {vdd*lb9} {tsw+30p} {vdd*la9})
+Voff9 off9s 0 dc 0 pwl(0 {vdd-vdd*lb9} {tsw} {vdd-vdd*lb9} {tsw+30p} {vdd-vdd*la9})
+Ron9 on9s on9 200
+Roff9 off9s off9 200
+Von10 on10s 0 dc 0 pwl(0 {vdd*lb10} {tsw} {vdd*lb10} {tsw+30p} {vdd*la10})
+Voff10 off10s 0 dc 0 pwl(0 {vdd-vdd*lb10} {tsw} {vdd-vdd*lb10} {tsw+30p} {vdd-vdd*la10})
+Ron10 on10s on10 200
+Roff10 off10s off10 200
+Von11 on11s 0 dc 0 pwl(0 {vdd*lb11} {tsw} {vdd*lb11} {tsw+30p} {vdd*la11})
+Voff11 off11s 0 dc 0 pwl(0 {vdd-vdd*lb11} {tsw} {vdd-vdd*lb11} {tsw+30p} {vdd-vdd*la11})
+Ron11 on11s on11 200
+Roff11 off11s off11 200
+Von12 on12s 0 dc 0 pwl(0 {vdd*lb12} {tsw} {vdd*lb12} {tsw+30p} {vdd*la12})
+Voff12 off12s 0 dc 0 pwl(0 {vdd-vdd*lb12} {tsw} {vdd-vdd*lb12} {tsw+30p} {vdd-vdd*la12})
+Ron12 on12s on12 200
+Roff12 off12s off12 200
+Von13 on13s 0 dc 0 pwl(0 {vdd*lb13} {tsw} {vdd*lb13} {tsw+30p} {vdd*la13})
+Voff13 off13s 0 dc 0 pwl(0 {vdd-vdd*lb13} {tsw} {vdd-vdd*lb13} {tsw+30p} {vdd-vdd*la13})
+Ron13 on13s on13 200
+Roff13 off13s off13 200
+Von14 on14s 0 dc 0 pwl(0 {vdd*lb14} {tsw} {vdd*lb14} {tsw+30p} {vdd*la14})
+Voff14 off14s 0 dc 0 pwl(0 {vdd-vdd*lb14} {tsw} {vdd-vdd*lb14} {tsw+30p} {vdd-vdd*la14})
+Ron14 on14s on14 200
+Roff14 off14s off14 200
+Von15 on15s 0 dc 0 pwl(0 {vdd*lb15} {tsw} {vdd*lb15} {tsw+30p} {vdd*la15})
+Voff15 off15s 0 dc 0 pwl(0 {vdd-vdd*lb15} {tsw} {vdd-vdd*lb15} {tsw+30p} {vdd-vdd*la15})
+Ron15 on15s on15 200
+Roff15 off15s off15 200
+Von16 on16s 0 dc 0 pwl(0 {vdd*lb16} {tsw} {vdd*lb16} {tsw+30p} {vdd*la16})
+Voff16 off16s 0 dc 0 pwl(0 {vdd-vdd*lb16} {tsw} {vdd-vdd*lb16} {tsw+30p} {vdd-vdd*la16})
+Ron16 on16s on16 200
+Roff16 off16s off16 200
+Von17 on17s 0 dc 0 pwl(0 {vdd*lb17} {tsw} {vdd*lb17} {tsw+30p} {vdd*la17})
+Voff17 off17s 0 dc 0 pwl(0 {vdd-vdd*lb17} {tsw} {vdd-vdd*lb17} {tsw+30p} {vdd-vdd*la17})
+Ron17 on17s on17 200
+Roff17 off17s off17 200
+Von18 on18s 0 dc 0 pwl(0 {vdd*lb18} {tsw} {vdd*lb18} {tsw+30p} {vdd*la18})
+Voff18 off18s 0 dc 0 pwl(0 {vdd-vdd*lb18} {tsw} {vdd-vdd*lb18} {tsw+30p} {vdd-vdd*la18})
+Ron18 on18s on18 200
+Roff18 off18s off18 200
+Von19 on19s 0 dc 0 pwl(0 {vdd*lb19} {tsw} {vdd*lb19} {tsw+30p} {vdd*la19})
+Voff19 off19s 0 dc 0 pwl(0 {vdd-vdd*lb19} {tsw} {vdd-vdd*lb19} {tsw+30p} {vdd-vdd*la19})
+Ron19 on19s on19 200
+Roff19 off19s off19 200
+Von20 on20s 0 dc 0 pwl(0 {vdd*lb20} {tsw} {vdd*lb20} {tsw+30p} {vdd*la20})
+Voff20 off20s 0 dc 0 pwl(0 {vdd-vdd*lb20} {tsw} {vdd-vdd*lb20} {tsw+30p} {vdd-vdd*la20})
+Ron20 on20s on20 200
+Roff20 off20s off20 200
+Von21 on21s 0 dc 0 pwl(0 {vdd*lb21} {tsw} {vdd*lb21} {tsw+30p} {vdd*la21})
+Voff21 off21s 0 dc 0 pwl(0 {vdd-vdd*lb21} {tsw} {vdd-vdd*lb21} {tsw+30p} {vdd-vdd*la21})
+Ron21 on21s on21 200
+Roff21 off21s off21 200
+Von22 on22s 0 dc 0 pwl(0 {vdd*lb22} {tsw} {vdd*lb22} {tsw+30p} {vdd*la22})
+Voff22 off22s 0 dc 0 pwl(0 {vdd-vdd*lb22} {tsw} {vdd-vdd*lb22} {tsw+30p} {vdd-vdd*la22})
+Ron22 on22s on22 200
+Roff22 off22s off22 200
+Von23 on23s 0 dc 0 pwl(0 {vdd*lb23} {tsw} {vdd*lb23} {tsw+30p} {vdd*la23})
+Voff23 off23s 0 dc 0 pwl(0 {vdd-vdd*lb23} {tsw} {vdd-vdd*lb23} {tsw+30p} {vdd-vdd*la23})
+Ron23 on23s on23 200
+Roff23 off23s off23 200
+Von24 on24s 0 dc 0 pwl(0 {vdd*lb24} {tsw} {vdd*lb24} {tsw+30p} {vdd*la24})
+Voff24 off24s 0 dc 0 pwl(0 {vdd-vdd*lb24} {tsw} {vdd-vdd*lb24} {tsw+30p} {vdd-vdd*la24})
+Ron24 on24s on24 200
+Roff24 off24s off24 200
+Von25 on25s 0 dc 0 pwl(0 {vdd*lb25} {tsw} {vdd*lb25} {tsw+30p} {vdd*la25})
+Voff25 off25s 0 dc 0 pwl(0 {vdd-vdd*lb25} {tsw} {vdd-vdd*lb25} {tsw+30p} {vdd-vdd*la25})
+Ron25 on25s on25 200
+Roff25 off25s off25 200
+Von26 on26s 0 dc 0 pwl(0 {vdd*lb26} {tsw} {vdd*lb26} {tsw+30p} {vdd*la26})
+Voff26 off26s 0 dc 0 pwl(0 {vdd-vdd*lb26} {tsw} {vdd-vdd*lb26} {tsw+30p} {vdd-vdd*la26})
+Ron26 on26s on26 200
+Roff26 off26s off26 200
 
-Xbank ta tb f5 f4 f3 f2 f1 f0 prop c5 c4 c3 vdd 0 fine_bank
-
-* Start the switch nodes near their held bias, which the clamps reach only
-* after some 100 ns from the operating point. Nodes that are grounded drain at once.
-.ic v(xbank.xu00.nat)=0.5 v(xbank.xu00.nbt)=0.5 v(xbank.xu00.nab)=0.5 v(xbank.xu00.nbb)=0.5
-.ic v(xbank.xu01.nat)=0.5 v(xbank.xu01.nbt)=0.5 v(xbank.xu01.nab)=0.5 v(xbank.xu01.nbb)=0.5
-.ic v(xbank.xu02.nat)=0.5 v(xbank.xu02.nbt)=0.5 v(xbank.xu02.nab)=0.5 v(xbank.xu02.nbb)=0.5
-.ic v(xbank.xu03.nat)=0.5 v(xbank.xu03.nbt)=0.5 v(xbank.xu03.nab)=0.5 v(xbank.xu03.nbb)=0.5
-.ic v(xbank.xu04.nat)=0.5 v(xbank.xu04.nbt)=0.5 v(xbank.xu04.nab)=0.5 v(xbank.xu04.nbb)=0.5
-.ic v(xbank.xu05.nat)=0.5 v(xbank.xu05.nbt)=0.5 v(xbank.xu05.nab)=0.5 v(xbank.xu05.nbb)=0.5
-.ic v(xbank.xu0p.nat)=0.5 v(xbank.xu0p.nbt)=0.5 v(xbank.xu0p.nab)=0.5 v(xbank.xu0p.nbb)=0.5
-.ic v(xbank.xu30.nat)=0.5 v(xbank.xu30.nbt)=0.5 v(xbank.xu30.nab)=0.5 v(xbank.xu30.nbb)=0.5
-.ic v(xbank.xu31.nat)=0.5 v(xbank.xu31.nbt)=0.5 v(xbank.xu31.nab)=0.5 v(xbank.xu31.nbb)=0.5
-.ic v(xbank.xu32.nat)=0.5 v(xbank.xu32.nbt)=0.5 v(xbank.xu32.nab)=0.5 v(xbank.xu32.nbb)=0.5
-.ic v(xbank.xu33.nat)=0.5 v(xbank.xu33.nbt)=0.5 v(xbank.xu33.nab)=0.5 v(xbank.xu33.nbb)=0.5
-.ic v(xbank.xu34.nat)=0.5 v(xbank.xu34.nbt)=0.5 v(xbank.xu34.nab)=0.5 v(xbank.xu34.nbb)=0.5
-.ic v(xbank.xu35.nat)=0.5 v(xbank.xu35.nbt)=0.5 v(xbank.xu35.nab)=0.5 v(xbank.xu35.nbb)=0.5
-.ic v(xbank.xu40.nat)=0.5 v(xbank.xu40.nbt)=0.5 v(xbank.xu40.nab)=0.5 v(xbank.xu40.nbb)=0.5
-.ic v(xbank.xu41.nat)=0.5 v(xbank.xu41.nbt)=0.5 v(xbank.xu41.nab)=0.5 v(xbank.xu41.nbb)=0.5
-.ic v(xbank.xu42.nat)=0.5 v(xbank.xu42.nbt)=0.5 v(xbank.xu42.nab)=0.5 v(xbank.xu42.nbb)=0.5
-.ic v(xbank.xu43.nat)=0.5 v(xbank.xu43.nbt)=0.5 v(xbank.xu43.nab)=0.5 v(xbank.xu43.nbb)=0.5
-.ic v(xbank.xu44.nat)=0.5 v(xbank.xu44.nbt)=0.5 v(xbank.xu44.nab)=0.5 v(xbank.xu44.nbb)=0.5
-.ic v(xbank.xu45.nat)=0.5 v(xbank.xu45.nbt)=0.5 v(xbank.xu45.nab)=0.5 v(xbank.xu45.nbb)=0.5
-.ic v(xbank.xu4p.nat)=0.5 v(xbank.xu4p.nbt)=0.5 v(xbank.xu4p.nab)=0.5 v(xbank.xu4p.nbb)=0.5
-.ic v(xbank.xu50.nat)=0.5 v(xbank.xu50.nbt)=0.5 v(xbank.xu50.nab)=0.5 v(xbank.xu50.nbb)=0.5
-.ic v(xbank.xu51.nat)=0.5 v(xbank.xu51.nbt)=0.5 v(xbank.xu51.nab)=0.5 v(xbank.xu51.nbb)=0.5
-.ic v(xbank.xu52.nat)=0.5 v(xbank.xu52.nbt)=0.5 v(xbank.xu52.nab)=0.5 v(xbank.xu52.nbb)=0.5
-.ic v(xbank.xu53.nat)=0.5 v(xbank.xu53.nbt)=0.5 v(xbank.xu53.nab)=0.5 v(xbank.xu53.nbb)=0.5
-.ic v(xbank.xu54.nat)=0.5 v(xbank.xu54.nbt)=0.5 v(xbank.xu54.nab)=0.5 v(xbank.xu54.nbb)=0.5
-.ic v(xbank.xu55.nat)=0.5 v(xbank.xu55.nbt)=0.5 v(xbank.xu55.nab)=0.5 v(xbank.xu55.nbb)=0.5
-.ic v(xbank.xu5p.nat)=0.5 v(xbank.xu5p.nbt)=0.5 v(xbank.xu5p.nab)=0.5 v(xbank.xu5p.nbb)=0.5
+Xbank ta tb
++ on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13
++ on14 on15 on16 on17 on18 on19 on20 on21 on22 on23 on24 on25 on26
++ off0 off1 off2 off3 off4 off5 off6 off7 off8 off9 off10 off11 off12 off13
++ off14 off15 off16 off17 off18 off19 off20 off21 off22 off23 off24 off25 off26
++ vdd 0 fine_bank
 
 .option method=trap
 .control
@@ -91,6 +183,10 @@ let freq = 4e9
 let cap = vector(65)
 let gdiff = vector(65)
 let vhigh = @rpvdd[resistance]
+
+* bank units by fine bit (6 is prop) and by coarse group (0 is the base group)
+compose unit_bits values 0 1 2 3 4 5 6 0 1 2 3 4 5 0 1 2 3 4 5 6 0 1 2 3 4 5 6
+compose unit_groups values 0 0 0 0 0 0 0 3 3 3 3 3 3 4 4 4 4 4 4 4 5 5 5 5 5 5 5
 
 * sweep every fine code, then prop alone
 let k = 0
@@ -101,19 +197,23 @@ while k < 65
     let code = 0
     let pv = vhigh
   end
-  let b0 = code - 2*floor(code/2)
-  let b1 = floor(code/2) - 2*floor(code/4)
-  let b2 = floor(code/4) - 2*floor(code/8)
-  let b3 = floor(code/8) - 2*floor(code/16)
-  let b4 = floor(code/16) - 2*floor(code/32)
-  let b5 = floor(code/32) - 2*floor(code/64)
-  alter vf0 dc = b0*vhigh
-  alter vf1 dc = b1*vhigh
-  alter vf2 dc = b2*vhigh
-  alter vf3 dc = b3*vhigh
-  alter vf4 dc = b4*vhigh
-  alter vf5 dc = b5*vhigh
-  alter vpr dc = pv
+  let unit = 0
+  while unit < 27
+    let bit = unit_bits[unit]
+    let group = unit_groups[unit]
+    let live = pv / vhigh
+    if bit < 6
+      let live = floor(code / 2^bit) - 2 * floor(code / 2^(bit + 1))
+    end
+    if group > 0
+      let live = live * (floor(band / 2^group) - 2 * floor(band / 2^(group + 1)))
+    end
+    let on_level = vhigh * live
+    let off_level = vhigh - on_level
+    alter von$&unit dc = $&on_level
+    alter voff$&unit dc = $&off_level
+    let unit = unit + 1
+  end
   ac lin 1 4e9 4e9
   let ydiff = -i(vta)
   set acplot = $curplot
@@ -166,54 +266,33 @@ echo "rp_code0_kohm = $&out_rp_code0"
 let out_rp_code63 = 1/gdiff[63]/1e3
 echo "rp_code63_kohm = $&out_rp_code63"
 
-* thin-oxide check on every switch node, from the end of the swing ramp;
-* the troughs of the 10 ns before the code change show the held bias
+* thin-oxide check on every plate node and switch, from the end of the swing
+* ramp; gates sit at 0 or vdd, so a node's own extremes bound its gate voltage
 let tend = (@rpstop[resistance]-1)*1e-9
-let tswitch = @rpsw[resistance]*1e-9
-let thold = tswitch - 10n
 if tend > 0
   tran 5p $&tend 0 5p
   let vmax = 0
   let vmin = 10
-  let vmin_hold = 10
-  foreach u 00 01 02 03 04 05 0p 30 31 32 33 34 35 40 41 42 43 44 45 4p 50 51 52 53 54 55 5p
+  let vds = 0
+  let unit = 0
+  while unit < 27
     foreach n nat nbt nab nbb
-      meas tran hi max v(xbank.xu{$u}.{$n}) from=6n to=$&tend
-      meas tran lo min v(xbank.xu{$u}.{$n}) from=6n to=$&tend
-      if hi > vmax
-        let vmax = hi
-      end
-      if lo < vmin
-        let vmin = lo
-      end
+      meas tran hi max v(xbank.xu$&unit.$n) from=6n to=$&tend
+      meas tran lo min v(xbank.xu$&unit.$n) from=6n to=$&tend
+      let vmax = max(vmax, hi)
+      let vmin = min(vmin, lo)
     end
-    * the released node of a pair sits higher than the grounded one
-    foreach s t b
-      meas tran avga avg v(xbank.xu{$u}.na{$s}) from=$&thold to=$&tswitch
-      meas tran avgb avg v(xbank.xu{$u}.nb{$s}) from=$&thold to=$&tswitch
-      meas tran mina min v(xbank.xu{$u}.na{$s}) from=$&thold to=$&tswitch
-      meas tran minb min v(xbank.xu{$u}.nb{$s}) from=$&thold to=$&tswitch
-      let lohold = minb
-      if avga > avgb
-        let lohold = mina
-      end
-      if lohold < vmin_hold
-        let vmin_hold = lohold
-      end
+    foreach s a b
+      let across = abs(v(xbank.xu$&unit.n{$s}t) - v(xbank.xu$&unit.n{$s}b))
+      meas tran worst max across from=6n to=$&tend
+      let vds = max(vds, worst)
     end
+    let unit = unit + 1
   end
-  meas tran vkmax max v(xbank.vk) from=6n to=$&tend
-  let vworst = vhigh
-  if vmax > vworst
-    let vworst = vmax
-  end
-  if vkmax - vmin > vworst
-    let vworst = vkmax - vmin
-  end
+  let vworst = max(vds, max(vmax, vhigh - vmin))
   echo "v_node_max = $&vmax"
   echo "v_node_min = $&vmin"
-  echo "v_released_min_held = $&vmin_hold"
-  echo "v_clamp_rail = $&vkmax"
+  echo "v_switch_across = $&vds"
   echo "v_lv_worst = $&vworst"
 end
 .endc

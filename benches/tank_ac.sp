@@ -17,13 +17,6 @@ tank admittance at the operating point
 .param c3v={vdd*(floor(coarse/8)-2*floor(coarse/16))}
 .param c4v={vdd*(floor(coarse/16)-2*floor(coarse/32))}
 .param c5v={vdd*(floor(coarse/32)-2*floor(coarse/64))}
-.param f0v={vdd*(fine-2*floor(fine/2))}
-.param f1v={vdd*(floor(fine/2)-2*floor(fine/4))}
-.param f2v={vdd*(floor(fine/4)-2*floor(fine/8))}
-.param f3v={vdd*(floor(fine/8)-2*floor(fine/16))}
-.param f4v={vdd*(floor(fine/16)-2*floor(fine/32))}
-.param f5v={vdd*(floor(fine/32)-2*floor(fine/64))}
-.param pv={vdd*prop}
 
 * supplies, coil current through Vcoil
 Vvdda vdda 0 {vdda}
@@ -47,20 +40,154 @@ Rc2 c2drive c2 1k
 Rc3 c3drive c3 1k
 Rc4 c4drive c4 1k
 Rc5 c5drive c5 1k
-Vf0 f0drive 0 {f0v}
-Vf1 f1drive 0 {f1v}
-Vf2 f2drive 0 {f2v}
-Vf3 f3drive 0 {f3v}
-Vf4 f4drive 0 {f4v}
-Vf5 f5drive 0 {f5v}
-Vprop propdrive 0 {pv}
-Rf0 f0drive f0 1k
-Rf1 f1drive f1 1k
-Rf2 f2drive f2 1k
-Rf3 f3drive f3 1k
-Rf4 f4drive f4 1k
-Rf5 f5drive f5 1k
-Rprop propdrive prop 1k
+
+* unit controls as the logic decodes them
+.param fb0={floor(fine/1)-2*floor(fine/2)}
+.param fb1={floor(fine/2)-2*floor(fine/4)}
+.param fb2={floor(fine/4)-2*floor(fine/8)}
+.param fb3={floor(fine/8)-2*floor(fine/16)}
+.param fb4={floor(fine/16)-2*floor(fine/32)}
+.param fb5={floor(fine/32)-2*floor(fine/64)}
+.param cb3={floor(coarse/8)-2*floor(coarse/16)}
+.param cb4={floor(coarse/16)-2*floor(coarse/32)}
+.param cb5={floor(coarse/32)-2*floor(coarse/64)}
+.param live0={fb0}
+.param live1={fb1}
+.param live2={fb2}
+.param live3={fb3}
+.param live4={fb4}
+.param live5={fb5}
+.param live6={prop}
+.param live7={fb0*cb3}
+.param live8={fb1*cb3}
+.param live9={fb2*cb3}
+.param live10={fb3*cb3}
+.param live11={fb4*cb3}
+.param live12={fb5*cb3}
+.param live13={fb0*cb4}
+.param live14={fb1*cb4}
+.param live15={fb2*cb4}
+.param live16={fb3*cb4}
+.param live17={fb4*cb4}
+.param live18={fb5*cb4}
+.param live19={prop*cb4}
+.param live20={fb0*cb5}
+.param live21={fb1*cb5}
+.param live22={fb2*cb5}
+.param live23={fb3*cb5}
+.param live24={fb4*cb5}
+.param live25={fb5*cb5}
+.param live26={prop*cb5}
+
+* unit controls through 1 kohm, on and off lines
+Von0 on0drive 0 {vdd*live0}
+Ron0 on0drive on0 1k
+Voff0 off0drive 0 {vdd*(1-live0)}
+Roff0 off0drive off0 1k
+Von1 on1drive 0 {vdd*live1}
+Ron1 on1drive on1 1k
+Voff1 off1drive 0 {vdd*(1-live1)}
+Roff1 off1drive off1 1k
+Von2 on2drive 0 {vdd*live2}
+Ron2 on2drive on2 1k
+Voff2 off2drive 0 {vdd*(1-live2)}
+Roff2 off2drive off2 1k
+Von3 on3drive 0 {vdd*live3}
+Ron3 on3drive on3 1k
+Voff3 off3drive 0 {vdd*(1-live3)}
+Roff3 off3drive off3 1k
+Von4 on4drive 0 {vdd*live4}
+Ron4 on4drive on4 1k
+Voff4 off4drive 0 {vdd*(1-live4)}
+Roff4 off4drive off4 1k
+Von5 on5drive 0 {vdd*live5}
+Ron5 on5drive on5 1k
+Voff5 off5drive 0 {vdd*(1-live5)}
+Roff5 off5drive off5 1k
+Von6 on6drive 0 {vdd*live6}
+Ron6 on6drive on6 1k
+Voff6 off6drive 0 {vdd*(1-live6)}
+Roff6 off6drive off6 1k
+Von7 on7drive 0 {vdd*live7}
+Ron7 on7drive on7 1k
+Voff7 off7drive 0 {vdd*(1-live7)}
+Roff7 off7drive off7 1k
+Von8 on8drive 0 {vdd*live8}
+Ron8 on8drive on8 1k
+Voff8 off8drive 0 {vdd*(1-live8)}
+Roff8 off8drive off8 1k
+Von9 on9drive 0 {vdd*live9}
+Ron9 on9drive on9 1k
+Voff9 off9drive 0 {vdd*(1-live9)}
+Roff9 off9drive off9 1k
+Von10 on10drive 0 {vdd*live10}
+Ron10 on10drive on10 1k
+Voff10 off10drive 0 {vdd*(1-live10)}
+Roff10 off10drive off10 1k
+Von11 on11drive 0 {vdd*live11}
+Ron11 on11drive on11 1k
+Voff11 off11drive 0 {vdd*(1-live11)}
+Roff11 off11drive off11 1k
+Von12 on12drive 0 {vdd*live12}
+Ron12 on12drive on12 1k
+Voff12 off12drive 0 {vdd*(1-live12)}
+Roff12 off12drive off12 1k
+Von13 on13drive 0 {vdd*live13}
+Ron13 on13drive on13 1k
+Voff13 off13drive 0 {vdd*(1-live13)}
+Roff13 off13drive off13 1k
+Von14 on14drive 0 {vdd*live14}
+Ron14 on14drive on14 1k
+Voff14 off14drive 0 {vdd*(1-live14)}
+Roff14 off14drive off14 1k
+Von15 on15drive 0 {vdd*live15}
+Ron15 on15drive on15 1k
+Voff15 off15drive 0 {vdd*(1-live15)}
+Roff15 off15drive off15 1k
+Von16 on16drive 0 {vdd*live16}
+Ron16 on16drive on16 1k
+Voff16 off16drive 0 {vdd*(1-live16)}
+Roff16 off16drive off16 1k
+Von17 on17drive 0 {vdd*live17}
+Ron17 on17drive on17 1k
+Voff17 off17drive 0 {vdd*(1-live17)}
+Roff17 off17drive off17 1k
+Von18 on18drive 0 {vdd*live18}
+Ron18 on18drive on18 1k
+Voff18 off18drive 0 {vdd*(1-live18)}
+Roff18 off18drive off18 1k
+Von19 on19drive 0 {vdd*live19}
+Ron19 on19drive on19 1k
+Voff19 off19drive 0 {vdd*(1-live19)}
+Roff19 off19drive off19 1k
+Von20 on20drive 0 {vdd*live20}
+Ron20 on20drive on20 1k
+Voff20 off20drive 0 {vdd*(1-live20)}
+Roff20 off20drive off20 1k
+Von21 on21drive 0 {vdd*live21}
+Ron21 on21drive on21 1k
+Voff21 off21drive 0 {vdd*(1-live21)}
+Roff21 off21drive off21 1k
+Von22 on22drive 0 {vdd*live22}
+Ron22 on22drive on22 1k
+Voff22 off22drive 0 {vdd*(1-live22)}
+Roff22 off22drive off22 1k
+Von23 on23drive 0 {vdd*live23}
+Ron23 on23drive on23 1k
+Voff23 off23drive 0 {vdd*(1-live23)}
+Roff23 off23drive off23 1k
+Von24 on24drive 0 {vdd*live24}
+Ron24 on24drive on24 1k
+Voff24 off24drive 0 {vdd*(1-live24)}
+Roff24 off24drive off24 1k
+Von25 on25drive 0 {vdd*live25}
+Ron25 on25drive on25 1k
+Voff25 off25drive 0 {vdd*(1-live25)}
+Roff25 off25drive off25 1k
+Von26 on26drive 0 {vdd*live26}
+Ron26 on26drive on26 1k
+Voff26 off26drive 0 {vdd*(1-live26)}
+Roff26 off26drive off26 1k
 
 * tank
 Xcoil ta tb ct 0 coil
@@ -68,7 +195,12 @@ Xwta ta 0 cparasitic c=4f ; tank bus as in spilc_core
 Xwtb tb 0 cparasitic c=4f ; tank bus as in spilc_core
 Xcore ta tb vb vdda 0 osc_core
 Xcoarse ta tb c5 c4 c3 c2 c1 c0 vdd 0 coarse_bank
-Xfine ta tb f5 f4 f3 f2 f1 f0 prop c5 c4 c3 vdd 0 fine_bank
+Xfine ta tb
++ on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13
++ on14 on15 on16 on17 on18 on19 on20 on21 on22 on23 on24 on25 on26
++ off0 off1 off2 off3 off4 off5 off6 off7 off8 off9 off10 off11 off12 off13
++ off14 off15 off16 off17 off18 off19 off20 off21 off22 off23 off24 off25 off26
++ vdd 0 fine_bank
 
 * divider on the tank, 100 uA bias as from the bias cell
 Xdiv ta tb divp divn ibdiv vdda 0 cml_div2

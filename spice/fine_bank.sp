@@ -1,5 +1,8 @@
 * ratiometric fine bank
-.subckt fine_bank ta tb f5 f4 f3 f2 f1 f0 prop c5 c4 c3 vdd vss
+.subckt fine_bank ta tb on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13 on14 on15 on16
++ on17 on18 on19 on20 on21 on22 on23 on24 on25 on26 off0 off1 off2 off3 off4 off5 off6 off7 off8 off9
++ off10 off11 off12 off13 off14 off15 off16 off17 off18 off19 off20 off21 off22 off23 off24 off25 off26
++ vdd vss
 
 * design constants, differential capacitance
 .param ctank0=1.081p ; tank at coarse code 0, fine 0, from the blocks bench at typ
@@ -16,8 +19,11 @@
 .param step4={2e-6*ppm*cbit4}
 .param step5={2e-6*ppm*cbit5}
 
-* one unit, both sides
-.subckt fine_unit ta tb live live_n vk vc vss dc=0.45f
+* One unit swaps a pair of Ca across the tank for a pair of Cb. Each pair
+* hangs from the tank sides and is closed by one floating switch between its
+* plates, so the other pair floats on its parasitics and its share of the step
+* enters only squared.
+.subckt fine_unit ta tb on off vss dc=0.45f
 * sizes in fF, um and ohm
 .param cd={dc*1e15}
 .param om=2.51327e-5 ; 4 GHz in rad per ohm fF
@@ -25,21 +31,22 @@
 .param la=1.15 ; 1.14 x 1.15 clears the 1.3 um2 MIM area rule
 .param ca={1.5*wc*la+0.08*(wc+la)}
 .param cwire=0.15 ; via stack from top plate to drain
-.param cmu=0.17 ; clamp source and switch drain offset, fitted at typ
+.param cmu=0.17 ; pull-down drain and switch offset, fitted at typ
 .param cjsw=1.0 ; switch off capacitance per um, gate overlap included
 .param epsr=0.01 ; step lost to switch resistance
-* size the switch so that every unit loses the same share to its resistance,
-* first for Cb = Ca + step, then again for the Cb that this width needs
+* A floating switch puts half its resistance in series with each side. Size
+* it so that every unit loses the same share to that resistance, first for
+* Cb = Ca + step, then again for the Cb that this width needs.
 .param cb0={ca+cd}
-.param w0={floor((0.0147+731/(sqrt(epsr*cd/(om*om*(cb0*cb0*cb0-ca*ca*ca)))+37))/0.005+0.5)*0.005}
-.param r0={731/(w0-0.0147)-37} ; typ fit of on resistance over 0.4 to 3 um
+.param w0={max(0.15,floor((0.0147+731/(2*sqrt(epsr*cd/(om*om*(cb0*cb0*cb0-ca*ca*ca)))+37))/0.005+0.5)*0.005)}
+.param r0={(731/(w0-0.0147)-37)/2} ; typ fit of on resistance over 0.4 to 3 um, half a side
 .param p0={cmu+cjsw*w0+cwire}
 .param a0={ca/(1+om*om*r0*r0*ca*ca)-ca*p0/(ca+p0)}
 .param b1={cb0+cd+a0-cb0/(1+om*om*r0*r0*cb0*cb0)+cb0*p0/(cb0+p0)}
 .param b2={b1+cd+a0-b1/(1+om*om*r0*r0*b1*b1)+b1*p0/(b1+p0)}
-.param wsw={floor((0.0147+731/(sqrt(epsr*cd/(om*om*(b2*b2*b2-ca*ca*ca)))+37))/0.005+0.5)*0.005}
-.param ron={731/(wsw-0.0147)-37}
-.param cp={cmu+cjsw*wsw+cwire} ; released node to ground
+.param wsw={max(0.15,floor((0.0147+731/(2*sqrt(epsr*cd/(om*om*(b2*b2*b2-ca*ca*ca)))+37))/0.005+0.5)*0.005)}
+.param ron={(731/(wsw-0.0147)-37)/2}
+.param cp={cmu+cjsw*wsw+cwire} ; floating plate to ground
 * find Cb whose live and dead states differ by the step
 .param ca1={ca/(1+om*om*ron*ron*ca*ca)-ca*cp/(ca+cp)}
 .param cb1={cb0+cd+ca1-cb0/(1+om*om*ron*ron*cb0*cb0)+cb0*cp/(cb0+cp)}
@@ -50,157 +57,120 @@
 
 * capacitor pairs, bottom plate on the tank
 XCat nat ta cap_cmim w={wc*1u} l={la*1u} ; Ca, smallest legal cmim (1.14 x 1.15 um)
-XCbt nbt ta cap_cmim w={wc*1u} l={lb*1u} ; Cb = Ca + step, solved above
 XCab nab tb cap_cmim w={wc*1u} l={la*1u} ; matches XCat
+XCbt nbt ta cap_cmim w={wc*1u} l={lb*1u} ; Cb = Ca + step, solved above
 XCbb nbb tb cap_cmim w={wc*1u} l={lb*1u} ; matches XCbt
 
-* switch pairs
-XMat nat live_n vss vss sg13_lv_nmos w={wsw*1u} l=0.13u ng=1 as={wsw*0.34p} ad={wsw*0.34p} ps={2*(wsw+0.34)*1u} pd={2*(wsw+0.34)*1u} ; 0.7 to 3.2 um, from epsr
-XMbt nbt live vss vss sg13_lv_nmos w={wsw*1u} l=0.13u ng=1 as={wsw*0.34p} ad={wsw*0.34p} ps={2*(wsw+0.34)*1u} pd={2*(wsw+0.34)*1u} ; matches XMat
-XMab nab live_n vss vss sg13_lv_nmos w={wsw*1u} l=0.13u ng=1 as={wsw*0.34p} ad={wsw*0.34p} ps={2*(wsw+0.34)*1u} pd={2*(wsw+0.34)*1u} ; matches XMat
-XMbb nbb live vss vss sg13_lv_nmos w={wsw*1u} l=0.13u ng=1 as={wsw*0.34p} ad={wsw*0.34p} ps={2*(wsw+0.34)*1u} pd={2*(wsw+0.34)*1u} ; matches XMat
+* floating switches
+XMa nat off nab vss sg13_lv_nmos w={wsw*1u} l=0.13u ng=1 as={wsw*0.34p} ad={wsw*0.34p} ps={2*(wsw+0.34)*1u} pd={2*(wsw+0.34)*1u} ; closes Ca while the unit is dead, width from epsr
+XMb nbt on nbb vss sg13_lv_nmos w={wsw*1u} l=0.13u ng=1 as={wsw*0.34p} ad={wsw*0.34p} ps={2*(wsw+0.34)*1u} pd={2*(wsw+0.34)*1u} ; matches XMa
 
-* Clamp each node from the vc rail, gate at vk. A released node charges
-* through its clamp until its troughs sit where the clamp current meets the
-* leakage, just above ground, so its peak stays well under 1.32 V and the off
-* switch never sees its drain below ground in steady state. A switch that opens
-* injects its channel charge and leaves its node swinging about ground; the
-* clamp recharges it from the stiff vc rail within a few cycles.
-XKat vc vk nat vss sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; smallest source, the halo makes 0.3 um ten times stronger than 0.13 um
-XKbt vc vk nbt vss sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; matches XKat
-XKab vc vk nab vss sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; matches XKat
-XKbb vc vk nbb vss sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; matches XKat
+* Ground each closed pair through one small device, on opposite tank sides for
+* the two pairs so that both sides carry one drain. A floating pair sets its own
+* level: its troughs sit near ground, where the pull-down's leakage meets the
+* junction, and its peaks stay under 1.32 V while it follows the tank by 0.75 or less.
+XPa nat off vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; smallest device, only holds the level
+XPb nbb on vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; matches XPa
 
-* switch node wiring
+* plate wiring
 XWat nat vss cparasitic c={cwire*1f}
 XWbt nbt vss cparasitic c={cwire*1f}
 XWab nab vss cparasitic c={cwire*1f}
 XWbb nbb vss cparasitic c={cwire*1f}
 .ends fine_unit
 
-* switch gate driver, fast on and slow off so that an opening switch returns
-* most of its channel charge to ground instead of the released node
-.subckt fine_driver in out vdd vss
-XP out in vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; about 50 ps rise into 10 fF
-XN out in vss vss sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; about 0.5 ns fall into 10 fF
-.ends fine_driver
-
-* gating of a coarse group
-.subckt fine_gate f c live live_n vdd vss
-X1 dead f c vdd vss sg13g2_nand2_1 ; smallest kit gate, the code changes once a reference cycle
-X2 lit dead vdd vss sg13g2_inv_1 ; smallest kit inverter, complement of X1
-X3 dead live vdd vss fine_driver ; drives the live switches
-X4 lit live_n vdd vss fine_driver ; drives the released switches
-XW1 live_n vss cparasitic c=1.5f
-XW2 live vss cparasitic c=1.5f
-XW3 dead vss cparasitic c=0.5f
-XW4 lit vss cparasitic c=0.5f
-.ends fine_gate
-
-* buffering of the base group
-.subckt fine_buffer f live live_n vdd vss
-X1 dead f vdd vss sg13g2_inv_1 ; smallest kit gate, the code changes once a reference cycle
-X2 lit dead vdd vss sg13g2_inv_1 ; smallest kit inverter, complement of X1
-X3 dead live vdd vss fine_driver ; drives the live switches
-X4 lit live_n vdd vss fine_driver ; drives the released switches
-XW1 live_n vss cparasitic c=1.5f
-XW2 live vss cparasitic c=1.5f
-XW3 dead vss cparasitic c=0.5f
-XW4 lit vss cparasitic c=0.5f
-.ends fine_buffer
-
 * base group
-XG00 f0 l00 n00 vdd vss fine_buffer ; one gate a unit, so a unit is live only with its own bits
-XG01 f1 l01 n01 vdd vss fine_buffer ; one gate a unit, so a unit is live only with its own bits
-XG02 f2 l02 n02 vdd vss fine_buffer ; one gate a unit, so a unit is live only with its own bits
-XG03 f3 l03 n03 vdd vss fine_buffer ; one gate a unit, so a unit is live only with its own bits
-XG04 f4 l04 n04 vdd vss fine_buffer ; one gate a unit, so a unit is live only with its own bits
-XG05 f5 l05 n05 vdd vss fine_buffer ; one gate a unit, so a unit is live only with its own bits
-XG0p prop l0p n0p vdd vss fine_buffer ; one gate a unit, so a unit is live only with its own bits
-XU00 ta tb l00 n00 vk vc vss fine_unit dc={step0} ; binary weight of this group's step
-XU01 ta tb l01 n01 vk vc vss fine_unit dc={2*step0} ; binary weight of this group's step
-XU02 ta tb l02 n02 vk vc vss fine_unit dc={4*step0} ; binary weight of this group's step
-XU03 ta tb l03 n03 vk vc vss fine_unit dc={8*step0} ; binary weight of this group's step
-XU04 ta tb l04 n04 vk vc vss fine_unit dc={16*step0} ; binary weight of this group's step
-XU05 ta tb l05 n05 vk vc vss fine_unit dc={32*step0} ; binary weight of this group's step
-* carries half of the coarse bit 3 quarter code, too small to draw there
-XU0p ta tb l0p n0p vk vc vss fine_unit dc={step0/4+step3/8} ; binary weight of this group's step
+XU0 ta tb on0 off0 vss fine_unit dc={1*step0} ; binary weight of the base step
+XU1 ta tb on1 off1 vss fine_unit dc={2*step0} ; binary weight of the base step
+XU2 ta tb on2 off2 vss fine_unit dc={4*step0} ; binary weight of the base step
+XU3 ta tb on3 off3 vss fine_unit dc={8*step0} ; binary weight of the base step
+XU4 ta tb on4 off4 vss fine_unit dc={16*step0} ; binary weight of the base step
+XU5 ta tb on5 off5 vss fine_unit dc={32*step0} ; binary weight of the base step
+XU6 ta tb on6 off6 vss fine_unit dc={step0/4+step3/8} ; quarter code, with half of coarse bit 3's quarter code, too small to draw there
 
 * coarse bit 3 group
-XG30 f0 c3 l30 n30 vdd vss fine_gate ; one gate a unit, so a unit is live only with its own bits
-XG31 f1 c3 l31 n31 vdd vss fine_gate ; one gate a unit, so a unit is live only with its own bits
-XG32 f2 c3 l32 n32 vdd vss fine_gate ; one gate a unit, so a unit is live only with its own bits
-XG33 f3 c3 l33 n33 vdd vss fine_gate ; one gate a unit, so a unit is live only with its own bits
-XG34 f4 c3 l34 n34 vdd vss fine_gate ; one gate a unit, so a unit is live only with its own bits
-XG35 f5 c3 l35 n35 vdd vss fine_gate ; one gate a unit, so a unit is live only with its own bits
-XU30 ta tb l30 n30 vk vc vss fine_unit dc={step3} ; binary weight of this group's step
-XU31 ta tb l31 n31 vk vc vss fine_unit dc={2*step3} ; binary weight of this group's step
-XU32 ta tb l32 n32 vk vc vss fine_unit dc={4*step3} ; binary weight of this group's step
-XU33 ta tb l33 n33 vk vc vss fine_unit dc={8*step3} ; binary weight of this group's step
-XU34 ta tb l34 n34 vk vc vss fine_unit dc={16*step3} ; binary weight of this group's step
-XU35 ta tb l35 n35 vk vc vss fine_unit dc={32*step3} ; binary weight of this group's step
+XU7 ta tb on7 off7 vss fine_unit dc={1*step3} ; binary weight of the coarse bit 3 step
+XU8 ta tb on8 off8 vss fine_unit dc={2*step3} ; binary weight of the coarse bit 3 step
+XU9 ta tb on9 off9 vss fine_unit dc={4*step3} ; binary weight of the coarse bit 3 step
+XU10 ta tb on10 off10 vss fine_unit dc={8*step3} ; binary weight of the coarse bit 3 step
+XU11 ta tb on11 off11 vss fine_unit dc={16*step3} ; binary weight of the coarse bit 3 step
+XU12 ta tb on12 off12 vss fine_unit dc={32*step3} ; binary weight of the coarse bit 3 step
 
 * coarse bit 4 group
-XG40 f0 c4 l40 n40 vdd vss fine_gate ; one gate a unit, so a unit is live only with its own bits
-XG41 f1 c4 l41 n41 vdd vss fine_gate ; one gate a unit, so a unit is live only with its own bits
-XG42 f2 c4 l42 n42 vdd vss fine_gate ; one gate a unit, so a unit is live only with its own bits
-XG43 f3 c4 l43 n43 vdd vss fine_gate ; one gate a unit, so a unit is live only with its own bits
-XG44 f4 c4 l44 n44 vdd vss fine_gate ; one gate a unit, so a unit is live only with its own bits
-XG45 f5 c4 l45 n45 vdd vss fine_gate ; one gate a unit, so a unit is live only with its own bits
-XG4p prop c4 l4p n4p vdd vss fine_gate ; one gate a unit, so a unit is live only with its own bits
-XU40 ta tb l40 n40 vk vc vss fine_unit dc={step4} ; binary weight of this group's step
-XU41 ta tb l41 n41 vk vc vss fine_unit dc={2*step4} ; binary weight of this group's step
-XU42 ta tb l42 n42 vk vc vss fine_unit dc={4*step4} ; binary weight of this group's step
-XU43 ta tb l43 n43 vk vc vss fine_unit dc={8*step4} ; binary weight of this group's step
-XU44 ta tb l44 n44 vk vc vss fine_unit dc={16*step4} ; binary weight of this group's step
-XU45 ta tb l45 n45 vk vc vss fine_unit dc={32*step4} ; binary weight of this group's step
-XU4p ta tb l4p n4p vk vc vss fine_unit dc={step4/4} ; binary weight of this group's step
+XU13 ta tb on13 off13 vss fine_unit dc={1*step4} ; binary weight of the coarse bit 4 step
+XU14 ta tb on14 off14 vss fine_unit dc={2*step4} ; binary weight of the coarse bit 4 step
+XU15 ta tb on15 off15 vss fine_unit dc={4*step4} ; binary weight of the coarse bit 4 step
+XU16 ta tb on16 off16 vss fine_unit dc={8*step4} ; binary weight of the coarse bit 4 step
+XU17 ta tb on17 off17 vss fine_unit dc={16*step4} ; binary weight of the coarse bit 4 step
+XU18 ta tb on18 off18 vss fine_unit dc={32*step4} ; binary weight of the coarse bit 4 step
+XU19 ta tb on19 off19 vss fine_unit dc={step4/4} ; quarter code
 
 * coarse bit 5 group
-XG50 f0 c5 l50 n50 vdd vss fine_gate ; one gate a unit, so a unit is live only with its own bits
-XG51 f1 c5 l51 n51 vdd vss fine_gate ; one gate a unit, so a unit is live only with its own bits
-XG52 f2 c5 l52 n52 vdd vss fine_gate ; one gate a unit, so a unit is live only with its own bits
-XG53 f3 c5 l53 n53 vdd vss fine_gate ; one gate a unit, so a unit is live only with its own bits
-XG54 f4 c5 l54 n54 vdd vss fine_gate ; one gate a unit, so a unit is live only with its own bits
-XG55 f5 c5 l55 n55 vdd vss fine_gate ; one gate a unit, so a unit is live only with its own bits
-XG5p prop c5 l5p n5p vdd vss fine_gate ; one gate a unit, so a unit is live only with its own bits
-XU50 ta tb l50 n50 vk vc vss fine_unit dc={step5} ; binary weight of this group's step
-XU51 ta tb l51 n51 vk vc vss fine_unit dc={2*step5} ; binary weight of this group's step
-XU52 ta tb l52 n52 vk vc vss fine_unit dc={4*step5} ; binary weight of this group's step
-XU53 ta tb l53 n53 vk vc vss fine_unit dc={8*step5} ; binary weight of this group's step
-XU54 ta tb l54 n54 vk vc vss fine_unit dc={16*step5} ; binary weight of this group's step
-XU55 ta tb l55 n55 vk vc vss fine_unit dc={32*step5} ; binary weight of this group's step
-XU5p ta tb l5p n5p vk vc vss fine_unit dc={step5/4} ; binary weight of this group's step
+XU20 ta tb on20 off20 vss fine_unit dc={1*step5} ; binary weight of the coarse bit 5 step
+XU21 ta tb on21 off21 vss fine_unit dc={2*step5} ; binary weight of the coarse bit 5 step
+XU22 ta tb on22 off22 vss fine_unit dc={4*step5} ; binary weight of the coarse bit 5 step
+XU23 ta tb on23 off23 vss fine_unit dc={8*step5} ; binary weight of the coarse bit 5 step
+XU24 ta tb on24 off24 vss fine_unit dc={16*step5} ; binary weight of the coarse bit 5 step
+XU25 ta tb on25 off25 vss fine_unit dc={32*step5} ; binary weight of the coarse bit 5 step
+XU26 ta tb on26 off26 vss fine_unit dc={step5/4} ; quarter code
 
-* clamp gate rail, a clamp at about 130 nA when its node is grounded
-XRk vdd vk vss rhigh w=0.5u l=100u ; about 330 kohm, 2.7 uA
-XMk vk vk vss vss sg13_lv_nmos w=0.15u l=0.3u ng=1 m=20 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; twenty clamps
-XCk vk vss cap_cmim w=5u l=5u ; holds the clamp gates
-
-* clamp supply rail near 0.45 V, low enough that a clamp over a node swinging
-* below ground stays far under 1.32 V, stiff enough to recharge every released node
-XRf vdd vf vss rhigh w=0.5u l=4u ; about 14 kohm
-XRg vf vss vss rhigh w=0.5u l=20u ; about 68 kohm, vf near 0.83 vdd
-XMf vdd vf vc vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; follower, supplies a whole release within a cycle
-XRc vc vss vss rhigh w=0.5u l=40u ; about 130 kohm, keeps the follower on
-XCc vc vss cap_cmim w=10u l=10u ; supplies the first cycles of a release
+* code lines from the logic
+XWon0 on0 vss cparasitic c=2f
+XWoff0 off0 vss cparasitic c=2f
+XWon1 on1 vss cparasitic c=2f
+XWoff1 off1 vss cparasitic c=2f
+XWon2 on2 vss cparasitic c=2f
+XWoff2 off2 vss cparasitic c=2f
+XWon3 on3 vss cparasitic c=2f
+XWoff3 off3 vss cparasitic c=2f
+XWon4 on4 vss cparasitic c=2f
+XWoff4 off4 vss cparasitic c=2f
+XWon5 on5 vss cparasitic c=2f
+XWoff5 off5 vss cparasitic c=2f
+XWon6 on6 vss cparasitic c=2f
+XWoff6 off6 vss cparasitic c=2f
+XWon7 on7 vss cparasitic c=2f
+XWoff7 off7 vss cparasitic c=2f
+XWon8 on8 vss cparasitic c=2f
+XWoff8 off8 vss cparasitic c=2f
+XWon9 on9 vss cparasitic c=2f
+XWoff9 off9 vss cparasitic c=2f
+XWon10 on10 vss cparasitic c=2f
+XWoff10 off10 vss cparasitic c=2f
+XWon11 on11 vss cparasitic c=2f
+XWoff11 off11 vss cparasitic c=2f
+XWon12 on12 vss cparasitic c=2f
+XWoff12 off12 vss cparasitic c=2f
+XWon13 on13 vss cparasitic c=2f
+XWoff13 off13 vss cparasitic c=2f
+XWon14 on14 vss cparasitic c=2f
+XWoff14 off14 vss cparasitic c=2f
+XWon15 on15 vss cparasitic c=2f
+XWoff15 off15 vss cparasitic c=2f
+XWon16 on16 vss cparasitic c=2f
+XWoff16 off16 vss cparasitic c=2f
+XWon17 on17 vss cparasitic c=2f
+XWoff17 off17 vss cparasitic c=2f
+XWon18 on18 vss cparasitic c=2f
+XWoff18 off18 vss cparasitic c=2f
+XWon19 on19 vss cparasitic c=2f
+XWoff19 off19 vss cparasitic c=2f
+XWon20 on20 vss cparasitic c=2f
+XWoff20 off20 vss cparasitic c=2f
+XWon21 on21 vss cparasitic c=2f
+XWoff21 off21 vss cparasitic c=2f
+XWon22 on22 vss cparasitic c=2f
+XWoff22 off22 vss cparasitic c=2f
+XWon23 on23 vss cparasitic c=2f
+XWoff23 off23 vss cparasitic c=2f
+XWon24 on24 vss cparasitic c=2f
+XWoff24 off24 vss cparasitic c=2f
+XWon25 on25 vss cparasitic c=2f
+XWoff25 off25 vss cparasitic c=2f
+XWon26 on26 vss cparasitic c=2f
+XWoff26 off26 vss cparasitic c=2f
 
 * tank bus and bottom plates
 XWta ta vss cparasitic c=6f
 XWtb tb vss cparasitic c=6f
-
-* rails and code lines across the bank
-XWk vk vss cparasitic c=5f
-XWc vc vss cparasitic c=5f
-XWf vf vss cparasitic c=1f
-XWf0 f0 vss cparasitic c=5f
-XWf1 f1 vss cparasitic c=5f
-XWf2 f2 vss cparasitic c=5f
-XWf3 f3 vss cparasitic c=5f
-XWf4 f4 vss cparasitic c=5f
-XWf5 f5 vss cparasitic c=5f
-XWpr prop vss cparasitic c=5f
-XWc3 c3 vss cparasitic c=4f
-XWc4 c4 vss cparasitic c=4f
-XWc5 c5 vss cparasitic c=4f
 .ends fine_bank
