@@ -2,9 +2,11 @@
 
 `timescale 1ps / 1ps
 
-// One input and one output vector, because the d_cosim bridge maps its pins in
-// port order and vlnggen reorders ports. The first pin of each d_cosim list is
-// the top bit of its vector.
+// The d_cosim bridge maps its pins in port order. Icarus's co-simulation
+// shim hangs on a port wider than 32 bits, so the outputs are three vectors,
+// taken in declaration order: the codes, then the bank's on and off lines.
+// Verilator's vlnggen would reorder them. The first pin of each d_cosim list
+// is the top bit of the first vector.
 module spilc_cosim #(
     parameter logic [5:0]  PRESET_COARSE          = 6'd32,
     parameter logic [13:0] PRESET_INTEGRAL        = 14'd8192,
@@ -25,7 +27,9 @@ module spilc_cosim #(
     parameter logic        PRESET_PREVIOUS        = PRESET_EARLY
 ) (
     input  logic [6:0]  pins_in,
-    output logic [82:0] pins_out
+    output logic [28:0] pins_out,
+    output logic [26:0] on_out,
+    output logic [26:0] off_out
 );
 
     logic [5:0]  coarse;
@@ -76,7 +80,8 @@ module spilc_cosim #(
         .off_units (off_units)
     );
 
-    // Drive the bank's units, then read back the codes and state
-    assign pins_out = {coarse, on_units, off_units, fine, prop, locked, track, integral};
+    assign pins_out = {coarse, fine, prop, locked, track, integral};
+    assign on_out   = on_units;
+    assign off_out  = off_units;
 
 endmodule

@@ -31,6 +31,7 @@ SETTLE_STEP = 50e-12
 RECORD_CYCLES = 40
 WARM_UP = 16e-9
 WARM_WINDOW = 8e-9
+WARM_CODES = 2
 # Half the reference source's 30 ps edge plus its 100 ohm into the detector pin
 REF_PIN_DELAY = 18e-12
 RTL = ["early_capture.sv", "bb_filter.sv", "lock_detect.sv", "spilc_logic.sv", "fine_decode.sv", "spilc_cosim.sv"]
@@ -195,11 +196,11 @@ def johnson_state(columns, time, at, level):
 LOOP_COLUMNS = ["osc", "ref", "div", "early", "clk_out", "s3", "s2", "s1", "s0", "i_vdd", "i_vdda"]
 
 
-def warm_up(setup, fit, code):
+def warm_up(setup, fit, code, name="warm"):
     """The start of every transistor run with the reference held low: frequency and divider edge."""
     level = setup.vdd / 2
     state = {"integral": code * 256, "track": 0, "locked": 0, "early": 0}
-    folder = write_transistor_run(setup, "warm", fit, transistor_presets(fit, state, code, 0), [], WARM_UP, 0.0)
+    folder = write_transistor_run(setup, name, fit, transistor_presets(fit, state, code, 0), [], WARM_UP, 0.0)
     say(f"warm-up of the transistor deck at coarse {fit['band']}, fine {code}, {WARM_UP * 1e9:.0f} ns")
     before = cpu_seconds()
     ngspice(folder, "loop_tran.sp")
@@ -225,6 +226,25 @@ def warm_up(setup, fit, code):
         f"{cpu:.0f} CPU-s, {cpu / (WARM_UP * 1e9):.1f} CPU-s a ns")
     return {"code": code, "frequency": frequency, "drift_ppm": drift, "div_edge": start, "div_state": div_state,
             "cpu_s": cpu}
+
+
+def fit_to_warm_up(setup, fit_ac):
+    """The fit moved to the warm-up's frequency, with the warm-up at most WARM_CODES from lock."""
+    warm_code = int(np.clip(round(code_for(fit_ac, F_TARGET)), 0, 63))
+    warm = warm_up(setup, fit_ac, warm_code)
+    fit = corrected_fit(fit_ac, warm_code, warm["frequency"])
+    lock_code = code_for(fit, F_TARGET)
+    say(f"warm-up runs {(warm['frequency'] / fitted_frequency(fit_ac, warm_code) - 1.0) * 1e6:+.1f} ppm "
+        f"from the .ac fit at fine {warm_code}; lock expected at fine {lock_code:.2f}")
+
+    # Warm up again nearer lock, because the .ac slope is good to 1 % only
+    if abs(lock_code - warm_code) > WARM_CODES:
+        warm_code = int(np.clip(round(lock_code), 0, 63))
+        warm = warm_up(setup, fit, warm_code, name="warm_near")
+        fit = corrected_fit(fit, warm_code, warm["frequency"])
+        say(f"lock expected at fine {code_for(fit, F_TARGET):.2f} after the second warm-up")
+    offset = (warm["frequency"] / fitted_frequency(fit_ac, warm_code) - 1.0) * 1e6
+    return fit, warm, offset
 
 
 def reference_edges(warm, phase_error, cycles, step_after, phase_step):
@@ -332,17 +352,13 @@ def transistor_figures(setup, fit, state, folder, step_after, phase_step):
 def loop(setup):
     # Fit the band, then move the fit to the deck's own warm-up
     band = choose_band(setup)
-    fit = fit_band(setup, band)
-    warm_code = int(np.clip(round(code_for(fit, F_TARGET)), 0, 63))
-    warm = warm_up(setup, fit, warm_code)
-    offset = (warm["frequency"] / fitted_frequency(fit, warm_code) - 1.0) * 1e6
-    fit = corrected_fit(fit, warm_code, warm["frequency"])
-    say(f"warm-up runs {offset:+.1f} ppm from the .ac fit at fine {warm_code}; "
-        f"lock expected at fine {code_for(fit, F_TARGET):.2f}")
+    fit_ac = fit_band(setup, band)
+    fit, warm, offset = fit_to_warm_up(setup, fit_ac)
     figure("loop_band", band)
     figure("loop_fit_ppm_per_code", -fit["slope"] / fit["frequency"] * 1e6)
     figure("warm_offset_ppm", offset)
     figure("warm_drift_ppm", warm["drift_ppm"])
+    figure("warm_cpu_s", warm["cpu_s"])
 
     # Settle the behavioural loop at the transistor loop's balance
     fine_start = int(np.clip(round(code_for(fit, F_TARGET)) + FINE_START_OFFSET, 0, 63))
@@ -398,10 +414,7 @@ SETTLE_PHASE_ERROR = 60e-12
 def settle(setup):
     """Whole transistor deck from preset codes with a phase error, in the acquire gear."""
     band = choose_band(setup)
-    fit = fit_band(setup, band)
-    warm_code = int(np.clip(round(code_for(fit, F_TARGET)), 0, 63))
-    warm = warm_up(setup, fit, warm_code)
-    fit = corrected_fit(fit, warm_code, warm["frequency"])
+    fit, warm, _ = fit_to_warm_up(setup, fit_band(setup, band))
     fine_start = int(np.clip(round(code_for(fit, F_TARGET)) + SETTLE_FINE_OFFSET, 0, 63))
     state = {"integral": fine_start * 256, "track": 0, "locked": 0, "early": 0,
              "phase_error": SETTLE_PHASE_ERROR}

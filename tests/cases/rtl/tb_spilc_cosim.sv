@@ -10,13 +10,17 @@ module tb_spilc_cosim;
     logic        rst_n = 1'b0;
     logic        early = 1'b1;
     logic [3:0]  div_state = 4'b0011;
-    logic [82:0] pins;
+    logic [28:0] pins;
+    logic [26:0] on_units;
+    logic [26:0] off_units;
     int          errors = 0;
     int          expected_coarse;
     int          expected_integral;
     int          first_fine;
 
     assign pins = spilc_cosim.pins_out;
+    assign on_units = spilc_cosim.on_out;
+    assign off_units = spilc_cosim.off_out;
 
     // Run the 125 MHz reference
     always #4000 ref_clk = ~ref_clk;
@@ -38,13 +42,13 @@ module tb_spilc_cosim;
 
         // Read the presets in their fields
         $display("cosim: coarse %0d fine %0d prop %0d locked %0d track %0d integral %0d",
-                 pins[82:77], pins[22:17], pins[16], pins[15], pins[14], pins[13:0]);
-        check(int'(pins[82:77]) == expected_coarse, "coarse field is not the preset");
+                 pins[28:23], pins[22:17], pins[16], pins[15], pins[14], pins[13:0]);
+        check(int'(pins[28:23]) == expected_coarse, "coarse field is not the preset");
         check(int'(pins[22:17]) == expected_integral / 256, "fine field is not the preset");
         check(int'(pins[13:0]) == expected_integral, "integral field is not the preset");
         check(pins[16:14] == 3'b000, "prop, locked or track set after reset");
-        check(pins[55:50] == pins[22:17], "base group's units are not the fine field");
-        check(pins[49:23] == ~pins[76:50], "off units are not the complement of the on units");
+        check(on_units[6:0] == {pins[16], pins[22:17]}, "base group's units are not the fine and prop fields");
+        check(off_units == ~on_units, "off units are not the complement of the on units");
         first_fine = int'(pins[22:17]);
 
         // Hold early for 16 cycles
