@@ -6,6 +6,7 @@ import subprocess
 from time import monotonic as time_now
 
 import numpy as np
+from scipy.optimize import curve_fit
 
 import measure
 from spicerun import ROOT, WORKERS, cpu_seconds, figure, ngspice, say, simulate
@@ -30,7 +31,7 @@ SETTLE_CYCLES = 600
 SETTLE_STEP = 50e-12
 RECORD_CYCLES = 40
 WARM_UP = 16e-9
-WARM_WINDOW = 8e-9
+WARM_WINDOW = 6e-9
 WARM_CODES = 2
 # Half the reference source's 30 ps edge plus its 100 ohm into the detector pin
 REF_PIN_DELAY = 18e-12
@@ -207,13 +208,16 @@ def warm_up(setup, fit, code, name="warm"):
     cpu = cpu_seconds() - before
     time, columns = measure.read_wrdata(folder / "loop.txt", LOOP_COLUMNS)
 
-    # Measure the oscillator over the end, and its drift between the window's halves
-    window_start = WARM_UP - WARM_WINDOW
-    middle = WARM_UP - WARM_WINDOW / 2
-    frequency = measure.frequency(time, columns["osc"], 0.0, t_start=window_start, signal="tank")
-    first = measure.frequency(time, columns["osc"], 0.0, t_start=window_start, t_end=middle, signal="tank")
-    second = measure.frequency(time, columns["osc"], 0.0, t_start=middle, signal="tank")
-    drift = (second / first - 1.0) * 1e6
+    # Extrapolate the oscillator's settling to its final frequency
+    # The tank amplitude and the bias still settle at the end of the warm-up,
+    # with a time constant of a few ns, and the runs last 80 ns more.
+    edges = measure.crossings(time, columns["osc"], 0.0, "rise", signal="tank")
+    middles = (edges[1:] + edges[:-1]) / 2
+    inside = middles >= WARM_UP - WARM_WINDOW
+    if np.count_nonzero(inside) < 10:
+        raise measure.MeasureError(f"{folder}: {np.count_nonzero(inside)} oscillator cycles in the warm-up's window")
+    frequency, settling = settled_frequency(middles[inside], 1.0 / np.diff(edges)[inside])
+    drift = (frequency / settling["last"] - 1.0) * 1e6
 
     # Find the divider's second edge
     div_rise = measure.crossings(time, columns["div"], level, "rise")
@@ -221,8 +225,9 @@ def warm_up(setup, fit, code, name="warm"):
         raise measure.MeasureError(f"{folder}: the divider gave {len(div_rise)} edges in {WARM_UP * 1e9:.0f} ns")
     start = div_rise[1]
     div_state = johnson_state(columns, time, start + 20e-12, level)
-    say(f"warm-up: {frequency / 1e9:.6f} GHz over the last {WARM_WINDOW * 1e9:.0f} ns, halves differ by "
-        f"{drift:.1f} ppm; divider's second edge at {start * 1e9:.4f} ns, state {div_state:04b}; "
+    say(f"warm-up: {settling['last'] / 1e9:.6f} GHz at its end, settling to {frequency / 1e9:.6f} GHz "
+        f"({drift:+.1f} ppm, time constant {settling['tau'] * 1e9:.2f} ns, residual {settling['residual_ppm']:.1f} ppm "
+        f"rms); divider's second edge at {start * 1e9:.4f} ns, state {div_state:04b}; "
         f"{cpu:.0f} CPU-s, {cpu / (WARM_UP * 1e9):.1f} CPU-s a ns")
     return {"code": code, "frequency": frequency, "drift_ppm": drift, "div_edge": start, "div_state": div_state,
             "cpu_s": cpu}
@@ -245,6 +250,27 @@ def fit_to_warm_up(setup, fit_ac):
         say(f"lock expected at fine {code_for(fit, F_TARGET):.2f} after the second warm-up")
     offset = (warm["frequency"] / fitted_frequency(fit_ac, warm_code) - 1.0) * 1e6
     return fit, warm, offset
+
+
+def settled_frequency(times, frequencies):
+    """Final value of an exponential fitted to cycle-by-cycle frequencies."""
+    start = times[0]
+
+    def model(x, final, amplitude, tau):
+        return final + amplitude * np.exp(-(x - start) / tau)
+
+    guess = (frequencies[-1], frequencies[0] - frequencies[-1], WARM_WINDOW / 2)
+    try:
+        values, _ = curve_fit(model, times, frequencies, p0=guess, maxfev=2000)
+    except RuntimeError as error:
+        raise measure.MeasureError(f"the warm-up's settling does not fit an exponential: {error}") from None
+    final, _, tau = values
+    if not (0 < tau < 4 * WARM_WINDOW):
+        raise measure.MeasureError(f"the warm-up settles with a time constant of {tau * 1e9:.2f} ns, "
+                                   f"beyond what its {WARM_WINDOW * 1e9:.0f} ns window can judge")
+    residual = frequencies - model(times, *values)
+    last = model(times[-1], *values)
+    return float(final), {"tau": float(tau), "last": float(last), "residual_ppm": float(residual.std() / final * 1e6)}
 
 
 def reference_edges(warm, phase_error, cycles, step_after, phase_step):
@@ -357,7 +383,7 @@ def loop(setup):
     figure("loop_band", band)
     figure("loop_fit_ppm_per_code", -fit["slope"] / fit["frequency"] * 1e6)
     figure("warm_offset_ppm", offset)
-    figure("warm_drift_ppm", warm["drift_ppm"])
+    figure("warm_settling_ppm", warm["drift_ppm"])
     figure("warm_cpu_s", warm["cpu_s"])
 
     # Settle the behavioural loop at the transistor loop's balance
