@@ -99,3 +99,26 @@ def test_fitted_code_inverts_the_fit():
     code = loop.code_for(fit, 4.0e9)
     assert code == pytest.approx(32)
     assert loop.fitted_frequency(fit, code) == pytest.approx(4.0e9)
+
+
+def settling_cycles(final, offset_ppm, tau, start=10e-9, span=6e-9):
+    times = np.arange(start, start + span, 0.25e-9)
+    return times, final * (1 + offset_ppm * PPM * np.exp(-(times - start) / tau))
+
+
+def test_warm_up_settling_extrapolates_both_ways():
+    for offset in (200.0, -150.0):
+        times, frequencies = settling_cycles(4.001e9, offset, 3.5e-9)
+        final, settling = loop.settled_frequency(times, frequencies)
+        print(f"settling from {offset:+.0f} ppm: final {final / 1e9:.6f} GHz, "
+              f"time constant {settling['tau'] * 1e9:.2f} ns")
+        assert final == pytest.approx(4.001e9, abs=1e-6 * 4e9)
+        assert settling["tau"] == pytest.approx(3.5e-9, rel=0.02)
+        assert (settling["last"] > final) == (offset > 0)
+
+
+def test_warm_up_settling_refuses_a_ramp():
+    times = np.arange(10e-9, 16e-9, 0.25e-9)
+    frequencies = 4.001e9 * (1 - 30 * PPM * (times - 10e-9) / 1e-9)
+    with pytest.raises(measure.MeasureError, match="time constant|exponential"):
+        loop.settled_frequency(times, frequencies)
