@@ -549,3 +549,15 @@ def test_step_record_round_trip(tmp_path):
     assert sign == -1
     assert decisions.tolist() == [0, 1, 0]
     assert codes.tolist() == [1, 0, 1]
+
+
+def test_step_correction_of_the_recorded_typ_runs():
+    plus = step_errors("typ_step_plus.txt")
+    minus = step_errors("typ_step_minus.txt")
+    _, plus_decisions, _ = measure.read_step_record(CASES / "typ_step_plus.txt")
+    _, minus_decisions, _ = measure.read_step_record(CASES / "typ_step_minus.txt")
+    print(f"sign changes: plus {measure.sign_changes(plus_decisions)}, minus {measure.sign_changes(minus_decisions)}")
+    assert (plus, minus) == (0, 0)
+    assert measure.sign_changes(minus_decisions) >= 1
+    print("the recorded +15 ps run beside a -15 ps run whose detector is held at early")
+    assert plus + step_errors("step_minus_stuck_early.txt") == 1
