@@ -4,8 +4,8 @@ Tank admittance of one band, every fine state
 .include cells.spice
 
 * coarse, bands: first coarse code and the number of codes swept from it
-* vbias: bias cell voltage behind 1 kohm, 1.10 V at typ
-.param coarse=32 bands=1 fine=0 prop=0 vbias=1.10
+* every_state: the one band of the run swept in every fine state, the others at fine 0
+.param coarse=32 bands=1 fine=0 prop=0 every_state=32
 .include run.spice
 
 * split codes into bits
@@ -18,15 +18,19 @@ Tank admittance of one band, every fine state
 .csparam high={vdd}
 .csparam first_band={coarse}
 .csparam bands={bands}
+.csparam every_state={every_state}
 
 * supplies, coil current through Vcoil
 Vvdda vdda 0 {vdda}
 Vvdd vdd 0 {vdd}
 Vcoil vdda ct 0
 
-* base bias with the bias cell's source impedance
-Vvb vbsource 0 {vbias}
-Rvb vbsource vb 1k
+* bias cell, enabled through 1 kohm as from the logic
+Ven ensource 0 {vdd}
+Ren ensource en 1k
+Xbias vdda 0 en ibdiv ibbuf vb cgm_bias
+XMbuf ibbuf ibbuf 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; the buffer's tail reference
+XCbuf ibbuf 0 cap_cmim w=10u l=10u ; the buffer's tail decoupling
 
 * code bits through 1 kohm
 Vc0 c0drive 0 {c0v}
@@ -203,9 +207,8 @@ Xfine ta tb
 + off14 off15 off16 off17 off18 off19 off20 off21 off22 off23 off24 off25 off26
 + vdd 0 fine_bank
 
-* divider on the tank, 100 uA bias as from the bias cell
+* divider on the tank
 Xdiv ta tb divp divn ibdiv vdda 0 cml_div2
-Iibdiv vdda ibdiv 100u
 
 * buffer input stand-in, 20 fF a side
 XCbufp divp 0 cap_cmim w=3.6u l=3.6u
@@ -252,22 +255,35 @@ while band < first_band + bands
     let unit = unit + 1
   end
 
-  * Find the band coarsely at fine code 0
-  ac lin 61 3.3e9 4.8e9
+  * Find the band at fine code 0 from one sweep 2.5 MHz apart, which reads the
+  * resonance within 0.1 ppm and so serves as the first state
+  ac lin 601 3.3e9 4.8e9
   let yim = imag(1/(v(ta)-v(tb)))
-  let fcoarse = -1
-  meas ac fcoarse when yim=0 rise=1
-  if fcoarse < 0
+  let fres = -1
+  meas ac fres when yim=0 rise=1
+  if fres < 0
     echo error: no resonance between 3.3 and 4.8 GHz
     quit 1
   end
-  set coarse_resonance = "$&fcoarse"
+  set coarse_resonance = "$&fres"
+  let tag = 100 * band
+  let resonance_$&tag = fres
+  print resonance_$&tag
 
-  * Sweep 21 points 2 MHz apart around each state's expected resonance
+  * Drop each analysis once read, because every plot kept slows later ones
+  set analysis = $curplot
+  setplot const
+  destroy $analysis
+
+  * Sweep 21 points 2 MHz apart around each other state's expected resonance
   * The window allows half again the planned 100 ppm a code.
   setplot const
-  let k = 0
-  while k < states
+  let last_state = 1
+  if band = every_state
+    let last_state = states
+  end
+  let k = 1
+  while k < last_state
     setplot const
     let code = fine_codes[k] + prop_levels[k] / 4
     let unit = 0
@@ -300,7 +316,9 @@ while band < first_band + bands
     let tag = 100 * band + k
     let resonance_$&tag = fres
     print resonance_$&tag
+    set analysis = $curplot
     setplot const
+    destroy $analysis
     let k = k + 1
   end
   setplot const

@@ -8,8 +8,7 @@ oscillator transient
 * prop: proportional bit, 0 or 1
 * tstep: largest time step, a 50th of a cycle for frequency and a 200th for timing
 * tstop: end of the run, figures come from its last third
-* vbias: bias cell voltage behind 1 kohm, 1.10 V at typ
-.param coarse=32 fine=0 prop=0 tstep=5p tstop=20n vbias=1.10
+.param coarse=32 fine=0 prop=0 tstep=5p tstop=20n
 .include run.spice
 
 * split codes into bits
@@ -30,9 +29,12 @@ Vvdda vdda 0 {vdda}
 Vvdd vdd 0 {vdd}
 Vcoil vdda ct 0
 
-* base bias with the bias cell's source impedance
-Vvb vbsource 0 {vbias}
-Rvb vbsource vb 1k
+* bias cell, enabled through 1 kohm as from the logic
+Ven ensource 0 {vdd}
+Ren ensource en 1k
+Xbias vdda 0 en ibdiv ibbuf vb cgm_bias
+XMbuf ibbuf ibbuf 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; the buffer's tail reference
+XCbuf ibbuf 0 cap_cmim w=10u l=10u ; the buffer's tail decoupling
 
 * code bits through 1 kohm
 Vc0 c0drive 0 {c0v}
@@ -209,9 +211,8 @@ Xfine ta tb
 + off14 off15 off16 off17 off18 off19 off20 off21 off22 off23 off24 off25 off26
 + vdd 0 fine_bank
 
-* divider on the tank, 100 uA bias as from the bias cell
+* divider on the tank
 Xdiv ta tb divp divn ibdiv vdda 0 cml_div2
-Iibdiv vdda ibdiv 100u
 
 * buffer input stand-in, 20 fF a side
 XCbufp divp 0 cap_cmim w=3.6u l=3.6u
@@ -220,7 +221,7 @@ XCbufn divn 0 cap_cmim w=3.6u l=3.6u
 * kick start, about 40 mV differential
 Ikick ta tb pulse(0 0.5m 20p 10p 10p 100p)
 
-.option method=trap
+.option method=trap warn=1
 .tran {tstep} {tstop} 0 {tstep}
 
 .control
@@ -271,27 +272,88 @@ end
 let startup_ns = tstart*1e9
 echo startup_ns = $&startup_ns
 
-* find the worst voltage across any thin-oxide switch terminal pair
-let vswitch = 0
+* Find each device class's worst voltage between any two terminals over the
+* whole run, bulk at ground; a thin-oxide gate sits at 0 or vdd, and a fine
+* bank resistor spans a plate and a line or ground, which these pairs cover
+let vfine = 0
+foreach u 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
+  let on = v(on{$u})
+  let off = v(off{$u})
+  let at = v(xfine.xu{$u}.nat)
+  let ab = v(xfine.xu{$u}.nab)
+  let bt = v(xfine.xu{$u}.nbt)
+  let bb = v(xfine.xu{$u}.nbb)
+  let vfine = max(vfine, vecmax(abs(at-ab)))
+  let vfine = max(vfine, vecmax(abs(bt-bb)))
+  let vfine = max(vfine, vecmax(abs(at-off)))
+  let vfine = max(vfine, vecmax(abs(ab-off)))
+  let vfine = max(vfine, vecmax(abs(bt-on)))
+  let vfine = max(vfine, vecmax(abs(bb-on)))
+  let vfine = max(vfine, vecmax(abs(at)))
+  let vfine = max(vfine, vecmax(abs(ab)))
+  let vfine = max(vfine, vecmax(abs(bt)))
+  let vfine = max(vfine, vecmax(abs(bb)))
+  let vfine = max(vfine, vecmax(abs(on)))
+  let vfine = max(vfine, vecmax(abs(off)))
+end
+echo vmax_fine_switch_v = $&vfine
+
+let vcoarse = 0
 foreach k 0 1 2 3 4 5
   let sa = v(xcoarse.sa$k)
   let sb = v(xcoarse.sb$k)
   let gate = v(xcoarse.gate$k)
-  let vswitch = max(vswitch, vecmax(abs(sa-gate)))
-  let vswitch = max(vswitch, vecmax(abs(sb-gate)))
-  let vswitch = max(vswitch, vecmax(abs(sa-sb)))
-  let vswitch = max(vswitch, vecmax(abs(sa)))
-  let vswitch = max(vswitch, vecmax(abs(sb)))
-  let vswitch = max(vswitch, vecmax(abs(gate)))
+  let vcoarse = max(vcoarse, vecmax(abs(sa-gate)))
+  let vcoarse = max(vcoarse, vecmax(abs(sb-gate)))
+  let vcoarse = max(vcoarse, vecmax(abs(sa-sb)))
+  let vcoarse = max(vcoarse, vecmax(abs(sa)))
+  let vcoarse = max(vcoarse, vecmax(abs(sb)))
+  let vcoarse = max(vcoarse, vecmax(abs(gate)))
 end
-let vlv_max_v = max(vswitch, vecmax(v(vdd)))
-echo vlv_switch_v = $&vswitch
-echo vlv_max_v = $&vlv_max_v
+echo vmax_coarse_switch_v = $&vcoarse
 
-* measure the pair's forward base-collector voltage
+let vclock = 0
+let vclock = max(vclock, vecmax(abs(v(xdiv.med)-v(xdiv.cp))))
+let vclock = max(vclock, vecmax(abs(v(xdiv.mt)-v(xdiv.cp))))
+let vclock = max(vclock, vecmax(abs(v(xdiv.med)-v(xdiv.mt))))
+let vclock = max(vclock, vecmax(abs(v(xdiv.med))))
+let vclock = max(vclock, vecmax(abs(v(xdiv.cp))))
+let vclock = max(vclock, vecmax(abs(v(xdiv.mt))))
+let vclock = max(vclock, vecmax(abs(v(xdiv.meh)-v(xdiv.cn))))
+let vclock = max(vclock, vecmax(abs(v(xdiv.mt)-v(xdiv.cn))))
+let vclock = max(vclock, vecmax(abs(v(xdiv.meh)-v(xdiv.mt))))
+let vclock = max(vclock, vecmax(abs(v(xdiv.meh))))
+let vclock = max(vclock, vecmax(abs(v(xdiv.cn))))
+let vclock = max(vclock, vecmax(abs(v(xdiv.mt))))
+let vclock = max(vclock, vecmax(abs(v(xdiv.sed)-v(xdiv.cn))))
+let vclock = max(vclock, vecmax(abs(v(xdiv.st)-v(xdiv.cn))))
+let vclock = max(vclock, vecmax(abs(v(xdiv.sed)-v(xdiv.st))))
+let vclock = max(vclock, vecmax(abs(v(xdiv.sed))))
+let vclock = max(vclock, vecmax(abs(v(xdiv.cn))))
+let vclock = max(vclock, vecmax(abs(v(xdiv.st))))
+let vclock = max(vclock, vecmax(abs(v(xdiv.seh)-v(xdiv.cp))))
+let vclock = max(vclock, vecmax(abs(v(xdiv.st)-v(xdiv.cp))))
+let vclock = max(vclock, vecmax(abs(v(xdiv.seh)-v(xdiv.st))))
+let vclock = max(vclock, vecmax(abs(v(xdiv.seh))))
+let vclock = max(vclock, vecmax(abs(v(xdiv.cp))))
+let vclock = max(vclock, vecmax(abs(v(xdiv.st))))
+echo vmax_div_clock_v = $&vclock
+
+* measure the pair's collector, base and emitter extremes over the whole run
+let vce = max(v(ta), v(tb)) - v(xcore.tail)
+let vcb = max(v(ta)-v(xcore.basea), v(tb)-v(xcore.baseb))
+let veb = max(v(xcore.tail)-v(xcore.basea), v(xcore.tail)-v(xcore.baseb))
+let vce_max = vecmax(vce)
+let vcb_max = vecmax(vcb)
+let veb_max = vecmax(veb)
+echo vce_max_osc_v = $&vce_max
+echo vcb_max_osc_v = $&vcb_max
+echo veb_max_osc_v = $&veb_max
+
+* measure the pair's forward base-collector voltage in the last third
 let vbc = max(v(xcore.basea)-v(ta), v(xcore.baseb)-v(tb))
 meas tran vbcmax max vbc from=$&tmeas to=$&tstop
-echo vbc_max_v = $&vbcmax
+echo vbc_forward_max_v = $&vbcmax
 
 wrdata osc.txt vdiff
 .endc

@@ -6,8 +6,7 @@ tank admittance at the operating point
 * coarse: coarse code, 0 to 63
 * fine: fine code, 0 to 63
 * prop: proportional bit, 0 or 1
-* vbias: bias cell voltage behind 1 kohm, 1.10 V at typ
-.param coarse=32 fine=0 prop=0 vbias=1.10
+.param coarse=32 fine=0 prop=0
 .include run.spice
 
 * split codes into bits
@@ -23,9 +22,12 @@ Vvdda vdda 0 {vdda}
 Vvdd vdd 0 {vdd}
 Vcoil vdda ct 0
 
-* base bias with the bias cell's source impedance
-Vvb vbsource 0 {vbias}
-Rvb vbsource vb 1k
+* bias cell, enabled through 1 kohm as from the logic
+Ven ensource 0 {vdd}
+Ren ensource en 1k
+Xbias vdda 0 en ibdiv ibbuf vb cgm_bias
+XMbuf ibbuf ibbuf 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; the buffer's tail reference
+XCbuf ibbuf 0 cap_cmim w=10u l=10u ; the buffer's tail decoupling
 
 * code bits through 1 kohm
 Vc0 c0drive 0 {c0v}
@@ -202,9 +204,8 @@ Xfine ta tb
 + off14 off15 off16 off17 off18 off19 off20 off21 off22 off23 off24 off25 off26
 + vdd 0 fine_bank
 
-* divider on the tank, 100 uA bias as from the bias cell
+* divider on the tank
 Xdiv ta tb divp divn ibdiv vdda 0 cml_div2
-Iibdiv vdda ibdiv 100u
 
 * buffer input stand-in, 20 fF a side
 XCbufp divp 0 cap_cmim w=3.6u l=3.6u

@@ -12,21 +12,116 @@ FINE_BITS = range(6)
 CALIBRATION_BANDS = (0, 32, 63)
 TRAN_STEPS_PER_CYCLE = 50
 
+# Fine codes of the large-signal calibration run, one after another
+CALIBRATION_CODES = [0] + [1 << bit for bit in FINE_BITS] + [63]
+START_S = 16e-9
+DWELL_S = 5e-9
+WINDOW_S = 3e-9
+CODE_EDGE_S = 30e-12
 
+# Fine bank units: the fine bit (None for prop) and the coarse bit that gates each
+UNITS = ([(bit, None) for bit in FINE_BITS] + [(None, None)]
+         + [(bit, 3) for bit in FINE_BITS]
+         + [(bit, 4) for bit in FINE_BITS] + [(None, 4)]
+         + [(bit, 5) for bit in FINE_BITS] + [(None, 5)])
+
+# Worst device voltages, each against its limit
+RATINGS = {"vmax_fine_switch_v": 1.32, "vmax_coarse_switch_v": 1.32,
+           "vmax_div_clock_v": 1.32, "vce_max_osc_v": 1.6, "vcb_max_osc_v": 5.1}
+
+
+# One run of band_ac.sp sweeps a group of bands that share coarse bits 3 to 5, so
+# share the fine bank's state, and takes every fine state in its middle band only
 BANDS_PER_RUN = 8
+EVERY_STATE_OFFSET = 4
 # band_ac.sp sweeps these states in this order
 STATES = ["zero"] + [f"bit{bit}" for bit in FINE_BITS] + ["full", "prop"]
 
 
-def resonances(printed, band):
+def reference_band(band):
+    """The band of the same group that band_ac.sp sweeps in every fine state."""
+    return band - band % BANDS_PER_RUN + EVERY_STATE_OFFSET
+
+
+def resonances(printed, band, states=STATES):
     """Each state's resonance of one band, as band_ac.sp printed it."""
     values = {}
     for index, state in enumerate(STATES):
+        if state not in states:
+            continue
         name = f"resonance_{100 * band + index}"
         if name not in printed:
             raise measure.MeasureError(f"band_ac printed no {name} (band {band}, state {state})")
         values[state] = printed[name]
     return values
+
+
+def unit_live(unit, coarse, fine, prop):
+    """Whether a fine bank unit is live for a code, as the logic decodes it."""
+    bit, group = UNITS[unit]
+    live = prop if bit is None else (fine >> bit) & 1
+    if group is not None:
+        live &= (coarse >> group) & 1
+    return live
+
+
+def unit_sources(coarse, schedule, vdd, edge=CODE_EDGE_S):
+    """PWL sources of the 54 unit lines; schedule holds (start time, fine code) in order."""
+    lines = []
+    for unit in range(27):
+        for name, sense in (("on", 1), ("off", 0)):
+            points = []
+            for index, (start, fine) in enumerate(schedule):
+                level = vdd * (unit_live(unit, coarse, fine, 0) == sense)
+                if index == 0:
+                    points.append(f"0 {level:g}")
+                else:
+                    points.append(f"{start:.6g} {previous:g} {start + edge:.6g} {level:g}")
+                previous = level
+            lines.append(f"V{name}{unit} {name}{unit}drive 0 pwl({' '.join(points)})")
+    return "\n".join(lines)
+
+
+def calibration_schedule():
+    """Start time and measuring window of each calibration code."""
+    schedule, windows = [], []
+    for index, code in enumerate(CALIBRATION_CODES):
+        start = 0.0 if index == 0 else START_S + (index - 1) * DWELL_S
+        end = START_S + index * DWELL_S
+        schedule.append((start, code))
+        windows.append((end - WINDOW_S, end))
+    return schedule, windows
+
+
+def window_frequency(time, wave, start, end, signal):
+    """Frequency from a straight-line fit of the rising zero crossings in a window."""
+    edges = measure.crossings(time, wave, 0.0, "rise", signal)
+    edges = edges[(edges >= start) & (edges <= end)]
+    if edges.size < 4:
+        raise measure.MeasureError(f"{signal}: {edges.size} rising crossings between {start:.3g} and "
+                                   f"{end:.3g} s, at least 4 are needed")
+    period = np.polyfit(np.arange(edges.size), edges, 1)[0]
+    return 1.0 / period
+
+
+def amplitude_pp(time, wave, start, end, signal):
+    inside = (time >= start) & (time <= end)
+    if np.count_nonzero(inside) < 10:
+        raise measure.MeasureError(f"{signal}: too few points between {start:.3g} and {end:.3g} s")
+    return float(wave[inside].max() - wave[inside].min())
+
+
+def startup_time(time, wave, amplitude, signal):
+    """First time the wave rises through 45 % of its final peak-to-peak amplitude."""
+    above = np.nonzero(wave >= 0.45 * amplitude)[0]
+    if amplitude <= 0 or above.size == 0:
+        raise measure.MeasureError(f"{signal}: never reaches 45 % of {amplitude:.3g} V pp")
+    return float(time[above[0]])
+
+
+def bit_weights(frequencies):
+    """Relative capacitance weight of each fine bit from the frequency at code 0 and at each bit alone."""
+    return [(frequencies[0] / frequencies[1 << bit]) ** 2 - 1.0 for bit in FINE_BITS]
 
 
 def oscillator_frequency(folder, step):
@@ -50,14 +145,33 @@ def fine_steps_ppm(weights):
     return (frequency[:-1] / frequency[1:] - 1.0) * 1e6
 
 
-def band_figures(f_ac):
-    """Per-band figures from the resonances of one band (all in Hz)."""
+def state_weights(f_ac):
+    """Relative capacitance weight of each swept state against fine code 0 (all in Hz)."""
+    return {state: (f_ac["zero"] / f_ac[state]) ** 2 - 1.0 for state in STATES[1:]}
+
+
+def band_resonances(f_zero, reference_weights, reference_zero):
+    """Every state's resonance of a band from its own code-0 resonance and the weights of
+    its group's reference band. A state adds the same capacitance in every band of a
+    group, so its weight scales with the band's tank capacitance, as 1/f^2."""
+    scale = (f_zero / reference_zero) ** 2
+    values = {"zero": f_zero}
+    values |= {state: f_zero / math.sqrt(1.0 + weight * scale) for state, weight in reference_weights.items()}
+    return values
+
+
+def band_figures(f_ac, scales=None):
+    """Per-band figures from the resonances of one band (all in Hz), bit weights scaled by scales."""
     f_zero = f_ac["zero"]
     weights = [(f_zero / f_ac[f"bit{bit}"]) ** 2 - 1.0 for bit in FINE_BITS]
+    ac_steps = fine_steps_ppm(weights)
+    if scales is not None:
+        weights = [weight * scale for weight, scale in zip(weights, scales)]
     steps = fine_steps_ppm(weights)
     superposition = f_zero / math.sqrt(1.0 + sum(weights))
     return {
         "steps": steps,
+        "ac_steps": ac_steps,
         "prop_ppm": (f_zero / f_ac["prop"] - 1.0) * 1e6,
         "superposition_ppm": (superposition / f_ac["full"] - 1.0) * 1e6,
     }
@@ -74,8 +188,10 @@ def band_overlap_pct(f_top, f_bottom):
 
 def blocks(setup):
     # Sweep every band in .ac
-    say(f"tank .ac in {len(BANDS)} bands, {len(STATES)} code states each")
-    jobs = [(f"bands{first:02d}", "band_ac.sp", {"coarse": first, "bands": BANDS_PER_RUN})
+    say(f"tank .ac in {len(BANDS)} bands at fine code 0, and in {len(STATES)} code states in one band of "
+        f"every {BANDS_PER_RUN}")
+    jobs = [(f"bands{first:02d}", "band_ac.sp",
+             {"coarse": first, "bands": BANDS_PER_RUN, "every_state": reference_band(first)})
             for first in BANDS[::BANDS_PER_RUN]]
     jobs += [("cml_chain", "cml_chain.sp", {"fin": 4.0e9, "ampl": 0.45}),
              ("divider", "divider.sp", {"fclk": 2.0e9})]
@@ -90,46 +206,90 @@ def blocks(setup):
         figure(f"cml_chain_{name}", chain[name])
     for name in ("t_clk_to_div_ps", "i_vdd_ma"):
         figure(f"divider_{name}", divider[name])
-    f_ac = {band: resonances(runs[f"bands{band - band % BANDS_PER_RUN:02d}"][1], band) for band in BANDS}
+    swept = {band: resonances(runs[f"bands{band - band % BANDS_PER_RUN:02d}"][1], band,
+                              STATES if band == reference_band(band) else ["zero"])
+             for band in BANDS}
+    references = {band: swept[band] for band in BANDS if band == reference_band(band)}
+    f_ac = {band: band_resonances(swept[band]["zero"], state_weights(references[reference_band(band)]),
+                                  references[reference_band(band)]["zero"])
+            for band in BANDS}
 
-    # Calibrate by transients at three bands
-    say(f"transients at bands {CALIBRATION_BANDS}, {TRAN_STEPS_PER_CYCLE} steps a cycle")
+    # Calibrate frequency and each fine bit's weight by transients at three bands
+    say(f"transients at bands {CALIBRATION_BANDS} through fine codes {CALIBRATION_CODES}, "
+        f"{TRAN_STEPS_PER_CYCLE} steps a cycle")
+    schedule, windows = calibration_schedule()
+    stop = windows[-1][1]
     steps = {band: 1.0 / (f_ac[band]["zero"] * TRAN_STEPS_PER_CYCLE) for band in CALIBRATION_BANDS}
-    jobs = [(f"tran{band:02d}", "osc_tran.sp",
-             {"coarse": band, "fine": 0, "prop": 0, "tstep": steps[band], "tstop": 20e-9})
+    jobs = [(f"steps{band:02d}", "osc_steps.sp",
+             {"coarse": band, "tstep": steps[band], "tstop": stop,
+              "units": unit_sources(band, schedule, setup.vdd)})
             for band in CALIBRATION_BANDS]
     runs = simulate_many(setup, jobs)
-    ratios = {}
+    ratios = {"zero": {}, "full": {}}
+    bit_ratios = {}
+    worst = {name: (0.0, None) for name in RATINGS}
     for band in CALIBRATION_BANDS:
-        folder, printed = runs[f"tran{band:02d}"]
-        measured, corrected = oscillator_frequency(folder, steps[band])
-        ratios[band] = corrected / f_ac[band]["zero"]
-        say(f"band {band}: .ac {f_ac[band]['zero'] / 1e9:.5f} GHz, transient {measured / 1e9:.5f} GHz, "
-            f"corrected {corrected / 1e9:.5f} GHz, amplitude {printed['amp_pp_v']:.3f} V pp")
-        figure(f"tran_band{band}_ghz", measured / 1e9)
-        figure(f"tran_band{band}_corrected_ghz", corrected / 1e9)
-        figure(f"tran_band{band}_amp_vpp", printed["amp_pp_v"])
-        figure(f"tran_band{band}_i_vdda_ma", printed["i_vdda_ma"])
-        figure(f"tran_band{band}_vlv_max_v", printed["vlv_max_v"])
-    calibration = np.interp(list(BANDS), list(CALIBRATION_BANDS), [ratios[band] for band in CALIBRATION_BANDS])
+        folder, printed = runs[f"steps{band:02d}"]
+        time, columns = measure.read_wrdata(folder / "osc.txt", ["vdiff"])
+        wave = columns["vdiff"]
+        frequencies = {}
+        for (start, end), code in zip(windows, CALIBRATION_CODES):
+            measured = window_frequency(time, wave, start, end, f"band {band} code {code}")
+            frequencies[code] = trap_corrected(measured, steps[band])
+        ratios["zero"][band] = frequencies[0] / f_ac[band]["zero"]
+        ratios["full"][band] = frequencies[63] / f_ac[band]["full"]
+        weights = bit_weights(frequencies)
+        ac_weights = [(f_ac[band]["zero"] / f_ac[band][f"bit{bit}"]) ** 2 - 1.0 for bit in FINE_BITS]
+        bit_ratios[band] = [weight / ac_weight for weight, ac_weight in zip(weights, ac_weights)]
+        amplitude = amplitude_pp(time, wave, *windows[0], f"band {band}")
+        startup = startup_time(time, wave, amplitude, f"band {band}")
+        say(f"band {band}: .ac {f_ac[band]['zero'] / 1e9:.5f} GHz, transient {frequencies[0] / 1e9:.5f} GHz "
+            f"corrected, {amplitude:.3f} V pp, started in {startup * 1e9:.2f} ns")
+        figure(f"tran_band{band}_corrected_ghz", frequencies[0] / 1e9)
+        figure(f"tran_band{band}_fine63_corrected_ghz", frequencies[63] / 1e9)
+        figure(f"tran_band{band}_amp_vpp", amplitude)
+        figure(f"tran_band{band}_startup_ns", startup * 1e9)
+        for bit in FINE_BITS:
+            figure(f"tran_band{band}_bit{bit}_ppm", weights[bit] / 2 * 1e6)
+            figure(f"tran_band{band}_bit{bit}_over_ac", bit_ratios[band][bit])
+        for name in RATINGS:
+            if printed[name] > worst[name][0]:
+                worst[name] = (printed[name], band)
+    for name, limit in RATINGS.items():
+        value, band = worst[name]
+        figure(name, value)
+        figure(f"{name[:-2]}_band", band)
+        if value > limit:
+            say(f"{name} {value:.3f} V exceeds {limit} V at band {band}")
+    calibration = np.interp(list(BANDS), list(CALIBRATION_BANDS), [ratios["zero"][band] for band in CALIBRATION_BANDS])
+    calibration_full = np.interp(list(BANDS), list(CALIBRATION_BANDS),
+                                 [ratios["full"][band] for band in CALIBRATION_BANDS])
+    weight_calibration = {bit: np.interp(list(BANDS), list(CALIBRATION_BANDS),
+                                         [bit_ratios[band][bit] for band in CALIBRATION_BANDS])
+                          for bit in FINE_BITS}
 
     # Range and overlap
     f_top = np.array([f_ac[band]["zero"] for band in BANDS]) * calibration
-    f_bottom = np.array([f_ac[band]["full"] for band in BANDS]) * calibration
+    f_bottom = np.array([f_ac[band]["full"] for band in BANDS]) * calibration_full
     overlap, worst_band = band_overlap_pct(f_top, f_bottom)
     figure("f_high_ghz", f_top[0] / 1e9)
     figure("f_low_ghz", f_bottom[-1] / 1e9)
     figure("band_overlap_pct", overlap)
     figure("band_overlap_worst_band", worst_band)
 
-    # Fine and prop steps in every band
-    per_band = {band: band_figures(f_ac[band]) for band in BANDS}
+    # Fine and prop steps in every band, each bit's weight calibrated in large signal
+    per_band = {band: band_figures(f_ac[band], [weight_calibration[bit][band] for bit in FINE_BITS])
+                for band in BANDS}
     steps = np.concatenate([per_band[band]["steps"] for band in BANDS])
     props = [per_band[band]["prop_ppm"] for band in BANDS]
     figure("fine_gain_min_ppm", steps.min())
     figure("fine_gain_max_ppm", steps.max())
     figure("fine_gain_mean_ppm", steps.mean())
+    ac_steps = np.concatenate([per_band[band]["ac_steps"] for band in BANDS])
+    figure("fine_gain_ac_min_ppm", ac_steps.min())
+    figure("fine_gain_ac_max_ppm", ac_steps.max())
     figure("prop_step_min_ppm", min(props))
     figure("prop_step_max_ppm", max(props))
-    figure("superposition_error_ppm", max(abs(per_band[band]["superposition_ppm"]) for band in BANDS))
+    figure("superposition_error_ppm", max(abs(band_figures(references[band])["superposition_ppm"])
+                                          for band in references))
     return {"f_ac": f_ac, "calibration": calibration, "per_band": per_band}

@@ -31,7 +31,7 @@
 .param la=1.15 ; 1.14 x 1.15 clears the 1.3 um2 MIM area rule
 .param ca={1.5*wc*la+0.08*(wc+la)}
 .param cwire=0.15 ; via stack from top plate to drain
-.param cmu=0.17 ; pull-down drain and switch offset, fitted at typ
+.param cmu=2.0 ; bias resistor ends and switch offset, fitted at typ for equal weights
 .param cjsw=1.0 ; switch off capacitance per um, gate overlap included
 .param epsr=0.01 ; step lost to switch resistance
 * A floating switch puts half its resistance in series with each side. Size
@@ -65,12 +65,20 @@ XCbb nbb tb cap_cmim w={wc*1u} l={lb*1u} ; matches XCbt
 XMa nat off nab vss sg13_lv_nmos w={wsw*1u} l=0.13u ng=1 as={wsw*0.34p} ad={wsw*0.34p} ps={2*(wsw+0.34)*1u} pd={2*(wsw+0.34)*1u} ; closes Ca while the unit is dead, width from epsr
 XMb nbt on nbb vss sg13_lv_nmos w={wsw*1u} l=0.13u ng=1 as={wsw*0.34p} ad={wsw*0.34p} ps={2*(wsw+0.34)*1u} pd={2*(wsw+0.34)*1u} ; matches XMa
 
-* Ground each closed pair through one small device, on opposite tank sides for
-* the two pairs so that both sides carry one drain. A floating pair sets its own
-* level: its troughs sit near ground, where the pull-down's leakage meets the
-* junction, and its peaks stay under 1.32 V while it follows the tank by 0.75 or less.
-XPa nat off vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; smallest device, only holds the level
-XPb nbb on vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; matches XPa
+* Bias every plate from its pair's release line, the line that is high while
+* the pair floats. A closed pair sits at ground under a full gate drive, and a
+* floating pair sits at vdd/2, so its troughs stay above ground and its peaks
+* under 1.32 V while it follows the tank by 0.75 or less, and its open switch
+* stays off in large signal. The resistors settle a released plate within a
+* cycle.
+XRat on nat vss rhigh w=0.5u l=16u ; 52 kohm pair, 26 kohm to ground keeps the bank's loss under 5 % of the tank's
+XRab on nab vss rhigh w=0.5u l=16u ; matches XRat
+XRbt off nbt vss rhigh w=0.5u l=16u ; matches XRat
+XRbb off nbb vss rhigh w=0.5u l=16u ; matches XRat
+XDat nat vss vss rhigh w=0.5u l=16u ; matches XRat
+XDab nab vss vss rhigh w=0.5u l=16u ; matches XRat
+XDbt nbt vss vss rhigh w=0.5u l=16u ; matches XRat
+XDbb nbb vss vss rhigh w=0.5u l=16u ; matches XRat
 
 * plate wiring
 XWat nat vss cparasitic c={cwire*1f}

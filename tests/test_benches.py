@@ -99,3 +99,100 @@ def test_fitted_code_inverts_the_fit():
     code = loop.code_for(fit, 4.0e9)
     assert code == pytest.approx(32)
     assert loop.fitted_frequency(fit, code) == pytest.approx(4.0e9)
+
+
+def test_unit_decode_follows_the_bank_interface():
+    live = [blocks.unit_live(unit, 0b111000, 0b000001, 0) for unit in range(27)]
+    assert [unit for unit in range(27) if live[unit]] == [0, 7, 13, 20]
+    live = [blocks.unit_live(unit, 0b010000, 0, 1) for unit in range(27)]
+    assert [unit for unit in range(27) if live[unit]] == [6, 19]
+    live = [blocks.unit_live(unit, 0b000111, 0b100000, 1) for unit in range(27)]
+    assert [unit for unit in range(27) if live[unit]] == [5, 6]
+
+
+def test_unit_sources_step_through_the_schedule():
+    schedule = [(0.0, 0), (10e-9, 1), (16e-9, 32)]
+    lines = blocks.unit_sources(0, schedule, 1.2).splitlines()
+    assert len(lines) == 54
+    on0 = next(line for line in lines if line.startswith("Von0 "))
+    off0 = next(line for line in lines if line.startswith("Voff0 "))
+    on5 = next(line for line in lines if line.startswith("Von5 "))
+    print(on0)
+    assert on0 == "Von0 on0drive 0 pwl(0 0 1e-08 0 1.003e-08 1.2 1.6e-08 1.2 1.603e-08 0)"
+    assert off0 == "Voff0 off0drive 0 pwl(0 1.2 1e-08 1.2 1.003e-08 0 1.6e-08 0 1.603e-08 1.2)"
+    assert on5.endswith("1.6e-08 0 1.603e-08 1.2)")
+
+
+def test_calibration_windows_end_where_the_next_code_starts():
+    schedule, windows = blocks.calibration_schedule()
+    assert [code for _, code in schedule] == blocks.CALIBRATION_CODES
+    for (start, _), (window_start, window_end) in zip(schedule[1:], windows[:-1]):
+        assert window_end == pytest.approx(start)
+        assert window_end - window_start == pytest.approx(blocks.WINDOW_S)
+
+
+def sine(frequency, stop, step=2e-12, amplitude=1.0):
+    time = np.arange(0.0, stop, step)
+    return time, amplitude * np.sin(2 * np.pi * frequency * time + 0.3)
+
+
+def test_window_frequency_reads_a_sine_to_a_ppm():
+    time, wave = sine(4.0e9, 20e-9)
+    first = blocks.window_frequency(time, wave, 4e-9, 8e-9, "test")
+    time, wave = sine(4.0e9 * (1 + 100e-6), 20e-9)
+    second = blocks.window_frequency(time, wave, 4e-9, 8e-9, "test")
+    print(f"100 ppm reads {(second / first - 1) * 1e6:.3f} ppm")
+    assert first == pytest.approx(4.0e9, rel=1e-6)
+    assert (second / first - 1) * 1e6 == pytest.approx(100, abs=0.5)
+
+
+def test_window_frequency_fails_without_crossings():
+    time, wave = sine(4.0e9, 20e-9)
+    with pytest.raises(measure.MeasureError, match="rising crossings"):
+        blocks.window_frequency(time, wave, 30e-9, 40e-9, "test")
+    with pytest.raises(measure.MeasureError):
+        blocks.window_frequency(time, np.zeros_like(time), 0.0, 20e-9, "test")
+
+
+def test_bit_weights_from_frequencies():
+    weights = binary_weights(100)
+    frequencies = {0: 4.0e9}
+    frequencies |= {1 << bit: 4.0e9 / math.sqrt(1 + weights[bit]) for bit in range(6)}
+    assert blocks.bit_weights(frequencies) == pytest.approx(weights, rel=1e-9)
+
+
+def test_startup_and_amplitude_of_a_growing_wave():
+    time, wave = sine(4.0e9, 20e-9)
+    wave = wave * np.minimum(time / 10e-9, 1.0) * 0.8
+    amplitude = blocks.amplitude_pp(time, wave, 15e-9, 20e-9, "test")
+    assert amplitude == pytest.approx(1.6, rel=1e-3)
+    startup = blocks.startup_time(time, wave, amplitude, "test")
+    assert startup == pytest.approx(9.0e-9, abs=0.15e-9)
+    with pytest.raises(measure.MeasureError, match="never reaches"):
+        blocks.startup_time(time, wave * 0.4, amplitude, "test")
+    with pytest.raises(measure.MeasureError, match="too few points"):
+        blocks.amplitude_pp(time, wave, 30e-9, 40e-9, "test")
+
+
+def test_reference_band_is_the_middle_of_each_group():
+    assert [blocks.reference_band(band) for band in (0, 7, 8, 63)] == [4, 4, 12, 60]
+
+
+def test_band_resonances_scale_a_fixed_capacitance_with_the_tank():
+    inductance, step = 1.2e-9, 0.3e-15
+    def resonance(capacitance):
+        return 1.0 / (2 * math.pi * math.sqrt(inductance * capacitance))
+    reference_c, band_c = 1.30e-12, 1.34e-12
+    reference = {"zero": resonance(reference_c)}
+    reference |= {f"bit{bit}": resonance(reference_c + step * (1 << bit)) for bit in range(6)}
+    reference |= {"full": resonance(reference_c + 63 * step), "prop": resonance(reference_c + step / 4)}
+    derived = blocks.band_resonances(resonance(band_c), blocks.state_weights(reference), reference["zero"])
+    assert derived["bit5"] == pytest.approx(resonance(band_c + 32 * step), rel=1e-12)
+    assert derived["prop"] == pytest.approx(resonance(band_c + step / 4), rel=1e-12)
+    assert derived["full"] < derived["bit5"] < derived["zero"]
+
+
+def test_missing_code_zero_fails_in_a_band_swept_at_code_zero_only():
+    printed = {"resonance_1201": 4e9}
+    with pytest.raises(measure.MeasureError, match="band 12, state zero"):
+        blocks.resonances(printed, 12, ["zero"])

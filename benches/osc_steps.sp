@@ -1,0 +1,220 @@
+oscillator transient through a sequence of fine codes
+.include header.spice
+.include sg13g2_stdcell.spice
+.include cells.spice
+
+* coarse: coarse code, 0 to 63
+* tstep: largest time step, a 50th of a cycle
+* tstop: end of the run
+* The run's parameters also hold the 27 pairs of unit line sources Von0 to Von26
+* and Voff0 to Voff26, whose PWL steps through the fine codes of the run.
+.param coarse=32 tstep=5p tstop=50n
+.include run.spice
+
+* split codes into bits
+.param c0v={vdd*(coarse-2*floor(coarse/2))}
+.param c1v={vdd*(floor(coarse/2)-2*floor(coarse/4))}
+.param c2v={vdd*(floor(coarse/4)-2*floor(coarse/8))}
+.param c3v={vdd*(floor(coarse/8)-2*floor(coarse/16))}
+.param c4v={vdd*(floor(coarse/16)-2*floor(coarse/32))}
+.param c5v={vdd*(floor(coarse/32)-2*floor(coarse/64))}
+.csparam tstop={tstop}
+
+* supplies, coil current through Vcoil
+Vvdda vdda 0 {vdda}
+Vvdd vdd 0 {vdd}
+Vcoil vdda ct 0
+
+* bias cell, enabled through 1 kohm as from the logic
+Ven ensource 0 {vdd}
+Ren ensource en 1k
+Xbias vdda 0 en ibdiv ibbuf vb cgm_bias
+XMbuf ibbuf ibbuf 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; the buffer's tail reference
+XCbuf ibbuf 0 cap_cmim w=10u l=10u ; the buffer's tail decoupling
+
+* code bits through 1 kohm
+Vc0 c0drive 0 {c0v}
+Vc1 c1drive 0 {c1v}
+Vc2 c2drive 0 {c2v}
+Vc3 c3drive 0 {c3v}
+Vc4 c4drive 0 {c4v}
+Vc5 c5drive 0 {c5v}
+Rc0 c0drive c0 1k
+Rc1 c1drive c1 1k
+Rc2 c2drive c2 1k
+Rc3 c3drive c3 1k
+Rc4 c4drive c4 1k
+Rc5 c5drive c5 1k
+
+* unit lines through 1 kohm
+Ron0 on0drive on0 1k
+Roff0 off0drive off0 1k
+Ron1 on1drive on1 1k
+Roff1 off1drive off1 1k
+Ron2 on2drive on2 1k
+Roff2 off2drive off2 1k
+Ron3 on3drive on3 1k
+Roff3 off3drive off3 1k
+Ron4 on4drive on4 1k
+Roff4 off4drive off4 1k
+Ron5 on5drive on5 1k
+Roff5 off5drive off5 1k
+Ron6 on6drive on6 1k
+Roff6 off6drive off6 1k
+Ron7 on7drive on7 1k
+Roff7 off7drive off7 1k
+Ron8 on8drive on8 1k
+Roff8 off8drive off8 1k
+Ron9 on9drive on9 1k
+Roff9 off9drive off9 1k
+Ron10 on10drive on10 1k
+Roff10 off10drive off10 1k
+Ron11 on11drive on11 1k
+Roff11 off11drive off11 1k
+Ron12 on12drive on12 1k
+Roff12 off12drive off12 1k
+Ron13 on13drive on13 1k
+Roff13 off13drive off13 1k
+Ron14 on14drive on14 1k
+Roff14 off14drive off14 1k
+Ron15 on15drive on15 1k
+Roff15 off15drive off15 1k
+Ron16 on16drive on16 1k
+Roff16 off16drive off16 1k
+Ron17 on17drive on17 1k
+Roff17 off17drive off17 1k
+Ron18 on18drive on18 1k
+Roff18 off18drive off18 1k
+Ron19 on19drive on19 1k
+Roff19 off19drive off19 1k
+Ron20 on20drive on20 1k
+Roff20 off20drive off20 1k
+Ron21 on21drive on21 1k
+Roff21 off21drive off21 1k
+Ron22 on22drive on22 1k
+Roff22 off22drive off22 1k
+Ron23 on23drive on23 1k
+Roff23 off23drive off23 1k
+Ron24 on24drive on24 1k
+Roff24 off24drive off24 1k
+Ron25 on25drive on25 1k
+Roff25 off25drive off25 1k
+Ron26 on26drive on26 1k
+Roff26 off26drive off26 1k
+
+* tank
+Xcoil ta tb ct 0 coil
+Xwta ta 0 cparasitic c=4f ; tank bus as in spilc_core
+Xwtb tb 0 cparasitic c=4f ; tank bus as in spilc_core
+Xcore ta tb vb vdda 0 osc_core
+Xcoarse ta tb c5 c4 c3 c2 c1 c0 vdd 0 coarse_bank
+Xfine ta tb
++ on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13
++ on14 on15 on16 on17 on18 on19 on20 on21 on22 on23 on24 on25 on26
++ off0 off1 off2 off3 off4 off5 off6 off7 off8 off9 off10 off11 off12 off13
++ off14 off15 off16 off17 off18 off19 off20 off21 off22 off23 off24 off25 off26
++ vdd 0 fine_bank
+
+* divider on the tank
+Xdiv ta tb divp divn ibdiv vdda 0 cml_div2
+
+* buffer input stand-in, 20 fF a side
+XCbufp divp 0 cap_cmim w=3.6u l=3.6u
+XCbufn divn 0 cap_cmim w=3.6u l=3.6u
+
+* kick start, about 40 mV differential
+Ikick ta tb pulse(0 0.5m 20p 10p 10p 100p)
+
+.option method=trap warn=1
+.tran {tstep} {tstop} 0 {tstep}
+
+.control
+run
+let vdiff = v(ta)-v(tb)
+
+* Find each device class's worst voltage between any two terminals over the
+* whole run, bulk at ground; a thin-oxide gate sits at 0 or vdd, and a fine
+* bank resistor spans a plate and a line or ground, which these pairs cover
+let vfine = 0
+foreach u 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
+  let on = v(on{$u})
+  let off = v(off{$u})
+  let at = v(xfine.xu{$u}.nat)
+  let ab = v(xfine.xu{$u}.nab)
+  let bt = v(xfine.xu{$u}.nbt)
+  let bb = v(xfine.xu{$u}.nbb)
+  let vfine = max(vfine, vecmax(abs(at-ab)))
+  let vfine = max(vfine, vecmax(abs(bt-bb)))
+  let vfine = max(vfine, vecmax(abs(at-off)))
+  let vfine = max(vfine, vecmax(abs(ab-off)))
+  let vfine = max(vfine, vecmax(abs(bt-on)))
+  let vfine = max(vfine, vecmax(abs(bb-on)))
+  let vfine = max(vfine, vecmax(abs(at)))
+  let vfine = max(vfine, vecmax(abs(ab)))
+  let vfine = max(vfine, vecmax(abs(bt)))
+  let vfine = max(vfine, vecmax(abs(bb)))
+  let vfine = max(vfine, vecmax(abs(on)))
+  let vfine = max(vfine, vecmax(abs(off)))
+end
+echo vmax_fine_switch_v = $&vfine
+
+let vcoarse = 0
+foreach k 0 1 2 3 4 5
+  let sa = v(xcoarse.sa$k)
+  let sb = v(xcoarse.sb$k)
+  let gate = v(xcoarse.gate$k)
+  let vcoarse = max(vcoarse, vecmax(abs(sa-gate)))
+  let vcoarse = max(vcoarse, vecmax(abs(sb-gate)))
+  let vcoarse = max(vcoarse, vecmax(abs(sa-sb)))
+  let vcoarse = max(vcoarse, vecmax(abs(sa)))
+  let vcoarse = max(vcoarse, vecmax(abs(sb)))
+  let vcoarse = max(vcoarse, vecmax(abs(gate)))
+end
+echo vmax_coarse_switch_v = $&vcoarse
+
+let vclock = 0
+let vclock = max(vclock, vecmax(abs(v(xdiv.med)-v(xdiv.cp))))
+let vclock = max(vclock, vecmax(abs(v(xdiv.mt)-v(xdiv.cp))))
+let vclock = max(vclock, vecmax(abs(v(xdiv.med)-v(xdiv.mt))))
+let vclock = max(vclock, vecmax(abs(v(xdiv.med))))
+let vclock = max(vclock, vecmax(abs(v(xdiv.cp))))
+let vclock = max(vclock, vecmax(abs(v(xdiv.mt))))
+let vclock = max(vclock, vecmax(abs(v(xdiv.meh)-v(xdiv.cn))))
+let vclock = max(vclock, vecmax(abs(v(xdiv.mt)-v(xdiv.cn))))
+let vclock = max(vclock, vecmax(abs(v(xdiv.meh)-v(xdiv.mt))))
+let vclock = max(vclock, vecmax(abs(v(xdiv.meh))))
+let vclock = max(vclock, vecmax(abs(v(xdiv.cn))))
+let vclock = max(vclock, vecmax(abs(v(xdiv.mt))))
+let vclock = max(vclock, vecmax(abs(v(xdiv.sed)-v(xdiv.cn))))
+let vclock = max(vclock, vecmax(abs(v(xdiv.st)-v(xdiv.cn))))
+let vclock = max(vclock, vecmax(abs(v(xdiv.sed)-v(xdiv.st))))
+let vclock = max(vclock, vecmax(abs(v(xdiv.sed))))
+let vclock = max(vclock, vecmax(abs(v(xdiv.cn))))
+let vclock = max(vclock, vecmax(abs(v(xdiv.st))))
+let vclock = max(vclock, vecmax(abs(v(xdiv.seh)-v(xdiv.cp))))
+let vclock = max(vclock, vecmax(abs(v(xdiv.st)-v(xdiv.cp))))
+let vclock = max(vclock, vecmax(abs(v(xdiv.seh)-v(xdiv.st))))
+let vclock = max(vclock, vecmax(abs(v(xdiv.seh))))
+let vclock = max(vclock, vecmax(abs(v(xdiv.cp))))
+let vclock = max(vclock, vecmax(abs(v(xdiv.st))))
+echo vmax_div_clock_v = $&vclock
+
+* measure the pair's collector, base and emitter extremes over the whole run
+let vce = max(v(ta), v(tb)) - v(xcore.tail)
+let vcb = max(v(ta)-v(xcore.basea), v(tb)-v(xcore.baseb))
+let veb = max(v(xcore.tail)-v(xcore.basea), v(xcore.tail)-v(xcore.baseb))
+let vce_max = vecmax(vce)
+let vcb_max = vecmax(vcb)
+let veb_max = vecmax(veb)
+echo vce_max_osc_v = $&vce_max
+echo vcb_max_osc_v = $&vcb_max
+echo veb_max_osc_v = $&veb_max
+
+* measure the pair's forward base-collector voltage
+let vbc = max(v(xcore.basea)-v(ta), v(xcore.baseb)-v(tb))
+let vbc_max = vecmax(vbc)
+echo vbc_forward_max_v = $&vbc_max
+
+wrdata osc.txt vdiff
+.endc
+.end
