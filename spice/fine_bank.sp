@@ -31,7 +31,7 @@
 .param la=1.15 ; 1.14 x 1.15 clears the 1.3 um2 MIM area rule
 .param ca={1.5*wc*la+0.08*(wc+la)}
 .param cwire=0.15 ; via stack from top plate to drain
-.param cmu=2.0 ; bias resistor ends and switch offset, fitted at typ for equal weights
+.param cmu=3.33 ; bias resistor ends and switch offset, fitted at typ for equal weights
 .param cjsw=1.0 ; switch off capacitance per um, gate overlap included
 .param epsr=0.01 ; step lost to switch resistance
 * A floating switch puts half its resistance in series with each side. Size
@@ -71,14 +71,14 @@ XMb nbt on nbb vss sg13_lv_nmos w={wsw*1u} l=0.13u ng=1 as={wsw*0.34p} ad={wsw*0
 * under 1.32 V while it follows the tank by 0.75 or less, and its open switch
 * stays off in large signal. The resistors settle a released plate within a
 * cycle.
-XRat on nat vss rhigh w=0.5u l=16u ; 52 kohm pair, 26 kohm to ground keeps the bank's loss under 5 % of the tank's
-XRab on nab vss rhigh w=0.5u l=16u ; matches XRat
-XRbt off nbt vss rhigh w=0.5u l=16u ; matches XRat
-XRbb off nbb vss rhigh w=0.5u l=16u ; matches XRat
-XDat nat vss vss rhigh w=0.5u l=16u ; matches XRat
-XDab nab vss vss rhigh w=0.5u l=16u ; matches XRat
-XDbt nbt vss vss rhigh w=0.5u l=16u ; matches XRat
-XDbb nbb vss vss rhigh w=0.5u l=16u ; matches XRat
+XRat on nat vss rhigh w=0.5u l=32u ; 100 kohm pair, 50 kohm to ground keeps the loss small and puts the pole well under 4 GHz
+XRab on nab vss rhigh w=0.5u l=32u ; matches XRat
+XRbt off nbt vss rhigh w=0.5u l=32u ; matches XRat
+XRbb off nbb vss rhigh w=0.5u l=32u ; matches XRat
+XDat nat vss vss rhigh w=0.5u l=32u ; matches XRat
+XDab nab vss vss rhigh w=0.5u l=32u ; matches XRat
+XDbt nbt vss vss rhigh w=0.5u l=32u ; matches XRat
+XDbb nbb vss vss rhigh w=0.5u l=32u ; matches XRat
 
 * plate wiring
 XWat nat vss cparasitic c={cwire*1f}
