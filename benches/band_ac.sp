@@ -4,8 +4,9 @@ Tank admittance of one band, every fine state
 .include cells.spice
 
 * coarse, bands: first coarse code and the number of codes swept from it
-* every_state: the one band of the run swept in every fine state, the others at fine 0
-.param coarse=32 bands=1 fine=0 prop=0 every_state=32
+* every_state: the one band of the run swept in every fine state, the others at
+* fine 0; -1 sweeps every band in every state
+.param coarse=32 bands=1 fine=0 prop=0 every_state=-1
 .include run.spice
 
 * split codes into bits
@@ -278,9 +279,9 @@ while band < first_band + bands
   * Sweep 21 points 2 MHz apart around each other state's expected resonance
   * The window allows half again the planned 100 ppm a code.
   setplot const
-  let last_state = 1
-  if band = every_state
-    let last_state = states
+  let last_state = states
+  if every_state >= 0 and band <> every_state
+    let last_state = 1
   end
   let k = 1
   while k < last_state
