@@ -19,6 +19,7 @@ LOGIC = [ROOT / "rtl" / f"{name}.sv"
 TOP_LOGIC = [ROOT / "rtl" / f"{name}.sv"
              for name in ("early_capture", "bb_filter", "lock_detect", "band_search", "spilc_seq",
                           "spilc_regs", "spilc_top")]
+DECODE = ROOT / "rtl" / "fine_decode.sv"
 WRAPPER = ROOT / "rtl" / "spilc_cosim.sv"
 BENCH = CASES / "tb_spilc_logic.sv"
 TOP = "tb_spilc_logic"
@@ -82,15 +83,15 @@ def simulate(vvp_file, case, *plusargs):
 
 def test_logic_compiles_without_warnings(tmp_path):
     result = run([tool("iverilog"), "-g2012", "-Wall", "-s", "spilc_cosim",
-                  "-o", tmp_path / "spilc_cosim.vvp", *LOGIC, WRAPPER],
+                  "-o", tmp_path / "spilc_cosim.vvp", *LOGIC, DECODE, WRAPPER],
                  "iverilog compile of the logic")
     assert not result.stderr.strip(), f"iverilog warnings:\n{result.stderr}"
 
 
 @pytest.mark.parametrize("top", ["early_capture", "bb_filter", "lock_detect", "band_search", "spilc_seq",
-                                 "spilc_regs", "spilc_logic", "spilc_cosim", "spilc_top"])
+                                 "spilc_regs", "spilc_logic", "fine_decode", "spilc_cosim", "spilc_top"])
 def test_logic_synthesises_in_yosys(tmp_path, top):
-    sources = " ".join(str(path) for path in sorted(set(LOGIC + TOP_LOGIC + [WRAPPER])))
+    sources = " ".join(str(path) for path in sorted(set(LOGIC + TOP_LOGIC + [DECODE, WRAPPER])))
     script = f"read_slang {sources} --top {top}; synth -top {top}; check -assert; stat"
     result = run([tool("yosys"), "-q", "-l", tmp_path / "yosys.log", "-p", script],
                  f"yosys synthesis of {top}")
@@ -215,7 +216,7 @@ def test_wrapper_passes_presets_and_orders_fields(tmp_path):
     output = tmp_path / "cosim.vvp"
     run([tool("iverilog"), "-g2012", "-Wall", "-s", "spilc_cosim", "-s", "tb_spilc_cosim",
          "-P", "spilc_cosim.PRESET_COARSE=21", "-P", "spilc_cosim.PRESET_INTEGRAL=8320",
-         "-o", output, *LOGIC, WRAPPER, CASES / "tb_spilc_cosim.sv"],
+         "-o", output, *LOGIC, DECODE, WRAPPER, CASES / "tb_spilc_cosim.sv"],
         "iverilog compile of the wrapper testbench")
     result = run([tool("vvp"), "-n", output, "+coarse=21", "+integral=8320"],
                  "vvp run of the wrapper testbench")
@@ -314,3 +315,17 @@ def test_logic_bench_prints_its_figure(tmp_path):
     result = run([sys.executable, ROOT / "scripts" / "logic.py", "--folder", tmp_path], "logic bench")
     print(result.stdout)
     assert re.search(r"^unknown_outputs = 0$", result.stdout, re.MULTILINE), result.stdout
+
+
+# Fine bank gating
+
+def test_fine_decode_gates_every_unit(tmp_path):
+    output = tmp_path / "decode.vvp"
+    result = run([tool("iverilog"), "-g2012", "-Wall", "-s", "tb_fine_decode", "-o", output,
+                  DECODE, CASES / "tb_fine_decode.sv"],
+                 "iverilog compile of the gating testbench")
+    assert not result.stderr.strip(), f"iverilog warnings:\n{result.stderr}"
+    result = run([tool("vvp"), "-n", output], "vvp run of the gating testbench")
+    print(result.stdout)
+    assert "FAIL" not in result.stdout, result.stdout
+    assert "PASS decode" in result.stdout, result.stdout

@@ -11,12 +11,16 @@ module tb_spilc_cosim;
     logic        early = 1'b1;
     logic [3:0]  div_state = 4'b0011;
     logic [28:0] pins;
+    logic [26:0] on_units;
+    logic [26:0] off_units;
     int          errors = 0;
     int          expected_coarse;
     int          expected_integral;
     int          first_fine;
 
     assign pins = spilc_cosim.pins_out;
+    assign on_units = spilc_cosim.on_out;
+    assign off_units = spilc_cosim.off_out;
 
     // Run the 125 MHz reference
     always #4000 ref_clk = ~ref_clk;
@@ -43,6 +47,8 @@ module tb_spilc_cosim;
         check(int'(pins[22:17]) == expected_integral / 256, "fine field is not the preset");
         check(int'(pins[13:0]) == expected_integral, "integral field is not the preset");
         check(pins[16:14] == 3'b000, "prop, locked or track set after reset");
+        check(on_units[6:0] == {pins[16], pins[22:17]}, "base group's units are not the fine and prop fields");
+        check(off_units == ~on_units, "off units are not the complement of the on units");
         first_fine = int'(pins[22:17]);
 
         // Hold early for 16 cycles
