@@ -5,6 +5,7 @@ import math
 import numpy as np
 
 import measure
+import model
 from spicerun import figure, say, simulate, simulate_many
 
 BANDS = range(64)
@@ -292,4 +293,10 @@ def blocks(setup):
     figure("prop_step_max_ppm", max(props))
     figure("superposition_error_ppm", max(abs(band_figures(references[band])["superposition_ppm"])
                                           for band in references))
+
+    # Run the phase-domain model on the calibrated band table
+    weights = [[state_weights(f_ac[band])[f"bit{bit}"] * weight_calibration[bit][band] for bit in FINE_BITS]
+               for band in BANDS]
+    prop_weights = [state_weights(f_ac[band])["prop"] for band in BANDS]
+    model.figures(setup, model.loop.Bands(f_top, weights, prop_weights))
     return {"f_ac": f_ac, "calibration": calibration, "per_band": per_band}
