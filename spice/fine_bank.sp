@@ -21,9 +21,12 @@
 
 * One unit swaps a pair of Ca across the tank for a pair of Cb. Each pair
 * hangs from the tank sides and is closed by one floating switch between its
-* plates, so the other pair floats on its parasitics and its share of the step
-* enters only squared.
-.subckt fine_unit ta tb on off vss dc=0.45f
+* plates, so the other pair floats on its plate load.
+* Load every plate with a cmim to ground, cx, so that the floating pair's
+* share moves with cmim like the rest of the unit. The load is largest on the
+* small units, whose share hangs most on the plate, and the units' cx are set
+* so that every unit's weight moves alike from slow to fast.
+.subckt fine_unit ta tb on off vss dc=0.45f cx=18
 * sizes in fF, um and ohm
 .param cd={dc*1e15}
 .param om=2.51327e-5 ; 4 GHz in rad per ohm fF
@@ -31,35 +34,50 @@
 .param la=1.15 ; 1.14 x 1.15 clears the 1.3 um2 MIM area rule
 .param ca={1.5*wc*la+0.08*(wc+la)}
 .param cwire=0.15 ; via stack from top plate to drain
-.param cmu=3.33 ; bias resistor ends and switch offset, fitted at typ for equal weights
+.param cmu=7.2 ; bias resistor ends and switch offset, fitted at typ
 .param cjsw=1.0 ; switch off capacitance per um, gate overlap included
-.param epsr=0.01 ; step lost to switch resistance
+.param epsr=0.003 ; step lost to switch resistance, small because that resistance moves with temperature
+* Solve Cb in closed form. The live state adds Cb and the floating Ca, the
+* dead state Ca and the floating Cb, so cb^2/(cb+cp) = K, where K is the step
+* plus the closed Ca less the floating Ca. The switch resistance adds to K and
+* is folded in by two passes.
 * A floating switch puts half its resistance in series with each side. Size
 * it so that every unit loses the same share to that resistance, first for
-* Cb = Ca + step, then again for the Cb that this width needs.
-.param cb0={ca+cd}
+* the Cb of a switch of 0.4 um, then again for the Cb that this width needs.
+.param p00={cmu+0.4*cjsw+cwire+cx}
+.param k00={cd+ca*ca/(ca+p00)}
+.param cb0={(k00+sqrt(k00*k00+4*k00*p00))/2}
 .param w0={max(0.15,floor((0.0147+731/(2*sqrt(epsr*cd/(om*om*(cb0*cb0*cb0-ca*ca*ca)))+37))/0.005+0.5)*0.005)}
 .param r0={(731/(w0-0.0147)-37)/2} ; typ fit of on resistance over 0.4 to 3 um, half a side
-.param p0={cmu+cjsw*w0+cwire}
+.param p0={cmu+cjsw*w0+cwire+cx}
 .param a0={ca/(1+om*om*r0*r0*ca*ca)-ca*p0/(ca+p0)}
-.param b1={cb0+cd+a0-cb0/(1+om*om*r0*r0*cb0*cb0)+cb0*p0/(cb0+p0)}
-.param b2={b1+cd+a0-b1/(1+om*om*r0*r0*b1*b1)+b1*p0/(b1+p0)}
+.param k1={cd+a0+cb0-cb0/(1+om*om*r0*r0*cb0*cb0)}
+.param b1={(k1+sqrt(k1*k1+4*k1*p0))/2}
+.param k2={cd+a0+b1-b1/(1+om*om*r0*r0*b1*b1)}
+.param b2={(k2+sqrt(k2*k2+4*k2*p0))/2}
 .param wsw={max(0.15,floor((0.0147+731/(2*sqrt(epsr*cd/(om*om*(b2*b2*b2-ca*ca*ca)))+37))/0.005+0.5)*0.005)}
 .param ron={(731/(wsw-0.0147)-37)/2}
-.param cp={cmu+cjsw*wsw+cwire} ; floating plate to ground
+.param cp={cmu+cjsw*wsw+cwire+cx} ; floating plate to ground
 * find Cb whose live and dead states differ by the step
 .param ca1={ca/(1+om*om*ron*ron*ca*ca)-ca*cp/(ca+cp)}
-.param cb1={cb0+cd+ca1-cb0/(1+om*om*ron*ron*cb0*cb0)+cb0*cp/(cb0+cp)}
-.param cb2={cb1+cd+ca1-cb1/(1+om*om*ron*ron*cb1*cb1)+cb1*cp/(cb1+cp)}
-.param cb3={cb2+cd+ca1-cb2/(1+om*om*ron*ron*cb2*cb2)+cb2*cp/(cb2+cp)}
-.param cb={cb3+cd+ca1-cb3/(1+om*om*ron*ron*cb3*cb3)+cb3*cp/(cb3+cp)}
+.param k3={cd+ca1+b2-b2/(1+om*om*ron*ron*b2*b2)}
+.param cb1={(k3+sqrt(k3*k3+4*k3*cp))/2}
+.param k4={cd+ca1+cb1-cb1/(1+om*om*ron*ron*cb1*cb1)}
+.param cb={(k4+sqrt(k4*k4+4*k4*cp))/2}
 .param lb={(cb-0.08*wc)/(1.5*wc+0.08)}
+.param ax={(sqrt(0.0256+6*cx)-0.16)/3} ; square plate load of cx
 
 * capacitor pairs, bottom plate on the tank
 XCat nat ta cap_cmim w={wc*1u} l={la*1u} ; Ca, smallest legal cmim (1.14 x 1.15 um)
 XCab nab tb cap_cmim w={wc*1u} l={la*1u} ; matches XCat
-XCbt nbt ta cap_cmim w={wc*1u} l={lb*1u} ; Cb = Ca + step, solved above
+XCbt nbt ta cap_cmim w={wc*1u} l={lb*1u} ; Cb, solved above
 XCbb nbb tb cap_cmim w={wc*1u} l={lb*1u} ; matches XCbt
+
+* plate loads
+XCxat nat vss cap_cmim w={ax*1u} l={ax*1u} ; cx, the unit's share tracks cmim at every corner
+XCxab nab vss cap_cmim w={ax*1u} l={ax*1u} ; matches XCxat
+XCxbt nbt vss cap_cmim w={ax*1u} l={ax*1u} ; matches XCxat
+XCxbb nbb vss cap_cmim w={ax*1u} l={ax*1u} ; matches XCxat
 
 * floating switches
 XMa nat off nab vss sg13_lv_nmos w={wsw*1u} l=0.13u ng=1 as={wsw*0.34p} ad={wsw*0.34p} ps={2*(wsw+0.34)*1u} pd={2*(wsw+0.34)*1u} ; closes Ca while the unit is dead, width from epsr
@@ -67,18 +85,17 @@ XMb nbt on nbb vss sg13_lv_nmos w={wsw*1u} l=0.13u ng=1 as={wsw*0.34p} ad={wsw*0
 
 * Bias every plate from its pair's release line, the line that is high while
 * the pair floats. A closed pair sits at ground under a full gate drive, and a
-* floating pair sits at vdd/2, so its troughs stay above ground and its peaks
-* under 1.32 V while it follows the tank by 0.75 or less, and its open switch
-* stays off in large signal. The resistors settle a released plate within a
-* cycle.
-XRat on nat vss rhigh w=0.5u l=32u ; 100 kohm pair, 50 kohm to ground keeps the loss small and puts the pole well under 4 GHz
-XRab on nab vss rhigh w=0.5u l=32u ; matches XRat
-XRbt off nbt vss rhigh w=0.5u l=32u ; matches XRat
-XRbb off nbb vss rhigh w=0.5u l=32u ; matches XRat
-XDat nat vss vss rhigh w=0.5u l=32u ; matches XRat
-XDab nab vss vss rhigh w=0.5u l=32u ; matches XRat
-XDbt nbt vss vss rhigh w=0.5u l=32u ; matches XRat
-XDbb nbb vss vss rhigh w=0.5u l=32u ; matches XRat
+* floating pair sits at vdd/2 and follows the tank by a tenth or less, so its
+* open switch stays off in large signal. The resistors settle a released plate
+* with a time constant of about 2.5 ns.
+XRat on nat vss rhigh w=0.5u l=64u ; 190 kohm pair, 95 kohm to ground keeps the conductance under a fortieth of the plate load's at 4 GHz
+XRab on nab vss rhigh w=0.5u l=64u ; matches XRat
+XRbt off nbt vss rhigh w=0.5u l=64u ; matches XRat
+XRbb off nbb vss rhigh w=0.5u l=64u ; matches XRat
+XDat nat vss vss rhigh w=0.5u l=64u ; matches XRat
+XDab nab vss vss rhigh w=0.5u l=64u ; matches XRat
+XDbt nbt vss vss rhigh w=0.5u l=64u ; matches XRat
+XDbb nbb vss vss rhigh w=0.5u l=64u ; matches XRat
 
 * plate wiring
 XWat nat vss cparasitic c={cwire*1f}
@@ -88,39 +105,39 @@ XWbb nbb vss cparasitic c={cwire*1f}
 .ends fine_unit
 
 * base group
-XU0 ta tb on0 off0 vss fine_unit dc={1*step0} ; binary weight of the base step
-XU1 ta tb on1 off1 vss fine_unit dc={2*step0} ; binary weight of the base step
-XU2 ta tb on2 off2 vss fine_unit dc={4*step0} ; binary weight of the base step
-XU3 ta tb on3 off3 vss fine_unit dc={8*step0} ; binary weight of the base step
-XU4 ta tb on4 off4 vss fine_unit dc={16*step0} ; binary weight of the base step
-XU5 ta tb on5 off5 vss fine_unit dc={32*step0} ; binary weight of the base step
-XU6 ta tb on6 off6 vss fine_unit dc={step0/4+step3/8} ; quarter code, with half of coarse bit 3's quarter code, too small to draw there
+XU0 ta tb on0 off0 vss fine_unit dc={(1*step0)*0.97635} cx=17.68 ; binary weight of the base step, trimmed at typ
+XU1 ta tb on1 off1 vss fine_unit dc={(2*step0)*0.97367} cx=17.00 ; binary weight of the base step, trimmed at typ
+XU2 ta tb on2 off2 vss fine_unit dc={(4*step0)*0.97157} cx=16.08 ; binary weight of the base step, trimmed at typ
+XU3 ta tb on3 off3 vss fine_unit dc={(8*step0)*0.97067} cx=14.89 ; binary weight of the base step, trimmed at typ
+XU4 ta tb on4 off4 vss fine_unit dc={(16*step0)*0.97149} cx=13.53 ; binary weight of the base step, trimmed at typ
+XU5 ta tb on5 off5 vss fine_unit dc={(32*step0)*0.97422} cx=11.93 ; binary weight of the base step, trimmed at typ
+XU6 ta tb on6 off6 vss fine_unit dc={(step0/4+step3/8)*0.98123} cx=18.43 ; quarter code, with half of coarse bit 3's quarter code, too small to draw there, trimmed at typ
 
 * coarse bit 3 group
-XU7 ta tb on7 off7 vss fine_unit dc={1*step3} ; binary weight of the coarse bit 3 step
-XU8 ta tb on8 off8 vss fine_unit dc={2*step3} ; binary weight of the coarse bit 3 step
-XU9 ta tb on9 off9 vss fine_unit dc={4*step3} ; binary weight of the coarse bit 3 step
-XU10 ta tb on10 off10 vss fine_unit dc={8*step3} ; binary weight of the coarse bit 3 step
-XU11 ta tb on11 off11 vss fine_unit dc={16*step3} ; binary weight of the coarse bit 3 step
-XU12 ta tb on12 off12 vss fine_unit dc={32*step3} ; binary weight of the coarse bit 3 step
+XU7 ta tb on7 off7 vss fine_unit dc={(1*step3)*0.98375} cx=18.71 ; binary weight of the coarse bit 3 step, trimmed at typ
+XU8 ta tb on8 off8 vss fine_unit dc={(2*step3)*0.98287} cx=18.62 ; binary weight of the coarse bit 3 step, trimmed at typ
+XU9 ta tb on9 off9 vss fine_unit dc={(4*step3)*0.98147} cx=18.47 ; binary weight of the coarse bit 3 step, trimmed at typ
+XU10 ta tb on10 off10 vss fine_unit dc={(8*step3)*0.97944} cx=18.18 ; binary weight of the coarse bit 3 step, trimmed at typ
+XU11 ta tb on11 off11 vss fine_unit dc={(16*step3)*0.97678} cx=17.75 ; binary weight of the coarse bit 3 step, trimmed at typ
+XU12 ta tb on12 off12 vss fine_unit dc={(32*step3)*0.97398} cx=17.12 ; binary weight of the coarse bit 3 step, trimmed at typ
 
 * coarse bit 4 group
-XU13 ta tb on13 off13 vss fine_unit dc={1*step4} ; binary weight of the coarse bit 4 step
-XU14 ta tb on14 off14 vss fine_unit dc={2*step4} ; binary weight of the coarse bit 4 step
-XU15 ta tb on15 off15 vss fine_unit dc={4*step4} ; binary weight of the coarse bit 4 step
-XU16 ta tb on16 off16 vss fine_unit dc={8*step4} ; binary weight of the coarse bit 4 step
-XU17 ta tb on17 off17 vss fine_unit dc={16*step4} ; binary weight of the coarse bit 4 step
-XU18 ta tb on18 off18 vss fine_unit dc={32*step4} ; binary weight of the coarse bit 4 step
-XU19 ta tb on19 off19 vss fine_unit dc={step4/4} ; quarter code
+XU13 ta tb on13 off13 vss fine_unit dc={(1*step4)*0.98291} cx=18.62 ; binary weight of the coarse bit 4 step, trimmed at typ
+XU14 ta tb on14 off14 vss fine_unit dc={(2*step4)*0.98147} cx=18.47 ; binary weight of the coarse bit 4 step, trimmed at typ
+XU15 ta tb on15 off15 vss fine_unit dc={(4*step4)*0.97936} cx=18.18 ; binary weight of the coarse bit 4 step, trimmed at typ
+XU16 ta tb on16 off16 vss fine_unit dc={(8*step4)*0.97678} cx=17.75 ; binary weight of the coarse bit 4 step, trimmed at typ
+XU17 ta tb on17 off17 vss fine_unit dc={(16*step4)*0.97398} cx=17.12 ; binary weight of the coarse bit 4 step, trimmed at typ
+XU18 ta tb on18 off18 vss fine_unit dc={(32*step4)*0.97177} cx=16.21 ; binary weight of the coarse bit 4 step, trimmed at typ
+XU19 ta tb on19 off19 vss fine_unit dc={(step4/4)*0.98412} cx=18.72 ; quarter code, trimmed at typ
 
 * coarse bit 5 group
-XU20 ta tb on20 off20 vss fine_unit dc={1*step5} ; binary weight of the coarse bit 5 step
-XU21 ta tb on21 off21 vss fine_unit dc={2*step5} ; binary weight of the coarse bit 5 step
-XU22 ta tb on22 off22 vss fine_unit dc={4*step5} ; binary weight of the coarse bit 5 step
-XU23 ta tb on23 off23 vss fine_unit dc={8*step5} ; binary weight of the coarse bit 5 step
-XU24 ta tb on24 off24 vss fine_unit dc={16*step5} ; binary weight of the coarse bit 5 step
-XU25 ta tb on25 off25 vss fine_unit dc={32*step5} ; binary weight of the coarse bit 5 step
-XU26 ta tb on26 off26 vss fine_unit dc={step5/4} ; quarter code
+XU20 ta tb on20 off20 vss fine_unit dc={(1*step5)*0.98147} cx=18.47 ; binary weight of the coarse bit 5 step, trimmed at typ
+XU21 ta tb on21 off21 vss fine_unit dc={(2*step5)*0.97939} cx=18.18 ; binary weight of the coarse bit 5 step, trimmed at typ
+XU22 ta tb on22 off22 vss fine_unit dc={(4*step5)*0.97679} cx=17.75 ; binary weight of the coarse bit 5 step, trimmed at typ
+XU23 ta tb on23 off23 vss fine_unit dc={(8*step5)*0.97400} cx=17.12 ; binary weight of the coarse bit 5 step, trimmed at typ
+XU24 ta tb on24 off24 vss fine_unit dc={(16*step5)*0.97177} cx=16.21 ; binary weight of the coarse bit 5 step, trimmed at typ
+XU25 ta tb on25 off25 vss fine_unit dc={(32*step5)*0.97069} cx=15.08 ; binary weight of the coarse bit 5 step, trimmed at typ
+XU26 ta tb on26 off26 vss fine_unit dc={(step5/4)*0.98376} cx=18.71 ; quarter code, trimmed at typ
 
 * code lines from the logic
 XWon0 on0 vss cparasitic c=2f
