@@ -8,7 +8,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test lock signoff blocks loop detector settle ci clean
+.PHONY: all test lock signoff blocks loop detector logic settle ci clean
 
 all: test signoff
 
@@ -25,7 +25,7 @@ signoff:
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 # Run one bench at one corner while designing
-blocks loop detector:
+blocks loop detector logic:
 	$(SIGNOFF) sim signoff/spilc.toml $@ --corner $(CORNER)
 
 # Settle the whole transistor loop from preset codes
