@@ -35,7 +35,7 @@ First review of the plan
      - Identical input buffers on ref and div, and a replica of the aperture delay on
        div.
      - ``static_phase_error`` row at every corner.
-     - open: ``loop`` prints the row, which misses it at typical and fast (14.5 and 16.1 ps)
+     - open: met at typical (6.5 ps) and missed at fast (10.1 ps) in the loop bench's development runs
    * - 3
      - With a proportional step of one code and 0.84 ps of detector noise the
        linearised bandwidth is 15 MHz, over 12.5 MHz.
@@ -43,7 +43,7 @@ First review of the plan
      - A quarter-code proportional unit in the tracking groups and a first-order
        sigma-delta on the integral's fraction.
      - ``bandwidth`` row (model), ``deterministic_jitter`` row (transistors).
-     - open: the model is not built yet
+     - covered: ``blocks`` prints the model's bandwidth (8.7 MHz at typical)
    * - 4
      - With one cycle of latency the decisions in lock come in runs of two to four, so
        a detector that waits for alternation never declares lock.
@@ -67,7 +67,7 @@ First review of the plan
      - Search coarse at fine 12, clamp the integral, fail when the count after the fine
        search is more than two counts off.
      - Logic bench case sweeping the target over 16 places in a band.
-     - open: the searches are not built yet
+     - covered by the logic bench at the typical, slow and fast gains
    * - 7
      - A stopped divider samples as exactly on frequency, because div8 passes exactly 8
        states a reference cycle.
@@ -75,7 +75,7 @@ First review of the plan
      - Sample div8 on both reference edges. A watchdog repeats the search once, then
        sets fail.
      - Logic bench cases with a dead divider and a dead oscillator.
-     - open: the searches are not built yet
+     - covered by the logic bench
    * - 8
      - One planted step in ten transistor cycles cannot give the sign and agreement
        figures together with the jitter and static error.
@@ -91,7 +91,7 @@ First review of the plan
      - Keep the coarse code and repeat only the fine search; step coarse by one only
        when that search ends on a rail.
      - Logic bench case of a loss of lock at a band edge.
-     - open: the sequencer is not built yet
+     - covered by the logic bench (greatest excursion 0.26 %)
    * - 10
      - Trap at 50 steps a cycle runs the oscillator 0.13 % slow, so codes fitted there
        start the transistor run 12 codes off lock.
@@ -99,14 +99,14 @@ First review of the plan
      - Fit the start codes and the behavioural oscillator with transients at the
        transistor run's own step, and correct range figures for trap's error.
      - ``loop`` bench prints fitted against transistor frequency; range rows.
-     - open: ``loop`` prints ``fit_error_ppm``, which reads 83 to 133 ppm, so the fit is not yet close enough
+     - open: the fit now comes from the whole deck's warm-up, and ``fit_error_ppm`` reads -61 ppm (typical) and -107 ppm (fast)
    * - 11
      - Oscillator transients, ISF kicks and noise take about 28 CPU-min a corner.
      - risk
      - Band frequencies from the tank admittance, calibrated by transients at three
        bands. Parallel workers.
      - Each bench's CPU time in ``runs/``.
-     - open: CPU times in ``runs/`` are two to three times the budgets
+     - open: ``blocks`` fits its budget, the loop and detector benches do not (``runs/``)
 
 Second review of the plan
 -------------------------
@@ -156,7 +156,7 @@ Second review of the plan
        gains after the step), as a share of the correction made, from identical logic
        states.
      - ``model_agreement`` row.
-     - open: the model is not built yet; the rule is kept for it
+     - open: the model's step response exists, the comparison with the transistor step runs is not built
    * - R5
      - Leaving out the small quarter units of the coarse groups makes the
        proportional step fall by 31 % from coarse code 0 to 63.
@@ -165,6 +165,86 @@ Second review of the plan
        half of bit 3's share is folded into the base unit.
      - Project rows ``prop_step_low`` and ``prop_step_high`` over every band.
      - fixed in ``fine_bank``, rows met at typical, slow and fast
+
+Review of the first loop
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 22 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 12
+     - The fine bank costs 90 % of every transient, the loop takes 86 CPU-min a
+       corner, and the loop at slow did not finish in 90 minutes.
+     - blocks the design
+     - Unit gating in the logic, one floating switch per capacitor pair, three
+       ten-cycle transistor runs side by side, sign-off configurations side by side.
+     - Deck CPU-s a nanosecond, each bench's CPU time and CI's wall time in ``runs/``.
+     - open: the bank fell from 14 to 5 CPU-s a nanosecond, the deck still costs 11.5
+       to 12.2 against 8
+   * - 13
+     - The transistor run does not start at its own balance, because the fit misses the
+       whole deck's frequency and the behavioural divider drives the detector with an
+       ideal edge.
+     - misses a row
+     - Fit offset from the whole deck's warm-up, and the behavioural divider drives the
+       detector through div8's own output stage.
+     - ``fit_error_ppm`` at every corner, ``static_phase_error``.
+     - open: built, ``fit_error_ppm`` reads -61 to -107 ppm
+   * - 14
+     - The correction row passes with a detector stuck at early.
+     - misses a row
+     - Steps of +15 and -15 ps as separate runs; a decision must change sign within two
+       cycles of the step and the code follow a cycle later; quiet figures refused
+       without a sign change.
+     - ``transistor_correction`` at every corner; ``tests/test_measure.py`` with a run
+       whose decisions never change sign.
+     - covered
+   * - 15
+     - Released fine-bank nodes and the oscillator pair exceed their voltage limits at
+       fast, and only the coarse bank's nodes are checked.
+     - blocks the design
+     - Check every device on the tank at coarse 0, 32 and 63, fine 0 and 63, every
+       corner; bias the oscillator bench from the bias cell.
+     - ``blocks`` prints the worst voltage of each device class.
+     - open: thin-oxide devices hold (1.27 V at most), the pair's Vce reaches 1.98 V at
+       fast, band 0, for want of amplitude control
+   * - 16
+     - An oscillator that stops with div8 in count 3, 4 or 5 keeps ``locked`` for up to
+       28 us.
+     - risk
+     - Sample div8 on both edges of ref; lost when either half cycle's count is not
+       4 ± 1.
+     - Logic bench cases of a divider and an oscillator that stop while locked.
+     - covered: lock drops 1.4 to 1.6 cycles after the stop (logic bench)
+   * - 17
+     - The detector's offset moves with the pin edge rate and reaches 7.7 ps at slow.
+     - misses a row
+     - The detector bench drives div through div8's own output stage, and the detector
+       is trimmed for that edge.
+     - ``detector_offset`` at every corner.
+     - covered at typical, slow and fast (within 4.5 ps); open over temperature at
+       the typical process and for reference edges away from 30 ps
+   * - 18
+     - div8's state is sampled with no synchroniser, and in lock every ref edge falls on
+       a div8 transition.
+     - risk
+     - Two-flop synchronisers on both edges, the second flop on the opposite edge.
+     - Logic bench case with the state changing at the sampling edge;
+       ``tests/test_rtl.py``.
+     - covered in the logic; the flow's SDC is not built yet
+   * - 19
+     - The fine gain rows come from .ac, which reads the major carry up to 3.8 % high.
+     - misses a row
+     - Calibrate each bit's weight by oscillator transients at three bands a corner.
+     - ``fine_gain_low`` and ``fine_gain_high`` with the transient points printed.
+     - built; ``fine_gain_high`` misses at fast (125.1 ppm)
 
 Changes since the review
 ------------------------
@@ -175,3 +255,9 @@ error than the quarter-code prop can turn round and stayed in a wide limit cycle
 gears now add the sigma-delta carry, so the integral carries no truncation bias into
 track. These changes have not had a review of their own yet, and the lock time budget
 of the plan does not include the pull-in gear's cycles.
+
+The fine bank's gating has moved into the synthesised logic (``fine_decode``), so the
+bank's ports are now one on and one off line a unit. The synchronisers' second flops
+take the opposite edge of ref, and a fine search that ends within the acquire gear's
+kick of a rail counts as ended on the rail. These changes have not had a review of
+their own yet.

@@ -56,6 +56,52 @@ Fine bank sized for the planned tank
    fixed capacitor was enlarged by the 106 fF that the bank presents less than planned.
    The steps then read 96.5 to 104.6 ppm at typical, slow and fast.
 
+Gated bank over its simulation budget
+   The first bank held 27 units of four switches, four clamps and a gate each, about 500
+   transistors, and cost 90 % of every transient (13.6 against 1.5 CPU-s a nanosecond
+   for the oscillator bench at typical). The gating of each unit by its fine and coarse
+   bits moved into the synthesised logic (``fine_decode``), and each capacitor pair is
+   now closed by one floating switch between its plates. The bank itself fell from
+   about 14 to about 5 CPU-s a nanosecond.
+
+Floating plates rectified the tank swing
+   Plates held only by a gated pull-down rectified to about -0.3 V at 2.7 V pp, and the
+   open switch conducted at the troughs, so bit 0's large-signal step fell to 0.31 of
+   its .ac step (band 0, typical). Each plate is now biased by a pair of rhigh
+   resistors from its pair's release line, so a released pair rests at vdd/2 and its
+   open switch stays off.
+
+Clamps set the fine weights
+   Clamps from a 0.45 V rail, and clamps from the release line with their gates on a
+   vdd/2 rail, made the .ac weights follow the clamps' subthreshold conductance (bit 0
+   read 0.09 of its weight at slow) and pumped the plates with nothing to sink the
+   charge. Both were dropped for the resistor bias.
+
+Bias resistors placed a pole in the band
+   At 52 kohm the first resistor bias and the plate put a pole near 4 GHz, and the major
+   carry moved from 1.03 to 0.90 between 3.6 and 4.4 GHz. At 190 kohm on the later
+   25 fF plate a closed switch settled in 2.4 ns and the bits read 3 to 10 % low in the
+   large-signal calibration. The final bank loads each plate with cmim, so 52 kohm
+   settles it in 0.6 ns with no pole near the band.
+
+Plate parasitics did not track cmim
+   With about 3.3 fF of resistor and junction capacitance on a 2.2 fF Ca, a unit's
+   share moves with cp/Ca, so the small units lost share at slow and gained at fast.
+   The large-signal fine gain read 63.4 ppm at slow and 143.0 ppm at fast. Each plate
+   now has a cmim to ground of 12 to 19 fF, the switches lose 0.3 % instead of 1 % to
+   their resistance, and Cb is solved in closed form, because the fixed-point solve no
+   longer converged with the larger plate load. The coarse bank's fixed capacitors give
+   back the 28.5 fF that the loads added.
+
+Fine gain high at fast, band 0 (open)
+   At fast, band 0 (3.42 V pp) the oscillator transients read bits 0 to 5 at 0.96 to
+   0.99 of their .ac weights, so the major carry reads 125.1 ppm against 110, while .ac
+   gives 92.3 to 101.9 ppm. Three blocks runs are recorded: 143.7 ppm with 190 kohm
+   resistors, 125.1 ppm with 52 kohm (the design kept), and 112.1 ppm with the
+   calibration window 30 ns after start-up, which broke other rows and was not kept.
+   The amplitude in band 0 needs control, which would also bring the oscillator pair
+   under its Vce limit.
+
 CML divider, buffer and bias
 ----------------------------
 
@@ -126,6 +172,20 @@ Detector offset moves with the pin edge rate
    the loop bench's static phase error, which is taken with the real divider's edge,
    is the figure to watch.
 
+Detector tuned to div8's slow edge
+   With div8's real output stage driving the bench (a 174 to 335 ps edge) the detector
+   read +2.0, +2.5 and +5.0 ps at typical, slow and fast, and 30 samples at fast reached
+   8.3 ps. The replica stage, its dummy load, the ref side's second stage and the
+   sampler tail were resized, and the three corners now hold within 4.5 ps. The offset
+   still moves by -8.8 and +11.7 ps at -40 and 125 °C at the typical process, and holds
+   only for reference edges near 30 ps, because the low-threshold first stage catches
+   div8's slow edge early.
+
+Bisection from a settled state
+   A bisection trial that started from a settled low state read 1.4 to 2.2 ps away from
+   the periodic value. Each trial now starts with both pins high and falling 4 ns
+   before the trial edge, as in lock.
+
 Closed loop
 -----------
 
@@ -158,10 +218,58 @@ Transistor oscillator faster than its fit
    walked from -6 to -11 ps, and the static phase error and, at fast, the deterministic
    jitter missed their rows. The fit's deck loads the tank with a stand-in for the
    buffer and an ideal base bias, where the whole deck has the real buffer, the bias
-   cell and the logic-driven banks. Not fixed yet.
+   cell and the logic-driven banks. The offset is now taken from the whole deck's own
+   warm-up, which turned the error around (see below).
 
 Loop bench over its time limit
    The twenty-cycle transistor run costs about 17 to 20 CPU-s a nanosecond, 64 minutes
    a corner, so the loop bench at slow did not finish within 90 minutes in the CI run.
-   The limit was raised to 115 minutes. The cost is mostly the fine bank's switches and
-   gating, and it is not reduced yet.
+   The limit was raised to 115 minutes. The fine bank's gating has since moved into the
+   logic and the twenty cycles became three ten-cycle runs side by side, but the deck
+   still costs 11.5 to 12.2 CPU-s a nanosecond against 8, because the 216 rhigh bias
+   resistors of the bank cost about as much as transistors.
+
+Icarus hung on a wide co-simulation port
+   The wrapper's 83-bit output vector hung the loop deck at time 0. Ports of 32 bits
+   work and 33 bits hang, so the wrapper now gives three output vectors of at most 32
+   bits, which map in declaration order.
+
+Warm-up still settling at its end
+   The whole deck's oscillator moved 190 ppm between the halves of its 8 to 16 ns
+   warm-up while its amplitude grew, so a window mean read fast. An exponential fitted
+   to each cycle's frequency gives the final value. The .ac fit sits 14 (typical) to 27
+   (fast) codes above the whole deck, so a second warm-up runs at the corrected code.
+
+Oscillator below its warm-up fit in the loop (open)
+   In the quiet transistor run the oscillator runs 61 ppm (typical) and 107 ppm (fast)
+   below the extrapolated warm-up, so the phase drifts late by 0.5 to 1 ps a cycle and
+   the static phase error reads 10.14 ps at fast. Slow settling of the amplitude or the
+   bias, or the bank units' state after switching, are the likely causes. Not fixed yet.
+
+Decision sign judged against zero
+   At the loop's balance the phase error is not zero, because the detector with div8's
+   edge has its own offset, so judging each decision against zero counted correct
+   alternating decisions as wrong. Decisions are now judged against the settled
+   balance of the behavioural run (same detector, same div edge) with a 2 ps dead band.
+
+Loss of lock three cycles after a stop
+   With the two-flop synchronisers a stopped divider or oscillator dropped lock 1.9 to
+   2.7 reference cycles after it stopped. Each synchroniser's second flop now takes the
+   opposite edge, which leaves half a cycle to resolve, and both halves of the cycle
+   are judged, the second on the falling edge with its flag clearing locked at once.
+   The logic bench now reads 1.4 to 1.6 cycles, read after both edges of ref.
+
+Acquisition near a rail after a loss
+   A fine search after a loss ended at fine 3, so the acquire gear's kick of 8 codes
+   clamped on one side and acquisition took 13 us. A fine search that ends within 8
+   codes of either end now counts as ended on a rail, so coarse steps by one.
+
+Decoded enables could glitch div8's reset
+   en, div_rst_n and fail were decoded from the sequencer state, which can glitch when
+   several state bits change. They now come from flops.
+
+Logic bench read lock once a cycle
+   The logic bench read ``locked`` only 1 ns after each rising edge of ref, so a drop
+   on a falling edge was timed half a cycle late, and two stop cases read 2.125 cycles
+   against the bound of 2 once the band gains came from the final bank. The bench now
+   reads the outputs after both edges.

@@ -111,15 +111,21 @@ class Bench:
             elapsed = end
             self.dut.div_state.value = model.sample()
             await Timer(T_REF_PS // 2, unit="ps")
+
+            # Read the outputs after the falling edge too, because lock may drop there
+            if half == 0:
+                now["middle"] = self.read()
         self.cycle += 1
         return now
 
     async def run(self, cycles, until=None):
-        """Step up to a count of cycles; the cycle index where until first held, or None."""
+        """Step up to a count of cycles; the cycle, in halves, where until first held, or None."""
         for _ in range(cycles):
             now = await self.step()
             if until is not None and until(now):
                 return now["cycle"]
+            if until is not None and until(now["middle"]):
+                return now["cycle"] + 0.5
         return None
 
     async def beside(self, coroutine):

@@ -31,7 +31,7 @@ capacitance. The coil is a pi model, because the PDK has no inductor model.
 | coil | ta tb ct sub | 1.2 nH differential, Q of 10 at 4 GHz, centre tap to vdda |
 | osc_core | ta tb vb vdda vss | npn13G2 cross-coupled pair, capacitively divided base drive, rppd tail |
 | coarse_bank | ta tb coarse[5:0] vdd vss | binary cmim bank, 7.8 fF differential unit |
-| fine_bank | ta tb fine[5:0] prop coarse[5:3] vdd vss | ratiometric bank, 200 ppm of the tank a code, prop a quarter code |
+| fine_bank | ta tb on[26:0] off[26:0] vdd vss | ratiometric bank of 27 units, 200 ppm of the tank a code, prop a quarter code |
 | cml_div2 | ip in op on ib vdda vss | npn latches over an AC-coupled sg13_lv clock pair |
 | cml_cmos_buf | ip in ib clk_out vdda vdd vss | npn stage, AC-coupled self-biased inverters |
 | tspc_div2 | clk q vdd vss | TSPC divide-by-2 |
@@ -46,14 +46,27 @@ The oscillator, the CML divider, the buffer's npn stage and the bias run from vd
 
 The loop logic in `rtl/` is synthesisable SystemVerilog clocked by the reference.
 `early` is captured on the falling edge of ref and acted on at the next rising edge.
+`spilc_top` holds the whole logic. The loop deck co-simulates `spilc_logic`, the filter
+and lock detector started from preset states, through `spilc_cosim`.
 
 | Module | Function |
 |---|---|
+| spilc_seq | start-up sequencer: enable, bias settle, divider release, coarse search, fine search, acquire, pull-in, track, locked, lost and fail, with a 16 µs watchdog |
+| band_search | binary search of coarse at fine 12, then of fine, counting div8's states against ref over 256-cycle windows |
 | early_capture | captures the decision on ref's falling edge |
 | bb_filter | proportional-integral filter in three gears, with a first-order ΣΔ on the integral's fraction |
-| lock_detect | declares lock after 256 cycles within one code with a sign change in every 16; loses it on a divider slip of two counts or a railed integral |
-| spilc_logic | holds the preset coarse code and shifts gears |
-| spilc_cosim | wrapper with one input and one output vector for ngspice's d_cosim |
+| lock_detect | declares lock after 256 cycles within one code with a sign change in every 16; loses it on a divider slip of two counts, a half cycle whose count is not 4 ± 1, or a railed integral |
+| fine_decode | gates each of the fine bank's 27 units by its fine or prop bit and its coarse bit |
+| spilc_regs | APB register block, with a request and acknowledge handshake into the ref domain |
+| spilc_logic | filter and lock detector with preset states, for the loop deck |
+| spilc_cosim | wrapper for ngspice's d_cosim, one input vector and three output vectors of at most 32 bits |
+| spilc_top | the sequencer, search, filter, lock detector and registers together |
+
+div8's state reaches the ref domain through two-flop synchronisers on both edges of
+ref, each with its second flop on the opposite edge. In lock every ref edge falls on a
+div8 transition, and the Johnson code changes one bit at a time, so a late resolve moves
+a sample by one count at most. The half-cycle rule needs a reference duty cycle of 38 to
+62 %.
 
 The filter's gears are listed below. Each gear ends after 16 sign changes of the
 decision.
@@ -64,8 +77,33 @@ decision.
 | pull-in | integral ± 1 code | 1/32 code | 0 |
 | track | ΣΔ of the integral | 1/64 code | decision |
 
-The full start-up sequencer, the band search and the register block are not built
-yet, so the loop starts from preset codes.
+Calibration fails (flag `fail`, never `locked`) when the count after the fine search is
+more than two counts off, when the divider is dead, or when the watchdog finds no lock
+twice. After a loss of lock the sequencer keeps the coarse code and repeats the fine
+search. It steps coarse by one when that search ends within the acquire gear's kick of
+8 codes from either end.
+
+### Register map
+
+The registers sit on an APB port of their own clock. An access is answered once it has
+reached the ref domain, and ends with `pslverr` after 255 pclk cycles when ref is
+stopped. A write to a read-only register or to an unknown or unaligned address also
+ends with `pslverr`.
+
+| Address | Name | Access | Fields | Reset |
+|---|---|---|---|---|
+| 0x00 | CONTROL | RW | [0] enable, [1] override (manual codes in place of the searches) | 0x0 |
+| 0x04 | MANUAL | RW | [5:0] manual coarse, [13:8] manual fine | 0x2020 |
+| 0x08 | GAIN | RW | [3:0] acquire, [7:4] pull-in, [11:8] track integral step as a shift (step = 2^-shift code) | 0x653 |
+| 0x0C | WINDOW | RW | [9:0] lock window in 1/256 code | 0x100 |
+| 0x10 | STATUS | RO | [3:0] state, [8] locked, [9] lost, [10] fail, [11] dead divider | |
+| 0x14 | CODES | RO | [5:0] coarse, [13:8] fine, [16] prop | |
+| 0x18 | INTEGRAL | RO | [13:0] integral in 1/256 code | |
+| 0x1C | COUNTS | RO | [11:0] last window's count, [27:16] final check count (2048 at 4.0 GHz) | |
+
+The states read in STATUS are 0 off, 1 enable, 2 bias settle, 3 divider release, 4
+coarse search, 5 fine search, 6 acquire, 7 pull-in, 8 track, 9 locked, 10 lost and 11
+fail. The lost, fail and dead flags clear when the next enable starts.
 
 ## Results
 
@@ -121,7 +159,8 @@ Debian packages it uses, and stops with a message when one of the others is miss
 | Tool | Used for |
 |---|---|
 | ngspice 45 with d_cosim and ivlng | every bench |
-| Icarus Verilog | the logic in co-simulation and its tests |
+| Icarus Verilog | the logic in co-simulation, its tests and the logic bench |
+| cocotb (from the Python registry) | the logic bench around the clock model |
 | Yosys | the synthesis check of the logic |
 | signoff | the project's sign-off |
 | IHP SG13G2 PDK under `$PDK_ROOT` | models and standard cells |
@@ -134,13 +173,19 @@ Run the unit tests with
 configuration in `signoff/`, and only a last line of SIGNOFF PASS is signed off. The
 rows that are not met yet, and the parts of the specification that are not built yet,
 are listed in `signoff/pending`, which CI prints. While you design, run one bench at one
-corner with `make blocks CORNER=typ` (or `loop`, `detector`).
+corner with `make blocks CORNER=typ` (or `loop`, `detector`, `logic`).
 
 | Bench | What it runs |
 |---|---|
-| blocks | tank admittance in every coarse band and fine state, transients at three bands, range, overlap, fine and prop steps |
-| loop | band choice and oscillator fit at the transistor run's step, behavioural settling with the transistor detector and co-simulated logic, then twenty reference cycles of the whole transistor deck with a 15 ps reference step after cycle 10 |
-| detector | the detector's offset by bisection, one run for each mismatch sample |
+| blocks | tank admittance in every coarse band and fine state, oscillator transients at three bands that calibrate the band frequencies and each fine bit's weight in large signal, the worst voltage of each device class on the tank, range, overlap, fine and prop steps, then the phase-domain model with its oscillator noise, impulse sensitivity and detector noise benches |
+| loop | band choice and slope by .ac, the oscillator's frequency from the whole transistor deck's warm-up, behavioural settling with the transistor detector driven through div8's output stage and the co-simulated logic, then three ten-reference-cycle runs of the whole transistor deck side by side: quiet, a +15 ps and a -15 ps reference step |
+| detector | the detector's offset by bisection with div driven through div8's output stage, one run for each mismatch sample |
+| logic | the Icarus reset test of `spilc_top` with every input unknown, and the self-checking logic bench, in which cocotb closes the loop around a clock model fed with the recorded band gains of each corner |
 
 `make settle CORNER=typ` runs the whole transistor deck from preset codes with a
 phase error until it settles, and records the result in `runs/`.
+
+The logic bench reads the band gains of typ, slow and fast from
+`tests/logic/band_gains.csv`, which `scripts/band_gains.py` generates from the run
+folders of the blocks bench. Benches share no results in CI, so this file is committed
+and must be generated again after a change to the tank.
