@@ -178,6 +178,18 @@ def band_figures(f_ac, scales=None):
     }
 
 
+def band_table(printed):
+    """Every band's resonances, and the reference bands', from the band_ac runs' figures keyed by first band."""
+    swept = {band: resonances(printed[band - band % BANDS_PER_RUN], band,
+                              STATES if band == reference_band(band) else ["zero"])
+             for band in BANDS}
+    references = {band: swept[band] for band in BANDS if band == reference_band(band)}
+    f_ac = {band: band_resonances(swept[band]["zero"], state_weights(references[reference_band(band)]),
+                                  references[reference_band(band)]["zero"])
+            for band in BANDS}
+    return f_ac, references
+
+
 def band_overlap_pct(f_top, f_bottom):
     """Least overlap of adjacent bands as a share of the band: band c spans f_bottom[c] to f_top[c]."""
     overlaps = []
@@ -207,13 +219,7 @@ def blocks(setup):
         figure(f"cml_chain_{name}", chain[name])
     for name in ("t_clk_to_div_ps", "i_vdd_ma"):
         figure(f"divider_{name}", divider[name])
-    swept = {band: resonances(runs[f"bands{band - band % BANDS_PER_RUN:02d}"][1], band,
-                              STATES if band == reference_band(band) else ["zero"])
-             for band in BANDS}
-    references = {band: swept[band] for band in BANDS if band == reference_band(band)}
-    f_ac = {band: band_resonances(swept[band]["zero"], state_weights(references[reference_band(band)]),
-                                  references[reference_band(band)]["zero"])
-            for band in BANDS}
+    f_ac, references = band_table({first: runs[f"bands{first:02d}"][1] for first in BANDS[::BANDS_PER_RUN]})
 
     # Calibrate frequency and each fine bit's weight by transients at three bands
     say(f"transients at bands {CALIBRATION_BANDS} through fine codes {CALIBRATION_CODES}, "

@@ -11,7 +11,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-from blocks import BANDS, BANDS_PER_RUN, band_figures, resonances  # noqa: E402
+from blocks import BANDS, BANDS_PER_RUN, band_figures, band_table  # noqa: E402
 
 
 def main():
@@ -21,11 +21,9 @@ def main():
     # Read every band's resonances at each corner
     figure, (tuning, gain) = plt.subplots(2, 1, sharex=True, figsize=(6, 5), dpi=100)
     for corner, folder in folders.items():
-        f_ac = {}
-        for first in BANDS[::BANDS_PER_RUN]:
-            printed = measure.parse_figures((folder / f"bands{first:02d}" / "ngspice.log").read_text())
-            for band in range(first, first + BANDS_PER_RUN):
-                f_ac[band] = resonances(printed, band)
+        printed = {first: measure.parse_figures((folder / f"bands{first:02d}" / "ngspice.log").read_text())
+                   for first in BANDS[::BANDS_PER_RUN]}
+        f_ac, _ = band_table(printed)
         bands = list(BANDS)
         top = [f_ac[band]["zero"] / 1e9 for band in bands]
         bottom = [f_ac[band]["full"] / 1e9 for band in bands]
