@@ -273,3 +273,11 @@ Logic bench read lock once a cycle
    on a falling edge was timed half a cycle late, and two stop cases read 2.125 cycles
    against the bound of 2 once the band gains came from the final bank. The bench now
    reads the outputs after both edges.
+
+Quiet run at slow without a sign change (open)
+   At slow the quiet transistor run sat 0.1 to 1.3 ps early for all ten cycles with
+   prop held high and the fine code dithering between 37 and 38, so its decisions never
+   changed sign and its figures are refused. The loop was locked, with 32 periods in
+   every cycle, but its limit cycle at slow is longer than ten reference cycles. The
+   bench first stopped on the refusal, which also took lock, count and correction out
+   at slow. It now leaves out only the quiet run's figures.

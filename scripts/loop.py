@@ -420,15 +420,19 @@ def loop(setup):
     figure("deck_cpu_s_per_ns", cost["cpu_s_per_ns"])
 
     # Refuse the quiet figures of a run that never crossed its balance
+    # Lock, count and correction come from all three runs and stand on their
+    # own, so only the quiet run's figures are left out, and their rows fail
+    # for want of a value.
     if quiet["sign_changes"] == 0:
-        raise measure.MeasureError(
-            f"the quiet run's {len(quiet['decisions'])} decisions never change sign "
-            f"({quiet['decisions']}), so it holds no balance point to measure")
-    figure("static_phase_error_ps", quiet["static_phase_error_ps"])
-    figure("measured_phase_error_ps", quiet["phase_error_ps"])
-    figure("dj_pp_ps", quiet["dj_pp_ps"])
-    figure("ref_spur_dbc", quiet["ref_spur_dbc"])
-    figure("power_mw", quiet["power_mw"])
+        say(f"refused: the quiet run's {len(quiet['decisions'])} decisions never change sign "
+            f"({quiet['decisions']}), so it holds no balance point to measure, and static phase "
+            f"error, deterministic jitter, spur and power are not printed")
+    else:
+        figure("static_phase_error_ps", quiet["static_phase_error_ps"])
+        figure("measured_phase_error_ps", quiet["phase_error_ps"])
+        figure("dj_pp_ps", quiet["dj_pp_ps"])
+        figure("ref_spur_dbc", quiet["ref_spur_dbc"])
+        figure("power_mw", quiet["power_mw"])
     figure("loop_cpu_s", cpu_seconds())
 
 
