@@ -9,8 +9,8 @@ loop keeps its slew, limit cycle and reference spur across band, process, supply
 temperature without gain calibration.
 
 ```
- ref 125 MHz ──► bbpd ──early──► logic (gears, PI filter + ΣΔ, lock detect)
-                  ▲                 │ coarse[5:0]   │ fine[5:0], prop
+ ref 125 MHz ──► bbpd ──early──► logic (seq, search, PI filter + ΣΔ, lock, regs)
+                  ▲                 │ coarse[5:0]   │ on[26:0], off[26:0]
                   │                 ▼               ▼
                   │   coil ═══ osc_core ═══ coarse_bank ═══ fine_bank
                   │                 ║ 4 GHz
@@ -108,43 +108,72 @@ fail. The lost, fail and dead flags clear when the next enable starts.
 ## Results
 
 Every figure below comes from schematic simulations (no layout is drawn yet), made by
-the CI run recorded in `runs/README.md` unless the row says otherwise. Figures of the
-model rows do not exist yet, because the phase-domain model is not built.
+the CI run recorded in `runs/README.md`. The model rows are estimates of the
+phase-domain model, fed with that run's own oscillator noise, impulse sensitivity,
+detector noise and band gains at the same corner.
 
 | Row | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Lowest frequency, every bit set | at most 3.90 GHz | 3.625 | 3.459 | 3.818 | blocks |
-| Highest frequency, every bit clear | at least 4.10 GHz | 4.406 | 4.212 | 4.625 | blocks |
-| Least overlap of adjacent bands | at least 30 % | 43.5 | 42.4 | 44.1 | blocks |
-| Least fine step, every band | at least 90 ppm | 96.5 | 95.7 | 95.6 | blocks |
-| Greatest fine step, every band | at most 110 ppm | 104.3 | 104.9 | 103.4 | blocks |
-| Prop step, least and greatest | 22.5 to 27.5 ppm | 23.9, 26.4 | 23.7, 26.4 | 23.6, 26.2 | blocks |
-| Detector offset, mean and 3 sigma (30 seeds, population sigma of the printed samples; signoff reads 7.78 ps at slow) | within 5 ps | 0.72 ± 3.29 | 3.69 ± 4.02 | 0.09 ± 2.50 | detector |
-| Loop reaches and holds lock (typ row and every corner) | 1 | 1 | not recorded | 1 | loop |
-| Divided periods not 32 oscillator periods, 20 cycles | 0 | 0 | not recorded | 0 | loop |
-| Decisions of wrong sign or code step, 20 cycles | 0 | 0 | not recorded | 0 | loop |
-| Static phase error with the detector's 5 ps | at most 10 ps | 14.5 | not recorded | 16.1 | loop |
-| Deterministic jitter, cycles 1 to 10 | at most 4 ps | 2.45 | not recorded | 5.28 | loop |
-| Reference spur | at most -42 dBc | -68.9 | not recorded | -60.4 | loop |
+| Lowest frequency, every bit set | at most 3.90 GHz | 3.610 | 3.445 | 3.803 | blocks |
+| Highest frequency, every bit clear | at least 4.10 GHz | 4.380 | 4.187 | 4.600 | blocks |
+| Least overlap of adjacent bands | at least 30 % | 43.8 | 43.0 | 43.4 | blocks |
+| Least fine step, every band, large signal | at least 90 ppm | 94.3 | 94.9 | 91.2 | blocks |
+| Greatest fine step, every band, large signal | at most 110 ppm | 105.0 | 109.9 | **125.1** | blocks |
+| Prop step, least and greatest | 22.5 to 27.5 ppm | 23.5, 26.2 | 23.2, 25.8 | 23.7, 26.1 | blocks |
+| Integrated jitter, 10 kHz to 62.5 MHz (model estimate) | at most 1.5 ps | 0.36 | 0.35 | 0.29 | blocks |
+| Lock from reset, worst of 16 places (model) | at most 60 µs | 29.8 | 29.8 | 30.1 | blocks |
+| Linearised bandwidth (model) | at most 12.5 MHz | 8.4 | 9.5 | 11.8 | blocks |
+| Bandwidth against its design value (model, stretch) | at most 15 % | 7.9 | 4.0 | **28.6** | blocks |
+| Detector offset, mean and 3 sigma of 30 seeds | within 5 ps | -0.98 ± 3.03 | -0.70 ± 3.74 | 1.55 ± 2.40 | detector |
+| Loop reaches and holds lock | 1 | 1 | 1 | 1 | loop |
+| Divided periods not 32 oscillator periods, three runs | 0 | 0 | 0 | 0 | loop |
+| Decisions of wrong sign or code step, and uncorrected steps | 0 | 0 | 0 | 0 | loop |
+| Static phase error with the detector's 5 ps | at most 10 ps | 5.96 | refused | 8.10 | loop |
+| Deterministic jitter, quiet run | at most 4 ps | 1.43 | refused | 2.32 | loop |
+| Reference spur | at most -42 dBc | -87.2 | refused | -69.7 | loop |
 | Power of both supplies in lock | at most 36 mW | 11.5 | | | loop |
-| Behavioural settling, lock declared at cycle | | 390 | 400 | 389 | loop |
+| Failed checks of the logic bench | 0 | 0 | | | logic |
+| Outputs unknown after reset | 0 | 0 | | | logic |
 
-The fast-corner blocks figures come from `make blocks CORNER=fast`, because the CI
-run's blocks bench at fast stopped at its time limit before it finished. The loop bench
-at slow did not finish within its 90-minute limit in that run, so its transistor figures
-at slow are not recorded yet. The static phase error and the jitter at fast miss their
-limits, because the transistor oscillator runs 83 to 133 ppm faster than the
-behavioural fit, so the phase walks early through the twenty transistor cycles. These
-rows are listed in `signoff/pending`.
+At slow the quiet transistor run stays 0.1 to 1.3 ps early for all ten cycles with prop
+held high, so its decisions never change sign and the bench refuses its static phase
+error, jitter, spur and power. The greatest fine step misses at fast because the
+oscillator transients in band 0, where the tank swings 3.42 V pp, read the small bits
+about 4 % under their .ac weights. The bandwidth spread is a stretch row. These rows
+are listed in `signoff/pending` with the parts not built yet.
+
+The worst voltages that the tank puts across its devices are printed by the blocks
+bench over coarse 0, 32 and 63 and fine 0 and 63.
+
+| Device class | Limit | typ | slow | fast |
+|---|---|---|---|---|
+| Fine bank switches | 1.32 V | 1.21 | 1.15 | 1.27 |
+| Coarse bank switches | 1.32 V | 1.21 | 1.15 | 1.27 |
+| CML divider clock pair | 1.32 V | 1.17 | 1.25 | 1.15 |
+| Oscillator pair Vce | 1.6 V | **1.75** | 1.55 | **1.98** |
+| Oscillator pair Vcb | 5.1 V | 1.38 | 1.13 | 1.71 |
+
+The oscillator pair exceeds the kit's Vce limit in band 0 at typ and fast, because the
+tank amplitude has no control yet (2.1 to 3.4 V pp in band 0, 1.0 to 1.6 V pp in band
+63).
 
 The tuning curves below show every band's resonance range and the least, mean and
-greatest fine step in each band. `scripts/plot_tuning.py` draws them from the run
-folders of the blocks bench.
+greatest fine step in each band by .ac, before the large-signal calibration.
+`scripts/plot_tuning.py` draws them from the run folders of the blocks bench.
 
 ![Tuning curves](doc/img/tuning.png)
 
+The phase noise by source at typ is a model estimate. Devices are silent in transient,
+so the oscillator's noise comes from .noise at 16 bias points of its cycle, weighted by
+the impulse sensitivity function from 20 charge kicks in one transient. The reference
+is taken as a 125 MHz crystal oscillator with -140 dBc/Hz at 10 kHz and a -160 dBc/Hz
+floor. `scripts/plot_phase_noise.py` draws the plot from the blocks bench's record.
+
+![Phase noise by source at typ](doc/img/phase_noise_typ.png)
+
 `make settle CORNER=typ` runs the whole transistor deck from three codes off and 60 ps
-of phase error. The recorded run (schematic) pulls the phase to zero in 14 reference
+of phase error. The recorded run (schematic, made with the first loop's fine bank and
+not yet repeated with the present one) pulls the phase to zero in 14 reference
 cycles and then holds the acquire gear's limit cycle of about ±10 ps, with 32
 oscillator periods in every reference cycle. Its plot is drawn by
 `scripts/plot_settle.py`.

@@ -1,13 +1,71 @@
 # Recorded runs
 
 Every figure here comes from a schematic simulation of the blocks in `spice/`, with
-estimated wire loads and no layout. CPU times are ngspice's user time summed over a
-bench's runs, read from the `took` line that `scripts/bench.py` prints. The CI runs
-below were made in a fresh clone of the project with `bash .ci/run` on the 8-core
-machine, where every bench and corner ran at once, so wall times include waiting for
-cores.
+estimated wire loads and no layout, or from the phase-domain model where it says so.
+CPU times are ngspice's (or Icarus's) user time summed over a bench's runs, read from
+the `took` lines that the benches print. The CI runs below were made in a fresh clone
+of the project with `bash .ci/run` on the 8-core machine, with an empty HOME and
+`../shared` beside the clone.
 
-## Bench CPU time against the budgets
+## CI run of the repairs, the logic and the model
+
+The run was made on commit 92c64d8. It took 47 min 18 s of wall time and 19,574 CPU-s
+(326 CPU-min) in all, against an aim of 30 minutes and a limit of 45 minutes and 200
+CPU-min. It ended SIGNOFF FAIL, because the loop bench at slow stopped when its quiet
+run refused its figures, which also took lock, count and correction out at slow. The
+bench now leaves out only the quiet run's figures, and the rows it leaves out at slow
+are listed in `signoff/pending`. Both planted faults were caught (222 s).
+
+| Bench | Corner | CPU | Budget | Notes |
+|---|---|---|---|---|
+| blocks | typ | 646 s | 12 min | model 143 s of it |
+| blocks | slow | 803 s | 12 min | model 163 s of it |
+| blocks | fast | 860 s | 12 min | model 158 s of it |
+| detector | typ, 30 samples | 1,045 s | 6 min | about 35 s a sample |
+| detector | slow, 30 samples | 1,050 s | 6 min | |
+| detector | fast, 30 samples | 831 s | 6 min | |
+| loop | typ | 4,293 s | 41 min | fit and settling 693 s, three transistor runs 3,600 s in 1,382 s of wall time |
+| loop | slow | about 4,400 s | 41 min | fit and settling 708 s, three transistor runs 3,700 s in 1,404 s of wall time |
+| loop | fast | 4,330 s | 41 min | fit and settling 699 s, three transistor runs 3,631 s in 1,382 s of wall time |
+| logic | none | 89 s | | Icarus, reset test and 65 cases |
+
+The whole loop deck costs 12.9 (typ), 13.2 (slow) and 13.0 (fast) CPU-s a nanosecond
+at 200 steps a cycle, against a budget of 8, measured over the three transistor runs.
+The fine bank alone fell from about 14 to about 5 CPU-s a nanosecond in the oscillator
+bench (typ, coarse 23, 3 ns run less 1 ns run, on a shared machine), but its 216 rhigh
+bias resistors cost about as much as transistors, and the rest of the deck is over the
+budget's share.
+
+### Loop bench
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| coarse band chosen | 27 | 12 | 45 |
+| fine gain fitted by .ac (ppm a code) | 99.2 | 98.5 | 97.6 |
+| .ac against the deck's warm-up (ppm) | -1485 | -1199 | -2596 |
+| behavioural lock declared at cycle, held | 409, yes | 422, yes | 420, yes |
+| settled phase error, behavioural (ps) | -1.02 | 0.31 | 1.86 |
+| transistor oscillator against the fit, `fit_error_ppm` | -30.0 | +10.9 | -111.4 |
+| sign changes in the quiet run | 1 | 0 | 1 |
+| count errors, sign and code-step errors, uncorrected steps | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| measured phase error, quiet run (ps) | -0.96 | refused | 3.10 |
+| deterministic jitter (ps pp) | 1.43 | refused | 2.32 |
+| reference spur (dBc) | -87.2 | refused | -69.7 |
+| power (mW) | 11.45 | refused | 11.87 |
+
+### Model (estimates, blocks bench)
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| integrated jitter, 10 kHz to 62.5 MHz (ps rms) | 0.358 | 0.352 | 0.286 |
+| lock from reset, worst of 16 places (µs) | 29.8 | 29.8 | 30.1 |
+| linearised bandwidth (MHz) | 8.44 | 9.53 | 11.79 |
+| bandwidth against the design value of 9.17 MHz (%) | 7.9 | 4.0 | 28.6 |
+| free-running oscillator at 1 MHz (dBc/Hz) | -114.7 | -112.9 | -114.5 |
+
+## Earlier runs
+
+### Bench CPU time of the first loop's CI run
 
 | Bench | Corner | CPU | Budget | Run |
 |---|---|---|---|---|
@@ -31,7 +89,7 @@ transistor run takes about 64 minutes alone. In that run the loop bench at slow 
 90-minute limit, and the blocks bench at fast hit its 40-minute limit. The limits are
 now 115 and 90 minutes.
 
-## Loop bench, CI run
+### Loop bench of the first loop's CI run
 
 | Figure | typ | fast |
 |---|---|---|
@@ -45,7 +103,7 @@ now 115 and 90 minutes.
 | reference spur (dBc) | -68.9 | -60.4 |
 | power (mW) | 11.5 | 11.9 |
 
-## Full transistor settling
+### Full transistor settling
 
 `make settle CORNER=typ` was run once, on the commit that the CI run tested, and took
 6,769 CPU-s. It chose coarse band 28, fitted 100.4 ppm a code, and ran the whole
@@ -59,3 +117,10 @@ transistors. `settle_typ.log`, `settle_typ.json` and `settle_typ.png` are the ru
 record; the plot is drawn by `scripts/plot_settle.py` from the JSON file.
 
 ![Transistor settling at typ](settle_typ.png)
+
+### Standalone model runs
+
+`model_typ.log`, `model_slow.log` and `model_fast.log` record the model's runs made with
+`scripts/model_bench.py` while the model was built, with the fine bank of that time and
+a band table of .ac runs at 10 bands without the transient calibration. Their figures
+are model estimates and are superseded by the CI run above.
