@@ -9,27 +9,32 @@ of the project with `bash .ci/run` on the 8-core machine, with an empty HOME and
 
 ## CI run of the repairs, the logic and the model
 
-The run was made on commit 92c64d8. It took 47 min 18 s of wall time and 19,574 CPU-s
-(326 CPU-min) in all, against an aim of 30 minutes and a limit of 45 minutes and 200
-CPU-min. It ended SIGNOFF FAIL, because the loop bench at slow stopped when its quiet
-run refused its figures, which also took lock, count and correction out at slow. The
-bench now leaves out only the quiet run's figures, and the rows it leaves out at slow
-are listed in `signoff/pending`. Both planted faults were caught (222 s).
+Two runs were made. The first, on commit 92c64d8, took 47 min 18 s of wall time and
+19,574 CPU-s and ended SIGNOFF FAIL, because the loop bench at slow stopped when its
+quiet run refused its figures, which also took lock, count and correction out at slow.
+The bench now leaves out only the quiet run's figures. The second run, on commit
+f44b091, took 47 min 51 s of wall time and 19,546 CPU-s (326 CPU-min) and ended
+SIGNOFF OPEN: 18 of the 27 row items passed, every failure is listed in
+`signoff/pending`, and both planted faults were caught (285 s). Both are over the aim of
+30 minutes and the budget of 45 minutes and 200 CPU-min, mostly because of the loop
+bench. Later commits changed documents and project rows of `signoff/pending` only. The
+figures below are those of the second run, which repeated the first run's figures
+except at the slow loop, where lock, count and correction are now printed.
 
 | Bench | Corner | CPU | Budget | Notes |
 |---|---|---|---|---|
-| blocks | typ | 646 s | 12 min | model 143 s of it |
-| blocks | slow | 803 s | 12 min | model 163 s of it |
-| blocks | fast | 860 s | 12 min | model 158 s of it |
-| detector | typ, 30 samples | 1,045 s | 6 min | about 35 s a sample |
-| detector | slow, 30 samples | 1,050 s | 6 min | |
-| detector | fast, 30 samples | 831 s | 6 min | |
-| loop | typ | 4,293 s | 41 min | fit and settling 693 s, three transistor runs 3,600 s in 1,382 s of wall time |
-| loop | slow | about 4,400 s | 41 min | fit and settling 708 s, three transistor runs 3,700 s in 1,404 s of wall time |
-| loop | fast | 4,330 s | 41 min | fit and settling 699 s, three transistor runs 3,631 s in 1,382 s of wall time |
-| logic | none | 89 s | | Icarus, reset test and 65 cases |
+| blocks | typ | 633 s | 12 min | model 132 s of it |
+| blocks | slow | 764 s | 12 min | model 149 s of it |
+| blocks | fast | 807 s | 12 min | model 126 s of it |
+| detector | typ, 30 samples | 914 s | 6 min | about 30 s a sample |
+| detector | slow, 30 samples | 978 s | 6 min | |
+| detector | fast, 30 samples | 937 s | 6 min | |
+| loop | typ | 4,307 s | 41 min | fit and settling 710 s, three transistor runs 3,597 s in 1,391 s of wall time |
+| loop | slow | 4,288 s | 41 min | fit and settling 697 s, three transistor runs 3,591 s in 1,360 s of wall time |
+| loop | fast | 4,326 s | 41 min | fit and settling 718 s, three transistor runs 3,608 s in 1,357 s of wall time |
+| logic | none | 105 s | | Icarus, reset test and 65 cases |
 
-The whole loop deck costs 12.9 (typ), 13.2 (slow) and 13.0 (fast) CPU-s a nanosecond
+The whole loop deck costs 12.9 (typ), 12.8 (slow) and 13.0 (fast) CPU-s a nanosecond
 at 200 steps a cycle, against a budget of 8, measured over the three transistor runs.
 The fine bank alone fell from about 14 to about 5 CPU-s a nanosecond in the oscillator
 bench (typ, coarse 23, 3 ns run less 1 ns run, on a shared machine), but its 216 rhigh
@@ -47,7 +52,7 @@ budget's share.
 | settled phase error, behavioural (ps) | -1.02 | 0.31 | 1.86 |
 | transistor oscillator against the fit, `fit_error_ppm` | -30.0 | +10.9 | -111.4 |
 | sign changes in the quiet run | 1 | 0 | 1 |
-| count errors, sign and code-step errors, uncorrected steps | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| lock held, count errors, sign and code-step errors (with uncorrected steps) | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 |
 | measured phase error, quiet run (ps) | -0.96 | refused | 3.10 |
 | deterministic jitter (ps pp) | 1.43 | refused | 2.32 |
 | reference spur (dBc) | -87.2 | refused | -69.7 |
