@@ -35,7 +35,7 @@ First review of the plan
      - Identical input buffers on ref and div, and a replica of the aperture delay on
        div.
      - ``static_phase_error`` row at every corner.
-     - open: met at typical (6.5 ps) and missed at fast (10.1 ps) in the loop bench's development runs
+     - open: met at typical (5.96 ps) and fast (8.10 ps), refused at slow, where the quiet run holds no sign change
    * - 3
      - With a proportional step of one code and 0.84 ps of detector noise the
        linearised bandwidth is 15 MHz, over 12.5 MHz.
@@ -99,7 +99,7 @@ First review of the plan
      - Fit the start codes and the behavioural oscillator with transients at the
        transistor run's own step, and correct range figures for trap's error.
      - ``loop`` bench prints fitted against transistor frequency; range rows.
-     - open: the fit now comes from the whole deck's warm-up, and ``fit_error_ppm`` reads -61 ppm (typical) and -107 ppm (fast)
+     - open: the fit now comes from the whole deck's warm-up, and ``fit_error_ppm`` reads -30, +11 and -111 ppm at typical, slow and fast
    * - 11
      - Oscillator transients, ISF kicks and noise take about 28 CPU-min a corner.
      - risk
@@ -186,8 +186,8 @@ Review of the first loop
      - Unit gating in the logic, one floating switch per capacitor pair, three
        ten-cycle transistor runs side by side, sign-off configurations side by side.
      - Deck CPU-s a nanosecond, each bench's CPU time and CI's wall time in ``runs/``.
-     - open: the bank fell from 14 to 5 CPU-s a nanosecond, the deck still costs 11.5
-       to 12.2 against 8
+     - open: the bank fell from 14 to 5 CPU-s a nanosecond, the deck still costs 12.8
+       to 13.0 against 8
    * - 13
      - The transistor run does not start at its own balance, because the fit misses the
        whole deck's frequency and the behavioural divider drives the detector with an
@@ -196,7 +196,7 @@ Review of the first loop
      - Fit offset from the whole deck's warm-up, and the behavioural divider drives the
        detector through div8's own output stage.
      - ``fit_error_ppm`` at every corner, ``static_phase_error``.
-     - open: built, ``fit_error_ppm`` reads -61 to -107 ppm
+     - open: built, ``fit_error_ppm`` reads -30, +11 and -111 ppm at typical, slow and fast
    * - 14
      - The correction row passes with a detector stuck at early.
      - misses a row

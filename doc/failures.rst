@@ -226,8 +226,8 @@ Loop bench over its time limit
    a corner, so the loop bench at slow did not finish within 90 minutes in the CI run.
    The limit was raised to 115 minutes. The fine bank's gating has since moved into the
    logic and the twenty cycles became three ten-cycle runs side by side, but the deck
-   still costs 11.5 to 12.2 CPU-s a nanosecond against 8, because the 216 rhigh bias
-   resistors of the bank cost about as much as transistors.
+   still costs 12.8 to 13.0 CPU-s a nanosecond against 8 in the CI run, because the
+   216 rhigh bias resistors of the bank cost about as much as transistors.
 
 Icarus hung on a wide co-simulation port
    The wrapper's 83-bit output vector hung the loop deck at time 0. Ports of 32 bits
@@ -241,9 +241,11 @@ Warm-up still settling at its end
    (fast) codes above the whole deck, so a second warm-up runs at the corrected code.
 
 Oscillator below its warm-up fit in the loop (open)
-   In the quiet transistor run the oscillator runs 61 ppm (typical) and 107 ppm (fast)
-   below the extrapolated warm-up, so the phase drifts late by 0.5 to 1 ps a cycle and
-   the static phase error reads 10.14 ps at fast. Slow settling of the amplitude or the
+   In the loop bench's development runs the quiet run's oscillator ran 61 ppm (typical)
+   and 107 ppm (fast) below the extrapolated warm-up, so the phase drifted late by 0.5
+   to 1 ps a cycle and the static phase error read 10.14 ps at fast. In the CI run with
+   the final bank the figures are -30, +11 and -111 ppm at typical, slow and fast, and
+   the static phase error holds (5.96 and 8.10 ps at typical and fast). Slow settling of the amplitude or the
    bias, or the bank units' state after switching, are the likely causes. Not fixed yet.
 
 Decision sign judged against zero
