@@ -186,6 +186,40 @@ Bisection from a settled state
    the periodic value. Each trial now starts with both pins high and falling 4 ns
    before the trial edge, as in lock.
 
+Detector trial stopped on a time step
+   One mismatch sample at slow stopped with "time step too small" where a bisection
+   trial ended exactly at 5.5 ns, on an edge. The trial now ends at 5.52 ns.
+
+Phase-domain model
+------------------
+
+Model without the loop's latency
+   Each divided period first ran on the code just set, which left out the cycle of
+   latency from the falling-edge capture. It now runs on the code in force before the
+   edge that acts on its decision.
+
+Impulse sensitivity from clustered kicks
+   Kicks spaced by 1/20 of a cycle fell on half the cycle when the frequency estimate
+   was 0.27 % off, and the fit gave a meaningless sensitivity. The kicks are now spread
+   by the golden section after a probe run at the same step measures the frequency, a
+   crossing within 20 ps after a kick is left out of the fit, and a fit with a gap in
+   the cycle is refused.
+
+Oscillator noise hidden by ideal base holds
+   Holding the bases with ideal sources in ``.noise`` hid the base resistor and bias
+   noise (-118 against -107 dBc/Hz at 1 MHz). The bases are now held through 10 H, and
+   each tank side is folded on its own, because folding the differential magnitude lost
+   the opposite modulation of the two sides.
+
+Detector noise from a DC-held chain
+   The detector's four-stage input chain held at DC gave 42 mV of input noise, because
+   its gain falls within the band. Only the first stage is used, with its white floor
+   over the edge's bandwidth.
+
+Solver notes broke the noise table
+   ngspice's solver notes on standard error broke lines of the printed noise densities.
+   The densities now go to a file of their own.
+
 Closed loop
 -----------
 
