@@ -1,51 +1,27 @@
-* Detector offset, delay and kickback
+* Detector delay, kickback and settled state
 .include header.spice
 .include sg13g2_stdcell.spice
 .include cells.spice
 .include run.spice
+.include detector_circuit.sp
 
-* span_ps: half-width of the first skew bracket (ps)
-* halvings: bisection steps after the bracket check
+* span_ps: half-width of the skew bracket of the search (ps)
 * ref_edge_ps: ramp of the reference source, 0 to 100 % (ps)
 * ref_edge_fast_ps, ref_edge_slow_ps: ramps of the edge-range runs (ps)
-* edge_range: 1 to bisect at the fast and slow reference edges too
+* edge_range: 1 to settle for the fast and slow reference edges too
 .csparam vdd_level={vdd}
 .csparam span_ps={span_ps}
-.csparam halvings={halvings}
 .csparam ref_edge_ps={ref_edge_ps}
 .csparam ref_edge_fast_ps={ref_edge_fast_ps}
 .csparam ref_edge_slow_ps={ref_edge_slow_ps}
 .csparam edge_range={edge_range}
 
-* supplies
-Vdd vdd 0 {vdd}
-Vsrc vsrc 0 {vdd}
-
-* reference through its 100 ohm source impedance
-Vref refs 0 PULSE(0 {vdd} 1n {ref_edge_ps*1p} {ref_edge_ps*1p} {4n-ref_edge_ps*1p} 8n)
-Rref refs ref 100
-
-* div through div8's output stage and route
-* A div period of 9.6 ns leads the first ref edge by about 800 ps and lags the second by as much.
-Vdiv divs 0 PULSE(0 {vdd} 0.1n 30p 30p 3.97n 9.6n)
-Rdiv divs divd 200
-Xq s3 divd vsrc 0 sg13g2_buf_1 ; stands in for the last Johnson flip-flop's output
-Xws3 s3 0 cparasitic c=1.5f
-Xbuf divb s3 vsrc 0 sg13g2_buf_2 ; div8's output buffer
-Xwdiv divb 0 cparasitic c=20f ; div8's route to the detector
-Vpin divb div 0
-
-* device under test and its load
-Xdut ref div early vdd 0 bbpd
-Xcap capn early vsrc 0 sg13g2_inv_1 ; stands in for the capture flip-flop D pin, larger
-Xwe early 0 cparasitic c=10f
-
 * start with early low
 .ic v(xdut.sq)=0 v(xdut.sqb)={vdd}
 
-.option method=trap
 .control
 set noaskquit
+set filetype=ascii
 let half = vdd_level / 2
 let low = vdd_level / 10
 let high = vdd_level * 9 / 10
@@ -134,7 +110,14 @@ let kickback_sampler_mv = 1000 * max(kick_high, kick_low)
 echo "kickback_sampler_mv = $&kickback_sampler_mv"
 destroy all
 
-* list the reference edges to bisect at, the nominal first
+* stop the settling run before the earliest div edge of the search
+let div_lag_ps = $div_lag * 1e12
+let restart_ps = floor(4600 - div_lag_ps - span_ps - 100)
+echo "div_lag_ps = $&div_lag_ps"
+echo "restart_ps = $&restart_ps"
+let restart = restart_ps * 1e-12
+
+* list the reference edges, the nominal first
 let edges = vector(3)
 let edges[0] = ref_edge_ps
 let edges[1] = ref_edge_fast_ps
@@ -146,90 +129,21 @@ else
 end
 set edge_count = "$&edge_count"
 
-* bisect the pin skew at which early flips, one ref edge a run
+* settle after the falling pin edges, one run a reference edge
+* Both pins start high and fall 4 ns before the trial edge, as in lock. A trial from
+* a settled low state read 1.4 to 2.2 ps away from the periodic offset. The search
+* restarts every trial from the state written here.
 set case = 0
 while $case < $edge_count
   let ramp = edges[$case] * 1e-12
   let ref_width = 4e-9 - ramp
-  set lo = "-$&span_ps"
-  set hi = "$&span_ps"
-  set lo_pin = 0
-  set hi_pin = 0
-  set step = 0
-  let last = halvings + 2
-  set last = "$&last"
-  while $step < $last
-    if $step = 0
-      set skew = $lo
-    else
-      if $step = 1
-        set skew = $hi
-      else
-        let middle = ($lo + $hi) / 2
-        set skew = "$&middle"
-      end
-    end
-
-*   place the div source so that the skew lands at the pins
-*   Both pins start high and fall 4 ns before the trial edge, as in lock. A trial from
-*   a settled low state read 1.4 to 2.2 ps away from the periodic offset.
-    let tdiv = 0.6e-9 + ramp / 2 - 15e-12 - $div_lag + $skew * 1e-12
-    alter @vdiv[pulse] = [ $&vdd_level 0 $&tdiv 30p 30p 3.97n 8n ]
-    alter @vref[pulse] = [ $&vdd_level 0 0.6n $&ramp $&ramp $&ref_width 8n ]
-*   Stop at 5.52 ns, because a stop at 5.5 ns failed one sample with a time step too small.
-    tran 3p 5.52n 0 3p
-    let tr = -1
-    let td = -1
-    let decision = -100
-    meas tran tr when v(ref)=$&half rise=1
-    meas tran td when v(div)=$&half rise=1
-    meas tran decision find v(early) at=5.49n
-    if tr < 0 or td < 0 or decision < -50
-      echo "error: a measure failed in the bisection"
-      quit 1
-    end
-    let pin_skew = (td - tr) * 1e12
-    let is_early = decision gt half
-    echo "edge $case step $step: skew $&pin_skew ps, early $&is_early"
-    if $step = 0
-      if is_early = 0
-        echo "error: early low with div leading by the whole span"
-        quit 1
-      end
-      set lo_pin = "$&pin_skew"
-    end
-    if $step = 1
-      if is_early = 1
-        echo "error: early high with div lagging by the whole span"
-        quit 1
-      end
-      set hi_pin = "$&pin_skew"
-    end
-    if $step > 1
-      if is_early = 1
-        set lo = $skew
-        set lo_pin = "$&pin_skew"
-      else
-        set hi = $skew
-        set hi_pin = "$&pin_skew"
-      end
-    end
-    destroy all
-    let next = $step + 1
-    set step = "$&next"
-  end
-  let offset = ($lo_pin + $hi_pin) / 2
-  let resolution = $hi_pin - $lo_pin
-  if $case = 0
-    echo "offset_ps = $&offset"
-    echo "offset_resolution_ps = $&resolution"
-  end
-  if $case = 1
-    echo "offset_ref_fast_ps = $&offset"
-  end
-  if $case = 2
-    echo "offset_ref_slow_ps = $&offset"
-  end
+  let tdiv = 0.6e-9 + ramp / 2 - 15e-12 - $div_lag
+  alter @vdiv[pulse] = [ $&vdd_level 0 $&tdiv 30p 30p 3.97n 8n ]
+  alter @vref[pulse] = [ $&vdd_level 0 0.6n $&ramp $&ramp $&ref_width 8n ]
+  tran 5p $&restart 0 20p
+  write settled{$case}.raw
+  echo "edge $case settled at $&restart_ps ps"
+  destroy all
   let next = $case + 1
   set case = "$&next"
 end

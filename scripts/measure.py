@@ -597,3 +597,46 @@ def word_at(histories, names, times):
             raise MeasureError(f"bit {name} is unknown at a sample time")
         word = word * 2 + bits
     return word
+
+
+def read_raw_last(path):
+    """The last point of an ascii raw file of one real plot: (scale value, name -> (type, value))."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no raw file")
+    text = path.read_text(errors="replace")
+    if "\nVariables:" not in text or "\nValues:" not in text:
+        raise MeasureError(f"{path}: not an ascii raw file")
+    header, body = text.split("\nValues:", 1)
+    preamble, listing = header.split("\nVariables:", 1)
+
+    # Read the counts and the variable list
+    fields = dict(re.findall(r"^([A-Za-z. ]+):[ \t]*(.*)$", preamble, re.MULTILINE))
+    if fields.get("Flags", "").split() != ["real"]:
+        raise MeasureError(f"{path}: flags {fields.get('Flags')!r}, only real data is read")
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: no variable or point count") from None
+    variables = [line.split() for line in listing.splitlines() if line.strip()]
+    if len(variables) != count or any(len(entry) != 3 or entry[0] != str(k) for k, entry in enumerate(variables)):
+        raise MeasureError(f"{path}: the variable list does not hold {count} numbered entries")
+    if points < 1:
+        raise MeasureError(f"{path}: no points")
+
+    # Take the last point, checking its index and values
+    tokens = body.split()
+    if len(tokens) != points * (count + 1):
+        raise MeasureError(f"{path}: {len(tokens)} values, {points} points of {count} expected (truncated?)")
+    last = tokens[-(count + 1):]
+    if last[0] != str(points - 1):
+        raise MeasureError(f"{path}: the last point is numbered {last[0]}, not {points - 1}")
+    try:
+        values = [float(token) for token in last[1:]]
+    except ValueError:
+        raise MeasureError(f"{path}: a value of the last point is not a number") from None
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError(f"{path}: a value of the last point is not finite")
+    named = {name: (kind, value) for (_, name, kind), value in zip(variables[1:], values[1:])}
+    return values[0], named

@@ -1,0 +1,148 @@
+* Detector offset search from the settled state
+.include header.spice
+.include sg13g2_stdcell.spice
+.include cells.spice
+.include run.spice
+.include detector_circuit.sp
+.include state.spice
+
+* span_ps: half-width of the skew bracket (ps)
+* halvings: bisection steps
+* ref_edge_ps: ramp of the reference source, 0 to 100 % (ps)
+* div_lag_ps: delay from the div source to the div pin (ps)
+* restart_ps: time of the settled state, the start of every trial (ps)
+.csparam vdd_level={vdd}
+.csparam span_ps={span_ps}
+.csparam halvings={halvings}
+.csparam ref_edge_ps={ref_edge_ps}
+.csparam div_lag_ps={div_lag_ps}
+.csparam restart_ps={restart_ps}
+
+.control
+set noaskquit
+let half = vdd_level / 2
+let resolved = vdd_level * 9 / 10
+let ramp = ref_edge_ps * 1e-12
+let restart = restart_ps * 1e-12
+
+* place the trial edges and the decision on the time of the whole cycle
+* The settled state is the cycle's state at restart_ps, so a trial runs from there
+* to the decision 5.49 ns into the cycle.
+let ref_start = 4.6e-9 - restart
+let trial_stop = 5.52e-9 - restart
+let decision_time = 5.49e-9 - restart
+set trial_stop = "$&trial_stop"
+set decision_time = "$&decision_time"
+
+* end a trial once early has risen or the sampler has resolved late
+* Once sp is high the NOR latch holds early low, so nothing after it can change the decision.
+stop when v(early) > $&half
+stop when v(xdut.sp) > $&resolved
+
+* bisect the pin skew at which early flips, from the middle of the bracket
+* Every trial restarts from the settled state, so the trials are independent
+* and their order does not matter. An end of the bracket that no halving
+* reached is tried at the end.
+set lo = "-$&span_ps"
+set hi = "$&span_ps"
+set lo_pin = 0
+set hi_pin = 0
+set lo_seen = 0
+set hi_seen = 0
+set step = 0
+let last = halvings + 2
+set last = "$&last"
+set halving_count = "$&halvings"
+set trials = 0
+while $step < $last
+  set run = 0
+  if $step < $halving_count
+    let middle = ($lo + $hi) / 2
+    set skew = "$&middle"
+    set run = 1
+  else
+    if $step = $halving_count
+      set skew = $lo
+      if $lo_seen = 0
+        set run = 1
+      end
+    else
+      set skew = $hi
+      if $hi_seen = 0
+        set run = 1
+      end
+    end
+  end
+
+  if $run = 1
+*   place the div source so that the skew lands at the pins
+    let tdiv = ref_start + ramp / 2 - 15e-12 - div_lag_ps * 1e-12 + $skew * 1e-12
+    alter @vdiv[pulse] = [ 0 $&vdd_level $&tdiv 30p 30p 10n 20n ]
+    alter @vref[pulse] = [ 0 $&vdd_level $&ref_start $&ramp $&ramp 10n 20n ]
+    tran 3p $trial_stop 0 3p
+    let tr = -1
+    let td = -1
+    meas tran tr when v(ref)=$&half rise=1
+    meas tran td when v(div)=$&half rise=1
+    if tr < 0 or td < 0
+      echo "error: a pin edge measure failed in the search"
+      quit 1
+    end
+
+*   read early where the trial stopped, or at the decision time
+    let final = length(time) - 1
+    if time[final] < $decision_time
+      let decision = v(early)[final]
+    else
+      let decision = -100
+      meas tran decision find v(early) at=$decision_time
+      if decision < -50
+        echo "error: the decision measure failed in the search"
+        quit 1
+      end
+    end
+    let pin_skew = (td - tr) * 1e12
+    let is_early = decision gt half
+    echo "trial $trials at step $step: skew $&pin_skew ps, early $&is_early"
+
+*   keep the bracket, checking an end tried on its own
+    if $step < $halving_count
+      if is_early = 1
+        set lo = $skew
+        set lo_pin = "$&pin_skew"
+        set lo_seen = 1
+      else
+        set hi = $skew
+        set hi_pin = "$&pin_skew"
+        set hi_seen = 1
+      end
+    else
+      if $step = $halving_count
+        if is_early = 0
+          echo "error: early low with div leading by the whole span"
+          quit 1
+        end
+        set lo_pin = "$&pin_skew"
+      else
+        if is_early = 1
+          echo "error: early high with div lagging by the whole span"
+          quit 1
+        end
+        set hi_pin = "$&pin_skew"
+      end
+    end
+    destroy all
+    let count = $trials + 1
+    set trials = "$&count"
+  end
+  let next = $step + 1
+  set step = "$&next"
+end
+let offset = ($lo_pin + $hi_pin) / 2
+let resolution = $hi_pin - $lo_pin
+echo "offset_ps = $&offset"
+echo "offset_resolution_ps = $&resolution"
+echo "offset_trials = $trials"
+quit 0
+.endc
+.end
