@@ -561,3 +561,22 @@ def test_step_correction_of_the_recorded_typ_runs():
     assert measure.sign_changes(minus_decisions) >= 1
     print("the recorded +15 ps run beside a -15 ps run whose detector is held at early")
     assert plus + step_errors("step_minus_stuck_early.txt") == 1
+
+
+# Last point of an ascii raw file
+
+def test_raw_last_point():
+    time, named = measure.read_raw_last(CASES / "raw_settled.txt")
+    print(f"raw last point at {time}: {named}")
+    assert time == pytest.approx(4.285e-9, rel=1e-12)
+    assert named["v(xdut.x2)"] == ("voltage", pytest.approx(1.199712345678901, rel=1e-14))
+    assert named["v(early)"][1] == pytest.approx(1.23456789012345e-7)
+    assert named["i(vdd)"] == ("current", pytest.approx(-3e-5))
+
+
+@pytest.mark.parametrize("case, problem", [("raw_truncated.txt", "truncated"), ("raw_garbled.txt", "not a number"),
+                                           ("raw_complex.txt", "only real"), ("empty.txt", "not an ascii raw"),
+                                           ("no_such_raw.txt", "no raw file")])
+def test_raw_last_point_refuses_bad_files(case, problem):
+    with pytest.raises(MeasureError, match=problem):
+        measure.read_raw_last(CASES / case)
