@@ -27,7 +27,8 @@ let restart = restart_ps * 1e-12
 
 * place the trial edges and the decision on the time of the whole cycle
 * The settled state is the cycle's state at restart_ps, so a trial runs from there
-* to the decision 5.49 ns into the cycle.
+* to the decision 5.49 ns into the cycle. It ends at 5.52 ns, because an end at
+* 5.5 ns once failed a sample with a time step too small.
 let ref_start = 4.6e-9 - restart
 let trial_stop = 5.52e-9 - restart
 let decision_time = 5.49e-9 - restart
