@@ -11,12 +11,14 @@
 * ref_edge_ps: ramp of the reference source, 0 to 100 % (ps)
 * div_lag_ps: delay from the div source to the div pin (ps)
 * restart_ps: time of the settled state, the start of every trial (ps)
+* early_start: 1 when early is high in the settled state
 .csparam vdd_level={vdd}
 .csparam span_ps={span_ps}
 .csparam halvings={halvings}
 .csparam ref_edge_ps={ref_edge_ps}
 .csparam div_lag_ps={div_lag_ps}
 .csparam restart_ps={restart_ps}
+.csparam early_start={early_start}
 
 .control
 set noaskquit
@@ -35,10 +37,18 @@ let decision_time = 5.49e-9 - restart
 set trial_stop = "$&trial_stop"
 set decision_time = "$&decision_time"
 
-* end a trial once early has risen or the sampler has resolved late
-* Once sp is high the NOR latch holds early low, so nothing after it can change the decision.
-stop when v(early) > $&half
-stop when v(xdut.sp) > $&resolved
+* end a trial once early has changed or the sampler holds it
+* Early may start high (fast corner, 100 ps reference edge), after the falling pin
+* edges. A sampler output that holds early where it started is resolved at 90 %,
+* and nothing after it can change the decision. An early that has risen must still
+* be read at half, because near the threshold at the slow corner it rises late.
+if early_start = 0
+  stop when v(early) > $&half
+  stop when v(xdut.sp) > $&resolved
+else
+  stop when v(early) < $&half
+  stop when v(xdut.sn) > $&resolved
+end
 
 * bisect the pin skew at which early flips, from the middle of the bracket
 * Every trial restarts from the settled state, so the trials are independent
@@ -102,8 +112,8 @@ while $step < $last
         quit 1
       end
     end
-    let pin_skew = (td - tr) * 1e12
     let is_early = decision gt half
+    let pin_skew = (td - tr) * 1e12
     echo "trial $trials at step $step: skew $&pin_skew ps, early $&is_early"
 
 *   keep the bracket, checking an end tried on its own

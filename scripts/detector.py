@@ -29,11 +29,22 @@ def initial_conditions(named):
     return "* settled state\n" + "\n".join(lines) + "\n"
 
 
+def early_level(named):
+    """1 when early is high, 0 when low; an early between 10 and 90 % of vdd has not settled."""
+    if "v(early)" not in named or "v(vdd)" not in named:
+        raise MeasureError("the settled state holds no early or no vdd")
+    fraction = named["v(early)"][1] / named["v(vdd)"][1]
+    if 0.1 < fraction < 0.9:
+        raise MeasureError(f"early has not settled, at {fraction:.0%} of vdd")
+    return int(fraction >= 0.9)
+
+
 def settled_state(path, restart_ps):
+    """The .ic lines of the settled state and whether early is high in it."""
     time, named = read_raw_last(path)
     if abs(time * 1e12 - restart_ps) > 1e-3:
         raise MeasureError(f"{path}: the settled run ends at {time * 1e12:.4f} ps, not at {restart_ps:.4f} ps")
-    return initial_conditions(named)
+    return initial_conditions(named), early_level(named)
 
 
 def search_offset(setup, case, params, state):
@@ -67,10 +78,10 @@ def detector(setup):
         searches += [("offset_ref_fast_ps", REF_EDGE_FAST_PS), ("offset_ref_slow_ps", REF_EDGE_SLOW_PS)]
     offsets = {}
     for case, (name, edge) in enumerate(searches):
-        state = settled_state(folder / f"settled{case}.raw", printed["restart_ps"])
+        state, early_start = settled_state(folder / f"settled{case}.raw", printed["restart_ps"])
         found = search_offset(setup, case, {"span_ps": SPAN_PS, "halvings": HALVINGS, "ref_edge_ps": edge,
-                                            "div_lag_ps": printed["div_lag_ps"],
-                                            "restart_ps": printed["restart_ps"]}, state)
+                                            "div_lag_ps": printed["div_lag_ps"], "restart_ps": printed["restart_ps"],
+                                            "early_start": early_start}, state)
         say(f"reference edge {edge} ps: offset {found['offset_ps']:.4f} ps in {found['offset_trials']:.0f} trials")
         offsets[name] = found["offset_ps"]
         if case == 0:

@@ -53,6 +53,7 @@ def test_nominal_run_prints_the_edge_range(monkeypatch, capsys, tmp_path):
     assert calls[0]["ref_edge_fast_ps"] < calls[0]["ref_edge_ps"] < calls[0]["ref_edge_slow_ps"]
     assert [params["ref_edge_ps"] for _, params, _ in searches] == [30, 10, 100]
     assert all(params["restart_ps"] == 4285.0 and params["div_lag_ps"] == 195.4 for _, params, _ in searches)
+    assert all(params["early_start"] == 0 for _, params, _ in searches)
     assert figures["offset_ps"] == pytest.approx(-1.25)
     assert figures["offset_resolution_ps"] == pytest.approx(0.04)
     assert figures["offset_ref_fast_ps"] == pytest.approx(-3.5)
@@ -110,10 +111,23 @@ def test_search_writes_the_settled_state(monkeypatch, tmp_path):
 
 
 def test_settled_state_holds_every_circuit_node():
-    state = detector.settled_state(CASES / "raw_settled.txt", 4285.0)
+    state, early_start = detector.settled_state(CASES / "raw_settled.txt", 4285.0)
     print(state)
     lines = state.splitlines()[1:]
-    assert lines == [".ic v(early)=1.23456789012345e-07", ".ic v(xdut.x2)=1.1997123456789"]
+    assert lines == [".ic v(early)=1.23456789012345e-07", ".ic v(xdut.x2)=1.1997123456789", ".ic v(vdd)=1.2"]
+    assert early_start == 0
+
+
+@pytest.mark.parametrize("early, level", [(1.19, 1), (0.01, 0), (1.1, 1), (0.11, 0)])
+def test_early_level_both_ways(early, level):
+    assert detector.early_level({"v(early)": ("voltage", early), "v(vdd)": ("voltage", 1.2)}) == level
+
+
+@pytest.mark.parametrize("named", [{"v(early)": ("voltage", 0.6), "v(vdd)": ("voltage", 1.2)},
+                                   {"v(early)": ("voltage", 1.2)}, {"v(vdd)": ("voltage", 1.2)}])
+def test_early_level_unsettled_or_missing_fails(named):
+    with pytest.raises(measure.MeasureError, match="early"):
+        detector.early_level(named)
 
 
 @pytest.mark.parametrize("restart_ps", [4284.9, 4285.1])
