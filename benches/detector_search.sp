@@ -37,11 +37,11 @@ let decision_time = 5.49e-9 - restart
 set trial_stop = "$&trial_stop"
 set decision_time = "$&decision_time"
 
-* end a trial once early has changed or the sampler holds it
-* Early may start high (fast corner, 100 ps reference edge), after the falling pin
-* edges. A sampler output that holds early where it started is resolved at 90 %,
-* and nothing after it can change the decision. An early that has risen must still
-* be read at half, because near the threshold at the slow corner it rises late.
+* end a trial once early has left its settled level or can no longer leave it
+* Early may start high after the falling pin edges (fast corner, 100 ps reference
+* edge). The sampler output that holds early at its settled level ends a trial at
+* 90 %, because the NOR latch then cannot change. Early itself is read at half, as
+* at the decision time, because near the threshold at slow it rises late.
 if early_start = 0
   stop when v(early) > $&half
   stop when v(xdut.sp) > $&resolved
