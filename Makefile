@@ -8,7 +8,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test lock signoff blocks loop detector logic settle ci clean
+.PHONY: all test lock signoff blocks loop detector logic settle crossings ci clean
 
 all: test signoff
 
@@ -35,6 +35,12 @@ settle:
 		2>&1 | tee runs/settle_$(CORNER).log
 	cp build/settle/$(CORNER)/settle.json runs/settle_$(CORNER).json
 	$(PYTHON) scripts/plot_settle.py runs/settle_$(CORNER).json runs/settle_$(CORNER).png
+
+# Run each block's shortest bench at the corner crossings, one ngspice run at a time
+crossings:
+	mkdir -p runs build
+	$(PYTHON) scripts/crossings.py --folder build/crossings --record runs/crossings.md \
+		2>&1 | tee build/crossings.log
 
 ci:
 	bash .ci/run

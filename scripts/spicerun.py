@@ -35,6 +35,11 @@ def corner_header(corner_name):
     if corner_name not in corners:
         raise SystemExit(f"bench: no corner named {corner_name} in the limits file")
     corner = corners[corner_name]
+    return header_for(corner_name, corner), corner
+
+
+def header_for(corner_name, corner):
+    """The header of a corner given as a table entry: process, temp, vdd, params and the passives' sections."""
     models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
     process = corner["process"]
     sections = [("cornerMOSlv.lib", f"mos_{process}"), ("cornerMOShv.lib", f"mos_{process}"),
@@ -46,7 +51,7 @@ def corner_header(corner_name):
     lines += [f".include {models / 'sg13g2_bondpad.lib'}", ".option seed=1", f".temp {corner['temp']}",
               f".param vdd={corner['vdd']}"]
     lines += [f".param {name}={value}" for name, value in corner.get("params", {}).items()]
-    return "\n".join(lines) + "\n", corner
+    return "\n".join(lines) + "\n"
 
 
 def cells_netlist():
@@ -56,7 +61,7 @@ def cells_netlist():
 class Setup:
     """Where a bench works and what it simulates."""
 
-    def __init__(self, corner_name=None, folder=None):
+    def __init__(self, corner_name=None, folder=None, corner=None):
         header = os.environ.get("SIGNOFF_HEADER")
         netlist = os.environ.get("SIGNOFF_NETLIST")
         if header and netlist:
@@ -69,7 +74,10 @@ class Setup:
             self.temp = float(os.environ["SIGNOFF_TEMP"])
         else:
             self.corner = corner_name or "typ"
-            self.header, corner = corner_header(self.corner)
+            if corner is None:
+                self.header, corner = corner_header(self.corner)
+            else:
+                self.header = header_for(self.corner, corner)
             self.cells = cells_netlist()
             self.folder = Path(folder or ROOT / "build/bench" / self.corner)
             self.vdd = float(corner["vdd"])

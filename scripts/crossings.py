@@ -1,0 +1,248 @@
+#!/usr/bin/env python3
+# spilc blocks at the corner crossings
+
+import argparse
+import os
+import resource
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blocks  # noqa: E402
+import measure  # noqa: E402
+import spicerun  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# Crossings of the sign-off corners
+CROSSINGS = [
+    {"name": "slow_cold", "about": "slow process cold", "process": "ss", "temp": -40, "vdd": 1.14,
+     "params": {"vdda": 1.425}, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
+    {"name": "fast_hot_low", "about": "fast process hot at low supply", "process": "ff", "temp": 125,
+     "vdd": 1.14, "params": {"vdda": 1.425}, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
+    {"name": "slow_fast_passives", "about": "slow corner with bcs resistors and capacitors", "process": "ss",
+     "temp": 125, "vdd": 1.14, "params": {"vdda": 1.425}, "res": "bcs", "cap": "bcs", "hbt": "wcs"},
+    {"name": "fast_slow_passives", "about": "fast corner with wcs resistors and capacitors", "process": "ff",
+     "temp": -40, "vdd": 1.26, "params": {"vdda": 1.575}, "res": "wcs", "cap": "wcs", "hbt": "bcs"},
+]
+
+# Oscillator runs: band, fine code, expected frequency for the time step, range limit
+OSC_RUNS = [("osc_band0", 0, 0, 4.4e9, {"f_ghz": (4.10, None)}),
+            ("osc_band63", 63, 63, 3.65e9, {"f_ghz": (None, 3.90)})]
+OSC_STEPS_PER_CYCLE = 50
+OSC_STOP_S = 20e-9
+
+# The CML divider and buffer are sized for 100 uA from each bias output
+BIAS_RANGE_UA = (70.0, 130.0)
+THIN_OXIDE_V = 1.32
+
+
+def osc_rows(range_rows):
+    rows = {"started": (1, None), "startup_ns": (None, OSC_STOP_S * 1e9 / 3)}
+    rows |= range_rows
+    rows |= {name: (None, limit) for name, limit in blocks.RATINGS.items()}
+    return rows
+
+
+def bench_plan():
+    """Every bench of one crossing: name, deck, parameters, judged figures as name: (min, max), and the
+    texts with which a deck stops on a block that runs but fails."""
+    plan = [{"name": "bias", "deck": "bias.sp", "params": {},
+             "rows": {"startup_ok": (1, None), "ib_div_ua": BIAS_RANGE_UA, "ib_buf_ua": BIAS_RANGE_UA},
+             "misses": ["bias: operating point failed"]}]
+    for name, coarse, fine, f_guess, range_rows in OSC_RUNS:
+        step = 1.0 / (f_guess * OSC_STEPS_PER_CYCLE)
+        plan.append({"name": name, "deck": "osc_tran.sp",
+                     "params": {"coarse": coarse, "fine": fine, "prop": 0, "tstep": step, "tstop": OSC_STOP_S},
+                     "rows": osc_rows(range_rows), "step": step,
+                     "misses": ["error: no oscillation in the last third", "error: start-up not found"]})
+    plan.append({"name": "cml_chain", "deck": "cml_chain.sp", "params": {"fin": 4.0e9, "ampl": 0.45},
+                 "rows": {"div_ok": (1, None), "v_lv_max_v": (None, THIN_OXIDE_V)},
+                 "misses": ["div_ok = 0"]})
+    plan.append({"name": "divider", "deck": "divider.sp", "params": {"fclk": 2.0e9},
+                 "rows": {"div_ok": (1, None)}, "misses": ["div_ok = 0"]})
+    plan.append({"name": "detector", "deck": "detector.sp",
+                 "params": {"span_ps": 20, "halvings": 10, "ref_edge_ps": 30, "ref_edge_fast_ps": 10,
+                            "ref_edge_slow_ps": 100, "edge_range": 0},
+                 "rows": {"offset_ps": (-5.0, 5.0)},
+                 "misses": ["error: early low with div leading by the whole span",
+                            "error: early high with div lagging by the whole span",
+                            "error: early low after div led by 800 ps",
+                            "error: early high after div lagged by 800 ps",
+                            "error: early did not change"]})
+    return plan
+
+
+def judge(rows, printed):
+    """Each judged figure with its limits and verdict; a missing figure means the bench cannot run."""
+    missing = [name for name in rows if name not in printed]
+    if missing:
+        raise measure.MeasureError(f"no {', '.join(missing)} printed")
+    results = []
+    for name, (low, high) in rows.items():
+        value = printed[name]
+        passed = (low is None or value >= low) and (high is None or value <= high)
+        results.append({"figure": name, "value": value, "min": low, "max": high, "pass": passed})
+    return results
+
+
+def stopped_miss(log_text, misses):
+    """The text with which a deck stopped on a failing block, or None when it stopped for another reason.
+    A miss written as "name = number" matches that figure printed in any number format."""
+    figures = {}
+    for miss in misses:
+        if " = " in miss:
+            name, value = miss.split(" = ")
+            figures[name] = float(value)
+    for line in log_text.splitlines():
+        text = line.strip().strip('"')
+        if text in misses:
+            return text
+        match = measure.FIGURE_LINE.match(text)
+        if match and match.group(1) in figures:
+            try:
+                value = float(match.group(2).split()[0])
+            except (ValueError, IndexError):
+                continue
+            if value == figures[match.group(1)]:
+                return f"{match.group(1)} = {value:g}"
+    return None
+
+
+def osc_figures(printed, step):
+    """The oscillator's figures with its frequency corrected for trap and its start judged."""
+    if "f_ghz" not in printed:
+        raise measure.MeasureError("no f_ghz printed")
+    figures = dict(printed)
+    figures["f_ghz"] = blocks.trap_corrected(printed["f_ghz"] * 1e9, step) / 1e9
+    figures["started"] = 1.0
+    return figures
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_bench(setup, bench):
+    """One bench at one crossing: its judged rows, a miss text if the deck stopped on one, and CPU-s."""
+    before = cpu_seconds()
+    folder = setup.prepare(bench["name"], bench["deck"], bench["params"])
+    try:
+        printed = spicerun.ngspice(folder, bench["deck"])
+    except measure.MeasureError:
+        log = folder / "ngspice.log"
+        miss = stopped_miss(log.read_text(errors="replace"), bench["misses"]) if log.exists() else None
+        if miss is None:
+            raise
+        return {"rows": [], "miss": miss, "cpu_s": cpu_seconds() - before}
+    if "step" in bench:
+        printed = osc_figures(printed, bench["step"])
+    return {"rows": judge(bench["rows"], printed), "miss": None, "cpu_s": cpu_seconds() - before}
+
+
+def limit_text(row):
+    if row["min"] is not None and row["max"] is not None:
+        return f"{row['min']:g} to {row['max']:g}"
+    if row["min"] is not None:
+        return f"at least {row['min']:g}"
+    return f"at most {row['max']:g}"
+
+
+def table_lines(results):
+    """Markdown rows of every result: crossing, bench, figure, value, limit, verdict, CPU-s."""
+    lines = ["| Crossing | Bench | Figure | Value | Limit | Verdict | CPU-s |", "|---|---|---|---|---|---|---|"]
+    for result in results:
+        cpu = f"{result['cpu_s']:.0f}"
+        if result["miss"] is not None:
+            lines.append(f"| {result['crossing']} | {result['bench']} | stopped | | | miss: {result['miss']} | {cpu} |")
+            continue
+        for index, row in enumerate(result["rows"]):
+            verdict = "pass" if row["pass"] else "miss"
+            lines.append(f"| {result['crossing']} | {result['bench']} | {row['figure']} | {row['value']:.4g} | "
+                         f"{limit_text(row)} | {verdict} | {cpu if index == 0 else ''} |")
+    return lines
+
+
+def misses(results):
+    """One line for every bench that stopped on a failing block and every figure outside its limit."""
+    lines = []
+    for result in results:
+        place = f"{result['crossing']}, {result['bench']}"
+        if result["miss"] is not None:
+            lines.append(f"{place}: stopped with '{result['miss']}'")
+        for row in result["rows"]:
+            if not row["pass"]:
+                lines.append(f"{place}: {row['figure']} = {row['value']:.4g}, limit {limit_text(row)}")
+    return lines
+
+
+def crossing_lines():
+    lines = ["| Crossing | Process | Temperature | vdd, vdda | Resistors, capacitors, npn |", "|---|---|---|---|---|"]
+    for crossing in CROSSINGS:
+        lines.append(f"| {crossing['name']} ({crossing['about']}) | {crossing['process']} | {crossing['temp']} C | "
+                     f"{crossing['vdd']} V, {crossing['params']['vdda']} V | "
+                     f"{crossing['res']}, {crossing['cap']}, {crossing['hbt']} |")
+    return lines
+
+
+def record(path, results, total_cpu, broken):
+    """Write the record of a whole run as markdown, benches that could not run included."""
+    missed = misses(results)
+    text = ["# Blocks at the corner crossings", "",
+            "This file is generated by `make crossings` (scripts/crossings.py) and is overwritten by the next run.",
+            "Every figure is from a schematic simulation with estimated wire loads. CPU-s is ngspice's user and",
+            "system time for the run. The oscillator's frequency is corrected for trap at 50 steps a cycle.", "",
+            "## Crossings", ""] + crossing_lines() + ["", "## Results", ""] + table_lines(results)
+    text += ["", f"The {len(results)} runs took {total_cpu:.0f} CPU-s in all.", "", "## Failures", ""]
+    text += [f"- {line}" for line in missed] if missed else ["Every block met its rows at every crossing."]
+    if broken:
+        text += ["", "## Benches that could not run", ""] + [f"- {line.splitlines()[0]}" for line in broken]
+    Path(path).write_text("\n".join(text) + "\n")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="each block's shortest bench at the corner crossings")
+    parser.add_argument("--folder", default=str(ROOT / "build/crossings"), help="work folder")
+    parser.add_argument("--record", default=None, help="markdown file for the results")
+    parser.add_argument("--only", nargs="*", default=None, help="crossings to run, all when not given")
+    arguments = parser.parse_args()
+    if os.environ.get("SIGNOFF_HEADER"):
+        raise SystemExit("crossings: runs outside signoff only, with its own corner table")
+    chosen = [crossing for crossing in CROSSINGS if arguments.only is None or crossing["name"] in arguments.only]
+    if not chosen:
+        raise SystemExit(f"crossings: none of {arguments.only} is in the table")
+
+    # Run every bench at every crossing
+    results, broken = [], []
+    for crossing in chosen:
+        setup = spicerun.Setup(crossing["name"], Path(arguments.folder) / crossing["name"], corner=crossing)
+        for bench in bench_plan():
+            spicerun.say(f"{crossing['name']}: {bench['name']}")
+            try:
+                result = run_bench(setup, bench)
+            except measure.MeasureError as error:
+                broken.append(f"{crossing['name']}, {bench['name']}: {error}")
+                spicerun.say(f"{crossing['name']}: {bench['name']} cannot run: {error}")
+                continue
+            results.append(result | {"crossing": crossing["name"], "bench": bench["name"]})
+            verdict = "stopped, " + result["miss"] if result["miss"] else \
+                ("pass" if all(row["pass"] for row in result["rows"]) else "miss")
+            spicerun.say(f"{crossing['name']}: {bench['name']} {verdict}, took {result['cpu_s']:.0f} CPU-s")
+
+    # Report
+    total_cpu = sum(result["cpu_s"] for result in results)
+    print("\n".join(table_lines(results)))
+    for line in misses(results):
+        print(f"miss: {line}")
+    if arguments.record:
+        record(arguments.record, results, total_cpu, broken)
+    spicerun.say(f"crossings took {total_cpu:.0f} CPU-s in ngspice")
+    if broken:
+        for line in broken:
+            print(f"cannot run: {line}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

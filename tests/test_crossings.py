@@ -1,0 +1,97 @@
+# Tests of the crossings script
+
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import crossings  # noqa: E402
+import measure  # noqa: E402
+import spicerun  # noqa: E402
+
+
+def test_judge_holds_each_figure_to_its_limits():
+    rows = {"ib_div_ua": (70.0, 130.0), "f_ghz": (4.10, None), "vce_max_osc_v": (None, 1.6)}
+    printed = {"ib_div_ua": 140.0, "f_ghz": 4.12, "vce_max_osc_v": 1.75}
+    verdicts = {row["figure"]: row["pass"] for row in crossings.judge(rows, printed)}
+    print(verdicts)
+    assert verdicts == {"ib_div_ua": False, "f_ghz": True, "vce_max_osc_v": False}
+    printed = {"ib_div_ua": 65.0, "f_ghz": 4.05, "vce_max_osc_v": 1.55}
+    verdicts = {row["figure"]: row["pass"] for row in crossings.judge(rows, printed)}
+    assert verdicts == {"ib_div_ua": False, "f_ghz": False, "vce_max_osc_v": True}
+
+
+def test_judge_fails_on_a_missing_figure():
+    with pytest.raises(measure.MeasureError, match="no offset_ps printed"):
+        crossings.judge({"offset_ps": (-5.0, 5.0)}, {"offset_resolution_ps": 0.04})
+
+
+def test_misses_list_only_figures_outside_their_limits():
+    rows = crossings.judge({"offset_ps": (-5.0, 5.0)}, {"offset_ps": -8.8})
+    results = [{"crossing": "slow_cold", "bench": "detector", "rows": rows, "miss": None, "cpu_s": 30.0},
+               {"crossing": "slow_cold", "bench": "divider", "rows": [], "miss": "div_ok = 0", "cpu_s": 5.0},
+               {"crossing": "fast_hot_low", "bench": "detector", "cpu_s": 30.0, "miss": None,
+                "rows": crossings.judge({"offset_ps": (-5.0, 5.0)}, {"offset_ps": 4.9})}]
+    lines = crossings.misses(results)
+    print("\n".join(lines))
+    assert lines == ["slow_cold, detector: offset_ps = -8.8, limit -5 to 5",
+                     "slow_cold, divider: stopped with 'div_ok = 0'"]
+    table = crossings.table_lines(results)
+    assert len(table) == 2 + 3
+    assert "| miss | 30 |" in table[2] and "| pass | 30 |" in table[4]
+
+
+def test_stopped_miss_reads_the_deck_stop_texts():
+    misses = ["error: no oscillation in the last third", "div_ok = 0"]
+    assert crossings.stopped_miss("Circuit: x\nerror: no oscillation in the last third\n", misses) == misses[0]
+    assert crossings.stopped_miss('t_clk_to_q_ps = 41.2\ndiv_ok = 0.000000e+00\n', misses) == "div_ok = 0"
+    assert crossings.stopped_miss("div_ok = 1\n", misses) is None
+    assert crossings.stopped_miss("Error: timestep too small\n", misses) is None
+    assert crossings.stopped_miss("", misses) is None
+
+
+def test_oscillator_frequency_is_corrected_for_trap():
+    f_true, step = 4.0e9, 1.0 / (4.4e9 * 50)
+    warped = math.atan(math.pi * f_true * step) / (math.pi * step)
+    figures = crossings.osc_figures({"f_ghz": warped / 1e9, "amp_pp_v": 2.0}, step)
+    print(f"trap read {warped / 1e9:.5f} GHz, corrected {figures['f_ghz']:.5f} GHz")
+    assert figures["f_ghz"] == pytest.approx(4.0, rel=1e-9)
+    assert figures["started"] == 1 and figures["amp_pp_v"] == 2.0
+    with pytest.raises(measure.MeasureError, match="no f_ghz"):
+        crossings.osc_figures({"amp_pp_v": 2.0}, step)
+
+
+def test_every_crossing_differs_from_the_signoff_corners():
+    limits = tomllib.loads((ROOT / "signoff/spilc.limits.toml").read_text())
+    keys = ("process", "temp", "vdd", "res", "cap", "hbt")
+    signoff = {tuple(corner.get(key, "typ") for key in keys) for corner in limits["corner"]}
+    for crossing in crossings.CROSSINGS:
+        assert tuple(crossing[key] for key in keys) not in signoff, crossing["name"]
+        assert crossing["params"]["vdda"] == pytest.approx(crossing["vdd"] * 1.25)
+        assert -40 <= crossing["temp"] <= 125
+
+
+def test_header_names_the_crossing_sections(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/nokit")
+    crossing = next(crossing for crossing in crossings.CROSSINGS if crossing["name"] == "slow_fast_passives")
+    header = spicerun.header_for(crossing["name"], crossing)
+    print(header)
+    for text in ("mos_ss", "res_bcs", "cap_bcs", "hbt_wcs", "dio_ss", ".temp 125", ".param vdd=1.14",
+                 ".param vdda=1.425"):
+        assert text in header
+
+
+def test_every_judged_figure_is_printed_by_its_deck():
+    for bench in crossings.bench_plan():
+        deck = (ROOT / "benches" / bench["deck"]).read_text()
+        for name in bench["rows"]:
+            if name == "started":
+                continue
+            assert f"echo {name} = " in deck or f'echo "{name} = ' in deck, (bench["name"], name)
+        for miss in bench["misses"]:
+            assert miss in deck, (bench["name"], miss)
