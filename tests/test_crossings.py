@@ -95,3 +95,24 @@ def test_every_judged_figure_is_printed_by_its_deck():
             assert f"echo {name} = " in deck or f'echo "{name} = ' in deck, (bench["name"], name)
         for miss in bench["misses"]:
             assert miss in deck, (bench["name"], miss)
+
+
+def test_bias_range_spans_the_signoff_corners_in_either_order():
+    typ = {"ib_div_ua": 100.0, "ib_buf_ua": 101.0}
+    slow = {"ib_div_ua": 128.0, "ib_buf_ua": 127.0}
+    fast = {"ib_div_ua": 81.0, "ib_buf_ua": 82.0}
+    for order in ([typ, slow, fast], [fast, slow, typ]):
+        span = crossings.bias_range(order)
+        print(span)
+        assert span == {"ib_div_ua": (81.0, 128.0), "ib_buf_ua": (82.0, 127.0)}
+    rows = crossings.bias_bench(span)["rows"]
+    verdicts = {row["figure"]: row["pass"] for row in crossings.judge(rows, {"startup_ok": 1, "ib_div_ua": 153.0,
+                                                                             "ib_buf_ua": 127.0})}
+    assert verdicts == {"startup_ok": True, "ib_div_ua": False, "ib_buf_ua": True}
+
+
+def test_bias_range_fails_without_a_signoff_run():
+    with pytest.raises(measure.MeasureError, match="no sign-off corner"):
+        crossings.bias_range([])
+    with pytest.raises(KeyError):
+        crossings.bias_range([{"ib_div_ua": 100.0}])
