@@ -93,14 +93,16 @@ def bench_plan(bias_limits=None):
 
 
 def judge(rows, printed):
-    """Each judged figure with its limits and verdict; a missing figure means the bench cannot run."""
+    """Each figure with its limits and verdict (None for a figure without limits); a missing figure means
+    the bench cannot run."""
     missing = [name for name in rows if name not in printed]
     if missing:
         raise measure.MeasureError(f"no {', '.join(missing)} printed")
     results = []
     for name, (low, high) in rows.items():
         value = printed[name]
-        passed = (low is None or value >= low) and (high is None or value <= high)
+        passed = None if low is None and high is None else \
+            (low is None or value >= low) and (high is None or value <= high)
         results.append({"figure": name, "value": value, "min": low, "max": high, "pass": passed})
     return results
 
@@ -164,10 +166,10 @@ def limit_text(row):
     if row["min"] is None and row["max"] is None:
         return "none"
     if row["min"] is not None and row["max"] is not None:
-        return f"{row['min']:g} to {row['max']:g}"
+        return f"{row['min']:.4g} to {row['max']:.4g}"
     if row["min"] is not None:
-        return f"at least {row['min']:g}"
-    return f"at most {row['max']:g}"
+        return f"at least {row['min']:.4g}"
+    return f"at most {row['max']:.4g}"
 
 
 def table_lines(results):
@@ -179,7 +181,7 @@ def table_lines(results):
             lines.append(f"| {result['crossing']} | {result['bench']} | stopped | | | miss: {result['miss']} | {cpu} |")
             continue
         for index, row in enumerate(result["rows"]):
-            verdict = "pass" if row["pass"] else "miss"
+            verdict = {True: "pass", False: "miss", None: "reference"}[row["pass"]]
             lines.append(f"| {result['crossing']} | {result['bench']} | {row['figure']} | {row['value']:.4g} | "
                          f"{limit_text(row)} | {verdict} | {cpu if index == 0 else ''} |")
     return lines
@@ -193,7 +195,7 @@ def misses(results):
         if result["miss"] is not None:
             lines.append(f"{place}: stopped with '{result['miss']}'")
         for row in result["rows"]:
-            if not row["pass"]:
+            if row["pass"] is False:
                 lines.append(f"{place}: {row['figure']} = {row['value']:.4g}, limit {limit_text(row)}")
     return lines
 
@@ -271,7 +273,7 @@ def main():
                 continue
             results.append(result | {"crossing": crossing["name"], "bench": bench["name"]})
             verdict = "stopped, " + result["miss"] if result["miss"] else \
-                ("pass" if all(row["pass"] for row in result["rows"]) else "miss")
+                ("miss" if any(row["pass"] is False for row in result["rows"]) else "pass")
             spicerun.say(f"{crossing['name']}: {bench['name']} {verdict}, took {result['cpu_s']:.0f} CPU-s")
 
     # Report

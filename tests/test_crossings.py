@@ -116,3 +116,13 @@ def test_bias_range_fails_without_a_signoff_run():
         crossings.bias_range([])
     with pytest.raises(KeyError):
         crossings.bias_range([{"ib_div_ua": 100.0}])
+
+
+def test_a_figure_without_limits_is_a_reference_not_a_pass():
+    rows = crossings.judge(crossings.bias_bench()["rows"], {"startup_ok": 0, "ib_div_ua": 104.7, "ib_buf_ua": 105.0})
+    results = [{"crossing": "typ", "bench": "bias", "rows": rows, "miss": None, "cpu_s": 5.0}]
+    table = crossings.table_lines(results)
+    print("\n".join(table))
+    assert "| 0 | at least 1 | miss | 5 |" in table[2]
+    assert "| 104.7 | none | reference |" in table[3]
+    assert crossings.misses(results) == ["typ, bias: startup_ok = 0, limit at least 1"]
