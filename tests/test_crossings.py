@@ -126,3 +126,29 @@ def test_a_figure_without_limits_is_a_reference_not_a_pass():
     assert "| 0 | at least 1 | miss | 5 |" in table[2]
     assert "| 104.7 | none | reference |" in table[3]
     assert crossings.misses(results) == ["typ, bias: startup_ok = 0, limit at least 1"]
+
+
+def test_a_bench_that_cannot_run_fails_the_script(monkeypatch, tmp_path, capsys):
+    class FakeSetup:
+        def __init__(self, name, folder, corner=None):
+            self.name = name
+
+    def fake_run(setup, bench):
+        if bench["name"] == "detector":
+            raise measure.MeasureError("ngspice exited with 1")
+        printed = {name: (low if low is not None else high if high is not None else 100.0)
+                   for name, (low, high) in bench["rows"].items()}
+        return {"rows": crossings.judge(bench["rows"], printed), "miss": None, "cpu_s": 1.0}
+
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setattr(crossings.spicerun, "Setup", FakeSetup)
+    monkeypatch.setattr(crossings, "run_bench", fake_run)
+    record = tmp_path / "crossings.md"
+    monkeypatch.setattr(sys, "argv", ["crossings.py", "--folder", str(tmp_path), "--record", str(record),
+                                      "--only", "slow_cold"])
+    with pytest.raises(SystemExit) as stop:
+        crossings.main()
+    assert stop.value.code == 1
+    assert "cannot run: slow_cold, detector: ngspice exited with 1" in capsys.readouterr().err
+    text = record.read_text()
+    assert "## Benches that could not run" in text and "slow_cold, detector" in text
