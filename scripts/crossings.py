@@ -26,7 +26,7 @@ CROSSINGS = [
      "temp": -40, "vdd": 1.26, "params": {"vdda": 1.575}, "res": "wcs", "cap": "wcs", "hbt": "bcs"},
 ]
 
-# Oscillator runs: band, fine code, expected frequency for the time step, range limit
+# Oscillator runs: name, band, fine code, frequency that sets the time step, range row
 OSC_RUNS = [("osc_band0", 0, 0, 4.4e9, {"f_ghz": (4.10, None)}),
             ("osc_band63", 63, 63, 3.65e9, {"f_ghz": (None, 3.90)})]
 OSC_STEPS_PER_CYCLE = 50
@@ -43,6 +43,7 @@ DETECTOR_HALVINGS = 13
 
 
 def osc_rows(range_rows):
+    # Start-up must end before the last third, from which the deck takes frequency and amplitude
     rows = {"started": (1, None), "startup_ns": (None, OSC_STOP_S * 1e9 / 3)}
     rows |= range_rows
     rows |= {name: (None, limit) for name, limit in blocks.RATINGS.items()}
@@ -81,8 +82,7 @@ def bench_plan(bias_limits=None):
                  "rows": {"div_ok": (1, None)}, "misses": ["div_ok = 0"]})
     plan.append({"name": "detector", "deck": "detector.sp",
                  "params": {"span_ps": DETECTOR_SPAN_PS, "halvings": DETECTOR_HALVINGS, "ref_edge_ps": 30,
-                            "ref_edge_fast_ps": 10,
-                            "ref_edge_slow_ps": 100, "edge_range": 0},
+                            "ref_edge_fast_ps": 10, "ref_edge_slow_ps": 100, "edge_range": 0},
                  "rows": {"offset_ps": (-5.0, 5.0)},
                  "misses": ["error: early low with div leading by the whole span",
                             "error: early high with div lagging by the whole span",
