@@ -9,6 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
+import detector  # noqa: E402
 import measure  # noqa: E402
 import spicerun  # noqa: E402
 
@@ -40,6 +41,11 @@ THIN_OXIDE_V = 1.32
 # Bisect the detector over a wider span than its sign-off bench, so that a large offset is read
 DETECTOR_SPAN_PS = 100
 DETECTOR_HALVINGS = 13
+
+
+def detector_offset(setup):
+    """The detector's nominal offset at the 30 ps reference edge, searched over the wider span."""
+    return detector.measure_offsets(setup, span_ps=DETECTOR_SPAN_PS, halvings=DETECTOR_HALVINGS, edge_range=False)
 
 
 def osc_rows(range_rows):
@@ -80,9 +86,7 @@ def bench_plan(bias_limits=None):
                  "misses": ["div_ok = 0"]})
     plan.append({"name": "divider", "deck": "divider.sp", "params": {"fclk": 2.0e9},
                  "rows": {"div_ok": (1, None)}, "misses": ["div_ok = 0"]})
-    plan.append({"name": "detector", "deck": "detector.sp",
-                 "params": {"span_ps": DETECTOR_SPAN_PS, "halvings": DETECTOR_HALVINGS, "ref_edge_ps": 30,
-                            "ref_edge_fast_ps": 10, "ref_edge_slow_ps": 100, "edge_range": 0},
+    plan.append({"name": "detector", "run": detector_offset, "decks": ["detector.sp", "detector_search.sp"],
                  "rows": {"offset_ps": (-5.0, 5.0)},
                  "misses": ["error: early low with div leading by the whole span",
                             "error: early high with div lagging by the whole span",
@@ -148,12 +152,16 @@ def cpu_seconds():
 def run_bench(setup, bench):
     """One bench at one crossing: its judged rows, a miss text if the deck stopped on one, and CPU-s."""
     before = cpu_seconds()
-    folder = setup.prepare(bench["name"], bench["deck"], bench["params"])
     try:
-        printed = spicerun.ngspice(folder, bench["deck"])
-    except measure.MeasureError:
-        log = folder / "ngspice.log"
-        miss = stopped_miss(log.read_text(errors="replace"), bench["misses"]) if log.exists() else None
+        if "run" in bench:
+            printed = bench["run"](setup)
+        else:
+            folder = setup.prepare(bench["name"], bench["deck"], bench["params"])
+            printed = spicerun.ngspice(folder, bench["deck"])
+    except measure.MeasureError as error:
+        logs = sorted(setup.folder.glob(f"{bench['name']}*/ngspice.log"))
+        text = "\n".join([str(error)] + [log.read_text(errors="replace") for log in logs])
+        miss = stopped_miss(text, bench["misses"])
         if miss is None:
             raise
         return {"rows": [], "miss": miss, "cpu_s": cpu_seconds() - before}

@@ -58,14 +58,13 @@ def search_offset(setup, case, params, state):
     return found
 
 
-def detector(setup):
-    # Bisect at the fast and slow reference edges only outside mismatch samples, which would triple the run.
-    edge_range = not os.environ.get("SIGNOFF_SEED")
+def measure_offsets(setup, span_ps=SPAN_PS, halvings=HALVINGS, edge_range=True):
+    """Every figure of the detector: delay, kickback, load, and the offset at each reference edge."""
     edges = f", and at {REF_EDGE_FAST_PS} and {REF_EDGE_SLOW_PS} ps" if edge_range else ""
-    say(f"detector offset by bisection over +-{SPAN_PS} ps, {HALVINGS} halvings, reference edge {REF_EDGE_PS} ps{edges}")
+    say(f"detector offset by bisection over +-{span_ps} ps, {halvings} halvings, reference edge {REF_EDGE_PS} ps{edges}")
 
     # Measure delay, kickback and load, and settle after the falling pin edges
-    params = {"span_ps": SPAN_PS, "ref_edge_ps": REF_EDGE_PS, "ref_edge_fast_ps": REF_EDGE_FAST_PS,
+    params = {"span_ps": span_ps, "ref_edge_ps": REF_EDGE_PS, "ref_edge_fast_ps": REF_EDGE_FAST_PS,
               "ref_edge_slow_ps": REF_EDGE_SLOW_PS, "edge_range": int(edge_range)}
     folder, printed = simulate(setup, "detector", "detector.sp", params, extra=[CIRCUIT])
     missing = [name for name in SETTLED_FIGURES if name not in printed]
@@ -79,15 +78,21 @@ def detector(setup):
     offsets = {}
     for case, (name, edge) in enumerate(searches):
         state, early_start = settled_state(folder / f"settled{case}.raw", printed["restart_ps"])
-        found = search_offset(setup, case, {"span_ps": SPAN_PS, "halvings": HALVINGS, "ref_edge_ps": edge,
+        found = search_offset(setup, case, {"span_ps": span_ps, "halvings": halvings, "ref_edge_ps": edge,
                                             "div_lag_ps": printed["div_lag_ps"], "restart_ps": printed["restart_ps"],
                                             "early_start": early_start}, state)
         say(f"reference edge {edge} ps: offset {found['offset_ps']:.4f} ps in {found['offset_trials']:.0f} trials")
         offsets[name] = found["offset_ps"]
         if case == 0:
             offsets["offset_resolution_ps"] = found["offset_resolution_ps"]
+    return printed | offsets
+
+
+def detector(setup):
+    # Bisect at the fast and slow reference edges only outside mismatch samples, which would triple the run.
+    edge_range = not os.environ.get("SIGNOFF_SEED")
+    results = measure_offsets(setup, edge_range=edge_range)
 
     # Print in the bench's order
-    results = printed | offsets
     for name in FIGURES + EDGE_FIGURES * edge_range:
         figure(name, results[name])

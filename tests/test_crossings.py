@@ -88,7 +88,7 @@ def test_header_names_the_crossing_sections(monkeypatch):
 
 def test_every_judged_figure_is_printed_by_its_deck():
     for bench in crossings.bench_plan():
-        deck = (ROOT / "benches" / bench["deck"]).read_text()
+        deck = "".join((ROOT / "benches" / name).read_text() for name in bench.get("decks", [bench.get("deck")]))
         for name in bench["rows"]:
             if name == "started":
                 continue
