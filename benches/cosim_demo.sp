@@ -4,8 +4,9 @@
 * preset that differs from its default (PRESET_INTEGRAL counts 1/256 code):
 *   iverilog -g2012 -s spilc_cosim -o RUN/spilc_cosim.vvp
 *     [-P spilc_cosim.PRESET_TRACK=1 -P spilc_cosim.PRESET_INTEGRAL=8320 ...]
-*     rtl/early_capture.sv rtl/bb_filter.sv rtl/lock_detect.sv
-*     rtl/spilc_logic.sv rtl/fine_decode.sv rtl/spilc_cosim.sv
+*     rtl/early_capture.sv rtl/bb_filter.sv rtl/lock_detect.sv rtl/band_search.sv
+*     rtl/spilc_seq.sv rtl/spilc_regs.sv rtl/spilc_top.sv rtl/fine_decode.sv
+*     rtl/spilc_cosim.sv
 *   cd RUN && SPICE_USERINIT_DIR=$PWD ngspice -b cosim_demo.sp
 
 .include header.spice

@@ -3,11 +3,15 @@
 `timescale 1ps / 1ps
 
 // The settling cycles after each code change cover the synchronisers and the
-// bank's switching transient.
+// bank's switching transient. The codes leave reset at PRESET_COARSE and
+// PRESET_FINE, which a co-simulation sets to the codes of a search taken as
+// done.
 module band_search #(
-    parameter int SETTLE_CYCLES = 8,
-    parameter int WINDOW_CYCLES = 256,
-    parameter int RAIL_MARGIN   = 8
+    parameter int         SETTLE_CYCLES = 8,
+    parameter int         WINDOW_CYCLES = 256,
+    parameter int         RAIL_MARGIN   = 8,
+    parameter logic [5:0] PRESET_COARSE = 6'd32,
+    parameter logic [5:0] PRESET_FINE   = 6'd12
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,
@@ -103,8 +107,8 @@ module band_search #(
             dead          <= 1'b0;
             rail_low      <= 1'b0;
             rail_high     <= 1'b0;
-            coarse        <= 6'd32;
-            fine          <= COARSE_FINE;
+            coarse        <= PRESET_COARSE;
+            fine          <= PRESET_FINE;
             count         <= '0;
             check_count   <= '0;
         end else begin

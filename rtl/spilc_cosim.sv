@@ -7,6 +7,11 @@
 // taken in declaration order: the codes, then the bank's on and off lines.
 // Verilator's vlnggen would reorder them. The first pin of each d_cosim list
 // is the top bit of the first vector.
+//
+// The presets put the whole logic in a loop state after a search taken as
+// done: enabled, the codes found, and the sequencer in acquire, pull-in,
+// track or locked as PRESET_PULL_IN, PRESET_TRACK and PRESET_LOCKED say. A
+// falling edge of rst_n loads them.
 module spilc_cosim #(
     parameter logic [5:0]  PRESET_COARSE          = 6'd32,
     parameter logic [13:0] PRESET_INTEGRAL        = 14'd8192,
@@ -32,24 +37,49 @@ module spilc_cosim #(
     output logic [26:0] off_out
 );
 
+    // Sequencer states of the loop
+    localparam logic [3:0] ACQUIRE = 4'd6;
+    localparam logic [3:0] PULL_IN = 4'd7;
+    localparam logic [3:0] TRACK   = 4'd8;
+    localparam logic [3:0] LOCKED  = 4'd9;
+
+    localparam logic [3:0] PRESET_STATE = PRESET_LOCKED  ? LOCKED  :
+                                          PRESET_TRACK   ? TRACK   :
+                                          PRESET_PULL_IN ? PULL_IN : ACQUIRE;
+
+    logic        ref_clk;
+    logic        rst_n;
+    logic [31:0] prdata;
+    logic        pready;
+    logic        pslverr;
+    logic        en;
+    logic        div_rst_n;
     logic [5:0]  coarse;
     logic [5:0]  fine;
     logic        prop;
     logic        locked;
+    logic        fail;
     logic        track;
     logic [13:0] integral;
     logic [26:0] on_units;
     logic [26:0] off_units;
 
-    spilc_logic #(
+    assign ref_clk = pins_in[6];
+    assign rst_n   = pins_in[5];
+
+    // Tie the register bus idle
+    // The bus resets with the loop, so the control registers hold their
+    // presets for the whole run.
+    spilc_top #(
+        .PRESET_STATE           (PRESET_STATE),
+        .PRESET_ENABLE          (1'b1),
         .PRESET_COARSE          (PRESET_COARSE),
+        .PRESET_SEARCH_FINE     (PRESET_INTEGRAL[13:8]),
+        .PRESET_ACQUIRE_CHANGES (PRESET_ACQUIRE_CHANGES),
         .PRESET_INTEGRAL        (PRESET_INTEGRAL),
         .PRESET_SIGMA_DELTA     (PRESET_SIGMA_DELTA),
         .PRESET_FINE            (PRESET_FINE),
         .PRESET_PROP            (PRESET_PROP),
-        .PRESET_PULL_IN         (PRESET_PULL_IN),
-        .PRESET_TRACK           (PRESET_TRACK),
-        .PRESET_ACQUIRE_CHANGES (PRESET_ACQUIRE_CHANGES),
         .PRESET_LOCKED          (PRESET_LOCKED),
         .PRESET_STABLE_COUNT    (PRESET_STABLE_COUNT),
         .PRESET_ANCHOR          (PRESET_ANCHOR),
@@ -59,18 +89,35 @@ module spilc_cosim #(
         .PRESET_DIV_AT_LOCK     (PRESET_DIV_AT_LOCK),
         .PRESET_EARLY           (PRESET_EARLY),
         .PRESET_PREVIOUS        (PRESET_PREVIOUS)
-    ) logic_core (
-        .ref_clk   (pins_in[6]),
-        .rst_n     (pins_in[5]),
+    ) top (
+        .ref_clk   (ref_clk),
+        .rst_n     (rst_n),
         .early     (pins_in[4]),
         .div_state (pins_in[3:0]),
+        .pclk      (1'b0),
+        .presetn   (rst_n),
+        .psel      (1'b0),
+        .penable   (1'b0),
+        .pwrite    (1'b0),
+        .paddr     (8'd0),
+        .pwdata    (32'd0),
+        .prdata    (prdata),
+        .pready    (pready),
+        .pslverr   (pslverr),
+        .en        (en),
+        .div_rst_n (div_rst_n),
         .coarse    (coarse),
         .fine      (fine),
         .prop      (prop),
         .locked    (locked),
-        .track     (track),
-        .integral  (integral)
+        .fail      (fail)
     );
+
+    // Read the gear and the integral inside the top
+    // Both are internal to the product, and the output vector keeps its
+    // fields, so they are taken by hierarchical reference.
+    assign track    = top.track;
+    assign integral = top.integral;
 
     fine_decode decode (
         .fine      (fine),

@@ -3,7 +3,8 @@
 `timescale 1ps / 1ps
 
 module spilc_regs #(
-    parameter int TIMEOUT_CYCLES = 255
+    parameter int   TIMEOUT_CYCLES = 255,
+    parameter logic PRESET_ENABLE  = 1'b0
 ) (
     input  logic        pclk,
     input  logic        presetn,
@@ -67,7 +68,7 @@ module spilc_regs #(
         logic [9:0] window;
     } control_t;
 
-    localparam control_t CONTROL_RESET = {1'b0, 1'b0, 6'd32, 6'd32, ACQUIRE_SHIFT,
+    localparam control_t CONTROL_RESET = {PRESET_ENABLE, 1'b0, 6'd32, 6'd32, ACQUIRE_SHIFT,
                                           PULL_IN_SHIFT, TRACK_SHIFT, LOCK_WINDOW};
 
     control_t    shadow;

@@ -3,10 +3,15 @@
 `timescale 1ps / 1ps
 
 // Bias settles for 1 us, and the watchdog allows 16 us of acquisition.
+// PRESET_STATE and PRESET_CHANGES let a co-simulation start in a later state
+// (acquire or track after a search taken as done); their defaults are the
+// reset state.
 module spilc_seq #(
-    parameter int BIAS_CYCLES     = 128,
-    parameter int RELEASE_CYCLES  = 8,
-    parameter int WATCHDOG_CYCLES = 2000
+    parameter int         BIAS_CYCLES     = 128,
+    parameter int         RELEASE_CYCLES  = 8,
+    parameter int         WATCHDOG_CYCLES = 2000,
+    parameter logic [3:0] PRESET_STATE    = 4'd0,
+    parameter logic [3:0] PRESET_CHANGES  = 4'd0
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,
@@ -60,6 +65,11 @@ module spilc_seq #(
         FAIL          = 4'd11
     } state_t;
 
+    // Registered outputs as the preset state drives them
+    localparam state_t PRESET     = state_t'(PRESET_STATE);
+    localparam logic   PRESET_ON  = PRESET != OFF;
+    localparam logic   PRESET_DIV = PRESET != OFF && PRESET != ENABLE && PRESET != BIAS_SETTLE;
+
     state_t      current;
     logic [10:0] timer;
     logic [3:0]  changes;
@@ -91,9 +101,9 @@ module spilc_seq #(
     // neighbouring bands while it clocks the SoC.
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
-            current       <= OFF;
+            current       <= PRESET;
             timer         <= '0;
-            changes       <= '0;
+            changes       <= PRESET_CHANGES;
             repeated      <= 1'b0;
             stepped       <= 1'b0;
             cold          <= 1'b1;
@@ -238,10 +248,10 @@ module spilc_seq #(
     // lock_found at once, a cycle ahead of the state.
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
-            core_enable <= 1'b0;
-            div_rst_n   <= 1'b0;
-            in_locked   <= 1'b0;
-            fail        <= 1'b0;
+            core_enable <= PRESET_ON;
+            div_rst_n   <= PRESET_DIV;
+            in_locked   <= PRESET == LOCKED;
+            fail        <= PRESET == FAIL;
         end else begin
             core_enable <= current != OFF;
             div_rst_n   <= current != OFF && current != ENABLE && current != BIAS_SETTLE;

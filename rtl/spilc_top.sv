@@ -2,7 +2,28 @@
 
 `timescale 1ps / 1ps
 
-module spilc_top (
+// The presets are the reset values of the loop's state. Their defaults are the
+// product's own, and a co-simulation changes them to start from a settled loop.
+module spilc_top #(
+    parameter logic [3:0]  PRESET_STATE           = 4'd0,
+    parameter logic        PRESET_ENABLE          = 1'b0,
+    parameter logic [5:0]  PRESET_COARSE          = 6'd32,
+    parameter logic [5:0]  PRESET_SEARCH_FINE     = 6'd12,
+    parameter logic [3:0]  PRESET_ACQUIRE_CHANGES = 4'd0,
+    parameter logic [13:0] PRESET_INTEGRAL        = 14'd8192,
+    parameter logic [7:0]  PRESET_SIGMA_DELTA     = 8'd0,
+    parameter logic [5:0]  PRESET_FINE            = PRESET_INTEGRAL[13:8],
+    parameter logic        PRESET_PROP            = 1'b0,
+    parameter logic        PRESET_LOCKED          = 1'b0,
+    parameter logic [7:0]  PRESET_STABLE_COUNT    = 8'd0,
+    parameter logic [13:0] PRESET_ANCHOR          = 14'd8192,
+    parameter logic [3:0]  PRESET_RUN_LENGTH      = 4'd0,
+    parameter logic [3:0]  PRESET_RAIL_COUNT      = 4'd0,
+    parameter logic [3:0]  PRESET_DIV_SAMPLED     = 4'b0000,
+    parameter logic [3:0]  PRESET_DIV_AT_LOCK     = PRESET_DIV_SAMPLED,
+    parameter logic        PRESET_EARLY           = 1'b0,
+    parameter logic        PRESET_PREVIOUS        = PRESET_EARLY
+) (
     input  logic        ref_clk,
     input  logic        rst_n,
     input  logic        early,
@@ -64,7 +85,9 @@ module spilc_top (
     logic        lost;
     logic        dead;
 
-    spilc_regs registers (
+    spilc_regs #(
+        .PRESET_ENABLE (PRESET_ENABLE)
+    ) registers (
         .pclk          (pclk),
         .presetn       (presetn),
         .psel          (psel),
@@ -98,7 +121,10 @@ module spilc_top (
         .dead          (dead)
     );
 
-    spilc_seq sequencer (
+    spilc_seq #(
+        .PRESET_STATE   (PRESET_STATE),
+        .PRESET_CHANGES (PRESET_ACQUIRE_CHANGES)
+    ) sequencer (
         .ref_clk            (ref_clk),
         .rst_n              (rst_n),
         .enable             (enable),
@@ -132,7 +158,10 @@ module spilc_top (
         .dead               (dead)
     );
 
-    band_search search (
+    band_search #(
+        .PRESET_COARSE (PRESET_COARSE),
+        .PRESET_FINE   (PRESET_SEARCH_FINE)
+    ) search (
         .ref_clk       (ref_clk),
         .rst_n         (rst_n),
         .start         (search_start),
@@ -153,7 +182,10 @@ module spilc_top (
         .check_count   (check_count)
     );
 
-    early_capture capture (
+    early_capture #(
+        .PRESET_EARLY    (PRESET_EARLY),
+        .PRESET_PREVIOUS (PRESET_PREVIOUS)
+    ) capture (
         .ref_clk          (ref_clk),
         .rst_n            (rst_n),
         .early            (early),
@@ -161,7 +193,12 @@ module spilc_top (
         .decision_changed (decision_changed)
     );
 
-    bb_filter filter (
+    bb_filter #(
+        .PRESET_INTEGRAL    (PRESET_INTEGRAL),
+        .PRESET_SIGMA_DELTA (PRESET_SIGMA_DELTA),
+        .PRESET_FINE        (PRESET_FINE),
+        .PRESET_PROP        (PRESET_PROP)
+    ) filter (
         .ref_clk       (ref_clk),
         .rst_n         (rst_n),
         .load          (filter_load),
@@ -179,7 +216,15 @@ module spilc_top (
         .prop          (prop)
     );
 
-    lock_detect lock (
+    lock_detect #(
+        .PRESET_LOCKED       (PRESET_LOCKED),
+        .PRESET_STABLE_COUNT (PRESET_STABLE_COUNT),
+        .PRESET_ANCHOR       (PRESET_ANCHOR),
+        .PRESET_RUN_LENGTH   (PRESET_RUN_LENGTH),
+        .PRESET_RAIL_COUNT   (PRESET_RAIL_COUNT),
+        .PRESET_DIV_SAMPLED  (PRESET_DIV_SAMPLED),
+        .PRESET_DIV_AT_LOCK  (PRESET_DIV_AT_LOCK)
+    ) lock (
         .ref_clk          (ref_clk),
         .rst_n            (rst_n),
         .enable           (lock_enable),

@@ -35,7 +35,8 @@ WARM_WINDOW = 6e-9
 WARM_CODES = 2
 # Half the reference source's 30 ps edge plus its 100 ohm into the detector pin
 REF_PIN_DELAY = 18e-12
-RTL = ["early_capture.sv", "bb_filter.sv", "lock_detect.sv", "spilc_logic.sv", "fine_decode.sv", "spilc_cosim.sv"]
+RTL = ["early_capture.sv", "bb_filter.sv", "lock_detect.sv", "band_search.sv", "spilc_seq.sv", "spilc_regs.sv",
+       "spilc_top.sv", "fine_decode.sv", "spilc_cosim.sv"]
 LOGIC_BITS = ["ref_d", "early_d", "locked_d", "track_d", "prop_d"]
 FINE_BITS = [f"f{bit}_d" for bit in range(5, -1, -1)]
 INTEGRAL_BITS = [f"i{bit}_d" for bit in range(13, -1, -1)]

@@ -14,15 +14,14 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import logic  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "rtl"
-LOGIC = [ROOT / "rtl" / f"{name}.sv"
-         for name in ("early_capture", "bb_filter", "lock_detect", "spilc_logic")]
 TOP_LOGIC = [ROOT / "rtl" / f"{name}.sv"
              for name in ("early_capture", "bb_filter", "lock_detect", "band_search", "spilc_seq",
                           "spilc_regs", "spilc_top")]
 DECODE = ROOT / "rtl" / "fine_decode.sv"
 WRAPPER = ROOT / "rtl" / "spilc_cosim.sv"
-BENCH = CASES / "tb_spilc_logic.sv"
-TOP = "tb_spilc_logic"
+LOGIC = TOP_LOGIC + [DECODE, WRAPPER]
+BENCH = CASES / "tb_spilc_loop.sv"
+TOP = "tb_spilc_loop"
 
 TRACK = {"PRESET_TRACK": 1}
 LOCKED_HIGH_RAIL = {"PRESET_TRACK": 1, "PRESET_LOCKED": 1, "PRESET_INTEGRAL": 63 * 256,
@@ -83,15 +82,15 @@ def simulate(vvp_file, case, *plusargs):
 
 def test_logic_compiles_without_warnings(tmp_path):
     result = run([tool("iverilog"), "-g2012", "-Wall", "-s", "spilc_cosim",
-                  "-o", tmp_path / "spilc_cosim.vvp", *LOGIC, DECODE, WRAPPER],
+                  "-o", tmp_path / "spilc_cosim.vvp", *LOGIC],
                  "iverilog compile of the logic")
     assert not result.stderr.strip(), f"iverilog warnings:\n{result.stderr}"
 
 
 @pytest.mark.parametrize("top", ["early_capture", "bb_filter", "lock_detect", "band_search", "spilc_seq",
-                                 "spilc_regs", "spilc_logic", "fine_decode", "spilc_cosim", "spilc_top"])
+                                 "spilc_regs", "fine_decode", "spilc_cosim", "spilc_top"])
 def test_logic_synthesises_in_yosys(tmp_path, top):
-    sources = " ".join(str(path) for path in sorted(set(LOGIC + TOP_LOGIC + [DECODE, WRAPPER])))
+    sources = " ".join(str(path) for path in sorted(LOGIC))
     script = f"read_slang {sources} --top {top}; synth -top {top}; check -assert; stat"
     result = run([tool("yosys"), "-q", "-l", tmp_path / "yosys.log", "-p", script],
                  f"yosys synthesis of {top}")
@@ -216,7 +215,7 @@ def test_wrapper_passes_presets_and_orders_fields(tmp_path):
     output = tmp_path / "cosim.vvp"
     run([tool("iverilog"), "-g2012", "-Wall", "-s", "spilc_cosim", "-s", "tb_spilc_cosim",
          "-P", "spilc_cosim.PRESET_COARSE=21", "-P", "spilc_cosim.PRESET_INTEGRAL=8320",
-         "-o", output, *LOGIC, DECODE, WRAPPER, CASES / "tb_spilc_cosim.sv"],
+         "-o", output, *LOGIC, CASES / "tb_spilc_cosim.sv"],
         "iverilog compile of the wrapper testbench")
     result = run([tool("vvp"), "-n", output, "+coarse=21", "+integral=8320"],
                  "vvp run of the wrapper testbench")

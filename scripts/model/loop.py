@@ -74,7 +74,7 @@ class Filter:
 
 @dataclass
 class Gears:
-    """Gear shifts of spilc_logic: 16 sign changes end acquire, 16 more end pull-in."""
+    """Gear shifts of the sequencer: 16 sign changes end acquire, 16 more end pull-in."""
     pull_in: int = 0
     track: int = 0
     changes: int = 0

@@ -1,8 +1,10 @@
-// Testbench of the loop logic
+// Testbench of the logic in its loop states
 
 `timescale 1ns / 1ps
 
-module tb_spilc_logic #(
+// Runs the whole logic through the co-simulation wrapper, the way the loop
+// decks run it, from presets that stand for a search taken as done.
+module tb_spilc_loop #(
     parameter logic [5:0]  PRESET_COARSE          = 6'd32,
     parameter logic [13:0] PRESET_INTEGRAL        = 14'd8192,
     parameter logic [7:0]  PRESET_SIGMA_DELTA     = 8'd0,
@@ -64,7 +66,7 @@ module tb_spilc_logic #(
     int   model_prop;
     logic pending;
 
-    spilc_logic #(
+    spilc_cosim #(
         .PRESET_COARSE          (PRESET_COARSE),
         .PRESET_INTEGRAL        (PRESET_INTEGRAL),
         .PRESET_SIGMA_DELTA     (PRESET_SIGMA_DELTA),
@@ -83,16 +85,10 @@ module tb_spilc_logic #(
         .PRESET_EARLY           (PRESET_EARLY),
         .PRESET_PREVIOUS        (PRESET_PREVIOUS)
     ) dut (
-        .ref_clk   (ref_clk),
-        .rst_n     (rst_n),
-        .early     (early),
-        .div_state (div_state),
-        .coarse    (coarse),
-        .fine      (fine),
-        .prop      (prop),
-        .locked    (locked),
-        .track     (track),
-        .integral  (integral)
+        .pins_in  ({ref_clk, rst_n, early, div_state}),
+        .pins_out ({coarse, fine, prop, locked, track, integral}),
+        .on_out   (),
+        .off_out  ()
     );
 
     // Run the 125 MHz reference
@@ -142,6 +138,14 @@ module tb_spilc_logic #(
         end
     endtask
 
+    // Sequencer state that the presets stand for
+    function automatic logic [3:0] preset_state;
+        if (PRESET_LOCKED)       return 4'd9;
+        else if (PRESET_TRACK)   return 4'd8;
+        else if (PRESET_PULL_IN) return 4'd7;
+        else                     return 4'd6;
+    endfunction
+
     // Step the model by one decision
     function automatic void model_step(input logic e);
         int sum;
@@ -186,7 +190,7 @@ module tb_spilc_logic #(
         model_on          = 1'b1;
         model_track       = track;
         model_integral    = int'(integral);
-        model_sigma_delta = int'(dut.filter.sigma_delta);
+        model_sigma_delta = int'(dut.top.filter.sigma_delta);
     endtask
 
     // Drive runs of equal decisions
@@ -328,14 +332,18 @@ module tb_spilc_logic #(
     task automatic case_presets;
         // Read the state before any rising edge acts
         $display("presets: coarse %0d fine %0d prop %0d track %0d locked %0d integral %0d sigma-delta %0d",
-                 coarse, fine, prop, track, locked, integral, dut.filter.sigma_delta);
+                 coarse, fine, prop, track, locked, integral, dut.top.filter.sigma_delta);
         check(coarse == PRESET_COARSE, "coarse is not its preset");
         check(fine == PRESET_FINE, "fine is not its preset");
         check(prop == PRESET_PROP, "prop is not its preset");
         check(track == PRESET_TRACK, "track is not its preset");
         check(locked == PRESET_LOCKED, "locked is not its preset");
         check(integral == PRESET_INTEGRAL, "integral is not its preset");
-        check(dut.filter.sigma_delta == PRESET_SIGMA_DELTA, "sigma-delta is not its preset");
+        check(dut.top.filter.sigma_delta == PRESET_SIGMA_DELTA, "sigma-delta is not its preset");
+        check(dut.top.state == preset_state(), $sformatf("sequencer in state %0d, not %0d",
+                                                         dut.top.state, preset_state()));
+        check(dut.top.enable && dut.en && dut.div_rst_n, "logic not enabled with the divider running");
+        check(dut.top.search_fine_code == PRESET_INTEGRAL[13:8], "searched fine code is not the integral's");
 
         // Act first on the captured preset, not on early
         model_on          = 1'b1;
@@ -346,6 +354,7 @@ module tb_spilc_logic #(
         check(locked == PRESET_LOCKED, "lock changed with the divider at its preset state");
         repeat (3) step(1'b1);
         check(coarse == PRESET_COARSE, "coarse moved");
+        check(dut.top.state == preset_state(), "sequencer left its preset state");
     endtask
 
     task automatic case_preset_counters;
@@ -388,8 +397,8 @@ module tb_spilc_logic #(
             step((i / 2) % 2 == 1);
             check(track == (acted_changes >= needed),
                   $sformatf("track %0d after %0d sign changes", track, acted_changes));
-            check(dut.pull_in == (acted_changes >= needed - 16 && acted_changes < needed),
-                  $sformatf("pull-in %0d after %0d sign changes", dut.pull_in, acted_changes));
+            check(dut.top.pull_in == (acted_changes >= needed - 16 && acted_changes < needed),
+                  $sformatf("pull-in %0d after %0d sign changes", dut.top.pull_in, acted_changes));
         end
         $display("mode_switch: track %0d after %0d sign changes, %0d needed", track, acted_changes, needed);
         check(track, "no switch to track");
@@ -511,12 +520,12 @@ module tb_spilc_logic #(
         for (int i = 0; i < cycles; i++) begin
             step((i / 2) % 2 == 0);
             check(locked, "lock lost with div8 moving on the sampling edges");
-            rise_count = johnson_count(dut.lock.div_rise);
-            fall_count = johnson_count(dut.lock.div_fall);
+            rise_count = johnson_count(dut.top.lock.div_rise);
+            fall_count = johnson_count(dut.top.lock.div_fall);
             check(rise_count == johnson_count(PRESET_DIV_SAMPLED) || rise_count == (johnson_count(PRESET_DIV_SAMPLED) + 1) % 8,
-                  $sformatf("rising sample %b more than one count from its preset", dut.lock.div_rise));
+                  $sformatf("rising sample %b more than one count from its preset", dut.top.lock.div_rise));
             check(fall_count == (rise_count + 4) % 8 || fall_count == (rise_count + 5) % 8 || fall_count == (rise_count + 3) % 8,
-                  $sformatf("falling sample %b not four counts on", dut.lock.div_fall));
+                  $sformatf("falling sample %b not four counts on", dut.top.lock.div_fall));
             if (rise_count != johnson_count(PRESET_DIV_SAMPLED)) late_rise++;
             if (fall_count != (johnson_count(PRESET_DIV_SAMPLED) + 4) % 8) late_fall++;
         end
@@ -536,19 +545,19 @@ module tb_spilc_logic #(
         old_state = div_state;
         div_offset += 3;
         new_state = johnson(johnson_count(old_state) + 3);
-        check(dut.lock.div_rise == old_state, "rising sample is not the state old_state the jump");
+        check(dut.top.lock.div_rise == old_state, "rising sample is not the state old_state the jump");
 
         // Follow the jump through both synchronisers
         @(negedge ref_clk);
         #0.3;
-        check(dut.lock.div_fall == ~old_state, "falling sample moved at the first falling edge");
+        check(dut.top.lock.div_fall == ~old_state, "falling sample moved at the first falling edge");
         step(1'b0);
-        check(dut.lock.div_rise == old_state, "rising sample moved at the first rising edge");
+        check(dut.top.lock.div_rise == old_state, "rising sample moved at the first rising edge");
         @(negedge ref_clk);
         #0.3;
-        check(dut.lock.div_fall == ~new_state, "falling sample did not move at the second falling edge");
+        check(dut.top.lock.div_fall == ~new_state, "falling sample did not move at the second falling edge");
         step(1'b0);
-        check(dut.lock.div_rise == new_state, "rising sample did not move at the second rising edge");
+        check(dut.top.lock.div_rise == new_state, "rising sample did not move at the second rising edge");
         $display("sync_latency: state %b to %b reached div_rise and div_fall after two edges each",
                  old_state, new_state);
     endtask
