@@ -17,6 +17,7 @@ module tb_spilc_cosim;
     int          expected_coarse;
     int          expected_integral;
     int          first_fine;
+    int          expected_state;
 
     assign pins = spilc_cosim.pins_out;
     assign on_units = spilc_cosim.on_out;
@@ -38,6 +39,7 @@ module tb_spilc_cosim;
     initial begin
         if (!$value$plusargs("coarse=%d", expected_coarse)) expected_coarse = 32;
         if (!$value$plusargs("integral=%d", expected_integral)) expected_integral = 8192;
+        if (!$value$plusargs("state=%d", expected_state)) expected_state = 6;
         #6000 rst_n = 1'b1;
 
         // Read the presets in their fields
@@ -51,12 +53,20 @@ module tb_spilc_cosim;
         check(off_units == ~on_units, "off units are not the complement of the on units");
         first_fine = int'(pins[22:17]);
 
+        // Find the whole logic enabled in its preset state
+        $display("cosim: sequencer state %0d, enable %0d, en %0d, div_rst_n %0d",
+                 spilc_cosim.top.state, spilc_cosim.top.enable, spilc_cosim.en, spilc_cosim.div_rst_n);
+        check(int'(spilc_cosim.top.state) == expected_state, "sequencer is not in its preset state");
+        check(spilc_cosim.top.enable && spilc_cosim.en && spilc_cosim.div_rst_n,
+              "logic not enabled with the divider running");
+
         // Hold early for 16 cycles
         repeat (16) @(posedge ref_clk);
         #300;
         $display("cosim: fine %0d integral %0d after 16 early decisions", pins[22:17], pins[13:0]);
         check(int'(pins[13:0]) == expected_integral + 16 * 32, "integral did not rise by 1/8 code a cycle");
         check(int'(pins[22:17]) > first_fine, "fine did not rise with early held at 1");
+        check(int'(spilc_cosim.top.state) == expected_state, "sequencer left its preset state");
 
         if (errors == 0) $display("PASS cosim");
         else $display("FAIL cosim with %0d errors", errors);
