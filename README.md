@@ -46,8 +46,10 @@ The oscillator, the CML divider, the buffer's npn stage and the bias run from vd
 
 The loop logic in `rtl/` is synthesisable SystemVerilog clocked by the reference.
 `early` is captured on the falling edge of ref and acted on at the next rising edge.
-`spilc_top` holds the whole logic. The loop deck co-simulates `spilc_logic`, the filter
-and lock detector started from preset states, through `spilc_cosim`.
+`spilc_top` holds the whole logic, and the loop decks co-simulate it through
+`spilc_cosim`. A run starts from a search taken as done: preset parameters, whose
+defaults are the reset values, put the sequencer, the codes, the filter and the lock
+detector into the run's starting state, and the register bus is held idle.
 
 | Module | Function |
 |---|---|
@@ -58,7 +60,6 @@ and lock detector started from preset states, through `spilc_cosim`.
 | lock_detect | declares lock after 256 cycles within one code with a sign change in every 16; loses it on a divider slip of two counts, a half cycle whose count is not 4 ± 1, or a railed integral |
 | fine_decode | gates each of the fine bank's 27 units by its fine or prop bit and its coarse bit |
 | spilc_regs | APB register block, with a request and acknowledge handshake into the ref domain |
-| spilc_logic | filter and lock detector with preset states, for the loop deck |
 | spilc_cosim | wrapper for ngspice's d_cosim, one input vector and three output vectors of at most 32 bits |
 | spilc_top | the sequencer, search, filter, lock detector and registers together |
 
@@ -208,11 +209,15 @@ corner with `make blocks CORNER=typ` (or `loop`, `detector`, `logic`).
 |---|---|
 | blocks | tank admittance in every coarse band and fine state, oscillator transients at three bands that calibrate the band frequencies and each fine bit's weight in large signal, the worst voltage of each device class on the tank, range, overlap, fine and prop steps, then the phase-domain model with its oscillator noise, impulse sensitivity and detector noise benches |
 | loop | band choice and slope by .ac, the oscillator's frequency from the whole transistor deck's warm-up, behavioural settling with the transistor detector driven through div8's output stage and the co-simulated logic, then three ten-reference-cycle runs of the whole transistor deck side by side: quiet, a +15 ps and a -15 ps reference step |
-| detector | the detector's offset by bisection with div driven through div8's output stage, one run for each mismatch sample |
+| detector | the detector's offset with div driven through div8's output stage: one run settles the detector just before the decision, and every trial of a ten-step bisection restarts from that state, one pair of runs for each mismatch sample |
 | logic | the Icarus reset test of `spilc_top` with every input unknown, and the self-checking logic bench, in which cocotb closes the loop around a clock model fed with the recorded band gains of each corner |
 
 `make settle CORNER=typ` runs the whole transistor deck from preset codes with a
-phase error until it settles, and records the result in `runs/`.
+phase error until it settles, and records the result in `runs/`. `make crossings` runs
+each block's shortest bench (bias, oscillator at bands 0 and 63, CML divider and
+buffer, TSPC divider and div8, detector) once at four crossings of the corners: slow
+process cold, fast process hot at low supply, and each process with the other corner's
+resistors and capacitors. It writes `runs/crossings.md`, with every miss listed.
 
 The logic bench reads the band gains of typ, slow and fast from
 `tests/logic/band_gains.csv`, which `scripts/band_gains.py` generates from the run
