@@ -9,6 +9,7 @@ import numpy as np
 from scipy.optimize import curve_fit
 
 import measure
+from model import loop as model_loop
 from spicerun import ROOT, WORKERS, cpu_seconds, figure, ngspice, say, simulate
 
 F_REF = 125e6
@@ -22,6 +23,11 @@ CYCLES = 10
 STEP_AFTER = 1
 # Each run's reference step; the +15 and -15 ps runs need opposite decisions
 RUNS = {"quiet": 0.0, "plus": PHASE_STEP, "minus": -PHASE_STEP}
+# The step runs start in the acquire gear, whose kick of 8 codes (6.4 ps a
+# cycle) takes the phase error across the balance within ten cycles. Track
+# corrects about 2.7 ps and pull-in about 8 ps of the 15 in that time, and
+# neither crosses.
+ACQUIRE_RUNS = ("plus", "minus")
 STEP_WINDOW = 2
 # Decisions within this of the settled balance are not judged for sign
 SIGN_DEAD_BAND = 2e-12
@@ -182,11 +188,15 @@ def write_transistor_run(setup, name, fit, presets, ref_edges, tstop, tsave):
     return folder
 
 
-def transistor_presets(fit, state, warm_code, div_state):
-    """Presets of a transistor run; fine holds the warm-up's code until the first reference edge."""
+def transistor_presets(fit, state, warm_code, div_state, acquire=False):
+    """Presets of a transistor run; fine holds the warm-up's code until the first reference edge.
+
+    acquire starts the settled integral in the acquire gear with no sign changes counted.
+    """
+    track = 0 if acquire else state["track"]
     return {"PRESET_COARSE": fit["band"], "PRESET_INTEGRAL": state["integral"], "PRESET_FINE": warm_code,
-            "PRESET_TRACK": state["track"], "PRESET_LOCKED": state["locked"], "PRESET_EARLY": state["early"],
-            "PRESET_DIV_SAMPLED": div_state, "PRESET_ACQUIRE_CHANGES": 15 if state["track"] else 0}
+            "PRESET_TRACK": track, "PRESET_LOCKED": state["locked"], "PRESET_EARLY": state["early"],
+            "PRESET_DIV_SAMPLED": div_state, "PRESET_ACQUIRE_CHANGES": 15 if track else 0}
 
 
 def johnson_state(columns, time, at, level):
@@ -279,11 +289,11 @@ def reference_edges(warm, phase_error, cycles, step_after, phase_step):
     return [first_ref + k * T_REF + (phase_step if k >= step_after else 0.0) for k in range(cycles + 1)]
 
 
-def run_transistors(setup, fit, state, warm, cycles, steps):
+def run_transistors(setup, fit, state, warm, cycles, steps, acquire=()):
     """The whole deck from the settled state, one run for each reference step, side by side."""
-    presets = transistor_presets(fit, state, warm["code"], warm["div_state"])
     folders = {}
     for name, phase_step in steps.items():
+        presets = transistor_presets(fit, state, warm["code"], warm["div_state"], acquire=name in acquire)
         edges = reference_edges(warm, state["phase_error"], cycles, STEP_AFTER, phase_step)
         tstop = edges[-1] + 0.5e-9
         folders[name] = write_transistor_run(setup, name, fit, presets, edges, tstop, edges[0] - 2e-9)
@@ -358,7 +368,7 @@ def transistor_figures(setup, fit, state, folder, step_after, phase_step):
               "sign_changes": measure.sign_changes(decisions), "decisions": decisions.tolist(),
               "f_osc_ghz": f_osc / 1e9, "mean_code": mean_code, "fit_error_ppm": fit_error,
               "errors_ps": (errors * 1e12).tolist(), "counts": counts.tolist(),
-              "fine": logic["fine"].tolist(), "prop": logic["prop"].tolist()}
+              "fine": logic["fine"].tolist(), "prop": logic["prop"].tolist(), "gear": mode}
     if phase_step:
         return result
 
@@ -373,6 +383,46 @@ def transistor_figures(setup, fit, state, folder, step_after, phase_step):
     return result | {"phase_error_ps": static * 1e12,
                      "static_phase_error_ps": abs(static) * 1e12 + DETECTOR_LIMIT_PS,
                      "dj_pp_ps": jitter * 1e12, "ref_spur_dbc": spur, "power_mw": power * 1e3}
+
+
+# Model against transistors
+
+def model_step_run(fit, presets, first_error, balance, phase_step, cycles):
+    """The model's run from a transistor run's presets, reference edges and first phase error."""
+    logic = model_loop.Logic.preset(presets)
+
+    # Act on the preset decision at the first reference edge, as the logic does
+    logic.rising_edge()
+    reference = np.where(np.arange(cycles + 1) >= STEP_AFTER, phase_step, 0.0)
+    run = model_loop.track_loop(model_loop.LinearBand.from_fit(fit), fit["band"], logic, first_error, cycles,
+                                model_loop.Noise(reference=reference, detector_offset=-balance))
+    return run | {"phase_errors": run["output"] - reference[:cycles]}
+
+
+def compare_with_model(setup, folder, fit, presets, balance, result, phase_step):
+    """The model's step response beside the transistors', tabled in the run folder; None when refused."""
+    errors = np.asarray(result["errors_ps"]) * 1e-12
+    run = model_step_run(fit, presets, errors[0], balance, phase_step, errors.size)
+    codes = np.asarray(result["fine"][1:]) + np.asarray(result["prop"][1:]) * 0.25
+    measure.write_table(folder / "agreement.txt",
+                        f"{folder.name} run at {setup.corner}: reference {phase_step * 1e12:+.0f} ps from cycle "
+                        f"{STEP_AFTER}, {result['gear']} gear, balance {balance * 1e12:.3f} ps; responses are "
+                        f"taken from cycle {STEP_AFTER}, codes are those in force over the cycle",
+                        {"transistor_ps": errors * 1e12, "model_ps": run["phase_errors"] * 1e12,
+                         "transistor_response_ps": (errors - errors[STEP_AFTER]) * 1e12,
+                         "model_response_ps": (run["phase_errors"] - run["phase_errors"][STEP_AFTER]) * 1e12,
+                         "transistor_decision": result["decisions"], "model_decision": run["decisions"].tolist(),
+                         "transistor_code": codes.tolist(), "model_code": run["codes"].tolist()})
+    say(f"{folder.name} model: phase errors (ps) {np.round(run['phase_errors'] * 1e12, 2).tolist()}, "
+        f"decisions {run['decisions'].tolist()}, codes {run['codes'].tolist()}")
+    try:
+        agreement = measure.step_agreement(errors, run["phase_errors"], STEP_AFTER, balance)
+    except measure.Refused as reason:
+        say(f"{folder.name}: model agreement refused: {reason}")
+        return None
+    say(f"{folder.name}: the model departs by {agreement['error_pct']:.1f} % of the "
+        f"{agreement['correction'] * 1e12:.2f} ps correction, worst at cycle {agreement['worst_cycle']}")
+    return agreement
 
 
 def loop(setup):
@@ -394,9 +444,19 @@ def loop(setup):
     figure("fit_cpu_s", cpu_seconds())
 
     # Run the quiet and the two step runs side by side
-    folders, cost = run_transistors(setup, fit, state, warm, CYCLES, RUNS)
+    folders, cost = run_transistors(setup, fit, state, warm, CYCLES, RUNS, acquire=ACQUIRE_RUNS)
     results = {name: transistor_figures(setup, fit, state, folders[name], STEP_AFTER, RUNS[name])
                for name in RUNS}
+
+    # Step the model from each step run's own state
+    agreements = {}
+    for name in ACQUIRE_RUNS:
+        presets = transistor_presets(fit, state, warm["code"], warm["div_state"], acquire=True)
+        agreements[name] = compare_with_model(setup, folders[name], fit, presets, state["phase_error"],
+                                              results[name], RUNS[name])
+        if agreements[name] is not None:
+            results[name]["model_error_pct"] = agreements[name]["error_pct"]
+            results[name]["correction_ps"] = agreements[name]["correction"] * 1e12
     (setup.folder / "loop.json").write_text(json.dumps(
         {"fit": fit, "warm": warm, "state": state, "cost": cost, "results": results}, indent=1))
 
@@ -404,7 +464,9 @@ def loop(setup):
     wrong_sign = sum(result["wrong_sign"] for result in results.values())
     wrong_step = sum(result["wrong_step"] for result in results.values())
     step_failed = sum(result["step_failed"] for result in results.values())
-    held = all(result["locked_through"] for result in results.values())
+    # Judge lock on the runs in the track gear, because lock_detect drops
+    # locked in the acquire gear by design
+    held = all(result["locked_through"] for result in results.values() if result["gear"] == "track")
     quiet = results["quiet"]
     figure("locked", int(state["held"] and held and count == 0))
     figure("count_errors", count)
@@ -418,6 +480,18 @@ def loop(setup):
     figure("transistor_cpu_s", cost["cpu_s"])
     figure("transistor_wall_s", cost["wall_s"])
     figure("deck_cpu_s_per_ns", cost["cpu_s_per_ns"])
+
+    # Print the model's agreement only when both step responses cross the balance
+    for name, agreement in agreements.items():
+        if agreement is not None:
+            figure(f"model_error_pct_{name}", agreement["error_pct"])
+            figure(f"step_correction_ps_{name}", agreement["correction"] * 1e12)
+    refused = [name for name, agreement in agreements.items() if agreement is None]
+    if refused:
+        say(f"refused: model_error_pct is not printed, because the {' and '.join(refused)} run's phase error "
+            f"never crosses the balance after the step")
+    else:
+        figure("model_error_pct", max(agreement["error_pct"] for agreement in agreements.values()))
 
     # Refuse the quiet figures of a run that never crossed its balance
     # Lock, count and correction come from all three runs and stand on their

@@ -324,7 +324,7 @@ def code_step_errors(decisions, codes, mode, gains=None, latency=1):
             f"code step check: {decisions.size} cycles are too few for a latency of {latency}"
         )
 
-    # acquire: step[k] = P*(s[n] - s[n-1]) + integral step in [0, ceil(Ki)]*s[n], s = +1 early, n = k - latency; track: prop[k] = decision[n]
+    # acquire: codes[k] = P*s[n] + u[k], s = +1 early, n = k - latency; track: prop[k] = decision[n]
     if mode == "track":
         if not np.all(np.isin(codes, (0, 1))):
             raise MeasureError("code step check: track mode takes the prop bits, 0 or 1")
@@ -332,21 +332,42 @@ def code_step_errors(decisions, codes, mode, gains=None, latency=1):
     if mode != "acquire":
         raise MeasureError(f"code step check: mode must be 'acquire' or 'track', not {mode!r}")
 
+    # Split off the kick
+    # u is the sigma-delta code of the integral, which lies within one code of
+    # the integral itself, so a carry may take back one code in a cycle whose
+    # decision holds, and add one to the integral's own step.
     gains = ACQUIRE_GAINS if gains is None else gains
     sign = 2 * decisions.astype(int) - 1
-    step = np.diff(codes.astype(int))[latency:]
-    now = sign[1 : sign.size - latency]
-    before = sign[: sign.size - latency - 1]
-    integral_step = step - gains["proportional"] * (now - before)
+    now = sign[: sign.size - latency]
+    shown = codes[latency:].astype(int)
+    level = shown - gains["proportional"] * now
+    step = np.diff(shown)
+    changed = now[1:] != now[:-1]
+    largest = math.ceil(gains["integral"]) + 1
 
     # Judge the sign always, the size off the rails
-    wrong_sign = step * now < 0
     rails = (0, FINE_CODE_MAX)
-    at_rail = np.isin(codes[latency:-1], rails) | np.isin(codes[latency + 1 :], rails)
-    wrong_size = ~at_rail & (
-        (integral_step * now < 0) | (np.abs(integral_step) > math.ceil(gains["integral"]))
-    )
-    return int(np.count_nonzero(wrong_sign | wrong_size))
+    at_rail = np.isin(shown, rails)
+    wrong_sign = np.where(changed, step * now[1:] < 0, step * now[1:] < -1)
+    level_step = np.diff(level) * now[1:]
+    off_rail = ~at_rail[:-1] & ~at_rail[1:]
+    wrong_size = off_rail & ((level_step < -1) | (level_step > largest))
+
+    # Hold u within one code of the integral on every stretch off the rails
+    # Two codes of spread from the integral's own path means a wrong Ki.
+    drifted = np.zeros(step.size, dtype=bool)
+    start = None
+    for k in range(shown.size):
+        if at_rail[k]:
+            start = None
+            continue
+        if start is None:
+            start, path = k, 0.0
+            continue
+        path += gains["integral"] * now[k]
+        if abs((level[k] - level[start]) - path) >= 2:
+            drifted[k - 1] = True
+    return int(np.count_nonzero(wrong_sign | wrong_size | drifted))
 
 
 def _decision_list(decisions, what):
@@ -398,10 +419,13 @@ def step_correction_errors(decisions, codes, step_cycle, step_sign, mode, window
     follow = k + latency
     if mode == "track":
         return int(codes[follow] != wanted or codes[follow - 1] != decisions[k - 1])
+
+    # A held decision leaves the kick in place, and the sigma-delta carry may
+    # take back one code of the integral's slow step
     step = int(codes[follow]) - int(codes[follow - 1])
     if decisions[k] != decisions[k - 1]:
         return int(step * step_sign <= 0)
-    return int(step * step_sign < 0)
+    return int(step * step_sign < -1)
 
 
 def write_step_record(path, title, step_sign, decisions, codes):
@@ -434,6 +458,63 @@ def read_step_record(path):
     if not np.array_equal(data[:, 0], np.arange(len(rows))):
         raise MeasureError(f"step record {path}: cycles are not 0, 1, 2 and on")
     return sign, data[:, 1], data[:, 2]
+
+
+class Refused(Exception):
+    """A figure that the run cannot give, with the reason."""
+
+
+def step_agreement(transistor, model, step_cycle, balance):
+    """The model's largest departure from the transistors' step response, in % of their largest correction.
+
+    Both arguments are phase errors (s) at each reference edge, div late positive. Each
+    response is taken from its own value at step_cycle to the end. Refused when the
+    transistors' phase error never crosses the detector's balance after the step, because
+    a correction smaller than the step is matched as well by a loop without gain.
+    """
+    transistor = np.asarray(transistor, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if transistor.ndim != 1 or transistor.shape != model.shape:
+        raise MeasureError(f"step agreement: {transistor.size} transistor cycles against {model.size} model cycles")
+    if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(model))):
+        raise MeasureError("step agreement: phase errors must be finite")
+    if not math.isfinite(balance):
+        raise MeasureError("step agreement: the balance must be finite")
+    if step_cycle < 0 or step_cycle + 2 > transistor.size:
+        raise MeasureError(f"step agreement: {transistor.size} cycles hold no response after cycle {step_cycle}")
+
+    # Refuse a response that stays on one side of the balance
+    side = transistor[step_cycle:] - balance
+    if side[0] == 0.0 or not np.any(side[1:] * side[0] < 0):
+        raise Refused(f"the transistors' phase error stays {'above' if side[0] > 0 else 'below'} the balance "
+                      f"of {balance * 1e12:.2f} ps from cycle {step_cycle} to the end")
+
+    # Compare the responses as a share of the correction made
+    transistor_response = transistor[step_cycle:] - transistor[step_cycle]
+    model_response = model[step_cycle:] - model[step_cycle]
+    correction = float(np.abs(transistor_response).max())
+    difference = np.abs(model_response - transistor_response)
+    worst = int(np.argmax(difference))
+    return {"error_pct": float(difference[worst] / correction * 100.0), "worst_cycle": step_cycle + worst,
+            "correction": correction, "transistor_response": transistor_response,
+            "model_response": model_response}
+
+
+def write_table(path, title, columns):
+    """A text table of named columns, one row a cycle; a column shorter than the rest is padded with -."""
+    rows = max(len(values) for values in columns.values())
+    lines = [f"# {title}", "# cycle " + " ".join(columns)]
+    for k in range(rows):
+        cells = [str(k)]
+        for values in columns.values():
+            if k >= len(values):
+                cells.append("-")
+            elif isinstance(values[k], (int, np.integer)):
+                cells.append(str(int(values[k])))
+            else:
+                cells.append(f"{float(values[k]):.3f}")
+        lines.append(" ".join(cells))
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def _line_residuals(edge_times, signal):

@@ -106,6 +106,36 @@ def settling_cycles(final, offset_ppm, tau, start=10e-9, span=6e-9):
     return times, final * (1 + offset_ppm * PPM * np.exp(-(times - start) / tau))
 
 
+def test_step_runs_start_in_acquire_and_quiet_in_track():
+    fit = {"band": 27, "code": 19, "frequency": 4.0e9, "slope": -4.0e5, "prop_codes": 0.25}
+    state = {"integral": 4928, "track": 1, "locked": 1, "early": 1, "phase_error": -1e-12}
+    quiet = loop.transistor_presets(fit, state, 19, 15)
+    step = loop.transistor_presets(fit, state, 19, 15, acquire=True)
+    print(f"quiet {quiet}\nstep {step}")
+    assert (quiet["PRESET_TRACK"], quiet["PRESET_ACQUIRE_CHANGES"]) == (1, 15)
+    assert (step["PRESET_TRACK"], step["PRESET_ACQUIRE_CHANGES"]) == (0, 0)
+    assert step["PRESET_INTEGRAL"] == quiet["PRESET_INTEGRAL"] == 4928
+    assert set(loop.ACQUIRE_RUNS) == {name for name, phase_step in loop.RUNS.items() if phase_step}
+
+
+def test_model_step_run_starts_from_the_run_state():
+    fit = {"band": 27, "code": 19, "frequency": 4.0e9, "slope": -4.0e5, "prop_codes": 0.25}
+    presets = {"PRESET_COARSE": 27, "PRESET_INTEGRAL": 4928, "PRESET_FINE": 19, "PRESET_TRACK": 0,
+               "PRESET_EARLY": 1, "PRESET_LOCKED": 1, "PRESET_ACQUIRE_CHANGES": 0, "PRESET_DIV_SAMPLED": 15}
+    run = loop.model_step_run(fit, presets, -1.8e-12, -1.0e-12, 15e-12, 11)
+    errors = run["phase_errors"] * 1e12
+    print(f"model: {np.round(errors, 2).tolist()}, codes {run['codes'].tolist()}")
+    kicked = 32 / (4.0e9 * (1 - 8 * 100e-6)) - loop.T_REF
+    assert errors[0] == pytest.approx(-1.8)
+    assert errors[1] == pytest.approx(-1.8 + kicked * 1e12 - 15, abs=1e-6)
+    assert run["codes"][0] == 27
+    assert np.any(errors[2:] > -1.0)
+
+    print("a balance above the run's phase error reverses the first decision")
+    high = loop.model_step_run(fit, presets, -1.8e-12, -3.0e-12, 15e-12, 11)
+    assert (run["decisions"][0], high["decisions"][0]) == (1, 0)
+
+
 def test_warm_up_settling_extrapolates_both_ways():
     for offset in (200.0, -150.0):
         times, frequencies = settling_cycles(4.001e9, offset, 3.5e-9)

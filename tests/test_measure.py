@@ -21,16 +21,21 @@ def clock_edges(count, period, offsets=0.0, start=1e-9):
     return start + period * np.arange(count) + offsets
 
 
-def acquire_codes(decisions, latency, proportional=8, integral_gain=1 / 8, integral=24.0):
+def acquire_codes(decisions, latency, proportional=8, integral_gain=1 / 8, integral=24.0, sigma_delta=None):
     # Model bb_filter in acquire, early adds code
+    # sigma_delta, when given, starts the first-order carry on the fraction.
     codes = []
     sign = 0
     for k in range(len(decisions)):
         n = k - latency
+        carry = 0
         if n >= 0:
             sign = 2 * decisions[n] - 1
             integral = min(max(integral + integral_gain * sign, 0), 63)
-        codes.append(min(max(math.floor(integral) + proportional * sign, 0), 63))
+            if sigma_delta is not None:
+                total = sigma_delta + round((integral - math.floor(integral)) * 256)
+                carry, sigma_delta = total // 256, total % 256
+        codes.append(min(max(math.floor(integral) + carry + proportional * sign, 0), 63))
     return np.array(codes)
 
 
@@ -318,6 +323,29 @@ def test_code_steps_acquire():
     ) == 0
 
 
+def test_code_steps_acquire_with_the_carry():
+    decisions = np.random.default_rng(11).integers(0, 2, 200)
+    codes = acquire_codes(decisions, latency=1, integral=24.3, sigma_delta=200)
+    plain = acquire_codes(decisions, latency=1, integral=24.3)
+    print(f"codes with the carry {codes[:12].tolist()}, {np.count_nonzero(codes != plain)} differ without it")
+    assert np.count_nonzero(codes != plain) > 20
+    assert measure.code_step_errors(decisions, codes, "acquire") == 0
+
+    print("a carry that takes back one code in a held decision passes, two codes fail")
+    held = np.ones(6, dtype=int)
+    assert measure.code_step_errors(held, np.array([20, 28, 29, 28, 29, 29]), "acquire") == 0
+    assert measure.code_step_errors(held, np.array([20, 28, 29, 27, 28, 28]), "acquire") > 0
+
+    print("the wrong laws still fail with the carry")
+    reversed_law = acquire_codes(1 - decisions, latency=1, integral=24.3, sigma_delta=200)
+    half_gain = acquire_codes(decisions, latency=1, proportional=4, integral=24.3, sigma_delta=200)
+    fast_integral = acquire_codes(decisions, latency=1, integral_gain=1, integral=31.0, sigma_delta=200)
+    for name, wrong in (("reversed", reversed_law), ("half gain", half_gain), ("Ki 1", fast_integral)):
+        errors = measure.code_step_errors(decisions, wrong, "acquire")
+        print(f"  {name}: {errors} errors")
+        assert errors > 20
+
+
 def test_code_steps_acquire_at_rails():
     decisions = np.array([1] * 40 + [0, 1] * 10 + [0] * 40)
     codes = acquire_codes(decisions, latency=1, integral=60.0)
@@ -529,6 +557,15 @@ def test_step_correction_acquire_code_direction():
     assert measure.step_correction_errors(1 - decisions, rising, 1, -1, "acquire") == 1
 
 
+def test_step_correction_acquire_held_decision_and_carry():
+    decisions = np.array([1, 1, 1, 1, 1, 1])
+    print("acquire: a held early decision may lose one code to the carry, not two")
+    assert measure.step_correction_errors(decisions, np.array([27, 27, 26, 27, 27, 27]), 1, 1, "acquire") == 0
+    assert measure.step_correction_errors(decisions, np.array([27, 27, 25, 26, 26, 26]), 1, 1, "acquire") == 1
+    assert measure.step_correction_errors(1 - decisions, np.array([11, 11, 12, 11, 11, 11]), 1, -1, "acquire") == 0
+    assert measure.step_correction_errors(1 - decisions, np.array([11, 11, 13, 12, 12, 12]), 1, -1, "acquire") == 1
+
+
 def test_step_correction_bad_input():
     with pytest.raises(MeasureError, match="expected cycle, decision and code"):
         measure.read_step_record(CASES / "step_garbled.txt")
@@ -561,3 +598,98 @@ def test_step_correction_of_the_recorded_typ_runs():
     assert measure.sign_changes(minus_decisions) >= 1
     print("the recorded +15 ps run beside a -15 ps run whose detector is held at early")
     assert plus + step_errors("step_minus_stuck_early.txt") == 1
+
+
+# Model against transistors on a step
+
+def acquire_response(step_ps, cycles=11, kick_ps=6.4, latency=1, balance_ps=0.0):
+    # Phase error (ps) of a bang-bang loop that moves kick_ps a cycle toward the balance
+    errors = [0.0]
+    decisions = []
+    for k in range(cycles - 1):
+        decisions.append(1 if errors[k] < balance_ps else 0)
+        push = 0.0
+        if k >= latency:
+            push = kick_ps if decisions[k - latency] else -kick_ps
+        errors.append(errors[k] + push - (step_ps if k == 0 else 0.0))
+    return np.array(errors) * PS
+
+
+def test_step_agreement_of_identical_responses_is_zero():
+    transistor = acquire_response(15)
+    print(f"acquire response (ps) {np.round(transistor / PS, 1).tolist()}")
+    assert transistor.min() < -14 * PS and transistor.max() > 0
+    agreement = measure.step_agreement(transistor, transistor.copy(), 1, 0.0)
+    assert agreement["error_pct"] == 0.0
+    assert agreement["correction"] == pytest.approx(transistor.max() - transistor[1])
+
+
+def test_step_agreement_known_answer_in_both_orders():
+    transistor = acquire_response(15)
+    correction = np.abs(transistor[1:] - transistor[1]).max()
+    for cycle in (3, 9):
+        model = transistor.copy()
+        model[cycle] += 0.1 * correction
+        model[5] += 0.05 * correction
+        agreement = measure.step_agreement(transistor, model, 1, 0.0)
+        print(f"10 % off at cycle {cycle}, 5 % at cycle 5: {agreement['error_pct']:.2f} %")
+        assert agreement["error_pct"] == pytest.approx(10.0)
+        assert agreement["worst_cycle"] == cycle
+
+
+def test_step_agreement_of_a_model_without_gain_is_about_100():
+    transistor = acquire_response(-15)
+    model = np.concatenate([transistor[:2], np.full(transistor.size - 2, transistor[1])])
+    model[2:] += 0.05 * PS * np.arange(1, transistor.size - 1)
+    agreement = measure.step_agreement(transistor, model, 1, 0.0)
+    print(f"no loop gain, 0.05 ps a cycle of drift: {agreement['error_pct']:.1f} %")
+    assert 90 < agreement["error_pct"] < 110
+
+
+def test_step_agreement_of_a_reversed_or_halved_model():
+    transistor = acquire_response(15)
+    mirrored = 2 * transistor[1] - transistor
+    halved = transistor[1] + 0.5 * (transistor - transistor[1])
+    reversed_figure = measure.step_agreement(transistor, mirrored, 1, 0.0)["error_pct"]
+    halved_figure = measure.step_agreement(transistor, halved, 1, 0.0)["error_pct"]
+    print(f"reversed model {reversed_figure:.1f} %, half the gain {halved_figure:.1f} %")
+    assert reversed_figure == pytest.approx(200.0)
+    assert halved_figure == pytest.approx(50.0)
+
+
+def test_step_agreement_refuses_a_response_that_never_crosses():
+    slow = acquire_response(15, kick_ps=0.3)
+    print(f"track-like response (ps) {np.round(slow / PS, 1).tolist()}")
+    with pytest.raises(measure.Refused, match="stays below the balance"):
+        measure.step_agreement(slow, slow, 1, 0.0)
+    print("the balance is the detector's, not zero")
+    crossing = acquire_response(15)
+    with pytest.raises(measure.Refused, match="stays below"):
+        measure.step_agreement(crossing, crossing, 1, 20 * PS)
+    with pytest.raises(measure.Refused, match="stays above"):
+        measure.step_agreement(-slow, -slow, 1, 0.0)
+
+
+def test_step_agreement_fails_garbled_input():
+    transistor = acquire_response(15)
+    with pytest.raises(MeasureError, match="11 transistor cycles against 10"):
+        measure.step_agreement(transistor, transistor[:10], 1, 0.0)
+    broken = transistor.copy()
+    broken[4] = np.nan
+    with pytest.raises(MeasureError, match="finite"):
+        measure.step_agreement(transistor, broken, 1, 0.0)
+    with pytest.raises(MeasureError, match="finite"):
+        measure.step_agreement(transistor, transistor, 1, math.nan)
+    with pytest.raises(MeasureError, match="no response"):
+        measure.step_agreement(transistor[:2], transistor[:2], 1, 0.0)
+    assert not issubclass(MeasureError, measure.Refused) and not issubclass(measure.Refused, MeasureError)
+
+
+def test_write_table_pads_short_columns(tmp_path):
+    path = tmp_path / "table.txt"
+    measure.write_table(path, "two runs", {"transistor_ps": [1.0, -2.5, 3.25], "decision": [1, 0]})
+    lines = path.read_text().splitlines()
+    print("\n".join(lines))
+    assert lines[0] == "# two runs"
+    assert lines[1] == "# cycle transistor_ps decision"
+    assert lines[2:] == ["0 1.000 1", "1 -2.500 0", "2 3.250 -"]

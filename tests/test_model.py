@@ -300,6 +300,64 @@ def test_reference_step_is_corrected_in_sign():
     assert run["errors"][11] == pytest.approx(run["output"][11] - 15e-12)
 
 
+# Model from a transistor run's state
+
+def linear_band(ppm=100.0):
+    return loop.LinearBand(band=27, code=19.0, frequency=4.0e9, slope=-ppm * 1e-6 * 4.0e9, prop_codes=0.25)
+
+
+def test_linear_band_follows_the_fit():
+    band = linear_band()
+    table = band.table[27]
+    print(f"fine 19 {table[19, 0] / 1e9:.6f} GHz, fine 20 {table[20, 0] / 1e9:.6f} GHz, prop {table[19, 1] / 1e9:.6f}")
+    assert table[19, 0] == pytest.approx(4.0e9)
+    assert table[20, 0] / table[19, 0] - 1 == pytest.approx(-100e-6)
+    assert table[19, 1] - table[19, 0] == pytest.approx(0.25 * (table[20, 0] - table[19, 0]))
+    assert 26 not in band.table
+    with pytest.raises(MeasureError, match="positive"):
+        loop.LinearBand(band=27, code=19.0, frequency=4.0e9, slope=-1e8, prop_codes=0.25)
+    with pytest.raises(MeasureError, match="positive"):
+        loop.LinearBand(band=27, code=19.0, frequency=math.nan, slope=-4e5, prop_codes=0.25)
+
+
+def test_logic_takes_the_cosim_presets():
+    logic = loop.Logic.preset({"PRESET_COARSE": 27, "PRESET_INTEGRAL": 4928, "PRESET_FINE": 18,
+                               "PRESET_TRACK": 0, "PRESET_LOCKED": 1, "PRESET_EARLY": 1,
+                               "PRESET_ACQUIRE_CHANGES": 0, "PRESET_DIV_SAMPLED": 15})
+    print(f"preset logic {logic}")
+    assert (logic.filter.integral, logic.filter.fine, logic.filter.sigma_delta, logic.filter.prop) == (4928, 18, 0, 0)
+    assert (logic.gears.name, logic.lock.locked, logic.lock.anchor) == ("acquire", 1, 4928)
+    assert (logic.decision, logic.previous) == (1, 1)
+
+    print("the first edge acts on the preset decision: 19.25 + 1/8 up, kicked by 8")
+    logic.rising_edge()
+    assert (logic.filter.integral, logic.filter.fine) == (4960, 27)
+
+    defaults = loop.Logic.preset({"PRESET_INTEGRAL": 4000})
+    assert (defaults.filter.fine, defaults.lock.anchor, defaults.decision) == (15, 4000, 0)
+    with pytest.raises(MeasureError, match="PRESET_GAIN"):
+        loop.Logic.preset({"PRESET_GAIN": 3})
+
+
+def step_from_lock(gear, step):
+    presets = {"PRESET_INTEGRAL": 19 * 256, "PRESET_FINE": 19, "PRESET_EARLY": 1,
+               "PRESET_TRACK": int(gear == "track"), "PRESET_PULL_IN": int(gear == "pull_in")}
+    logic = loop.Logic.preset(presets)
+    logic.rising_edge()
+    reference = np.where(np.arange(12) >= 1, step, 0.0)
+    run = loop.track_loop(linear_band(), 27, logic, 0.0, 11, loop.Noise(reference=reference))
+    return run["output"] - reference[:11]
+
+
+def test_only_the_acquire_gear_crosses_a_15_ps_step_in_ten_cycles():
+    for step in (15e-12, -15e-12):
+        for gear in ("track", "pull_in", "acquire"):
+            errors = step_from_lock(gear, step)
+            crossed = bool(np.any(errors[2:] * errors[1] < 0))
+            print(f"{gear:8s} {step * 1e12:+.0f} ps: {np.round(errors * 1e12, 1).tolist()}")
+            assert crossed == (gear == "acquire")
+
+
 def test_fourier_fit_refuses_a_half_cycle():
     print("ISF: kicks on half the cycle only")
     phases = np.linspace(0.2, 3.0, 20)

@@ -124,6 +124,15 @@ class LockDetector:
             self.stable += 1
 
 
+# spilc_cosim's parameters, and those whose default is taken from another
+PRESET_DEFAULTS = {"PRESET_COARSE": 32, "PRESET_INTEGRAL": 8192, "PRESET_SIGMA_DELTA": 0, "PRESET_PROP": 0,
+                   "PRESET_PULL_IN": 0, "PRESET_TRACK": 0, "PRESET_ACQUIRE_CHANGES": 0, "PRESET_LOCKED": 0,
+                   "PRESET_STABLE_COUNT": 0, "PRESET_RUN_LENGTH": 0, "PRESET_RAIL_COUNT": 0,
+                   "PRESET_DIV_SAMPLED": 0, "PRESET_EARLY": 0}
+PRESET_FOLLOWERS = {"PRESET_FINE": "PRESET_INTEGRAL", "PRESET_ANCHOR": "PRESET_INTEGRAL",
+                    "PRESET_DIV_AT_LOCK": "PRESET_DIV_SAMPLED", "PRESET_PREVIOUS": "PRESET_EARLY"}
+
+
 @dataclass
 class Logic:
     """Capture, filter, gears and lock detection as clocked by ref."""
@@ -136,6 +145,24 @@ class Logic:
     @classmethod
     def acquiring(cls, fine):
         return cls(filter=Filter(integral=fine * 256, fine=fine), lock=LockDetector(anchor=fine * 256))
+
+    @classmethod
+    def preset(cls, presets):
+        """The state that spilc_cosim's PRESET_ parameters give at reset."""
+        unknown = set(presets) - set(PRESET_DEFAULTS) - set(PRESET_FOLLOWERS)
+        if unknown:
+            raise measure.MeasureError(f"presets the logic does not have: {sorted(unknown)}")
+        value = PRESET_DEFAULTS | {name: int(number) for name, number in presets.items()}
+        for name, source in PRESET_FOLLOWERS.items():
+            value.setdefault(name, value[source] >> 8 if name == "PRESET_FINE" else value[source])
+        return cls(filter=Filter(integral=value["PRESET_INTEGRAL"], sigma_delta=value["PRESET_SIGMA_DELTA"],
+                                 fine=value["PRESET_FINE"], prop=value["PRESET_PROP"]),
+                   gears=Gears(pull_in=value["PRESET_PULL_IN"], track=value["PRESET_TRACK"],
+                               changes=value["PRESET_ACQUIRE_CHANGES"]),
+                   lock=LockDetector(locked=value["PRESET_LOCKED"], stable=value["PRESET_STABLE_COUNT"],
+                                     anchor=value["PRESET_ANCHOR"], run_length=value["PRESET_RUN_LENGTH"],
+                                     rail_count=value["PRESET_RAIL_COUNT"]),
+                   decision=value["PRESET_EARLY"], previous=value["PRESET_PREVIOUS"])
 
     def rising_edge(self):
         """Act on the decision captured at the last falling edge."""
@@ -185,6 +212,28 @@ class Bands:
         """Relative frequency step of one fine code and of prop, in the band and near the code given."""
         f = self.table[coarse]
         return (f[fine - 1, 0] / f[fine, 0] - 1.0), (f[fine, 0] / f[fine, 1] - 1.0)
+
+
+@dataclass
+class LinearBand:
+    """One band whose frequency is a straight line in code, as the loop bench fits it; prop adds prop_codes."""
+    band: int
+    code: float
+    frequency: float
+    slope: float
+    prop_codes: float
+
+    def __post_init__(self):
+        codes = np.arange(64)[:, None] + self.prop_codes * np.arange(2)[None, :]
+        frequencies = self.frequency + self.slope * (codes - self.code)
+        if not (np.all(np.isfinite(frequencies)) and np.all(frequencies > 0)):
+            raise measure.MeasureError(f"the fit of band {self.band} gives no finite positive frequency at every code")
+        self.table = {self.band: frequencies}
+
+    @classmethod
+    def from_fit(cls, fit):
+        return cls(int(fit["band"]), float(fit["code"]), float(fit["frequency"]), float(fit["slope"]),
+                   float(fit["prop_codes"]))
 
 
 # Band search
