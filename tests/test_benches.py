@@ -1,5 +1,6 @@
 # Tests of the bench computations
 
+import json
 import math
 import sys
 from pathlib import Path
@@ -134,6 +135,37 @@ def test_model_step_run_starts_from_the_run_state():
     print("a balance above the run's phase error reverses the first decision")
     high = loop.model_step_run(fit, presets, -1.8e-12, -3.0e-12, 15e-12, 11)
     assert (run["decisions"][0], high["decisions"][0]) == (1, 0)
+
+
+def recorded_agreement(case, name, runs):
+    run = case[runs][name]
+    acquire = runs == "acquire_runs"
+    presets = loop.transistor_presets(case["fit"], case["state"], case["warm"]["code"], case["warm"]["div_state"],
+                                      acquire=acquire)
+    errors = np.array(run["errors_ps"]) * 1e-12
+    model = loop.model_step_run(case["fit"], presets, errors[0], case["state"]["phase_error"], loop.RUNS[name],
+                                errors.size)
+    return run, model, measure.step_agreement(errors, model["phase_errors"], loop.STEP_AFTER,
+                                              case["state"]["phase_error"])
+
+
+def test_model_agreement_of_the_recorded_typ_step_runs():
+    case = json.loads((ROOT / "tests" / "cases" / "loop" / "typ_step_runs.json").read_text())
+    figures = {}
+    for name in ("plus", "minus"):
+        run, model, agreement = recorded_agreement(case, name, "acquire_runs")
+        figures[name] = agreement["error_pct"]
+        print(f"{name}: {agreement['error_pct']:.2f} % of {agreement['correction'] * 1e12:.2f} ps, "
+              f"model decisions {model['decisions'][:10].tolist()}")
+        assert model["decisions"][:10].tolist() == run["decisions"]
+        assert model["codes"][:10].tolist() == run["fine"][1:]
+    assert figures["plus"] == pytest.approx(12.44, abs=0.01)
+    assert figures["minus"] == pytest.approx(10.38, abs=0.01)
+
+    print("the track-gear runs of the same corner never cross the balance")
+    for name in ("plus", "minus"):
+        with pytest.raises(measure.Refused):
+            recorded_agreement(case, name, "track_runs")
 
 
 def test_warm_up_settling_extrapolates_both_ways():
