@@ -18,7 +18,7 @@ Ren en_source en 1k
 Xbias vdda_bias 0 en ib_div ib_buf vb cgm_bias
 Xdiv vdda_load vdda_load op on ib_div vdda_latch 0 cml_div2
 Xbuf op on ib_buf clk_out vdda_load vdd_load 0 cml_cmos_buf
-Xosc vdda_load vdda_load vb vdda_load 0 osc_core
+Xosc vdda_load vdda_load vb vdd_load vdd_load vdda_load 0 osc_core ; coarse bits 5 and 4 high for the full tail
 Xwire clk_out 0 cparasitic c=50f
 
 * probe current for the vb source impedance

@@ -38,7 +38,7 @@ Xtspc clk_out q vdd_logic 0 tspc_div2
 * loads: SoC wire, flip-flop clocks on q, oscillator base bias with its collectors at vdda
 Xwire clk_out 0 cparasitic c=50f
 Cq q 0 10f
-Xosc vdda_osc vdda_osc vb vdda_osc 0 osc_core
+Xosc vdda_osc vdda_osc vb vdd_logic vdd_logic vdda_osc 0 osc_core ; coarse bits 5 and 4 high for the full tail
 
 * break the divider's symmetry at the operating point
 .ic v(xdiv.mp)={vdda-0.135} v(xdiv.mn)={vdda-0.145}

@@ -21,7 +21,7 @@ Vcoil vdda ct 0
 Xcoil ta tb ct 0 coil
 Xwta ta 0 cparasitic c=4f ; tank bus as in spilc_core
 Xwtb tb 0 cparasitic c=4f ; tank bus as in spilc_core
-Xcore ta tb vb vdda 0 osc_core
+Xcore ta tb vb c5 c4 vdda 0 osc_core
 Xcoarse ta tb c5 c4 c3 c2 c1 c0 vdd 0 coarse_bank
 
 * bias cell, its buffer output parked at vdda

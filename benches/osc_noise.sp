@@ -29,7 +29,7 @@ Lbasea heldbasea xcore.basea 10
 Lbaseb heldbaseb xcore.baseb 10
 Xwta ta 0 cparasitic c=4f ; tank bus as in spilc_core
 Xwtb tb 0 cparasitic c=4f ; tank bus as in spilc_core
-Xcore ta tb vb vdda 0 osc_core
+Xcore ta tb vb c5 c4 vdda 0 osc_core
 Xcoarse ta tb c5 c4 c3 c2 c1 c0 vdd 0 coarse_bank
 Xbias vdda 0 vdd ibdiv vdda vb cgm_bias
 Xdiv ta tb divp divn ibdiv vdda 0 cml_div2

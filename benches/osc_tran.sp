@@ -202,7 +202,7 @@ Roff26 off26drive off26 1k
 Xcoil ta tb ct 0 coil
 Xwta ta 0 cparasitic c=4f ; tank bus as in spilc_core
 Xwtb tb 0 cparasitic c=4f ; tank bus as in spilc_core
-Xcore ta tb vb vdda 0 osc_core
+Xcore ta tb vb c5 c4 vdda 0 osc_core
 Xcoarse ta tb c5 c4 c3 c2 c1 c0 vdd 0 coarse_bank
 Xfine ta tb
 + on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13

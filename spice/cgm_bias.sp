@@ -16,7 +16,7 @@ XPbuf ib_buf pg vdda vdda sg13_hv_pmos w=30u l=1u ng=6 m=4 as=9.6p ad=8.6p ps=44
 
 * base bias, Vbe plus core current times XR1
 XQ3 bs nb vss vss npn13G2 Nx=2 selft=0 ; 50 uA through XR1
-XR1 vb bs vss rppd w=0.5u l=12u ; 6.4 kohm, 0.33 V above one Vbe gives 1.10 V at typ
+XR1 vb bs vss rppd w=0.5u l=19u ; 10 kohm, 0.5 V above one Vbe gives 1.28 V at typ and lifts the pair's emitters
 XQs vb bs vss vss npn13G2 Nx=2 selft=0 ; shunt replica takes what the load leaves, 70 uA at typ
 XMp vb pg vdda vdda sg13_hv_pmos w=30u l=1u ng=6 m=6 as=9.6p ad=8.6p ps=44u pd=38u ; 150 uA feeds XQ3, up to 60 uA of base current and XQs
 XCvb vb vss cap_cmim w=36u l=36u ; 2 pF, takes over from XQs above 0.2 GHz

@@ -1,5 +1,5 @@
 * cross-coupled npn oscillator core
-.subckt osc_core ta tb vb vdda vss
+.subckt osc_core ta tb vb c5 c4 vdda vss
 
 * switching pair
 XQa ta basea tail vss npn13G2 Nx=4 ; 2.5 mA mean and 6 mA peak stay under the peak-fT current
@@ -17,8 +17,15 @@ XCdb baseb vss cap_cmim w=9.25u l=9.25u ; matches XCda
 XRba vb basea vss rppd w=1u l=19u ; 5 kohm, under 1 % of tank loss through the divider
 XRbb vb baseb vss rppd w=1u l=19u ; matches XRba
 
-* tail resistor
-XRtail tail vss vss rppd w=20u l=4.45u ; 61 ohm, 5 mA at 3.95 GHz from vb = 1.10 V, 20 um wide for the current
+* band-dependent tail
+* The low-capacitance bands have the highest tank resistance, so coarse bits 5
+* and 4 add tail segments and the bands run on 0.56, 0.71, 0.85 and 1.0 of the
+* full current. This holds the pair's Vce and Vbc within the kit's limits.
+XRtail tail vss vss rppd w=20u l=13.2u ; 175 ohm, 2.8 mA from vb = 1.28 V in bands 0 to 15
+XRtail5 tail tail5 vss rppd w=10u l=11.9u ; 317 ohm plus XMtail5 gives 0.29 of the full current
+XMtail5 tail5 c5 vss vss sg13_lv_nmos w=40u l=0.13u ng=16 as=8.8p ad=8.8p ps=60u pd=60u ; 17 ohm at typ, 5 % of its segment
+XRtail4 tail tail4 vss rppd w=5u l=11.9u ; 634 ohm plus XMtail4 gives 0.15 of the full current
+XMtail4 tail4 c4 vss vss sg13_lv_nmos w=20u l=0.13u ng=8 as=4.4p ad=4.4p ps=30u pd=30u ; 33 ohm at typ, 5 % of its segment
 
 * local decoupling
 XCvb vb vss cap_cmim w=20u l=20u ; 0.6 pF shunts the tail's 2f ripple on vb
@@ -30,4 +37,6 @@ XWtb tb vss cparasitic c=10f
 XWbasea basea vss cparasitic c=3f
 XWbaseb baseb vss cparasitic c=3f
 XWtail tail vss cparasitic c=5f
+XWtail5 tail5 vss cparasitic c=2f
+XWtail4 tail4 vss cparasitic c=2f
 .ends osc_core

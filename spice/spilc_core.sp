@@ -8,7 +8,7 @@
 
 * tank
 Xcoil ta tb vdda vss coil
-Xosc ta tb vb vdda vss osc_core
+Xosc ta tb vb c5 c4 vdda vss osc_core
 Xcoarse ta tb c5 c4 c3 c2 c1 c0 vdd vss coarse_bank
 Xfine ta tb
 + on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13
