@@ -83,6 +83,17 @@ def unit_sources(coarse, schedule, vdd, edge=CODE_EDGE_S):
     return "\n".join(lines)
 
 
+def calibration_step(f_ac):
+    """Largest time step of a calibration run, 50.5 steps to the .ac period.
+
+    Trap's error in each cycle depends on where the time points fall on the wave. With a
+    whole number of steps a cycle the points slip past the wave over some 20 cycles, so a
+    window of a dozen cycles reads a few ppm off; half a step left over each cycle
+    alternates them between two phases, whose errors cancel within the window.
+    """
+    return 1.0 / (f_ac * (TRAN_STEPS_PER_CYCLE + 0.5))
+
+
 def calibration_schedule():
     """Start time and measuring window of each calibration code."""
     schedule, windows = [], []
@@ -223,10 +234,10 @@ def blocks(setup):
 
     # Calibrate frequency and each fine bit's weight by transients at three bands
     say(f"transients at bands {CALIBRATION_BANDS} through fine codes {CALIBRATION_CODES}, "
-        f"{TRAN_STEPS_PER_CYCLE} steps a cycle")
+        f"{TRAN_STEPS_PER_CYCLE + 0.5} steps a cycle")
     schedule, windows = calibration_schedule()
     stop = windows[-1][1]
-    steps = {band: 1.0 / (f_ac[band]["zero"] * TRAN_STEPS_PER_CYCLE) for band in CALIBRATION_BANDS}
+    steps = {band: calibration_step(f_ac[band]["zero"]) for band in CALIBRATION_BANDS}
     jobs = [(f"steps{band:02d}", "osc_steps.sp",
              {"coarse": band, "tstep": steps[band], "tstop": stop,
               "units": unit_sources(band, schedule, setup.vdd)})

@@ -146,6 +146,14 @@ def test_unit_sources_step_through_the_schedule():
     assert on5.endswith("1.6e-08 0 1.603e-08 1.2)")
 
 
+def test_calibration_step_leaves_half_a_step_each_cycle():
+    for frequency in (3.4e9, 4.0e9, 4.6e9):
+        steps = 1.0 / (frequency * blocks.calibration_step(frequency))
+        print(f"{frequency / 1e9:.1f} GHz: {steps:.6f} steps a cycle")
+        assert 50 < steps < 51
+        assert steps % 1.0 == pytest.approx(0.5, abs=1e-9)
+
+
 def test_calibration_windows_end_where_the_next_code_starts():
     schedule, windows = blocks.calibration_schedule()
     assert [code for _, code in schedule] == blocks.CALIBRATION_CODES
