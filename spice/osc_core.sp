@@ -19,13 +19,13 @@ XRbb vb baseb vss rppd w=1u l=19u ; matches XRba
 
 * band-dependent tail
 * The low-capacitance bands have the highest tank resistance, so coarse bits 5
-* and 4 add tail segments and the bands run on 0.56, 0.71, 0.85 and 1.0 of the
-* full current. This holds the pair's Vce and Vbc within the kit's limits.
-XRtail tail vss vss rppd w=20u l=13.2u ; 175 ohm, 2.8 mA from vb = 1.28 V in bands 0 to 15
-XRtail5 tail tail5 vss rppd w=10u l=11.9u ; 317 ohm plus XMtail5 gives 0.29 of the full current
-XMtail5 tail5 c5 vss vss sg13_lv_nmos w=40u l=0.13u ng=16 as=8.8p ad=8.8p ps=60u pd=60u ; 17 ohm at typ, 5 % of its segment
-XRtail4 tail tail4 vss rppd w=5u l=11.9u ; 634 ohm plus XMtail4 gives 0.15 of the full current
-XMtail4 tail4 c4 vss vss sg13_lv_nmos w=20u l=0.13u ng=8 as=4.4p ad=4.4p ps=30u pd=30u ; 33 ohm at typ, 5 % of its segment
+* and 4 add tail segments and the bands run on 0.7, 0.8, 0.9 and 1.0 of the full
+* current. This holds the pair's Vce and Vbc within the kit's limits.
+XRtail tail vss vss rppd w=20u l=10.5u ; 140 ohm, 3.5 mA from vb = 1.28 V in bands 0 to 15
+XRtail5 tail tail5 vss rppd w=10u l=17.65u ; 466 ohm plus XMtail5 gives 0.2 of the full current
+XMtail5 tail5 c5 vss vss sg13_lv_nmos w=28u l=0.13u ng=14 as=6.2p ad=6.2p ps=42u pd=42u ; 24 ohm at typ, 5 % of its segment
+XRtail4 tail tail4 vss rppd w=5u l=17.65u ; 932 ohm plus XMtail4 gives 0.1 of the full current
+XMtail4 tail4 c4 vss vss sg13_lv_nmos w=14u l=0.13u ng=7 as=3.1p ad=3.1p ps=21u pd=21u ; 47 ohm at typ, 5 % of its segment
 
 * local decoupling
 XCvb vb vss cap_cmim w=20u l=20u ; 0.6 pF shunts the tail's 2f ripple on vb
