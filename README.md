@@ -29,7 +29,7 @@ capacitance. The coil is a pi model, because the PDK has no inductor model.
 | Block | Ports | Function |
 |---|---|---|
 | coil | ta tb ct sub | 1.2 nH differential, Q of 10 at 4 GHz, centre tap to vdda |
-| osc_core | ta tb vb vdda vss | npn13G2 cross-coupled pair, capacitively divided base drive, rppd tail |
+| osc_core | ta tb vb c5 c4 vdda vss | npn13G2 cross-coupled pair, capacitively divided base drive, rppd tail switched by coarse bits 5 and 4 to 0.7, 0.8, 0.9 and 1.0 of full current, so the swing stays within the pair's Vce limit in every band |
 | coarse_bank | ta tb coarse[5:0] vdd vss | binary cmim bank, 7.8 fF differential unit |
 | fine_bank | ta tb on[26:0] off[26:0] vdd vss | ratiometric bank of 27 units, 200 ppm of the tank a code, prop a quarter code |
 | cml_div2 | ip in op on ib vdda vss | npn latches over an AC-coupled sg13_lv clock pair |
