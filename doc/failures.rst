@@ -18,6 +18,16 @@ Uneven coarse bit weights
    weighs more on the small bits. Each bit's cmim is now trimmed against its own
    parasitics, and the six steps are binary within 0.1 % (``tank_ac``, typical).
 
+Oscillator pair over its Vce rating
+   With one tail current for every band the tank swung 3.42 V pp at fast in band 0,
+   where the tank's parallel resistance is highest, and the pair reached 1.75 V (typ)
+   and 1.98 V (fast) against the kit's vce_max of 1.6 V. The tail is now an always-on
+   rppd resistor with two segments switched by coarse bits 5 and 4, so the four groups
+   of sixteen bands run on 0.7, 0.8, 0.9 and the full current, and the base bias rose
+   by 0.18 V. A first split of 0.56, 0.71, 0.85 and 1.0 left slow band 12 at about
+   1.1 V pp with its phase noise 7 dB worse, and was dropped. The blocks runs read
+   1.356, 1.176 and 1.529 V at typ, slow and fast.
+
 Oscillator amplitude and saturation
    With about 0.54 of the tank swing at the npn bases and 7 mA of tail current the
    amplitude was 1.7 V differential peak and the base-collector junction was forward
@@ -93,14 +103,28 @@ Plate parasitics did not track cmim
    longer converged with the larger plate load. The coarse bank's fixed capacitors give
    back the 28.5 fF that the loads added.
 
-Fine gain high at fast, band 0 (open)
+Fine gain high at fast, band 0
    At fast, band 0 (3.42 V pp) the oscillator transients read bits 0 to 5 at 0.96 to
-   0.99 of their .ac weights, so the major carry reads 125.1 ppm against 110, while .ac
-   gives 92.3 to 101.9 ppm. Three blocks runs are recorded: 143.7 ppm with 190 kohm
-   resistors, 125.1 ppm with 52 kohm (the design kept), and 112.1 ppm with the
-   calibration window 30 ns after start-up, which broke other rows and was not kept.
-   The amplitude in band 0 needs control, which would also bring the oscillator pair
-   under its Vce limit.
+   0.99 of their .ac weights, so the major carry read 125.1 ppm against 110, while .ac
+   gave 92.3 to 101.9 ppm. Three blocks runs were recorded: 143.7 ppm with 190 kohm
+   resistors, 125.1 ppm with 52 kohm, and 112.1 ppm with the calibration window 30 ns
+   after start-up, which broke other rows and was not kept. The oscillator's tail is
+   now switched by band (see below), and the blocks run at fast reads 103.8 ppm.
+
+Calibration read trap's grid phase
+   At 50 steps a cycle each calibration window's frequency wandered by about 3 ppm with
+   the fine code held (fast, band 0), which is 3 % of bit 0. Trap's error per cycle
+   depends on where the time points fall on the wave, and at 50.04 steps a cycle the
+   points slipped past it every 23 cycles, against a window of 14. The calibration
+   transients now run at 50.5 steps a cycle, and the same held-code run drifts by about
+   1 ppm.
+
+Fine gain high at slow (open)
+   With the switched tail the blocks run at slow reads 112.26 ppm against 110. The
+   bank's own .ac major carry reads about 112.5 ppm at slow in the top band of each
+   group of eight, and the previous tail read 110.1 ppm by the same calibration, so the
+   cause lies in the bank's carry at slow (the untracked coarse bits 0 to 2), not in the
+   amplitude. Not fixed yet.
 
 CML divider, buffer and bias
 ----------------------------
@@ -180,6 +204,17 @@ Detector tuned to div8's slow edge
    still moves by -8.8 and +11.7 ps at -40 and 125 °C at the typical process, and holds
    only for reference edges near 30 ps, because the low-threshold first stage catches
    div8's slow edge early.
+
+Detector bench over its CPU budget
+   Each mismatch sample ran twelve separate 5.5 ns transients from the DC point, about
+   30 CPU-s a sample against 12. One run now settles the detector after the falling pin
+   edges and stops just before the earliest div edge of the search, its state is
+   written as ``.ic`` lines, and every trial restarts from that state and ends once the
+   decision cannot change. A first stop rule ended trials when early rose, which failed
+   at fast with the 100 ps edge, where early starts high, and a rule on the sampler
+   alone moved the slow offset by 0.08 ps. A trial now ends on early's change from its
+   settled level. The offsets match the former bench within 0.001 ps at every corner,
+   at 5 to 11 CPU-s a sample.
 
 Bisection from a settled state
    A bisection trial that started from a settled low state read 1.4 to 2.2 ps away from
@@ -275,12 +310,17 @@ Warm-up still settling at its end
    (fast) codes above the whole deck, so a second warm-up runs at the corrected code.
 
 Oscillator below its warm-up fit in the loop (open)
-   In the loop bench's development runs the quiet run's oscillator ran 61 ppm (typical)
-   and 107 ppm (fast) below the extrapolated warm-up, so the phase drifted late by 0.5
-   to 1 ps a cycle and the static phase error read 10.14 ps at fast. In the CI run with
-   the final bank the figures are -30, +11 and -111 ppm at typical, slow and fast, and
-   the static phase error holds (5.96 and 8.10 ps at typical and fast). Slow settling of the amplitude or the
-   bias, or the bank units' state after switching, are the likely causes. Not fixed yet.
+   In the CI runs the quiet run's oscillator sat -30, +11 and -111 ppm from the warm-up
+   fit at typical, slow and fast. The cause was found in runs outside CI: the operating
+   point is solved with every code at 0, because the co-simulated logic sets the codes
+   after time zero, so the coarse bank's open switch nodes start away from their levels
+   and relax through their 26 kohm resistors with 12 to 23 ns time constants, which
+   moves the oscillator by about 110 ppm after the 16 ns warm-up. Starting those nodes
+   at their .ac operating levels with an ``.ic`` brought the figures to +1.4, +2.9 and
+   +5.0 ppm. With the runs then starting so near balance, the quiet runs held no sign
+   change at any corner, because the reference pin's delay is taken as 18 ps where it is
+   18.75 ps at typical, and at slow one step-run decision fell 2.08 ps past the settled
+   balance. The fix is not landed until the runs start at the measured pin delay.
 
 Decision sign judged against zero
    At the loop's balance the phase error is not zero, because the detector with div8's
@@ -317,3 +357,31 @@ Quiet run at slow without a sign change (open)
    every cycle, but its limit cycle at slow is longer than ten reference cycles. The
    bench first stopped on the refusal, which also took lock, count and correction out
    at slow. It now leaves out only the quiet run's figures.
+
+Step runs that never crossed the balance
+   In the track gear ten equal decisions after a 15 ps step correct 1 to 3 ps, so the
+   phase never crosses its balance and the model's agreement could not be judged. The
+   +15 and -15 ps runs now start in the acquire gear, whose 8-code kick moves the phase
+   about 6 ps a cycle and crosses in three to six cycles. lock_detect holds locked low
+   in that gear, so lock is judged on the quiet run and the settling.
+
+Acquire-gear code checks without the carry
+   The code-step and step-correction checks ignored the sigma-delta carry that the
+   filter also adds in the acquire gear, and flagged 26 to 40 of 200 cycles of the
+   model's bit-true filter as wrong. A held decision may now lose one code to the carry,
+   and a wrong Ki still fails.
+
+KLU at fast
+   ``.option klu`` saves 11 % of the loop deck's time at typical with the same waveform,
+   but stops the deck at its first time point at fast (time step too small at the
+   oscillator pair), so the loop decks keep the default solver.
+
+Crossings outside the sign-off corners (open)
+   ``make crossings`` found, with the tail before it was switched by band: the
+   detector's offset at -29.5 ps slow and cold and +13.1 ps fast and hot at low supply
+   (it holds with the passives crossed); the CML clock pair at 1.38 V with slow MOS and
+   bcs passives and the oscillator pair up to 1.87 V, both in band 0; and the bias
+   currents at 74 to 154 uA against 90 to 125 uA at the sign-off corners, because those
+   corners pair hot with wcs resistors and cold with bcs ones. The record in
+   ``runs/crossings.md`` lists the present figures.
+

@@ -68,6 +68,79 @@ budget's share.
 | bandwidth against the design value of 9.17 MHz (%) | 7.9 | 4.0 | 28.6 |
 | free-running oscillator at 1 MHz (dBc/Hz) | -114.7 | -112.9 | -114.5 |
 
+## Runs outside CI for the switched tail, the step runs and the loop deck's cost
+
+These runs were made with `python3 scripts/bench.py MODE --corner C` or `signoff sim`
+on the 8-core machine while other runs shared it, so their wall times are long.
+
+### Blocks with the tail switched by band
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| oscillator pair Vce, worst (V) | 1.356 | 1.176 | 1.529 |
+| thin oxide on the tank: fine, coarse, CML clock (V) | 1.197, 1.210, 1.034 | 1.143, 1.152, 1.159 | 1.249, 1.268, 0.941 |
+| amplitude at bands 0, 32, 63 (V pp) | 1.64, 1.57, 1.40 | 1.45, 1.28, 1.09 | 1.72, 1.71, 1.56 |
+| start-up at bands 0, 32, 63 (ns) | 3.40, 3.51, 3.82 | 4.27, 5.00, 6.30 | 3.03, 3.10, 3.36 |
+| fine gain least, greatest, calibrated (ppm) | 95.64, 104.93 | 95.01, 112.26 | 91.34, 103.78 |
+| bandwidth, model (MHz) | 11.54 | 10.03 | 12.06 |
+| blocks CPU | 605 s | 692 s | 778 s |
+
+These runs were made on the design that this CI run tests, and
+`tests/logic/band_gains.csv` was generated from them. With the previous tail the pair
+reached 1.75 V at typ and 1.98 V at fast in band 0.
+
+### Loop deck cost at typ
+
+Each line is 3 ns of the whole loop deck at coarse 27, fine 19, 200 steps a cycle,
+with one part replaced by plain nets. The whole deck took 53.2 CPU-s, at 3.04 Newton
+iterations a step, 41 s of its 49.6 s in loading the matrix (3151 equations).
+
+| Variant | CPU | Saving |
+|---|---|---|
+| no divider chain | 28.1 s | 47 % |
+| no div8 | 32.0 s | 40 % |
+| no fine bank | 36.6 s | 31 % |
+| ideal resistors for the 242 rhigh devices | 41.8 s | 21 % |
+| no CML divider and buffer | 44.6 s | 16 % |
+| no detector | 46.2 s | 13 % |
+| `.option klu` | 47.4 s | 11 % |
+| plain capacitors for the fine bank's cmim | 48.3 s | 9 % |
+| no coarse bank | 48.4 s | 9 % |
+| no logic and bridges | 50.9 s | 4 % |
+
+div8's four kit flip-flops cost about 40 % of the deck, so the budget of 8 CPU-s a
+nanosecond cannot be met by the fine bank alone. KLU stops the deck at its first time
+point at fast, so it is not used.
+
+### Step runs in the acquire gear at typ
+
+The loop bench at typ with the step runs in the acquire gear (before the tail was
+switched by band) printed model_error_pct 12.44 %: the +15 ps run differs from the
+model by 12.44 % of its 22.52 ps correction, worst at cycle 7, and the -15 ps run by
+10.38 % of 29.98 ps, worst at cycle 8. The model's decisions and codes equal the
+transistors' in every cycle of both runs. The runs are kept as a test case in
+`tests/cases/loop/typ_step_runs.json`. The loop bench took 4,522 CPU-s: fit and
+settling 789 s, the three runs 3,733 s (13.4 CPU-s a nanosecond).
+
+### Detector bench
+
+| Corner | Offset, mean and 3 sigma (ps) | CPU for 30 samples | Former bench |
+|---|---|---|---|
+| typ | -0.982 ± 3.040 | 194 s | 914 s |
+| slow | -0.699 ± 3.736 | 276 s | 978 s |
+| fast | 1.553 ± 2.402 | 214 s | 937 s |
+
+The nominal offsets at 30, 10 and 100 ps reference edges match the former bench within
+0.001 ps at every corner. With the replica load halved the bench reads 6.93 ± 3.16 ps
+at typ, and the row fails.
+
+### Fault that moves the model's bandwidth
+
+`tests/faults/prop_unit_whole_code.patch`, applied to a copy, sizes the base
+proportional unit as a whole code. The blocks bench then reads a bandwidth of 26.98,
+27.79 and 28.04 MHz at typ, slow and fast (limit 12.5 MHz), and prop steps of 77 to
+102 ppm, in 717, 746 and 928 CPU-s.
+
 ## Earlier runs
 
 ### Bench CPU time of the first loop's CI run
