@@ -18,13 +18,13 @@ The bias currents are judged against the span that the bias bench reads at the s
 
 | Crossing | Bench | Figure | Value | Limit | Verdict | CPU-s |
 |---|---|---|---|---|---|---|
-| typ | bias | startup_ok | 1 | at least 1 | pass | 4 |
+| typ | bias | startup_ok | 1 | at least 1 | pass | 5 |
 | typ | bias | ib_div_ua | 104.7 | none | reference |  |
 | typ | bias | ib_buf_ua | 105 | none | reference |  |
 | slow | bias | startup_ok | 1 | at least 1 | pass | 5 |
 | slow | bias | ib_div_ua | 124.9 | none | reference |  |
 | slow | bias | ib_buf_ua | 125.5 | none | reference |  |
-| fast | bias | startup_ok | 1 | at least 1 | pass | 4 |
+| fast | bias | startup_ok | 1 | at least 1 | pass | 5 |
 | fast | bias | ib_div_ua | 90.13 | none | reference |  |
 | fast | bias | ib_buf_ua | 90.32 | none | reference |  |
 
@@ -35,97 +35,97 @@ The bias currents are judged against the span that the bias bench reads at the s
 | slow_cold | bias | startup_ok | 1 | at least 1 | pass | 5 |
 | slow_cold | bias | ib_div_ua | 73.75 | 90.13 to 124.9 | miss |  |
 | slow_cold | bias | ib_buf_ua | 73.93 | 90.32 to 125.5 | miss |  |
-| slow_cold | osc_band0 | started | 1 | at least 1 | pass | 53 |
-| slow_cold | osc_band0 | startup_ns | 4.03 | at most 6.667 | pass |  |
-| slow_cold | osc_band0 | f_ghz | 4.192 | at least 4.1 | pass |  |
-| slow_cold | osc_band0 | vmax_fine_switch_v | 1.131 | at most 1.32 | pass |  |
-| slow_cold | osc_band0 | vmax_coarse_switch_v | 0.8357 | at most 1.32 | pass |  |
-| slow_cold | osc_band0 | vmax_div_clock_v | 1.014 | at most 1.32 | pass |  |
-| slow_cold | osc_band0 | vce_max_osc_v | 1.528 | at most 1.6 | pass |  |
-| slow_cold | osc_band0 | vcb_max_osc_v | 0.8966 | at most 5.1 | pass |  |
+| slow_cold | osc_band0 | started | 1 | at least 1 | pass | 48 |
+| slow_cold | osc_band0 | startup_ns | 3.554 | at most 6.667 | pass |  |
+| slow_cold | osc_band0 | f_ghz | 4.195 | at least 4.1 | pass |  |
+| slow_cold | osc_band0 | vmax_fine_switch_v | 1.129 | at most 1.32 | pass |  |
+| slow_cold | osc_band0 | vmax_coarse_switch_v | 0.7367 | at most 1.32 | pass |  |
+| slow_cold | osc_band0 | vmax_div_clock_v | 0.9431 | at most 1.32 | pass |  |
+| slow_cold | osc_band0 | vce_max_osc_v | 1.273 | at most 1.6 | pass |  |
+| slow_cold | osc_band0 | vcb_max_osc_v | 0.5562 | at most 5.1 | pass |  |
 | slow_cold | osc_band63 | started | 1 | at least 1 | pass | 39 |
-| slow_cold | osc_band63 | startup_ns | 5.467 | at most 6.667 | pass |  |
-| slow_cold | osc_band63 | f_ghz | 3.444 | at most 3.9 | pass |  |
+| slow_cold | osc_band63 | startup_ns | 4.885 | at most 6.667 | pass |  |
+| slow_cold | osc_band63 | f_ghz | 3.445 | at most 3.9 | pass |  |
 | slow_cold | osc_band63 | vmax_fine_switch_v | 1.134 | at most 1.32 | pass |  |
 | slow_cold | osc_band63 | vmax_coarse_switch_v | 1.145 | at most 1.32 | pass |  |
-| slow_cold | osc_band63 | vmax_div_clock_v | 0.9119 | at most 1.32 | pass |  |
-| slow_cold | osc_band63 | vce_max_osc_v | 1.392 | at most 1.6 | pass |  |
-| slow_cold | osc_band63 | vcb_max_osc_v | 0.6137 | at most 5.1 | pass |  |
-| slow_cold | cml_chain | div_ok | 1 | at least 1 | pass | 27 |
+| slow_cold | osc_band63 | vmax_div_clock_v | 0.9181 | at most 1.32 | pass |  |
+| slow_cold | osc_band63 | vce_max_osc_v | 1.259 | at most 1.6 | pass |  |
+| slow_cold | osc_band63 | vcb_max_osc_v | 0.4869 | at most 5.1 | pass |  |
+| slow_cold | cml_chain | div_ok | 1 | at least 1 | pass | 28 |
 | slow_cold | cml_chain | v_lv_max_v | 1.14 | at most 1.32 | pass |  |
-| slow_cold | divider | div_ok | 1 | at least 1 | pass | 65 |
-| slow_cold | detector | offset_ps | -29.46 | -5 to 5 | miss | 45 |
-| fast_hot_low | bias | startup_ok | 1 | at least 1 | pass | 5 |
+| slow_cold | divider | div_ok | 1 | at least 1 | pass | 76 |
+| slow_cold | detector | offset_ps | -29.46 | -5 to 5 | miss | 14 |
+| fast_hot_low | bias | startup_ok | 1 | at least 1 | pass | 6 |
 | fast_hot_low | bias | ib_div_ua | 153.3 | 90.13 to 124.9 | miss |  |
 | fast_hot_low | bias | ib_buf_ua | 153.9 | 90.32 to 125.5 | miss |  |
-| fast_hot_low | osc_band0 | started | 1 | at least 1 | pass | 46 |
-| fast_hot_low | osc_band0 | startup_ns | 2.162 | at most 6.667 | pass |  |
-| fast_hot_low | osc_band0 | f_ghz | 4.585 | at least 4.1 | pass |  |
-| fast_hot_low | osc_band0 | vmax_fine_switch_v | 1.119 | at most 1.32 | pass |  |
-| fast_hot_low | osc_band0 | vmax_coarse_switch_v | 1.18 | at most 1.32 | pass |  |
-| fast_hot_low | osc_band0 | vmax_div_clock_v | 1.321 | at most 1.32 | miss |  |
-| fast_hot_low | osc_band0 | vce_max_osc_v | 1.872 | at most 1.6 | miss |  |
-| fast_hot_low | osc_band0 | vcb_max_osc_v | 1.596 | at most 5.1 | pass |  |
-| fast_hot_low | osc_band63 | started | 1 | at least 1 | pass | 42 |
-| fast_hot_low | osc_band63 | startup_ns | 3.649 | at most 6.667 | pass |  |
+| fast_hot_low | osc_band0 | started | 1 | at least 1 | pass | 63 |
+| fast_hot_low | osc_band0 | startup_ns | 2.81 | at most 6.667 | pass |  |
+| fast_hot_low | osc_band0 | f_ghz | 4.592 | at least 4.1 | pass |  |
+| fast_hot_low | osc_band0 | vmax_fine_switch_v | 1.115 | at most 1.32 | pass |  |
+| fast_hot_low | osc_band0 | vmax_coarse_switch_v | 0.9661 | at most 1.32 | pass |  |
+| fast_hot_low | osc_band0 | vmax_div_clock_v | 1.193 | at most 1.32 | pass |  |
+| fast_hot_low | osc_band0 | vce_max_osc_v | 1.348 | at most 1.6 | pass |  |
+| fast_hot_low | osc_band0 | vcb_max_osc_v | 0.9657 | at most 5.1 | pass |  |
+| fast_hot_low | osc_band63 | started | 1 | at least 1 | pass | 53 |
+| fast_hot_low | osc_band63 | startup_ns | 3.378 | at most 6.667 | pass |  |
 | fast_hot_low | osc_band63 | f_ghz | 3.801 | at most 3.9 | pass |  |
-| fast_hot_low | osc_band63 | vmax_fine_switch_v | 1.136 | at most 1.32 | pass |  |
-| fast_hot_low | osc_band63 | vmax_coarse_switch_v | 1.157 | at most 1.32 | pass |  |
-| fast_hot_low | osc_band63 | vmax_div_clock_v | 1.188 | at most 1.32 | pass |  |
-| fast_hot_low | osc_band63 | vce_max_osc_v | 1.535 | at most 1.6 | pass |  |
-| fast_hot_low | osc_band63 | vcb_max_osc_v | 1.162 | at most 5.1 | pass |  |
-| fast_hot_low | cml_chain | div_ok | 1 | at least 1 | pass | 25 |
+| fast_hot_low | osc_band63 | vmax_fine_switch_v | 1.133 | at most 1.32 | pass |  |
+| fast_hot_low | osc_band63 | vmax_coarse_switch_v | 1.156 | at most 1.32 | pass |  |
+| fast_hot_low | osc_band63 | vmax_div_clock_v | 1.16 | at most 1.32 | pass |  |
+| fast_hot_low | osc_band63 | vce_max_osc_v | 1.295 | at most 1.6 | pass |  |
+| fast_hot_low | osc_band63 | vcb_max_osc_v | 0.8601 | at most 5.1 | pass |  |
+| fast_hot_low | cml_chain | div_ok | 1 | at least 1 | pass | 28 |
 | fast_hot_low | cml_chain | v_lv_max_v | 1.14 | at most 1.32 | pass |  |
-| fast_hot_low | divider | div_ok | 1 | at least 1 | pass | 66 |
-| fast_hot_low | detector | offset_ps | 13.07 | -5 to 5 | miss | 40 |
-| slow_fast_passives | bias | startup_ok | 1 | at least 1 | pass | 6 |
+| fast_hot_low | divider | div_ok | 1 | at least 1 | pass | 74 |
+| fast_hot_low | detector | offset_ps | 13.07 | -5 to 5 | miss | 11 |
+| slow_fast_passives | bias | startup_ok | 1 | at least 1 | pass | 5 |
 | slow_fast_passives | bias | ib_div_ua | 151.6 | 90.13 to 124.9 | miss |  |
 | slow_fast_passives | bias | ib_buf_ua | 152.7 | 90.32 to 125.5 | miss |  |
-| slow_fast_passives | osc_band0 | started | 1 | at least 1 | pass | 50 |
-| slow_fast_passives | osc_band0 | startup_ns | 3.035 | at most 6.667 | pass |  |
-| slow_fast_passives | osc_band0 | f_ghz | 4.58 | at least 4.1 | pass |  |
-| slow_fast_passives | osc_band0 | vmax_fine_switch_v | 1.118 | at most 1.32 | pass |  |
-| slow_fast_passives | osc_band0 | vmax_coarse_switch_v | 1.063 | at most 1.32 | pass |  |
-| slow_fast_passives | osc_band0 | vmax_div_clock_v | 1.383 | at most 1.32 | miss |  |
-| slow_fast_passives | osc_band0 | vce_max_osc_v | 1.785 | at most 1.6 | miss |  |
-| slow_fast_passives | osc_band0 | vcb_max_osc_v | 1.46 | at most 5.1 | pass |  |
-| slow_fast_passives | osc_band63 | started | 1 | at least 1 | pass | 35 |
-| slow_fast_passives | osc_band63 | startup_ns | 4.694 | at most 6.667 | pass |  |
-| slow_fast_passives | osc_band63 | f_ghz | 3.801 | at most 3.9 | pass |  |
+| slow_fast_passives | osc_band0 | started | 1 | at least 1 | pass | 54 |
+| slow_fast_passives | osc_band0 | startup_ns | 3.471 | at most 6.667 | pass |  |
+| slow_fast_passives | osc_band0 | f_ghz | 4.585 | at least 4.1 | pass |  |
+| slow_fast_passives | osc_band0 | vmax_fine_switch_v | 1.114 | at most 1.32 | pass |  |
+| slow_fast_passives | osc_band0 | vmax_coarse_switch_v | 0.9037 | at most 1.32 | pass |  |
+| slow_fast_passives | osc_band0 | vmax_div_clock_v | 1.274 | at most 1.32 | pass |  |
+| slow_fast_passives | osc_band0 | vce_max_osc_v | 1.328 | at most 1.6 | pass |  |
+| slow_fast_passives | osc_band0 | vcb_max_osc_v | 0.893 | at most 5.1 | pass |  |
+| slow_fast_passives | osc_band63 | started | 1 | at least 1 | pass | 49 |
+| slow_fast_passives | osc_band63 | startup_ns | 4.43 | at most 6.667 | pass |  |
+| slow_fast_passives | osc_band63 | f_ghz | 3.8 | at most 3.9 | pass |  |
 | slow_fast_passives | osc_band63 | vmax_fine_switch_v | 1.129 | at most 1.32 | pass |  |
-| slow_fast_passives | osc_band63 | vmax_coarse_switch_v | 1.153 | at most 1.32 | pass |  |
-| slow_fast_passives | osc_band63 | vmax_div_clock_v | 1.228 | at most 1.32 | pass |  |
-| slow_fast_passives | osc_band63 | vce_max_osc_v | 1.494 | at most 1.6 | pass |  |
-| slow_fast_passives | osc_band63 | vcb_max_osc_v | 0.9728 | at most 5.1 | pass |  |
-| slow_fast_passives | cml_chain | div_ok | 1 | at least 1 | pass | 20 |
+| slow_fast_passives | osc_band63 | vmax_coarse_switch_v | 1.154 | at most 1.32 | pass |  |
+| slow_fast_passives | osc_band63 | vmax_div_clock_v | 1.226 | at most 1.32 | pass |  |
+| slow_fast_passives | osc_band63 | vce_max_osc_v | 1.287 | at most 1.6 | pass |  |
+| slow_fast_passives | osc_band63 | vcb_max_osc_v | 0.7612 | at most 5.1 | pass |  |
+| slow_fast_passives | cml_chain | div_ok | 1 | at least 1 | pass | 27 |
 | slow_fast_passives | cml_chain | v_lv_max_v | 1.252 | at most 1.32 | pass |  |
-| slow_fast_passives | divider | div_ok | 1 | at least 1 | pass | 64 |
-| slow_fast_passives | detector | offset_ps | -1.973 | -5 to 5 | pass | 43 |
-| fast_slow_passives | bias | startup_ok | 1 | at least 1 | pass | 5 |
+| slow_fast_passives | divider | div_ok | 1 | at least 1 | pass | 78 |
+| slow_fast_passives | detector | offset_ps | -1.972 | -5 to 5 | pass | 14 |
+| fast_slow_passives | bias | startup_ok | 1 | at least 1 | pass | 6 |
 | fast_slow_passives | bias | ib_div_ua | 74.11 | 90.13 to 124.9 | miss |  |
 | fast_slow_passives | bias | ib_buf_ua | 74.26 | 90.32 to 125.5 | miss |  |
-| fast_slow_passives | osc_band0 | started | 1 | at least 1 | pass | 43 |
-| fast_slow_passives | osc_band0 | startup_ns | 3.787 | at most 6.667 | pass |  |
-| fast_slow_passives | osc_band0 | f_ghz | 4.201 | at least 4.1 | pass |  |
-| fast_slow_passives | osc_band0 | vmax_fine_switch_v | 1.249 | at most 1.32 | pass |  |
-| fast_slow_passives | osc_band0 | vmax_coarse_switch_v | 0.9605 | at most 1.32 | pass |  |
-| fast_slow_passives | osc_band0 | vmax_div_clock_v | 0.9513 | at most 1.32 | pass |  |
-| fast_slow_passives | osc_band0 | vce_max_osc_v | 1.701 | at most 1.6 | miss |  |
-| fast_slow_passives | osc_band0 | vcb_max_osc_v | 1.165 | at most 5.1 | pass |  |
-| fast_slow_passives | osc_band63 | started | 1 | at least 1 | pass | 34 |
-| fast_slow_passives | osc_band63 | startup_ns | 4.014 | at most 6.667 | pass |  |
+| fast_slow_passives | osc_band0 | started | 1 | at least 1 | pass | 58 |
+| fast_slow_passives | osc_band0 | startup_ns | 3.302 | at most 6.667 | pass |  |
+| fast_slow_passives | osc_band0 | f_ghz | 4.205 | at least 4.1 | pass |  |
+| fast_slow_passives | osc_band0 | vmax_fine_switch_v | 1.247 | at most 1.32 | pass |  |
+| fast_slow_passives | osc_band0 | vmax_coarse_switch_v | 0.8194 | at most 1.32 | pass |  |
+| fast_slow_passives | osc_band0 | vmax_div_clock_v | 0.8512 | at most 1.32 | pass |  |
+| fast_slow_passives | osc_band0 | vce_max_osc_v | 1.416 | at most 1.6 | pass |  |
+| fast_slow_passives | osc_band0 | vcb_max_osc_v | 0.7442 | at most 5.1 | pass |  |
+| fast_slow_passives | osc_band63 | started | 1 | at least 1 | pass | 45 |
+| fast_slow_passives | osc_band63 | startup_ns | 3.72 | at most 6.667 | pass |  |
 | fast_slow_passives | osc_band63 | f_ghz | 3.447 | at most 3.9 | pass |  |
 | fast_slow_passives | osc_band63 | vmax_fine_switch_v | 1.252 | at most 1.32 | pass |  |
 | fast_slow_passives | osc_band63 | vmax_coarse_switch_v | 1.265 | at most 1.32 | pass |  |
-| fast_slow_passives | osc_band63 | vmax_div_clock_v | 0.831 | at most 1.32 | pass |  |
-| fast_slow_passives | osc_band63 | vce_max_osc_v | 1.549 | at most 1.6 | pass |  |
-| fast_slow_passives | osc_band63 | vcb_max_osc_v | 0.8303 | at most 5.1 | pass |  |
-| fast_slow_passives | cml_chain | div_ok | 1 | at least 1 | pass | 25 |
+| fast_slow_passives | osc_band63 | vmax_div_clock_v | 0.8318 | at most 1.32 | pass |  |
+| fast_slow_passives | osc_band63 | vce_max_osc_v | 1.404 | at most 1.6 | pass |  |
+| fast_slow_passives | osc_band63 | vcb_max_osc_v | 0.6868 | at most 5.1 | pass |  |
+| fast_slow_passives | cml_chain | div_ok | 1 | at least 1 | pass | 28 |
 | fast_slow_passives | cml_chain | v_lv_max_v | 1.26 | at most 1.32 | pass |  |
-| fast_slow_passives | divider | div_ok | 1 | at least 1 | pass | 65 |
-| fast_slow_passives | detector | offset_ps | 2.577 | -5 to 5 | pass | 39 |
+| fast_slow_passives | divider | div_ok | 1 | at least 1 | pass | 72 |
+| fast_slow_passives | detector | offset_ps | 2.577 | -5 to 5 | pass | 9 |
 
-The 27 runs took 903 CPU-s in all.
+The 27 runs took 904 CPU-s in all.
 
 ## Failures
 
@@ -134,13 +134,8 @@ The 27 runs took 903 CPU-s in all.
 - slow_cold, detector: offset_ps = -29.46, limit -5 to 5
 - fast_hot_low, bias: ib_div_ua = 153.3, limit 90.13 to 124.9
 - fast_hot_low, bias: ib_buf_ua = 153.9, limit 90.32 to 125.5
-- fast_hot_low, osc_band0: vmax_div_clock_v = 1.321, limit at most 1.32
-- fast_hot_low, osc_band0: vce_max_osc_v = 1.872, limit at most 1.6
 - fast_hot_low, detector: offset_ps = 13.07, limit -5 to 5
 - slow_fast_passives, bias: ib_div_ua = 151.6, limit 90.13 to 124.9
 - slow_fast_passives, bias: ib_buf_ua = 152.7, limit 90.32 to 125.5
-- slow_fast_passives, osc_band0: vmax_div_clock_v = 1.383, limit at most 1.32
-- slow_fast_passives, osc_band0: vce_max_osc_v = 1.785, limit at most 1.6
 - fast_slow_passives, bias: ib_div_ua = 74.11, limit 90.13 to 124.9
 - fast_slow_passives, bias: ib_buf_ua = 74.26, limit 90.32 to 125.5
-- fast_slow_passives, osc_band0: vce_max_osc_v = 1.701, limit at most 1.6
