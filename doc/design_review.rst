@@ -35,7 +35,7 @@ First review of the plan
      - Identical input buffers on ref and div, and a replica of the aperture delay on
        div.
      - ``static_phase_error`` row at every corner.
-     - open: met at typical (5.96 ps) and fast (8.10 ps), refused at slow, where the quiet run holds no sign change
+     - open: met at typical (5.74 ps) and fast (8.31 ps), refused at slow, where the quiet run holds no sign change
    * - 3
      - With a proportional step of one code and 0.84 ps of detector noise the
        linearised bandwidth is 15 MHz, over 12.5 MHz.
@@ -99,14 +99,14 @@ First review of the plan
      - Fit the start codes and the behavioural oscillator with transients at the
        transistor run's own step, and correct range figures for trap's error.
      - ``loop`` bench prints fitted against transistor frequency; range rows.
-     - open: the fit now comes from the whole deck's warm-up, and ``fit_error_ppm`` reads -30, +11 and -111 ppm at typical, slow and fast
+     - open: the fit now comes from the whole deck's warm-up, and ``fit_error_ppm`` reads -31.7, +22.6 and -107.8 ppm at typical, slow and fast
    * - 11
      - Oscillator transients, ISF kicks and noise take about 28 CPU-min a corner.
      - risk
      - Band frequencies from the tank admittance, calibrated by transients at three
        bands. Parallel workers.
      - Each bench's CPU time in ``runs/``.
-     - open: ``blocks`` fits its budget, the loop and detector benches do not (``runs/``)
+     - open: the detector bench fits its budget, ``blocks`` reads 761 to 906 CPU-s against 720 on a loaded machine, and the loop bench does not fit (``runs/``)
 
 Second review of the plan
 -------------------------
@@ -156,7 +156,7 @@ Second review of the plan
        gains after the step), as a share of the correction made, from identical logic
        states.
      - ``model_agreement`` row.
-     - open: the model's step response exists, the comparison with the transistor step runs is not built
+     - open: built, the step runs start in the acquire gear and cross their balance; ``model_error_pct`` reads 61.6, 9.1 and 35.6 % at typical, slow and fast
    * - R5
      - Leaving out the small quarter units of the coarse groups makes the
        proportional step fall by 31 % from coarse code 0 to 63.
@@ -186,8 +186,8 @@ Review of the first loop
      - Unit gating in the logic, one floating switch per capacitor pair, three
        ten-cycle transistor runs side by side, sign-off configurations side by side.
      - Deck CPU-s a nanosecond, each bench's CPU time and CI's wall time in ``runs/``.
-     - open: the bank fell from 14 to 5 CPU-s a nanosecond, the deck still costs 12.8
-       to 13.0 against 8
+     - open: the bank fell from 14 to 5 CPU-s a nanosecond, the deck still costs 15.2
+       to 15.3 against 8, of which div8's kit flip-flops take about 40 %
    * - 13
      - The transistor run does not start at its own balance, because the fit misses the
        whole deck's frequency and the behavioural divider drives the detector with an
@@ -196,7 +196,7 @@ Review of the first loop
      - Fit offset from the whole deck's warm-up, and the behavioural divider drives the
        detector through div8's own output stage.
      - ``fit_error_ppm`` at every corner, ``static_phase_error``.
-     - open: built, ``fit_error_ppm`` reads -30, +11 and -111 ppm at typical, slow and fast
+     - open: built, ``fit_error_ppm`` reads -31.7, +22.6 and -107.8 ppm at typical, slow and fast; the cause (coarse switch nodes starting away from their levels) is found and its fix is not landed
    * - 14
      - The correction row passes with a detector stuck at early.
      - misses a row
@@ -213,8 +213,8 @@ Review of the first loop
      - Check every device on the tank at coarse 0, 32 and 63, fine 0 and 63, every
        corner; bias the oscillator bench from the bias cell.
      - ``blocks`` prints the worst voltage of each device class.
-     - open: thin-oxide devices hold (1.27 V at most), the pair's Vce reaches 1.98 V at
-       fast, band 0, for want of amplitude control
+     - covered: the tail is switched by coarse bits 5 and 4; the pair's Vce reads 1.36,
+       1.18 and 1.53 V at typical, slow and fast, and at most 1.42 V at the crossings
    * - 16
      - An oscillator that stops with div8 in count 3, 4 or 5 keeps ``locked`` for up to
        28 us.
@@ -230,7 +230,8 @@ Review of the first loop
        is trimmed for that edge.
      - ``detector_offset`` at every corner.
      - covered at typical, slow and fast (within 4.5 ps); open over temperature at
-       the typical process and for reference edges away from 30 ps
+       the typical process, at the crossings (-29.5 ps slow and cold) and for reference
+       edges away from 30 ps
    * - 18
      - div8's state is sampled with no synchroniser, and in lock every ref edge falls on
        a div8 transition.
@@ -244,7 +245,8 @@ Review of the first loop
      - misses a row
      - Calibrate each bit's weight by oscillator transients at three bands a corner.
      - ``fine_gain_low`` and ``fine_gain_high`` with the transient points printed.
-     - built; ``fine_gain_high`` misses at fast (125.1 ppm)
+     - built; ``fine_gain_high`` meets at fast (103.8 ppm) with the switched tail and misses
+       at slow (112.3 ppm) by the bank's own carry
 
 Changes since the review
 ------------------------
@@ -261,3 +263,9 @@ bank's ports are now one on and one off line a unit. The synchronisers' second f
 take the opposite edge of ref, and a fine search that ends within the acquire gear's
 kick of a rail counts as ended on the rail. These changes have not had a review of
 their own yet.
+
+The oscillator's tail is now switched by coarse bits 5 and 4 and its base bias is
+0.18 V higher, the loop decks co-simulate the whole logic (``spilc_top``) from preset
+states, and the +15 and -15 ps transistor runs start in the acquire gear, so lock is
+judged on the quiet run and the settling. These changes have not had a review of their
+own yet.

@@ -115,48 +115,54 @@ detector noise and band gains at the same corner.
 
 | Row | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Lowest frequency, every bit set | at most 3.90 GHz | 3.610 | 3.445 | 3.803 | blocks |
-| Highest frequency, every bit clear | at least 4.10 GHz | 4.380 | 4.187 | 4.600 | blocks |
-| Least overlap of adjacent bands | at least 30 % | 43.8 | 43.0 | 43.4 | blocks |
-| Least fine step, every band, large signal | at least 90 ppm | 94.3 | 94.9 | 91.2 | blocks |
-| Greatest fine step, every band, large signal | at most 110 ppm | 105.0 | 109.9 | **125.1** | blocks |
-| Prop step, least and greatest | 22.5 to 27.5 ppm | 23.5, 26.2 | 23.2, 25.8 | 23.7, 26.1 | blocks |
-| Integrated jitter, 10 kHz to 62.5 MHz (model estimate) | at most 1.5 ps | 0.36 | 0.35 | 0.29 | blocks |
-| Lock from reset, worst of 16 places (model) | at most 60 µs | 29.8 | 29.8 | 30.1 | blocks |
-| Linearised bandwidth (model) | at most 12.5 MHz | 8.4 | 9.5 | 11.8 | blocks |
-| Bandwidth against its design value (model, stretch) | at most 15 % | 7.9 | 4.0 | **28.6** | blocks |
-| Detector offset, mean and 3 sigma of 30 seeds | within 5 ps | -0.98 ± 3.03 | -0.70 ± 3.74 | 1.55 ± 2.40 | detector |
+| Lowest frequency, every bit set | at most 3.90 GHz | 3.611 | 3.445 | 3.805 | blocks |
+| Highest frequency, every bit clear | at least 4.10 GHz | 4.385 | 4.189 | 4.607 | blocks |
+| Least overlap of adjacent bands | at least 30 % | 43.6 | 42.8 | 43.5 | blocks |
+| Least fine step, every band, large signal | at least 90 ppm | 95.6 | 95.0 | 91.3 | blocks |
+| Greatest fine step, every band, large signal | at most 110 ppm | 104.9 | **112.3** | 103.8 | blocks |
+| Prop step, least and greatest | 22.5 to 27.5 ppm | 23.8, 26.3 | 23.2, 25.8 | 23.5, 26.1 | blocks |
+| Integrated jitter, 10 kHz to 62.5 MHz (model estimate) | at most 1.5 ps | 0.30 | 0.34 | 0.28 | blocks |
+| Lock from reset, worst of 16 places (model) | at most 60 µs | 30.6 | 29.8 | 29.8 | blocks |
+| Linearised bandwidth (model) | at most 12.5 MHz | 11.5 | 10.0 | 12.1 | blocks |
+| Bandwidth against its design value (model, stretch) | at most 15 % | **25.9** | 9.4 | **31.6** | blocks |
+| Detector offset, mean and 3 sigma of 30 seeds | within 5 ps | -0.98 ± 3.04 | -0.70 ± 3.74 | 1.55 ± 2.40 | detector |
 | Loop reaches and holds lock | 1 | 1 | 1 | 1 | loop |
 | Divided periods not 32 oscillator periods, three runs | 0 | 0 | 0 | 0 | loop |
 | Decisions of wrong sign or code step, and uncorrected steps | 0 | 0 | 0 | 0 | loop |
-| Static phase error with the detector's 5 ps | at most 10 ps | 5.96 | refused | 8.10 | loop |
-| Deterministic jitter, quiet run | at most 4 ps | 1.43 | refused | 2.32 | loop |
-| Reference spur | at most -42 dBc | -87.2 | refused | -69.7 | loop |
-| Power of both supplies in lock | at most 36 mW | 11.5 | | | loop |
+| Static phase error with the detector's 5 ps | at most 10 ps | 5.74 | refused | 8.31 | loop |
+| Deterministic jitter, quiet run | at most 4 ps | 1.24 | refused | 1.86 | loop |
+| Reference spur | at most -42 dBc | -84.6 | refused | -71.4 | loop |
+| Power of both supplies in lock | at most 36 mW | 9.8 | | | loop |
+| Model against transistors on the ±15 ps steps | at most 20 % | **61.6** | 9.1 | **35.6** | loop |
 | Failed checks of the logic bench | 0 | 0 | | | logic |
 | Outputs unknown after reset | 0 | 0 | | | logic |
 
-At slow the quiet transistor run stays 0.1 to 1.3 ps early for all ten cycles with prop
+At slow the quiet transistor run stays 0.5 to 1.9 ps early for all ten cycles with prop
 held high, so its decisions never change sign and the bench refuses its static phase
-error, jitter, spur and power. The greatest fine step misses at fast because the
-oscillator transients in band 0, where the tank swings 3.42 V pp, read the small bits
-about 4 % under their .ac weights. The bandwidth spread is a stretch row. These rows
-are listed in `signoff/pending` with the parts not built yet.
+error, jitter, spur and power. The greatest fine step misses at slow by the bank's own
+major carry, which .ac reads at 112.5 ppm there. The model's agreement is taken over the
++15 and -15 ps runs in the acquire gear, from the step to the tenth cycle. At typ the
++15 ps run's decision at cycle 3 falls 0.2 ps from the balance and goes the other way in
+the model, after which the two limit cycles run out of phase. Up to that cycle the
+responses differ by 0.9 ps. At fast the oscillator runs 108 ppm below the fit that the
+model uses (`fit_error_ppm`), which adds about 0.9 ps a cycle, and the -15 ps run
+departs by 9 ps with the same decisions. The bandwidth spread is a stretch row. These
+rows are listed in `signoff/pending` with the parts not built yet.
 
 The worst voltages that the tank puts across its devices are printed by the blocks
 bench over coarse 0, 32 and 63 and fine 0 and 63.
 
 | Device class | Limit | typ | slow | fast |
 |---|---|---|---|---|
-| Fine bank switches | 1.32 V | 1.21 | 1.15 | 1.27 |
+| Fine bank switches | 1.32 V | 1.20 | 1.14 | 1.25 |
 | Coarse bank switches | 1.32 V | 1.21 | 1.15 | 1.27 |
-| CML divider clock pair | 1.32 V | 1.17 | 1.25 | 1.15 |
-| Oscillator pair Vce | 1.6 V | **1.75** | 1.55 | **1.98** |
-| Oscillator pair Vcb | 5.1 V | 1.38 | 1.13 | 1.71 |
+| CML divider clock pair | 1.32 V | 1.03 | 1.16 | 0.94 |
+| Oscillator pair Vce | 1.6 V | 1.36 | 1.18 | 1.53 |
+| Oscillator pair Vcb | 5.1 V | 0.80 | 0.65 | 0.96 |
 
-The oscillator pair exceeds the kit's Vce limit in band 0 at typ and fast, because the
-tank amplitude has no control yet (2.1 to 3.4 V pp in band 0, 1.0 to 1.6 V pp in band
-63).
+The oscillator's tail is switched by coarse bits 5 and 4, so the four groups of sixteen
+bands run on 0.7, 0.8, 0.9 and the full current, and the swing stays between 1.1 and
+1.7 V pp over bands 0, 32 and 63 at every corner.
 
 The tuning curves below show every band's resonance range and the least, mean and
 greatest fine step in each band by .ac, before the large-signal calibration.
