@@ -7,6 +7,68 @@ the `took` lines that the benches print. The CI runs below were made in a fresh 
 of the project with `bash .ci/run` on the 8-core machine, with an empty HOME and
 `../shared` beside the clone.
 
+## CI run of the switched tail, the whole logic in the loop and the model's agreement
+
+The run on commit e572d28 took 71 min 38 s of wall time and 22,142 CPU-s (369 CPU-min)
+and ended SIGNOFF OPEN with exit 0: 18 of the 27 row items passed, and every failure
+is listed in `signoff/pending`. The spec checks took 3,187 s, and the three planted
+faults, which signoff runs after them, were all caught in 907 s, most of it the blocks
+bench at three corners for the fault that moves the model's bandwidth. The run is far
+over the aim of 30 minutes and the budget of 45 minutes and 200 CPU-min, and 24 minutes
+longer than the previous CI run. The loop bench sets most of it, because its deck costs
+15.2 to 15.3 CPU-s a nanosecond against 8 on the loaded machine, and the faults add 15
+minutes at the end. Later commits changed documents, and the reasons and project rows
+of `signoff/pending`, only. Beside the CI run, `make crossings` ran at the lowest priority
+(904 CPU-s, `runs/crossings.md`).
+
+| Bench | Corner | CPU | Budget | Notes |
+|---|---|---|---|---|
+| blocks | typ | 761 s | 12 min | model 203 s of wall time |
+| blocks | slow | 906 s | 12 min | model 224 s of wall time |
+| blocks | fast | 849 s | 12 min | model 194 s of wall time |
+| detector | typ, 30 samples | 289 s | 6 min | about 10 s a sample |
+| detector | slow, 30 samples | 333 s | 6 min | |
+| detector | fast, 30 samples | 240 s | 6 min | |
+| loop | typ | 5,180 s | 41 min | fit and settling 933 s, three transistor runs 4,247 s in 1,661 s of wall time |
+| loop | slow | 5,027 s | 41 min | fit and settling 667 s, three transistor runs 4,360 s in 1,766 s of wall time |
+| loop | fast | 5,239 s | 41 min | fit and settling 973 s, three transistor runs 4,266 s in 1,669 s of wall time |
+| logic | none | 122 s | | Icarus, reset test and 65 cases |
+
+The CPU times were read with the machine loaded at 9 to 14 runs on 8 cores, which
+raises them against the runs made alone.
+
+### Loop bench
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| coarse band chosen | 26 | 12 | 45 |
+| fine gain fitted by .ac (ppm a code) | 100.1 | 98.6 | 97.7 |
+| .ac against the deck's warm-up (ppm) | -462 | -96 | -1801 |
+| behavioural lock declared at cycle | 411 | 437 | 418 |
+| settled phase error, behavioural (ps) | -1.07 | -0.14 | 1.73 |
+| transistor oscillator against the fit, `fit_error_ppm` | -31.7 | +22.6 | -107.8 |
+| sign changes in the quiet run | 1 | 0 | 1 |
+| lock held, count errors, sign and code-step errors (with uncorrected steps) | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 |
+| measured phase error, quiet run (ps) | -0.74 | refused | 3.31 |
+| deterministic jitter (ps pp) | 1.24 | refused | 1.86 |
+| reference spur (dBc) | -84.6 | refused | -71.4 |
+| power (mW) | 9.82 | refused | 10.50 |
+| model against transistors, +15 ps and -15 ps runs (%) | 61.6, 32.0 | 9.1, 6.8 | 31.2, 35.6 |
+| correction made after the step, +15 ps and -15 ps runs (ps) | 22.5, 30.6 | 18.7, 32.9 | 21.6, 25.2 |
+
+At typ the settled fine code is 56, so the acquire gear's kick saturates at code 63 in
+the step runs. Each step run's folder holds `agreement.txt`, the two responses cycle by
+cycle.
+
+### Model (estimates, blocks bench)
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| integrated jitter, 10 kHz to 62.5 MHz (ps rms) | 0.298 | 0.340 | 0.278 |
+| lock from reset, worst of 16 places (µs) | 30.6 | 29.8 | 29.8 |
+| linearised bandwidth (MHz) | 11.54 | 10.03 | 12.06 |
+| bandwidth against the design value of 9.17 MHz (%) | 25.9 | 9.4 | 31.6 |
+
 ## CI run of the repairs, the logic and the model
 
 Two runs were made. The first, on commit 92c64d8, took 47 min 18 s of wall time and
