@@ -362,7 +362,7 @@ Step runs that never crossed the balance
    In the track gear ten equal decisions after a 15 ps step correct 1 to 3 ps, so the
    phase never crosses its balance and the model's agreement could not be judged. The
    +15 and -15 ps runs now start in the acquire gear, whose 8-code kick moves the phase
-   about 6 ps a cycle and crosses in three to six cycles. lock_detect holds locked low
+   about 6 ps a cycle and crosses in three to six cycles. The logic holds locked low
    in that gear, so lock is judged on the quiet run and the settling.
 
 Acquire-gear code checks without the carry

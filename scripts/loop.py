@@ -467,14 +467,14 @@ def loop(setup):
     wrong_sign = sum(result["wrong_sign"] for result in results.values())
     wrong_step = sum(result["wrong_step"] for result in results.values())
     step_failed = sum(result["step_failed"] for result in results.values())
-    # Judge lock on the runs in the track gear, because lock_detect drops
-    # locked in the acquire gear by design
+    # Judge lock on the runs in the track gear, because the sequencer holds
+    # locked low in the acquire gear by design
     tracking = [name for name, result in results.items() if result["gear"] == "track"]
     held = bool(tracking) and all(results[name]["locked_through"] for name in tracking)
     acquiring = [name for name in results if name not in tracking]
     if acquiring:
         say(f"lock is judged on the {' and '.join(tracking) or 'no'} run; the {' and '.join(acquiring)} "
-            f"runs are in the acquire gear, where lock_detect holds locked low")
+            f"runs are in the acquire gear, where the sequencer holds locked low")
     quiet = results["quiet"]
     figure("locked", int(state["held"] and held and count == 0))
     figure("count_errors", count)
