@@ -310,10 +310,14 @@ def test_reset_test_fails_on_a_missing_source(tmp_path):
         logic.reset_test(tmp_path, sources=[tmp_path / "missing.sv"])
 
 
-def test_logic_bench_prints_its_figure(tmp_path):
-    result = run([sys.executable, ROOT / "scripts" / "logic.py", "--folder", tmp_path], "logic bench")
+def test_logic_bench_prints_its_figures(tmp_path):
+    # Run one short case only, because the whole bench is a sign-off bench of its own
+    result = run([sys.executable, ROOT / "scripts" / "logic.py", "--folder", tmp_path, "--only", "dead_clocks"],
+                 "logic bench")
     print(result.stdout)
     assert re.search(r"^unknown_outputs = 0$", result.stdout, re.MULTILINE), result.stdout
+    assert re.search(r"^failures = \d+$", result.stdout, re.MULTILINE), result.stdout
+    assert re.search(r"^cases = [1-9]\d*$", result.stdout, re.MULTILINE), result.stdout
 
 
 # Fine bank gating
