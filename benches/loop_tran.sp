@@ -4,10 +4,12 @@
 .include cells.spice
 .include spilc_core.sp
 .include run.spice
+.include logic_lines.sp
 * PWL(ref_wave): the bench writes the reference edges there, with the phase step built in
 * tmax, tstop, tsave: largest step, end of the run, start of the saved record
 * ta_start: initial differential tank voltage that kicks the oscillator
 * spilc_cosim.vvp: the logic, compiled with this run's presets
+* line_r_high, line_r_low, line_c_out, line_rise, line_fall: the logic's output cell at this corner
 .csparam tmax={tmax}
 .csparam tstop={tstop}
 .csparam tsave={tsave}
@@ -66,21 +68,88 @@ Alogic [ref_d rst_d early_d s3_d s2_d s1_d s0_d]
 + off5_d off4_d off3_d off2_d off1_d off0_d] spilc
 .model spilc d_cosim simulation="ivlng" sim_args=["spilc_cosim.vvp"] delay=10p
 
-* Bridges out of the logic, into the coarse bits and the fine bank's unit lines
-Aout [c5_d c4_d c3_d c2_d c1_d c0_d
-+ on26_d on25_d on24_d on23_d on22_d on21_d on20_d on19_d on18_d on17_d on16_d on15_d
-+ on14_d on13_d on12_d on11_d on10_d on9_d on8_d on7_d on6_d on5_d on4_d on3_d on2_d
-+ on1_d on0_d
-+ off26_d off25_d off24_d off23_d off22_d off21_d off20_d off19_d off18_d off17_d
-+ off16_d off15_d off14_d off13_d off12_d off11_d off10_d off9_d off8_d off7_d off6_d
-+ off5_d off4_d off3_d off2_d off1_d off0_d]
-+ [c5 c4 c3 c2 c1 c0
-+ on26 on25 on24 on23 on22 on21 on20 on19 on18 on17 on16 on15 on14 on13 on12 on11 on10
-+ on9 on8 on7 on6 on5 on4 on3 on2 on1 on0
-+ off26 off25 off24 off23 off22 off21 off20 off19 off18 off17 off16 off15 off14 off13
-+ off12 off11 off10 off9 off8 off7 off6 off5 off4 off3 off2 off1 off0] to_analog
+* Bridges out of the logic, into the output cells' ramps
+Aout [c5_d c4_d c3_d c2_d c1_d c0_d on26_d on25_d on24_d on23_d on22_d on21_d on20_d
++ on19_d on18_d on17_d on16_d on15_d on14_d on13_d on12_d on11_d on10_d on9_d on8_d on7_d
++ on6_d on5_d on4_d on3_d on2_d on1_d on0_d off26_d off25_d off24_d off23_d off22_d
++ off21_d off20_d off19_d off18_d off17_d off16_d off15_d off14_d off13_d off12_d off11_d
++ off10_d off9_d off8_d off7_d off6_d off5_d off4_d off3_d off2_d off1_d off0_d]
++ [c5_ramp c4_ramp c3_ramp c2_ramp c1_ramp c0_ramp on26_ramp on25_ramp on24_ramp
++ on23_ramp on22_ramp on21_ramp on20_ramp on19_ramp on18_ramp on17_ramp on16_ramp
++ on15_ramp on14_ramp on13_ramp on12_ramp on11_ramp on10_ramp on9_ramp on8_ramp on7_ramp
++ on6_ramp on5_ramp on4_ramp on3_ramp on2_ramp on1_ramp on0_ramp off26_ramp off25_ramp
++ off24_ramp off23_ramp off22_ramp off21_ramp off20_ramp off19_ramp off18_ramp off17_ramp
++ off16_ramp off15_ramp off14_ramp off13_ramp off12_ramp off11_ramp off10_ramp off9_ramp
++ off8_ramp off7_ramp off6_ramp off5_ramp off4_ramp off3_ramp off2_ramp off1_ramp
++ off0_ramp] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
-+ t_rise=40p t_fall=40p
++ t_rise={line_rise} t_fall={line_fall}
+
+* Output cells of the logic on the coarse code and the fine bank's unit lines
+* Each is a ramp through the cell's own output resistance, with its output
+* capacitance and route, fitted to sg13g2_buf_1 at this corner. A plain
+* resistor stands for the cell's channels, because a kit resistor would add
+* its own body capacitance and temperature law to a device that has neither.
+Xdrive_c5 c5_ramp c5 0 logic_line
+Xdrive_c4 c4_ramp c4 0 logic_line
+Xdrive_c3 c3_ramp c3 0 logic_line
+Xdrive_c2 c2_ramp c2 0 logic_line
+Xdrive_c1 c1_ramp c1 0 logic_line
+Xdrive_c0 c0_ramp c0 0 logic_line
+Xdrive_on26 on26_ramp on26 0 logic_line
+Xdrive_on25 on25_ramp on25 0 logic_line
+Xdrive_on24 on24_ramp on24 0 logic_line
+Xdrive_on23 on23_ramp on23 0 logic_line
+Xdrive_on22 on22_ramp on22 0 logic_line
+Xdrive_on21 on21_ramp on21 0 logic_line
+Xdrive_on20 on20_ramp on20 0 logic_line
+Xdrive_on19 on19_ramp on19 0 logic_line
+Xdrive_on18 on18_ramp on18 0 logic_line
+Xdrive_on17 on17_ramp on17 0 logic_line
+Xdrive_on16 on16_ramp on16 0 logic_line
+Xdrive_on15 on15_ramp on15 0 logic_line
+Xdrive_on14 on14_ramp on14 0 logic_line
+Xdrive_on13 on13_ramp on13 0 logic_line
+Xdrive_on12 on12_ramp on12 0 logic_line
+Xdrive_on11 on11_ramp on11 0 logic_line
+Xdrive_on10 on10_ramp on10 0 logic_line
+Xdrive_on9 on9_ramp on9 0 logic_line
+Xdrive_on8 on8_ramp on8 0 logic_line
+Xdrive_on7 on7_ramp on7 0 logic_line
+Xdrive_on6 on6_ramp on6 0 logic_line
+Xdrive_on5 on5_ramp on5 0 logic_line
+Xdrive_on4 on4_ramp on4 0 logic_line
+Xdrive_on3 on3_ramp on3 0 logic_line
+Xdrive_on2 on2_ramp on2 0 logic_line
+Xdrive_on1 on1_ramp on1 0 logic_line
+Xdrive_on0 on0_ramp on0 0 logic_line
+Xdrive_off26 off26_ramp off26 0 logic_line
+Xdrive_off25 off25_ramp off25 0 logic_line
+Xdrive_off24 off24_ramp off24 0 logic_line
+Xdrive_off23 off23_ramp off23 0 logic_line
+Xdrive_off22 off22_ramp off22 0 logic_line
+Xdrive_off21 off21_ramp off21 0 logic_line
+Xdrive_off20 off20_ramp off20 0 logic_line
+Xdrive_off19 off19_ramp off19 0 logic_line
+Xdrive_off18 off18_ramp off18 0 logic_line
+Xdrive_off17 off17_ramp off17 0 logic_line
+Xdrive_off16 off16_ramp off16 0 logic_line
+Xdrive_off15 off15_ramp off15 0 logic_line
+Xdrive_off14 off14_ramp off14 0 logic_line
+Xdrive_off13 off13_ramp off13 0 logic_line
+Xdrive_off12 off12_ramp off12 0 logic_line
+Xdrive_off11 off11_ramp off11 0 logic_line
+Xdrive_off10 off10_ramp off10 0 logic_line
+Xdrive_off9 off9_ramp off9 0 logic_line
+Xdrive_off8 off8_ramp off8 0 logic_line
+Xdrive_off7 off7_ramp off7 0 logic_line
+Xdrive_off6 off6_ramp off6 0 logic_line
+Xdrive_off5 off5_ramp off5 0 logic_line
+Xdrive_off4 off4_ramp off4 0 logic_line
+Xdrive_off3 off3_ramp off3 0 logic_line
+Xdrive_off2 off2_ramp off2 0 logic_line
+Xdrive_off1 off1_ramp off1 0 logic_line
+Xdrive_off0 off0_ramp off0 0 logic_line
 
 .control
 save v(ref) v(div) v(early) v(clk_out) v(xcore.ta) v(xcore.tb) v(s3) v(s2) v(s1) v(s0) i(vvdd) i(vvdda)

@@ -1,6 +1,7 @@
 # spilc closed-loop benches
 
 import concurrent.futures
+import functools
 import json
 import subprocess
 from time import monotonic as time_now
@@ -179,9 +180,30 @@ def reference_wave(edges, vdd):
     return " ".join(f"{time:.6e} {value:.4g}" for time, value in points)
 
 
-def write_transistor_run(setup, name, fit, presets, ref_edges, tstop, tsave):
+@functools.cache
+def line_driver(setup):
+    """Driver model of the bank and code lines, from the logic's output cell at this corner."""
+    before = cpu_seconds()
+    _, printed = simulate(setup, "line_driver", "line_driver.sp", {}, extra=["benches/logic_lines.sp"])
+    model = measure.line_driver_model(printed)
+    cpu = cpu_seconds() - before
+    say(f"output cell: {printed['line_r_high']:.0f} ohm high, {printed['line_r_low']:.0f} ohm low, "
+        f"{model['line_capacitance'] * 1e15:.1f} fF on the prop line, edges "
+        f"{printed['line_rise_on19'] * 1e12:.1f} ps up and {printed['line_fall_on19'] * 1e12:.1f} ps down, "
+        f"ramps {model['line_rise'] * 1e12:.1f} and {model['line_fall'] * 1e12:.1f} ps; {cpu:.1f} CPU-s")
+    figure("line_r_high_ohm", printed["line_r_high"])
+    figure("line_r_low_ohm", printed["line_r_low"])
+    figure("line_rise_ps", printed["line_rise_on19"] * 1e12)
+    figure("line_fall_ps", printed["line_fall_on19"] * 1e12)
+    figure("line_driver_cpu_s", cpu)
+    return model
+
+
+def write_transistor_run(setup, name, fit, presets, ref_edges, tstop, tsave, driver=None):
+    driver = driver or line_driver(setup)
     params = {"tmax": fit["step"], "tstop": tstop, "tsave": tsave, "ta_start": 0.3, "div_release": 0.6e-9}
-    folder = setup.prepare(name, "loop_tran.sp", params, extra=["spice/spilc_core.sp"])
+    params |= {name: driver[name] for name in ("line_r_high", "line_r_low", "line_c_out", "line_rise", "line_fall")}
+    folder = setup.prepare(name, "loop_tran.sp", params, extra=["spice/spilc_core.sp", "benches/logic_lines.sp"])
     deck = (folder / "loop_tran.sp").read_text()
     deck = deck.replace("Vref ref_source 0 PWL(ref_wave)", f"Vref ref_source 0 PWL({reference_wave(ref_edges, setup.vdd)})")
     (folder / "loop_tran.sp").write_text(deck)

@@ -5,7 +5,8 @@ import re
 from pathlib import Path
 
 import numpy as np
-from scipy.integrate import trapezoid
+from scipy.integrate import solve_ivp, trapezoid
+from scipy.optimize import brentq
 
 
 class MeasureError(Exception):
@@ -721,3 +722,80 @@ def read_raw_last(path):
         raise MeasureError(f"{path}: a value of the last point is not finite")
     named = {name: (kind, value) for (_, name, kind), value in zip(variables[1:], values[1:])}
     return values[0], named
+
+
+# Output cells of the logic
+
+def line_edge(ramp, r_start, r_end, capacitance):
+    """10 to 90 % time of a line charged through a resistance from a linear ramp.
+
+    The resistance moves linearly from r_start to r_end along the ramp, as in
+    the loop decks' driver model, and the line is a plain capacitance.
+    """
+    if not (ramp >= 0 and r_start > 0 and r_end > 0 and capacitance > 0):
+        raise MeasureError(f"line edge of a {ramp} s ramp through {r_start} to {r_end} ohm into {capacitance} F")
+    tau = max(r_start, r_end) * capacitance
+
+    # Step response when the ramp is negligible
+    if ramp < 1e-6 * tau:
+        return r_end * capacitance * math.log(9.0)
+
+    def slope(t, v):
+        drive = min(t / ramp, 1.0)
+        return [(drive - v[0]) / ((r_start + (r_end - r_start) * drive) * capacitance)]
+
+    def at_level(level):
+        def event(t, v):
+            return v[0] - level
+        event.terminal = level > 0.5
+        event.direction = 1
+        return event
+
+    span = ramp + 30 * tau
+    result = solve_ivp(slope, (0.0, span), [0.0], method="LSODA", rtol=1e-10, atol=1e-12,
+                       max_step=min(ramp, tau) / 20, events=[at_level(0.1), at_level(0.9)])
+    low, high = result.t_events
+    if len(low) == 0 or len(high) == 0:
+        raise MeasureError(f"the line did not reach 90 % in {span * 1e12:.0f} ps")
+    return float(high[0] - low[0])
+
+
+def ramp_for_edge(edge, r_start, r_end, capacitance):
+    """The ramp whose line edge through the given resistance equals a measured edge."""
+    fastest = line_edge(0.0, r_start, r_end, capacitance)
+    if not edge > fastest:
+        raise MeasureError(f"a {edge * 1e12:.2f} ps edge is faster than the {fastest * 1e12:.2f} ps of a step "
+                           f"through {r_end:.0f} ohm into {capacitance * 1e15:.2f} fF")
+    top = 2.0 * edge / 0.8
+    return float(brentq(lambda ramp: line_edge(ramp, r_start, r_end, capacitance) - edge, 0.0, top,
+                        xtol=1e-16))
+
+
+LINE_UNITS = (19, 25)
+
+
+def line_driver_model(figures, unit=LINE_UNITS[0]):
+    """Driver model of a bank line from the output cell bench's figures.
+
+    The ramps come from the given unit's on and off lines, each de-embedded
+    from its output resistance and the line's own capacitance, the mean of
+    its low and high states.
+    """
+    def take(name):
+        if name not in figures:
+            raise MeasureError(f"the output cell bench gave no {name}")
+        value = float(figures[name])
+        if not (math.isfinite(value) and value > 0):
+            raise MeasureError(f"the output cell bench gave {name} = {value}")
+        return value
+
+    r_high = take("line_r_high")
+    r_low = take("line_r_low")
+    c_out = (take("line_c_out_high") + take("line_c_out_low")) / 2
+    capacitance = (take(f"line_c_low_{unit}") + take(f"line_c_high_{unit}")) / 2
+
+    # De-embed each line's edges
+    rises = [ramp_for_edge(take(f"line_rise_{line}{unit}"), r_low, r_high, capacitance) for line in ("on", "off")]
+    falls = [ramp_for_edge(take(f"line_fall_{line}{unit}"), r_high, r_low, capacitance) for line in ("on", "off")]
+    return {"line_r_high": r_high, "line_r_low": r_low, "line_c_out": c_out,
+            "line_rise": float(np.mean(rises)), "line_fall": float(np.mean(falls)), "line_capacitance": capacitance}

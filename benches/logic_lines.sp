@@ -1,0 +1,20 @@
+* Output cells of the logic on the bank and code lines
+* line_r_high, line_r_low: output resistance of the cell holding its line high and low
+* line_c_out: output capacitance of the cell
+* line_rise, line_fall: the dac_bridge's ramps, the cell's edge before its output resistance
+* The output cell bench measures all five at the run's own corner.
+
+* route from the logic's output pins to the bank's edge
+.subckt logic_route line vss
+Xw line vss cparasitic c=20f ; 120 um of Metal2 and Metal3 at the flow's 0.17 fF/um
+.ends logic_route
+
+* One line driven from a dac_bridge output at drive
+* Move the resistance with the ramp from the pull-down's to the pull-up's,
+* because the pull-up's is nearly twice the pull-down's and a held line meets
+* the tank's kickback through the one that holds it.
+.subckt logic_line drive line vss
+Rout drive line r={line_r_low+(line_r_high-line_r_low)*v(drive,vss)/vdd}
+Cout line vss {line_c_out}
+Xroute line vss logic_route
+.ends logic_line
