@@ -1,0 +1,137 @@
+# Tests of the output cell's driver model
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "measure"
+PS = 1e-12
+FF = 1e-15
+
+
+def ramp_through_rc(ramp, tau):
+    # Closed form of a unit ramp through a fixed RC
+    t = np.linspace(0.0, ramp + 20 * tau, 400001)
+    inside = (t - tau * (1 - np.exp(-t / tau))) / ramp
+    after = 1 - tau / ramp * (np.exp(-(t - ramp) / tau) - np.exp(-t / tau))
+    v = np.where(t < ramp, inside, after)
+    return np.interp(0.9, v, t) - np.interp(0.1, v, t)
+
+
+def model_figures(rise_on, rise_off, fall_on, fall_off, r_high=1700.0, r_low=1000.0, c_low=26 * FF, c_high=30 * FF):
+    # Figures of a bench whose unit 19 lines follow the model exactly
+    capacitance = (c_low + c_high) / 2
+    return {"line_r_high": r_high, "line_r_low": r_low, "line_c_out_high": 2 * FF, "line_c_out_low": 1.6 * FF,
+            "line_c_low_19": c_low, "line_c_high_19": c_high,
+            "line_rise_on19": measure.line_edge(rise_on, r_low, r_high, capacitance),
+            "line_rise_off19": measure.line_edge(rise_off, r_low, r_high, capacitance),
+            "line_fall_on19": measure.line_edge(fall_on, r_high, r_low, capacitance),
+            "line_fall_off19": measure.line_edge(fall_off, r_high, r_low, capacitance)}
+
+
+# Line edge
+
+def test_step_through_rc():
+    edge = measure.line_edge(0.0, 1000.0, 1000.0, 20 * FF)
+    print(f"step through 1 kohm and 20 fF: {edge / PS:.3f} ps")
+    assert edge == pytest.approx(20 * PS * math.log(9), rel=1e-6)
+
+
+def test_slow_ramp_is_its_own_edge():
+    edge = measure.line_edge(400 * PS, 100.0, 100.0, 1 * FF)
+    print(f"400 ps ramp through 0.1 ps: {edge / PS:.3f} ps")
+    assert edge == pytest.approx(320 * PS, rel=1e-3)
+
+
+def test_ramp_matches_closed_form():
+    edge = measure.line_edge(150 * PS, 1500.0, 1500.0, 30 * FF)
+    expected = ramp_through_rc(150 * PS, 45 * PS)
+    print(f"150 ps ramp through 45 ps: {edge / PS:.3f} ps, closed form {expected / PS:.3f} ps")
+    assert edge == pytest.approx(expected, rel=1e-4)
+
+
+def test_end_resistance_sets_the_tail():
+    up = measure.line_edge(100 * PS, 1000.0, 2000.0, 30 * FF)
+    down = measure.line_edge(100 * PS, 2000.0, 1000.0, 30 * FF)
+    between = measure.line_edge(100 * PS, 1500.0, 1500.0, 30 * FF)
+    print(f"ending on 2 kohm {up / PS:.2f} ps, on 1 kohm {down / PS:.2f} ps, fixed 1.5 kohm {between / PS:.2f} ps")
+    assert up > between > down
+
+
+def test_line_edge_refuses_bad_input():
+    for arguments in [(100 * PS, 0.0, 1000.0, 20 * FF), (100 * PS, 1000.0, 1000.0, -1 * FF),
+                      (-1 * PS, 1000.0, 1000.0, 20 * FF), (math.nan, 1000.0, 1000.0, 20 * FF)]:
+        with pytest.raises(MeasureError):
+            measure.line_edge(*arguments)
+
+
+# Ramp for a measured edge
+
+def test_ramp_round_trip():
+    edge = measure.line_edge(160 * PS, 970.0, 1720.0, 28 * FF)
+    ramp = measure.ramp_for_edge(edge, 970.0, 1720.0, 28 * FF)
+    print(f"edge {edge / PS:.3f} ps gives back a ramp of {ramp / PS:.4f} ps")
+    assert ramp == pytest.approx(160 * PS, abs=0.01 * PS)
+
+
+def test_edge_faster_than_a_step_fails():
+    with pytest.raises(MeasureError, match="faster"):
+        measure.ramp_for_edge(50 * PS, 1000.0, 1000.0, 30 * FF)
+
+
+# Model from the bench's figures
+
+def test_model_takes_the_mean_of_both_lines():
+    model = measure.line_driver_model(model_figures(150 * PS, 170 * PS, 130 * PS, 110 * PS))
+    print(f"model: {model}")
+    assert model["line_rise"] == pytest.approx(160 * PS, abs=0.02 * PS)
+    assert model["line_fall"] == pytest.approx(120 * PS, abs=0.02 * PS)
+    assert model["line_r_high"] == 1700.0 and model["line_r_low"] == 1000.0
+    assert model["line_c_out"] == pytest.approx(1.8 * FF)
+    assert model["line_capacitance"] == pytest.approx(28 * FF)
+
+
+def test_model_keeps_rise_and_fall_apart():
+    slow_rise = measure.line_driver_model(model_figures(200 * PS, 200 * PS, 100 * PS, 100 * PS))
+    slow_fall = measure.line_driver_model(model_figures(100 * PS, 100 * PS, 200 * PS, 200 * PS))
+    assert slow_rise["line_rise"] == pytest.approx(200 * PS, abs=0.02 * PS)
+    assert slow_rise["line_fall"] == pytest.approx(100 * PS, abs=0.02 * PS)
+    assert slow_fall["line_rise"] == pytest.approx(100 * PS, abs=0.02 * PS)
+    assert slow_fall["line_fall"] == pytest.approx(200 * PS, abs=0.02 * PS)
+
+
+def test_model_from_bench_log():
+    figures = measure.parse_figures((CASES / "line_driver.log").read_text())
+    model = measure.line_driver_model(figures)
+    print(f"model from the typ log: {model}")
+    assert model["line_r_high"] == pytest.approx(1717.17)
+    assert model["line_r_low"] == pytest.approx(970.255)
+    assert model["line_capacitance"] == pytest.approx(27.8585 * FF, rel=1e-4)
+    assert 0.8 * figures["line_rise_on19"] < model["line_rise"] < figures["line_rise_on19"]
+    assert figures["line_fall_on19"] < model["line_fall"] < 1.25 * figures["line_fall_on19"]
+
+
+def test_model_refuses_missing_or_bad_figures():
+    good = model_figures(150 * PS, 150 * PS, 120 * PS, 120 * PS)
+    for name in ("line_r_high", "line_c_low_19", "line_fall_off19"):
+        figures = dict(good)
+        del figures[name]
+        with pytest.raises(MeasureError, match=name):
+            measure.line_driver_model(figures)
+    for value in (0.0, -1e3, math.nan, math.inf):
+        with pytest.raises(MeasureError, match="line_r_low"):
+            measure.line_driver_model(good | {"line_r_low": value})
+
+
+def test_garbled_bench_log_fails():
+    with pytest.raises(MeasureError, match="line_c_high_19"):
+        measure.parse_figures((CASES / "line_driver_garbled.log").read_text())
