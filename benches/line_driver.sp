@@ -28,7 +28,7 @@ Xregister bit bit_n vdd 0 sg13g2_inv_1 ; drive 1, as in the kit's flip-flops
 
 * Decode and output cells
 * The flow puts sg13g2_buf_1 on every output port of the logic, and a bank
-* line loads it with under 40 fF, so the resizer keeps drive 1.
+* line's 30 fF is a tenth of that cell's 0.3 pF limit, so no repair upsizes it.
 Xand19 n_on19 bit vdd vdd 0 sg13g2_and2_1 ; on line of unit 19, prop gated by coarse bit 4
 Xnand19 n_off19 bit vdd vdd 0 sg13g2_nand2_1 ; its complement
 Xand25 n_on25 bit vdd vdd 0 sg13g2_and2_1 ; on line of unit 25, fine bit 5 gated by coarse bit 5
@@ -43,7 +43,8 @@ Xron25 on25 0 logic_route
 Xroff25 off25 0 logic_route
 
 * Bank with units 19 and 25 driven and every other unit dead
-* Unit 19 is the smallest prop unit that toggles every cycle and unit 25 the largest load.
+* Unit 19 is the smallest prop unit, whose lines toggle every cycle in the
+* track gear, and unit 25 is the largest load.
 Xfine ta tb
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 on19 0 0 0 0 0 on25 0
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd off19 vdd vdd vdd vdd vdd off25 vdd
@@ -61,7 +62,7 @@ Ion25 0 on25 dc 0 ac 1
 Ioff19 0 off19 dc 0 ac 0
 Ioff25 0 off25 dc 0 ac 0
 
-.option method=trap
+.option method=trap noinit
 .control
 set noaskquit
 

@@ -14,7 +14,7 @@ Xw line vss cparasitic c=20f ; 120 um of Metal2 and Metal3 at the flow's 0.17 fF
 * because the pull-up's is nearly twice the pull-down's and a held line meets
 * the tank's kickback through the one that holds it.
 .subckt logic_line drive line vss
-Rout drive line r={line_r_low+(line_r_high-line_r_low)*v(drive,vss)/vdd}
-Cout line vss {line_c_out}
+Rout drive line r={line_r_low+(line_r_high-line_r_low)*v(drive,vss)/vdd} ; the cell's channels, measured
+Cout line vss {line_c_out} ; the cell's drains, measured
 Xroute line vss logic_route
 .ends logic_line
