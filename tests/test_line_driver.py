@@ -1,6 +1,7 @@
 # Tests of the output cell's driver model
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -135,3 +136,23 @@ def test_model_refuses_missing_or_bad_figures():
 def test_garbled_bench_log_fails():
     with pytest.raises(MeasureError, match="line_c_high_19"):
         measure.parse_figures((CASES / "line_driver_garbled.log").read_text())
+
+
+# Loop deck
+
+def test_every_bank_and_code_line_has_its_own_driver():
+    deck = (ROOT / "benches" / "loop_tran.sp").read_text().replace("\n+", " ")
+    lines = [f"c{k}" for k in range(6)] + [f"on{k}" for k in range(27)] + [f"off{k}" for k in range(27)]
+    drivers = {}
+    for statement in deck.splitlines():
+        words = statement.split()
+        if words and words[0].lower().startswith("xdrive"):
+            assert words[-1] == "logic_line", statement
+            drivers.setdefault(words[2], []).append(words[1])
+    bridge = next(statement for statement in deck.splitlines() if statement.startswith("Aout"))
+    ramps = re.findall(r"\[([^]]*)\]", bridge)[1].split()
+    print(f"{len(drivers)} driven lines, {len(ramps)} ramps from the bridge")
+    assert sorted(drivers) == sorted(lines)
+    assert all(drivers[line] == [f"{line}_ramp"] for line in lines)
+    assert sorted(ramps) == sorted(f"{line}_ramp" for line in lines)
+    assert "t_rise={line_rise} t_fall={line_fall}" in deck
