@@ -202,7 +202,7 @@ def line_driver(setup):
 def write_transistor_run(setup, name, fit, presets, ref_edges, tstop, tsave, driver=None):
     driver = driver or line_driver(setup)
     params = {"tmax": fit["step"], "tstop": tstop, "tsave": tsave, "ta_start": 0.3, "div_release": 0.6e-9}
-    params |= {name: driver[name] for name in ("line_r_high", "line_r_low", "line_c_out", "line_rise", "line_fall")}
+    params |= {key: driver[key] for key in ("line_r_high", "line_r_low", "line_c_out", "line_rise", "line_fall")}
     folder = setup.prepare(name, "loop_tran.sp", params, extra=["spice/spilc_core.sp", "benches/logic_lines.sp"])
     deck = (folder / "loop_tran.sp").read_text()
     deck = deck.replace("Vref ref_source 0 PWL(ref_wave)", f"Vref ref_source 0 PWL({reference_wave(ref_edges, setup.vdd)})")
