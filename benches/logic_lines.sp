@@ -13,8 +13,14 @@ Xw line vss cparasitic c=20f ; 120 um of Metal2 and Metal3 at the flow's 0.17 fF
 * Move the resistance with the ramp from the pull-down's to the pull-up's,
 * because the pull-up's is nearly twice the pull-down's and a held line meets
 * the tank's kickback through the one that holds it.
-.subckt logic_line drive line vss
-Rout drive line r={line_r_low+(line_r_high-line_r_low)*v(drive,vss)/vdd} ; the cell's channels, measured
+.subckt logic_line drive line vdd vss
+Vsense drive out 0
+Rout out line r={line_r_low+(line_r_high-line_r_low)*v(drive,vss)/vdd} ; the cell's channels, measured
 Cout line vss {line_c_out} ; the cell's drains, measured
 Xroute line vss logic_route
+
+* Draw the current that the cell sources into its line from vdd, so that the
+* run's supply current holds it. vdd is an ideal source in the benches, so
+* this moves no node.
+Bsupply vdd vss I={max(i(Vsense), 0)}
 .ends logic_line

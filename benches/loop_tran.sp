@@ -90,66 +90,66 @@ Aout [c5_d c4_d c3_d c2_d c1_d c0_d on26_d on25_d on24_d on23_d on22_d on21_d on
 * capacitance and route, fitted to sg13g2_buf_1 at this corner. A plain
 * resistor stands for the cell's channels, because a kit resistor would add
 * its own body capacitance and temperature law to a device that has neither.
-Xdrive_c5 c5_ramp c5 0 logic_line
-Xdrive_c4 c4_ramp c4 0 logic_line
-Xdrive_c3 c3_ramp c3 0 logic_line
-Xdrive_c2 c2_ramp c2 0 logic_line
-Xdrive_c1 c1_ramp c1 0 logic_line
-Xdrive_c0 c0_ramp c0 0 logic_line
-Xdrive_on26 on26_ramp on26 0 logic_line
-Xdrive_on25 on25_ramp on25 0 logic_line
-Xdrive_on24 on24_ramp on24 0 logic_line
-Xdrive_on23 on23_ramp on23 0 logic_line
-Xdrive_on22 on22_ramp on22 0 logic_line
-Xdrive_on21 on21_ramp on21 0 logic_line
-Xdrive_on20 on20_ramp on20 0 logic_line
-Xdrive_on19 on19_ramp on19 0 logic_line
-Xdrive_on18 on18_ramp on18 0 logic_line
-Xdrive_on17 on17_ramp on17 0 logic_line
-Xdrive_on16 on16_ramp on16 0 logic_line
-Xdrive_on15 on15_ramp on15 0 logic_line
-Xdrive_on14 on14_ramp on14 0 logic_line
-Xdrive_on13 on13_ramp on13 0 logic_line
-Xdrive_on12 on12_ramp on12 0 logic_line
-Xdrive_on11 on11_ramp on11 0 logic_line
-Xdrive_on10 on10_ramp on10 0 logic_line
-Xdrive_on9 on9_ramp on9 0 logic_line
-Xdrive_on8 on8_ramp on8 0 logic_line
-Xdrive_on7 on7_ramp on7 0 logic_line
-Xdrive_on6 on6_ramp on6 0 logic_line
-Xdrive_on5 on5_ramp on5 0 logic_line
-Xdrive_on4 on4_ramp on4 0 logic_line
-Xdrive_on3 on3_ramp on3 0 logic_line
-Xdrive_on2 on2_ramp on2 0 logic_line
-Xdrive_on1 on1_ramp on1 0 logic_line
-Xdrive_on0 on0_ramp on0 0 logic_line
-Xdrive_off26 off26_ramp off26 0 logic_line
-Xdrive_off25 off25_ramp off25 0 logic_line
-Xdrive_off24 off24_ramp off24 0 logic_line
-Xdrive_off23 off23_ramp off23 0 logic_line
-Xdrive_off22 off22_ramp off22 0 logic_line
-Xdrive_off21 off21_ramp off21 0 logic_line
-Xdrive_off20 off20_ramp off20 0 logic_line
-Xdrive_off19 off19_ramp off19 0 logic_line
-Xdrive_off18 off18_ramp off18 0 logic_line
-Xdrive_off17 off17_ramp off17 0 logic_line
-Xdrive_off16 off16_ramp off16 0 logic_line
-Xdrive_off15 off15_ramp off15 0 logic_line
-Xdrive_off14 off14_ramp off14 0 logic_line
-Xdrive_off13 off13_ramp off13 0 logic_line
-Xdrive_off12 off12_ramp off12 0 logic_line
-Xdrive_off11 off11_ramp off11 0 logic_line
-Xdrive_off10 off10_ramp off10 0 logic_line
-Xdrive_off9 off9_ramp off9 0 logic_line
-Xdrive_off8 off8_ramp off8 0 logic_line
-Xdrive_off7 off7_ramp off7 0 logic_line
-Xdrive_off6 off6_ramp off6 0 logic_line
-Xdrive_off5 off5_ramp off5 0 logic_line
-Xdrive_off4 off4_ramp off4 0 logic_line
-Xdrive_off3 off3_ramp off3 0 logic_line
-Xdrive_off2 off2_ramp off2 0 logic_line
-Xdrive_off1 off1_ramp off1 0 logic_line
-Xdrive_off0 off0_ramp off0 0 logic_line
+Xdrive_c5 c5_ramp c5 vdd 0 logic_line
+Xdrive_c4 c4_ramp c4 vdd 0 logic_line
+Xdrive_c3 c3_ramp c3 vdd 0 logic_line
+Xdrive_c2 c2_ramp c2 vdd 0 logic_line
+Xdrive_c1 c1_ramp c1 vdd 0 logic_line
+Xdrive_c0 c0_ramp c0 vdd 0 logic_line
+Xdrive_on26 on26_ramp on26 vdd 0 logic_line
+Xdrive_on25 on25_ramp on25 vdd 0 logic_line
+Xdrive_on24 on24_ramp on24 vdd 0 logic_line
+Xdrive_on23 on23_ramp on23 vdd 0 logic_line
+Xdrive_on22 on22_ramp on22 vdd 0 logic_line
+Xdrive_on21 on21_ramp on21 vdd 0 logic_line
+Xdrive_on20 on20_ramp on20 vdd 0 logic_line
+Xdrive_on19 on19_ramp on19 vdd 0 logic_line
+Xdrive_on18 on18_ramp on18 vdd 0 logic_line
+Xdrive_on17 on17_ramp on17 vdd 0 logic_line
+Xdrive_on16 on16_ramp on16 vdd 0 logic_line
+Xdrive_on15 on15_ramp on15 vdd 0 logic_line
+Xdrive_on14 on14_ramp on14 vdd 0 logic_line
+Xdrive_on13 on13_ramp on13 vdd 0 logic_line
+Xdrive_on12 on12_ramp on12 vdd 0 logic_line
+Xdrive_on11 on11_ramp on11 vdd 0 logic_line
+Xdrive_on10 on10_ramp on10 vdd 0 logic_line
+Xdrive_on9 on9_ramp on9 vdd 0 logic_line
+Xdrive_on8 on8_ramp on8 vdd 0 logic_line
+Xdrive_on7 on7_ramp on7 vdd 0 logic_line
+Xdrive_on6 on6_ramp on6 vdd 0 logic_line
+Xdrive_on5 on5_ramp on5 vdd 0 logic_line
+Xdrive_on4 on4_ramp on4 vdd 0 logic_line
+Xdrive_on3 on3_ramp on3 vdd 0 logic_line
+Xdrive_on2 on2_ramp on2 vdd 0 logic_line
+Xdrive_on1 on1_ramp on1 vdd 0 logic_line
+Xdrive_on0 on0_ramp on0 vdd 0 logic_line
+Xdrive_off26 off26_ramp off26 vdd 0 logic_line
+Xdrive_off25 off25_ramp off25 vdd 0 logic_line
+Xdrive_off24 off24_ramp off24 vdd 0 logic_line
+Xdrive_off23 off23_ramp off23 vdd 0 logic_line
+Xdrive_off22 off22_ramp off22 vdd 0 logic_line
+Xdrive_off21 off21_ramp off21 vdd 0 logic_line
+Xdrive_off20 off20_ramp off20 vdd 0 logic_line
+Xdrive_off19 off19_ramp off19 vdd 0 logic_line
+Xdrive_off18 off18_ramp off18 vdd 0 logic_line
+Xdrive_off17 off17_ramp off17 vdd 0 logic_line
+Xdrive_off16 off16_ramp off16 vdd 0 logic_line
+Xdrive_off15 off15_ramp off15 vdd 0 logic_line
+Xdrive_off14 off14_ramp off14 vdd 0 logic_line
+Xdrive_off13 off13_ramp off13 vdd 0 logic_line
+Xdrive_off12 off12_ramp off12 vdd 0 logic_line
+Xdrive_off11 off11_ramp off11 vdd 0 logic_line
+Xdrive_off10 off10_ramp off10 vdd 0 logic_line
+Xdrive_off9 off9_ramp off9 vdd 0 logic_line
+Xdrive_off8 off8_ramp off8 vdd 0 logic_line
+Xdrive_off7 off7_ramp off7 vdd 0 logic_line
+Xdrive_off6 off6_ramp off6 vdd 0 logic_line
+Xdrive_off5 off5_ramp off5 vdd 0 logic_line
+Xdrive_off4 off4_ramp off4 vdd 0 logic_line
+Xdrive_off3 off3_ramp off3 vdd 0 logic_line
+Xdrive_off2 off2_ramp off2 vdd 0 logic_line
+Xdrive_off1 off1_ramp off1 vdd 0 logic_line
+Xdrive_off0 off0_ramp off0 vdd 0 logic_line
 
 .control
 save v(ref) v(div) v(early) v(clk_out) v(xcore.ta) v(xcore.tb) v(s3) v(s2) v(s1) v(s0) i(vvdd) i(vvdda)
