@@ -5,7 +5,7 @@
 + vdd vss
 
 * design constants, differential capacitance
-.param ctank0=1.081p ; tank at coarse code 0, fine 0, from the blocks bench at typ
+.param ctank0=1.094p ; tank at coarse code 0, fine 0, from the blocks bench at typ
 .param cunit=7.87f ; coarse LSB as drawn, switch included
 .param cbase={ctank0+3.5*cunit} ; fixed tank plus half of coarse bits 0 to 2
 .param cbit3={8*cunit}
@@ -23,9 +23,10 @@
 * hangs from the tank sides and is closed by one floating switch between its
 * plates, so the other pair floats on its plate load.
 * Load every plate with a cmim to ground, cx, so that the floating pair's
-* share moves with cmim like the rest of the unit. The load is largest on the
-* small units, whose share hangs most on the plate, and the units' cx are set
-* so that every unit's weight moves alike from slow to fast.
+* share moves with cmim like the rest of the unit. A larger load makes a
+* unit's weight follow cmim less closely, so each unit's cx is set for the
+* same move from slow to fast and its dc for the binary weight at typ, with
+* the small remainder shared between typ, slow and fast.
 .subckt fine_unit ta tb on off vss dc=0.45f cx=18
 * sizes in fF, um and ohm
 .param cd={dc*1e15}
@@ -36,7 +37,7 @@
 .param cwire=0.15 ; via stack from top plate to drain
 .param cmu=2.6 ; bias resistor ends and switch offset, fitted at typ
 .param cjsw=1.0 ; switch off capacitance per um, gate overlap included
-.param epsr=0.003 ; step lost to switch resistance, small because that resistance moves with temperature
+.param epsr=0.001 ; step lost to switch resistance, small because that resistance rises when hot and the loss does not track cmim
 * Solve Cb in closed form. The live state adds Cb and the floating Ca, the
 * dead state Ca and the floating Cb, so cb^2/(cb+cp) = K, where K is the step
 * plus the closed Ca less the floating Ca. The switch resistance adds to K and
@@ -85,9 +86,9 @@ XMb nbt on nbb vss sg13_lv_nmos w={wsw*1u} l=0.13u ng=1 as={wsw*0.34p} ad={wsw*0
 
 * Bias every plate from its pair's release line, the line that is high while
 * the pair floats. A closed pair sits at ground under a full gate drive, and a
-* floating pair sits at vdd/2 and follows the tank by a tenth or less, so its
+* floating pair sits at vdd/2 and follows the tank by half or less, so its
 * open switch stays off in large signal. The resistors settle a released plate
-* with a time constant of about 0.6 ns.
+* with a time constant of 0.5 to 1.4 ns, the longest on the largest unit.
 XRat on nat vss rhigh w=0.5u l=16u ; 52 kohm pair, 26 kohm to ground settles a plate fast and keeps the conductance near a tenth of the plate load's at 4 GHz
 XRab on nab vss rhigh w=0.5u l=16u ; matches XRat
 XRbt off nbt vss rhigh w=0.5u l=16u ; matches XRat
@@ -105,39 +106,39 @@ XWbb nbb vss cparasitic c={cwire*1f}
 .ends fine_unit
 
 * base group
-XU0 ta tb on0 off0 vss fine_unit dc={(1*step0)*0.97251} cx=17.68 ; binary weight of the base step, trimmed at typ
-XU1 ta tb on1 off1 vss fine_unit dc={(2*step0)*0.97021} cx=17.00 ; binary weight of the base step, trimmed at typ
-XU2 ta tb on2 off2 vss fine_unit dc={(4*step0)*0.96844} cx=16.08 ; binary weight of the base step, trimmed at typ
-XU3 ta tb on3 off3 vss fine_unit dc={(8*step0)*0.96780} cx=14.89 ; binary weight of the base step, trimmed at typ
-XU4 ta tb on4 off4 vss fine_unit dc={(16*step0)*0.96894} cx=13.53 ; binary weight of the base step, trimmed at typ
-XU5 ta tb on5 off5 vss fine_unit dc={(32*step0)*0.97208} cx=11.93 ; binary weight of the base step, trimmed at typ
-XU6 ta tb on6 off6 vss fine_unit dc={(step0/4+step3/8)*0.97639} cx=18.43 ; quarter code, with half of coarse bit 3's quarter code, too small to draw there, trimmed at typ
+XU0 ta tb on0 off0 vss fine_unit dc={(1*step0)*0.95643} cx=14.05 ; binary weight of the base step, dc and cx fitted at typ, slow and fast
+XU1 ta tb on1 off1 vss fine_unit dc={(2*step0)*0.95866} cx=15.12 ; binary weight of the base step, dc and cx fitted at typ, slow and fast
+XU2 ta tb on2 off2 vss fine_unit dc={(4*step0)*0.96142} cx=16.43 ; binary weight of the base step, dc and cx fitted at typ, slow and fast
+XU3 ta tb on3 off3 vss fine_unit dc={(8*step0)*0.96438} cx=17.55 ; binary weight of the base step, dc and cx fitted at typ, slow and fast
+XU4 ta tb on4 off4 vss fine_unit dc={(16*step0)*0.96729} cx=17.75 ; binary weight of the base step, dc and cx fitted at typ, slow and fast
+XU5 ta tb on5 off5 vss fine_unit dc={(32*step0)*0.97000} cx=15.77 ; binary weight of the base step, dc and cx fitted at typ, slow and fast
+XU6 ta tb on6 off6 vss fine_unit dc={(step0/4+step3/8)*0.95381} cx=12.83 ; quarter code, with half of coarse bit 3's quarter code, too small to draw there, dc and cx fitted at typ, slow and fast
 
 * coarse bit 3 group
-XU7 ta tb on7 off7 vss fine_unit dc={(1*step3)*0.97840} cx=18.71 ; binary weight of the coarse bit 3 step, trimmed at typ
-XU8 ta tb on8 off8 vss fine_unit dc={(2*step3)*0.97772} cx=18.62 ; binary weight of the coarse bit 3 step, trimmed at typ
-XU9 ta tb on9 off9 vss fine_unit dc={(4*step3)*0.97664} cx=18.47 ; binary weight of the coarse bit 3 step, trimmed at typ
-XU10 ta tb on10 off10 vss fine_unit dc={(8*step3)*0.97490} cx=18.18 ; binary weight of the coarse bit 3 step, trimmed at typ
-XU11 ta tb on11 off11 vss fine_unit dc={(16*step3)*0.97288} cx=17.75 ; binary weight of the coarse bit 3 step, trimmed at typ
-XU12 ta tb on12 off12 vss fine_unit dc={(32*step3)*0.97053} cx=17.12 ; binary weight of the coarse bit 3 step, trimmed at typ
+XU7 ta tb on7 off7 vss fine_unit dc={(1*step3)*0.95285} cx=12.42 ; binary weight of the coarse bit 3 step, dc and cx fitted at typ, slow and fast
+XU8 ta tb on8 off8 vss fine_unit dc={(2*step3)*0.95314} cx=12.55 ; binary weight of the coarse bit 3 step, dc and cx fitted at typ, slow and fast
+XU9 ta tb on9 off9 vss fine_unit dc={(4*step3)*0.95367} cx=12.77 ; binary weight of the coarse bit 3 step, dc and cx fitted at typ, slow and fast
+XU10 ta tb on10 off10 vss fine_unit dc={(8*step3)*0.95461} cx=13.19 ; binary weight of the coarse bit 3 step, dc and cx fitted at typ, slow and fast
+XU11 ta tb on11 off11 vss fine_unit dc={(16*step3)*0.95613} cx=13.91 ; binary weight of the coarse bit 3 step, dc and cx fitted at typ, slow and fast
+XU12 ta tb on12 off12 vss fine_unit dc={(32*step3)*0.95828} cx=14.93 ; binary weight of the coarse bit 3 step, dc and cx fitted at typ, slow and fast
 
 * coarse bit 4 group
-XU13 ta tb on13 off13 vss fine_unit dc={(1*step4)*0.97772} cx=18.62 ; binary weight of the coarse bit 4 step, trimmed at typ
-XU14 ta tb on14 off14 vss fine_unit dc={(2*step4)*0.97664} cx=18.47 ; binary weight of the coarse bit 4 step, trimmed at typ
-XU15 ta tb on15 off15 vss fine_unit dc={(4*step4)*0.97495} cx=18.18 ; binary weight of the coarse bit 4 step, trimmed at typ
-XU16 ta tb on16 off16 vss fine_unit dc={(8*step4)*0.97283} cx=17.75 ; binary weight of the coarse bit 4 step, trimmed at typ
-XU17 ta tb on17 off17 vss fine_unit dc={(16*step4)*0.97055} cx=17.12 ; binary weight of the coarse bit 4 step, trimmed at typ
-XU18 ta tb on18 off18 vss fine_unit dc={(32*step4)*0.96861} cx=16.21 ; binary weight of the coarse bit 4 step, trimmed at typ
-XU19 ta tb on19 off19 vss fine_unit dc={(step4/4)*0.97860} cx=18.72 ; quarter code, trimmed at typ
+XU13 ta tb on13 off13 vss fine_unit dc={(1*step4)*0.95314} cx=12.55 ; binary weight of the coarse bit 4 step, dc and cx fitted at typ, slow and fast
+XU14 ta tb on14 off14 vss fine_unit dc={(2*step4)*0.95367} cx=12.77 ; binary weight of the coarse bit 4 step, dc and cx fitted at typ, slow and fast
+XU15 ta tb on15 off15 vss fine_unit dc={(4*step4)*0.95461} cx=13.19 ; binary weight of the coarse bit 4 step, dc and cx fitted at typ, slow and fast
+XU16 ta tb on16 off16 vss fine_unit dc={(8*step4)*0.95613} cx=13.91 ; binary weight of the coarse bit 4 step, dc and cx fitted at typ, slow and fast
+XU17 ta tb on17 off17 vss fine_unit dc={(16*step4)*0.95828} cx=14.93 ; binary weight of the coarse bit 4 step, dc and cx fitted at typ, slow and fast
+XU18 ta tb on18 off18 vss fine_unit dc={(32*step4)*0.96096} cx=16.21 ; binary weight of the coarse bit 4 step, dc and cx fitted at typ, slow and fast
+XU19 ta tb on19 off19 vss fine_unit dc={(step4/4)*0.95269} cx=12.35 ; quarter code, dc and cx fitted at typ, slow and fast
 
 * coarse bit 5 group
-XU20 ta tb on20 off20 vss fine_unit dc={(1*step5)*0.97664} cx=18.47 ; binary weight of the coarse bit 5 step, trimmed at typ
-XU21 ta tb on21 off21 vss fine_unit dc={(2*step5)*0.97496} cx=18.18 ; binary weight of the coarse bit 5 step, trimmed at typ
-XU22 ta tb on22 off22 vss fine_unit dc={(4*step5)*0.97286} cx=17.75 ; binary weight of the coarse bit 5 step, trimmed at typ
-XU23 ta tb on23 off23 vss fine_unit dc={(8*step5)*0.97053} cx=17.12 ; binary weight of the coarse bit 5 step, trimmed at typ
-XU24 ta tb on24 off24 vss fine_unit dc={(16*step5)*0.96861} cx=16.21 ; binary weight of the coarse bit 5 step, trimmed at typ
-XU25 ta tb on25 off25 vss fine_unit dc={(32*step5)*0.96782} cx=15.08 ; binary weight of the coarse bit 5 step, trimmed at typ
-XU26 ta tb on26 off26 vss fine_unit dc={(step5/4)*0.97842} cx=18.71 ; quarter code, trimmed at typ
+XU20 ta tb on20 off20 vss fine_unit dc={(1*step5)*0.95367} cx=12.77 ; binary weight of the coarse bit 5 step, dc and cx fitted at typ, slow and fast
+XU21 ta tb on21 off21 vss fine_unit dc={(2*step5)*0.95461} cx=13.19 ; binary weight of the coarse bit 5 step, dc and cx fitted at typ, slow and fast
+XU22 ta tb on22 off22 vss fine_unit dc={(4*step5)*0.95613} cx=13.91 ; binary weight of the coarse bit 5 step, dc and cx fitted at typ, slow and fast
+XU23 ta tb on23 off23 vss fine_unit dc={(8*step5)*0.95828} cx=14.93 ; binary weight of the coarse bit 5 step, dc and cx fitted at typ, slow and fast
+XU24 ta tb on24 off24 vss fine_unit dc={(16*step5)*0.96096} cx=16.21 ; binary weight of the coarse bit 5 step, dc and cx fitted at typ, slow and fast
+XU25 ta tb on25 off25 vss fine_unit dc={(32*step5)*0.96391} cx=17.41 ; binary weight of the coarse bit 5 step, dc and cx fitted at typ, slow and fast
+XU26 ta tb on26 off26 vss fine_unit dc={(step5/4)*0.95285} cx=12.42 ; quarter code, dc and cx fitted at typ, slow and fast
 
 * code lines from the logic
 XWon0 on0 vss cparasitic c=2f
