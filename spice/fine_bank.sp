@@ -86,9 +86,10 @@ XMb nbt on nbb vss sg13_lv_nmos w={wsw*1u} l=0.13u ng=1 as={wsw*0.34p} ad={wsw*0
 
 * Bias every plate from its pair's release line, the line that is high while
 * the pair floats. A closed pair sits at ground under a full gate drive, and a
-* floating pair sits at vdd/2 and follows the tank by half or less, so its
-* open switch stays off in large signal. The resistors settle a released plate
-* with a time constant of 0.5 to 1.4 ns, the longest on the largest unit.
+* floating pair sits at vdd/2 and follows the tank by about half (0.51 on the
+* largest unit, from its sizes), so its open switch stays off in large signal.
+* The resistors settle a released plate with a time constant of 0.5 to 1.4 ns,
+* the longest on the largest unit.
 XRat on nat vss rhigh w=0.5u l=16u ; 52 kohm pair, 26 kohm to ground settles a plate fast and keeps the conductance near a tenth of the plate load's at 4 GHz
 XRab on nab vss rhigh w=0.5u l=16u ; matches XRat
 XRbt off nbt vss rhigh w=0.5u l=16u ; matches XRat
