@@ -119,12 +119,19 @@ Calibration read trap's grid phase
    transients now run at 50.5 steps a cycle, and the same held-code run drifts by about
    1 ppm.
 
-Fine gain high at slow (open)
-   With the switched tail the blocks run at slow reads 112.26 ppm against 110. The
-   bank's own .ac major carry reads about 112.5 ppm at slow in the top band of each
-   group of eight, and the previous tail read 110.1 ppm by the same calibration, so the
-   cause lies in the bank's carry at slow (the untracked coarse bits 0 to 2), not in the
-   amplitude. Not fixed yet.
+Fine gain high at slow
+   With the switched tail the blocks run at slow read 112.26 ppm against 110, at the
+   major carry from code 31 to 32 in the lowest band of each group of eight (.ac
+   113.0 ppm in band 0). The plate loads had been fitted for 190 kohm bias resistors,
+   and after the change to 52 kohm only the typical trims were refitted. With the switch
+   resistance rising when hot as well, bit 5 gained 1.3 % against bit 0 at slow, which
+   is about 13 % on the carry. The switches now lose 0.1 % of the step to their
+   resistance, each unit's cx and dc are fitted together at typical, slow and fast, and
+   the tank constant is corrected to 1.094 pF, which centres each group of eight. The
+   blocks runs read 96.9 to 106.0, 97.3 to 105.8 and 95.0 to 103.4 ppm at typical, slow
+   and fast. A first refit that kept the old tank constant left every group about
+   1.2 % low, and a refit with plate loads up to 48 fF tracked better but settled the
+   largest plates in about 2.5 ns, so neither was kept.
 
 CML divider, buffer and bias
 ----------------------------
