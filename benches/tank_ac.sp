@@ -219,6 +219,56 @@ op
 let i_core_op_ma = i(vcoil)*1000
 echo i_core_op_ma = $&i_core_op_ma
 
+* coarse switch nodes and their drives, where the loop deck starts them
+let coarse_sa0 = v(xcoarse.sa0)
+echo coarse_sa0 = $&coarse_sa0
+let coarse_sb0 = v(xcoarse.sb0)
+echo coarse_sb0 = $&coarse_sb0
+let coarse_off0 = v(xcoarse.off0)
+echo coarse_off0 = $&coarse_off0
+let coarse_gate0 = v(xcoarse.gate0)
+echo coarse_gate0 = $&coarse_gate0
+let coarse_sa1 = v(xcoarse.sa1)
+echo coarse_sa1 = $&coarse_sa1
+let coarse_sb1 = v(xcoarse.sb1)
+echo coarse_sb1 = $&coarse_sb1
+let coarse_off1 = v(xcoarse.off1)
+echo coarse_off1 = $&coarse_off1
+let coarse_gate1 = v(xcoarse.gate1)
+echo coarse_gate1 = $&coarse_gate1
+let coarse_sa2 = v(xcoarse.sa2)
+echo coarse_sa2 = $&coarse_sa2
+let coarse_sb2 = v(xcoarse.sb2)
+echo coarse_sb2 = $&coarse_sb2
+let coarse_off2 = v(xcoarse.off2)
+echo coarse_off2 = $&coarse_off2
+let coarse_gate2 = v(xcoarse.gate2)
+echo coarse_gate2 = $&coarse_gate2
+let coarse_sa3 = v(xcoarse.sa3)
+echo coarse_sa3 = $&coarse_sa3
+let coarse_sb3 = v(xcoarse.sb3)
+echo coarse_sb3 = $&coarse_sb3
+let coarse_off3 = v(xcoarse.off3)
+echo coarse_off3 = $&coarse_off3
+let coarse_gate3 = v(xcoarse.gate3)
+echo coarse_gate3 = $&coarse_gate3
+let coarse_sa4 = v(xcoarse.sa4)
+echo coarse_sa4 = $&coarse_sa4
+let coarse_sb4 = v(xcoarse.sb4)
+echo coarse_sb4 = $&coarse_sb4
+let coarse_off4 = v(xcoarse.off4)
+echo coarse_off4 = $&coarse_off4
+let coarse_gate4 = v(xcoarse.gate4)
+echo coarse_gate4 = $&coarse_gate4
+let coarse_sa5 = v(xcoarse.sa5)
+echo coarse_sa5 = $&coarse_sa5
+let coarse_sb5 = v(xcoarse.sb5)
+echo coarse_sb5 = $&coarse_sb5
+let coarse_off5 = v(xcoarse.off5)
+echo coarse_off5 = $&coarse_off5
+let coarse_gate5 = v(xcoarse.gate5)
+echo coarse_gate5 = $&coarse_gate5
+
 * sweep 1 MHz apart over the band at every corner
 ac lin 1501 3.3e9 4.8e9
 let yim = imag(1/(v(ta)-v(tb)))
@@ -238,5 +288,19 @@ echo f_ac_ghz = $&f_ac_ghz
 meas ac gres find yre at=$&fres
 let g_ac_ms = gres*1000
 echo g_ac_ms = $&g_ac_ms
+
+* share of the swing on ta at each coarse switch node
+let share0 = real(v(xcoarse.sa0)/v(ta))
+meas ac coarse_share0 find share0 at=$&fres
+let share1 = real(v(xcoarse.sa1)/v(ta))
+meas ac coarse_share1 find share1 at=$&fres
+let share2 = real(v(xcoarse.sa2)/v(ta))
+meas ac coarse_share2 find share2 at=$&fres
+let share3 = real(v(xcoarse.sa3)/v(ta))
+meas ac coarse_share3 find share3 at=$&fres
+let share4 = real(v(xcoarse.sa4)/v(ta))
+meas ac coarse_share4 find share4 at=$&fres
+let share5 = real(v(xcoarse.sa5)/v(ta))
+meas ac coarse_share5 find share5 at=$&fres
 .endc
 .end

@@ -2,6 +2,7 @@
 
 import concurrent.futures
 import json
+import math
 import subprocess
 from time import monotonic as time_now
 
@@ -27,12 +28,23 @@ STEP_WINDOW = 2
 SIGN_DEAD_BAND = 2e-12
 FINE_START_OFFSET = 4
 PHASE_START_ERROR = 150e-12
-SETTLE_CYCLES = 600
+# Lock is declared near cycle 420 at every corner, and the last RECORD_CYCLES must lie in lock
+SETTLE_CYCLES = 520
 SETTLE_STEP = 50e-12
 RECORD_CYCLES = 40
-WARM_UP = 16e-9
+# The oscillator's amplitude overshoots after the kick and settles after 5 ns
+WARM_UP = 13e-9
 WARM_WINDOW = 6e-9
 WARM_CODES = 2
+# The probe only finds the code near lock, so a coarser step serves
+PROBE_UP = 8e-9
+PROBE_WINDOW = 4e-9
+PROBE_STEPS_PER_CYCLE = 50
+# Frequency change across the probe's window that still counts as settled
+PROBE_DRIFT_LIMIT_PPM = 30.0
+# Initial differential tank voltage that starts the oscillator
+TANK_KICK = 0.3
+COARSE_NODES = ("sa", "sb", "off", "gate")
 # Half the reference source's 30 ps edge plus its 100 ohm into the detector pin
 REF_PIN_DELAY = 18e-12
 RTL = ["early_capture.sv", "bb_filter.sv", "lock_detect.sv", "spilc_logic.sv", "fine_decode.sv", "spilc_cosim.sv"]
@@ -81,10 +93,42 @@ def fit_band(setup, band):
     slope = (f_ac["full"] - f_ac["zero"]) / 63.0
     prop_codes = (f_ac["zero"] - f_ac["prop"]) / (f_ac["zero"] - f_ac["bit0"])
     fit = {"band": band, "code": 0, "frequency": f_ac["zero"], "slope": slope, "prop_codes": prop_codes,
-           "step": 1.0 / (f_ac["zero"] * STEPS_PER_CYCLE)}
+           "step": 1.0 / (f_ac["zero"] * STEPS_PER_CYCLE),
+           "coarse_start": coarse_initial_conditions(coarse_state(setup, band), TANK_KICK)}
     say(f"band {band} by .ac: {f_ac['zero'] / 1e9:.6f} GHz at fine 0, "
         f"{-slope / f_ac['zero'] * 1e6:.1f} ppm a code, prop {prop_codes:.3f} code")
     return fit
+
+
+def coarse_state(setup, band):
+    """The coarse bank's switch nodes and drives at the band's operating point, with each node's share of ta."""
+    _, printed = simulate(setup, "coarse_op", "tank_ac.sp", {"coarse": band, "fine": 32, "prop": 0})
+    return printed
+
+
+def coarse_initial_conditions(state, kick):
+    """An .ic line that starts the coarse bank at its operating point under the tank's kick.
+
+    The loop logic sets the codes only after time zero, and an open bit's switch node
+    rides on the tank through its capacitor, so without this the nodes drift through
+    their bias resistors for some 50 ns and pull the oscillator by about 100 ppm."""
+    names = [f"coarse_{node}{bit}" for bit in range(6) for node in COARSE_NODES + ("share",)]
+    missing = [name for name in names if not math.isfinite(state.get(name, math.nan))]
+    if missing:
+        raise measure.MeasureError(f"the coarse operating point lacks {', '.join(missing)}")
+    terms = []
+    for bit in range(6):
+        shift = state[f"coarse_share{bit}"] * kick / 2
+        levels = {"sa": state[f"coarse_sa{bit}"] + shift, "sb": state[f"coarse_sb{bit}"] - shift,
+                  "off": state[f"coarse_off{bit}"], "gate": state[f"coarse_gate{bit}"]}
+        terms += [f"v(xcore.xcoarse.{node}{bit})={levels[node]:.6g}" for node in COARSE_NODES]
+    return ".ic " + " ".join(terms)
+
+
+def at_step(frequency, step_from, step_to):
+    """A frequency that trap gave at one step, as trap would give it at another."""
+    true = math.tan(math.pi * frequency * step_from) / (math.pi * step_from)
+    return math.atan(math.pi * true * step_to) / (math.pi * step_to)
 
 
 def corrected_fit(fit, code, frequency):
@@ -123,7 +167,7 @@ def settle_behavioural(setup, fit, fine_start):
     tstop = ref_delay + SETTLE_CYCLES * T_REF + 1e-9
     params = {"f_fit": fit["frequency"], "code_fit": fit["code"], "slope": fit["slope"],
               "prop_codes": fit["prop_codes"], "phase_start": phase_start, "ref_delay": ref_delay,
-              "tmax": SETTLE_STEP, "tstop": tstop, "tsave": 0.0}
+              "tmax": SETTLE_STEP, "tstop": tstop, "tsave": tstop - (RECORD_CYCLES + 1) * T_REF}
     presets = {"PRESET_COARSE": fit["band"], "PRESET_INTEGRAL": fine_start * 256}
     folder = setup.prepare("settle", "loop_settle.sp", params)
     compile_logic(folder, presets)
@@ -173,7 +217,8 @@ def reference_wave(edges, vdd):
 
 
 def write_transistor_run(setup, name, fit, presets, ref_edges, tstop, tsave):
-    params = {"tmax": fit["step"], "tstop": tstop, "tsave": tsave, "ta_start": 0.3, "div_release": 0.6e-9}
+    params = {"tmax": fit["step"], "tstop": tstop, "tsave": tsave, "ta_start": TANK_KICK, "div_release": 0.6e-9,
+              "coarse_start": fit["coarse_start"]}
     folder = setup.prepare(name, "loop_tran.sp", params, extra=["spice/spilc_core.sp"])
     deck = (folder / "loop_tran.sp").read_text()
     deck = deck.replace("Vref ref_source 0 PWL(ref_wave)", f"Vref ref_source 0 PWL({reference_wave(ref_edges, setup.vdd)})")
@@ -200,13 +245,7 @@ LOOP_COLUMNS = ["osc", "ref", "div", "early", "clk_out", "s3", "s2", "s1", "s0",
 def warm_up(setup, fit, code, name="warm"):
     """The start of every transistor run with the reference held low: frequency and divider edge."""
     level = setup.vdd / 2
-    state = {"integral": code * 256, "track": 0, "locked": 0, "early": 0}
-    folder = write_transistor_run(setup, name, fit, transistor_presets(fit, state, code, 0), [], WARM_UP, 0.0)
-    say(f"warm-up of the transistor deck at coarse {fit['band']}, fine {code}, {WARM_UP * 1e9:.0f} ns")
-    before = cpu_seconds()
-    ngspice(folder, "loop_tran.sp")
-    cpu = cpu_seconds() - before
-    time, columns = measure.read_wrdata(folder / "loop.txt", LOOP_COLUMNS)
+    time, columns, cpu = warm_up_run(setup, fit, code, name, WARM_UP)
 
     # Extrapolate the oscillator's settling to its final frequency
     # The tank amplitude and the bias still settle at the end of the warm-up,
@@ -215,32 +254,76 @@ def warm_up(setup, fit, code, name="warm"):
     middles = (edges[1:] + edges[:-1]) / 2
     inside = middles >= WARM_UP - WARM_WINDOW
     if np.count_nonzero(inside) < 10:
-        raise measure.MeasureError(f"{folder}: {np.count_nonzero(inside)} oscillator cycles in the warm-up's window")
+        raise measure.MeasureError(f"{name}: {np.count_nonzero(inside)} oscillator cycles in the warm-up's window")
     frequency, settling = settled_frequency(middles[inside], 1.0 / np.diff(edges)[inside])
     drift = (frequency / settling["last"] - 1.0) * 1e6
 
-    # Find the divider's second edge
+    # Find the divider's first edge, where the transistor runs place the reference
     div_rise = measure.crossings(time, columns["div"], level, "rise")
-    if len(div_rise) < 2:
-        raise measure.MeasureError(f"{folder}: the divider gave {len(div_rise)} edges in {WARM_UP * 1e9:.0f} ns")
-    start = div_rise[1]
+    if len(div_rise) < 1:
+        raise measure.MeasureError(f"{name}: the divider gave no edge in {WARM_UP * 1e9:.0f} ns")
+    start = div_rise[0]
     div_state = johnson_state(columns, time, start + 20e-12, level)
     say(f"warm-up: {settling['last'] / 1e9:.6f} GHz at its end, settling to {frequency / 1e9:.6f} GHz "
         f"({drift:+.1f} ppm, time constant {settling['tau'] * 1e9:.2f} ns, residual {settling['residual_ppm']:.1f} ppm "
-        f"rms); divider's second edge at {start * 1e9:.4f} ns, state {div_state:04b}; "
+        f"rms); divider's first edge at {start * 1e9:.4f} ns, state {div_state:04b}; "
         f"{cpu:.0f} CPU-s, {cpu / (WARM_UP * 1e9):.1f} CPU-s a ns")
     return {"code": code, "frequency": frequency, "drift_ppm": drift, "div_edge": start, "div_state": div_state,
             "cpu_s": cpu}
 
 
+def warm_up_run(setup, fit, code, name, length):
+    """The whole deck from its start with the reference held low, at the fit's step."""
+    state = {"integral": code * 256, "track": 0, "locked": 0, "early": 0}
+    folder = write_transistor_run(setup, name, fit, transistor_presets(fit, state, code, 0), [], length, 0.0)
+    say(f"warm-up of the transistor deck at coarse {fit['band']}, fine {code}, {length * 1e9:.0f} ns "
+        f"at {fit['step'] * 1e12:.3f} ps")
+    before = cpu_seconds()
+    ngspice(folder, "loop_tran.sp")
+    cpu = cpu_seconds() - before
+    time, columns = measure.read_wrdata(folder / "loop.txt", LOOP_COLUMNS)
+    return time, columns, cpu
+
+
+def probe(setup, fit_ac, code):
+    """The deck's frequency at one code from a short run at a coarser step, as the runs' step would give it."""
+    step = 1.0 / (fit_ac["frequency"] * PROBE_STEPS_PER_CYCLE)
+    time, columns, cpu = warm_up_run(setup, fit_ac | {"step": step}, code, "probe", PROBE_UP)
+    edges = measure.crossings(time, columns["osc"], 0.0, "rise", signal="tank")
+    frequency, drift = window_frequency(edges[edges >= PROBE_UP - PROBE_WINDOW])
+    if abs(drift) > PROBE_DRIFT_LIMIT_PPM:
+        raise measure.MeasureError(f"the probe's oscillator moves by {drift:+.1f} ppm within its window, "
+                                   f"more than the {PROBE_DRIFT_LIMIT_PPM:.0f} ppm of a settled start")
+    say(f"probe: {frequency / 1e9:.6f} GHz over the last {PROBE_WINDOW * 1e9:.0f} ns, {drift:+.1f} ppm between "
+        f"its halves; {cpu:.0f} CPU-s")
+    return at_step(frequency, step, fit_ac["step"])
+
+
+def window_frequency(edges):
+    """Mean frequency of rising edges, and its change from the first half to the second in ppm."""
+    if len(edges) < 9:
+        raise measure.MeasureError(f"{len(edges)} oscillator edges in the probe's window, 9 or more are needed")
+    middle = len(edges) // 2
+    first = middle / (edges[middle] - edges[0])
+    second = (len(edges) - 1 - middle) / (edges[-1] - edges[middle])
+    frequency = (len(edges) - 1) / (edges[-1] - edges[0])
+    return float(frequency), float((second / first - 1.0) * 1e6)
+
+
 def fit_to_warm_up(setup, fit_ac):
     """The fit moved to the warm-up's frequency, with the warm-up at most WARM_CODES from lock."""
-    warm_code = int(np.clip(round(code_for(fit_ac, F_TARGET)), 0, 63))
-    warm = warm_up(setup, fit_ac, warm_code)
-    fit = corrected_fit(fit_ac, warm_code, warm["frequency"])
+    # Find the code near lock with a short probe at a coarser step
+    probe_code = int(np.clip(round(code_for(fit_ac, F_TARGET)), 0, 63))
+    fit = corrected_fit(fit_ac, probe_code, probe(setup, fit_ac, probe_code))
+    warm_code = int(np.clip(round(code_for(fit, F_TARGET)), 0, 63))
+    say(f"probe runs {(fit['frequency'] / fitted_frequency(fit_ac, probe_code) - 1.0) * 1e6:+.1f} ppm "
+        f"from the .ac fit at fine {probe_code}; lock expected at fine {code_for(fit, F_TARGET):.2f}")
+
+    # Warm up at the transistor runs' step nearest lock
+    warm = warm_up(setup, fit, warm_code)
+    fit = corrected_fit(fit, warm_code, warm["frequency"])
     lock_code = code_for(fit, F_TARGET)
-    say(f"warm-up runs {(warm['frequency'] / fitted_frequency(fit_ac, warm_code) - 1.0) * 1e6:+.1f} ppm "
-        f"from the .ac fit at fine {warm_code}; lock expected at fine {lock_code:.2f}")
+    say(f"lock expected at fine {lock_code:.2f} after the warm-up")
 
     # Warm up again nearer lock, because the .ac slope is good to 1 % only
     if abs(lock_code - warm_code) > WARM_CODES:

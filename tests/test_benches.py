@@ -124,6 +124,79 @@ def test_warm_up_settling_refuses_a_ramp():
         loop.settled_frequency(times, frequencies)
 
 
+def drifting_edges(frequency, drift_ppm, span=6e-9):
+    """Rising edges of an oscillator whose frequency moves linearly by drift_ppm over the span."""
+    edges, time = [0.0], 0.0
+    while time < span:
+        time += 1.0 / (frequency * (1 + drift_ppm * PPM * time / span))
+        edges.append(time)
+    return np.array(edges)
+
+
+def test_window_frequency_reads_a_steady_oscillator():
+    frequency, drift = loop.window_frequency(drifting_edges(4.001e9, 0.0))
+    assert frequency == pytest.approx(4.001e9, rel=0.01 * PPM)
+    assert abs(drift) < 0.01
+
+
+def test_window_frequency_gives_the_drift_its_sign():
+    for drift_ppm in (40.0, -25.0):
+        frequency, drift = loop.window_frequency(drifting_edges(4.0e9, drift_ppm))
+        print(f"drift of {drift_ppm:+.0f} ppm over the window reads {drift:+.1f} ppm between its halves")
+        assert drift == pytest.approx(drift_ppm / 2, rel=0.05)
+        assert frequency == pytest.approx(4.0e9 * (1 + drift_ppm / 2 * PPM), rel=1 * PPM)
+
+
+def test_window_frequency_fails_with_few_edges():
+    with pytest.raises(measure.MeasureError, match="edges"):
+        loop.window_frequency(np.array([0.0, 0.25e-9, 0.5e-9]))
+
+
+def coarse_point(share=0.7):
+    state = {}
+    for bit in range(6):
+        state |= {f"coarse_sa{bit}": 0.58 + 0.001 * bit, f"coarse_sb{bit}": 0.57, f"coarse_off{bit}": 1.16,
+                  f"coarse_gate{bit}": 0.0, f"coarse_share{bit}": share}
+    return state
+
+
+def ic_levels(line):
+    assert line.startswith(".ic ")
+    return {term.split("=")[0]: float(term.split("=")[1]) for term in line.split()[1:]}
+
+
+def test_coarse_start_shifts_each_switch_node_by_its_share_of_the_kick():
+    levels = ic_levels(loop.coarse_initial_conditions(coarse_point(), 0.3))
+    assert len(levels) == 24
+    assert levels["v(xcore.xcoarse.sa5)"] == pytest.approx(0.585 + 0.105)
+    assert levels["v(xcore.xcoarse.sb5)"] == pytest.approx(0.57 - 0.105)
+    assert levels["v(xcore.xcoarse.off2)"] == pytest.approx(1.16)
+    assert levels["v(xcore.xcoarse.gate0)"] == 0.0
+    flipped = ic_levels(loop.coarse_initial_conditions(coarse_point(), -0.3))
+    assert flipped["v(xcore.xcoarse.sa5)"] < flipped["v(xcore.xcoarse.sb5)"]
+
+
+def test_coarse_start_fails_on_a_missing_or_garbled_level():
+    state = coarse_point()
+    del state["coarse_gate3"]
+    with pytest.raises(measure.MeasureError, match="coarse_gate3"):
+        loop.coarse_initial_conditions(state, 0.3)
+    state = coarse_point(share=math.nan)
+    with pytest.raises(measure.MeasureError, match="coarse_share0"):
+        loop.coarse_initial_conditions(state, 0.3)
+
+
+def test_probe_frequency_moves_to_the_run_step():
+    f_true = 4.0e9
+    probe_step, run_step = 1 / (f_true * 50), 1 / (f_true * 200)
+    at_probe = math.atan(math.pi * f_true * probe_step) / (math.pi * probe_step)
+    at_run = math.atan(math.pi * f_true * run_step) / (math.pi * run_step)
+    moved = loop.at_step(at_probe, probe_step, run_step)
+    print(f"probe reads {(at_probe / f_true - 1) * 1e6:.0f} ppm, the run's step {(at_run / f_true - 1) * 1e6:.0f} ppm")
+    assert moved == pytest.approx(at_run, rel=1e-12)
+    assert loop.at_step(moved, run_step, probe_step) == pytest.approx(at_probe, rel=1e-12)
+
+
 def test_unit_decode_follows_the_bank_interface():
     live = [blocks.unit_live(unit, 0b111000, 0b000001, 0) for unit in range(27)]
     assert [unit for unit in range(27) if live[unit]] == [0, 7, 13, 20]
