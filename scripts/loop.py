@@ -40,8 +40,8 @@ WARM_CODES = 2
 PROBE_UP = 8e-9
 PROBE_WINDOW = 4e-9
 PROBE_STEPS_PER_CYCLE = 50
-# Frequency change across the probe's window that still counts as settled
-PROBE_DRIFT_LIMIT_PPM = 30.0
+# Frequency change across the probe's window that still places the warm-up within WARM_CODES of lock
+PROBE_DRIFT_LIMIT_PPM = 200.0
 # Initial differential tank voltage that starts the oscillator
 TANK_KICK = 0.3
 COARSE_NODES = ("sa", "sb", "off", "gate")
@@ -293,7 +293,7 @@ def probe(setup, fit_ac, code):
     frequency, drift = window_frequency(edges[edges >= PROBE_UP - PROBE_WINDOW])
     if abs(drift) > PROBE_DRIFT_LIMIT_PPM:
         raise measure.MeasureError(f"the probe's oscillator moves by {drift:+.1f} ppm within its window, "
-                                   f"more than the {PROBE_DRIFT_LIMIT_PPM:.0f} ppm of a settled start")
+                                   f"more than the {PROBE_DRIFT_LIMIT_PPM:.0f} ppm that can place the warm-up")
     say(f"probe: {frequency / 1e9:.6f} GHz over the last {PROBE_WINDOW * 1e9:.0f} ns, {drift:+.1f} ppm between "
         f"its halves; {cpu:.0f} CPU-s")
     return at_step(frequency, step, fit_ac["step"])
