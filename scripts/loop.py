@@ -167,7 +167,7 @@ def settle_behavioural(setup, fit, fine_start):
     tstop = ref_delay + SETTLE_CYCLES * T_REF + 1e-9
     params = {"f_fit": fit["frequency"], "code_fit": fit["code"], "slope": fit["slope"],
               "prop_codes": fit["prop_codes"], "phase_start": phase_start, "ref_delay": ref_delay,
-              "tmax": SETTLE_STEP, "tstop": tstop, "tsave": tstop - (RECORD_CYCLES + 1) * T_REF}
+              "tmax": SETTLE_STEP, "tstop": tstop, "tsave": 0.0}
     presets = {"PRESET_COARSE": fit["band"], "PRESET_INTEGRAL": fine_start * 256}
     folder = setup.prepare("settle", "loop_settle.sp", params)
     compile_logic(folder, presets)
