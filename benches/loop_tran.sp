@@ -13,8 +13,6 @@
 .csparam tsave={tsave}
 
 .option method=trap
-* KLU factors this deck's matrix faster than the default solver, with the same waveforms
-.option klu
 
 * supplies
 Vvdd vdd 0 {vdd}
