@@ -36,6 +36,8 @@ RECORD_CYCLES = 40
 WARM_UP = 13e-9
 WARM_WINDOW = 6e-9
 WARM_CODES = 2
+# Change between the halves of a warm-up window that counts as settled
+SETTLED_PPM = 2.0
 # The probe only finds the code near lock, so a coarser step serves
 PROBE_UP = 8e-9
 PROBE_WINDOW = 4e-9
@@ -341,6 +343,15 @@ def settled_frequency(times, frequencies):
 
     def model(x, final, amplitude, tau):
         return final + amplitude * np.exp(-(x - start) / tau)
+
+    # Take a window that has already settled as it is
+    # Its exponential has no amplitude to fit, and its time constant comes out at random.
+    half = len(times) // 2
+    halves_ppm = (np.mean(frequencies[half:]) / np.mean(frequencies[:half]) - 1.0) * 1e6
+    if abs(halves_ppm) < SETTLED_PPM:
+        final = float(np.mean(frequencies))
+        residual = frequencies - final
+        return final, {"tau": 0.0, "last": final, "residual_ppm": float(residual.std() / final * 1e6)}
 
     guess = (frequencies[-1], frequencies[0] - frequencies[-1], WARM_WINDOW / 2)
     try:

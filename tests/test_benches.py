@@ -117,6 +117,14 @@ def test_warm_up_settling_extrapolates_both_ways():
         assert (settling["last"] > final) == (offset > 0)
 
 
+def test_warm_up_settling_takes_a_settled_window_as_it_is():
+    times, frequencies = settling_cycles(4.001e9, 0.0, 3.5e-9)
+    frequencies = frequencies * (1 + 1.5 * PPM * np.sin(times / 0.3e-9))
+    final, settling = loop.settled_frequency(times, frequencies)
+    assert final == pytest.approx(4.001e9, rel=0.5 * PPM)
+    assert settling["tau"] == 0.0
+
+
 def test_warm_up_settling_refuses_a_ramp():
     times = np.arange(10e-9, 16e-9, 0.25e-9)
     frequencies = 4.001e9 * (1 - 30 * PPM * (times - 10e-9) / 1e-9)
