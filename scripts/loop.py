@@ -28,8 +28,7 @@ STEP_WINDOW = 2
 SIGN_DEAD_BAND = 2e-12
 FINE_START_OFFSET = 4
 PHASE_START_ERROR = 150e-12
-# Lock is declared near cycle 420 at every corner, and the last RECORD_CYCLES must lie in lock
-SETTLE_CYCLES = 520
+SETTLE_CYCLES = 600
 SETTLE_STEP = 50e-12
 RECORD_CYCLES = 40
 # The oscillator's amplitude overshoots after the kick and settles after 5 ns
