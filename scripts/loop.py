@@ -367,7 +367,7 @@ def settled_frequency(times, frequencies):
 
 
 def reference_edges(warm, phase_error, cycles, step_after, phase_step):
-    """Reference rising edges that meet the divider's second edge at the settled phase error."""
+    """Reference rising edges that meet the warm-up's divider edge at the settled phase error."""
     first_ref = warm["div_edge"] - phase_error - REF_PIN_DELAY
     return [first_ref + k * T_REF + (phase_step if k >= step_after else 0.0) for k in range(cycles + 1)]
 
