@@ -37,6 +37,12 @@ PHASE_START_ERROR = 150e-12
 SETTLE_CYCLES = 600
 SETTLE_STEP = 50e-12
 RECORD_CYCLES = 40
+# Settling continues past the preset cycle for the quiet run to follow
+TRACE_CYCLES = CYCLES
+# Spread of the reference pin's delay over the settling that still gives one delay
+PIN_DELAY_SPREAD = 0.1e-12
+# Codes kept clear of either rail by the expected lock code, beyond the acquire kick of 8
+LOCK_MARGIN = 16
 # The oscillator's amplitude overshoots after the kick and settles after 5 ns
 WARM_UP = 13e-9
 WARM_WINDOW = 6e-9
@@ -52,8 +58,6 @@ PROBE_DRIFT_LIMIT_PPM = 200.0
 # Initial differential tank voltage that starts the oscillator
 TANK_KICK = 0.3
 COARSE_NODES = ("sa", "sb", "off", "gate")
-# Half the reference source's 30 ps edge plus its 100 ohm into the detector pin
-REF_PIN_DELAY = 18e-12
 RTL = ["early_capture.sv", "bb_filter.sv", "lock_detect.sv", "band_search.sv", "spilc_seq.sv", "spilc_regs.sv",
        "spilc_top.sv", "fine_decode.sv", "spilc_cosim.sv"]
 LOGIC_BITS = ["ref_d", "early_d", "locked_d", "track_d", "prop_d"]
@@ -79,17 +83,27 @@ def resonance_ac(setup, name, coarse, fine, prop=0):
     return printed["f_ac_ghz"] * 1e9
 
 
-def choose_band(setup):
-    """Binary search of the coarse code that puts the target nearest fine code 32, by .ac."""
+def choose_band(setup, target=F_TARGET, found=None):
+    """The coarse code whose fine code 32 lies nearest the target by .ac, found by binary search."""
+    found = {} if found is None else found
+
+    def at_middle(coarse):
+        if coarse not in found:
+            found[coarse] = resonance_ac(setup, f"search{coarse:02d}", coarse, 32)
+            say(f"coarse {coarse}: {found[coarse] / 1e9:.5f} GHz at fine 32")
+        return found[coarse]
+
     low, high = 0, 63
     while low < high:
         middle = (low + high + 1) // 2
-        frequency = resonance_ac(setup, f"search{middle:02d}", middle, 32)
-        say(f"coarse {middle}: {frequency / 1e9:.5f} GHz at fine 32")
-        if frequency >= F_TARGET:
+        if at_middle(middle) >= target:
             low = middle
         else:
             high = middle - 1
+
+    # Take the next band when its fine code 32 lies nearer
+    if low < 63 and abs(at_middle(low + 1) / target - 1.0) < abs(at_middle(low) / target - 1.0):
+        low += 1
     return low
 
 
@@ -167,50 +181,111 @@ def logic_cycles(histories, ref_rise):
     }
 
 
-def settle_behavioural(setup, fit, fine_start):
+def settle_behavioural(setup, fit, fine_start, step=SETTLE_STEP, name="settle"):
     ref_delay = 2e-9
     frequency = fitted_frequency(fit, fine_start)
     first_div = ref_delay + PHASE_START_ERROR
     phase_start = 16.0 - frequency * first_div
-    tstop = ref_delay + SETTLE_CYCLES * T_REF + 1e-9
+    tstop = ref_delay + (SETTLE_CYCLES + TRACE_CYCLES) * T_REF + T_REF * 0.75
     params = {"f_fit": fit["frequency"], "code_fit": fit["code"], "slope": fit["slope"],
               "prop_codes": fit["prop_codes"], "phase_start": phase_start, "ref_delay": ref_delay,
-              "tmax": SETTLE_STEP, "tstop": tstop, "tsave": 0.0}
+              "tmax": step, "tstop": tstop, "tsave": 0.0}
     presets = {"PRESET_COARSE": fit["band"], "PRESET_INTEGRAL": fine_start * 256}
-    folder = setup.prepare("settle", "loop_settle.sp", params)
+    folder = setup.prepare(name, "loop_settle.sp", params)
     compile_logic(folder, presets)
     say(f"behavioural settling from fine {fine_start}, div {PHASE_START_ERROR * 1e12:.0f} ps late, "
-        f"{SETTLE_CYCLES} cycles")
+        f"{SETTLE_CYCLES} cycles and {TRACE_CYCLES} more, largest step {step * 1e12:.0f} ps")
     ngspice(folder, "loop_settle.sp")
 
+    # Reference edges and the decisions captured on their falling edges
     histories = measure.read_vcd(folder / "logic.vcd", ["ref_d", "early_d", "locked_d", "track_d", "prop_d"]
                                  + FINE_BITS + INTEGRAL_BITS)
     ref_times, ref_values = histories["ref_d"]
     ref_rise = ref_times[1:][(ref_values[1:] == 1) & (ref_values[:-1] == 0)]
+    ref_fall = ref_times[1:][(ref_values[1:] == 0) & (ref_values[:-1] == 1)]
+    if ref_rise.size != SETTLE_CYCLES + TRACE_CYCLES + 1 or ref_fall.size < ref_rise.size:
+        raise measure.MeasureError(f"{folder}: {ref_rise.size} reference edges in the logic's record, "
+                                   f"{SETTLE_CYCLES + TRACE_CYCLES + 1} were run")
+    early = measure.value_at(histories["early_d"], ref_fall[:ref_rise.size])
+    if np.any(early < 0):
+        raise measure.MeasureError(f"{folder}: a captured decision is unknown")
     cycles = logic_cycles(histories, ref_rise[1:])
-    locked = cycles["locked"]
+    locked = cycles["locked"][:SETTLE_CYCLES]
     lock_cycle = int(np.argmax(locked == 1)) if np.any(locked == 1) else -1
     held = lock_cycle >= 0 and bool(np.all(locked[lock_cycle:] == 1))
     track_cycle = int(np.argmax(cycles["track"] == 1)) if np.any(cycles["track"] == 1) else -1
 
-    # Phase at the end
+    # Replay the logic to the preset cycle, for the state the record lacks
+    logic = replay_logic(presets, early[:SETTLE_CYCLES], cycles, folder)
+
+    # Reference pin delay and phase errors of the preset cycle and the trace
     time, columns = measure.read_wrdata(folder / "settle.txt", ["ref", "div"])
     level = setup.vdd / 2
-    recent = time > tstop - RECORD_CYCLES * T_REF
-    errors = measure.phase_errors(measure.crossings(time[recent], columns["ref"][recent], level, "rise"),
-                                  measure.crossings(time[recent], columns["div"][recent], level, "rise"))
-    early_histories = histories["early_d"]
-    last_early = int(measure.value_at(early_histories, [ref_rise[-1] + 4e-9])[0])
-    state = {"integral": int(cycles["integral"][-1]), "track": int(cycles["track"][-1]),
-             "locked": int(locked[-1]), "early": max(last_early, 0), "phase_error": float(np.mean(errors)),
+    pin_delay = reference_pin_delay(measure.crossings(time, columns["ref"], level, "rise"), ref_delay)
+    recent = time > ref_delay + (SETTLE_CYCLES - RECORD_CYCLES - 0.5) * T_REF
+    ref_paired, div_paired = measure.pair_edges(measure.crossings(time[recent], columns["ref"][recent], level, "rise"),
+                                                measure.crossings(time[recent], columns["div"][recent], level, "rise"))
+    errors = div_paired - ref_paired
+    numbers = np.rint((ref_paired - pin_delay - ref_delay) / T_REF).astype(int)
+    if numbers[0] > SETTLE_CYCLES - RECORD_CYCLES or numbers[-1] < SETTLE_CYCLES + TRACE_CYCLES:
+        raise measure.MeasureError(f"{folder}: phase errors from cycle {numbers[0]} to {numbers[-1]} only")
+    before = (numbers >= SETTLE_CYCLES - RECORD_CYCLES) & (numbers < SETTLE_CYCLES)
+    balance = measure.decision_balance(errors[before], early[numbers[before]])
+    trace = (numbers >= SETTLE_CYCLES) & (numbers <= SETTLE_CYCLES + TRACE_CYCLES)
+
+    state = {"integral": logic.filter.integral, "sigma_delta": logic.filter.sigma_delta,
+             "track": logic.gears.track, "locked": logic.lock.locked, "stable": logic.lock.stable,
+             "anchor": logic.lock.anchor, "run_length": logic.lock.run_length,
+             "rail_count": logic.lock.rail_count, "early": logic.decision, "previous": logic.previous,
+             "phase_error": float(errors[numbers == SETTLE_CYCLES][0]), "balance": balance,
+             "mean_phase_error": float(np.mean(errors[before])), "ref_pin_delay": pin_delay,
+             "trace_errors": errors[trace].tolist(), "trace_decisions": early[numbers[trace]].tolist(),
+             "trace_fine": cycles["fine"][SETTLE_CYCLES - 1:].tolist(),
              "lock_cycle": lock_cycle, "track_cycle": track_cycle, "held": held,
-             "fine": int(cycles["fine"][-1])}
+             "fine": int(cycles["fine"][SETTLE_CYCLES - 1])}
     say(f"settled: track from cycle {track_cycle}, locked from cycle {lock_cycle}, held {held}, "
-        f"integral {state['integral'] / 256:.3f}, phase error {state['phase_error'] * 1e12:.2f} ps")
+        f"integral {state['integral'] / 256:.3f} at cycle {SETTLE_CYCLES}, phase error there "
+        f"{state['phase_error'] * 1e12:.2f} ps, balance {balance * 1e12:.2f} ps, mean of the last "
+        f"{RECORD_CYCLES} cycles {state['mean_phase_error'] * 1e12:.2f} ps, reference pin delay "
+        f"{pin_delay * 1e12:.2f} ps")
+    say(f"behavioural trace: phase errors (ps) {np.round(errors[trace] * 1e12, 2).tolist()}, "
+        f"decisions {state['trace_decisions']}, fine {state['trace_fine']}")
     figure("settle_lock_cycle", lock_cycle)
     figure("settle_phase_error_ps", state["phase_error"] * 1e12)
+    figure("settle_balance_ps", balance * 1e12)
+    figure("ref_pin_delay_ps", pin_delay * 1e12)
     (folder / "state.json").write_text(json.dumps(state, indent=1))
     return state, cycles
+
+
+def reference_pin_delay(ref_rise, ref_delay):
+    """Delay from each reference source edge's start to its crossing at the detector pin."""
+    ref_rise = np.asarray(ref_rise, dtype=float)
+    if ref_rise.size < 2:
+        raise measure.MeasureError(f"{ref_rise.size} reference edges at the detector pin, 2 or more are needed")
+    delays = ref_rise - ref_delay - np.rint((ref_rise - ref_delay) / T_REF) * T_REF
+    if np.ptp(delays) > PIN_DELAY_SPREAD or not 0 < np.mean(delays) < T_REF / 2:
+        raise measure.MeasureError(f"the reference pin's delay runs from {delays.min() * 1e12:.2f} to "
+                                   f"{delays.max() * 1e12:.2f} ps, which is not one delay")
+    return float(np.mean(delays))
+
+
+def replay_logic(presets, decisions, cycles, where):
+    """The model's bit-true logic run through the captured decisions, checked against the record.
+
+    cycles holds the record's values before the second reference edge onwards; the state
+    returned is that before the edge after the last decision."""
+    logic = model_loop.Logic.preset(presets)
+    for number, decision in enumerate(decisions):
+        logic.rising_edge()
+        logic.falling_edge(decision)
+        replayed = {"integral": logic.filter.integral, "fine": logic.filter.fine, "prop": logic.filter.prop,
+                    "track": logic.gears.track, "locked": logic.lock.locked}
+        recorded = {name: int(cycles[name][number]) for name in replayed}
+        if replayed != recorded:
+            raise measure.MeasureError(f"{where}: the logic's replay departs from its record after reference edge "
+                                       f"{number}: {replayed} against {recorded}")
+    return logic
 
 
 # Transistor run
@@ -235,6 +310,12 @@ def write_transistor_run(setup, name, fit, presets, ref_edges, tstop, tsave):
     return folder
 
 
+# Logic state that a settling's replay adds to the presets
+REPLAYED_PRESETS = {"sigma_delta": "PRESET_SIGMA_DELTA", "previous": "PRESET_PREVIOUS",
+                    "stable": "PRESET_STABLE_COUNT", "anchor": "PRESET_ANCHOR",
+                    "run_length": "PRESET_RUN_LENGTH", "rail_count": "PRESET_RAIL_COUNT"}
+
+
 def transistor_presets(fit, state, warm_code, div_state, acquire=False):
     """Presets of a transistor run; fine holds the warm-up's code until the first reference edge.
 
@@ -243,9 +324,11 @@ def transistor_presets(fit, state, warm_code, div_state, acquire=False):
     """
     track = 0 if acquire else state["track"]
     locked = 0 if acquire else state["locked"]
-    return {"PRESET_COARSE": fit["band"], "PRESET_INTEGRAL": state["integral"], "PRESET_FINE": warm_code,
-            "PRESET_TRACK": track, "PRESET_LOCKED": locked, "PRESET_EARLY": state["early"],
-            "PRESET_DIV_SAMPLED": div_state, "PRESET_ACQUIRE_CHANGES": 15 if track else 0}
+    presets = {"PRESET_COARSE": fit["band"], "PRESET_INTEGRAL": state["integral"], "PRESET_FINE": warm_code,
+               "PRESET_TRACK": track, "PRESET_LOCKED": locked, "PRESET_EARLY": state["early"],
+               "PRESET_DIV_SAMPLED": div_state, "PRESET_ACQUIRE_CHANGES": 15 if track else 0}
+    presets |= {preset: int(state[name]) for name, preset in REPLAYED_PRESETS.items() if name in state}
+    return presets
 
 
 def johnson_state(columns, time, at, level):
@@ -324,14 +407,30 @@ def window_frequency(edges):
     return float(frequency), float((second / first - 1.0) * 1e6)
 
 
-def fit_to_warm_up(setup, fit_ac):
-    """The fit moved to the warm-up's frequency, with the warm-up at most WARM_CODES from lock."""
-    # Find the code near lock with a short probe at a coarser step
+def probed_fit(setup, fit_ac):
+    """The .ac fit moved to the probe's frequency near lock, and the probe's offset from .ac in ppm."""
     probe_code = int(np.clip(round(code_for(fit_ac, F_TARGET)), 0, 63))
     fit = corrected_fit(fit_ac, probe_code, probe(setup, fit_ac, probe_code))
+    offset = (fit["frequency"] / fitted_frequency(fit_ac, probe_code) - 1.0) * 1e6
+    say(f"probe runs {offset:+.1f} ppm from the .ac fit of band {fit_ac['band']} at fine {probe_code}; "
+        f"lock expected at fine {code_for(fit, F_TARGET):.2f}")
+    return fit, offset
+
+
+def fit_to_warm_up(setup, fit_ac, found=None):
+    """The fit moved to the warm-up's frequency, with the warm-up at most WARM_CODES from lock."""
+    # Find the code near lock with a short probe at a coarser step
+    fit, offset = probed_fit(setup, fit_ac)
+
+    # Move the band by the probe's offset when lock lies near a rail
+    # The step runs' acquire kick moves the code by 8, so lock must lie well inside.
+    if not LOCK_MARGIN <= code_for(fit, F_TARGET) <= 63 - LOCK_MARGIN:
+        band = choose_band(setup, F_TARGET / (1.0 + offset * 1e-6), found)
+        if band != fit_ac["band"]:
+            say(f"band {band} puts lock nearer fine 32 with the probe's offset of {offset:+.1f} ppm")
+            fit_ac = fit_band(setup, band)
+            fit, _ = probed_fit(setup, fit_ac)
     warm_code = int(np.clip(round(code_for(fit, F_TARGET)), 0, 63))
-    say(f"probe runs {(fit['frequency'] / fitted_frequency(fit_ac, probe_code) - 1.0) * 1e6:+.1f} ppm "
-        f"from the .ac fit at fine {probe_code}; lock expected at fine {code_for(fit, F_TARGET):.2f}")
 
     # Warm up at the transistor runs' step nearest lock
     warm = warm_up(setup, fit, warm_code)
@@ -379,9 +478,9 @@ def settled_frequency(times, frequencies):
     return float(final), {"tau": float(tau), "last": float(last), "residual_ppm": float(residual.std() / final * 1e6)}
 
 
-def reference_edges(warm, phase_error, cycles, step_after, phase_step):
-    """Reference rising edges that meet the warm-up's divider edge at the settled phase error."""
-    first_ref = warm["div_edge"] - phase_error - REF_PIN_DELAY
+def reference_edges(warm, state, cycles, step_after, phase_step):
+    """Reference rising edges that meet the warm-up's divider edge at the preset cycle's phase error."""
+    first_ref = warm["div_edge"] - state["phase_error"] - state["ref_pin_delay"]
     return [first_ref + k * T_REF + (phase_step if k >= step_after else 0.0) for k in range(cycles + 1)]
 
 
@@ -390,7 +489,7 @@ def run_transistors(setup, fit, state, warm, cycles, steps, acquire=()):
     folders = {}
     for name, phase_step in steps.items():
         presets = transistor_presets(fit, state, warm["code"], warm["div_state"], acquire=name in acquire)
-        edges = reference_edges(warm, state["phase_error"], cycles, STEP_AFTER, phase_step)
+        edges = reference_edges(warm, state, cycles, STEP_AFTER, phase_step)
         tstop = edges[-1] + 0.5e-9
         folders[name] = write_transistor_run(setup, name, fit, presets, edges, tstop, edges[0] - 2e-9)
     say(f"transistor runs {', '.join(steps)} of {cycles} reference cycles to {tstop * 1e9:.1f} ns "
@@ -432,7 +531,7 @@ def transistor_figures(setup, fit, state, folder, step_after, phase_step):
     decisions = np.array([int(np.interp(edge, time, columns["early"]) > level) for edge in falls])
 
     # Judge each decision's sign against the settled balance, which holds the detector's offset
-    wrong_sign, skipped = measure.decision_sign_errors(errors[:-1] - state["phase_error"], decisions,
+    wrong_sign, skipped = measure.decision_sign_errors(errors[:-1] - state["balance"], decisions,
                                                        dead_band=SIGN_DEAD_BAND)
     logic = logic_cycles(histories, ref_paired)
     track = bool(np.all(logic["track"] == 1))
@@ -523,10 +622,10 @@ def compare_with_model(setup, folder, fit, presets, balance, result, phase_step)
 
 def loop(setup):
     # Fit the band, then move the fit to the deck's own warm-up
-    band = choose_band(setup)
-    fit_ac = fit_band(setup, band)
-    fit, warm, offset = fit_to_warm_up(setup, fit_ac)
-    figure("loop_band", band)
+    found = {}
+    fit_ac = fit_band(setup, choose_band(setup, found=found))
+    fit, warm, offset = fit_to_warm_up(setup, fit_ac, found)
+    figure("loop_band", fit["band"])
     figure("loop_fit_ppm_per_code", -fit["slope"] / fit["frequency"] * 1e6)
     figure("warm_offset_ppm", offset)
     figure("warm_settling_ppm", warm["drift_ppm"])
@@ -544,11 +643,20 @@ def loop(setup):
     results = {name: transistor_figures(setup, fit, state, folders[name], STEP_AFTER, RUNS[name])
                for name in RUNS}
 
+    # Set the quiet run beside the behavioural loop's own continuation
+    quiet_errors = np.asarray(results["quiet"]["errors_ps"])
+    trace = np.asarray(state["trace_errors"]) * 1e12
+    shared = min(quiet_errors.size, trace.size)
+    departure = quiet_errors[:shared] - trace[:shared]
+    say(f"quiet run less the behavioural trace (ps) {np.round(departure, 2).tolist()}; behavioural decisions "
+        f"{state['trace_decisions'][:shared - 1]}, the quiet run's {results['quiet']['decisions']}")
+    figure("quiet_trace_departure_ps", float(np.max(np.abs(departure))))
+
     # Step the model from each step run's own state
     agreements = {}
     for name in ACQUIRE_RUNS:
         presets = transistor_presets(fit, state, warm["code"], warm["div_state"], acquire=True)
-        agreements[name] = compare_with_model(setup, folders[name], fit, presets, state["phase_error"],
+        agreements[name] = compare_with_model(setup, folders[name], fit, presets, state["balance"],
                                               results[name], RUNS[name])
         if agreements[name] is not None:
             results[name]["model_error_pct"] = agreements[name]["error_pct"]
@@ -614,15 +722,18 @@ def loop(setup):
 SETTLE_TRANSISTOR_CYCLES = 30
 SETTLE_FINE_OFFSET = 3
 SETTLE_PHASE_ERROR = 60e-12
+# Half the reference's 30 ps edge and its 100 ohm into the detector pin, as near as a 60 ps start needs
+SETTLE_PIN_DELAY = 18e-12
 
 
 def settle(setup):
     """Whole transistor deck from preset codes with a phase error, in the acquire gear."""
-    band = choose_band(setup)
-    fit, warm, _ = fit_to_warm_up(setup, fit_band(setup, band))
+    found = {}
+    fit, warm, _ = fit_to_warm_up(setup, fit_band(setup, choose_band(setup, found=found)), found)
+    band = fit["band"]
     fine_start = int(np.clip(round(code_for(fit, F_TARGET)) + SETTLE_FINE_OFFSET, 0, 63))
     state = {"integral": fine_start * 256, "track": 0, "locked": 0, "early": 0,
-             "phase_error": SETTLE_PHASE_ERROR}
+             "phase_error": SETTLE_PHASE_ERROR, "ref_pin_delay": SETTLE_PIN_DELAY}
     cycles = SETTLE_TRANSISTOR_CYCLES
     say(f"transistor settling from fine {fine_start}, div {SETTLE_PHASE_ERROR * 1e12:.0f} ps late, {cycles} cycles")
     folders, _ = run_transistors(setup, fit, state, warm, cycles, {"settle": 0.0})
@@ -645,3 +756,48 @@ def settle(setup):
     figure("settle_count_errors", measure.count_errors(counts, RATIO))
     figure("settle_final_phase_error_ps", errors[-1])
     figure("settle_cpu_s", cpu_seconds())
+
+
+# Balance check
+BALANCE_CYCLES = 3
+BALANCE_STEPS = (SETTLE_STEP, 200e-12)
+
+
+def balance(setup):
+    """Settling at two largest steps, and a short quiet run of the whole deck beside the behavioural trace."""
+    found = {}
+    fit, warm, _ = fit_to_warm_up(setup, fit_band(setup, choose_band(setup, found=found)), found)
+    fine_start = int(np.clip(round(code_for(fit, F_TARGET)) + FINE_START_OFFSET, 0, 63))
+
+    # Settle at each largest step side by side
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        futures = {step: pool.submit(settle_behavioural, setup, fit, fine_start, step, f"settle_{step * 1e12:.0f}ps")
+                   for step in BALANCE_STEPS}
+        states = {step: future.result()[0] for step, future in futures.items()}
+    reference = states[BALANCE_STEPS[0]]
+    for step, state in states.items():
+        say(f"largest step {step * 1e12:.0f} ps: lock at cycle {state['lock_cycle']}, phase error "
+            f"{state['phase_error'] * 1e12:.3f} ps, balance {state['balance'] * 1e12:.3f} ps")
+        figure(f"settle_phase_error_ps_{step * 1e12:.0f}ps", state["phase_error"] * 1e12)
+        figure(f"settle_balance_ps_{step * 1e12:.0f}ps", state["balance"] * 1e12)
+        figure(f"settle_lock_cycle_{step * 1e12:.0f}ps", state["lock_cycle"])
+
+    # Run the whole deck for a few cycles from the first settling's preset cycle
+    folders, cost = run_transistors(setup, fit, reference, warm, BALANCE_CYCLES, {"quiet": 0.0})
+    level = setup.vdd / 2
+    time, columns = measure.read_wrdata(folders["quiet"] / "loop.txt", LOOP_COLUMNS)
+    ref_paired, div_paired = measure.pair_edges(measure.crossings(time, columns["ref"], level, "rise"),
+                                                measure.crossings(time, columns["div"], level, "rise"))
+    errors = div_paired - ref_paired
+    early_rise = measure.crossings(time, columns["early"], level, "rise")
+    early_fall = measure.crossings(time, columns["early"], level, "fall")
+    moves = np.sort(np.concatenate((early_rise, early_fall)))
+    trace = np.asarray(reference["trace_errors"][:errors.size])
+    say(f"whole deck: phase errors (ps) {np.round(errors * 1e12, 3).tolist()}, behavioural "
+        f"{np.round(trace * 1e12, 3).tolist()}")
+    for edge in ref_paired[:-1]:
+        after = moves[(moves > edge) & (moves < edge + T_REF / 2)]
+        say(f"reference edge at {edge * 1e9:.4f} ns: early moves "
+            f"{', '.join(f'{(move - edge) * 1e12:.0f} ps' for move in after) or 'never'} after it")
+    figure("balance_first_departure_ps", (errors[1] - trace[1]) * 1e12)
+    figure("balance_cpu_s", cpu_seconds())

@@ -370,6 +370,31 @@ def code_step_errors(decisions, codes, mode, gains=None, latency=1):
     return int(np.count_nonzero(wrong_sign | wrong_size | drifted))
 
 
+def decision_balance(phase_errors, decisions):
+    """The phase error that best parts early decisions (1, below it) from late ones (0, above it).
+
+    It is the middle of the gap that the fewest decisions fall on the wrong side of."""
+    errors = np.asarray(phase_errors, dtype=float)
+    decisions = _decision_list(decisions, "decision balance")
+    if errors.shape != decisions.shape or not np.all(np.isfinite(errors)):
+        raise MeasureError(f"decision balance: {errors.size} phase errors against {decisions.size} decisions")
+    if np.all(decisions == decisions[0]):
+        raise MeasureError(f"decision balance: all {decisions.size} decisions are {decisions[0]}, "
+                           f"so no balance lies among them")
+
+    # Count the decisions on the wrong side of each gap between sorted errors
+    order = np.argsort(errors, kind="stable")
+    ordered, taken = errors[order], decisions[order]
+    late_below = np.concatenate(([0], np.cumsum(taken == 0)))
+    early_above = np.concatenate((np.cumsum((taken == 1)[::-1])[::-1], [0]))
+    wrong = late_below + early_above
+    best = np.flatnonzero(wrong == wrong.min())
+
+    # Take the middle of the best gaps, inside the errors seen
+    edges = np.concatenate(([ordered[0]], (ordered[1:] + ordered[:-1]) / 2, [ordered[-1]]))
+    return float((edges[best[0]] + edges[best[-1]]) / 2)
+
+
 def _decision_list(decisions, what):
     decisions = np.asarray(decisions)
     if decisions.ndim != 1 or decisions.size == 0:

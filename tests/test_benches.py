@@ -268,6 +268,113 @@ def test_probe_frequency_moves_to_the_run_step():
     assert loop.at_step(moved, run_step, probe_step) == pytest.approx(at_probe, rel=1e-12)
 
 
+def test_reference_pin_delay_reads_each_edge_from_its_source_start():
+    ref_delay = 2e-9
+    edges = ref_delay + np.arange(50) * loop.T_REF + 18.78e-12 + np.tile([0.02e-12, -0.02e-12], 25)
+    delay = loop.reference_pin_delay(edges, ref_delay)
+    print(f"pin delay {delay * 1e12:.3f} ps")
+    assert delay == pytest.approx(18.78e-12, abs=1e-15)
+
+
+def test_reference_pin_delay_fails_on_a_spread_or_too_few_edges():
+    edges = 2e-9 + np.arange(10) * loop.T_REF + 18e-12
+    edges[4] += 0.5e-12
+    with pytest.raises(measure.MeasureError, match="not one delay"):
+        loop.reference_pin_delay(edges, 2e-9)
+    with pytest.raises(measure.MeasureError, match="1 reference edges"):
+        loop.reference_pin_delay(edges[:1], 2e-9)
+
+
+def replayed_record(presets, decisions):
+    """What the logic's record would hold before each edge from the second on."""
+    logic = loop.model_loop.Logic.preset(presets)
+    record = {name: [] for name in ("integral", "fine", "prop", "track", "locked")}
+    for decision in decisions:
+        logic.rising_edge()
+        logic.falling_edge(decision)
+        for name, value in (("integral", logic.filter.integral), ("fine", logic.filter.fine),
+                            ("prop", logic.filter.prop), ("track", logic.gears.track),
+                            ("locked", logic.lock.locked)):
+            record[name].append(value)
+    return {name: np.array(values) for name, values in record.items()}, logic
+
+
+def test_replay_returns_the_state_before_the_next_edge():
+    presets = {"PRESET_COARSE": 27, "PRESET_INTEGRAL": 23 * 256}
+    decisions = ([0] * 30 + [1, 0] * 40 + [1, 1, 0] * 20)
+    record, expected = replayed_record(presets, decisions)
+    logic = loop.replay_logic(presets, decisions, record, "test")
+    print(f"integral {logic.filter.integral / 256:.3f}, sigma-delta {logic.filter.sigma_delta}, "
+          f"gear {logic.gears.name}, decision {logic.decision}, previous {logic.previous}")
+    assert logic == expected
+    assert (logic.decision, logic.previous) == (0, 1)
+    assert logic.filter.integral == record["integral"][-1]
+
+
+def test_replay_fails_where_the_record_departs():
+    presets = {"PRESET_COARSE": 27, "PRESET_INTEGRAL": 23 * 256}
+    decisions = [0] * 10 + [1, 0] * 10
+    record, _ = replayed_record(presets, decisions)
+    record["integral"][12] += 4
+    with pytest.raises(measure.MeasureError, match="after reference edge 12"):
+        loop.replay_logic(presets, decisions, record, "test")
+    record, _ = replayed_record(presets, decisions)
+    with pytest.raises(measure.MeasureError, match="after reference edge 1:"):
+        loop.replay_logic(presets, [1 - decision for decision in decisions], record, "test")
+
+
+def test_replayed_state_reaches_the_presets_and_the_model():
+    fit = {"band": 27, "code": 19, "frequency": 4.0e9, "slope": -4.0e5, "prop_codes": 0.25}
+    state = {"integral": 4930, "track": 1, "locked": 1, "early": 0, "sigma_delta": 177, "previous": 1,
+             "stable": 0, "anchor": 4900, "run_length": 0, "rail_count": 0}
+    presets = loop.transistor_presets(fit, state, 19, 15)
+    assert (presets["PRESET_SIGMA_DELTA"], presets["PRESET_PREVIOUS"], presets["PRESET_ANCHOR"]) == (177, 1, 4900)
+    logic = loop.model_loop.Logic.preset(presets)
+    assert (logic.filter.sigma_delta, logic.previous, logic.decision) == (177, 1, 0)
+    print("a state without the replayed fields keeps the logic's defaults")
+    plain = loop.transistor_presets(fit, {name: state[name] for name in ("integral", "track", "locked", "early")},
+                                    19, 15)
+    assert "PRESET_SIGMA_DELTA" not in plain and "PRESET_PREVIOUS" not in plain
+
+
+def test_reference_edges_allow_for_the_pin_delay():
+    warm = {"div_edge": 4.7e-9}
+    state = {"phase_error": -1.0e-12, "ref_pin_delay": 18.78e-12}
+    edges = loop.reference_edges(warm, state, 3, 1, 15e-12)
+    print(f"first reference source edge {edges[0] * 1e9:.6f} ns")
+    assert edges[0] == pytest.approx(4.7e-9 + 1.0e-12 - 18.78e-12, abs=1e-16)
+    assert np.diff(edges).tolist() == pytest.approx([loop.T_REF + 15e-12, loop.T_REF, loop.T_REF], abs=1e-16)
+    with pytest.raises(KeyError):
+        loop.reference_edges(warm, {"phase_error": -1.0e-12}, 3, 1, 0.0)
+
+
+def fake_bands(monkeypatch, top=4.20e9, step_ppm=3000.0):
+    """Bands whose fine code 32 falls by step_ppm a coarse code from top at coarse 0."""
+    asked = []
+
+    def resonance(setup, name, coarse, fine, prop=0):
+        asked.append(coarse)
+        return top * (1 - step_ppm * PPM) ** coarse
+
+    monkeypatch.setattr(loop, "resonance_ac", resonance)
+    return asked
+
+
+def test_band_search_takes_the_nearer_of_the_two_bands(monkeypatch):
+    asked = fake_bands(monkeypatch)
+    frequencies = [4.20e9 * (1 - 3000 * PPM) ** coarse for coarse in range(64)]
+    for target in (4.0e9, frequencies[16] * (1 - 500 * PPM), frequencies[16] * (1 - 2500 * PPM)):
+        band = loop.choose_band(None, target)
+        nearest = int(np.argmin([abs(frequency / target - 1) for frequency in frequencies]))
+        print(f"target {target / 1e9:.5f} GHz: band {band}, nearest {nearest}, {len(set(asked))} .ac runs")
+        assert band == nearest
+    found = {}
+    loop.choose_band(None, 4.0e9, found)
+    runs = len(asked)
+    assert loop.choose_band(None, 4.0e9 * (1 + 100 * PPM), found) in found
+    assert len(asked) - runs <= 1
+
+
 def test_unit_decode_follows_the_bank_interface():
     live = [blocks.unit_live(unit, 0b111000, 0b000001, 0) for unit in range(27)]
     assert [unit for unit in range(27) if live[unit]] == [0, 7, 13, 20]

@@ -290,6 +290,40 @@ def test_decision_sign_dead_band():
         measure.decision_sign_errors(errors, decisions[:4])
 
 
+def test_decision_balance_parts_early_from_late():
+    rng = np.random.default_rng(3)
+    errors = rng.uniform(-3, 2, 40) * PS
+    decisions = (errors < -0.78 * PS).astype(int)
+    balance = measure.decision_balance(errors, decisions)
+    print(f"balance at -0.78 ps reads {balance / PS:.3f} ps")
+    assert balance == pytest.approx(-0.78 * PS, abs=0.15 * PS)
+    order = np.argsort(-errors)
+    assert measure.decision_balance(errors[order], decisions[order]) == pytest.approx(balance, rel=1e-12)
+
+
+def test_decision_balance_takes_the_middle_of_a_crossed_gap():
+    errors = np.array([-2, -1, -0.5, 0, 1, 2]) * PS
+    print("one late decision below one early decision: the balance lies between the two best gaps")
+    assert measure.decision_balance(errors, [1, 0, 1, 0, 0, 0]) == pytest.approx(-0.875 * PS)
+    assert measure.decision_balance(errors[::-1], [0, 0, 0, 1, 0, 1]) == pytest.approx(-0.875 * PS)
+    print("swapped decisions move the balance to the other side")
+    assert measure.decision_balance(errors, [1, 1, 1, 1, 0, 0]) == pytest.approx(0.5 * PS)
+
+
+def test_decision_balance_fails_without_both_decisions_or_with_garbled_input():
+    errors = np.array([-1, 0, 1]) * PS
+    with pytest.raises(MeasureError, match="all 3 decisions are 1"):
+        measure.decision_balance(errors, [1, 1, 1])
+    with pytest.raises(MeasureError, match="3 phase errors against 2"):
+        measure.decision_balance(errors, [1, 0])
+    with pytest.raises(MeasureError, match="0 or 1"):
+        measure.decision_balance(errors, [1, 2, 0])
+    with pytest.raises(MeasureError, match="no decisions"):
+        measure.decision_balance([], [])
+    with pytest.raises(MeasureError, match="phase errors"):
+        measure.decision_balance([-1, math.nan, 1], [1, 0, 0])
+
+
 def test_code_steps_acquire():
     decisions = np.random.default_rng(7).integers(0, 2, 200)
     codes = acquire_codes(decisions, latency=1)
