@@ -196,7 +196,11 @@ def settle_behavioural(setup, fit, fine_start, step=SETTLE_STEP, name="settle"):
     say(f"behavioural settling from fine {fine_start}, div {PHASE_START_ERROR * 1e12:.0f} ps late, "
         f"{SETTLE_CYCLES} cycles and {TRACE_CYCLES} more, largest step {step * 1e12:.0f} ps")
     ngspice(folder, "loop_settle.sp")
+    return settled_state(setup, folder, presets, ref_delay)
 
+
+def settled_state(setup, folder, presets, ref_delay):
+    """The logic state, phase error and balance at the preset cycle of a settling run, with its trace."""
     # Reference edges and the decisions captured on their falling edges
     histories = measure.read_vcd(folder / "logic.vcd", ["ref_d", "early_d", "locked_d", "track_d", "prop_d"]
                                  + FINE_BITS + INTEGRAL_BITS)
@@ -234,9 +238,8 @@ def settle_behavioural(setup, fit, fine_start, step=SETTLE_STEP, name="settle"):
     trace = (numbers >= SETTLE_CYCLES) & (numbers <= SETTLE_CYCLES + TRACE_CYCLES)
 
     state = {"integral": logic.filter.integral, "sigma_delta": logic.filter.sigma_delta,
-             "track": logic.gears.track, "locked": logic.lock.locked, "stable": logic.lock.stable,
-             "anchor": logic.lock.anchor, "run_length": logic.lock.run_length,
-             "rail_count": logic.lock.rail_count, "early": logic.decision, "previous": logic.previous,
+             "track": logic.gears.track, "locked": int(locked[-1]), "early": logic.decision,
+             "previous": logic.previous,
              "phase_error": float(errors[numbers == SETTLE_CYCLES][0]), "balance": balance,
              "mean_phase_error": float(np.mean(errors[before])), "ref_pin_delay": pin_delay,
              "trace_errors": errors[trace].tolist(), "trace_decisions": early[numbers[trace]].tolist(),
@@ -271,16 +274,17 @@ def reference_pin_delay(ref_rise, ref_delay):
 
 
 def replay_logic(presets, decisions, cycles, where):
-    """The model's bit-true logic run through the captured decisions, checked against the record.
+    """The model's bit-true filter and gears run through the captured decisions, checked against the record.
 
     cycles holds the record's values before the second reference edge onwards; the state
-    returned is that before the edge after the last decision."""
+    returned is that before the edge after the last decision. The model's lock detector
+    lacks the divider checks and declares lock earlier, so its state is not taken."""
     logic = model_loop.Logic.preset(presets)
     for number, decision in enumerate(decisions):
         logic.rising_edge()
         logic.falling_edge(decision)
         replayed = {"integral": logic.filter.integral, "fine": logic.filter.fine, "prop": logic.filter.prop,
-                    "track": logic.gears.track, "locked": logic.lock.locked}
+                    "track": logic.gears.track}
         recorded = {name: int(cycles[name][number]) for name in replayed}
         if replayed != recorded:
             raise measure.MeasureError(f"{where}: the logic's replay departs from its record after reference edge "
@@ -311,9 +315,7 @@ def write_transistor_run(setup, name, fit, presets, ref_edges, tstop, tsave):
 
 
 # Logic state that a settling's replay adds to the presets
-REPLAYED_PRESETS = {"sigma_delta": "PRESET_SIGMA_DELTA", "previous": "PRESET_PREVIOUS",
-                    "stable": "PRESET_STABLE_COUNT", "anchor": "PRESET_ANCHOR",
-                    "run_length": "PRESET_RUN_LENGTH", "rail_count": "PRESET_RAIL_COUNT"}
+REPLAYED_PRESETS = {"sigma_delta": "PRESET_SIGMA_DELTA", "previous": "PRESET_PREVIOUS"}
 
 
 def transistor_presets(fit, state, warm_code, div_state, acquire=False):

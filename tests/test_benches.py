@@ -288,13 +288,12 @@ def test_reference_pin_delay_fails_on_a_spread_or_too_few_edges():
 def replayed_record(presets, decisions):
     """What the logic's record would hold before each edge from the second on."""
     logic = loop.model_loop.Logic.preset(presets)
-    record = {name: [] for name in ("integral", "fine", "prop", "track", "locked")}
+    record = {name: [] for name in ("integral", "fine", "prop", "track")}
     for decision in decisions:
         logic.rising_edge()
         logic.falling_edge(decision)
         for name, value in (("integral", logic.filter.integral), ("fine", logic.filter.fine),
-                            ("prop", logic.filter.prop), ("track", logic.gears.track),
-                            ("locked", logic.lock.locked)):
+                            ("prop", logic.filter.prop), ("track", logic.gears.track)):
             record[name].append(value)
     return {name: np.array(values) for name, values in record.items()}, logic
 
@@ -325,10 +324,9 @@ def test_replay_fails_where_the_record_departs():
 
 def test_replayed_state_reaches_the_presets_and_the_model():
     fit = {"band": 27, "code": 19, "frequency": 4.0e9, "slope": -4.0e5, "prop_codes": 0.25}
-    state = {"integral": 4930, "track": 1, "locked": 1, "early": 0, "sigma_delta": 177, "previous": 1,
-             "stable": 0, "anchor": 4900, "run_length": 0, "rail_count": 0}
+    state = {"integral": 4930, "track": 1, "locked": 1, "early": 0, "sigma_delta": 177, "previous": 1}
     presets = loop.transistor_presets(fit, state, 19, 15)
-    assert (presets["PRESET_SIGMA_DELTA"], presets["PRESET_PREVIOUS"], presets["PRESET_ANCHOR"]) == (177, 1, 4900)
+    assert (presets["PRESET_SIGMA_DELTA"], presets["PRESET_PREVIOUS"], presets["PRESET_EARLY"]) == (177, 1, 0)
     logic = loop.model_loop.Logic.preset(presets)
     assert (logic.filter.sigma_delta, logic.previous, logic.decision) == (177, 1, 0)
     print("a state without the replayed fields keeps the logic's defaults")
