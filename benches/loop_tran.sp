@@ -7,6 +7,7 @@
 * PWL(ref_wave): the bench writes the reference edges there, with the phase step built in
 * tmax, tstop, tsave: largest step, end of the run, start of the saved record
 * ta_start: initial differential tank voltage that kicks the oscillator
+* div_release, logic_release: ends of the divider's and the logic's resets
 * spilc_cosim.vvp: the logic, compiled with this run's presets
 .csparam tmax={tmax}
 .csparam tstop={tstop}
@@ -44,9 +45,10 @@ Cs2 s2 0 2f
 Cs1 s1 0 2f
 Cs0 s0 0 2f
 
-* Logic reset pulse before the first reference edge
-* Only a falling edge of rst_n loads the presets into the co-simulated logic.
-Vrst rst_source 0 PWL(0 {vdd} 0.2n {vdd} 0.23n 0 0.5n 0 0.53n {vdd})
+* Logic reset held until logic_release
+* Only a falling edge of rst_n loads the presets into the co-simulated logic. The
+* reset holds the codes at their presets through the reference's priming cycle.
+Vrst rst_source 0 PWL(0 {vdd} 0.2n {vdd} 0.23n 0 {logic_release} 0 {logic_release+30p} {vdd})
 Rrst rst_source logic_rst_n 100
 
 * Bridges into the logic

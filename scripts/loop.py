@@ -303,9 +303,9 @@ def reference_wave(edges, vdd):
     return " ".join(f"{time:.6e} {value:.4g}" for time, value in points)
 
 
-def write_transistor_run(setup, name, fit, presets, ref_edges, tstop, tsave):
+def write_transistor_run(setup, name, fit, presets, ref_edges, tstop, tsave, logic_release=0.5e-9):
     params = {"tmax": fit["step"], "tstop": tstop, "tsave": tsave, "ta_start": TANK_KICK, "div_release": 0.6e-9,
-              "coarse_start": fit["coarse_start"]}
+              "logic_release": logic_release, "coarse_start": fit["coarse_start"]}
     folder = setup.prepare(name, "loop_tran.sp", params, extra=["spice/spilc_core.sp"])
     deck = (folder / "loop_tran.sp").read_text()
     deck = deck.replace("Vref ref_source 0 PWL(ref_wave)", f"Vref ref_source 0 PWL({reference_wave(ref_edges, setup.vdd)})")
@@ -357,15 +357,17 @@ def warm_up(setup, fit, code, name="warm"):
     frequency, settling = settled_frequency(middles[inside], 1.0 / np.diff(edges)[inside])
     drift = (frequency / settling["last"] - 1.0) * 1e6
 
-    # Find the divider's first edge, where the transistor runs place the reference
+    # Find the divider's second edge, where the transistor runs place the reference
+    # The first edge primes the detector, whose first decision after the deck's
+    # start is biased by its fully restored input stages.
     div_rise = measure.crossings(time, columns["div"], level, "rise")
-    if len(div_rise) < 1:
-        raise measure.MeasureError(f"{name}: the divider gave no edge in {WARM_UP * 1e9:.0f} ns")
-    start = div_rise[0]
+    if len(div_rise) < 2:
+        raise measure.MeasureError(f"{name}: the divider gave {len(div_rise)} edges in {WARM_UP * 1e9:.0f} ns")
+    start = div_rise[1]
     div_state = johnson_state(columns, time, start + 20e-12, level)
     say(f"warm-up: {settling['last'] / 1e9:.6f} GHz at its end, settling to {frequency / 1e9:.6f} GHz "
         f"({drift:+.1f} ppm, time constant {settling['tau'] * 1e9:.2f} ns, residual {settling['residual_ppm']:.1f} ppm "
-        f"rms); divider's first edge at {start * 1e9:.4f} ns, state {div_state:04b}; "
+        f"rms); divider's second edge at {start * 1e9:.4f} ns, state {div_state:04b}; "
         f"{cpu:.0f} CPU-s, {cpu / (WARM_UP * 1e9):.1f} CPU-s a ns")
     return {"code": code, "frequency": frequency, "drift_ppm": drift, "div_edge": start, "div_state": div_state,
             "cpu_s": cpu}
@@ -481,9 +483,11 @@ def settled_frequency(times, frequencies):
 
 
 def reference_edges(warm, state, cycles, step_after, phase_step):
-    """Reference rising edges that meet the warm-up's divider edge at the preset cycle's phase error."""
+    """Reference rising edges that meet the warm-up's divider edge at the preset cycle's phase error.
+
+    A priming edge one period earlier meets the divider's first edge while the logic is held in reset."""
     first_ref = warm["div_edge"] - state["phase_error"] - state["ref_pin_delay"]
-    return [first_ref + k * T_REF + (phase_step if k >= step_after else 0.0) for k in range(cycles + 1)]
+    return [first_ref + k * T_REF + (phase_step if k >= step_after else 0.0) for k in range(-1, cycles + 1)]
 
 
 def run_transistors(setup, fit, state, warm, cycles, steps, acquire=()):
@@ -493,7 +497,10 @@ def run_transistors(setup, fit, state, warm, cycles, steps, acquire=()):
         presets = transistor_presets(fit, state, warm["code"], warm["div_state"], acquire=name in acquire)
         edges = reference_edges(warm, state, cycles, STEP_AFTER, phase_step)
         tstop = edges[-1] + 0.5e-9
-        folders[name] = write_transistor_run(setup, name, fit, presets, edges, tstop, edges[0] - 2e-9)
+
+        # Release the logic between the priming cycle's falling edge and the first judged edge
+        folders[name] = write_transistor_run(setup, name, fit, presets, edges, tstop, edges[1] - 2e-9,
+                                             logic_release=edges[1] - 2e-9)
     say(f"transistor runs {', '.join(steps)} of {cycles} reference cycles to {tstop * 1e9:.1f} ns "
         f"at {fit['step'] * 1e12:.3f} ps, {min(WORKERS, len(steps))} at once")
     before = cpu_seconds()

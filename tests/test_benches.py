@@ -335,13 +335,14 @@ def test_replayed_state_reaches_the_presets_and_the_model():
     assert "PRESET_SIGMA_DELTA" not in plain and "PRESET_PREVIOUS" not in plain
 
 
-def test_reference_edges_allow_for_the_pin_delay():
+def test_reference_edges_allow_for_the_pin_delay_after_a_priming_edge():
     warm = {"div_edge": 4.7e-9}
     state = {"phase_error": -1.0e-12, "ref_pin_delay": 18.78e-12}
     edges = loop.reference_edges(warm, state, 3, 1, 15e-12)
-    print(f"first reference source edge {edges[0] * 1e9:.6f} ns")
-    assert edges[0] == pytest.approx(4.7e-9 + 1.0e-12 - 18.78e-12, abs=1e-16)
-    assert np.diff(edges).tolist() == pytest.approx([loop.T_REF + 15e-12, loop.T_REF, loop.T_REF], abs=1e-16)
+    print(f"priming edge {edges[0] * 1e9:.6f} ns, first judged edge {edges[1] * 1e9:.6f} ns")
+    assert edges[1] == pytest.approx(4.7e-9 + 1.0e-12 - 18.78e-12, abs=1e-16)
+    assert np.diff(edges).tolist() == pytest.approx([loop.T_REF, loop.T_REF + 15e-12, loop.T_REF, loop.T_REF],
+                                                    abs=1e-16)
     with pytest.raises(KeyError):
         loop.reference_edges(warm, {"phase_error": -1.0e-12}, 3, 1, 0.0)
 
