@@ -50,9 +50,11 @@ WARM_CODES = 2
 # Change between the halves of a warm-up window that counts as settled
 SETTLED_PPM = 2.0
 # The probe only finds the code near lock, so a coarser step serves
+# At 50 steps a cycle the start from the coarse bank's operating point stops
+# for a too small time step at slow, so the probe takes 100.
 PROBE_UP = 8e-9
 PROBE_WINDOW = 4e-9
-PROBE_STEPS_PER_CYCLE = 50
+PROBE_STEPS_PER_CYCLE = 100
 # Frequency change across the probe's window that still places the warm-up within WARM_CODES of lock
 PROBE_DRIFT_LIMIT_PPM = 200.0
 # Initial differential tank voltage that starts the oscillator
