@@ -336,6 +336,9 @@ def transistor_presets(fit, state, warm_code, div_state, acquire=False):
 
 
 def johnson_state(columns, time, at, level):
+    if not time[0] <= at <= time[-1]:
+        raise measure.MeasureError(f"the divider's state is wanted at {at * 1e9:.4f} ns, outside the record "
+                                   f"from {time[0] * 1e9:.4f} to {time[-1] * 1e9:.4f} ns")
     bits = [int(np.interp(at, time, columns[name]) > level) for name in ("s3", "s2", "s1", "s0")]
     return bits[0] * 8 + bits[1] * 4 + bits[2] * 2 + bits[3]
 

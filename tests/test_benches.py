@@ -374,6 +374,15 @@ def test_band_search_takes_the_nearer_of_the_two_bands(monkeypatch):
     assert len(asked) - runs <= 1
 
 
+def test_johnson_state_reads_the_bits_and_fails_outside_the_record():
+    time = np.array([0.0, 1e-9, 2e-9])
+    columns = {"s3": np.array([0, 1.2, 1.2]), "s2": np.array([1.2, 1.2, 0]), "s1": np.zeros(3), "s0": np.full(3, 1.2)}
+    assert loop.johnson_state(columns, time, 1.5e-9, 0.6) == 0b1101
+    assert loop.johnson_state(columns, time, 0.2e-9, 0.6) == 0b0101
+    with pytest.raises(measure.MeasureError, match="outside the record"):
+        loop.johnson_state(columns, time, 2.1e-9, 0.6)
+
+
 def test_unit_decode_follows_the_bank_interface():
     live = [blocks.unit_live(unit, 0b111000, 0b000001, 0) for unit in range(27)]
     assert [unit for unit in range(27) if live[unit]] == [0, 7, 13, 20]
