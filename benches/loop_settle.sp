@@ -35,7 +35,13 @@ Bfine fine_code 0 V=(32*v(f5)+16*v(f4)+8*v(f3)+4*v(f2)+2*v(f1)+v(f0))/{vdd}
 * Johnson bit k is high in the quarter-turns k+1 to k+4 of the divided phase.
 * The sharpness gives a 47 ps edge at 4 GHz.
 .param sharpness=60
-Bs3 s3 0 V={vdd/2*(1+tanh(sharpness*sin(2*pi*(v(phase)/32-0.5))))}
+Bs3 s3_ideal 0 V={vdd/2*(1+tanh(sharpness*sin(2*pi*(v(phase)/32-0.5))))}
+* Filter s3 into div8's buffer
+* The 10 ps pole gives the edge a charge that the step control sees. A bare B
+* source edge falls between time points, and the div edge then moves by 1 to 5 ps
+* when a code change shifts the steps.
+Rs3 s3_ideal s3 1k
+Cs3 s3 0 10f
 Bs2 s2 0 V={vdd/2*(1+tanh(sharpness*sin(2*pi*(v(phase)/32-0.375))))}
 Bs1 s1 0 V={vdd/2*(1+tanh(sharpness*sin(2*pi*(v(phase)/32-0.25))))}
 Bs0 s0 0 V={vdd/2*(1+tanh(sharpness*sin(2*pi*(v(phase)/32-0.125))))}
