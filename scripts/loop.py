@@ -774,7 +774,7 @@ def settle(setup):
 
 # Balance check
 BALANCE_CYCLES = 3
-BALANCE_STEPS = (SETTLE_STEP, 200e-12)
+BALANCE_STEPS = (SETTLE_STEP, 100e-12)
 
 
 def balance(setup):
