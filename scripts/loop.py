@@ -44,7 +44,8 @@ PIN_DELAY_SPREAD = 0.1e-12
 # Codes kept clear of either rail by the expected lock code, beyond the acquire kick of 8
 LOCK_MARGIN = 16
 # The oscillator's amplitude overshoots after the kick and settles after 5 ns
-WARM_UP = 13e-9
+# The divider's second edge comes at 12.98 ns at slow, and its state is read 20 ps later.
+WARM_UP = 13.5e-9
 WARM_WINDOW = 6e-9
 WARM_CODES = 2
 # Change between the halves of a warm-up window that counts as settled
@@ -367,7 +368,7 @@ def warm_up(setup, fit, code, name="warm"):
     # start is biased by its fully restored input stages.
     div_rise = measure.crossings(time, columns["div"], level, "rise")
     if len(div_rise) < 2:
-        raise measure.MeasureError(f"{name}: the divider gave {len(div_rise)} edges in {WARM_UP * 1e9:.0f} ns")
+        raise measure.MeasureError(f"{name}: the divider gave {len(div_rise)} edges in {WARM_UP * 1e9:.1f} ns")
     start = div_rise[1]
     div_state = johnson_state(columns, time, start + 20e-12, level)
     say(f"warm-up: {settling['last'] / 1e9:.6f} GHz at its end, settling to {frequency / 1e9:.6f} GHz "
