@@ -383,7 +383,7 @@ def warm_up_run(setup, fit, code, name, length):
     """The whole deck from its start with the reference held low, at the fit's step."""
     state = {"integral": code * 256, "track": 0, "locked": 0, "early": 0}
     folder = write_transistor_run(setup, name, fit, transistor_presets(fit, state, code, 0), [], length, 0.0)
-    say(f"warm-up of the transistor deck at coarse {fit['band']}, fine {code}, {length * 1e9:.0f} ns "
+    say(f"warm-up of the transistor deck at coarse {fit['band']}, fine {code}, {length * 1e9:.1f} ns "
         f"at {fit['step'] * 1e12:.3f} ps")
     before = cpu_seconds()
     ngspice(folder, "loop_tran.sp")
