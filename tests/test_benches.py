@@ -180,11 +180,207 @@ def test_warm_up_settling_extrapolates_both_ways():
         assert (settling["last"] > final) == (offset > 0)
 
 
+def test_warm_up_settling_takes_a_settled_window_as_it_is():
+    times, frequencies = settling_cycles(4.001e9, 0.0, 3.5e-9)
+    frequencies = frequencies * (1 + 1.5 * PPM * np.sin(times / 0.3e-9))
+    final, settling = loop.settled_frequency(times, frequencies)
+    assert final == pytest.approx(4.001e9, rel=0.5 * PPM)
+    assert settling["tau"] == 0.0
+
+
 def test_warm_up_settling_refuses_a_ramp():
     times = np.arange(10e-9, 16e-9, 0.25e-9)
     frequencies = 4.001e9 * (1 - 30 * PPM * (times - 10e-9) / 1e-9)
     with pytest.raises(measure.MeasureError, match="time constant|exponential"):
         loop.settled_frequency(times, frequencies)
+
+
+def drifting_edges(frequency, drift_ppm, span=6e-9):
+    """Rising edges of an oscillator whose frequency moves linearly by drift_ppm over the span."""
+    edges, time = [0.0], 0.0
+    while time < span:
+        time += 1.0 / (frequency * (1 + drift_ppm * PPM * time / span))
+        edges.append(time)
+    return np.array(edges)
+
+
+def test_window_frequency_reads_a_steady_oscillator():
+    frequency, drift = loop.window_frequency(drifting_edges(4.001e9, 0.0))
+    assert frequency == pytest.approx(4.001e9, rel=0.01 * PPM)
+    assert abs(drift) < 0.01
+
+
+def test_window_frequency_gives_the_drift_its_sign():
+    for drift_ppm in (40.0, -25.0):
+        frequency, drift = loop.window_frequency(drifting_edges(4.0e9, drift_ppm))
+        print(f"drift of {drift_ppm:+.0f} ppm over the window reads {drift:+.1f} ppm between its halves")
+        assert drift == pytest.approx(drift_ppm / 2, rel=0.05)
+        assert frequency == pytest.approx(4.0e9 * (1 + drift_ppm / 2 * PPM), rel=1 * PPM)
+
+
+def test_window_frequency_fails_with_few_edges():
+    with pytest.raises(measure.MeasureError, match="edges"):
+        loop.window_frequency(np.array([0.0, 0.25e-9, 0.5e-9]))
+
+
+def coarse_point(share=0.7):
+    state = {}
+    for bit in range(6):
+        state |= {f"coarse_sa{bit}": 0.58 + 0.001 * bit, f"coarse_sb{bit}": 0.57, f"coarse_off{bit}": 1.16,
+                  f"coarse_gate{bit}": 0.0, f"coarse_share{bit}": share}
+    return state
+
+
+def ic_levels(line):
+    assert line.startswith(".ic ")
+    return {term.split("=")[0]: float(term.split("=")[1]) for term in line.split()[1:]}
+
+
+def test_coarse_start_shifts_each_switch_node_by_its_share_of_the_kick():
+    levels = ic_levels(loop.coarse_initial_conditions(coarse_point(), 0.3))
+    assert len(levels) == 24
+    assert levels["v(xcore.xcoarse.sa5)"] == pytest.approx(0.585 + 0.105)
+    assert levels["v(xcore.xcoarse.sb5)"] == pytest.approx(0.57 - 0.105)
+    assert levels["v(xcore.xcoarse.off2)"] == pytest.approx(1.16)
+    assert levels["v(xcore.xcoarse.gate0)"] == 0.0
+    flipped = ic_levels(loop.coarse_initial_conditions(coarse_point(), -0.3))
+    assert flipped["v(xcore.xcoarse.sa5)"] < flipped["v(xcore.xcoarse.sb5)"]
+
+
+def test_coarse_start_fails_on_a_missing_or_garbled_level():
+    state = coarse_point()
+    del state["coarse_gate3"]
+    with pytest.raises(measure.MeasureError, match="coarse_gate3"):
+        loop.coarse_initial_conditions(state, 0.3)
+    state = coarse_point(share=math.nan)
+    with pytest.raises(measure.MeasureError, match="coarse_share0"):
+        loop.coarse_initial_conditions(state, 0.3)
+
+
+def test_probe_frequency_moves_to_the_run_step():
+    f_true = 4.0e9
+    probe_step, run_step = 1 / (f_true * 50), 1 / (f_true * 200)
+    at_probe = math.atan(math.pi * f_true * probe_step) / (math.pi * probe_step)
+    at_run = math.atan(math.pi * f_true * run_step) / (math.pi * run_step)
+    moved = loop.at_step(at_probe, probe_step, run_step)
+    print(f"probe reads {(at_probe / f_true - 1) * 1e6:.0f} ppm, the run's step {(at_run / f_true - 1) * 1e6:.0f} ppm")
+    assert moved == pytest.approx(at_run, rel=1e-12)
+    assert loop.at_step(moved, run_step, probe_step) == pytest.approx(at_probe, rel=1e-12)
+
+
+def test_reference_pin_delay_reads_each_edge_from_its_source_start():
+    ref_delay = 2e-9
+    edges = ref_delay + np.arange(50) * loop.T_REF + 18.78e-12 + np.tile([0.02e-12, -0.02e-12], 25)
+    delay = loop.reference_pin_delay(edges, ref_delay)
+    print(f"pin delay {delay * 1e12:.3f} ps")
+    assert delay == pytest.approx(18.78e-12, abs=1e-15)
+
+
+def test_reference_pin_delay_fails_on_a_spread_or_too_few_edges():
+    edges = 2e-9 + np.arange(10) * loop.T_REF + 18e-12
+    edges[4] += 0.5e-12
+    with pytest.raises(measure.MeasureError, match="not one delay"):
+        loop.reference_pin_delay(edges, 2e-9)
+    with pytest.raises(measure.MeasureError, match="1 reference edges"):
+        loop.reference_pin_delay(edges[:1], 2e-9)
+
+
+def replayed_record(presets, decisions):
+    """What the logic's record would hold before each edge from the second on."""
+    logic = loop.model_loop.Logic.preset(presets)
+    record = {name: [] for name in ("integral", "fine", "prop", "track")}
+    for decision in decisions:
+        logic.rising_edge()
+        logic.falling_edge(decision)
+        for name, value in (("integral", logic.filter.integral), ("fine", logic.filter.fine),
+                            ("prop", logic.filter.prop), ("track", logic.gears.track)):
+            record[name].append(value)
+    return {name: np.array(values) for name, values in record.items()}, logic
+
+
+def test_replay_returns_the_state_before_the_next_edge():
+    presets = {"PRESET_COARSE": 27, "PRESET_INTEGRAL": 23 * 256}
+    decisions = ([0] * 30 + [1, 0] * 40 + [1, 1, 0] * 20)
+    record, expected = replayed_record(presets, decisions)
+    logic = loop.replay_logic(presets, decisions, record, "test")
+    print(f"integral {logic.filter.integral / 256:.3f}, sigma-delta {logic.filter.sigma_delta}, "
+          f"gear {logic.gears.name}, decision {logic.decision}, previous {logic.previous}")
+    assert logic == expected
+    assert (logic.decision, logic.previous) == (0, 1)
+    assert logic.filter.integral == record["integral"][-1]
+
+
+def test_replay_fails_where_the_record_departs():
+    presets = {"PRESET_COARSE": 27, "PRESET_INTEGRAL": 23 * 256}
+    decisions = [0] * 10 + [1, 0] * 10
+    record, _ = replayed_record(presets, decisions)
+    record["integral"][12] += 4
+    with pytest.raises(measure.MeasureError, match="after reference edge 12"):
+        loop.replay_logic(presets, decisions, record, "test")
+    record, _ = replayed_record(presets, decisions)
+    with pytest.raises(measure.MeasureError, match="after reference edge 1:"):
+        loop.replay_logic(presets, [1 - decision for decision in decisions], record, "test")
+
+
+def test_replayed_state_reaches_the_presets_and_the_model():
+    fit = {"band": 27, "code": 19, "frequency": 4.0e9, "slope": -4.0e5, "prop_codes": 0.25}
+    state = {"integral": 4930, "track": 1, "locked": 1, "early": 0, "sigma_delta": 177, "previous": 1}
+    presets = loop.transistor_presets(fit, state, 19, 15)
+    assert (presets["PRESET_SIGMA_DELTA"], presets["PRESET_PREVIOUS"], presets["PRESET_EARLY"]) == (177, 1, 0)
+    logic = loop.model_loop.Logic.preset(presets)
+    assert (logic.filter.sigma_delta, logic.previous, logic.decision) == (177, 1, 0)
+    print("a state without the replayed fields keeps the logic's defaults")
+    plain = loop.transistor_presets(fit, {name: state[name] for name in ("integral", "track", "locked", "early")},
+                                    19, 15)
+    assert "PRESET_SIGMA_DELTA" not in plain and "PRESET_PREVIOUS" not in plain
+
+
+def test_reference_edges_allow_for_the_pin_delay_after_a_priming_edge():
+    warm = {"div_edge": 4.7e-9}
+    state = {"phase_error": -1.0e-12, "ref_pin_delay": 18.78e-12}
+    edges = loop.reference_edges(warm, state, 3, 1, 15e-12)
+    print(f"priming edge {edges[0] * 1e9:.6f} ns, first judged edge {edges[1] * 1e9:.6f} ns")
+    assert edges[1] == pytest.approx(4.7e-9 + 1.0e-12 - 18.78e-12, abs=1e-16)
+    assert np.diff(edges).tolist() == pytest.approx([loop.T_REF, loop.T_REF + 15e-12, loop.T_REF, loop.T_REF],
+                                                    abs=1e-16)
+    with pytest.raises(KeyError):
+        loop.reference_edges(warm, {"phase_error": -1.0e-12}, 3, 1, 0.0)
+
+
+def fake_bands(monkeypatch, top=4.20e9, step_ppm=3000.0):
+    """Bands whose fine code 32 falls by step_ppm a coarse code from top at coarse 0."""
+    asked = []
+
+    def resonance(setup, name, coarse, fine, prop=0):
+        asked.append(coarse)
+        return top * (1 - step_ppm * PPM) ** coarse
+
+    monkeypatch.setattr(loop, "resonance_ac", resonance)
+    return asked
+
+
+def test_band_search_takes_the_nearer_of_the_two_bands(monkeypatch):
+    asked = fake_bands(monkeypatch)
+    frequencies = [4.20e9 * (1 - 3000 * PPM) ** coarse for coarse in range(64)]
+    for target in (4.0e9, frequencies[16] * (1 - 500 * PPM), frequencies[16] * (1 - 2500 * PPM)):
+        band = loop.choose_band(None, target)
+        nearest = int(np.argmin([abs(frequency / target - 1) for frequency in frequencies]))
+        print(f"target {target / 1e9:.5f} GHz: band {band}, nearest {nearest}, {len(set(asked))} .ac runs")
+        assert band == nearest
+    found = {}
+    loop.choose_band(None, 4.0e9, found)
+    runs = len(asked)
+    assert loop.choose_band(None, 4.0e9 * (1 + 100 * PPM), found) in found
+    assert len(asked) - runs <= 1
+
+
+def test_johnson_state_reads_the_bits_and_fails_outside_the_record():
+    time = np.array([0.0, 1e-9, 2e-9])
+    columns = {"s3": np.array([0, 1.2, 1.2]), "s2": np.array([1.2, 1.2, 0]), "s1": np.zeros(3), "s0": np.full(3, 1.2)}
+    assert loop.johnson_state(columns, time, 1.5e-9, 0.6) == 0b1101
+    assert loop.johnson_state(columns, time, 0.2e-9, 0.6) == 0b0101
+    with pytest.raises(measure.MeasureError, match="outside the record"):
+        loop.johnson_state(columns, time, 2.1e-9, 0.6)
 
 
 def test_unit_decode_follows_the_bank_interface():
