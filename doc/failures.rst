@@ -302,8 +302,18 @@ Loop bench over its time limit
    a corner, so the loop bench at slow did not finish within 90 minutes in the CI run.
    The limit was raised to 115 minutes. The fine bank's gating has since moved into the
    logic and the twenty cycles became three ten-cycle runs side by side, but the deck
-   still costs 12.8 to 13.0 CPU-s a nanosecond against 8 in the CI run, because the
-   216 rhigh bias resistors of the bank cost about as much as transistors.
+   still costs about 15 CPU-s a nanosecond against 8.
+
+Loop deck over its CPU budget (open)
+   Three attempts are recorded. Moving the bank's gating into the logic cut the bank
+   from about 14 to about 5 CPU-s a nanosecond in the oscillator bench, and the whole
+   deck from 17 to 12.9. ``.option klu`` saved 11 % but stops the deck at fast (see
+   below). A profile of the deck at typical (3 ns runs, each part in turn replaced by
+   plain nets) puts 40 % in div8, 31 % in the fine bank and 21 % in the 242 rhigh
+   devices. div8 is four sg13g2_dfrbp_1 flip-flops of 34 transistors each, 136 of the
+   deck's lv devices, and the plan fixes it as a Johnson counter of four kit
+   flip-flops. With the fine bank costing nothing the deck would still need about 10
+   CPU-s a nanosecond, so the budget of 8 is out of reach with the planned blocks.
 
 Icarus hung on a wide co-simulation port
    The wrapper's 83-bit output vector hung the loop deck at time 0. Ports of 32 bits
@@ -316,18 +326,50 @@ Warm-up still settling at its end
    to each cycle's frequency gives the final value. The .ac fit sits 14 (typical) to 27
    (fast) codes above the whole deck, so a second warm-up runs at the corrected code.
 
-Oscillator below its warm-up fit in the loop (open)
+Oscillator below its warm-up fit in the loop
    In the CI runs the quiet run's oscillator sat -30, +11 and -111 ppm from the warm-up
-   fit at typical, slow and fast. The cause was found in runs outside CI: the operating
-   point is solved with every code at 0, because the co-simulated logic sets the codes
-   after time zero, so the coarse bank's open switch nodes start away from their levels
-   and relax through their 26 kohm resistors with 12 to 23 ns time constants, which
-   moves the oscillator by about 110 ppm after the 16 ns warm-up. Starting those nodes
-   at their .ac operating levels with an ``.ic`` brought the figures to +1.4, +2.9 and
-   +5.0 ppm. With the runs then starting so near balance, the quiet runs held no sign
-   change at any corner, because the reference pin's delay is taken as 18 ps where it is
-   18.75 ps at typical, and at slow one step-run decision fell 2.08 ps past the settled
-   balance. The fix is not landed until the runs start at the measured pin delay.
+   fit at typical, slow and fast. The operating point is solved with every code at 0,
+   because the co-simulated logic sets the codes after time zero, so the coarse bank's
+   open switch nodes started away from their levels and relaxed through their 26 kohm
+   resistors with 12 to 23 ns time constants, which moved the oscillator by about
+   110 ppm after the warm-up. The loop deck now starts those nodes at the levels that
+   ``tank_ac`` prints for the chosen band, probes the code near lock with an 8 ns run,
+   and warms up once. The loop benches outside CI then read +7.3, +1.7 and +3.1 ppm.
+
+Probe stopped at slow
+   The 8 ns probe at 50 steps a cycle, started from the coarse bank's operating point,
+   stopped with a time step too small at slow. It now runs at 100 steps a cycle, which
+   costs about 75 CPU-s.
+
+First detector decision biased
+   Once the runs started near balance, the quiet runs held no sign change at any
+   corner. The detector's input stages start fully restored at time zero, so its first
+   decision after the start came early 0.14 ps above the balance, as a decision 2 ps
+   away would. The reference now gives a priming edge at the divider's first edge while
+   the logic is held in reset, and decisions are judged from the second edge. The
+   reference pin delay is also measured in the settling run (18.78, 18.40 and 19.38 ps
+   at typical, slow and fast) rather than taken as 18 ps, and the runs take the phase
+   error of the settling's own cycle whose logic state they load, not a mean.
+
+Behavioural divider edge outside the step control
+   The behavioural divider's s3 edge is a B-source of the phase, which the time step
+   control does not see, so the div edge moved by 1 to 5 ps (1.16 ps rms at typical)
+   whenever a code change moved the time points. A 10 ps pole on s3 brings this to
+   0.10 ps rms, and three quiet cycles of the whole deck then follow the behavioural
+   trace within 0.26 ps (typical).
+
+Model's lock detector without the divider checks
+   The model's lock detector locked at cycle 405 of the settling, earlier than the
+   logic, because it has no divider checks. Lock for the transistor runs' presets is now
+   read from the logic's own record.
+
+Model apart at slow after a large code step (open)
+   In the loop bench outside CI at slow, the -15 ps run gains 3.34 ps in its cycle 6 to
+   7 at code 49, where the model gains 5.50 ps, so the decision at cycle 8 differs
+   (-1.91 ps in the transistors, +0.48 ps in the model) and ``model_error_pct`` reads
+   48.1 %. The cause is not confirmed. The bank's plates settle with time constants of
+   0.5 to 1.4 ns after a code change, which the model does not hold, and by that
+   estimate a 15-code step that settles over 1 ns lags by about 1.5 ps.
 
 Decision sign judged against zero
    At the loop's balance the phase error is not zero, because the detector with div8's
@@ -357,13 +399,14 @@ Logic bench read lock once a cycle
    against the bound of 2 once the band gains came from the final bank. The bench now
    reads the outputs after both edges.
 
-Quiet run at slow without a sign change (open)
+Quiet run at slow without a sign change
    At slow the quiet transistor run sat 0.1 to 1.3 ps early for all ten cycles with
    prop held high and the fine code dithering between 37 and 38, so its decisions never
-   changed sign and its figures are refused. The loop was locked, with 32 periods in
-   every cycle, but its limit cycle at slow is longer than ten reference cycles. The
-   bench first stopped on the refusal, which also took lock, count and correction out
-   at slow. It now leaves out only the quiet run's figures.
+   changed sign and its figures were refused. The bench first stopped on the refusal,
+   which also took lock, count and correction out at slow, and now leaves out only the
+   quiet run's figures. With the fit error mended and the runs started at the settling's
+   own cycle and balance, the quiet runs outside CI changed sign 5, 1 and 1 times at
+   typical, slow and fast.
 
 Step runs that never crossed the balance
    In the track gear ten equal decisions after a 15 ps step correct 1 to 3 ps, so the
