@@ -130,6 +130,76 @@ budget's share.
 | bandwidth against the design value of 9.17 MHz (%) | 7.9 | 4.0 | 28.6 |
 | free-running oscillator at 1 MHz (dBc/Hz) | -114.7 | -112.9 | -114.5 |
 
+## Runs outside CI for the refitted fine bank, the loop's balance and the line drivers
+
+These runs were made with `python3 scripts/bench.py MODE --corner C` on the 8-core
+machine while other runs shared it.
+
+### Blocks with the refitted fine bank
+
+The fine bank's plate loads and trims were fitted together at typ, slow and fast, and
+its tank constant corrected (see the failures log). Blocks runs on that bank:
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| fine step least, greatest, calibrated (ppm) | 96.90, 105.96 | 97.33, 105.82 | 94.96, 103.41 |
+| fine step least, greatest, .ac (ppm) | 96.44, 102.92 | 97.14, 104.38 | 95.14, 102.04 |
+| prop step least, greatest (ppm) | 23.80, 26.54 | 23.94, 26.75 | 23.52, 26.10 |
+| highest, lowest frequency (GHz) | 4.381, 3.609 | 4.186, 3.443 | 4.603, 3.803 |
+| least band overlap (%) | 44.22 | 43.79 | 44.01 |
+| bandwidth, model (MHz) | 11.81 | 10.60 | 10.94 |
+| integrated jitter, model (ps rms) | 0.292 | 0.330 | 0.322 |
+| lock from reset, model (µs) | 29.78 | 30.09 | 30.54 |
+| blocks CPU | 627 s | 796 s | 791 s |
+
+`tests/logic/band_gains.csv` was generated from these runs, and the logic bench then
+read 65 cases with no failure (116.5 CPU-s). With the fault
+`tests/faults/prop_unit_whole_code.patch` applied, the blocks run at slow read a
+bandwidth of 25.38 MHz and prop steps of 78.1 to 104.0 ppm (882 CPU-s).
+
+### Loop bench started at its balance
+
+The loop bench with the coarse bank started at its operating point, one warm-up, the
+priming reference edge, the measured pin delay and the settling's own cycle, before the
+10 ps pole on the behavioural divider's edge, the line driver model and the refitted
+fine bank were added. The logs are `runs/loop_typ.log`, `runs/loop_slow.log` and
+`runs/loop_fast.log`, with the bench's record beside each.
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| coarse band, lock code expected | 27, 25.8 | 12, 42.0 | 45, 24.6 |
+| `fit_error_ppm` | 7.27 | 1.68 | 3.09 |
+| sign changes in the quiet run | 5 | 1 | 1 |
+| model against transistors, +15 and -15 ps runs (%) | 9.58, 4.50 | 10.04, 48.08 | 4.95, 6.91 |
+| lock, count errors, sign errors | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 |
+| static phase error with the detector's 5 ps (ps) | 5.78 | 5.27 | 7.68 |
+| deterministic jitter (ps pp) | 0.89 | 1.17 | 0.66 |
+| reference spur (dBc) | -84.6 | -77.9 | -87.9 |
+| power (mW) | 9.80 | 9.02 | 10.52 |
+| fit and settling CPU, of it settling | 642 s, 332 s | 643 s, 307 s | 703 s, 376 s |
+| three transistor runs, CPU and wall | 4,210 s, 1,530 s | 4,221 s, 2,922 s | 4,264 s, 1,461 s |
+| whole deck (CPU-s a ns) | 15.1 | 15.1 | 15.3 |
+
+`runs/balance_typ.log` is `python3 scripts/bench.py balance --corner typ` with the pole
+on the divider's edge (1,626 CPU-s): three quiet cycles of the whole deck follow the
+behavioural trace within 0.26 ps. The same bench with the line driver model and the
+refitted bank, but without the pole, held no sign change in its quiet run at typ
+(5,255 CPU-s), because the behavioural divider's edge had moved by up to 1.4 ps.
+
+### Line driver model
+
+The output cell sg13g2_buf_1, measured by `benches/line_driver.sp` at each corner
+(3.4 to 4.6 CPU-s):
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| output resistance high, low (ohm) | 1717, 970 | 2330, 1358 | 1200, 800 |
+| edge on the prop line, up and down (ps) | 177, 116 | 262, 175 | 113, 82 |
+
+In 4 ns of the whole deck at typ the model costs 2 to 7 % more than the bare bridges,
+with the same time points. The pull-up current of the 60 lines, now drawn from vdd,
+adds 0.63 mA to the supply current at typ.
+
 ## Runs outside CI for the switched tail, the step runs and the loop deck's cost
 
 These runs were made with `python3 scripts/bench.py MODE --corner C` or `signoff sim`
