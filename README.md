@@ -115,46 +115,46 @@ detector noise and band gains at the same corner.
 
 | Row | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Lowest frequency, every bit set | at most 3.90 GHz | 3.611 | 3.445 | 3.805 | blocks |
-| Highest frequency, every bit clear | at least 4.10 GHz | 4.385 | 4.189 | 4.607 | blocks |
-| Least overlap of adjacent bands | at least 30 % | 43.6 | 42.8 | 43.5 | blocks |
-| Least fine step, every band, large signal | at least 90 ppm | 95.6 | 95.0 | 91.3 | blocks |
-| Greatest fine step, every band, large signal | at most 110 ppm | 104.9 | **112.3** | 103.8 | blocks |
-| Prop step, least and greatest | 22.5 to 27.5 ppm | 23.8, 26.3 | 23.2, 25.8 | 23.5, 26.1 | blocks |
-| Integrated jitter, 10 kHz to 62.5 MHz (model estimate) | at most 1.5 ps | 0.30 | 0.34 | 0.28 | blocks |
-| Lock from reset, worst of 16 places (model) | at most 60 µs | 30.6 | 29.8 | 29.8 | blocks |
-| Linearised bandwidth (model) | at most 12.5 MHz | 11.5 | 10.0 | 12.1 | blocks |
-| Bandwidth against its design value (model, stretch) | at most 15 % | **25.9** | 9.4 | **31.6** | blocks |
+| Lowest frequency, every bit set | at most 3.90 GHz | 3.609 | 3.443 | 3.803 | blocks |
+| Highest frequency, every bit clear | at least 4.10 GHz | 4.381 | 4.186 | 4.603 | blocks |
+| Least overlap of adjacent bands | at least 30 % | 44.2 | 43.8 | 44.0 | blocks |
+| Least fine step, every band, large signal | at least 90 ppm | 96.9 | 97.3 | 95.0 | blocks |
+| Greatest fine step, every band, large signal | at most 110 ppm | 106.0 | 105.8 | 103.4 | blocks |
+| Prop step, least and greatest | 22.5 to 27.5 ppm | 23.8, 26.5 | 23.9, 26.8 | 23.5, 26.1 | blocks |
+| Integrated jitter, 10 kHz to 62.5 MHz (model estimate) | at most 1.5 ps | 0.29 | 0.33 | 0.32 | blocks |
+| Lock from reset, worst of 16 places (model) | at most 60 µs | 29.8 | 30.1 | 30.5 | blocks |
+| Linearised bandwidth (model) | at most 12.5 MHz | 11.8 | 10.6 | 10.9 | blocks |
+| Bandwidth against its design value (model, stretch) | at most 15 % | **28.9** | **15.7** | **19.4** | blocks |
 | Detector offset, mean and 3 sigma of 30 seeds | within 5 ps | -0.98 ± 3.04 | -0.70 ± 3.74 | 1.55 ± 2.40 | detector |
 | Loop reaches and holds lock | 1 | 1 | 1 | 1 | loop |
 | Divided periods not 32 oscillator periods, three runs | 0 | 0 | 0 | 0 | loop |
 | Decisions of wrong sign or code step, and uncorrected steps | 0 | 0 | 0 | 0 | loop |
-| Static phase error with the detector's 5 ps | at most 10 ps | 5.74 | refused | 8.31 | loop |
-| Deterministic jitter, quiet run | at most 4 ps | 1.24 | refused | 1.86 | loop |
-| Reference spur | at most -42 dBc | -84.6 | refused | -71.4 | loop |
-| Power of both supplies in lock | at most 36 mW | 9.8 | | | loop |
-| Model against transistors on the ±15 ps steps | at most 20 % | **61.6** | 9.1 | **35.6** | loop |
+| Static phase error with the detector's 5 ps | at most 10 ps | 5.92 | 5.30 | 6.45 | loop |
+| Deterministic jitter, quiet run | at most 4 ps | 1.10 | 1.34 | 1.21 | loop |
+| Reference spur | at most -42 dBc | -89.0 | -74.1 | -94.0 | loop |
+| Power of both supplies and the bank lines' drivers in lock | at most 36 mW | 10.6 | | | loop |
+| Model against transistors on the ±15 ps steps | at most 20 % | 7.6 | **51.9** | 5.6 | loop |
 | Failed checks of the logic bench | 0 | 0 | | | logic |
 | Outputs unknown after reset | 0 | 0 | | | logic |
 
-At slow the quiet transistor run stays 0.5 to 1.9 ps early for all ten cycles with prop
-held high, so its decisions never change sign and the bench refuses its static phase
-error, jitter, spur and power. The greatest fine step misses at slow by the bank's own
-major carry, which .ac reads at 112.5 ppm there. The model's agreement is taken over the
-+15 and -15 ps runs in the acquire gear, from the step to the tenth cycle. At typ the
-+15 ps run's decision at cycle 3 falls 0.2 ps from the balance and goes the other way in
-the model, after which the two limit cycles run out of phase. Up to that cycle the
-responses differ by 0.9 ps. At fast the oscillator runs 108 ppm below the fit that the
-model uses (`fit_error_ppm`), which adds about 0.9 ps a cycle, and the -15 ps run
-departs by 9 ps with the same decisions. The bandwidth spread is a stretch row. These
-rows are listed in `signoff/pending` with the parts not built yet.
+The quiet transistor run changes sign at every corner (4, 3 and 1 times in its ten
+decisions at typ, slow and fast), because each run starts at the settling's own cycle,
+its logic state and its balance, with the coarse bank at its operating point. The
+oscillator in the transistor runs sits +5.0, +1.6 and +2.3 ppm from the fit that the
+settling used (`fit_error_ppm`). The model's agreement is taken over the +15 and -15 ps
+runs in the acquire gear, from the step to the tenth cycle. At slow, in the first cycle
+after a 16- or 17-code acquire step, both runs gain 2.6 to 2.8 ps where the model gains
+6.3 ps. Two cycles later the -15 ps run's phase error is -3.35 ps in the transistors and
++0.65 ps in the model, so the decisions part and the two limit cycles run out of phase.
+The model does not hold the time that the bank takes to settle after a code step. The bandwidth spread is a stretch row. These rows are listed in
+`signoff/pending` with the parts not built yet.
 
 The worst voltages that the tank puts across its devices are printed by the blocks
 bench over coarse 0, 32 and 63 and fine 0 and 63.
 
 | Device class | Limit | typ | slow | fast |
 |---|---|---|---|---|
-| Fine bank switches | 1.32 V | 1.20 | 1.14 | 1.25 |
+| Fine bank switches | 1.32 V | 1.19 | 1.13 | 1.24 |
 | Coarse bank switches | 1.32 V | 1.21 | 1.15 | 1.27 |
 | CML divider clock pair | 1.32 V | 1.03 | 1.16 | 0.94 |
 | Oscillator pair Vce | 1.6 V | 1.36 | 1.18 | 1.53 |
