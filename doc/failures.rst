@@ -334,7 +334,7 @@ Oscillator below its warm-up fit in the loop
    resistors with 12 to 23 ns time constants, which moved the oscillator by about
    110 ppm after the warm-up. The loop deck now starts those nodes at the levels that
    ``tank_ac`` prints for the chosen band, probes the code near lock with an 8 ns run,
-   and warms up once. The loop benches outside CI then read +7.3, +1.7 and +3.1 ppm.
+   and warms up once. The CI run reads +5.0, +1.6 and +2.3 ppm.
 
 Probe stopped at slow
    The 8 ns probe at 50 steps a cycle, started from the coarse bank's operating point,
@@ -364,12 +364,14 @@ Model's lock detector without the divider checks
    read from the logic's own record.
 
 Model apart at slow after a large code step (open)
-   In the loop bench outside CI at slow, the -15 ps run gains 3.34 ps in its cycle 6 to
-   7 at code 49, where the model gains 5.50 ps, so the decision at cycle 8 differs
-   (-1.91 ps in the transistors, +0.48 ps in the model) and ``model_error_pct`` reads
-   48.1 %. The cause is not confirmed. The bank's plates settle with time constants of
-   0.5 to 1.4 ns after a code change, which the model does not hold, and by that
-   estimate a 15-code step that settles over 1 ns lags by about 1.5 ps.
+   In the CI run at slow, the first cycle after a 16- or 17-code acquire step gains 2.6
+   to 2.8 ps in both step runs where the model gains 6.3 ps. Two cycles later the -15 ps
+   run's phase error is -3.35 ps in the transistors and +0.65 ps in the model, the
+   decisions part, and ``model_error_pct`` reads 51.9 %. The same shortfall, about
+   1 to 1.5 ps, was seen at typical with the bank's earlier 0.6 ns plates. The bank's
+   plates now settle with time constants of 0.5 to 1.4 ns after a code change, and the
+   model applies a new code at once. That is the likely cause, and it is not confirmed.
+   Not fixed yet.
 
 Decision sign judged against zero
    At the loop's balance the phase error is not zero, because the detector with div8's
@@ -405,7 +407,7 @@ Quiet run at slow without a sign change
    changed sign and its figures were refused. The bench first stopped on the refusal,
    which also took lock, count and correction out at slow, and now leaves out only the
    quiet run's figures. With the fit error mended and the runs started at the settling's
-   own cycle and balance, the quiet runs outside CI changed sign 5, 1 and 1 times at
+   own cycle and balance, the quiet runs in the CI run change sign 4, 3 and 1 times at
    typical, slow and fast.
 
 Step runs that never crossed the balance
