@@ -35,7 +35,7 @@ First review of the plan
      - Identical input buffers on ref and div, and a replica of the aperture delay on
        div.
      - ``static_phase_error`` row at every corner.
-     - open: met at typical (5.74 ps) and fast (8.31 ps), refused at slow, where the quiet run holds no sign change
+     - covered: met at typical, slow and fast (5.92, 5.30 and 6.45 ps)
    * - 3
      - With a proportional step of one code and 0.84 ps of detector noise the
        linearised bandwidth is 15 MHz, over 12.5 MHz.
@@ -84,7 +84,7 @@ First review of the plan
        after cycle 10.
      - ``deterministic_jitter``, ``static_phase_error``, ``transistor_count`` and
        ``transistor_correction`` rows.
-     - built in ``loop``; count and sign rows met at typical and fast
+     - built in ``loop``; count, sign, jitter and static error rows met at typical, slow and fast
    * - 9
      - A new binary search after a loss of lock moves clk_out by 4 to 6 % for 2 us.
      - risk
@@ -99,14 +99,14 @@ First review of the plan
      - Fit the start codes and the behavioural oscillator with transients at the
        transistor run's own step, and correct range figures for trap's error.
      - ``loop`` bench prints fitted against transistor frequency; range rows.
-     - open: the fit now comes from the whole deck's warm-up, and ``fit_error_ppm`` reads -31.7, +22.6 and -107.8 ppm at typical, slow and fast
+     - covered: the fit comes from the whole deck's warm-up, and ``fit_error_ppm`` reads +5.0, +1.6 and +2.3 ppm at typical, slow and fast
    * - 11
      - Oscillator transients, ISF kicks and noise take about 28 CPU-min a corner.
      - risk
      - Band frequencies from the tank admittance, calibrated by transients at three
        bands. Parallel workers.
      - Each bench's CPU time in ``runs/``.
-     - open: the detector bench fits its budget, ``blocks`` reads 761 to 906 CPU-s against 720 on a loaded machine, and the loop bench does not fit (``runs/``)
+     - open: the detector bench fits its budget, ``blocks`` reads 815 to 956 CPU-s against 720 on a loaded machine, and the loop bench does not fit (``runs/``)
 
 Second review of the plan
 -------------------------
@@ -156,7 +156,7 @@ Second review of the plan
        gains after the step), as a share of the correction made, from identical logic
        states.
      - ``model_agreement`` row.
-     - open: built, the step runs start in the acquire gear and cross their balance; ``model_error_pct`` reads 61.6, 9.1 and 35.6 % at typical, slow and fast
+     - open: built, the step runs start in the acquire gear and cross their balance; ``model_error_pct`` reads 7.6, 51.9 and 5.6 % at typical, slow and fast
    * - R5
      - Leaving out the small quarter units of the coarse groups makes the
        proportional step fall by 31 % from coarse code 0 to 63.
@@ -186,8 +186,9 @@ Review of the first loop
      - Unit gating in the logic, one floating switch per capacitor pair, three
        ten-cycle transistor runs side by side, sign-off configurations side by side.
      - Deck CPU-s a nanosecond, each bench's CPU time and CI's wall time in ``runs/``.
-     - open: the bank fell from 14 to 5 CPU-s a nanosecond, the deck still costs 15.2
-       to 15.3 against 8, of which div8's kit flip-flops take about 40 %
+     - open: the bank fell from 14 to 5 CPU-s a nanosecond, the deck still costs 16.9
+       to 17.5 against 8 on the loaded machine, of which div8's kit flip-flops take
+       about 40 %, so the budget is out of reach with the planned div8
    * - 13
      - The transistor run does not start at its own balance, because the fit misses the
        whole deck's frequency and the behavioural divider drives the detector with an
@@ -196,7 +197,7 @@ Review of the first loop
      - Fit offset from the whole deck's warm-up, and the behavioural divider drives the
        detector through div8's own output stage.
      - ``fit_error_ppm`` at every corner, ``static_phase_error``.
-     - open: built, ``fit_error_ppm`` reads -31.7, +22.6 and -107.8 ppm at typical, slow and fast; the cause (coarse switch nodes starting away from their levels) is found and its fix is not landed
+     - covered: the coarse bank starts at its operating point and the runs at the settling's own cycle and balance; ``fit_error_ppm`` reads +5.0, +1.6 and +2.3 ppm, and ``static_phase_error`` is met at typical, slow and fast
    * - 14
      - The correction row passes with a detector stuck at early.
      - misses a row
@@ -245,8 +246,8 @@ Review of the first loop
      - misses a row
      - Calibrate each bit's weight by oscillator transients at three bands a corner.
      - ``fine_gain_low`` and ``fine_gain_high`` with the transient points printed.
-     - built; ``fine_gain_high`` meets at fast (103.8 ppm) with the switched tail and misses
-       at slow (112.3 ppm) by the bank's own carry
+     - covered: the steps read 96.9 to 106.0, 97.3 to 105.8 and 95.0 to 103.4 ppm at
+       typical, slow and fast after the bank's plate loads were fitted at all three
 
 Changes since the review
 ------------------------
