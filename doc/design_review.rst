@@ -139,7 +139,7 @@ Second review of the plan
        the measured error, and the detector's mismatch run also holds at slow and
        fast (project row ``detector_offset_extremes``).
      - ``static_phase_error`` and ``detector_offset_extremes`` rows.
-     - fixed in ``loop`` and the project row, which misses at slow (7.78 ps)
+     - fixed in ``loop`` and the project row, met at slow and fast (within 4.5 ps)
    * - R3
      - Fine gain taken from codes 0 and 63 alone hides a wrong or reversed step at a
        major carry and two exchanged bits.
