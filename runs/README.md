@@ -7,6 +7,75 @@ the `took` lines that the benches print. The CI runs below were made in a fresh 
 of the project with `bash .ci/run` on the 8-core machine, with an empty HOME and
 `../shared` beside the clone.
 
+## CI run of the refitted fine bank and the loop started at its balance
+
+The run on commit a78d0e8 took 59 min 53 s of wall time and 22,737 CPU-s (379 CPU-min)
+and ended SIGNOFF OPEN with exit 0: 22 of the 27 row items passed, and every failure
+is listed in `signoff/pending`. The spec checks took 2,787 s, and the three planted
+faults, which signoff runs after them, were all caught in 795 s. `make test` ran beside
+the sign-off (301 tests, 151 s). The run is over the aim of 30 minutes and the budget of
+45 minutes and 200 CPU-min, because the loop bench costs 89 to 91 CPU-min a corner,
+and 12 minutes shorter than the previous CI run.
+
+A first run on commit 83cc4e2 was stopped after its spec check, which failed only on
+three rows of `signoff/pending` (static phase error, deterministic jitter and spur)
+under which nothing failed any more. Commit a78d0e8 removed those rows and changed
+nothing else, and every figure of the two runs is the same. Later commits changed
+documents, the plots (redrawn from the blocks folders of the first run) and the reasons
+and project rows of `signoff/pending` only.
+
+| Bench | Corner | CPU | Budget | Notes |
+|---|---|---|---|---|
+| blocks | typ | 763 s | 12 min | model 188 s of wall time |
+| blocks | slow | 902 s | 12 min | model 185 s of wall time |
+| blocks | fast | 843 s | 12 min | model 190 s of wall time |
+| detector | typ, 30 samples | 270 s | 6 min | |
+| detector | slow, 30 samples | 324 s | 6 min | |
+| detector | fast, 30 samples | 229 s | 6 min | |
+| loop | typ | 5,340 s | 41 min | fit and settling 692 s (warm-up 237 s, settling 335 s), three transistor runs 4,648 s in 1,782 s of wall time |
+| loop | slow | 5,397 s | 41 min | fit and settling 721 s (warm-up 234 s, settling 343 s), three transistor runs 4,677 s in 1,772 s of wall time |
+| loop | fast | 5,459 s | 41 min | fit and settling 754 s (warm-up 258 s, settling 343 s), three transistor runs 4,705 s in 1,783 s of wall time |
+| logic | none | 126 s | | Icarus, reset test and 65 cases |
+
+The whole loop deck costs 16.6 (typ), 16.7 (slow) and 16.8 (fast) CPU-s a nanosecond at
+200 steps a cycle on the loaded machine, against a budget of 8. Each transistor run is
+93 ns long: the warm-up to the divider's first edge, the priming reference cycle and
+the ten judged cycles.
+
+### Loop bench
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| coarse band chosen, lock code expected | 27, 18.8 | 12, 34.1 | 45, 18.1 |
+| fine gain fitted by .ac (ppm a code) | 100.0 | 100.1 | 98.0 |
+| .ac against the probe (ppm) | -532 | -83 | -1966 |
+| behavioural lock declared at cycle | 429 | 448 | 415 |
+| balance of the behavioural decisions (ps) | -0.77 | -0.32 | 1.67 |
+| reference pin delay, measured (ps) | 18.79 | 18.40 | 19.38 |
+| transistor oscillator against the fit, `fit_error_ppm` | +5.0 | +1.6 | +2.3 |
+| sign changes in the quiet run | 4 | 3 | 1 |
+| lock held, count errors, sign and code-step errors (with uncorrected steps) | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 |
+| measured phase error, quiet run (ps) | -0.92 | -0.30 | 1.45 |
+| static phase error with the detector's 5 ps (ps) | 5.92 | 5.30 | 6.45 |
+| deterministic jitter (ps pp) | 1.10 | 1.34 | 1.21 |
+| reference spur (dBc) | -89.0 | -74.1 | -94.0 |
+| power with the line drivers (mW) | 10.55 | 9.68 | 11.46 |
+| model against transistors, +15 ps and -15 ps runs (%) | 7.6, 4.3 | 14.2, 51.9 | 5.6, 2.9 |
+| correction made after the step, +15 ps and -15 ps runs (ps) | 19.0, 32.5 | 28.4, 20.6 | 18.4, 32.5 |
+
+At slow, the first cycle after a 16- or 17-code acquire step gains 2.6 to 2.8 ps in
+both step runs where the model gains 6.3 ps, and a later decision of the -15 ps run then
+parts from the model's (see the failures log).
+
+### Model (estimates, blocks bench)
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| integrated jitter, 10 kHz to 62.5 MHz (ps rms) | 0.292 | 0.330 | 0.322 |
+| lock from reset, worst of 16 places (µs) | 29.8 | 30.1 | 30.5 |
+| linearised bandwidth (MHz) | 11.81 | 10.60 | 10.94 |
+| bandwidth against the design value of 9.17 MHz (%) | 28.9 | 15.7 | 19.4 |
+
 ## CI run of the switched tail, the whole logic in the loop and the model's agreement
 
 The run on commit e572d28 took 71 min 38 s of wall time and 22,142 CPU-s (369 CPU-min)
