@@ -106,7 +106,7 @@ First review of the plan
      - Band frequencies from the tank admittance, calibrated by transients at three
        bands. Parallel workers.
      - Each bench's CPU time in ``runs/``.
-     - open: the detector bench fits its budget, ``blocks`` reads 815 to 956 CPU-s against 720 on a loaded machine, and the loop bench does not fit (``runs/``)
+     - open: the detector bench fits its budget, ``blocks`` reads 763 to 902 CPU-s against 720 on a loaded machine, and the loop bench does not fit (``runs/``)
 
 Second review of the plan
 -------------------------
@@ -186,8 +186,8 @@ Review of the first loop
      - Unit gating in the logic, one floating switch per capacitor pair, three
        ten-cycle transistor runs side by side, sign-off configurations side by side.
      - Deck CPU-s a nanosecond, each bench's CPU time and CI's wall time in ``runs/``.
-     - open: the bank fell from 14 to 5 CPU-s a nanosecond, the deck still costs 16.9
-       to 17.5 against 8 on the loaded machine, of which div8's kit flip-flops take
+     - open: the bank fell from 14 to 5 CPU-s a nanosecond, the deck still costs 16.6
+       to 16.8 against 8 on the loaded machine, of which div8's kit flip-flops take
        about 40 %, so the budget is out of reach with the planned div8
    * - 13
      - The transistor run does not start at its own balance, because the fit misses the

@@ -302,7 +302,7 @@ Loop bench over its time limit
    a corner, so the loop bench at slow did not finish within 90 minutes in the CI run.
    The limit was raised to 115 minutes. The fine bank's gating has since moved into the
    logic and the twenty cycles became three ten-cycle runs side by side, but the deck
-   still costs about 15 CPU-s a nanosecond against 8.
+   still costs 16.6 to 16.8 CPU-s a nanosecond against 8 on the loaded machine.
 
 Loop deck over its CPU budget (open)
    Three attempts are recorded. Moving the bank's gating into the logic cut the bank
