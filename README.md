@@ -214,11 +214,13 @@ corner with `make blocks CORNER=typ` (or `loop`, `detector`, `logic`).
 | Bench | What it runs |
 |---|---|
 | blocks | tank admittance in every coarse band and fine state, oscillator transients at three bands that calibrate the band frequencies and each fine bit's weight in large signal, the worst voltage of each device class on the tank, range, overlap, fine and prop steps, then the phase-domain model with its oscillator noise, impulse sensitivity and detector noise benches |
-| loop | band choice and slope by .ac, the oscillator's frequency from the whole transistor deck's warm-up, behavioural settling with the transistor detector driven through div8's output stage and the co-simulated logic, then three ten-reference-cycle runs of the whole transistor deck side by side: quiet in the track gear, and a +15 ps and a -15 ps reference step in the acquire gear, each compared cycle by cycle with the phase-domain model started from the same logic state. In the whole deck every bank and code line is driven through a model of the logic's output cell (sg13g2_buf_1: its edge, output resistance and capacitance, measured by a short bench at the run's corner, and a 20 fF route), and the current that the cell sources into its line is drawn from vdd |
+| loop | band choice and slope by .ac, the oscillator's frequency from a probe and a warm-up of the whole transistor deck with the coarse bank started at its operating point, behavioural settling with the transistor detector driven through div8's output stage and the co-simulated logic, then three ten-reference-cycle runs of the whole transistor deck side by side, each loaded with the logic state, phase error and measured reference pin delay of the settling's own last cycle and primed by one reference edge before the judged cycles: quiet in the track gear, and a +15 ps and a -15 ps reference step in the acquire gear, each compared cycle by cycle with the phase-domain model started from the same logic state. In the whole deck every bank and code line is driven through a model of the logic's output cell (sg13g2_buf_1: its edge, output resistance and capacitance, measured by a short bench at the run's corner, and a 20 fF route), and the current that the cell sources into its line is drawn from vdd |
 | detector | the detector's offset with div driven through div8's output stage: one run settles the detector just before the decision, and every trial of a ten-step bisection restarts from that state, one pair of runs for each mismatch sample |
 | logic | the Icarus reset test of `spilc_top` with every input unknown, and the self-checking logic bench, in which cocotb closes the loop around a clock model fed with the recorded band gains of each corner |
 
-`make settle CORNER=typ` runs the whole transistor deck from preset codes with a
+`python3 scripts/bench.py balance --corner typ` settles the loop at two largest steps
+and runs three quiet cycles of the whole deck beside the behavioural record, to show
+that the transistor runs start at the loop's balance. `make settle CORNER=typ` runs the whole transistor deck from preset codes with a
 phase error until it settles, and records the result in `runs/`. `make crossings` runs
 each block's shortest bench (bias, oscillator at bands 0 and 63, CML divider and
 buffer, TSPC divider and div8, detector) once at four crossings of the corners: slow
