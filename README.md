@@ -220,7 +220,9 @@ corner with `make blocks CORNER=typ` (or `loop`, `detector`, `logic`).
 
 `python3 scripts/bench.py balance --corner typ` settles the loop at two largest steps
 and runs three quiet cycles of the whole deck beside the behavioural record, to show
-that the transistor runs start at the loop's balance. `make settle CORNER=typ` runs the whole transistor deck from preset codes with a
+that the transistor runs start at the loop's balance.
+
+`make settle CORNER=typ` runs the whole transistor deck from preset codes with a
 phase error until it settles, and records the result in `runs/`. `make crossings` runs
 each block's shortest bench (bias, oscillator at bands 0 and 63, CML divider and
 buffer, TSPC divider and div8, detector) once at four crossings of the corners: slow
