@@ -423,6 +423,17 @@ Acquire-gear code checks without the carry
    model's bit-true filter as wrong. A held decision may now lose one code to the carry,
    and a wrong Ki still fails.
 
+Loop power without the bank lines' drivers
+   The bank and code lines took their current from the co-simulation's bridges, so the
+   loop's power left out what the logic's output cells source into the bank's 52 kohm
+   plate bias. Each line's model now draws its pull-up current from vdd, which adds
+   0.63 mA to the supply current at typical.
+
+Output cell bench over its cost
+   The first characterisation of the output cell ran at 0.5 ps steps and cost 27 CPU-s
+   a corner. At 5 ps steps over a 1.7 ns window it costs 3.4 to 4.6 CPU-s, and its edges
+   agree with the finer run within 0.1 ps.
+
 KLU at fast
    ``.option klu`` saves 11 % of the loop deck's time at typical with the same waveform,
    but stops the deck at its first time point at fast (time step too small at the
