@@ -10,7 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import spicerun  # noqa: E402
 
-MODES = {"blocks": "blocks", "loop": "loop", "detector": "detector", "settle": "loop", "balance": "loop"}
+MODES = {"blocks": "blocks", "loop": "loop", "detector": "detector", "settle": "loop", "balance": "loop",
+         "cost": "loop"}
 
 
 def main():

@@ -838,3 +838,19 @@ def balance(setup):
             f"{', '.join(f'{(move - edge) * 1e12:.0f} ps' for move in after) or 'never'} after it")
     figure("balance_first_departure_ps", (errors[1] - trace[1]) * 1e12)
     figure("balance_cpu_s", cpu_seconds())
+
+# Deck cost
+COST_RUN = WARM_UP
+
+
+def cost(setup):
+    """CPU-s a nanosecond of the whole transistor deck, from one warm-up at the band's expected lock code."""
+    found = {}
+    fit = fit_band(setup, choose_band(setup, found=found))
+    code = int(np.clip(round(code_for(fit, F_TARGET)), 0, 63))
+    _, _, cpu = warm_up_run(setup, fit, code, "cost", COST_RUN)
+    say(f"whole deck: {cpu:.1f} CPU-s for {COST_RUN * 1e9:.1f} ns, {cpu / (COST_RUN * 1e9):.2f} CPU-s a ns")
+    figure("cost_band", fit["band"])
+    figure("cost_code", code)
+    figure("cost_cpu_s", cpu)
+    figure("deck_cpu_s_per_ns", cpu / (COST_RUN * 1e9))
