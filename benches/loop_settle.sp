@@ -36,7 +36,7 @@ Bfine fine_code 0 V=(32*v(f5)+16*v(f4)+8*v(f3)+4*v(f2)+2*v(f1)+v(f0))/{vdd}
 * The sharpness gives a 47 ps edge at 4 GHz.
 .param sharpness=60
 Bs3 s3_ideal 0 V={vdd/2*(1+tanh(sharpness*sin(2*pi*(v(phase)/32-0.5))))}
-* Filter s3 into div8's buffer
+* Filter s3 into div8's detector driver
 * The 10 ps pole gives the edge a charge that the step control sees. A bare B
 * source edge falls between time points, and the div edge then moves by 1 to 5 ps
 * when a code change shifts the steps.
@@ -46,14 +46,17 @@ Bs2 s2 0 V={vdd/2*(1+tanh(sharpness*sin(2*pi*(v(phase)/32-0.375))))}
 Bs1 s1 0 V={vdd/2*(1+tanh(sharpness*sin(2*pi*(v(phase)/32-0.25))))}
 Bs0 s0 0 V={vdd/2*(1+tanh(sharpness*sin(2*pi*(v(phase)/32-0.125))))}
 
-* Drive the detector through div8's output stage
+* Drive the detector through div8's own driver and net
 * The detector then sees the transistor divider's own edge, so the loop
 * settles at the transistor loop's balance point.
-Xdivbuf div s3 vdd 0 sg13g2_buf_2 ; div8's output buffer
-Xwdiv div 0 cparasitic c=20f ; div8's route to the detector
+Xdivdrive s3 div vdd 0 div8_drive
+
+* Reference path to the detector and the logic
+Xref ref ref_det ref_clk vdd 0 ref_buf
+Cref_clk ref_clk 0 20f
 
 * Transistor detector
-Xbbpd ref div early vdd 0 bbpd
+Xbbpd ref_det div early vdd 0 bbpd
 Cearly early 0 3f
 
 * Logic reset pulse before the first reference edge
@@ -63,7 +66,7 @@ Rrst rst_source rst_n 100
 
 * Bridges into the logic
 * XSPICE bridges and d_cosim default to 1 ns of delay, so every delay is set.
-Ain [ref rst_n early s3 s2 s1 s0] [ref_d rst_d early_d s3_d s2_d s1_d s0_d] to_logic
+Ain [ref_clk rst_n early s3 s2 s1 s0] [ref_d rst_d early_d s3_d s2_d s1_d s0_d] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
 * Loop logic
@@ -84,11 +87,11 @@ Aout [f5_d f4_d f3_d f2_d f1_d f0_d prop_d] [f5 f4 f3 f2 f1 f0 prop] to_analog
 + t_rise=30p t_fall=30p
 
 .control
-save v(ref) v(div)
+save v(ref_det) v(div)
 tran $&tmax $&tstop $&tsave $&tmax
 rusage time
 eprvcd ref_d early_d f5_d f4_d f3_d f2_d f1_d f0_d prop_d locked_d track_d i13_d i12_d i11_d i10_d i9_d i8_d i7_d i6_d i5_d i4_d i3_d i2_d i1_d i0_d > logic.vcd
-wrdata settle.txt v(ref) v(div)
+wrdata settle.txt v(ref_det) v(div)
 echo settle_done = 1
 .endc
 

@@ -37,11 +37,12 @@ Xcore ref rst_n en c5 c4 c3 c2 c1 c0
 + on19 on20 on21 on22 on23 on24 on25 on26
 + off0 off1 off2 off3 off4 off5 off6 off7 off8 off9 off10 off11 off12 off13 off14 off15
 + off16 off17 off18 off19 off20 off21 off22 off23 off24 off25 off26
-+ early s3 s2 s1 s0 div clk_out vdd vdda 0 spilc_core
++ early ref_clk s3 s2 s1 s0 div clk_out vdd vdda 0 spilc_core
 .ic v(xcore.ta)={vdda+ta_start/2} v(xcore.tb)={vdda-ta_start/2}
 
 * Logic input pins
 Cearly early 0 3f
+Cref_clk ref_clk 0 20f
 Cs3 s3 0 2f
 Cs2 s2 0 2f
 Cs1 s1 0 2f
@@ -55,7 +56,7 @@ Rrst rst_source logic_rst_n 100
 
 * Bridges into the logic
 * XSPICE bridges and d_cosim default to 1 ns of delay, so every delay is set.
-Ain [ref logic_rst_n early s3 s2 s1 s0] [ref_d rst_d early_d s3_d s2_d s1_d s0_d] to_logic
+Ain [ref_clk logic_rst_n early s3 s2 s1 s0] [ref_d rst_d early_d s3_d s2_d s1_d s0_d] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
 * Loop logic
@@ -154,12 +155,12 @@ Xdrive_off1 off1_ramp off1 vdd 0 logic_line
 Xdrive_off0 off0_ramp off0 vdd 0 logic_line
 
 .control
-save v(ref) v(div) v(early) v(clk_out) v(xcore.ta) v(xcore.tb) v(s3) v(s2) v(s1) v(s0) i(vvdd) i(vvdda)
+save v(xcore.ref_det) v(div) v(early) v(clk_out) v(xcore.ta) v(xcore.tb) v(s3) v(s2) v(s1) v(s0) i(vvdd) i(vvdda)
 tran $&tmax $&tstop $&tsave $&tmax
 rusage time
 eprvcd ref_d early_d f5_d f4_d f3_d f2_d f1_d f0_d prop_d locked_d track_d i13_d i12_d i11_d i10_d i9_d i8_d i7_d i6_d i5_d i4_d i3_d i2_d i1_d i0_d > logic.vcd
 let osc = v(xcore.ta) - v(xcore.tb)
-wrdata loop.txt osc v(ref) v(div) v(early) v(clk_out) v(s3) v(s2) v(s1) v(s0) i(vvdd) i(vvdda)
+wrdata loop.txt osc v(xcore.ref_det) v(div) v(early) v(clk_out) v(s3) v(s2) v(s1) v(s0) i(vvdd) i(vvdda)
 echo loop_done = 1
 .endc
 

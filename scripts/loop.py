@@ -31,6 +31,8 @@ RUNS = {"quiet": 0.0, "plus": PHASE_STEP, "minus": -PHASE_STEP}
 # neither crosses.
 ACQUIRE_RUNS = ("plus", "minus")
 STEP_WINDOW = 2
+# Largest time between a reference edge at the detector pin and the logic's clock edge
+LOGIC_CLOCK_SKEW = 1e-9
 # Decisions within this of the settled balance are not judged for sign
 SIGN_DEAD_BAND = 2e-12
 FINE_START_OFFSET = 4
@@ -40,8 +42,10 @@ SETTLE_STEP = 50e-12
 RECORD_CYCLES = 40
 # Settling continues past the preset cycle for the quiet run to follow
 TRACE_CYCLES = CYCLES
-# Spread of the reference pin's delay over the settling that still gives one delay
-PIN_DELAY_SPREAD = 0.1e-12
+# Spread of the reference path's delay over the settling beyond which an edge was misread
+# The detector's kickback moves the delay by a few tenths of a ps with the div
+# edge's timing, so each transistor run takes its own cycle's delay.
+PIN_DELAY_SPREAD = 2e-12
 # Codes kept clear of either rail by the expected lock code, beyond the acquire kick of 8
 LOCK_MARGIN = 16
 # The oscillator's amplitude overshoots after the kick and settles after 5 ns
@@ -173,8 +177,26 @@ def fitted_frequency(fit, code):
 
 # Behavioural settling
 
+def logic_clock_edges(histories, ref_edges):
+    """The logic's own clock edge nearest each reference edge at the detector pin.
+
+    The logic is clocked by the reference path's own driver, whose edge comes a few
+    ps before or after the detector's, so the logic is read against its own clock."""
+    times, values = histories["ref_d"]
+    rise = times[1:][(values[1:] == 1) & (values[:-1] == 0)]
+    edges = np.asarray(ref_edges, dtype=float)
+    if rise.size == 0:
+        raise measure.MeasureError("the logic's record holds no clock edge")
+    nearest = rise[np.abs(rise[None, :] - edges[:, None]).argmin(axis=1)]
+    far = np.abs(nearest - edges) > LOGIC_CLOCK_SKEW
+    if np.any(far):
+        raise measure.MeasureError(f"{np.count_nonzero(far)} reference edges at the detector pin have no logic clock "
+                                   f"edge within {LOGIC_CLOCK_SKEW * 1e12:.0f} ps")
+    return nearest
+
+
 def logic_cycles(histories, ref_rise):
-    """Logic outputs just before each reference rising edge."""
+    """Logic outputs just before each of the logic's own clock edges."""
     times = np.asarray(ref_rise) - 1e-12
     return {
         "locked": measure.value_at(histories["locked_d"], times),
@@ -227,11 +249,16 @@ def settled_state(setup, folder, presets, ref_delay):
     logic = replay_logic(presets, early[:SETTLE_CYCLES], cycles, folder)
 
     # Reference pin delay and phase errors of the preset cycle and the trace
-    time, columns = measure.read_wrdata(folder / "settle.txt", ["ref", "div"])
+    time, columns = measure.read_wrdata(folder / "settle.txt", ["ref_det", "div"])
     level = setup.vdd / 2
-    pin_delay = reference_pin_delay(measure.crossings(time, columns["ref"], level, "rise"), ref_delay)
+    ref_rise_all = measure.crossings(time, columns["ref_det"], level, "rise")
+    delays = reference_pin_delays(ref_rise_all, ref_delay)
+    pin_delay = float(np.mean(delays))
+    at_preset = delays[np.rint((ref_rise_all - ref_delay) / T_REF).astype(int) == SETTLE_CYCLES]
+    if at_preset.size != 1:
+        raise measure.MeasureError(f"{folder}: {at_preset.size} reference edges in the preset cycle {SETTLE_CYCLES}")
     recent = time > ref_delay + (SETTLE_CYCLES - RECORD_CYCLES - 0.5) * T_REF
-    ref_paired, div_paired = measure.pair_edges(measure.crossings(time[recent], columns["ref"][recent], level, "rise"),
+    ref_paired, div_paired = measure.pair_edges(measure.crossings(time[recent], columns["ref_det"][recent], level, "rise"),
                                                 measure.crossings(time[recent], columns["div"][recent], level, "rise"))
     errors = div_paired - ref_paired
     numbers = np.rint((ref_paired - pin_delay - ref_delay) / T_REF).astype(int)
@@ -245,7 +272,8 @@ def settled_state(setup, folder, presets, ref_delay):
              "track": logic.gears.track, "locked": int(locked[-1]), "early": logic.decision,
              "previous": logic.previous,
              "phase_error": float(errors[numbers == SETTLE_CYCLES][0]), "balance": balance,
-             "mean_phase_error": float(np.mean(errors[before])), "ref_pin_delay": pin_delay,
+             "mean_phase_error": float(np.mean(errors[before])),
+             "ref_pin_delay": float(at_preset[0]), "ref_pin_delay_mean": pin_delay,
              "trace_errors": errors[trace].tolist(), "trace_decisions": early[numbers[trace]].tolist(),
              "trace_fine": cycles["fine"][SETTLE_CYCLES - 1:].tolist(),
              "lock_cycle": lock_cycle, "track_cycle": track_cycle, "held": held,
@@ -253,28 +281,37 @@ def settled_state(setup, folder, presets, ref_delay):
     say(f"settled: track from cycle {track_cycle}, locked from cycle {lock_cycle}, held {held}, "
         f"integral {state['integral'] / 256:.3f} at cycle {SETTLE_CYCLES}, phase error there "
         f"{state['phase_error'] * 1e12:.2f} ps, balance {balance * 1e12:.2f} ps, mean of the last "
-        f"{RECORD_CYCLES} cycles {state['mean_phase_error'] * 1e12:.2f} ps, reference pin delay "
-        f"{pin_delay * 1e12:.2f} ps")
+        f"{RECORD_CYCLES} cycles {state['mean_phase_error'] * 1e12:.2f} ps, reference delay to the "
+        f"detector pin {state['ref_pin_delay'] * 1e12:.2f} ps there, {delays.min() * 1e12:.2f} to "
+        f"{delays.max() * 1e12:.2f} ps over the run")
     say(f"behavioural trace: phase errors (ps) {np.round(errors[trace] * 1e12, 2).tolist()}, "
         f"decisions {state['trace_decisions']}, fine {state['trace_fine']}")
     figure("settle_lock_cycle", lock_cycle)
     figure("settle_phase_error_ps", state["phase_error"] * 1e12)
     figure("settle_balance_ps", balance * 1e12)
-    figure("ref_pin_delay_ps", pin_delay * 1e12)
+    figure("ref_pin_delay_ps", state["ref_pin_delay"] * 1e12)
+    figure("ref_pin_delay_spread_ps", np.ptp(delays) * 1e12)
     (folder / "state.json").write_text(json.dumps(state, indent=1))
     return state, cycles
 
 
-def reference_pin_delay(ref_rise, ref_delay):
-    """Delay from each reference source edge's start to its crossing at the detector pin."""
+def reference_pin_delays(ref_rise, ref_delay):
+    """Delay from each reference source edge's start to its crossing at the detector pin, one a cycle."""
     ref_rise = np.asarray(ref_rise, dtype=float)
     if ref_rise.size < 2:
         raise measure.MeasureError(f"{ref_rise.size} reference edges at the detector pin, 2 or more are needed")
     delays = ref_rise - ref_delay - np.rint((ref_rise - ref_delay) / T_REF) * T_REF
-    if np.ptp(delays) > PIN_DELAY_SPREAD or not 0 < np.mean(delays) < T_REF / 2:
-        raise measure.MeasureError(f"the reference pin's delay runs from {delays.min() * 1e12:.2f} to "
-                                   f"{delays.max() * 1e12:.2f} ps, which is not one delay")
-    return float(np.mean(delays))
+    if np.ptp(delays) > PIN_DELAY_SPREAD or not 0 < np.min(delays) < T_REF / 2:
+        raise measure.MeasureError(f"the reference delay to the detector pin runs from {delays.min() * 1e12:.2f} to "
+                                   f"{delays.max() * 1e12:.2f} ps, which is not one path")
+    return delays
+
+
+def reference_delay(setup):
+    """Delay from a reference source edge's start to the detector pin, through the reference path."""
+    _, printed = simulate(setup, "ref_delay", "ref_delay.sp", {})
+    say(f"reference path: {printed['ref_delay_ps']:.2f} ps from the source to the detector pin")
+    return printed["ref_delay_ps"] * 1e-12
 
 
 def replay_logic(presets, decisions, cycles, where):
@@ -366,7 +403,7 @@ def johnson_state(columns, time, at, level):
     return bits[0] * 8 + bits[1] * 4 + bits[2] * 2 + bits[3]
 
 
-LOOP_COLUMNS = ["osc", "ref", "div", "early", "clk_out", "s3", "s2", "s1", "s0", "i_vdd", "i_vdda"]
+LOOP_COLUMNS = ["osc", "ref_det", "div", "early", "clk_out", "s3", "s2", "s1", "s0", "i_vdd", "i_vdda"]
 
 
 def warm_up(setup, fit, code, name="warm"):
@@ -548,8 +585,8 @@ def transistor_figures(setup, fit, state, folder, step_after, phase_step):
     level = setup.vdd / 2
     time, columns = measure.read_wrdata(folder / "loop.txt", LOOP_COLUMNS)
     histories = measure.read_vcd(folder / "logic.vcd", LOGIC_BITS + FINE_BITS + INTEGRAL_BITS)
-    ref_rise = measure.crossings(time, columns["ref"], level, "rise")
-    ref_fall = measure.crossings(time, columns["ref"], level, "fall")
+    ref_rise = measure.crossings(time, columns["ref_det"], level, "rise")
+    ref_fall = measure.crossings(time, columns["ref_det"], level, "fall")
     div_rise = measure.crossings(time, columns["div"], level, "rise")
     osc_rise = measure.crossings(time, columns["osc"], 0.0, "rise")
     clock_rise = measure.crossings(time, columns["clk_out"], level, "rise")
@@ -570,7 +607,7 @@ def transistor_figures(setup, fit, state, folder, step_after, phase_step):
     # Judge each decision's sign against the settled balance, which holds the detector's offset
     wrong_sign, skipped = measure.decision_sign_errors(errors[:-1] - state["balance"], decisions,
                                                        dead_band=SIGN_DEAD_BAND)
-    logic = logic_cycles(histories, ref_paired)
+    logic = logic_cycles(histories, logic_clock_edges(histories, ref_paired))
     track = bool(np.all(logic["track"] == 1))
     mode = "track" if track else "acquire"
     codes = (logic["prop"] if track else logic["fine"])[1:]
@@ -759,8 +796,6 @@ def loop(setup):
 SETTLE_TRANSISTOR_CYCLES = 30
 SETTLE_FINE_OFFSET = 3
 SETTLE_PHASE_ERROR = 60e-12
-# Half the reference's 30 ps edge and its 100 ohm into the detector pin, as near as a 60 ps start needs
-SETTLE_PIN_DELAY = 18e-12
 
 
 def settle(setup):
@@ -770,7 +805,7 @@ def settle(setup):
     band = fit["band"]
     fine_start = int(np.clip(round(code_for(fit, F_TARGET)) + SETTLE_FINE_OFFSET, 0, 63))
     state = {"integral": fine_start * 256, "track": 0, "locked": 0, "early": 0,
-             "phase_error": SETTLE_PHASE_ERROR, "ref_pin_delay": SETTLE_PIN_DELAY}
+             "phase_error": SETTLE_PHASE_ERROR, "ref_pin_delay": reference_delay(setup)}
     cycles = SETTLE_TRANSISTOR_CYCLES
     say(f"transistor settling from fine {fine_start}, div {SETTLE_PHASE_ERROR * 1e12:.0f} ps late, {cycles} cycles")
     folders, _ = run_transistors(setup, fit, state, warm, cycles, {"settle": 0.0})
@@ -778,11 +813,11 @@ def settle(setup):
     level = setup.vdd / 2
     time, columns = measure.read_wrdata(folder / "loop.txt", LOOP_COLUMNS)
     histories = measure.read_vcd(folder / "logic.vcd", LOGIC_BITS + FINE_BITS + INTEGRAL_BITS)
-    ref_paired, div_paired = measure.pair_edges(measure.crossings(time, columns["ref"], level, "rise"),
+    ref_paired, div_paired = measure.pair_edges(measure.crossings(time, columns["ref_det"], level, "rise"),
                                                 measure.crossings(time, columns["div"], level, "rise"))
     errors = (div_paired - ref_paired) * 1e12
     counts = measure.period_counts(measure.crossings(time, columns["osc"], 0.0, "rise"), div_paired)
-    logic = logic_cycles(histories, ref_paired)
+    logic = logic_cycles(histories, logic_clock_edges(histories, ref_paired))
     record = {"corner": setup.corner, "band": band, "fine_start": fine_start, "fit": fit,
               "phase_error_ps": errors.tolist(), "fine": logic["fine"].tolist(),
               "integral": (logic["integral"] / 256).tolist(), "counts": counts.tolist(),
@@ -823,7 +858,7 @@ def balance(setup):
     folders, cost = run_transistors(setup, fit, reference, warm, BALANCE_CYCLES, {"quiet": 0.0})
     level = setup.vdd / 2
     time, columns = measure.read_wrdata(folders["quiet"] / "loop.txt", LOOP_COLUMNS)
-    ref_paired, div_paired = measure.pair_edges(measure.crossings(time, columns["ref"], level, "rise"),
+    ref_paired, div_paired = measure.pair_edges(measure.crossings(time, columns["ref_det"], level, "rise"),
                                                 measure.crossings(time, columns["div"], level, "rise"))
     errors = div_paired - ref_paired
     early_rise = measure.crossings(time, columns["early"], level, "rise")

@@ -4,7 +4,7 @@
 + on20 on21 on22 on23 on24 on25 on26
 + off0 off1 off2 off3 off4 off5 off6 off7 off8 off9 off10 off11 off12 off13 off14 off15 off16 off17
 + off18 off19 off20 off21 off22 off23 off24 off25 off26
-+ early s3 s2 s1 s0 div clk_out vdd vdda vss
++ early ref_clk s3 s2 s1 s0 div clk_out vdd vdda vss
 
 * tank
 Xcoil ta tb vdda vss coil
@@ -23,8 +23,9 @@ Xbuf cml_p cml_n ib_buf clk_out vdda vdd vss cml_cmos_buf
 Xtspc clk_out q1g vdd vss tspc_div2
 Xdiv q1g rst_n s3 s2 s1 s0 div vdd vss div8
 
-* detector and bias
-Xbbpd ref div early vdd vss bbpd
+* reference path, detector and bias
+Xref ref ref_det ref_clk vdd vss ref_buf
+Xbbpd ref_det div early vdd vss bbpd
 Xbias vdda vss en ib_div ib_buf vb cgm_bias
 
 * routes between blocks

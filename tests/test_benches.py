@@ -268,21 +268,23 @@ def test_probe_frequency_moves_to_the_run_step():
     assert loop.at_step(moved, run_step, probe_step) == pytest.approx(at_probe, rel=1e-12)
 
 
-def test_reference_pin_delay_reads_each_edge_from_its_source_start():
+def test_reference_pin_delays_read_each_edge_from_its_source_start():
+    print("reading the reference delay to the detector pin cycle by cycle")
     ref_delay = 2e-9
-    edges = ref_delay + np.arange(50) * loop.T_REF + 18.78e-12 + np.tile([0.02e-12, -0.02e-12], 25)
-    delay = loop.reference_pin_delay(edges, ref_delay)
-    print(f"pin delay {delay * 1e12:.3f} ps")
-    assert delay == pytest.approx(18.78e-12, abs=1e-15)
+    wobble = np.tile([0.3e-12, -0.2e-12], 25)
+    edges = ref_delay + np.arange(50) * loop.T_REF + 166.78e-12 + wobble
+    delays = loop.reference_pin_delays(edges, ref_delay)
+    assert delays == pytest.approx(166.78e-12 + wobble, abs=1e-15)
 
 
-def test_reference_pin_delay_fails_on_a_spread_or_too_few_edges():
-    edges = 2e-9 + np.arange(10) * loop.T_REF + 18e-12
-    edges[4] += 0.5e-12
-    with pytest.raises(measure.MeasureError, match="not one delay"):
-        loop.reference_pin_delay(edges, 2e-9)
+def test_reference_pin_delays_fail_on_a_misread_edge_or_too_few_edges():
+    print("refusing a delay record with a misread edge or a single edge")
+    edges = 2e-9 + np.arange(10) * loop.T_REF + 166e-12
+    edges[4] += 30e-12
+    with pytest.raises(measure.MeasureError, match="not one path"):
+        loop.reference_pin_delays(edges, 2e-9)
     with pytest.raises(measure.MeasureError, match="1 reference edges"):
-        loop.reference_pin_delay(edges[:1], 2e-9)
+        loop.reference_pin_delays(edges[:1], 2e-9)
 
 
 def replayed_record(presets, decisions):
@@ -486,3 +488,21 @@ def test_missing_code_zero_fails_in_a_band_swept_at_code_zero_only():
     printed = {"resonance_1201": 4e9}
     with pytest.raises(measure.MeasureError, match="band 12, state zero"):
         blocks.resonances(printed, 12, ["zero"])
+
+
+def test_logic_clock_edges_pair_each_detector_edge():
+    print("pairing reference edges at the detector pin with the logic's own clock")
+    clock = (np.array([0.0, 1.02e-9, 5e-9, 9.03e-9, 13e-9, 17.01e-9]), np.array([0, 1, 0, 1, 0, 1]))
+    edges = loop.logic_clock_edges({"ref_d": clock}, [1.0e-9, 9.05e-9, 17.0e-9])
+    assert edges == pytest.approx([1.02e-9, 9.03e-9, 17.01e-9])
+    late = loop.logic_clock_edges({"ref_d": clock}, [9.05e-9, 1.0e-9])
+    assert late == pytest.approx([9.03e-9, 1.02e-9])
+
+
+def test_logic_clock_edges_refuse_a_missing_clock():
+    print("refusing a reference edge with no logic clock edge near it")
+    clock = (np.array([0.0, 1.02e-9, 5e-9]), np.array([0, 1, 0]))
+    with pytest.raises(measure.MeasureError):
+        loop.logic_clock_edges({"ref_d": clock}, [1.0e-9, 9.0e-9])
+    with pytest.raises(measure.MeasureError):
+        loop.logic_clock_edges({"ref_d": (np.array([0.0]), np.array([0]))}, [1.0e-9])
