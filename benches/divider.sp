@@ -95,6 +95,59 @@ let t_clk_to_q_ps = (tq - tc) * 1e12
 let t_clk_to_div_ps = (d2 - tc) * 1e12
 echo "t_clk_to_q_ps = $&t_clk_to_q_ps"
 echo "t_clk_to_div_ps = $&t_clk_to_div_ps"
+let t_div8_clk_to_div_ps = (d2 - tq) * 1e12
+echo "t_div8_clk_to_div_ps = $&t_div8_clk_to_div_ps"
+
+* trace every state line's edges back to q
+let qperiod = 2 * tclk
+let state_min = 1
+let state_max = 0
+foreach line s0 s1 s2 s3
+  foreach way rise fall
+    let te = -1
+    let tqs = -1
+    meas tran te when v($line)=$&half $way=1 td=$&d1
+    let tqs_from = te - qperiod
+    meas tran tqs when v(q)=$&half rise=1 td=$&tqs_from
+    if te < 0 or tqs < 0
+      echo "error: no $way of $line traced to q"
+      quit 1
+    end
+    let state_min = min(state_min, te - tqs)
+    let state_max = max(state_max, te - tqs)
+  end
+end
+let t_div8_clk_to_state_min_ps = state_min * 1e12
+let t_div8_clk_to_state_max_ps = state_max * 1e12
+echo "t_div8_clk_to_state_min_ps = $&t_div8_clk_to_state_min_ps"
+echo "t_div8_clk_to_state_max_ps = $&t_div8_clk_to_state_max_ps"
+
+* edges at the detector pin and at q, 10 to 90 %
+let low = vdd_level / 10
+let high = vdd_level * 9 / 10
+let rise_from = d2 - 300p
+let fall_from = f1 - 300p
+let q_fall_from = tq + 0.5 * tclk
+let div_rise = -1
+let div_fall = -1
+let q_rise = -1
+let q_fall = -1
+meas tran div_rise trig v(div) val=$&low rise=1 td=$&rise_from targ v(div) val=$&high rise=1 td=$&rise_from
+meas tran div_fall trig v(div) val=$&high fall=1 td=$&fall_from targ v(div) val=$&low fall=1 td=$&fall_from
+meas tran q_rise trig v(q) val=$&low rise=1 td=$&tclk_from targ v(q) val=$&high rise=1 td=$&tclk_from
+meas tran q_fall trig v(q) val=$&high fall=1 td=$&q_fall_from targ v(q) val=$&low fall=1 td=$&q_fall_from
+if div_rise < 0 or div_fall < 0 or q_rise < 0 or q_fall < 0
+  echo "error: an edge of div or q not found"
+  quit 1
+end
+let t_div_rise_ps = div_rise * 1e12
+let t_div_fall_ps = div_fall * 1e12
+let t_q_rise_ps = q_rise * 1e12
+let t_q_fall_ps = q_fall * 1e12
+echo "t_div_rise_ps = $&t_div_rise_ps"
+echo "t_div_fall_ps = $&t_div_fall_ps"
+echo "t_q_rise_ps = $&t_q_rise_ps"
+echo "t_q_fall_ps = $&t_q_fall_ps"
 
 * average divider current over one div period
 meas tran idiv avg i(vdiv) from=$&d1 to=$&d2
