@@ -38,6 +38,9 @@ SIGNOFF_CORNERS = ["typ", "slow", "fast"]
 BIAS_CURRENTS = ["ib_div_ua", "ib_buf_ua"]
 THIN_OXIDE_V = 1.32
 
+# div8's delays from its clock and the edge at the detector pin, printed beside the divider's verdict
+DIVIDER_FIGURES = ["t_div8_clk_to_div_ps", "t_div8_clk_to_state_max_ps", "t_div_rise_ps", "t_div_fall_ps"]
+
 # Bisect the detector over a wider span than its sign-off bench, so that a large offset is read
 DETECTOR_SPAN_PS = 100
 DETECTOR_HALVINGS = 13
@@ -85,7 +88,8 @@ def bench_plan(bias_limits=None):
                  "rows": {"div_ok": (1, None), "v_lv_max_v": (None, THIN_OXIDE_V)},
                  "misses": ["div_ok = 0"]})
     plan.append({"name": "divider", "deck": "divider.sp", "params": {"fclk": 2.0e9},
-                 "rows": {"div_ok": (1, None)}, "misses": ["div_ok = 0"]})
+                 "rows": {"div_ok": (1, None)} | {name: (None, None) for name in DIVIDER_FIGURES},
+                 "misses": ["div_ok = 0"]})
     plan.append({"name": "detector", "run": detector_offset, "decks": ["detector.sp", "detector_search.sp"],
                  "rows": {"offset_ps": (-5.0, 5.0)},
                  "misses": ["error: early low with div leading by the whole span",
@@ -241,16 +245,22 @@ def main():
     parser.add_argument("--folder", default=str(ROOT / "build/crossings"), help="work folder")
     parser.add_argument("--record", default=None, help="markdown file for the results")
     parser.add_argument("--only", nargs="*", default=None, help="crossings to run, all when not given")
+    parser.add_argument("--bench", nargs="*", default=None, help="benches to run, all when not given")
     arguments = parser.parse_args()
     if os.environ.get("SIGNOFF_HEADER"):
         raise SystemExit("crossings: runs outside signoff only, with its own corner table")
     chosen = [crossing for crossing in CROSSINGS if arguments.only is None or crossing["name"] in arguments.only]
     if not chosen:
         raise SystemExit(f"crossings: none of {arguments.only} is in the table")
+    names = [bench["name"] for bench in bench_plan()]
+    benches = names if arguments.bench is None else arguments.bench
+    unknown = [name for name in benches if name not in names]
+    if unknown or not benches:
+        raise SystemExit(f"crossings: the benches are {', '.join(names)}, not {', '.join(unknown) or 'none'}")
 
-    # Take the bias range from the sign-off corners
+    # Take the bias range from the sign-off corners, when the bias bench runs
     results, broken, references = [], [], []
-    for corner in SIGNOFF_CORNERS:
+    for corner in SIGNOFF_CORNERS if "bias" in benches else []:
         setup = spicerun.Setup(corner, Path(arguments.folder) / corner)
         spicerun.say(f"{corner}: bias, for the range of the bias currents")
         try:
@@ -260,18 +270,20 @@ def main():
             spicerun.say(f"{corner}: bias cannot run: {error}")
             continue
         references.append(result | {"crossing": corner, "bench": "bias"})
-    try:
-        limits = bias_range([{row["figure"]: row["value"] for row in result["rows"]} for result in references])
-    except measure.MeasureError as error:
-        broken.append(f"bias range: {error}")
-        limits = None
-    if limits:
-        spicerun.say("bias range " + ", ".join(f"{name} {low:.1f} to {high:.1f}" for name, (low, high) in limits.items()))
+    limits = None
+    if "bias" in benches:
+        try:
+            limits = bias_range([{row["figure"]: row["value"] for row in result["rows"]} for result in references])
+        except measure.MeasureError as error:
+            broken.append(f"bias range: {error}")
+        if limits:
+            spicerun.say("bias range " + ", ".join(f"{name} {low:.1f} to {high:.1f}"
+                                                   for name, (low, high) in limits.items()))
 
-    # Run every bench at every crossing
-    for crossing in chosen if limits else []:
+    # Run every chosen bench at every crossing
+    for crossing in chosen if limits or "bias" not in benches else []:
         setup = spicerun.Setup(crossing["name"], Path(arguments.folder) / crossing["name"], corner=crossing)
-        for bench in bench_plan(limits):
+        for bench in [bench for bench in bench_plan(limits) if bench["name"] in benches]:
             spicerun.say(f"{crossing['name']}: {bench['name']}")
             try:
                 result = run_bench(setup, bench)

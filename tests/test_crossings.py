@@ -152,3 +152,30 @@ def test_a_bench_that_cannot_run_fails_the_script(monkeypatch, tmp_path, capsys)
     assert "cannot run: slow_cold, detector: ngspice exited with 1" in capsys.readouterr().err
     text = record.read_text()
     assert "## Benches that could not run" in text and "slow_cold, detector" in text
+
+
+def test_chosen_benches_run_alone_without_the_bias_range(monkeypatch, tmp_path):
+    ran = []
+
+    class FakeSetup:
+        def __init__(self, name, folder, corner=None):
+            self.name = name
+
+    def fake_run(setup, bench):
+        ran.append((setup.name, bench["name"]))
+        printed = {name: (low if low is not None else high if high is not None else 100.0)
+                   for name, (low, high) in bench["rows"].items()}
+        return {"rows": crossings.judge(bench["rows"], printed), "miss": None, "cpu_s": 1.0}
+
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setattr(crossings.spicerun, "Setup", FakeSetup)
+    monkeypatch.setattr(crossings, "run_bench", fake_run)
+    monkeypatch.setattr(sys, "argv", ["crossings.py", "--folder", str(tmp_path), "--bench", "divider"])
+    crossings.main()
+    print(ran)
+    assert ran == [(crossing["name"], "divider") for crossing in crossings.CROSSINGS]
+
+    print("an unknown bench stops the script")
+    monkeypatch.setattr(sys, "argv", ["crossings.py", "--folder", str(tmp_path), "--bench", "dividers"])
+    with pytest.raises(SystemExit, match="not dividers"):
+        crossings.main()
