@@ -32,6 +32,7 @@ Xw5 s2 vss cparasitic c=1.5f
 Xw6 s3 vss cparasitic c=1.5f
 Xw7 q3 vss cparasitic c=0.5f ; short hop to div8_drive
 Xw8 n3 vss cparasitic c=1.5f ; feedback across the ring
+Xw9 rst_n vss cparasitic c=3f ; reset spine over four flip-flops
 .ends div8
 
 * Static flip-flop with reset
