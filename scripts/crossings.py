@@ -90,6 +90,9 @@ def bench_plan(bias_limits=None):
     plan.append({"name": "divider", "deck": "divider.sp", "params": {"fclk": 2.0e9},
                  "rows": {"div_ok": (1, None)} | {name: (None, None) for name in DIVIDER_FIGURES},
                  "misses": ["div_ok = 0"]})
+    plan.append({"name": "div8_hold", "deck": "div8_hold.sp", "params": {},
+                 "rows": {"hold_ok": (1, None), "t_reset_clk_low_ps": (None, None), "t_reset_clk_high_ps": (None, None)},
+                 "misses": ["hold_ok = 0"]})
     plan.append({"name": "detector", "run": detector_offset, "decks": ["detector.sp", "detector_search.sp"],
                  "rows": {"offset_ps": (-5.0, 5.0)},
                  "misses": ["error: early low with div leading by the whole span",
