@@ -232,6 +232,29 @@ Detector trial stopped on a time step
    One mismatch sample at slow stopped with "time step too small" where a bisection
    trial ended exactly at 5.5 ns, on an edge. The trial now ends at 5.52 ns.
 
+div8 lost counts at 1.5 GHz
+   The first hand-written div8 hung the s3 line's driver on the ring's feedback node,
+   with 0.3 um devices in the master and the slave's pass gate. At slow the s3 line fell
+   562 ps after the clock, and at 1.5 GHz the ring counted five states for four. The s3
+   line now has an inverter of its own from the last slave node, and the master and
+   the pass gate were widened (``divider``, slow and slow-cold).
+
+div8's output duty at slow
+   With one clock inverter for the four flip-flops, the slave node's rise waits for
+   clkb, so q fell 70 to 110 ps later than it rose and div's duty read 51.2 to 51.7 %
+   at slow. A q inverter with a strong pull-down and a wider pass-gate pmos bring it to
+   50.4 %.
+
+div8's last slave too slow to latch
+   The last flip-flop drives div8_drive's 7 fF input, and at 1.75 GHz, slow, its slave
+   loop had not closed when the clock fell, so the ring counted five states. The slave
+   NAND was widened, and the ring now divides at 1.75 GHz at slow and slow-cold.
+
+div8's hold bench read reset too early
+   Reset reaches div in up to 563 ps at slow with the clock stopped low, through the
+   minimum-size hold gate, and the first hold bench looked 0.4 ns after reset. It now
+   looks 0.8 ns after each event.
+
 Phase-domain model
 ------------------
 
@@ -286,6 +309,14 @@ Reference edge placed late
    The transistor run placed the reference source's edge at the divider's edge time, so
    the pin crossed 18 ps later (half the 30 ps edge and the source resistance). The
    source edge now leads by that delay.
+
+Reference delay moved with the div edge
+   With the reference path in the loop decks the delay from the reference source to
+   the detector pin moved by 0.77 ps over the settling at typical (166.45 to 167.22
+   ps), against the 0.1 ps within which the bench took it as one delay. The detector's
+   kickback couples the div edge's timing into the ref pin (correlation -0.52 with the
+   phase error). Each transistor run now places its reference with the delay of the
+   settling's own preset cycle, and a spread of over 2 ps is refused as a misread edge.
 
 Transistor oscillator faster than its fit
    In the CI run the twenty-cycle transistor run's oscillator ran 83 ppm (typical) and
