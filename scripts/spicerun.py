@@ -14,7 +14,7 @@ import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ["coil", "osc_core", "coarse_bank", "fine_bank", "cml_div2", "cml_cmos_buf",
-         "tspc_div2", "div8", "bbpd", "cgm_bias"]
+         "tspc_div2", "div8", "bbpd", "ref_buf", "cgm_bias"]
 WORKERS = max(1, int(os.environ.get("SPILC_JOBS", "3")))
 
 
