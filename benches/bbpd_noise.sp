@@ -42,35 +42,35 @@ echo ref_slew_v_per_ps = $&ref_slew_v_per_ps
 echo div_slew_v_per_ps = $&div_slew_v_per_ps
 destroy all
 
-* pin levels that hold each chain's first stage at mid level
-* Later stages are left out, because the first stage's gain divides their noise.
+* pin levels that hold each side's sense node at mid level, the other pin low
+* The regeneration is left out, because the input device's gain divides its noise.
 let ref_trip = -1
 let div_trip = -1
 dc vref 0 $&vdd_level 2m
-meas dc ref_trip when v(xdut.ra)=$&half
+meas dc ref_trip when v(xdut.op)=$&half
 destroy all
 dc vdiv 0 $&vdd_level 2m
-meas dc div_trip when v(xdut.da)=$&half
+meas dc div_trip when v(xdut.on)=$&half
 destroy all
 if ref_trip < 0 or div_trip < 0
-  echo error: a buffer chain has no mid-level point
+  echo error: a sense node has no mid-level point
   quit 1
 end
 echo ref_trip_v = $&ref_trip
 echo div_trip_v = $&div_trip
 
-* white floor of each chain's input-referred noise, over the edge bandwidth
-* The floor is taken because the chain's gain falls within that bandwidth and
+* white floor of each side's input-referred noise, over the edge bandwidth
+* The floor is taken because the side's gain falls within that bandwidth and
 * the referred noise above its poles is not seen by a fast edge.
 alter vref dc = ref_trip
-noise v(xdut.ra) vref dec 10 1e4 $&edge_bandwidth
+noise v(xdut.op) vref dec 10 1e4 $&edge_bandwidth
 setplot previous
 let ref_floor = vecmin(inoise_spectrum)
 let ref_noise_mv = ref_floor * sqrt(edge_bandwidth) * 1000
 echo ref_noise_mv = $&ref_noise_mv
 alter vref dc = 0
 alter vdiv dc = div_trip
-noise v(xdut.da) vdiv dec 10 1e4 $&edge_bandwidth
+noise v(xdut.on) vdiv dec 10 1e4 $&edge_bandwidth
 setplot previous
 let div_floor = vecmin(inoise_spectrum)
 let div_noise_mv = div_floor * sqrt(edge_bandwidth) * 1000
