@@ -3,53 +3,41 @@
 .include sg13g2_stdcell.spice
 .include cells.spice
 .include run.spice
+.include detector_circuit.sp
 
 * span_ps: half-width of the first skew bracket (ps)
 * halvings: bisection steps after the bracket check
-* ref_edge_ps: ramp of the reference source, 0 to 100 % (ps)
+* ref_edge_ps: 10 to 90 % edge of the reference source (ps)
 .csparam vdd_level={vdd}
 .csparam span_ps={span_ps}
 .csparam halvings={halvings}
 .csparam ref_edge_ps={ref_edge_ps}
 
-* supplies
-Vdd vdd 0 {vdd}
-Vsrc vsrc 0 {vdd}
-
-* reference through its 100 ohm source impedance
-Vref refs 0 PULSE(0 {vdd} 1.5n {ref_edge_ps*1p} {ref_edge_ps*1p} {4n-ref_edge_ps*1p} 8n)
-Rref refs ref 100
-
-* div through div8's output stage and route, edges placed per trial
-Vdiv divs 0 PULSE(0 {vdd} 0.5n 30p 30p 3.97n 8.8n)
-Rdiv divs divd 200
-Xq s3 divd vsrc 0 sg13g2_buf_1 ; stands in for the last Johnson flip-flop's output
-Xws3 s3 0 cparasitic c=1.5f
-Xbuf div s3 vsrc 0 sg13g2_buf_2 ; div8's output buffer
-Xwdiv div 0 cparasitic c=20f ; div8's route to the detector
-
-* device under test and its load
-Xdut ref div early vdd 0 bbpd
-Xcap capn early vsrc 0 sg13g2_inv_1 ; stands in for the capture flip-flop D pin
-Xwe early 0 cparasitic c=3f
-
-.option method=trap
 .control
 set noaskquit
 let half = vdd_level / 2
-let ramp = ref_edge_ps * 1e-12
+let ramp = ref_edge_ps * 1.25e-12
 let thresholds = vector(2) * 0
 
-* read the delay from the div source to the pin
-tran 5p 1.5n 0 5p
+* read the lags from each source to its detector pin
+let width = 4e-9 - ramp
+alter @vref[pulse] = [ 0 $&vdd_level 0.1n $&ramp $&ramp 10n 20n ]
+alter @vdiv[pulse] = [ 0 $&vdd_level 0.1n 30p 30p 10n 20n ]
+let lag_stop = 1.3e-9 + ramp
+tran 5p $&lag_stop 0 5p
 let source_lag = -1
-meas tran source_lag trig v(divs) val=$&half rise=1 targ v(div) val=$&half rise=1
-if source_lag < 0
-  echo "error: the div source delay measure failed"
+let det_at = -1
+meas tran source_lag trig v(divs) val=$&half rise=1 targ v(div_det) val=$&half rise=1
+meas tran det_at when v(ref_det)=$&half rise=1
+if source_lag < 0 or det_at < 0
+  echo "error: a lag measure failed"
   quit 1
 end
 set div_lag = "$&source_lag"
+let ref_lag_found = det_at - 0.1e-9
+set ref_lag = "$&ref_lag_found"
 destroy all
+alter @vref[pulse] = [ 0 $&vdd_level 1.5n $&ramp $&ramp $&width 8n ]
 
 * preset 1: one cycle with div 800 ps ahead, then the trial cycle
 * preset 0: one cycle with div 800 ps behind, then the trial cycle
@@ -74,26 +62,27 @@ while $preset < 2
       end
     end
 
-*   place the div pin edges 800 ps off the first ref edge and at the skew from the second
+*   place the div pin edges 800 ps off the first ref_det edge and at the skew from the second
     if $preset = 1
-      let first = 0.7e-9 + ramp / 2
+      let first = 0.7e-9 + $ref_lag
     else
-      let first = 2.3e-9 + ramp / 2
+      let first = 2.3e-9 + $ref_lag
     end
     let start = first - 15e-12 - $div_lag
-    let period = 9.5e-9 + ramp / 2 + $skew * 1e-12 - first
+    let period = 9.5e-9 + $ref_lag + $skew * 1e-12 - first
     alter @vdiv[pulse] = [ 0 $&vdd_level $&start 30p 30p 3.97n $&period ]
-    tran 3p 10.6n 0 3p
+    tran 3p 11.6n 0 3p
 
 *   check the preset and read the trial decision
     let tr = -1
     let td = -1
     let before = -100
     let decision = -100
-    meas tran tr when v(ref)=$&half rise=2
-    meas tran td when v(div)=$&half rise=2
+    meas tran tr when v(ref_det)=$&half rise=2
+    meas tran td when v(div_det)=$&half rise=2
+*   read the decision 2 ns after the trial edges, as slow and cold resolves late near the threshold
     meas tran before find v(early) at=9.45n
-    meas tran decision find v(early) at=10.55n
+    meas tran decision find v(early) at=11.5n
     if tr < 0 or td < 0 or before < -50 or decision < -50
       echo "error: a measure failed in the bisection"
       quit 1

@@ -8,32 +8,41 @@
 
 * span_ps: half-width of the skew bracket (ps)
 * halvings: bisection steps
-* ref_edge_ps: ramp of the reference source, 0 to 100 % (ps)
-* div_lag_ps: delay from the div source to the div pin (ps)
+* edge_ps: 10 to 90 % edge of the reference source (ps)
 * restart_ps: time of the settled state, the start of every trial (ps)
+* ref_rise_ps: start of the reference source's rising edge (ps)
+* div_zero_ps: start of the div source's rising edge for a zero skew at the pins (ps)
+* t0_ps: time at which ref_det crosses half vdd (ps)
 * early_start: 1 when early is high in the settled state
 .csparam vdd_level={vdd}
 .csparam span_ps={span_ps}
 .csparam halvings={halvings}
-.csparam ref_edge_ps={ref_edge_ps}
-.csparam div_lag_ps={div_lag_ps}
+.csparam edge_ps={edge_ps}
 .csparam restart_ps={restart_ps}
+.csparam ref_rise_ps={ref_rise_ps}
+.csparam div_zero_ps={div_zero_ps}
+.csparam t0_ps={t0_ps}
 .csparam early_start={early_start}
 
 .control
 set noaskquit
 let half = vdd_level / 2
 let resolved = vdd_level * 9 / 10
-let ramp = ref_edge_ps * 1e-12
+let low = vdd_level / 10
+let high = vdd_level * 9 / 10
+let ramp = edge_ps * 1.25e-12
 let restart = restart_ps * 1e-12
 
 * place the trial edges and the decision on the time of the whole cycle
 * The settled state is the cycle's state at restart_ps, so a trial runs from there
-* to the decision 5.49 ns into the cycle. It ends at 5.52 ns, because an end at
-* 5.5 ns once failed a sample with a time step too small.
-let ref_start = 4.6e-9 - restart
-let trial_stop = 5.52e-9 - restart
-let decision_time = 5.49e-9 - restart
+* to the decision 2 ns after ref_det crosses half vdd. Near the threshold at slow
+* and cold the sampler takes up to 800 ps to resolve, and a decision read while it
+* resolves takes the settled level, which read as a hysteresis of 1.7 to 4.8 ps.
+* A trial that resolves sooner ends at its stop condition.
+let ref_start = ref_rise_ps * 1e-12 - restart
+let div_start = div_zero_ps * 1e-12 - restart
+let decision_time = t0_ps * 1e-12 + 2e-9 - restart
+let trial_stop = decision_time + 30e-12
 set trial_stop = "$&trial_stop"
 set decision_time = "$&decision_time"
 
@@ -41,13 +50,16 @@ set decision_time = "$&decision_time"
 * Early may start high after the falling pin edges (fast corner, 100 ps reference
 * edge). The sampler output that holds early at its settled level ends a trial at
 * 90 %, because the NOR latch then cannot change. Early itself is read at half, as
-* at the decision time, because near the threshold at slow it rises late.
+* at the decision time, because near the threshold at slow it rises late. Every
+* condition waits for the div pin's edge, whose time the trial reads, and holds
+* only before the decision time: a condition met at a trial's last point leaves a
+* pause pending, which stopped the next trial at its first point.
 if early_start = 0
-  stop when v(early) > $&half
-  stop when v(xdut.sp) > $&resolved
+  stop when v(early) > $&half when v(div_det) > $&half when time < $decision_time
+  stop when v(xdut.sp) > $&resolved when v(div_det) > $&half when time < $decision_time
 else
-  stop when v(early) < $&half
-  stop when v(xdut.sn) > $&resolved
+  stop when v(early) < $&half when v(div_det) > $&half when time < $decision_time
+  stop when v(xdut.sn) > $&resolved when v(div_det) > $&half when time < $decision_time
 end
 
 * bisect the pin skew at which early flips, from the middle of the bracket
@@ -86,18 +98,36 @@ while $step < $last
   end
 
   if $run = 1
-*   place the div source so that the skew lands at the pins
-    let tdiv = ref_start + ramp / 2 - 15e-12 - div_lag_ps * 1e-12 + $skew * 1e-12
+*   place the div source so that the skew lands at the detector pins
+    let tdiv = div_start + $skew * 1e-12
     alter @vdiv[pulse] = [ 0 $&vdd_level $&tdiv 30p 30p 10n 20n ]
     alter @vref[pulse] = [ 0 $&vdd_level $&ref_start $&ramp $&ramp 10n 20n ]
     tran 3p $trial_stop 0 3p
+    let tp = -1
     let tr = -1
     let td = -1
-    meas tran tr when v(ref)=$&half rise=1
-    meas tran td when v(div)=$&half rise=1
-    if tr < 0 or td < 0
+    meas tran tp when v(ref)=$&half rise=1
+    meas tran tr when v(ref_det)=$&half rise=1
+    meas tran td when v(div_det)=$&half rise=1
+    if tp < 0 or tr < 0 or td < 0
       echo "error: a pin edge measure failed in the search"
       quit 1
+    end
+
+*   read the reference path's delay and pin edge in the first trial
+    if $trials = 0
+      let p10 = -1
+      let p90 = -1
+      meas tran p10 when v(ref)=$&low rise=1
+      meas tran p90 when v(ref)=$&high rise=1
+      if p10 < 0 or p90 < 0
+        echo "error: the reference pin edge measure failed in the search"
+        quit 1
+      end
+      let ref_delay_ps = (tr - tp) * 1e12
+      let pin_edge_ps = (p90 - p10) * 1e12
+      echo "ref_delay_ps = $&ref_delay_ps"
+      echo "pin_edge_ps = $&pin_edge_ps"
     end
 
 *   read early where the trial stopped, or at the decision time

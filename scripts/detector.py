@@ -8,16 +8,27 @@ from spicerun import figure, ngspice, say, simulate
 
 SPAN_PS = 20
 HALVINGS = 10
-REF_EDGE_PS = 30
-REF_EDGE_FAST_PS = 10
-REF_EDGE_SLOW_PS = 100
+NOMINAL_EDGE_PS = 300
+PIN_EDGES_PS = [10, 100, 300, 1000, 2000]
 CIRCUIT = "benches/detector_circuit.sp"
-FIGURES = ["offset_ps", "offset_resolution_ps", "t_early_ps", "kickback_div_mv", "kickback_sampler_mv",
-           "div_edge_ps", "ref_pin_edge_ps", "c_ref_ff", "c_div_ff", "i_vdd_ua"]
-EDGE_FIGURES = ["offset_ref_fast_ps", "offset_ref_slow_ps"]
-SETTLED_FIGURES = ["t_early_ps", "kickback_div_mv", "kickback_sampler_mv", "div_edge_ps", "ref_pin_edge_ps",
-                   "c_ref_ff", "c_div_ff", "i_vdd_ua", "div_lag_ps", "restart_ps"]
+CHARACTER_FIGURES = ["t_early_ps", "kickback_div_mv", "kickback_ref_mv", "div_edge_ps", "ref_det_edge_ps",
+                     "ref_pin_edge_ps", "ref_clk_edge_ps", "c_ref_ff", "c_div_ff", "i_vdd_ua", "i_ref_buf_ua"]
+SAMPLE_FIGURES = ["offset_ps", "offset_resolution_ps"]
+CASE_FIGURES = ["ref_lag", "div_lag", "restart", "ref_rise", "div_zero"]
 NODE_VOLTAGE = re.compile(r"v\(([^()#\s]+)\)")
+
+
+def offset_name(edge_ps):
+    return f"offset_pin{edge_ps}_ps"
+
+
+def delay_name(edge_ps):
+    return f"ref_delay_pin{edge_ps}_ps"
+
+
+def edge_figures():
+    """The nominal run's figures of every pin edge, offsets first."""
+    return [offset_name(edge) for edge in PIN_EDGES_PS] + [delay_name(edge) for edge in PIN_EDGES_PS]
 
 
 def initial_conditions(named):
@@ -48,51 +59,75 @@ def settled_state(path, restart_ps):
 
 
 def search_offset(setup, case, params, state):
-    """Offset and resolution at one reference edge, every trial from the settled state."""
+    """Offset, resolution and reference path delay at one pin edge, every trial from the settled state."""
     folder = setup.prepare(f"detector_search{case}", "detector_search.sp", params, extra=[CIRCUIT])
     (folder / "state.spice").write_text(state)
     found = ngspice(folder, "detector_search.sp")
-    missing = [name for name in ("offset_ps", "offset_resolution_ps", "offset_trials") if name not in found]
+    missing = [name for name in ("offset_ps", "offset_resolution_ps", "offset_trials", "ref_delay_ps", "pin_edge_ps")
+               if name not in found]
     if missing:
         raise MeasureError(f"the detector search at edge {case} printed no {', '.join(missing)}")
     return found
 
 
-def measure_offsets(setup, span_ps=SPAN_PS, halvings=HALVINGS, edge_range=True):
-    """Every figure of the detector: delay, kickback, load, and the offset at each reference edge."""
-    edges = f", and at {REF_EDGE_FAST_PS} and {REF_EDGE_SLOW_PS} ps" if edge_range else ""
-    say(f"detector offset by bisection over +-{span_ps} ps, {halvings} halvings, reference edge {REF_EDGE_PS} ps{edges}")
-
-    # Measure delay, kickback and load, and settle after the falling pin edges
-    params = {"span_ps": span_ps, "ref_edge_ps": REF_EDGE_PS, "ref_edge_fast_ps": REF_EDGE_FAST_PS,
-              "ref_edge_slow_ps": REF_EDGE_SLOW_PS, "edge_range": int(edge_range)}
-    folder, printed = simulate(setup, "detector", "detector.sp", params, extra=[CIRCUIT])
-    missing = [name for name in SETTLED_FIGURES if name not in printed]
+def case_timing(printed, case):
+    """The settling run's lags and edge times of one pin edge; a missing one means the deck failed."""
+    names = [f"{name}{case}_ps" for name in CASE_FIGURES]
+    missing = [name for name in names if name not in printed]
     if missing:
         raise MeasureError(f"the detector deck printed no {', '.join(missing)}")
+    timing = {name: printed[f"{name}{case}_ps"] for name in CASE_FIGURES}
+    timing["t0"] = timing["ref_rise"] + timing["ref_lag"]
+    return timing
 
-    # Search each reference edge from its settled state
-    searches = [("offset_ps", REF_EDGE_PS)]
-    if edge_range:
-        searches += [("offset_ref_fast_ps", REF_EDGE_FAST_PS), ("offset_ref_slow_ps", REF_EDGE_SLOW_PS)]
-    offsets = {}
-    for case, (name, edge) in enumerate(searches):
-        state, early_start = settled_state(folder / f"settled{case}.raw", printed["restart_ps"])
-        found = search_offset(setup, case, {"span_ps": span_ps, "halvings": halvings, "ref_edge_ps": edge,
-                                            "div_lag_ps": printed["div_lag_ps"], "restart_ps": printed["restart_ps"],
+
+def measure_offsets(setup, edges=(NOMINAL_EDGE_PS,), span_ps=SPAN_PS, halvings=HALVINGS, characterise=False):
+    """The offset and reference path delay at each pin edge, the first edge's characterisation when asked."""
+    edges = list(edges)
+    if not 1 <= len(edges) <= 5:
+        raise MeasureError(f"the detector deck settles for 1 to 5 pin edges, not {len(edges)}")
+    say(f"detector offset by bisection over +-{span_ps} ps, {halvings} halvings, pin edges "
+        + ", ".join(f"{edge} ps" for edge in edges))
+
+    # Read the lags, characterise and settle for every edge in one deck
+    params = {"span_ps": span_ps, "edge_count": len(edges), "characterise": int(characterise)}
+    params |= {f"edge{index}_ps": edges[index] if index < len(edges) else edges[0] for index in range(5)}
+    folder, printed = simulate(setup, "detector", "detector.sp", params, extra=[CIRCUIT])
+    if characterise:
+        missing = [name for name in CHARACTER_FIGURES if name not in printed]
+        if missing:
+            raise MeasureError(f"the detector deck printed no {', '.join(missing)}")
+
+    # Search each edge from its settled state
+    results = {name: printed[name] for name in CHARACTER_FIGURES} if characterise else {}
+    for case, edge in enumerate(edges):
+        timing = case_timing(printed, case)
+        state, early_start = settled_state(folder / f"settled{case}.raw", timing["restart"])
+        found = search_offset(setup, case, {"span_ps": span_ps, "halvings": halvings, "edge_ps": edge,
+                                            "restart_ps": timing["restart"], "ref_rise_ps": timing["ref_rise"],
+                                            "div_zero_ps": timing["div_zero"], "t0_ps": timing["t0"],
                                             "early_start": early_start}, state)
-        say(f"reference edge {edge} ps: offset {found['offset_ps']:.4f} ps in {found['offset_trials']:.0f} trials")
-        offsets[name] = found["offset_ps"]
+        say(f"pin edge {edge} ps (10 to 90 % at the pin {found['pin_edge_ps']:.1f} ps): offset "
+            f"{found['offset_ps']:.4f} ps in {found['offset_trials']:.0f} trials, reference path delay "
+            f"{found['ref_delay_ps']:.1f} ps")
+        results[offset_name(edge)] = found["offset_ps"]
+        results[delay_name(edge)] = found["ref_delay_ps"]
         if case == 0:
-            offsets["offset_resolution_ps"] = found["offset_resolution_ps"]
-    return printed | offsets
+            results["offset_ps"] = found["offset_ps"]
+            results["offset_resolution_ps"] = found["offset_resolution_ps"]
+    return results
 
 
 def detector(setup):
-    # Bisect at the fast and slow reference edges only outside mismatch samples, which would triple the run.
-    edge_range = not os.environ.get("SIGNOFF_SEED")
-    results = measure_offsets(setup, edge_range=edge_range)
+    # A mismatch sample searches the nominal edge alone; the nominal run every pin edge and the characterisation.
+    if os.environ.get("SIGNOFF_SEED"):
+        results = measure_offsets(setup)
+        names = SAMPLE_FIGURES
+    else:
+        edges = [NOMINAL_EDGE_PS] + [edge for edge in PIN_EDGES_PS if edge != NOMINAL_EDGE_PS]
+        results = measure_offsets(setup, edges=edges, characterise=True)
+        names = CHARACTER_FIGURES + edge_figures()
 
     # Print in the bench's order
-    for name in FIGURES + EDGE_FIGURES * edge_range:
+    for name in names:
         figure(name, results[name])

@@ -13,17 +13,28 @@ import detector  # noqa: E402
 import measure  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "measure"
-SETTLED = {"t_early_ps": 343.0, "kickback_div_mv": 3.1, "kickback_sampler_mv": 120.0, "div_edge_ps": 245.0,
-           "ref_pin_edge_ps": 34.0, "c_ref_ff": 53.5, "c_div_ff": 53.6, "i_vdd_ua": 38.3, "div_lag_ps": 195.4,
-           "restart_ps": 4285.0}
-OFFSETS = {30: -1.25, 10: -3.5, 100: 4.5}
+CHARACTER = {"t_early_ps": 340.7, "kickback_div_mv": 2.0, "kickback_ref_mv": 0.8, "div_edge_ps": 39.6,
+             "ref_det_edge_ps": 39.7, "ref_pin_edge_ps": 300.1, "ref_clk_edge_ps": 74.8, "c_ref_ff": 12.4,
+             "c_div_ff": 12.5, "i_vdd_ua": 15.2, "i_ref_buf_ua": 23.1}
+OFFSETS = {300: -0.05, 10: -0.02, 100: 0.12, 1000: -0.4, 2000: 0.6}
+DELAYS = {300: 376.4, 10: 256.5, 100: 289.2, 1000: 666.8, 2000: 1015.2}
+REF_LAGS = {0: 470.0, 1: 256.0, 2: 290.0, 3: 1300.0, 4: 2276.0}
+
+
+def case_figures(count):
+    """The lags and edge times that the deck prints for each settled pin edge."""
+    printed = {}
+    for case in range(count):
+        printed |= {f"ref_lag{case}_ps": REF_LAGS[case], f"div_lag{case}_ps": 164.1, f"restart{case}_ps": 4285.0,
+                    f"ref_rise{case}_ps": 4200.0, f"div_zero{case}_ps": 4200.0 + REF_LAGS[case] - 179.1}
+    return printed
 
 
 def fake_simulate(folder, printed, calls):
-    # Write a settled state for each reference edge
+    # Write a settled state for each pin edge
     def simulate(setup, name, deck, params, extra=()):
         calls.append(params)
-        for case in range(3):
+        for case in range(5):
             shutil.copy(CASES / "raw_settled.txt", folder / f"settled{case}.raw")
         return folder, dict(printed)
     return simulate
@@ -32,8 +43,9 @@ def fake_simulate(folder, printed, calls):
 def fake_search(searches, offsets=OFFSETS):
     def search_offset(setup, case, params, state):
         searches.append((case, params, state))
-        return {"offset_ps": offsets[params["ref_edge_ps"]], "offset_resolution_ps": 0.04 + case,
-                "offset_trials": 10}
+        edge = params["edge_ps"]
+        return {"offset_ps": offsets[edge], "offset_resolution_ps": 0.04 + case, "offset_trials": 10,
+                "ref_delay_ps": DELAYS[edge], "pin_edge_ps": float(edge)}
     return search_offset
 
 
@@ -41,47 +53,55 @@ def read_figures(text):
     return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
 
 
-def test_nominal_run_prints_the_edge_range(monkeypatch, capsys, tmp_path):
+def test_nominal_run_prints_every_pin_edge(monkeypatch, capsys, tmp_path):
     calls, searches = [], []
     monkeypatch.delenv("SIGNOFF_SEED", raising=False)
-    monkeypatch.setattr(detector, "simulate", fake_simulate(tmp_path, SETTLED, calls))
+    monkeypatch.setattr(detector, "simulate", fake_simulate(tmp_path, CHARACTER | case_figures(5), calls))
     monkeypatch.setattr(detector, "search_offset", fake_search(searches))
     detector.detector(None)
     figures = read_figures(capsys.readouterr().out)
     print(f"nominal run printed {sorted(figures)}")
-    assert calls[0]["edge_range"] == 1
-    assert calls[0]["ref_edge_fast_ps"] < calls[0]["ref_edge_ps"] < calls[0]["ref_edge_slow_ps"]
-    assert [params["ref_edge_ps"] for _, params, _ in searches] == [30, 10, 100]
-    assert all(params["restart_ps"] == 4285.0 and params["div_lag_ps"] == 195.4 for _, params, _ in searches)
-    assert all(params["early_start"] == 0 for _, params, _ in searches)
-    assert figures["offset_ps"] == pytest.approx(-1.25)
-    assert figures["offset_resolution_ps"] == pytest.approx(0.04)
-    assert figures["offset_ref_fast_ps"] == pytest.approx(-3.5)
-    assert figures["offset_ref_slow_ps"] == pytest.approx(4.5)
-    assert figures["t_early_ps"] == pytest.approx(343.0)
+    assert calls[0]["characterise"] == 1 and calls[0]["edge_count"] == 5
+    assert [calls[0][f"edge{index}_ps"] for index in range(5)] == [300, 10, 100, 1000, 2000]
+    assert [params["edge_ps"] for _, params, _ in searches] == [300, 10, 100, 1000, 2000]
+    for case, params, _ in searches:
+        assert params["restart_ps"] == 4285.0 and params["ref_rise_ps"] == 4200.0
+        assert params["t0_ps"] == pytest.approx(4200.0 + REF_LAGS[case])
+        assert params["early_start"] == 0
+    for edge in detector.PIN_EDGES_PS:
+        assert figures[f"offset_pin{edge}_ps"] == pytest.approx(OFFSETS[edge])
+        assert figures[f"ref_delay_pin{edge}_ps"] == pytest.approx(DELAYS[edge])
+    assert figures["i_ref_buf_ua"] == pytest.approx(23.1)
+    assert "offset_ps" not in figures
 
 
-def test_mismatch_sample_skips_the_edge_range(monkeypatch, capsys, tmp_path):
+def test_mismatch_sample_searches_the_nominal_edge_alone(monkeypatch, capsys, tmp_path):
     calls, searches = [], []
     monkeypatch.setenv("SIGNOFF_SEED", "7")
-    monkeypatch.setattr(detector, "simulate", fake_simulate(tmp_path, SETTLED, calls))
+    monkeypatch.setattr(detector, "simulate", fake_simulate(tmp_path, case_figures(1), calls))
     monkeypatch.setattr(detector, "search_offset", fake_search(searches))
     detector.detector(None)
     figures = read_figures(capsys.readouterr().out)
-    assert calls[0]["edge_range"] == 0
-    assert len(searches) == 1
-    assert "offset_ref_slow_ps" not in figures
-    assert figures["offset_ps"] == pytest.approx(-1.25)
+    assert calls[0]["characterise"] == 0 and calls[0]["edge_count"] == 1
+    assert [params["edge_ps"] for _, params, _ in searches] == [detector.NOMINAL_EDGE_PS]
+    assert sorted(figures) == ["offset_ps", "offset_resolution_ps"]
+    assert figures["offset_ps"] == pytest.approx(OFFSETS[300])
 
 
-@pytest.mark.parametrize("lost", ["restart_ps", "i_vdd_ua"])
+@pytest.mark.parametrize("lost", ["restart0_ps", "div_zero3_ps", "i_ref_buf_ua"])
 def test_missing_settled_figure_fails(monkeypatch, tmp_path, lost):
-    printed = {name: value for name, value in SETTLED.items() if name != lost}
+    printed = {name: value for name, value in (CHARACTER | case_figures(5)).items() if name != lost}
     monkeypatch.delenv("SIGNOFF_SEED", raising=False)
     monkeypatch.setattr(detector, "simulate", fake_simulate(tmp_path, printed, []))
     monkeypatch.setattr(detector, "search_offset", fake_search([]))
     with pytest.raises(measure.MeasureError, match=lost):
         detector.detector(None)
+
+
+@pytest.mark.parametrize("edges", [[], [300, 10, 100, 1000, 2000, 30]])
+def test_edge_count_outside_the_deck_fails(edges):
+    with pytest.raises(measure.MeasureError, match="1 to 5 pin edges"):
+        detector.measure_offsets(None, edges=edges)
 
 
 class FakeSetup:
@@ -94,9 +114,12 @@ class FakeSetup:
         return folder
 
 
-@pytest.mark.parametrize("lost", ["offset_ps", "offset_resolution_ps"])
+SEARCH_FIGURES = ("offset_ps", "offset_resolution_ps", "offset_trials", "ref_delay_ps", "pin_edge_ps")
+
+
+@pytest.mark.parametrize("lost", ["offset_ps", "offset_resolution_ps", "ref_delay_ps"])
 def test_search_without_an_offset_fails(monkeypatch, tmp_path, lost):
-    found = {name: 1.0 for name in ("offset_ps", "offset_resolution_ps", "offset_trials") if name != lost}
+    found = {name: 1.0 for name in SEARCH_FIGURES if name != lost}
     monkeypatch.setattr(detector, "ngspice", lambda folder, deck: dict(found))
     with pytest.raises(measure.MeasureError, match=lost):
         detector.search_offset(FakeSetup(tmp_path), 0, {}, "* settled state\n")
@@ -104,7 +127,8 @@ def test_search_without_an_offset_fails(monkeypatch, tmp_path, lost):
 
 def test_search_writes_the_settled_state(monkeypatch, tmp_path):
     monkeypatch.setattr(detector, "ngspice", lambda folder, deck: {"offset_ps": -0.5, "offset_resolution_ps": 0.04,
-                                                                   "offset_trials": 10})
+                                                                   "offset_trials": 10, "ref_delay_ps": 376.4,
+                                                                   "pin_edge_ps": 300.1})
     found = detector.search_offset(FakeSetup(tmp_path), 2, {}, "* settled state\n.ic v(a)=1\n")
     assert found["offset_ps"] == pytest.approx(-0.5)
     assert (tmp_path / "detector_search2" / "state.spice").read_text().endswith(".ic v(a)=1\n")
