@@ -44,8 +44,9 @@ DETECTOR_HALVINGS = 13
 
 
 def detector_offset(setup):
-    """The detector's nominal offset at the 30 ps reference edge, searched over the wider span."""
-    return detector.measure_offsets(setup, span_ps=DETECTOR_SPAN_PS, halvings=DETECTOR_HALVINGS, edge_range=False)
+    """The detector's nominal offset at every reference pin edge, searched over the wider span."""
+    edges = [detector.NOMINAL_EDGE_PS] + [edge for edge in detector.PIN_EDGES_PS if edge != detector.NOMINAL_EDGE_PS]
+    return detector.measure_offsets(setup, edges=edges, span_ps=DETECTOR_SPAN_PS, halvings=DETECTOR_HALVINGS)
 
 
 def osc_rows(range_rows):
@@ -87,7 +88,7 @@ def bench_plan(bias_limits=None):
     plan.append({"name": "divider", "deck": "divider.sp", "params": {"fclk": 2.0e9},
                  "rows": {"div_ok": (1, None)}, "misses": ["div_ok = 0"]})
     plan.append({"name": "detector", "run": detector_offset, "decks": ["detector.sp", "detector_search.sp"],
-                 "rows": {"offset_ps": (-5.0, 5.0)},
+                 "rows": {detector.offset_name(edge): (-5.0, 5.0) for edge in detector.PIN_EDGES_PS},
                  "misses": ["error: early low with div leading by the whole span",
                             "error: early high with div lagging by the whole span",
                             "error: early low after div led by 800 ps",
@@ -241,16 +242,21 @@ def main():
     parser.add_argument("--folder", default=str(ROOT / "build/crossings"), help="work folder")
     parser.add_argument("--record", default=None, help="markdown file for the results")
     parser.add_argument("--only", nargs="*", default=None, help="crossings to run, all when not given")
+    parser.add_argument("--benches", nargs="*", default=None, help="benches to run at each crossing, all when not given")
     arguments = parser.parse_args()
     if os.environ.get("SIGNOFF_HEADER"):
         raise SystemExit("crossings: runs outside signoff only, with its own corner table")
     chosen = [crossing for crossing in CROSSINGS if arguments.only is None or crossing["name"] in arguments.only]
     if not chosen:
         raise SystemExit(f"crossings: none of {arguments.only} is in the table")
+    known = [bench["name"] for bench in bench_plan()]
+    if arguments.benches is not None and (not arguments.benches or set(arguments.benches) - set(known)):
+        raise SystemExit(f"crossings: the benches are {', '.join(known)}, not {arguments.benches}")
+    wanted = arguments.benches or known
 
-    # Take the bias range from the sign-off corners
+    # Take the bias range from the sign-off corners, when the bias bench runs
     results, broken, references = [], [], []
-    for corner in SIGNOFF_CORNERS:
+    for corner in SIGNOFF_CORNERS if "bias" in wanted else []:
         setup = spicerun.Setup(corner, Path(arguments.folder) / corner)
         spicerun.say(f"{corner}: bias, for the range of the bias currents")
         try:
@@ -260,18 +266,19 @@ def main():
             spicerun.say(f"{corner}: bias cannot run: {error}")
             continue
         references.append(result | {"crossing": corner, "bench": "bias"})
-    try:
-        limits = bias_range([{row["figure"]: row["value"] for row in result["rows"]} for result in references])
-    except measure.MeasureError as error:
-        broken.append(f"bias range: {error}")
-        limits = None
-    if limits:
-        spicerun.say("bias range " + ", ".join(f"{name} {low:.1f} to {high:.1f}" for name, (low, high) in limits.items()))
+    limits = None
+    if "bias" in wanted:
+        try:
+            limits = bias_range([{row["figure"]: row["value"] for row in result["rows"]} for result in references])
+        except measure.MeasureError as error:
+            broken.append(f"bias range: {error}")
+        if limits:
+            spicerun.say("bias range " + ", ".join(f"{name} {low:.1f} to {high:.1f}" for name, (low, high) in limits.items()))
 
-    # Run every bench at every crossing
-    for crossing in chosen if limits else []:
+    # Run every chosen bench at every crossing
+    for crossing in chosen if limits or "bias" not in wanted else []:
         setup = spicerun.Setup(crossing["name"], Path(arguments.folder) / crossing["name"], corner=crossing)
-        for bench in bench_plan(limits):
+        for bench in [bench for bench in bench_plan(limits) if bench["name"] in wanted]:
             spicerun.say(f"{crossing['name']}: {bench['name']}")
             try:
                 result = run_bench(setup, bench)

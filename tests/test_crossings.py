@@ -92,9 +92,26 @@ def test_every_judged_figure_is_printed_by_its_deck():
         for name in bench["rows"]:
             if name == "started":
                 continue
+            if "run" in bench:
+                assert name in crossings.detector.edge_figures(), (bench["name"], name)
+                continue
             assert f"echo {name} = " in deck or f'echo "{name} = ' in deck, (bench["name"], name)
         for miss in bench["misses"]:
             assert miss in deck, (bench["name"], miss)
+
+
+def test_detector_is_judged_at_every_pin_edge():
+    bench = next(bench for bench in crossings.bench_plan() if bench["name"] == "detector")
+    print(bench["rows"])
+    assert bench["rows"] == {f"offset_pin{edge}_ps": (-5.0, 5.0) for edge in (10, 100, 300, 1000, 2000)}
+
+
+def test_detector_runs_every_pin_edge_over_the_wide_span(monkeypatch):
+    asked = []
+    monkeypatch.setattr(crossings.detector, "measure_offsets",
+                        lambda setup, edges, span_ps, halvings: asked.append((edges, span_ps, halvings)) or {})
+    crossings.detector_offset(None)
+    assert asked == [([300, 10, 100, 1000, 2000], crossings.DETECTOR_SPAN_PS, crossings.DETECTOR_HALVINGS)]
 
 
 def test_bias_range_spans_the_signoff_corners_in_either_order():
@@ -152,3 +169,32 @@ def test_a_bench_that_cannot_run_fails_the_script(monkeypatch, tmp_path, capsys)
     assert "cannot run: slow_cold, detector: ngspice exited with 1" in capsys.readouterr().err
     text = record.read_text()
     assert "## Benches that could not run" in text and "slow_cold, detector" in text
+
+
+def test_chosen_benches_run_alone(monkeypatch, tmp_path, capsys):
+    class FakeSetup:
+        def __init__(self, name, folder, corner=None):
+            self.name = name
+
+    ran = []
+
+    def fake_run(setup, bench):
+        ran.append((setup.name, bench["name"]))
+        printed = {name: 0.5 for name in bench["rows"]}
+        return {"rows": crossings.judge(bench["rows"], printed), "miss": None, "cpu_s": 1.0}
+
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setattr(crossings.spicerun, "Setup", FakeSetup)
+    monkeypatch.setattr(crossings, "run_bench", fake_run)
+    monkeypatch.setattr(sys, "argv", ["crossings.py", "--folder", str(tmp_path), "--benches", "detector"])
+    crossings.main()
+    print(ran)
+    assert ran == [(crossing["name"], "detector") for crossing in crossings.CROSSINGS]
+    assert "miss:" not in capsys.readouterr().out
+
+
+def test_an_unknown_bench_stops_the_script(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setattr(sys, "argv", ["crossings.py", "--folder", str(tmp_path), "--benches", "settle"])
+    with pytest.raises(SystemExit, match="the benches are"):
+        crossings.main()
