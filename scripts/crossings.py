@@ -47,8 +47,9 @@ DETECTOR_HALVINGS = 13
 
 
 def detector_offset(setup):
-    """The detector's nominal offset at the 30 ps reference edge, searched over the wider span."""
-    return detector.measure_offsets(setup, span_ps=DETECTOR_SPAN_PS, halvings=DETECTOR_HALVINGS, edge_range=False)
+    """The detector's nominal offset at every reference pin edge, searched over the wider span."""
+    edges = [detector.NOMINAL_EDGE_PS] + [edge for edge in detector.PIN_EDGES_PS if edge != detector.NOMINAL_EDGE_PS]
+    return detector.measure_offsets(setup, edges=edges, span_ps=DETECTOR_SPAN_PS, halvings=DETECTOR_HALVINGS)
 
 
 def osc_rows(range_rows):
@@ -94,7 +95,7 @@ def bench_plan(bias_limits=None):
                  "rows": {"hold_ok": (1, None), "t_reset_clk_low_ps": (None, None), "t_reset_clk_high_ps": (None, None)},
                  "misses": ["hold_ok = 0"]})
     plan.append({"name": "detector", "run": detector_offset, "decks": ["detector.sp", "detector_search.sp"],
-                 "rows": {"offset_ps": (-5.0, 5.0)},
+                 "rows": {detector.offset_name(edge): (-5.0, 5.0) for edge in detector.PIN_EDGES_PS},
                  "misses": ["error: early low with div leading by the whole span",
                             "error: early high with div lagging by the whole span",
                             "error: early low after div led by 800 ps",

@@ -92,9 +92,26 @@ def test_every_judged_figure_is_printed_by_its_deck():
         for name in bench["rows"]:
             if name == "started":
                 continue
+            if "run" in bench:
+                assert name in crossings.detector.edge_figures(), (bench["name"], name)
+                continue
             assert f"echo {name} = " in deck or f'echo "{name} = ' in deck, (bench["name"], name)
         for miss in bench["misses"]:
             assert miss in deck, (bench["name"], miss)
+
+
+def test_detector_is_judged_at_every_pin_edge():
+    bench = next(bench for bench in crossings.bench_plan() if bench["name"] == "detector")
+    print(bench["rows"])
+    assert bench["rows"] == {f"offset_pin{edge}_ps": (-5.0, 5.0) for edge in (10, 100, 300, 1000, 2000)}
+
+
+def test_detector_runs_every_pin_edge_over_the_wide_span(monkeypatch):
+    asked = []
+    monkeypatch.setattr(crossings.detector, "measure_offsets",
+                        lambda setup, edges, span_ps, halvings: asked.append((edges, span_ps, halvings)) or {})
+    crossings.detector_offset(None)
+    assert asked == [([300, 10, 100, 1000, 2000], crossings.DETECTOR_SPAN_PS, crossings.DETECTOR_HALVINGS)]
 
 
 def test_bias_range_spans_the_signoff_corners_in_either_order():
