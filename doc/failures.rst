@@ -316,7 +316,7 @@ Reference delay moved with the div edge
    ps), against the 0.1 ps within which the bench took it as one delay. The detector's
    kickback couples the div edge's timing into the ref pin (correlation -0.52 with the
    phase error). Each transistor run now places its reference with the delay of the
-   settling's own preset cycle, and a spread of over 2 ps is refused as a misread edge.
+   settling's own preset cycle, and a spread of over 10 ps is refused as a misread edge.
 
 Transistor oscillator faster than its fit
    In the CI run the twenty-cycle transistor run's oscillator ran 83 ppm (typical) and

@@ -43,9 +43,9 @@ RECORD_CYCLES = 40
 # Settling continues past the preset cycle for the quiet run to follow
 TRACE_CYCLES = CYCLES
 # Spread of the reference path's delay over the settling beyond which an edge was misread
-# The detector's kickback moves the delay by a few tenths of a ps with the div
-# edge's timing, so each transistor run takes its own cycle's delay.
-PIN_DELAY_SPREAD = 2e-12
+# The detector's pins load each other, so the delay moves by about a ps with the
+# div edge's timing, and each transistor run takes its own cycle's delay.
+PIN_DELAY_SPREAD = 10e-12
 # Codes kept clear of either rail by the expected lock code, beyond the acquire kick of 8
 LOCK_MARGIN = 16
 # The oscillator's amplitude overshoots after the kick and settles after 5 ns
