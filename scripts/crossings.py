@@ -45,8 +45,8 @@ DETECTOR_HALVINGS = 13
 
 def detector_offset(setup):
     """The detector's nominal offset at every reference pin edge, searched over the wider span."""
-    edges = [detector.NOMINAL_EDGE_PS] + [edge for edge in detector.PIN_EDGES_PS if edge != detector.NOMINAL_EDGE_PS]
-    return detector.measure_offsets(setup, edges=edges, span_ps=DETECTOR_SPAN_PS, halvings=DETECTOR_HALVINGS)
+    return detector.measure_offsets(setup, edges=detector.edges_nominal_first(), span_ps=DETECTOR_SPAN_PS,
+                                    halvings=DETECTOR_HALVINGS)
 
 
 def osc_rows(range_rows):

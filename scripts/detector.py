@@ -26,6 +26,11 @@ def delay_name(edge_ps):
     return f"ref_delay_pin{edge_ps}_ps"
 
 
+def edges_nominal_first():
+    """Every pin edge, the nominal one first, as the deck characterises its first edge."""
+    return [NOMINAL_EDGE_PS] + [edge for edge in PIN_EDGES_PS if edge != NOMINAL_EDGE_PS]
+
+
 def edge_figures():
     """The nominal run's figures of every pin edge, offsets first."""
     return [offset_name(edge) for edge in PIN_EDGES_PS] + [delay_name(edge) for edge in PIN_EDGES_PS]
@@ -124,8 +129,7 @@ def detector(setup):
         results = measure_offsets(setup)
         names = SAMPLE_FIGURES
     else:
-        edges = [NOMINAL_EDGE_PS] + [edge for edge in PIN_EDGES_PS if edge != NOMINAL_EDGE_PS]
-        results = measure_offsets(setup, edges=edges, characterise=True)
+        results = measure_offsets(setup, edges=edges_nominal_first(), characterise=True)
         names = CHARACTER_FIGURES + edge_figures()
 
     # Print in the bench's order
