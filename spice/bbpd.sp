@@ -2,11 +2,13 @@
 .subckt bbpd ref div early vdd vss
 
 * precharge both sides while both pins are low
-* Each side's stack is the other's with the pins swapped, so both pins carry the same load.
-XPq1 hp div vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u ; small pin load, 4 ns to precharge
-XPq2 on ref hp vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u ; matches XPq1 in the stack
-XPq3 hn ref vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u ; copy of XPq1 with the pins swapped
-XPq4 op div hn vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u ; copy of XPq2 with the pins swapped
+* Each side's stack is the other's with the pins swapped, so both pins carry the same
+* load. At 0.75 um the stacks left on and op 2 to 5 mV apart after the low half cycle
+* at slow, set by the last decision, and the threshold moved by 0.2 ps with it.
+XPq1 hp div vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; settles on in the low half cycle at slow and hot
+XPq2 on ref hp vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; matches XPq1 in the stack
+XPq3 hn ref vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; copy of XPq1 with the pins swapped
+XPq4 op div hn vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; copy of XPq2 with the pins swapped
 
 * join x1 and x2 while both pins are low
 * The winner's x node recharges later than the loser's through its cross-coupled
