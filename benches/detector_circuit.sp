@@ -19,7 +19,7 @@ Xwtree tree 0 cparasitic c=100f ; first level of the clock tree
 * div from a stand-in for the last flip-flop through div8's detector driver
 Vdiv divs 0 PULSE(0 {vdd} 0.1n 30p 30p 3.97n 8n)
 Rdiv divs divd 200
-Xq s3 divd vsrc 0 sg13g2_buf_1 ; the kit flip-flop's output stage
+Xq s3 divd vsrc 0 sg13g2_buf_1 ; stands in for div8's last flip-flop output
 Xws3 s3 0 cparasitic c=1.5f
 Xdrive s3 div_det vsrc 0 div8_drive
 Vpind div_det divp 0

@@ -14,8 +14,8 @@ XN3 vdd sa n1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 XP3 vss sa p1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; equal to XP1, lowers the falling threshold to 0.44 V at typ
 
 * drive the detector's copy as the flip-flop's output does
-XPo rb sa vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u ; as the kit flip-flop's Q pull-up, so both copies see one input edge
-XNo rb sa vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u ; as the kit flip-flop's Q pull-down
+XPo rb sa vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u ; as div8_flop's q pull-up, so both copies see one input edge
+XNo rb sa vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as div8_flop's q pull-down
 
 * copy of div8_drive and its net
 * Every device and load below is div8_drive's own, so both detector pins see the same edge.

@@ -383,3 +383,15 @@ def test_noise_on_half_the_cycle_folds_as_its_effective_isf():
     expected = (np.mean(h ** 2 * half_side) + np.mean(h ** 2 * other)) / (2 * np.pi * offsets) ** 2
     assert psd == pytest.approx(expected, rel=0.02)
     assert psd > 1.9 * np.mean(h ** 2 * half_side) / (2 * np.pi * offsets) ** 2
+
+
+def test_reference_path_jitter_scales_with_the_pin_edge():
+    print("reference path jitter at the loop's edge and at each datasheet pin edge")
+    printed = {"pin_noise_mv": 1.2, "pin_slew_v_per_ps": 0.04}
+    jitter = estimate.reference_path_jitter(printed, 1.2)
+    assert jitter["model_ref_path_jitter_ps"] == pytest.approx(0.03)
+    assert jitter["model_ref_path_jitter_pin100_ps"] == pytest.approx(0.125)
+    assert jitter["model_ref_path_jitter_pin2000_ps"] == pytest.approx(2.5)
+    assert jitter["model_ref_path_jitter_pin2000_ps"] == pytest.approx(20 * jitter["model_ref_path_jitter_pin100_ps"])
+    with pytest.raises(KeyError):
+        estimate.reference_path_jitter({"pin_noise_mv": 1.2}, 1.2)

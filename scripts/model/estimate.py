@@ -52,18 +52,34 @@ def lock_codes(bands):
 
 # Benches
 
+# Reference pin edges of the datasheet, 10 to 90 %
+REFERENCE_PIN_EDGES_PS = (10, 100, 300, 1000, 2000)
+
 def detector_sigma(setup):
     folder = setup.prepare("bbpd_noise", "bbpd_noise.sp", {})
     printed = ngspice(folder, "bbpd_noise.sp")
-    needed = ["ref_noise_mv", "div_noise_mv", "ref_slew_v_per_ps", "div_slew_v_per_ps"]
+    needed = ["ref_noise_mv", "div_noise_mv", "pin_noise_mv", "ref_slew_v_per_ps", "div_slew_v_per_ps",
+              "pin_slew_v_per_ps"]
     missing = [name for name in needed if name not in printed]
     if missing:
         raise measure.MeasureError(f"the detector noise bench printed no {', '.join(missing)}")
-    if printed["ref_slew_v_per_ps"] <= 0 or printed["div_slew_v_per_ps"] <= 0:
+    if min(printed[name] for name in needed if "slew" in name) <= 0:
         raise measure.MeasureError("the detector noise bench measured a pin edge that does not rise")
+
+    # Add the reference path's restoring stage, at the loop's own reference edge
     ref = printed["ref_noise_mv"] / printed["ref_slew_v_per_ps"]
     div = printed["div_noise_mv"] / printed["div_slew_v_per_ps"]
-    return math.hypot(ref, div) * 1e-15, printed
+    path = printed["pin_noise_mv"] / printed["pin_slew_v_per_ps"]
+    return math.sqrt(ref ** 2 + div ** 2 + path ** 2) * 1e-15, printed
+
+
+def reference_path_jitter(printed, vdd):
+    """The restoring stage's jitter an edge, at the loop's reference and at each datasheet pin edge (10 to 90 %)."""
+    jitter = {"model_ref_path_jitter_ps": printed["pin_noise_mv"] / printed["pin_slew_v_per_ps"] * 1e-3}
+    for edge_ps in REFERENCE_PIN_EDGES_PS:
+        slew_mv_per_ps = 0.8 * vdd * 1e3 / edge_ps
+        jitter[f"model_ref_path_jitter_pin{edge_ps}_ps"] = printed["pin_noise_mv"] / slew_mv_per_ps
+    return jitter
 
 
 def oscillator_noise(setup, codes, f_estimate):
@@ -240,6 +256,7 @@ def figures(setup, band_gains):
         "model_cpu_s": cpu_seconds() - cpu_before,
     }
     values |= {f"model_jitter_{name}_ps": rms * 1e12 for name, rms in result["share_rms"].items()}
+    values |= reference_path_jitter(detector_printed, setup.vdd)
     for name, value in values.items():
         figure(name, value)
     say(f"model took {time.time() - started:.0f} s wall")
