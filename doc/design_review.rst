@@ -249,6 +249,93 @@ Review of the first loop
      - covered: the steps read 96.9 to 106.0, 97.3 to 105.8 and 95.0 to 103.4 ppm at
        typical, slow and fast after the bank's plate loads were fitted at all three
 
+Review of the logic, model and corners
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 22 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 20
+     - The detector's offset follows the edges at its pins: -29.5 ps slow and cold,
+       +13.1 ps fast and hot at low supply, and up to -16.4 ps with a 300 ps reference
+       edge, because a trim load cancelled div8's slow edge against a 30 ps reference
+       at the three sign-off corners only.
+     - misses a row
+     - Both pins receive fast edges of one shape from copies of one driver: div8's
+       own detector driver, and the reference path's restoring stage and copy of that
+       driver. The detector's two halves are copies, with no trim load.
+     - ``detector_offset`` at every corner; project rows ``detector_offset_pin10`` to
+       ``detector_offset_pin2000``; the detector at the four crossings.
+     - STATUS20
+   * - 21
+     - A fine code change is neither instant nor clean, and the model takes it as both;
+       at slow the -15 ps run's decisions part from the model's.
+     - misses a row
+     - The bank holds the kick of a change and its return within budget, and the loop
+       bench measures kick and lag in its own deck for the behavioural oscillator and
+       the model.
+     - ``model_agreement`` at every corner; kick and lag printed by ``blocks`` and
+       ``loop``.
+     - open: not built yet; ``model_agreement`` stays in the pending list
+   * - 22
+     - The loop deck costs 16.6 to 16.8 CPU-s a nanosecond and CI 381 CPU-min, with
+       div8's kit flip-flops 40 % of the deck and the bank's rhigh bias resistors 21 %.
+     - risk
+     - See 27.
+     - Each bench's CPU time and CI's wall and CPU time in ``runs/``.
+     - STATUS22
+   * - 23
+     - With the reference passed through a copy of div8's old output stage both
+       detector edges would be slow, and the input stages' threshold mismatch would
+       reach 5.4 to 5.7 ps at slow.
+     - misses a row
+     - div8's last flip-flop drives the detector through a driver of its own on a
+       short, light net, and the reference comes through a restoring stage and an
+       identical driver and net.
+     - ``detector_offset`` at slow, with the restoring stage and both drivers inside
+       the mismatch run.
+     - STATUS23
+   * - 24
+     - A stage driven straight from the reference pin gives a 520 ps edge at slow for
+       a crystal oscillator's 1.26 ns edge, about 8 to 16 ps of offset.
+     - misses a row
+     - The pin drives a restoring stage sized for the slowest pin edge, which drives
+       the copy of div8's detector driver.
+     - The detector bench with 1 and 2 ns pin edges at every corner and crossing.
+     - STATUS24
+   * - 25
+     - Up and down code changes kick the phase the same way, so a sigma-delta pulse
+       across a carry can move the phase the wrong way.
+     - misses a row
+     - A budget for the kick of a change and its return together, measured both ways.
+     - ``blocks`` prints the kicks; a model case with the integral held at x.25 and
+       x.75.
+     - open: not built yet
+   * - 26
+     - A kick measured in ``blocks`` never reaches the ``loop`` bench, whose fit is
+       taken with the lines held.
+     - misses a row
+     - ``loop`` measures the kick and lag in one transient of its own deck.
+     - ``loop`` prints the kicks and the quiet run's drift over its first three cycles.
+     - open: not built yet
+   * - 27
+     - A ceiling of wall time on 8 cores lets CI's CPU time grow past what a machine of
+       2 cores can run within CI's 120 minutes.
+     - risk
+     - CI's ceiling is counted in CPU time (380 CPU-min, aim 200). div8 becomes four
+       hand-written static flip-flops, and the plate bias takes fewer resistors,
+       before the bank is drawn.
+     - CPU time of each bench and of CI in ``runs/``; the deck's CPU-s a nanosecond
+       before and after.
+     - STATUS27
+
 Changes since the review
 ------------------------
 
@@ -270,3 +357,23 @@ The oscillator's tail is now switched by coarse bits 5 and 4 and its base bias i
 states, and the +15 and -15 ps transistor runs start in the acquire gear, so lock is
 judged on the quiet run and the settling. These changes have not had a review of their
 own yet.
+
+The detector no longer samples div with a StrongARM clocked by ref behind a replica of
+its aperture. A sampler clocked by ref with no trim load read beyond +20 ps at typical,
+and one without the replica reached a sigma of 1.1 ps. Each pin now switches its own
+half of a sense amplifier (its input device is also that half's tail), whose halves
+are copies with the pins swapped, so whichever pin rises first wins and no aperture
+needs matching. The reference pin reaches the detector through ``ref_buf``, a block
+of its own: a Schmitt trigger, an inverter as div8's flip-flop output, and an exact
+copy of div8's detector driver and net. A separate inverter from the Schmitt trigger
+clocks the logic. These changes have not had a review of their own yet, and two points
+of them are open:
+
+- The detector now decides on the first rising pin edge. When div leads by more than
+  about 3.5 ns, which happens only in acquisition near the phase wrap, ``early``
+  changes within about 0.5 ns of ref's falling edge, where the logic captures it. In
+  lock the decision comes 0.24 to 0.49 ns after the edges, well clear of the capture.
+- The Schmitt trigger's input noise sets the reference path's jitter at slow pin edges.
+  The ``blocks`` bench estimates it over the same 10 GHz bandwidth as the detector
+  noise, at about 0.03 ps for the loop's 30 ps edge and up to about 2.6 ps for a 2 ns
+  edge at typical. The model's integrated jitter takes the loop's edge only.
