@@ -232,6 +232,50 @@ Detector trial stopped on a time step
    One mismatch sample at slow stopped with "time step too small" where a bisection
    trial ended exactly at 5.5 ns, on an edge. The trial now ends at 5.52 ns.
 
+Detector without its trim load
+   With the trim load taken off the div side and fast, matched edges on both pins, the
+   sampler clocked by ref read beyond +20 ps at typical (every trial of the ±20 ps
+   search said early), because its one-inverter replica matched the aperture only with
+   that load. The replica was dropped.
+
+Ramp stages ahead of the sampler
+   A sampler clocked from ref with a ramp stage on each side held its nominal offset
+   within +0.14 to +0.19 ps over the corners and crossings, but its sigma was 2.4 ps:
+   the ramp inverters alone gave 1.76 ps, because each stage's delay multiplies its
+   current mismatch. A smaller clock inverter let the sampler fire after the ramps had
+   ended and moved the mismatch to the regenerating pair (1.84 ps). The stages were
+   removed.
+
+Sampler on the pins, tail on ref
+   A StrongARM with the pins on its input pair and its tail on ref needs no replica,
+   but reached a sigma of 1.1 ps at typical over 20 seeds, because its regenerating
+   pair decides on a few millivolts. The tail is now split, so each pin drives its own
+   input and tail device and the two halves race (0.42, 0.63 and 0.29 ps sigma at
+   typical, slow and fast).
+
+Detector bench read the decision too early
+   The search read early 700 ps after the edge, and at slow and cold the detector
+   takes up to 800 ps near its threshold, which showed as 1.7 to 4.8 ps of false
+   hysteresis. Trials now allow 2 ns and still end at their stop conditions.
+
+Stop condition left a pause pending
+   A stop condition met at a trial's last point left ngspice paused, and the next trial
+   stopped at time zero. The conditions now hold only before the decision time.
+
+Latch state through the output buffers
+   With buffers tripping near half vdd, the SR latch's state loaded one half through
+   its buffer and moved the threshold by 0.35 ps at typical and 1.9 ps fast and hot at
+   low supply. The buffers now trip low, so they switch only once a half has won.
+
+Memory in the sense nodes
+   The winner's x node recharged later than the loser's through its cross-coupled
+   device, a memory of 0.32 ps at typical. A pair of pmos devices now joins x1 and x2
+   while both pins are low.
+
+Narrow precharge stacks
+   Precharge stacks of 0.75 um left on and op 2 to 5 mV apart at slow, a memory of
+   0.2 ps. They are now 1.5 um wide.
+
 div8 lost counts at 1.5 GHz
    The first hand-written div8 hung the s3 line's driver on the ring's feedback node,
    with 0.3 um devices in the master and the slave's pass gate. At slow the s3 line fell
