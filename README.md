@@ -9,11 +9,11 @@ loop keeps its slew, limit cycle and reference spur across band, process, supply
 temperature without gain calibration.
 
 ```
- ref 125 MHz ──► bbpd ──early──► logic (seq, search, PI filter + ΣΔ, lock, regs)
-                  ▲                 │ coarse[5:0]   │ on[26:0], off[26:0]
-                  │                 ▼               ▼
-                  │   coil ═══ osc_core ═══ coarse_bank ═══ fine_bank
-                  │                 ║ 4 GHz
+ ref pin ──► ref_buf ──► bbpd ──early──► logic (seq, search, PI filter + ΣΔ, lock, regs)
+ 125 MHz       │ ref_clk  ▲               ▲    │ coarse[5:0]   │ on[26:0], off[26:0]
+               └──────────┼───────────────┘    ▼               ▼
+                          │      coil ═══ osc_core ═══ coarse_bank ═══ fine_bank
+                          │                   ║ 4 GHz
  div 125 MHz ◄── div8 ◄─ tspc_div2 ◄─ cml_cmos_buf ◄─ cml_div2
    (Johnson,     1 GHz              2 GHz CMOS = clk_out   2 GHz CML
     state[3:0] ──► logic)
@@ -35,8 +35,9 @@ capacitance. The coil is a pi model, because the PDK has no inductor model.
 | cml_div2 | ip in op on ib vdda vss | npn latches over an AC-coupled sg13_lv clock pair |
 | cml_cmos_buf | ip in ib clk_out vdda vdd vss | npn stage, AC-coupled self-biased inverters |
 | tspc_div2 | clk q vdd vss | TSPC divide-by-2 |
-| div8 | clk rst_n state[3:0] div vdd vss | Johnson counter of four kit flip-flops |
-| bbpd | ref div early vdd vss | matched input buffers, aperture replica, StrongARM sampler, SR latch |
+| div8 | clk rst_n state[3:0] div vdd vss | Johnson counter of four hand-written static flip-flops with reset (20 transistors each); the last one drives div through a detector driver of its own (`div8_drive`) on a 5 fF net, and the state lines on separate drivers |
+| ref_buf | ref ref_det ref_clk vdd vss | Schmitt trigger for pin edges up to 2 ns, an inverter as div8's flip-flop output, and an exact copy of `div8_drive` and its net to the detector; a separate inverter clocks the logic |
+| bbpd | ref div early vdd vss | two halves that are copies with the pins swapped, each pin switching its own half of a sense amplifier, so the first pin to rise wins; low-trip buffers, SR latch |
 | cgm_bias | vdda vss en ib_div ib_buf vb | constant-gm bias with start-up, rppd referenced |
 
 The oscillator, the CML divider, the buffer's npn stage and the bias run from vdda
@@ -214,8 +215,8 @@ corner with `make blocks CORNER=typ` (or `loop`, `detector`, `logic`).
 | Bench | What it runs |
 |---|---|
 | blocks | tank admittance in every coarse band and fine state, oscillator transients at three bands that calibrate the band frequencies and each fine bit's weight in large signal, the worst voltage of each device class on the tank, range, overlap, fine and prop steps, then the phase-domain model with its oscillator noise, impulse sensitivity and detector noise benches |
-| loop | band choice and slope by .ac, the oscillator's frequency from a probe and a warm-up of the whole transistor deck with the coarse bank started at its operating point, behavioural settling with the transistor detector driven through div8's output stage and the co-simulated logic, then three ten-reference-cycle runs of the whole transistor deck side by side, each loaded with the logic state, phase error and measured reference pin delay of the settling's own last cycle and primed by one reference edge before the judged cycles: quiet in the track gear, and a +15 ps and a -15 ps reference step in the acquire gear, each compared cycle by cycle with the phase-domain model started from the same logic state. In the whole deck every bank and code line is driven through a model of the logic's output cell (sg13g2_buf_1: its edge, output resistance and capacitance, measured by a short bench at the run's corner, and a 20 fF route), and the current that the cell sources into its line is drawn from vdd |
-| detector | the detector's offset with div driven through div8's output stage: one run settles the detector just before the decision, and every trial of a ten-step bisection restarts from that state, one pair of runs for each mismatch sample |
+| loop | band choice and slope by .ac, the oscillator's frequency from a probe and a warm-up of the whole transistor deck with the coarse bank started at its operating point, behavioural settling with the transistor detector, driven through the reference path and div8's own detector driver, and the co-simulated logic, then three ten-reference-cycle runs of the whole transistor deck side by side, each loaded with the logic state, phase error and reference delay to the detector pin of the settling's own last cycle and primed by one reference edge before the judged cycles: quiet in the track gear, and a +15 ps and a -15 ps reference step in the acquire gear, each compared cycle by cycle with the phase-domain model started from the same logic state. In the whole deck every bank and code line is driven through a model of the logic's output cell (sg13g2_buf_1: its edge, output resistance and capacitance, measured by a short bench at the run's corner, and a 20 fF route), and the current that the cell sources into its line is drawn from vdd |
+| detector | the detector's offset between its two pins, with the reference pin driven from a 50 ohm source through `ref_buf` and div through `div8_drive`: one run settles the detector just before the decision, and every trial of a ten-step bisection restarts from that state. The nominal run takes reference pin edges of 10 ps, 100 ps, 300 ps, 1 ns and 2 ns and prints the offset and the reference path's delay for each; each mismatch sample takes the 300 ps edge |
 | logic | the Icarus reset test of `spilc_top` with every input unknown, and the self-checking logic bench, in which cocotb closes the loop around a clock model fed with the recorded band gains of each corner |
 
 `python3 scripts/bench.py balance --corner typ` settles the loop at two largest steps
@@ -225,9 +226,11 @@ that the transistor runs start at the loop's balance.
 `make settle CORNER=typ` runs the whole transistor deck from preset codes with a
 phase error until it settles, and records the result in `runs/`. `make crossings` runs
 each block's shortest bench (bias, oscillator at bands 0 and 63, CML divider and
-buffer, TSPC divider and div8, detector) once at four crossings of the corners: slow
+buffer, TSPC divider and div8, div8's hold and reset with the clock stopped, and the
+detector at every reference pin edge) once at four crossings of the corners: slow
 process cold, fast process hot at low supply, and each process with the other corner's
 resistors and capacitors. It writes `runs/crossings.md`, with every miss listed.
+`python3 scripts/crossings.py --bench detector` runs one bench alone.
 
 The logic bench reads the band gains of typ, slow and fast from
 `tests/logic/band_gains.csv`, which `scripts/band_gains.py` generates from the run
