@@ -221,8 +221,19 @@ def settle_behavioural(setup, fit, fine_start, step=SETTLE_STEP, name="settle"):
     compile_logic(folder, presets)
     say(f"behavioural settling from fine {fine_start}, div {PHASE_START_ERROR * 1e12:.0f} ps late, "
         f"{SETTLE_CYCLES} cycles and {TRACE_CYCLES} more, largest step {step * 1e12:.0f} ps")
-    ngspice(folder, "loop_settle.sp")
+    printed = ngspice(folder, "loop_settle.sp", reversal_limit=step)
+    report_reversals(name, printed)
     return settled_state(setup, folder, presets, ref_delay)
+
+
+def report_reversals(name, printed):
+    """Say how often the logic took an input late, behind a step that the analog side took back."""
+    count = int(printed["cosim_time_reversals"])
+    if count:
+        say(f"{name}: the logic took an input late {count} times, by at most "
+            f"{printed['cosim_reversal_max_ps']:.2f} ps, behind an analog step taken back")
+    figure(f"{name}_cosim_time_reversals", count)
+    figure(f"{name}_cosim_reversal_max_ps", printed["cosim_reversal_max_ps"])
 
 
 def settled_state(setup, folder, presets, ref_delay):
@@ -445,7 +456,7 @@ def warm_up_run(setup, fit, code, name, length):
     say(f"warm-up of the transistor deck at coarse {fit['band']}, fine {code}, {length * 1e9:.1f} ns "
         f"at {fit['step'] * 1e12:.3f} ps")
     before = cpu_seconds()
-    ngspice(folder, "loop_tran.sp")
+    report_reversals(name, ngspice(folder, "loop_tran.sp", reversal_limit=fit["step"]))
     cpu = cpu_seconds() - before
     time, columns = measure.read_wrdata(folder / "loop.txt", LOOP_COLUMNS)
     return time, columns, cpu
@@ -571,9 +582,10 @@ def run_transistors(setup, fit, state, warm, cycles, steps, acquire=()):
     before = cpu_seconds()
     started = time_now()
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        futures = [pool.submit(ngspice, folder, "loop_tran.sp") for folder in folders.values()]
-        for future in futures:
-            future.result()
+        futures = {name: pool.submit(ngspice, folder, "loop_tran.sp", reversal_limit=fit["step"])
+                   for name, folder in folders.items()}
+        for name, future in futures.items():
+            report_reversals(name, future.result())
     cpu = cpu_seconds() - before
     wall = time_now() - started
     say(f"transistor runs took {cpu:.0f} CPU-s, {wall:.0f} s wall, "

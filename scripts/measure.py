@@ -23,6 +23,7 @@ ERROR_TEXTS = (
     "is not available or has zero length",
 )
 MEAS_FAILED = re.compile(r"^\.?meas\b.*\bfailed", re.IGNORECASE)
+COSIM_REVERSAL = re.compile(r"^Error: time reversal \(([-+\d.eE]+)->([-+\d.eE]+)\) in Icarus Shim VPI!$")
 NGSPICE_REPORTS = {"Stack"}
 
 # bb_filter acquire gains
@@ -144,9 +145,17 @@ def read_wrdata(path, names, single_scale=None):
     return time, values
 
 
-def parse_figures(log_text, required=(), source="ngspice log", may_fail=()):
+def parse_figures(log_text, required=(), source="ngspice log", may_fail=(), reversal_limit=None):
+    """Figures printed as name = number; any failure in the log raises MeasureError.
+
+    reversal_limit (s): the Icarus shim reports a time reversal when the analog side
+    steps back behind an event that the Verilog side has already taken. One shorter
+    than the analog step is the shim's own allowed case, and the Verilog then takes
+    that input late by as much. Such reversals are counted and printed as figures;
+    a longer one, or any where no limit is given, is a failure."""
     figures = {}
     problems = []
+    reversals = []
     searched = re.compile(r"\bmeas(?:ure)?\s+(?:tran|ac|dc|op|noise)?\s*(" + "|".join(map(re.escape, may_fail)) + r")\s",
                           re.IGNORECASE) if may_fail else None
     for number, line in enumerate(log_text.splitlines(), start=1):
@@ -168,6 +177,14 @@ def parse_figures(log_text, required=(), source="ngspice log", may_fail=()):
                 problems.append(f"line {number}: {name} = {value} is not finite")
             continue
 
+        # Count the co-simulation's short time reversals
+        reversal = COSIM_REVERSAL.match(text)
+        if reversal and reversal_limit is not None:
+            back = float(reversal.group(1)) - float(reversal.group(2))
+            if 0 <= back <= reversal_limit:
+                reversals.append(back)
+                continue
+
         # Catch ngspice failures, except a searching measure's expected misses
         lower = text.lower()
         if searched and searched.search(text):
@@ -181,6 +198,9 @@ def parse_figures(log_text, required=(), source="ngspice log", may_fail=()):
         if len(problems) > len(shown):
             shown.append(f"and {len(problems) - len(shown)} more")
         raise MeasureError(f"{source} reports failures:\n  " + "\n  ".join(shown))
+    if reversal_limit is not None:
+        figures["cosim_time_reversals"] = float(len(reversals))
+        figures["cosim_reversal_max_ps"] = max(reversals, default=0.0) * 1e12
 
     # Check the required figures
     missing = [name for name in required if name not in figures]

@@ -122,7 +122,7 @@ def run_parameters(params):
 SEARCHES = {"cml_chain.sp": ["tk"]}
 
 
-def ngspice(folder, deck):
+def ngspice(folder, deck, reversal_limit=None):
     """Run one deck in its folder; the figures it printed, or MeasureError."""
     log = folder / "ngspice.log"
     with open(log, "w") as stream:
@@ -133,7 +133,7 @@ def ngspice(folder, deck):
         tail = "\n".join(text.splitlines()[-15:])
         raise measure.MeasureError(f"ngspice exited with {result.returncode} in {folder}:\n{tail}")
     try:
-        return measure.parse_figures(text, may_fail=SEARCHES.get(deck, ()))
+        return measure.parse_figures(text, may_fail=SEARCHES.get(deck, ()), reversal_limit=reversal_limit)
     except measure.MeasureError as error:
         raise measure.MeasureError(f"{folder}: {error}") from None
 

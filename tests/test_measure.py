@@ -746,3 +746,19 @@ def test_write_table_pads_short_columns(tmp_path):
     assert lines[0] == "# two runs"
     assert lines[1] == "# cycle transistor_ps decision"
     assert lines[2:] == ["0 1.000 1", "1 -2.500 0", "2 3.250 -"]
+
+
+def test_short_cosim_time_reversals_are_counted_and_long_ones_fail():
+    print("counting the co-simulation's time reversals within one analog step")
+    log = "\n".join(["x = 1",
+                     "Error: time reversal (6.42258e-07->6.422503439e-07) in Icarus Shim VPI!",
+                     "Error: time reversal (6.58258e-07->6.582549472e-07) in Icarus Shim VPI!"])
+    figures = measure.parse_figures(log, reversal_limit=50e-12)
+    assert figures["x"] == 1
+    assert figures["cosim_time_reversals"] == 2
+    assert figures["cosim_reversal_max_ps"] == pytest.approx(7.6561, abs=1e-3)
+    with pytest.raises(measure.MeasureError, match="time reversal"):
+        measure.parse_figures(log, reversal_limit=5e-12)
+    with pytest.raises(measure.MeasureError, match="time reversal"):
+        measure.parse_figures(log)
+    assert measure.parse_figures("x = 1", reversal_limit=50e-12)["cosim_time_reversals"] == 0
