@@ -35,106 +35,148 @@ The bias currents are judged against the span that the bias bench reads at the s
 | slow_cold | bias | startup_ok | 1 | at least 1 | pass | 5 |
 | slow_cold | bias | ib_div_ua | 73.75 | 90.13 to 124.9 | miss |  |
 | slow_cold | bias | ib_buf_ua | 73.93 | 90.32 to 125.5 | miss |  |
-| slow_cold | osc_band0 | started | 1 | at least 1 | pass | 48 |
-| slow_cold | osc_band0 | startup_ns | 3.554 | at most 6.667 | pass |  |
-| slow_cold | osc_band0 | f_ghz | 4.195 | at least 4.1 | pass |  |
-| slow_cold | osc_band0 | vmax_fine_switch_v | 1.129 | at most 1.32 | pass |  |
+| slow_cold | osc_band0 | started | 1 | at least 1 | pass | 51 |
+| slow_cold | osc_band0 | startup_ns | 3.557 | at most 6.667 | pass |  |
+| slow_cold | osc_band0 | f_ghz | 4.192 | at least 4.1 | pass |  |
+| slow_cold | osc_band0 | vmax_fine_switch_v | 1.128 | at most 1.32 | pass |  |
 | slow_cold | osc_band0 | vmax_coarse_switch_v | 0.7367 | at most 1.32 | pass |  |
 | slow_cold | osc_band0 | vmax_div_clock_v | 0.9431 | at most 1.32 | pass |  |
 | slow_cold | osc_band0 | vce_max_osc_v | 1.273 | at most 1.6 | pass |  |
-| slow_cold | osc_band0 | vcb_max_osc_v | 0.5562 | at most 5.1 | pass |  |
-| slow_cold | osc_band63 | started | 1 | at least 1 | pass | 39 |
-| slow_cold | osc_band63 | startup_ns | 4.885 | at most 6.667 | pass |  |
-| slow_cold | osc_band63 | f_ghz | 3.445 | at most 3.9 | pass |  |
-| slow_cold | osc_band63 | vmax_fine_switch_v | 1.134 | at most 1.32 | pass |  |
+| slow_cold | osc_band0 | vcb_max_osc_v | 0.5561 | at most 5.1 | pass |  |
+| slow_cold | osc_band63 | started | 1 | at least 1 | pass | 36 |
+| slow_cold | osc_band63 | startup_ns | 4.887 | at most 6.667 | pass |  |
+| slow_cold | osc_band63 | f_ghz | 3.443 | at most 3.9 | pass |  |
+| slow_cold | osc_band63 | vmax_fine_switch_v | 1.131 | at most 1.32 | pass |  |
 | slow_cold | osc_band63 | vmax_coarse_switch_v | 1.145 | at most 1.32 | pass |  |
-| slow_cold | osc_band63 | vmax_div_clock_v | 0.9181 | at most 1.32 | pass |  |
+| slow_cold | osc_band63 | vmax_div_clock_v | 0.9185 | at most 1.32 | pass |  |
 | slow_cold | osc_band63 | vce_max_osc_v | 1.259 | at most 1.6 | pass |  |
-| slow_cold | osc_band63 | vcb_max_osc_v | 0.4869 | at most 5.1 | pass |  |
-| slow_cold | cml_chain | div_ok | 1 | at least 1 | pass | 28 |
+| slow_cold | osc_band63 | vcb_max_osc_v | 0.488 | at most 5.1 | pass |  |
+| slow_cold | cml_chain | div_ok | 1 | at least 1 | pass | 22 |
 | slow_cold | cml_chain | v_lv_max_v | 1.14 | at most 1.32 | pass |  |
-| slow_cold | divider | div_ok | 1 | at least 1 | pass | 76 |
-| slow_cold | detector | offset_ps | -29.46 | -5 to 5 | miss | 14 |
-| fast_hot_low | bias | startup_ok | 1 | at least 1 | pass | 6 |
+| slow_cold | divider | div_ok | 1 | at least 1 | pass | 42 |
+| slow_cold | divider | t_div8_clk_to_div_ps | 342.3 | none | reference |  |
+| slow_cold | divider | t_div8_clk_to_state_max_ps | 284 | none | reference |  |
+| slow_cold | divider | t_div_rise_ps | 47.77 | none | reference |  |
+| slow_cold | divider | t_div_fall_ps | 43.16 | none | reference |  |
+| slow_cold | div8_hold | hold_ok | 1 | at least 1 | pass | 41 |
+| slow_cold | div8_hold | t_reset_clk_low_ps | 546.5 | none | reference |  |
+| slow_cold | div8_hold | t_reset_clk_high_ps | 405.5 | none | reference |  |
+| slow_cold | detector | offset_pin10_ps | 0.02565 | -5 to 5 | pass | 83 |
+| slow_cold | detector | offset_pin100_ps | 0.0136 | -5 to 5 | pass |  |
+| slow_cold | detector | offset_pin300_ps | 0.02255 | -5 to 5 | pass |  |
+| slow_cold | detector | offset_pin1000_ps | 0.0175 | -5 to 5 | pass |  |
+| slow_cold | detector | offset_pin2000_ps | 0.0635 | -5 to 5 | pass |  |
+| fast_hot_low | bias | startup_ok | 1 | at least 1 | pass | 5 |
 | fast_hot_low | bias | ib_div_ua | 153.3 | 90.13 to 124.9 | miss |  |
 | fast_hot_low | bias | ib_buf_ua | 153.9 | 90.32 to 125.5 | miss |  |
-| fast_hot_low | osc_band0 | started | 1 | at least 1 | pass | 63 |
-| fast_hot_low | osc_band0 | startup_ns | 2.81 | at most 6.667 | pass |  |
-| fast_hot_low | osc_band0 | f_ghz | 4.592 | at least 4.1 | pass |  |
-| fast_hot_low | osc_band0 | vmax_fine_switch_v | 1.115 | at most 1.32 | pass |  |
-| fast_hot_low | osc_band0 | vmax_coarse_switch_v | 0.9661 | at most 1.32 | pass |  |
+| fast_hot_low | osc_band0 | started | 1 | at least 1 | pass | 54 |
+| fast_hot_low | osc_band0 | startup_ns | 2.812 | at most 6.667 | pass |  |
+| fast_hot_low | osc_band0 | f_ghz | 4.589 | at least 4.1 | pass |  |
+| fast_hot_low | osc_band0 | vmax_fine_switch_v | 1.111 | at most 1.32 | pass |  |
+| fast_hot_low | osc_band0 | vmax_coarse_switch_v | 0.966 | at most 1.32 | pass |  |
 | fast_hot_low | osc_band0 | vmax_div_clock_v | 1.193 | at most 1.32 | pass |  |
 | fast_hot_low | osc_band0 | vce_max_osc_v | 1.348 | at most 1.6 | pass |  |
-| fast_hot_low | osc_band0 | vcb_max_osc_v | 0.9657 | at most 5.1 | pass |  |
-| fast_hot_low | osc_band63 | started | 1 | at least 1 | pass | 53 |
-| fast_hot_low | osc_band63 | startup_ns | 3.378 | at most 6.667 | pass |  |
-| fast_hot_low | osc_band63 | f_ghz | 3.801 | at most 3.9 | pass |  |
-| fast_hot_low | osc_band63 | vmax_fine_switch_v | 1.133 | at most 1.32 | pass |  |
+| fast_hot_low | osc_band0 | vcb_max_osc_v | 0.9656 | at most 5.1 | pass |  |
+| fast_hot_low | osc_band63 | started | 1 | at least 1 | pass | 47 |
+| fast_hot_low | osc_band63 | startup_ns | 3.38 | at most 6.667 | pass |  |
+| fast_hot_low | osc_band63 | f_ghz | 3.799 | at most 3.9 | pass |  |
+| fast_hot_low | osc_band63 | vmax_fine_switch_v | 1.123 | at most 1.32 | pass |  |
 | fast_hot_low | osc_band63 | vmax_coarse_switch_v | 1.156 | at most 1.32 | pass |  |
-| fast_hot_low | osc_band63 | vmax_div_clock_v | 1.16 | at most 1.32 | pass |  |
-| fast_hot_low | osc_band63 | vce_max_osc_v | 1.295 | at most 1.6 | pass |  |
-| fast_hot_low | osc_band63 | vcb_max_osc_v | 0.8601 | at most 5.1 | pass |  |
-| fast_hot_low | cml_chain | div_ok | 1 | at least 1 | pass | 28 |
+| fast_hot_low | osc_band63 | vmax_div_clock_v | 1.161 | at most 1.32 | pass |  |
+| fast_hot_low | osc_band63 | vce_max_osc_v | 1.296 | at most 1.6 | pass |  |
+| fast_hot_low | osc_band63 | vcb_max_osc_v | 0.8627 | at most 5.1 | pass |  |
+| fast_hot_low | cml_chain | div_ok | 1 | at least 1 | pass | 26 |
 | fast_hot_low | cml_chain | v_lv_max_v | 1.14 | at most 1.32 | pass |  |
-| fast_hot_low | divider | div_ok | 1 | at least 1 | pass | 74 |
-| fast_hot_low | detector | offset_ps | 13.07 | -5 to 5 | miss | 11 |
+| fast_hot_low | divider | div_ok | 1 | at least 1 | pass | 46 |
+| fast_hot_low | divider | t_div8_clk_to_div_ps | 231.3 | none | reference |  |
+| fast_hot_low | divider | t_div8_clk_to_state_max_ps | 166.8 | none | reference |  |
+| fast_hot_low | divider | t_div_rise_ps | 42.61 | none | reference |  |
+| fast_hot_low | divider | t_div_fall_ps | 37.72 | none | reference |  |
+| fast_hot_low | div8_hold | hold_ok | 1 | at least 1 | pass | 44 |
+| fast_hot_low | div8_hold | t_reset_clk_low_ps | 338.1 | none | reference |  |
+| fast_hot_low | div8_hold | t_reset_clk_high_ps | 258.9 | none | reference |  |
+| fast_hot_low | detector | offset_pin10_ps | 0.06745 | -5 to 5 | pass | 61 |
+| fast_hot_low | detector | offset_pin100_ps | 0.0775 | -5 to 5 | pass |  |
+| fast_hot_low | detector | offset_pin300_ps | 0.0871 | -5 to 5 | pass |  |
+| fast_hot_low | detector | offset_pin1000_ps | 0.105 | -5 to 5 | pass |  |
+| fast_hot_low | detector | offset_pin2000_ps | 0.156 | -5 to 5 | pass |  |
 | slow_fast_passives | bias | startup_ok | 1 | at least 1 | pass | 5 |
 | slow_fast_passives | bias | ib_div_ua | 151.6 | 90.13 to 124.9 | miss |  |
 | slow_fast_passives | bias | ib_buf_ua | 152.7 | 90.32 to 125.5 | miss |  |
-| slow_fast_passives | osc_band0 | started | 1 | at least 1 | pass | 54 |
-| slow_fast_passives | osc_band0 | startup_ns | 3.471 | at most 6.667 | pass |  |
-| slow_fast_passives | osc_band0 | f_ghz | 4.585 | at least 4.1 | pass |  |
-| slow_fast_passives | osc_band0 | vmax_fine_switch_v | 1.114 | at most 1.32 | pass |  |
-| slow_fast_passives | osc_band0 | vmax_coarse_switch_v | 0.9037 | at most 1.32 | pass |  |
+| slow_fast_passives | osc_band0 | started | 1 | at least 1 | pass | 52 |
+| slow_fast_passives | osc_band0 | startup_ns | 3.474 | at most 6.667 | pass |  |
+| slow_fast_passives | osc_band0 | f_ghz | 4.581 | at least 4.1 | pass |  |
+| slow_fast_passives | osc_band0 | vmax_fine_switch_v | 1.111 | at most 1.32 | pass |  |
+| slow_fast_passives | osc_band0 | vmax_coarse_switch_v | 0.904 | at most 1.32 | pass |  |
 | slow_fast_passives | osc_band0 | vmax_div_clock_v | 1.274 | at most 1.32 | pass |  |
 | slow_fast_passives | osc_band0 | vce_max_osc_v | 1.328 | at most 1.6 | pass |  |
-| slow_fast_passives | osc_band0 | vcb_max_osc_v | 0.893 | at most 5.1 | pass |  |
-| slow_fast_passives | osc_band63 | started | 1 | at least 1 | pass | 49 |
-| slow_fast_passives | osc_band63 | startup_ns | 4.43 | at most 6.667 | pass |  |
-| slow_fast_passives | osc_band63 | f_ghz | 3.8 | at most 3.9 | pass |  |
-| slow_fast_passives | osc_band63 | vmax_fine_switch_v | 1.129 | at most 1.32 | pass |  |
+| slow_fast_passives | osc_band0 | vcb_max_osc_v | 0.8935 | at most 5.1 | pass |  |
+| slow_fast_passives | osc_band63 | started | 1 | at least 1 | pass | 45 |
+| slow_fast_passives | osc_band63 | startup_ns | 4.432 | at most 6.667 | pass |  |
+| slow_fast_passives | osc_band63 | f_ghz | 3.798 | at most 3.9 | pass |  |
+| slow_fast_passives | osc_band63 | vmax_fine_switch_v | 1.12 | at most 1.32 | pass |  |
 | slow_fast_passives | osc_band63 | vmax_coarse_switch_v | 1.154 | at most 1.32 | pass |  |
-| slow_fast_passives | osc_band63 | vmax_div_clock_v | 1.226 | at most 1.32 | pass |  |
-| slow_fast_passives | osc_band63 | vce_max_osc_v | 1.287 | at most 1.6 | pass |  |
-| slow_fast_passives | osc_band63 | vcb_max_osc_v | 0.7612 | at most 5.1 | pass |  |
-| slow_fast_passives | cml_chain | div_ok | 1 | at least 1 | pass | 27 |
+| slow_fast_passives | osc_band63 | vmax_div_clock_v | 1.227 | at most 1.32 | pass |  |
+| slow_fast_passives | osc_band63 | vce_max_osc_v | 1.289 | at most 1.6 | pass |  |
+| slow_fast_passives | osc_band63 | vcb_max_osc_v | 0.7639 | at most 5.1 | pass |  |
+| slow_fast_passives | cml_chain | div_ok | 1 | at least 1 | pass | 24 |
 | slow_fast_passives | cml_chain | v_lv_max_v | 1.252 | at most 1.32 | pass |  |
-| slow_fast_passives | divider | div_ok | 1 | at least 1 | pass | 78 |
-| slow_fast_passives | detector | offset_ps | -1.972 | -5 to 5 | pass | 14 |
-| fast_slow_passives | bias | startup_ok | 1 | at least 1 | pass | 6 |
+| slow_fast_passives | divider | div_ok | 1 | at least 1 | pass | 40 |
+| slow_fast_passives | divider | t_div8_clk_to_div_ps | 344.5 | none | reference |  |
+| slow_fast_passives | divider | t_div8_clk_to_state_max_ps | 266.4 | none | reference |  |
+| slow_fast_passives | divider | t_div_rise_ps | 55.95 | none | reference |  |
+| slow_fast_passives | divider | t_div_fall_ps | 49.62 | none | reference |  |
+| slow_fast_passives | div8_hold | hold_ok | 1 | at least 1 | pass | 38 |
+| slow_fast_passives | div8_hold | t_reset_clk_low_ps | 551.8 | none | reference |  |
+| slow_fast_passives | div8_hold | t_reset_clk_high_ps | 415.7 | none | reference |  |
+| slow_fast_passives | detector | offset_pin10_ps | 0.05855 | -5 to 5 | pass | 76 |
+| slow_fast_passives | detector | offset_pin100_ps | 0.0572 | -5 to 5 | pass |  |
+| slow_fast_passives | detector | offset_pin300_ps | 0.05935 | -5 to 5 | pass |  |
+| slow_fast_passives | detector | offset_pin1000_ps | 0.068 | -5 to 5 | pass |  |
+| slow_fast_passives | detector | offset_pin2000_ps | 0.122 | -5 to 5 | pass |  |
+| fast_slow_passives | bias | startup_ok | 1 | at least 1 | pass | 5 |
 | fast_slow_passives | bias | ib_div_ua | 74.11 | 90.13 to 124.9 | miss |  |
 | fast_slow_passives | bias | ib_buf_ua | 74.26 | 90.32 to 125.5 | miss |  |
-| fast_slow_passives | osc_band0 | started | 1 | at least 1 | pass | 58 |
-| fast_slow_passives | osc_band0 | startup_ns | 3.302 | at most 6.667 | pass |  |
-| fast_slow_passives | osc_band0 | f_ghz | 4.205 | at least 4.1 | pass |  |
-| fast_slow_passives | osc_band0 | vmax_fine_switch_v | 1.247 | at most 1.32 | pass |  |
-| fast_slow_passives | osc_band0 | vmax_coarse_switch_v | 0.8194 | at most 1.32 | pass |  |
-| fast_slow_passives | osc_band0 | vmax_div_clock_v | 0.8512 | at most 1.32 | pass |  |
+| fast_slow_passives | osc_band0 | started | 1 | at least 1 | pass | 54 |
+| fast_slow_passives | osc_band0 | startup_ns | 3.305 | at most 6.667 | pass |  |
+| fast_slow_passives | osc_band0 | f_ghz | 4.202 | at least 4.1 | pass |  |
+| fast_slow_passives | osc_band0 | vmax_fine_switch_v | 1.246 | at most 1.32 | pass |  |
+| fast_slow_passives | osc_band0 | vmax_coarse_switch_v | 0.8193 | at most 1.32 | pass |  |
+| fast_slow_passives | osc_band0 | vmax_div_clock_v | 0.8511 | at most 1.32 | pass |  |
 | fast_slow_passives | osc_band0 | vce_max_osc_v | 1.416 | at most 1.6 | pass |  |
-| fast_slow_passives | osc_band0 | vcb_max_osc_v | 0.7442 | at most 5.1 | pass |  |
-| fast_slow_passives | osc_band63 | started | 1 | at least 1 | pass | 45 |
-| fast_slow_passives | osc_band63 | startup_ns | 3.72 | at most 6.667 | pass |  |
-| fast_slow_passives | osc_band63 | f_ghz | 3.447 | at most 3.9 | pass |  |
-| fast_slow_passives | osc_band63 | vmax_fine_switch_v | 1.252 | at most 1.32 | pass |  |
+| fast_slow_passives | osc_band0 | vcb_max_osc_v | 0.7441 | at most 5.1 | pass |  |
+| fast_slow_passives | osc_band63 | started | 1 | at least 1 | pass | 40 |
+| fast_slow_passives | osc_band63 | startup_ns | 3.723 | at most 6.667 | pass |  |
+| fast_slow_passives | osc_band63 | f_ghz | 3.445 | at most 3.9 | pass |  |
+| fast_slow_passives | osc_band63 | vmax_fine_switch_v | 1.249 | at most 1.32 | pass |  |
 | fast_slow_passives | osc_band63 | vmax_coarse_switch_v | 1.265 | at most 1.32 | pass |  |
-| fast_slow_passives | osc_band63 | vmax_div_clock_v | 0.8318 | at most 1.32 | pass |  |
+| fast_slow_passives | osc_band63 | vmax_div_clock_v | 0.8322 | at most 1.32 | pass |  |
 | fast_slow_passives | osc_band63 | vce_max_osc_v | 1.404 | at most 1.6 | pass |  |
-| fast_slow_passives | osc_band63 | vcb_max_osc_v | 0.6868 | at most 5.1 | pass |  |
-| fast_slow_passives | cml_chain | div_ok | 1 | at least 1 | pass | 28 |
+| fast_slow_passives | osc_band63 | vcb_max_osc_v | 0.6876 | at most 5.1 | pass |  |
+| fast_slow_passives | cml_chain | div_ok | 1 | at least 1 | pass | 27 |
 | fast_slow_passives | cml_chain | v_lv_max_v | 1.26 | at most 1.32 | pass |  |
-| fast_slow_passives | divider | div_ok | 1 | at least 1 | pass | 72 |
-| fast_slow_passives | detector | offset_ps | 2.577 | -5 to 5 | pass | 9 |
+| fast_slow_passives | divider | div_ok | 1 | at least 1 | pass | 41 |
+| fast_slow_passives | divider | t_div8_clk_to_div_ps | 184.1 | none | reference |  |
+| fast_slow_passives | divider | t_div8_clk_to_state_max_ps | 142.1 | none | reference |  |
+| fast_slow_passives | divider | t_div_rise_ps | 31.52 | none | reference |  |
+| fast_slow_passives | divider | t_div_fall_ps | 27.42 | none | reference |  |
+| fast_slow_passives | div8_hold | hold_ok | 1 | at least 1 | pass | 40 |
+| fast_slow_passives | div8_hold | t_reset_clk_low_ps | 266.8 | none | reference |  |
+| fast_slow_passives | div8_hold | t_reset_clk_high_ps | 213.6 | none | reference |  |
+| fast_slow_passives | detector | offset_pin10_ps | 0.05565 | -5 to 5 | pass | 56 |
+| fast_slow_passives | detector | offset_pin100_ps | 0.04205 | -5 to 5 | pass |  |
+| fast_slow_passives | detector | offset_pin300_ps | 0.05495 | -5 to 5 | pass |  |
+| fast_slow_passives | detector | offset_pin1000_ps | 0.078 | -5 to 5 | pass |  |
+| fast_slow_passives | detector | offset_pin2000_ps | 0.122 | -5 to 5 | pass |  |
 
-The 27 runs took 904 CPU-s in all.
+The 31 runs took 1120 CPU-s in all.
 
 ## Failures
 
 - slow_cold, bias: ib_div_ua = 73.75, limit 90.13 to 124.9
 - slow_cold, bias: ib_buf_ua = 73.93, limit 90.32 to 125.5
-- slow_cold, detector: offset_ps = -29.46, limit -5 to 5
 - fast_hot_low, bias: ib_div_ua = 153.3, limit 90.13 to 124.9
 - fast_hot_low, bias: ib_buf_ua = 153.9, limit 90.32 to 125.5
-- fast_hot_low, detector: offset_ps = 13.07, limit -5 to 5
 - slow_fast_passives, bias: ib_div_ua = 151.6, limit 90.13 to 124.9
 - slow_fast_passives, bias: ib_buf_ua = 152.7, limit 90.32 to 125.5
 - fast_slow_passives, bias: ib_div_ua = 74.11, limit 90.13 to 124.9
