@@ -518,9 +518,10 @@ Crossings outside the sign-off corners (open)
    ``make crossings`` first found, with one tail current for every band, the CML clock
    pair at 1.38 V with slow MOS and bcs passives and the oscillator pair up to 1.87 V,
    both in band 0. With the tail switched by band every device voltage holds at every
-   crossing (the pair's Vce at most 1.42 V, the CML clock pair at most 1.27 V). Still
-   open: the detector's offset reads -29.5 ps slow and cold and +13.1 ps fast and hot at
-   low supply (it holds with the passives crossed), and the bias currents read 74 to
+   crossing (the pair's Vce at most 1.42 V, the CML clock pair at most 1.27 V). The
+   detector read -29.5 ps slow and cold and +13.1 ps fast and hot at low supply until
+   its pins were given matched edges and its trim load was removed; it now reads 0.01
+   to 0.16 ps at every crossing and pin edge. Still open: the bias currents read 74 to
    154 uA against 90 to 125 uA at the sign-off corners, because those corners pair hot
-   with wcs resistors and cold with bcs ones. The divider and the buffer still divide at
-   every crossing. ``runs/crossings.md`` holds the figures.
+   with wcs resistors and cold with bcs ones. The dividers and the buffer still divide
+   at every crossing. ``runs/crossings.md`` holds the figures.
