@@ -356,11 +356,20 @@ Reference edge placed late
 
 Reference delay moved with the div edge
    With the reference path in the loop decks the delay from the reference source to
-   the detector pin moved by 0.77 ps over the settling at typical (166.45 to 167.22
-   ps), against the 0.1 ps within which the bench took it as one delay. The detector's
-   kickback couples the div edge's timing into the ref pin (correlation -0.52 with the
-   phase error). Each transistor run now places its reference with the delay of the
-   settling's own preset cycle, and a spread of over 10 ps is refused as a misread edge.
+   the detector pin moved over the settling, by 0.77 ps at typical with a first cut of
+   the path (166.45 to 167.22 ps) and by 1.6, 2.4 and 0.8 ps at typical, slow and fast
+   with the present one, against the 0.1 ps within which the bench took it as one
+   delay. The detector's pins load each other, so the div edge's timing reaches the
+   ref pin (correlation -0.52 with the phase error in the first cut). Each transistor
+   run now places its reference with the delay of the settling's own preset cycle, and
+   a spread of over 10 ps is refused as a misread edge.
+
+Logic took its clock late in the settling
+   At slow the co-simulated logic reported up to 79 time reversals of up to 7.7 ps in
+   the settling, each where the analog side took back a step just after the logic's
+   clock edge. The Icarus shim allows a reversal shorter than the analog step and then
+   takes that input late by as much, so the loop benches now count such reversals and
+   print them, and a longer one fails the run.
 
 Transistor oscillator faster than its fit
    In the CI run the twenty-cycle transistor run's oscillator ran 83 ppm (typical) and
