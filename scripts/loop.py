@@ -31,6 +31,9 @@ RUNS = {"quiet": 0.0, "plus": PHASE_STEP, "minus": -PHASE_STEP}
 # neither crosses.
 ACQUIRE_RUNS = ("plus", "minus")
 STEP_WINDOW = 2
+# Placement run: its end after the first judged edge reaches the detector, and the largest move it may make
+PLACE_AFTER = 0.5e-9
+PLACE_LIMIT = 5e-12
 # Largest time between a reference edge at the detector pin and the logic's clock edge
 LOGIC_CLOCK_SKEW = 1e-9
 # Decisions within this of the settled balance are not judged for sign
@@ -562,8 +565,43 @@ def reference_edges(warm, state, cycles, step_after, phase_step):
     """Reference rising edges that meet the warm-up's divider edge at the preset cycle's phase error.
 
     A priming edge one period earlier meets the divider's first edge while the logic is held in reset."""
-    first_ref = warm["div_edge"] - state["phase_error"] - state["ref_pin_delay"]
+    first_ref = warm["div_edge"] - state["phase_error"] - state["ref_pin_delay"] + state.get("placement", 0.0)
     return [first_ref + k * T_REF + (phase_step if k >= step_after else 0.0) for k in range(-1, cycles + 1)]
+
+
+def place_reference(setup, fit, state, warm):
+    """How much later the reference must come for the first judged cycle to start at the settled phase error.
+
+    The detector's pins load each other, so the div edge moves by about a ps when a
+    reference edge meets it, and the warm-up has none. A run of the whole deck to the
+    first judged edge measures that cycle's phase error with both edges present."""
+    presets = transistor_presets(fit, state, warm["code"], warm["div_state"])
+    edges = reference_edges(warm, state, 0, STEP_AFTER, 0.0)
+    tstop = edges[-1] + state["ref_pin_delay"] + PLACE_AFTER
+    folder = write_transistor_run(setup, "place", fit, presets, edges, tstop, edges[0] - PLACE_AFTER,
+                                  logic_release=edges[1] - 2e-9)
+    say(f"placement run of the whole deck to the first judged edge, {tstop * 1e9:.1f} ns")
+    before = cpu_seconds()
+    report_reversals("place", ngspice(folder, "loop_tran.sp", reversal_limit=fit["step"]))
+    cpu = cpu_seconds() - before
+    level = setup.vdd / 2
+    time, columns = measure.read_wrdata(folder / "loop.txt", LOOP_COLUMNS)
+    ref_paired, div_paired = measure.pair_edges(measure.crossings(time, columns["ref_det"], level, "rise"),
+                                                measure.crossings(time, columns["div"], level, "rise"))
+    if ref_paired.size != len(edges):
+        raise measure.MeasureError(f"{folder}: {ref_paired.size} paired edges in the placement run, "
+                                   f"{len(edges)} were placed")
+    error = float(div_paired[-1] - ref_paired[-1])
+    correction = error - state["phase_error"]
+    if abs(correction) > PLACE_LIMIT:
+        raise measure.MeasureError(f"{folder}: the first judged cycle starts {correction * 1e12:+.2f} ps from the "
+                                   f"settled phase error, more than a placement of {PLACE_LIMIT * 1e12:.0f} ps mends")
+    say(f"placement: the first judged cycle starts at {error * 1e12:.3f} ps against the settled "
+        f"{state['phase_error'] * 1e12:.3f} ps, so the reference moves {correction * 1e12:+.3f} ps; {cpu:.0f} CPU-s")
+    figure("placement_error_ps", error * 1e12)
+    figure("placement_correction_ps", correction * 1e12)
+    figure("placement_cpu_s", cpu)
+    return correction
 
 
 def run_transistors(setup, fit, state, warm, cycles, steps, acquire=()):
@@ -723,6 +761,9 @@ def loop(setup):
     state, _ = settle_behavioural(setup, fit, fine_start)
     figure("settle_cpu_s", cpu_seconds() - before)
     figure("fit_cpu_s", cpu_seconds())
+
+    # Place the reference so that the first judged cycle starts at the settled phase error
+    state = state | {"placement": place_reference(setup, fit, state, warm)}
 
     # Run the quiet and the two step runs side by side
     folders, cost = run_transistors(setup, fit, state, warm, CYCLES, RUNS, acquire=ACQUIRE_RUNS)
