@@ -364,6 +364,15 @@ Reference delay moved with the div edge
    run now places its reference with the delay of the settling's own preset cycle, and
    a spread of over 10 ps is refused as a misread edge.
 
+Quiet run at slow started off its balance
+   With the racing detector the quiet run at slow started 1.26 ps late where the
+   settling stood at 0.56 ps, against a balance of 0.60 ps, and its ten decisions were
+   all late, so its figures were refused. The detector's pins load each other, so a
+   reference edge moves the div edge by about a ps, and the warm-up that places the
+   reference has no reference edge. A run of the whole deck to the first judged edge
+   now measures that cycle's phase error, and the three runs' reference moves by the
+   difference.
+
 Logic took its clock late in the settling
    At slow the co-simulated logic reported up to 79 time reversals of up to 7.7 ps in
    the settling, each where the analog side took back a step just after the logic's
