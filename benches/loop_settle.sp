@@ -36,9 +36,9 @@ Bfine fine_code 0 V=(32*v(f5)+16*v(f4)+8*v(f3)+4*v(f2)+2*v(f1)+v(f0))/{vdd}
 * The sharpness gives a 47 ps edge at 4 GHz.
 .param sharpness=60
 Bs3 s3_ideal 0 V={vdd/2*(1+tanh(sharpness*sin(2*pi*(v(phase)/32-0.5))))}
-* Filter s3 into div8's detector driver
+* Filter s3 for the logic
 * The 10 ps pole gives the edge a charge that the step control sees. A bare B
-* source edge falls between time points, and the div edge then moves by 1 to 5 ps
+* source edge falls between time points, and the edge then moves by 1 to 5 ps
 * when a code change shifts the steps.
 Rs3 s3_ideal s3 1k
 Cs3 s3 0 10f
@@ -46,10 +46,23 @@ Bs2 s2 0 V={vdd/2*(1+tanh(sharpness*sin(2*pi*(v(phase)/32-0.375))))}
 Bs1 s1 0 V={vdd/2*(1+tanh(sharpness*sin(2*pi*(v(phase)/32-0.25))))}
 Bs0 s0 0 V={vdd/2*(1+tanh(sharpness*sin(2*pi*(v(phase)/32-0.125))))}
 
-* Drive the detector through div8's own driver and net
-* The detector then sees the transistor divider's own edge, so the loop
-* settles at the transistor loop's balance point.
-Xdivdrive s3 div vdd 0 div8_drive
+* Drive the detector from div8's own last flip-flop, driver and net
+* The detector's threshold moves with the shape of the edge into div8_drive, so a
+* behavioural edge there settled the loop up to 0.8 ps away from the transistor
+* loop's balance. One div8_flop, toggled by a clock that rises every 16 oscillator
+* cycles, rises with the divided phase as div8's last flip-flop does. Its rst_n is
+* the logic's reset pulse, which ends before the first clock edge.
+Bclk clk_ideal 0 V={vdd/2*(1+tanh(sharpness*sin(2*pi*v(phase)/16)))}
+Rclk clk_ideal clk 1k ; stands in for tspc_div2's edge
+Cclk clk 0 6f ; div8's clock spine
+XPc clkb clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; copy of div8's clock inverter
+XNc clkb clk 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copy of div8's clock inverter
+Xlast qn clk clkb rst_n q3 qn sl3 vdd 0 div8_flop
+XPs s3_line sl3 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; copy of div8's s3 line driver, as its load
+XNs s3_line sl3 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; copy of div8's s3 line driver, as its load
+Cq3 q3 0 0.5f
+Cqn qn 0 1.5f
+Xdivdrive q3 div vdd 0 div8_drive
 
 * Reference path to the detector and the logic
 Xref ref ref_det ref_clk vdd 0 ref_buf

@@ -123,9 +123,9 @@ detector noise and band gains at the same corner.
 | Greatest fine step, every band, large signal | at most 110 ppm | 106.0 | 105.8 | 103.4 | blocks |
 | Prop step, least and greatest | 22.5 to 27.5 ppm | 23.8, 26.5 | 23.9, 26.8 | 23.5, 26.1 | blocks |
 | Integrated jitter, 10 kHz to 62.5 MHz (model estimate) | at most 1.5 ps | 0.29 | 0.33 | 0.32 | blocks |
-| Lock from reset, worst of 16 places (model) | at most 60 µs | 29.8 | 30.1 | 30.5 | blocks |
-| Linearised bandwidth (model) | at most 12.5 MHz | 11.8 | 10.6 | 10.9 | blocks |
-| Bandwidth against its design value (model, stretch) | at most 15 % | **28.9** | **15.7** | **19.4** | blocks |
+| Lock from reset, worst of 16 places (model) | at most 60 µs | 29.8 | 30.1 | 30.6 | blocks |
+| Linearised bandwidth (model) | at most 12.5 MHz | 11.7 | 10.3 | 10.9 | blocks |
+| Bandwidth against its design value (model, stretch) | at most 15 % | **27.2** | 12.4 | **18.4** | blocks |
 | Detector offset, mean and 3 sigma of 30 seeds | within 5 ps | -0.98 ± 3.04 | -0.70 ± 3.74 | 1.55 ± 2.40 | detector |
 | Loop reaches and holds lock | 1 | 1 | 1 | 1 | loop |
 | Divided periods not 32 oscillator periods, three runs | 0 | 0 | 0 | 0 | loop |
