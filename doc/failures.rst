@@ -371,7 +371,16 @@ Quiet run at slow started off its balance
    reference edge moves the div edge by about a ps, and the warm-up that places the
    reference has no reference edge. A run of the whole deck to the first judged edge
    now measures that cycle's phase error, and the three runs' reference moves by the
-   difference.
+   difference (+0.23, +0.70 and +0.39 ps at typical, slow and fast).
+
+Settling balanced on a behavioural edge
+   With the reference placed right, the CI run's quiet run at slow still decided late
+   in all ten cycles, down to -0.24 ps against a settled balance of +0.60 ps, and the
+   quiet runs at typical and fast sat 0.65 and 0.18 ps below theirs. The racing
+   detector's threshold follows the shape of the edge into div8_drive, and the
+   settling fed div8_drive from a behavioural edge. The settling now drives it from one
+   of div8's own flip-flops, toggled by a behavioural clock, and settles at -0.33,
+   -0.45 and -0.21 ps. It costs about 150 CPU-s more a corner.
 
 Logic took its clock late in the settling
    At slow the co-simulated logic reported up to 79 time reversals of up to 7.7 ps in
