@@ -156,7 +156,9 @@ Second review of the plan
        gains after the step), as a share of the correction made, from identical logic
        states.
      - ``model_agreement`` row.
-     - open: built, the step runs start in the acquire gear and cross their balance; ``model_error_pct`` reads 7.6, 51.9 and 5.6 % at typical, slow and fast
+     - open: built, the step runs start in the acquire gear and cross their
+       balance; ``model_error_pct`` reads 57.0, 13.3 and 37.0 % at typical, slow and
+       fast in the CI run of the racing detector
    * - R5
      - Leaving out the small quarter units of the coarse groups makes the
        proportional step fall by 31 % from coarse code 0 to 63.
@@ -273,7 +275,9 @@ Review of the logic, model and corners
        driver. The detector's two halves are copies, with no trim load.
      - ``detector_offset`` at every corner; project rows ``detector_offset_pin10`` to
        ``detector_offset_pin2000``; the detector at the four crossings.
-     - STATUS20
+     - covered: in the CI run the mean and 3 sigma of 30 samples hold within
+       1.25, 1.88 and 0.89 ps of zero at typical, slow and fast, the pin-edge rows read
+       0.04 to 0.14 ps, and ``make crossings`` reads 0.01 to 0.16 ps at every crossing
    * - 21
      - A fine code change is neither instant nor clean, and the model takes it as both;
        at slow the -15 ps run's decisions part from the model's.
@@ -290,7 +294,10 @@ Review of the logic, model and corners
      - risk
      - See 27.
      - Each bench's CPU time and CI's wall and CPU time in ``runs/``.
-     - STATUS22
+     - open: div8's hand-written flip-flops cut the deck from 17.1 to 15.2 CPU-s a
+       nanosecond side by side, and CI took 378 CPU-min. The loop bench still costs 86 to
+       88 CPU-min a corner, and ``loop-budget`` and ``ci-budget`` stay in the pending
+       list
    * - 23
      - With the reference passed through a copy of div8's old output stage both
        detector edges would be slow, and the input stages' threshold mismatch would
@@ -301,7 +308,9 @@ Review of the logic, model and corners
        identical driver and net.
      - ``detector_offset`` at slow, with the restoring stage and both drivers inside
        the mismatch run.
-     - STATUS23
+     - covered: each detector pin receives a 56 ps edge at slow, and the
+       mismatch run with ``ref_buf`` and both drivers holds within 1.88 ps at slow in the
+       CI run
    * - 24
      - A stage driven straight from the reference pin gives a 520 ps edge at slow for
        a crystal oscillator's 1.26 ns edge, about 8 to 16 ps of offset.
@@ -309,7 +318,9 @@ Review of the logic, model and corners
      - The pin drives a restoring stage sized for the slowest pin edge, which drives
        the copy of div8's detector driver.
      - The detector bench with 1 and 2 ns pin edges at every corner and crossing.
-     - STATUS24
+     - covered: the detector reads 0.08 to 0.14 ps with 1 and 2 ns pin edges at
+       the three sign-off corners in the CI run, and at most 0.16 ps at the four
+       crossings
    * - 25
      - Up and down code changes kick the phase the same way, so a sigma-delta pulse
        across a carry can move the phase the wrong way.
@@ -334,7 +345,9 @@ Review of the logic, model and corners
        before the bank is drawn.
      - CPU time of each bench and of CI in ``runs/``; the deck's CPU-s a nanosecond
        before and after.
-     - STATUS27
+     - covered in part: the CI run took 378 CPU-min, within the ceiling, and each
+       bench's CPU time is recorded; div8 is four hand-written flip-flops, and the
+       plate bias is not rebuilt yet
 
 Changes since the review
 ------------------------

@@ -380,7 +380,9 @@ Settling balanced on a behavioural edge
    detector's threshold follows the shape of the edge into div8_drive, and the
    settling fed div8_drive from a behavioural edge. The settling now drives it from one
    of div8's own flip-flops, toggled by a behavioural clock, and settles at -0.33,
-   -0.45 and -0.21 ps. It costs about 150 CPU-s more a corner.
+   -0.45 and -0.21 ps. It costs about 150 CPU-s more a corner (about 190 CPU-s in CI).
+   In the next CI run the quiet runs changed sign 5, 1 and 1 times at typical, slow and
+   fast.
 
 Logic took its clock late in the settling
    At slow the co-simulated logic reported up to 79 time reversals of up to 7.7 ps in
@@ -416,6 +418,12 @@ Loop deck over its CPU budget (open)
    deck's lv devices, and the plan fixes it as a Johnson counter of four kit
    flip-flops. With the fine bank costing nothing the deck would still need about 10
    CPU-s a nanosecond, so the budget of 8 is out of reach with the planned blocks.
+   A fourth attempt replaced the kit flip-flops by four hand-written static ones (88
+   transistors with the drivers, against 140), and the deck's warm-up at typical fell
+   from 17.1 to 15.2 CPU-s a nanosecond with both designs run side by side. The
+   reference path and the settling on div8's own flip-flop took part of the saving back,
+   and the loop bench still costs 86 to 88 CPU-min a corner in CI. The plate bias's
+   rhigh devices are next.
 
 Icarus hung on a wide co-simulation port
    The wrapper's 83-bit output vector hung the loop deck at time 0. Ports of 32 bits
@@ -465,7 +473,7 @@ Model's lock detector without the divider checks
    logic, because it has no divider checks. Lock for the transistor runs' presets is now
    read from the logic's own record.
 
-Model apart at slow after a large code step (open)
+Model apart after a large code step (open)
    In the CI run at slow, the first cycle after a 16- or 17-code acquire step gains 2.6
    to 2.8 ps in both step runs where the model gains 6.3 ps. Two cycles later the -15 ps
    run's phase error is -3.35 ps in the transistors and +0.65 ps in the model, the
@@ -473,6 +481,10 @@ Model apart at slow after a large code step (open)
    1 to 1.5 ps, was seen at typical with the bank's earlier 0.6 ns plates. The bank's
    plates now settle with time constants of 0.5 to 1.4 ns after a code change, and the
    model applies a new code at once. That is the likely cause, and it is not confirmed.
+   With the racing detector and the settling on div8's own flip-flop the slow runs
+   agree (13.3 and 9.2 %), and the -15 ps runs at typical and fast part instead (57.0
+   and 37.0 %): the cycle after an acquire step of 15 to 17 codes up gains 1.0 to 1.6 ps
+   less than in the model, and the next decision falls within 1.6 ps of the balance.
    Not fixed yet.
 
 Decision sign judged against zero

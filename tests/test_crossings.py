@@ -145,17 +145,22 @@ def test_a_figure_without_limits_is_a_reference_not_a_pass():
     assert crossings.misses(results) == ["typ, bias: startup_ok = 0, limit at least 1"]
 
 
-def test_a_bench_that_cannot_run_fails_the_script(monkeypatch, tmp_path, capsys):
-    class FakeSetup:
-        def __init__(self, name, folder, corner=None):
-            self.name = name
+class FakeSetup:
+    def __init__(self, name, folder, corner=None):
+        self.name = name
 
+
+def passing_run(bench):
+    printed = {name: (low if low is not None else high if high is not None else 100.0)
+               for name, (low, high) in bench["rows"].items()}
+    return {"rows": crossings.judge(bench["rows"], printed), "miss": None, "cpu_s": 1.0}
+
+
+def test_a_bench_that_cannot_run_fails_the_script(monkeypatch, tmp_path, capsys):
     def fake_run(setup, bench):
         if bench["name"] == "detector":
             raise measure.MeasureError("ngspice exited with 1")
-        printed = {name: (low if low is not None else high if high is not None else 100.0)
-                   for name, (low, high) in bench["rows"].items()}
-        return {"rows": crossings.judge(bench["rows"], printed), "miss": None, "cpu_s": 1.0}
+        return passing_run(bench)
 
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     monkeypatch.setattr(crossings.spicerun, "Setup", FakeSetup)
@@ -174,15 +179,9 @@ def test_a_bench_that_cannot_run_fails_the_script(monkeypatch, tmp_path, capsys)
 def test_chosen_benches_run_alone_without_the_bias_range(monkeypatch, tmp_path):
     ran = []
 
-    class FakeSetup:
-        def __init__(self, name, folder, corner=None):
-            self.name = name
-
     def fake_run(setup, bench):
         ran.append((setup.name, bench["name"]))
-        printed = {name: (low if low is not None else high if high is not None else 100.0)
-                   for name, (low, high) in bench["rows"].items()}
-        return {"rows": crossings.judge(bench["rows"], printed), "miss": None, "cpu_s": 1.0}
+        return passing_run(bench)
 
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     monkeypatch.setattr(crossings.spicerun, "Setup", FakeSetup)

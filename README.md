@@ -126,29 +126,55 @@ detector noise and band gains at the same corner.
 | Lock from reset, worst of 16 places (model) | at most 60 µs | 29.8 | 30.1 | 30.6 | blocks |
 | Linearised bandwidth (model) | at most 12.5 MHz | 11.7 | 10.3 | 10.9 | blocks |
 | Bandwidth against its design value (model, stretch) | at most 15 % | **27.2** | 12.4 | **18.4** | blocks |
-| Detector offset, mean and 3 sigma of 30 seeds | within 5 ps | -0.98 ± 3.04 | -0.70 ± 3.74 | 1.55 ± 2.40 | detector |
+| Detector offset, mean and 3 sigma of 30 seeds | within 5 ps | 0.05 ± 1.25 | 0.10 ± 1.88 | 0.04 ± 0.89 | detector |
+| Detector offset, reference pin edges of 10 ps to 2 ns, nominal devices (project rows) | within 5 ps | 0.04 to 0.10 | 0.06 to 0.14 | 0.04 to 0.11 | detector |
 | Loop reaches and holds lock | 1 | 1 | 1 | 1 | loop |
 | Divided periods not 32 oscillator periods, three runs | 0 | 0 | 0 | 0 | loop |
 | Decisions of wrong sign or code step, and uncorrected steps | 0 | 0 | 0 | 0 | loop |
-| Static phase error with the detector's 5 ps | at most 10 ps | 5.92 | 5.30 | 6.45 | loop |
-| Deterministic jitter, quiet run | at most 4 ps | 1.10 | 1.34 | 1.21 | loop |
-| Reference spur | at most -42 dBc | -89.0 | -74.1 | -94.0 | loop |
-| Power of both supplies and the bank lines' drivers in lock | at most 36 mW | 10.6 | | | loop |
-| Model against transistors on the ±15 ps steps | at most 20 % | 7.6 | **51.9** | 5.6 | loop |
+| Static phase error with the detector's 5 ps | at most 10 ps | 5.43 | 5.64 | 5.25 | loop |
+| Deterministic jitter, quiet run | at most 4 ps | 0.83 | 0.56 | 0.93 | loop |
+| Reference spur | at most -42 dBc | -79.8 | -93.1 | -76.5 | loop |
+| Power of both supplies and the bank lines' drivers in lock | at most 36 mW | 10.5 | | | loop |
+| Model against transistors on the ±15 ps steps | at most 20 % | **57.0** | 13.3 | **37.0** | loop |
 | Failed checks of the logic bench | 0 | 0 | | | logic |
 | Outputs unknown after reset | 0 | 0 | | | logic |
 
-The quiet transistor run changes sign at every corner (4, 3 and 1 times in its ten
+The quiet transistor run changes sign at every corner (5, 1 and 1 times in its ten
 decisions at typ, slow and fast), because each run starts at the settling's own cycle,
-its logic state and its balance, with the coarse bank at its operating point. The
-oscillator in the transistor runs sits +5.0, +1.6 and +2.3 ppm from the fit that the
+its logic state and its balance, with the coarse bank at its operating point, and a
+short run of the whole deck to the first judged edge places the reference. The
+oscillator in the transistor runs sits +4.4, +1.5 and +2.4 ppm from the fit that the
 settling used (`fit_error_ppm`). The model's agreement is taken over the +15 and -15 ps
-runs in the acquire gear, from the step to the tenth cycle. At slow, in the first cycle
-after a 16- or 17-code acquire step, both runs gain 2.6 to 2.8 ps where the model gains
-6.3 ps. Two cycles later the -15 ps run's phase error is -3.35 ps in the transistors and
-+0.65 ps in the model, so the decisions part and the two limit cycles run out of phase.
-The model does not hold the time that the bank takes to settle after a code step. The bandwidth spread is a stretch row. These rows are listed in
-`signoff/pending` with the parts not built yet.
+runs in the acquire gear, from the step to the tenth cycle. In the -15 ps runs at typ
+and fast, the cycle after an acquire step of 15 to 17 codes up gains 1.0 to 1.6 ps less
+in the transistors than in the model, the next decision falls within 1.6 ps of the
+balance and parts from the model's, and the two limit cycles run out of phase. The
+model applies a code change at once, with no kick and no lag. This row and the stretch
+row of the bandwidth spread are listed in `signoff/pending` with the parts not built
+yet.
+
+### Reference input
+
+The reference pin drives `ref_buf`, whose Schmitt trigger restores edges of up to 2 ns
+(10 to 90 %) before the detector. The delay from the pin to the detector and the
+detector's offset come from the detector bench with nominal devices, and the jitter that
+the reference path adds to each edge is a model estimate from the Schmitt trigger's
+input noise over 10 GHz.
+
+| Pin edge | Delay typ, slow, fast (ps) | Offset, worst corner (ps) | Added jitter typ, slow, fast (ps rms) |
+|---|---|---|---|
+| 10 ps | 259, 363, 194 | 0.07 | 0.013, 0.015, 0.012 |
+| 100 ps | 292, 395, 227 | 0.08 | 0.13, 0.15, 0.12 |
+| 300 ps | 379, 481, 314 | 0.06 | 0.39, 0.45, 0.36 |
+| 1 ns | 671, 784, 585 | 0.09 | 1.31, 1.51, 1.21 |
+| 2 ns | 1021, 1165, 903 | 0.14 | 2.62, 3.02, 2.43 |
+
+The integrated jitter row above takes the loop bench's 30 ps reference edge, where the
+reference path adds about 0.03 ps. With a slow crystal oscillator edge the added jitter
+is larger, and it is not yet carried into the integrated jitter, so use reference edges
+of 300 ps or less until it is. Both detector pins receive edges of 41, 56 and 31 ps at
+typ, slow and fast (div and reference within 0.9 ps of each other), and `ref_buf` draws
+22 to 26 µA at 125 MHz.
 
 The worst voltages that the tank puts across its devices are printed by the blocks
 bench over coarse 0, 32 and 63 and fine 0 and 63.

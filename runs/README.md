@@ -7,6 +7,141 @@ the `took` lines that the benches print. The CI runs below were made in a fresh 
 of the project with `bash .ci/run` on the 8-core machine, with an empty HOME and
 `../shared` beside the clone.
 
+## CI run of the hand-written div8, the reference path and the racing detector
+
+The run on commit f6b0889 took 63 min 50 s of wall time and 22,704 CPU-s (378 CPU-min)
+and ended SIGNOFF OPEN with exit 0: 27 of the 32 row items passed, and every failure
+is listed in `signoff/pending`. The spec checks took 3,132 s, and the three planted
+faults, which signoff runs after them, were all caught in 684 s. `make test` ran beside
+the sign-off (312 tests, 200 s). The run is within the ceiling of 380 CPU-min and over
+the aim of 200 CPU-min and 30 minutes, because the loop bench costs 86 to 88 CPU-min a
+corner. Later commits changed documents, one test's helpers and `signoff/pending` only.
+
+A first run on commit a39b1cb took 62 min 41 s and 22,455 CPU-s and ended SIGNOFF FAIL:
+the quiet transistor run at slow decided late in all ten cycles, so static phase error,
+deterministic jitter and spur had no figure at slow (see the failures log, "Settling
+balanced on a behavioural edge"). Its last 15 minutes shared the machine with other
+runs.
+
+| Bench | Corner | CPU | Budget | Notes |
+|---|---|---|---|---|
+| blocks | typ | 851 s | 12 min | model 233 s of wall time |
+| blocks | slow | 1,017 s | 12 min | model 227 s of wall time |
+| blocks | fast | 952 s | 12 min | model 213 s of wall time |
+| detector | typ, nominal and 30 samples | 387 s | 6 min | nominal run 62 s |
+| detector | slow, nominal and 30 samples | 445 s | 6 min | nominal run 70 s |
+| detector | fast, nominal and 30 samples | 331 s | 6 min | nominal run 56 s |
+| loop | typ | 5,267 s | 41 min | fit and settling 891 s (warm-up 230 s, settling 535 s), placement 223 s, three transistor runs 4,153 s in 1,575 s of wall time |
+| loop | slow | 5,179 s | 41 min | fit and settling 907 s (warm-up 239 s, settling 510 s), placement 227 s, three transistor runs 4,045 s in 1,543 s of wall time |
+| loop | fast | 5,291 s | 41 min | fit and settling 964 s (warm-up 250 s, settling 552 s), placement 251 s, three transistor runs 4,076 s in 1,547 s of wall time |
+| logic | none | 151 s | | Icarus, reset test and 65 cases |
+
+The whole loop deck costs 14.9 (typ), 14.5 (slow) and 14.6 (fast) CPU-s a nanosecond at
+200 steps a cycle on the loaded machine, against a budget of 8. The same loop bench at
+the same commit, run outside CI with the three corners side by side and nothing else,
+read 11.3 to 11.4 CPU-s a nanosecond and 4,061 to 4,095 CPU-s a corner, so the loaded
+machine adds about 30 % to every CPU figure. The settling now toggles one of div8's own
+flip-flops and costs about 190 CPU-s more a corner than before, and the transistor runs
+cost 550 to 630 CPU-s less, against the CI run of commit a78d0e8 below.
+
+### Loop bench
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| coarse band chosen | 27 | 12 | 45 |
+| fine gain fitted by .ac (ppm a code) | 100.0 | 100.1 | 98.0 |
+| .ac against the probe (ppm) | -532 | -83 | -1966 |
+| behavioural lock declared at cycle | 389 | 388 | 385 |
+| balance of the behavioural decisions (ps) | -0.33 | -0.45 | -0.21 |
+| reference delay from the source to the detector pin, measured (ps) | 281.3 | 387.5 | 215.3 |
+| its spread over the settling (ps) | 1.06 | 1.12 | 1.22 |
+| placement of the reference by the run to the first judged edge (ps) | +0.43 | +0.49 | -0.06 |
+| transistor oscillator against the fit, `fit_error_ppm` | +4.4 | +1.5 | +2.4 |
+| sign changes in the quiet run | 5 | 1 | 1 |
+| lock held, count errors, sign and code-step errors (with uncorrected steps) | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 |
+| measured phase error, quiet run (ps) | -0.43 | -0.64 | -0.25 |
+| static phase error with the detector's 5 ps (ps) | 5.43 | 5.64 | 5.25 |
+| deterministic jitter (ps pp) | 0.83 | 0.56 | 0.93 |
+| reference spur (dBc) | -79.8 | -93.1 | -76.5 |
+| power with the line drivers (mW) | 10.46 | 9.59 | 11.35 |
+| model against transistors, +15 ps and -15 ps runs (%) | 5.8, 57.0 | 13.3, 9.2 | 3.3, 37.0 |
+| correction made after the step, +15 ps and -15 ps runs (ps) | 30.6, 21.2 | 19.6, 33.0 | 19.3, 32.8 |
+
+The co-simulated logic took an input late, behind an analog step taken back, 1,037
+times by at most 8.1 ps in the settling at slow, and never in any transistor run. In the
+-15 ps runs at typical and fast, the cycle after an acquire step of 15 to 17 codes up
+gains 1.0 to 1.6 ps less in the transistors than in the model, and the next decision,
+taken within 1.6 ps of the balance, parts from the model's.
+
+### Detector (schematic, detector bench)
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| offset, mean and 3 sigma of 30 samples (ps) | 0.05 ± 1.25 | 0.10 ± 1.88 | 0.04 ± 0.89 |
+| offset with nominal devices, reference pin edge 10 ps (ps) | 0.04 | 0.07 | 0.04 |
+| 100 ps | 0.04 | 0.08 | 0.06 |
+| 300 ps | 0.05 | 0.06 | 0.04 |
+| 1 ns | 0.05 | 0.08 | 0.09 |
+| 2 ns | 0.10 | 0.14 | 0.11 |
+| reference path delay from the pin, 10 ps edge (ps) | 259 | 363 | 194 |
+| 100 ps | 292 | 395 | 227 |
+| 300 ps | 379 | 481 | 314 |
+| 1 ns | 671 | 784 | 585 |
+| 2 ns | 1,021 | 1,165 | 903 |
+| detector supply current (µA) | 15.7 | 14.9 | 16.9 |
+| `ref_buf` supply current (µA) | 23.6 | 21.7 | 26.3 |
+| edge at the detector's div and reference pins, 300 ps pin edge (ps) | 40.8, 40.4 | 56.0, 55.8 | 31.1, 30.2 |
+| capacitance of the detector's div and reference pins (fF) | 15.7, 15.3 | 14.8, 14.5 | 16.7, 16.3 |
+
+### Model (estimates, blocks bench)
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| integrated jitter, 10 kHz to 62.5 MHz (ps rms) | 0.294 | 0.332 | 0.322 |
+| lock from reset, worst of 16 places (µs) | 29.8 | 30.1 | 30.6 |
+| linearised bandwidth (MHz) | 11.66 | 10.30 | 10.85 |
+| bandwidth against the design value of 9.17 MHz (%) | 27.2 | 12.4 | 18.4 |
+| reference path jitter an edge, loop's 30 ps edge (ps rms) | 0.032 | 0.036 | 0.029 |
+| the same, 300 ps pin edge | 0.39 | 0.45 | 0.36 |
+| the same, 2 ns pin edge | 2.62 | 3.02 | 2.43 |
+
+The reference path's jitter is the Schmitt trigger's input noise over 10 GHz divided by
+the pin's slope, so it grows in proportion to the pin edge, and the integrated jitter
+above takes the loop's 30 ps edge only.
+
+## Runs outside CI for the hand-written div8 and the reference path
+
+### Loop deck cost before and after
+
+`python3 scripts/bench.py cost --corner typ` runs the whole loop deck's 13.5 ns warm-up
+at typ (coarse 27, fine 24). The old design (commit 4f4333b, div8 of four kit
+flip-flops, the sampling detector) and the present one (commit a39b1cb) ran side by side
+at the same time:
+
+| Design | Warm-up CPU | CPU-s a nanosecond |
+|---|---|---|
+| div8 of four kit flip-flops, sampling detector, no reference path | 231.0 s | 17.11 |
+| hand-written div8, racing detector and `ref_buf` | 205.3 s | 15.20 |
+
+The same run of the old design alone read 14.58 CPU-s a nanosecond, so the figures
+depend on the machine's load and are compared only side by side. div8 has 88
+transistors, against 140 for the four kit flip-flops and their output buffer.
+
+### Crossings
+
+`make crossings` ran on the design recorded in commit fb4c527 (31 runs, 1,120 CPU-s,
+`runs/crossings.md`). The detector reads 0.01 to 0.16 ps at every crossing and every
+reference pin edge from 10 ps to 2 ns. div8 divides, and holds its state and reset with
+the clock stopped, at every crossing. The bias currents read 74 to 154 µA against 90 to 125 µA at the
+sign-off corners and stay in `signoff/pending`.
+
+### Loop bench with the settling on div8's own flip-flop
+
+The loop bench ran at typ and slow on commit 9180514, outside CI and side by side, with
+the same figures as the CI run above (slow: 1 sign change, static phase error 5.64 ps,
+deterministic jitter 0.56 ps, spur -93.1 dBc) at 4,061 to 4,095 CPU-s a corner. The
+run at fast was stopped in its transistor runs by a restart of the machine.
+
 ## CI run of the refitted fine bank and the loop started at its balance
 
 The run on commit a78d0e8 took 59 min 53 s of wall time and 22,737 CPU-s (379 CPU-min)
