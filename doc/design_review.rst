@@ -295,7 +295,7 @@ Review of the logic, model and corners
      - See 27.
      - Each bench's CPU time and CI's wall and CPU time in ``runs/``.
      - open: div8's hand-written flip-flops cut the deck from 17.1 to 15.2 CPU-s a
-       nanosecond side by side, and CI took 378 CPU-min. The loop bench still costs 86 to
+       nanosecond in the side-by-side cost run, and the CI run took 378 CPU-min. The loop bench still costs 86 to
        88 CPU-min a corner, and ``loop-budget`` and ``ci-budget`` stay in the pending
        list
    * - 23

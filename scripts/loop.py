@@ -569,6 +569,20 @@ def reference_edges(warm, state, cycles, step_after, phase_step):
     return [first_ref + k * T_REF + (phase_step if k >= step_after else 0.0) for k in range(-1, cycles + 1)]
 
 
+def placement(ref_rise, div_rise, placed, settled_error, source):
+    """The last paired cycle's phase error (div less ref) and how much later the reference must come."""
+    ref_paired, div_paired = measure.pair_edges(ref_rise, div_rise)
+    if ref_paired.size != placed:
+        raise measure.MeasureError(f"{source}: {ref_paired.size} paired edges in the placement run, "
+                                   f"{placed} were placed")
+    error = float(div_paired[-1] - ref_paired[-1])
+    correction = error - settled_error
+    if abs(correction) > PLACE_LIMIT:
+        raise measure.MeasureError(f"{source}: the first judged cycle starts {correction * 1e12:+.2f} ps from the "
+                                   f"settled phase error, more than a placement of {PLACE_LIMIT * 1e12:.0f} ps mends")
+    return error, correction
+
+
 def place_reference(setup, fit, state, warm):
     """How much later the reference must come for the first judged cycle to start at the settled phase error.
 
@@ -586,16 +600,9 @@ def place_reference(setup, fit, state, warm):
     cpu = cpu_seconds() - before
     level = setup.vdd / 2
     time, columns = measure.read_wrdata(folder / "loop.txt", LOOP_COLUMNS)
-    ref_paired, div_paired = measure.pair_edges(measure.crossings(time, columns["ref_det"], level, "rise"),
-                                                measure.crossings(time, columns["div"], level, "rise"))
-    if ref_paired.size != len(edges):
-        raise measure.MeasureError(f"{folder}: {ref_paired.size} paired edges in the placement run, "
-                                   f"{len(edges)} were placed")
-    error = float(div_paired[-1] - ref_paired[-1])
-    correction = error - state["phase_error"]
-    if abs(correction) > PLACE_LIMIT:
-        raise measure.MeasureError(f"{folder}: the first judged cycle starts {correction * 1e12:+.2f} ps from the "
-                                   f"settled phase error, more than a placement of {PLACE_LIMIT * 1e12:.0f} ps mends")
+    error, correction = placement(measure.crossings(time, columns["ref_det"], level, "rise"),
+                                  measure.crossings(time, columns["div"], level, "rise"),
+                                  len(edges), state["phase_error"], folder)
     say(f"placement: the first judged cycle starts at {error * 1e12:.3f} ps against the settled "
         f"{state['phase_error'] * 1e12:.3f} ps, so the reference moves {correction * 1e12:+.3f} ps; {cpu:.0f} CPU-s")
     figure("placement_error_ps", error * 1e12)

@@ -349,6 +349,32 @@ def test_reference_edges_allow_for_the_pin_delay_after_a_priming_edge():
         loop.reference_edges(warm, {"phase_error": -1.0e-12}, 3, 1, 0.0)
 
 
+def test_placement_moves_the_reference_by_the_first_judged_cycles_error():
+    ref = 2e-9 + np.arange(2) * loop.T_REF
+    div = ref + np.array([0.4e-12, 1.1e-12])
+    print("div 1.1 ps late in the judged cycle against a settled 0.3 ps")
+    error, correction = loop.placement(ref, div, 2, 0.3e-12, "test")
+    assert error == pytest.approx(1.1e-12, abs=1e-16)
+    assert correction == pytest.approx(0.8e-12, abs=1e-16)
+    print("div early by as much moves the reference the other way")
+    error, correction = loop.placement(ref, ref - np.array([0.4e-12, 1.1e-12]), 2, 0.3e-12, "test")
+    assert correction == pytest.approx(-1.4e-12, abs=1e-16)
+    state = {"phase_error": 0.3e-12, "ref_pin_delay": 280e-12}
+    plain = loop.reference_edges({"div_edge": 4.7e-9}, state, 2, 1, 0.0)
+    placed = loop.reference_edges({"div_edge": 4.7e-9}, state | {"placement": 0.8e-12}, 2, 1, 0.0)
+    assert np.subtract(placed, plain).tolist() == pytest.approx([0.8e-12] * len(plain), abs=1e-16)
+
+
+def test_placement_fails_on_a_missing_edge_or_a_move_beyond_its_limit():
+    ref = 2e-9 + np.arange(2) * loop.T_REF
+    with pytest.raises(measure.MeasureError, match="1 paired edges"):
+        loop.placement(ref, ref[:1] + 1e-12, 2, 0.0, "test")
+    with pytest.raises(measure.MeasureError, match="more than a placement"):
+        loop.placement(ref, ref + 6e-12, 2, 0.0, "test")
+    with pytest.raises(measure.MeasureError):
+        loop.placement(ref, np.array([np.nan, 1e-12]), 2, 0.0, "test")
+
+
 def fake_bands(monkeypatch, top=4.20e9, step_ppm=3000.0):
     """Bands whose fine code 32 falls by step_ppm a coarse code from top at coarse 0."""
     asked = []

@@ -157,9 +157,9 @@ yet.
 
 The reference pin drives `ref_buf`, whose Schmitt trigger restores edges of up to 2 ns
 (10 to 90 %) before the detector. The delay from the pin to the detector and the
-detector's offset come from the detector bench with nominal devices, and the jitter that
-the reference path adds to each edge is a model estimate from the Schmitt trigger's
-input noise over 10 GHz.
+detector's offset come from the schematic detector bench with nominal devices, and the
+jitter that the reference path adds to each edge is a model estimate from the Schmitt
+trigger's input noise over 10 GHz, both from the CI run recorded in `runs/README.md`.
 
 | Pin edge | Delay typ, slow, fast (ps) | Offset, worst corner (ps) | Added jitter typ, slow, fast (ps rms) |
 |---|---|---|---|
@@ -172,9 +172,9 @@ input noise over 10 GHz.
 The integrated jitter row above takes the loop bench's 30 ps reference edge, where the
 reference path adds about 0.03 ps. With a slow crystal oscillator edge the added jitter
 is larger, and it is not yet carried into the integrated jitter, so use reference edges
-of 300 ps or less until it is. Both detector pins receive edges of 41, 56 and 31 ps at
-typ, slow and fast (div and reference within 0.9 ps of each other), and `ref_buf` draws
-22 to 26 µA at 125 MHz.
+of 300 ps or less until it is. In the same run's schematic detector bench both detector
+pins receive edges of 41, 56 and 31 ps at typ, slow and fast (div and reference within
+0.9 ps of each other), and `ref_buf` draws 22 to 26 µA at 125 MHz.
 
 The worst voltages that the tank puts across its devices are printed by the blocks
 bench over coarse 0, 32 and 63 and fine 0 and 63.

@@ -15,7 +15,9 @@ is listed in `signoff/pending`. The spec checks took 3,132 s, and the three plan
 faults, which signoff runs after them, were all caught in 684 s. `make test` ran beside
 the sign-off (312 tests, 200 s). The run is within the ceiling of 380 CPU-min and over
 the aim of 200 CPU-min and 30 minutes, because the loop bench costs 86 to 88 CPU-min a
-corner. Later commits changed documents, one test's helpers and `signoff/pending` only.
+corner. Later commits changed documents, one test's helpers and `signoff/pending`, and
+moved the placement run's measurement into a function of its own with tests, with the
+same arithmetic.
 
 A first run on commit a39b1cb took 62 min 41 s and 22,455 CPU-s and ended SIGNOFF FAIL:
 the quiet transistor run at slow decided late in all ten cycles, so static phase error,
