@@ -20,6 +20,19 @@ DWELL_S = 5e-9
 WINDOW_S = 3e-9
 CODE_EDGE_S = 30e-12
 
+# Code changes of the kick run at KICK_BAND, each the change out of the code
+# before it. The pairs are a change and its return: the major carry, the acquire
+# gear's 16-code change, a one-code change away from a carry and the prop unit.
+KICK_BAND = 63
+KICK_CODES = [(31, 0), (32, 0), (31, 0), (47, 0), (31, 0), (30, 0), (31, 0), (31, 1), (31, 0)]
+KICK_PAIRS = {"carry": (0, 1), "acquire": (2, 3), "code": (5, 4), "prop": (6, 7)}
+KICK_START_S = 16e-9
+KICK_DWELL_S = 5e-9
+KICK_SETTLE_S = 1.5e-9
+KICK_GUARD_S = 20e-12
+# Budget of a change and its return, in ps: a fifth of the phase that each moves in a cycle
+KICK_BUDGET_PS = {"carry": 0.16, "code": 0.16, "prop": 0.04}
+
 # Fine bank units: the fine bit (None for prop) and the coarse bit that gates each
 UNITS = ([(bit, None) for bit in FINE_BITS] + [(None, None)]
          + [(bit, 3) for bit in FINE_BITS]
@@ -66,18 +79,25 @@ def unit_live(unit, coarse, fine, prop):
     return live
 
 
-def unit_sources(coarse, schedule, vdd, edge=CODE_EDGE_S):
-    """PWL sources of the 54 unit lines; schedule holds (start time, fine code) in order."""
+def unit_sources(coarse, schedule, vdd, edge=CODE_EDGE_S, fall=None):
+    """PWL sources of the 54 unit lines.
+
+    schedule holds (start time, fine code) or (start time, fine code, prop) in
+    order. Each line ramps over edge when it rises and over fall (edge unless
+    given) when it falls.
+    """
+    fall = edge if fall is None else fall
     lines = []
     for unit in range(27):
         for name, sense in (("on", 1), ("off", 0)):
             points = []
-            for index, (start, fine) in enumerate(schedule):
-                level = vdd * (unit_live(unit, coarse, fine, 0) == sense)
+            for index, (start, fine, *prop) in enumerate(schedule):
+                level = vdd * (unit_live(unit, coarse, fine, prop[0] if prop else 0) == sense)
                 if index == 0:
                     points.append(f"0 {level:g}")
                 else:
-                    points.append(f"{start:.6g} {previous:g} {start + edge:.6g} {level:g}")
+                    ramp = fall if level < previous else edge
+                    points.append(f"{start:.6g} {previous:g} {start + ramp:.6g} {level:g}")
                 previous = level
             lines.append(f"V{name}{unit} {name}{unit}drive 0 pwl({' '.join(points)})")
     return "\n".join(lines)
@@ -208,6 +228,92 @@ def band_overlap_pct(f_top, f_bottom):
         width = f_top[band] - f_bottom[band]
         overlaps.append((f_top[band + 1] - f_bottom[band]) / width * 100.0)
     return min(overlaps), int(np.argmin(overlaps))
+
+
+def kick_schedule():
+    """Start time, fine code and prop of each code of the kick run, and the change times."""
+    schedule = [(0.0 if index == 0 else KICK_START_S + (index - 1) * KICK_DWELL_S, fine, prop)
+                for index, (fine, prop) in enumerate(KICK_CODES)]
+    return schedule, [start for start, _, _ in schedule[1:]]
+
+
+def switched_codes(before, after):
+    """Codes switched in and out by a change of (fine, prop), prop as a quarter code."""
+    (fine0, prop0), (fine1, prop1) = before, after
+    switched_in = (fine1 & ~fine0) + 0.25 * (prop1 & ~prop0)
+    switched_out = (fine0 & ~fine1) + 0.25 * (prop0 & ~prop1)
+    return switched_in, switched_out
+
+
+def settle_fraction_time(edges, change, fraction, settle=KICK_SETTLE_S, span=KICK_DWELL_S):
+    """Time after a change at which the period has moved by fraction of its step, over pairs of cycles."""
+    periods = np.diff(edges)
+    middles = (edges[1:] + edges[:-1]) / 2
+    pairs = np.convolve(periods, [0.5, 0.5], mode="valid")
+    centres = np.convolve(middles, [0.5, 0.5], mode="valid")
+    before = pairs[(centres > change - span + settle) & (centres < change)]
+    after = pairs[(centres > change + settle) & (centres < change + span)]
+    if before.size < 4 or after.size < 4:
+        raise measure.MeasureError(f"the change at {change * 1e9:.3f} ns has too few cycles to time its settling")
+    p0, p1 = before.mean(), after.mean()
+    moved = (pairs - p0) / (p1 - p0)
+    reached = np.nonzero((centres > change) & (moved >= fraction))[0]
+    if reached.size == 0:
+        raise measure.MeasureError(f"the change at {change * 1e9:.3f} ns never reaches {fraction:.0%} of its step")
+    return float(centres[reached[0]] - change)
+
+
+def kick(setup, driver=None, f_band=None):
+    """Kicks and lags of code changes, the lines driven through the logic's output cell model.
+
+    f_band, the band's frequency at fine code 0, sets the time step as in the
+    calibration runs; without it a .ac run of the band gives it.
+    """
+    from loop import line_driver, resonance_ac
+    driver = driver or line_driver(setup)
+    f_band = f_band or resonance_ac(setup, "kick_ac", KICK_BAND, 0)
+    schedule, changes = kick_schedule()
+    stop = changes[-1] + KICK_DWELL_S
+    folder, _ = simulate(setup, "kick", "osc_kick.sp",
+                         {"coarse": KICK_BAND, "tstep": calibration_step(f_band), "tstop": stop,
+                          "line_r_high": driver["line_r_high"], "line_r_low": driver["line_r_low"],
+                          "line_c_out": driver["line_c_out"],
+                          "units": unit_sources(KICK_BAND, schedule, setup.vdd, driver["line_rise"],
+                                                driver["line_fall"])},
+                         extra=["benches/logic_lines.sp"])
+    time, columns = measure.read_wrdata(folder / "osc.txt", ["vdiff"])
+    edges = measure.crossings(time, columns["vdiff"], 0.0, "rise", "kick run")
+    offsets, steps, _ = measure.phase_offsets(edges, changes, KICK_SETTLE_S, KICK_GUARD_S, KICK_START_S - 6e-9)
+
+    # Delays of capacitance switched in and out, with the code's weight from the acquire pair
+    acquire = KICK_PAIRS["acquire"]
+    per_code = float(np.mean(np.abs(steps[list(acquire)]))) / 16
+    prop_weight = float(np.mean(np.abs(steps[list(KICK_PAIRS["prop"])])))
+    weights_in, weights_out = [], []
+    for index in range(len(changes)):
+        codes_in, codes_out = switched_codes(KICK_CODES[index], KICK_CODES[index + 1])
+        whole_in, whole_out = math.floor(codes_in), math.floor(codes_out)
+        weights_in.append(whole_in * per_code + (codes_in - whole_in) * 4 * prop_weight)
+        weights_out.append(whole_out * per_code + (codes_out - whole_out) * 4 * prop_weight)
+    delay_in, delay_out = measure.change_delays(offsets, weights_in, weights_out)
+    settle90 = np.mean([settle_fraction_time(edges, changes[index], 0.9) for index in acquire])
+    say(f"kick run at coarse {KICK_BAND}, line ramps {driver['line_rise'] * 1e12:.0f} ps up and "
+        f"{driver['line_fall'] * 1e12:.0f} ps down: offsets (ps) {np.round(offsets * 1e12, 3).tolist()}, "
+        f"steps (ppm) {np.round(steps * 1e6, 1).tolist()}")
+    for name, (up, down) in KICK_PAIRS.items():
+        total, lag = measure.pair_figures(offsets[up], offsets[down], steps[up], steps[down])
+        say(f"{name}: {KICK_CODES[up]} to {KICK_CODES[up + 1]} {offsets[up] * 1e12:+.3f} ps, back "
+            f"{offsets[down] * 1e12:+.3f} ps, sum {total * 1e12:+.3f} ps, lag {lag * 1e9:.3f} ns")
+        figure(f"kick_{name}_up_ps", offsets[up] * 1e12)
+        figure(f"kick_{name}_down_ps", offsets[down] * 1e12)
+        figure(f"kick_{name}_sum_ps", total * 1e12)
+        figure(f"kick_{name}_lag_ns", lag * 1e9)
+    say(f"capacitance switched in acts {delay_in * 1e12:.0f} ps and switched out {delay_out * 1e12:.0f} ps "
+        f"after the line's ramp starts; the acquire change reaches 90 % in {settle90 * 1e9:.2f} ns")
+    figure("code_delay_in_ps", delay_in * 1e12)
+    figure("code_delay_out_ps", delay_out * 1e12)
+    figure("code_settle90_ns", settle90 * 1e9)
+    return {"delay_in": delay_in, "delay_out": delay_out, "offsets": offsets.tolist(), "steps": steps.tolist()}
 
 
 def blocks(setup):

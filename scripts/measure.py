@@ -844,3 +844,85 @@ def line_driver_model(figures, unit=LINE_UNITS[0]):
     falls = [ramp_for_edge(take(f"line_fall_{line}{unit}"), r_high, r_low, capacitance) for line in ("on", "off")]
     return {"line_r_high": r_high, "line_r_low": r_low, "line_c_out": c_out,
             "line_rise": float(np.mean(rises)), "line_fall": float(np.mean(falls)), "line_capacitance": capacitance}
+
+
+# Code changes in an oscillator's record
+
+def phase_offsets(edges, changes, settle, guard, first_start):
+    """Each code change's phase offset against an instantaneous change, and the step it made.
+
+    edges: rising zero crossings of the oscillator, in order, none missed.
+    changes: times of the changes, in order. Each change's before-window runs from
+    settle after the change before it (first_start for the first) to guard before it,
+    and its after-window from settle after it to guard before the next change, or to
+    the last edge. Each window's crossing times are fitted by a line in the cycle
+    index, with a curvature shared by the two windows of a change for the
+    oscillator's own slow settling. The offset is the time by which the after-line
+    leads the before-line at the change: positive when the oscillator came out
+    early. Returns (offsets in s, relative frequency steps, before frequencies).
+    """
+    edges = np.asarray(edges, dtype=float)
+    changes = np.asarray(changes, dtype=float)
+    if edges.size < 8 or np.any(np.diff(edges) <= 0):
+        raise MeasureError(f"phase offsets need rising edges in order, got {edges.size}")
+    if changes.size == 0 or np.any(np.diff(changes) <= 0):
+        raise MeasureError("phase offsets need change times in order")
+    index = np.arange(edges.size, dtype=float)
+    starts = np.concatenate(([first_start], changes + settle))
+    ends = np.concatenate((changes - guard, [edges[-1] + 1e-15]))
+    offsets, steps, before_f = [], [], []
+    for k, change in enumerate(changes):
+        windows = []
+        for start, end in ((starts[k], ends[k]), (starts[k + 1], ends[k + 1])):
+            inside = (edges >= start) & (edges <= end)
+            if np.count_nonzero(inside) < 6:
+                raise MeasureError(f"the change at {change * 1e9:.3f} ns has {np.count_nonzero(inside)} "
+                                   f"oscillator edges in a window from {start * 1e9:.3f} to {end * 1e9:.3f} ns, "
+                                   f"at least 6 are needed")
+            windows.append(inside)
+
+        # Fit both windows together: own offset and period, shared curvature
+        n_change = np.interp(change, edges, index)
+        rows, times = [], []
+        for side, inside in enumerate(windows):
+            n = index[inside] - n_change
+            for value, time in zip(n, edges[inside]):
+                rows.append([1.0 - side, (1.0 - side) * value, side, side * value, value * value])
+                times.append(time)
+        solution, *_ = np.linalg.lstsq(np.array(rows), np.array(times), rcond=None)
+        a0, period0, a1, period1, _ = solution
+
+        # The before-line meets the change at cycle n0, where the after-line stands at a1 + period1 n0
+        n0 = (change - a0) / period0
+        offsets.append(change - (a1 + period1 * n0))
+        steps.append(period0 / period1 - 1.0)
+        before_f.append(1.0 / period0)
+    return np.array(offsets), np.array(steps), np.array(before_f)
+
+
+def change_delays(offsets, weights_on, weights_off):
+    """Delays of the capacitance switched in and out, fitted to change offsets.
+
+    A unit switched in at a change lowers the frequency by its weight w (a
+    relative step) after a delay t_on, and a unit switched out raises it by w
+    after t_off, so a change moves the phase by sum(w_on) t_on - sum(w_off) t_off
+    against an instantaneous change. Returns (t_on, t_off) in s by least squares.
+    """
+    matrix = np.column_stack([np.asarray(weights_on, dtype=float), -np.asarray(weights_off, dtype=float)])
+    if matrix.shape[0] < 2 or np.linalg.matrix_rank(matrix) < 2:
+        raise MeasureError("the changes cannot separate the delays in and out: they need units switched "
+                           "both ways")
+    solution, *_ = np.linalg.lstsq(matrix, np.asarray(offsets, dtype=float), rcond=None)
+    return float(solution[0]), float(solution[1])
+
+
+def pair_figures(offset_out, offset_back, step_out, step_back):
+    """Sum of a change and its return, and the lag that follows the step's sign.
+
+    Each offset is the kick of a common part plus -step times the lag, so the
+    sum is the two kicks' common part and the lag their difference over the step.
+    """
+    if step_out == step_back:
+        raise MeasureError("a change and its return made the same frequency step")
+    lag = -(offset_out - offset_back) / (step_out - step_back)
+    return offset_out + offset_back, lag
