@@ -10,6 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
+import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from model import estimate, loop, noise, oscillator, tank  # noqa: E402
 
@@ -395,3 +396,114 @@ def test_reference_path_jitter_scales_with_the_pin_edge():
     assert jitter["model_ref_path_jitter_pin2000_ps"] == pytest.approx(20 * jitter["model_ref_path_jitter_pin100_ps"])
     with pytest.raises(KeyError):
         estimate.reference_path_jitter({"pin_noise_mv": 1.2}, 1.2)
+
+
+# Code changes that act after a delay
+
+def test_zero_delays_leave_the_loop_as_it_was():
+    print("zero delays: the numbers of the model before the delays, bit for bit")
+    bands = nominal_bands()
+    for code_change in (None, loop.CodeChange(0.0, 0.0)):
+        if code_change is not None:
+            bands = loop.Bands(bands.f_zero, bands.fine_weights, bands.prop_weight, code_change)
+        logic = loop.Logic.acquiring(30)
+        logic.gears.pull_in = 1
+        run = loop.phase_step(bands, 37, logic, 0.0, 15e-12, 5, 48)
+        assert run["output"][[0, 7, 15, 31, 47]].tolist() == [
+            0.0, 1.2704129391796596e-11, 2.7791295833198396e-11, 4.6032815457169824e-11, 5.870516688245376e-11]
+        assert float(np.sum(run["output"])) == 1.691344912692902e-09
+        assert "".join(map(str, run["decisions"])) == "000001110000000000000000000000000000000000000000"
+        assert run["codes"][:10].tolist() == [30.0, 28.0, 29.0, 29.0, 29.0, 29.0, 31.0, 31.0, 31.0, 29.0]
+
+        logic = loop.Logic.preset({"PRESET_INTEGRAL": 19 * 256 + 77, "PRESET_TRACK": 1, "PRESET_EARLY": 1})
+        band = loop.LinearBand(27, 19.0, 4.0e9, -4.0e5, 0.25, code_change or loop.CodeChange())
+        run = loop.track_loop(band, 27, logic, -3e-12, 40)
+        assert run["output"][[0, 9, 19, 39]].tolist() == [
+            -3e-12, 2.00280031998402e-13, 3.4006000640027726e-12, 5.000760080004958e-12]
+        assert float(np.sum(run["output"])) == 9.762034216858941e-11
+        assert "".join(map(str, run["decisions"])) == "1111111100000000000000000000000000000000"
+        assert run["codes"][:10].tolist() == [19.0, 19.25, 19.25, 19.25, 20.25, 19.25, 20.25, 19.25, 19.25, 20.0]
+
+        result = loop.lock_from_reset(bands, 0.5e-9, detector_sigma=0.05e-12)
+        assert result["cycles"] == 3649
+        assert float(np.sum(result["run"]["output"])) == 1.6858464442250437e-08
+
+
+def test_code_change_delays_are_those_the_benches_fit():
+    code_change = loop.CodeChange(delay_in=607e-12, delay_out=192e-12)
+    band = loop.LinearBand(27, 19.0, 4.0e9, -4.0e5, 0.25, code_change)
+    table = band.table[27]
+    print("changes 31 to 32 and back, 26 to 42 and back, 40 to 41, prop on and off, at 607 and 192 ps")
+    changes = [((31, 0), (32, 0)), ((32, 0), (31, 0)), ((26, 0), (42, 0)), ((42, 0), (26, 0)),
+               ((40, 0), (41, 0)), ((19, 0), (19, 1)), ((19, 1), (19, 0))]
+    offsets, weights_in, weights_out = [], [], []
+    for before, after in changes:
+        period = loop.divided_period(table, code_change, before, after)
+        offsets.append(loop.RATIO / table[after] - period)
+        units_in = (after[0] & ~before[0]) + 0.25 * (after[1] & ~before[1])
+        units_out = (before[0] & ~after[0]) + 0.25 * (before[1] & ~after[1])
+        weights_in.append(4.0e5 / table[after] * units_in)
+        weights_out.append(4.0e5 / table[after] * units_out)
+        print(f"{before} to {after}: {offsets[-1] * 1e12:+.4f} ps early")
+    delay_in, delay_out = measure.change_delays(offsets, weights_in, weights_out)
+    print(f"fitted back: in {delay_in * 1e12:.1f} ps, out {delay_out * 1e12:.1f} ps")
+    assert delay_in == pytest.approx(607e-12, rel=1e-3)
+    assert delay_out == pytest.approx(192e-12, rel=1e-3)
+
+    print("the common units when out acts first, all units of either when in acts first")
+    assert code_change.segments((31, 0), (32, 0)) == [((31, 0), 192e-12), ((0, 0), 607e-12), ((32, 0), None)]
+    assert loop.CodeChange(100e-12, 300e-12).segments((31, 1), (32, 0))[1] == ((63, 1), 300e-12)
+    for delays in ((-1e-12, 0.0), (0.0, loop.T_REF / 2), (math.nan, 0.0)):
+        with pytest.raises(MeasureError):
+            loop.CodeChange(*delays)
+
+
+class HeldIntegral(loop.Logic):
+    """Track-gear logic whose integral stays put: its sigma-delta alone moves the code, and prop stays off."""
+
+    def rising_edge(self):
+        held = self.filter.integral
+        self.filter.integral = held - loop.STEP["track"]
+        self.filter.clock(1, "track")
+        self.filter.prop = 0
+        assert self.filter.integral == held
+
+
+def pulse_phase(code_change, integral, pulses=16):
+    """Phase (s) moved per sigma-delta pulse, and one code's phase, with the integral held at a fraction."""
+    band = loop.LinearBand(27, 19.0, 4.0e9, -4.0e5, 0.25, code_change)
+    table = band.table[27]
+    base = int(round(integral))
+    logic = HeldIntegral(filter=loop.Filter(integral=int(integral * 256), fine=base), gears=loop.Gears(track=1))
+    run = loop.track_loop(band, 27, logic, 0.0, 4 * pulses + 4)
+    periods = np.diff(run["output"]) + loop.T_REF
+    codes = run["codes"][:-1].astype(int)
+
+    # Take whole pulses, each with its return to the base code
+    last = int(np.nonzero(codes == base)[0][-1])
+    codes, periods = codes[:last + 1], periods[:last + 1]
+    away = codes != base
+    starts = int(np.count_nonzero(away[1:] & ~away[:-1]))
+    other = int(codes[away][0])
+    assert starts >= pulses - 1 and set(codes[away]) == {other}
+    moved = float(np.sum(periods - loop.RATIO / table[base, 0])) / starts
+    one_code = loop.RATIO / table[other, 0] - loop.RATIO / table[base, 0]
+    return moved, one_code, other
+
+
+def test_sigma_delta_pulse_moves_the_phase_of_one_code():
+    pairs = {"zero": loop.CodeChange(0.0, 0.0), "old bank slow": loop.CodeChange(607e-12, 192e-12),
+             "in budget": loop.CodeChange(200e-12, 190e-12)}
+    print("phase moved per sigma-delta pulse against one code's phase, 100 ppm a code, integral held, track gear")
+    ratios = {}
+    for name, code_change in pairs.items():
+        for integral in (31.25, 31.75, 40.25, 40.75):
+            moved, one_code, other = pulse_phase(code_change, integral)
+            ratios[name, integral] = moved / one_code
+            print(f"{name:14s} in {code_change.delay_in * 1e12:3.0f} ps out {code_change.delay_out * 1e12:3.0f} ps, "
+                  f"integral {integral:5.2f}, pulse {int(round(integral))} to {other}: {moved * 1e12:+.3f} ps "
+                  f"against {one_code * 1e12:+.3f} ps, {moved / one_code:+.3f} codes")
+    for integral in (31.25, 31.75, 40.25, 40.75):
+        assert ratios["zero", integral] == pytest.approx(1.0, abs=1e-6)
+        assert ratios["in budget", integral] > 0.9
+    assert ratios["old bank slow", 31.25] < 0

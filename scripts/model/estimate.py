@@ -26,8 +26,11 @@ WELCH_SEGMENT = 2 ** 15
 SEED = 1
 
 
-def band_gains_from_resonances(f_ac, calibration):
-    """Band table from the blocks bench's resonances (Hz) of each band and state, and its calibration."""
+def band_gains_from_resonances(f_ac, calibration, code_change=None):
+    """Band table from the blocks bench's resonances (Hz) of each band and state, and its calibration.
+
+    code_change: the bank's loop.CodeChange delays, which every loop run then applies; none by default.
+    """
     bands = sorted(f_ac)
     if bands != list(range(len(bands))) or len(calibration) != len(bands):
         raise measure.MeasureError(f"resonances of bands {bands[:3]}... do not match {len(calibration)} calibrations")
@@ -40,7 +43,7 @@ def band_gains_from_resonances(f_ac, calibration):
         f_zero.append(states["zero"] * calibration[band])
         weights.append([(states["zero"] / states[f"bit{bit}"]) ** 2 - 1.0 for bit in range(6)])
         prop.append((states["zero"] / states["prop"]) ** 2 - 1.0)
-    return loop.Bands(f_zero, weights, prop)
+    return loop.Bands(f_zero, weights, prop, code_change or loop.CodeChange())
 
 
 def lock_codes(bands):

@@ -178,12 +178,63 @@ class Logic:
 
 # Oscillator
 
+@dataclass(frozen=True)
+class CodeChange:
+    """Delays (s) from a code change at the reference edge until the bank's capacitance acts.
+
+    delay_in: until a unit switched in acts (the frequency falls); delay_out: until a
+    unit switched out acts (it rises). From code set A to B (fine bits and prop) the
+    oscillator runs at A until the shorter delay, then at A and B's common units
+    (delay_out first) or at all units of either (delay_in first), and at B after the
+    longer one. A change and its return therefore move the phase by
+    (delay_in - delay_out) times the weight of every unit that changed.
+    """
+    delay_in: float = 0.0
+    delay_out: float = 0.0
+
+    def __post_init__(self):
+        for name in ("delay_in", "delay_out"):
+            value = getattr(self, name)
+            if not (math.isfinite(value) and 0.0 <= value < T_REF / 2):
+                raise measure.MeasureError(f"{name} {value * 1e12:.1f} ps is not from 0 to half a reference period")
+
+    def segments(self, before, after):
+        """Codes (fine, prop) in force from the change on: [(codes, end in s)], the last without an end."""
+        if before == after or self.delay_in == self.delay_out:
+            return [(before, min(self.delay_in, self.delay_out)), (after, None)]
+        if self.delay_out < self.delay_in:
+            middle = (before[0] & after[0], before[1] & after[1])
+        else:
+            middle = (before[0] | after[0], before[1] | after[1])
+        return [(before, min(self.delay_in, self.delay_out)), (middle, max(self.delay_in, self.delay_out)),
+                (after, None)]
+
+
+def divided_period(table, code_change, before, after):
+    """Time from a code change (before to after, each (fine, prop)) to RATIO oscillator cycles after it.
+
+    The delays are under half a reference period, so the divided edge always comes at the new codes.
+    """
+    if code_change.delay_in == 0.0 and code_change.delay_out == 0.0:
+        return RATIO / table[after]
+    start, cycles = 0.0, 0.0
+    for codes, end in code_change.segments(before, after)[:-1]:
+        cycles += table[codes] * (end - start)
+        start = end
+    return start + (RATIO - cycles) / table[after]
+
+
 @dataclass
 class Bands:
-    """Frequency of every band at fine 0, and each band's capacitance weights of the fine bits and prop."""
+    """Frequency of every band at fine 0, and each band's capacitance weights of the fine bits and prop.
+
+    table[coarse, fine, prop] is the frequency of any set of live fine bits and prop,
+    for example the common or joint units of two codes (fine_a & fine_b, prop_a & prop_b).
+    """
     f_zero: np.ndarray
     fine_weights: np.ndarray
     prop_weight: np.ndarray
+    code_change: CodeChange = field(default_factory=CodeChange)
 
     def __post_init__(self):
         self.f_zero = np.asarray(self.f_zero, dtype=float)
@@ -206,7 +257,7 @@ class Bands:
         return self.table[coarse, fine, prop]
 
     def scaled(self, factor):
-        return Bands(self.f_zero * factor, self.fine_weights, self.prop_weight)
+        return Bands(self.f_zero * factor, self.fine_weights, self.prop_weight, self.code_change)
 
     def relative_gain(self, coarse, fine=32):
         """Relative frequency step of one fine code and of prop, in the band and near the code given."""
@@ -216,12 +267,16 @@ class Bands:
 
 @dataclass
 class LinearBand:
-    """One band whose frequency is a straight line in code, as the loop bench fits it; prop adds prop_codes."""
+    """One band whose frequency is a straight line in code, as the loop bench fits it; prop adds prop_codes.
+
+    The line holds for any set of live fine bits and prop, read as its fine code and prop bit.
+    """
     band: int
     code: float
     frequency: float
     slope: float
     prop_codes: float
+    code_change: CodeChange = field(default_factory=CodeChange)
 
     def __post_init__(self):
         codes = np.arange(64)[:, None] + self.prop_codes * np.arange(2)[None, :]
@@ -231,9 +286,9 @@ class LinearBand:
         self.table = {self.band: frequencies}
 
     @classmethod
-    def from_fit(cls, fit):
+    def from_fit(cls, fit, code_change=None):
         return cls(int(fit["band"]), float(fit["code"]), float(fit["frequency"]), float(fit["slope"]),
-                   float(fit["prop_codes"]))
+                   float(fit["prop_codes"]), code_change or CodeChange())
 
 
 # Band search
@@ -284,9 +339,12 @@ class Noise:
     seed: int = 1
 
 
-def track_loop(bands, coarse, logic, error, cycles, noise=None, record=True):
+def track_loop(bands, coarse, logic, error, cycles, noise=None, record=True, previous=None):
     """Step the loop for a number of reference cycles from a phase error (s, div late positive).
 
+    Each divided period starts at the reference edge that changed the code, and runs
+    through the bands' code_change delays. previous: codes (fine, prop) in force before
+    the first cycle, when its edge changed them; the logic's own codes by default.
     Returns per cycle the phase error at the detector, the div time error, the decision, and the
     codes, integral, lock flag and gear in force while that cycle's divided period runs.
     """
@@ -298,6 +356,8 @@ def track_loop(bands, coarse, logic, error, cycles, noise=None, record=True):
     if reference.size < cycles + 1 or oscillator.size < cycles + 1:
         raise measure.MeasureError(f"noise sequences hold fewer than {cycles + 1} cycles")
     table = bands.table[coarse]
+    code_change = bands.code_change
+    before = previous if previous is not None else (logic.filter.fine, logic.filter.prop)
 
     errors = np.empty(cycles)
     output = np.empty(cycles)
@@ -324,8 +384,10 @@ def track_loop(bands, coarse, logic, error, cycles, noise=None, record=True):
         decisions[k] = logic.decision
         logic.rising_edge()
 
-        # Run the divided period to the next edge
-        div_time += RATIO / table[fine, prop] - T_REF + oscillator[k + 1] - oscillator[k]
+        # Run the divided period to the next edge, from the change to this cycle's codes
+        period = divided_period(table, code_change, before, (fine, prop))
+        div_time += period - T_REF + oscillator[k + 1] - oscillator[k]
+        before = (fine, prop)
     return {"errors": errors, "output": output, "decisions": decisions, "codes": codes,
             "integrals": integrals, "locked": locked, "gears": gears}
 
