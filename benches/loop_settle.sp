@@ -7,6 +7,9 @@
 * slope: fitted frequency change a fine code (Hz, negative)
 * prop_codes: weight of the prop unit in fine codes
 * phase_start: oscillator phase at time 0, in oscillator cycles
+* delay_in, delay_out: delay from a change of the logic's output (a fine or prop bit
+*   at the logic's digital port) until the capacitance switched in (bit rising) or out
+*   (bit falling) acts, as the loop bench measures them in its own deck
 * ref_delay: time of the first reference rising edge
 * tmax, tstop, tsave: largest step, end of the run, start of the saved record
 * spilc_cosim.vvp: the logic, compiled with this run's presets
@@ -94,8 +97,25 @@ Alogic [ref_d rst_d early_d s3_d s2_d s1_d s0_d]
 + off5_d off4_d off3_d off2_d off1_d off0_d] spilc
 .model spilc d_cosim simulation="ivlng" sim_args=["spilc_cosim.vvp"] delay=10p
 
+* Delays of a code change
+* Each fine bit and prop reaches the oscillator delay_in after it rises (a unit
+* switched in) and delay_out after it falls (a unit switched out), so a change from A
+* to B runs at the common bits or at the bits of either between the two delays. The
+* delays count from the logic's output change, so nothing is taken off them; the
+* bridge's 30 ps ramp below adds 15 ps to each, as it did before. XSPICE holds a
+* d_buffer delay at 1 ps or more (a smaller one is raised to 1 ps with a warning), so
+* zero delays run as 1 ps.
+Adelay_f5 f5_d f5_late code_delay
+Adelay_f4 f4_d f4_late code_delay
+Adelay_f3 f3_d f3_late code_delay
+Adelay_f2 f2_d f2_late code_delay
+Adelay_f1 f1_d f1_late code_delay
+Adelay_f0 f0_d f0_late code_delay
+Adelay_prop prop_d prop_late code_delay
+.model code_delay d_buffer rise_delay={max(delay_in, 1p)} fall_delay={max(delay_out, 1p)} input_load=1f
+
 * Bridges out of the logic
-Aout [f5_d f4_d f3_d f2_d f1_d f0_d prop_d] [f5 f4 f3 f2 f1 f0 prop] to_analog
+Aout [f5_late f4_late f3_late f2_late f1_late f0_late prop_late] [f5 f4 f3 f2 f1 f0 prop] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
 + t_rise=30p t_fall=30p
 

@@ -210,7 +210,12 @@ def logic_cycles(histories, ref_rise):
     }
 
 
-def settle_behavioural(setup, fit, fine_start, step=SETTLE_STEP, name="settle"):
+def settle_behavioural(setup, fit, fine_start, step=SETTLE_STEP, name="settle", delay_in=0.0, delay_out=0.0):
+    """Settle the behavioural loop from fine_start.
+
+    delay_in, delay_out (s): from a change of the logic's fine or prop output until the
+    capacitance switched in or out acts; none by default.
+    """
     ref_delay = 2e-9
     frequency = fitted_frequency(fit, fine_start)
     first_div = ref_delay + PHASE_START_ERROR
@@ -218,12 +223,13 @@ def settle_behavioural(setup, fit, fine_start, step=SETTLE_STEP, name="settle"):
     tstop = ref_delay + (SETTLE_CYCLES + TRACE_CYCLES) * T_REF + T_REF * 0.75
     params = {"f_fit": fit["frequency"], "code_fit": fit["code"], "slope": fit["slope"],
               "prop_codes": fit["prop_codes"], "phase_start": phase_start, "ref_delay": ref_delay,
-              "tmax": step, "tstop": tstop, "tsave": 0.0}
+              "tmax": step, "tstop": tstop, "tsave": 0.0, "delay_in": delay_in, "delay_out": delay_out}
     presets = {"PRESET_COARSE": fit["band"], "PRESET_INTEGRAL": fine_start * 256}
     folder = setup.prepare(name, "loop_settle.sp", params)
     compile_logic(folder, presets)
     say(f"behavioural settling from fine {fine_start}, div {PHASE_START_ERROR * 1e12:.0f} ps late, "
-        f"{SETTLE_CYCLES} cycles and {TRACE_CYCLES} more, largest step {step * 1e12:.0f} ps")
+        f"{SETTLE_CYCLES} cycles and {TRACE_CYCLES} more, largest step {step * 1e12:.0f} ps, code change delays "
+        f"in {delay_in * 1e12:.0f} ps and out {delay_out * 1e12:.0f} ps")
     printed = ngspice(folder, "loop_settle.sp", reversal_limit=step)
     report_reversals(name, printed)
     return settled_state(setup, folder, presets, ref_delay)
@@ -713,27 +719,35 @@ def transistor_figures(setup, fit, state, folder, step_after, phase_step):
 
 # Model against transistors
 
-def model_step_run(fit, presets, first_error, balance, phase_step, cycles):
-    """The model's run from a transistor run's presets, reference edges and first phase error."""
+def model_step_run(fit, presets, first_error, balance, phase_step, cycles, code_change=None):
+    """The model's run from a transistor run's presets, reference edges and first phase error.
+
+    code_change: the delays (model_loop.CodeChange) of capacitance switched in and out
+    after a code change at the reference edge; none by default.
+    """
     logic = model_loop.Logic.preset(presets)
 
-    # Act on the preset decision at the first reference edge, as the logic does
+    # Act on the preset decision at the first reference edge, as the logic does, changing the preset codes
+    preset_codes = (logic.filter.fine, logic.filter.prop)
     logic.rising_edge()
     reference = np.where(np.arange(cycles + 1) >= STEP_AFTER, phase_step, 0.0)
-    run = model_loop.track_loop(model_loop.LinearBand.from_fit(fit), fit["band"], logic, first_error, cycles,
-                                model_loop.Noise(reference=reference, detector_offset=-balance))
+    run = model_loop.track_loop(model_loop.LinearBand.from_fit(fit, code_change), fit["band"], logic, first_error,
+                                cycles, model_loop.Noise(reference=reference, detector_offset=-balance),
+                                previous=preset_codes)
     return run | {"phase_errors": run["output"] - reference[:cycles]}
 
 
-def compare_with_model(setup, folder, fit, presets, balance, result, phase_step):
+def compare_with_model(setup, folder, fit, presets, balance, result, phase_step, code_change=None):
     """The model's step response beside the transistors', tabled in the run folder; None when refused."""
     errors = np.asarray(result["errors_ps"]) * 1e-12
-    run = model_step_run(fit, presets, errors[0], balance, phase_step, errors.size)
+    delays = code_change or model_loop.CodeChange()
+    run = model_step_run(fit, presets, errors[0], balance, phase_step, errors.size, delays)
     codes = np.asarray(result["fine"][1:]) + np.asarray(result["prop"][1:]) * 0.25
     measure.write_table(folder / "agreement.txt",
                         f"{folder.name} run at {setup.corner}: reference {phase_step * 1e12:+.0f} ps from cycle "
-                        f"{STEP_AFTER}, {result['gear']} gear, balance {balance * 1e12:.3f} ps; responses are "
-                        f"taken from cycle {STEP_AFTER}, codes are those in force over the cycle",
+                        f"{STEP_AFTER}, {result['gear']} gear, balance {balance * 1e12:.3f} ps, code change "
+                        f"delays in {delays.delay_in * 1e12:.0f} ps and out {delays.delay_out * 1e12:.0f} ps; "
+                        f"responses are taken from cycle {STEP_AFTER}, codes are those in force over the cycle",
                         {"transistor_ps": errors * 1e12, "model_ps": run["phase_errors"] * 1e12,
                          "transistor_response_ps": (errors - errors[STEP_AFTER]) * 1e12,
                          "model_response_ps": (run["phase_errors"] - run["phase_errors"][STEP_AFTER]) * 1e12,

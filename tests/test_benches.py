@@ -137,6 +137,14 @@ def test_model_step_run_starts_from_the_run_state():
     high = loop.model_step_run(fit, presets, -1.8e-12, -3.0e-12, 15e-12, 11)
     assert (run["decisions"][0], high["decisions"][0]) == (1, 0)
 
+    print("the first edge changes the preset fine 19 to 27, whose unit acts 500 ps late")
+    late = loop.model_step_run(fit, presets, -1.8e-12, -1.0e-12, 15e-12, 11,
+                               loop.model_loop.CodeChange(delay_in=500e-12, delay_out=100e-12))
+    period = 500e-12 + (32 - 4.0e9 * 500e-12) / (4.0e9 * (1 - 8 * 100e-6))
+    print(f"first cycle {(late['phase_errors'][1] - run['phase_errors'][1]) * 1e12:+.3f} ps against no delay")
+    assert late["phase_errors"][1] == pytest.approx(-1.8e-12 + period - loop.T_REF - 15e-12, abs=1e-18)
+    assert late["phase_errors"][1] - run["phase_errors"][1] == pytest.approx(-8 * 100e-6 * 500e-12, rel=1e-2)
+
 
 def recorded_agreement(case, name, runs):
     run = case[runs][name]
