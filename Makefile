@@ -8,7 +8,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test lock signoff blocks loop detector logic settle crossings ci clean
+.PHONY: all test lock signoff blocks loop detector logic settle crossings fit-bank ci clean
 
 all: test signoff
 
@@ -41,6 +41,10 @@ crossings:
 	mkdir -p runs build
 	$(PYTHON) scripts/crossings.py --folder build/crossings --record runs/crossings.md \
 		2>&1 | tee build/crossings.log
+
+# Refit the fine bank's binary trims by .ac at three corners, and write them into its netlist
+fit-bank:
+	$(PYTHON) scripts/fit_bank.py --folder build/fit_bank --write
 
 ci:
 	bash .ci/run

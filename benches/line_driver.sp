@@ -27,16 +27,20 @@ Rbit bit_source bit_n 100
 Xregister bit bit_n vdd 0 sg13g2_inv_1 ; drive 1, as in the kit's flip-flops
 
 * Decode and output cells
-* The flow puts sg13g2_buf_1 on every output port of the logic, and a bank
-* line's 30 fF is a tenth of that cell's 0.3 pF limit, so no repair upsizes it.
+* The flow must put sg13g2_buf_2 on every output port of the logic. A bank
+* switch closes where its rising gate crosses its threshold and opens where its
+* falling gate crosses it, and that threshold sits below half of vdd at fast
+* and near it at slow, so the time between the two grows with the line's edge.
+* buf_2 halves buf_1's edges; buf_4's shorter edges gave the major carry a
+* larger kick of the other sign, as the fine bank's failure notes record.
 Xand19 n_on19 bit vdd vdd 0 sg13g2_and2_1 ; on line of unit 19, prop gated by coarse bit 4
 Xnand19 n_off19 bit vdd vdd 0 sg13g2_nand2_1 ; its complement
 Xand25 n_on25 bit vdd vdd 0 sg13g2_and2_1 ; on line of unit 25, fine bit 5 gated by coarse bit 5
 Xnand25 n_off25 bit vdd vdd 0 sg13g2_nand2_1 ; its complement
-Xbon19 on19 n_on19 vdd 0 sg13g2_buf_1
-Xboff19 off19 n_off19 vdd 0 sg13g2_buf_1
-Xbon25 on25 n_on25 vdd 0 sg13g2_buf_1
-Xboff25 off25 n_off25 vdd 0 sg13g2_buf_1
+Xbon19 on19 n_on19 vdd 0 sg13g2_buf_2
+Xboff19 off19 n_off19 vdd 0 sg13g2_buf_2
+Xbon25 on25 n_on25 vdd 0 sg13g2_buf_2
+Xboff25 off25 n_off25 vdd 0 sg13g2_buf_2
 Xron19 on19 0 logic_route
 Xroff19 off19 0 logic_route
 Xron25 on25 0 logic_route
@@ -51,8 +55,8 @@ Xfine ta tb
 + vdd 0 fine_bank
 
 * Output cells alone, held high and held low, for their own admittance
-Xhigh out_high vdd vdd 0 sg13g2_buf_1
-Xlow out_low 0 vdd 0 sg13g2_buf_1
+Xhigh out_high vdd vdd 0 sg13g2_buf_2
+Xlow out_low 0 vdd 0 sg13g2_buf_2
 
 * test currents of the .ac runs
 Ihigh 0 out_high dc 0 ac 1

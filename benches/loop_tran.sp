@@ -90,7 +90,7 @@ Aout [c5_d c4_d c3_d c2_d c1_d c0_d on26_d on25_d on24_d on23_d on22_d on21_d on
 
 * Output cells of the logic on the coarse code and the fine bank's unit lines
 * Each is a ramp through the cell's own output resistance, with its output
-* capacitance and route, fitted to sg13g2_buf_1 at this corner. A plain
+* capacitance and route, fitted to sg13g2_buf_2 at this corner. A plain
 * resistor stands for the cell's channels, because a kit resistor would add
 * its own body capacitance and temperature law to a device that has neither.
 Xdrive_c5 c5_ramp c5 vdd 0 logic_line
