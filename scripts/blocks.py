@@ -6,6 +6,7 @@ import numpy as np
 
 import measure
 import model
+from loop import line_driver, resonance_ac
 from spicerun import figure, say, simulate, simulate_many
 
 BANDS = range(64)
@@ -26,9 +27,9 @@ CODE_EDGE_S = 30e-12
 KICK_BAND = 63
 KICK_CODES = [(31, 0), (32, 0), (31, 0), (47, 0), (31, 0), (30, 0), (31, 0), (31, 1), (31, 0)]
 KICK_PAIRS = {"carry": (0, 1), "acquire": (2, 3), "code": (5, 4), "prop": (6, 7)}
-KICK_START_S = 16e-9
-KICK_DWELL_S = 5e-9
-KICK_SETTLE_S = 1.5e-9
+KICK_START_S = 24e-9
+KICK_DWELL_S = 6e-9
+KICK_SETTLE_S = 2e-9
 KICK_GUARD_S = 20e-12
 # Budget of a change and its return, in ps: a fifth of the phase that each moves in a cycle
 KICK_BUDGET_PS = {"carry": 0.16, "code": 0.16, "prop": 0.04}
@@ -263,40 +264,66 @@ def settle_fraction_time(edges, change, fraction, settle=KICK_SETTLE_S, span=KIC
     return float(centres[reached[0]] - change)
 
 
-def kick(setup, driver=None, f_band=None):
-    """Kicks and lags of code changes, the lines driven through the logic's output cell model.
+def code_frequency(f_ac, fine):
+    """A band's .ac frequency at a fine code, from its swept states."""
+    weights = state_weights(f_ac)
+    return f_ac["zero"] / math.sqrt(1.0 + sum(weights[f"bit{bit}"] for bit in FINE_BITS if (fine >> bit) & 1))
 
-    f_band, the band's frequency at fine code 0, sets the time step as in the
-    calibration runs; without it a .ac run of the band gives it.
+
+def kick_jobs(setup, driver, f_band):
+    """The kick run and its still twin, whose codes hold at the first with the same source breakpoints.
+
+    f_band, the band's frequency at the first code, sets a 50.5th of its period as the step.
+
+    The twin holds the oscillator's own settling and trap's grid error, and the
+    kick run is read against it, so that neither enters a change's offset.
     """
-    from loop import line_driver, resonance_ac
-    driver = driver or line_driver(setup)
-    f_band = f_band or resonance_ac(setup, "kick_ac", KICK_BAND, 0)
     schedule, changes = kick_schedule()
-    stop = changes[-1] + KICK_DWELL_S
-    folder, _ = simulate(setup, "kick", "osc_kick.sp",
-                         {"coarse": KICK_BAND, "tstep": calibration_step(f_band), "tstop": stop,
-                          "line_r_high": driver["line_r_high"], "line_r_low": driver["line_r_low"],
-                          "line_c_out": driver["line_c_out"],
-                          "units": unit_sources(KICK_BAND, schedule, setup.vdd, driver["line_rise"],
-                                                driver["line_fall"])},
-                         extra=["benches/logic_lines.sp"])
-    time, columns = measure.read_wrdata(folder / "osc.txt", ["vdiff"])
-    edges = measure.crossings(time, columns["vdiff"], 0.0, "rise", "kick run")
-    offsets, steps, _ = measure.phase_offsets(edges, changes, KICK_SETTLE_S, KICK_GUARD_S, KICK_START_S - 6e-9)
+    still = [(start, *KICK_CODES[0]) for start, _, _ in schedule]
+    params = {"coarse": KICK_BAND, "tstep": calibration_step(f_band), "tstop": changes[-1] + KICK_DWELL_S,
+              "line_r_high": driver["line_r_high"], "line_r_low": driver["line_r_low"],
+              "line_c_out": driver["line_c_out"]}
+    return [(name, "osc_kick.sp",
+             params | {"units": unit_sources(KICK_BAND, codes, setup.vdd, driver["line_rise"], driver["line_fall"])},
+             ["benches/logic_lines.sp"])
+            for name, codes in (("kick", schedule), ("kick_still", still))]
 
-    # Delays of capacitance switched in and out, with the code's weight from the acquire pair
-    acquire = KICK_PAIRS["acquire"]
-    per_code = float(np.mean(np.abs(steps[list(acquire)]))) / 16
-    prop_weight = float(np.mean(np.abs(steps[list(KICK_PAIRS["prop"])])))
+
+def still_corrected(edges, still):
+    """Edges of the kick run less the still run's departure from its own straight line."""
+    count = min(edges.size, still.size)
+    if count < 0.95 * max(edges.size, still.size):
+        raise measure.MeasureError(f"the kick run has {edges.size} oscillator edges and its still twin "
+                                   f"{still.size}")
+    index = np.arange(count)
+    line = np.polyval(np.polyfit(index, still[:count], 1), index)
+    return edges[:count] - (still[:count] - line)
+
+
+def change_weights(codes, steps, pairs=KICK_PAIRS):
+    """Relative weights switched in and out at each change, a code weighed by the acquire pair's mean step."""
+    per_code = float(np.mean(np.abs([steps[index] for index in pairs["acquire"]]))) / 16
+    prop_weight = float(np.mean(np.abs([steps[index] for index in pairs["prop"]])))
     weights_in, weights_out = [], []
-    for index in range(len(changes)):
-        codes_in, codes_out = switched_codes(KICK_CODES[index], KICK_CODES[index + 1])
-        whole_in, whole_out = math.floor(codes_in), math.floor(codes_out)
-        weights_in.append(whole_in * per_code + (codes_in - whole_in) * 4 * prop_weight)
-        weights_out.append(whole_out * per_code + (codes_out - whole_out) * 4 * prop_weight)
-    delay_in, delay_out = measure.change_delays(offsets, weights_in, weights_out)
-    settle90 = np.mean([settle_fraction_time(edges, changes[index], 0.9) for index in acquire])
+    for before, after in zip(codes[:-1], codes[1:]):
+        for weights, switched in zip((weights_in, weights_out), switched_codes(before, after)):
+            whole = math.floor(switched)
+            weights.append(whole * per_code + (switched - whole) * 4 * prop_weight)
+    return weights_in, weights_out
+
+
+def kick_figures(folder, still_folder, driver, prefix=""):
+    """Each pair's kicks, sum and lag, and the delays of capacitance switched in and out."""
+    _, changes = kick_schedule()
+    records = []
+    for path, name in ((folder, "kick run"), (still_folder, "still run")):
+        time, columns = measure.read_wrdata(path / "osc.txt", ["vdiff"])
+        records.append(measure.crossings(time, columns["vdiff"], 0.0, "rise", name))
+    edges = still_corrected(*records)
+    offsets, steps, _ = measure.phase_offsets(edges, changes, KICK_SETTLE_S, KICK_GUARD_S,
+                                              KICK_START_S - KICK_DWELL_S + KICK_SETTLE_S)
+    delay_in, delay_out = measure.change_delays(offsets, *change_weights(KICK_CODES, steps))
+    settle90 = np.mean([settle_fraction_time(edges, changes[index], 0.9) for index in KICK_PAIRS["acquire"]])
     say(f"kick run at coarse {KICK_BAND}, line ramps {driver['line_rise'] * 1e12:.0f} ps up and "
         f"{driver['line_fall'] * 1e12:.0f} ps down: offsets (ps) {np.round(offsets * 1e12, 3).tolist()}, "
         f"steps (ppm) {np.round(steps * 1e6, 1).tolist()}")
@@ -304,16 +331,24 @@ def kick(setup, driver=None, f_band=None):
         total, lag = measure.pair_figures(offsets[up], offsets[down], steps[up], steps[down])
         say(f"{name}: {KICK_CODES[up]} to {KICK_CODES[up + 1]} {offsets[up] * 1e12:+.3f} ps, back "
             f"{offsets[down] * 1e12:+.3f} ps, sum {total * 1e12:+.3f} ps, lag {lag * 1e9:.3f} ns")
-        figure(f"kick_{name}_up_ps", offsets[up] * 1e12)
-        figure(f"kick_{name}_down_ps", offsets[down] * 1e12)
-        figure(f"kick_{name}_sum_ps", total * 1e12)
-        figure(f"kick_{name}_lag_ns", lag * 1e9)
+        figure(f"{prefix}kick_{name}_up_ps", offsets[up] * 1e12)
+        figure(f"{prefix}kick_{name}_down_ps", offsets[down] * 1e12)
+        figure(f"{prefix}kick_{name}_sum_ps", total * 1e12)
+        figure(f"{prefix}kick_{name}_lag_ns", lag * 1e9)
     say(f"capacitance switched in acts {delay_in * 1e12:.0f} ps and switched out {delay_out * 1e12:.0f} ps "
         f"after the line's ramp starts; the acquire change reaches 90 % in {settle90 * 1e9:.2f} ns")
-    figure("code_delay_in_ps", delay_in * 1e12)
-    figure("code_delay_out_ps", delay_out * 1e12)
-    figure("code_settle90_ns", settle90 * 1e9)
+    figure(f"{prefix}code_delay_in_ps", delay_in * 1e12)
+    figure(f"{prefix}code_delay_out_ps", delay_out * 1e12)
+    figure(f"{prefix}code_settle90_ns", settle90 * 1e9)
     return {"delay_in": delay_in, "delay_out": delay_out, "offsets": offsets.tolist(), "steps": steps.tolist()}
+
+
+def kick(setup):
+    """The kick run alone, with the band's frequency at its first code from a .ac run."""
+    driver = line_driver(setup)
+    f_band = resonance_ac(setup, "kick_ac", KICK_BAND, KICK_CODES[0][0])
+    runs = simulate_many(setup, kick_jobs(setup, driver, f_band))
+    return kick_figures(runs["kick"][0], runs["kick_still"][0], driver)
 
 
 def blocks(setup):
@@ -348,6 +383,10 @@ def blocks(setup):
              {"coarse": band, "tstep": steps[band], "tstop": stop,
               "units": unit_sources(band, schedule, setup.vdd)})
             for band in CALIBRATION_BANDS]
+
+    # Run the code changes beside them, the lines driven as from the logic
+    driver = line_driver(setup)
+    jobs += kick_jobs(setup, driver, code_frequency(f_ac[KICK_BAND], KICK_CODES[0][0]))
     runs = simulate_many(setup, jobs)
     ratios = {"zero": {}, "full": {}}
     bit_ratios = {}
@@ -385,6 +424,7 @@ def blocks(setup):
         figure(f"{name[:-2]}_band", band)
         if value > limit:
             say(f"{name} {value:.3f} V exceeds {limit} V at band {band}")
+    kicks = kick_figures(runs["kick"][0], runs["kick_still"][0], driver)
     calibration = np.interp(list(BANDS), list(CALIBRATION_BANDS), [ratios["zero"][band] for band in CALIBRATION_BANDS])
     calibration_full = np.interp(list(BANDS), list(CALIBRATION_BANDS),
                                  [ratios["full"][band] for band in CALIBRATION_BANDS])
@@ -421,5 +461,10 @@ def blocks(setup):
     weights = [[state_weights(f_ac[band])[f"bit{bit}"] * weight_calibration[bit][band] for bit in FINE_BITS]
                for band in BANDS]
     prop_weights = [state_weights(f_ac[band])["prop"] for band in BANDS]
-    model.figures(setup, model.loop.Bands(f_top, weights, prop_weights))
-    return {"f_ac": f_ac, "calibration": calibration, "per_band": per_band}
+    # Apply the kick run's delays at every code change
+    # They count from the line's ramp, so both move later together when either
+    # fits below zero; the difference between them, which makes the kick, stays.
+    shift = max(0.0, -min(kicks["delay_in"], kicks["delay_out"]))
+    code_change = model.loop.CodeChange(kicks["delay_in"] + shift, kicks["delay_out"] + shift)
+    model.figures(setup, model.loop.Bands(f_top, weights, prop_weights, code_change))
+    return {"f_ac": f_ac, "calibration": calibration, "per_band": per_band, "kicks": kicks}

@@ -31,6 +31,7 @@ RUNS = {"quiet": 0.0, "plus": PHASE_STEP, "minus": -PHASE_STEP}
 # neither crosses.
 ACQUIRE_RUNS = ("plus", "minus")
 STEP_WINDOW = 2
+QUIET_DRIFT_CYCLES = 3
 # Placement run: its end after the first judged edge reaches the detector, and the largest move it may make
 PLACE_AFTER = 0.5e-9
 PLACE_LIMIT = 5e-12
@@ -799,6 +800,10 @@ def loop(setup):
     say(f"quiet run less the behavioural trace (ps) {np.round(departure, 2).tolist()}; behavioural decisions "
         f"{state['trace_decisions'][:shared - 1]}, the quiet run's {results['quiet']['decisions']}")
     figure("quiet_trace_departure_ps", float(np.max(np.abs(departure))))
+    drift = departure[min(QUIET_DRIFT_CYCLES, shared - 1)] - departure[0]
+    say(f"quiet run's drift against the behavioural trace over its first {QUIET_DRIFT_CYCLES} cycles: "
+        f"{drift:+.3f} ps")
+    figure("quiet_drift_ps", float(drift))
 
     # Step the model from each step run's own state
     agreements = {}

@@ -144,9 +144,9 @@ def simulate(setup, name, deck, params, extra=()):
 
 
 def simulate_many(setup, jobs):
-    """jobs: (name, deck, params); run side by side, one ngspice thread each."""
+    """jobs: (name, deck, params) or (name, deck, params, extra files); run side by side, one ngspice thread each."""
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        futures = {name: pool.submit(simulate, setup, name, deck, params) for name, deck, params in jobs}
+        futures = {job[0]: pool.submit(simulate, setup, *job) for job in jobs}
         return {name: future.result() for name, future in futures.items()}
 
 

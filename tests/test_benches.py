@@ -540,3 +540,73 @@ def test_logic_clock_edges_refuse_a_missing_clock():
         loop.logic_clock_edges({"ref_d": clock}, [1.0e-9, 9.0e-9])
     with pytest.raises(measure.MeasureError):
         loop.logic_clock_edges({"ref_d": (np.array([0.0]), np.array([0]))}, [1.0e-9])
+
+
+def test_kick_schedule_pairs_each_change_with_its_return():
+    schedule, changes = blocks.kick_schedule()
+    assert len(changes) == len(blocks.KICK_CODES) - 1
+    assert np.allclose(np.diff(changes), blocks.KICK_DWELL_S)
+    for name, (out, back) in blocks.KICK_PAIRS.items():
+        print(f"{name}: {blocks.KICK_CODES[out]} to {blocks.KICK_CODES[out + 1]}, back "
+              f"{blocks.KICK_CODES[back]} to {blocks.KICK_CODES[back + 1]}")
+        assert blocks.KICK_CODES[out] == blocks.KICK_CODES[back + 1]
+        assert blocks.KICK_CODES[out + 1] == blocks.KICK_CODES[back]
+    assert blocks.switched_codes((31, 0), (32, 0)) == (32, 31)
+    assert blocks.switched_codes((31, 0), (31, 1)) == (0.25, 0)
+    assert blocks.switched_codes((30, 0), (31, 0)) == (1, 0)
+
+
+def test_change_weights_price_a_code_by_the_acquire_pair():
+    steps = [-1e-4, 1e-4, -16e-4, 16e-4, 1e-4, -1e-4, -0.3e-4, 0.3e-4]
+    weights_in, weights_out = blocks.change_weights(blocks.KICK_CODES, steps)
+    assert weights_in[0] == pytest.approx(32e-4) and weights_out[0] == pytest.approx(31e-4)
+    assert weights_in[6] == pytest.approx(0.3e-4) and weights_out[6] == 0
+    assert weights_out[7] == pytest.approx(0.3e-4)
+
+
+def test_still_run_takes_the_oscillator_drift_out():
+    index = np.arange(400)
+    wander = 2e-15 * np.sin(index / 7.0) + 1e-19 * index ** 2
+    still = 250e-12 * index + wander
+    edges = 249.9e-12 * index + wander
+    corrected = blocks.still_corrected(edges, still)
+    assert np.allclose(np.diff(corrected), 249.9e-12, atol=1e-18)
+    with pytest.raises(blocks.measure.MeasureError):
+        blocks.still_corrected(edges[:300], still)
+
+
+def test_code_frequency_adds_the_live_bits():
+    f_ac = {"zero": 4e9} | {f"bit{bit}": 4e9 / math.sqrt(1 + 2e-4 * 2 ** bit) for bit in range(6)}
+    f_ac |= {"full": 4e9 / math.sqrt(1 + 2e-4 * 63), "prop": 4e9 / math.sqrt(1 + 0.5e-4)}
+    assert blocks.code_frequency(f_ac, 0) == pytest.approx(4e9)
+    assert blocks.code_frequency(f_ac, 31) == pytest.approx(4e9 / math.sqrt(1 + 2e-4 * 31))
+
+
+def test_fit_bank_separates_groups_and_makes_bits_binary():
+    import fit_bank
+    groups = {"base": 2e-4 * 2.0 ** np.arange(6) * np.array([1.01, 1.0, 1.0, 1.0, 1.0, 0.99]),
+              3: 1e-5 * 2.0 ** np.arange(6), 4: 2e-5 * 2.0 ** np.arange(6), 5: 4e-5 * 2.0 ** np.arange(6)}
+    f_ac_by_band = {}
+    for band in fit_bank.REFERENCE_BANDS:
+        f_zero = 4.4e9 * (1 - 0.003 * band)
+        scale = (4.4e9 * (1 - 0.003 * 4) / f_zero) ** 2
+        total = groups["base"] + sum(groups[bit] * ((band >> bit) & 1) for bit in (3, 4, 5))
+        f_ac = {"zero": f_zero} | {f"bit{bit}": f_zero / math.sqrt(1 + total[bit] / scale) for bit in range(6)}
+        f_ac |= {"full": f_zero / math.sqrt(1 + total.sum() / scale), "prop": f_zero / math.sqrt(1 + 1e-5)}
+        f_ac_by_band[band] = f_ac
+    weights = fit_bank.group_weights(f_ac_by_band)
+    for group, bits in groups.items():
+        assert np.allclose(weights[group], bits, rtol=1e-6)
+    factors = fit_bank.corrections(weights)
+    print(f"base factors {[round(factors[unit], 5) for unit in fit_bank.UNITS['base']]}")
+    assert factors[0] == pytest.approx(groups["base"].sum() / 63 / 2e-4 / 1.01)
+    assert factors[20] == pytest.approx(1.0)
+
+
+def test_fit_bank_writes_only_the_trims():
+    import fit_bank
+    text = ("XU0 ta tb on0 off0 vss fine_unit dc={(1*step0)*0.95000} cx=14.05 ; binary weight\n"
+            "XU6 ta tb on6 off6 vss fine_unit dc={(step0/4+step3/8)*0.95381} cx=12.83 ; quarter code\n")
+    written = fit_bank.write_trims(text, {0: 1.01})
+    assert "dc={(1*step0)*0.95950} cx=14.05 ; binary weight" in written
+    assert "dc={(step0/4+step3/8)*0.95381} cx=12.83" in written

@@ -762,3 +762,59 @@ def test_short_cosim_time_reversals_are_counted_and_long_ones_fail():
     with pytest.raises(measure.MeasureError, match="time reversal"):
         measure.parse_figures(log)
     assert measure.parse_figures("x = 1", reversal_limit=50e-12)["cosim_time_reversals"] == 0
+
+
+def synthetic_edges(f0, events, stop, drift=0.0):
+    """Rising edges of an oscillator whose relative frequency steps by s at time t for each (t, s)."""
+    times = np.linspace(0.0, stop, int(stop * f0 * 400))
+    relative = np.ones_like(times) + drift * times
+    for time, step in events:
+        relative *= np.where(times >= time, 1.0 + step, 1.0)
+    phase = np.concatenate(([0.0], np.cumsum((relative[1:] + relative[:-1]) / 2 * np.diff(times)))) * f0
+    cycles = np.arange(1, int(phase[-1]))
+    return np.interp(cycles, phase, times)
+
+
+def test_phase_offsets_read_a_late_step_as_its_lag():
+    f0, lag = 4e9, 0.3e-9
+    changes = [10e-9, 14e-9]
+    edges = synthetic_edges(f0, [(changes[0] + lag, -1600e-6), (changes[1] + lag, 1 / (1 - 1600e-6) - 1)], 18e-9)
+    offsets, steps, before = measure.phase_offsets(edges, changes, 1.5e-9, 20e-12, 4e-9)
+    print(f"offsets {offsets * 1e12} ps, steps {steps * 1e6} ppm")
+    assert steps[0] == pytest.approx(-1600e-6, rel=1e-3)
+    assert before[0] == pytest.approx(f0, rel=1e-6)
+    assert offsets[0] == pytest.approx(1600e-6 * lag, abs=2e-15)
+    assert offsets[1] == pytest.approx(-1600e-6 * lag, abs=2e-15)
+    total, found_lag = measure.pair_figures(offsets[0], offsets[1], steps[0], steps[1])
+    assert total == pytest.approx(0.0, abs=3e-15)
+    assert found_lag == pytest.approx(lag, rel=1e-2)
+
+
+def test_phase_offsets_take_a_slow_drift_out():
+    f0, changes = 4e9, [10e-9, 14e-9]
+    edges = synthetic_edges(f0, [], 18e-9, drift=2e-6 / 1e-9)
+    offsets, steps, _ = measure.phase_offsets(edges, changes, 1.5e-9, 20e-12, 4e-9)
+    print(f"offsets with 2 ppm a ns of drift: {offsets * 1e15} fs")
+    assert np.all(np.abs(offsets) < 1e-15)
+
+
+def test_change_delays_separate_in_and_out():
+    delay_in, delay_out, code = 400e-12, 150e-12, 100e-6
+    codes = [(31, 32), (32, 31), (31, 47), (47, 31), (31, 30), (30, 31)]
+    weights_in = [code * (b & ~a) for a, b in codes]
+    weights_out = [code * (a & ~b) for a, b in codes]
+    offsets = [w_in * delay_in - w_out * delay_out for w_in, w_out in zip(weights_in, weights_out)]
+    found = measure.change_delays(offsets, weights_in, weights_out)
+    assert found == pytest.approx((delay_in, delay_out), rel=1e-9)
+    with pytest.raises(MeasureError):
+        measure.change_delays(offsets[4:5], weights_in[4:5], weights_out[4:5])
+
+
+def test_phase_offsets_refuse_a_short_window():
+    edges = synthetic_edges(4e9, [], 12e-9)
+    with pytest.raises(MeasureError, match="at least 6"):
+        measure.phase_offsets(edges, [10e-9, 10.5e-9], 1.5e-9, 20e-12, 4e-9)
+    with pytest.raises(MeasureError):
+        measure.phase_offsets(edges, [10e-9, 9e-9], 1.5e-9, 20e-12, 4e-9)
+    with pytest.raises(MeasureError):
+        measure.pair_figures(1e-13, 1e-13, 1e-4, 1e-4)
