@@ -263,6 +263,37 @@ def settle_fraction_time(edges, change, fraction, settle=KICK_SETTLE_S, span=KIC
     return float(centres[reached[0]] - change)
 
 
+def change_weights(steps, codes=KICK_CODES):
+    """Relative steps of the capacitance switched in and out at each change between codes.
+
+    steps holds each change's measured step in the order of codes, and the weights
+    of a code and of the prop unit come from the acquire and prop pairs among them."""
+    steps = np.asarray(steps, dtype=float)
+    acquire, prop = KICK_PAIRS["acquire"], KICK_PAIRS["prop"]
+    span = abs(codes[acquire[0] + 1][0] - codes[acquire[0]][0])
+    per_code = float(np.mean(np.abs(steps[list(acquire)]))) / span
+    prop_weight = float(np.mean(np.abs(steps[list(prop)])))
+    weights_in, weights_out = [], []
+    for index in range(len(codes) - 1):
+        codes_in, codes_out = switched_codes(codes[index], codes[index + 1])
+        whole_in, whole_out = math.floor(codes_in), math.floor(codes_out)
+        weights_in.append(whole_in * per_code + (codes_in - whole_in) * 4 * prop_weight)
+        weights_out.append(whole_out * per_code + (codes_out - whole_out) * 4 * prop_weight)
+    return weights_in, weights_out
+
+
+def report_pairs(offsets, steps, codes=KICK_CODES, prefix=""):
+    """Say and print each pair's kicks out and back, their sum and the lag."""
+    for name, (up, down) in KICK_PAIRS.items():
+        total, lag = measure.pair_figures(offsets[up], offsets[down], steps[up], steps[down])
+        say(f"{name}: {codes[up]} to {codes[up + 1]} {offsets[up] * 1e12:+.3f} ps, back "
+            f"{offsets[down] * 1e12:+.3f} ps, sum {total * 1e12:+.3f} ps, lag {lag * 1e9:.3f} ns")
+        figure(f"{prefix}kick_{name}_up_ps", offsets[up] * 1e12)
+        figure(f"{prefix}kick_{name}_down_ps", offsets[down] * 1e12)
+        figure(f"{prefix}kick_{name}_sum_ps", total * 1e12)
+        figure(f"{prefix}kick_{name}_lag_ns", lag * 1e9)
+
+
 def kick(setup, driver=None, f_band=None):
     """Kicks and lags of code changes, the lines driven through the logic's output cell model.
 
@@ -285,29 +316,13 @@ def kick(setup, driver=None, f_band=None):
     edges = measure.crossings(time, columns["vdiff"], 0.0, "rise", "kick run")
     offsets, steps, _ = measure.phase_offsets(edges, changes, KICK_SETTLE_S, KICK_GUARD_S, KICK_START_S - 6e-9)
 
-    # Delays of capacitance switched in and out, with the code's weight from the acquire pair
-    acquire = KICK_PAIRS["acquire"]
-    per_code = float(np.mean(np.abs(steps[list(acquire)]))) / 16
-    prop_weight = float(np.mean(np.abs(steps[list(KICK_PAIRS["prop"])])))
-    weights_in, weights_out = [], []
-    for index in range(len(changes)):
-        codes_in, codes_out = switched_codes(KICK_CODES[index], KICK_CODES[index + 1])
-        whole_in, whole_out = math.floor(codes_in), math.floor(codes_out)
-        weights_in.append(whole_in * per_code + (codes_in - whole_in) * 4 * prop_weight)
-        weights_out.append(whole_out * per_code + (codes_out - whole_out) * 4 * prop_weight)
-    delay_in, delay_out = measure.change_delays(offsets, weights_in, weights_out)
-    settle90 = np.mean([settle_fraction_time(edges, changes[index], 0.9) for index in acquire])
+    # Delays of capacitance switched in and out
+    delay_in, delay_out = measure.change_delays(offsets, *change_weights(steps))
+    settle90 = np.mean([settle_fraction_time(edges, changes[index], 0.9) for index in KICK_PAIRS["acquire"]])
     say(f"kick run at coarse {KICK_BAND}, line ramps {driver['line_rise'] * 1e12:.0f} ps up and "
         f"{driver['line_fall'] * 1e12:.0f} ps down: offsets (ps) {np.round(offsets * 1e12, 3).tolist()}, "
         f"steps (ppm) {np.round(steps * 1e6, 1).tolist()}")
-    for name, (up, down) in KICK_PAIRS.items():
-        total, lag = measure.pair_figures(offsets[up], offsets[down], steps[up], steps[down])
-        say(f"{name}: {KICK_CODES[up]} to {KICK_CODES[up + 1]} {offsets[up] * 1e12:+.3f} ps, back "
-            f"{offsets[down] * 1e12:+.3f} ps, sum {total * 1e12:+.3f} ps, lag {lag * 1e9:.3f} ns")
-        figure(f"kick_{name}_up_ps", offsets[up] * 1e12)
-        figure(f"kick_{name}_down_ps", offsets[down] * 1e12)
-        figure(f"kick_{name}_sum_ps", total * 1e12)
-        figure(f"kick_{name}_lag_ns", lag * 1e9)
+    report_pairs(offsets, steps)
     say(f"capacitance switched in acts {delay_in * 1e12:.0f} ps and switched out {delay_out * 1e12:.0f} ps "
         f"after the line's ramp starts; the acquire change reaches 90 % in {settle90 * 1e9:.2f} ns")
     figure("code_delay_in_ps", delay_in * 1e12)
