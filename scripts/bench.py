@@ -11,7 +11,7 @@ import measure  # noqa: E402
 import spicerun  # noqa: E402
 
 MODES = {"blocks": "blocks", "loop": "loop", "detector": "detector", "settle": "loop", "balance": "loop",
-         "cost": "loop", "kick": "blocks"}
+         "cost": "loop", "kick": "blocks", "kick_loop": "loop"}
 
 
 def main():

@@ -10,6 +10,7 @@ from time import monotonic as time_now
 import numpy as np
 from scipy.optimize import curve_fit
 
+import blocks
 import measure
 from model import loop as model_loop
 from spicerun import ROOT, WORKERS, cpu_seconds, figure, ngspice, say, simulate
@@ -58,6 +59,20 @@ WARM_WINDOW = 6e-9
 WARM_CODES = 2
 # Change between the halves of a warm-up window that counts as settled
 SETTLED_PPM = 2.0
+# The first warm-up goes on as the kick run, with a code change at each reference edge
+# The edges come every 4 ns, half the loop's period, because the deck's time is
+# the run's cost: a change moves 90 % of its step within 0.6 ns of the edge,
+# and its slow tail, the bank's plate bias, is down to about 20 ppm when the
+# window after it starts. The kick run then adds 36 ns to the warm-up. The
+# logic acts on each edge as in the loop, so the changes keep their own phase
+# in the reference cycle.
+KICK_PERIOD = 4e-9
+KICK_SETTLE = 1.5e-9
+KICK_GUARD = blocks.KICK_GUARD_S
+KICK_LOGIC = [ROOT / "rtl" / "fine_decode.sv", ROOT / "benches" / "kick_cosim.sv"]
+# Icarus takes a parameter of at most 64 bits, six for each fine code of the schedule
+KICK_STEPS_MAX = 10
+KICK_KEYS = ("delay_in", "delay_out", "kick_offsets", "kick_steps", "kick_cpu_s", "kick_run_ns")
 # The probe only finds the code near lock, so a coarser step serves
 # At 50 steps a cycle the start from the coarse bank's operating point stops
 # for a too small time step at slow, so the probe takes 100.
@@ -76,12 +91,13 @@ FINE_BITS = [f"f{bit}_d" for bit in range(5, -1, -1)]
 INTEGRAL_BITS = [f"i{bit}_d" for bit in range(13, -1, -1)]
 
 
-def compile_logic(folder, presets):
-    """The loop logic as a .vvp in the run folder, with this run's presets."""
-    command = ["iverilog", "-g2012", "-s", "spilc_cosim", "-o", str(folder / "spilc_cosim.vvp")]
+def compile_logic(folder, presets, top="spilc_cosim", sources=None):
+    """The loop logic, or another top with its ports, as spilc_cosim.vvp in the run folder, with this run's presets."""
+    sources = sources or [ROOT / "rtl" / name for name in RTL]
+    command = ["iverilog", "-g2012", "-s", top, "-o", str(folder / "spilc_cosim.vvp")]
     for name, value in presets.items():
-        command += ["-P", f"spilc_cosim.{name}={int(value)}"]
-    command += [str(ROOT / "rtl" / name) for name in RTL]
+        command += ["-P", f"{top}.{name}={int(value)}"]
+    command += [str(path) for path in sources]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise measure.MeasureError(f"iverilog failed:\n{result.stdout}{result.stderr}")
@@ -349,12 +365,15 @@ def replay_logic(presets, decisions, cycles, where):
 
 # Transistor run
 
-def reference_wave(edges, vdd):
-    """PWL points of a reference with rising edges at the given times, 30 ps edges, 50 % duty."""
-    points = [(0.0, 0.0)]
+def reference_wave(edges, vdd, period=T_REF, low_points=()):
+    """PWL points of a reference with rising edges at the given times, 30 ps edges, 50 % duty of period.
+
+    low_points are times before the first edge at which the low reference takes a
+    point of its own; ngspice lands a time step on every PWL point."""
+    points = [(0.0, 0.0)] + [(time, 0.0) for time in low_points]
     for edge in edges:
-        points += [(edge, 0.0), (edge + 30e-12, vdd), (edge + T_REF / 2, vdd), (edge + T_REF / 2 + 30e-12, 0.0)]
-    points.append((points[-1][0] + T_REF, 0.0))
+        points += [(edge, 0.0), (edge + 30e-12, vdd), (edge + period / 2, vdd), (edge + period / 2 + 30e-12, 0.0)]
+    points.append((points[-1][0] + period, 0.0))
     return " ".join(f"{time:.6e} {value:.4g}" for time, value in points)
 
 
@@ -377,16 +396,22 @@ def line_driver(setup):
     return model
 
 
-def write_transistor_run(setup, name, fit, presets, ref_edges, tstop, tsave, logic_release=0.5e-9, driver=None):
+def write_transistor_run(setup, name, fit, presets, ref_edges, tstop, tsave, logic_release=0.5e-9, driver=None,
+                         period=T_REF, low_points=(), kick_codes=None):
+    """A run folder of the whole deck; kick_codes replaces the loop logic by the kick run's schedule."""
     driver = driver or line_driver(setup)
     params = {"tmax": fit["step"], "tstop": tstop, "tsave": tsave, "ta_start": TANK_KICK, "div_release": 0.6e-9,
               "logic_release": logic_release, "coarse_start": fit["coarse_start"]}
     params |= {key: driver[key] for key in ("line_r_high", "line_r_low", "line_c_out", "line_rise", "line_fall")}
     folder = setup.prepare(name, "loop_tran.sp", params, extra=["spice/spilc_core.sp", "benches/logic_lines.sp"])
     deck = (folder / "loop_tran.sp").read_text()
-    deck = deck.replace("Vref ref_source 0 PWL(ref_wave)", f"Vref ref_source 0 PWL({reference_wave(ref_edges, setup.vdd)})")
+    wave = reference_wave(ref_edges, setup.vdd, period, low_points)
+    deck = deck.replace("Vref ref_source 0 PWL(ref_wave)", f"Vref ref_source 0 PWL({wave})")
     (folder / "loop_tran.sp").write_text(deck)
-    compile_logic(folder, presets)
+    if kick_codes is None:
+        compile_logic(folder, presets)
+    else:
+        compile_logic(folder, kick_parameters(presets["PRESET_COARSE"], kick_codes), "kick_cosim", KICK_LOGIC)
     return folder
 
 
@@ -420,10 +445,19 @@ def johnson_state(columns, time, at, level):
 LOOP_COLUMNS = ["osc", "ref_det", "div", "early", "clk_out", "s3", "s2", "s1", "s0", "i_vdd", "i_vdda"]
 
 
-def warm_up(setup, fit, code, name="warm"):
-    """The start of every transistor run with the reference held low: frequency and divider edge."""
+def warm_up(setup, fit, code, name="warm", kick=False):
+    """The start of every transistor run with the reference held low: frequency and divider edge.
+
+    With kick the run goes on as the kick run, whose delays of capacitance switched
+    in and out join the result; the warm-up's own figures come from its first WARM_UP."""
     level = setup.vdd / 2
-    time, columns, cpu = warm_up_run(setup, fit, code, name, WARM_UP)
+    time, columns, cpu = warm_up_run(setup, fit, code, name, WARM_UP, kick)
+    record = (time, columns)
+    length = time[-1]
+
+    # Keep the warm-up's own record, which ends where the first kick edge starts
+    kept = time <= WARM_UP
+    time, columns = time[kept], {signal: values[kept] for signal, values in columns.items()}
 
     # Extrapolate the oscillator's settling to its final frequency
     # The tank amplitude and the bias still settle at the end of the warm-up,
@@ -447,22 +481,126 @@ def warm_up(setup, fit, code, name="warm"):
     say(f"warm-up: {settling['last'] / 1e9:.6f} GHz at its end, settling to {frequency / 1e9:.6f} GHz "
         f"({drift:+.1f} ppm, time constant {settling['tau'] * 1e9:.2f} ns, residual {settling['residual_ppm']:.1f} ppm "
         f"rms); divider's second edge at {start * 1e9:.4f} ns, state {div_state:04b}; "
-        f"{cpu:.0f} CPU-s, {cpu / (WARM_UP * 1e9):.1f} CPU-s a ns")
-    return {"code": code, "frequency": frequency, "drift_ppm": drift, "div_edge": start, "div_state": div_state,
+        f"{cpu:.0f} CPU-s for {length * 1e9:.1f} ns, {cpu / (length * 1e9):.1f} CPU-s a ns")
+    warm = {"code": code, "frequency": frequency, "drift_ppm": drift, "div_edge": start, "div_state": div_state,
             "cpu_s": cpu}
+    if not kick:
+        return warm
+
+    # Measure the kicks in the rest of the record
+    codes = kick_codes(code)
+    clock_edges = kick_clock_edges(setup.folder / name, kick_changes(*record, level, codes), codes)
+    return warm | kick_figures(*record, level, codes, clock_edges) | {"kick_cpu_s": cpu, "kick_run_ns": length * 1e9}
 
 
-def warm_up_run(setup, fit, code, name, length):
-    """The whole deck from its start with the reference held low, at the fit's step."""
+def warm_up_run(setup, fit, code, name, length, kick=False):
+    """The whole deck from its start with the reference held low, at the fit's step.
+
+    With kick the run goes on past length with the kick run's logic and reference edges."""
     state = {"integral": code * 256, "track": 0, "locked": 0, "early": 0}
-    folder = write_transistor_run(setup, name, fit, transistor_presets(fit, state, code, 0), [], length, 0.0)
-    say(f"warm-up of the transistor deck at coarse {fit['band']}, fine {code}, {length * 1e9:.1f} ns "
-        f"at {fit['step'] * 1e12:.3f} ps")
+    presets = transistor_presets(fit, state, code, 0)
+    if kick:
+        # Keep the warm-up's own PWL point at T_REF, because ngspice lands a step
+        # on it, so the kick run's record up to length is the warm-up's own
+        codes = kick_codes(code)
+        edges = kick_edges(length, codes)
+        tstop = edges[-1] + KICK_PERIOD
+        folder = write_transistor_run(setup, name, fit, presets, edges, tstop, 0.0, period=KICK_PERIOD,
+                                      low_points=(T_REF,), kick_codes=codes)
+        say(f"warm-up of the transistor deck at coarse {fit['band']}, fine {code}, {length * 1e9:.1f} ns, then "
+            f"{len(edges)} code changes {KICK_PERIOD * 1e9:.0f} ns apart to {tstop * 1e9:.1f} ns, "
+            f"at {fit['step'] * 1e12:.3f} ps")
+    else:
+        folder = write_transistor_run(setup, name, fit, presets, [], length, 0.0)
+        say(f"warm-up of the transistor deck at coarse {fit['band']}, fine {code}, {length * 1e9:.1f} ns "
+            f"at {fit['step'] * 1e12:.3f} ps")
     before = cpu_seconds()
     report_reversals(name, ngspice(folder, "loop_tran.sp", reversal_limit=fit["step"]))
     cpu = cpu_seconds() - before
     time, columns = measure.read_wrdata(folder / "loop.txt", LOOP_COLUMNS)
     return time, columns, cpu
+
+
+# Kick run
+
+def kick_codes(warm_code):
+    """(fine, prop) of the kick run from its start: the warm code, then the blocks bench's kick codes."""
+    return [(warm_code, 0)] + list(blocks.KICK_CODES)
+
+
+def kick_parameters(coarse, codes):
+    """Parameters of the kick run's logic: the coarse code and the schedule of (fine, prop)."""
+    if not 0 < len(codes) <= KICK_STEPS_MAX:
+        raise measure.MeasureError(f"the kick logic holds 1 to {KICK_STEPS_MAX} codes, not {len(codes)}")
+    return {"COARSE": coarse, "STEPS": len(codes),
+            "FINE_SCHEDULE": sum(fine << (6 * index) for index, (fine, _) in enumerate(codes)),
+            "PROP_SCHEDULE": sum(prop << index for index, (_, prop) in enumerate(codes))}
+
+
+def kick_edges(start, codes):
+    """Reference source edges of the kick run from start, one for each change of codes."""
+    return [start + index * KICK_PERIOD for index in range(len(codes) - 1)]
+
+
+def kick_changes(time, columns, level, codes):
+    """The kick run's reference edges at the detector pin, one for each change of codes after the warm-up."""
+    ref_rise = measure.crossings(time, columns["ref_det"], level, "rise", signal="ref_det")
+    changes = ref_rise[ref_rise > WARM_UP]
+    if changes.size != ref_rise.size or changes.size != len(codes) - 1:
+        raise measure.MeasureError(f"the kick run has {ref_rise.size - changes.size} reference edges at the detector "
+                                   f"pin in the warm-up and {changes.size} after it, 0 and {len(codes) - 1} were run")
+    return changes
+
+
+def kick_clock_edges(folder, changes, codes):
+    """The logic's clock edge at each change, with the codes that the logic gave checked against codes."""
+    histories = measure.read_vcd(folder / "logic.vcd", ["ref_d", "prop_d"] + FINE_BITS)
+    clock_edges = logic_clock_edges(histories, changes)
+
+    # Read each code just before the edge that ends it, and the last one after the last edge
+    times = np.append(clock_edges - 1e-12, clock_edges[-1] + KICK_PERIOD / 2)
+    fine = measure.word_at(histories, FINE_BITS, times)
+    prop = measure.value_at(histories["prop_d"], times)
+    found = [(int(code), int(unit)) for code, unit in zip(fine, prop)]
+    if found != [tuple(code) for code in codes]:
+        raise measure.MeasureError(f"{folder}: the logic gave codes {found} in the kick run, not {codes}")
+    return clock_edges
+
+
+def kick_figures(time, columns, level, codes, clock_edges=None):
+    """Kicks of the kick run's changes and the delays of capacitance switched in and out.
+
+    Each change is timed by its reference edge at the detector pin, and the first,
+    from the warm code, only starts the window before the next. The logic's own
+    clock edges can lead the detector's, so each window before a change ends by
+    that lead earlier, before a line can move."""
+    changes = kick_changes(time, columns, level, codes)
+    pin_delays = changes - np.asarray(kick_edges(WARM_UP, codes))
+    guard = KICK_GUARD
+    if clock_edges is not None:
+        guard += max(0.0, float(np.max(changes - clock_edges)))
+
+    # Fit the phase offsets and the delays
+    edges = measure.crossings(time, columns["osc"], 0.0, "rise", signal="tank")
+    offsets, steps, _ = measure.phase_offsets(edges, changes[1:], KICK_SETTLE, guard, changes[0] + KICK_SETTLE)
+    delay_in, delay_out = measure.change_delays(offsets, *blocks.change_weights(steps, codes[1:]))
+
+    # Check that the acquire changes have moved before their windows start
+    acquire = [changes[1 + index] for index in blocks.KICK_PAIRS["acquire"]]
+    settle90 = max(blocks.settle_fraction_time(edges, change, 0.9, KICK_SETTLE, KICK_PERIOD) for change in acquire)
+    if settle90 > KICK_SETTLE:
+        raise measure.MeasureError(f"the acquire change reaches 90 % of its step {settle90 * 1e9:.2f} ns after its "
+                                   f"edge, too late for windows that start {KICK_SETTLE * 1e9:.1f} ns after it")
+    say(f"kick run: reference edges at the detector pin {pin_delays.min() * 1e12:.1f} to "
+        f"{pin_delays.max() * 1e12:.1f} ps after the source's, windows end {guard * 1e12:.1f} ps before them; "
+        f"offsets (ps) {np.round(offsets * 1e12, 3).tolist()}, steps (ppm) {np.round(steps * 1e6, 1).tolist()}")
+    blocks.report_pairs(offsets, steps, codes[1:], "loop_")
+    say(f"capacitance switched in acts {delay_in * 1e12:.0f} ps and switched out {delay_out * 1e12:.0f} ps "
+        f"after the reference edge at the detector pin; the acquire changes reach 90 % within {settle90 * 1e9:.2f} ns")
+    figure("loop_code_delay_in_ps", delay_in * 1e12)
+    figure("loop_code_delay_out_ps", delay_out * 1e12)
+    return {"delay_in": delay_in, "delay_out": delay_out, "kick_offsets": offsets.tolist(),
+            "kick_steps": steps.tolist()}
 
 
 def probe(setup, fit_ac, code):
@@ -515,8 +653,9 @@ def fit_to_warm_up(setup, fit_ac, found=None):
             fit, _ = probed_fit(setup, fit_ac)
     warm_code = int(np.clip(round(code_for(fit, F_TARGET)), 0, 63))
 
-    # Warm up at the transistor runs' step nearest lock
-    warm = warm_up(setup, fit, warm_code)
+    # Warm up at the transistor runs' step nearest lock, and measure the kicks there
+    warm = warm_up(setup, fit, warm_code, kick=True)
+    kicks = {key: warm[key] for key in KICK_KEYS}
     fit = corrected_fit(fit, warm_code, warm["frequency"])
     lock_code = code_for(fit, F_TARGET)
     say(f"lock expected at fine {lock_code:.2f} after the warm-up")
@@ -524,7 +663,7 @@ def fit_to_warm_up(setup, fit_ac, found=None):
     # Warm up again nearer lock, because the .ac slope is good to 1 % only
     if abs(lock_code - warm_code) > WARM_CODES:
         warm_code = int(np.clip(round(lock_code), 0, 63))
-        warm = warm_up(setup, fit, warm_code, name="warm_near")
+        warm = warm_up(setup, fit, warm_code, name="warm_near") | kicks
         fit = corrected_fit(fit, warm_code, warm["frequency"])
         say(f"lock expected at fine {code_for(fit, F_TARGET):.2f} after the second warm-up")
     offset = (warm["frequency"] / fitted_frequency(fit_ac, warm_code) - 1.0) * 1e6
@@ -949,3 +1088,17 @@ def cost(setup):
     figure("cost_code", code)
     figure("cost_cpu_s", cpu)
     figure("deck_cpu_s_per_ns", cpu / (COST_RUN * 1e9))
+
+
+def kick_loop(setup):
+    """The band, the fit and the first warm-up with its kick run, without the settling or the transistor runs."""
+    found = {}
+    fit, warm, offset = fit_to_warm_up(setup, fit_band(setup, choose_band(setup, found=found)), found)
+    figure("loop_band", fit["band"])
+    figure("warm_code", warm["code"])
+    figure("warm_offset_ppm", offset)
+    figure("warm_cpu_s", warm["cpu_s"])
+    figure("kick_run_cpu_s", warm["kick_cpu_s"])
+    figure("kick_run_ns", warm["kick_run_ns"])
+    figure("kick_deck_cpu_s_per_ns", warm["kick_cpu_s"] / warm["kick_run_ns"])
+    figure("kick_loop_cpu_s", cpu_seconds())

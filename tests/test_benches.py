@@ -532,3 +532,127 @@ def test_logic_clock_edges_refuse_a_missing_clock():
         loop.logic_clock_edges({"ref_d": clock}, [1.0e-9, 9.0e-9])
     with pytest.raises(measure.MeasureError):
         loop.logic_clock_edges({"ref_d": (np.array([0.0]), np.array([0]))}, [1.0e-9])
+
+
+# Kick run of the loop bench
+
+def test_kick_codes_start_from_the_warm_code():
+    codes = loop.kick_codes(26)
+    print(f"kick codes from warm code 26: {codes}")
+    assert codes[0] == (26, 0)
+    assert codes[1:] == blocks.KICK_CODES
+    assert [fine for fine, _ in codes[1:]] == [31, 32, 31, 47, 31, 30, 31, 31, 31]
+    assert [prop for _, prop in codes[1:]] == [0, 0, 0, 0, 0, 0, 0, 1, 0]
+    edges = loop.kick_edges(loop.WARM_UP, codes)
+    assert len(edges) == len(codes) - 1
+    assert edges[0] == loop.WARM_UP
+    assert np.diff(edges) == pytest.approx(loop.KICK_PERIOD)
+    print(f"the kick run adds {(edges[-1] + loop.KICK_PERIOD - loop.WARM_UP) * 1e9:.1f} ns to the warm-up")
+    assert edges[-1] + loop.KICK_PERIOD - loop.WARM_UP <= 40e-9
+
+
+def test_kick_parameters_pack_six_bits_a_code():
+    codes = loop.kick_codes(45)
+    parameters = loop.kick_parameters(12, codes)
+    assert parameters["COARSE"] == 12 and parameters["STEPS"] == len(codes)
+    fine = [(parameters["FINE_SCHEDULE"] >> (6 * index)) & 63 for index in range(len(codes))]
+    prop = [(parameters["PROP_SCHEDULE"] >> index) & 1 for index in range(len(codes))]
+    assert list(zip(fine, prop)) == codes
+    assert parameters["FINE_SCHEDULE"] < 1 << 64
+    with pytest.raises(measure.MeasureError):
+        loop.kick_parameters(12, codes + [(31, 0)])
+
+
+def test_kick_wave_keeps_the_warm_up_points_and_runs_at_the_kick_period():
+    edges = loop.kick_edges(loop.WARM_UP, loop.kick_codes(26))
+    wave = loop.reference_wave(edges, 1.2, loop.KICK_PERIOD, (loop.T_REF,))
+    warm = loop.reference_wave([], 1.2)
+    values = [float(word) for word in wave.split()]
+    times, levels = values[0::2], values[1::2]
+    print(f"warm-up wave {warm}; kick wave starts {' '.join(wave.split()[:8])}")
+    assert wave.startswith(warm + " ")
+    assert loop.WARM_UP in times
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    rising = [times[index] for index in range(1, len(times)) if levels[index] > levels[index - 1]]
+    falling = [times[index] for index in range(1, len(times)) if levels[index] < levels[index - 1]]
+    assert rising == pytest.approx([edge + 30e-12 for edge in edges])
+    assert falling == pytest.approx([edge + loop.KICK_PERIOD / 2 + 30e-12 for edge in edges])
+
+
+KICK_DELAY_IN = 420e-12
+KICK_DELAY_OUT = 260e-12
+KICK_PIN_DELAY = 180e-12
+
+
+def kicked_record(warm_code=26, code_ppm=100.0, stop=None, step=1e-12):
+    """Oscillator and detector pin records of a kick run whose units act after known delays.
+
+    Each unit switched in lowers the frequency by its share of code_ppm from
+    KICK_DELAY_IN after the reference edge at the detector pin, and each unit switched
+    out raises it from KICK_DELAY_OUT."""
+    codes = loop.kick_codes(warm_code)
+    changes = np.asarray(loop.kick_edges(loop.WARM_UP, codes)) + KICK_PIN_DELAY
+    stop = stop or changes[-1] + loop.KICK_PERIOD
+    time = np.arange(0.0, stop, step)
+
+    # Switch each unit at its own delay
+    capacitance = np.full(time.size, float(warm_code))
+    for change, before, after in zip(changes, codes, codes[1:]):
+        for bit, weight in [(bit, float(1 << bit)) for bit in range(6)] + [(None, 0.25)]:
+            old = before[1] if bit is None else (before[0] >> bit) & 1
+            new = after[1] if bit is None else (after[0] >> bit) & 1
+            if new != old:
+                delay = KICK_DELAY_IN if new else KICK_DELAY_OUT
+                capacitance[time >= change + delay] += weight if new else -weight
+    frequency = 4.0e9 * (1.0 - code_ppm * PPM * capacitance)
+    phase = np.concatenate(([0.0], np.cumsum(frequency[:-1] * step)))
+
+    # Make detector pin edges of 30 ps centred on each change, 2 ns high
+    points = [(0.0, 0.0)]
+    for change in changes:
+        points += [(change - 15e-12, 0.0), (change + 15e-12, 1.2), (change + 2e-9, 1.2), (change + 2.03e-9, 0.0)]
+    reference = np.interp(time, *zip(*points))
+    return time, {"osc": np.sin(2 * np.pi * phase + 0.4), "ref_det": reference}, codes, changes
+
+
+def test_kick_figures_give_back_known_delays(capsys):
+    time, columns, codes, _ = kicked_record()
+    result = loop.kick_figures(time, columns, 0.6, codes)
+    printed = capsys.readouterr().out
+    print(printed)
+    print(f"delays in {result['delay_in'] * 1e12:.2f} ps and out {result['delay_out'] * 1e12:.2f} ps, "
+          f"built with {KICK_DELAY_IN * 1e12:.0f} and {KICK_DELAY_OUT * 1e12:.0f} ps")
+    assert result["delay_in"] == pytest.approx(KICK_DELAY_IN, abs=2e-12)
+    assert result["delay_out"] == pytest.approx(KICK_DELAY_OUT, abs=2e-12)
+    for pair in blocks.KICK_PAIRS:
+        for name in ("up_ps", "down_ps", "sum_ps", "lag_ns"):
+            assert f"loop_kick_{pair}_{name} = " in printed
+    assert "loop_code_delay_in_ps = " in printed and "loop_code_delay_out_ps = " in printed
+
+    # Check the carry's sum, in which 63 codes of units swap each way
+    carry = next(float(line.split("=")[1]) for line in printed.splitlines()
+                 if line.startswith("loop_kick_carry_sum_ps"))
+    expected = 63 * 100.0 * PPM * (KICK_DELAY_IN - KICK_DELAY_OUT) * 1e12
+    print(f"carry and return sum to {carry:.3f} ps, {expected:.3f} ps from the delays")
+    assert carry == pytest.approx(expected, abs=0.03)
+
+
+def test_kick_figures_end_each_window_before_an_early_logic_clock():
+    time, columns, codes, changes = kicked_record()
+    result = loop.kick_figures(time, columns, 0.6, codes, clock_edges=changes - 30e-12)
+    assert result["delay_in"] == pytest.approx(KICK_DELAY_IN, abs=2e-12)
+    assert result["delay_out"] == pytest.approx(KICK_DELAY_OUT, abs=2e-12)
+
+
+def test_kick_figures_fail_on_a_missing_window_or_edge():
+    print("a record that ends 1.6 ns after the last change leaves its window empty")
+    codes = loop.kick_codes(26)
+    last = loop.kick_edges(loop.WARM_UP, codes)[-1] + KICK_PIN_DELAY
+    time, columns, codes, _ = kicked_record(stop=last + 1.6e-9)
+    with pytest.raises(measure.MeasureError, match="window"):
+        loop.kick_figures(time, columns, 0.6, codes)
+
+    print("a record that lacks the last reference edge at the detector pin")
+    time, columns, codes, _ = kicked_record(stop=last - 1e-9)
+    with pytest.raises(measure.MeasureError, match="reference edges"):
+        loop.kick_figures(time, columns, 0.6, codes)

@@ -11,7 +11,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
+import blocks  # noqa: E402
 import logic  # noqa: E402
+import loop  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "rtl"
 TOP_LOGIC = [ROOT / "rtl" / f"{name}.sv"
@@ -332,3 +334,34 @@ def test_fine_decode_gates_every_unit(tmp_path):
     print(result.stdout)
     assert "FAIL" not in result.stdout, result.stdout
     assert "PASS decode" in result.stdout, result.stdout
+
+
+# Kick run logic of the loop bench
+
+def test_kick_logic_steps_through_its_schedule(tmp_path):
+    coarse, codes = 27, loop.kick_codes(26)
+    output = tmp_path / "kick.vvp"
+    command = [tool("iverilog"), "-g2012", "-Wall", "-s", "kick_cosim", "-s", "tb_kick_cosim", "-o", output]
+    for name, value in loop.kick_parameters(coarse, codes).items():
+        command += ["-P", f"kick_cosim.{name}={value}"]
+    result = run(command + loop.KICK_LOGIC + [CASES / "tb_kick_cosim.sv"], "iverilog compile of the kick testbench")
+    assert not result.stderr.strip(), f"iverilog warnings:\n{result.stderr}"
+    edges = len(codes) + 2
+    result = run([tool("vvp"), "-n", output, f"+edges={edges}"], "vvp run of the kick testbench")
+    print(result.stdout)
+    pattern = re.compile(r"^(.+): coarse (\S+) fine (\S+) prop (\S+) rest (\S+) on (\S+) off (\S+)$")
+    shown = {match[1]: match.groups()[1:] for match in map(pattern.match, result.stdout.splitlines()) if match}
+
+    print("the codes are unknown until the reset falls, as in the loop logic")
+    assert set(shown["before reset"][0] + shown["before reset"][1] + shown["before reset"][5]) == {"x"}
+
+    print("the reset loads the warm code, each edge takes the next code, and the last one holds")
+    expected = [codes[0], codes[0]] + codes[1:] + [codes[-1]] * (edges - len(codes) + 1)
+    labels = ["in reset", "entry 0"] + [f"edge {k}" for k in range(1, edges + 1)]
+    for label, (fine, prop) in zip(labels, expected):
+        found_coarse, found_fine, found_prop, rest, on_units, off_units = shown[label]
+        live = "".join(str(blocks.unit_live(unit, coarse, fine, prop)) for unit in reversed(range(27)))
+        assert (int(found_coarse), int(found_fine), int(found_prop)) == (coarse, fine, prop), label
+        assert rest == "0" * 16, label
+        assert on_units == live, label
+        assert off_units == "".join("1" if bit == "0" else "0" for bit in live), label
