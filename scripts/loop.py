@@ -61,11 +61,11 @@ WARM_CODES = 2
 SETTLED_PPM = 2.0
 # The first warm-up goes on as the kick run, with a code change at each reference edge
 # The edges come every 4 ns, half the loop's period, because the deck's time is
-# the run's cost: a change moves 90 % of its step within 0.6 ns of the edge,
-# and its slow tail, the bank's plate bias, is down to about 20 ppm when the
-# window after it starts. The kick run then adds 36 ns to the warm-up. The
-# logic acts on each edge as in the loop, so the changes keep their own phase
-# in the reference cycle.
+# the run's cost: a change moves 90 % of its step within 1 ns of its edge at
+# slow, and the window after it starts at 1.5 ns, when the slow tail of the
+# bank's plate bias is down to about 20 ppm. The kick run then adds 36 ns to
+# the warm-up. The logic acts on each edge as in the loop, so the changes keep
+# their own phase in the reference cycle.
 KICK_PERIOD = 4e-9
 KICK_SETTLE = 1.5e-9
 KICK_GUARD = blocks.KICK_GUARD_S

@@ -352,8 +352,8 @@ def test_kick_logic_steps_through_its_schedule(tmp_path):
     pattern = re.compile(r"^(.+): coarse (\S+) fine (\S+) prop (\S+) rest (\S+) on (\S+) off (\S+)$")
     shown = {match[1]: match.groups()[1:] for match in map(pattern.match, result.stdout.splitlines()) if match}
 
-    print("the codes are unknown until the reset falls, as in the loop logic")
-    assert set(shown["before reset"][0] + shown["before reset"][1] + shown["before reset"][5]) == {"x"}
+    print("every output is unknown until the reset falls, as in the loop logic")
+    assert set("".join(shown["before reset"])) == {"x"}
 
     print("the reset loads the warm code, each edge takes the next code, and the last one holds")
     expected = [codes[0], codes[0]] + codes[1:] + [codes[-1]] * (edges - len(codes) + 1)
