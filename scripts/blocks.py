@@ -6,7 +6,6 @@ import numpy as np
 
 import measure
 import model
-from loop import line_driver, resonance_ac
 from spicerun import figure, say, simulate, simulate_many
 
 BANDS = range(64)
@@ -270,6 +269,37 @@ def code_frequency(f_ac, fine):
     return f_ac["zero"] / math.sqrt(1.0 + sum(weights[f"bit{bit}"] for bit in FINE_BITS if (fine >> bit) & 1))
 
 
+def change_weights(steps, codes=KICK_CODES):
+    """Relative steps of the capacitance switched in and out at each change between codes.
+
+    steps holds each change's measured step in the order of codes, and the weights
+    of a code and of the prop unit come from the acquire and prop pairs among them."""
+    steps = np.asarray(steps, dtype=float)
+    acquire, prop = KICK_PAIRS["acquire"], KICK_PAIRS["prop"]
+    span = abs(codes[acquire[0] + 1][0] - codes[acquire[0]][0])
+    per_code = float(np.mean(np.abs(steps[list(acquire)]))) / span
+    prop_weight = float(np.mean(np.abs(steps[list(prop)])))
+    weights_in, weights_out = [], []
+    for index in range(len(codes) - 1):
+        codes_in, codes_out = switched_codes(codes[index], codes[index + 1])
+        whole_in, whole_out = math.floor(codes_in), math.floor(codes_out)
+        weights_in.append(whole_in * per_code + (codes_in - whole_in) * 4 * prop_weight)
+        weights_out.append(whole_out * per_code + (codes_out - whole_out) * 4 * prop_weight)
+    return weights_in, weights_out
+
+
+def report_pairs(offsets, steps, codes=KICK_CODES, prefix=""):
+    """Say and print each pair's kicks out and back, their sum and the lag."""
+    for name, (up, down) in KICK_PAIRS.items():
+        total, lag = measure.pair_figures(offsets[up], offsets[down], steps[up], steps[down])
+        say(f"{name}: {codes[up]} to {codes[up + 1]} {offsets[up] * 1e12:+.3f} ps, back "
+            f"{offsets[down] * 1e12:+.3f} ps, sum {total * 1e12:+.3f} ps, lag {lag * 1e9:.3f} ns")
+        figure(f"{prefix}kick_{name}_up_ps", offsets[up] * 1e12)
+        figure(f"{prefix}kick_{name}_down_ps", offsets[down] * 1e12)
+        figure(f"{prefix}kick_{name}_sum_ps", total * 1e12)
+        figure(f"{prefix}kick_{name}_lag_ns", lag * 1e9)
+
+
 def kick_jobs(setup, driver, f_band):
     """The kick run and its still twin, whose codes hold at the first with the same source breakpoints.
 
@@ -300,18 +330,6 @@ def still_corrected(edges, still):
     return edges[:count] - (still[:count] - line)
 
 
-def change_weights(codes, steps, pairs=KICK_PAIRS):
-    """Relative weights switched in and out at each change, a code weighed by the acquire pair's mean step."""
-    per_code = float(np.mean(np.abs([steps[index] for index in pairs["acquire"]]))) / 16
-    prop_weight = float(np.mean(np.abs([steps[index] for index in pairs["prop"]])))
-    weights_in, weights_out = [], []
-    for before, after in zip(codes[:-1], codes[1:]):
-        for weights, switched in zip((weights_in, weights_out), switched_codes(before, after)):
-            whole = math.floor(switched)
-            weights.append(whole * per_code + (switched - whole) * 4 * prop_weight)
-    return weights_in, weights_out
-
-
 def kick_figures(folder, still_folder, driver, prefix=""):
     """Each pair's kicks, sum and lag, and the delays of capacitance switched in and out."""
     _, changes = kick_schedule()
@@ -322,19 +340,12 @@ def kick_figures(folder, still_folder, driver, prefix=""):
     edges = still_corrected(*records)
     offsets, steps, _ = measure.phase_offsets(edges, changes, KICK_SETTLE_S, KICK_GUARD_S,
                                               KICK_START_S - KICK_DWELL_S + KICK_SETTLE_S)
-    delay_in, delay_out = measure.change_delays(offsets, *change_weights(KICK_CODES, steps))
+    delay_in, delay_out = measure.change_delays(offsets, *change_weights(steps))
     settle90 = np.mean([settle_fraction_time(edges, changes[index], 0.9) for index in KICK_PAIRS["acquire"]])
     say(f"kick run at coarse {KICK_BAND}, line ramps {driver['line_rise'] * 1e12:.0f} ps up and "
         f"{driver['line_fall'] * 1e12:.0f} ps down: offsets (ps) {np.round(offsets * 1e12, 3).tolist()}, "
         f"steps (ppm) {np.round(steps * 1e6, 1).tolist()}")
-    for name, (up, down) in KICK_PAIRS.items():
-        total, lag = measure.pair_figures(offsets[up], offsets[down], steps[up], steps[down])
-        say(f"{name}: {KICK_CODES[up]} to {KICK_CODES[up + 1]} {offsets[up] * 1e12:+.3f} ps, back "
-            f"{offsets[down] * 1e12:+.3f} ps, sum {total * 1e12:+.3f} ps, lag {lag * 1e9:.3f} ns")
-        figure(f"{prefix}kick_{name}_up_ps", offsets[up] * 1e12)
-        figure(f"{prefix}kick_{name}_down_ps", offsets[down] * 1e12)
-        figure(f"{prefix}kick_{name}_sum_ps", total * 1e12)
-        figure(f"{prefix}kick_{name}_lag_ns", lag * 1e9)
+    report_pairs(offsets, steps)
     say(f"capacitance switched in acts {delay_in * 1e12:.0f} ps and switched out {delay_out * 1e12:.0f} ps "
         f"after the line's ramp starts; the acquire change reaches 90 % in {settle90 * 1e9:.2f} ns")
     figure(f"{prefix}code_delay_in_ps", delay_in * 1e12)
@@ -345,8 +356,10 @@ def kick_figures(folder, still_folder, driver, prefix=""):
 
 def kick(setup):
     """The kick run alone, with the band's frequency at its first code from a .ac run."""
-    driver = line_driver(setup)
-    f_band = resonance_ac(setup, "kick_ac", KICK_BAND, KICK_CODES[0][0])
+    # Import loop here, because it imports this module
+    import loop
+    driver = loop.line_driver(setup)
+    f_band = loop.resonance_ac(setup, "kick_ac", KICK_BAND, KICK_CODES[0][0])
     runs = simulate_many(setup, kick_jobs(setup, driver, f_band))
     return kick_figures(runs["kick"][0], runs["kick_still"][0], driver)
 
@@ -385,7 +398,9 @@ def blocks(setup):
             for band in CALIBRATION_BANDS]
 
     # Run the code changes beside them, the lines driven as from the logic
-    driver = line_driver(setup)
+    # Import loop here, because it imports this module.
+    import loop
+    driver = loop.line_driver(setup)
     jobs += kick_jobs(setup, driver, code_frequency(f_ac[KICK_BAND], KICK_CODES[0][0]))
     runs = simulate_many(setup, jobs)
     ratios = {"zero": {}, "full": {}}
