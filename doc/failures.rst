@@ -133,6 +133,54 @@ Fine gain high at slow
    1.2 % low, and a refit with plate loads up to 48 fF tracked better but settled the
    largest plates in about 2.5 ns, so neither was kept.
 
+Code step kicked the phase the same way both ways
+   In the loop's step runs the cycle after a 16-code change departed from the model by
+   about the same amount whichever way the code moved. The kick run of the blocks bench
+   (band 63, lines through the model of sg13g2_buf_1) showed why: a released pair's
+   plates rested at vdd/2 from its release line and a closed pair's at ground, so a
+   closing switch waited for its plates to fall through 26 kohm while an opening switch
+   opened at once. Capacitance switched in acted 611 ps after the line's ramp began and
+   capacitance switched out 180 ps after it (slow), and the major carry and its return
+   moved the phase by 2.74, 1.67 and 0.99 ps beyond their steps at slow, typical and
+   fast, against 0.16. Every plate now goes to ground through one rhigh resistor, so a
+   closed and a floating pair sit at the same level and a swap moves no bias. The
+   attempts, each read by the blocks kick run at the three corners, were:
+
+   - 104 kohm resistors, buf_1 lines: delays in and out of 183 and 173 ps at slow but
+     70 and 102 ps at fast, and a carry sum of -0.25 ps at fast, read without the still
+     twin described below.
+   - 52 kohm, to let injected charge settle sooner: carry sums +0.08, -0.06 and
+     -0.18 ps, and the carry's step fell to 71 ppm in the blocks run at typical,
+     because each plate lost the 0.84 fF of a resistor end that the trims counted on.
+   - 52 kohm with buf_4 lines: the threshold's share of the delays shrank with the
+     edge, but a part that does not follow the edge remained, and the carry sums read
+     +0.10, +0.14 and +0.18 ps.
+   - 104 kohm with buf_4 lines: carry sums +0.16, +0.21 and +0.14 ps, and the least
+     fine step 89.2 ppm at typical and 86.8 ppm at fast, because the floating switches'
+     junctions at 0 V hold more capacitance than the sizing's 1.0 fF a micron.
+   - 104 kohm, buf_2 lines, and the sizing's switch capacitance at 1.14 fF a micron
+     for junctions at 0 V: carry sums within 0.14 ps at every corner, but the least
+     fine step still 87.3 ppm at fast, because bits 0 to 3 of every group stood 0.2 to
+     0.4 % heavy against bits 4 and 5.
+
+   The binary trims are now refitted by ``scripts/fit_bank.py``, which separates each
+   group's bit weights by .ac over the eight reference bands at the three corners.
+   The kept bank has 108 bias resistors instead of 216, and its blocks runs read the
+   carry's sum at +0.08, +0.00 and +0.14 ps, a one-code change's at most 0.025 ps and
+   the prop unit's at most 0.010 ps, with the least fine step at 96.2, 97.4 and
+   91.7 ppm (typical, slow and fast). The prop unit and the code change were within
+   budget in every attempt.
+
+Kick run read the oscillator's own settling
+   The first kick runs read the prop unit's change and its return at 0.05 to 0.07 ps,
+   and a change of the fit windows by 0.5 ns moved the carry's sum by up to 0.2 ps at
+   fast. The oscillator still settles 24 ns after start-up, and trap's grid error
+   wanders by a few ppm, and both entered each window's line. The kick run now has a
+   still twin with the same source breakpoints and the first code held, and each
+   change is read from the kick run's edges less the twin's departure from its own
+   line. The time step is a 50.5th of the period at the first code rather than at
+   fine 0, so that the codes of the run keep the half-step alternation.
+
 CML divider, buffer and bias
 ----------------------------
 
