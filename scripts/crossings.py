@@ -52,6 +52,27 @@ def detector_offset(setup):
                                     halvings=DETECTOR_HALVINGS)
 
 
+def fine_ac(setup):
+    """The least and greatest fine step by .ac over the reference bands, each band in every fine state."""
+    bands = [band for band in blocks.BANDS if band == blocks.reference_band(band)]
+    steps = []
+    for band in bands:
+        folder = setup.prepare(f"fine_ac{band:02d}", "band_ac.sp", {"coarse": band, "bands": 1, "every_state": band})
+        steps.extend(blocks.band_figures(blocks.resonances(spicerun.ngspice(folder, "band_ac.sp"), band))["ac_steps"])
+    return {"fine_ac_min_ppm": float(min(steps)), "fine_ac_max_ppm": float(max(steps))}
+
+
+def fine_kick(setup):
+    """The sum of each kick pair's change and return, from the blocks bench's kick run."""
+    kicks = blocks.kick(setup)
+    printed = {}
+    for name, (out, back) in blocks.KICK_PAIRS.items():
+        total, _ = measure.pair_figures(kicks["offsets"][out], kicks["offsets"][back],
+                                        kicks["steps"][out], kicks["steps"][back])
+        printed[f"kick_{name}_sum_ps"] = total * 1e12
+    return printed
+
+
 def osc_rows(range_rows):
     # Start-up must end before the last third, from which the deck takes frequency and amplitude
     rows = {"started": (1, None), "startup_ns": (None, OSC_STOP_S * 1e9 / 3)}
@@ -85,6 +106,14 @@ def bench_plan(bias_limits=None):
                      "params": {"coarse": coarse, "fine": fine, "prop": 0, "tstep": step, "tstop": OSC_STOP_S},
                      "rows": osc_rows(range_rows), "step": step,
                      "misses": ["error: no oscillation in the last third", "error: start-up not found"]})
+    plan.append({"name": "fine_ac", "run": fine_ac, "decks": ["band_ac.sp"],
+                 "figures": ["fine_ac_min_ppm", "fine_ac_max_ppm"],
+                 "rows": {"fine_ac_min_ppm": (90.0, None), "fine_ac_max_ppm": (None, 110.0)}, "misses": []})
+    kick_figures = [f"kick_{name}_sum_ps" for name in blocks.KICK_PAIRS]
+    plan.append({"name": "fine_kick", "run": fine_kick, "decks": ["osc_kick.sp", "line_driver.sp", "tank_ac.sp"],
+                 "figures": kick_figures,
+                 "rows": {f"kick_{name}_sum_ps": (-budget, budget) for name, budget in blocks.KICK_BUDGET_PS.items()},
+                 "misses": []})
     plan.append({"name": "cml_chain", "deck": "cml_chain.sp", "params": {"fin": 4.0e9, "ampl": 0.45},
                  "rows": {"div_ok": (1, None), "v_lv_max_v": (None, THIN_OXIDE_V)},
                  "misses": ["div_ok = 0"]})
@@ -95,6 +124,7 @@ def bench_plan(bias_limits=None):
                  "rows": {"hold_ok": (1, None), "t_reset_clk_low_ps": (None, None), "t_reset_clk_high_ps": (None, None)},
                  "misses": ["hold_ok = 0"]})
     plan.append({"name": "detector", "run": detector_offset, "decks": ["detector.sp", "detector_search.sp"],
+                 "figures": detector.edge_figures(),
                  "rows": {detector.offset_name(edge): (-5.0, 5.0) for edge in detector.PIN_EDGES_PS},
                  "misses": ["error: early low with div leading by the whole span",
                             "error: early high with div lagging by the whole span",

@@ -613,6 +613,19 @@ def kick_figures(time, columns, level, codes, clock_edges=None):
             "kick_steps": steps.tolist(), "logic_lead": lead}
 
 
+def model_code_change(warm):
+    """The kick run's delays for the model, which changes the code at the reference edge.
+
+    A change can act a few tens of ps before the detector's reference edge, because
+    the logic's clock leads it; both delays then move to start at that edge, which
+    keeps the difference between them that makes the kick."""
+    shift = max(0.0, -min(warm["delay_in"], warm["delay_out"]))
+    if shift:
+        say(f"model: the code change acts {shift * 1e12:.0f} ps before the reference edge at the detector, "
+            f"so both delays start at that edge")
+    return model_loop.CodeChange(warm["delay_in"] + shift, warm["delay_out"] + shift)
+
+
 def logic_delays(warm):
     """The kick run's delays counted from the logic's output change, as the behavioural deck applies them.
 
@@ -958,7 +971,7 @@ def loop(setup):
     figure("quiet_drift_ps", float(drift))
 
     # Step the model from each step run's own state, with the kick run's delays from the detector's edge
-    code_change = model_loop.CodeChange(warm["delay_in"], warm["delay_out"])
+    code_change = model_code_change(warm)
     agreements = {}
     for name in ACQUIRE_RUNS:
         presets = transistor_presets(fit, state, warm["code"], warm["div_state"], acquire=True)

@@ -741,3 +741,11 @@ def test_logic_delays_count_from_the_logic_output():
     delay_in, delay_out = loop.logic_delays(warm)
     assert delay_in == pytest.approx(484e-12)
     assert delay_out == pytest.approx(234e-12)
+
+
+def test_model_code_change_starts_at_the_reference_edge():
+    change = loop.model_code_change({"delay_in": -15e-12, "delay_out": -27e-12})
+    assert change.delay_out == pytest.approx(0.0, abs=1e-18)
+    assert change.delay_in == pytest.approx(12e-12)
+    change = loop.model_code_change({"delay_in": 300e-12, "delay_out": 100e-12})
+    assert (change.delay_in, change.delay_out) == (300e-12, 100e-12)

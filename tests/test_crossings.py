@@ -93,7 +93,7 @@ def test_every_judged_figure_is_printed_by_its_deck():
             if name == "started":
                 continue
             if "run" in bench:
-                assert name in crossings.detector.edge_figures(), (bench["name"], name)
+                assert name in bench["figures"], (bench["name"], name)
                 continue
             assert f"echo {name} = " in deck or f'echo "{name} = ' in deck, (bench["name"], name)
         for miss in bench["misses"]:

@@ -7,6 +7,48 @@ the `took` lines that the benches print. The CI runs below were made in a fresh 
 of the project with `bash .ci/run` on the 8-core machine, with an empty HOME and
 `../shared` beside the clone.
 
+## Runs outside CI for the code step
+
+### Kick runs of the blocks bench
+
+Each line is the blocks bench's kick run alone (`python3 scripts/bench.py kick`), band
+63, with the bank lines driven through the model of the logic's output cell named. The
+sums are those of a change and its return, in ps, against a budget of 0.16 ps for the
+carry and the one-code change and 0.04 ps for the prop unit. The delays count from the
+start of a line's ramp. The first two variants were read without the still twin and
+with the windows of the first kick runs (start 16 ns, 5 ns dwell), the others with the
+twin and the windows kept (start 24 ns, 6 ns dwell, 2 ns settling).
+
+| Bank and line cell | Corner | Carry | Code | Prop | Delay in, out (ps) | CPU |
+|---|---|---|---|---|---|---|
+| plates biased from the release lines, buf_1 | typ | +1.666 | +0.102 | +0.084 | 390, 133 | 124 s |
+| plates biased from the release lines, buf_1 | slow | +2.676 | +0.145 | +0.092 | 607, 192 | 130 s |
+| plates biased from the release lines, buf_1 | fast | +0.992 | +0.096 | +0.056 | 234, 74 | 133 s |
+| 104 kohm to ground, buf_1 | typ | -0.051 | +0.064 | +0.026 | 116, 113 | 108 s |
+| 104 kohm to ground, buf_1 | slow | +0.073 | +0.062 | +0.056 | 183, 173 | 110 s |
+| 104 kohm to ground, buf_1 | fast | -0.251 | +0.051 | +0.039 | 70, 102 | 125 s |
+| 52 kohm to ground, buf_1 | typ | -0.062 | +0.026 | +0.030 | 157, 168 | 252 s |
+| 52 kohm to ground, buf_1 | slow | +0.081 | +0.022 | +0.022 | 182, 171 | 254 s |
+| 52 kohm to ground, buf_1 | fast | -0.177 | +0.003 | -0.006 | 119, 146 | 284 s |
+| 52 kohm to ground, buf_4 | typ | +0.142 | +0.021 | +0.004 | 27, 5 | 260 s |
+| 52 kohm to ground, buf_4 | slow | +0.104 | +0.021 | +0.013 | 114, 88 | 263 s |
+| 52 kohm to ground, buf_4 | fast | +0.184 | +0.019 | +0.021 | 6, -11 | 297 s |
+
+The kept bank (104 kohm to ground, buf_2 lines, trims refitted by
+`scripts/fit_bank.py`) read, in whole blocks runs at each corner (766, 851 and 844 CPU-s
+with the kick run and its twin): carry +0.082, +0.002 and +0.136 ps, code +0.017,
++0.025 and +0.016 ps, prop +0.010, +0.008 and +0.001 ps, delays 63 and 45, 171 and 162,
+18 and 9 ps (typ, slow, fast), with the least fine step at 96.2, 97.4 and 91.7 ppm.
+Runs with 104 kohm and buf_4 read a least fine step of 89.2 (typ) and 86.8 ppm (fast),
+and with the switch capacitance of the sizing raised for junctions at 0 V but the old
+trims 92.7 and 87.3 ppm.
+
+### Loop deck cost with the new plate bias
+
+The `cost` mode ran the same 13.5 ns warm-up of the whole deck at typ, with the old
+bank (216 bias resistors) and the new one (108) side by side on the loaded machine:
+14.41 and 12.81 CPU-s a nanosecond, 11 % less.
+
 ## CI run of the hand-written div8, the reference path and the racing detector
 
 The run on commit f6b0889 took 63 min 50 s of wall time and 22,704 CPU-s (378 CPU-min)
