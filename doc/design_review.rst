@@ -328,14 +328,22 @@ Review of the logic, model and corners
      - A budget for the kick of a change and its return together, measured both ways.
      - ``blocks`` prints the kicks; a model case with the integral held at x.25 and
        x.75.
-     - open: not built yet
+     - covered in the blocks bench: the major carry and its return read +0.082, +0.002
+       and +0.136 ps, the one-code change's +0.017 to +0.025 ps and the prop unit's
+       +0.001 to +0.010 ps at typical, slow and fast (project rows ``kick_carry``,
+       ``kick_code``, ``kick_prop``). At the fast-hot-low crossing the carry reads
+       -0.235 ps (``make crossings``), so the budget is not held there. In the model
+       case with the old bank's delays a pulse across the carry moves the phase by -2.26
+       codes' worth, and with delays 10 ps apart by 0.92 of a code
    * - 26
      - A kick measured in ``blocks`` never reaches the ``loop`` bench, whose fit is
        taken with the lines held.
      - misses a row
      - ``loop`` measures the kick and lag in one transient of its own deck.
      - ``loop`` prints the kicks and the quiet run's drift over its first three cycles.
-     - open: not built yet
+     - covered: the warm-up of the loop bench goes on as a kick run of the whole deck,
+       with the changes made at reference edges by a bench logic, and its delays are
+       applied to the behavioural settling and to the model's step runs
    * - 27
      - A ceiling of wall time on 8 cores lets CI's CPU time grow past what a machine of
        2 cores can run within CI's 120 minutes.
@@ -345,9 +353,10 @@ Review of the logic, model and corners
        before the bank is drawn.
      - CPU time of each bench and of CI in ``runs/``; the deck's CPU-s a nanosecond
        before and after.
-     - covered in part: the CI run took 378 CPU-min, within the ceiling, and each
-       bench's CPU time is recorded; div8 is four hand-written flip-flops, and the
-       plate bias is not rebuilt yet
+     - covered in part: each bench's CPU time is recorded; div8 is four hand-written
+       flip-flops, and the plate bias takes 108 resistors instead of 216, which cut the
+       whole deck from 14.41 to 12.81 CPU-s a nanosecond in a side-by-side cost run at
+       typical; the deck is still over its budget of 8
 
 Changes since the review
 ------------------------
