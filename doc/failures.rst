@@ -169,7 +169,9 @@ Code step kicked the phase the same way both ways
    carry's sum at +0.08, +0.00 and +0.14 ps, a one-code change's at most 0.025 ps and
    the prop unit's at most 0.010 ps, with the least fine step at 96.2, 97.4 and
    91.7 ppm (typical, slow and fast). The prop unit and the code change were within
-   budget in every attempt.
+   budget in every attempt. At the crossings the carry's sum reads +0.150, +0.073 and
+   +0.056 ps, but -0.235 ps at fast and hot with low supply, where capacitance switched
+   out acts 46 ps after capacitance switched in, so the budget is open there.
 
 Kick run read the oscillator's own settling
    The first kick runs read the prop unit's change and its return at 0.05 to 0.07 ps,
