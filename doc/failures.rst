@@ -165,13 +165,28 @@ Code step kicked the phase the same way both ways
 
    The binary trims are now refitted by ``scripts/fit_bank.py``, which separates each
    group's bit weights by .ac over the eight reference bands at the three corners.
-   The kept bank has 108 bias resistors instead of 216, and its blocks runs read the
-   carry's sum at +0.08, +0.00 and +0.14 ps, a one-code change's at most 0.025 ps and
-   the prop unit's at most 0.010 ps, with the least fine step at 96.2, 97.4 and
-   91.7 ppm (typical, slow and fast). The prop unit and the code change were within
-   budget in every attempt. At the crossings the carry's sum reads +0.150, +0.073 and
-   +0.056 ps, but -0.235 ps at fast and hot with low supply, where capacitance switched
-   out acts 46 ps after capacitance switched in, so the budget is open there.
+   With 104 kohm, buf_2 lines and refitted trims the blocks runs read the carry's sum
+   at +0.08, +0.00 and +0.14 ps, a one-code change's at most 0.025 ps and the prop
+   unit's at most 0.010 ps, with the least fine step at 96.2, 97.4 and 91.7 ppm
+   (typical, slow and fast). At the crossings that bank read +0.150, +0.073 and +0.056
+   ps, but -0.235 ps at fast and hot with low supply, where capacitance switched out
+   acted 46 ps after capacitance switched in. The prop unit and the code change were
+   within budget in every attempt. The kept bank, with 26 kohm plates (next note),
+   has 108 bias resistors instead of 216.
+
+Plates relaxed for several ns after a change
+   With 104 kohm to ground the largest plates, with their Cb in series, took their
+   bias back through a time constant of several ns after the switch gates' charge
+   moved it. The loop bench at fast then fell 0.66 to 0.69 ps behind the model in the
+   cycle after a 16-code change, and in the +15 ps run the gap decayed over about two
+   reference cycles. The kick run's windows, 4 ns apart, had taken that tail into the
+   step, and one decision 0.4 ps from the balance parted from the model's, so
+   ``model_agreement`` read 65.8 % at fast (4.8 % at typical, 7.6 % at slow). Each
+   plate now has 26 kohm (8 um), a tenth of the plate load's conductance at 4 GHz as
+   the release-line bias had, the sizing's capacitance for the resistor's end is
+   lowered by the 1.24 fF that the shorter resistor drops, and the trims are refitted.
+   The loop bench then reads 6.3, 6.8 and 4.0 % at typical, slow and fast, and the
+   blocks kick run reads the carry's sum at -0.039, -0.004 and +0.061 ps.
 
 Kick run read the oscillator's own settling
    The first kick runs read the prop unit's change and its return at 0.05 to 0.07 ps,

@@ -35,7 +35,7 @@
 .param la=1.15 ; 1.14 x 1.15 clears the 1.3 um2 MIM area rule
 .param ca={1.5*wc*la+0.08*(wc+la)}
 .param cwire=0.15 ; via stack from top plate to drain
-.param cmu=2.6 ; bias resistor ends and switch offset, fitted at typ
+.param cmu=1.35 ; bias resistor end (0.43 fF) and switch offset (0.92 fF), fitted at typ
 .param cjsw=1.14 ; switch off capacitance per um, gate overlap included, junctions at 0 V
 .param epsr=0.001 ; step lost to switch resistance, small because that resistance rises when hot and the loss does not track cmim
 * Solve Cb in closed form. The live state adds Cb and the floating Ca, the
@@ -88,11 +88,11 @@ XMb nbt on nbb vss sg13_lv_nmos w={wsw*1u} l=0.13u ng=1 as={wsw*0.34p} ad={wsw*0
 * floating pair sit at the same level and a swap moves no plate's bias. A
 * floating pair follows the tank by about half (0.51 on the largest unit, from
 * its sizes), at most 0.3 V at fast, band 0, well below an open switch's
-* threshold. With no bias to move, a plate needs no fast settling.
-XRat nat vss vss rhigh w=0.5u l=32u ; 104 kohm, a fortieth of the plate load's conductance at 4 GHz, and one end's capacitance as the two 16 um ends it replaces
-XRab nab vss vss rhigh w=0.5u l=32u ; matches XRat
-XRbt nbt vss vss rhigh w=0.5u l=32u ; matches XRat
-XRbb nbb vss vss rhigh w=0.5u l=32u ; matches XRat
+* threshold.
+XRat nat vss vss rhigh w=0.5u l=8u ; 26 kohm, a tenth of the plate load's conductance at 4 GHz, so that charge from the switch gates leaves the largest plates within about 2 ns
+XRab nab vss vss rhigh w=0.5u l=8u ; matches XRat
+XRbt nbt vss vss rhigh w=0.5u l=8u ; matches XRat
+XRbb nbb vss vss rhigh w=0.5u l=8u ; matches XRat
 
 * plate wiring
 XWat nat vss cparasitic c={cwire*1f}
@@ -106,38 +106,38 @@ XWbb nbb vss cparasitic c={cwire*1f}
 * and each cx from the earlier fit for the same move from slow to fast.
 
 * base group
-XU0 ta tb on0 off0 vss fine_unit dc={(1*step0)*0.95318} cx=14.05 ; binary weight of the base step, dc and cx fitted at typ, slow and fast
-XU1 ta tb on1 off1 vss fine_unit dc={(2*step0)*0.95629} cx=15.12 ; binary weight of the base step, dc and cx fitted at typ, slow and fast
-XU2 ta tb on2 off2 vss fine_unit dc={(4*step0)*0.96009} cx=16.43 ; binary weight of the base step, dc and cx fitted at typ, slow and fast
-XU3 ta tb on3 off3 vss fine_unit dc={(8*step0)*0.96387} cx=17.55 ; binary weight of the base step, dc and cx fitted at typ, slow and fast
-XU4 ta tb on4 off4 vss fine_unit dc={(16*step0)*0.96735} cx=17.75 ; binary weight of the base step, dc and cx fitted at typ, slow and fast
-XU5 ta tb on5 off5 vss fine_unit dc={(32*step0)*0.97052} cx=15.77 ; binary weight of the base step, dc and cx fitted at typ, slow and fast
+XU0 ta tb on0 off0 vss fine_unit dc={(1*step0)*0.95633} cx=14.05 ; binary weight of the base step, dc and cx fitted at typ, slow and fast
+XU1 ta tb on1 off1 vss fine_unit dc={(2*step0)*0.95874} cx=15.12 ; binary weight of the base step, dc and cx fitted at typ, slow and fast
+XU2 ta tb on2 off2 vss fine_unit dc={(4*step0)*0.96163} cx=16.43 ; binary weight of the base step, dc and cx fitted at typ, slow and fast
+XU3 ta tb on3 off3 vss fine_unit dc={(8*step0)*0.96442} cx=17.55 ; binary weight of the base step, dc and cx fitted at typ, slow and fast
+XU4 ta tb on4 off4 vss fine_unit dc={(16*step0)*0.96733} cx=17.75 ; binary weight of the base step, dc and cx fitted at typ, slow and fast
+XU5 ta tb on5 off5 vss fine_unit dc={(32*step0)*0.96994} cx=15.77 ; binary weight of the base step, dc and cx fitted at typ, slow and fast
 XU6 ta tb on6 off6 vss fine_unit dc={(step0/4+step3/8)*0.95381} cx=12.83 ; quarter code, with half of coarse bit 3's quarter code, too small to draw there, dc and cx fitted at typ, slow and fast
 
 * coarse bit 3 group
-XU7 ta tb on7 off7 vss fine_unit dc={(1*step3)*0.94665} cx=12.42 ; binary weight of the coarse bit 3 step, dc and cx fitted at typ, slow and fast
-XU8 ta tb on8 off8 vss fine_unit dc={(2*step3)*0.95175} cx=12.55 ; binary weight of the coarse bit 3 step, dc and cx fitted at typ, slow and fast
-XU9 ta tb on9 off9 vss fine_unit dc={(4*step3)*0.95065} cx=12.77 ; binary weight of the coarse bit 3 step, dc and cx fitted at typ, slow and fast
-XU10 ta tb on10 off10 vss fine_unit dc={(8*step3)*0.95218} cx=13.19 ; binary weight of the coarse bit 3 step, dc and cx fitted at typ, slow and fast
-XU11 ta tb on11 off11 vss fine_unit dc={(16*step3)*0.95643} cx=13.91 ; binary weight of the coarse bit 3 step, dc and cx fitted at typ, slow and fast
-XU12 ta tb on12 off12 vss fine_unit dc={(32*step3)*0.95941} cx=14.93 ; binary weight of the coarse bit 3 step, dc and cx fitted at typ, slow and fast
+XU7 ta tb on7 off7 vss fine_unit dc={(1*step3)*0.94915} cx=12.42 ; binary weight of the coarse bit 3 step, dc and cx fitted at typ, slow and fast
+XU8 ta tb on8 off8 vss fine_unit dc={(2*step3)*0.95248} cx=12.55 ; binary weight of the coarse bit 3 step, dc and cx fitted at typ, slow and fast
+XU9 ta tb on9 off9 vss fine_unit dc={(4*step3)*0.95165} cx=12.77 ; binary weight of the coarse bit 3 step, dc and cx fitted at typ, slow and fast
+XU10 ta tb on10 off10 vss fine_unit dc={(8*step3)*0.95455} cx=13.19 ; binary weight of the coarse bit 3 step, dc and cx fitted at typ, slow and fast
+XU11 ta tb on11 off11 vss fine_unit dc={(16*step3)*0.95611} cx=13.91 ; binary weight of the coarse bit 3 step, dc and cx fitted at typ, slow and fast
+XU12 ta tb on12 off12 vss fine_unit dc={(32*step3)*0.95873} cx=14.93 ; binary weight of the coarse bit 3 step, dc and cx fitted at typ, slow and fast
 
 * coarse bit 4 group
-XU13 ta tb on13 off13 vss fine_unit dc={(1*step4)*0.94698} cx=12.55 ; binary weight of the coarse bit 4 step, dc and cx fitted at typ, slow and fast
-XU14 ta tb on14 off14 vss fine_unit dc={(2*step4)*0.95057} cx=12.77 ; binary weight of the coarse bit 4 step, dc and cx fitted at typ, slow and fast
-XU15 ta tb on15 off15 vss fine_unit dc={(4*step4)*0.95218} cx=13.19 ; binary weight of the coarse bit 4 step, dc and cx fitted at typ, slow and fast
-XU16 ta tb on16 off16 vss fine_unit dc={(8*step4)*0.95445} cx=13.91 ; binary weight of the coarse bit 4 step, dc and cx fitted at typ, slow and fast
-XU17 ta tb on17 off17 vss fine_unit dc={(16*step4)*0.95833} cx=14.93 ; binary weight of the coarse bit 4 step, dc and cx fitted at typ, slow and fast
-XU18 ta tb on18 off18 vss fine_unit dc={(32*step4)*0.96206} cx=16.21 ; binary weight of the coarse bit 4 step, dc and cx fitted at typ, slow and fast
+XU13 ta tb on13 off13 vss fine_unit dc={(1*step4)*0.95096} cx=12.55 ; binary weight of the coarse bit 4 step, dc and cx fitted at typ, slow and fast
+XU14 ta tb on14 off14 vss fine_unit dc={(2*step4)*0.95391} cx=12.77 ; binary weight of the coarse bit 4 step, dc and cx fitted at typ, slow and fast
+XU15 ta tb on15 off15 vss fine_unit dc={(4*step4)*0.95507} cx=13.19 ; binary weight of the coarse bit 4 step, dc and cx fitted at typ, slow and fast
+XU16 ta tb on16 off16 vss fine_unit dc={(8*step4)*0.95691} cx=13.91 ; binary weight of the coarse bit 4 step, dc and cx fitted at typ, slow and fast
+XU17 ta tb on17 off17 vss fine_unit dc={(16*step4)*0.95852} cx=14.93 ; binary weight of the coarse bit 4 step, dc and cx fitted at typ, slow and fast
+XU18 ta tb on18 off18 vss fine_unit dc={(32*step4)*0.96065} cx=16.21 ; binary weight of the coarse bit 4 step, dc and cx fitted at typ, slow and fast
 XU19 ta tb on19 off19 vss fine_unit dc={(step4/4)*0.95269} cx=12.35 ; quarter code, dc and cx fitted at typ, slow and fast
 
 * coarse bit 5 group
-XU20 ta tb on20 off20 vss fine_unit dc={(1*step5)*0.95247} cx=12.77 ; binary weight of the coarse bit 5 step, dc and cx fitted at typ, slow and fast
-XU21 ta tb on21 off21 vss fine_unit dc={(2*step5)*0.95030} cx=13.19 ; binary weight of the coarse bit 5 step, dc and cx fitted at typ, slow and fast
-XU22 ta tb on22 off22 vss fine_unit dc={(4*step5)*0.95361} cx=13.91 ; binary weight of the coarse bit 5 step, dc and cx fitted at typ, slow and fast
-XU23 ta tb on23 off23 vss fine_unit dc={(8*step5)*0.95710} cx=14.93 ; binary weight of the coarse bit 5 step, dc and cx fitted at typ, slow and fast
-XU24 ta tb on24 off24 vss fine_unit dc={(16*step5)*0.96093} cx=16.21 ; binary weight of the coarse bit 5 step, dc and cx fitted at typ, slow and fast
-XU25 ta tb on25 off25 vss fine_unit dc={(32*step5)*0.96485} cx=17.41 ; binary weight of the coarse bit 5 step, dc and cx fitted at typ, slow and fast
+XU20 ta tb on20 off20 vss fine_unit dc={(1*step5)*0.95543} cx=12.77 ; binary weight of the coarse bit 5 step, dc and cx fitted at typ, slow and fast
+XU21 ta tb on21 off21 vss fine_unit dc={(2*step5)*0.95579} cx=13.19 ; binary weight of the coarse bit 5 step, dc and cx fitted at typ, slow and fast
+XU22 ta tb on22 off22 vss fine_unit dc={(4*step5)*0.95725} cx=13.91 ; binary weight of the coarse bit 5 step, dc and cx fitted at typ, slow and fast
+XU23 ta tb on23 off23 vss fine_unit dc={(8*step5)*0.95858} cx=14.93 ; binary weight of the coarse bit 5 step, dc and cx fitted at typ, slow and fast
+XU24 ta tb on24 off24 vss fine_unit dc={(16*step5)*0.96095} cx=16.21 ; binary weight of the coarse bit 5 step, dc and cx fitted at typ, slow and fast
+XU25 ta tb on25 off25 vss fine_unit dc={(32*step5)*0.96357} cx=17.41 ; binary weight of the coarse bit 5 step, dc and cx fitted at typ, slow and fast
 XU26 ta tb on26 off26 vss fine_unit dc={(step5/4)*0.95285} cx=12.42 ; quarter code, dc and cx fitted at typ, slow and fast
 
 * code lines from the logic

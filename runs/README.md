@@ -49,6 +49,34 @@ The `cost` mode ran the same 13.5 ns warm-up of the whole deck at typ, with the 
 bank (216 bias resistors) and the new one (108) side by side on the loaded machine:
 14.41 and 12.81 CPU-s a nanosecond, 11 % less.
 
+### Loop bench with the 104 kohm plate bias
+
+The loop bench at each corner (`python3 scripts/bench.py loop`, side by side), with the
+bank of 104 kohm plate resistors and buf_2 lines, its kick run after the warm-up, and
+the delays applied to the settling and the model:
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| Band | 27 | 12 | 45 |
+| Carry and its return in the loop's kick run (ps) | +0.035 | +0.160 | +0.052 |
+| Delays in and out from the detector's reference edge (ps) | -15, -27 | -8, -30 | 13, 15 |
+| Static phase error (ps) | 5.33 | 5.40 | 5.12 |
+| Deterministic jitter (ps) | 0.94 | 0.90 | 0.99 |
+| Reference spur (dBc) | -80.2 | -73.0 | -75.9 |
+| Quiet run's sign changes | 4 | 5 | 2 |
+| Fit error (ppm) | +1.32 | -2.03 | +0.06 |
+| Quiet run's drift against the behavioural trace, first three cycles (ps) | -0.146 | -0.000 | +0.343 |
+| Model against transistors, +15 and -15 ps runs (%) | 4.8, 2.1 | 7.6, 5.3 | 3.1, 65.8 |
+| Loop bench CPU | 3,512 s | 3,500 s | 3,959 s |
+| Warm-up with the kick run, settling, three transistor runs (CPU-s) | 599, 364, 2,305 | 592, 356, 2,291 | 461, 492, 2,787 |
+
+In the -15 ps run at fast the transistors fall 0.66 ps behind the model in the cycle
+after a 16-code change up and stay there, and one decision 0.4 ps from the balance
+parts from the model's. In the +15 ps run at fast the same change puts them 0.69 ps
+behind, which then decays over about two reference cycles: the plates' bias relaxes
+through 104 kohm with a time constant of several ns after a change, which the kick
+run's windows, 4 ns apart, take into the step.
+
 ## CI run of the hand-written div8, the reference path and the racing detector
 
 The run on commit f6b0889 took 63 min 50 s of wall time and 22,704 CPU-s (378 CPU-min)
