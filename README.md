@@ -195,8 +195,8 @@ bands run on 0.7, 0.8, 0.9 and the full current, and the swing stays between 1.1
 
 A fine code change reaches the tank through the logic's output cells and the bank's
 switches, so it is neither instant nor clean. Every plate of the bank is biased to
-ground through one 104 kohm resistor, so the closed and the floating pair of a unit
-sit at the same level and a swap moves no plate's bias (108 resistors, where the bank
+ground through one 26 kohm resistor, so the closed and the floating pair of a unit sit
+at the same level and a swap moves no plate's bias (108 resistors, where the first bank
 biased its floating plates from the unit lines with 216). The logic must drive the
 bank lines from sg13g2_buf_2, whose edges set how far apart the switches close and
 open.
@@ -204,9 +204,9 @@ open.
 The blocks bench reads four pairs of a change and its return in band 63, with the
 lines driven through the output cell model and each change read against a still twin
 of the run: the major carry (fine 31 to 32), the acquire gear's 16-code change (31 to
-47), a one-code change away from a carry (30 to 31) and the prop unit. A pair's sum
-is the phase it moves beyond its two steps, which is what a ΣΔ pulse across that
-change adds. The bench also fits two delays from the start of a line's ramp, until
+47), a one-code change away from a carry (30 to 31) and the prop unit. A pair's sum is
+the phase it moves beyond its two steps, which is what a ΣΔ pulse across that change
+adds. The bench also fits two delays from the start of a line's ramp, until
 capacitance switched in acts and until capacitance switched out acts, and the model
 applies them at every code change. The loop bench reads the same pairs in its own deck
 after its warm-up, with the changes made at reference edges by a bench logic, and
@@ -214,19 +214,20 @@ applies its own delays to the behavioural settling and to the model's step runs.
 
 | Figure (schematic) | Budget | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Major carry and its return (project row) | within 0.16 ps | +0.082 | +0.002 | +0.136 | blocks |
-| One-code change and its return (project row) | within 0.16 ps | +0.017 | +0.025 | +0.016 | blocks |
-| Prop unit and its return (project row) | within 0.04 ps | +0.010 | +0.008 | +0.001 | blocks |
-| Acquire change and its return | | +0.129 | +0.113 | -0.057 | blocks |
-| Delays in and out from the line's ramp (ps) | | 63, 45 | 171, 162 | 18, 9 | blocks |
-| Acquire change at 90 % of its step, from the line's ramp (ns) | within 0.5 | 0.45 | 0.46 | 0.42 | blocks |
-| Major carry and its return | | +0.035 | +0.160 | +0.052 | loop |
-| Delays in and out from the reference edge at the detector (ps) | | -15, -27 | -8, -30 | 13, 15 | loop |
+| Major carry and its return (project row) | within 0.16 ps | -0.039 | -0.004 | +0.061 | blocks |
+| One-code change and its return (project row) | within 0.16 ps | -0.002 | +0.010 | +0.005 | blocks |
+| Prop unit and its return (project row) | within 0.04 ps | -0.008 | +0.004 | +0.011 | blocks |
+| Acquire change and its return | | +0.055 | -0.036 | -0.128 | blocks |
+| Delays in and out from the line's ramp (ps) | | 109, 109 | 143, 147 | 65, 69 | blocks |
+| Acquire change at 90 % of its step, from the line's ramp (ns) | within 0.5 | 0.44 | 0.44 | 0.40 | blocks |
+| Major carry and its return | | -0.097 | +0.112 | +0.034 | loop |
+| Delays in and out from the reference edge at the detector (ps) | | -20, -11 | 0, -15 | 19, 22 | loop |
 
-The bank read 2.68 ps for the major carry and its return at slow before the change
-(schematic, blocks kick run), because a closing switch waited for its plates to fall
-from vdd/2. Each attempt is in the design failures and the recorded runs. The loop's
-kick run has no still twin, so its sums are read within a few hundredths of a ps.
+The first bank read 2.68 ps for the major carry and its return at slow (schematic,
+blocks kick run), because a closing switch waited for its plates to fall from vdd/2,
+and its changes acted 1.0 to 1.5 ns after the reference edge in the loop. Each attempt
+is in the design failures and the recorded runs. The loop's kick run has no still
+twin, so its sums are read within a few hundredths of a ps.
 
 The tuning curves below show every band's resonance range and the least, mean and
 greatest fine step in each band by .ac, before the large-signal calibration.
