@@ -291,7 +291,7 @@ Review of the logic, model and corners
        its plates fell through 26 kohm, and the 1.0 to 1.5 ns lag was that settling;
        the loop bench now reads delays within 30 ps of the detector's reference edge,
        and with them applied the model departs by 6.3, 6.8 and 4.0 % at typical, slow
-       and fast in the loop bench runs recorded in ``runs/README.md``
+       and fast in the CI run recorded in ``runs/README.md``
    * - 22
      - The loop deck costs 16.6 to 16.8 CPU-s a nanosecond and CI 381 CPU-min, with
        div8's kit flip-flops 40 % of the deck and the bank's rhigh bias resistors 21 %.
@@ -299,9 +299,10 @@ Review of the logic, model and corners
      - See 27.
      - Each bench's CPU time and CI's wall and CPU time in ``runs/``.
      - open: div8's hand-written flip-flops cut the deck from 17.1 to 15.2 CPU-s a
-       nanosecond in the side-by-side cost run, and the CI run took 378 CPU-min. The loop bench still costs 86 to
-       88 CPU-min a corner, and ``loop-budget`` and ``ci-budget`` stay in the pending
-       list
+       nanosecond and the plate bias's 108 resistors from 14.41 to 12.81 in side-by-side
+       cost runs, and the CI run took 299 CPU-min in 51 min 33 s. The loop bench still
+       costs 62 to 63 CPU-min a corner, and ``loop-budget`` and ``ci-budget`` stay in
+       the pending list
    * - 23
      - With the reference passed through a copy of div8's old output stage both
        detector edges would be slow, and the input stages' threshold mismatch would
@@ -337,8 +338,9 @@ Review of the logic, model and corners
        major carry and its return at -0.039, -0.004 and +0.061 ps, the one-code change
        at -0.002 to +0.010 ps and the prop unit at -0.008 to +0.011 ps at typical, slow
        and fast (project rows ``kick_carry``, ``kick_code``, ``kick_prop``), where the
-       first bank read 1.67, 2.68 and 0.99 ps for the carry. ``make crossings`` reads
-       the crossings as recorded in ``runs/crossings.md``. In the model case with the
+       first bank read 1.67, 2.68 and 0.99 ps for the carry. At the fast-hot-low crossing
+       the carry reads -0.234 ps (``make crossings``), so the budget is open there
+       (``kick-crossings``). In the model case with the
        first bank's delays a pulse across the carry moves the phase by -2.26 codes'
        worth, and with delays 10 ps apart by 0.92 of a code
    * - 26
@@ -362,7 +364,7 @@ Review of the logic, model and corners
      - covered in part: each bench's CPU time is recorded; div8 is four hand-written
        flip-flops, and the plate bias takes 108 resistors instead of 216, which cut the
        whole deck from 14.41 to 12.81 CPU-s a nanosecond in a side-by-side cost run at
-       typical; the deck is still over its budget of 8 on a loaded machine
+       typical, and the CI run took 299 CPU-min; the deck is still over its budget of 8
 
 Changes since the review
 ------------------------
@@ -405,3 +407,12 @@ of them are open:
   The ``blocks`` bench estimates it over the same 10 GHz bandwidth as the detector
   noise, at about 0.03 ps for the loop's 30 ps edge and up to about 2.6 ps for a 2 ns
   edge at typical. The model's integrated jitter takes the loop's edge only.
+
+Every plate of the fine bank is now biased to ground through one 26 kohm resistor, in
+place of the pair from its unit's release line, the logic's outputs must be
+sg13g2_buf_2 where the benches had sg13g2_buf_1, and the binary trims are refitted by
+``scripts/fit_bank.py``. The blocks and loop benches each run a kick run, and the model
+and the behavioural settling apply the delays of capacitance switched in and out that
+each bench measures. These changes have not had a review of their own yet, and one
+point of them is open: the major carry's kick at the fast-hot-low crossing
+(``kick-crossings``).

@@ -487,8 +487,11 @@ Loop deck over its CPU budget (open)
    transistors with the drivers, against 140), and the deck's warm-up at typical fell
    from 17.1 to 15.2 CPU-s a nanosecond with both designs run side by side. The
    reference path and the settling on div8's own flip-flop took part of the saving back,
-   and the loop bench still costs 86 to 88 CPU-min a corner in CI. The plate bias's
-   rhigh devices are next.
+   and the loop bench still costs 86 to 88 CPU-min a corner in CI. A fifth attempt
+   biased every plate of the fine bank through one resistor, 108 rhigh devices in
+   place of 216, and the same warm-up fell from 14.41 to 12.81 CPU-s a nanosecond side
+   by side. In CI the three transistor runs cost 9.4 to 9.5 CPU-s a nanosecond and the
+   loop bench 62 to 63 CPU-min a corner, with the loop's kick run added to its warm-up.
 
 Icarus hung on a wide co-simulation port
    The wrapper's 83-bit output vector hung the loop deck at time 0. Ports of 32 bits

@@ -116,42 +116,40 @@ detector noise and band gains at the same corner.
 
 | Row | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Lowest frequency, every bit set | at most 3.90 GHz | 3.609 | 3.443 | 3.803 | blocks |
-| Highest frequency, every bit clear | at least 4.10 GHz | 4.381 | 4.186 | 4.603 | blocks |
-| Least overlap of adjacent bands | at least 30 % | 44.2 | 43.8 | 44.0 | blocks |
-| Least fine step, every band, large signal | at least 90 ppm | 96.9 | 97.3 | 95.0 | blocks |
-| Greatest fine step, every band, large signal | at most 110 ppm | 106.0 | 105.8 | 103.4 | blocks |
-| Prop step, least and greatest | 22.5 to 27.5 ppm | 23.8, 26.5 | 23.9, 26.8 | 23.5, 26.1 | blocks |
-| Integrated jitter, 10 kHz to 62.5 MHz (model estimate) | at most 1.5 ps | 0.29 | 0.33 | 0.32 | blocks |
-| Lock from reset, worst of 16 places (model) | at most 60 µs | 29.8 | 30.1 | 30.6 | blocks |
-| Linearised bandwidth (model) | at most 12.5 MHz | 11.7 | 10.3 | 10.9 | blocks |
-| Bandwidth against its design value (model, stretch) | at most 15 % | **27.2** | 12.4 | **18.4** | blocks |
+| Lowest frequency, every bit set | at most 3.90 GHz | 3.610 | 3.444 | 3.804 | blocks |
+| Highest frequency, every bit clear | at least 4.10 GHz | 4.383 | 4.188 | 4.605 | blocks |
+| Least overlap of adjacent bands | at least 30 % | 44.4 | 43.8 | 44.3 | blocks |
+| Least fine step, every band, large signal | at least 90 ppm | 95.6 | 97.2 | 91.2 | blocks |
+| Greatest fine step, every band, large signal | at most 110 ppm | 106.2 | 108.2 | 104.3 | blocks |
+| Prop step, least and greatest | 22.5 to 27.5 ppm | 24.0, 26.5 | 23.9, 26.7 | 23.7, 26.4 | blocks |
+| Integrated jitter, 10 kHz to 62.5 MHz (model estimate) | at most 1.5 ps | 0.37 | 0.33 | 0.29 | blocks |
+| Lock from reset, worst of 16 places (model) | at most 60 µs | 30.9 | 30.2 | 30.0 | blocks |
+| Linearised bandwidth (model) | at most 12.5 MHz | 8.5 | 10.4 | 11.7 | blocks |
+| Bandwidth against its design value (model, stretch) | at most 15 % | 7.3 | 13.3 | **27.9** | blocks |
 | Detector offset, mean and 3 sigma of 30 seeds | within 5 ps | 0.05 ± 1.25 | 0.10 ± 1.88 | 0.04 ± 0.89 | detector |
 | Detector offset, reference pin edges of 10 ps to 2 ns, nominal devices (project rows) | within 5 ps | 0.04 to 0.10 | 0.06 to 0.14 | 0.04 to 0.11 | detector |
 | Loop reaches and holds lock | 1 | 1 | 1 | 1 | loop |
 | Divided periods not 32 oscillator periods, three runs | 0 | 0 | 0 | 0 | loop |
 | Decisions of wrong sign or code step, and uncorrected steps | 0 | 0 | 0 | 0 | loop |
-| Static phase error with the detector's 5 ps | at most 10 ps | 5.43 | 5.64 | 5.25 | loop |
-| Deterministic jitter, quiet run | at most 4 ps | 0.83 | 0.56 | 0.93 | loop |
-| Reference spur | at most -42 dBc | -79.8 | -93.1 | -76.5 | loop |
-| Power of both supplies and the bank lines' drivers in lock | at most 36 mW | 10.5 | | | loop |
-| Model against transistors on the ±15 ps steps | at most 20 % | **57.0** | 13.3 | **37.0** | loop |
+| Static phase error with the detector's 5 ps | at most 10 ps | 5.33 | 5.53 | 5.24 | loop |
+| Deterministic jitter, quiet run | at most 4 ps | 1.16 | 0.67 | 1.20 | loop |
+| Reference spur | at most -42 dBc | -84.7 | -91.8 | -74.7 | loop |
+| Power of both supplies and the bank lines' drivers in lock | at most 36 mW | 9.7 | | | loop |
+| Model against transistors on the ±15 ps steps | at most 20 % | 6.3 | 6.8 | 4.0 | loop |
 | Failed checks of the logic bench | 0 | 0 | | | logic |
 | Outputs unknown after reset | 0 | 0 | | | logic |
 
-The quiet transistor run changes sign at every corner (5, 1 and 1 times in its ten
-decisions at typ, slow and fast), because each run starts at the settling's own cycle,
-its logic state and its balance, with the coarse bank at its operating point, and a
-short run of the whole deck to the first judged edge places the reference. The
-oscillator in the transistor runs sits +4.4, +1.5 and +2.4 ppm from the fit that the
-settling used (`fit_error_ppm`). The model's agreement is taken over the +15 and -15 ps
-runs in the acquire gear, from the step to the tenth cycle. In the -15 ps runs at typ
-and fast, the cycle after an acquire step of 15 to 17 codes up gains 1.0 to 1.6 ps less
-in the transistors than in the model, the next decision falls within 1.6 ps of the
-balance and parts from the model's, and the two limit cycles run out of phase. The
-model applies a code change at once, with no kick and no lag. This row and the stretch
-row of the bandwidth spread are listed in `signoff/pending` with the parts not built
-yet.
+The quiet transistor run changes sign at every corner (3, 7 and 4 times in its
+ten decisions at typ, slow and fast), because each run starts at the settling's own
+cycle, its logic state and its balance, with the coarse bank at its operating point,
+and a short run of the whole deck to the first judged edge places the reference. The
+oscillator in the transistor runs sits +1.1, +0.9 and +1.3 ppm from the fit that the
+settling used (`fit_error_ppm`), and the quiet run drifts by -0.22, -0.19 and
+-0.18 ps from the behavioural trace over its first three cycles. The model's agreement
+is taken over the +15 and -15 ps runs in the acquire gear, from the step to the tenth
+cycle, with the loop's own delays of a code change applied in the behavioural
+settling and in the model. The stretch row of the bandwidth spread is listed in
+`signoff/pending` with the parts not built yet.
 
 ### Reference input
 
@@ -181,7 +179,7 @@ bench over coarse 0, 32 and 63 and fine 0 and 63.
 
 | Device class | Limit | typ | slow | fast |
 |---|---|---|---|---|
-| Fine bank switches | 1.32 V | 1.19 | 1.13 | 1.24 |
+| Fine bank switches | 1.32 V | 1.21 | 1.16 | 1.27 |
 | Coarse bank switches | 1.32 V | 1.21 | 1.15 | 1.27 |
 | CML divider clock pair | 1.32 V | 1.03 | 1.16 | 0.94 |
 | Oscillator pair Vce | 1.6 V | 1.36 | 1.18 | 1.53 |

@@ -7,6 +7,45 @@ the `took` lines that the benches print. The CI runs below were made in a fresh 
 of the project with `bash .ci/run` on the 8-core machine, with an empty HOME and
 `../shared` beside the clone.
 
+## CI run of the code step
+
+The run on commit 60a5cc1 took 51 min 33 s of wall time and 17,926 CPU-s (299 CPU-min)
+and ended SIGNOFF OPEN with exit 0: 31 of the 35 row items passed, and the four that
+failed are the flow rows in `signoff/pending`. The spec checks took 2,421 s, and the
+three planted faults were all caught in 663 s. `make test` ran beside the sign-off
+(336 tests, 151 s). The run is within the ceiling of 380 CPU-min and over the aim of 200
+CPU-min and 30 minutes. `make crossings` ran beside it at the lowest priority, so the
+wall time is a little longer than the run alone would take. Every figure of the README's
+results comes from this run (schematic, or model where marked).
+
+| Bench | Corner | CPU | Budget | Notes |
+|---|---|---|---|---|
+| blocks | typ | 863 s | 12 min | with the kick run and its still twin; model 127 s of wall time |
+| blocks | slow | 948 s | 12 min | |
+| blocks | fast | 952 s | 12 min | |
+| detector | typ, nominal and 30 samples | 334 s | 6 min | |
+| detector | slow, nominal and 30 samples | 395 s | 6 min | |
+| detector | fast, nominal and 30 samples | 290 s | 6 min | |
+| loop | typ | 3,742 s | 41 min | fit and settling 994 s (warm-up with the kick run 533 s, settling 361 s), placement 101 s, three transistor runs 2,647 s in 1,002 s of wall time, 9.5 CPU-s a ns |
+| loop | slow | 3,778 s | 41 min | fit and settling 1,014 s (warm-up with the kick run 537 s, settling 360 s), placement 112 s, three transistor runs 2,652 s in 1,005 s of wall time, 9.5 CPU-s a ns |
+| loop | fast | 3,754 s | 41 min | fit and settling 1,020 s (warm-up with the kick run 530 s, settling 383 s), placement 109 s, three transistor runs 2,624 s in 987 s of wall time, 9.4 CPU-s a ns |
+| logic | none | 141 s | | Icarus, reset test and 65 cases |
+
+In this run the loop bench read, as its runs with the 26 kohm bank side by side had
+read before it: model agreement 6.3, 6.8 and 4.0 % (typ, slow,
+fast), static phase error 5.33, 5.53 and 5.24 ps, deterministic jitter 1.16, 0.67 and
+1.20 ps, reference spur -84.7, -91.8 and -74.7 dBc, quiet-run sign changes 3, 7 and 4,
+fit error +1.08, +0.91 and +1.31 ppm, and the loop's kick run reads the carry and its
+return at -0.097, +0.112 and +0.034 ps with delays of -20 and -11, 0 and -15, and 19 and
+22 ps from the detector's reference edge.
+
+`make crossings` with the same netlists (runs/crossings.md, 1,817 CPU-s) reads the carry
+and its return at +0.145 (slow_cold), -0.234 (fast_hot_low), -0.028
+(slow_fast_passives) and -0.042 ps (fast_slow_passives), and the least .ac fine step
+over the reference bands within the rows at every crossing. At fast_hot_low
+capacitance switched out acts 48 ps after capacitance switched in (39 and 87 ps from
+the line's ramp).
+
 ## Runs outside CI for the code step
 
 ### Kick runs of the blocks bench

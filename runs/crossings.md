@@ -18,13 +18,13 @@ The bias currents are judged against the span that the bias bench reads at the s
 
 | Crossing | Bench | Figure | Value | Limit | Verdict | CPU-s |
 |---|---|---|---|---|---|---|
-| typ | bias | startup_ok | 1 | at least 1 | pass | 3 |
+| typ | bias | startup_ok | 1 | at least 1 | pass | 5 |
 | typ | bias | ib_div_ua | 104.7 | none | reference |  |
 | typ | bias | ib_buf_ua | 105 | none | reference |  |
-| slow | bias | startup_ok | 1 | at least 1 | pass | 4 |
+| slow | bias | startup_ok | 1 | at least 1 | pass | 5 |
 | slow | bias | ib_div_ua | 124.9 | none | reference |  |
 | slow | bias | ib_buf_ua | 125.5 | none | reference |  |
-| fast | bias | startup_ok | 1 | at least 1 | pass | 3 |
+| fast | bias | startup_ok | 1 | at least 1 | pass | 5 |
 | fast | bias | ib_div_ua | 90.13 | none | reference |  |
 | fast | bias | ib_buf_ua | 90.32 | none | reference |  |
 
@@ -32,164 +32,164 @@ The bias currents are judged against the span that the bias bench reads at the s
 
 | Crossing | Bench | Figure | Value | Limit | Verdict | CPU-s |
 |---|---|---|---|---|---|---|
-| slow_cold | bias | startup_ok | 1 | at least 1 | pass | 3 |
+| slow_cold | bias | startup_ok | 1 | at least 1 | pass | 4 |
 | slow_cold | bias | ib_div_ua | 73.75 | 90.13 to 124.9 | miss |  |
 | slow_cold | bias | ib_buf_ua | 73.93 | 90.32 to 125.5 | miss |  |
-| slow_cold | osc_band0 | started | 1 | at least 1 | pass | 31 |
-| slow_cold | osc_band0 | startup_ns | 3.559 | at most 6.667 | pass |  |
-| slow_cold | osc_band0 | f_ghz | 4.191 | at least 4.1 | pass |  |
-| slow_cold | osc_band0 | vmax_fine_switch_v | 1.142 | at most 1.32 | pass |  |
-| slow_cold | osc_band0 | vmax_coarse_switch_v | 0.7377 | at most 1.32 | pass |  |
-| slow_cold | osc_band0 | vmax_div_clock_v | 0.9438 | at most 1.32 | pass |  |
+| slow_cold | osc_band0 | started | 1 | at least 1 | pass | 43 |
+| slow_cold | osc_band0 | startup_ns | 3.555 | at most 6.667 | pass |  |
+| slow_cold | osc_band0 | f_ghz | 4.193 | at least 4.1 | pass |  |
+| slow_cold | osc_band0 | vmax_fine_switch_v | 1.143 | at most 1.32 | pass |  |
+| slow_cold | osc_band0 | vmax_coarse_switch_v | 0.7368 | at most 1.32 | pass |  |
+| slow_cold | osc_band0 | vmax_div_clock_v | 0.9432 | at most 1.32 | pass |  |
 | slow_cold | osc_band0 | vce_max_osc_v | 1.274 | at most 1.6 | pass |  |
-| slow_cold | osc_band0 | vcb_max_osc_v | 0.5581 | at most 5.1 | pass |  |
-| slow_cold | osc_band63 | started | 1 | at least 1 | pass | 19 |
-| slow_cold | osc_band63 | startup_ns | 4.889 | at most 6.667 | pass |  |
-| slow_cold | osc_band63 | f_ghz | 3.442 | at most 3.9 | pass |  |
+| slow_cold | osc_band0 | vcb_max_osc_v | 0.5564 | at most 5.1 | pass |  |
+| slow_cold | osc_band63 | started | 1 | at least 1 | pass | 26 |
+| slow_cold | osc_band63 | startup_ns | 4.886 | at most 6.667 | pass |  |
+| slow_cold | osc_band63 | f_ghz | 3.444 | at most 3.9 | pass |  |
 | slow_cold | osc_band63 | vmax_fine_switch_v | 1.146 | at most 1.32 | pass |  |
 | slow_cold | osc_band63 | vmax_coarse_switch_v | 1.145 | at most 1.32 | pass |  |
 | slow_cold | osc_band63 | vmax_div_clock_v | 0.9185 | at most 1.32 | pass |  |
 | slow_cold | osc_band63 | vce_max_osc_v | 1.259 | at most 1.6 | pass |  |
-| slow_cold | osc_band63 | vcb_max_osc_v | 0.4881 | at most 5.1 | pass |  |
-| slow_cold | fine_ac | fine_ac_min_ppm | 100.7 | at least 90 | pass | 83 |
-| slow_cold | fine_ac | fine_ac_max_ppm | 102.7 | at most 110 | pass |  |
-| slow_cold | fine_kick | kick_carry_sum_ps | 0.1499 | -0.16 to 0.16 | pass | 171 |
-| slow_cold | fine_kick | kick_code_sum_ps | 0.02112 | -0.16 to 0.16 | pass |  |
-| slow_cold | fine_kick | kick_prop_sum_ps | -0.0006102 | -0.04 to 0.04 | pass |  |
+| slow_cold | osc_band63 | vcb_max_osc_v | 0.4882 | at most 5.1 | pass |  |
+| slow_cold | fine_ac | fine_ac_min_ppm | 100.4 | at least 90 | pass | 79 |
+| slow_cold | fine_ac | fine_ac_max_ppm | 103.1 | at most 110 | pass |  |
+| slow_cold | fine_kick | kick_carry_sum_ps | 0.145 | -0.16 to 0.16 | pass | 180 |
+| slow_cold | fine_kick | kick_code_sum_ps | 0.02565 | -0.16 to 0.16 | pass |  |
+| slow_cold | fine_kick | kick_prop_sum_ps | 0.01352 | -0.04 to 0.04 | pass |  |
 | slow_cold | cml_chain | div_ok | 1 | at least 1 | pass | 19 |
 | slow_cold | cml_chain | v_lv_max_v | 1.14 | at most 1.32 | pass |  |
-| slow_cold | divider | div_ok | 1 | at least 1 | pass | 32 |
+| slow_cold | divider | div_ok | 1 | at least 1 | pass | 27 |
 | slow_cold | divider | t_div8_clk_to_div_ps | 342.3 | none | reference |  |
 | slow_cold | divider | t_div8_clk_to_state_max_ps | 284 | none | reference |  |
 | slow_cold | divider | t_div_rise_ps | 47.77 | none | reference |  |
 | slow_cold | divider | t_div_fall_ps | 43.16 | none | reference |  |
-| slow_cold | div8_hold | hold_ok | 1 | at least 1 | pass | 33 |
+| slow_cold | div8_hold | hold_ok | 1 | at least 1 | pass | 28 |
 | slow_cold | div8_hold | t_reset_clk_low_ps | 546.5 | none | reference |  |
 | slow_cold | div8_hold | t_reset_clk_high_ps | 405.5 | none | reference |  |
-| slow_cold | detector | offset_pin10_ps | 0.02565 | -5 to 5 | pass | 54 |
+| slow_cold | detector | offset_pin10_ps | 0.02565 | -5 to 5 | pass | 55 |
 | slow_cold | detector | offset_pin100_ps | 0.0136 | -5 to 5 | pass |  |
 | slow_cold | detector | offset_pin300_ps | 0.02255 | -5 to 5 | pass |  |
 | slow_cold | detector | offset_pin1000_ps | 0.0175 | -5 to 5 | pass |  |
 | slow_cold | detector | offset_pin2000_ps | 0.0635 | -5 to 5 | pass |  |
-| fast_hot_low | bias | startup_ok | 1 | at least 1 | pass | 4 |
+| fast_hot_low | bias | startup_ok | 1 | at least 1 | pass | 3 |
 | fast_hot_low | bias | ib_div_ua | 153.3 | 90.13 to 124.9 | miss |  |
 | fast_hot_low | bias | ib_buf_ua | 153.9 | 90.32 to 125.5 | miss |  |
-| fast_hot_low | osc_band0 | started | 1 | at least 1 | pass | 30 |
-| fast_hot_low | osc_band0 | startup_ns | 2.812 | at most 6.667 | pass |  |
-| fast_hot_low | osc_band0 | f_ghz | 4.587 | at least 4.1 | pass |  |
+| fast_hot_low | osc_band0 | started | 1 | at least 1 | pass | 27 |
+| fast_hot_low | osc_band0 | startup_ns | 2.81 | at most 6.667 | pass |  |
+| fast_hot_low | osc_band0 | f_ghz | 4.59 | at least 4.1 | pass |  |
 | fast_hot_low | osc_band0 | vmax_fine_switch_v | 1.147 | at most 1.32 | pass |  |
-| fast_hot_low | osc_band0 | vmax_coarse_switch_v | 0.9688 | at most 1.32 | pass |  |
-| fast_hot_low | osc_band0 | vmax_div_clock_v | 1.194 | at most 1.32 | pass |  |
-| fast_hot_low | osc_band0 | vce_max_osc_v | 1.353 | at most 1.6 | pass |  |
-| fast_hot_low | osc_band0 | vcb_max_osc_v | 0.971 | at most 5.1 | pass |  |
-| fast_hot_low | osc_band63 | started | 1 | at least 1 | pass | 23 |
-| fast_hot_low | osc_band63 | startup_ns | 3.381 | at most 6.667 | pass |  |
-| fast_hot_low | osc_band63 | f_ghz | 3.798 | at most 3.9 | pass |  |
+| fast_hot_low | osc_band0 | vmax_coarse_switch_v | 0.9647 | at most 1.32 | pass |  |
+| fast_hot_low | osc_band0 | vmax_div_clock_v | 1.191 | at most 1.32 | pass |  |
+| fast_hot_low | osc_band0 | vce_max_osc_v | 1.344 | at most 1.6 | pass |  |
+| fast_hot_low | osc_band0 | vcb_max_osc_v | 0.961 | at most 5.1 | pass |  |
+| fast_hot_low | osc_band63 | started | 1 | at least 1 | pass | 29 |
+| fast_hot_low | osc_band63 | startup_ns | 3.379 | at most 6.667 | pass |  |
+| fast_hot_low | osc_band63 | f_ghz | 3.8 | at most 3.9 | pass |  |
 | fast_hot_low | osc_band63 | vmax_fine_switch_v | 1.158 | at most 1.32 | pass |  |
 | fast_hot_low | osc_band63 | vmax_coarse_switch_v | 1.156 | at most 1.32 | pass |  |
 | fast_hot_low | osc_band63 | vmax_div_clock_v | 1.161 | at most 1.32 | pass |  |
 | fast_hot_low | osc_band63 | vce_max_osc_v | 1.297 | at most 1.6 | pass |  |
-| fast_hot_low | osc_band63 | vcb_max_osc_v | 0.864 | at most 5.1 | pass |  |
-| fast_hot_low | fine_ac | fine_ac_min_ppm | 96.39 | at least 90 | pass | 39 |
-| fast_hot_low | fine_ac | fine_ac_max_ppm | 99.34 | at most 110 | pass |  |
-| fast_hot_low | fine_kick | kick_carry_sum_ps | -0.2346 | -0.16 to 0.16 | miss | 207 |
-| fast_hot_low | fine_kick | kick_code_sum_ps | 0.02284 | -0.16 to 0.16 | pass |  |
-| fast_hot_low | fine_kick | kick_prop_sum_ps | 0.003103 | -0.04 to 0.04 | pass |  |
-| fast_hot_low | cml_chain | div_ok | 1 | at least 1 | pass | 26 |
+| fast_hot_low | osc_band63 | vcb_max_osc_v | 0.8631 | at most 5.1 | pass |  |
+| fast_hot_low | fine_ac | fine_ac_min_ppm | 96.11 | at least 90 | pass | 54 |
+| fast_hot_low | fine_ac | fine_ac_max_ppm | 103.8 | at most 110 | pass |  |
+| fast_hot_low | fine_kick | kick_carry_sum_ps | -0.2335 | -0.16 to 0.16 | miss | 210 |
+| fast_hot_low | fine_kick | kick_code_sum_ps | -0.004194 | -0.16 to 0.16 | pass |  |
+| fast_hot_low | fine_kick | kick_prop_sum_ps | 0.008146 | -0.04 to 0.04 | pass |  |
+| fast_hot_low | cml_chain | div_ok | 1 | at least 1 | pass | 18 |
 | fast_hot_low | cml_chain | v_lv_max_v | 1.14 | at most 1.32 | pass |  |
-| fast_hot_low | divider | div_ok | 1 | at least 1 | pass | 42 |
+| fast_hot_low | divider | div_ok | 1 | at least 1 | pass | 25 |
 | fast_hot_low | divider | t_div8_clk_to_div_ps | 231.3 | none | reference |  |
 | fast_hot_low | divider | t_div8_clk_to_state_max_ps | 166.8 | none | reference |  |
 | fast_hot_low | divider | t_div_rise_ps | 42.61 | none | reference |  |
 | fast_hot_low | divider | t_div_fall_ps | 37.72 | none | reference |  |
-| fast_hot_low | div8_hold | hold_ok | 1 | at least 1 | pass | 39 |
+| fast_hot_low | div8_hold | hold_ok | 1 | at least 1 | pass | 24 |
 | fast_hot_low | div8_hold | t_reset_clk_low_ps | 338.1 | none | reference |  |
 | fast_hot_low | div8_hold | t_reset_clk_high_ps | 258.9 | none | reference |  |
-| fast_hot_low | detector | offset_pin10_ps | 0.06745 | -5 to 5 | pass | 64 |
+| fast_hot_low | detector | offset_pin10_ps | 0.06745 | -5 to 5 | pass | 41 |
 | fast_hot_low | detector | offset_pin100_ps | 0.0775 | -5 to 5 | pass |  |
 | fast_hot_low | detector | offset_pin300_ps | 0.0871 | -5 to 5 | pass |  |
 | fast_hot_low | detector | offset_pin1000_ps | 0.105 | -5 to 5 | pass |  |
 | fast_hot_low | detector | offset_pin2000_ps | 0.156 | -5 to 5 | pass |  |
-| slow_fast_passives | bias | startup_ok | 1 | at least 1 | pass | 6 |
+| slow_fast_passives | bias | startup_ok | 1 | at least 1 | pass | 3 |
 | slow_fast_passives | bias | ib_div_ua | 151.6 | 90.13 to 124.9 | miss |  |
 | slow_fast_passives | bias | ib_buf_ua | 152.7 | 90.32 to 125.5 | miss |  |
-| slow_fast_passives | osc_band0 | started | 1 | at least 1 | pass | 44 |
-| slow_fast_passives | osc_band0 | startup_ns | 3.475 | at most 6.667 | pass |  |
-| slow_fast_passives | osc_band0 | f_ghz | 4.579 | at least 4.1 | pass |  |
+| slow_fast_passives | osc_band0 | started | 1 | at least 1 | pass | 25 |
+| slow_fast_passives | osc_band0 | startup_ns | 3.473 | at most 6.667 | pass |  |
+| slow_fast_passives | osc_band0 | f_ghz | 4.583 | at least 4.1 | pass |  |
 | slow_fast_passives | osc_band0 | vmax_fine_switch_v | 1.146 | at most 1.32 | pass |  |
-| slow_fast_passives | osc_band0 | vmax_coarse_switch_v | 0.9087 | at most 1.32 | pass |  |
-| slow_fast_passives | osc_band0 | vmax_div_clock_v | 1.278 | at most 1.32 | pass |  |
-| slow_fast_passives | osc_band0 | vce_max_osc_v | 1.335 | at most 1.6 | pass |  |
-| slow_fast_passives | osc_band0 | vcb_max_osc_v | 0.9038 | at most 5.1 | pass |  |
-| slow_fast_passives | osc_band63 | started | 1 | at least 1 | pass | 32 |
-| slow_fast_passives | osc_band63 | startup_ns | 4.433 | at most 6.667 | pass |  |
-| slow_fast_passives | osc_band63 | f_ghz | 3.797 | at most 3.9 | pass |  |
+| slow_fast_passives | osc_band0 | vmax_coarse_switch_v | 0.9039 | at most 1.32 | pass |  |
+| slow_fast_passives | osc_band0 | vmax_div_clock_v | 1.274 | at most 1.32 | pass |  |
+| slow_fast_passives | osc_band0 | vce_max_osc_v | 1.328 | at most 1.6 | pass |  |
+| slow_fast_passives | osc_band0 | vcb_max_osc_v | 0.8936 | at most 5.1 | pass |  |
+| slow_fast_passives | osc_band63 | started | 1 | at least 1 | pass | 23 |
+| slow_fast_passives | osc_band63 | startup_ns | 4.431 | at most 6.667 | pass |  |
+| slow_fast_passives | osc_band63 | f_ghz | 3.799 | at most 3.9 | pass |  |
 | slow_fast_passives | osc_band63 | vmax_fine_switch_v | 1.155 | at most 1.32 | pass |  |
 | slow_fast_passives | osc_band63 | vmax_coarse_switch_v | 1.154 | at most 1.32 | pass |  |
-| slow_fast_passives | osc_band63 | vmax_div_clock_v | 1.228 | at most 1.32 | pass |  |
+| slow_fast_passives | osc_band63 | vmax_div_clock_v | 1.227 | at most 1.32 | pass |  |
 | slow_fast_passives | osc_band63 | vce_max_osc_v | 1.289 | at most 1.6 | pass |  |
-| slow_fast_passives | osc_band63 | vcb_max_osc_v | 0.7654 | at most 5.1 | pass |  |
-| slow_fast_passives | fine_ac | fine_ac_min_ppm | 95.32 | at least 90 | pass | 79 |
-| slow_fast_passives | fine_ac | fine_ac_max_ppm | 98.5 | at most 110 | pass |  |
-| slow_fast_passives | fine_kick | kick_carry_sum_ps | 0.07295 | -0.16 to 0.16 | pass | 271 |
-| slow_fast_passives | fine_kick | kick_code_sum_ps | 0.001428 | -0.16 to 0.16 | pass |  |
-| slow_fast_passives | fine_kick | kick_prop_sum_ps | 0.007872 | -0.04 to 0.04 | pass |  |
+| slow_fast_passives | osc_band63 | vcb_max_osc_v | 0.7644 | at most 5.1 | pass |  |
+| slow_fast_passives | fine_ac | fine_ac_min_ppm | 95.04 | at least 90 | pass | 67 |
+| slow_fast_passives | fine_ac | fine_ac_max_ppm | 102.4 | at most 110 | pass |  |
+| slow_fast_passives | fine_kick | kick_carry_sum_ps | -0.02773 | -0.16 to 0.16 | pass | 232 |
+| slow_fast_passives | fine_kick | kick_code_sum_ps | 0.01137 | -0.16 to 0.16 | pass |  |
+| slow_fast_passives | fine_kick | kick_prop_sum_ps | 0.006079 | -0.04 to 0.04 | pass |  |
 | slow_fast_passives | cml_chain | div_ok | 1 | at least 1 | pass | 23 |
 | slow_fast_passives | cml_chain | v_lv_max_v | 1.252 | at most 1.32 | pass |  |
-| slow_fast_passives | divider | div_ok | 1 | at least 1 | pass | 34 |
+| slow_fast_passives | divider | div_ok | 1 | at least 1 | pass | 42 |
 | slow_fast_passives | divider | t_div8_clk_to_div_ps | 344.5 | none | reference |  |
 | slow_fast_passives | divider | t_div8_clk_to_state_max_ps | 266.4 | none | reference |  |
 | slow_fast_passives | divider | t_div_rise_ps | 55.95 | none | reference |  |
 | slow_fast_passives | divider | t_div_fall_ps | 49.62 | none | reference |  |
-| slow_fast_passives | div8_hold | hold_ok | 1 | at least 1 | pass | 32 |
+| slow_fast_passives | div8_hold | hold_ok | 1 | at least 1 | pass | 29 |
 | slow_fast_passives | div8_hold | t_reset_clk_low_ps | 551.8 | none | reference |  |
 | slow_fast_passives | div8_hold | t_reset_clk_high_ps | 415.7 | none | reference |  |
-| slow_fast_passives | detector | offset_pin10_ps | 0.05855 | -5 to 5 | pass | 76 |
+| slow_fast_passives | detector | offset_pin10_ps | 0.05855 | -5 to 5 | pass | 54 |
 | slow_fast_passives | detector | offset_pin100_ps | 0.0572 | -5 to 5 | pass |  |
 | slow_fast_passives | detector | offset_pin300_ps | 0.05935 | -5 to 5 | pass |  |
 | slow_fast_passives | detector | offset_pin1000_ps | 0.068 | -5 to 5 | pass |  |
 | slow_fast_passives | detector | offset_pin2000_ps | 0.122 | -5 to 5 | pass |  |
-| fast_slow_passives | bias | startup_ok | 1 | at least 1 | pass | 6 |
+| fast_slow_passives | bias | startup_ok | 1 | at least 1 | pass | 5 |
 | fast_slow_passives | bias | ib_div_ua | 74.11 | 90.13 to 124.9 | miss |  |
 | fast_slow_passives | bias | ib_buf_ua | 74.26 | 90.32 to 125.5 | miss |  |
-| fast_slow_passives | osc_band0 | started | 1 | at least 1 | pass | 45 |
-| fast_slow_passives | osc_band0 | startup_ns | 3.305 | at most 6.667 | pass |  |
-| fast_slow_passives | osc_band0 | f_ghz | 4.201 | at least 4.1 | pass |  |
+| fast_slow_passives | osc_band0 | started | 1 | at least 1 | pass | 32 |
+| fast_slow_passives | osc_band0 | startup_ns | 3.303 | at most 6.667 | pass |  |
+| fast_slow_passives | osc_band0 | f_ghz | 4.204 | at least 4.1 | pass |  |
 | fast_slow_passives | osc_band0 | vmax_fine_switch_v | 1.262 | at most 1.32 | pass |  |
-| fast_slow_passives | osc_band0 | vmax_coarse_switch_v | 0.8204 | at most 1.32 | pass |  |
-| fast_slow_passives | osc_band0 | vmax_div_clock_v | 0.8519 | at most 1.32 | pass |  |
-| fast_slow_passives | osc_band0 | vce_max_osc_v | 1.417 | at most 1.6 | pass |  |
-| fast_slow_passives | osc_band0 | vcb_max_osc_v | 0.7462 | at most 5.1 | pass |  |
-| fast_slow_passives | osc_band63 | started | 1 | at least 1 | pass | 30 |
-| fast_slow_passives | osc_band63 | startup_ns | 3.724 | at most 6.667 | pass |  |
-| fast_slow_passives | osc_band63 | f_ghz | 3.445 | at most 3.9 | pass |  |
+| fast_slow_passives | osc_band0 | vmax_coarse_switch_v | 0.8195 | at most 1.32 | pass |  |
+| fast_slow_passives | osc_band0 | vmax_div_clock_v | 0.8512 | at most 1.32 | pass |  |
+| fast_slow_passives | osc_band0 | vce_max_osc_v | 1.416 | at most 1.6 | pass |  |
+| fast_slow_passives | osc_band0 | vcb_max_osc_v | 0.7444 | at most 5.1 | pass |  |
+| fast_slow_passives | osc_band63 | started | 1 | at least 1 | pass | 22 |
+| fast_slow_passives | osc_band63 | startup_ns | 3.721 | at most 6.667 | pass |  |
+| fast_slow_passives | osc_band63 | f_ghz | 3.446 | at most 3.9 | pass |  |
 | fast_slow_passives | osc_band63 | vmax_fine_switch_v | 1.266 | at most 1.32 | pass |  |
 | fast_slow_passives | osc_band63 | vmax_coarse_switch_v | 1.265 | at most 1.32 | pass |  |
 | fast_slow_passives | osc_band63 | vmax_div_clock_v | 0.8322 | at most 1.32 | pass |  |
 | fast_slow_passives | osc_band63 | vce_max_osc_v | 1.404 | at most 1.6 | pass |  |
-| fast_slow_passives | osc_band63 | vcb_max_osc_v | 0.6877 | at most 5.1 | pass |  |
-| fast_slow_passives | fine_ac | fine_ac_min_ppm | 101.6 | at least 90 | pass | 48 |
-| fast_slow_passives | fine_ac | fine_ac_max_ppm | 103.5 | at most 110 | pass |  |
-| fast_slow_passives | fine_kick | kick_carry_sum_ps | 0.05634 | -0.16 to 0.16 | pass | 227 |
-| fast_slow_passives | fine_kick | kick_code_sum_ps | 0.006071 | -0.16 to 0.16 | pass |  |
-| fast_slow_passives | fine_kick | kick_prop_sum_ps | 0.009988 | -0.04 to 0.04 | pass |  |
-| fast_slow_passives | cml_chain | div_ok | 1 | at least 1 | pass | 26 |
+| fast_slow_passives | osc_band63 | vcb_max_osc_v | 0.6878 | at most 5.1 | pass |  |
+| fast_slow_passives | fine_ac | fine_ac_min_ppm | 101.3 | at least 90 | pass | 44 |
+| fast_slow_passives | fine_ac | fine_ac_max_ppm | 103.4 | at most 110 | pass |  |
+| fast_slow_passives | fine_kick | kick_carry_sum_ps | -0.042 | -0.16 to 0.16 | pass | 186 |
+| fast_slow_passives | fine_kick | kick_code_sum_ps | 0.01316 | -0.16 to 0.16 | pass |  |
+| fast_slow_passives | fine_kick | kick_prop_sum_ps | 0.005915 | -0.04 to 0.04 | pass |  |
+| fast_slow_passives | cml_chain | div_ok | 1 | at least 1 | pass | 18 |
 | fast_slow_passives | cml_chain | v_lv_max_v | 1.26 | at most 1.32 | pass |  |
-| fast_slow_passives | divider | div_ok | 1 | at least 1 | pass | 34 |
+| fast_slow_passives | divider | div_ok | 1 | at least 1 | pass | 29 |
 | fast_slow_passives | divider | t_div8_clk_to_div_ps | 184.1 | none | reference |  |
 | fast_slow_passives | divider | t_div8_clk_to_state_max_ps | 142.1 | none | reference |  |
 | fast_slow_passives | divider | t_div_rise_ps | 31.52 | none | reference |  |
 | fast_slow_passives | divider | t_div_fall_ps | 27.42 | none | reference |  |
-| fast_slow_passives | div8_hold | hold_ok | 1 | at least 1 | pass | 29 |
+| fast_slow_passives | div8_hold | hold_ok | 1 | at least 1 | pass | 34 |
 | fast_slow_passives | div8_hold | t_reset_clk_low_ps | 266.8 | none | reference |  |
 | fast_slow_passives | div8_hold | t_reset_clk_high_ps | 213.6 | none | reference |  |
-| fast_slow_passives | detector | offset_pin10_ps | 0.05565 | -5 to 5 | pass | 39 |
+| fast_slow_passives | detector | offset_pin10_ps | 0.05565 | -5 to 5 | pass | 44 |
 | fast_slow_passives | detector | offset_pin100_ps | 0.04205 | -5 to 5 | pass |  |
 | fast_slow_passives | detector | offset_pin300_ps | 0.05495 | -5 to 5 | pass |  |
 | fast_slow_passives | detector | offset_pin1000_ps | 0.078 | -5 to 5 | pass |  |
 | fast_slow_passives | detector | offset_pin2000_ps | 0.122 | -5 to 5 | pass |  |
 
-The 39 runs took 2013 CPU-s in all.
+The 39 runs took 1817 CPU-s in all.
 
 ## Failures
 
@@ -197,7 +197,7 @@ The 39 runs took 2013 CPU-s in all.
 - slow_cold, bias: ib_buf_ua = 73.93, limit 90.32 to 125.5
 - fast_hot_low, bias: ib_div_ua = 153.3, limit 90.13 to 124.9
 - fast_hot_low, bias: ib_buf_ua = 153.9, limit 90.32 to 125.5
-- fast_hot_low, fine_kick: kick_carry_sum_ps = -0.2346, limit -0.16 to 0.16
+- fast_hot_low, fine_kick: kick_carry_sum_ps = -0.2335, limit -0.16 to 0.16
 - slow_fast_passives, bias: ib_div_ua = 151.6, limit 90.13 to 124.9
 - slow_fast_passives, bias: ib_buf_ua = 152.7, limit 90.32 to 125.5
 - fast_slow_passives, bias: ib_div_ua = 74.11, limit 90.13 to 124.9
