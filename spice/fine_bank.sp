@@ -35,7 +35,7 @@
 .param la=1.15 ; 1.14 x 1.15 clears the 1.3 um2 MIM area rule
 .param ca={1.5*wc*la+0.08*(wc+la)}
 .param cwire=0.15 ; via stack from top plate to drain
-.param cmu=1.35 ; bias resistor end (0.43 fF) and switch offset (0.92 fF), fitted at typ
+.param cmu=1.35 ; bias resistor end (0.43 fF from the kit model's area and perimeter) and switch offset (0.92 fF, fitted at typ)
 .param cjsw=1.14 ; switch off capacitance per um, gate overlap included, junctions at 0 V
 .param epsr=0.001 ; step lost to switch resistance, small because that resistance rises when hot and the loss does not track cmim
 * Solve Cb in closed form. The live state adds Cb and the floating Ca, the
@@ -87,8 +87,8 @@ XMb nbt on nbb vss sg13_lv_nmos w={wsw*1u} l=0.13u ng=1 as={wsw*0.34p} ad={wsw*0
 * Bias every plate to ground through one resistor, so that a closed pair and a
 * floating pair sit at the same level and a swap moves no plate's bias. A
 * floating pair follows the tank by about half (0.51 on the largest unit, from
-* its sizes), at most 0.3 V at fast, band 0, well below an open switch's
-* threshold.
+* its sizes), about 0.22 V peak at fast, band 0 (1.72 V pp), below an open
+* switch's threshold.
 XRat nat vss vss rhigh w=0.5u l=8u ; 26 kohm, a tenth of the plate load's conductance at 4 GHz, so that charge from the switch gates leaves the largest plates within about 2 ns
 XRab nab vss vss rhigh w=0.5u l=8u ; matches XRat
 XRbt nbt vss vss rhigh w=0.5u l=8u ; matches XRat

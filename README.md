@@ -272,7 +272,10 @@ Run the unit tests with
 configuration in `signoff/`, and only a last line of SIGNOFF PASS is signed off. The
 rows that are not met yet, and the parts of the specification that are not built yet,
 are listed in `signoff/pending`, which CI prints. While you design, run one bench at one
-corner with `make blocks CORNER=typ` (or `loop`, `detector`, `logic`).
+corner with `make blocks CORNER=typ` (or `loop`, `detector`, `logic`). `make fit-bank`
+refits the fine bank's binary trims by .ac at the three corners and writes them into
+`spice/fine_bank.sp`; `python3 scripts/bench.py kick --corner typ` runs the blocks
+bench's kick run alone, and `kick_loop` the loop bench's warm-up with its kick run.
 
 | Bench | What it runs |
 |---|---|

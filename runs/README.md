@@ -73,14 +73,15 @@ twin and the windows kept (start 24 ns, 6 ns dwell, 2 ns settling).
 | 52 kohm to ground, buf_4 | slow | +0.104 | +0.021 | +0.013 | 114, 88 | 263 s |
 | 52 kohm to ground, buf_4 | fast | +0.184 | +0.019 | +0.021 | 6, -11 | 297 s |
 
-The kept bank (104 kohm to ground, buf_2 lines, trims refitted by
-`scripts/fit_bank.py`) read, in whole blocks runs at each corner (766, 851 and 844 CPU-s
+The bank with 104 kohm to ground, buf_2 lines and trims refitted by
+`scripts/fit_bank.py` read, in whole blocks runs at each corner (766, 851 and 844 CPU-s
 with the kick run and its twin): carry +0.082, +0.002 and +0.136 ps, code +0.017,
 +0.025 and +0.016 ps, prop +0.010, +0.008 and +0.001 ps, delays 63 and 45, 171 and 162,
 18 and 9 ps (typ, slow, fast), with the least fine step at 96.2, 97.4 and 91.7 ppm.
 Runs with 104 kohm and buf_4 read a least fine step of 89.2 (typ) and 86.8 ppm (fast),
 and with the switch capacitance of the sizing raised for junctions at 0 V but the old
-trims 92.7 and 87.3 ppm.
+trims 92.7 and 87.3 ppm. The kept bank has 26 kohm plates, with the sizing's resistor
+end lowered and the trims refitted again; its figures are those of the CI run above.
 
 ### Loop deck cost with the new plate bias
 
