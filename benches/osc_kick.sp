@@ -14,40 +14,7 @@ oscillator transient through fine code changes, lines driven as from the logic
 .param coarse=32 tstep=5p tstop=50n
 .include run.spice
 
-* split codes into bits
-.param c0v={vdd*(coarse-2*floor(coarse/2))}
-.param c1v={vdd*(floor(coarse/2)-2*floor(coarse/4))}
-.param c2v={vdd*(floor(coarse/4)-2*floor(coarse/8))}
-.param c3v={vdd*(floor(coarse/8)-2*floor(coarse/16))}
-.param c4v={vdd*(floor(coarse/16)-2*floor(coarse/32))}
-.param c5v={vdd*(floor(coarse/32)-2*floor(coarse/64))}
-.csparam tstop={tstop}
-
-* supplies, coil current through Vcoil
-Vvdda vdda 0 {vdda}
-Vvdd vdd 0 {vdd}
-Vcoil vdda ct 0
-
-* bias cell, enabled through 1 kohm as from the logic
-Ven ensource 0 {vdd}
-Ren ensource en 1k
-Xbias vdda 0 en ibdiv ibbuf vb cgm_bias
-XMbuf ibbuf ibbuf 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; the buffer's tail reference
-XCbuf ibbuf 0 cap_cmim w=10u l=10u ; the buffer's tail decoupling
-
-* code bits through 1 kohm
-Vc0 c0drive 0 {c0v}
-Vc1 c1drive 0 {c1v}
-Vc2 c2drive 0 {c2v}
-Vc3 c3drive 0 {c3v}
-Vc4 c4drive 0 {c4v}
-Vc5 c5drive 0 {c5v}
-Rc0 c0drive c0 1k
-Rc1 c1drive c1 1k
-Rc2 c2drive c2 1k
-Rc3 c3drive c3 1k
-Rc4 c4drive c4 1k
-Rc5 c5drive c5 1k
+.include osc_codes.sp
 
 * unit lines through the logic's output cell, as in the loop deck
 Xdrive_on0 on0drive on0 vdd 0 logic_line
@@ -105,28 +72,7 @@ Xdrive_off25 off25drive off25 vdd 0 logic_line
 Xdrive_on26 on26drive on26 vdd 0 logic_line
 Xdrive_off26 off26drive off26 vdd 0 logic_line
 
-* tank
-Xcoil ta tb ct 0 coil
-Xwta ta 0 cparasitic c=4f ; tank bus as in spilc_core
-Xwtb tb 0 cparasitic c=4f ; tank bus as in spilc_core
-Xcore ta tb vb c5 c4 vdda 0 osc_core
-Xcoarse ta tb c5 c4 c3 c2 c1 c0 vdd 0 coarse_bank
-Xfine ta tb
-+ on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13
-+ on14 on15 on16 on17 on18 on19 on20 on21 on22 on23 on24 on25 on26
-+ off0 off1 off2 off3 off4 off5 off6 off7 off8 off9 off10 off11 off12 off13
-+ off14 off15 off16 off17 off18 off19 off20 off21 off22 off23 off24 off25 off26
-+ vdd 0 fine_bank
-
-* divider on the tank
-Xdiv ta tb divp divn ibdiv vdda 0 cml_div2
-
-* buffer input stand-in, 20 fF a side
-XCbufp divp 0 cap_cmim w=3.6u l=3.6u
-XCbufn divn 0 cap_cmim w=3.6u l=3.6u
-
-* kick start, about 40 mV differential
-Ikick ta tb pulse(0 0.5m 20p 10p 10p 100p)
+.include osc_tank.sp
 
 .option method=trap warn=1
 .tran {tstep} {tstop} 0 {tstep}

@@ -372,6 +372,14 @@ Model without the loop's latency
    latency from the falling-edge capture. It now runs on the code in force before the
    edge that acts on its decision.
 
+Code change before the reference edge
+   The loop's kick run with buf_2 lines found capacitance acting up to 30 ps before
+   the detector's reference edge at typical and slow, because the logic's clock
+   inverter leads the detector's driver by 94 to 135 ps, and the model refused a
+   negative delay, so the loop bench would have stopped at its model comparison.
+   Both delays now move to start at the reference edge, which keeps their difference
+   that makes the kick; the phase lost is about 0.03 ps a 16-code change.
+
 Impulse sensitivity from clustered kicks
    Kicks spaced by 1/20 of a cycle fell on half the cycle when the frequency estimate
    was 0.27 % off, and the fit gave a meaningless sensitivity. The kicks are now spread

@@ -39,6 +39,9 @@ UNITS = ([(bit, None) for bit in FINE_BITS] + [(None, None)]
          + [(bit, 4) for bit in FINE_BITS] + [(None, 4)]
          + [(bit, 5) for bit in FINE_BITS] + [(None, 5)])
 
+# Parts shared by the oscillator transients of calibration and kick
+OSC_PARTS = ["benches/osc_codes.sp", "benches/osc_tank.sp"]
+
 # Worst device voltages, each against its limit
 RATINGS = {"vmax_fine_switch_v": 1.32, "vmax_coarse_switch_v": 1.32,
            "vmax_div_clock_v": 1.32, "vce_max_osc_v": 1.6, "vcb_max_osc_v": 5.1}
@@ -315,7 +318,7 @@ def kick_jobs(setup, driver, f_band):
               "line_c_out": driver["line_c_out"]}
     return [(name, "osc_kick.sp",
              params | {"units": unit_sources(KICK_BAND, codes, setup.vdd, driver["line_rise"], driver["line_fall"])},
-             ["benches/logic_lines.sp"])
+             ["benches/logic_lines.sp"] + OSC_PARTS)
             for name, codes in (("kick", schedule), ("kick_still", still))]
 
 
@@ -394,7 +397,7 @@ def blocks(setup):
     steps = {band: calibration_step(f_ac[band]["zero"]) for band in CALIBRATION_BANDS}
     jobs = [(f"steps{band:02d}", "osc_steps.sp",
              {"coarse": band, "tstep": steps[band], "tstop": stop,
-              "units": unit_sources(band, schedule, setup.vdd)})
+              "units": unit_sources(band, schedule, setup.vdd)}, OSC_PARTS)
             for band in CALIBRATION_BANDS]
 
     # Run the code changes beside them, the lines driven as from the logic

@@ -228,8 +228,9 @@ is in the design failures and the recorded runs. The loop's kick run has no stil
 twin, so its sums are read within a few hundredths of a ps.
 
 The tuning curves below show every band's resonance range and the least, mean and
-greatest fine step in each band by .ac, before the large-signal calibration.
-`scripts/plot_tuning.py` draws them from the run folders of the blocks bench.
+greatest fine step in each band by .ac, before the large-signal calibration (schematic,
+the blocks bench of the CI run recorded in `runs/README.md`). `scripts/plot_tuning.py`
+draws them from the run folders of the blocks bench.
 
 ![Tuning curves](doc/img/tuning.png)
 
@@ -237,7 +238,8 @@ The phase noise by source at typ is a model estimate. Devices are silent in tran
 so the oscillator's noise comes from .noise at 16 bias points of its cycle, weighted by
 the impulse sensitivity function from 20 charge kicks in one transient. The reference
 is taken as a 125 MHz crystal oscillator with -140 dBc/Hz at 10 kHz and a -160 dBc/Hz
-floor. `scripts/plot_phase_noise.py` draws the plot from the blocks bench's record.
+floor. `scripts/plot_phase_noise.py` draws the plot from the record of the blocks bench
+in the same CI run.
 
 ![Phase noise by source at typ](doc/img/phase_noise_typ.png)
 
