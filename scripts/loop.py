@@ -4,6 +4,7 @@ import concurrent.futures
 import functools
 import json
 import math
+import os
 import subprocess
 from time import monotonic as time_now
 
@@ -40,6 +41,10 @@ PLACE_LIMIT = 5e-12
 LOGIC_CLOCK_SKEW = 1e-9
 # Decisions within this of the settled balance are not judged for sign
 SIGN_DEAD_BAND = 2e-12
+# The model's own decisions are checked where the transistors' phase lies farther than this from the balance
+# The detector's noise is 0.3 to 0.4 ps rms, and the model's phase departs from the
+# transistors' by up to 1.3 ps over ten acquire cycles.
+MODEL_CHECK_DISTANCE = 3e-12
 FINE_START_OFFSET = 4
 PHASE_START_ERROR = 150e-12
 SETTLE_CYCLES = 600
@@ -87,6 +92,12 @@ PROBE_DRIFT_LIMIT_PPM = 200.0
 # Initial differential tank voltage that starts the oscillator
 TANK_KICK = 0.3
 COARSE_NODES = ("sa", "sb", "off", "gate")
+# Perturbations of a run outside sign-off
+# A reference moved by a fraction of a ps, or another time step, shows that no
+# verdict of the bench turns on the last digits of a simulation. Sign-off sets
+# neither, and a perturbed run says so in its figures.
+REFERENCE_SHIFT = float(os.environ.get("SPILC_REFERENCE_SHIFT_PS", "0")) * 1e-12
+STEP_SCALE = float(os.environ.get("SPILC_STEP_SCALE", "1"))
 RTL = ["early_capture.sv", "bb_filter.sv", "lock_detect.sv", "band_search.sv", "spilc_seq.sv", "spilc_regs.sv",
        "spilc_top.sv", "fine_decode.sv", "spilc_cosim.sv"]
 LOGIC_BITS = ["ref_d", "early_d", "locked_d", "track_d", "prop_d"]
@@ -145,7 +156,7 @@ def fit_band(setup, band):
     slope = (f_ac["full"] - f_ac["zero"]) / 63.0
     prop_codes = (f_ac["zero"] - f_ac["prop"]) / (f_ac["zero"] - f_ac["bit0"])
     fit = {"band": band, "code": 0, "frequency": f_ac["zero"], "slope": slope, "prop_codes": prop_codes,
-           "step": 1.0 / (f_ac["zero"] * STEPS_PER_CYCLE),
+           "step": STEP_SCALE / (f_ac["zero"] * STEPS_PER_CYCLE),
            "coarse_start": coarse_initial_conditions(coarse_state(setup, band), TANK_KICK)}
     say(f"band {band} by .ac: {f_ac['zero'] / 1e9:.6f} GHz at fine 0, "
         f"{-slope / f_ac['zero'] * 1e6:.1f} ppm a code, prop {prop_codes:.3f} code")
@@ -787,7 +798,7 @@ def run_transistors(setup, fit, state, warm, cycles, steps, acquire=()):
     folders = {}
     for name, phase_step in steps.items():
         presets = transistor_presets(fit, state, warm["code"], warm["div_state"], acquire=name in acquire)
-        edges = reference_edges(warm, state, cycles, STEP_AFTER, phase_step)
+        edges = [edge + REFERENCE_SHIFT for edge in reference_edges(warm, state, cycles, STEP_AFTER, phase_step)]
         tstop = edges[-1] + 0.5e-9
 
         # Release the logic between the priming cycle's falling edge and the first judged edge
@@ -884,11 +895,12 @@ def transistor_figures(setup, fit, state, folder, step_after, phase_step):
 
 # Model against transistors
 
-def model_step_run(fit, presets, first_error, balance, phase_step, cycles, code_change=None):
+def model_step_run(fit, presets, first_error, balance, phase_step, cycles, code_change=None, decisions=None):
     """The model's run from a transistor run's presets, reference edges and first phase error.
 
     code_change: the delays (model_loop.CodeChange) of capacitance switched in and out
-    after a code change at the reference edge; none by default.
+    after a code change at the reference edge; none by default. decisions: the
+    transistors' decisions, which the model's logic takes in place of its own.
     """
     logic = model_loop.Logic.preset(presets)
 
@@ -898,39 +910,53 @@ def model_step_run(fit, presets, first_error, balance, phase_step, cycles, code_
     reference = np.where(np.arange(cycles + 1) >= STEP_AFTER, phase_step, 0.0)
     run = model_loop.track_loop(model_loop.LinearBand.from_fit(fit, code_change), fit["band"], logic, first_error,
                                 cycles, model_loop.Noise(reference=reference, detector_offset=-balance),
-                                previous=preset_codes)
+                                previous=preset_codes, decisions=decisions)
     return run | {"phase_errors": run["output"] - reference[:cycles]}
 
 
 def compare_with_model(setup, folder, fit, presets, balance, result, phase_step, code_change=None):
-    """The model's step response beside the transistors', tabled in the run folder; None when refused."""
+    """The model stepped with the run's decisions beside the transistors, tabled in the run folder; None when refused."""
     errors = np.asarray(result["errors_ps"]) * 1e-12
     delays = code_change or model_loop.CodeChange()
-    run = model_step_run(fit, presets, errors[0], balance, phase_step, errors.size, delays)
+    run = model_step_run(fit, presets, errors[0], balance, phase_step, errors.size, delays, result["decisions"])
     codes = np.asarray(result["fine"][1:]) + np.asarray(result["prop"][1:]) * 0.25
     measure.write_table(folder / "agreement.txt",
                         f"{folder.name} run at {setup.corner}: reference {phase_step * 1e12:+.0f} ps from cycle "
                         f"{STEP_AFTER}, {result['gear']} gear, balance {balance * 1e12:.3f} ps, code change "
                         f"delays in {delays.delay_in * 1e12:.0f} ps and out {delays.delay_out * 1e12:.0f} ps; "
-                        f"responses are taken from cycle {STEP_AFTER}, codes are those in force over the cycle",
+                        f"responses are taken from cycle {STEP_AFTER}, codes are those in force over the cycle, "
+                        f"and the model's logic takes the transistors' decisions",
                         {"transistor_ps": errors * 1e12, "model_ps": run["phase_errors"] * 1e12,
                          "transistor_response_ps": (errors - errors[STEP_AFTER]) * 1e12,
                          "model_response_ps": (run["phase_errors"] - run["phase_errors"][STEP_AFTER]) * 1e12,
-                         "transistor_decision": result["decisions"], "model_decision": run["decisions"].tolist(),
+                         "transistor_decision": result["decisions"],
+                         "model_own_decision": run["own_decisions"].tolist(),
                          "transistor_code": codes.tolist(), "model_code": run["codes"].tolist()})
     say(f"{folder.name} model: phase errors (ps) {np.round(run['phase_errors'] * 1e12, 2).tolist()}, "
-        f"decisions {run['decisions'].tolist()}, codes {run['codes'].tolist()}")
+        f"own decisions {run['own_decisions'].tolist()}, codes {run['codes'].tolist()}")
     try:
-        agreement = measure.step_agreement(errors, run["phase_errors"], STEP_AFTER, balance)
+        agreement = measure.replay_agreement(errors, run["phase_errors"], result["decisions"],
+                                             run["own_decisions"], codes, run["codes"], STEP_AFTER, balance,
+                                             MODEL_CHECK_DISTANCE)
     except measure.Refused as reason:
         say(f"{folder.name}: model agreement refused: {reason}")
         return None
     say(f"{folder.name}: the model departs by {agreement['error_pct']:.1f} % of the "
-        f"{agreement['correction'] * 1e12:.2f} ps correction, worst at cycle {agreement['worst_cycle']}")
+        f"{agreement['correction'] * 1e12:.2f} ps correction, worst at cycle {agreement['worst_cycle']}; "
+        f"codes differ in cycles {agreement['code_mismatches']}, and of the decisions made more than "
+        f"{MODEL_CHECK_DISTANCE * 1e12:.0f} ps from the balance (cycles {agreement['checked']}) the model's "
+        f"own differ in cycles {agreement['decision_mismatches']}")
     return agreement
 
 
 def loop(setup):
+    # Say how this run is perturbed
+    if REFERENCE_SHIFT or STEP_SCALE != 1:
+        say(f"perturbed run: the transistor runs' reference moves {REFERENCE_SHIFT * 1e12:+.3f} ps after its "
+            f"placement, and every 200-step transient takes {STEP_SCALE:.4f} times its step")
+        figure("perturbation_reference_shift_ps", REFERENCE_SHIFT * 1e12)
+        figure("perturbation_step_scale", STEP_SCALE)
+
     # Fit the band, then move the fit to the deck's own warm-up
     found = {}
     fit_ac = fit_band(setup, choose_band(setup, found=found))
@@ -1010,24 +1036,44 @@ def loop(setup):
     figure("deck_cpu_s_per_ns", cost["cpu_s_per_ns"])
 
     # Print the model's agreement only when both step responses cross the balance
+    # and the model's codes and its decisions far from the balance are the transistors'
     for name, agreement in agreements.items():
         if agreement is not None:
             figure(f"model_error_pct_{name}", agreement["error_pct"])
             figure(f"step_correction_ps_{name}", agreement["correction"] * 1e12)
+            figure(f"model_checked_decisions_{name}", len(agreement["checked"]))
+            figure(f"model_decision_mismatches_{name}", len(agreement["decision_mismatches"]))
+            figure(f"model_code_mismatches_{name}", len(agreement["code_mismatches"]))
     refused = [name for name, agreement in agreements.items() if agreement is None]
     if refused:
         say(f"refused: model_error_pct is not printed, because the {' and '.join(refused)} run's phase error "
             f"never crosses the balance after the step")
     else:
-        figure("model_error_pct", max(agreement["error_pct"] for agreement in agreements.values()))
+        mismatches = {name: len(agreement["code_mismatches"]) + len(agreement["decision_mismatches"])
+                      for name, agreement in agreements.items()}
+        figure("model_checked_decisions", sum(len(agreement["checked"]) for agreement in agreements.values()))
+        figure("model_decision_mismatches",
+               sum(len(agreement["decision_mismatches"]) for agreement in agreements.values()))
+        figure("model_code_mismatches", sum(len(agreement["code_mismatches"]) for agreement in agreements.values()))
+        if any(mismatches.values()):
+            say(f"refused: model_error_pct is not printed, because the model's codes or its decisions far from "
+                f"the balance differ from the transistors' in the "
+                f"{' and '.join(name for name, count in mismatches.items() if count)} run")
+        else:
+            figure("model_error_pct", max(agreement["error_pct"] for agreement in agreements.values()))
 
-    # Refuse the quiet figures of a run that never crossed its balance
+    # Refuse the quiet figures of a run that stayed away from its balance
     # Lock, count and correction come from all three runs and stand on their
     # own, so only the quiet run's figures are left out, and their rows fail
-    # for want of a value.
-    if quiet["sign_changes"] == 0:
+    # for want of a value. A run that comes within the dead band of the
+    # balance is at it, whether or not a decision there changed sign, because
+    # a decision that near is the detector's coin toss.
+    away = away_from_balance(np.asarray(quiet["errors_ps"][:-1]) * 1e-12, state["balance"], SIGN_DEAD_BAND)
+    figure("quiet_nearest_balance_ps", away["nearest"] * 1e12)
+    if quiet["sign_changes"] == 0 and away["away"]:
         say(f"refused: the quiet run's {len(quiet['decisions'])} decisions never change sign "
-            f"({quiet['decisions']}), so it holds no balance point to measure, and static phase "
+            f"({quiet['decisions']}) and its phase stays {away['nearest'] * 1e12:.2f} ps or more "
+            f"{away['side']} the balance, so it holds no balance point to measure, and static phase "
             f"error, deterministic jitter, spur and power are not printed")
     else:
         figure("static_phase_error_ps", quiet["static_phase_error_ps"])
@@ -1036,6 +1082,17 @@ def loop(setup):
         figure("ref_spur_dbc", quiet["ref_spur_dbc"])
         figure("power_mw", quiet["power_mw"])
     figure("loop_cpu_s", cpu_seconds())
+
+
+def away_from_balance(phase_errors, balance, dead_band):
+    """Whether every phase error lies beyond dead_band on one side of the balance, the nearest distance and the side."""
+    errors = np.asarray(phase_errors, dtype=float)
+    if errors.ndim != 1 or errors.size == 0 or not np.all(np.isfinite(errors)) or not math.isfinite(balance):
+        raise measure.MeasureError(f"the quiet run's phase errors and balance must be finite: {errors}, {balance}")
+    side = errors - balance
+    nearest = float(np.abs(side).min())
+    above, below = bool(np.all(side > dead_band)), bool(np.all(side < -dead_band))
+    return {"away": above or below, "nearest": nearest, "side": "above" if above else "below" if below else "about"}
 
 
 SETTLE_TRANSISTOR_CYCLES = 30

@@ -546,6 +546,51 @@ def step_agreement(transistor, model, step_cycle, balance):
             "model_response": model_response}
 
 
+def replay_agreement(transistor, model, transistor_decisions, own_decisions, transistor_codes, model_codes,
+                     step_cycle, balance, check_distance):
+    """The model stepped with the transistors' decisions, against the transistors.
+
+    transistor, model: phase errors (s) at each reference edge, div late positive, one
+    more than the decisions. transistor_decisions: the transistors' decision (1 early)
+    after each edge, which the model's logic took too; own_decisions: the model's own
+    detector reading the model's own phase at the same edges. transistor_codes and
+    model_codes: the codes in force over each cycle. Three checks follow: the codes are
+    equal in every cycle; the departure of the step response (step_agreement); and, where
+    the transistors' phase lies more than check_distance from the balance, the model's
+    own decision equals theirs. Nearer the balance a decision is the detector's coin
+    toss, in silicon and in the last digits of a simulation, so it is not checked.
+    """
+    transistor = np.asarray(transistor, dtype=float)
+    decisions = _decision_list(transistor_decisions, "transistor decisions")
+    own = _decision_list(own_decisions, "model decisions")
+    cycles = decisions.size
+    if transistor.ndim != 1 or transistor.size != cycles + 1:
+        raise MeasureError(f"replay agreement: {transistor.size} phase errors for {cycles} decisions, "
+                           f"one more is needed")
+    if own.size < cycles:
+        raise MeasureError(f"replay agreement: {own.size} model decisions for {cycles} cycles")
+    codes = np.asarray(transistor_codes, dtype=float)
+    replayed = np.asarray(model_codes, dtype=float)
+    if codes.ndim != 1 or replayed.ndim != 1 or codes.size != cycles or replayed.size < cycles:
+        raise MeasureError(f"replay agreement: {codes.size} transistor codes and {replayed.size} model codes "
+                           f"for {cycles} cycles")
+    if not (np.all(np.isfinite(codes)) and np.all(np.isfinite(replayed))):
+        raise MeasureError("replay agreement: codes must be finite")
+    if not (math.isfinite(check_distance) and check_distance > 0):
+        raise MeasureError(f"replay agreement: the checked distance must be positive, not {check_distance}")
+    agreement = step_agreement(transistor, model, step_cycle, balance)
+
+    # Compare the codes in every cycle
+    code_mismatches = np.flatnonzero(codes != replayed[:cycles])
+
+    # Compare the decisions made far from the balance
+    checked = np.flatnonzero(np.abs(transistor[:cycles] - balance) > check_distance)
+    decision_mismatches = checked[own[checked] != decisions[checked]]
+    return agreement | {"checked": checked.tolist(), "decision_mismatches": decision_mismatches.tolist(),
+                        "code_mismatches": code_mismatches.tolist(),
+                        "agrees": bool(code_mismatches.size == 0 and decision_mismatches.size == 0)}
+
+
 def write_table(path, title, columns):
     """A text table of named columns, one row a cycle; a column shorter than the rest is padded with -."""
     rows = max(len(values) for values in columns.values())

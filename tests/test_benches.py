@@ -2,6 +2,7 @@
 
 import json
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -146,16 +147,20 @@ def test_model_step_run_starts_from_the_run_state():
     assert late["phase_errors"][1] - run["phase_errors"][1] == pytest.approx(-8 * 100e-6 * 500e-12, rel=1e-2)
 
 
-def recorded_agreement(case, name, runs):
+def recorded_agreement(case, name, runs, gain=1.0):
+    """The model, its gain scaled by gain, stepped with a recorded run's decisions against that run."""
     run = case[runs][name]
     acquire = runs == "acquire_runs"
     presets = loop.transistor_presets(case["fit"], case["state"], case["warm"]["code"], case["warm"]["div_state"],
                                       acquire=acquire)
     errors = np.array(run["errors_ps"]) * 1e-12
-    model = loop.model_step_run(case["fit"], presets, errors[0], case["state"]["phase_error"], loop.RUNS[name],
-                                errors.size)
-    return run, model, measure.step_agreement(errors, model["phase_errors"], loop.STEP_AFTER,
-                                              case["state"]["phase_error"])
+    fit = case["fit"] | {"slope": case["fit"]["slope"] * gain}
+    model = loop.model_step_run(fit, presets, errors[0], case["state"]["phase_error"], loop.RUNS[name],
+                                errors.size, decisions=run["decisions"])
+    codes = np.asarray(run["fine"][1:]) + 0.25 * np.asarray(run["prop"][1:])
+    return run, model, measure.replay_agreement(errors, model["phase_errors"], run["decisions"],
+                                                model["own_decisions"], codes, model["codes"], loop.STEP_AFTER,
+                                                case["state"]["phase_error"], loop.MODEL_CHECK_DISTANCE)
 
 
 def test_model_agreement_of_the_recorded_typ_step_runs():
@@ -165,7 +170,8 @@ def test_model_agreement_of_the_recorded_typ_step_runs():
         run, model, agreement = recorded_agreement(case, name, "acquire_runs")
         figures[name] = agreement["error_pct"]
         print(f"{name}: {agreement['error_pct']:.2f} % of {agreement['correction'] * 1e12:.2f} ps, "
-              f"model decisions {model['decisions'][:10].tolist()}")
+              f"{len(agreement['checked'])} decisions checked, model's own {model['own_decisions'][:10].tolist()}")
+        assert agreement["agrees"] and len(agreement["checked"]) >= 6
         assert model["decisions"][:10].tolist() == run["decisions"]
         assert model["codes"][:10].tolist() == run["fine"][1:]
     assert figures["plus"] == pytest.approx(12.44, abs=0.01)
@@ -175,6 +181,40 @@ def test_model_agreement_of_the_recorded_typ_step_runs():
     for name in ("plus", "minus"):
         with pytest.raises(measure.Refused):
             recorded_agreement(case, name, "track_runs")
+
+
+def test_model_agreement_fails_a_model_of_twice_or_half_the_gain():
+    case = json.loads((ROOT / "tests" / "cases" / "loop" / "typ_step_runs.json").read_text())
+    for gain in (0.5, 2.0):
+        for name in ("plus", "minus"):
+            _, model, agreement = recorded_agreement(case, name, "acquire_runs", gain)
+            print(f"gain x{gain}, {name}: {agreement['error_pct']:.1f} %, own decisions differ in cycles "
+                  f"{agreement['decision_mismatches']}, codes in {agreement['code_mismatches']}")
+            assert agreement["error_pct"] > 20 or not agreement["agrees"]
+            assert agreement["error_pct"] > 40
+            print("the codes follow the replayed decisions whatever the gain")
+            assert agreement["code_mismatches"] == []
+
+
+def test_model_replayed_on_its_own_run_agrees_exactly():
+    fit = {"band": 27, "code": 19, "frequency": 4.0e9, "slope": -4.0e5, "prop_codes": 0.25}
+    presets = {"PRESET_COARSE": 27, "PRESET_INTEGRAL": 4928, "PRESET_FINE": 19, "PRESET_EARLY": 1,
+               "PRESET_DIV_SAMPLED": 15}
+    free = loop.model_step_run(fit, presets, -1.8e-12, -1.0e-12, 15e-12, 11)
+    replayed = loop.model_step_run(fit, presets, -1.8e-12, -1.0e-12, 15e-12, 11, decisions=free["decisions"][:10])
+    print(f"free decisions {free['decisions'].tolist()}, replayed own {replayed['own_decisions'].tolist()}")
+    assert np.array_equal(free["phase_errors"], replayed["phase_errors"])
+    assert np.array_equal(free["own_decisions"], replayed["own_decisions"])
+    agreement = measure.replay_agreement(free["phase_errors"], replayed["phase_errors"], free["decisions"][:10],
+                                         replayed["own_decisions"], free["codes"][:10], replayed["codes"],
+                                         loop.STEP_AFTER, -1.0e-12, loop.MODEL_CHECK_DISTANCE)
+    assert agreement["error_pct"] == 0.0 and agreement["agrees"]
+
+    print("decisions forced against the model's phase move it elsewhere, and its own detector says so")
+    flipped = 1 - free["decisions"][:10]
+    forced = loop.model_step_run(fit, presets, -1.8e-12, -1.0e-12, 15e-12, 11, decisions=flipped)
+    assert forced["decisions"][:10].tolist() == flipped.tolist()
+    assert not np.array_equal(forced["codes"], free["codes"])
 
 
 def test_warm_up_settling_extrapolates_both_ways():
@@ -749,3 +789,40 @@ def test_model_code_change_starts_at_the_reference_edge():
     assert change.delay_in == pytest.approx(12e-12)
     change = loop.model_code_change({"delay_in": 300e-12, "delay_out": 100e-12})
     assert (change.delay_in, change.delay_out) == (300e-12, 100e-12)
+
+
+def test_quiet_run_away_from_its_balance():
+    balance = -0.75e-12
+    settled = np.array([-0.61, -0.28, -0.88, -0.86, -0.55, -0.96, -0.95, -0.63, -1.05, -1.04]) * 1e-12
+    result = loop.away_from_balance(settled, balance, loop.SIGN_DEAD_BAND)
+    print(f"settled run: {result}")
+    assert not result["away"] and result["nearest"] == pytest.approx(0.11e-12, abs=1e-18)
+
+    print("a run that stays beyond the dead band on one side is away, in both directions")
+    for sign, side in ((1, "above"), (-1, "below")):
+        drifting = balance + sign * np.linspace(2.5e-12, 6e-12, 10)
+        result = loop.away_from_balance(drifting, balance, loop.SIGN_DEAD_BAND)
+        assert result["away"] and result["side"] == side
+        assert result["nearest"] == pytest.approx(2.5e-12)
+
+    print("one cycle inside the dead band puts the run at its balance")
+    drifting = balance + np.linspace(2.5e-12, 6e-12, 10)
+    drifting[6] = balance + 1.9e-12
+    assert not loop.away_from_balance(drifting, balance, loop.SIGN_DEAD_BAND)["away"]
+
+    print("a run on both sides of the balance is not away, however far")
+    assert not loop.away_from_balance(np.array([5e-12, -5e-12]), 0.0, loop.SIGN_DEAD_BAND)["away"]
+
+
+def test_quiet_run_away_from_its_balance_refuses_garbled_input():
+    with pytest.raises(measure.MeasureError, match="finite"):
+        loop.away_from_balance(np.array([]), 0.0, loop.SIGN_DEAD_BAND)
+    with pytest.raises(measure.MeasureError, match="finite"):
+        loop.away_from_balance(np.array([1e-12, np.nan]), 0.0, loop.SIGN_DEAD_BAND)
+    with pytest.raises(measure.MeasureError, match="finite"):
+        loop.away_from_balance(np.array([1e-12]), float("nan"), loop.SIGN_DEAD_BAND)
+
+
+def test_no_perturbation_without_its_environment():
+    assert os.environ.get("SPILC_REFERENCE_SHIFT_PS") is None and os.environ.get("SPILC_STEP_SCALE") is None
+    assert loop.REFERENCE_SHIFT == 0.0 and loop.STEP_SCALE == 1.0

@@ -818,3 +818,92 @@ def test_phase_offsets_refuse_a_short_window():
         measure.phase_offsets(edges, [10e-9, 9e-9], 1.5e-9, 20e-12, 4e-9)
     with pytest.raises(MeasureError):
         measure.pair_figures(1e-13, 1e-13, 1e-4, 1e-4)
+
+
+def replay_case(step_ps=15):
+    """An acquire response with its decisions and the codes that follow them one cycle later."""
+    transistor = acquire_response(step_ps)
+    decisions = (transistor[:-1] < 0.0).astype(int)
+    codes = 24.0 + np.concatenate([[0.0], np.where(decisions[:-1] == 1, 8.0, -8.0)])
+    return transistor, decisions, codes
+
+
+def test_replay_agreement_of_a_known_departure():
+    transistor, decisions, codes = replay_case()
+    correction = np.abs(transistor[1:] - transistor[1]).max()
+    model = transistor.copy()
+    model[6] += 0.15 * correction
+    agreement = measure.replay_agreement(transistor, model, decisions, decisions, codes, codes, 1, 0.0, 3 * PS)
+    print(f"decisions {decisions.tolist()}, checked {agreement['checked']}, departure "
+          f"{agreement['error_pct']:.2f} % at cycle {agreement['worst_cycle']}")
+    assert agreement["error_pct"] == pytest.approx(15.0)
+    assert agreement["worst_cycle"] == 6
+    assert agreement["agrees"] and agreement["code_mismatches"] == [] and agreement["decision_mismatches"] == []
+    assert agreement["checked"] == [k for k in range(decisions.size) if abs(transistor[k]) > 3 * PS]
+
+
+def test_replay_agreement_fails_a_code_one_off():
+    transistor, decisions, codes = replay_case()
+    for cycle in (2, 8):
+        model_codes = codes.copy()
+        model_codes[cycle] += 1
+        agreement = measure.replay_agreement(transistor, transistor, decisions, decisions, codes, model_codes, 1,
+                                             0.0, 3 * PS)
+        print(f"code {codes[cycle]:.0f} replayed as {model_codes[cycle]:.0f} in cycle {cycle}: "
+              f"mismatches {agreement['code_mismatches']}")
+        assert agreement["code_mismatches"] == [cycle]
+        assert not agreement["agrees"]
+    print("a prop quarter code counts as a difference too")
+    model_codes = codes.copy()
+    model_codes[4] += 0.25
+    assert measure.replay_agreement(transistor, transistor, decisions, decisions, codes, model_codes, 1, 0.0,
+                                    3 * PS)["code_mismatches"] == [4]
+
+
+def test_replay_agreement_fails_a_checked_decision_and_ignores_one_near_the_balance():
+    transistor, decisions, codes = replay_case()
+    distance = np.abs(transistor[:-1])
+    far = int(np.argmax(distance))
+    near = int(np.argmin(distance))
+    print(f"phase errors (ps) {np.round(transistor / PS, 2).tolist()}, far cycle {far}, near cycle {near}")
+    assert distance[far] > 3 * PS > distance[near]
+
+    own = decisions.copy()
+    own[far] = 1 - own[far]
+    agreement = measure.replay_agreement(transistor, transistor, decisions, own, codes, codes, 1, 0.0, 3 * PS)
+    assert agreement["decision_mismatches"] == [far] and not agreement["agrees"]
+
+    own = decisions.copy()
+    own[near] = 1 - own[near]
+    agreement = measure.replay_agreement(transistor, transistor, decisions, own, codes, codes, 1, 0.0, 3 * PS)
+    assert agreement["decision_mismatches"] == [] and agreement["agrees"]
+    assert near not in agreement["checked"]
+
+    print("the distance is taken from the balance, not from zero")
+    shifted = measure.replay_agreement(transistor + 2 * PS, transistor + 2 * PS, decisions, decisions, codes, codes,
+                                       1, 2 * PS, 3 * PS)
+    assert shifted["checked"] == measure.replay_agreement(transistor, transistor, decisions, decisions, codes, codes,
+                                                          1, 0.0, 3 * PS)["checked"]
+
+
+def test_replay_agreement_fails_short_or_garbled_records():
+    transistor, decisions, codes = replay_case()
+    arguments = (1, 0.0, 3 * PS)
+    with pytest.raises(MeasureError, match="one more is needed"):
+        measure.replay_agreement(transistor[:-1], transistor[:-1], decisions, decisions, codes, codes, *arguments)
+    with pytest.raises(MeasureError, match="model decisions"):
+        measure.replay_agreement(transistor, transistor, decisions, decisions[:4], codes, codes, *arguments)
+    with pytest.raises(MeasureError, match="codes"):
+        measure.replay_agreement(transistor, transistor, decisions, decisions, codes[:-1], codes, *arguments)
+    broken = decisions.copy()
+    broken[3] = 2
+    with pytest.raises(MeasureError, match="0 or 1"):
+        measure.replay_agreement(transistor, transistor, broken, decisions, codes, codes, *arguments)
+    garbled = codes.copy()
+    garbled[5] = np.nan
+    with pytest.raises(MeasureError, match="finite"):
+        measure.replay_agreement(transistor, transistor, decisions, decisions, codes, garbled, *arguments)
+    with pytest.raises(MeasureError, match="checked distance"):
+        measure.replay_agreement(transistor, transistor, decisions, decisions, codes, codes, 1, 0.0, 0.0)
+    with pytest.raises(MeasureError, match="no decisions"):
+        measure.replay_agreement(transistor[:1], transistor[:1], [], [], [], [], *arguments)

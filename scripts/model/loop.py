@@ -339,12 +339,14 @@ class Noise:
     seed: int = 1
 
 
-def track_loop(bands, coarse, logic, error, cycles, noise=None, record=True, previous=None):
+def track_loop(bands, coarse, logic, error, cycles, noise=None, record=True, previous=None, decisions=None):
     """Step the loop for a number of reference cycles from a phase error (s, div late positive).
 
     Each divided period starts at the reference edge that changed the code, and runs
     through the bands' code_change delays. previous: codes (fine, prop) in force before
     the first cycle, when its edge changed them; the logic's own codes by default.
+    decisions: the logic takes these (1 early) in its first cycles in place of the
+    model's own detector, which still reads the model's phase in own_decisions.
     Returns per cycle the phase error at the detector, the div time error, the decision, and the
     codes, integral, lock flag and gear in force while that cycle's divided period runs.
     """
@@ -361,7 +363,11 @@ def track_loop(bands, coarse, logic, error, cycles, noise=None, record=True, pre
 
     errors = np.empty(cycles)
     output = np.empty(cycles)
-    decisions = np.empty(cycles, dtype=int)
+    forced = [] if decisions is None else [int(decision) for decision in decisions]
+    if any(decision not in (0, 1) for decision in forced):
+        raise measure.MeasureError(f"decisions must be 0 or 1: {forced}")
+    taken = np.empty(cycles, dtype=int)
+    own = np.empty(cycles, dtype=int)
     codes = np.empty(cycles)
     integrals = np.empty(cycles)
     locked = np.empty(cycles, dtype=int)
@@ -380,15 +386,16 @@ def track_loop(bands, coarse, logic, error, cycles, noise=None, record=True, pre
         measured = div_time - reference[k] + noise.detector_offset + detector[k]
         errors[k] = measured
         output[k] = div_time
-        logic.falling_edge(measured < 0.0)
-        decisions[k] = logic.decision
+        own[k] = int(measured < 0.0)
+        logic.falling_edge(forced[k] if k < len(forced) else own[k])
+        taken[k] = logic.decision
         logic.rising_edge()
 
         # Run the divided period to the next edge, from the change to this cycle's codes
         period = divided_period(table, code_change, before, (fine, prop))
         div_time += period - T_REF + oscillator[k + 1] - oscillator[k]
         before = (fine, prop)
-    return {"errors": errors, "output": output, "decisions": decisions, "codes": codes,
+    return {"errors": errors, "output": output, "decisions": taken, "own_decisions": own, "codes": codes,
             "integrals": integrals, "locked": locked, "gears": gears}
 
 
