@@ -5,7 +5,10 @@ import argparse
 import os
 import resource
 import sys
+import tomllib
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
@@ -45,6 +48,32 @@ DIVIDER_FIGURES = ["t_div8_clk_to_div_ps", "t_div8_clk_to_state_max_ps", "t_div_
 DETECTOR_SPAN_PS = 100
 DETECTOR_HALVINGS = 13
 
+# div8 from an unused state: states as s0*8 + s1*4 + s2*2 + s3, the legal cycle from reset
+DIV8_LEGAL = (0, 8, 12, 14, 15, 7, 3, 1)
+DIV8_LINES = ["s0", "s1", "s2", "s3"]
+DIV8_WAVES = ["clk", "rst_n"] + DIV8_LINES + ["div"]
+DIV8_SAMPLE = 0.6
+DIV8_RAIL_SHARE = 0.1
+DIV8_UNUSED_CLOCKS = 16
+DIV8_LEGAL_CLOCKS = 8
+DIV8_UNUSED_ROWS = {
+    "held_from_start": (1, None),
+    "start_state": (None, None),
+    "clocks_before_reset": (DIV8_UNUSED_CLOCKS, None),
+    "unused_clocks_before_reset": (DIV8_UNUSED_CLOCKS, None),
+    "unused_states_before_reset": (8, None),
+    "div_rises_per_8_unused": (3, 3),
+    "reset_state": (0, 0),
+    "reset_nonzero_samples": (None, 0),
+    "first_state_after_reset": (8, 8),
+    "clocks_after_reset": (DIV8_LEGAL_CLOCKS, None),
+    "legal_clocks_after_reset": (DIV8_LEGAL_CLOCKS, None),
+    "legal_states_after_reset": (8, None),
+    "illegal_after_reset": (None, 0),
+    "div_rises_per_8_legal": (1, 1),
+    "undecided_samples": (None, 0),
+}
+
 
 def detector_offset(setup):
     """The detector's nominal offset at every reference pin edge, searched over the wider span."""
@@ -71,6 +100,129 @@ def fine_kick(setup):
                                         kicks["steps"][out], kicks["steps"][back])
         printed[f"kick_{name}_sum_ps"] = total * 1e12
     return printed
+
+
+def johnson_next(state):
+    """The state that a ring of four takes at the next clock edge: s0 takes the inverse of s3, the rest shift."""
+    return (1 - (state & 1)) << 3 | state >> 1
+
+
+def one_edge(time, wave, level, edge, signal):
+    """The time of the single crossing of level on the given edge, or MeasureError."""
+    found = measure.crossings(time, wave, level, edge, signal)
+    if found.size != 1:
+        raise measure.MeasureError(f"{signal}: {found.size} {edge} crossings, exactly one is needed")
+    return float(found[0])
+
+
+def div8_samples(time, waves, vdd):
+    """div8's state sampled a clock's DIV8_SAMPLE after each rising edge of clk, and once before the first edge,
+    split at the reset. waves holds clk, rst_n, s0 to s3 and div by name. A state is s0*8 + s1*4 + s2*2 + s3,
+    or -1 where a line is more than DIV8_RAIL_SHARE of vdd from both rails."""
+    missing = [name for name in DIV8_WAVES if name not in waves]
+    if missing:
+        raise measure.MeasureError(f"div8 unused: no {', '.join(missing)} waveform")
+    time = np.asarray(time, dtype=float)
+    half = vdd / 2
+    margin = DIV8_RAIL_SHARE * vdd
+
+    # Find the clock edges and the reset
+    edges = measure.crossings(time, waves["clk"], half, "rise", "clk")
+    if edges.size < 2:
+        raise measure.MeasureError(f"clk: {edges.size} rising edges, at least 2 are needed")
+    period = float(np.median(np.diff(edges)))
+    reset_fall = one_edge(time, waves["rst_n"], half, "fall", "rst_n")
+    reset_rise = one_edge(time, waves["rst_n"], half, "rise", "rst_n")
+    if reset_rise < reset_fall:
+        raise measure.MeasureError("rst_n rises before it falls")
+
+    # Sample the state before the first edge and after every edge
+    starts = np.concatenate([[edges[0] - period], edges])
+    times = starts + DIV8_SAMPLE * period
+    keep = (times >= time[0]) & (times <= time[-1])
+    if not keep[0]:
+        raise measure.MeasureError("div8 unused: the first clock edge comes before the start state can be sampled")
+    starts, times = starts[keep], times[keep]
+    levels = np.array([np.interp(times, time, waves[line]) for line in DIV8_LINES])
+    undecided = np.any((levels > margin) & (levels < vdd - margin), axis=0)
+    bits = (levels > half).astype(int)
+    states = np.where(undecided, -1, bits[0] * 8 + bits[1] * 4 + bits[2] * 2 + bits[3])
+
+    # Split the samples at the reset
+    before = np.nonzero(times < reset_fall)[0]
+    during = np.nonzero((starts > reset_fall) & (times < reset_rise))[0]
+    after = np.nonzero(starts > reset_rise)[0]
+    if before.size < 2 or during.size < 1 or after.size < 1:
+        raise measure.MeasureError(f"div8 unused: {before.size} samples before the reset, {during.size} in it "
+                                   f"and {after.size} after it, at least 2, 1 and 1 are needed")
+    if after[0] != during[-1] + 1:
+        raise measure.MeasureError("div8 unused: the reset is released between a clock edge and its sample")
+    if after.size < DIV8_LEGAL_CLOCKS:
+        raise measure.MeasureError(f"div8 unused: {after.size} clocks after the reset, "
+                                   f"at least {DIV8_LEGAL_CLOCKS} are needed")
+
+    # Check that the start state is held from the first time point
+    start = time < edges[0]
+    held = all(np.all(np.abs(np.asarray(waves[line], dtype=float)[start] - (vdd if bit else 0.0)) < margin)
+               for line, bit in zip(DIV8_LINES, bits[:, 0]))
+
+    # Count div's rises up to each sample from the one before
+    rises = measure.crossings(time, waves["div"], half, "rise", "div")
+    div_rises = np.histogram(rises, bins=np.concatenate([[-np.inf], times]))[0]
+    return {"states": [int(state) for state in states], "div_rises": [int(count) for count in div_rises],
+            "before": before.tolist(), "during": during.tolist(), "after": after.tolist(), "held": held}
+
+
+def div8_unused_figures(samples):
+    """Figures of div8 from an unused state: its moves in the unused cycle before the reset, the state in the
+    reset, its moves in the legal cycle after, and div's rises per 8 clocks in each cycle."""
+    states = samples["states"]
+    before, during, after = samples["before"], samples["during"], samples["after"]
+    unused = set(range(16)) - set(DIV8_LEGAL)
+
+    def moved_on(indices, wanted):
+        """Samples whose state is the ring's next after the sample before, in the wanted set."""
+        return sum(1 for k in indices if states[k] in wanted and states[k - 1] >= 0
+                   and states[k] == johnson_next(states[k - 1]))
+
+    def rises_per_8(first, last):
+        """Rises of div after the sample first up to the sample last, per 8 clocks."""
+        return 8.0 * sum(samples["div_rises"][first + 1:last + 1]) / (last - first)
+
+    # Count the states and moves of each part
+    legal_moves = moved_on(after, DIV8_LEGAL)
+    return {
+        "held_from_start": float(samples["held"]),
+        "start_state": float(states[0]),
+        "clocks_before_reset": float(len(before) - 1),
+        "unused_clocks_before_reset": float(moved_on(before[1:], unused)),
+        "unused_states_before_reset": float(len({states[k] for k in before} & unused)),
+        "div_rises_per_8_unused": rises_per_8(before[0], before[-1]),
+        "reset_state": float(states[during[-1]]),
+        "reset_nonzero_samples": float(sum(1 for k in during if states[k] != 0)),
+        "first_state_after_reset": float(states[after[0]]),
+        "clocks_after_reset": float(len(after)),
+        "legal_clocks_after_reset": float(legal_moves),
+        "legal_states_after_reset": float(len({states[k] for k in after} & set(DIV8_LEGAL))),
+        "illegal_after_reset": float(len(after) - legal_moves),
+        "div_rises_per_8_legal": rises_per_8(during[-1], during[-1] + DIV8_LEGAL_CLOCKS),
+        "undecided_samples": float(sum(1 for state in states if state < 0)),
+    }
+
+
+def div8_unused(setup):
+    """div8 started in an unused state by .ic, clocked without a reset, reset and clocked again."""
+    folder = setup.prepare("div8_unused", "div8_unused.sp", {})
+    spicerun.ngspice(folder, "div8_unused.sp")
+    time, columns = measure.read_wrdata(folder / "div8_unused.txt", [f"v({name})" for name in DIV8_WAVES],
+                                        single_scale=True)
+    samples = div8_samples(time, {name: columns[f"v({name})"] for name in DIV8_WAVES}, setup.vdd)
+
+    # Report the states of each part
+    for part in ("before", "during", "after"):
+        states = " ".join(str(samples["states"][k]) for k in samples[part])
+        spicerun.say(f"{setup.corner}: div8 states {part} the reset: {states}")
+    return div8_unused_figures(samples)
 
 
 def osc_rows(range_rows):
@@ -123,6 +275,8 @@ def bench_plan(bias_limits=None):
     plan.append({"name": "div8_hold", "deck": "div8_hold.sp", "params": {},
                  "rows": {"hold_ok": (1, None), "t_reset_clk_low_ps": (None, None), "t_reset_clk_high_ps": (None, None)},
                  "misses": ["hold_ok = 0"]})
+    plan.append({"name": "div8_unused", "run": div8_unused, "decks": ["div8_unused.sp"],
+                 "figures": list(DIV8_UNUSED_ROWS), "rows": DIV8_UNUSED_ROWS, "misses": []})
     plan.append({"name": "detector", "run": detector_offset, "decks": ["detector.sp", "detector_search.sp"],
                  "figures": detector.edge_figures(),
                  "rows": {detector.offset_name(edge): (-5.0, 5.0) for edge in detector.PIN_EDGES_PS},
@@ -255,6 +409,16 @@ def crossing_lines():
     return lines
 
 
+def signoff_corners(names):
+    """The named sign-off corners, as entries of the limits file's corner table."""
+    limits = tomllib.loads((ROOT / "signoff/spilc.limits.toml").read_text())
+    corners = {corner["name"]: corner for corner in limits["corner"]}
+    unknown = [name for name in names if name not in corners]
+    if unknown or not names:
+        raise SystemExit(f"crossings: the sign-off corners are {', '.join(corners)}, not {', '.join(unknown) or 'none'}")
+    return [corners[name] for name in names]
+
+
 def record(path, references, results, total_cpu, broken):
     """Write the record of a whole run as markdown, benches that could not run included."""
     missed = misses(results)
@@ -280,10 +444,17 @@ def main():
     parser.add_argument("--record", default=None, help="markdown file for the results")
     parser.add_argument("--only", nargs="*", default=None, help="crossings to run, all when not given")
     parser.add_argument("--bench", nargs="*", default=None, help="benches to run, all when not given")
+    parser.add_argument("--corners", nargs="*", default=None,
+                        help="sign-off corners to run the benches at instead of the crossings, without a record")
     arguments = parser.parse_args()
     if os.environ.get("SIGNOFF_HEADER"):
         raise SystemExit("crossings: runs outside signoff only, with its own corner table")
-    chosen = [crossing for crossing in CROSSINGS if arguments.only is None or crossing["name"] in arguments.only]
+    if arguments.corners is not None:
+        if arguments.only is not None or arguments.record:
+            raise SystemExit("crossings: --corners takes neither --only nor --record")
+        chosen = signoff_corners(arguments.corners)
+    else:
+        chosen = [crossing for crossing in CROSSINGS if arguments.only is None or crossing["name"] in arguments.only]
     if not chosen:
         raise SystemExit(f"crossings: none of {arguments.only} is in the table")
     names = [bench["name"] for bench in bench_plan()]
@@ -314,7 +485,7 @@ def main():
             spicerun.say("bias range " + ", ".join(f"{name} {low:.1f} to {high:.1f}"
                                                    for name, (low, high) in limits.items()))
 
-    # Run every chosen bench at every crossing
+    # Run every chosen bench at every crossing or sign-off corner
     for crossing in chosen if limits or "bias" not in benches else []:
         setup = spicerun.Setup(crossing["name"], Path(arguments.folder) / crossing["name"], corner=crossing)
         for bench in [bench for bench in bench_plan(limits) if bench["name"] in benches]:

@@ -5,6 +5,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -195,3 +196,208 @@ def test_chosen_benches_run_alone_without_the_bias_range(monkeypatch, tmp_path):
     monkeypatch.setattr(sys, "argv", ["crossings.py", "--folder", str(tmp_path), "--bench", "dividers"])
     with pytest.raises(SystemExit, match="not dividers"):
         crossings.main()
+
+
+# div8 from an unused state
+
+def ring(start, count):
+    states = [start]
+    while len(states) < count:
+        states.append(crossings.johnson_next(states[-1]))
+    return states
+
+
+def div8_waves(states, reset_fall=17.3e-9, reset_rise=24.8e-9, vdd=1.2, period=1e-9, step=5e-12):
+    """Waves of a div8 that holds states[0] until the first clock edge and takes states[k] after edge k."""
+    edges = [k * period + 50e-12 for k in range(1, len(states))]
+    time = np.arange(0.0, edges[-1] + period, step)
+
+    # Ramp the clock and the reset through their crossings
+    clock_x, clock_y = [0.0], [0.0]
+    for edge in edges:
+        clock_x += [edge - 17e-12, edge + 17e-12, edge + period / 2 - 17e-12, edge + period / 2 + 17e-12]
+        clock_y += [0.0, vdd, vdd, 0.0]
+    waves = {"clk": np.interp(time, clock_x, clock_y),
+             "rst_n": np.interp(time, [0.0, reset_fall - 15e-12, reset_fall + 15e-12, reset_rise - 15e-12,
+                                       reset_rise + 15e-12], [vdd, vdd, 0.0, 0.0, vdd])}
+
+    # Switch each state line 200 ps after its edge, and div 100 ps after s3
+    for bit, line in zip((8, 4, 2, 1), crossings.DIV8_LINES):
+        levels = [vdd if state & bit else 0.0 for state in states]
+        for name, delay in [(line, 200e-12)] + ([("div", 300e-12)] if line == "s3" else []):
+            x, y = [0.0], [levels[0]]
+            for edge, before, after in zip(edges, levels, levels[1:]):
+                x += [edge + delay - 15e-12, edge + delay + 15e-12]
+                y += [before, after]
+            waves[name] = np.interp(time, x, y)
+    return time, waves
+
+
+def unused_run():
+    """The states of a plain ring from 0100 for 17 clocks, reset for 8 and released for 10."""
+    return ring(4, 17) + [0] * 8 + ring(8, 10)
+
+
+def test_johnson_ring_has_a_legal_and_an_unused_cycle_of_eight():
+    legal, unused = ring(0, 9), ring(4, 9)
+    print(f"legal {legal}, unused {unused}")
+    assert legal[:8] == list(crossings.DIV8_LEGAL) and legal[8] == 0
+    assert unused == [4, 10, 13, 6, 11, 5, 2, 9, 4]
+    assert set(legal) | set(unused) == set(range(16)) and not set(legal) & set(unused)
+
+
+def test_div8_samples_read_each_clock_and_split_at_the_reset():
+    time, waves = div8_waves(unused_run())
+    samples = crossings.div8_samples(time, waves, 1.2)
+    print(samples)
+    assert samples["states"] == unused_run()
+    assert samples["before"] == list(range(17))
+    assert samples["during"] == list(range(18, 25))
+    assert samples["after"] == list(range(25, 35))
+    assert samples["held"] is True
+    assert samples["div_rises"][:17] == [0, 0, 1, 0, 1, 0, 0, 1, 0, 0, 1, 0, 1, 0, 0, 1, 0]
+
+
+def test_div8_unused_figures_of_a_plain_ring_meet_every_row():
+    figures = crossings.div8_unused_figures(crossings.div8_samples(*div8_waves(unused_run()), 1.2))
+    print(figures)
+    assert figures == {"held_from_start": 1, "start_state": 4, "clocks_before_reset": 16,
+                       "unused_clocks_before_reset": 16, "unused_states_before_reset": 8,
+                       "div_rises_per_8_unused": 3, "reset_state": 0, "reset_nonzero_samples": 0,
+                       "first_state_after_reset": 8, "clocks_after_reset": 10, "legal_clocks_after_reset": 10,
+                       "legal_states_after_reset": 8, "illegal_after_reset": 0, "div_rises_per_8_legal": 1,
+                       "undecided_samples": 0}
+    assert all(row["pass"] is not False for row in crossings.judge(crossings.DIV8_UNUSED_ROWS, figures))
+
+
+def test_div8_unused_figures_catch_a_wrong_move_a_missed_reset_and_a_mid_rail_line():
+    print("a ring that leaves the unused cycle once and skips a legal state after the reset")
+    states = unused_run()
+    states[5], states[29] = 12, 3
+    figures = crossings.div8_unused_figures(crossings.div8_samples(*div8_waves(states), 1.2))
+    print(figures)
+    assert figures["unused_clocks_before_reset"] == 14 and figures["unused_states_before_reset"] == 8
+    assert figures["legal_clocks_after_reset"] == 8 and figures["illegal_after_reset"] == 2
+    assert figures["legal_states_after_reset"] == 7
+    failed = {row["figure"] for row in crossings.judge(crossings.DIV8_UNUSED_ROWS, figures) if row["pass"] is False}
+    assert failed == {"unused_clocks_before_reset", "legal_states_after_reset", "illegal_after_reset"}
+
+    print("a reset that leaves s1 high")
+    states = unused_run()
+    states[18:25] = [4] * 7
+    figures = crossings.div8_unused_figures(crossings.div8_samples(*div8_waves(states), 1.2))
+    assert figures["reset_state"] == 4 and figures["reset_nonzero_samples"] == 7
+
+    print("s2 halfway between the rails after the reset")
+    time, waves = div8_waves(unused_run())
+    waves["s2"] = np.where(time > 30e-9, 0.6, waves["s2"])
+    figures = crossings.div8_unused_figures(crossings.div8_samples(time, waves, 1.2))
+    print(figures)
+    assert figures["undecided_samples"] == 5 and figures["illegal_after_reset"] == 5
+
+
+def test_div8_start_state_must_be_held_from_the_first_time_point():
+    time, waves = div8_waves(unused_run())
+    waves["s1"] = np.where(time < 0.2e-9, 0.0, waves["s1"])
+    samples = crossings.div8_samples(time, waves, 1.2)
+    assert samples["held"] is False and samples["states"][0] == 4
+
+
+def test_div8_samples_fail_on_missing_or_garbled_waves():
+    time, waves = div8_waves(unused_run())
+    print("no div")
+    with pytest.raises(measure.MeasureError, match="no div waveform"):
+        crossings.div8_samples(time, {name: wave for name, wave in waves.items() if name != "div"}, 1.2)
+
+    print("a reset that is never released")
+    held = dict(waves, rst_n=np.where(time > 17.3e-9, 0.0, waves["rst_n"]))
+    with pytest.raises(measure.MeasureError, match="rst_n: 0 rise crossings"):
+        crossings.div8_samples(time, held, 1.2)
+
+    print("a run cut short after the reset")
+    short = time < 30e-9
+    with pytest.raises(measure.MeasureError, match="clocks after the reset"):
+        crossings.div8_samples(time[short], {name: wave[short] for name, wave in waves.items()}, 1.2)
+
+    print("a clock sample that is not a number")
+    garbled = dict(waves, clk=waves["clk"].copy())
+    garbled["clk"][100] = np.nan
+    with pytest.raises(measure.MeasureError, match="not finite"):
+        crossings.div8_samples(time, garbled, 1.2)
+
+    print("a reset released between a clock edge and its sample")
+    time, waves = div8_waves(unused_run(), reset_rise=24.3e-9)
+    with pytest.raises(measure.MeasureError, match="released between a clock edge"):
+        crossings.div8_samples(time, waves, 1.2)
+
+
+class Div8Setup:
+    corner = "typ"
+    vdd = 1.2
+
+    def __init__(self, folder):
+        self.folder = folder
+
+    def prepare(self, name, deck, params):
+        (self.folder / name).mkdir(parents=True, exist_ok=True)
+        return self.folder / name
+
+
+def write_div8_wrdata(path, time, waves):
+    names = [f"v({name})" for name in crossings.DIV8_WAVES]
+    rows = [" ".join(["time"] + names)]
+    rows += [" ".join(f"{value:.6e}" for value in [t] + [waves[name][k] for name in crossings.DIV8_WAVES])
+             for k, t in enumerate(time)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_div8_unused_reads_the_deck_waves_and_fails_on_a_garbled_file(monkeypatch, tmp_path):
+    setup = Div8Setup(tmp_path)
+    monkeypatch.setattr(crossings.spicerun, "ngspice", lambda folder, deck: {"div8_unused_points": 1.0})
+    path = tmp_path / "div8_unused/div8_unused.txt"
+    path.parent.mkdir()
+    write_div8_wrdata(path, *div8_waves(unused_run()))
+    figures = crossings.div8_unused(setup)
+    assert figures["unused_clocks_before_reset"] == 16 and figures["legal_clocks_after_reset"] == 10
+
+    print("a row cut short")
+    lines = path.read_text().splitlines()
+    lines[2000] = " ".join(lines[2000].split()[:4])
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match="truncated or garbled"):
+        crossings.div8_unused(setup)
+
+    print("no file")
+    path.unlink()
+    with pytest.raises(measure.MeasureError, match="missing"):
+        crossings.div8_unused(setup)
+
+
+def test_signoff_corners_run_chosen_benches_without_a_record(monkeypatch, tmp_path):
+    ran = []
+
+    def fake_run(setup, bench):
+        ran.append((setup.name, bench["name"]))
+        return passing_run(bench)
+
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setattr(crossings.spicerun, "Setup", FakeSetup)
+    monkeypatch.setattr(crossings, "run_bench", fake_run)
+    monkeypatch.setattr(sys, "argv", ["crossings.py", "--folder", str(tmp_path), "--corners", "slow", "fast",
+                                      "--bench", "div8_unused"])
+    crossings.main()
+    print(ran)
+    assert ran == [("slow", "div8_unused"), ("fast", "div8_unused")]
+
+    print("an unknown corner and a record stop the script")
+    for extra in (["--corners", "slower"], ["--corners", "slow", "--record", str(tmp_path / "record.md")], ["--corners"]):
+        monkeypatch.setattr(sys, "argv", ["crossings.py", "--folder", str(tmp_path), "--bench", "div8_unused"] + extra)
+        with pytest.raises(SystemExit):
+            crossings.main()
+
+
+def test_signoff_corners_come_from_the_limits_file():
+    slow, fast = crossings.signoff_corners(["slow", "fast"])
+    limits = tomllib.loads((ROOT / "signoff/spilc.limits.toml").read_text())
+    table = {corner["name"]: corner for corner in limits["corner"]}
+    assert slow == table["slow"] and fast == table["fast"]

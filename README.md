@@ -293,11 +293,21 @@ that the transistor runs start at the loop's balance.
 `make settle CORNER=typ` runs the whole transistor deck from preset codes with a
 phase error until it settles, and records the result in `runs/`. `make crossings` runs
 each block's shortest bench (bias, oscillator at bands 0 and 63, CML divider and
-buffer, TSPC divider and div8, div8's hold and reset with the clock stopped, and the
-detector at every reference pin edge) once at four crossings of the corners: slow
-process cold, fast process hot at low supply, and each process with the other corner's
-resistors and capacitors. It writes `runs/crossings.md`, with every miss listed.
-`python3 scripts/crossings.py --bench detector` runs one bench alone.
+buffer, TSPC divider and div8, div8's hold and reset with the clock stopped, div8 from
+an unused state and its reset, and the detector at every reference pin edge) once at
+four crossings of the corners: slow process cold, fast process hot at low supply, and
+each process with the other corner's resistors and capacitors. It writes
+`runs/crossings.md`, with every miss listed. `python3 scripts/crossings.py --bench
+detector` runs one bench alone, and `--corners slow fast` runs the chosen benches at
+those sign-off corners instead, without a record.
+
+The unused-state bench (`benches/div8_unused.sp`) starts div8 in 0100 (s0 s1 s2 s3)
+with `.ic` on every flip-flop's master and slave node, clocks it at 1 GHz for 17
+clocks, resets it for 7.5 ns with the clock running and clocks it 10 more times. A
+plain Johnson ring stays in its unused cycle of eight (0100, 1010, 1101, 0110, 1011,
+0101, 0010, 1001), where div rises three times in 8 clocks, and the reset must bring it
+to 0000 and then through the legal cycle, where div rises once. The state is read 0.6
+of a clock after each edge and given as s0*8 + s1*4 + s2*2 + s3.
 
 The logic bench reads the band gains of typ, slow and fast from
 `tests/logic/band_gains.csv`, which `scripts/band_gains.py` generates from the run
