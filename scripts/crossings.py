@@ -415,7 +415,8 @@ def signoff_corners(names):
     corners = {corner["name"]: corner for corner in limits["corner"]}
     unknown = [name for name in names if name not in corners]
     if unknown or not names:
-        raise SystemExit(f"crossings: the sign-off corners are {', '.join(corners)}, not {', '.join(unknown) or 'none'}")
+        raise SystemExit(f"crossings: the sign-off corners are {', '.join(corners)}, "
+                         f"not {', '.join(unknown) or 'none'}")
     return [corners[name] for name in names]
 
 

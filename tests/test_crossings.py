@@ -390,7 +390,8 @@ def test_signoff_corners_run_chosen_benches_without_a_record(monkeypatch, tmp_pa
     assert ran == [("slow", "div8_unused"), ("fast", "div8_unused")]
 
     print("an unknown corner and a record stop the script")
-    for extra in (["--corners", "slower"], ["--corners", "slow", "--record", str(tmp_path / "record.md")], ["--corners"]):
+    record = str(tmp_path / "record.md")
+    for extra in (["--corners", "slower"], ["--corners", "slow", "--record", record], ["--corners"]):
         monkeypatch.setattr(sys, "argv", ["crossings.py", "--folder", str(tmp_path), "--bench", "div8_unused"] + extra)
         with pytest.raises(SystemExit):
             crossings.main()
