@@ -8,7 +8,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test lock signoff blocks loop detector logic settle crossings fit-bank ci clean
+.PHONY: all test lock signoff blocks loop detector logic reference settle crossings fit-bank ci clean
 
 all: test signoff
 
@@ -27,6 +27,10 @@ signoff:
 # Run one bench at one corner while designing
 blocks loop detector logic:
 	$(SIGNOFF) sim signoff/spilc.toml $@ --corner $(CORNER)
+
+# Time the fixed reference deck, against which every CPU time is read
+reference:
+	$(PYTHON) scripts/bench.py reference --folder build/reference
 
 # Settle the whole transistor loop from preset codes
 settle:

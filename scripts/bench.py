@@ -11,7 +11,7 @@ import measure  # noqa: E402
 import spicerun  # noqa: E402
 
 MODES = {"blocks": "blocks", "loop": "loop", "detector": "detector", "settle": "loop", "balance": "loop",
-         "cost": "loop", "kick": "blocks", "kick_loop": "loop"}
+         "cost": "loop", "kick": "blocks", "kick_loop": "loop", "reference": "reference"}
 
 
 def main():
@@ -28,7 +28,7 @@ def main():
     except measure.MeasureError as error:
         print(f"bench: {arguments.mode} failed: {error}", file=sys.stderr)
         sys.exit(1)
-    spicerun.say(f"{arguments.mode} took {spicerun.cpu_seconds():.0f} CPU-s in ngspice")
+    spicerun.say(f"{arguments.mode} took {spicerun.cpu_seconds():.1f} CPU-s in ngspice")
 
 
 if __name__ == "__main__":
