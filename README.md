@@ -299,6 +299,12 @@ process cold, fast process hot at low supply, and each process with the other co
 resistors and capacitors. It writes `runs/crossings.md`, with every miss listed.
 `python3 scripts/crossings.py --bench detector` runs one bench alone.
 
+`make reference` runs the reference deck, 50 ns of the oscillator without the fine bank
+at typ, whose cells are copies frozen in the deck so that its cost never follows the
+design. CI runs it first and alone, fails when it stops short or reads another
+frequency or amplitude, and states every bench's CPU time also as a number of reference
+decks (Recorded runs, section Reading CPU times).
+
 The logic bench reads the band gains of typ, slow and fast from
 `tests/logic/band_gains.csv`, which `scripts/band_gains.py` generates from the run
 folders of the blocks bench. Benches share no results in CI, so this file is committed
