@@ -12,15 +12,15 @@ of the project with `bash .ci/run` on the 8-core machine, with an empty HOME and
 CPU times hold only for the machine that gave them, because the same commit's CI took
 299 CPU-min on one 8-core machine and 126 on another. CI therefore first runs a fixed
 reference deck alone (`make reference`), which is 50 ns of the oscillator without the
-fine bank at typ: coil, core and coarse bank at code 32 as copies frozen in the deck,
-a fixed 1.28 V base bias, trap at a 1 ps step and one ngspice thread. The deck fails
-unless it runs its whole length within 1 % of 4.095 GHz and 5 % of 1.71 V peak to peak. CI prints
-`ci: reference deck N CPU-s (M CPU-s a ns)` before anything else starts, and at its end
-each bench's CPU time at each corner, from the benches' `took` lines, and its own total,
-each also as a number of reference decks. On an 8-core machine (`nproc` 8, AMD EPYC as
-/proc/cpuinfo names it) the deck took 26.0 to 27.0 CPU-s in eight runs (0.52 to
-0.54 CPU-s a ns) at a load average of 3 to 7 from other work. The records below were made
-before the reference deck and give CPU-s alone.
+fine bank at typ: coil, core and coarse bank at code 32 as copies frozen in the deck, a
+fixed 1.28 V base bias, trap at a 1 ps step and one ngspice thread. The deck fails
+unless it runs its whole length within 1 % of 4.095 GHz and 5 % of 1.71 V peak to peak.
+CI prints `ci: reference deck N CPU-s (M CPU-s a ns)` before anything else starts, and
+at its end each bench's CPU time at each corner, from the benches' `took` lines, and its
+own total, each also as a number of reference decks. On an 8-core machine (`nproc` 8,
+AMD EPYC as /proc/cpuinfo names it) the deck took 26.0 to 27.0 CPU-s in eight runs (0.52
+to 0.54 CPU-s a ns) at a load average of 3 to 7 from other work. The records below were
+made before the reference deck and give CPU-s alone.
 
 ## CI run of the code step
 
