@@ -309,6 +309,12 @@ plain Johnson ring stays in its unused cycle of eight (0100, 1010, 1101, 0110, 1
 to 0000 and then through the legal cycle, where div rises once. The state is read 0.6
 of a clock after each edge and given as s0*8 + s1*4 + s2*2 + s3.
 
+`make reference` runs the reference deck, 50 ns of the oscillator without the fine bank
+at typ, whose cells are copies frozen in the deck so that its cost never follows the
+design. CI runs it first and alone, fails when it stops short or reads another
+frequency or amplitude, and states every bench's CPU time also as a number of reference
+decks (Recorded runs, section Reading CPU times).
+
 The logic bench reads the band gains of typ, slow and fast from
 `tests/logic/band_gains.csv`, which `scripts/band_gains.py` generates from the run
 folders of the blocks bench. Benches share no results in CI, so this file is committed
