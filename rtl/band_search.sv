@@ -10,6 +10,7 @@ module band_search #(
     parameter int         SETTLE_CYCLES = 8,
     parameter int         WINDOW_CYCLES = 256,
     parameter int         RAIL_MARGIN   = 8,
+    parameter int         RESTART_LIMIT = 4,
     parameter logic [5:0] PRESET_COARSE = 6'd32,
     parameter logic [5:0] PRESET_FINE   = 6'd12
 ) (
@@ -22,6 +23,8 @@ module band_search #(
     input  logic [5:0]  fine_start,
     input  logic [3:0]  div_rise,
     input  logic [3:0]  div_fall,
+    input  logic        ignore_div,
+    input  logic        div_unused,
     output logic        fine_phase,
     output logic        done,
     output logic        dead,
@@ -45,6 +48,7 @@ module band_search #(
     logic        fine_searched;
     logic [2:0]  bit_index;
     logic [8:0]  cycle;
+    logic [2:0]  restarts;
     logic [11:0] total;
     logic [3:0]  rise_previous;
     logic [2:0]  first_half;
@@ -95,13 +99,18 @@ module band_search #(
     // above the target. A fine search that ends within the acquire gear's
     // kick of 8 codes from either end counts as ended on a rail: the kick
     // would clamp on one side, and the phase would then slew at only the few
-    // codes left towards that rail.
+    // codes left towards that rail. A div8 reset throws the window's count
+    // away and starts the window again after its settling cycles. A divider
+    // that leaves its Johnson cycle again at once, as with a state line
+    // stuck, would restart the window for ever, so RESTART_LIMIT states of the
+    // unused cycle within one window end the search as on a dead divider.
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             phase         <= IDLE;
             fine_searched <= 1'b0;
             bit_index     <= '0;
             cycle         <= '0;
+            restarts      <= '0;
             total         <= '0;
             done          <= 1'b0;
             dead          <= 1'b0;
@@ -117,6 +126,7 @@ module band_search #(
             if (start) begin
                 bit_index     <= 3'd5;
                 cycle         <= '0;
+                restarts      <= '0;
                 total         <= '0;
                 dead          <= 1'b0;
                 rail_low      <= 1'b0;
@@ -136,15 +146,26 @@ module band_search #(
                     fine   <= fine_start;
                 end
             end else if (phase != IDLE) begin
-                if (counting && stalled) begin
+                if (div_unused && int'(restarts) == RESTART_LIMIT - 1) begin
+                    // Abandon the search on a divider that keeps leaving its cycle
+                    phase <= IDLE;
+                    dead  <= 1'b1;
+                    done  <= 1'b1;
+                end else if (div_unused || ignore_div) begin
+                    // Restart the window over a div8 reset
+                    if (div_unused) restarts <= restarts + 3'd1;
+                    cycle <= '0;
+                    total <= '0;
+                end else if (counting && stalled) begin
                     // Abandon the search on a dead divider
                     phase <= IDLE;
                     dead  <= 1'b1;
                     done  <= 1'b1;
                 end else if (cycle == LAST_CYCLE) begin
-                    cycle <= '0;
-                    total <= '0;
-                    count <= total_next;
+                    cycle    <= '0;
+                    restarts <= '0;
+                    total    <= '0;
+                    count    <= total_next;
                     case (phase)
                         COARSE: begin
                             coarse <= (keep ? coarse : coarse & ~trial_bit) | next_bit;

@@ -20,8 +20,11 @@ module lock_detect #(
     input  logic        rail_high,
     input  logic [9:0]  window,
     input  logic [3:0]  div_state,
+    input  logic        ignore_div,
+    input  logic        ignore_div_fall,
     output logic [3:0]  div_rise,
     output logic [3:0]  div_fall,
+    output logic        div_unused,
     output logic        locked
 );
 
@@ -56,6 +59,15 @@ module lock_detect #(
         logic [2:0] ones;
         ones = {2'b00, state[0]} + {2'b00, state[1]} + {2'b00, state[2]} + {2'b00, state[3]};
         johnson_count = state[3] ? 3'd0 - ones : ones;
+    endfunction
+
+    // Tell a Johnson state from one of the unused cycle
+    // A legal state has at most one step between neighbouring bits, and every
+    // state of the unused cycle has two or more.
+    function automatic logic johnson_legal(input logic [3:0] state);
+        logic [2:0] steps;
+        steps = state[3:1] ^ state[2:0];
+        johnson_legal = !(steps[0] && steps[1]) && !(steps[0] && steps[2]) && !(steps[1] && steps[2]);
     endfunction
 
     // Synchronise div8's state on both edges of ref
@@ -111,6 +123,12 @@ module lock_detect #(
         fall_stopped = fall_half != 3'd3 && fall_half != 3'd4 && fall_half != 3'd5;
     end
 
+    // Check each sample on its own
+    // Each of div_rise and div_fall holds the four bits of one edge. A late or
+    // skewed bit moves a sample by one Johnson state, which is legal, whereas
+    // bits of different edges taken as one state could be two states apart.
+    assign div_unused = !ignore_div && !(johnson_legal(div_rise) && johnson_legal(div_fall));
+
     assign slip       = johnson_count(div_rise) - johnson_count(div_at_lock);
     assign half_count = johnson_count(div_rise) - johnson_count(div_fall);
     assign fall_half  = johnson_count(div_fall) - johnson_count(div_rise);
@@ -131,7 +149,9 @@ module lock_detect #(
 
     // Declare and drop lock
     // Once locked, a run of equal decisions is no loss: a 15 ps reference step
-    // gives about 35 of them and the loop recovers alone.
+    // gives about 35 of them and the loop recovers alone. A state of the
+    // unused cycle drops lock. A div8 reset moves div's phase, so the stable
+    // count restarts over it, and the divider checks skip the samples it spoils.
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             lock_state   <= PRESET_LOCKED;
@@ -143,12 +163,12 @@ module lock_detect #(
             stable_count <= '0;
             anchor       <= integral;
         end else if (lock_state) begin
-            if (slipped || stopped || stopped_fall || rail_stuck) begin
+            if (div_unused || (!ignore_div && (slipped || stopped)) || stopped_fall || rail_stuck) begin
                 lock_state   <= 1'b0;
                 stable_count <= '0;
                 anchor       <= integral;
             end
-        end else if (!in_window || long_run) begin
+        end else if (ignore_div || !in_window || long_run) begin
             stable_count <= '0;
             anchor       <= integral;
         end else if (stable_count == 8'd255) begin
@@ -166,7 +186,7 @@ module lock_detect #(
     // within two cycles of a stop that the other half still counts as three.
     always_ff @(negedge ref_clk or negedge rst_n) begin
         if (!rst_n) stopped_fall <= 1'b0;
-        else        stopped_fall <= lock_state && enable && fall_stopped;
+        else        stopped_fall <= lock_state && enable && !ignore_div_fall && fall_stopped;
     end
 
     assign locked = lock_state && !stopped_fall;

@@ -28,6 +28,7 @@ module spilc_seq #(
     input  logic        search_rail_high,
     input  logic [5:0]  search_coarse_code,
     input  logic [11:0] search_check_count,
+    input  logic        div_unused,
     output logic        search_start,
     output logic        search_coarse,
     output logic        search_fine,
@@ -35,6 +36,8 @@ module spilc_seq #(
     output logic [5:0]  fine_start,
     output logic        core_enable,
     output logic        div_rst_n,
+    output logic        ignore_div,
+    output logic        ignore_div_fall,
     output logic        filter_load,
     output logic        pull_in,
     output logic        track,
@@ -81,6 +84,9 @@ module spilc_seq #(
     logic        count_off;
     logic        step_up;
     logic        step_down;
+    logic        div_running;
+    logic        div_released;
+    logic        div_released_before;
     int          error;
 
     // Judge the search's result
@@ -245,7 +251,12 @@ module spilc_seq #(
     // Register the outputs that leave the logic
     // A decode of the state could glitch while several state bits change,
     // and div_rst_n resets div8 asynchronously. locked also falls with
-    // lock_found at once, a cycle ahead of the state.
+    // lock_found at once, a cycle ahead of the state. A sampled state outside
+    // div8's Johnson cycle and every loss of lock reset div8 for one cycle,
+    // because a ring in its unused cycle reads as counting at 4 GHz and never
+    // leaves it alone.
+    assign div_running = current != OFF && current != ENABLE && current != BIAS_SETTLE;
+
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             core_enable <= PRESET_ON;
@@ -254,11 +265,30 @@ module spilc_seq #(
             fail        <= PRESET == FAIL;
         end else begin
             core_enable <= current != OFF;
-            div_rst_n   <= current != OFF && current != ENABLE && current != BIAS_SETTLE;
+            div_rst_n   <= div_running && !div_unused && current != LOST;
             in_locked   <= current == LOCKED;
             fail        <= current == FAIL;
         end
     end
+
+    // Keep div_rst_n of the two cycles before
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            div_released        <= PRESET_DIV;
+            div_released_before <= PRESET_DIV;
+        end else begin
+            div_released        <= div_rst_n;
+            div_released_before <= div_released;
+        end
+    end
+
+    // Mark the edges that read a reset's samples
+    // The judgements from the fall of div_rst_n to the third sampling edge
+    // after its release read samples of div8 held at 0000. ignore_div marks
+    // those on ref's rising edges and ignore_div_fall those on its falling
+    // edges.
+    assign ignore_div      = !div_rst_n || !div_released;
+    assign ignore_div_fall = ignore_div || !div_released_before;
 
     assign locked = in_locked && lock_found;
 

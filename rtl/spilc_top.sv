@@ -63,6 +63,9 @@ module spilc_top #(
     logic [5:0]  filter_fine;
     logic [3:0]  div_rise;
     logic [3:0]  div_fall;
+    logic        div_unused;
+    logic        ignore_div;
+    logic        ignore_div_fall;
     logic        lock_found;
     logic        search_start;
     logic        search_coarse;
@@ -140,6 +143,7 @@ module spilc_top #(
         .search_rail_high   (search_rail_high),
         .search_coarse_code (coarse),
         .search_check_count (check_count),
+        .div_unused         (div_unused),
         .search_start       (search_start),
         .search_coarse      (search_coarse),
         .search_fine        (search_fine),
@@ -147,6 +151,8 @@ module spilc_top #(
         .fine_start         (fine_start),
         .core_enable        (en),
         .div_rst_n          (div_rst_n),
+        .ignore_div         (ignore_div),
+        .ignore_div_fall    (ignore_div_fall),
         .filter_load        (filter_load),
         .pull_in            (pull_in),
         .track              (track),
@@ -171,6 +177,8 @@ module spilc_top #(
         .fine_start    (fine_start),
         .div_rise      (div_rise),
         .div_fall      (div_fall),
+        .ignore_div    (ignore_div),
+        .div_unused    (div_unused),
         .fine_phase    (search_fine_phase),
         .done          (search_done),
         .dead          (search_dead),
@@ -234,8 +242,11 @@ module spilc_top #(
         .rail_high        (rail_high),
         .window           (window),
         .div_state        (div_state),
+        .ignore_div       (ignore_div),
+        .ignore_div_fall  (ignore_div_fall),
         .div_rise         (div_rise),
         .div_fall         (div_fall),
+        .div_unused       (div_unused),
         .locked           (lock_found)
     );
 
