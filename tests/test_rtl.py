@@ -197,6 +197,11 @@ def test_lock_holds_with_the_divider_moving_on_the_sampling_edges(compiled, duty
     simulate(compiled(TRACK), "edge_sampling", "+div_phase=0", "+div_jitter=0.02", f"+duty={duty}")
 
 
+@pytest.mark.parametrize("state", range(16), ids=[f"{state:04b}" for state in range(16)])
+def test_unused_states_reset_div8_once(compiled, state):
+    simulate(compiled(), "div_state", f"+state={state}")
+
+
 def test_synchroniser_latency_is_two_edges(compiled):
     simulate(compiled(), "sync_latency")
 

@@ -109,12 +109,22 @@ module tb_spilc_loop #(
     // The state moves one count a nanosecond, by default half a nanosecond
     // clear of the reference edges, and reads its preset at every rising edge
     // of ref. +div_phase=0 puts every move on a reference edge, and
-    // +div_jitter spreads the moves by a seeded uniform amount in ns.
-    int   div_count = 0;
-    int   div_offset = johnson_count(PRESET_DIV_SAMPLED) - 4;
-    logic div_running = 1'b1;
+    // +div_jitter spreads the moves by a seeded uniform amount in ns. A held
+    // state stands until div_rst_n falls, which restarts the ring at 0000.
+    int         div_count = 0;
+    int         div_offset = johnson_count(PRESET_DIV_SAMPLED) - 4;
+    logic       div_running = 1'b1;
+    logic       holding = 1'b0;
+    logic [3:0] held_state = 4'b0000;
 
-    assign div_state = johnson(div_count + div_offset);
+    assign div_state = holding ? held_state : johnson(div_count + div_offset);
+
+    always @(negedge dut.div_rst_n) begin
+        if (holding) begin
+            holding = 1'b0;
+            div_offset = -div_count;
+        end
+    end
 
     initial begin
         real     div_phase;
@@ -520,6 +530,7 @@ module tb_spilc_loop #(
         for (int i = 0; i < cycles; i++) begin
             step((i / 2) % 2 == 0);
             check(locked, "lock lost with div8 moving on the sampling edges");
+            check(dut.div_rst_n, "div8 reset with its ring on the Johnson cycle");
             rise_count = johnson_count(dut.top.lock.div_rise);
             fall_count = johnson_count(dut.top.lock.div_fall);
             check(rise_count == johnson_count(PRESET_DIV_SAMPLED) || rise_count == (johnson_count(PRESET_DIV_SAMPLED) + 1) % 8,
@@ -562,6 +573,49 @@ module tb_spilc_loop #(
                  old_state, new_state);
     endtask
 
+    task automatic case_div_state;
+        int   state;
+        int   held_at;
+        int   fell_at;
+        int   pulses;
+        int   low;
+        logic legal;
+        logic was_low;
+        if (!$value$plusargs("state=%d", state)) state = 0;
+        legal = 1'b0;
+        for (int c = 0; c < 8; c++) if (johnson(c) == 4'(state)) legal = 1'b1;
+
+        // Hold div8 in the state just after a rising edge
+        repeat (4) step(1'b0);
+        held_state = 4'(state);
+        holding = 1'b1;
+        held_at = cycle;
+        fell_at = -1;
+        pulses = 0;
+        low = 0;
+        was_low = 1'b0;
+
+        // Count div8's resets, each seen 300 ps after a rising edge
+        for (int i = 0; i < 24; i++) begin
+            step(i % 4 < 2);
+            if (!dut.div_rst_n) begin
+                low++;
+                if (!was_low) pulses++;
+                if (fell_at < 0) fell_at = cycle;
+            end
+            was_low = !dut.div_rst_n;
+        end
+        $display("div_state: state %b (s3 to s0) held from cycle %0d, legal %0d, %0d div8 resets of %0d cycles, first at cycle %0d",
+                 4'(state), held_at, legal, pulses, low, fell_at);
+        if (legal) begin
+            check(low == 0, "div8 reset in a state of the Johnson cycle");
+        end else begin
+            check(pulses == 1 && low == 1, "div8 not reset once for one cycle");
+            check(fell_at > held_at && fell_at <= held_at + 2, "div8 not reset within two cycles of the state");
+        end
+        check(dut.top.state == preset_state(), "sequencer left its preset state");
+    endtask
+
     initial begin
         realtime release_time;
         if (!$value$plusargs("case=%s", case_name)) case_name = "sign";
@@ -589,6 +643,7 @@ module tb_spilc_loop #(
         else if (case_name == "loss_stop") case_loss_stop;
         else if (case_name == "sync_latency") case_sync_latency;
         else if (case_name == "edge_sampling") case_edge_sampling;
+        else if (case_name == "div_state") case_div_state;
         else begin
             errors++;
             $display("FAIL unknown case %s", case_name);
