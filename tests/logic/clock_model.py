@@ -14,6 +14,8 @@ T_REF_PS = 8000
 F_TARGET = loop.F_TARGET
 CYCLES_PER_STATE = 4
 CYCLES_PER_DIV = 32
+# div8's unused cycle in its order, s0 as bit 0
+UNUSED_CYCLE = (0b0010, 0b0101, 0b1011, 0b0110, 0b1101, 0b1010, 0b0100, 0b1001)
 
 
 class ModelError(Exception):
@@ -50,6 +52,23 @@ def johnson_count(state):
     """Count of a Johnson state, as the logic decodes it."""
     ones = bin(state & 0xF).count("1")
     return (-ones) % 8 if state & 0x8 else ones
+
+
+def johnson_next(state):
+    """div8's four flops one 1 GHz cycle on: each takes the one before, and s0 the inverse of s3."""
+    return (state << 1) & 0xE | (~state >> 3) & 0x1
+
+
+def johnson_legal(state):
+    """Whether a state lies on the Johnson cycle that counts, not on the unused one."""
+    return (state & 0xF) in {johnson_state(count) for count in range(8)}
+
+
+def ring_after(state, clocks):
+    """div8's state a number of 1 GHz cycles after it held state."""
+    for _ in range(clocks % 8):
+        state = johnson_next(state)
+    return state
 
 
 def band_frequency(bands, coarse, code):
@@ -100,6 +119,9 @@ class ClockModel:
         self.oscillator_dead = False
         self.divider_dead = False
         self.stuck_state = 0b0011
+        self.stuck_mask = 0
+        self.stuck_lines = 0
+        self.loaded = None
         self.early = 0
 
     def set_codes(self, enable, div_rst_n, coarse, fine, prop):
@@ -109,13 +131,20 @@ class ClockModel:
         if not div_rst_n:
             self.released = False
             self.phase = 0.0
+            self.loaded = None
         elif not self.released:
             self.released = True
             self.phase = self.start_phase
 
     def decide(self):
-        """The detector's decision on the rising edge just passed."""
-        if self.frequency > 0 and self.released and not self.divider_dead:
+        """The detector's decision on the rising edge just passed.
+
+        Off the Johnson cycle div rises three times a reference cycle, so the decision goes
+        by div's level at the edge. div rises here at count 0, where s3 falls.
+        """
+        if self.frequency > 0 and self.released and not self.divider_dead and self.loaded is not None:
+            self.early = int(not (self.ring() & 0x8))
+        elif self.frequency > 0 and self.released and not self.divider_dead:
             error_cycles = (self.phase + CYCLES_PER_DIV / 2) % CYCLES_PER_DIV - CYCLES_PER_DIV / 2
             error_ps = error_cycles / self.frequency * 1e12 + self.rng.normal(0.0, self.detector_sigma_ps)
             self.early = int(error_ps > 0)
@@ -126,6 +155,26 @@ class ClockModel:
         self.stuck_state = self.sample()
         self.divider_dead = True
 
+    def load_state(self, state):
+        """Put div8's flops in a state, from which the ring counts on until div_rst_n clears it.
+
+        A legal state moves the phase to its count. A state of the unused cycle takes the
+        ring onto that cycle, which the phase then only times.
+        """
+        if not self.released:
+            raise ModelError("div8 is held in reset, so no state can be loaded")
+        count = math.floor(self.phase / CYCLES_PER_STATE)
+        if johnson_legal(state):
+            self.phase += CYCLES_PER_STATE * ((johnson_count(state) - count) % 8)
+            self.loaded = None
+        else:
+            self.loaded = (state & 0xF, count)
+
+    def stick_lines(self, mask, value):
+        """Hold the state lines in mask at their bits in value, whatever the flops hold."""
+        self.stuck_mask = mask & 0xF
+        self.stuck_lines = value & mask & 0xF
+
     def stop_oscillator(self):
         self.oscillator_dead = True
         self.frequency = 0.0
@@ -134,17 +183,28 @@ class ClockModel:
         if self.released and not self.divider_dead:
             self.phase += self.frequency * time_ps * 1e-12
 
+    def ring(self, count=None):
+        """div8's flops at a count of 1 GHz cycles, the present one by default."""
+        if count is None:
+            count = math.floor(self.phase / CYCLES_PER_STATE)
+        if self.loaded is not None:
+            state, loaded_at = self.loaded
+            return ring_after(state, count - loaded_at)
+        return johnson_state(count)
+
     def sample(self):
         """div8's state as a synchroniser's first flop resolves it at this edge."""
         if self.divider_dead:
-            return self.stuck_state
-        if not self.released:
-            return 0
-        position = self.phase / CYCLES_PER_STATE
-        count = math.floor(position)
-        nearest = round(position)
-        if self.resolve_window_ps > 0 and self.frequency > 0:
-            distance_ps = abs(position - nearest) * CYCLES_PER_STATE / self.frequency * 1e12
-            if distance_ps < self.resolve_window_ps:
-                count = nearest - int(self.rng.integers(0, 2))
-        return johnson_state(count)
+            state = self.stuck_state
+        elif not self.released:
+            state = 0
+        else:
+            position = self.phase / CYCLES_PER_STATE
+            count = math.floor(position)
+            nearest = round(position)
+            if self.resolve_window_ps > 0 and self.frequency > 0:
+                distance_ps = abs(position - nearest) * CYCLES_PER_STATE / self.frequency * 1e12
+                if distance_ps < self.resolve_window_ps:
+                    count = nearest - int(self.rng.integers(0, 2))
+            state = self.ring(count)
+        return state & ~self.stuck_mask | self.stuck_lines
