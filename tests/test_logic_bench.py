@@ -12,6 +12,7 @@ sys.path[:0] = [str(ROOT / "scripts"), str(ROOT / "tests" / "logic")]
 
 import band_gains  # noqa: E402
 import clock_model  # noqa: E402
+import spilc_cases  # noqa: E402
 from model import loop  # noqa: E402
 
 GENERATOR = ROOT / "scripts" / "band_gains.py"
@@ -29,6 +30,82 @@ def test_johnson_states_decode_to_their_counts():
     assert states == [0b0000, 0b0001, 0b0011, 0b0111, 0b1111, 0b1110, 0b1100, 0b1000]
     assert [clock_model.johnson_count(state) for state in states] == list(range(8))
     assert clock_model.johnson_state(11) == clock_model.johnson_state(3)
+
+
+def test_unused_cycle_stays_off_the_johnson_cycle():
+    print("running div8 from each state of the unused cycle")
+    unused = clock_model.UNUSED_CYCLE
+    assert [clock_model.ring_after(unused[0], clocks) for clocks in range(8)] == list(unused)
+    assert clock_model.ring_after(unused[0], 8) == unused[0]
+    assert not any(clock_model.johnson_legal(state) for state in unused)
+    assert sorted(unused + tuple(clock_model.johnson_state(count) for count in range(8))) == list(range(16))
+
+    # Read its Johnson counts, which step by 1, 3, 5, 3 and so show 4 a half reference cycle
+    steps = [(clock_model.johnson_count(after) - clock_model.johnson_count(before)) % 8
+             for before, after in zip(unused, unused[1:] + unused[:1])]
+    assert steps == [1, 3, 5, 3, 1, 3, 5, 3]
+    assert {sum(steps[k:k + 4]) % 8 for k in range(5)} == {4}
+
+
+def test_legal_ring_steps_through_the_johnson_cycle():
+    print("stepping div8 from 0000 through eight clocks")
+    assert [clock_model.ring_after(0, clocks) for clocks in range(8)] == [
+        clock_model.johnson_state(count) for count in range(8)]
+
+
+def test_loaded_state_runs_until_div8_reset():
+    print("loading 1011 into a running div8, then resetting it")
+    model = clock_model.ClockModel(flat_bands(), detector_sigma_ps=0.0)
+    model.set_codes(1, 1, 0, 0, 0)
+    model.load_state(0b1011)
+    assert model.sample() == 0b1011
+    model.advance(clock_model.CYCLES_PER_STATE / model.frequency * 1e12 * 1.01)
+    assert model.sample() == 0b0110
+    model.set_codes(1, 0, 0, 0, 0)
+    assert model.sample() == 0 and model.loaded is None
+    model.set_codes(1, 1, 0, 0, 0)
+    assert clock_model.johnson_legal(model.sample())
+
+
+def test_loaded_legal_state_moves_the_phase():
+    print("loading the state three counts on into a running div8")
+    model = clock_model.ClockModel(flat_bands(), detector_sigma_ps=0.0, start_phase=0.5)
+    model.set_codes(1, 1, 0, 0, 0)
+    model.load_state(clock_model.johnson_state(3))
+    assert model.sample() == clock_model.johnson_state(3)
+    assert model.phase == pytest.approx(12.5)
+
+
+def test_load_into_a_held_divider_fails():
+    print("loading a state while div_rst_n holds div8")
+    model = clock_model.ClockModel(flat_bands())
+    model.set_codes(1, 0, 0, 0, 0)
+    with pytest.raises(clock_model.ModelError):
+        model.load_state(0b0010)
+
+
+def test_stuck_line_shows_in_every_sample():
+    print("holding s1 high in reset and while counting")
+    model = clock_model.ClockModel(flat_bands(), detector_sigma_ps=0.0)
+    model.stick_lines(0b0010, 0b0010)
+    model.set_codes(1, 0, 0, 0, 0)
+    assert model.sample() == 0b0010
+    model.set_codes(1, 1, 0, 0, 0)
+    samples = []
+    for _ in range(8):
+        samples.append(model.sample())
+        model.advance(clock_model.CYCLES_PER_STATE / model.frequency * 1e12)
+    assert all(sample & 0b0010 for sample in samples)
+    assert not all(clock_model.johnson_legal(sample) for sample in samples)
+
+
+def test_resets_counts_pulses_and_cycles():
+    print("counting div8 resets in a made-up history, then in one with an unknown level")
+    levels = [1, 0, 1, 1, 0, 0, 1, 0]
+    assert spilc_cases.resets([{"div_rst_n": level} for level in levels]) == (3, 4)
+    assert spilc_cases.resets([]) == (0, 0)
+    with pytest.raises(ValueError):
+        spilc_cases.resets([{"div_rst_n": 1}, {"div_rst_n": 2}])
 
 
 def test_detector_says_early_when_div_leads():

@@ -13,12 +13,12 @@ from cocotb.clock import Clock  # noqa: E402
 from cocotb.triggers import ReadOnly, RisingEdge, Timer  # noqa: E402
 
 import clock_model  # noqa: E402
-from clock_model import ClockModel, T_REF_PS, excursion, placed  # noqa: E402
+from clock_model import UNUSED_CYCLE, ClockModel, T_REF_PS, excursion, placed  # noqa: E402
 
 # Register addresses and fields
 CONTROL, MANUAL, STATUS, CODES = 0x00, 0x04, 0x10, 0x14
 ENABLE, OVERRIDE = 0x1, 0x2
-DEAD_BIT = 11
+LOST_BIT, DEAD_BIT = 9, 11
 COARSE_SEARCH = 4
 
 # Bounds in reference cycles
@@ -29,6 +29,11 @@ HOLD_CYCLES = 400
 SEARCH_CYCLES = 128 + 8 + 13 * 264
 DEAD_CYCLES = 128 + 8 + 8 + 16
 DROP_CYCLES = 2
+# A relock after a loss is the detection and div8's resets, a fine search of six
+# windows and a check, then acquisition within the watchdog's 2000 cycles.
+RELOCK_CYCLES = 8 + 7 * 264 + 2000
+# A window that a div8 reset interrupts starts again, with its settling cycles.
+RESTART_CYCLES = 8 + 264
 STOP_OFFSETS_PS = (1000, 3000, 5000, 7000)
 EXCURSION_LIMIT = 0.004
 RAIL_LOW_CODE, RAIL_HIGH_CODE = 5, 58
@@ -439,4 +444,152 @@ async def state_at_sampling_edge(dut):
         held, _ = await bench.hold(2000)
         report(name, held == 2000, f"held lock {held} of 2000 more cycles with every sample within 30 ps "
                f"of a transition resolved at random")
+    await guarded(name, body)
+
+
+def resets(history):
+    """div8 resets in a stretch of history: pulses of div_rst_n low, and the cycles they last."""
+    levels = [now["div_rst_n"] for now in history]
+    if any(level not in (0, 1) for level in levels):
+        raise ValueError(f"div_rst_n levels other than 0 and 1 in {levels}")
+    pulses = sum(1 for before, after in zip([1] + levels, levels) if before and not after)
+    return pulses, levels.count(0)
+
+
+@cocotb.test()
+async def unused_cycle(dut):
+    """div8 put into its unused cycle while locked, at four times within a reference cycle: relock alone."""
+    await Bench.start(dut)
+    for offset, state in zip(STOP_OFFSETS_PS, UNUSED_CYCLE[::2]):
+        name = f"unused_cycle_locked_{offset // 1000}ns"
+
+        async def body():
+            bands, _, _ = placed(GAINS["typ"], 8)
+            bench = await lock_case(dut, name, bands, seed=23, quiet=True)
+            if bench is None:
+                return
+            model = bench.model
+            loaded = bench.cycle
+            start = len(bench.history)
+            bench.stop = (offset, lambda: model.load_state(state))
+
+            # Wait for the drop, then for lock without a new enable
+            dropped = await bench.run(64, until=lambda now: not now["locked"])
+            if dropped is None:
+                report(name, False, f"locked stayed high for 64 cycles after div8 took {state:04b}")
+                return
+            relocked = await bench.run(LOCK_CYCLES, until=lambda now: now["locked"] or now["fail"])
+            pulses, low = resets(bench.history[start:])
+            last = bench.history[-1]
+            drop = dropped - loaded - offset / T_REF_PS
+            if relocked is None or not last["locked"]:
+                report(name, False, f"div8 took {state:04b} (s3 to s0) {offset / 1000:.0f} ns after a rising edge, "
+                       f"locked fell {drop:.3f} cycles later, no relock in {LOCK_CYCLES} cycles, fail {last['fail']}, "
+                       f"{pulses} div8 resets")
+                return
+            relock = relocked - loaded
+            held, worst = await bench.hold()
+            passed = (drop <= DROP_CYCLES and relock <= RELOCK_CYCLES and pulses >= 1 and model.loaded is None
+                      and held == HOLD_CYCLES and worst < HOLD_ERROR_PS)
+            report(name, passed, f"div8 took {state:04b} (s3 to s0) {offset / 1000:.0f} ns after a rising edge, "
+                   f"locked fell {drop:.3f} cycles later (bound {DROP_CYCLES}), {pulses} div8 resets of {low} cycles "
+                   f"in all, relocked {relock:.0f} cycles after the load (bound {RELOCK_CYCLES}) at {codes(last)}, "
+                   f"held {held} of {HOLD_CYCLES} cycles, worst phase error {worst:.1f} ps")
+        await guarded(name, body)
+
+
+@cocotb.test()
+async def unused_cycle_in_search(dut):
+    """div8 put into its unused cycle in the middle of a coarse search window: the window restarts, then lock."""
+    await Bench.start(dut)
+    name = "unused_cycle_in_search"
+
+    async def body():
+        bands, _, _ = placed(GAINS["typ"], 5)
+        bench = Bench(dut, ClockModel(bands, seed=29))
+        await bench.reset()
+        await bench.write(CONTROL, ENABLE)
+        start = bench.cycle
+        await bench.run(800)
+        during = bench.history[-1]
+        model = bench.model
+        mark = len(bench.history)
+        bench.stop = (3000, lambda: model.load_state(UNUSED_CYCLE[3]))
+        hit = await bench.run(LOCK_CYCLES + RESTART_CYCLES, until=lambda now: now["locked"] or now["fail"])
+        status = await bench.read_register(STATUS)
+        pulses, low = resets(bench.history[mark:])
+        last = bench.history[-1]
+        bound = LOCK_CYCLES + RESTART_CYCLES
+        dead = (status >> DEAD_BIT) & 1
+        passed = hit is not None and last["locked"] and hit - start <= bound and pulses >= 1 and not dead
+        result = "never locked" if hit is None or not last["locked"] else f"locked {hit - start:.0f} cycles after enable"
+        report(name, passed, f"div8 took {UNUSED_CYCLE[3]:04b} (s3 to s0) at {codes(during)}, {pulses} div8 resets "
+               f"of {low} cycles in all, {result} (bound {bound}) at {codes(last)}, fail {last['fail']}, "
+               f"dead flag {dead}")
+    await guarded(name, body)
+
+
+@cocotb.test()
+async def loss_and_fine_search(dut):
+    """div8 slips half a divided cycle in lock: a loss, a div8 reset and a fine search that end in lock, not in fail."""
+    await Bench.start(dut)
+    name = "loss_relock"
+
+    async def body():
+        bands, _, _ = placed(GAINS["typ"], 8)
+        bench = await lock_case(dut, name, bands, seed=31, quiet=True)
+        if bench is None:
+            return
+        model = bench.model
+        bench.watch_state = True
+        slipped = bench.cycle
+        start = len(bench.history)
+
+        # Move div8 on by four counts, half a divided cycle
+        def slip():
+            model.load_state(clock_model.johnson_state(clock_model.johnson_count(model.ring()) + 4))
+        bench.stop = (1000, slip)
+        lost = await bench.run(64, until=lambda now: not now["locked"])
+        if lost is None:
+            report(name, False, "locked stayed high for 64 cycles after a slip of four counts")
+            return
+        relocked = await bench.run(LOCK_CYCLES, until=lambda now: now["locked"] or now["fail"])
+        status = await bench.read_register(STATUS)
+        after = bench.history[start:]
+        pulses, low = resets(after)
+        searched = any(now.get("state") == COARSE_SEARCH for now in after)
+        last = bench.history[-1]
+        lost_flag, dead = (status >> LOST_BIT) & 1, (status >> DEAD_BIT) & 1
+        relock = None if relocked is None or not last["locked"] else relocked - slipped
+        passed = (relock is not None and relock <= RELOCK_CYCLES and pulses >= 1 and not searched
+                  and lost_flag and not dead)
+        result = "never relocked" if relock is None else f"relocked {relock:.0f} cycles after the slip"
+        report(name, passed, f"lost lock {lost - slipped:.1f} cycles after the slip, {pulses} div8 resets of {low} "
+               f"cycles in all, {result} (bound {RELOCK_CYCLES}) at {codes(last)}, fail {last['fail']}, "
+               f"coarse search {int(searched)}, lost flag {lost_flag}, dead flag {dead}")
+    await guarded(name, body)
+
+
+@cocotb.test()
+async def stuck_state_line(dut):
+    """A div8 state line stuck high, so that the ring reads off its cycle after every reset: fail and dead."""
+    await Bench.start(dut)
+    name = "div_line_stuck"
+
+    async def body():
+        model = ClockModel(GAINS["typ"], seed=37)
+        model.stick_lines(0b0010, 0b0010)
+        bench = Bench(dut, model)
+        await bench.reset()
+        await bench.write(CONTROL, ENABLE)
+        start = bench.cycle
+        hit = await bench.run(DEAD_CYCLES + 400, until=lambda now: now["fail"])
+        status = await bench.read_register(STATUS)
+        pulses, _ = resets(bench.history[start:])
+        ever_locked = any(now["locked"] for now in bench.history)
+        dead = (status >> DEAD_BIT) & 1
+        passed = hit is not None and hit - start <= DEAD_CYCLES and dead and not ever_locked
+        when = "never" if hit is None else f"after {hit - start} cycles"
+        report(name, passed, f"s1 held high, fail {when} (bound {DEAD_CYCLES}), {pulses} div8 resets, dead flag "
+               f"{dead}, locked seen {int(ever_locked)}")
     await guarded(name, body)
