@@ -101,8 +101,8 @@ class Bench:
         self.dut.early.value = model.decide()
 
         # Present div8's state to the falling edge, then to the next rising edge
-        # A planned stop falls at its own time within the cycle, so the model
-        # runs up to it, stops, and runs on.
+        # A planned stop or load falls at its own time within the cycle, so the
+        # model runs up to it, acts, and runs on.
         stop_time, stop = self.stop if self.stop else (None, None)
         self.stop = None
         elapsed = 0
@@ -468,6 +468,7 @@ async def unused_cycle(dut):
             bench = await lock_case(dut, name, bands, seed=23, quiet=True)
             if bench is None:
                 return
+            # Put div8 into its unused cycle
             model = bench.model
             loaded = bench.cycle
             start = len(bench.history)
@@ -511,6 +512,8 @@ async def unused_cycle_in_search(dut):
         await bench.write(CONTROL, ENABLE)
         start = bench.cycle
         await bench.run(800)
+
+        # Put div8 into its unused cycle in the third coarse window
         during = bench.history[-1]
         model = bench.model
         mark = len(bench.history)
@@ -521,8 +524,9 @@ async def unused_cycle_in_search(dut):
         last = bench.history[-1]
         bound = LOCK_CYCLES + RESTART_CYCLES
         dead = (status >> DEAD_BIT) & 1
-        passed = hit is not None and last["locked"] and hit - start <= bound and pulses >= 1 and not dead
-        result = "never locked" if hit is None or not last["locked"] else f"locked {hit - start:.0f} cycles after enable"
+        locked = hit is not None and last["locked"]
+        passed = locked and hit - start <= bound and pulses >= 1 and not dead
+        result = f"locked {hit - start:.0f} cycles after enable" if locked else "never locked"
         report(name, passed, f"div8 took {UNUSED_CYCLE[3]:04b} (s3 to s0) at {codes(during)}, {pulses} div8 resets "
                f"of {low} cycles in all, {result} (bound {bound}) at {codes(last)}, fail {last['fail']}, "
                f"dead flag {dead}")
@@ -583,9 +587,10 @@ async def stuck_state_line(dut):
         await bench.reset()
         await bench.write(CONTROL, ENABLE)
         start = bench.cycle
+        mark = len(bench.history)
         hit = await bench.run(DEAD_CYCLES + 400, until=lambda now: now["fail"])
         status = await bench.read_register(STATUS)
-        pulses, _ = resets(bench.history[start:])
+        pulses, _ = resets(bench.history[mark:])
         ever_locked = any(now["locked"] for now in bench.history)
         dead = (status >> DEAD_BIT) & 1
         passed = hit is not None and hit - start <= DEAD_CYCLES and dead and not ever_locked

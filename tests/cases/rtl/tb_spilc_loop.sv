@@ -605,8 +605,8 @@ module tb_spilc_loop #(
             end
             was_low = !dut.div_rst_n;
         end
-        $display("div_state: state %b (s3 to s0) held from cycle %0d, legal %0d, %0d div8 resets of %0d cycles, first at cycle %0d",
-                 4'(state), held_at, legal, pulses, low, fell_at);
+        $display("div_state: state %b (s3 to s0) held from cycle %0d, legal %0d, %0d div8 resets of %0d cycles, %s %0d",
+                 4'(state), held_at, legal, pulses, low, "first at cycle", fell_at);
         if (legal) begin
             check(low == 0, "div8 reset in a state of the Johnson cycle");
         end else begin
