@@ -210,6 +210,10 @@ module spilc_seq #(
 
                     default: begin
                         // Acquire, pull-in and track under the watchdog
+                        // A reset of div8 from an unused state moves its edge
+                        // by up to half a reference cycle, which the track
+                        // gear cannot slew, so acquisition starts again after
+                        // a fine search, as after a loss of lock.
                         timer <= timer + 11'd1;
                         if (decision_changed && current != TRACK) begin
                             changes <= changes + 4'd1;
@@ -217,7 +221,9 @@ module spilc_seq #(
                             if (changes == 4'd15 && current == PULL_IN) current <= TRACK;
                         end
 
-                        if (current == TRACK && lock_found) begin
+                        if (div_unused) begin
+                            current <= LOST;
+                        end else if (current == TRACK && lock_found) begin
                             current  <= LOCKED;
                             repeated <= 1'b0;
                         end else if (int'(timer) == WATCHDOG_CYCLES - 1 && repeated) begin

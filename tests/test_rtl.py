@@ -198,7 +198,7 @@ def test_lock_holds_with_the_divider_moving_on_the_sampling_edges(compiled, duty
 
 
 @pytest.mark.parametrize("state", range(16), ids=[f"{state:04b}" for state in range(16)])
-def test_unused_states_reset_div8_once(compiled, state):
+def test_unused_states_reset_div8_and_repeat_the_fine_search(compiled, state):
     simulate(compiled(), "div_state", f"+state={state}")
 
 

@@ -19,6 +19,8 @@ from clock_model import UNUSED_CYCLE, ClockModel, T_REF_PS, excursion, placed  #
 CONTROL, MANUAL, STATUS, CODES = 0x00, 0x04, 0x10, 0x14
 ENABLE, OVERRIDE = 0x1, 0x2
 LOST_BIT, DEAD_BIT = 9, 11
+FINE_SEARCH_STATE, TRACK_STATE = 5, 8
+RELEASE_OFFSET_CYCLES = 12
 COARSE_SEARCH = 4
 
 # Bounds in reference cycles
@@ -530,6 +532,45 @@ async def unused_cycle_in_search(dut):
         report(name, passed, f"div8 took {UNUSED_CYCLE[3]:04b} (s3 to s0) at {codes(during)}, {pulses} div8 resets "
                f"of {low} cycles in all, {result} (bound {bound}) at {codes(last)}, fail {last['fail']}, "
                f"dead flag {dead}")
+    await guarded(name, body)
+
+
+@cocotb.test()
+async def unused_cycle_in_track(dut):
+    """div8 put into its unused cycle in the track gear before lock: a fine search and acquisition again, then lock."""
+    await Bench.start(dut)
+    name = "unused_cycle_in_track"
+
+    async def body():
+        # Release div8 three of its clocks off the reference edge, as a release
+        # between two 1 GHz edges can, because the track gear cannot slew that
+        bands, _, _ = placed(GAINS["typ"], 8)
+        bench = Bench(dut, ClockModel(bands, seed=41, start_phase=RELEASE_OFFSET_CYCLES), watch_state=True)
+        await bench.reset()
+        await bench.write(CONTROL, ENABLE)
+        reached = await bench.run(LOCK_CYCLES, until=lambda now: now.get("state") == TRACK_STATE)
+        if reached is None or bench.history[-1]["locked"]:
+            report(name, False, f"the track gear was not reached before lock in {LOCK_CYCLES} cycles")
+            return
+
+        # Put div8 into its unused cycle
+        model = bench.model
+        loaded = bench.cycle
+        mark = len(bench.history)
+        bench.stop = (5000, lambda: model.load_state(UNUSED_CYCLE[5]))
+        hit = await bench.run(RELOCK_CYCLES, until=lambda now: now["locked"] or now["fail"])
+        status = await bench.read_register(STATUS)
+        after = bench.history[mark:]
+        pulses, low = resets(after)
+        searched = any(now.get("state") == FINE_SEARCH_STATE for now in after)
+        last = bench.history[-1]
+        dead = (status >> DEAD_BIT) & 1
+        locked = hit is not None and last["locked"]
+        passed = locked and hit - loaded <= RELOCK_CYCLES and pulses >= 1 and searched and not dead
+        result = f"locked {hit - loaded:.0f} cycles after the load" if locked else "never locked"
+        report(name, passed, f"div8 took {UNUSED_CYCLE[5]:04b} (s3 to s0) in the track gear at {codes(after[0])}, "
+               f"{pulses} div8 resets of {low} cycles in all, fine search {int(searched)}, {result} "
+               f"(bound {RELOCK_CYCLES}) at {codes(last)}, fail {last['fail']}, dead flag {dead}")
     await guarded(name, body)
 
 

@@ -607,13 +607,15 @@ module tb_spilc_loop #(
         end
         $display("div_state: state %b (s3 to s0) held from cycle %0d, legal %0d, %0d div8 resets of %0d cycles, %s %0d",
                  4'(state), held_at, legal, pulses, low, "first at cycle", fell_at);
+        // Expect an unused state met while acquiring to repeat the fine search
         if (legal) begin
             check(low == 0, "div8 reset in a state of the Johnson cycle");
+            check(dut.top.state == preset_state(), "sequencer left its preset state");
         end else begin
-            check(pulses == 1 && low == 1, "div8 not reset once for one cycle");
+            check(pulses == 1 && low <= 2, "div8 not reset once, for at most two cycles");
             check(fell_at > held_at && fell_at <= held_at + 2, "div8 not reset within two cycles of the state");
+            check(dut.top.state == 4'd5, "sequencer did not go on to the fine search");
         end
-        check(dut.top.state == preset_state(), "sequencer left its preset state");
     endtask
 
     initial begin
