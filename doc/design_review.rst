@@ -366,6 +366,102 @@ Review of the logic, model and corners
        whole deck from 14.41 to 12.81 CPU-s a nanosecond in a side-by-side cost run at
        typical, and the CI run took 299 CPU-min; the deck is still over its budget of 8
 
+Review of the detector edges, div8 and the code step
+----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 22 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 28
+     - div8, a Johnson ring of four, also runs a cycle of eight unused states whose
+       counts read 4 each half reference cycle and 2048 each search window, while div
+       rises three times a reference cycle; no count sees it, and only a new enable
+       leaves it.
+     - risk
+     - The logic checks every sampled state against the eight legal codes and resets
+       div8 for one reference cycle when one is not, and on every loss of lock before
+       the fine search repeats.
+     - A logic bench case whose divider enters the unused cycle while locked and locks
+       again without a new enable; div8's transistor bench from an unused state.
+     - covered: the logic bench's ``unused_cycle_locked`` cases drop lock within
+       1.125 to 1.375 cycles and lock again 2,410 to 2,427 cycles after the load
+       (bound 3,856), ``unused_cycle_in_search`` and ``unused_cycle_in_track`` lock,
+       and div8's transistor bench (``runs/div8_unused.md``) stays in the unused cycle
+       for 16 clocks and runs the legal cycle after a reset at typical, slow, fast and
+       the four crossings
+   * - 29
+     - The model's agreement is a coin toss: another machine read 60.2 % (typical)
+       and 71.4 % (slow) where this project read 6.3 and 6.8 %, because decisions made
+       within the detector's noise of the balance parted the model's loop from the
+       transistors'.
+     - blocks the design
+     - The model steps its logic with the transistors' decisions in every cycle; its
+       codes must equal the co-simulated logic's; its phase response departs by at
+       most 20 % of the correction; and where the transistors are more than 3 ps from
+       the balance its own detector must decide as they did.
+     - ``model_agreement`` at every corner, printed with the checked decisions and the
+       code mismatches; pytest cases of the measurement; the loop bench rerun at slow
+       with the reference moved by 0.05 ps and at typical with a 0.1 % smaller step.
+     - covered: CI_AGREEMENT
+   * - 30
+     - Taking from the transistors only the decisions made within 1 ps of the balance
+       does not end the coin toss, because the model departs by up to 1.3 ps.
+     - misses a row
+     - As 29.
+     - As 29.
+     - covered: as 29
+   * - 31
+     - CPU budgets in CPU-seconds hold only for one machine: the same commit cost 299
+       CPU-min on one 8-core machine and 126 on another.
+     - risk
+     - CI times a fixed reference deck at its start and prints each bench's CPU time
+       also as a multiple of it, and every budget is read against the slower machine.
+     - ``runs/README.md`` records each CI run's machine, the reference deck's time and
+       each bench as a multiple of it.
+     - covered: CI_REFERENCE
+   * - 32
+     - A reset of div8 holds its state at 0000, which the search reads as a dead
+       divider and the lock detector as a stopped one; a reset inside a search window
+       also takes counts off it.
+     - risk
+     - The search and the lock detector ignore div8's state from the fall of
+       ``div_rst_n`` until three sampling edges after its release, and a window that a
+       reset interrupts starts again.
+     - The logic bench case of 28 ends in lock, not fail; a case of a loss of lock
+       followed by the repeated search.
+     - covered: ``loss_relock`` locks again 2,395 cycles after a slip with the dead
+       flag clear, and ``unused_cycle_in_search`` locks with its window restarted
+   * - 33
+     - A comparison on phase alone cannot see the integral path: a model with Ki
+       doubled, or with no integral, stays within 20 %.
+     - risk
+     - As 29: the model's codes must equal the co-simulated logic's in every cycle.
+     - As 29.
+     - covered: the code check runs in every cycle of both step runs; replayed on a
+       recorded typical run, a model with its integral step doubled departs by only
+       5.4 and 13.6 % and one with no integral by 20.6 and 9.2 %, and the code check
+       fails all four (pytest)
+
+The review's case that the correction row hangs on the same coin toss was checked and
+found sound, because a 15 ps step moves the phase past the acquire gear's 6.4 ps a
+cycle. The loop bench's other verdicts were read for the same fault. The quiet run's
+figures were refused whenever its ten decisions held no sign change, and runs with a
+single sign change had been recorded, so that verdict now also needs the run's phase
+to stay more than the 2 ps dead band on one side of the balance. Lock, the count, the
+sign of decisions outside the dead band and the correction do not turn on a decision
+near the balance.
+
+An unused state met in the acquire, pull-in or track gear before lock also repeats the
+fine search and acquisition, because div8's reset moves its edge by whole div8 clocks,
+which the track gear cannot slew. This change has not had a review of its own yet.
+
 Changes since the review
 ------------------------
 

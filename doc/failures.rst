@@ -640,3 +640,53 @@ Crossings outside the sign-off corners (open)
    154 uA against 90 to 125 uA at the sign-off corners, because those corners pair hot
    with wcs resistors and cold with bcs ones. The dividers and the buffer still divide
    at every crossing. ``runs/crossings.md`` holds the figures.
+
+Model agreement on the last digits of a simulation
+   A clean clone of the landed design on another 8-core machine read
+   ``model_agreement`` at 60.2 % (typical) and 71.4 % (slow) where this project's
+   record read 6.3 and 6.8 %, and every other figure agreed within a few tenths. The
+   model made its own decisions from its own phase. Where the transistors decided within
+   the detector's noise of the balance (0.02 ps in the slow +15 ps run), the last digits
+   of ngspice set the decision, the two loops then took different codes, and the
+   comparison measured that coin toss. The model now steps its logic with the
+   transistors' decisions, its codes must equal the co-simulated logic's in every
+   cycle, and its own detector is checked only where the transistors lie more than
+   3 ps from the balance. The perturbed loop runs recorded in ``runs/README.md`` (the
+   reference moved by 0.05 ps at slow, a 0.1 % smaller time step at typical) keep every
+   verdict.
+
+Quiet figures refused on a coin toss
+   The quiet run's figures were refused whenever its ten decisions held no sign change.
+   Runs with a single sign change were recorded at slow and fast, so a decision made
+   within the detector's noise of the balance could refuse static phase error, jitter,
+   spur and power on another machine. The figures are now refused only when the run
+   holds no sign change and its phase stays more than the 2 ps dead band on one side
+   of the balance, which no last digit can turn. A detector stuck at one level is still
+   caught by the correction row, which needs decisions of both signs in the +15 and
+   -15 ps runs.
+
+div8 in its unused cycle
+   A Johnson ring of four also runs a second cycle of eight unused states, whose counts
+   still read 4 each half reference cycle and 2048 each search window, while div rises
+   three times a reference cycle, so neither the search nor the lock detector saw it
+   and only a new enable left it. ``lock_detect`` now checks each sampled state, rising
+   and falling apart, against the eight legal codes, and the sequencer resets div8 for
+   one cycle on a state outside them and on every loss of lock. The transistor bench
+   from an unused state (``runs/div8_unused.md``) shows the ring staying in the unused
+   cycle until the reset and running the legal cycle after it.
+
+A reset read as a dead divider
+   div8 held at 0000 by a reset reads as a divider that does not advance, which the
+   search took as dead (fail) and the lock detector as stopped. Both now ignore div8's
+   samples from the fall of ``div_rst_n`` to the third sampling edge after its
+   release, and a search window that a reset interrupts starts again. Four resets in
+   one window end the search as a dead divider, so that a stuck state line still ends
+   in fail.
+
+Unused state while acquiring
+   A reset of div8 in the acquire, pull-in or track gear before lock only restarted the
+   ring, whose edge then lands whole div8 clocks off the reference, which the track
+   gear cannot slew before the watchdog. A logic bench case that releases div8 three
+   of its clocks off the reference edge never locked within its bound. An unused state
+   met in those gears now also repeats the fine search and acquisition, as a loss of
+   lock does, and the case locks 2,901 cycles after the load.

@@ -826,3 +826,15 @@ def test_quiet_run_away_from_its_balance_refuses_garbled_input():
 def test_no_perturbation_without_its_environment():
     assert os.environ.get("SPILC_REFERENCE_SHIFT_PS") is None and os.environ.get("SPILC_STEP_SCALE") is None
     assert loop.REFERENCE_SHIFT == 0.0 and loop.STEP_SCALE == 1.0
+
+
+def test_model_agreement_fails_a_model_with_another_integral_gain(monkeypatch):
+    case = json.loads((ROOT / "tests" / "cases" / "loop" / "typ_step_runs.json").read_text())
+    for factor in (2, 0):
+        steps = {gear: step * factor for gear, step in loop.model_loop.STEP.items()}
+        monkeypatch.setattr(loop.model_loop, "STEP", steps)
+        for name in ("plus", "minus"):
+            _, _, agreement = recorded_agreement(case, name, "acquire_runs")
+            print(f"integral step x{factor}, {name}: {agreement['error_pct']:.1f} %, codes differ in cycles "
+                  f"{agreement['code_mismatches']}")
+            assert agreement["code_mismatches"] and not agreement["agrees"]
