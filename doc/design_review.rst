@@ -409,7 +409,13 @@ Review of the detector edges, div8 and the code step
      - ``model_agreement`` at every corner, printed with the checked decisions and the
        code mismatches; pytest cases of the measurement; the loop bench rerun at slow
        with the reference moved by 0.05 ps and at typical with a 0.1 % smaller step.
-     - covered: CI_AGREEMENT
+     - covered: in the CI run recorded in ``runs/README.md`` the model departs by 5.8,
+       6.8 and 3.9 % at typical, slow and fast, with its codes equal to the logic's in
+       every cycle and its own decisions equal to the transistors' at all 16, 15 and 14
+       checked cycles; the perturbed runs at slow and typical keep every verdict, with
+       the model at 6.4 and 4.3 %, although the typical run's first acquire kick went
+       the other way; replayed on the recorded runs, models of half and twice the gain
+       read over 40 %
    * - 30
      - Taking from the transistors only the decisions made within 1 ps of the balance
        does not end the coin toss, because the model departs by up to 1.3 ps.
@@ -425,7 +431,10 @@ Review of the detector edges, div8 and the code step
        also as a multiple of it, and every budget is read against the slower machine.
      - ``runs/README.md`` records each CI run's machine, the reference deck's time and
        each bench as a multiple of it.
-     - covered: CI_REFERENCE
+     - covered: CI runs the reference deck first and alone and prints each bench at
+       each corner as a number of reference decks; the CI run recorded in
+       ``runs/README.md`` took 121 CPU-min, 279 reference decks, on a machine that runs
+       the whole deck 2.3 times faster than the one of the earlier runs
    * - 32
      - A reset of div8 holds its state at 0000, which the search reads as a dead
        divider and the lock detector as a stopped one; a reset inside a search window

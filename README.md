@@ -70,6 +70,17 @@ div8 transition, and the Johnson code changes one bit at a time, so a late resol
 a sample by one count at most. The half-cycle rule needs a reference duty cycle of 38 to
 62 %.
 
+A Johnson ring of four also has a cycle of eight unused states (0100, 1010, 1101,
+0110, 1011, 0101, 0010 and 1001 as s0 to s3), whose counts still read 4 each half
+cycle, so no count can see it. `lock_detect` therefore checks each sampled state, on
+either edge, against the eight legal codes. The sequencer resets div8 for one cycle on
+a state outside them and on every loss of lock, and an unused state met while
+acquiring also repeats the fine search, because the reset moves div's edge by whole
+div8 clocks. The search and the lock detector ignore div8's samples from the fall of
+`div_rst_n` to the third sampling edge after its release, a search window that a reset
+interrupts starts again, and four resets in one window end the search as a dead
+divider.
+
 The filter's gears are listed below. Each gear ends after 16 sign changes of the
 decision.
 
@@ -131,24 +142,30 @@ detector noise and band gains at the same corner.
 | Loop reaches and holds lock | 1 | 1 | 1 | 1 | loop |
 | Divided periods not 32 oscillator periods, three runs | 0 | 0 | 0 | 0 | loop |
 | Decisions of wrong sign or code step, and uncorrected steps | 0 | 0 | 0 | 0 | loop |
-| Static phase error with the detector's 5 ps | at most 10 ps | 5.33 | 5.53 | 5.24 | loop |
-| Deterministic jitter, quiet run | at most 4 ps | 1.16 | 0.67 | 1.20 | loop |
-| Reference spur | at most -42 dBc | -84.7 | -91.8 | -74.7 | loop |
+| Static phase error with the detector's 5 ps | at most 10 ps | 5.40 | 5.51 | 5.17 | loop |
+| Deterministic jitter, quiet run | at most 4 ps | 0.95 | 0.66 | 0.80 | loop |
+| Reference spur | at most -42 dBc | -77.2 | -94.0 | -77.8 | loop |
 | Power of both supplies and the bank lines' drivers in lock | at most 36 mW | 9.7 | | | loop |
-| Model against transistors on the ±15 ps steps | at most 20 % | 6.3 | 6.8 | 4.0 | loop |
+| Model against transistors on the ±15 ps steps, stepped with the transistors' decisions | at most 20 % | 5.8 | 6.8 | 3.9 | loop |
+| Model's codes unlike the co-simulated logic's, and its decisions unlike the transistors' more than 3 ps from the balance (16, 15 and 14 checked) | 0 | 0 | 0 | 0 | loop |
 | Failed checks of the logic bench | 0 | 0 | | | logic |
 | Outputs unknown after reset | 0 | 0 | | | logic |
 
-The quiet transistor run changes sign at every corner (3, 7 and 4 times in its
+The quiet transistor run changes sign at every corner (3, 7 and 6 times in its
 ten decisions at typ, slow and fast), because each run starts at the settling's own
 cycle, its logic state and its balance, with the coarse bank at its operating point,
 and a short run of the whole deck to the first judged edge places the reference. The
-oscillator in the transistor runs sits +1.1, +0.9 and +1.3 ppm from the fit that the
-settling used (`fit_error_ppm`), and the quiet run drifts by -0.22, -0.19 and
--0.18 ps from the behavioural trace over its first three cycles. The model's agreement
+oscillator in the transistor runs sits +0.9, +0.9 and +1.3 ppm from the fit that the
+settling used (`fit_error_ppm`), and the quiet run drifts by -0.17, -0.35 and
++0.21 ps from the behavioural trace over its first three cycles. The model's agreement
 is taken over the +15 and -15 ps runs in the acquire gear, from the step to the tenth
 cycle, with the loop's own delays of a code change applied in the behavioural
-settling and in the model. The stretch row of the bandwidth spread is listed in
+settling and in the model. The model's logic takes the transistors' decision in every
+cycle, because a decision made within the detector's noise of the balance is a coin
+toss in silicon and in the last digits of a simulation. Its codes must equal the
+co-simulated logic's in every cycle, and where the transistors' phase lies more than
+3 ps from the balance the model's own detector, reading the model's phase, must decide
+as they did. In the CI run the model's codes equal the logic's in every cycle of both runs at every corner, and its own decisions equal the transistors' at all 16, 15 and 14 checked cycles. The loop bench run again at slow with the reference moved by 0.05 ps, and at typical with a 0.1 % smaller time step, kept every verdict (`runs/README.md`). The stretch row of the bandwidth spread is listed in
 `signoff/pending` with the parts not built yet.
 
 ### Reference input
@@ -282,9 +299,15 @@ bench's kick run alone, and `kick_loop` the loop bench's warm-up with its kick r
 | Bench | What it runs |
 |---|---|
 | blocks | tank admittance in every coarse band and fine state, oscillator transients at three bands that calibrate the band frequencies and each fine bit's weight in large signal, the worst voltage of each device class on the tank, range, overlap, fine and prop steps, a kick run in band 63 with the bank lines driven through the output cell model and its still twin (the kicks of four pairs of a change and its return, and the delays of capacitance switched in and out), then the phase-domain model, which applies those delays at every code change, with its oscillator noise, impulse sensitivity and detector noise benches |
-| loop | band choice and slope by .ac, the oscillator's frequency from a probe and a warm-up of the whole transistor deck with the coarse bank started at its operating point, which goes on as the loop's own kick run (a bench logic, `benches/kick_cosim.sv`, makes the four pairs of code changes at reference edges 4 ns apart, and the delays of capacitance switched in and out are fitted from the reference edge at the detector), behavioural settling with those delays applied to every fine and prop bit with the transistor detector, driven through the reference path and through one of div8's own flip-flops and its detector driver, and the co-simulated logic, then a run of the whole deck to the first judged edge that places the reference, then three ten-reference-cycle runs of the whole transistor deck side by side, each loaded with the logic state, phase error and reference delay to the detector pin of the settling's own last cycle and primed by one reference edge before the judged cycles: quiet in the track gear, and a +15 ps and a -15 ps reference step in the acquire gear, each compared cycle by cycle with the phase-domain model started from the same logic state. In the whole deck every bank and code line is driven through a model of the logic's output cell (sg13g2_buf_2: its edge, output resistance and capacitance, measured by a short bench at the run's corner, and a 20 fF route), and the current that the cell sources into its line is drawn from vdd |
+| loop | band choice and slope by .ac, the oscillator's frequency from a probe and a warm-up of the whole transistor deck with the coarse bank started at its operating point, which goes on as the loop's own kick run (a bench logic, `benches/kick_cosim.sv`, makes the four pairs of code changes at reference edges 4 ns apart, and the delays of capacitance switched in and out are fitted from the reference edge at the detector), behavioural settling with those delays applied to every fine and prop bit with the transistor detector, driven through the reference path and through one of div8's own flip-flops and its detector driver, and the co-simulated logic, then a run of the whole deck to the first judged edge that places the reference, then three ten-reference-cycle runs of the whole transistor deck side by side, each loaded with the logic state, phase error and reference delay to the detector pin of the settling's own last cycle and primed by one reference edge before the judged cycles: quiet in the track gear, and a +15 ps and a -15 ps reference step in the acquire gear, each compared cycle by cycle with the phase-domain model started from the same logic state and stepped with the run's own decisions. The quiet run's figures are refused when its decisions never change sign and its phase stays more than 2 ps on one side of the balance. In the whole deck every bank and code line is driven through a model of the logic's output cell (sg13g2_buf_2: its edge, output resistance and capacitance, measured by a short bench at the run's corner, and a 20 fF route), and the current that the cell sources into its line is drawn from vdd |
 | detector | the detector's offset between its two pins, with the reference pin driven from a 50 ohm source through `ref_buf` and div through `div8_drive`: one run settles the detector just before the decision, and every trial of a ten-step bisection restarts from that state. The nominal run takes reference pin edges of 10 ps, 100 ps, 300 ps, 1 ns and 2 ns and prints the offset and the reference path's delay for each; each mismatch sample takes the 300 ps edge |
 | logic | the Icarus reset test of `spilc_top` with every input unknown, and the self-checking logic bench, in which cocotb closes the loop around a clock model fed with the recorded band gains of each corner |
+
+A run of the loop bench outside sign-off can be perturbed to show that no verdict
+turns on the last digits of a simulation: `SPILC_REFERENCE_SHIFT_PS=0.05` moves the
+transistor runs' reference after its placement, and `SPILC_STEP_SCALE=0.999` scales
+every 200-step transient's step. A perturbed run prints both in its figures, and CI
+sets neither.
 
 `python3 scripts/bench.py balance --corner typ` settles the loop at two largest steps
 and runs three quiet cycles of the whole deck beside the behavioural record, to show

@@ -22,6 +22,87 @@ AMD EPYC as /proc/cpuinfo names it) the deck took 26.0 to 27.0 CPU-s in eight ru
 to 0.54 CPU-s a ns) at a load average of 3 to 7 from other work. The records below were
 made before the reference deck and give CPU-s alone.
 
+## CI run of the loop's verdict and div8's unused states
+
+The run on commit 573fcfc took 21 min 43 s of wall time and 7,233 CPU-s (121 CPU-min,
+279 reference decks) and ended SIGNOFF OPEN with exit 0: 31 of the 35 row items passed,
+and the four that failed are the flow rows in `signoff/pending`. It ran on an 8-core
+machine (`nproc` 8, AMD EPYC at 2.45 GHz as /proc/cpuinfo names it), where the
+reference deck took 25.9 CPU-s (0.518 CPU-s a ns) at the start of the run. The spec
+checks took 989 s, and the three planted faults were all caught in 282 s. `make test`
+ran beside the sign-off (399 tests, 47 s). Later commits added tests and documents
+only. Every figure of the README's results comes from this run (schematic, or model
+where marked).
+
+This machine runs the whole deck at 4.0 to 4.1 CPU-s a nanosecond, where the machine
+of the earlier CI runs below ran the same deck at 9.4 to 9.5, so those runs cost about
+2.3 times as much as they would here. Its reference deck was never timed, so that
+factor is read from the deck's cost alone. Read against that machine, this run would
+cost about 280 CPU-min, within the ceiling of 380 and over the aim of 200.
+
+| Bench | Corner | CPU | Reference decks | Notes |
+|---|---|---|---|---|
+| reference deck | typ | 25.9 s | 1 | alone, before anything else started |
+| blocks | typ | 266 s | 10.3 | model 42 s of wall time |
+| blocks | slow | 297 s | 11.4 | |
+| blocks | fast | 300 s | 11.6 | |
+| detector | typ, nominal and 30 samples | 127 s | 4.9 | |
+| detector | slow, nominal and 30 samples | 150 s | 5.8 | |
+| detector | fast, nominal and 30 samples | 114 s | 4.4 | |
+| loop | typ | 1,586 s | 61.2 | fit and settling 402 s (warm-up with the kick run 195 s, settling 174 s), placement 54 s, three transistor runs 1,130 s in 427 s of wall time, 4.06 CPU-s a ns (7.8 reference decks a ns of the deck's per ns of the reference) |
+| loop | slow | 1,568 s | 60.5 | fit and settling 405 s, placement 55 s, three transistor runs 1,109 s in 415 s of wall time, 3.98 CPU-s a ns |
+| loop | fast | 1,605 s | 61.9 | fit and settling 421 s, placement 55 s, three transistor runs 1,129 s in 423 s of wall time, 4.05 CPU-s a ns |
+| logic | none | 58 s | 2.3 | Icarus, reset test and 73 cases |
+
+In this run the loop bench read, with the model stepped by the transistors'
+decisions: model agreement 5.8, 6.8 and 3.9 % (typ, slow, fast), with 16, 15 and 14
+decisions checked more than 3 ps from the balance, no checked decision and no code
+unlike the transistors' run, static phase error 5.40, 5.51 and 5.17 ps, deterministic
+jitter 0.95, 0.66 and 0.80 ps, reference spur -77.2, -94.0 and -77.8 dBc, quiet-run
+sign changes 3, 7 and 6, and fit error +0.93, +0.91 and +1.28 ppm. The blocks and
+detector figures are those of the CI run of the code step, to the last printed digit.
+
+### Perturbed loop runs
+
+The loop bench ran twice more on this machine, on commit f4d37b4, whose loop bench,
+model, decks and cells are those of the CI run and whose logic differs only in div8's
+unused states, which these runs never meet. Each ran by `signoff sim
+signoff/spilc.toml loop` at one corner, side by side. At slow the transistor runs'
+reference was moved by 0.05 ps after its placement (`SPILC_REFERENCE_SHIFT_PS=0.05`),
+and at typ every 200-step transient took a 0.1 % smaller step (`SPILC_STEP_SCALE=0.999`).
+Every row's verdict is the same as in the CI run. The figures were read from the runs'
+logs.
+
+| Figure | Limit | slow, CI | slow, reference +0.05 ps | typ, CI | typ, step x0.999 |
+|---|---|---|---|---|---|
+| locked | 1 | 1 | 1 | 1 | 1 |
+| count_errors | 0 | 0 | 0 | 0 | 0 |
+| sign_errors | 0 | 0 | 0 | 0 | 0 |
+| static_phase_error_ps | at most 10 | 5.514 | 5.453 | 5.402 | 5.422 |
+| dj_pp_ps | at most 4 | 0.657 | 0.885 | 0.945 | 0.924 |
+| ref_spur_dbc | at most -42 | -94.04 | -85.97 | -77.19 | -80.59 |
+| power_mw | at most 36 (typ) | 8.967 | 8.965 | 9.724 | 9.724 |
+| model_error_pct | at most 20 | 6.77 | 6.40 | 5.84 | 4.30 |
+| model_error_pct_plus, minus | | 6.77, 4.24 | 6.40, 4.50 | 3.78, 5.84 | 4.30, 2.35 |
+| step correction plus, minus (ps) | | 19.63, 31.63 | 20.82, 31.86 | 31.60, 20.93 | 19.77, 33.67 |
+| model_checked_decisions | | 15 | 15 | 16 | 14 |
+| model_decision_mismatches, model_code_mismatches | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| quiet_sign_changes | | 7 | 7 | 3 | 2 |
+| quiet_nearest_balance_ps | | 0.014 | 0.024 | 0.005 | 0.051 |
+| fit_error_ppm | | +0.91 | +0.62 | +0.93 | +1.49 |
+| loop bench CPU | | 1,568 s | 1,642 s | 1,586 s | 1,631 s |
+
+At slow the settling, which the shift does not touch, is the CI run's to the last
+digit, and the transistor runs move by a few tenths of a ps. At typ the smaller step
+moves the warm-up's fit, and with it the settling, whose balance moves by 0.01 ps.
+The settling's last decision, on which the step runs' first reference edge acts, goes
+the other way, so the acquire gear's first kick is 8 codes down in the CI run and 8 up
+in the perturbed one: the +15 ps run corrects 19.8 ps where the CI run's corrected
+31.6 ps, and the -15 ps run 33.7 ps where it corrected 20.9 ps. The model follows either
+sequence within 6 %, because it takes the transistors' decisions. A model that made
+its own decisions would have parted from one of those runs, as it did on the other
+machine.
+
 ## CI run of the code step
 
 The run on commit 60a5cc1 took 51 min 33 s of wall time and 17,926 CPU-s (299 CPU-min)
