@@ -62,6 +62,14 @@ jitter 0.95, 0.66 and 0.80 ps, reference spur -77.2, -94.0 and -77.8 dBc, quiet-
 sign changes 3, 7 and 6, and fit error +0.93, +0.91 and +1.28 ppm. The blocks and
 detector figures are those of the CI run of the code step, to the last printed digit.
 
+A second CI run, on commit c4ad652 (the first run's commit with tests and documents
+added) on the same machine, printed every figure of the loop, blocks and detector
+benches to the same last digit, and ended SIGNOFF OPEN with exit 0 in 24 min 0 s and
+8,084 CPU-s (135 CPU-min, 295 reference decks), with 400 tests. Its reference deck took
+27.4 CPU-s, 6 % more than in the first run, while the whole deck ran at 4.83 to 4.88
+CPU-s a nanosecond, 19 % more, so a multiple of the reference deck moves by about 10 %
+between two runs on one machine.
+
 ### Perturbed loop runs
 
 The loop bench ran twice more on this machine, on commit f4d37b4, whose loop bench,
