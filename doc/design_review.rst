@@ -391,7 +391,7 @@ Review of the detector edges, div8 and the code step
      - A logic bench case whose divider enters the unused cycle while locked and locks
        again without a new enable; div8's transistor bench from an unused state.
      - covered: the logic bench's ``unused_cycle_locked`` cases drop lock within
-       1.125 to 1.375 cycles and lock again 2,410 to 2,427 cycles after the load
+       1.125 to 1.375 cycles and lock again 2,877 to 2,897 cycles after the load
        (bound 3,856), ``unused_cycle_in_search`` and ``unused_cycle_in_track`` lock,
        and div8's transistor bench (``runs/div8_unused.md``) stays in the unused cycle
        for 16 clocks and runs the legal cycle after a reset at typical, slow, fast and
@@ -445,7 +445,7 @@ Review of the detector edges, div8 and the code step
        reset interrupts starts again.
      - The logic bench case of 28 ends in lock, not fail; a case of a loss of lock
        followed by the repeated search.
-     - covered: ``loss_relock`` locks again 2,395 cycles after a slip with the dead
+     - covered: ``loss_relock`` locks again 2,883 cycles after a slip with the dead
        flag clear, and ``unused_cycle_in_search`` locks with its window restarted
    * - 33
      - A comparison on phase alone cannot see the integral path: a model with Ki

@@ -689,4 +689,7 @@ Unused state while acquiring
    gear cannot slew before the watchdog. A logic bench case that releases div8 three
    of its clocks off the reference edge never locked within its bound. An unused state
    met in those gears now also repeats the fine search and acquisition, as a loss of
-   lock does, and the case locks 2,901 cycles after the load.
+   lock does, and the case locks 2,901 cycles after the load. The clock model itself
+   releases div8 on the reference edge, so every case of a div8 reset now releases it
+   three div8 clocks late, which puts the relock after an unused state or a slip at
+   2,877 to 2,901 cycles where the release on the edge read 2,395 to 2,427.

@@ -20,6 +20,8 @@ CONTROL, MANUAL, STATUS, CODES = 0x00, 0x04, 0x10, 0x14
 ENABLE, OVERRIDE = 0x1, 0x2
 LOST_BIT, DEAD_BIT = 9, 11
 FINE_SEARCH_STATE, TRACK_STATE = 5, 8
+# The clock model releases div8 on the reference edge, where a real release lands whole
+# div8 clocks off it, so the cases of a div8 reset release it three clocks late
 RELEASE_OFFSET_CYCLES = 12
 COARSE_SEARCH = 4
 
@@ -467,7 +469,7 @@ async def unused_cycle(dut):
 
         async def body():
             bands, _, _ = placed(GAINS["typ"], 8)
-            bench = await lock_case(dut, name, bands, seed=23, quiet=True)
+            bench = await lock_case(dut, name, bands, seed=23, quiet=True, start_phase=RELEASE_OFFSET_CYCLES)
             if bench is None:
                 return
             # Put div8 into its unused cycle
@@ -509,7 +511,7 @@ async def unused_cycle_in_search(dut):
 
     async def body():
         bands, _, _ = placed(GAINS["typ"], 5)
-        bench = Bench(dut, ClockModel(bands, seed=29))
+        bench = Bench(dut, ClockModel(bands, seed=29, start_phase=RELEASE_OFFSET_CYCLES))
         await bench.reset()
         await bench.write(CONTROL, ENABLE)
         start = bench.cycle
@@ -542,8 +544,6 @@ async def unused_cycle_in_track(dut):
     name = "unused_cycle_in_track"
 
     async def body():
-        # Release div8 three of its clocks off the reference edge, as a release
-        # between two 1 GHz edges can, because the track gear cannot slew that
         bands, _, _ = placed(GAINS["typ"], 8)
         bench = Bench(dut, ClockModel(bands, seed=41, start_phase=RELEASE_OFFSET_CYCLES), watch_state=True)
         await bench.reset()
@@ -582,7 +582,7 @@ async def loss_and_fine_search(dut):
 
     async def body():
         bands, _, _ = placed(GAINS["typ"], 8)
-        bench = await lock_case(dut, name, bands, seed=31, quiet=True)
+        bench = await lock_case(dut, name, bands, seed=31, quiet=True, start_phase=RELEASE_OFFSET_CYCLES)
         if bench is None:
             return
         model = bench.model
