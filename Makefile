@@ -8,7 +8,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test lock signoff blocks loop detector logic reference settle crossings fit-bank ci clean
+.PHONY: all test lock signoff layout extract blocks loop detector logic reference settle crossings fit-bank ci clean
 
 all: test signoff
 
@@ -23,6 +23,20 @@ lock:
 # Run every sign-off configuration
 signoff:
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+
+# Draw the fine bank with the kit's device generators; the GDS stays in build/
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/fine_bank.gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/fine_bank.py -rd out=build/layout/fine_bank.gds
+	test -s build/layout/fine_bank.gds
+
+# Extract the drawn bank with signoff, and reduce it for the transient benches of signoff/spilc.toml
+extract: layout
+	rm -f build/extracted/fine_bank.spice build/extracted/fine_bank_reduced.spice
+	$(SIGNOFF) extract signoff/fine_bank.toml fine_bank
+	$(PYTHON) scripts/reduce_bank.py build/extracted/fine_bank.spice build/extracted/fine_bank_reduced.spice
 
 # Run one bench at one corner while designing
 blocks loop detector logic:
@@ -40,15 +54,18 @@ settle:
 	cp build/settle/$(CORNER)/settle.json runs/settle_$(CORNER).json
 	$(PYTHON) scripts/plot_settle.py runs/settle_$(CORNER).json runs/settle_$(CORNER).png
 
-# Run each block's shortest bench at the corner crossings, one ngspice run at a time
-crossings:
+# Run each block's shortest bench at the corner crossings, one ngspice run at a time, with the
+# extracted fine bank
+crossings: extract
 	mkdir -p runs build
-	$(PYTHON) scripts/crossings.py --folder build/crossings --record runs/crossings.md \
+	SPILC_BANK=build/extracted/fine_bank_reduced.spice \
+		$(PYTHON) scripts/crossings.py --folder build/crossings --record runs/crossings.md \
 		2>&1 | tee build/crossings.log
 
-# Refit the fine bank's binary trims by .ac at three corners, and write them into its netlist
-fit-bank:
-	$(PYTHON) scripts/fit_bank.py --folder build/fit_bank --write
+# Refit the fine bank's trims by .ac at three corners on its extracted netlist, and write them
+# and the unit sizes solved for them into its schematic; make extract then draws the new sizes
+fit-bank: extract
+	$(PYTHON) scripts/fit_bank.py --folder build/fit_bank --bank build/extracted/fine_bank_reduced.spice --write
 
 ci:
 	bash .ci/run

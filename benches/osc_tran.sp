@@ -274,15 +274,23 @@ echo startup_ns = $&startup_ns
 
 * Find each device class's worst voltage between any two terminals over the
 * whole run, bulk at ground; a thin-oxide gate sits at 0 or vdd, and a fine
-* bank resistor spans a plate and a line or ground, which these pairs cover
+* bank resistor spans a plate and a line or ground, which these pairs cover.
+* The extracted bank is flat, its plates named xu0_nat where the schematic has xu0.nat.
 let vfine = 0
 foreach u 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   let on = v(on{$u})
   let off = v(off{$u})
-  let at = v(xfine.xu{$u}.nat)
-  let ab = v(xfine.xu{$u}.nab)
-  let bt = v(xfine.xu{$u}.nbt)
-  let bb = v(xfine.xu{$u}.nbb)
+  if bank_flat = 1
+    let at = v(xfine.xu{$u}_nat)
+    let ab = v(xfine.xu{$u}_nab)
+    let bt = v(xfine.xu{$u}_nbt)
+    let bb = v(xfine.xu{$u}_nbb)
+  else
+    let at = v(xfine.xu{$u}.nat)
+    let ab = v(xfine.xu{$u}.nab)
+    let bt = v(xfine.xu{$u}.nbt)
+    let bb = v(xfine.xu{$u}.nbb)
+  end
   let vfine = max(vfine, vecmax(abs(at-ab)))
   let vfine = max(vfine, vecmax(abs(bt-bb)))
   let vfine = max(vfine, vecmax(abs(at-off)))

@@ -471,6 +471,83 @@ An unused state met in the acquire, pull-in or track gear before lock also repea
 fine search and acquisition, because div8's reset moves its edge by whole div8 clocks,
 which the track gear cannot slew. This change has not had a review of its own yet.
 
+Findings while drawing the fine bank
+------------------------------------
+
+No review of the plan covered the drawn bank. These faults were found while it was
+drawn and extracted, and each has its test or run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 22 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 34
+     - The drawn plates carry 3.8 to 6.4 fF of wiring where the solve had 0.15 fF, and
+       a TopMetal1 overhang in parallel with Ca and Cb, so the extracted bank stepped
+       188 to 191 ppm of the tank against 200.
+     - misses a row
+     - The wiring and the overhang, fitted to the extraction, are in the closed-form
+       solve, and the trims are fitted on the extracted bank.
+     - The ``fine_step`` row of ``signoff/fine_bank.toml`` at every corner on Magic's
+       netlist; the blocks bench's fine step rows on the reduced netlist.
+     - covered: ``fine_step`` reads 199.7 to 203.0 ppm
+   * - 35
+     - Code lines side by side over the bank's height couple by up to 25 fF, and a held
+       line rose about 0.2 V above vdd when its neighbours switched, 1.44 V across a
+       fine switch against 1.32 V.
+     - blocks the design
+     - vss shields beside, above and below every line, a vss plane between the lines
+       and the switches' drain straps, and a fence between the lines and the plates.
+     - The blocks bench's worst fine switch voltage at every corner.
+     - covered at typ, slow and fast by the blocks bench
+   * - 36
+     - Magic's netlist ran the whole loop deck six times slower, because it leaves each
+       rhigh body a floating node coupled by a few aF to its plate and the tank.
+     - blocks the design
+     - ``scripts/reduce_bank.py`` drops the bodies, whose capacitance the PDK's model
+       holds, and lumps couplings under 10 aF to ground; ``signoff/spilc.toml``
+       simulates that netlist, which signoff checks against the schematic and Magic's
+       capacitance.
+     - The deck's CPU-s a nanosecond with the schematic, the reduced and Magic's
+       netlist side by side; a pytest of the reduction.
+     - covered (``runs/README.md``)
+   * - 37
+     - The extracted bank adds about 51 fF of differential capacitance to the tank and
+       moved the band down by 2.3 %, which would leave slow under its 4.10 GHz row.
+     - misses a row
+     - The coarse bank's fixed pair is 340 fF a half instead of 366.
+     - The range rows at every corner.
+     - covered by the blocks bench at typ, slow and fast
+   * - 38
+     - The prop units step 0.012 to 0.11 fF a side, and the difference of their Ca
+       and Cb plates' wiring moves them by about 0.02 fF, so the least prop step read
+       19.6 ppm.
+     - misses a row
+     - ``scripts/fit_bank.py`` trims the prop units by least squares over the
+       reference bands.
+     - The prop step rows at every corner; a pytest of the prop trims.
+     - covered by the blocks bench at typ, slow and fast
+   * - 39
+     - The major carry of the low bands reads under 90 ppm at fast and over 110 at
+       slow in large signal, and one trim moves both.
+     - misses a row
+     - None yet; the base MSB's trim balances the two.
+     - The fine step rows at slow and fast.
+     - open (``fine_gain_low``, ``fine_gain_high``)
+   * - 40
+     - A slip in the layout script, such as one unit's Cb drawn at its Ca's size,
+       would pass every schematic bench.
+     - risk
+     - LVS of the drawn bank against its schematic in ``signoff/fine_bank.toml``.
+     - A planted fault that draws unit 25's Cb at its Ca's length.
+     - covered: LVS fails on the fault
+
 Changes since the review
 ------------------------
 

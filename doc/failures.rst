@@ -198,6 +198,93 @@ Kick run read the oscillator's own settling
    line. The time step is a 50.5th of the period at the first code rather than at
    fine 0, so that the codes of the run keep the half-step alternation.
 
+Fine bank layout
+----------------
+
+The runs named here are extractions of the drawn bank by ``signoff extract`` and the
+fine bank's own ``fine_step`` bench (.ac, the bank alone against its design tank), or
+the blocks bench at typical with the extracted bank, unless another run is named.
+
+Minimum Ca and Cb under TopMetal1's width rule
+   The kit's cmim generator draws a 1.14 um capacitor with a 1.26 um TopMetal1 plate,
+   which fails TM1.a (1.64 um). Every plate is now drawn 1.64 um wide over its Ca and
+   Cb, so it overhangs the capacitor's tank-side Metal5 by 0.25 um on both long sides,
+   0.16 fF and 0.048 fF a um of length in parallel with the capacitor. Off-grid
+   corners from odd sizes halved failed the grid and notch rules until every
+   coordinate was snapped to the 5 nm grid.
+
+LVS stalled on the schematic's parameters
+   The first run of LVS worked for over 12 minutes without an answer, in the evaluation
+   of the unit's closed-form solve: each of its ``.param`` lines names the one before it
+   several times, and the evaluator works every name out again each time it is met.
+   The solve is now ``scripts/bank_sizes.py``, which writes each unit's ``lb``, ``ax``
+   and ``wsw`` onto its line in the netlist on the 5 nm grid, and LVS takes seconds. A
+   test fails when the written sizes differ from their solve.
+
+Extracted steps 6 % low
+   Drawn with the schematic's sizes, the extracted bank stepped 188.0 to 190.7 ppm of
+   the tank against 200.5 for the schematic. Each plate carried 3.8 to 6.4 fF of wiring
+   to ground and to its neighbours, where the solve had 0.15 fF, and the plate overhang
+   above lay in parallel with Ca and Cb. A least-squares fit of both over the 54 plates
+   of the extraction is now in the solve (``WIRE0``, ``WIRE_W``, ``WIRE_L``, ``TANK0``,
+   ``TANK_L``), and the binary trims are refitted on the extracted bank
+   (``make fit-bank`` with ``--bank``). The three attempts read 200.45 to 202.85 ppm
+   (the fit in the solve), 200.46 to 202.88 (the trims refitted) and, after the shields
+   below, 199.6 to 203.0.
+
+Stacked code lines
+   The first line channel carried Metal2 and Metal3 lines on the same tracks, and each
+   pair of stacked lines coupled by up to 48 fF. Offset tracks on three metals still
+   coupled neighbours by 25 fF over the bank's height, and in the blocks bench the
+   crosstalk of the calibration's code changes lifted held lines about 0.2 V above vdd,
+   1.44 V across a fine switch at band 63 against 1.32 V. The lines now run on Metal3
+   and Metal4 with a vss shield beside and above or below each one, over a Metal2 vss
+   plane that covers the switches' drain straps, with a vss fence on both metals between
+   the lines and the plates' via stacks. The worst fine switch voltage at typical read
+   1.21 V. Each long line now carries up to about 160 fF to ground.
+
+Extracted bank six times slower in transient
+   With Magic's netlist in place of the schematic the whole loop deck ran at 34.5 CPU-s
+   a ns against 5.35 (``bench.py cost`` at typ, side by side on one machine), and
+   ngspice's LU factorisation took 65.6 s against 0.89 s in a 3 ns run. Magic leaves the
+   body of every rhigh resistor a node of its own, tied to ground by nothing but
+   1e15 ohm, and couples it by a few aF to its plate, the tank and the next body; these
+   nodes and the couplings of the code lines to every plate they pass spread the
+   matrix's fill-in across the bank. The kit's rhigh model already holds the body's
+   capacitance to the substrate. The layout now shields the lines (above), covers each
+   resistor body with its vss end's Metal1, and moves the switches' active 0.5 um under
+   the vss plane. ``scripts/reduce_bank.py`` then drops the bodies and lumps couplings
+   under 10 aF to ground, and that netlist is what ``signoff/spilc.toml`` simulates as
+   its ``extracted`` netlist; signoff checks it against the schematic and against
+   Magic's capacitance. The same 3 ns run read 5.80 against 5.58 CPU-s a ns.
+
+Band moved down by the bank's wiring
+   The extracted bank adds about 51 fF of differential capacitance to the tank, mostly
+   its Metal5 bottom plates and buses to ground, and the band at fine 0 fell from
+   4.383 to 4.281 GHz at typical, which would leave slow under its 4.10 GHz row. The
+   coarse bank's fixed pair is now 340 fF a half instead of 366, and the range read
+   3.608 to 4.381 GHz.
+
+Small units off by a fixed amount
+   The base group's prop unit and those of coarse bits 4 and 5 step 0.11, 0.012 and
+   0.024 fF a side, and the difference of their Ca and Cb plates' wiring moves them by
+   about 0.02 fF whatever their size. The least prop step read 19.6 ppm against 22.5.
+   ``scripts/fit_bank.py`` now trims the prop units too, by least squares over the
+   reference bands, and the trim of coarse bit 5's prop unit was set by one secant step
+   after the multiplicative trim overshot to 3.45 times its share; the three units then
+   read within 7 % of their shares at every corner.
+
+Major carry at fast and slow
+   With the extracted bank the least large-signal fine step read 83.4 ppm at fast and
+   the greatest 107.3 at slow (blocks bench). Both sit at the major carry of the low
+   bands. The .ac carry there reads 93 ppm at fast, and at fast, band 0, the
+   large-signal calibration reads bits 0 to 4 heavier against their .ac weights than
+   bit 5 (by 1.5 to 1.9 % for bit 0 and 0.1 to 0.2 % for bit 4) in three runs alike, where at slow
+   they read alike. The base MSB's trim moves both carries together: at 0, +0.1 and
+   +0.2 % the least step at fast read 83.4, 88.6 and 89.7 ppm and the greatest at slow
+   107.3, 110.5 and 113.9. The +0.1 % trim is kept, and both rows stay pending with
+   these figures.
+
 CML divider, buffer and bias
 ----------------------------
 

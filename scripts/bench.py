@@ -11,7 +11,8 @@ import measure  # noqa: E402
 import spicerun  # noqa: E402
 
 MODES = {"blocks": "blocks", "loop": "loop", "detector": "detector", "settle": "loop", "balance": "loop",
-         "cost": "loop", "kick": "blocks", "kick_loop": "loop", "reference": "reference"}
+         "cost": "loop", "kick": "blocks", "kick_loop": "loop", "reference": "reference",
+         "fine_step": "fine_step"}
 
 
 def main():

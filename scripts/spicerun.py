@@ -2,6 +2,7 @@
 
 import concurrent.futures
 import os
+import re
 import resource
 import shutil
 import subprocess
@@ -54,6 +55,21 @@ def header_for(corner_name, corner):
     return "\n".join(lines) + "\n"
 
 
+def bank_is_flat(cells):
+    """Whether the fine bank in a netlist is the extractor's flat one rather than the schematic's units."""
+    match = re.search(r"^\.subckt fine_bank\b(.*?)^\.ends fine_bank\b", cells, re.S | re.M | re.I)
+    return bool(match) and not re.search(r"^XU0 ", match[1], re.M | re.I)
+
+
+def with_cell(cells, name, netlist):
+    """cells with the subcircuit name replaced by the one in netlist, such as an extracted view."""
+    pattern = rf"^\.subckt {name}\b.*?^\.ends {name}\b[^\n]*\n"
+    found = re.search(pattern, netlist, re.S | re.M | re.I)
+    if not found or not re.search(pattern, cells, re.S | re.M | re.I):
+        raise measure.MeasureError(f"no .subckt {name} to replace")
+    return re.sub(pattern, lambda _: found[0], cells, count=1, flags=re.S | re.M | re.I)
+
+
 def cells_netlist():
     return "".join((ROOT / "spice" / f"{cell}.sp").read_text() + "\n" for cell in CELLS)
 
@@ -79,12 +95,19 @@ class Setup:
             else:
                 self.header = header_for(self.corner, corner)
             self.cells = cells_netlist()
+            if bank := os.environ.get("SPILC_BANK"):
+                # Runs outside signoff may take another netlist of the fine bank, such as the
+                # extracted one that signoff simulates: SPILC_BANK=build/extracted/fine_bank.spice
+                self.cells = with_cell(self.cells, "fine_bank", Path(bank).read_text())
+                say(f"the fine bank is {bank}")
             self.folder = Path(folder or ROOT / "build/bench" / self.corner)
             self.vdd = float(corner["vdd"])
             self.vdda = float(corner["params"]["vdda"])
             self.temp = float(corner["temp"])
         self.folder.mkdir(parents=True, exist_ok=True)
         self.pdk = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
+        # The extracted fine bank is one flat subcircuit: its plates are xu0_nat, not xu0.nat
+        self.bank_flat = bank_is_flat(self.cells)
 
     def spiceinit(self):
         lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
@@ -101,7 +124,7 @@ class Setup:
         (folder / ".spiceinit").write_text(self.spiceinit())
         (folder / "header.spice").write_text(self.header)
         (folder / "cells.spice").write_text(self.cells)
-        (folder / "run.spice").write_text(run_parameters(params))
+        (folder / "run.spice").write_text(run_parameters(params) + f".csparam bank_flat={int(self.bank_flat)}\n")
         shutil.copy(ROOT / "benches" / deck, folder / deck)
         for path in extra:
             shutil.copy(ROOT / path, folder / Path(path).name)

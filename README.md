@@ -24,7 +24,9 @@ temperature without gain calibration.
 
 Every block is a hand-written SPICE subcircuit in `spice/`, with the reason for each
 device size beside it. `spice/spilc_core.sp` connects them with estimated route
-capacitance. The coil is a pi model, because the PDK has no inductor model.
+capacitance. The coil is a pi model, because the PDK has no inductor model. The fine
+bank is also drawn, from the PDK's own device generators, and every bench simulates
+it extracted from its layout (Fine bank layout, below).
 
 | Block | Ports | Function |
 |---|---|---|
@@ -120,8 +122,9 @@ fail. The lost, fail and dead flags clear when the next enable starts.
 
 ## Results
 
-Every figure below comes from schematic simulations (no layout is drawn yet), made by
-the CI run recorded in `runs/README.md`. The model rows are estimates of the
+Every figure below comes from simulations of the schematics with estimated wire loads,
+with the fine bank extracted from its layout (Fine bank layout, below), made by the CI
+run recorded in `runs/README.md`. The model rows are estimates of the
 phase-domain model, fed with that run's own oscillator noise, impulse sensitivity,
 detector noise and band gains at the same corner.
 
@@ -244,6 +247,37 @@ and its changes acted 1.0 to 1.5 ns after the reference edge in the loop. Each a
 is in the design failures and the recorded runs. The loop's kick run has no still
 twin, so its sums are read within a few hundredths of a ps.
 
+### Fine bank layout
+
+The fine bank is drawn by `layout/fine_bank.py` (`make layout`), which places the PDK's
+own cmim, nmos, rhigh, ptap1 and via_stack generators in KLayout, with each unit's
+sizes read from `spice/fine_bank.sp`. The units are tiles stacked up the bank, each a
+Cb strip and a Ca strip over a vss strap, and the two tank sides are mirror images about
+the axis, where each unit's two floating switches sit and the code lines run down to
+their ports along the bottom edge. The four tracking groups are interleaved along the
+bank. Every code line has vss shields beside it and a vss plane under it, so no line
+faces another, and none couples to another unit's plate by more than a few aF. `doc/layout.rst` gives the floorplan's reasons. The GDS
+is built in `build/layout/` and never committed; `scripts/plot_layout.py` draws the
+picture from it.
+
+![Fine bank layout](doc/img/layout.png)
+
+The units are solved for the drawn plates' wiring, fitted to the extraction
+(`scripts/bank_sizes.py`), and the binary and prop trims are fitted on the extracted
+bank. Magic's netlist leaves each resistor's body a floating node, which the PDK's
+resistor model already accounts for and which made every transient six times slower,
+so `scripts/reduce_bank.py` drops those nodes and lumps couplings under 10 aF to
+ground. That reduced netlist is the one that `signoff/spilc.toml` simulates in every
+bench, while `signoff/fine_bank.toml` judges the layout and Magic's own netlist.
+
+| Figure (extracted) | Limit | typ | slow | fast | Source |
+|---|---|---|---|---|---|
+| Area | | 27,826 µm² (79.97 × 347.96 µm) | | | fine_bank lvs |
+| Wiring capacitance, Magic's netlist | | 5,469 fF | | | fine_bank pex |
+| DRC (PDK's KLayout deck, no density rules), LVS (378 devices, 58 ports) | clean | clean | | | fine_bank drc, lvs |
+| Fine step as a share of the design tank, 8 coarse settings | 180 to 220 ppm | 201.8 to 202.4 | 202.5 to 203.0 | 199.7 to 200.3 | fine_bank fine_step |
+| Layout fault (one Cb drawn at its Ca's size) | caught | caught by LVS | | | fine_bank faults |
+
 The tuning curves below show every band's resonance range and the least, mean and
 greatest fine step in each band by .ac, before the large-signal calibration (schematic,
 the blocks bench of the CI run recorded in `runs/README.md`). `scripts/plot_tuning.py`
@@ -281,19 +315,28 @@ Debian packages it uses, and stops with a message when one of the others is miss
 | cocotb (from the Python registry) | the logic bench around the clock model |
 | Yosys | the synthesis check of the logic |
 | signoff | the project's sign-off |
-| IHP SG13G2 PDK under `$PDK_ROOT` | models and standard cells |
+| KLayout 0.30 with the PDK's device generators | the fine bank's layout, and the PDK's DRC deck under signoff |
+| Magic and netgen | the fine bank's extraction and LVS, under signoff |
+| IHP SG13G2 PDK under `$PDK_ROOT` | models, standard cells and device generators |
 
 Run the unit tests with
 
     python3 -m pytest -q tests
 
 `signoff` is the project's sign-off. `make signoff` runs `signoff run` on every
-configuration in `signoff/`, and only a last line of SIGNOFF PASS is signed off. The
+configuration in `signoff/`, and only a last line of SIGNOFF PASS is signed off. Run
+`make extract` first: it draws the fine bank (`make layout`), extracts it with
+`signoff extract` and reduces that netlist for the transient benches. There are two
+configurations. `signoff/spilc.toml` holds every row of the specification and
+simulates the reduced extraction of the bank, and `signoff/fine_bank.toml` holds the
+bank's DRC, LVS, extraction, its own fine step row on Magic's netlist at every corner
+and its layout fault. The
 rows that are not met yet, and the parts of the specification that are not built yet,
 are listed in `signoff/pending`, which CI prints. While you design, run one bench at one
 corner with `make blocks CORNER=typ` (or `loop`, `detector`, `logic`). `make fit-bank`
-refits the fine bank's binary trims by .ac at the three corners and writes them into
-`spice/fine_bank.sp`; `python3 scripts/bench.py kick --corner typ` runs the blocks
+refits the fine bank's binary and prop trims by .ac at the three corners on its reduced
+extraction, and writes them and the unit sizes solved for them into
+`spice/fine_bank.sp` (`make extract` then draws them); `python3 scripts/bench.py kick --corner typ` runs the blocks
 bench's kick run alone, and `kick_loop` the loop bench's warm-up with its kick run.
 
 | Bench | What it runs |
@@ -319,8 +362,10 @@ each block's shortest bench (bias, oscillator at bands 0 and 63, CML divider and
 buffer, TSPC divider and div8, div8's hold and reset with the clock stopped, div8 from
 an unused state and its reset, and the detector at every reference pin edge) once at
 four crossings of the corners: slow process cold, fast process hot at low supply, and
-each process with the other corner's resistors and capacitors. It writes
-`runs/crossings.md`, with every miss listed. `python3 scripts/crossings.py --bench
+each process with the other corner's resistors and capacitors, with the fine bank's
+reduced extraction. It writes `runs/crossings.md`, with every miss listed. Any run
+outside sign-off takes the extracted bank when `SPILC_BANK` names its netlist
+(`SPILC_BANK=build/extracted/fine_bank_reduced.spice`), and the schematic otherwise. `python3 scripts/crossings.py --bench
 detector` runs one bench alone, and `--corners slow fast` runs the chosen benches at
 those sign-off corners instead, without a record.
 

@@ -1,7 +1,8 @@
 # Recorded runs
 
-Every figure here comes from a schematic simulation of the blocks in `spice/`, with
-estimated wire loads and no layout, or from the phase-domain model where it says so.
+Every figure here comes from a simulation of the blocks in `spice/` as schematics with
+estimated wire loads, with the fine bank extracted from its layout from the CI run of
+the drawn fine bank on, or from the phase-domain model where it says so.
 CPU times are ngspice's (or Icarus's) user time summed over a bench's runs, read from
 the `took` lines that the benches print. The CI runs below were made in a fresh clone
 of the project with `bash .ci/run` on the 8-core machine, with an empty HOME and
