@@ -285,6 +285,15 @@ Major carry at fast and slow
    107.3, 110.5 and 113.9. The +0.1 % trim is kept, and both rows stay pending with
    these figures.
 
+Code line load and the carry's kick
+   The shields that end the lines' crosstalk load each long line with up to about
+   160 fF to ground, where the schematic had 2 fF. A line rises through the output
+   cell's 859 ohm and falls through 485 ohm, so a switching unit's opening switch acts
+   before its closing one and both its pairs float for longer. The major carry and its
+   return read 0.008, 0.155 and -0.013 ps at typ, slow and fast (blocks bench), within
+   0.16, but 0.414 ps at the slow_cold crossing and -0.383 ps at fast_hot_low, where
+   the schematic read 0.145 and -0.234 (``make crossings``). The crossings stay pending.
+
 CML divider, buffer and bias
 ----------------------------
 

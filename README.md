@@ -344,6 +344,7 @@ bench's kick run alone, and `kick_loop` the loop bench's warm-up with its kick r
 | blocks | tank admittance in every coarse band and fine state, oscillator transients at three bands that calibrate the band frequencies and each fine bit's weight in large signal, the worst voltage of each device class on the tank, range, overlap, fine and prop steps, a kick run in band 63 with the bank lines driven through the output cell model and its still twin (the kicks of four pairs of a change and its return, and the delays of capacitance switched in and out), then the phase-domain model, which applies those delays at every code change, with its oscillator noise, impulse sensitivity and detector noise benches |
 | loop | band choice and slope by .ac, the oscillator's frequency from a probe and a warm-up of the whole transistor deck with the coarse bank started at its operating point, which goes on as the loop's own kick run (a bench logic, `benches/kick_cosim.sv`, makes the four pairs of code changes at reference edges 4 ns apart, and the delays of capacitance switched in and out are fitted from the reference edge at the detector), behavioural settling with those delays applied to every fine and prop bit with the transistor detector, driven through the reference path and through one of div8's own flip-flops and its detector driver, and the co-simulated logic, then a run of the whole deck to the first judged edge that places the reference, then three ten-reference-cycle runs of the whole transistor deck side by side, each loaded with the logic state, phase error and reference delay to the detector pin of the settling's own last cycle and primed by one reference edge before the judged cycles: quiet in the track gear, and a +15 ps and a -15 ps reference step in the acquire gear, each compared cycle by cycle with the phase-domain model started from the same logic state and stepped with the run's own decisions. The quiet run's figures are refused when its decisions never change sign and its phase stays more than 2 ps on one side of the balance. In the whole deck every bank and code line is driven through a model of the logic's output cell (sg13g2_buf_2: its edge, output resistance and capacitance, measured by a short bench at the run's corner, and a 20 fF route), and the current that the cell sources into its line is drawn from vdd |
 | detector | the detector's offset between its two pins, with the reference pin driven from a 50 ohm source through `ref_buf` and div through `div8_drive`: one run settles the detector just before the decision, and every trial of a ten-step bisection restarts from that state. The nominal run takes reference pin edges of 10 ps, 100 ps, 300 ps, 1 ns and 2 ns and prints the offset and the reference path's delay for each; each mismatch sample takes the 300 ps edge |
+| fine_step (`signoff/fine_bank.toml`) | the bank alone on Magic's netlist by .ac at 4 GHz, at each of the eight settings of coarse bits 3 to 5, in every fine code and with the prop unit alone; its step is read against the tank that the schematic's groups are sized for (`ctank0` and `cunit` in `spice/fine_bank.sp`), scaled with the corner's cmim |
 | logic | the Icarus reset test of `spilc_top` with every input unknown, and the self-checking logic bench, in which cocotb closes the loop around a clock model fed with the recorded band gains of each corner; its cases include div8 put into its unused cycle in a search window, in the track gear and in lock, each of which must end in lock without a new enable, a loss of lock that must end in lock and not in fail, and a stuck state line that must end in fail |
 
 A run of the loop bench outside sign-off can be perturbed to show that no verdict
