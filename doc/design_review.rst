@@ -534,12 +534,13 @@ drawn and extracted, and each has its test or run.
      - The prop step rows at every corner; a pytest of the prop trims.
      - covered by the blocks bench at typ, slow and fast
    * - 39
-     - The major carry of the low bands reads under 90 ppm at fast and over 110 at
-       slow in large signal, and one trim moves both.
+     - The major carry of the low bands reads 83.4 ppm at fast in large signal, and
+       the base MSB's trim that lifts it lifts the greatest step at typ and slow over
+       110 ppm.
      - misses a row
-     - None yet; the base MSB's trim balances the two.
-     - The fine step rows at slow and fast.
-     - open (``fine_gain_low``, ``fine_gain_high``)
+     - None yet; the fitted trim keeps the greatest step within its row.
+     - The fine step rows at every corner.
+     - open (``fine_gain_low``)
    * - 40
      - A slip in the layout script, such as one unit's Cb drawn at its Ca's size,
        would pass every schematic bench.

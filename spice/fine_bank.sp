@@ -79,7 +79,7 @@ XU1 ta tb on1 off1 vss fine_unit dc={(2*step0)*0.96764} cx=15.12 lb=3.050 ax=3.1
 XU2 ta tb on2 off2 vss fine_unit dc={(4*step0)*0.96576} cx=16.43 lb=4.455 ax=3.255 wsw=4.190 ; binary weight of the base step, dc and cx fitted at typ, slow and fast
 XU3 ta tb on3 off3 vss fine_unit dc={(8*step0)*0.96464} cx=17.55 lb=6.745 ax=3.370 wsw=5.135 ; binary weight of the base step, dc and cx fitted at typ, slow and fast
 XU4 ta tb on4 off4 vss fine_unit dc={(16*step0)*0.96605} cx=17.75 lb=10.410 ax=3.385 wsw=6.325 ; binary weight of the base step, dc and cx fitted at typ, slow and fast
-XU5 ta tb on5 off5 vss fine_unit dc={(32*step0)*0.96975} cx=15.77 lb=16.200 ax=3.190 wsw=7.710 ; binary weight of the base step, dc and cx fitted at typ, slow and fast
+XU5 ta tb on5 off5 vss fine_unit dc={(32*step0)*0.96878} cx=15.77 lb=16.185 ax=3.190 wsw=7.705 ; binary weight of the base step, dc and cx fitted at typ, slow and fast
 XU6 ta tb on6 off6 vss fine_unit dc={(step0/4+step3/8)*1.01212} cx=12.83 lb=1.470 ax=2.870 wsw=2.620 ; quarter code, with half of coarse bit 3's quarter code, too small to draw there, dc and cx fitted at typ, slow and fast
 
 * coarse bit 3 group

@@ -151,6 +151,9 @@ detector noise and band gains at the same corner.
 | Power of both supplies and the bank lines' drivers in lock | at most 36 mW | 9.7 | | | loop |
 | Model against transistors on the ±15 ps steps, stepped with the transistors' decisions | at most 20 % | 5.8 | 6.8 | 3.9 | loop |
 | Model's codes unlike the co-simulated logic's, and its decisions unlike the transistors' more than 3 ps from the balance (16, 15 and 14 checked) | 0 | 0 | 0 | 0 | loop |
+| Fine bank area, drawn (project row) | | 27,826 µm² | | | fine_bank lvs |
+| Fine bank wiring capacitance, extracted by Magic (project row) | | 5,469 fF | | | fine_bank pex |
+| Fine bank step against its design tank, extracted | 180 to 220 ppm | 201.8 to 202.4 | 202.5 to 203.0 | 199.7 to 200.3 | fine_bank fine_step |
 | Failed checks of the logic bench | 0 | 0 | | | logic |
 | Outputs unknown after reset | 0 | 0 | | | logic |
 

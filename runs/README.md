@@ -23,6 +23,84 @@ AMD EPYC as /proc/cpuinfo names it) the deck took 26.0 to 27.0 CPU-s in eight ru
 to 0.54 CPU-s a ns) at a load average of 3 to 7 from other work. The records below were
 made before the reference deck and give CPU-s alone.
 
+## Runs outside CI for the drawn fine bank
+
+These runs were made on the 8-core machine of the CI runs below (`nproc` 8, AMD EPYC
+as /proc/cpuinfo names it) while the bank was drawn, on the working tree of the
+commits that follow the CI run of the loop's verdict. Each names what it simulated.
+
+### Extraction and the unit sizes
+
+`signoff run signoff/fine_bank.toml`, the bank alone on Magic's netlist against its
+design tank (`fine_step`, .ac, eight coarse settings at each corner):
+
+| Attempt | Fine step, least to greatest of 24 |
+|---|---|
+| Schematic, not drawn | 200.53 ppm at typ at every setting |
+| Drawn with the schematic's sizes | 188.0 to 190.7 |
+| Plate wiring and overhang fitted into the solve, redrawn | 200.45 to 202.85 |
+| Trims refitted on the extracted bank, redrawn | 200.46 to 202.88 |
+| Lines shielded, wiring refitted, trims refitted, prop units trimmed | 199.7 to 203.0 |
+
+### Loop deck cost with the extracted bank
+
+`python3 scripts/bench.py cost --corner typ` times a 13.5 ns warm-up of the whole deck
+at the band and code that the bench finds. Each pair or trio ran side by side on the
+otherwise quiet machine, with `SPILC_BANK` naming the bank's netlist:
+
+| Bank | CPU-s a ns | Band, fine | Run |
+|---|---|---|---|
+| Schematic | 5.35 | 27, 27 | the layout before the line shields, three side by side |
+| Magic's netlist of that layout | 34.5 | 20, 37 | as above |
+| Reduced netlist of that layout | 6.52 | 20, 38 | as above |
+| Schematic | 6.85 | 33, 42 | final layout, during `make crossings` |
+| Magic's netlist of the final layout | 19.3 | 27, 22 | as above |
+| Reduced netlist of the final layout | 7.60 | 27, 22 | as above |
+| Schematic | 5.076 | 33, 42 | final layout, pair alone |
+| Reduced netlist of the final layout | 5.081 | 27, 22 | as above |
+
+The schematic and the extracted bank find different bands, because the extracted
+bank's wiring moved the band until the coarse bank's fixed pair was trimmed. The same
+3 ns deck at one code (band 27, fine 22) with only the bank swapped read 6.52 and 7.11
+CPU-s a ns with the schematic and 7.01 and 6.44 with the reduced netlist, in two pairs
+run side by side, so the reduced bank adds nothing measurable against a spread of
+about 8 % between runs. With Magic's netlist of an earlier layout, ngspice's LU
+factorisation took 65.6 s of a 3 ns run against 0.89 s with the schematic.
+
+### Blocks with the extracted bank
+
+`signoff sim signoff/spilc.toml blocks --corner CORNER`, three corners side by side:
+
+| Run | Least fine step | Greatest fine step | Prop steps | Kick of the major carry |
+|---|---|---|---|---|
+| Before the fixed pair, typ | 86.9 | 106.5 | 18.6 to 24.2 | 0.114 |
+| Lines shielded, fixed pair trimmed, typ | 92.0 | 108.1 | 19.6 to 25.5 | 0.004 |
+| Prop units trimmed, typ | 92.1 | 108.3 | 24.1 to 27.4 | 0.008 |
+| Prop units trimmed, slow | 94.2 | 107.3 | 24.2 to 27.6 | 0.152 |
+| Prop units trimmed, fast | 83.4 | 105.2 | 23.3 to 26.6 | -0.016 |
+| Prop trims at 0.985 and base MSB +0.2 %, slow | 97.5 | 113.9 | 23.9 to 27.2 | 0.155 |
+| As above, fast | 89.7 | 108.4 | 22.9 to 26.1 | -0.013 |
+| Prop trims at 0.985 and base MSB +0.1 %, slow | 97.4 | 110.5 | 23.9 to 27.4 | 0.154 |
+| As above, fast | 88.6 | 106.6 | 22.9 to 25.9 | -0.016 |
+
+The worst fine switch voltage read 1.44 V at typ, band 63, before the lines were
+shielded, and 1.21, 1.16 and 1.27 V at typ, slow and fast after.
+
+### Loop bench with the extracted bank
+
+`signoff sim signoff/spilc.toml loop --corner typ`, on the final layout with the base
+MSB at +0.1 %, with blocks runs and `make crossings` beside it: lock, 0 wrong counts, 0
+uncorrected steps, static phase error 5.68 ps, deterministic jitter 1.09 ps, reference
+spur -86.7 dBc, power 9.74 mW, model agreement 5.3 %, 5.34 CPU-s a ns in the transistor
+runs.
+
+### Crossings of the drawn fine bank
+
+`make crossings` with the reduced netlist (`runs/crossings.md`, 1,127 CPU-s): the
+least and greatest .ac fine steps read 94.0 to 108.9 ppm over the four crossings, the
+worst fine switch voltage 1.27 V, and the major carry and its return 0.414 ps at
+slow_cold and -0.383 ps at fast_hot_low, outside 0.16; the bias currents miss as before.
+
 ## CI run of the loop's verdict and div8's unused states
 
 The run on commit 573fcfc took 21 min 43 s of wall time and 7,233 CPU-s (121 CPU-min,
