@@ -351,7 +351,7 @@ def run_bench(setup, bench):
             folder = setup.prepare(bench["name"], bench["deck"], bench["params"])
             printed = spicerun.ngspice(folder, bench["deck"])
     except measure.MeasureError as error:
-        logs = sorted(setup.folder.glob(f"{bench['name']}*/ngspice.log"))
+        logs = sorted(setup.folder.glob(f"{bench['name']}*/ngspice.log")) + sorted(setup.folder.glob(f"{bench['name']}*/ngspice.err"))
         text = "\n".join([str(error)] + [log.read_text(errors="replace") for log in logs])
         miss = stopped_miss(text, bench["misses"])
         if miss is None:

@@ -146,12 +146,17 @@ SEARCHES = {"cml_chain.sp": ["tk"]}
 
 
 def ngspice(folder, deck, reversal_limit=None):
-    """Run one deck in its folder; the figures it printed, or MeasureError."""
-    log = folder / "ngspice.log"
-    with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+    """Run one deck in its folder; the figures it printed, or MeasureError.
+
+    ngspice writes its notes to stderr unbuffered while the deck's figures go to stdout,
+    so the two are kept in files of their own, ngspice.log and ngspice.err: in one file a
+    note can land in the middle of a figure's line. Both are read for failures.
+    """
+    log, errors = folder / "ngspice.log", folder / "ngspice.err"
+    with open(log, "w") as stream, open(errors, "w") as error_stream:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=stream, stderr=error_stream,
                                 stdin=subprocess.DEVNULL, env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
-    text = log.read_text(errors="replace")
+    text = log.read_text(errors="replace") + "\n" + errors.read_text(errors="replace")
     if result.returncode != 0:
         tail = "\n".join(text.splitlines()[-15:])
         raise measure.MeasureError(f"ngspice exited with {result.returncode} in {folder}:\n{tail}")

@@ -129,3 +129,13 @@ def test_prop_trims_bring_each_prop_unit_to_its_share():
     assert factors[6] == pytest.approx(1.25, rel=1e-3)
     assert factors[19] == pytest.approx(0.8, rel=1e-3)
     assert factors[26] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_figures_survive_notes_on_stderr(tmp_path):
+    """A note that ngspice writes to stderr in the middle of a figure's line must not cost the figure."""
+    deck = tmp_path / "notes.sp"
+    deck.write_text("* notes\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho \"first = 1.5\"\nop\necho \"second = 2.5\"\n.endc\n.end\n")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    printed = spicerun.ngspice(tmp_path, "notes.sp")
+    assert printed["first"] == 1.5 and printed["second"] == 2.5
+    assert (tmp_path / "ngspice.err").exists()
