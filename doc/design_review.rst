@@ -496,7 +496,7 @@ drawn and extracted, and each has its test or run.
        solve, and the trims are fitted on the extracted bank.
      - The ``fine_step`` row of ``signoff/fine_bank.toml`` at every corner on Magic's
        netlist; the blocks bench's fine step rows on the reduced netlist.
-     - covered: ``fine_step`` reads 199.7 to 203.0 ppm
+     - covered: ``fine_step`` reads 199.6 to 202.9 ppm in the CI run
    * - 35
      - Code lines side by side over the bank's height couple by up to 25 fF, and a held
        line rose about 0.2 V above vdd when its neighbours switched, 1.44 V across a
@@ -505,7 +505,7 @@ drawn and extracted, and each has its test or run.
      - vss shields beside, above and below every line, a vss plane between the lines
        and the switches' drain straps, and a fence between the lines and the plates.
      - The blocks bench's worst fine switch voltage at every corner.
-     - covered at typ, slow and fast by the blocks bench
+     - covered: 1.21, 1.16 and 1.27 V at typ, slow and fast in the CI run
    * - 36
      - Magic's netlist ran the whole loop deck six times slower, because it leaves each
        rhigh body a floating node coupled by a few aF to its plate and the tank.
@@ -523,7 +523,8 @@ drawn and extracted, and each has its test or run.
      - misses a row
      - The coarse bank's fixed pair is 340 fF a half instead of 366.
      - The range rows at every corner.
-     - covered by the blocks bench at typ, slow and fast
+     - covered: the highest frequency reads 4.381, 4.194 and 4.590 GHz and the lowest
+       3.608, 3.447 and 3.795 GHz at typ, slow and fast in the CI run
    * - 38
      - The prop units step 0.012 to 0.11 fF a side, and the difference of their Ca
        and Cb plates' wiring moves them by about 0.02 fF, so the least prop step read
@@ -532,7 +533,7 @@ drawn and extracted, and each has its test or run.
      - ``scripts/fit_bank.py`` trims the prop units by least squares over the
        reference bands.
      - The prop step rows at every corner; a pytest of the prop trims.
-     - covered by the blocks bench at typ, slow and fast
+     - covered: 22.9 to 27.2 ppm at the corners in the CI run
    * - 39
      - The major carry of the low bands reads 83.4 ppm at fast in large signal, and
        the base MSB's trim that lifts it lifts the greatest step at typ and slow over

@@ -290,9 +290,17 @@ Code line load and the carry's kick
    160 fF to ground, where the schematic had 2 fF. A line rises through the output
    cell's 859 ohm and falls through 485 ohm, so a switching unit's opening switch acts
    before its closing one and both its pairs float for longer. The major carry and its
-   return read 0.008, 0.155 and -0.013 ps at typ, slow and fast (blocks bench), within
+   return read 0.008, 0.152 and -0.015 ps at typ, slow and fast (blocks bench, CI run), within
    0.16, but 0.414 ps at the slow_cold crossing and -0.383 ps at fast_hot_low, where
    the schematic read 0.145 and -0.234 (``make crossings``). The crossings stay pending.
+
+A note of ngspice in a figure's line
+   In one CI run the loop bench at slow stopped at its coarse operating point, because
+   the line ``coarse_sb5 = ...`` read ``coarse_sNote: Starting dynamic gmin stepping``:
+   ngspice writes its notes to stderr unbuffered and the deck's figures to stdout, and
+   both went into one file. The extracted bank's operating point now needs gmin
+   stepping, so such notes come more often. Each run now keeps stderr in
+   ``ngspice.err`` beside ``ngspice.log``, and both are read for failures.
 
 CML divider, buffer and bias
 ----------------------------

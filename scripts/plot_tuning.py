@@ -36,7 +36,7 @@ def main():
     # Label the plot
     tuning.axhspan(3.90, 4.10, color="grey", alpha=0.2, label="3.90 to 4.10 GHz")
     tuning.set_ylabel("tank resonance (GHz)")
-    tuning.set_title("Tuning by coarse band (.ac, schematic)")
+    tuning.set_title("Tuning by coarse band (.ac, blocks bench)")
     tuning.legend(fontsize=7)
     gain.axhline(90, color="grey", linewidth=0.5)
     gain.axhline(110, color="grey", linewidth=0.5)

@@ -130,40 +130,40 @@ detector noise and band gains at the same corner.
 
 | Row | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Lowest frequency, every bit set | at most 3.90 GHz | 3.610 | 3.444 | 3.804 | blocks |
-| Highest frequency, every bit clear | at least 4.10 GHz | 4.383 | 4.188 | 4.605 | blocks |
-| Least overlap of adjacent bands | at least 30 % | 44.4 | 43.8 | 44.3 | blocks |
-| Least fine step, every band, large signal | at least 90 ppm | 95.6 | 97.2 | 91.2 | blocks |
-| Greatest fine step, every band, large signal | at most 110 ppm | 106.2 | 108.2 | 104.3 | blocks |
-| Prop step, least and greatest | 22.5 to 27.5 ppm | 24.0, 26.5 | 23.9, 26.7 | 23.7, 26.4 | blocks |
-| Integrated jitter, 10 kHz to 62.5 MHz (model estimate) | at most 1.5 ps | 0.37 | 0.33 | 0.29 | blocks |
-| Lock from reset, worst of 16 places (model) | at most 60 µs | 30.9 | 30.2 | 30.0 | blocks |
-| Linearised bandwidth (model) | at most 12.5 MHz | 8.5 | 10.4 | 11.7 | blocks |
-| Bandwidth against its design value (model, stretch) | at most 15 % | 7.3 | 13.3 | **27.9** | blocks |
+| Lowest frequency, every bit set | at most 3.90 GHz | 3.608 | 3.447 | 3.795 | blocks |
+| Highest frequency, every bit clear | at least 4.10 GHz | 4.381 | 4.194 | 4.590 | blocks |
+| Least overlap of adjacent bands | at least 30 % | 44.8 | 44.5 | 44.4 | blocks |
+| Least fine step, every band, large signal | at least 90 ppm | 91.8 | 94.2 | **83.3** | blocks |
+| Greatest fine step, every band, large signal | at most 110 ppm | 107.1 | 107.6 | 105.2 | blocks |
+| Prop step, least and greatest | 22.5 to 27.5 ppm | 23.6, 26.9 | 23.9, 27.2 | 22.9, 25.9 | blocks |
+| Integrated jitter, 10 kHz to 62.5 MHz (model estimate) | at most 1.5 ps | 0.36 | 0.31 | 0.34 | blocks |
+| Lock from reset, worst of 16 places (model) | at most 60 µs | 30.0 | 29.8 | 30.3 | blocks |
+| Linearised bandwidth (model) | at most 12.5 MHz | 9.0 | 11.1 | 8.6 | blocks |
+| Bandwidth against its design value (model, stretch) | at most 15 % | 1.3 | **20.9** | 5.9 | blocks |
 | Detector offset, mean and 3 sigma of 30 seeds | within 5 ps | 0.05 ± 1.25 | 0.10 ± 1.88 | 0.04 ± 0.89 | detector |
 | Detector offset, reference pin edges of 10 ps to 2 ns, nominal devices (project rows) | within 5 ps | 0.04 to 0.10 | 0.06 to 0.14 | 0.04 to 0.11 | detector |
 | Loop reaches and holds lock | 1 | 1 | 1 | 1 | loop |
 | Divided periods not 32 oscillator periods, three runs | 0 | 0 | 0 | 0 | loop |
 | Decisions of wrong sign or code step, and uncorrected steps | 0 | 0 | 0 | 0 | loop |
-| Static phase error with the detector's 5 ps | at most 10 ps | 5.40 | 5.51 | 5.17 | loop |
-| Deterministic jitter, quiet run | at most 4 ps | 0.95 | 0.66 | 0.80 | loop |
-| Reference spur | at most -42 dBc | -77.2 | -94.0 | -77.8 | loop |
-| Power of both supplies and the bank lines' drivers in lock | at most 36 mW | 9.7 | | | loop |
-| Model against transistors on the ±15 ps steps, stepped with the transistors' decisions | at most 20 % | 5.8 | 6.8 | 3.9 | loop |
-| Model's codes unlike the co-simulated logic's, and its decisions unlike the transistors' more than 3 ps from the balance (16, 15 and 14 checked) | 0 | 0 | 0 | 0 | loop |
-| Fine bank area, drawn (project row) | | 27,826 µm² | | | fine_bank lvs |
+| Static phase error with the detector's 5 ps | at most 10 ps | 5.41 | 5.57 | 5.32 | loop |
+| Deterministic jitter, quiet run | at most 4 ps | 1.07 | 1.09 | 0.89 | loop |
+| Reference spur | at most -42 dBc | -88.6 | -85.3 | -92.1 | loop |
+| Power of both supplies and the bank lines' drivers in lock | at most 36 mW | 9.8 | | | loop |
+| Model against transistors on the ±15 ps steps, stepped with the transistors' decisions | at most 20 % | 5.1 | 8.4 | 4.3 | loop |
+| Model's codes unlike the co-simulated logic's, and its decisions unlike the transistors' more than 3 ps from the balance (14, 15 and 14 checked) | 0 | 0 | 0 | 0 | loop |
+| Fine bank area, drawn (project row) | | 27,815 µm² | | | fine_bank lvs |
 | Fine bank wiring capacitance, extracted by Magic (project row) | | 5,469 fF | | | fine_bank pex |
-| Fine bank step against its design tank, extracted | 180 to 220 ppm | 201.8 to 202.4 | 202.5 to 203.0 | 199.7 to 200.3 | fine_bank fine_step |
+| Fine bank step against its design tank, extracted | 180 to 220 ppm | 201.7 to 202.3 | 202.4 to 202.9 | 199.6 to 200.2 | fine_bank fine_step |
 | Failed checks of the logic bench | 0 | 0 | | | logic |
 | Outputs unknown after reset | 0 | 0 | | | logic |
 
-The quiet transistor run changes sign at every corner (3, 7 and 6 times in its
+The quiet transistor run changes sign at every corner (2, 5 and 6 times in its
 ten decisions at typ, slow and fast), because each run starts at the settling's own
 cycle, its logic state and its balance, with the coarse bank at its operating point,
 and a short run of the whole deck to the first judged edge places the reference. The
-oscillator in the transistor runs sits +0.9, +0.9 and +1.3 ppm from the fit that the
-settling used (`fit_error_ppm`), and the quiet run drifts by -0.17, -0.35 and
-+0.21 ps from the behavioural trace over its first three cycles. The model's agreement
+oscillator in the transistor runs sits +0.5, +0.6 and +3.5 ppm from the fit that the
+settling used (`fit_error_ppm`), and the quiet run drifts by -0.05, -0.38 and
++0.06 ps from the behavioural trace over its first three cycles. The model's agreement
 is taken over the +15 and -15 ps runs in the acquire gear, from the step to the tenth
 cycle, with the loop's own delays of a code change applied in the behavioural
 settling and in the model. The model's logic takes the transistors' decision in every
@@ -171,7 +171,7 @@ cycle, because a decision made within the detector's noise of the balance is a c
 toss in silicon and in the last digits of a simulation. Its codes must equal the
 co-simulated logic's in every cycle, and where the transistors' phase lies more than
 3 ps from the balance the model's own detector, reading the model's phase, must decide
-as they did. In the CI run the model's codes equal the logic's in every cycle of both runs at every corner, and its own decisions equal the transistors' at all 16, 15 and 14 checked cycles. The loop bench run again at slow with the reference moved by 0.05 ps, and at typical with a 0.1 % smaller time step, kept every verdict (`runs/README.md`). The stretch row of the bandwidth spread is listed in
+as they did. In the CI run the model's codes equal the logic's in every cycle of both runs at every corner, and its own decisions equal the transistors' at all 14, 15 and 14 checked cycles. The loop bench run again at slow with the reference moved by 0.05 ps, and at typical with a 0.1 % smaller time step, kept every verdict (`runs/README.md`); those runs were made with the schematic bank before it was drawn, and have not been repeated with the extracted one. The stretch row of the bandwidth spread is listed in
 `signoff/pending` with the parts not built yet.
 
 ### Reference input
@@ -233,16 +233,22 @@ applies them at every code change. The loop bench reads the same pairs in its ow
 after its warm-up, with the changes made at reference edges by a bench logic, and
 applies its own delays to the behavioural settling and to the model's step runs.
 
-| Figure (schematic) | Budget | typ | slow | fast | Bench |
+| Figure (extracted bank) | Budget | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Major carry and its return (project row) | within 0.16 ps | -0.039 | -0.004 | +0.061 | blocks |
-| One-code change and its return (project row) | within 0.16 ps | -0.002 | +0.010 | +0.005 | blocks |
-| Prop unit and its return (project row) | within 0.04 ps | -0.008 | +0.004 | +0.011 | blocks |
-| Acquire change and its return | | +0.055 | -0.036 | -0.128 | blocks |
-| Delays in and out from the line's ramp (ps) | | 109, 109 | 143, 147 | 65, 69 | blocks |
-| Acquire change at 90 % of its step, from the line's ramp (ns) | within 0.5 | 0.44 | 0.44 | 0.40 | blocks |
-| Major carry and its return | | -0.097 | +0.112 | +0.034 | loop |
-| Delays in and out from the reference edge at the detector (ps) | | -20, -11 | 0, -15 | 19, 22 | loop |
+| Major carry and its return (project row) | within 0.16 ps | +0.008 | +0.152 | -0.015 | blocks |
+| One-code change and its return (project row) | within 0.16 ps | +0.020 | +0.017 | +0.006 | blocks |
+| Prop unit and its return (project row) | within 0.04 ps | +0.005 | -0.003 | -0.005 | blocks |
+| Acquire change and its return | | +0.075 | +0.090 | +0.012 | blocks |
+| Delays in and out from the line's ramp (ps) | | 117, 110 | 114, 92 | 57, 57 | blocks |
+| Acquire change at 90 % of its step, from the line's ramp (ns) | within 0.5 | 0.45 | 0.40 | 0.36 | blocks |
+| Major carry and its return | | -0.084 | +0.055 | +0.140 | loop |
+| Delays in and out from the reference edge at the detector (ps) | | -17, -5 | -6, -15 | 15, -7 | loop |
+
+The extracted bank's shielded code lines carry up to about 160 fF, so a line's edge
+lasts longer than it did on the schematic's 2 fF, and at the slow_cold and
+fast_hot_low crossings the major carry and its return read 0.414 and -0.383 ps
+(`make crossings`, `runs/crossings.md`), outside the budget, which stays in
+`signoff/pending`.
 
 The first bank read 2.68 ps for the major carry and its return at slow (schematic,
 blocks kick run), because a closing switch waited for its plates to fall from vdd/2,
@@ -275,15 +281,15 @@ bench, while `signoff/fine_bank.toml` judges the layout and Magic's own netlist.
 
 | Figure (extracted) | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
-| Area | | 27,826 µm² (79.97 × 347.96 µm) | | | fine_bank lvs |
+| Area | | 27,815 µm² (79.94 × 347.95 µm) | | | fine_bank lvs |
 | Wiring capacitance, Magic's netlist | | 5,469 fF | | | fine_bank pex |
 | DRC (PDK's KLayout deck, no density rules), LVS (378 devices, 58 ports) | clean | clean | | | fine_bank drc, lvs |
-| Fine step as a share of the design tank, 8 coarse settings | 180 to 220 ppm | 201.8 to 202.4 | 202.5 to 203.0 | 199.7 to 200.3 | fine_bank fine_step |
+| Fine step as a share of the design tank, 8 coarse settings | 180 to 220 ppm | 201.7 to 202.3 | 202.4 to 202.9 | 199.6 to 200.2 | fine_bank fine_step |
 | Layout fault (one Cb drawn at its Ca's size) | caught | caught by LVS | | | fine_bank faults |
 
 The tuning curves below show every band's resonance range and the least, mean and
-greatest fine step in each band by .ac, before the large-signal calibration (schematic,
-the blocks bench of the CI run recorded in `runs/README.md`). `scripts/plot_tuning.py`
+greatest fine step in each band by .ac, before the large-signal calibration (the
+extracted bank in the blocks bench of the CI run recorded in `runs/README.md`). `scripts/plot_tuning.py`
 draws them from the run folders of the blocks bench.
 
 ![Tuning curves](doc/img/tuning.png)

@@ -23,6 +23,60 @@ AMD EPYC as /proc/cpuinfo names it) the deck took 26.0 to 27.0 CPU-s in eight ru
 to 0.54 CPU-s a ns) at a load average of 3 to 7 from other work. The records below were
 made before the reference deck and give CPU-s alone.
 
+## CI run of the drawn fine bank
+
+The run on commit 4cf6e50 took 27 min 27 s of wall time and 9,281 CPU-s (155 CPU-min,
+303 reference decks) and ended with exit 0. `signoff/fine_bank.toml` ended SIGNOFF PASS:
+DRC clean, LVS with 378 devices and 58 ports, the fine step row met at every corner
+and its layout fault caught by LVS (11 s). `signoff/spilc.toml` ended SIGNOFF OPEN:
+30 of its 35 row items passed, and the five that failed are in `signoff/pending` (the
+least fine step at fast and the four flow rows); its three planted faults were all
+caught in 383 s. It ran on the 8-core machine (`nproc` 8, AMD EPYC as /proc/cpuinfo
+names it), where the reference deck took 30.7 CPU-s (0.613 CPU-s a ns) at the start
+of the run, 18 % more than in the CI run of the loop's verdict. `make extract` drew and
+extracted the bank before the sign-off started, and `make test` ran beside it (410
+tests, 75 s). Every figure of the README's results comes from this run, with the fine
+bank extracted from its layout and every other block as its schematic.
+
+| Bench | Corner | CPU | Reference decks | Notes |
+|---|---|---|---|---|
+| reference deck | typ | 30.7 s | 1 | alone, before anything else started |
+| fine_step (fine_bank) | typ, slow, fast | 47 s each | 1.5 each | eight .ac runs of the bank alone on Magic's netlist |
+| blocks | typ | 306 s | 10.0 | |
+| blocks | slow | 346 s | 11.3 | |
+| blocks | fast | 354 s | 11.5 | |
+| detector | typ, nominal and 30 samples | 134 s | 4.4 | |
+| detector | slow, nominal and 30 samples | 163 s | 5.3 | |
+| detector | fast, nominal and 30 samples | 121 s | 3.9 | |
+| loop | typ | 2,058 s | 67.1 | fit 439 s, settling 188 s, placement 62 s, three transistor runs 1,556 s in 588 s of wall time, 5.59 CPU-s a ns (9.1 reference decks a ns of the deck's per ns of the reference) |
+| loop | slow | 2,035 s | 66.3 | fit 453 s, settling 189 s, placement 74 s, three transistor runs 1,507 s in 564 s of wall time, 5.40 CPU-s a ns |
+| loop | fast | 2,027 s | 66.1 | fit 465 s, settling 204 s, placement 80 s, three transistor runs 1,483 s in 559 s of wall time, 5.37 CPU-s a ns |
+| logic | none | 62 s | 2.0 | Icarus, reset test and 73 cases |
+
+Against the reference deck the whole deck ran at 8.8 to 9.1 reference decks a ns,
+where the CI run of the loop's verdict read 7.7 to 7.8, and the loop bench at 66 to
+67 reference decks a corner against 60 to 62. Side by side at one code on the quiet
+machine the extracted bank added nothing measurable to the deck (Runs outside CI for
+the drawn fine bank, section Loop deck cost with the extracted bank). The 13 to 17 %
+between the two CI runs was not traced further: the loop now locks in other bands (27,
+13 and 44), and two runs of one commit on this machine have differed by about 10 %.
+
+In this run the loop bench read: model agreement 5.1, 8.4 and 4.3 % (typ, slow, fast),
+with 14, 15 and 14 decisions checked more than 3 ps from the balance and none unlike
+the transistors', static phase error 5.41, 5.57 and 5.32 ps, deterministic jitter
+1.07, 1.09 and 0.89 ps, reference spur -88.6, -85.3 and -92.1 dBc, quiet-run sign
+changes 2, 5 and 6, and fit error +0.55, +0.56 and +3.48 ppm. The blocks bench read
+the major carry and its return at +0.008, +0.152 and -0.015 ps, the worst fine switch
+voltage at 1.21, 1.16 and 1.27 V, and the least fine step at 91.8, 94.2 and 83.3 ppm.
+
+Two earlier CI runs of this work failed. The run on commit 7b9e878 (25 min 31 s,
+9,217 CPU-s) held the base MSB's trim at +0.1 %, which lifted the greatest fine step to
+110.8 ppm at typ and 110.5 at slow, and its fault of the prop unit no longer applied to
+the netlist, whose units now carry their sizes. The run on commit 3e74b21 (24 min 3 s,
+6,616 CPU-s, reference deck 26.2 CPU-s) lost the loop bench at slow when a note of
+ngspice on stderr landed in the middle of a figure's line (Design failures, section
+Fine bank layout).
+
 ## Runs outside CI for the drawn fine bank
 
 These runs were made on the 8-core machine of the CI runs below (`nproc` 8, AMD EPYC
