@@ -535,7 +535,7 @@ drawn and extracted, and each has its test or run.
      - The prop step rows at every corner; a pytest of the prop trims.
      - covered: 22.9 to 27.2 ppm at the corners in the CI run
    * - 39
-     - The major carry of the low bands reads 83.4 ppm at fast in large signal, and
+     - The major carry of the low bands reads 83.3 ppm at fast in large signal, and
        the base MSB's trim that lifts it lifts the greatest step at typ and slow over
        110 ppm.
      - misses a row

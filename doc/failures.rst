@@ -283,7 +283,7 @@ Major carry at fast and slow
    they read alike. The base MSB's trim moves both carries together: at 0, +0.1 and
    +0.2 % the least step at fast read 83.4, 88.6 and 89.7 ppm and the greatest at slow
    107.3, 110.5 and 113.9, and +0.1 % lifted typ to 110.8 (CI run). The fitted trim is
-   kept, so only the least step at fast stays pending, at 83.4 ppm.
+   kept, so only the least step at fast stays pending, at 83.3 ppm in the CI run.
 
 Code line load and the carry's kick
    The shields that end the lines' crosstalk load each long line with up to about

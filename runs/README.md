@@ -69,6 +69,13 @@ changes 2, 5 and 6, and fit error +0.55, +0.56 and +3.48 ppm. The blocks bench r
 the major carry and its return at +0.008, +0.152 and -0.015 ps, the worst fine switch
 voltage at 1.21, 1.16 and 1.27 V, and the least fine step at 91.8, 94.2 and 83.3 ppm.
 
+A second CI run, on commit 947b008 (the first run's commit with this record, the
+README's results and the plots added) on the same machine, printed every figure of the
+spec rows to the same last digit and ended with exit 0 (SIGNOFF PASS and SIGNOFF OPEN
+as above) in 27 min 28 s and 9,239 CPU-s (154 CPU-min, 326 reference decks), with a
+reference deck of 28.3 CPU-s and the whole deck at 4.90 to 5.06 CPU-s a ns (8.6 to 8.9
+reference decks a ns).
+
 Two earlier CI runs of this work failed. The run on commit 7b9e878 (25 min 31 s,
 9,217 CPU-s) held the base MSB's trim at +0.1 %, which lifted the greatest fine step to
 110.8 ppm at typ and 110.5 at slow, and its fault of the prop unit no longer applied to
