@@ -155,6 +155,15 @@ uncorrected steps, static phase error 5.68 ps, deterministic jitter 1.09 ps, ref
 spur -86.7 dBc, power 9.74 mW, model agreement 5.3 %, 5.34 CPU-s a ns in the transistor
 runs.
 
+### Kick run at slow with another time step
+
+The major carry and its return at slow, 0.152 ps, lie nearest their budget of 0.16.
+`python3 scripts/bench.py kick --corner slow` with the reduced netlist of commit 947b008
+read 0.1522 ps, the CI run's figure within 0.0001, and a copy of the bench with the
+kick run's time step 0.1 % smaller read 0.1482 ps; the one-code change read 0.018 and
+0.014 ps and the prop unit -0.002 and +0.000 ps. Every verdict stood. The perturbed
+copy is not committed.
+
 ### Crossings of the drawn fine bank
 
 `make crossings` with the reduced netlist (`runs/crossings.md`, 1,127 CPU-s): the
