@@ -97,7 +97,7 @@ class Setup:
             self.cells = cells_netlist()
             if bank := os.environ.get("SPILC_BANK"):
                 # Runs outside signoff may take another netlist of the fine bank, such as the
-                # extracted one that signoff simulates: SPILC_BANK=build/extracted/fine_bank.spice
+                # reduced extraction that signoff simulates: SPILC_BANK=build/extracted/fine_bank_reduced.spice
                 self.cells = with_cell(self.cells, "fine_bank", Path(bank).read_text())
                 say(f"the fine bank is {bank}")
             self.folder = Path(folder or ROOT / "build/bench" / self.corner)
