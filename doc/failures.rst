@@ -272,7 +272,10 @@ Small units off by a fixed amount
    ``scripts/fit_bank.py`` now trims the prop units too, by least squares over the
    reference bands, and the trim of coarse bit 5's prop unit was set by one secant step
    after the multiplicative trim overshot to 3.45 times its share; the three units then
-   read within 7 % of their shares at every corner.
+   read within 7 % of their shares at every corner. At full share the prop step still
+   reached 27.6 ppm at slow, because it follows the fine step from band to band, so
+   the fit now trims each prop unit to 98.5 % of its share (``PROP_CENTRE``), and the
+   prop steps read 22.9 to 27.2 ppm at the three corners (CI run).
 
 Major carry at fast and slow
    With the extracted bank the least large-signal fine step read 83.4 ppm at fast and

@@ -24,6 +24,10 @@ UNITS = {"base": [0, 1, 2, 3, 4, 5], 3: [7, 8, 9, 10, 11, 12], 4: [13, 14, 15, 1
 # Prop units: the base group's holds a quarter code of its own group and half of coarse bit 3's
 # quarter code; coarse bits 4 and 5 have one each, and coarse bit 3's is too small to draw
 PROP_UNITS = {6: {"base": 1 / 4, 3: 1 / 8}, 19: {4: 1 / 4}, 26: {5: 1 / 4}}
+# Each prop unit is trimmed to this share of its target. The prop step follows the fine step
+# from band to band (23 to 27.6 ppm in the blocks runs at full share), and 1.5 % less centres
+# that spread in the 22.5 to 27.5 ppm window at slow and fast.
+PROP_CENTRE = 0.985
 TRIM = re.compile(r"^(XU(\d+) .* dc=\{\(.*\)\*)([0-9.]+)(\} cx=.*)$")
 
 
@@ -75,7 +79,7 @@ def prop_corrections(weights, props):
     """Factor on each prop unit's trim that brings it to its share of its groups' mean code."""
     factors = {}
     for unit, shares in PROP_UNITS.items():
-        target = sum(share * weights[group].sum() / 63.0 for group, share in shares.items())
+        target = PROP_CENTRE * sum(share * weights[group].sum() / 63.0 for group, share in shares.items())
         factors[unit] = target / props[unit]
     return factors
 

@@ -22,6 +22,13 @@ def reduce(text, floor=COUPLING_FLOOR):
     two nets are summed.
     """
     floating = set(re.findall(r"^Rfloat\d+ (\S+) 0 ", text, re.M))
+    # Drop nothing but the bodies: one floating node for each rhigh, none of them a port
+    resistors = len(re.findall(r"^X\S+ \S+ \S+ \S+ rhigh ", text, re.M))
+    ports = set(re.search(r"^\.subckt \S+ (.*)$", text, re.M)[1].split()) if ".subckt" in text else set()
+    if len(floating) != resistors or floating & ports:
+        raise SystemExit(f"reduce_bank.py: {len(floating)} floating nodes for {resistors} rhigh bodies"
+                         f"{' and the ports ' + ' '.join(sorted(floating & ports)) if floating & ports else ''}: "
+                         "a floating wire, not a resistor body, would be dropped")
     capacitors, kept, dropped, lumped = collections.defaultdict(float), [], 0, 0
     for line in text.splitlines():
         if line.startswith("Rfloat"):

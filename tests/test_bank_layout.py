@@ -126,9 +126,10 @@ def test_prop_trims_bring_each_prop_unit_to_its_share():
     measured = fit_bank.prop_weights(f_ac)
     factors = fit_bank.prop_corrections(weights, measured)
     print(f"prop factors {factors}")
-    assert factors[6] == pytest.approx(1.25, rel=1e-3)
-    assert factors[19] == pytest.approx(0.8, rel=1e-3)
-    assert factors[26] == pytest.approx(2.0, rel=1e-3)
+    centre = fit_bank.PROP_CENTRE
+    assert factors[6] == pytest.approx(1.25 * centre, rel=1e-3)
+    assert factors[19] == pytest.approx(0.8 * centre, rel=1e-3)
+    assert factors[26] == pytest.approx(2.0 * centre, rel=1e-3)
 
 
 def test_figures_survive_notes_on_stderr(tmp_path):
@@ -139,3 +140,9 @@ def test_figures_survive_notes_on_stderr(tmp_path):
     printed = spicerun.ngspice(tmp_path, "notes.sp")
     assert printed["first"] == 1.5 and printed["second"] == 2.5
     assert (tmp_path / "ngspice.err").exists()
+
+
+def test_reduction_refuses_a_floating_wire():
+    floating_wire = NETLIST.replace(".ends fine_bank", "Rfloat1 net_1_0_2_0 0 1e15\nCw9 net_1_0_2_0 on0 3e-15\n.ends fine_bank")
+    with pytest.raises(SystemExit):
+        reduce_bank.reduce(floating_wire)

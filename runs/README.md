@@ -164,6 +164,15 @@ kick run's time step 0.1 % smaller read 0.1482 ps; the one-code change read 0.01
 0.014 ps and the prop unit -0.002 and +0.000 ps. Every verdict stood. The perturbed
 copy is not committed.
 
+The whole blocks bench was then run at slow and typ from that copy with the
+calibration transients' time step 0.1 % smaller (and the kick run's 0.2 %). At slow the
+least and greatest fine steps read 95.3 and 107.6 ppm (CI run: 94.2 and 107.6), the
+prop steps 23.9 and 27.2 (the same) and the major carry 0.156 ps (0.152). At typ they
+read 90.3 and 105.9 ppm (91.8 and 107.1), the prop steps 23.6 and 26.9 (the same) and
+the carry 0.007 ps (0.008). Every verdict stood, but the least fine step at typ lies
+within the 1.5 ppm that the time step moves it, and the carry at slow within 0.004 ps;
+the least fine step's row is pending at fast either way.
+
 ### Crossings of the drawn fine bank
 
 `make crossings` with the reduced netlist (`runs/crossings.md`, 1,127 CPU-s): the
