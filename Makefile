@@ -8,7 +8,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test lock signoff layout extract blocks loop detector logic reference settle crossings fit-bank ci clean
+.PHONY: all test lock signoff layout extract flow blocks loop detector logic reference settle crossings fit-bank ci clean
 
 all: test signoff
 
@@ -37,6 +37,10 @@ extract: layout
 	rm -f build/extracted/fine_bank.spice build/extracted/fine_bank_reduced.spice
 	$(SIGNOFF) extract signoff/fine_bank.toml fine_bank
 	$(PYTHON) scripts/reduce_bank.py build/extracted/fine_bank.spice build/extracted/fine_bank_reduced.spice
+
+# Take the logic through the stock OpenROAD flow; the layout stays in build/flow
+flow:
+	bash flow/run.sh
 
 # Run one bench at one corner while designing
 blocks loop detector logic:

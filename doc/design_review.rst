@@ -59,7 +59,9 @@ First review of the plan
      - Capture ``early`` on the falling edge of ref, one cycle of latency.
      - ``transistor_correction`` and ``model_agreement`` rows at slow and fast; the
        flow's setup and hold on that path.
-     - built; rows and flow open
+     - covered: the flow's SDC takes ``early`` 0.25 to 0.40 ns after ref's rising edge
+       into the falling-edge flop, and the routed logic meets setup and hold at slow
+       and fast (``flow_setup``, ``flow_hold``)
    * - 6
      - A binary coarse search leaves up to 0.37 % on one side, which the fine range
        cannot reach from the middle code, and fail is never raised.
@@ -242,7 +244,8 @@ Review of the first loop
      - Two-flop synchronisers on both edges, the second flop on the opposite edge.
      - Logic bench case with the state changing at the sampling edge;
        ``tests/test_rtl.py``.
-     - covered in the logic; the flow's SDC is not built yet
+     - covered in the logic; the flow's SDC takes div8's state into the synchronisers
+       as asynchronous
    * - 19
      - The fine gain rows come from .ac, which reads the major carry up to 3.8 % high.
      - misses a row
@@ -549,6 +552,60 @@ drawn and extracted, and each has its test or run.
      - LVS of the drawn bank against its schematic in ``signoff/fine_bank.toml``.
      - A planted fault that draws unit 25's Cb at its Ca's length.
      - covered: LVS fails on the fault
+
+Findings while laying out the logic
+----------------------------------
+
+No review of the plan covered the logic's layout. These faults were found when the
+logic first went through the stock OpenROAD flow, and each has its test or run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 22 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 41
+     - The filter's whole step ran in the half cycle from the falling-edge capture of
+       ``early``, and the search's window sum in the half cycle behind div8's rising
+       sample, whose second flop takes the falling edge. The routed logic missed setup
+       by 1.754 ns at slow.
+     - blocks the design
+     - The filter forms both decisions' outcomes from its registered state and the
+       decision selects one. The search registers each cycle's count and checks
+       before its window adds them.
+     - ``flow_setup`` at slow and fast; the logic bench and the tests of the logic.
+     - covered
+   * - 42
+     - The flow's setup repairs upsized the bank lines' output cells, where the loop
+       and blocks benches model sg13g2_buf_2, and a kept cell stopped the resizer.
+     - risk
+     - The flow restores sg13g2_buf_2 on every line into the analog blocks after its
+       last repair.
+     - ``flow/run.sh`` fails when a line leaves through another cell; a pytest of that
+       refusal.
+     - covered
+   * - 43
+     - ``locked`` drops at a falling edge of ref too, so it cannot meet a budget taken
+       from the rising edge.
+     - risk
+     - The flags are held to half a cycle from whichever edge launches them, and the
+       SoC reads them through its own synchronisers.
+     - ``flow_setup``.
+     - covered
+   * - 44
+     - The co-simulated logic changes the codes 10 ps after ref's edge, and the model
+       applies the kick runs' delays from the edge, while the routed logic's lines
+       change 0.51 ns (fast) to 3.64 ns (slow) after ref's rising edge at its clock
+       pin, a part of a cycle of loop latency that neither carries.
+     - risk
+     - None yet.
+     - The flow prints ``line_delay_earliest_ns`` and ``line_delay_latest_ns``.
+     - open (``line-delay``)
 
 Changes since the review
 ------------------------

@@ -800,3 +800,40 @@ Unused state while acquiring
    releases div8 on the reference edge, so every case of a div8 reset now releases it
    three div8 clocks late, which puts the relock after an unused state or a slip at
    2,877 to 2,901 cycles where the release on the edge read 2,395 to 2,427.
+
+Logic layout
+------------
+
+The runs named here are the logic's routed layout from the stock OpenROAD flow
+(``make flow``), timed one Liberty corner at a time with the 5 % derate.
+
+Half-cycle paths at slow
+   ``early`` is captured on the falling edge and acted on at the next rising edge, so
+   the filter's whole step (the integral's sum and clamp, the ΣΔ sum and the acquire
+   gear's kick and clamp) had half a cycle, and so had the search's window sum behind
+   div8's rising sample, whose second synchroniser flop takes the falling edge. The
+   first routed run read a setup slack of -1.754 ns at slow (the filter's fine code)
+   and -0.936 ns on the search's codes, 66 endpoints in all. The filter now forms the
+   outcomes of both decisions from its registered state, and the decision only
+   selects one, which gives the same codes cycle by cycle. The search registers each
+   cycle's count, its stall check and the divider's legality check before the window
+   adds them, so its windows follow the divider one cycle later, inside their eight
+   settling cycles. The logic bench's 73 cases and the tests pass unchanged, and the
+   next routed run read +0.373 ns at slow.
+
+Lock flag timed as a code line
+   ``locked`` also drops at a falling edge of ref, and the first SDC held it to the
+   code lines' budget of half a cycle from the rising edge, so the path from the
+   falling edge read -1.633 ns at slow. The flags are levels that the SoC reads
+   through its own synchronisers, and each is now held to half a cycle from
+   whichever edge launches it.
+
+Line cells resized by the repairs
+   ``buffer_ports`` put sg13g2_buf_2 on every output, and the setup repairs then
+   upsized 26 of the bank lines' cells to buf_4 and buf_8 to meet their margin. A
+   ``dont_touch`` on the cells stopped global placement with RSZ-3006, because the
+   resizer could not buffer the net into a kept cell. The flow now puts sg13g2_buf_2
+   back on every line into the analog blocks after the last repair, before detailed
+   routing, and renews those routes, and the flow script fails when any line leaves
+   through another cell. The lines then read 0.13 ns later at slow, within their
+   budget.

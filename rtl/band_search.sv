@@ -54,9 +54,10 @@ module band_search #(
     logic [2:0]  first_half;
     logic [2:0]  second_half;
     logic [3:0]  increment;
+    logic        stalled;
+    logic        unused;
     logic [11:0] total_next;
     logic        counting;
-    logic        stalled;
     logic        keep;
     logic [5:0]  trial_bit;
     logic [5:0]  next_bit;
@@ -77,8 +78,6 @@ module band_search #(
     // resolves late in its synchroniser moves the total by one count at most.
     assign first_half  = johnson_count(div_fall) - johnson_count(rise_previous);
     assign second_half = johnson_count(div_rise) - johnson_count(div_fall);
-    assign increment   = {1'b0, first_half} + {1'b0, second_half};
-    assign stalled     = first_half == 3'd0 || second_half == 3'd0;
     assign counting    = phase != IDLE && cycle >= FIRST_COUNT;
     assign total_next  = total + {8'd0, increment};
     assign keep        = int'(total_next) >= TARGET;
@@ -87,10 +86,23 @@ module band_search #(
     assign trial_bit = 6'd1 << bit_index;
     assign next_bit  = bit_index == 3'd0 ? 6'd0 : 6'd1 << (bit_index - 3'd1);
 
-    // Keep the rising-edge sample a cycle
+    // Register each cycle's count before the window adds it
+    // div_rise and the divider check come from the falling edge, which leaves
+    // half a cycle, too little for the window's sum. Registered, the counts
+    // and the restarts follow the divider one cycle later, within the
+    // settling cycles of every window.
     always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n) rise_previous <= '0;
-        else        rise_previous <= div_rise;
+        if (!rst_n) begin
+            rise_previous <= '0;
+            increment     <= '0;
+            stalled       <= 1'b0;
+            unused        <= 1'b0;
+        end else begin
+            rise_previous <= div_rise;
+            increment     <= {1'b0, first_half} + {1'b0, second_half};
+            stalled       <= first_half == 3'd0 || second_half == 3'd0;
+            unused        <= div_unused;
+        end
     end
 
     // Step the search
@@ -146,14 +158,14 @@ module band_search #(
                     fine   <= fine_start;
                 end
             end else if (phase != IDLE) begin
-                if (div_unused && int'(restarts) == RESTART_LIMIT - 1) begin
+                if (unused && int'(restarts) == RESTART_LIMIT - 1) begin
                     // Abandon the search on a divider that keeps leaving its cycle
                     phase <= IDLE;
                     dead  <= 1'b1;
                     done  <= 1'b1;
-                end else if (div_unused || ignore_div) begin
+                end else if (unused || ignore_div) begin
                     // Restart the window over a div8 reset
-                    if (div_unused) restarts <= restarts + 3'd1;
+                    if (unused) restarts <= restarts + 3'd1;
                     cycle <= '0;
                     total <= '0;
                 end else if (counting && stalled) begin

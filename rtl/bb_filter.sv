@@ -30,52 +30,69 @@ module bb_filter #(
     localparam int ACQUIRE_KICK     = 8;
     localparam int PULL_IN_KICK     = 1;
 
-    int          integral_sum;
-    int          acquire_sum;
-    int          step;
-    int          kick;
-    logic [13:0] integral_next;
-    logic [8:0]  sigma_delta_sum;
-    logic [7:0]  sigma_delta;
-    logic [5:0]  fine_next;
-    logic [5:0]  next_code;
-    logic [7:0]  next_fraction;
-    logic        carry;
+    typedef struct packed {
+        logic [13:0] integral;
+        logic [7:0]  sigma_delta;
+        logic [5:0]  fine;
+    } filter_state_t;
 
-    assign next_code     = integral_next[13:8];
-    assign next_fraction = integral_next[7:0];
-    assign carry         = sigma_delta_sum[8];
+    int            step;
+    int            kick;
+    logic [7:0]    sigma_delta;
+    filter_state_t state_up;
+    filter_state_t state_down;
+    filter_state_t state_next;
 
-    // Step and clamp the integral
+    // Advance the filter by one decision
     // The step is one code shifted right by the gear's Ki shift, so the shifts
     // 3, 5 and 6 give Ki = 1/8, 1/32 and 1/64 and a shift of 9 or more holds
-    // the integral. decision 1 means div came before ref: the oscillator is
-    // fast and needs more capacitance, so the fine code goes up.
+    // the integral. up means div came before ref: the oscillator is fast and
+    // needs more capacitance, so the fine code goes up. Both modes add the
+    // carry of a first-order sigma-delta on the fraction, so the integral
+    // carries no truncation bias into track. The integral never exceeds 63.0,
+    // so the carry cannot push fine past 63.
+    function automatic filter_state_t advance(input logic up, input logic [13:0] integral_now,
+                                              input logic [7:0] sigma_delta_now, input int step_size,
+                                              input int kick_size, input logic tracking);
+        int            integral_sum;
+        int            code;
+        int            fraction_sum;
+        int            carry;
+        int            acquire_sum;
+        logic [13:0]   integral_next;
+        filter_state_t next;
+
+        integral_sum = up ? int'(integral_now) + step_size : int'(integral_now) - step_size;
+        if (integral_sum < 0)                     integral_next = '0;
+        else if (integral_sum > INTEGRAL_MAXIMUM) integral_next = 14'(INTEGRAL_MAXIMUM);
+        else                                      integral_next = 14'(integral_sum);
+
+        code         = int'(integral_next) / 256;
+        fraction_sum = int'(sigma_delta_now) + int'(integral_next) % 256;
+        carry        = fraction_sum / 256;
+        acquire_sum  = up ? code + carry + kick_size : code + carry - kick_size;
+
+        next.integral    = integral_next;
+        next.sigma_delta = 8'(fraction_sum);
+        if (tracking)              next.fine = 6'(code + carry);
+        else if (acquire_sum < 0)  next.fine = '0;
+        else if (acquire_sum > 63) next.fine = 6'd63;
+        else                       next.fine = 6'(acquire_sum);
+        return next;
+    endfunction
+
+    // Form both outcomes ahead of the decision
+    // The decision is captured on the falling edge, half a cycle before the
+    // rising edge that acts on it, so it only selects between the two.
     always_comb begin
         if (track)        step = 256 >> track_shift;
         else if (pull_in) step = 256 >> pull_in_shift;
         else              step = 256 >> acquire_shift;
-        integral_sum = decision ? int'(integral) + step : int'(integral) - step;
-
-        if (integral_sum < 0)                     integral_next = '0;
-        else if (integral_sum > INTEGRAL_MAXIMUM) integral_next = 14'(INTEGRAL_MAXIMUM);
-        else                                      integral_next = 14'(integral_sum);
-    end
-
-    // Form the fine code
-    // Both modes add the carry of a first-order sigma-delta on the fraction,
-    // so the integral carries no truncation bias into track. The integral
-    // never exceeds 63.0, so the carry cannot push fine past 63.
-    always_comb begin
-        sigma_delta_sum = {1'b0, sigma_delta} + {1'b0, next_fraction};
         kick = pull_in ? PULL_IN_KICK : ACQUIRE_KICK;
-        acquire_sum = decision ? int'(next_code) + int'(carry) + kick
-                               : int'(next_code) + int'(carry) - kick;
 
-        if (track)                 fine_next = next_code + 6'(carry);
-        else if (acquire_sum < 0)  fine_next = '0;
-        else if (acquire_sum > 63) fine_next = 6'd63;
-        else                       fine_next = 6'(acquire_sum);
+        state_up   = advance(1'b1, integral, sigma_delta, step, kick, track);
+        state_down = advance(1'b0, integral, sigma_delta, step, kick, track);
+        state_next = decision ? state_up : state_down;
     end
 
     // Register the integral and the codes
@@ -92,10 +109,10 @@ module bb_filter #(
             fine        <= load_code;
             prop        <= 1'b0;
         end else begin
-            integral <= integral_next;
-            sigma_delta <= sigma_delta_sum[7:0];
-            fine <= fine_next;
-            prop <= track & decision;
+            integral    <= state_next.integral;
+            sigma_delta <= state_next.sigma_delta;
+            fine        <= state_next.fine;
+            prop        <= track & decision;
         end
     end
 

@@ -109,6 +109,8 @@ module spilc_cosim #(
         .coarse    (coarse),
         .fine      (fine),
         .prop      (prop),
+        .on_units  (on_units),
+        .off_units (off_units),
         .locked    (locked),
         .fail      (fail)
     );
@@ -118,14 +120,6 @@ module spilc_cosim #(
     // fields, so they are taken by hierarchical reference.
     assign track    = top.track;
     assign integral = top.integral;
-
-    fine_decode decode (
-        .fine      (fine),
-        .prop      (prop),
-        .coarse    (coarse[5:3]),
-        .on_units  (on_units),
-        .off_units (off_units)
-    );
 
     assign pins_out = {coarse, fine, prop, locked, track, integral};
     assign on_out   = on_units;

@@ -43,6 +43,8 @@ module spilc_top #(
     output logic [5:0]  coarse,
     output logic [5:0]  fine,
     output logic        prop,
+    output logic [26:0] on_units,
+    output logic [26:0] off_units,
     output logic        locked,
     output logic        fail
 );
@@ -252,5 +254,14 @@ module spilc_top #(
 
     // Drive fine from the search until the loop runs
     assign fine = filter_load ? search_fine_code : filter_fine;
+
+    // Decode the codes into the fine bank's lines
+    fine_decode decode (
+        .fine      (fine),
+        .prop      (prop),
+        .coarse    (coarse[5:3]),
+        .on_units  (on_units),
+        .off_units (off_units)
+    );
 
 endmodule

@@ -18,10 +18,10 @@ import loop  # noqa: E402
 CASES = ROOT / "tests" / "cases" / "rtl"
 TOP_LOGIC = [ROOT / "rtl" / f"{name}.sv"
              for name in ("early_capture", "bb_filter", "lock_detect", "band_search", "spilc_seq",
-                          "spilc_regs", "spilc_top")]
+                          "spilc_regs", "fine_decode", "spilc_top")]
 DECODE = ROOT / "rtl" / "fine_decode.sv"
 WRAPPER = ROOT / "rtl" / "spilc_cosim.sv"
-LOGIC = TOP_LOGIC + [DECODE, WRAPPER]
+LOGIC = TOP_LOGIC + [WRAPPER]
 BENCH = CASES / "tb_spilc_loop.sv"
 TOP = "tb_spilc_loop"
 

@@ -24,6 +24,8 @@ module spilc_top (
     output logic [5:0]  coarse,
     output logic [5:0]  fine,
     output logic        prop,
+    output logic [26:0] on_units,
+    output logic [26:0] off_units,
     output logic        locked,
     output logic        fail
 );
@@ -42,6 +44,8 @@ module spilc_top (
     assign div_rst_n = 1'b0;
     assign coarse    = 6'd32;
     assign prop      = 1'b0;
+    assign on_units  = '0;
+    assign off_units = '1;
     assign locked    = 1'b0;
     assign fail      = 1'b0;
 

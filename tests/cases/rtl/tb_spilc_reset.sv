@@ -27,11 +27,13 @@ module tb_spilc_reset;
     logic [5:0]  coarse;
     logic [5:0]  fine;
     logic        prop;
+    logic [26:0] on_units;
+    logic [26:0] off_units;
     logic        locked;
     logic        fail;
 
-    logic [54:0] outputs;
-    logic [54:0] ever_unknown = '0;
+    logic [108:0] outputs;
+    logic [108:0] ever_unknown = '0;
     logic        watching = 1'b0;
     int          samples = 0;
     int          count = 0;
@@ -56,11 +58,13 @@ module tb_spilc_reset;
         .coarse    (coarse),
         .fine      (fine),
         .prop      (prop),
+        .on_units  (on_units),
+        .off_units (off_units),
         .locked    (locked),
         .fail      (fail)
     );
 
-    assign outputs = {prdata, pready, pslverr, en, div_rst_n, coarse, fine, prop, locked, fail};
+    assign outputs = {prdata, pready, pslverr, en, div_rst_n, coarse, fine, prop, on_units, off_units, locked, fail};
 
     // Run the 125 MHz reference and a 100 MHz bus clock
     always #4 ref_clk = ~ref_clk;
@@ -78,7 +82,7 @@ module tb_spilc_reset;
     always @(negedge ref_clk or negedge pclk) begin
         if (watching) begin
             samples++;
-            for (int i = 0; i < 55; i++)
+            for (int i = 0; i < $bits(outputs); i++)
                 if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) ever_unknown[i] = 1'b1;
         end
     end
@@ -138,8 +142,8 @@ module tb_spilc_reset;
         join_any
         disable fork;
 
-        for (int i = 0; i < 55; i++)
-            if (ever_unknown[i]) $display("reset: output bit %0d of {prdata, pready, pslverr, en, div_rst_n, coarse, fine, prop, locked, fail} was unknown", i);
+        for (int i = 0; i < $bits(outputs); i++)
+            if (ever_unknown[i]) $display("reset: output bit %0d of {prdata, pready, pslverr, en, div_rst_n, coarse, fine, prop, on_units, off_units, locked, fail} was unknown", i);
         $display("reset: %0d samples in all, sequencer state %0d at the end", samples, dut.state);
         $display("unknown_outputs = %0d", $countones(ever_unknown));
         $finish(0);

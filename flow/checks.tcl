@@ -1,0 +1,52 @@
+# Layout checks of the routed logic
+
+source [file join [file dirname [info script]] line_cells.tcl]
+
+set results $::env(SPILC_RESULTS)
+read_db $results/6_final.odb
+set block [ord::get_db_block]
+
+# Count the instances other than fill and taps
+set cells 0
+foreach inst [$block getInsts] {
+  if { ![string match "*fill*" [[$inst getMaster] getName]] } {
+    incr cells
+  }
+}
+puts "spilc: cells $cells"
+
+# Check the antenna rules
+check_antennas -verbose
+
+# Find signal nets with two or more pins and no wire
+set unrouted 0
+foreach net [$block getNets] {
+  if { [$net getSigType] != "SIGNAL" } {
+    continue
+  }
+  set pins [expr {[llength [$net getITerms]] + [llength [$net getBTerms]]}]
+  if { $pins >= 2 && [$net getWire] == "NULL" } {
+    puts "spilc: unrouted net [$net getName]"
+    incr unrouted
+  }
+}
+puts "spilc: unrouted_nets $unrouted"
+
+# Check that every line into the analog blocks leaves through sg13g2_buf_2
+set lines 0
+set unbuffered 0
+foreach bterm [$block getBTerms] {
+  if { [$bterm getIoType] != "OUTPUT" || ![spilc_analog_port [$bterm getName]] } {
+    continue
+  }
+  incr lines
+  set net [$bterm getNet]
+  set inst [spilc_port_driver $bterm]
+  set cell [expr {$inst == "" ? "none" : [[$inst getMaster] getName]}]
+  if { [llength [$net getITerms]] != 1 || $cell != "sg13g2_buf_2" } {
+    puts "spilc: line [$bterm getName] is driven by $cell with [llength [$net getITerms]] pins on its net"
+    incr unbuffered
+  }
+}
+puts "spilc: lines $lines"
+puts "spilc: unbuffered_lines $unbuffered"

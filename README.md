@@ -64,7 +64,7 @@ detector into the run's starting state, and the register bus is held idle.
 | fine_decode | gates each of the fine bank's 27 units by its fine or prop bit and its coarse bit |
 | spilc_regs | APB register block, with a request and acknowledge handshake into the ref domain |
 | spilc_cosim | wrapper for ngspice's d_cosim, one input vector and three output vectors of at most 32 bits |
-| spilc_top | the sequencer, search, filter, lock detector and registers together |
+| spilc_top | the sequencer, search, filter, lock detector, registers and decode together, with the coarse code and the fine bank's on and off lines as its outputs |
 
 div8's state reaches the ref domain through two-flop synchronisers on both edges of
 ref, each with its second flop on the opposite edge. In lock every ref edge falls on a
@@ -119,6 +119,54 @@ ends with `pslverr`.
 The states read in STATUS are 0 off, 1 enable, 2 bias settle, 3 divider release, 4
 coarse search, 5 fine search, 6 acquire, 7 pull-in, 8 track, 9 locked, 10 lost and 11
 fail. The lost, fail and dead flags clear when the next enable starts.
+
+### Layout of the logic
+
+`make flow` (`flow/run.sh`) takes `spilc_top` through the stock OpenROAD flow
+scripts for ihp-sg13g2 under `$FLOW_HOME`, from synthesis to the routed and filled
+layout, with its configuration (`flow/config.mk`) and constraints
+(`flow/spilc_top.sdc`). Its products stay in `build/flow/`. The flow repairs at the
+slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty corners together, and the
+script then times the routed layout with its extracted parasitics one corner at a
+time. It prints the worst setup and hold slack of the two corners, the detailed
+route's violations with any unrouted net, and the antenna violations, and it stops
+with a message when a report or a line of one is missing or cannot be read. It runs
+on one thread, so every machine gives the same layout.
+
+| Constraint | Value |
+|---|---|
+| ref_clk | 125 MHz |
+| pclk (register bus) | up to 100 MHz, asynchronous to ref_clk |
+| derate | 5 % on every delay, early and late |
+| `early` | 0.25 to 0.40 ns after ref's rising edge, captured on the falling edge |
+| `div_state` | asynchronous into the two-flop synchronisers |
+| `rst_n` | released within 1 ns of ref's rising edge by the SoC's reset synchroniser |
+| coarse code, bank lines, `en`, `div_rst_n` | settled within half a reference cycle, 160 fF on a fine line and 50 fF on the others |
+| `locked`, `fail` | settled within half a reference cycle of the edge that launches them |
+| bus handshake | each crossing between pclk and ref_clk within one reference cycle |
+
+Every line into the analog blocks (the coarse code, the 27 on and 27 off lines, `en`
+and `div_rst_n`) leaves through sg13g2_buf_2, the cell that the loop and blocks
+benches drive them with. The flow's setup repairs upsize some of these cells, so the
+flow puts sg13g2_buf_2 back after its last repair, and the script fails when a line
+leaves through any other cell.
+
+The routed logic, in the flow bench run by `signoff sim signoff/spilc.toml flow` on
+this commit's design, reads:
+
+| Figure | Value |
+|---|---|
+| cells, fill excluded | 3,247 |
+| worst setup slack | 0.259 ns (slow), 2.289 ns (fast) |
+| worst hold slack | 0.353 ns (slow), 0.094 ns (fast) |
+| route violations and unrouted nets | 0 |
+| antenna violations | 0 |
+| bank lines' change after ref's rising edge at the clock pin | 0.51 ns (fast, earliest) to 3.64 ns (slow, latest) |
+| CPU time | 8.6 CPU-min on one thread (Recorded runs) |
+
+The co-simulated logic in the loop deck changes the codes at the reference edge, so
+the lines' own delay is not yet carried by the loop deck or the model
+(`signoff/pending`, `line-delay`).
 
 ## Results
 
@@ -322,7 +370,8 @@ Debian packages it uses, and stops with a message when one of the others is miss
 | ngspice 45 with d_cosim and ivlng | every bench |
 | Icarus Verilog | the logic in co-simulation, its tests and the logic bench |
 | cocotb (from the Python registry) | the logic bench around the clock model |
-| Yosys | the synthesis check of the logic |
+| Yosys | the synthesis check of the logic, and the flow's synthesis |
+| OpenROAD and its flow scripts under `$FLOW_HOME` | the logic's layout (`make flow`) |
 | signoff | the project's sign-off |
 | KLayout 0.30 with the PDK's device generators | the fine bank's layout, and the PDK's DRC deck under signoff |
 | Magic and netgen | the fine bank's extraction and LVS, under signoff |
@@ -354,6 +403,7 @@ bench's kick run alone, and `kick_loop` the loop bench's warm-up with its kick r
 | loop | band choice and slope by .ac, the oscillator's frequency from a probe and a warm-up of the whole transistor deck with the coarse bank started at its operating point, which goes on as the loop's own kick run (a bench logic, `benches/kick_cosim.sv`, makes the four pairs of code changes at reference edges 4 ns apart, and the delays of capacitance switched in and out are fitted from the reference edge at the detector), behavioural settling with those delays applied to every fine and prop bit with the transistor detector, driven through the reference path and through one of div8's own flip-flops and its detector driver, and the co-simulated logic, then a run of the whole deck to the first judged edge that places the reference, then three ten-reference-cycle runs of the whole transistor deck side by side, each loaded with the logic state, phase error and reference delay to the detector pin of the settling's own last cycle and primed by one reference edge before the judged cycles: quiet in the track gear, and a +15 ps and a -15 ps reference step in the acquire gear, each compared cycle by cycle with the phase-domain model started from the same logic state and stepped with the run's own decisions. The quiet run's figures are refused when its decisions never change sign and its phase stays more than 2 ps on one side of the balance. In the whole deck every bank and code line is driven through a model of the logic's output cell (sg13g2_buf_2: its edge, output resistance and capacitance, measured by a short bench at the run's corner, and a 20 fF route), and the current that the cell sources into its line is drawn from vdd |
 | detector | the detector's offset between its two pins, with the reference pin driven from a 50 ohm source through `ref_buf` and div through `div8_drive`: one run settles the detector just before the decision, and every trial of a ten-step bisection restarts from that state. The nominal run takes reference pin edges of 10 ps, 100 ps, 300 ps, 1 ns and 2 ns and prints the offset and the reference path's delay for each; each mismatch sample takes the 300 ps edge |
 | fine_step (`signoff/fine_bank.toml`) | the bank alone on Magic's netlist by .ac at 4 GHz, at each of the eight settings of coarse bits 3 to 5, in every fine code and with the prop unit alone; its step is read against the tank that the schematic's groups are sized for (`ctank0` and `cunit` in `spice/fine_bank.sp`), scaled with the corner's cmim |
+| flow | `flow/run.sh`: the logic through the stock OpenROAD flow, timed after routing at the slow and fast Liberty corners one at a time, with its route, antenna and output cell checks |
 | logic | the Icarus reset test of `spilc_top` with every input unknown, and the self-checking logic bench, in which cocotb closes the loop around a clock model fed with the recorded band gains of each corner; its cases include div8 put into its unused cycle in a search window, in the track gear and in lock, each of which must end in lock without a new enable, a loss of lock that must end in lock and not in fail, and a stuck state line that must end in fail |
 
 A run of the loop bench outside sign-off can be perturbed to show that no verdict
