@@ -7,10 +7,50 @@ CORNER ?= typ
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+.DEFAULT_GOAL := all
 
 .PHONY: all test lock signoff layout extract blocks loop detector logic reference settle crossings fit-bank ci clean
 
-all: test signoff
+# Tools, kit and corner that each target needs
+needs.test := $(PYTHON) ngspice iverilog vvp yosys
+needs.layout := klayout pdk
+needs.extract := $(needs.layout) $(SIGNOFF) magic $(PYTHON)
+needs.blocks := $(SIGNOFF) $(PYTHON) ngspice pdk corner
+needs.loop := $(needs.blocks) iverilog
+needs.detector := $(needs.blocks)
+needs.logic := $(SIGNOFF) $(PYTHON) iverilog vvp corner
+needs.all := $(needs.extract) $(needs.loop)
+needs.signoff := $(SIGNOFF) $(PYTHON) ngspice iverilog vvp yosys klayout magic netgen pdk
+needs.reference := $(PYTHON) ngspice pdk
+needs.settle := $(PYTHON) ngspice iverilog pdk corner
+needs.crossings := $(needs.extract) ngspice
+needs.fit-bank := $(needs.extract) ngspice
+
+# Stop before any run when one of them is missing
+goals := $(or $(MAKECMDGOALS),$(.DEFAULT_GOAL))
+needed := $(sort $(foreach goal,$(goals),$(needs.$(goal))))
+missing := $(firstword $(foreach tool,$(filter-out pdk corner,$(needed)),$(if $(shell command -v $(tool)),,$(tool))))
+ifneq ($(missing),)
+$(error $(missing) is not on PATH, and make $(goals) needs it)
+endif
+ifneq ($(filter pdk,$(needed)),)
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set, and make $(goals) needs ihp-sg13g2 under it)
+endif
+ifeq ($(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech),)
+$(error PDK_ROOT is $(PDK_ROOT), which does not hold ihp-sg13g2)
+endif
+endif
+ifneq ($(filter corner,$(needed)),)
+corners := $(shell $(PYTHON) -c 'import sys, tomllib; print(*(c["name"] for c in tomllib.load(open(sys.argv[1], "rb"))["corner"]))' signoff/spilc.limits.toml)
+ifneq ($(words $(CORNER))$(filter-out $(corners),$(CORNER)),1)
+$(error CORNER=$(CORNER) is no corner of signoff/spilc.limits.toml, whose corners are $(or $(corners),unreadable))
+endif
+endif
+
+# Run the blocks and loop benches side by side at one corner, then list the rows that signoff printed
+all: extract
+	$(PYTHON) scripts/run_benches.py --corner $(CORNER) --signoff $(SIGNOFF) blocks loop
 
 # Run the unit tests
 test:
