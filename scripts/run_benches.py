@@ -176,7 +176,7 @@ def main():
     for bench in benches:
         say(f"{bench.name} at {arguments.corner}: exit {bench.status}, {clock(bench.wall_s)} of wall time, "
             f"{bench.cpu_s / 60:.1f} CPU-min")
-    unmet = [f"{line[0]} {line[1]} ({line[4]})" for line in found if not line[4].startswith("met")]
+    unmet = [f"{line[0]} {line[1]} {line[4]}" for line in found if not line[4].startswith("met")]
     say(f"{len(found) - len(unmet)} of {len(found)} rows met as signoff printed them"
         + (f", and not met: {', '.join(unmet)}" if unmet else ""))
     say(f"all benches took {clock(time.time() - started)} of wall time, "

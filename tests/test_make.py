@@ -51,11 +51,13 @@ def project(tmp_path):
     def run(*arguments, without=None, pdk_root=str(kit)):
         if without:
             (tools / without).unlink()
-        environment = {key: value for key, value in os.environ.items() if key not in ("PDK_ROOT", "MAKEFLAGS")}
+        # Drop what a calling make passes down, such as MAKELEVEL, which would add directory lines
+        environment = {key: value for key, value in os.environ.items()
+                       if key != "PDK_ROOT" and not key.startswith(("MAKE", "MFLAGS"))}
         environment["PATH"] = str(tools)
         if pdk_root is not None:
             environment["PDK_ROOT"] = pdk_root
-        command = [make, *arguments]
+        command = [make, "--no-print-directory", *arguments]
         print("running:", " ".join(command), f"without {without}" if without else "", f"PDK_ROOT={pdk_root}")
         result = subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True)
         print(result.stdout, result.stderr)
