@@ -20,6 +20,109 @@ temperature without gain calibration.
  cgm_bias ──► tail and base bias of osc_core, cml_div2, cml_cmos_buf
 ```
 
+## Summary of results
+
+The table holds the specification's rows at the three sign-off corners. Every figure
+comes from the CI run of the drawn fine bank (Recorded runs, section CI run of the drawn
+fine bank). A schematic figure comes from every block simulated as its schematic with
+estimated wire loads and the fine bank as the reduced extraction of its layout (Fine
+bank layout). A model figure comes from the phase-domain model, fed with that run's own
+oscillator noise, impulse sensitivity, detector noise and band gains at the same corner.
+A figure in bold misses its limit and is listed in `signoff/pending`.
+
+| Row | Limit | typ | slow | fast | Source |
+|---|---|---|---|---|---|
+| Lowest frequency, every bit set | at most 3.90 GHz | 3.608 | 3.447 | 3.795 | blocks bench, schematic |
+| Highest frequency, every bit clear | at least 4.10 GHz | 4.381 | 4.194 | 4.590 | blocks bench, schematic |
+| Least overlap of adjacent bands | at least 30 % | 44.8 | 44.5 | 44.4 | blocks bench, schematic |
+| Least fine step, every band, large signal | at least 90 ppm | 91.8 | 94.2 | **83.3** | blocks bench, schematic |
+| Greatest fine step, every band, large signal | at most 110 ppm | 107.1 | 107.6 | 105.2 | blocks bench, schematic |
+| Loop reaches and holds lock | 1 | 1 | 1 | 1 | loop bench, schematic |
+| Static phase error with the detector's 5 ps | at most 10 ps | 5.41 | 5.57 | 5.32 | loop bench, schematic |
+| Deterministic jitter, quiet run | at most 4 ps | 1.07 | 1.09 | 0.89 | loop bench, schematic |
+| Reference spur | at most -42 dBc | -88.6 | -85.3 | -92.1 | loop bench, schematic |
+| Power of both supplies and the bank lines' drivers in lock | at most 36 mW | 9.8 | | | loop bench, schematic |
+| Integrated jitter, 10 kHz to 62.5 MHz | at most 1.5 ps | 0.36 | 0.31 | 0.34 | blocks bench, model estimate |
+| Lock from reset, worst of 16 places | at most 60 µs | 30.0 | 29.8 | 30.3 | blocks bench, model |
+| Linearised bandwidth | at most 12.5 MHz | 9.0 | 11.1 | 8.6 | blocks bench, model |
+| Model against transistors on the ±15 ps steps, stepped with the transistors' decisions | at most 20 % | 5.1 | 8.4 | 4.3 | loop bench, model and schematic |
+| Bandwidth against its design value (stretch) | at most 15 % | 1.3 | **20.9** | 5.9 | blocks bench, model |
+| Supply-induced jitter, 20 mV at 10 MHz (stretch) | at most 2 ps | not built | | | |
+
+The drawn fine bank passes DRC and LVS (Fine bank layout). The logic's OpenROAD flow
+is not built yet, so its rows of slack and violations stand in `signoff/pending`.
+
+## First commands
+
+On a fresh machine you need the tools listed under Verification on the path, the
+Python packages of `requirements.txt` (`python3 -m pip install -r requirements.txt`, as
+CI does) and `PDK_ROOT` set to the folder that holds ihp-sg13g2. From the project's
+root, two commands then cover the main job and the tests.
+
+| Command | What it runs | Wall time | CPU time |
+|---|---|---|---|
+| `make` | `make extract`, then the blocks and loop benches at typ side by side | 14 min 5 s and 15 min 56 s | 30.5 and 34.6 CPU-min |
+| `make test` | the unit tests (`python3 -m pytest -q tests`) | 35 s | 38 CPU-s |
+
+The times come from two runs of `make` and one of `make test` in a clean clone with an
+empty HOME, on the 8-core machine of the recorded runs (Recorded runs, section make and
+make test in a clean clone).
+
+`make` first draws the fine bank and extracts it (`make extract`, a few seconds),
+because every bench of `signoff/spilc.toml` simulates its reduced extraction. It then
+starts `signoff sim signoff/spilc.toml blocks --corner typ` and the same for `loop`
+side by side, on the configuration as committed. A `SPILC_` variable in your
+environment is named and left out of the runs. Each bench's progress lines are
+printed as they come, after the bench's name, and a bench that has printed nothing for
+five minutes is reported as still running. The blocks bench ends after about 3
+minutes, and the loop bench, whose three transistor runs go side by side, after 14 to
+16. At the end `make` prints one table of every row that signoff printed, with its
+value, its limit and signoff's own verdict, and then each bench's exit, wall time and
+CPU time. The verdicts are signoff's, and `make` ends with a non-zero exit when either
+`signoff sim` does or prints no row. signoff's verdicts read "on the schematic", and
+its closing line for each bench names the cells that ran as schematics, which are all
+but the fine bank, simulated as its reduced extraction. The end of the output
+reads as below, with one line in the table for each of the 24 rows. In the recorded
+runs every figure there equals the CI run's typ figure in this README to its printed
+digits.
+
+```
+| Bench  | Row                   | Value at typ     | Limit                        | Verdict (signoff)              |
+|--------|-----------------------|------------------|------------------------------|--------------------------------|
+...
+benches: blocks at typ: exit 0, 2 min 30 s of wall time, 4.7 CPU-min
+benches: loop at typ: exit 0, 14 min 00 s of wall time, 25.7 CPU-min
+benches: 23 of 24 rows met as signoff printed them, and not met: blocks supply_jitter not measured (stretch)
+benches: all benches took 14 min 00 s of wall time, 30.4 CPU-min; logs in build/benches
+```
+
+signoff's whole output for each bench is kept in `build/benches/`, and each run's
+decks and logs in `build/signoff/spilc.sim.blocks/` and `build/signoff/spilc.sim.loop/`.
+`make CORNER=slow` (or `fast`) runs the same benches at another corner. The whole
+sign-off is `make signoff` after `make extract` (Verification), and `make ci` runs CI.
+
+`make test` runs 458 tests of the model, the measurements, the scripts, the logic in
+Icarus and Yosys, and the Makefile's own checks. It needs Python with the packages of
+`requirements.txt`, ngspice, Icarus Verilog and Yosys, but no PDK, and it runs none of
+the sign-off's benches.
+
+Before anything runs, make checks the tools, the PDK and the corner that the targets
+you name need. A missing one stops make at once with one line that names it, and exit 2:
+
+```
+$ make CORNER=nocorner
+Makefile:47: *** CORNER=nocorner is no corner of signoff/spilc.limits.toml, whose corners are typ slow fast.  Stop.
+$ env -u PDK_ROOT make
+Makefile:38: *** PDK_ROOT is not set, and make all needs ihp-sg13g2 under it.  Stop.
+$ PDK_ROOT=/opt/nokit make
+Makefile:41: *** PDK_ROOT is /opt/nokit, which does not hold ihp-sg13g2.  Stop.
+$ make        # with ngspice missing from PATH
+Makefile:34: *** ngspice is not on PATH, and make all needs it.  Stop.
+```
+
+`make` needs signoff, python3, ngspice, iverilog, klayout and magic. `make signoff`
+needs vvp, yosys and netgen too, and `make ci` checks and installs what it uses itself.
+
 ## Blocks
 
 Every block is a hand-written SPICE subcircuit in `spice/`, with the reason for each
@@ -122,34 +225,19 @@ fail. The lost, fail and dead flags clear when the next enable starts.
 
 ## Results
 
-Every figure below comes from simulations of the schematics with estimated wire loads,
-with the fine bank extracted from its layout (Fine bank layout, below), made by the CI
-run recorded in `runs/README.md`. The model rows are estimates of the
-phase-domain model, fed with that run's own oscillator noise, impulse sensitivity,
-detector noise and band gains at the same corner.
+The specification's rows are in the Summary of results at the top. The rows below are
+the other rows of the sign-off and the project's own. Every figure comes from the same
+CI run as the summary (Recorded runs, section CI run of the drawn fine bank), from the
+schematics with estimated wire loads and the fine bank extracted from its layout (Fine
+bank layout, below), or from the phase-domain model where a row says so.
 
 | Row | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Lowest frequency, every bit set | at most 3.90 GHz | 3.608 | 3.447 | 3.795 | blocks |
-| Highest frequency, every bit clear | at least 4.10 GHz | 4.381 | 4.194 | 4.590 | blocks |
-| Least overlap of adjacent bands | at least 30 % | 44.8 | 44.5 | 44.4 | blocks |
-| Least fine step, every band, large signal | at least 90 ppm | 91.8 | 94.2 | **83.3** | blocks |
-| Greatest fine step, every band, large signal | at most 110 ppm | 107.1 | 107.6 | 105.2 | blocks |
 | Prop step, least and greatest | 22.5 to 27.5 ppm | 23.6, 26.9 | 23.9, 27.2 | 22.9, 25.9 | blocks |
-| Integrated jitter, 10 kHz to 62.5 MHz (model estimate) | at most 1.5 ps | 0.36 | 0.31 | 0.34 | blocks |
-| Lock from reset, worst of 16 places (model) | at most 60 µs | 30.0 | 29.8 | 30.3 | blocks |
-| Linearised bandwidth (model) | at most 12.5 MHz | 9.0 | 11.1 | 8.6 | blocks |
-| Bandwidth against its design value (model, stretch) | at most 15 % | 1.3 | **20.9** | 5.9 | blocks |
 | Detector offset, mean and 3 sigma of 30 seeds | within 5 ps | 0.05 ± 1.25 | 0.10 ± 1.88 | 0.04 ± 0.89 | detector |
 | Detector offset, reference pin edges of 10 ps to 2 ns, nominal devices (project rows) | within 5 ps | 0.04 to 0.10 | 0.06 to 0.14 | 0.04 to 0.11 | detector |
-| Loop reaches and holds lock | 1 | 1 | 1 | 1 | loop |
 | Divided periods not 32 oscillator periods, three runs | 0 | 0 | 0 | 0 | loop |
 | Decisions of wrong sign or code step, and uncorrected steps | 0 | 0 | 0 | 0 | loop |
-| Static phase error with the detector's 5 ps | at most 10 ps | 5.41 | 5.57 | 5.32 | loop |
-| Deterministic jitter, quiet run | at most 4 ps | 1.07 | 1.09 | 0.89 | loop |
-| Reference spur | at most -42 dBc | -88.6 | -85.3 | -92.1 | loop |
-| Power of both supplies and the bank lines' drivers in lock | at most 36 mW | 9.8 | | | loop |
-| Model against transistors on the ±15 ps steps, stepped with the transistors' decisions | at most 20 % | 5.1 | 8.4 | 4.3 | loop |
 | Model's codes unlike the co-simulated logic's, and its decisions unlike the transistors' more than 3 ps from the balance (14, 15 and 14 checked) | 0 | 0 | 0 | 0 | loop |
 | Fine bank area, drawn (project row) | | 27,815 µm² | | | fine_bank lvs |
 | Fine bank wiring capacitance, extracted by Magic (project row) | | 5,469 fF | | | fine_bank pex |

@@ -23,6 +23,35 @@ AMD EPYC as /proc/cpuinfo names it) the deck took 26.0 to 27.0 CPU-s in eight ru
 to 0.54 CPU-s a ns) at a load average of 3 to 7 from other work. The records below were
 made before the reference deck and give CPU-s alone.
 
+## make and make test in a clean clone
+
+`make` and `make test` ran in a fresh clone of the project with an empty HOME
+(`HOME=/tmp/make-home`) and `../shared` beside the clone, each alone under
+`/usr/bin/time -v`, on the 8-core machine (`nproc` 8, AMD EPYC as /proc/cpuinfo names
+it) at a load average of 1.6 to 2.1 from other work when each started. The reference
+deck was not timed in these runs. CPU times are user and system time of make and every
+process under it, and each bench's CPU time is that of its `signoff sim` and its
+children.
+
+| Command | Commit | Wall | CPU | Exit | Notes |
+|---|---|---|---|---|---|
+| `make` | 74676bb | 15 min 56 s | 2,079 s (34.6 CPU-min) | 0 | `make extract` in the first 6 s, then blocks 287 CPU-s in 2 min 30 s and loop 1,786 CPU-s in 15 min 50 s side by side |
+| `make test` | 74676bb | 36 s | 39 s | 2 | 422 passed and 36 of the Makefile tests failed, because the make that they start inherited MAKELEVEL from `make test` and printed directory lines |
+| `make` | 2dfdf2a | 14 min 5 s | 1,830 s (30.5 CPU-min) | 0 | `make extract` in the first 5 s, then blocks 283 CPU-s in 2 min 30 s and loop 1,542 CPU-s in 14 min 0 s side by side |
+| `make test` | 2dfdf2a | 35 s | 38 s | 0 | 458 passed |
+
+Commit 2dfdf2a runs the Makefile tests without the calling make's variables and words
+the closing line of `make` otherwise, and changes nothing that the benches run. Both
+runs of `make` printed the same table of 24 rows at typ, to the last digit, and every
+figure equals the one of the CI run of the drawn fine bank that the README gives to its
+printed digits (static phase error 5.40639 ps, deterministic jitter 1.07049 ps,
+reference spur -88.6368 dBc, power 9.75641 mW, model agreement 5.08998 %, least and
+greatest fine step 91.7558 and 107.146 ppm). signoff judged 23 rows met and printed no
+value for the stretch row of supply-induced jitter, whose bench is not built. The loop
+bench took 14 % less CPU time in the second run than in the first on the same benches,
+within the spread between runs of one commit on this machine (CI run of the drawn fine
+bank).
+
 ## CI run of the drawn fine bank
 
 The run on commit 4cf6e50 took 27 min 27 s of wall time and 9,281 CPU-s (155 CPU-min,
