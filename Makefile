@@ -20,7 +20,8 @@ needs.loop := $(needs.blocks) iverilog
 needs.detector := $(needs.blocks)
 needs.logic := $(SIGNOFF) $(PYTHON) iverilog vvp corner
 needs.all := $(needs.extract) $(needs.loop)
-needs.signoff := $(SIGNOFF) $(PYTHON) ngspice iverilog vvp yosys klayout magic netgen pdk
+needs.signoff := $(SIGNOFF) $(PYTHON) ngspice iverilog vvp yosys openroad klayout magic netgen pdk flowhome
+needs.flow := $(PYTHON) yosys openroad klayout flowhome
 needs.reference := $(PYTHON) ngspice pdk
 needs.settle := $(PYTHON) ngspice iverilog pdk corner
 needs.crossings := $(needs.extract) ngspice
@@ -29,7 +30,7 @@ needs.fit-bank := $(needs.extract) ngspice
 # Stop before any run when one of them is missing
 goals := $(or $(MAKECMDGOALS),$(.DEFAULT_GOAL))
 needed := $(sort $(foreach goal,$(goals),$(needs.$(goal))))
-missing := $(firstword $(foreach tool,$(filter-out pdk corner,$(needed)),$(if $(shell command -v $(tool)),,$(tool))))
+missing := $(firstword $(foreach tool,$(filter-out pdk corner flowhome,$(needed)),$(if $(shell command -v $(tool)),,$(tool))))
 ifneq ($(missing),)
 $(error $(missing) is not on PATH, and make $(goals) needs it)
 endif
@@ -39,6 +40,11 @@ $(error PDK_ROOT is not set, and make $(goals) needs ihp-sg13g2 under it)
 endif
 ifeq ($(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech),)
 $(error PDK_ROOT is $(PDK_ROOT), which does not hold ihp-sg13g2)
+endif
+endif
+ifneq ($(filter flowhome,$(needed)),)
+ifeq ($(wildcard $(FLOW_HOME)/platforms/ihp-sg13g2),)
+$(error FLOW_HOME is '$(FLOW_HOME)', which does not hold the OpenROAD flow's ihp-sg13g2 platform)
 endif
 endif
 ifneq ($(filter corner,$(needed)),)

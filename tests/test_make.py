@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import run_benches  # noqa: E402
 
-TOOLS = ["signoff", "ngspice", "iverilog", "vvp", "yosys", "klayout", "magic", "netgen"]
+TOOLS = ["signoff", "ngspice", "iverilog", "vvp", "yosys", "openroad", "klayout", "magic", "netgen"]
 
 BLOCKS_LOG = """blocks typ: line_rise_ps=108.02, line_fall_ps=83.995, kick_carry_sum_ps=0.0081863
 row range_low, met on the schematic: 3.60823 GHz (at most 3.9) at typ
@@ -41,6 +41,8 @@ def project(tmp_path):
     shutil.copytree(ROOT / "signoff", folder / "signoff")
     kit = tmp_path / "pdk"
     (kit / "ihp-sg13g2" / "libs.tech").mkdir(parents=True)
+    flow_home = tmp_path / "flow"
+    (flow_home / "platforms" / "ihp-sg13g2").mkdir(parents=True)
     tools = tmp_path / "bin"
     tools.mkdir()
     for name in TOOLS:
@@ -48,15 +50,17 @@ def project(tmp_path):
         (tools / name).chmod(0o755)
     (tools / "python3").symlink_to(sys.executable)
 
-    def run(*arguments, without=None, pdk_root=str(kit)):
+    def run(*arguments, without=None, pdk_root=str(kit), flow=str(flow_home)):
         if without:
             (tools / without).unlink()
         # Drop what a calling make passes down, such as MAKELEVEL, which would add directory lines
         environment = {key: value for key, value in os.environ.items()
-                       if key != "PDK_ROOT" and not key.startswith(("MAKE", "MFLAGS"))}
+                       if key not in ("PDK_ROOT", "FLOW_HOME") and not key.startswith(("MAKE", "MFLAGS"))}
         environment["PATH"] = str(tools)
         if pdk_root is not None:
             environment["PDK_ROOT"] = pdk_root
+        if flow is not None:
+            environment["FLOW_HOME"] = flow
         command = [make, "--no-print-directory", *arguments]
         print("running:", " ".join(command), f"without {without}" if without else "", f"PDK_ROOT={pdk_root}")
         result = subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True)
@@ -75,7 +79,7 @@ def assert_stopped(result, message):
     assert message in lines[0]
 
 
-@pytest.mark.parametrize("goal", [[], ["blocks"], ["loop"], ["test"], ["signoff"]])
+@pytest.mark.parametrize("goal", [[], ["blocks"], ["loop"], ["test"], ["signoff"], ["flow"]])
 def test_every_goal_passes_its_checks_with_every_tool_there(project, goal):
     result = project("-n", *goal)
     assert result.returncode == 0
@@ -92,7 +96,7 @@ def test_the_default_goal_is_the_extract_and_both_benches(project):
 @pytest.mark.parametrize("goal, tool", [
     ([], "ngspice"), ([], "signoff"), ([], "iverilog"), ([], "klayout"), ([], "magic"), ([], "python3"),
     (["blocks"], "ngspice"), (["loop"], "iverilog"), (["test"], "yosys"), (["test"], "python3"),
-    (["signoff"], "netgen"), (["extract"], "magic"),
+    (["signoff"], "netgen"), (["extract"], "magic"), (["flow"], "openroad"), (["signoff"], "openroad"),
 ])
 def test_a_missing_tool_stops_make_with_its_name(project, goal, tool):
     result = project(*goal, without=tool)
@@ -114,6 +118,14 @@ def test_a_pdk_root_without_the_kit_stops_make(project):
     other = project.kit.parent / "nokit"
     (other / "nokit").mkdir(parents=True)
     assert_stopped(project(pdk_root=str(other)), f"PDK_ROOT is {other}, which does not hold ihp-sg13g2")
+
+
+@pytest.mark.parametrize("goal", [["flow"], ["signoff"]])
+def test_a_flow_home_without_the_platform_stops_make(project, goal):
+    assert_stopped(project(*goal, flow=None), "FLOW_HOME is '', which does not hold")
+    other = project.kit.parent / "nokit"
+    other.mkdir()
+    assert_stopped(project(*goal, flow=str(other)), f"FLOW_HOME is '{other}', which does not hold")
 
 
 @pytest.mark.parametrize("goal", [[], ["blocks"], ["loop"], ["detector"], ["logic"]])

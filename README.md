@@ -49,8 +49,8 @@ A figure in bold misses its limit and is listed in `signoff/pending`.
 | Bandwidth against its design value (stretch) | at most 15 % | 1.3 | **20.9** | 5.9 | blocks bench, model |
 | Supply-induced jitter, 20 mV at 10 MHz (stretch) | at most 2 ps | not built | | | |
 
-The drawn fine bank passes DRC and LVS (Fine bank layout). The logic's OpenROAD flow
-is not built yet, so its rows of slack and violations stand in `signoff/pending`.
+The drawn fine bank passes DRC and LVS (Fine bank layout). The logic, routed by the
+stock OpenROAD flow, meets its four rows of slack and violations (Layout of the logic).
 
 ## First commands
 
@@ -101,7 +101,7 @@ decks and logs in `build/signoff/spilc.sim.blocks/` and `build/signoff/spilc.sim
 `make CORNER=slow` (or `fast`) runs the same benches at another corner. The whole
 sign-off is `make signoff` after `make extract` (Verification), and `make ci` runs CI.
 
-`make test` runs 458 tests of the model, the measurements, the scripts, the logic in
+`make test` runs 478 tests of the model, the measurements, the scripts, the logic in
 Icarus and Yosys, and the Makefile's own checks. It needs Python with the packages of
 `requirements.txt`, ngspice, Icarus Verilog and Yosys, but no PDK, and it runs none of
 the sign-off's benches.
