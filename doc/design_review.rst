@@ -294,7 +294,7 @@ Review of the logic, model and corners
        its plates fell through 26 kohm, and the 1.0 to 1.5 ns lag was that settling;
        the loop bench now reads delays within 30 ps of the detector's reference edge,
        and with them applied the model departs by 6.3, 6.8 and 4.0 % at typical, slow
-       and fast in the CI run recorded in ``runs/README.md``
+       and fast in the CI run in Recorded runs
    * - 22
      - The loop deck costs 16.6 to 16.8 CPU-s a nanosecond and CI 381 CPU-min, with
        div8's kit flip-flops 40 % of the deck and the bank's rhigh bias resistors 21 %.
@@ -412,7 +412,7 @@ Review of the detector edges, div8 and the code step
      - ``model_agreement`` at every corner, printed with the checked decisions and the
        code mismatches; pytest cases of the measurement; the loop bench rerun at slow
        with the reference moved by 0.05 ps and at typical with a 0.1 % smaller step.
-     - covered: in the CI run recorded in ``runs/README.md`` the model departs by 5.8,
+     - covered: in the CI run in Recorded runs the model departs by 5.8,
        6.8 and 3.9 % at typical, slow and fast, with its codes equal to the logic's in
        every cycle and its own decisions equal to the transistors' at all 16, 15 and 14
        checked cycles; the perturbed runs at slow and typical keep every verdict, with
@@ -432,11 +432,11 @@ Review of the detector edges, div8 and the code step
      - risk
      - CI times a fixed reference deck at its start and prints each bench's CPU time
        also as a multiple of it, and every budget is read against the slower machine.
-     - ``runs/README.md`` records each CI run's machine, the reference deck's time and
+     - Recorded runs records each CI run's machine, the reference deck's time and
        each bench as a multiple of it.
      - covered: CI runs the reference deck first and alone and prints each bench at
-       each corner as a number of reference decks; the CI run recorded in
-       ``runs/README.md`` took 121 CPU-min, 279 reference decks, on a machine that runs
+       each corner as a number of reference decks; the CI run of the code step (Recorded
+       runs) took 121 CPU-min, 279 reference decks, on a machine that runs
        the whole deck 2.3 times faster than the one of the earlier runs
    * - 32
      - A reset of div8 holds its state at 0000, which the search reads as a dead
@@ -519,7 +519,7 @@ drawn and extracted, and each has its test or run.
        capacitance.
      - The deck's CPU-s a nanosecond with the schematic, the reduced and Magic's
        netlist side by side; a pytest of the reduction.
-     - covered (``runs/README.md``)
+     - covered (Recorded runs)
    * - 37
      - The extracted bank adds about 51 fF of differential capacitance to the tank and
        moved the band down by 2.3 %, which would leave slow under its 4.10 GHz row.

@@ -746,7 +746,7 @@ Crossings outside the sign-off corners (open)
    to 0.16 ps at every crossing and pin edge. Still open: the bias currents read 74 to
    154 uA against 90 to 125 uA at the sign-off corners, because those corners pair hot
    with wcs resistors and cold with bcs ones. The dividers and the buffer still divide
-   at every crossing. ``runs/crossings.md`` holds the figures.
+   at every crossing. Blocks at the corner crossings holds the figures.
 
 Model agreement on the last digits of a simulation
    A clean clone of the landed design on another 8-core machine read
@@ -758,7 +758,7 @@ Model agreement on the last digits of a simulation
    comparison measured that coin toss. The model now steps its logic with the
    transistors' decisions, its codes must equal the co-simulated logic's in every
    cycle, and its own detector is checked only where the transistors lie more than
-   3 ps from the balance. The perturbed loop runs recorded in ``runs/README.md`` (the
+   3 ps from the balance. The perturbed loop runs in Recorded runs (the
    reference moved by 0.05 ps at slow, a 0.1 % smaller time step at typical) keep every
    verdict.
 

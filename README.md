@@ -48,9 +48,15 @@ A figure in bold misses its limit and is listed in `signoff/pending`.
 | Model against transistors on the ±15 ps steps, stepped with the transistors' decisions | at most 20 % | 5.1 | 8.4 | 4.3 | loop bench, model and schematic |
 | Bandwidth against its design value (stretch) | at most 15 % | 1.3 | **20.9** | 5.9 | blocks bench, model |
 | Supply-induced jitter, 20 mV at 10 MHz (stretch) | at most 2 ps | not built | | | |
+| Worst setup slack of the routed logic, slow and fast Liberty corners | at least 0 ns | 0.259 | | | flow bench, routed layout |
+| Worst hold slack of the routed logic, slow and fast Liberty corners | at least 0 ns | 0.094 | | | flow bench, routed layout |
+| Detailed-route violations and unrouted nets | 0 | 0 | | | flow bench, routed layout |
+| Antenna violations | 0 | 0 | | | flow bench, routed layout |
 
-The drawn fine bank passes DRC and LVS (Fine bank layout). The logic, routed by the
-stock OpenROAD flow, meets its four rows of slack and violations (Layout of the logic).
+The flow rows come from the CI run of the logic's layout (Recorded runs), which gave
+every other figure above to its printed digits too. The flow times the logic at its
+own slow and fast Liberty corners, so its rows stand in the typ column. The drawn fine
+bank passes DRC and LVS (Fine bank layout).
 
 ## First commands
 
@@ -254,8 +260,7 @@ benches drive them with. The flow's setup repairs upsize some of these cells, so
 flow puts sg13g2_buf_2 back after its last repair, and the script fails when a line
 leaves through any other cell.
 
-The routed logic, in the flow bench run by `signoff sim signoff/spilc.toml flow` on
-this commit's design, reads:
+The routed logic reads as below in the CI run of the logic's layout (Recorded runs).
 
 | Figure | Value |
 |---|---|
@@ -265,7 +270,7 @@ this commit's design, reads:
 | route violations and unrouted nets | 0 |
 | antenna violations | 0 |
 | bank lines' change after ref's rising edge at the clock pin | 0.51 ns (fast, earliest) to 3.64 ns (slow, latest) |
-| CPU time | 8.6 CPU-min on one thread (Recorded runs) |
+| CPU time on one thread | 661 CPU-s in CI, 519 CPU-s alone |
 
 The co-simulated logic in the loop deck changes the codes at the reference edge, so
 the lines' own delay is not yet carried by the loop deck or the model
@@ -307,7 +312,7 @@ cycle, because a decision made within the detector's noise of the balance is a c
 toss in silicon and in the last digits of a simulation. Its codes must equal the
 co-simulated logic's in every cycle, and where the transistors' phase lies more than
 3 ps from the balance the model's own detector, reading the model's phase, must decide
-as they did. In the CI run the model's codes equal the logic's in every cycle of both runs at every corner, and its own decisions equal the transistors' at all 14, 15 and 14 checked cycles. The loop bench run again at slow with the reference moved by 0.05 ps, and at typical with a 0.1 % smaller time step, kept every verdict (`runs/README.md`); those runs were made with the schematic bank before it was drawn, and have not been repeated with the extracted one. The stretch row of the bandwidth spread is listed in
+as they did. In the CI run the model's codes equal the logic's in every cycle of both runs at every corner, and its own decisions equal the transistors' at all 14, 15 and 14 checked cycles. The loop bench run again at slow with the reference moved by 0.05 ps, and at typical with a 0.1 % smaller time step, kept every verdict (Recorded runs); those runs were made with the schematic bank before it was drawn, and have not been repeated with the extracted one. The stretch row of the bandwidth spread is listed in
 `signoff/pending` with the parts not built yet.
 
 ### Reference input
@@ -316,7 +321,7 @@ The reference pin drives `ref_buf`, whose Schmitt trigger restores edges of up t
 (10 to 90 %) before the detector. The delay from the pin to the detector and the
 detector's offset come from the schematic detector bench with nominal devices, and the
 jitter that the reference path adds to each edge is a model estimate from the Schmitt
-trigger's input noise over 10 GHz, both from the CI run recorded in `runs/README.md`.
+trigger's input noise over 10 GHz, both from the CI run in Recorded runs.
 
 | Pin edge | Delay typ, slow, fast (ps) | Offset, worst corner (ps) | Added jitter typ, slow, fast (ps rms) |
 |---|---|---|---|
@@ -383,7 +388,7 @@ applies its own delays to the behavioural settling and to the model's step runs.
 The extracted bank's shielded code lines carry up to about 160 fF, so a line's edge
 lasts longer than it did on the schematic's 2 fF, and at the slow_cold and
 fast_hot_low crossings the major carry and its return read 0.414 and -0.383 ps
-(`make crossings`, `runs/crossings.md`), outside the budget, which stays in
+(`make crossings`, Blocks at the corner crossings), outside the budget, which stays in
 `signoff/pending`.
 
 The first bank read 2.68 ps for the major carry and its return at slow (schematic,
@@ -425,7 +430,7 @@ bench, while `signoff/fine_bank.toml` judges the layout and Magic's own netlist.
 
 The tuning curves below show every band's resonance range and the least, mean and
 greatest fine step in each band by .ac, before the large-signal calibration (the
-extracted bank in the blocks bench of the CI run recorded in `runs/README.md`). `scripts/plot_tuning.py`
+extracted bank in the blocks bench of the CI run in Recorded runs). `scripts/plot_tuning.py`
 draws them from the run folders of the blocks bench.
 
 ![Tuning curves](doc/img/tuning.png)
@@ -511,7 +516,7 @@ buffer, TSPC divider and div8, div8's hold and reset with the clock stopped, div
 an unused state and its reset, and the detector at every reference pin edge) once at
 four crossings of the corners: slow process cold, fast process hot at low supply, and
 each process with the other corner's resistors and capacitors, with the fine bank's
-reduced extraction. It writes `runs/crossings.md`, with every miss listed. Any run
+reduced extraction. It writes its record, Blocks at the corner crossings, to `runs/crossings.md`, with every miss listed. Any run
 outside sign-off takes the extracted bank when `SPILC_BANK` names its netlist
 (`SPILC_BANK=build/extracted/fine_bank_reduced.spice`), and the schematic otherwise. `python3 scripts/crossings.py --bench
 detector` runs one bench alone, and `--corners slow fast` runs the chosen benches at

@@ -23,6 +23,69 @@ AMD EPYC as /proc/cpuinfo names it) the deck took 26.0 to 27.0 CPU-s in eight ru
 to 0.54 CPU-s a ns) at a load average of 3 to 7 from other work. The records below were
 made before the reference deck and give CPU-s alone.
 
+## CI run of the logic's layout
+
+The run on commit 06d9344 took 27 min 48 s of wall time and 9,786 CPU-s (163 CPU-min,
+352 reference decks) and ended with exit 0. It ran on the 8-core machine (`nproc` 8,
+AMD EPYC as /proc/cpuinfo names it), where the reference deck took 27.8 CPU-s (0.555
+CPU-s a ns) at the start of the run, while one routing run of the flow went on beside
+it. `signoff/fine_bank.toml` ended SIGNOFF PASS, as in the CI run of the drawn fine
+bank. `signoff/spilc.toml` ended SIGNOFF OPEN: 34 of its 35 row items passed, and the
+one that failed is the least fine step at fast (83.3 ppm), which `signoff/pending`
+lists. Its three planted faults were caught in 369 s. `make test` ran 478 tests in 83 s
+beside the sign-off.
+
+The flow bench met its four rows: setup slack 0.2592 ns (slow; 2.2886 ns at fast), hold
+slack 0.0939 ns (fast; 0.3526 ns at slow), no route violation or unrouted net, and no
+antenna violation, on 3,247 cells with fill excluded. The bank lines change 0.512 ns
+(fast, earliest) to 3.641 ns (slow, latest) after the rising edge of ref at the
+logic's clock pin. The flow took 661 CPU-s on one thread (23.8 reference decks), where
+the same flow took 519 CPU-s alone before the run.
+
+Every figure of the blocks, loop and detector benches equals the one of the CI run of
+the drawn fine bank to its printed digits, because the logic's changes (the decode in
+`spilc_top`, the filter's late select and the search's registered counts) leave the
+co-simulated loop's codes unchanged cycle by cycle.
+
+| Bench | typ | slow | fast |
+|---|---|---|---|
+| blocks | 307 CPU-s | 344 CPU-s | 343 CPU-s |
+| loop | 1,997 CPU-s | 1,998 CPU-s | 1,989 CPU-s |
+| detector, 31 runs | 141 CPU-s | 172 CPU-s | 138 CPU-s |
+| logic (no corner) | 66 CPU-s | | |
+| flow (no corner) | 661 CPU-s | | |
+| fine_step (`signoff/fine_bank.toml`) | 47 CPU-s | 46 CPU-s | 46 CPU-s |
+
+Read against the machine of the earlier CI runs, which ran the whole deck 2.3 times
+slower than the machine of the CI run of the code step, whose reference deck took 25.9
+CPU-s, this run's 352 reference decks would cost about 350 CPU-min there, within the
+ceiling of 380 and over the aim of 200. The flow's 23.8 reference decks are about 24
+CPU-min of it there.
+
+Four variants of the flow (core utilisation 30 % and 50 %, Metal2's routing capacity
+cut by half in place of 30 %, and both of the first and third) ran side by side on one
+thread each. None of the three that finished took more than 10 % less CPU time than
+the committed flow, so the committed flow stands.
+
+### Flow runs outside CI
+
+Each run below is `flow/run.sh` or the same flow with one setting changed, alone on
+one thread on the 8-core machine, timed one Liberty corner at a time after routing.
+
+| Run | Setup slack (slow, fast) | Hold slack (slow, fast) | Route, antenna | Cells | CPU |
+|---|---|---|---|---|---|
+| First routed run, the filter's step and the search's sum in the half cycle | -1.754, -0.762 ns | 0.261, 0.043 ns | 0, 0 | not counted | 683 s |
+| The filter's late select and the search's registered counts, buffer cells left to the repairs | 0.373, 2.320 ns | 0.257, 0.049 ns | 0, 0 | 3,175 | 571 s |
+| sg13g2_buf_2 restored on the lines after the last repair, hold margin 0.05 ns | 0.243, 2.322 ns | 0.257, 0.049 ns | 0, 0 | 3,175 | 548 s |
+| hold margin 0.10 ns (commit 06d9344) | 0.259, 2.289 ns | 0.353, 0.094 ns | 0, 0 | 3,247 | 519 s |
+| placement density 0.62 in place of 0.60 | 0.273, 2.372 ns | 0.368, 0.094 ns | 0, 0 | 3,257 | |
+
+The run with the placement density moved to 0.62 kept every verdict of the four rows,
+with each figure within 40 ps of the committed flow's. In the second run 32 outputs
+left through other cells than sg13g2_buf_2 (26 bank lines upsized to buf_4 and buf_8,
+six constant bus bits downsized to buf_1), which the flow script refused (Design
+failures, section Logic layout).
+
 ## make and make test in a clean clone
 
 `make` and `make test` ran in a fresh clone of the project with an empty HOME
