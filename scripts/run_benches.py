@@ -181,7 +181,13 @@ def main():
         + (f", and not met: {', '.join(unmet)}" if unmet else ""))
     say(f"all benches took {clock(time.time() - started)} of wall time, "
         f"{sum(bench.cpu_s for bench in benches) / 60:.1f} CPU-min; logs in {arguments.folder}")
-    sys.exit(0 if all(bench.status == 0 for bench in benches) else 1)
+    sys.exit(exit_status([bench.status for bench in benches], found))
+
+
+def exit_status(statuses, found):
+    """1 when a signoff run failed or signoff printed a binding row as not met; stretch rows gate nothing."""
+    binding_unmet = [line for line in found if not line[4].startswith("met") and not line[4].endswith("(stretch)")]
+    return 0 if all(status == 0 for status in statuses) and not binding_unmet else 1
 
 
 if __name__ == "__main__":

@@ -167,3 +167,11 @@ def test_the_stretch_rows_come_from_the_limits():
     print(names)
     assert {"supply_jitter", "bandwidth_spread"} <= names
     assert "range_low" not in names
+
+
+def test_a_missed_binding_row_fails_the_main_job_and_a_stretch_row_does_not():
+    rows = run_benches.rows(BLOCKS_LOG, "blocks", {"supply_jitter", "bandwidth_spread"})
+    assert run_benches.exit_status([0], rows) == 1
+    met = [row for row in rows if row[1] != "prop_step_low"]
+    assert run_benches.exit_status([0], met) == 0
+    assert run_benches.exit_status([2], met) == 1

@@ -85,7 +85,7 @@ minutes, and the loop bench, whose three transistor runs go side by side, after 
 16. At the end `make` prints one table of every row that signoff printed, with its
 value, its limit and signoff's own verdict, and then each bench's exit, wall time and
 CPU time. The verdicts are signoff's, and `make` ends with a non-zero exit when either
-`signoff sim` does or prints no row. signoff's verdicts read "on the schematic", and
+`signoff sim` does, prints no row, or prints a row that is not a stretch row as not met. signoff's verdicts read "on the schematic", and
 its closing line for each bench names the cells that ran as schematics, which are all
 but the fine bank, simulated as its reduced extraction. The end of the output
 reads as below, with one line in the table for each of the 24 rows. In the recorded
@@ -107,7 +107,7 @@ decks and logs in `build/signoff/spilc.sim.blocks/` and `build/signoff/spilc.sim
 `make CORNER=slow` (or `fast`) runs the same benches at another corner. The whole
 sign-off is `make signoff` after `make extract` (Verification), and `make ci` runs CI.
 
-`make test` runs 478 tests of the model, the measurements, the scripts, the logic in
+`make test` runs 479 tests of the model, the measurements, the scripts, the logic in
 Icarus and Yosys, and the Makefile's own checks. It needs Python with the packages of
 `requirements.txt`, ngspice, Icarus Verilog and Yosys, but no PDK, and it runs none of
 the sign-off's benches.
