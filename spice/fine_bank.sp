@@ -1,8 +1,9 @@
 * ratiometric fine bank
-.subckt fine_bank ta tb on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13 on14 on15 on16
-+ on17 on18 on19 on20 on21 on22 on23 on24 on25 on26 off0 off1 off2 off3 off4 off5 off6 off7 off8 off9
-+ off10 off11 off12 off13 off14 off15 off16 off17 off18 off19 off20 off21 off22 off23 off24 off25 off26
-+ vdd vss
+.subckt fine_bank ta tb on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13 on14 on15 on16 on17 on18 on19
++ on20 on21 on22 on23 on24 on25 on26 on27 on28 on29 on30 on31 on32 on33 on34 on35 on36 on37 on38
++ on39 on40 on41 on42 off0 off1 off2 off3 off4 off5 off6 off7 off8 off9 off10 off11 off12 off13
++ off14 off15 off16 off17 off18 off19 off20 off21 off22 off23 off24 off25 off26 off27 off28 off29
++ off30 off31 off32 off33 off34 off35 off36 off37 off38 off39 off40 off41 off42 vdd vss
 
 * design constants, differential capacitance
 .param ctank0=1.094p ; tank at coarse code 0, fine 0, from the blocks bench at typ
@@ -77,36 +78,51 @@ XRbb nbb vss vss rhigh w=0.5u l=8u ; matches XRat
 XU0 ta tb on0 off0 vss fine_unit dc={(1*step0)*0.97799} cx=14.05 lb=2.215 ax=3.010 wsw=3.050 ; binary weight of the base step, dc and cx fitted at typ, slow and fast
 XU1 ta tb on1 off1 vss fine_unit dc={(2*step0)*0.96764} cx=15.12 lb=3.050 ax=3.120 wsw=3.500 ; binary weight of the base step, dc and cx fitted at typ, slow and fast
 XU2 ta tb on2 off2 vss fine_unit dc={(4*step0)*0.96576} cx=16.43 lb=4.455 ax=3.255 wsw=4.190 ; binary weight of the base step, dc and cx fitted at typ, slow and fast
-XU3 ta tb on3 off3 vss fine_unit dc={(8*step0)*0.96464} cx=17.55 lb=6.745 ax=3.370 wsw=5.135 ; binary weight of the base step, dc and cx fitted at typ, slow and fast
-XU4 ta tb on4 off4 vss fine_unit dc={(16*step0)*0.96605} cx=17.75 lb=10.410 ax=3.385 wsw=6.325 ; binary weight of the base step, dc and cx fitted at typ, slow and fast
-XU5 ta tb on5 off5 vss fine_unit dc={(32*step0)*0.96878} cx=15.77 lb=16.185 ax=3.190 wsw=7.705 ; binary weight of the base step, dc and cx fitted at typ, slow and fast
-XU6 ta tb on6 off6 vss fine_unit dc={(step0/4+step3/8)*1.01212} cx=12.83 lb=1.470 ax=2.870 wsw=2.620 ; quarter code, with half of coarse bit 3's quarter code, too small to draw there, dc and cx fitted at typ, slow and fast
+XU3 ta tb on3 off3 vss fine_unit dc={(8*step0)*0.96464} cx=17.55 lb=6.745 ax=3.370 wsw=5.135 ; one of seven 8-code units of the base step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
+XU4 ta tb on4 off4 vss fine_unit dc={(8*step0)*0.96464} cx=17.55 lb=6.745 ax=3.370 wsw=5.135 ; one of seven 8-code units of the base step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
+XU5 ta tb on5 off5 vss fine_unit dc={(8*step0)*0.96464} cx=17.55 lb=6.745 ax=3.370 wsw=5.135 ; one of seven 8-code units of the base step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
+XU6 ta tb on6 off6 vss fine_unit dc={(8*step0)*0.96464} cx=17.55 lb=6.745 ax=3.370 wsw=5.135 ; one of seven 8-code units of the base step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
+XU7 ta tb on7 off7 vss fine_unit dc={(8*step0)*0.96464} cx=17.55 lb=6.745 ax=3.370 wsw=5.135 ; one of seven 8-code units of the base step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
+XU8 ta tb on8 off8 vss fine_unit dc={(8*step0)*0.96464} cx=17.55 lb=6.745 ax=3.370 wsw=5.135 ; one of seven 8-code units of the base step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
+XU9 ta tb on9 off9 vss fine_unit dc={(8*step0)*0.96464} cx=17.55 lb=6.745 ax=3.370 wsw=5.135 ; one of seven 8-code units of the base step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
+XU10 ta tb on10 off10 vss fine_unit dc={(step0/4+step3/8)*1.01212} cx=12.83 lb=1.470 ax=2.870 wsw=2.620 ; quarter code, with half of coarse bit 3's quarter code, too small to draw there, dc and cx fitted at typ, slow and fast
 
 * coarse bit 3 group
-XU7 ta tb on7 off7 vss fine_unit dc={(1*step3)*0.84921} cx=12.42 lb=1.210 ax=2.825 wsw=2.470 ; binary weight of the coarse bit 3 step, dc and cx fitted at typ, slow and fast
-XU8 ta tb on8 off8 vss fine_unit dc={(2*step3)*0.93121} cx=12.55 lb=1.285 ax=2.840 wsw=2.510 ; binary weight of the coarse bit 3 step, dc and cx fitted at typ, slow and fast
-XU9 ta tb on9 off9 vss fine_unit dc={(4*step3)*0.94826} cx=12.77 lb=1.415 ax=2.865 wsw=2.590 ; binary weight of the coarse bit 3 step, dc and cx fitted at typ, slow and fast
-XU10 ta tb on10 off10 vss fine_unit dc={(8*step3)*0.95782} cx=13.19 lb=1.660 ax=2.915 wsw=2.730 ; binary weight of the coarse bit 3 step, dc and cx fitted at typ, slow and fast
-XU11 ta tb on11 off11 vss fine_unit dc={(16*step3)*0.95918} cx=13.91 lb=2.105 ax=2.990 wsw=2.985 ; binary weight of the coarse bit 3 step, dc and cx fitted at typ, slow and fast
-XU12 ta tb on12 off12 vss fine_unit dc={(32*step3)*0.96199} cx=14.93 lb=2.880 ax=3.100 wsw=3.410 ; binary weight of the coarse bit 3 step, dc and cx fitted at typ, slow and fast
+XU11 ta tb on11 off11 vss fine_unit dc={(1*step3)*0.84921} cx=12.42 lb=1.210 ax=2.825 wsw=2.470 ; binary weight of the coarse bit 3 step, dc and cx fitted at typ, slow and fast
+XU12 ta tb on12 off12 vss fine_unit dc={(2*step3)*0.93121} cx=12.55 lb=1.285 ax=2.840 wsw=2.510 ; binary weight of the coarse bit 3 step, dc and cx fitted at typ, slow and fast
+XU13 ta tb on13 off13 vss fine_unit dc={(4*step3)*0.94826} cx=12.77 lb=1.415 ax=2.865 wsw=2.590 ; binary weight of the coarse bit 3 step, dc and cx fitted at typ, slow and fast
+XU14 ta tb on14 off14 vss fine_unit dc={(8*step3)*0.95782} cx=13.19 lb=1.660 ax=2.915 wsw=2.730 ; one of seven 8-code units of the coarse bit 3 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
+XU15 ta tb on15 off15 vss fine_unit dc={(8*step3)*0.95782} cx=13.19 lb=1.660 ax=2.915 wsw=2.730 ; one of seven 8-code units of the coarse bit 3 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
+XU16 ta tb on16 off16 vss fine_unit dc={(8*step3)*0.95782} cx=13.19 lb=1.660 ax=2.915 wsw=2.730 ; one of seven 8-code units of the coarse bit 3 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
+XU17 ta tb on17 off17 vss fine_unit dc={(8*step3)*0.95782} cx=13.19 lb=1.660 ax=2.915 wsw=2.730 ; one of seven 8-code units of the coarse bit 3 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
+XU18 ta tb on18 off18 vss fine_unit dc={(8*step3)*0.95782} cx=13.19 lb=1.660 ax=2.915 wsw=2.730 ; one of seven 8-code units of the coarse bit 3 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
+XU19 ta tb on19 off19 vss fine_unit dc={(8*step3)*0.95782} cx=13.19 lb=1.660 ax=2.915 wsw=2.730 ; one of seven 8-code units of the coarse bit 3 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
+XU20 ta tb on20 off20 vss fine_unit dc={(8*step3)*0.95782} cx=13.19 lb=1.660 ax=2.915 wsw=2.730 ; one of seven 8-code units of the coarse bit 3 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
 
 * coarse bit 4 group
-XU13 ta tb on13 off13 vss fine_unit dc={(1*step4)*0.96332} cx=12.55 lb=1.290 ax=2.840 wsw=2.515 ; binary weight of the coarse bit 4 step, dc and cx fitted at typ, slow and fast
-XU14 ta tb on14 off14 vss fine_unit dc={(2*step4)*0.95699} cx=12.77 lb=1.415 ax=2.865 wsw=2.590 ; binary weight of the coarse bit 4 step, dc and cx fitted at typ, slow and fast
-XU15 ta tb on15 off15 vss fine_unit dc={(4*step4)*0.96112} cx=13.19 lb=1.665 ax=2.915 wsw=2.730 ; binary weight of the coarse bit 4 step, dc and cx fitted at typ, slow and fast
-XU16 ta tb on16 off16 vss fine_unit dc={(8*step4)*0.95497} cx=13.91 lb=2.100 ax=2.990 wsw=2.985 ; binary weight of the coarse bit 4 step, dc and cx fitted at typ, slow and fast
-XU17 ta tb on17 off17 vss fine_unit dc={(16*step4)*0.95885} cx=14.93 lb=2.875 ax=3.100 wsw=3.410 ; binary weight of the coarse bit 4 step, dc and cx fitted at typ, slow and fast
-XU18 ta tb on18 off18 vss fine_unit dc={(32*step4)*0.95969} cx=16.21 lb=4.175 ax=3.235 wsw=4.060 ; binary weight of the coarse bit 4 step, dc and cx fitted at typ, slow and fast
-XU19 ta tb on19 off19 vss fine_unit dc={(step4/4)*0.70955} cx=12.35 lb=1.175 ax=2.815 wsw=2.450 ; quarter code, dc and cx fitted at typ, slow and fast
+XU21 ta tb on21 off21 vss fine_unit dc={(1*step4)*0.96332} cx=12.55 lb=1.290 ax=2.840 wsw=2.515 ; binary weight of the coarse bit 4 step, dc and cx fitted at typ, slow and fast
+XU22 ta tb on22 off22 vss fine_unit dc={(2*step4)*0.95699} cx=12.77 lb=1.415 ax=2.865 wsw=2.590 ; binary weight of the coarse bit 4 step, dc and cx fitted at typ, slow and fast
+XU23 ta tb on23 off23 vss fine_unit dc={(4*step4)*0.96112} cx=13.19 lb=1.665 ax=2.915 wsw=2.730 ; binary weight of the coarse bit 4 step, dc and cx fitted at typ, slow and fast
+XU24 ta tb on24 off24 vss fine_unit dc={(8*step4)*0.95497} cx=13.91 lb=2.100 ax=2.990 wsw=2.985 ; one of seven 8-code units of the coarse bit 4 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
+XU25 ta tb on25 off25 vss fine_unit dc={(8*step4)*0.95497} cx=13.91 lb=2.100 ax=2.990 wsw=2.985 ; one of seven 8-code units of the coarse bit 4 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
+XU26 ta tb on26 off26 vss fine_unit dc={(8*step4)*0.95497} cx=13.91 lb=2.100 ax=2.990 wsw=2.985 ; one of seven 8-code units of the coarse bit 4 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
+XU27 ta tb on27 off27 vss fine_unit dc={(8*step4)*0.95497} cx=13.91 lb=2.100 ax=2.990 wsw=2.985 ; one of seven 8-code units of the coarse bit 4 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
+XU28 ta tb on28 off28 vss fine_unit dc={(8*step4)*0.95497} cx=13.91 lb=2.100 ax=2.990 wsw=2.985 ; one of seven 8-code units of the coarse bit 4 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
+XU29 ta tb on29 off29 vss fine_unit dc={(8*step4)*0.95497} cx=13.91 lb=2.100 ax=2.990 wsw=2.985 ; one of seven 8-code units of the coarse bit 4 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
+XU30 ta tb on30 off30 vss fine_unit dc={(8*step4)*0.95497} cx=13.91 lb=2.100 ax=2.990 wsw=2.985 ; one of seven 8-code units of the coarse bit 4 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
+XU31 ta tb on31 off31 vss fine_unit dc={(step4/4)*0.70955} cx=12.35 lb=1.175 ax=2.815 wsw=2.450 ; quarter code, dc and cx fitted at typ, slow and fast
 
 * coarse bit 5 group
-XU20 ta tb on20 off20 vss fine_unit dc={(1*step5)*0.91180} cx=12.77 lb=1.405 ax=2.865 wsw=2.585 ; binary weight of the coarse bit 5 step, dc and cx fitted at typ, slow and fast
-XU21 ta tb on21 off21 vss fine_unit dc={(2*step5)*0.98283} cx=13.19 lb=1.675 ax=2.915 wsw=2.735 ; binary weight of the coarse bit 5 step, dc and cx fitted at typ, slow and fast
-XU22 ta tb on22 off22 vss fine_unit dc={(4*step5)*0.96803} cx=13.91 lb=2.110 ax=2.990 wsw=2.990 ; binary weight of the coarse bit 5 step, dc and cx fitted at typ, slow and fast
-XU23 ta tb on23 off23 vss fine_unit dc={(8*step5)*0.96330} cx=14.93 lb=2.880 ax=3.100 wsw=3.415 ; binary weight of the coarse bit 5 step, dc and cx fitted at typ, slow and fast
-XU24 ta tb on24 off24 vss fine_unit dc={(16*step5)*0.96102} cx=16.21 lb=4.175 ax=3.235 wsw=4.060 ; binary weight of the coarse bit 5 step, dc and cx fitted at typ, slow and fast
-XU25 ta tb on25 off25 vss fine_unit dc={(32*step5)*0.96078} cx=17.41 lb=6.300 ax=3.355 wsw=4.965 ; binary weight of the coarse bit 5 step, dc and cx fitted at typ, slow and fast
-XU26 ta tb on26 off26 vss fine_unit dc={(step5/4)*1.65973} cx=12.42 lb=1.270 ax=2.825 wsw=2.500 ; quarter code, dc and cx fitted at typ, slow and fast
-
+XU32 ta tb on32 off32 vss fine_unit dc={(1*step5)*0.91180} cx=12.77 lb=1.405 ax=2.865 wsw=2.585 ; binary weight of the coarse bit 5 step, dc and cx fitted at typ, slow and fast
+XU33 ta tb on33 off33 vss fine_unit dc={(2*step5)*0.98283} cx=13.19 lb=1.675 ax=2.915 wsw=2.735 ; binary weight of the coarse bit 5 step, dc and cx fitted at typ, slow and fast
+XU34 ta tb on34 off34 vss fine_unit dc={(4*step5)*0.96803} cx=13.91 lb=2.110 ax=2.990 wsw=2.990 ; binary weight of the coarse bit 5 step, dc and cx fitted at typ, slow and fast
+XU35 ta tb on35 off35 vss fine_unit dc={(8*step5)*0.96330} cx=14.93 lb=2.880 ax=3.100 wsw=3.415 ; one of seven 8-code units of the coarse bit 5 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
+XU36 ta tb on36 off36 vss fine_unit dc={(8*step5)*0.96330} cx=14.93 lb=2.880 ax=3.100 wsw=3.415 ; one of seven 8-code units of the coarse bit 5 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
+XU37 ta tb on37 off37 vss fine_unit dc={(8*step5)*0.96330} cx=14.93 lb=2.880 ax=3.100 wsw=3.415 ; one of seven 8-code units of the coarse bit 5 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
+XU38 ta tb on38 off38 vss fine_unit dc={(8*step5)*0.96330} cx=14.93 lb=2.880 ax=3.100 wsw=3.415 ; one of seven 8-code units of the coarse bit 5 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
+XU39 ta tb on39 off39 vss fine_unit dc={(8*step5)*0.96330} cx=14.93 lb=2.880 ax=3.100 wsw=3.415 ; one of seven 8-code units of the coarse bit 5 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
+XU40 ta tb on40 off40 vss fine_unit dc={(8*step5)*0.96330} cx=14.93 lb=2.880 ax=3.100 wsw=3.415 ; one of seven 8-code units of the coarse bit 5 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
+XU41 ta tb on41 off41 vss fine_unit dc={(8*step5)*0.96330} cx=14.93 lb=2.880 ax=3.100 wsw=3.415 ; one of seven 8-code units of the coarse bit 5 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
+XU42 ta tb on42 off42 vss fine_unit dc={(step5/4)*1.65973} cx=12.42 lb=1.270 ax=2.825 wsw=2.500 ; quarter code, dc and cx fitted at typ, slow and fast
 
 .ends fine_bank

@@ -4,16 +4,20 @@ import re
 
 import measure
 
-# Fine bank units: (group's coarse bit or None, control), unit k at index k
-FINE_UNITS = ([(None, f"fine{bit}") for bit in range(6)] + [(None, "prop")]
-              + [(3, f"fine{bit}") for bit in range(6)]
-              + [(4, f"fine{bit}") for bit in range(6)] + [(4, "prop")]
-              + [(5, f"fine{bit}") for bit in range(6)] + [(5, "prop")])
+# Fine bank units: (group's coarse bit or None, control), unit k at index k. Each group
+# holds binary units for fine bits 0 to 2 and seven 8-code units for bits 3 to 5, driven
+# as a thermometer code; the base, coarse bit 4 and coarse bit 5 groups end with a prop unit.
+GROUP_UNITS = ([f"fine{bit}" for bit in range(3)] + [f"therm{level}" for level in range(7)])
+FINE_UNITS = ([(None, control) for control in GROUP_UNITS] + [(None, "prop")]
+              + [(3, control) for control in GROUP_UNITS]
+              + [(4, control) for control in GROUP_UNITS] + [(4, "prop")]
+              + [(5, control) for control in GROUP_UNITS] + [(5, "prop")])
 
 
 def unit_live(coarse, fine, prop):
     """Live state of every fine bank unit, as the logic gates them."""
-    controls = {f"fine{bit}": (fine >> bit) & 1 for bit in range(6)} | {"prop": prop}
+    controls = {f"fine{bit}": (fine >> bit) & 1 for bit in range(3)} | {"prop": prop}
+    controls |= {f"therm{level}": int(fine >> 3 > level) for level in range(7)}
     return [bool(controls[control]) and (group is None or bool((coarse >> group) & 1))
             for group, control in FINE_UNITS]
 
