@@ -13,11 +13,18 @@ OUT = Path(globals().get("out", str(ROOT / "build" / "layout" / "fine_bank.gds")
 
 GRID = 0.005  # manufacturing grid, um
 
-# Units from the bottom of the bank up: the three prop units, then bit 5 down to
-# bit 0, each bit as base, coarse bit 3, 4 and 5 group, so that the four tracking
-# groups are interleaved and a gradient along the bank moves every group alike.
-ORDER = [6, 19, 26, 5, 12, 18, 25, 4, 11, 17, 24, 3, 10, 16, 23, 2, 9, 15, 22,
-         1, 8, 14, 21, 0, 7, 13, 20]
+# Units from the bottom of the bank up: the three prop units, then rows of four
+# units of one kind, one of each tracking group (base, coarse bit 3, 4 and 5): the
+# seven thermometer units, then bits 2, 1 and 0. The groups take turns in the row's
+# order, so that a gradient along the bank moves every group alike, and the largest
+# units, whose swaps kick the phase most, get the shortest code lines.
+GROUP_FIRST = (0, 11, 21, 32)  # each group's bit 0 unit; bits 1 and 2 and thermometer units follow
+PROP_UNITS = [10, 31, 42]
+ROWS = [3 + j for j in range(7)] + [2, 1, 0]  # offsets in a group: thermometer units 0 to 6, bits 2 to 0
+ORDER = PROP_UNITS + [first + offset
+                      for row, offset in enumerate(ROWS)
+                      for first in (GROUP_FIRST if row % 2 == 0 else GROUP_FIRST[::-1])]
+UNITS = len(ORDER)
 
 # Fixed tracks, um, measured outward from the axis (u) on each side
 STRAP = 1.2  # vss strap under each tile: Metal1 with a substrate tie at the axis
@@ -26,15 +33,15 @@ PAD_OFFSET = 0.45  # gate pad centre from that boundary
 TRACK0 = 0.9  # first code line track
 TRACK_PITCH = 0.84  # 0.2 um lines on each metal, a vss shield midway between each two
 TRACK_WIDTH = 0.2
-TRACKS = 14  # per side and metal: Metal3 carries the 14 lowest units' lines, Metal4 the 13 above
+TRACKS = 22  # per side and metal: Metal3 carries the 22 lowest units' lines, Metal4 the 21 above
 LINE_METALS = ("Metal3", "Metal4")
 # Metal4's tracks sit half a pitch from Metal3's, so that no line runs over another. A
 # line's via stack lands on the metals below it above the last of their lines' ends,
 # where they are free.
-SHIELD_U = 12.5  # Metal2 vss plane over the channel, between the lines and the plates' drain straps
+SHIELD_U = 19.22  # Metal2 vss plane over the channel, between the lines and the plates' drain straps
 SHIELD_GAP = 1.1  # the plane stops this far from each unit's gate pads, where the line vias pass
-VIA_U = 13.6  # plate via stack, Metal1 to TopMetal1
-PLATE_LOAD_U = 14.85  # Cx column, vss bottom plates
+VIA_U = 20.32  # plate via stack, Metal1 to TopMetal1
+PLATE_LOAD_U = 21.57  # Cx column, vss bottom plates
 TM1_MIN = 1.64  # TopMetal1 width and space
 MIM_TO_MIM = 1.45  # two Metal5 bottom plates of 0.6 um enclosure at 0.25 um space
 BUS_WIDTH = 3.0  # Metal5 tank bus
@@ -65,8 +72,8 @@ def unit_sizes():
         if match := UNIT.match(line):
             lb, ax, wsw = map(float, match.groups()[1:])
             sizes[int(match[1])] = {"wc": wc, "la": la, "lb": lb, "ax": ax, "wsw": wsw}
-    if sorted(sizes) != list(range(27)):
-        raise SystemExit(f"fine_bank.py: the schematic holds units {sorted(sizes)}, not 0 to 26")
+    if sorted(sizes) != list(range(UNITS)):
+        raise SystemExit(f"fine_bank.py: the schematic holds units {sorted(sizes)}, not 0 to {UNITS - 1}")
     for size in sizes.values():
         if any(abs(value / GRID - round(value / GRID)) > 1e-6 for value in size.values()):
             raise SystemExit(f"fine_bank.py: a unit size is off the {GRID} um grid: {size}")
@@ -141,13 +148,18 @@ def draw():
         size, strip = sizes[unit], heights[unit]
         draw_strap(bank, y, edge_u, ax_max)
         boundary = y + STRAP + strip  # between the unit's Cb strip (below) and Ca strip (above)
+        mids = {below: snap(boundary - GATE_GAP - size["wsw"] / 2 if below else boundary + GATE_GAP + size["wsw"] / 2)
+                for below in (False, True)}
         for plate, below in (("Ca", False), ("Cb", True)):
             centre = snap(boundary - strip / 2 if below else boundary + strip / 2)
-            switch_mid = snap(boundary - GATE_GAP - size["wsw"] / 2 if below else boundary + GATE_GAP + size["wsw"] / 2)
             strap_edge = y + STRAP if below else boundary + strip
             length = size["lb"] if plate == "Cb" else size["la"]
-            for side in (-1, 1):
-                draw_plate(bank, side, size, centre, switch_mid, strap_edge, length, mim_u, bus_u)
+            # Bias the ta plates to vss, and the tb side's Ca plate to its Cb plate
+            draw_plate(bank, -1, size, centre, mids[below], length, mim_u, bus_u, strap_edge)
+            if below:
+                draw_plate(bank, 1, size, centre, mids[below], length, mim_u, bus_u, None)
+            else:
+                draw_plate(bank, 1, size, centre, mids[below], length, mim_u, bus_u, mids[True])
             draw_switch(bank, size["wsw"], boundary, below)
         draw_lines(bank, unit, position, boundary)
         # Shield the lines from the plates' drain straps with a vss plane, tied at the straps
@@ -188,7 +200,7 @@ def draw_strap(bank, y, edge_u, ax_max):
     """A vss strap: Metal1 across the bank, a substrate tie at the axis and the Cx column's via stacks."""
     bank.straps.append(y)
     bank.box("Metal1", -edge_u, y, edge_u, y + STRAP)
-    for step in range(12):
+    for step in range(int(SHIELD_U - 0.6)):
         u = 0.6 + step
         for side in (-1, 1):
             bank.side_box(side, "Via1", u - 0.095, y + STRAP / 2 - 0.095, u + 0.095, y + STRAP / 2 + 0.095)
@@ -199,8 +211,13 @@ def draw_strap(bank, y, edge_u, ax_max):
         bank.place(stack, 0, "Metal1", snap(PLATE_LOAD_U + ax_max / 2 - 0.35), y + STRAP / 2 - 0.31, side)
 
 
-def draw_plate(bank, side, size, centre, switch_mid, strap_edge, length, mim_u, bus_u):
-    """One plate of one unit on one tank side: its Ca or Cb, its load Cx, its bias resistor and its via stack."""
+def draw_plate(bank, side, size, centre, switch_mid, length, mim_u, bus_u, bias_end):
+    """One plate of one unit on one tank side: its Ca or Cb, its load Cx, its via stack and its bias.
+
+    bias_end is the height where the bias resistor's outer end lands: a vss strap's edge, or the
+    middle of the plate's partner on the same side, whose Metal1 runs out to meet it. None draws
+    no resistor, only that Metal1.
+    """
     ax, wc = size["ax"], size["wc"]
     # via stack from the switch's Metal1 up to the plate, level with the switch's middle
     stack = bank.device("via_stack", b_layer="Metal1", t_layer="TopMetal1", vn_columns=2, vn_rows=2)
@@ -220,14 +237,17 @@ def draw_plate(bank, side, size, centre, switch_mid, strap_edge, length, mim_u, 
                   centre + TM1_MIN / 2)
     bank.side_box(side, "TopMetal1", VIA_U - TM1_MIN / 2, switch_mid - TM1_MIN / 2, PLATE_LOAD_U,
                   switch_mid + TM1_MIN / 2)
-    # bias resistor, along the strip under Cx, from the stack out to the vss strap
-    resistor = bank.device("rhigh", w="0.5u", l="8u")
+    # bias resistor, along the strip under Cx, from the stack out to its end's wire
     inner = VIA_U + 0.45
+    outer = inner + 0.41 + 8.0 + 0.15
+    if bias_end is None:
+        bank.side_box(side, "Metal1", VIA_U, switch_mid - 0.23, outer + 0.26, switch_mid + 0.23)
+        return
+    resistor = bank.device("rhigh", w="0.5u", l="8u")
     bank.place(resistor, 270, "PolyRes", inner + 0.41, snap(switch_mid - 0.25), side)
     bank.side_box(side, "Metal1", VIA_U, switch_mid - 0.23, inner + 0.3, switch_mid + 0.23)
-    outer = inner + 0.41 + 8.0 + 0.15
-    bank.side_box(side, "Metal1", outer, switch_mid, outer + 0.26, strap_edge)
-    # Cover the body with its vss end's Metal1. The extractor leaves the body a node of its own,
+    bank.side_box(side, "Metal1", outer, switch_mid, outer + 0.26, bias_end)
+    # Cover the body with its outer end's Metal1. The extractor leaves the body a node of its own,
     # which otherwise couples to the plates and the tank above it and slows every transient.
     bank.side_box(side, "Metal1", inner + 0.48, switch_mid - 0.4, outer + 0.26, switch_mid + 0.4)
 

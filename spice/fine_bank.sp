@@ -58,15 +58,17 @@ XCxbb nbb vss cap_cmim w={ax*1u} l={ax*1u} ; matches XCxat
 XMa nat off nab vss sg13_lv_nmos w={wsw*1u} l=0.13u ng=1 as={wsw*0.34p} ad={wsw*0.34p} ps={2*(wsw+0.34)*1u} pd={2*(wsw+0.34)*1u} ; closes Ca while the unit is dead, width for the 0.1% loss
 XMb nbt on nbb vss sg13_lv_nmos w={wsw*1u} l=0.13u ng=1 as={wsw*0.34p} ad={wsw*0.34p} ps={2*(wsw+0.34)*1u} pd={2*(wsw+0.34)*1u} ; matches XMa
 
-* Bias every plate to ground through one resistor, so that a closed pair and a
-* floating pair sit at the same level and a swap moves no plate's bias. A
-* floating pair follows the tank by about half (0.51 on the largest unit, from
-* its sizes), about 0.22 V peak at fast, band 0 (1.72 V pp), below an open
-* switch's threshold.
+* Bias the plates with three resistors: each ta plate to ground, and the tb
+* side's Ca plate to its Cb plate. The closed switch ties the tb pair to the ta
+* pair, so every plate sits at ground in either state and a swap moves no
+* plate's bias. The closed pair's middle is the tank's differential ground, so
+* each floating plate still sees one resistor to ground, and the tank loss is
+* that of one resistor to ground on each plate. A floating pair follows the
+* tank by about half (0.51 on the largest unit, from its sizes), about 0.22 V
+* peak at fast, band 0 (1.72 V pp), below an open switch's threshold.
 XRat nat vss vss rhigh w=0.5u l=8u ; 26 kohm, a tenth of the plate load's conductance at 4 GHz, so that charge from the switch gates leaves the largest plates within about 2 ns
-XRab nab vss vss rhigh w=0.5u l=8u ; matches XRat
 XRbt nbt vss vss rhigh w=0.5u l=8u ; matches XRat
-XRbb nbb vss vss rhigh w=0.5u l=8u ; matches XRat
+XRab nab nbb vss rhigh w=0.5u l=8u ; matches XRat, the tb plates reach ground through the closed switch
 
 .ends fine_unit
 
