@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Binary trims of the fine bank's units
+# Trims of the fine bank's units
 
 import argparse
 import re
@@ -10,98 +10,97 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import bank_sizes  # noqa: E402
-import blocks  # noqa: E402
 import spicerun  # noqa: E402
 from spicerun import say  # noqa: E402
 
 BANK = spicerun.ROOT / "spice" / "fine_bank.sp"
+DECK = "unit_ac.sp"
 CORNERS = ("typ", "slow", "fast")
-REFERENCE_BANDS = [band for band in blocks.BANDS if band == blocks.reference_band(band)]
-GROUPS = ("base", 3, 4, 5)
-# Units of each group's binary bits, in bit order
-UNITS = {"base": [0, 1, 2, 3, 4, 5], 3: [7, 8, 9, 10, 11, 12], 4: [13, 14, 15, 16, 17, 18],
-         5: [20, 21, 22, 23, 24, 25]}
+UNITS = 43
+
+# Each tracking group's units: bits 0 to 2, then its seven thermometer units of 8 codes
+GROUPS = {"base": 0, 3: 11, 4: 21, 5: 32}
+BINARY = {group: [first, first + 1, first + 2] for group, first in GROUPS.items()}
+THERMOMETER = {group: list(range(first + 3, first + 10)) for group, first in GROUPS.items()}
 # Prop units: the base group's holds a quarter code of its own group and half of coarse bit 3's
 # quarter code; coarse bits 4 and 5 have one each, and coarse bit 3's is too small to draw
-PROP_UNITS = {6: {"base": 1 / 4, 3: 1 / 8}, 19: {4: 1 / 4}, 26: {5: 1 / 4}}
+PROP_UNITS = {10: {"base": 1 / 4, 3: 1 / 8}, 31: {4: 1 / 4}, 42: {5: 1 / 4}}
 # Each prop unit is trimmed to this share of its target. The prop step follows the fine step
 # from band to band (23 to 27.6 ppm in the blocks runs at full share), and 1.5 % less centres
 # that spread in the 22.5 to 27.5 ppm window at slow and fast.
 PROP_CENTRE = 0.985
+# The design's code step of each group, differential, as the schematic's step parameters give it
+STEP_PARAMETER = {"base": "step0", 3: "step3", 4: "step4", 5: "step5"}
 TRIM = re.compile(r"^(XU(\d+) .* dc=\{\(.*\)\*)([0-9.]+)(\} cx=.*)$")
 
 
-def group_weights(f_ac_by_band):
-    """Each group's capacitance weight of every fine bit, by least squares over the reference bands.
+def unit_weights(printed):
+    """Each unit's capacitance over the dead bank, fF differential, as unit_ac.sp printed it."""
+    names = [f"unit_cap_ff_{unit}" for unit in range(UNITS)]
+    missing = [name for name in names if name not in printed]
+    if missing:
+        raise SystemExit(f"fit_bank.py: {DECK} printed no {', '.join(missing[:3])}")
+    return np.array([printed[name] for name in names])
 
-    A bit's weight in a band, times the band's tank capacitance (1/f^2), is the sum of the
-    capacitance that the bit switches in each live group, so eight bands give four groups.
-    """
-    f_reference = f_ac_by_band[REFERENCE_BANDS[0]]["zero"]
-    rows, columns = [], []
-    for band in REFERENCE_BANDS:
-        f_ac = f_ac_by_band[band]
-        scale = (f_reference / f_ac["zero"]) ** 2
-        weights = blocks.state_weights(f_ac)
-        rows.append([1.0] + [float((band >> bit) & 1) for bit in (3, 4, 5)])
-        columns.append([weights[f"bit{bit}"] * scale for bit in blocks.FINE_BITS])
-    solution, *_ = np.linalg.lstsq(np.array(rows), np.array(columns), rcond=None)
-    return {group: solution[index] for index, group in enumerate(GROUPS)}
+
+def per_code(weights, group):
+    """A group's mean capacitance a code: every unit of its 63 codes over 63."""
+    return (weights[BINARY[group]].sum() + weights[THERMOMETER[group]].sum()) / 63.0
 
 
 def corrections(weights):
-    """Factor on each unit's trim that makes its group's bits binary at the group's own mean code."""
-    factors = {}
-    for group, bits in weights.items():
-        per_code = bits.sum() / 63.0
-        for bit, weight in enumerate(bits):
-            factors[UNITS[group][bit]] = per_code * 2 ** bit / weight
-    return factors
+    """Factor on each unit's trim that brings it to its share of its group's mean code.
 
-
-def prop_weights(f_ac_by_band):
-    """The capacitance weight of each prop unit, by least squares over the reference bands.
-
-    The prop state switches unit 6 in every band and units 19 and 26 where coarse bits 4 and 5
-    are set.
+    The seven thermometer units of a group are one cell, so they take one factor, from their
+    mean. Each prop unit is brought to PROP_CENTRE of its share of its groups' mean codes.
     """
-    f_reference = f_ac_by_band[REFERENCE_BANDS[0]]["zero"]
-    rows, values = [], []
-    for band in REFERENCE_BANDS:
-        f_ac = f_ac_by_band[band]
-        rows.append([1.0, float((band >> 4) & 1), float((band >> 5) & 1)])
-        values.append(blocks.state_weights(f_ac)["prop"] * (f_reference / f_ac["zero"]) ** 2)
-    solution, *_ = np.linalg.lstsq(np.array(rows), np.array(values), rcond=None)
-    return dict(zip(PROP_UNITS, solution))
-
-
-def prop_corrections(weights, props):
-    """Factor on each prop unit's trim that brings it to its share of its groups' mean code."""
     factors = {}
+    for group in GROUPS:
+        code = per_code(weights, group)
+        for bit, unit in enumerate(BINARY[group]):
+            factors[unit] = code * 2 ** bit / weights[unit]
+        mean = weights[THERMOMETER[group]].mean()
+        factors |= {unit: code * 8 / mean for unit in THERMOMETER[group]}
     for unit, shares in PROP_UNITS.items():
-        target = PROP_CENTRE * sum(share * weights[group].sum() / 63.0 for group, share in shares.items())
-        factors[unit] = target / props[unit]
+        target = PROP_CENTRE * sum(share * per_code(weights, group) for group, share in shares.items())
+        factors[unit] = target / weights[unit]
     return factors
 
 
-def corner_factors(corner, folder, bank=None):
+def design_codes(text):
+    """Each group's design step a code, fF differential: half the schematic's step per side."""
+    scope = bank_sizes.top_parameters(text)
+    return {group: scope[name] * 1e15 / 2.0 for group, name in STEP_PARAMETER.items()}
+
+
+def level_factors(weights, text):
+    """Factor on every unit of a group that brings its mean code to the design step."""
+    codes = design_codes(text)
+    factors = {}
+    for group in GROUPS:
+        scale = codes[group] / per_code(weights, group)
+        factors |= {unit: scale for unit in BINARY[group] + THERMOMETER[group]}
+    for unit, shares in PROP_UNITS.items():
+        target = sum(share * codes[group] for group, share in shares.items())
+        actual = sum(share * per_code(weights, group) for group, share in shares.items())
+        factors[unit] = target / actual
+    return factors
+
+
+def corner_weights(corner, folder, bank=None):
     setup = spicerun.Setup(corner, folder / corner)
     if bank:
         setup.cells = spicerun.with_cell(setup.cells, "fine_bank", Path(bank).read_text())
-        setup.bank_flat = spicerun.bank_is_flat(setup.cells)
-    jobs = [(f"band{band:02d}", "band_ac.sp", {"coarse": band, "bands": 1, "every_state": band})
-            for band in REFERENCE_BANDS]
-    runs = spicerun.simulate_many(setup, jobs)
-    f_ac = {band: blocks.resonances(runs[f"band{band:02d}"][1], band) for band in REFERENCE_BANDS}
-    weights = group_weights(f_ac)
-    for group, bits in weights.items():
-        per_code = bits.sum() / 63.0
-        say(f"{corner}: group {group} bits over their binary share "
-            f"{np.round(bits / (per_code * 2.0 ** np.arange(6)), 4).tolist()}")
-    props = prop_weights(f_ac)
-    factors = prop_corrections(weights, props)
-    say(f"{corner}: prop units over their share {[round(1 / factors[unit], 4) for unit in PROP_UNITS]}")
-    return corrections(weights) | factors
+    _, printed = spicerun.simulate(setup, "units", DECK, {})
+    weights = unit_weights(printed)
+    for group in GROUPS:
+        code = per_code(weights, group)
+        spread = weights[THERMOMETER[group]] / weights[THERMOMETER[group]].mean() - 1.0
+        say(f"{corner}: group {group} {code * 1000:.2f} aF a code; bits over their share "
+            f"{np.round(weights[BINARY[group]] / (code * 2.0 ** np.arange(3)), 4).tolist()}, "
+            f"thermometer units {weights[THERMOMETER[group]].mean() / (8 * code):.4f} of theirs, "
+            f"spread {spread.min() * 100:+.2f} to {spread.max() * 100:+.2f} %")
+    return weights
 
 
 def write_trims(text, factors):
@@ -115,25 +114,38 @@ def write_trims(text, factors):
     return "\n".join(lines) + "\n"
 
 
+def mean_factors(per_corner):
+    """The geometric mean of each unit's factor over the corners."""
+    return {unit: float(np.exp(np.mean([np.log(factors[unit]) for factors in per_corner.values()])))
+            for unit in next(iter(per_corner.values()))}
+
+
 def main():
-    parser = argparse.ArgumentParser(description="fit the fine bank's binary trims by .ac at three corners")
+    parser = argparse.ArgumentParser(description="fit the fine bank's trims by .ac of its units at three corners")
     parser.add_argument("--folder", default=str(spicerun.ROOT / "build" / "fit_bank"))
     parser.add_argument("--write", action="store_true",
                         help="write the mean factors, and the unit sizes solved for them, into spice/fine_bank.sp")
     parser.add_argument("--bank", default=None,
-                        help="fit with this netlist of the bank, such as build/extracted/fine_bank.spice, in place "
-                             "of the schematic; the trims are still written into the schematic")
+                        help="fit with this netlist of the bank, such as build/extracted/fine_bank_reduced.spice, "
+                             "in place of the schematic; the trims are still written into the schematic")
     arguments = parser.parse_args()
     folder = Path(arguments.folder)
-    per_corner = {corner: corner_factors(corner, folder, arguments.bank) for corner in CORNERS}
-    mean = {unit: float(np.exp(np.mean([np.log(per_corner[corner][unit]) for corner in CORNERS])))
-            for unit in per_corner[CORNERS[0]]}
+    text = BANK.read_text()
+
+    # Weigh every unit at each corner
+    weights = {corner: corner_weights(corner, folder, arguments.bank) for corner in CORNERS}
+
+    # Make each group binary at every corner, and its mean code the design step at typ
+    per_corner = {corner: corrections(weights[corner]) for corner in CORNERS}
+    mean = mean_factors(per_corner)
+    level = level_factors(weights["typ"], text)
     for unit in sorted(mean):
         spread = [per_corner[corner][unit] / mean[unit] - 1.0 for corner in CORNERS]
-        say(f"unit {unit}: factor {mean[unit]:.5f}, corners off it by "
+        say(f"unit {unit}: factor {mean[unit] * level[unit]:.5f} (level {level[unit]:.5f}), corners off it by "
             f"{', '.join(f'{value * 100:+.2f} %' for value in spread)}")
     if arguments.write:
-        BANK.write_text(bank_sizes.write_sizes(write_trims(BANK.read_text(), mean)))
+        factors = {unit: mean[unit] * level[unit] for unit in mean}
+        BANK.write_text(bank_sizes.write_sizes(write_trims(text, factors)))
         say(f"trims and unit sizes written into {BANK}")
 
 
