@@ -36,30 +36,46 @@ Btb tb tb1 v=-amp*min(time/4n,1)*sin(2*pi*4e9*time)
 .param lb0={1} la0={0}
 .param lb1={0} la1={1}
 .param lb2={1} la2={0}
-.param lb3={0} la3={1}
-.param lb4={1} la4={0}
+.param lb3={1} la3={1}
+.param lb4={1} la4={1}
 .param lb5={0} la5={1}
 .param lb6={0} la6={1}
-.param lb7={1*c3v} la7={0*c3v}
-.param lb8={0*c3v} la8={1*c3v}
-.param lb9={1*c3v} la9={0*c3v}
-.param lb10={0*c3v} la10={1*c3v}
+.param lb7={0} la7={1}
+.param lb8={0} la8={0}
+.param lb9={0} la9={0}
+.param lb10={0} la10={1}
 .param lb11={1*c3v} la11={0*c3v}
 .param lb12={0*c3v} la12={1*c3v}
-.param lb13={1*c4v} la13={0*c4v}
-.param lb14={0*c4v} la14={1*c4v}
-.param lb15={1*c4v} la15={0*c4v}
-.param lb16={0*c4v} la16={1*c4v}
-.param lb17={1*c4v} la17={0*c4v}
-.param lb18={0*c4v} la18={1*c4v}
-.param lb19={0*c4v} la19={1*c4v}
-.param lb20={1*c5v} la20={0*c5v}
-.param lb21={0*c5v} la21={1*c5v}
-.param lb22={1*c5v} la22={0*c5v}
-.param lb23={0*c5v} la23={1*c5v}
-.param lb24={1*c5v} la24={0*c5v}
-.param lb25={0*c5v} la25={1*c5v}
-.param lb26={0*c5v} la26={1*c5v}
+.param lb13={1*c3v} la13={0*c3v}
+.param lb14={1*c3v} la14={1*c3v}
+.param lb15={1*c3v} la15={1*c3v}
+.param lb16={0*c3v} la16={1*c3v}
+.param lb17={0*c3v} la17={1*c3v}
+.param lb18={0*c3v} la18={1*c3v}
+.param lb19={0*c3v} la19={0*c3v}
+.param lb20={0*c3v} la20={0*c3v}
+.param lb21={1*c4v} la21={0*c4v}
+.param lb22={0*c4v} la22={1*c4v}
+.param lb23={1*c4v} la23={0*c4v}
+.param lb24={1*c4v} la24={1*c4v}
+.param lb25={1*c4v} la25={1*c4v}
+.param lb26={0*c4v} la26={1*c4v}
+.param lb27={0*c4v} la27={1*c4v}
+.param lb28={0*c4v} la28={1*c4v}
+.param lb29={0*c4v} la29={0*c4v}
+.param lb30={0*c4v} la30={0*c4v}
+.param lb31={0*c4v} la31={1*c4v}
+.param lb32={1*c5v} la32={0*c5v}
+.param lb33={0*c5v} la33={1*c5v}
+.param lb34={1*c5v} la34={0*c5v}
+.param lb35={1*c5v} la35={1*c5v}
+.param lb36={1*c5v} la36={1*c5v}
+.param lb37={0*c5v} la37={1*c5v}
+.param lb38={0*c5v} la38={1*c5v}
+.param lb39={0*c5v} la39={1*c5v}
+.param lb40={0*c5v} la40={0*c5v}
+.param lb41={0*c5v} la41={0*c5v}
+.param lb42={0*c5v} la42={1*c5v}
 Von0 on0s 0 dc 0 pwl(0 {vdd*lb0} {tsw} {vdd*lb0} {tsw+30p} {vdd*la0})
 Voff0 off0s 0 dc 0 pwl(0 {vdd-vdd*lb0} {tsw} {vdd-vdd*lb0} {tsw+30p} {vdd-vdd*la0})
 Ron0 on0s on0 200
@@ -168,12 +184,78 @@ Von26 on26s 0 dc 0 pwl(0 {vdd*lb26} {tsw} {vdd*lb26} {tsw+30p} {vdd*la26})
 Voff26 off26s 0 dc 0 pwl(0 {vdd-vdd*lb26} {tsw} {vdd-vdd*lb26} {tsw+30p} {vdd-vdd*la26})
 Ron26 on26s on26 200
 Roff26 off26s off26 200
+Von27 on27s 0 dc 0 pwl(0 {vdd*lb27} {tsw} {vdd*lb27} {tsw+30p} {vdd*la27})
+Voff27 off27s 0 dc 0 pwl(0 {vdd-vdd*lb27} {tsw} {vdd-vdd*lb27} {tsw+30p} {vdd-vdd*la27})
+Ron27 on27s on27 200
+Roff27 off27s off27 200
+Von28 on28s 0 dc 0 pwl(0 {vdd*lb28} {tsw} {vdd*lb28} {tsw+30p} {vdd*la28})
+Voff28 off28s 0 dc 0 pwl(0 {vdd-vdd*lb28} {tsw} {vdd-vdd*lb28} {tsw+30p} {vdd-vdd*la28})
+Ron28 on28s on28 200
+Roff28 off28s off28 200
+Von29 on29s 0 dc 0 pwl(0 {vdd*lb29} {tsw} {vdd*lb29} {tsw+30p} {vdd*la29})
+Voff29 off29s 0 dc 0 pwl(0 {vdd-vdd*lb29} {tsw} {vdd-vdd*lb29} {tsw+30p} {vdd-vdd*la29})
+Ron29 on29s on29 200
+Roff29 off29s off29 200
+Von30 on30s 0 dc 0 pwl(0 {vdd*lb30} {tsw} {vdd*lb30} {tsw+30p} {vdd*la30})
+Voff30 off30s 0 dc 0 pwl(0 {vdd-vdd*lb30} {tsw} {vdd-vdd*lb30} {tsw+30p} {vdd-vdd*la30})
+Ron30 on30s on30 200
+Roff30 off30s off30 200
+Von31 on31s 0 dc 0 pwl(0 {vdd*lb31} {tsw} {vdd*lb31} {tsw+30p} {vdd*la31})
+Voff31 off31s 0 dc 0 pwl(0 {vdd-vdd*lb31} {tsw} {vdd-vdd*lb31} {tsw+30p} {vdd-vdd*la31})
+Ron31 on31s on31 200
+Roff31 off31s off31 200
+Von32 on32s 0 dc 0 pwl(0 {vdd*lb32} {tsw} {vdd*lb32} {tsw+30p} {vdd*la32})
+Voff32 off32s 0 dc 0 pwl(0 {vdd-vdd*lb32} {tsw} {vdd-vdd*lb32} {tsw+30p} {vdd-vdd*la32})
+Ron32 on32s on32 200
+Roff32 off32s off32 200
+Von33 on33s 0 dc 0 pwl(0 {vdd*lb33} {tsw} {vdd*lb33} {tsw+30p} {vdd*la33})
+Voff33 off33s 0 dc 0 pwl(0 {vdd-vdd*lb33} {tsw} {vdd-vdd*lb33} {tsw+30p} {vdd-vdd*la33})
+Ron33 on33s on33 200
+Roff33 off33s off33 200
+Von34 on34s 0 dc 0 pwl(0 {vdd*lb34} {tsw} {vdd*lb34} {tsw+30p} {vdd*la34})
+Voff34 off34s 0 dc 0 pwl(0 {vdd-vdd*lb34} {tsw} {vdd-vdd*lb34} {tsw+30p} {vdd-vdd*la34})
+Ron34 on34s on34 200
+Roff34 off34s off34 200
+Von35 on35s 0 dc 0 pwl(0 {vdd*lb35} {tsw} {vdd*lb35} {tsw+30p} {vdd*la35})
+Voff35 off35s 0 dc 0 pwl(0 {vdd-vdd*lb35} {tsw} {vdd-vdd*lb35} {tsw+30p} {vdd-vdd*la35})
+Ron35 on35s on35 200
+Roff35 off35s off35 200
+Von36 on36s 0 dc 0 pwl(0 {vdd*lb36} {tsw} {vdd*lb36} {tsw+30p} {vdd*la36})
+Voff36 off36s 0 dc 0 pwl(0 {vdd-vdd*lb36} {tsw} {vdd-vdd*lb36} {tsw+30p} {vdd-vdd*la36})
+Ron36 on36s on36 200
+Roff36 off36s off36 200
+Von37 on37s 0 dc 0 pwl(0 {vdd*lb37} {tsw} {vdd*lb37} {tsw+30p} {vdd*la37})
+Voff37 off37s 0 dc 0 pwl(0 {vdd-vdd*lb37} {tsw} {vdd-vdd*lb37} {tsw+30p} {vdd-vdd*la37})
+Ron37 on37s on37 200
+Roff37 off37s off37 200
+Von38 on38s 0 dc 0 pwl(0 {vdd*lb38} {tsw} {vdd*lb38} {tsw+30p} {vdd*la38})
+Voff38 off38s 0 dc 0 pwl(0 {vdd-vdd*lb38} {tsw} {vdd-vdd*lb38} {tsw+30p} {vdd-vdd*la38})
+Ron38 on38s on38 200
+Roff38 off38s off38 200
+Von39 on39s 0 dc 0 pwl(0 {vdd*lb39} {tsw} {vdd*lb39} {tsw+30p} {vdd*la39})
+Voff39 off39s 0 dc 0 pwl(0 {vdd-vdd*lb39} {tsw} {vdd-vdd*lb39} {tsw+30p} {vdd-vdd*la39})
+Ron39 on39s on39 200
+Roff39 off39s off39 200
+Von40 on40s 0 dc 0 pwl(0 {vdd*lb40} {tsw} {vdd*lb40} {tsw+30p} {vdd*la40})
+Voff40 off40s 0 dc 0 pwl(0 {vdd-vdd*lb40} {tsw} {vdd-vdd*lb40} {tsw+30p} {vdd-vdd*la40})
+Ron40 on40s on40 200
+Roff40 off40s off40 200
+Von41 on41s 0 dc 0 pwl(0 {vdd*lb41} {tsw} {vdd*lb41} {tsw+30p} {vdd*la41})
+Voff41 off41s 0 dc 0 pwl(0 {vdd-vdd*lb41} {tsw} {vdd-vdd*lb41} {tsw+30p} {vdd-vdd*la41})
+Ron41 on41s on41 200
+Roff41 off41s off41 200
+Von42 on42s 0 dc 0 pwl(0 {vdd*lb42} {tsw} {vdd*lb42} {tsw+30p} {vdd*la42})
+Voff42 off42s 0 dc 0 pwl(0 {vdd-vdd*lb42} {tsw} {vdd-vdd*lb42} {tsw+30p} {vdd-vdd*la42})
+Ron42 on42s on42 200
+Roff42 off42s off42 200
 
 Xbank ta tb
-+ on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13
-+ on14 on15 on16 on17 on18 on19 on20 on21 on22 on23 on24 on25 on26
-+ off0 off1 off2 off3 off4 off5 off6 off7 off8 off9 off10 off11 off12 off13
-+ off14 off15 off16 off17 off18 off19 off20 off21 off22 off23 off24 off25 off26
++ on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13 on14
++ on15 on16 on17 on18 on19 on20 on21 on22 on23 on24 on25 on26 on27 on28 on29
++ on30 on31 on32 on33 on34 on35 on36 on37 on38 on39 on40 on41 on42
++ off0 off1 off2 off3 off4 off5 off6 off7 off8 off9 off10 off11 off12 off13 off14
++ off15 off16 off17 off18 off19 off20 off21 off22 off23 off24 off25 off26 off27 off28 off29
++ off30 off31 off32 off33 off34 off35 off36 off37 off38 off39 off40 off41 off42
 + vdd 0 fine_bank
 
 .option method=trap
@@ -184,9 +266,10 @@ let cap = vector(65)
 let gdiff = vector(65)
 let vhigh = @rpvdd[resistance]
 
-* bank units by fine bit (6 is prop) and by coarse group (0 is the base group)
-compose unit_bits values 0 1 2 3 4 5 6 0 1 2 3 4 5 0 1 2 3 4 5 6 0 1 2 3 4 5 6
-compose unit_groups values 0 0 0 0 0 0 0 3 3 3 3 3 3 4 4 4 4 4 4 4 5 5 5 5 5 5 5
+* bank units by kind (0 to 2 fine bits 0 to 2, 3 to 9 thermometer units 0 to 6 of
+* fine bits 3 to 5, 10 prop) and by coarse group (0 is the base group)
+compose unit_kinds values 0 1 2 3 4 5 6 7 8 9 10 0 1 2 3 4 5 6 7 8 9 0 1 2 3 4 5 6 7 8 9 10 0 1 2 3 4 5 6 7 8 9 10
+compose unit_groups values 0 0 0 0 0 0 0 0 0 0 0 3 3 3 3 3 3 3 3 3 3 4 4 4 4 4 4 4 4 4 4 4 5 5 5 5 5 5 5 5 5 5 5
 
 * sweep every fine code, then prop alone
 let k = 0
@@ -198,12 +281,15 @@ while k < 65
     let pv = vhigh
   end
   let unit = 0
-  while unit < 27
-    let bit = unit_bits[unit]
+  while unit < 43
+    let kind = unit_kinds[unit]
     let group = unit_groups[unit]
     let live = pv / vhigh
-    if bit < 6
-      let live = floor(code / 2^bit) - 2 * floor(code / 2^(bit + 1))
+    if kind < 3
+      let live = floor(code / 2^kind) - 2 * floor(code / 2^(kind + 1))
+    end
+    if kind > 2 and kind < 10
+      let live = min(max(floor(code / 8) - (kind - 3), 0), 1)
     end
     if group > 0
       let live = live * (floor(band / 2^group) - 2 * floor(band / 2^(group + 1)))
@@ -274,20 +360,23 @@ if tend > 0
   let vmax = 0
   let vmin = 10
   let vds = 0
-  let unit = 0
-  while unit < 27
-    foreach n nat nbt nab nbb
-      meas tran hi max v(xbank.xu$&unit.$n) from=6n to=$&tend
-      meas tran lo min v(xbank.xu$&unit.$n) from=6n to=$&tend
-      let vmax = max(vmax, hi)
-      let vmin = min(vmin, lo)
+  * the extracted bank is flat, its plates named xu0_nat where the schematic has xu0.nat
+  foreach u 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42
+    if bank_flat = 1
+      let at = v(xbank.xu{$u}_nat)
+      let ab = v(xbank.xu{$u}_nab)
+      let bt = v(xbank.xu{$u}_nbt)
+      let bb = v(xbank.xu{$u}_nbb)
+    else
+      let at = v(xbank.xu{$u}.nat)
+      let ab = v(xbank.xu{$u}.nab)
+      let bt = v(xbank.xu{$u}.nbt)
+      let bb = v(xbank.xu{$u}.nbb)
     end
-    foreach s a b
-      let across = abs(v(xbank.xu$&unit.n{$s}t) - v(xbank.xu$&unit.n{$s}b))
-      meas tran worst max across from=6n to=$&tend
-      let vds = max(vds, worst)
-    end
-    let unit = unit + 1
+    let late = time ge 6n
+    let vmax = max(vmax, max(max(vecmax(at*late), vecmax(ab*late)), max(vecmax(bt*late), vecmax(bb*late))))
+    let vmin = min(vmin, min(min(vecmin(at+10*(1-late)), vecmin(ab+10*(1-late))), min(vecmin(bt+10*(1-late)), vecmin(bb+10*(1-late)))))
+    let vds = max(vds, max(vecmax(abs(at-ab)*late), vecmax(abs(bt-bb)*late)))
   end
   let vworst = max(vds, max(vmax, vhigh - vmin))
   echo "v_node_max = $&vmax"

@@ -46,6 +46,10 @@ TM1_MIN = 1.64  # TopMetal1 width and space
 MIM_TO_MIM = 1.45  # two Metal5 bottom plates of 0.6 um enclosure at 0.25 um space
 BUS_WIDTH = 3.0  # Metal5 tank bus
 STRIP_MIN = 5.2  # two plates of Cx at most 3.39 um with TopMetal1's space between
+# A TopMetal1 vss shield over each strap keeps a unit's plates from the next unit's. Without
+# it two adjacent plates couple by 0.3 fF, so that two neighbours live together weigh up to
+# 7 aF more than each alone, half a code of the coarse bit 3 group.
+PLATE_TO_STRAP = TM1_MIN + TM1_MIN / 2 - STRAP / 2  # a plate's edge from the strap, past the shield
 
 
 def snap(value):
@@ -94,7 +98,7 @@ class Bank:
 
     def layer(self, name):
         numbers = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
-                   "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
+                   "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
                    "MIM": (36, 0), "PolyRes": (128, 0)}
         return self.layout.layer(*numbers[name])
 
@@ -141,17 +145,22 @@ def draw():
     mim_u = up(PLATE_LOAD_U + ax_max + MIM_TO_MIM)  # inner edge of every Ca and Cb
     bus_u = up(mim_u + lb_max + 0.6 + 0.5)
     edge_u = bus_u + BUS_WIDTH
-    heights = {unit: up(max(STRIP_MIN, size["wsw"] + GATE_GAP + 0.5)) for unit, size in sizes.items()}
+    shield = (VIA_U - TM1_MIN, up(mim_u + lb_max + 0.56))  # the straps' TopMetal1 shield, short of the bus
+    # Each strip holds its plate at the same place from the boundary, and room for the shield outside it
+    cores = {unit: up(max(STRIP_MIN, size["wsw"] + GATE_GAP + 0.5)) for unit, size in sizes.items()}
+    heights = {unit: up(max(cores[unit], PLATE_TO_STRAP + max(cores[unit] / 2 + max(size["ax"] / 2 + 0.06, TM1_MIN / 2),
+                                                              GATE_GAP + size["wsw"] / 2 + TM1_MIN / 2)))
+               for unit, size in sizes.items()}
 
     y = 0.0
     for position, unit in enumerate(ORDER):
         size, strip = sizes[unit], heights[unit]
-        draw_strap(bank, y, edge_u, ax_max)
+        draw_strap(bank, y, edge_u, ax_max, shield)
         boundary = y + STRAP + strip  # between the unit's Cb strip (below) and Ca strip (above)
         mids = {below: snap(boundary - GATE_GAP - size["wsw"] / 2 if below else boundary + GATE_GAP + size["wsw"] / 2)
                 for below in (False, True)}
         for plate, below in (("Ca", False), ("Cb", True)):
-            centre = snap(boundary - strip / 2 if below else boundary + strip / 2)
+            centre = snap(boundary - cores[unit] / 2 if below else boundary + cores[unit] / 2)
             strap_edge = y + STRAP if below else boundary + strip
             length = size["lb"] if plate == "Cb" else size["la"]
             # Bias the ta plates to vss, and the tb side's Ca plate to its Cb plate
@@ -166,7 +175,7 @@ def draw():
         bank.box("Metal2", -SHIELD_U, y, SHIELD_U, boundary - SHIELD_GAP)
         bank.box("Metal2", -SHIELD_U, boundary + SHIELD_GAP, SHIELD_U, boundary + strip + STRAP)
         y = boundary + strip
-    draw_strap(bank, y, edge_u, ax_max)
+    draw_strap(bank, y, edge_u, ax_max, shield)
     top = y + STRAP
 
     # Fence the channel's lines from the plates' via stacks on the lines' metals, tied to the plane
@@ -196,8 +205,9 @@ def draw_fence_ties(bank, top):
                 bank.side_box(side, via, SHIELD_U - 0.195, y + STRAP / 2 - 0.095, SHIELD_U - 0.005, y + STRAP / 2 + 0.095)
 
 
-def draw_strap(bank, y, edge_u, ax_max):
-    """A vss strap: Metal1 across the bank, a substrate tie at the axis and the Cx column's via stacks."""
+def draw_strap(bank, y, edge_u, ax_max, shield):
+    """A vss strap: Metal1 across the bank, a substrate tie at the axis, the Cx column's via stacks and
+    the TopMetal1 shield between the plates on either side, tied down to the Cx column's Metal5."""
     bank.straps.append(y)
     bank.box("Metal1", -edge_u, y, edge_u, y + STRAP)
     for step in range(int(SHIELD_U - 0.6)):
@@ -209,6 +219,12 @@ def draw_strap(bank, y, edge_u, ax_max):
     stack = bank.device("via_stack", b_layer="Metal1", t_layer="Metal5", vn_columns=2, vn_rows=2)
     for side in (-1, 1):
         bank.place(stack, 0, "Metal1", snap(PLATE_LOAD_U + ax_max / 2 - 0.35), y + STRAP / 2 - 0.31, side)
+    column = snap(PLATE_LOAD_U + ax_max / 2)
+    for side in (-1, 1):
+        bank.side_box(side, "TopMetal1", shield[0], y + STRAP / 2 - TM1_MIN / 2, shield[1], y + STRAP / 2 + TM1_MIN / 2)
+        for offset in (-0.6, 0.6):
+            bank.side_box(side, "TopVia1", column + offset - 0.21, y + STRAP / 2 - 0.21, column + offset + 0.21,
+                          y + STRAP / 2 + 0.21)
 
 
 def draw_plate(bank, side, size, centre, switch_mid, length, mim_u, bus_u, bias_end):

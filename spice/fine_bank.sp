@@ -77,54 +77,54 @@ XRab nab nbb vss rhigh w=0.5u l=8u ; matches XRat, the tb plates reach ground th
 * and each cx from the earlier fit for the same move from slow to fast.
 
 * base group
-XU0 ta tb on0 off0 vss fine_unit dc={(1*step0)*0.96814} cx=14.05 lb=2.205 ax=3.010 wsw=3.045 ; binary weight of the base step, dc and cx fitted at typ, slow and fast
-XU1 ta tb on1 off1 vss fine_unit dc={(2*step0)*0.97955} cx=15.12 lb=3.065 ax=3.120 wsw=3.510 ; binary weight of the base step, dc and cx fitted at typ, slow and fast
-XU2 ta tb on2 off2 vss fine_unit dc={(4*step0)*0.97753} cx=16.43 lb=4.485 ax=3.255 wsw=4.205 ; binary weight of the base step, dc and cx fitted at typ, slow and fast
-XU3 ta tb on3 off3 vss fine_unit dc={(8*step0)*0.97586} cx=17.55 lb=6.790 ax=3.370 wsw=5.150 ; one of seven 8-code units of the base step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
-XU4 ta tb on4 off4 vss fine_unit dc={(8*step0)*0.97586} cx=17.55 lb=6.790 ax=3.370 wsw=5.150 ; one of seven 8-code units of the base step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
-XU5 ta tb on5 off5 vss fine_unit dc={(8*step0)*0.97586} cx=17.55 lb=6.790 ax=3.370 wsw=5.150 ; one of seven 8-code units of the base step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
-XU6 ta tb on6 off6 vss fine_unit dc={(8*step0)*0.97586} cx=17.55 lb=6.790 ax=3.370 wsw=5.150 ; one of seven 8-code units of the base step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
-XU7 ta tb on7 off7 vss fine_unit dc={(8*step0)*0.97586} cx=17.55 lb=6.790 ax=3.370 wsw=5.150 ; one of seven 8-code units of the base step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
-XU8 ta tb on8 off8 vss fine_unit dc={(8*step0)*0.97586} cx=17.55 lb=6.790 ax=3.370 wsw=5.150 ; one of seven 8-code units of the base step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
-XU9 ta tb on9 off9 vss fine_unit dc={(8*step0)*0.97586} cx=17.55 lb=6.790 ax=3.370 wsw=5.150 ; one of seven 8-code units of the base step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
-XU10 ta tb on10 off10 vss fine_unit dc={(step0/4+step3/8)*0.97445} cx=12.83 lb=1.460 ax=2.870 wsw=2.610 ; quarter code, with half of coarse bit 3's quarter code, too small to draw there, dc and cx fitted at typ, slow and fast
+XU0 ta tb on0 off0 vss fine_unit dc={(1*step0)*0.98194} cx=14.05 lb=2.220 ax=3.010 wsw=3.050 ; binary weight of the base step, dc and cx fitted at typ, slow and fast
+XU1 ta tb on1 off1 vss fine_unit dc={(2*step0)*0.98451} cx=15.12 lb=3.075 ax=3.120 wsw=3.515 ; binary weight of the base step, dc and cx fitted at typ, slow and fast
+XU2 ta tb on2 off2 vss fine_unit dc={(4*step0)*0.98473} cx=16.43 lb=4.500 ax=3.255 wsw=4.210 ; binary weight of the base step, dc and cx fitted at typ, slow and fast
+XU3 ta tb on3 off3 vss fine_unit dc={(8*step0)*0.98358} cx=17.55 lb=6.820 ax=3.370 wsw=5.160 ; one of seven 8-code units of the base step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
+XU4 ta tb on4 off4 vss fine_unit dc={(8*step0)*0.98358} cx=17.55 lb=6.820 ax=3.370 wsw=5.160 ; one of seven 8-code units of the base step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
+XU5 ta tb on5 off5 vss fine_unit dc={(8*step0)*0.98358} cx=17.55 lb=6.820 ax=3.370 wsw=5.160 ; one of seven 8-code units of the base step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
+XU6 ta tb on6 off6 vss fine_unit dc={(8*step0)*0.98358} cx=17.55 lb=6.820 ax=3.370 wsw=5.160 ; one of seven 8-code units of the base step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
+XU7 ta tb on7 off7 vss fine_unit dc={(8*step0)*0.98358} cx=17.55 lb=6.820 ax=3.370 wsw=5.160 ; one of seven 8-code units of the base step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
+XU8 ta tb on8 off8 vss fine_unit dc={(8*step0)*0.98358} cx=17.55 lb=6.820 ax=3.370 wsw=5.160 ; one of seven 8-code units of the base step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
+XU9 ta tb on9 off9 vss fine_unit dc={(8*step0)*0.98358} cx=17.55 lb=6.820 ax=3.370 wsw=5.160 ; one of seven 8-code units of the base step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
+XU10 ta tb on10 off10 vss fine_unit dc={(step0/4+step3/8)*0.93236} cx=12.83 lb=1.445 ax=2.870 wsw=2.605 ; quarter code, with half of coarse bit 3's quarter code, too small to draw there, dc and cx fitted at typ, slow and fast
 
 * coarse bit 3 group
-XU11 ta tb on11 off11 vss fine_unit dc={(1*step3)*1.16454} cx=12.42 lb=1.235 ax=2.825 wsw=2.480 ; binary weight of the coarse bit 3 step, dc and cx fitted at typ, slow and fast
-XU12 ta tb on12 off12 vss fine_unit dc={(2*step3)*1.03554} cx=12.55 lb=1.300 ax=2.840 wsw=2.520 ; binary weight of the coarse bit 3 step, dc and cx fitted at typ, slow and fast
-XU13 ta tb on13 off13 vss fine_unit dc={(4*step3)*1.06685} cx=12.77 lb=1.445 ax=2.865 wsw=2.605 ; binary weight of the coarse bit 3 step, dc and cx fitted at typ, slow and fast
-XU14 ta tb on14 off14 vss fine_unit dc={(8*step3)*1.01122} cx=13.19 lb=1.685 ax=2.915 wsw=2.745 ; one of seven 8-code units of the coarse bit 3 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
-XU15 ta tb on15 off15 vss fine_unit dc={(8*step3)*1.01122} cx=13.19 lb=1.685 ax=2.915 wsw=2.745 ; one of seven 8-code units of the coarse bit 3 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
-XU16 ta tb on16 off16 vss fine_unit dc={(8*step3)*1.01122} cx=13.19 lb=1.685 ax=2.915 wsw=2.745 ; one of seven 8-code units of the coarse bit 3 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
-XU17 ta tb on17 off17 vss fine_unit dc={(8*step3)*1.01122} cx=13.19 lb=1.685 ax=2.915 wsw=2.745 ; one of seven 8-code units of the coarse bit 3 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
-XU18 ta tb on18 off18 vss fine_unit dc={(8*step3)*1.01122} cx=13.19 lb=1.685 ax=2.915 wsw=2.745 ; one of seven 8-code units of the coarse bit 3 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
-XU19 ta tb on19 off19 vss fine_unit dc={(8*step3)*1.01122} cx=13.19 lb=1.685 ax=2.915 wsw=2.745 ; one of seven 8-code units of the coarse bit 3 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
-XU20 ta tb on20 off20 vss fine_unit dc={(8*step3)*1.01122} cx=13.19 lb=1.685 ax=2.915 wsw=2.745 ; one of seven 8-code units of the coarse bit 3 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
+XU11 ta tb on11 off11 vss fine_unit dc={(1*step3)*0.80040} cx=12.42 lb=1.210 ax=2.825 wsw=2.470 ; binary weight of the coarse bit 3 step, dc and cx fitted at typ, slow and fast
+XU12 ta tb on12 off12 vss fine_unit dc={(2*step3)*0.90212} cx=12.55 lb=1.280 ax=2.840 wsw=2.510 ; binary weight of the coarse bit 3 step, dc and cx fitted at typ, slow and fast
+XU13 ta tb on13 off13 vss fine_unit dc={(4*step3)*0.94987} cx=12.77 lb=1.415 ax=2.865 wsw=2.590 ; binary weight of the coarse bit 3 step, dc and cx fitted at typ, slow and fast
+XU14 ta tb on14 off14 vss fine_unit dc={(8*step3)*0.96795} cx=13.19 lb=1.665 ax=2.915 wsw=2.735 ; one of seven 8-code units of the coarse bit 3 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
+XU15 ta tb on15 off15 vss fine_unit dc={(8*step3)*0.96795} cx=13.19 lb=1.665 ax=2.915 wsw=2.735 ; one of seven 8-code units of the coarse bit 3 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
+XU16 ta tb on16 off16 vss fine_unit dc={(8*step3)*0.96795} cx=13.19 lb=1.665 ax=2.915 wsw=2.735 ; one of seven 8-code units of the coarse bit 3 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
+XU17 ta tb on17 off17 vss fine_unit dc={(8*step3)*0.96795} cx=13.19 lb=1.665 ax=2.915 wsw=2.735 ; one of seven 8-code units of the coarse bit 3 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
+XU18 ta tb on18 off18 vss fine_unit dc={(8*step3)*0.96795} cx=13.19 lb=1.665 ax=2.915 wsw=2.735 ; one of seven 8-code units of the coarse bit 3 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
+XU19 ta tb on19 off19 vss fine_unit dc={(8*step3)*0.96795} cx=13.19 lb=1.665 ax=2.915 wsw=2.735 ; one of seven 8-code units of the coarse bit 3 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
+XU20 ta tb on20 off20 vss fine_unit dc={(8*step3)*0.96795} cx=13.19 lb=1.665 ax=2.915 wsw=2.735 ; one of seven 8-code units of the coarse bit 3 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
 
 * coarse bit 4 group
-XU21 ta tb on21 off21 vss fine_unit dc={(1*step4)*1.00488} cx=12.55 lb=1.295 ax=2.840 wsw=2.515 ; binary weight of the coarse bit 4 step, dc and cx fitted at typ, slow and fast
-XU22 ta tb on22 off22 vss fine_unit dc={(2*step4)*1.00052} cx=12.77 lb=1.430 ax=2.865 wsw=2.595 ; binary weight of the coarse bit 4 step, dc and cx fitted at typ, slow and fast
-XU23 ta tb on23 off23 vss fine_unit dc={(4*step4)*0.98425} cx=13.19 lb=1.675 ax=2.915 wsw=2.740 ; binary weight of the coarse bit 4 step, dc and cx fitted at typ, slow and fast
-XU24 ta tb on24 off24 vss fine_unit dc={(8*step4)*0.98853} cx=13.91 lb=2.130 ax=2.990 wsw=3.000 ; one of seven 8-code units of the coarse bit 4 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
-XU25 ta tb on25 off25 vss fine_unit dc={(8*step4)*0.98853} cx=13.91 lb=2.130 ax=2.990 wsw=3.000 ; one of seven 8-code units of the coarse bit 4 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
-XU26 ta tb on26 off26 vss fine_unit dc={(8*step4)*0.98853} cx=13.91 lb=2.130 ax=2.990 wsw=3.000 ; one of seven 8-code units of the coarse bit 4 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
-XU27 ta tb on27 off27 vss fine_unit dc={(8*step4)*0.98853} cx=13.91 lb=2.130 ax=2.990 wsw=3.000 ; one of seven 8-code units of the coarse bit 4 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
-XU28 ta tb on28 off28 vss fine_unit dc={(8*step4)*0.98853} cx=13.91 lb=2.130 ax=2.990 wsw=3.000 ; one of seven 8-code units of the coarse bit 4 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
-XU29 ta tb on29 off29 vss fine_unit dc={(8*step4)*0.98853} cx=13.91 lb=2.130 ax=2.990 wsw=3.000 ; one of seven 8-code units of the coarse bit 4 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
-XU30 ta tb on30 off30 vss fine_unit dc={(8*step4)*0.98853} cx=13.91 lb=2.130 ax=2.990 wsw=3.000 ; one of seven 8-code units of the coarse bit 4 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
-XU31 ta tb on31 off31 vss fine_unit dc={(step4/4)*1.01627} cx=12.35 lb=1.185 ax=2.815 wsw=2.455 ; quarter code, dc and cx fitted at typ, slow and fast
+XU21 ta tb on21 off21 vss fine_unit dc={(1*step4)*0.90086} cx=12.55 lb=1.280 ax=2.840 wsw=2.510 ; binary weight of the coarse bit 4 step, dc and cx fitted at typ, slow and fast
+XU22 ta tb on22 off22 vss fine_unit dc={(2*step4)*0.94568} cx=12.77 lb=1.415 ax=2.865 wsw=2.585 ; binary weight of the coarse bit 4 step, dc and cx fitted at typ, slow and fast
+XU23 ta tb on23 off23 vss fine_unit dc={(4*step4)*0.96773} cx=13.19 lb=1.665 ax=2.915 wsw=2.735 ; binary weight of the coarse bit 4 step, dc and cx fitted at typ, slow and fast
+XU24 ta tb on24 off24 vss fine_unit dc={(8*step4)*0.98167} cx=13.91 lb=2.125 ax=2.990 wsw=2.995 ; one of seven 8-code units of the coarse bit 4 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
+XU25 ta tb on25 off25 vss fine_unit dc={(8*step4)*0.98167} cx=13.91 lb=2.125 ax=2.990 wsw=2.995 ; one of seven 8-code units of the coarse bit 4 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
+XU26 ta tb on26 off26 vss fine_unit dc={(8*step4)*0.98167} cx=13.91 lb=2.125 ax=2.990 wsw=2.995 ; one of seven 8-code units of the coarse bit 4 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
+XU27 ta tb on27 off27 vss fine_unit dc={(8*step4)*0.98167} cx=13.91 lb=2.125 ax=2.990 wsw=2.995 ; one of seven 8-code units of the coarse bit 4 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
+XU28 ta tb on28 off28 vss fine_unit dc={(8*step4)*0.98167} cx=13.91 lb=2.125 ax=2.990 wsw=2.995 ; one of seven 8-code units of the coarse bit 4 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
+XU29 ta tb on29 off29 vss fine_unit dc={(8*step4)*0.98167} cx=13.91 lb=2.125 ax=2.990 wsw=2.995 ; one of seven 8-code units of the coarse bit 4 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
+XU30 ta tb on30 off30 vss fine_unit dc={(8*step4)*0.98167} cx=13.91 lb=2.125 ax=2.990 wsw=2.995 ; one of seven 8-code units of the coarse bit 4 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
+XU31 ta tb on31 off31 vss fine_unit dc={(step4/4)*0.59311} cx=12.35 lb=1.170 ax=2.815 wsw=2.445 ; quarter code, dc and cx fitted at typ, slow and fast
 
 * coarse bit 5 group
-XU32 ta tb on32 off32 vss fine_unit dc={(1*step5)*1.00088} cx=12.77 lb=1.430 ax=2.865 wsw=2.595 ; binary weight of the coarse bit 5 step, dc and cx fitted at typ, slow and fast
-XU33 ta tb on33 off33 vss fine_unit dc={(2*step5)*0.99129} cx=13.19 lb=1.680 ax=2.915 wsw=2.740 ; binary weight of the coarse bit 5 step, dc and cx fitted at typ, slow and fast
-XU34 ta tb on34 off34 vss fine_unit dc={(4*step5)*0.98604} cx=13.91 lb=2.125 ax=2.990 wsw=3.000 ; binary weight of the coarse bit 5 step, dc and cx fitted at typ, slow and fast
-XU35 ta tb on35 off35 vss fine_unit dc={(8*step5)*0.98254} cx=14.93 lb=2.910 ax=3.100 wsw=3.425 ; one of seven 8-code units of the coarse bit 5 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
-XU36 ta tb on36 off36 vss fine_unit dc={(8*step5)*0.98254} cx=14.93 lb=2.910 ax=3.100 wsw=3.425 ; one of seven 8-code units of the coarse bit 5 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
-XU37 ta tb on37 off37 vss fine_unit dc={(8*step5)*0.98254} cx=14.93 lb=2.910 ax=3.100 wsw=3.425 ; one of seven 8-code units of the coarse bit 5 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
-XU38 ta tb on38 off38 vss fine_unit dc={(8*step5)*0.98254} cx=14.93 lb=2.910 ax=3.100 wsw=3.425 ; one of seven 8-code units of the coarse bit 5 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
-XU39 ta tb on39 off39 vss fine_unit dc={(8*step5)*0.98254} cx=14.93 lb=2.910 ax=3.100 wsw=3.425 ; one of seven 8-code units of the coarse bit 5 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
-XU40 ta tb on40 off40 vss fine_unit dc={(8*step5)*0.98254} cx=14.93 lb=2.910 ax=3.100 wsw=3.425 ; one of seven 8-code units of the coarse bit 5 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
-XU41 ta tb on41 off41 vss fine_unit dc={(8*step5)*0.98254} cx=14.93 lb=2.910 ax=3.100 wsw=3.425 ; one of seven 8-code units of the coarse bit 5 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
-XU42 ta tb on42 off42 vss fine_unit dc={(step5/4)*1.42020} cx=12.42 lb=1.250 ax=2.825 wsw=2.490 ; quarter code, dc and cx fitted at typ, slow and fast
+XU32 ta tb on32 off32 vss fine_unit dc={(1*step5)*0.94330} cx=12.77 lb=1.415 ax=2.865 wsw=2.585 ; binary weight of the coarse bit 5 step, dc and cx fitted at typ, slow and fast
+XU33 ta tb on33 off33 vss fine_unit dc={(2*step5)*0.97392} cx=13.19 lb=1.670 ax=2.915 wsw=2.735 ; binary weight of the coarse bit 5 step, dc and cx fitted at typ, slow and fast
+XU34 ta tb on34 off34 vss fine_unit dc={(4*step5)*0.97963} cx=13.91 lb=2.120 ax=2.990 wsw=2.995 ; binary weight of the coarse bit 5 step, dc and cx fitted at typ, slow and fast
+XU35 ta tb on35 off35 vss fine_unit dc={(8*step5)*0.98373} cx=14.93 lb=2.910 ax=3.100 wsw=3.425 ; one of seven 8-code units of the coarse bit 5 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
+XU36 ta tb on36 off36 vss fine_unit dc={(8*step5)*0.98373} cx=14.93 lb=2.910 ax=3.100 wsw=3.425 ; one of seven 8-code units of the coarse bit 5 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
+XU37 ta tb on37 off37 vss fine_unit dc={(8*step5)*0.98373} cx=14.93 lb=2.910 ax=3.100 wsw=3.425 ; one of seven 8-code units of the coarse bit 5 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
+XU38 ta tb on38 off38 vss fine_unit dc={(8*step5)*0.98373} cx=14.93 lb=2.910 ax=3.100 wsw=3.425 ; one of seven 8-code units of the coarse bit 5 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
+XU39 ta tb on39 off39 vss fine_unit dc={(8*step5)*0.98373} cx=14.93 lb=2.910 ax=3.100 wsw=3.425 ; one of seven 8-code units of the coarse bit 5 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
+XU40 ta tb on40 off40 vss fine_unit dc={(8*step5)*0.98373} cx=14.93 lb=2.910 ax=3.100 wsw=3.425 ; one of seven 8-code units of the coarse bit 5 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
+XU41 ta tb on41 off41 vss fine_unit dc={(8*step5)*0.98373} cx=14.93 lb=2.910 ax=3.100 wsw=3.425 ; one of seven 8-code units of the coarse bit 5 step, a thermometer code, dc and cx from the binary bit 3 fit until refitted
+XU42 ta tb on42 off42 vss fine_unit dc={(step5/4)*0.86140} cx=12.42 lb=1.215 ax=2.825 wsw=2.470 ; quarter code, dc and cx fitted at typ, slow and fast
 
 .ends fine_bank
