@@ -103,7 +103,7 @@ def main():
         axes.set_ylabel("x (um)")
     whole.set_xlim(box.bottom - margin, box.top + margin)
     whole.axvspan(box.bottom, box.bottom + ZOOM, facecolor="none", edgecolor="black", linewidth=0.8, linestyle="--")
-    whole.set_title(f"{TOP} layout ({gds})")
+    whole.set_title(f"{TOP} layout, {box.width():.1f} x {box.height():.1f} um")
     zoom.set_xlim(box.bottom - margin, box.bottom + ZOOM)
     zoom.set_title(f"lowest {ZOOM:.0f} um, code line ports at the left edge", fontsize="medium")
 

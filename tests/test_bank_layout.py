@@ -4,6 +4,7 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -21,7 +22,7 @@ def test_netlist_sizes_are_their_solve():
 
 def test_sizes_lie_on_the_grid_and_grow_with_the_step():
     steps = bank_sizes.unit_steps(bank_sizes.BANK.read_text())
-    base = [bank_sizes.solve(*steps[unit]) for unit in range(6)]
+    base = [bank_sizes.solve(*steps[unit]) for unit in range(4)]  # 1, 2, 4 and 8 codes
     print(f"base group lb {[lb for lb, _, _ in base]}, switch {[w for _, _, w in base]}")
     for lb, ax, wsw in base:
         for size in (lb, ax, wsw):
@@ -91,45 +92,121 @@ def test_replacing_a_missing_cell_fails():
         spicerun.with_cell(".subckt other a\n.ends other\n", "fine_bank", NETLIST)
 
 
-def test_layout_reads_every_unit_on_the_grid():
+def layout_order():
+    """ORDER as layout/fine_bank.py builds it, without KLayout."""
     source = (ROOT / "layout" / "fine_bank.py").read_text()
-    order = eval(re.search(r"ORDER = (\[[^\]]*\])", source, re.S)[1])
-    assert sorted(order) == list(range(27))
+    scope = {}
+    exec(source[source.index("GROUP_FIRST ="):source.index("UNITS = len(ORDER)")], scope)
+    return scope["ORDER"]
+
+
+def test_layout_reads_every_unit_on_the_grid():
+    order = layout_order()
+    print(f"order up the bank {order}")
+    assert sorted(order) == list(range(43))
     units = re.findall(r"^XU(\d+) .* lb=(\S+) ax=(\S+) wsw=(\S+)", bank_sizes.BANK.read_text(), re.M)
-    assert len(units) == 27
+    assert len(units) == 43
 
 
-def synthetic_resonances(groups, props):
-    """Resonances of the reference bands for groups' per-code capacitance and the prop units' capacitance."""
-    import blocks
+def test_layout_rows_hold_one_unit_of_each_group():
     import fit_bank
-    bands = {}
-    for band in fit_bank.REFERENCE_BANDS:
-        tank = 1.0 + 0.01 * band
-        live = {"base": 1, 3: (band >> 3) & 1, 4: (band >> 4) & 1, 5: (band >> 5) & 1}
-        f_ac = {"zero": tank ** -0.5}
-        for bit in blocks.FINE_BITS:
-            f_ac[f"bit{bit}"] = (tank + sum(groups[g] * 2 ** bit * live[g] for g in groups)) ** -0.5
-        f_ac["full"] = (tank + sum(groups[g] * 63 * live[g] for g in groups)) ** -0.5
-        f_ac["prop"] = (tank + props[6] + live[4] * props[19] + live[5] * props[26]) ** -0.5
-        bands[band] = f_ac
-    return bands
+    order = layout_order()
+    group_of = {unit: group for group, first in fit_bank.GROUPS.items() for unit in range(first, first + 10)}
+    rows = [order[3 + 4 * row:7 + 4 * row] for row in range(10)]
+    for row in rows:
+        assert sorted(map(str, (group_of[unit] for unit in row))) == sorted(map(str, fit_bank.GROUPS))
+        assert len({unit - fit_bank.GROUPS[group_of[unit]] for unit in row}) == 1
+    assert sorted(order[:3]) == sorted(fit_bank.PROP_UNITS)
+
+
+def test_thermometer_units_are_one_cell():
+    import fit_bank
+    lines = {int(match[1]): match[2] for match in
+             re.finditer(r"^XU(\d+) ta tb on\d+ off\d+ vss fine_unit (dc=.*?wsw=\S+)", bank_sizes.BANK.read_text(), re.M)}
+    for group, units in fit_bank.THERMOMETER.items():
+        print(f"group {group}: {lines[units[0]]}")
+        assert len({lines[unit] for unit in units}) == 1
+
+
+def test_unit_plates_reach_ground_in_either_state():
+    text = bank_sizes.BANK.read_text()
+    unit = re.search(r"^\.subckt fine_unit.*?^\.ends fine_unit", text, re.S | re.M)[0]
+    resistors = [tuple(line.split()[1:3]) for line in unit.splitlines() if " rhigh " in line]
+    switches = {line.split()[2]: tuple(line.split()[1:4:2]) for line in unit.splitlines() if " sg13_lv_nmos " in line}
+    print(f"bias resistors {resistors}, switches {switches}")
+    assert len(resistors) == 3
+    for closed in switches.values():
+        reached, edges = {"vss"}, resistors + [closed]
+        for _ in edges:
+            reached |= {b for a, b in edges if a in reached} | {a for a, b in edges if b in reached}
+        assert {"nat", "nab", "nbt", "nbb"} <= reached
+
+
+def synthetic_weights(codes, errors):
+    """Unit weights of groups with the given code weights, each unit off its share by errors[unit]."""
+    import fit_bank
+    weights = np.zeros(fit_bank.UNITS)
+    for group, first in fit_bank.GROUPS.items():
+        for bit in range(3):
+            weights[first + bit] = codes[group] * 2 ** bit
+        weights[first + 3:first + 10] = codes[group] * 8
+    for unit, shares in fit_bank.PROP_UNITS.items():
+        weights[unit] = sum(share * codes[group] for group, share in shares.items())
+    return weights * np.array([1.0 + errors.get(unit, 0.0) for unit in range(fit_bank.UNITS)])
+
+
+def test_fit_makes_each_group_binary_and_its_thermometer_units_one_cell():
+    import fit_bank
+    codes = {"base": 0.224, 3: 0.0126, 4: 0.0252, 5: 0.0504}
+    weights = synthetic_weights(codes, {0: 0.02, 11: -0.3, 14: 0.01, 15: -0.01, 33: 0.05})
+    factors = fit_bank.corrections(weights)
+    print(f"factors {[round(factors[unit], 4) for unit in range(fit_bank.UNITS)]}")
+    fitted = weights * np.array([factors[unit] for unit in range(fit_bank.UNITS)])
+    for group, first in fit_bank.GROUPS.items():
+        code = fit_bank.per_code(fitted, group)
+        assert fitted[first:first + 3] == pytest.approx(code * np.array([1, 2, 4]), rel=0.005)
+        assert fitted[first + 3:first + 10].mean() == pytest.approx(8 * code, rel=1e-9)
+    assert len({factors[unit] for unit in fit_bank.THERMOMETER[3]}) == 1
+    assert factors[14] == pytest.approx(factors[20])
 
 
 def test_prop_trims_bring_each_prop_unit_to_its_share():
     import fit_bank
-    groups = {"base": 2e-4, 3: 1e-5, 4: 2e-5, 5: 4e-5}
-    shares = {6: groups["base"] / 4 + groups[3] / 8, 19: groups[4] / 4, 26: groups[5] / 4}
-    props = {6: 0.8 * shares[6], 19: 1.25 * shares[19], 26: 0.5 * shares[26]}
-    f_ac = synthetic_resonances(groups, props)
-    weights = fit_bank.group_weights(f_ac)
-    measured = fit_bank.prop_weights(f_ac)
-    factors = fit_bank.prop_corrections(weights, measured)
-    print(f"prop factors {factors}")
+    codes = {"base": 0.224, 3: 0.0126, 4: 0.0252, 5: 0.0504}
+    weights = synthetic_weights(codes, {10: -0.2, 31: 0.25, 42: 1.0})
+    factors = fit_bank.corrections(weights)
+    print(f"prop factors {[factors[unit] for unit in fit_bank.PROP_UNITS]}")
     centre = fit_bank.PROP_CENTRE
-    assert factors[6] == pytest.approx(1.25 * centre, rel=1e-3)
-    assert factors[19] == pytest.approx(0.8 * centre, rel=1e-3)
-    assert factors[26] == pytest.approx(2.0 * centre, rel=1e-3)
+    assert factors[10] == pytest.approx(centre / 0.8, rel=1e-3)
+    assert factors[31] == pytest.approx(centre / 1.25, rel=1e-3)
+    assert factors[42] == pytest.approx(centre / 2.0, rel=1e-3)
+
+
+def test_level_brings_each_group_to_its_design_step():
+    import fit_bank
+    text = bank_sizes.BANK.read_text()
+    design = fit_bank.design_codes(text)
+    print(f"design codes {design}")
+    weights = synthetic_weights({group: 0.9 * code for group, code in design.items()}, {})
+    level = fit_bank.level_factors(weights, text)
+    for group, first in fit_bank.GROUPS.items():
+        assert level[first] == pytest.approx(1 / 0.9)
+    assert level[10] == pytest.approx(1 / 0.9)
+
+
+def test_fit_writes_only_the_trims():
+    import fit_bank
+    text = ("XU0 ta tb on0 off0 vss fine_unit dc={(1*step0)*0.95000} cx=14.05 ; binary weight\n"
+            "XU10 ta tb on10 off10 vss fine_unit dc={(step0/4+step3/8)*0.95381} cx=12.83 ; quarter code\n")
+    written = fit_bank.write_trims(text, {0: 1.01})
+    assert "dc={(1*step0)*0.95950} cx=14.05 ; binary weight" in written
+    assert "dc={(step0/4+step3/8)*0.95381} cx=12.83" in written
+
+
+def test_fit_refuses_a_run_short_of_units():
+    import fit_bank
+    with pytest.raises(SystemExit):
+        fit_bank.unit_weights({f"unit_cap_ff_{unit}": 1.0 for unit in range(42)})
 
 
 def test_figures_survive_notes_on_stderr(tmp_path):

@@ -622,36 +622,6 @@ def test_code_frequency_adds_the_live_bits():
     assert blocks.code_frequency(f_ac, 31) == pytest.approx(4e9 / math.sqrt(1 + 2e-4 * 31))
 
 
-def test_fit_bank_separates_groups_and_makes_bits_binary():
-    import fit_bank
-    groups = {"base": 2e-4 * 2.0 ** np.arange(6) * np.array([1.01, 1.0, 1.0, 1.0, 1.0, 0.99]),
-              3: 1e-5 * 2.0 ** np.arange(6), 4: 2e-5 * 2.0 ** np.arange(6), 5: 4e-5 * 2.0 ** np.arange(6)}
-    f_ac_by_band = {}
-    for band in fit_bank.REFERENCE_BANDS:
-        f_zero = 4.4e9 * (1 - 0.003 * band)
-        scale = (4.4e9 * (1 - 0.003 * 4) / f_zero) ** 2
-        total = groups["base"] + sum(groups[bit] * ((band >> bit) & 1) for bit in (3, 4, 5))
-        f_ac = {"zero": f_zero} | {f"bit{bit}": f_zero / math.sqrt(1 + total[bit] / scale) for bit in range(6)}
-        f_ac |= {"full": f_zero / math.sqrt(1 + total.sum() / scale), "prop": f_zero / math.sqrt(1 + 1e-5)}
-        f_ac_by_band[band] = f_ac
-    weights = fit_bank.group_weights(f_ac_by_band)
-    for group, bits in groups.items():
-        assert np.allclose(weights[group], bits, rtol=1e-6)
-    factors = fit_bank.corrections(weights)
-    print(f"base factors {[round(factors[unit], 5) for unit in fit_bank.UNITS['base']]}")
-    assert factors[0] == pytest.approx(groups["base"].sum() / 63 / 2e-4 / 1.01)
-    assert factors[20] == pytest.approx(1.0)
-
-
-def test_fit_bank_writes_only_the_trims():
-    import fit_bank
-    text = ("XU0 ta tb on0 off0 vss fine_unit dc={(1*step0)*0.95000} cx=14.05 ; binary weight\n"
-            "XU6 ta tb on6 off6 vss fine_unit dc={(step0/4+step3/8)*0.95381} cx=12.83 ; quarter code\n")
-    written = fit_bank.write_trims(text, {0: 1.01})
-    assert "dc={(1*step0)*0.95950} cx=14.05 ; binary weight" in written
-    assert "dc={(step0/4+step3/8)*0.95381} cx=12.83" in written
-
-
 # Kick run of the loop bench
 
 def test_kick_codes_start_from_the_warm_code():
