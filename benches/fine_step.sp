@@ -25,7 +25,8 @@ Vdd vdd 0 {vdd}
 
 * Hold both tank nodes at vdda like the coil's centre tap. The small-signal
 * drive is differential, the swing source carries the voltage check and is
-* zero at the operating point.
+* zero at the operating point. The admittance takes the mean of both sides'
+* currents, because a unit's bias is not the same on both sides.
 Vta ta1 0 dc {vdda} ac 0.5
 Vtb tb1 0 dc {vdda} ac 0.5 180
 Bta ta ta1 v=amp*min(time/4n,1)*sin(2*pi*4e9*time)
@@ -301,7 +302,7 @@ while k < 65
     let unit = unit + 1
   end
   ac lin 1 4e9 4e9
-  let ydiff = -i(vta)
+  let ydiff = (i(vtb) - i(vta))/2
   set acplot = $curplot
   setplot const
   let cap[k] = imag({$acplot}.ydiff)/(2*pi*freq)

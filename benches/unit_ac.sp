@@ -11,7 +11,8 @@ Rpvdd pvdd 0 {vdd}
 Vdd vdd 0 {vdd}
 
 * Hold both tank nodes at vdda like the coil's centre tap, with a
-* differential drive of 1 V
+* differential drive of 1 V. The admittance takes the mean of both sides'
+* currents, because a unit's bias is not the same on both sides.
 Vta ta 0 dc {vdda} ac 0.5
 Vtb tb 0 dc {vdda} ac 0.5 180
 
@@ -118,7 +119,7 @@ let freq = 4e9
 
 * every unit dead
 ac lin 1 4e9 4e9
-let ydiff = -i(vta)
+let ydiff = (i(vtb) - i(vta))/2
 set acplot = $curplot
 setplot const
 let cdead = imag({$acplot}.ydiff)/(2*pi*freq)
@@ -135,7 +136,7 @@ while unit < 43
   alter von$&unit dc = $&vhigh
   alter voff$&unit dc = 0
   ac lin 1 4e9 4e9
-  let ydiff = -i(vta)
+  let ydiff = (i(vtb) - i(vta))/2
   set acplot = $curplot
   setplot const
   let out = (imag({$acplot}.ydiff)/(2*pi*freq) - cdead)*1e15

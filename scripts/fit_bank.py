@@ -120,6 +120,58 @@ def mean_factors(per_corner):
             for unit in next(iter(per_corner.values()))}
 
 
+def live_units(band, fine, prop=0):
+    """The units live at a code, as the logic decodes it."""
+    live = []
+    for group, first in GROUPS.items():
+        if group != "base" and not (band >> group) & 1:
+            continue
+        live += [first + bit for bit in range(3) if (fine >> bit) & 1]
+        live += THERMOMETER[group][:fine >> 3]
+    return live + [unit for unit, shares in PROP_UNITS.items()
+                   if prop and all(group == "base" or (band >> group) & 1 for group in shares if group != 3)]
+
+
+def band_steps(weights, f_zero, f_full, band):
+    """Every one-code step and the prop step of a band in ppm of frequency.
+
+    The units' weights add (two live neighbours differ from the sum of each alone by under
+    0.5 aF), and the band's tank capacitance follows from its resonances at fine 0 and 63.
+    """
+    added = lambda live: weights[live].sum() if live else 0.0
+    tank = added(live_units(band, 63)) / ((f_zero / f_full) ** 2 - 1.0)
+    frequency = [f_zero * (tank / (tank + added(live_units(band, code)))) ** 0.5 for code in range(64)]
+    steps = np.array([(frequency[code] - frequency[code + 1]) / frequency[code] * 1e6 for code in range(63)])
+    prop = (1.0 - (tank / (tank + added(live_units(band, 0, 1)))) ** 0.5) * 1e6
+    return steps, prop
+
+
+def corner_steps(corner, folder, bank=None):
+    """Every band's steps at a corner: the units by .ac alone, each band's tank from two resonances."""
+    weights = corner_weights(corner, folder, bank)
+    setup = spicerun.Setup(corner, folder / corner)
+    if bank:
+        setup.cells = spicerun.with_cell(setup.cells, "fine_bank", Path(bank).read_text())
+    jobs = [(f"band{band:02d}_{fine:02d}", "tank_ac.sp", {"coarse": band, "fine": fine, "prop": 0})
+            for band in range(64) for fine in (0, 63)]
+    runs = spicerun.simulate_many(setup, jobs)
+    result = {}
+    for band in range(64):
+        f_zero, f_full = (runs[f"band{band:02d}_{fine:02d}"][1]["f_ac_ghz"] for fine in (0, 63))
+        result[band] = band_steps(weights, f_zero, f_full, band)
+    carries = [code for code in range(63) if code % 8 == 7]
+    least = min(result, key=lambda band: result[band][0].min())
+    most = max(result, key=lambda band: result[band][0].max())
+    carry = min(result, key=lambda band: result[band][0][carries].min())
+    props = [prop for _, prop in result.values()]
+    say(f"{corner}: one-code steps {result[least][0].min():.2f} ppm (band {least}, code "
+        f"{int(result[least][0].argmin())}) to {result[most][0].max():.2f} ppm (band {most}, code "
+        f"{int(result[most][0].argmax())}); carries 7 to 8 and up {result[carry][0][carries].min():.2f} ppm at least "
+        f"(band {carry}), {max(result[band][0][carries].max() for band in result):.2f} at most; prop "
+        f"{min(props):.2f} to {max(props):.2f} ppm")
+    return result
+
+
 def main():
     parser = argparse.ArgumentParser(description="fit the fine bank's trims by .ac of its units at three corners")
     parser.add_argument("--folder", default=str(spicerun.ROOT / "build" / "fit_bank"))
@@ -128,9 +180,15 @@ def main():
     parser.add_argument("--bank", default=None,
                         help="fit with this netlist of the bank, such as build/extracted/fine_bank_reduced.spice, "
                              "in place of the schematic; the trims are still written into the schematic")
+    parser.add_argument("--steps", action="store_true",
+                        help="print every band's one-code and prop steps at each corner instead of fitting")
     arguments = parser.parse_args()
     folder = Path(arguments.folder)
     text = BANK.read_text()
+    if arguments.steps:
+        for corner in CORNERS:
+            corner_steps(corner, folder, arguments.bank)
+        return
 
     # Weigh every unit at each corner
     weights = {corner: corner_weights(corner, folder, arguments.bank) for corner in CORNERS}
