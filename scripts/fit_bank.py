@@ -31,6 +31,10 @@ PROP_UNITS = {10: {"base": 1 / 4, 3: 1 / 8}, 31: {4: 1 / 4}, 42: {5: 1 / 4}}
 PROP_CENTRE = 0.985
 # The design's code step of each group, differential, as the schematic's step parameters give it
 STEP_PARAMETER = {"base": "step0", 3: "step3", 4: "step4", 5: "step5"}
+# Each group's mean code is brought to its design step at typ, raised by this share. The tank
+# moves less than cmim from slow to fast, so at the design step the one-code steps of every band
+# (fit_bank.py --steps) span 92.7 ppm (fast) to 104.9 ppm (slow); 1.2 % more centres that span.
+LEVEL = 1.012
 TRIM = re.compile(r"^(XU(\d+) .* dc=\{\(.*\)\*)([0-9.]+)(\} cx=.*)$")
 
 
@@ -78,10 +82,10 @@ def level_factors(weights, text):
     codes = design_codes(text)
     factors = {}
     for group in GROUPS:
-        scale = codes[group] / per_code(weights, group)
+        scale = LEVEL * codes[group] / per_code(weights, group)
         factors |= {unit: scale for unit in BINARY[group] + THERMOMETER[group]}
     for unit, shares in PROP_UNITS.items():
-        target = sum(share * codes[group] for group, share in shares.items())
+        target = LEVEL * sum(share * codes[group] for group, share in shares.items())
         actual = sum(share * per_code(weights, group) for group, share in shares.items())
         factors[unit] = target / actual
     return factors

@@ -190,8 +190,8 @@ def test_level_brings_each_group_to_its_design_step():
     weights = synthetic_weights({group: 0.9 * code for group, code in design.items()}, {})
     level = fit_bank.level_factors(weights, text)
     for group, first in fit_bank.GROUPS.items():
-        assert level[first] == pytest.approx(1 / 0.9)
-    assert level[10] == pytest.approx(1 / 0.9)
+        assert level[first] == pytest.approx(fit_bank.LEVEL / 0.9)
+    assert level[10] == pytest.approx(fit_bank.LEVEL / 0.9)
 
 
 def test_fit_writes_only_the_trims():
