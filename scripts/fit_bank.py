@@ -33,8 +33,8 @@ PROP_CENTRE = 0.985
 STEP_PARAMETER = {"base": "step0", 3: "step3", 4: "step4", 5: "step5"}
 # Each group's mean code is brought to its design step at typ, raised by this share. The tank
 # moves less than cmim from slow to fast, so at the design step the one-code steps of every band
-# (fit_bank.py --steps) span 92.7 ppm (fast) to 104.9 ppm (slow); 1.2 % more centres that span.
-LEVEL = 1.012
+# (fit_bank.py --steps) span 93.5 ppm (fast) to 105.8 ppm (slow); 0.3 % more centres that span.
+LEVEL = 1.003
 TRIM = re.compile(r"^(XU(\d+) .* dc=\{\(.*\)\*)([0-9.]+)(\} cx=.*)$")
 
 

@@ -2,8 +2,8 @@
 .subckt coarse_bank ta tb c5 c4 c3 c2 c1 c0 vdd vss
 
 * fixed tank capacitance
-XCfixa ta tb cap_cmim w=14.33u l=14.33u ; 310 fF, two halves land code 0 near 4.40 GHz with the other tank loads and the drawn 43-unit fine bank
-XCfixb tb ta cap_cmim w=14.33u l=14.33u ; reversed plates keep both tank nodes alike
+XCfixa ta tb cap_cmim w=14.22u l=14.22u ; 306 fF, two halves land code 0 near 4.40 GHz with the other tank loads and the drawn 43-unit fine bank
+XCfixb tb ta cap_cmim w=14.22u l=14.22u ; reversed plates keep both tank nodes alike
 
 * bit 0, 7.8 fF differential
 XIctrl0 off0 c0 vdd vss sg13g2_inv_1 ; off level feeds the bias dividers

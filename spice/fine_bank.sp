@@ -81,54 +81,54 @@ XRab nab nbb vss rhigh w=0.5u l=8u ; matches XRat, the tb plates reach ground th
 * fit for the same move from slow to fast.
 
 * base group
-XU0 ta tb on0 off0 vss fine_unit dc={(1*step0)*1.03112} cx=14.05 lb=2.265 ax=3.010 wsw=3.070 ; binary weight of the base step, dc and cx fitted at typ, slow and fast
-XU1 ta tb on1 off1 vss fine_unit dc={(2*step0)*1.02637} cx=15.12 lb=3.135 ax=3.120 wsw=3.545 ; binary weight of the base step, dc and cx fitted at typ, slow and fast
-XU2 ta tb on2 off2 vss fine_unit dc={(4*step0)*1.02490} cx=16.43 lb=4.605 ax=3.255 wsw=4.255 ; binary weight of the base step, dc and cx fitted at typ, slow and fast
-XU3 ta tb on3 off3 vss fine_unit dc={(8*step0)*1.02002} cx=17.55 lb=6.970 ax=3.370 wsw=5.215 ; one of seven identical 8-code units of the base step, a thermometer code, one dc fitted for all seven at typ, slow and fast, cx as the binary bank's bit 3
-XU4 ta tb on4 off4 vss fine_unit dc={(8*step0)*1.02002} cx=17.55 lb=6.970 ax=3.370 wsw=5.215 ; one of seven identical 8-code units of the base step, a thermometer code, one dc fitted for all seven at typ, slow and fast, cx as the binary bank's bit 3
-XU5 ta tb on5 off5 vss fine_unit dc={(8*step0)*1.02002} cx=17.55 lb=6.970 ax=3.370 wsw=5.215 ; one of seven identical 8-code units of the base step, a thermometer code, one dc fitted for all seven at typ, slow and fast, cx as the binary bank's bit 3
-XU6 ta tb on6 off6 vss fine_unit dc={(8*step0)*1.02002} cx=17.55 lb=6.970 ax=3.370 wsw=5.215 ; one of seven identical 8-code units of the base step, a thermometer code, one dc fitted for all seven at typ, slow and fast, cx as the binary bank's bit 3
-XU7 ta tb on7 off7 vss fine_unit dc={(8*step0)*1.02002} cx=17.55 lb=6.970 ax=3.370 wsw=5.215 ; one of seven identical 8-code units of the base step, a thermometer code, one dc fitted for all seven at typ, slow and fast, cx as the binary bank's bit 3
-XU8 ta tb on8 off8 vss fine_unit dc={(8*step0)*1.02002} cx=17.55 lb=6.970 ax=3.370 wsw=5.215 ; one of seven identical 8-code units of the base step, a thermometer code, one dc fitted for all seven at typ, slow and fast, cx as the binary bank's bit 3
-XU9 ta tb on9 off9 vss fine_unit dc={(8*step0)*1.02002} cx=17.55 lb=6.970 ax=3.370 wsw=5.215 ; one of seven identical 8-code units of the base step, a thermometer code, one dc fitted for all seven at typ, slow and fast, cx as the binary bank's bit 3
-XU10 ta tb on10 off10 vss fine_unit dc={(step0/4+step3/8)*1.03463} cx=12.83 lb=1.475 ax=2.870 wsw=2.620 ; quarter code, with half of coarse bit 3's quarter code, too small to draw there, dc and cx fitted at typ, slow and fast
+XU0 ta tb on0 off0 vss fine_unit dc={(1*step0)*1.02091} cx=14.05 lb=2.255 ax=3.010 wsw=3.070 ; binary weight of the base step, dc and cx fitted at typ, slow and fast
+XU1 ta tb on1 off1 vss fine_unit dc={(2*step0)*1.01774} cx=15.12 lb=3.125 ax=3.120 wsw=3.535 ; binary weight of the base step, dc and cx fitted at typ, slow and fast
+XU2 ta tb on2 off2 vss fine_unit dc={(4*step0)*1.01615} cx=16.43 lb=4.580 ax=3.255 wsw=4.245 ; binary weight of the base step, dc and cx fitted at typ, slow and fast
+XU3 ta tb on3 off3 vss fine_unit dc={(8*step0)*1.01156} cx=17.55 lb=6.940 ax=3.370 wsw=5.205 ; one of seven identical 8-code units of the base step, a thermometer code, one dc fitted for all seven at typ, slow and fast, cx as the binary bank's bit 3
+XU4 ta tb on4 off4 vss fine_unit dc={(8*step0)*1.01156} cx=17.55 lb=6.940 ax=3.370 wsw=5.205 ; one of seven identical 8-code units of the base step, a thermometer code, one dc fitted for all seven at typ, slow and fast, cx as the binary bank's bit 3
+XU5 ta tb on5 off5 vss fine_unit dc={(8*step0)*1.01156} cx=17.55 lb=6.940 ax=3.370 wsw=5.205 ; one of seven identical 8-code units of the base step, a thermometer code, one dc fitted for all seven at typ, slow and fast, cx as the binary bank's bit 3
+XU6 ta tb on6 off6 vss fine_unit dc={(8*step0)*1.01156} cx=17.55 lb=6.940 ax=3.370 wsw=5.205 ; one of seven identical 8-code units of the base step, a thermometer code, one dc fitted for all seven at typ, slow and fast, cx as the binary bank's bit 3
+XU7 ta tb on7 off7 vss fine_unit dc={(8*step0)*1.01156} cx=17.55 lb=6.940 ax=3.370 wsw=5.205 ; one of seven identical 8-code units of the base step, a thermometer code, one dc fitted for all seven at typ, slow and fast, cx as the binary bank's bit 3
+XU8 ta tb on8 off8 vss fine_unit dc={(8*step0)*1.01156} cx=17.55 lb=6.940 ax=3.370 wsw=5.205 ; one of seven identical 8-code units of the base step, a thermometer code, one dc fitted for all seven at typ, slow and fast, cx as the binary bank's bit 3
+XU9 ta tb on9 off9 vss fine_unit dc={(8*step0)*1.01156} cx=17.55 lb=6.940 ax=3.370 wsw=5.205 ; one of seven identical 8-code units of the base step, a thermometer code, one dc fitted for all seven at typ, slow and fast, cx as the binary bank's bit 3
+XU10 ta tb on10 off10 vss fine_unit dc={(step0/4+step3/8)*1.01086} cx=12.83 lb=1.470 ax=2.870 wsw=2.620 ; quarter code, with half of coarse bit 3's quarter code, too small to draw there, dc and cx fitted at typ, slow and fast
 
 * coarse bit 3 group
-XU11 ta tb on11 off11 vss fine_unit dc={(1*step3)*1.10160} cx=12.42 lb=1.230 ax=2.825 wsw=2.480 ; binary weight of the coarse bit 3 step, dc and cx fitted at typ, slow and fast
-XU12 ta tb on12 off12 vss fine_unit dc={(2*step3)*1.05844} cx=12.55 lb=1.300 ax=2.840 wsw=2.520 ; binary weight of the coarse bit 3 step, dc and cx fitted at typ, slow and fast
-XU13 ta tb on13 off13 vss fine_unit dc={(4*step3)*1.04111} cx=12.77 lb=1.440 ax=2.865 wsw=2.600 ; binary weight of the coarse bit 3 step, dc and cx fitted at typ, slow and fast
-XU14 ta tb on14 off14 vss fine_unit dc={(8*step3)*1.04082} cx=13.19 lb=1.700 ax=2.915 wsw=2.750 ; one of seven identical 8-code units of the coarse bit 3 step, a thermometer code, one dc fitted for all seven at typ, slow and fast, cx as the binary bank's bit 3
-XU15 ta tb on15 off15 vss fine_unit dc={(8*step3)*1.04082} cx=13.19 lb=1.700 ax=2.915 wsw=2.750 ; one of seven identical 8-code units of the coarse bit 3 step, a thermometer code, one dc fitted for all seven at typ, slow and fast, cx as the binary bank's bit 3
-XU16 ta tb on16 off16 vss fine_unit dc={(8*step3)*1.04082} cx=13.19 lb=1.700 ax=2.915 wsw=2.750 ; one of seven identical 8-code units of the coarse bit 3 step, a thermometer code, one dc fitted for all seven at typ, slow and fast, cx as the binary bank's bit 3
-XU17 ta tb on17 off17 vss fine_unit dc={(8*step3)*1.04082} cx=13.19 lb=1.700 ax=2.915 wsw=2.750 ; one of seven identical 8-code units of the coarse bit 3 step, a thermometer code, one dc fitted for all seven at typ, slow and fast, cx as the binary bank's bit 3
-XU18 ta tb on18 off18 vss fine_unit dc={(8*step3)*1.04082} cx=13.19 lb=1.700 ax=2.915 wsw=2.750 ; one of seven identical 8-code units of the coarse bit 3 step, a thermometer code, one dc fitted for all seven at typ, slow and fast, cx as the binary bank's bit 3
-XU19 ta tb on19 off19 vss fine_unit dc={(8*step3)*1.04082} cx=13.19 lb=1.700 ax=2.915 wsw=2.750 ; one of seven identical 8-code units of the coarse bit 3 step, a thermometer code, one dc fitted for all seven at typ, slow and fast, cx as the binary bank's bit 3
-XU20 ta tb on20 off20 vss fine_unit dc={(8*step3)*1.04082} cx=13.19 lb=1.700 ax=2.915 wsw=2.750 ; one of seven identical 8-code units of the coarse bit 3 step, a thermometer code, one dc fitted for all seven at typ, slow and fast, cx as the binary bank's bit 3
+XU11 ta tb on11 off11 vss fine_unit dc={(1*step3)*1.10146} cx=12.42 lb=1.230 ax=2.825 wsw=2.480 ; binary weight of the coarse bit 3 step, dc and cx fitted at typ, slow and fast
+XU12 ta tb on12 off12 vss fine_unit dc={(2*step3)*1.04284} cx=12.55 lb=1.300 ax=2.840 wsw=2.520 ; binary weight of the coarse bit 3 step, dc and cx fitted at typ, slow and fast
+XU13 ta tb on13 off13 vss fine_unit dc={(4*step3)*1.04610} cx=12.77 lb=1.440 ax=2.865 wsw=2.600 ; binary weight of the coarse bit 3 step, dc and cx fitted at typ, slow and fast
+XU14 ta tb on14 off14 vss fine_unit dc={(8*step3)*1.03066} cx=13.19 lb=1.695 ax=2.915 wsw=2.750 ; one of seven identical 8-code units of the coarse bit 3 step, a thermometer code, one dc fitted for all seven at typ, slow and fast, cx as the binary bank's bit 3
+XU15 ta tb on15 off15 vss fine_unit dc={(8*step3)*1.03066} cx=13.19 lb=1.695 ax=2.915 wsw=2.750 ; one of seven identical 8-code units of the coarse bit 3 step, a thermometer code, one dc fitted for all seven at typ, slow and fast, cx as the binary bank's bit 3
+XU16 ta tb on16 off16 vss fine_unit dc={(8*step3)*1.03066} cx=13.19 lb=1.695 ax=2.915 wsw=2.750 ; one of seven identical 8-code units of the coarse bit 3 step, a thermometer code, one dc fitted for all seven at typ, slow and fast, cx as the binary bank's bit 3
+XU17 ta tb on17 off17 vss fine_unit dc={(8*step3)*1.03066} cx=13.19 lb=1.695 ax=2.915 wsw=2.750 ; one of seven identical 8-code units of the coarse bit 3 step, a thermometer code, one dc fitted for all seven at typ, slow and fast, cx as the binary bank's bit 3
+XU18 ta tb on18 off18 vss fine_unit dc={(8*step3)*1.03066} cx=13.19 lb=1.695 ax=2.915 wsw=2.750 ; one of seven identical 8-code units of the coarse bit 3 step, a thermometer code, one dc fitted for all seven at typ, slow and fast, cx as the binary bank's bit 3
+XU19 ta tb on19 off19 vss fine_unit dc={(8*step3)*1.03066} cx=13.19 lb=1.695 ax=2.915 wsw=2.750 ; one of seven identical 8-code units of the coarse bit 3 step, a thermometer code, one dc fitted for all seven at typ, slow and fast, cx as the binary bank's bit 3
+XU20 ta tb on20 off20 vss fine_unit dc={(8*step3)*1.03066} cx=13.19 lb=1.695 ax=2.915 wsw=2.750 ; one of seven identical 8-code units of the coarse bit 3 step, a thermometer code, one dc fitted for all seven at typ, slow and fast, cx as the binary bank's bit 3
 
 * coarse bit 4 group
-XU21 ta tb on21 off21 vss fine_unit dc={(1*step4)*1.05000} cx=12.55 lb=1.300 ax=2.840 wsw=2.520 ; binary weight of the coarse bit 4 step, dc and cx fitted at typ, slow and fast
-XU22 ta tb on22 off22 vss fine_unit dc={(2*step4)*1.04802} cx=12.77 lb=1.440 ax=2.865 wsw=2.600 ; binary weight of the coarse bit 4 step, dc and cx fitted at typ, slow and fast
-XU23 ta tb on23 off23 vss fine_unit dc={(4*step4)*1.03069} cx=13.19 lb=1.695 ax=2.915 wsw=2.750 ; binary weight of the coarse bit 4 step, dc and cx fitted at typ, slow and fast
-XU24 ta tb on24 off24 vss fine_unit dc={(8*step4)*1.02859} cx=13.91 lb=2.160 ax=2.990 wsw=3.015 ; one of seven identical 8-code units of the coarse bit 4 step, a thermometer code, one dc fitted for all seven at typ, slow and fast, cx as the binary bank's bit 3
-XU25 ta tb on25 off25 vss fine_unit dc={(8*step4)*1.02859} cx=13.91 lb=2.160 ax=2.990 wsw=3.015 ; one of seven identical 8-code units of the coarse bit 4 step, a thermometer code, one dc fitted for all seven at typ, slow and fast, cx as the binary bank's bit 3
-XU26 ta tb on26 off26 vss fine_unit dc={(8*step4)*1.02859} cx=13.91 lb=2.160 ax=2.990 wsw=3.015 ; one of seven identical 8-code units of the coarse bit 4 step, a thermometer code, one dc fitted for all seven at typ, slow and fast, cx as the binary bank's bit 3
-XU27 ta tb on27 off27 vss fine_unit dc={(8*step4)*1.02859} cx=13.91 lb=2.160 ax=2.990 wsw=3.015 ; one of seven identical 8-code units of the coarse bit 4 step, a thermometer code, one dc fitted for all seven at typ, slow and fast, cx as the binary bank's bit 3
-XU28 ta tb on28 off28 vss fine_unit dc={(8*step4)*1.02859} cx=13.91 lb=2.160 ax=2.990 wsw=3.015 ; one of seven identical 8-code units of the coarse bit 4 step, a thermometer code, one dc fitted for all seven at typ, slow and fast, cx as the binary bank's bit 3
-XU29 ta tb on29 off29 vss fine_unit dc={(8*step4)*1.02859} cx=13.91 lb=2.160 ax=2.990 wsw=3.015 ; one of seven identical 8-code units of the coarse bit 4 step, a thermometer code, one dc fitted for all seven at typ, slow and fast, cx as the binary bank's bit 3
-XU30 ta tb on30 off30 vss fine_unit dc={(8*step4)*1.02859} cx=13.91 lb=2.160 ax=2.990 wsw=3.015 ; one of seven identical 8-code units of the coarse bit 4 step, a thermometer code, one dc fitted for all seven at typ, slow and fast, cx as the binary bank's bit 3
-XU31 ta tb on31 off31 vss fine_unit dc={(step4/4)*1.04345} cx=12.35 lb=1.190 ax=2.815 wsw=2.455 ; quarter code, dc and cx fitted at typ, slow and fast
+XU21 ta tb on21 off21 vss fine_unit dc={(1*step4)*1.03227} cx=12.55 lb=1.300 ax=2.840 wsw=2.520 ; binary weight of the coarse bit 4 step, dc and cx fitted at typ, slow and fast
+XU22 ta tb on22 off22 vss fine_unit dc={(2*step4)*1.02464} cx=12.77 lb=1.435 ax=2.865 wsw=2.600 ; binary weight of the coarse bit 4 step, dc and cx fitted at typ, slow and fast
+XU23 ta tb on23 off23 vss fine_unit dc={(4*step4)*1.02803} cx=13.19 lb=1.695 ax=2.915 wsw=2.750 ; binary weight of the coarse bit 4 step, dc and cx fitted at typ, slow and fast
+XU24 ta tb on24 off24 vss fine_unit dc={(8*step4)*1.02218} cx=13.91 lb=2.155 ax=2.990 wsw=3.015 ; one of seven identical 8-code units of the coarse bit 4 step, a thermometer code, one dc fitted for all seven at typ, slow and fast, cx as the binary bank's bit 3
+XU25 ta tb on25 off25 vss fine_unit dc={(8*step4)*1.02218} cx=13.91 lb=2.155 ax=2.990 wsw=3.015 ; one of seven identical 8-code units of the coarse bit 4 step, a thermometer code, one dc fitted for all seven at typ, slow and fast, cx as the binary bank's bit 3
+XU26 ta tb on26 off26 vss fine_unit dc={(8*step4)*1.02218} cx=13.91 lb=2.155 ax=2.990 wsw=3.015 ; one of seven identical 8-code units of the coarse bit 4 step, a thermometer code, one dc fitted for all seven at typ, slow and fast, cx as the binary bank's bit 3
+XU27 ta tb on27 off27 vss fine_unit dc={(8*step4)*1.02218} cx=13.91 lb=2.155 ax=2.990 wsw=3.015 ; one of seven identical 8-code units of the coarse bit 4 step, a thermometer code, one dc fitted for all seven at typ, slow and fast, cx as the binary bank's bit 3
+XU28 ta tb on28 off28 vss fine_unit dc={(8*step4)*1.02218} cx=13.91 lb=2.155 ax=2.990 wsw=3.015 ; one of seven identical 8-code units of the coarse bit 4 step, a thermometer code, one dc fitted for all seven at typ, slow and fast, cx as the binary bank's bit 3
+XU29 ta tb on29 off29 vss fine_unit dc={(8*step4)*1.02218} cx=13.91 lb=2.155 ax=2.990 wsw=3.015 ; one of seven identical 8-code units of the coarse bit 4 step, a thermometer code, one dc fitted for all seven at typ, slow and fast, cx as the binary bank's bit 3
+XU30 ta tb on30 off30 vss fine_unit dc={(8*step4)*1.02218} cx=13.91 lb=2.155 ax=2.990 wsw=3.015 ; one of seven identical 8-code units of the coarse bit 4 step, a thermometer code, one dc fitted for all seven at typ, slow and fast, cx as the binary bank's bit 3
+XU31 ta tb on31 off31 vss fine_unit dc={(step4/4)*1.01182} cx=12.35 lb=1.185 ax=2.815 wsw=2.455 ; quarter code, dc and cx fitted at typ, slow and fast
 
 * coarse bit 5 group
-XU32 ta tb on32 off32 vss fine_unit dc={(1*step5)*1.03995} cx=12.77 lb=1.440 ax=2.865 wsw=2.600 ; binary weight of the coarse bit 5 step, dc and cx fitted at typ, slow and fast
-XU33 ta tb on33 off33 vss fine_unit dc={(2*step5)*1.03571} cx=13.19 lb=1.700 ax=2.915 wsw=2.750 ; binary weight of the coarse bit 5 step, dc and cx fitted at typ, slow and fast
-XU34 ta tb on34 off34 vss fine_unit dc={(4*step5)*1.03479} cx=13.91 lb=2.170 ax=2.990 wsw=3.020 ; binary weight of the coarse bit 5 step, dc and cx fitted at typ, slow and fast
-XU35 ta tb on35 off35 vss fine_unit dc={(8*step5)*1.02828} cx=14.93 lb=2.970 ax=3.100 wsw=3.455 ; one of seven identical 8-code units of the coarse bit 5 step, a thermometer code, one dc fitted for all seven at typ, slow and fast, cx as the binary bank's bit 3
-XU36 ta tb on36 off36 vss fine_unit dc={(8*step5)*1.02828} cx=14.93 lb=2.970 ax=3.100 wsw=3.455 ; one of seven identical 8-code units of the coarse bit 5 step, a thermometer code, one dc fitted for all seven at typ, slow and fast, cx as the binary bank's bit 3
-XU37 ta tb on37 off37 vss fine_unit dc={(8*step5)*1.02828} cx=14.93 lb=2.970 ax=3.100 wsw=3.455 ; one of seven identical 8-code units of the coarse bit 5 step, a thermometer code, one dc fitted for all seven at typ, slow and fast, cx as the binary bank's bit 3
-XU38 ta tb on38 off38 vss fine_unit dc={(8*step5)*1.02828} cx=14.93 lb=2.970 ax=3.100 wsw=3.455 ; one of seven identical 8-code units of the coarse bit 5 step, a thermometer code, one dc fitted for all seven at typ, slow and fast, cx as the binary bank's bit 3
-XU39 ta tb on39 off39 vss fine_unit dc={(8*step5)*1.02828} cx=14.93 lb=2.970 ax=3.100 wsw=3.455 ; one of seven identical 8-code units of the coarse bit 5 step, a thermometer code, one dc fitted for all seven at typ, slow and fast, cx as the binary bank's bit 3
-XU40 ta tb on40 off40 vss fine_unit dc={(8*step5)*1.02828} cx=14.93 lb=2.970 ax=3.100 wsw=3.455 ; one of seven identical 8-code units of the coarse bit 5 step, a thermometer code, one dc fitted for all seven at typ, slow and fast, cx as the binary bank's bit 3
-XU41 ta tb on41 off41 vss fine_unit dc={(8*step5)*1.02828} cx=14.93 lb=2.970 ax=3.100 wsw=3.455 ; one of seven identical 8-code units of the coarse bit 5 step, a thermometer code, one dc fitted for all seven at typ, slow and fast, cx as the binary bank's bit 3
-XU42 ta tb on42 off42 vss fine_unit dc={(step5/4)*1.07995} cx=12.42 lb=1.230 ax=2.825 wsw=2.480 ; quarter code, dc and cx fitted at typ, slow and fast
+XU32 ta tb on32 off32 vss fine_unit dc={(1*step5)*1.03430} cx=12.77 lb=1.440 ax=2.865 wsw=2.600 ; binary weight of the coarse bit 5 step, dc and cx fitted at typ, slow and fast
+XU33 ta tb on33 off33 vss fine_unit dc={(2*step5)*1.02179} cx=13.19 lb=1.690 ax=2.915 wsw=2.745 ; binary weight of the coarse bit 5 step, dc and cx fitted at typ, slow and fast
+XU34 ta tb on34 off34 vss fine_unit dc={(4*step5)*1.02258} cx=13.91 lb=2.160 ax=2.990 wsw=3.015 ; binary weight of the coarse bit 5 step, dc and cx fitted at typ, slow and fast
+XU35 ta tb on35 off35 vss fine_unit dc={(8*step5)*1.02019} cx=14.93 lb=2.960 ax=3.100 wsw=3.450 ; one of seven identical 8-code units of the coarse bit 5 step, a thermometer code, one dc fitted for all seven at typ, slow and fast, cx as the binary bank's bit 3
+XU36 ta tb on36 off36 vss fine_unit dc={(8*step5)*1.02019} cx=14.93 lb=2.960 ax=3.100 wsw=3.450 ; one of seven identical 8-code units of the coarse bit 5 step, a thermometer code, one dc fitted for all seven at typ, slow and fast, cx as the binary bank's bit 3
+XU37 ta tb on37 off37 vss fine_unit dc={(8*step5)*1.02019} cx=14.93 lb=2.960 ax=3.100 wsw=3.450 ; one of seven identical 8-code units of the coarse bit 5 step, a thermometer code, one dc fitted for all seven at typ, slow and fast, cx as the binary bank's bit 3
+XU38 ta tb on38 off38 vss fine_unit dc={(8*step5)*1.02019} cx=14.93 lb=2.960 ax=3.100 wsw=3.450 ; one of seven identical 8-code units of the coarse bit 5 step, a thermometer code, one dc fitted for all seven at typ, slow and fast, cx as the binary bank's bit 3
+XU39 ta tb on39 off39 vss fine_unit dc={(8*step5)*1.02019} cx=14.93 lb=2.960 ax=3.100 wsw=3.450 ; one of seven identical 8-code units of the coarse bit 5 step, a thermometer code, one dc fitted for all seven at typ, slow and fast, cx as the binary bank's bit 3
+XU40 ta tb on40 off40 vss fine_unit dc={(8*step5)*1.02019} cx=14.93 lb=2.960 ax=3.100 wsw=3.450 ; one of seven identical 8-code units of the coarse bit 5 step, a thermometer code, one dc fitted for all seven at typ, slow and fast, cx as the binary bank's bit 3
+XU41 ta tb on41 off41 vss fine_unit dc={(8*step5)*1.02019} cx=14.93 lb=2.960 ax=3.100 wsw=3.450 ; one of seven identical 8-code units of the coarse bit 5 step, a thermometer code, one dc fitted for all seven at typ, slow and fast, cx as the binary bank's bit 3
+XU42 ta tb on42 off42 vss fine_unit dc={(step5/4)*1.09936} cx=12.42 lb=1.230 ax=2.825 wsw=2.480 ; quarter code, dc and cx fitted at typ, slow and fast
 
 .ends fine_bank
