@@ -354,13 +354,14 @@ let out_rp_code63 = 1/gdiff[63]/1e3
 echo "rp_code63_kohm = $&out_rp_code63"
 
 * thin-oxide check on every plate node and switch, from the end of the swing
-* ramp; gates sit at 0 or vdd, so a node's own extremes bound its gate voltage
+* ramp: each switch's gate to its plates, across it, and each plate to ground
 let tend = (@rpstop[resistance]-1)*1e-9
 if tend > 0
   tran 5p $&tend 0 5p
   let vmax = 0
   let vmin = 10
   let vds = 0
+  let vgate = 0
   * the extracted bank is flat, its plates named xu0_nat where the schematic has xu0.nat
   foreach u 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42
     if bank_flat = 1
@@ -378,11 +379,14 @@ if tend > 0
     let vmax = max(vmax, max(max(vecmax(at*late), vecmax(ab*late)), max(vecmax(bt*late), vecmax(bb*late))))
     let vmin = min(vmin, min(min(vecmin(at+10*(1-late)), vecmin(ab+10*(1-late))), min(vecmin(bt+10*(1-late)), vecmin(bb+10*(1-late)))))
     let vds = max(vds, max(vecmax(abs(at-ab)*late), vecmax(abs(bt-bb)*late)))
+    let vgate = max(vgate, max(vecmax(abs(v(off{$u}) - at)*late), vecmax(abs(v(off{$u}) - ab)*late)))
+    let vgate = max(vgate, max(vecmax(abs(v(on{$u}) - bt)*late), vecmax(abs(v(on{$u}) - bb)*late)))
   end
-  let vworst = max(vds, max(vmax, vhigh - vmin))
+  let vworst = max(max(vds, vgate), max(vmax, -vmin))
   echo "v_node_max = $&vmax"
   echo "v_node_min = $&vmin"
   echo "v_switch_across = $&vds"
+  echo "v_gate_worst = $&vgate"
   echo "v_lv_worst = $&vworst"
 end
 .endc
