@@ -6,8 +6,8 @@ oscillator transient through a sequence of fine codes
 * coarse: coarse code, 0 to 63
 * tstep: largest time step, a 50th of a cycle
 * tstop: end of the run
-* The run's parameters also hold the 27 pairs of unit line sources Von0 to Von26
-* and Voff0 to Voff26, whose PWL steps through the fine codes of the run.
+* The run's parameters also hold the 43 pairs of unit line sources Von0 to Von42
+* and Voff0 to Voff42, whose PWL steps through the fine codes of the run.
 .param coarse=32 tstep=5p tstop=50n
 .include run.spice
 
@@ -68,6 +68,38 @@ Ron25 on25drive on25 1k
 Roff25 off25drive off25 1k
 Ron26 on26drive on26 1k
 Roff26 off26drive off26 1k
+Ron27 on27drive on27 1k
+Roff27 off27drive off27 1k
+Ron28 on28drive on28 1k
+Roff28 off28drive off28 1k
+Ron29 on29drive on29 1k
+Roff29 off29drive off29 1k
+Ron30 on30drive on30 1k
+Roff30 off30drive off30 1k
+Ron31 on31drive on31 1k
+Roff31 off31drive off31 1k
+Ron32 on32drive on32 1k
+Roff32 off32drive off32 1k
+Ron33 on33drive on33 1k
+Roff33 off33drive off33 1k
+Ron34 on34drive on34 1k
+Roff34 off34drive off34 1k
+Ron35 on35drive on35 1k
+Roff35 off35drive off35 1k
+Ron36 on36drive on36 1k
+Roff36 off36drive off36 1k
+Ron37 on37drive on37 1k
+Roff37 off37drive off37 1k
+Ron38 on38drive on38 1k
+Roff38 off38drive off38 1k
+Ron39 on39drive on39 1k
+Roff39 off39drive off39 1k
+Ron40 on40drive on40 1k
+Roff40 off40drive off40 1k
+Ron41 on41drive on41 1k
+Roff41 off41drive off41 1k
+Ron42 on42drive on42 1k
+Roff42 off42drive off42 1k
 
 .include osc_tank.sp
 
@@ -83,7 +115,7 @@ let vdiff = v(ta)-v(tb)
 * bank resistor spans a plate and a line or ground, which these pairs cover.
 * The extracted bank is flat, its plates named xu0_nat where the schematic has xu0.nat.
 let vfine = 0
-foreach u 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
+foreach u 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42
   let on = v(on{$u})
   let off = v(off{$u})
   if bank_flat = 1

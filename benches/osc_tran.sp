@@ -50,43 +50,58 @@ Rc3 c3drive c3 1k
 Rc4 c4drive c4 1k
 Rc5 c5drive c5 1k
 
-* unit controls as the logic decodes them
+* unit controls as the logic decodes them: fine bits 0 to 2, thermometer units
+* 0 to 6 live while fine[5:3] exceeds their number, then prop, in each group
 .param fb0={floor(fine/1)-2*floor(fine/2)}
 .param fb1={floor(fine/2)-2*floor(fine/4)}
 .param fb2={floor(fine/4)-2*floor(fine/8)}
-.param fb3={floor(fine/8)-2*floor(fine/16)}
-.param fb4={floor(fine/16)-2*floor(fine/32)}
-.param fb5={floor(fine/32)-2*floor(fine/64)}
+.param therm={floor(fine/8)}
 .param cb3={floor(coarse/8)-2*floor(coarse/16)}
 .param cb4={floor(coarse/16)-2*floor(coarse/32)}
 .param cb5={floor(coarse/32)-2*floor(coarse/64)}
 .param live0={fb0}
 .param live1={fb1}
 .param live2={fb2}
-.param live3={fb3}
-.param live4={fb4}
-.param live5={fb5}
-.param live6={prop}
-.param live7={fb0*cb3}
-.param live8={fb1*cb3}
-.param live9={fb2*cb3}
-.param live10={fb3*cb3}
-.param live11={fb4*cb3}
-.param live12={fb5*cb3}
-.param live13={fb0*cb4}
-.param live14={fb1*cb4}
-.param live15={fb2*cb4}
-.param live16={fb3*cb4}
-.param live17={fb4*cb4}
-.param live18={fb5*cb4}
-.param live19={prop*cb4}
-.param live20={fb0*cb5}
-.param live21={fb1*cb5}
-.param live22={fb2*cb5}
-.param live23={fb3*cb5}
-.param live24={fb4*cb5}
-.param live25={fb5*cb5}
-.param live26={prop*cb5}
+.param live3={min(max(therm,0),1)}
+.param live4={min(max(therm-1,0),1)}
+.param live5={min(max(therm-2,0),1)}
+.param live6={min(max(therm-3,0),1)}
+.param live7={min(max(therm-4,0),1)}
+.param live8={min(max(therm-5,0),1)}
+.param live9={min(max(therm-6,0),1)}
+.param live10={prop}
+.param live11={fb0*cb3}
+.param live12={fb1*cb3}
+.param live13={fb2*cb3}
+.param live14={(min(max(therm,0),1))*cb3}
+.param live15={(min(max(therm-1,0),1))*cb3}
+.param live16={(min(max(therm-2,0),1))*cb3}
+.param live17={(min(max(therm-3,0),1))*cb3}
+.param live18={(min(max(therm-4,0),1))*cb3}
+.param live19={(min(max(therm-5,0),1))*cb3}
+.param live20={(min(max(therm-6,0),1))*cb3}
+.param live21={fb0*cb4}
+.param live22={fb1*cb4}
+.param live23={fb2*cb4}
+.param live24={(min(max(therm,0),1))*cb4}
+.param live25={(min(max(therm-1,0),1))*cb4}
+.param live26={(min(max(therm-2,0),1))*cb4}
+.param live27={(min(max(therm-3,0),1))*cb4}
+.param live28={(min(max(therm-4,0),1))*cb4}
+.param live29={(min(max(therm-5,0),1))*cb4}
+.param live30={(min(max(therm-6,0),1))*cb4}
+.param live31={prop*cb4}
+.param live32={fb0*cb5}
+.param live33={fb1*cb5}
+.param live34={fb2*cb5}
+.param live35={(min(max(therm,0),1))*cb5}
+.param live36={(min(max(therm-1,0),1))*cb5}
+.param live37={(min(max(therm-2,0),1))*cb5}
+.param live38={(min(max(therm-3,0),1))*cb5}
+.param live39={(min(max(therm-4,0),1))*cb5}
+.param live40={(min(max(therm-5,0),1))*cb5}
+.param live41={(min(max(therm-6,0),1))*cb5}
+.param live42={prop*cb5}
 
 * unit controls through 1 kohm, on and off lines
 Von0 on0drive 0 {vdd*live0}
@@ -197,6 +212,70 @@ Von26 on26drive 0 {vdd*live26}
 Ron26 on26drive on26 1k
 Voff26 off26drive 0 {vdd*(1-live26)}
 Roff26 off26drive off26 1k
+Von27 on27drive 0 {vdd*live27}
+Ron27 on27drive on27 1k
+Voff27 off27drive 0 {vdd*(1-live27)}
+Roff27 off27drive off27 1k
+Von28 on28drive 0 {vdd*live28}
+Ron28 on28drive on28 1k
+Voff28 off28drive 0 {vdd*(1-live28)}
+Roff28 off28drive off28 1k
+Von29 on29drive 0 {vdd*live29}
+Ron29 on29drive on29 1k
+Voff29 off29drive 0 {vdd*(1-live29)}
+Roff29 off29drive off29 1k
+Von30 on30drive 0 {vdd*live30}
+Ron30 on30drive on30 1k
+Voff30 off30drive 0 {vdd*(1-live30)}
+Roff30 off30drive off30 1k
+Von31 on31drive 0 {vdd*live31}
+Ron31 on31drive on31 1k
+Voff31 off31drive 0 {vdd*(1-live31)}
+Roff31 off31drive off31 1k
+Von32 on32drive 0 {vdd*live32}
+Ron32 on32drive on32 1k
+Voff32 off32drive 0 {vdd*(1-live32)}
+Roff32 off32drive off32 1k
+Von33 on33drive 0 {vdd*live33}
+Ron33 on33drive on33 1k
+Voff33 off33drive 0 {vdd*(1-live33)}
+Roff33 off33drive off33 1k
+Von34 on34drive 0 {vdd*live34}
+Ron34 on34drive on34 1k
+Voff34 off34drive 0 {vdd*(1-live34)}
+Roff34 off34drive off34 1k
+Von35 on35drive 0 {vdd*live35}
+Ron35 on35drive on35 1k
+Voff35 off35drive 0 {vdd*(1-live35)}
+Roff35 off35drive off35 1k
+Von36 on36drive 0 {vdd*live36}
+Ron36 on36drive on36 1k
+Voff36 off36drive 0 {vdd*(1-live36)}
+Roff36 off36drive off36 1k
+Von37 on37drive 0 {vdd*live37}
+Ron37 on37drive on37 1k
+Voff37 off37drive 0 {vdd*(1-live37)}
+Roff37 off37drive off37 1k
+Von38 on38drive 0 {vdd*live38}
+Ron38 on38drive on38 1k
+Voff38 off38drive 0 {vdd*(1-live38)}
+Roff38 off38drive off38 1k
+Von39 on39drive 0 {vdd*live39}
+Ron39 on39drive on39 1k
+Voff39 off39drive 0 {vdd*(1-live39)}
+Roff39 off39drive off39 1k
+Von40 on40drive 0 {vdd*live40}
+Ron40 on40drive on40 1k
+Voff40 off40drive 0 {vdd*(1-live40)}
+Roff40 off40drive off40 1k
+Von41 on41drive 0 {vdd*live41}
+Ron41 on41drive on41 1k
+Voff41 off41drive 0 {vdd*(1-live41)}
+Roff41 off41drive off41 1k
+Von42 on42drive 0 {vdd*live42}
+Ron42 on42drive on42 1k
+Voff42 off42drive 0 {vdd*(1-live42)}
+Roff42 off42drive off42 1k
 
 * tank
 Xcoil ta tb ct 0 coil
@@ -206,9 +285,13 @@ Xcore ta tb vb c5 c4 vdda 0 osc_core
 Xcoarse ta tb c5 c4 c3 c2 c1 c0 vdd 0 coarse_bank
 Xfine ta tb
 + on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13
-+ on14 on15 on16 on17 on18 on19 on20 on21 on22 on23 on24 on25 on26
++ on14 on15 on16 on17 on18 on19 on20 on21 on22 on23 on24 on25 on26 on27
++ on28 on29 on30 on31 on32 on33 on34 on35 on36 on37 on38 on39 on40 on41
++ on42
 + off0 off1 off2 off3 off4 off5 off6 off7 off8 off9 off10 off11 off12 off13
-+ off14 off15 off16 off17 off18 off19 off20 off21 off22 off23 off24 off25 off26
++ off14 off15 off16 off17 off18 off19 off20 off21 off22 off23 off24 off25 off26 off27
++ off28 off29 off30 off31 off32 off33 off34 off35 off36 off37 off38 off39 off40 off41
++ off42
 + vdd 0 fine_bank
 
 * divider on the tank

@@ -3,22 +3,44 @@
 import math
 
 import numpy as np
+from scipy.interpolate import CubicSpline
+from scipy.optimize import brentq
 
 import measure
 import model
-from spicerun import figure, say, simulate, simulate_many
+from model import tank
+from spicerun import figure, say, simulate_many
+
+UNIT_COUNT = len(tank.FINE_UNITS)
 
 BANDS = range(64)
 FINE_BITS = range(6)
-CALIBRATION_BANDS = (0, 32, 63)
 TRAN_STEPS_PER_CYCLE = 50
 
-# Fine codes of the large-signal calibration run, one after another
-CALIBRATION_CODES = [0] + [1 << bit for bit in FINE_BITS] + [63]
-START_S = 16e-9
-DWELL_S = 5e-9
-WINDOW_S = 3e-9
+# Tank .ac: code 0 of every band and each unit alone over one grid, composed here
+AC_POINTS = 41
+AC_LOW_HZ = 3.3e9
+AC_HIGH_HZ = 4.8e9
+UNIT_BAND = 63
+# Codes swept directly in one band of each run, against the composition
+CHECK_CODES = [(7, 0), (8, 0), (32, 0), (63, 1)]
+COMPOSE_LIMIT_PPM = 0.1
+
+# Direct transients of the carries, one run a band through these codes one after
+# another: the binary units' own carries, each thermometer carry and prop at 32,
+# with fine 0 and 63 at either end for the frequency range
+CARRY_BANDS = (0, 63)
+CARRY_CODES = [(0, 0), (1, 0), (2, 0), (3, 0), (4, 0), (7, 0), (8, 0), (15, 0), (16, 0), (23, 0), (24, 0),
+               (31, 0), (32, 0), (32, 1), (39, 0), (40, 0), (47, 0), (48, 0), (55, 0), (56, 0), (63, 0)]
+# The range also takes band 32, at its ends only
+RANGE_BANDS = (0, 32, 63)
+RANGE_CODES = [(0, 0), (63, 0)]
+CARRY_START_S = 14e-9
+CARRY_DWELL_S = 6e-9
+CARRY_SETTLE_S = 4e-9
 CODE_EDGE_S = 30e-12
+# A direct step further than this from its .ac twin takes the row when it is worse
+DIRECT_MARGIN_PPM = 1.0
 
 # Code changes of the kick run at KICK_BAND, each the change out of the code
 # before it. The pairs are a change and its return: the major carry, the acquire
@@ -32,12 +54,6 @@ KICK_SETTLE_S = 2e-9
 KICK_GUARD_S = 20e-12
 # Budget of a change and its return, in ps: a fifth of the phase that each moves in a cycle
 KICK_BUDGET_PS = {"carry": 0.16, "code": 0.16, "prop": 0.04}
-
-# Fine bank units: the fine bit (None for prop) and the coarse bit that gates each
-UNITS = ([(bit, None) for bit in FINE_BITS] + [(None, None)]
-         + [(bit, 3) for bit in FINE_BITS]
-         + [(bit, 4) for bit in FINE_BITS] + [(None, 4)]
-         + [(bit, 5) for bit in FINE_BITS] + [(None, 5)])
 
 # Parts shared by the oscillator transients of calibration and kick
 OSC_PARTS = ["benches/osc_codes.sp", "benches/osc_tank.sp"]
@@ -75,62 +91,145 @@ def resonances(printed, band, states=STATES):
 
 def unit_live(unit, coarse, fine, prop):
     """Whether a fine bank unit is live for a code, as the logic decodes it."""
-    bit, group = UNITS[unit]
-    live = prop if bit is None else (fine >> bit) & 1
-    if group is not None:
-        live &= (coarse >> group) & 1
-    return live
+    return int(tank.unit_live(coarse, fine, prop)[unit])
 
 
-def unit_sources(coarse, schedule, vdd, edge=CODE_EDGE_S, fall=None):
-    """PWL sources of the 54 unit lines.
+def line_names():
+    """Every unit line of the fine bank, on and off of each unit in unit order."""
+    return [f"{name}{unit}" for unit in range(UNIT_COUNT) for name in ("on", "off")]
+
+
+def unit_sources(coarse, schedule, vdd, edge=CODE_EDGE_S, fall=None, delays=None):
+    """PWL sources of the 86 unit lines.
 
     schedule holds (start time, fine code) or (start time, fine code, prop) in
     order. Each line ramps over edge when it rises and over fall (edge unless
-    given) when it falls.
+    given) when it falls, delays[line] later than the schedule (none by default).
     """
     fall = edge if fall is None else fall
+    delays = delays or {}
+    levels = [tank.unit_live(coarse, fine, prop[0] if prop else 0) for _, fine, *prop in schedule]
     lines = []
-    for unit in range(27):
-        for name, sense in (("on", 1), ("off", 0)):
+    for unit in range(UNIT_COUNT):
+        for name, sense in (("on", True), ("off", False)):
+            delay = delays.get(f"{name}{unit}", 0.0)
             points = []
-            for index, (start, fine, *prop) in enumerate(schedule):
-                level = vdd * (unit_live(unit, coarse, fine, prop[0] if prop else 0) == sense)
+            for index, (start, *_) in enumerate(schedule):
+                level = vdd * (levels[index][unit] == sense)
                 if index == 0:
                     points.append(f"0 {level:g}")
                 else:
                     ramp = fall if level < previous else edge
-                    points.append(f"{start:.6g} {previous:g} {start + ramp:.6g} {level:g}")
+                    points.append(f"{start + delay:.6g} {previous:g} {start + delay + ramp:.6g} {level:g}")
                 previous = level
             lines.append(f"V{name}{unit} {name}{unit}drive 0 pwl({' '.join(points)})")
     return "\n".join(lines)
 
 
-def calibration_step(f_ac):
-    """Largest time step of a calibration run, 50.5 steps to the .ac period.
+def line_drivers(loads=None):
+    """The logic's output cell on every unit line, with loads[line] of wire beside it (none by default)."""
+    loads = loads or {}
+    lines = []
+    for line in line_names():
+        lines.append(f"Xdrive_{line} {line}drive {line} vdd 0 logic_line")
+        if loads.get(line):
+            lines.append(f"Xload_{line} {line} 0 cparasitic c={loads[line]:.6g}")
+    return "\n".join(lines)
+
+
+def calibration_step(f_ac, steps_per_cycle=TRAN_STEPS_PER_CYCLE):
+    """Largest time step of an oscillator run, steps_per_cycle and a half to the .ac period.
 
     Trap's error in each cycle depends on where the time points fall on the wave. With a
     whole number of steps a cycle the points slip past the wave over some 20 cycles, so a
     window of a dozen cycles reads a few ppm off; half a step left over each cycle
     alternates them between two phases, whose errors cancel within the window.
     """
-    return 1.0 / (f_ac * (TRAN_STEPS_PER_CYCLE + 0.5))
+    return 1.0 / (f_ac * (steps_per_cycle + 0.5))
 
 
-def calibration_schedule():
-    """Start time and measuring window of each calibration code."""
+def carry_schedule(codes):
+    """Start time of each code of a chain, and the window that reads it at the end of its dwell."""
     schedule, windows = [], []
-    for index, code in enumerate(CALIBRATION_CODES):
-        start = 0.0 if index == 0 else START_S + (index - 1) * DWELL_S
-        end = START_S + index * DWELL_S
-        schedule.append((start, code))
-        windows.append((end - WINDOW_S, end))
+    for index, (fine, prop) in enumerate(codes):
+        start = 0.0 if index == 0 else CARRY_START_S + (index - 1) * CARRY_DWELL_S
+        end = CARRY_START_S + index * CARRY_DWELL_S
+        schedule.append((start, fine, prop))
+        windows.append((end - (CARRY_DWELL_S - CARRY_SETTLE_S), end))
     return schedule, windows
+
+
+def chain_codes(band):
+    return CARRY_CODES if band in CARRY_BANDS else RANGE_CODES
+
+
+def carry_jobs(setup, tables, steps_per_cycle=TRAN_STEPS_PER_CYCLE, prefix="steps"):
+    """One oscillator run a band of RANGE_BANDS through its chain of codes, its step from the band's .ac code 0."""
+    jobs = []
+    for band in RANGE_BANDS:
+        schedule, windows = carry_schedule(chain_codes(band))
+        params = {"coarse": band, "tstep": calibration_step(tables[band][0, 0], steps_per_cycle),
+                  "tstop": windows[-1][1], "units": unit_sources(band, schedule, setup.vdd)}
+        jobs.append((f"{prefix}{band:02d}", "osc_steps.sp", params, OSC_PARTS))
+    return jobs
+
+
+def chain_frequencies(time, wave, band, tstep):
+    """Frequency of each code of a band's chain, read in its window and corrected for trap."""
+    codes = chain_codes(band)
+    _, windows = carry_schedule(codes)
+    return [trap_corrected(window_frequency(time, wave, start, end, f"band {band} fine {fine} prop {prop}"), tstep)
+            for (start, end), (fine, prop) in zip(windows, codes)]
+
+
+def chain_steps(codes, frequencies):
+    """Steps of a chain in ppm: {("fine", code): step from code - 1 to code, ("prop", code): prop's step at code}."""
+    steps = {}
+    for (before, f_before), (after, f_after) in zip(zip(codes, frequencies), zip(codes[1:], frequencies[1:])):
+        step = (f_before / f_after - 1.0) * 1e6
+        if after[0] == before[0] + 1 and before[1] == after[1] == 0:
+            steps[("fine", after[0])] = step
+        elif after[0] == before[0] and (before[1], after[1]) == (0, 1):
+            steps[("prop", after[0])] = step
+    return steps
+
+
+def step_rows(tables, direct):
+    """The least and greatest fine and prop steps over every band's .ac steps and the direct steps.
+
+    direct holds {band: {(kind, code): ppm}}; a direct step that is more than
+    DIRECT_MARGIN_PPM from its .ac twin stands in for it where it is worse. Each
+    row is {"min": (ppm, band, code, source), "max": ...} by kind, and "ac" holds
+    the .ac steps alone as {kind: {(band, code): ppm}}.
+    """
+    ac = {"fine": {}, "prop": {}}
+    for band, table in tables.items():
+        fine, prop = ac_steps(table)
+        ac["fine"] |= {(band, code + 1): value for code, value in enumerate(fine)}
+        ac["prop"] |= {(band, code): value for code, value in enumerate(prop)}
+    rows = {"ac": ac}
+    for kind, steps in ac.items():
+        low = {place: (value, ".ac") for place, value in steps.items()}
+        high = dict(low)
+        for band, measured in direct.items():
+            for (measured_kind, code), value in measured.items():
+                twin = steps[(band, code)]
+                if measured_kind != kind or abs(value - twin) <= DIRECT_MARGIN_PPM:
+                    continue
+                if value < twin:
+                    low[(band, code)] = (value, "transient")
+                else:
+                    high[(band, code)] = (value, "transient")
+        least = min(low, key=lambda place: low[place][0])
+        greatest = max(high, key=lambda place: high[place][0])
+        rows[kind] = {"min": (low[least][0], *least, low[least][1]),
+                      "max": (high[greatest][0], *greatest, high[greatest][1])}
+    return rows
 
 
 def window_frequency(time, wave, start, end, signal):
     """Frequency from a straight-line fit of the rising zero crossings in a window."""
-    edges = measure.crossings(time, wave, 0.0, "rise", signal)
+    edges = measure.cubic_crossings(time, wave, 0.0, "rise", signal)
     edges = edges[(edges >= start) & (edges <= end)]
     if edges.size < 4:
         raise measure.MeasureError(f"{signal}: {edges.size} rising crossings between {start:.3g} and "
@@ -154,30 +253,9 @@ def startup_time(time, wave, amplitude, signal):
     return float(time[above[0]])
 
 
-def bit_weights(frequencies):
-    """Relative capacitance weight of each fine bit from the frequency at code 0 and at each bit alone."""
-    return [(frequencies[0] / frequencies[1 << bit]) ** 2 - 1.0 for bit in FINE_BITS]
-
-
-def oscillator_frequency(folder, step):
-    """Frequency of the last third of an oscillator transient, corrected for trap."""
-    time, columns = measure.read_wrdata(folder / "osc.txt", ["vdiff"])
-    measured = measure.frequency(time, columns["vdiff"], 0.0, t_start=time[-1] * 2 / 3, signal="tank")
-    return measured, trap_corrected(measured, step)
-
-
 def trap_corrected(f_measured, step):
     """Trap turns a resonance w into (2/h) atan(w h / 2); undo that for the step used."""
     return math.tan(math.pi * f_measured * step) / (math.pi * step)
-
-
-def fine_steps_ppm(weights):
-    """Relative frequency step of every fine code step, from the capacitance weight of each bit."""
-    codes = np.arange(64)
-    bits = (codes[:, None] >> np.arange(6)[None, :]) & 1
-    relative_c = 1.0 + bits @ np.asarray(weights)
-    frequency = 1.0 / np.sqrt(relative_c)
-    return (frequency[:-1] / frequency[1:] - 1.0) * 1e6
 
 
 def state_weights(f_ac):
@@ -185,43 +263,98 @@ def state_weights(f_ac):
     return {state: (f_ac["zero"] / f_ac[state]) ** 2 - 1.0 for state in STATES[1:]}
 
 
-def band_resonances(f_zero, reference_weights, reference_zero):
-    """Every state's resonance of a band from its own code-0 resonance and the weights of
-    its group's reference band. A state adds the same capacitance in every band of a
-    group, so its weight scales with the band's tank capacitance, as 1/f^2."""
-    scale = (f_zero / reference_zero) ** 2
-    values = {"zero": f_zero}
-    values |= {state: f_zero / math.sqrt(1.0 + weight * scale) for state, weight in reference_weights.items()}
-    return values
+def ac_jobs():
+    """The .ac runs of the fine bank: eight bands a run at code 0 with the check codes in one of
+    them, and each unit alone in UNIT_BAND."""
+    checks = {f"check{index}": 2 * fine + prop for index, (fine, prop) in enumerate(CHECK_CODES)}
+    jobs = [(f"bands{first:02d}", "band_ac.sp",
+             {"coarse": first, "bands": BANDS_PER_RUN, "every_state": len(BANDS), "write": 1, "points": AC_POINTS,
+              "checks": len(CHECK_CODES), "check_band": check_band(first)} | checks)
+            for first in BANDS[::BANDS_PER_RUN]]
+    jobs.append(("units", "band_ac.sp", {"coarse": UNIT_BAND, "bands": 1, "every_state": len(BANDS), "write": 1,
+                                         "points": AC_POINTS, "units": 1}))
+    return jobs
 
 
-def band_figures(f_ac, scales=None):
-    """Per-band figures from the resonances of one band (all in Hz), bit weights scaled by scales."""
-    f_zero = f_ac["zero"]
-    weights = [(f_zero / f_ac[f"bit{bit}"]) ** 2 - 1.0 for bit in FINE_BITS]
-    ac_steps = fine_steps_ppm(weights)
-    if scales is not None:
-        weights = [weight * scale for weight, scale in zip(weights, scales)]
-    steps = fine_steps_ppm(weights)
-    superposition = f_zero / math.sqrt(1.0 + sum(weights))
-    return {
-        "steps": steps,
-        "ac_steps": ac_steps,
-        "prop_ppm": (f_zero / f_ac["prop"] - 1.0) * 1e6,
-        "superposition_ppm": (superposition / f_ac["full"] - 1.0) * 1e6,
-    }
+def check_band(first):
+    """The band of a run of eight that takes the check codes, so that the eight runs hold every
+    combination of coarse bits 3 to 5 at a different place among bits 0 to 2."""
+    return first + first // BANDS_PER_RUN
 
 
-def band_table(printed):
-    """Every band's resonances, and the reference bands', from the band_ac runs' figures keyed by first band."""
-    swept = {band: resonances(printed[band - band % BANDS_PER_RUN], band,
-                              STATES if band == reference_band(band) else ["zero"])
-             for band in BANDS}
-    references = {band: swept[band] for band in BANDS if band == reference_band(band)}
-    f_ac = {band: band_resonances(swept[band]["zero"], state_weights(references[reference_band(band)]),
-                                  references[reference_band(band)]["zero"])
-            for band in BANDS}
-    return f_ac, references
+def ac_grid(points=AC_POINTS):
+    return np.linspace(AC_LOW_HZ, AC_HIGH_HZ, points)
+
+
+def read_sweeps(path, count, points=AC_POINTS):
+    """count sweeps of the imaginary admittance from a band_ac.sp file, each over ac_grid(points)."""
+    if not path.is_file():
+        raise measure.MeasureError(f"{path} is missing")
+    try:
+        rows = np.array([[float(token) for token in line.split()] for line in path.read_text().splitlines()
+                         if line.strip()])
+    except ValueError as error:
+        raise measure.MeasureError(f"{path}: {error}") from None
+    if rows.ndim != 2 or rows.shape[0] != count * points or rows.shape[1] < 2:
+        raise measure.MeasureError(f"{path} holds {rows.shape} values, {count} sweeps of {points} points are needed")
+    if not np.all(np.isfinite(rows)):
+        raise measure.MeasureError(f"{path} holds values that are not finite")
+    grid = np.tile(ac_grid(points), count)
+    if not np.allclose(rows[:, 0], grid, rtol=1e-9, atol=0):
+        raise measure.MeasureError(f"{path}: the sweeps are not on the grid of {points} points from "
+                                   f"{AC_LOW_HZ:.3g} to {AC_HIGH_HZ:.3g} Hz")
+    return rows[:, -1].reshape(count, points)
+
+
+def resonance(values, grid=None, what="a sweep"):
+    """The frequency at which the imaginary admittance first rises through zero, from a cubic spline."""
+    grid = ac_grid(len(values)) if grid is None else grid
+    rising = np.nonzero((values[:-1] < 0) & (values[1:] >= 0))[0]
+    if rising.size == 0:
+        raise measure.MeasureError(f"{what} has no resonance between {grid[0] / 1e9:.2f} and {grid[-1] / 1e9:.2f} GHz")
+    spline = CubicSpline(grid / 1e9, values)
+    low, high = grid[rising[0]] / 1e9, grid[rising[0] + 1] / 1e9
+    return brentq(spline, low, high, xtol=1e-13, rtol=1e-15) * 1e9
+
+
+def live_matrix(band):
+    """Live state of every unit (last axis) at every fine code (first) and prop (second) of a band."""
+    return np.array([[tank.unit_live(band, fine, prop) for prop in (0, 1)] for fine in range(64)], dtype=float)
+
+
+def compose(zero, unit_steps, band):
+    """Resonance of every fine code and prop of a band, table[fine, prop], from the band's code 0
+    sweep and each unit's admittance step. The units sit in parallel on the tank and the bank is
+    linear in .ac, so the admittance of a code is code 0's plus the steps of its live units."""
+    values = zero + live_matrix(band) @ unit_steps
+    return np.array([[resonance(values[fine, prop], what=f"band {band} fine {fine} prop {prop}")
+                      for prop in (0, 1)] for fine in range(64)])
+
+
+def ac_tables(folders):
+    """Every band's composed table, and each check code's composition against its direct sweep.
+
+    folders maps each run of ac_jobs() by name to its folder."""
+    units = read_sweeps(folders["units"] / "units.txt", UNIT_COUNT)
+    unit_zero = read_sweeps(folders["units"] / "zero.txt", 1)[0]
+    unit_steps = units - unit_zero
+    tables, checks = {}, []
+    for first in BANDS[::BANDS_PER_RUN]:
+        folder = folders[f"bands{first:02d}"]
+        zeros = read_sweeps(folder / "zero.txt", BANDS_PER_RUN)
+        direct = read_sweeps(folder / "checks.txt", len(CHECK_CODES))
+        for offset, zero in enumerate(zeros):
+            tables[first + offset] = compose(zero, unit_steps, first + offset)
+        band = check_band(first)
+        for (fine, prop), values in zip(CHECK_CODES, direct):
+            f_direct = resonance(values, what=f"band {band} check code {fine} prop {prop}")
+            checks.append((band, fine, prop, f_direct, tables[band][fine, prop]))
+    return tables, checks
+
+
+def ac_steps(table):
+    """A band's one-code steps, steps[code - 1] from code - 1 to code, and its prop step at every code, in ppm."""
+    return (table[:-1, 0] / table[1:, 0] - 1.0) * 1e6, (table[:, 0] / table[:, 1] - 1.0) * 1e6
 
 
 def band_overlap_pct(f_top, f_bottom):
@@ -240,11 +373,22 @@ def kick_schedule():
     return schedule, [start for start, _, _ in schedule[1:]]
 
 
+def unit_codes(unit):
+    """A unit's weight in codes of its group: binary units 1, 2 and 4, thermometer units 8, prop a quarter."""
+    control = tank.FINE_UNITS[unit][1]
+    if control == "prop":
+        return 0.25
+    if control.startswith("fine"):
+        return float(1 << int(control[4:]))
+    return 8.0
+
+
 def switched_codes(before, after):
-    """Codes switched in and out by a change of (fine, prop), prop as a quarter code."""
-    (fine0, prop0), (fine1, prop1) = before, after
-    switched_in = (fine1 & ~fine0) + 0.25 * (prop1 & ~prop0)
-    switched_out = (fine0 & ~fine1) + 0.25 * (prop0 & ~prop1)
+    """Codes switched in and out by a change of (fine, prop), prop as a quarter code, counted in the base group."""
+    live_before, live_after = tank.unit_live(0, *before), tank.unit_live(0, *after)
+    base = [unit for unit, (group, _) in enumerate(tank.FINE_UNITS) if group is None]
+    switched_in = sum(unit_codes(unit) for unit in base if live_after[unit] and not live_before[unit])
+    switched_out = sum(unit_codes(unit) for unit in base if live_before[unit] and not live_after[unit])
     return switched_in, switched_out
 
 
@@ -264,12 +408,6 @@ def settle_fraction_time(edges, change, fraction, settle=KICK_SETTLE_S, span=KIC
     if reached.size == 0:
         raise measure.MeasureError(f"the change at {change * 1e9:.3f} ns never reaches {fraction:.0%} of its step")
     return float(centres[reached[0]] - change)
-
-
-def code_frequency(f_ac, fine):
-    """A band's .ac frequency at a fine code, from its swept states."""
-    weights = state_weights(f_ac)
-    return f_ac["zero"] / math.sqrt(1.0 + sum(weights[f"bit{bit}"] for bit in FINE_BITS if (fine >> bit) & 1))
 
 
 def change_weights(steps, codes=KICK_CODES):
@@ -303,10 +441,11 @@ def report_pairs(offsets, steps, codes=KICK_CODES, prefix=""):
         figure(f"{prefix}kick_{name}_lag_ns", lag * 1e9)
 
 
-def kick_jobs(setup, driver, f_band):
+def kick_jobs(setup, driver, f_band, delays=None, loads=None):
     """The kick run and its still twin, whose codes hold at the first with the same source breakpoints.
 
     f_band, the band's frequency at the first code, sets a 50.5th of its period as the step.
+    delays and loads, by line name, move a line's ramps later and load it with wire.
 
     The twin holds the oscillator's own settling and trap's grid error, and the
     kick run is read against it, so that neither enters a change's offset.
@@ -316,10 +455,12 @@ def kick_jobs(setup, driver, f_band):
     params = {"coarse": KICK_BAND, "tstep": calibration_step(f_band), "tstop": changes[-1] + KICK_DWELL_S,
               "line_r_high": driver["line_r_high"], "line_r_low": driver["line_r_low"],
               "line_c_out": driver["line_c_out"]}
-    return [(name, "osc_kick.sp",
-             params | {"units": unit_sources(KICK_BAND, codes, setup.vdd, driver["line_rise"], driver["line_fall"])},
-             ["benches/logic_lines.sp"] + OSC_PARTS)
-            for name, codes in (("kick", schedule), ("kick_still", still))]
+    jobs = []
+    for name, codes in (("kick", schedule), ("kick_still", still)):
+        lines = unit_sources(KICK_BAND, codes, setup.vdd, driver["line_rise"], driver["line_fall"], delays)
+        jobs.append((name, "osc_kick.sp", params | {"units": lines + "\n" + line_drivers(loads)},
+                     ["benches/logic_lines.sp"] + OSC_PARTS))
+    return jobs
 
 
 def still_corrected(edges, still):
@@ -367,15 +508,31 @@ def kick(setup):
     return kick_figures(runs["kick"][0], runs["kick_still"][0], driver)
 
 
+def say_steps(band, direct, ac):
+    """Say and print each direct step of a band beside its .ac twin."""
+    for (kind, code), value in direct.items():
+        twin = ac[kind][(band, code)]
+        label = f"{code - 1} to {code}" if kind == "fine" else f"prop at {code}"
+        name = f"step{code}" if kind == "fine" else f"prop{code}"
+        say(f"band {band} {label}: transient {value:.3f} ppm, .ac {twin:.3f} ppm, {value - twin:+.3f} ppm")
+        figure(f"tran_band{band}_{name}_ppm", value)
+        figure(f"ac_band{band}_{name}_ppm", twin)
+
+
+def print_row(name, row):
+    value, band, code, source = row
+    say(f"{name} {value:.3f} ppm at band {band}, code {code}, from the {source}")
+    figure(f"{name}_ppm", value)
+    figure(f"{name}_band", band)
+    figure(f"{name}_code", code)
+
+
 def blocks(setup):
-    # Sweep every band in .ac
-    say(f"tank .ac in {len(BANDS)} bands at fine code 0, and in {len(STATES)} code states in one band of "
-        f"every {BANDS_PER_RUN}")
-    jobs = [(f"bands{first:02d}", "band_ac.sp",
-             {"coarse": first, "bands": BANDS_PER_RUN, "every_state": reference_band(first)})
-            for first in BANDS[::BANDS_PER_RUN]]
-    jobs += [("cml_chain", "cml_chain.sp", {"fin": 4.0e9, "ampl": 0.45}),
-             ("divider", "divider.sp", {"fclk": 2.0e9})]
+    # Sweep every band in .ac beside the dividers
+    say(f"tank .ac: code 0 of {len(BANDS)} bands and each of {UNIT_COUNT} units alone over {AC_POINTS} points, "
+        f"codes {CHECK_CODES} directly in bands {[check_band(first) for first in BANDS[::BANDS_PER_RUN]]}")
+    jobs = ac_jobs() + [("cml_chain", "cml_chain.sp", {"fin": 4.0e9, "ampl": 0.45}),
+                        ("divider", "divider.sp", {"fclk": 2.0e9})]
     runs = simulate_many(setup, jobs)
 
     # Divider chain delays for the loop's fit
@@ -387,52 +544,58 @@ def blocks(setup):
         figure(f"cml_chain_{name}", chain[name])
     for name in ("t_clk_to_div_ps", "i_vdd_ma"):
         figure(f"divider_{name}", divider[name])
-    f_ac, references = band_table({first: runs[f"bands{first:02d}"][1] for first in BANDS[::BANDS_PER_RUN]})
 
-    # Calibrate frequency and each fine bit's weight by transients at three bands
-    say(f"transients at bands {CALIBRATION_BANDS} through fine codes {CALIBRATION_CODES}, "
-        f"{TRAN_STEPS_PER_CYCLE + 0.5} steps a cycle")
-    schedule, windows = calibration_schedule()
-    stop = windows[-1][1]
-    steps = {band: calibration_step(f_ac[band]["zero"]) for band in CALIBRATION_BANDS}
-    jobs = [(f"steps{band:02d}", "osc_steps.sp",
-             {"coarse": band, "tstep": steps[band], "tstop": stop,
-              "units": unit_sources(band, schedule, setup.vdd)}, OSC_PARTS)
-            for band in CALIBRATION_BANDS]
+    # Compose every code of every band and check it against the direct sweeps
+    tables, checks = ac_tables({name: runs[name][0] for name, *_ in ac_jobs()})
+    errors = [(f_composed / f_direct - 1.0) * 1e6 for *_, f_direct, f_composed in checks]
+    worst = int(np.argmax(np.abs(errors)))
+    say(f"composition against direct .ac: worst {errors[worst]:+.4f} ppm at band {checks[worst][0]}, "
+        f"fine {checks[worst][1]}, prop {checks[worst][2]}, of {len(checks)} codes")
+    figure("superposition_error_ppm", abs(errors[worst]))
+    if abs(errors[worst]) > COMPOSE_LIMIT_PPM:
+        raise measure.MeasureError(f"the composed .ac resonance departs from the direct one by {errors[worst]:+.4f} ppm "
+                                   f"at band {checks[worst][0]}, fine {checks[worst][1]}, prop {checks[worst][2]}, "
+                                   f"beyond {COMPOSE_LIMIT_PPM} ppm")
 
-    # Run the code changes beside them, the lines driven as from the logic
+    # Run the carries, the range's ends and the code changes side by side
+    say(f"transients at bands {CARRY_BANDS} through fine codes {CARRY_CODES} and at band 32 through {RANGE_CODES}, "
+        f"{TRAN_STEPS_PER_CYCLE + 0.5} steps a cycle, {CARRY_DWELL_S * 1e9:.0f} ns a code read in its last "
+        f"{(CARRY_DWELL_S - CARRY_SETTLE_S) * 1e9:.0f} ns")
+    steps = {band: calibration_step(tables[band][0, 0]) for band in RANGE_BANDS}
+    jobs = carry_jobs(setup, tables)
+
+    # Drive the code changes' lines as from the logic
     # Import loop here, because it imports this module.
     import loop
     driver = loop.line_driver(setup)
-    jobs += kick_jobs(setup, driver, code_frequency(f_ac[KICK_BAND], KICK_CODES[0][0]))
+    jobs += kick_jobs(setup, driver, tables[KICK_BAND][KICK_CODES[0]])
     runs = simulate_many(setup, jobs)
-    ratios = {"zero": {}, "full": {}}
-    bit_ratios = {}
+
+    # Read each chain's windows against .ac
+    rows_ac = step_rows(tables, {})["ac"]
+    direct, ratios = {}, {"zero": {}, "full": {}}
     worst = {name: (0.0, None) for name in RATINGS}
-    for band in CALIBRATION_BANDS:
+    for band in RANGE_BANDS:
         folder, printed = runs[f"steps{band:02d}"]
         time, columns = measure.read_wrdata(folder / "osc.txt", ["vdiff"])
         wave = columns["vdiff"]
-        frequencies = {}
-        for (start, end), code in zip(windows, CALIBRATION_CODES):
-            measured = window_frequency(time, wave, start, end, f"band {band} code {code}")
-            frequencies[code] = trap_corrected(measured, steps[band])
-        ratios["zero"][band] = frequencies[0] / f_ac[band]["zero"]
-        ratios["full"][band] = frequencies[63] / f_ac[band]["full"]
-        weights = bit_weights(frequencies)
-        ac_weights = [(f_ac[band]["zero"] / f_ac[band][f"bit{bit}"]) ** 2 - 1.0 for bit in FINE_BITS]
-        bit_ratios[band] = [weight / ac_weight for weight, ac_weight in zip(weights, ac_weights)]
+        codes = chain_codes(band)
+        frequencies = chain_frequencies(time, wave, band, steps[band])
+        by_code = dict(zip(codes, frequencies))
+        ratios["zero"][band] = by_code[(0, 0)] / tables[band][0, 0]
+        ratios["full"][band] = by_code[(63, 0)] / tables[band][63, 0]
+        _, windows = carry_schedule(codes)
         amplitude = amplitude_pp(time, wave, *windows[0], f"band {band}")
         startup = startup_time(time, wave, amplitude, f"band {band}")
-        say(f"band {band}: .ac {f_ac[band]['zero'] / 1e9:.5f} GHz, transient {frequencies[0] / 1e9:.5f} GHz "
+        say(f"band {band}: .ac {tables[band][0, 0] / 1e9:.5f} GHz, transient {by_code[(0, 0)] / 1e9:.5f} GHz "
             f"corrected, {amplitude:.3f} V pp, started in {startup * 1e9:.2f} ns")
-        figure(f"tran_band{band}_corrected_ghz", frequencies[0] / 1e9)
-        figure(f"tran_band{band}_fine63_corrected_ghz", frequencies[63] / 1e9)
+        figure(f"tran_band{band}_corrected_ghz", by_code[(0, 0)] / 1e9)
+        figure(f"tran_band{band}_fine63_corrected_ghz", by_code[(63, 0)] / 1e9)
         figure(f"tran_band{band}_amp_vpp", amplitude)
         figure(f"tran_band{band}_startup_ns", startup * 1e9)
-        for bit in FINE_BITS:
-            figure(f"tran_band{band}_bit{bit}_ppm", weights[bit] / 2 * 1e6)
-            figure(f"tran_band{band}_bit{bit}_over_ac", bit_ratios[band][bit])
+        if band in CARRY_BANDS:
+            direct[band] = chain_steps(codes, frequencies)
+            say_steps(band, direct[band], rows_ac)
         for name in RATINGS:
             if printed[name] > worst[name][0]:
                 worst[name] = (printed[name], band)
@@ -443,46 +606,44 @@ def blocks(setup):
         if value > limit:
             say(f"{name} {value:.3f} V exceeds {limit} V at band {band}")
     kicks = kick_figures(runs["kick"][0], runs["kick_still"][0], driver)
-    calibration = np.interp(list(BANDS), list(CALIBRATION_BANDS), [ratios["zero"][band] for band in CALIBRATION_BANDS])
-    calibration_full = np.interp(list(BANDS), list(CALIBRATION_BANDS),
-                                 [ratios["full"][band] for band in CALIBRATION_BANDS])
-    weight_calibration = {bit: np.interp(list(BANDS), list(CALIBRATION_BANDS),
-                                         [bit_ratios[band][bit] for band in CALIBRATION_BANDS])
-                          for bit in FINE_BITS}
 
-    # Range and overlap
-    f_top = np.array([f_ac[band]["zero"] for band in BANDS]) * calibration
-    f_bottom = np.array([f_ac[band]["full"] for band in BANDS]) * calibration_full
+    # Range and overlap, each end calibrated by its transients
+    calibration = np.interp(list(BANDS), list(RANGE_BANDS), [ratios["zero"][band] for band in RANGE_BANDS])
+    calibration_full = np.interp(list(BANDS), list(RANGE_BANDS), [ratios["full"][band] for band in RANGE_BANDS])
+    f_top = np.array([tables[band][0, 0] for band in BANDS]) * calibration
+    f_bottom = np.array([tables[band][63, 0] for band in BANDS]) * calibration_full
     overlap, worst_band = band_overlap_pct(f_top, f_bottom)
     figure("f_high_ghz", f_top[0] / 1e9)
     figure("f_low_ghz", f_bottom[-1] / 1e9)
     figure("band_overlap_pct", overlap)
     figure("band_overlap_worst_band", worst_band)
 
-    # Fine and prop steps in every band, each bit's weight calibrated in large signal
-    per_band = {band: band_figures(f_ac[band], [weight_calibration[bit][band] for bit in FINE_BITS])
-                for band in BANDS}
-    steps = np.concatenate([per_band[band]["steps"] for band in BANDS])
-    props = [per_band[band]["prop_ppm"] for band in BANDS]
-    figure("fine_gain_min_ppm", steps.min())
-    figure("fine_gain_max_ppm", steps.max())
-    figure("fine_gain_mean_ppm", steps.mean())
-    ac_steps = np.concatenate([per_band[band]["ac_steps"] for band in BANDS])
-    figure("fine_gain_ac_min_ppm", ac_steps.min())
-    figure("fine_gain_ac_max_ppm", ac_steps.max())
-    figure("prop_step_min_ppm", min(props))
-    figure("prop_step_max_ppm", max(props))
-    figure("superposition_error_ppm", max(abs(band_figures(references[band])["superposition_ppm"])
-                                          for band in references))
+    # Fine and prop steps of every band by .ac, a worse direct step in its place
+    rows = step_rows(tables, direct)
+    ac_only = step_rows(tables, {})
+    print_row("fine_gain_min", rows["fine"]["min"])
+    print_row("fine_gain_max", rows["fine"]["max"])
+    print_row("fine_gain_ac_min", ac_only["fine"]["min"])
+    print_row("fine_gain_ac_max", ac_only["fine"]["max"])
+    figure("fine_gain_mean_ppm", float(np.mean(list(rows["ac"]["fine"].values()))))
+    print_row("prop_step_min", rows["prop"]["min"])
+    print_row("prop_step_max", rows["prop"]["max"])
+    print_row("prop_step_ac_min", ac_only["prop"]["min"])
+    print_row("prop_step_ac_max", ac_only["prop"]["max"])
 
-    # Run the phase-domain model on the calibrated band table
-    weights = [[state_weights(f_ac[band])[f"bit{bit}"] * weight_calibration[bit][band] for bit in FINE_BITS]
-               for band in BANDS]
-    prop_weights = [state_weights(f_ac[band])["prop"] for band in BANDS]
+    # Run the phase-domain model on the bands' .ac weights, scaled as the direct steps read
+    scale = {kind: np.interp(list(BANDS), list(CARRY_BANDS),
+                             [np.mean([value / rows["ac"][kind][(band, code)]
+                                       for (measured_kind, code), value in direct[band].items()
+                                       if measured_kind == kind]) for band in CARRY_BANDS])
+             for kind in ("fine", "prop")}
+    weights = [[((tables[band][0, 0] / tables[band][1 << bit, 0]) ** 2 - 1.0) * scale["fine"][band]
+                for bit in FINE_BITS] for band in BANDS]
+    prop_weights = [((tables[band][0, 0] / tables[band][0, 1]) ** 2 - 1.0) * scale["prop"][band] for band in BANDS]
     # Apply the kick run's delays at every code change
     # They count from the line's ramp, so both move later together when either
     # fits below zero; the difference between them, which makes the kick, stays.
     shift = max(0.0, -min(kicks["delay_in"], kicks["delay_out"]))
     code_change = model.loop.CodeChange(kicks["delay_in"] + shift, kicks["delay_out"] + shift)
     model.figures(setup, model.loop.Bands(f_top, weights, prop_weights, code_change))
-    return {"f_ac": f_ac, "calibration": calibration, "per_band": per_band, "kicks": kicks}
+    return {"tables": tables, "calibration": calibration, "direct": direct, "rows": rows, "kicks": kicks}

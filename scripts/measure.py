@@ -237,6 +237,43 @@ def crossings(t, v, level, edge, signal="signal"):
     return t[index] + fraction * (t[index + 1] - t[index])
 
 
+def cubic_crossings(t, v, level, edge, signal="signal"):
+    """Crossings of level through a cubic in the two samples either side of each.
+
+    A line between two samples errs by the wave's curvature over a time step, which
+    moves as the time points slip past the wave; the cubic's error is smaller by
+    about the square of the step over the cycle. The cubic gives time as a function
+    of the value, so the four samples must rise or fall together: a crossing whose
+    neighbours do not falls back to the line.
+    """
+    t, v = _waveform(t, v, signal)
+    linear = crossings(t, v, level, edge, signal)
+    if edge == "rise":
+        index = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
+    else:
+        index = np.nonzero((v[:-1] > level) & (v[1:] <= level))[0]
+
+    # Take four samples around each crossing
+    inside = (index >= 1) & (index + 2 < t.size)
+    chosen = index[inside]
+    columns = chosen[:, None] + np.arange(-1, 3)[None, :]
+    times, values = t[columns], v[columns] - level
+    steps = np.diff(values, axis=1)
+    monotonic = np.all(steps > 0, axis=1) if edge == "rise" else np.all(steps < 0, axis=1)
+
+    # Interpolate time at the level, Lagrange in the value
+    result = np.zeros(chosen.size)
+    for k in range(4):
+        weight = np.ones(chosen.size)
+        for j in range(4):
+            if j != k:
+                weight *= (0.0 - values[:, j]) / (values[:, k] - values[:, j])
+        result += weight * times[:, k]
+    cubic = linear.copy()
+    cubic[np.nonzero(inside)[0][monotonic]] = result[monotonic]
+    return cubic
+
+
 def frequency(t, v, level, t_start=None, t_end=None, signal="signal"):
     edges = crossings(t, v, level, "rise", signal)
     if t_start is not None:

@@ -15,13 +15,90 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import blocks  # noqa: E402
 import loop  # noqa: E402
 import measure  # noqa: E402
+from model import tank  # noqa: E402
 
 PPM = 1e-6
 
 
-def binary_weights(step_ppm):
-    """Capacitance weights whose every code step is close to step_ppm of frequency."""
-    return [2 * step_ppm * PPM * (1 << bit) for bit in range(6)]
+def ideal_bank(step_ppm=100.0, inductance=1.2e-9, tank=1.3e-12, short=None):
+    """Imaginary admittance of a tank at code 0 and of each unit alone over the .ac grid, a unit a
+    capacitance of its group's codes; short=(unit, share) makes one unit short by share."""
+    grid = blocks.ac_grid()
+    omega = 2 * np.pi * grid
+    zero = omega * tank - 1.0 / (omega * inductance)
+    per_code = 2 * step_ppm * PPM * tank
+    capacitance = np.array([blocks.unit_codes(unit) * per_code for unit in range(blocks.UNIT_COUNT)])
+    if short:
+        capacitance[short[0]] *= 1.0 - short[1]
+    return zero, capacitance[:, None] * omega[None, :]
+
+
+def test_composition_of_an_ideal_bank_gives_even_steps():
+    zero, units = ideal_bank()
+    fine, prop = blocks.ac_steps(blocks.compose(zero, units, 0))
+    print(f"band 0: steps {fine.min():.3f} to {fine.max():.3f} ppm, prop {prop.min():.3f} to {prop.max():.3f}")
+    assert len(fine) == 63 and len(prop) == 64
+    assert 98.5 < fine.min() and fine.max() < 100.01
+    assert np.all(np.diff(fine) < 0)
+    assert 24.5 < prop.min() and prop.max() < 25.01
+
+
+def test_composition_reads_a_short_thermometer_unit_at_its_carries():
+    print("a thermometer unit 2 % short moves the carries 23 to 24 and 24 to 31 only, by 16 ppm")
+    zero, units = ideal_bank(short=(5, 0.02))
+    fine, _ = blocks.ac_steps(blocks.compose(zero, units, 0))
+    ideal, _ = blocks.ac_steps(blocks.compose(*ideal_bank(), 0))
+    moved = np.nonzero(np.abs(fine - ideal) > 1.0)[0] + 1
+    print(f"moved steps end at codes {moved.tolist()}, step 23 to 24 {fine[23]:.2f} ppm")
+    assert moved.tolist() == [24]
+    assert fine[23] == pytest.approx(ideal[23] - 16, abs=0.5)
+
+
+def test_composition_leaves_out_units_of_a_coarse_bit_that_is_clear():
+    zero, units = ideal_bank()
+    units[11:] *= 3.0
+    assert blocks.compose(zero, units, 0) == pytest.approx(blocks.compose(*ideal_bank(), 0), rel=1e-12)
+    assert blocks.compose(zero, units, 8)[63, 0] < blocks.compose(*ideal_bank(), 8)[63, 0]
+
+
+def test_resonance_refuses_a_sweep_without_one():
+    grid = blocks.ac_grid()
+    with pytest.raises(measure.MeasureError, match="no resonance"):
+        blocks.resonance(np.ones_like(grid), grid, "test sweep")
+
+
+def test_composition_equals_direct_ac_of_the_bank():
+    case = json.loads((ROOT / "tests/cases/measure/band_ac_units.json").read_text())
+    print(case["generated"])
+    zero = np.array(case["zero"])
+    steps = np.array(case["units"]) - np.array(case["unit_zero"])
+    table = blocks.compose(zero, steps, case["band"])
+    for (fine, prop), values in zip(case["checks"], case["direct"]):
+        direct = blocks.resonance(np.array(values))
+        error = (table[fine, prop] / direct - 1.0) * 1e6
+        print(f"band {case['band']} fine {fine} prop {prop}: direct {direct / 1e9:.9f} GHz, composed {error:+.5f} ppm")
+        assert abs(error) < 0.01
+
+
+def test_sweeps_must_lie_on_the_grid(tmp_path):
+    grid = blocks.ac_grid()
+    path = tmp_path / "zero.txt"
+    path.write_text("".join(f" {f:.10e} {f * 1e-13:.10e}\n" for f in grid))
+    assert blocks.read_sweeps(path, 1)[0] == pytest.approx(grid * 1e-13)
+    with pytest.raises(measure.MeasureError, match="2 sweeps"):
+        blocks.read_sweeps(path, 2)
+    path.write_text("".join(f" {f * 1.001:.10e} 0\n" for f in grid))
+    with pytest.raises(measure.MeasureError, match="not on the grid"):
+        blocks.read_sweeps(path, 1)
+    with pytest.raises(measure.MeasureError, match="missing"):
+        blocks.read_sweeps(tmp_path / "none.txt", 1)
+
+
+def test_check_bands_hold_every_combination_of_the_coarse_groups():
+    bands = [blocks.check_band(first) for first in blocks.BANDS[::blocks.BANDS_PER_RUN]]
+    print(f"check bands {bands}")
+    assert sorted(band >> 3 for band in bands) == list(range(8))
+    assert all(band >> 3 == first >> 3 for band, first in zip(bands, blocks.BANDS[::blocks.BANDS_PER_RUN]))
 
 
 def test_trap_correction_undoes_trap_warping():
@@ -30,30 +107,6 @@ def test_trap_correction_undoes_trap_warping():
     print(f"trap at 50 steps a cycle reads {(warped / f_true - 1) * 1e6:.0f} ppm")
     assert warped < f_true
     assert blocks.trap_corrected(warped, step) == pytest.approx(f_true, rel=1e-12)
-
-
-def test_binary_bank_gives_even_steps():
-    steps = blocks.fine_steps_ppm(binary_weights(100))
-    print(f"steps {steps.min():.2f} to {steps.max():.2f} ppm")
-    assert len(steps) == 63
-    assert steps.min() == pytest.approx(100, rel=0.02)
-    assert steps.max() == pytest.approx(100, rel=0.02)
-
-
-def test_short_msb_shows_as_a_negative_step_at_the_carry():
-    weights = binary_weights(100)
-    weights[5] *= 30 / 32
-    steps = blocks.fine_steps_ppm(weights)
-    print(f"step at the major carry {steps[31]:.1f} ppm")
-    assert steps[31] < 0
-    assert steps.mean() == pytest.approx(97, abs=1)
-
-
-def test_exchanged_bits_are_caught():
-    weights = binary_weights(100)
-    weights[0], weights[1] = weights[1], weights[0]
-    steps = blocks.fine_steps_ppm(weights)
-    assert steps.min() < 0 and steps.max() > 150
 
 
 def test_band_overlap_picks_the_least_in_either_order():
@@ -74,17 +127,6 @@ def test_missing_resonance_fails():
     printed = {f"resonance_{100 * 3 + index}": 4e9 for index in range(8)}
     with pytest.raises(measure.MeasureError, match="band 3, state prop"):
         blocks.resonances(printed, 3)
-
-
-def test_band_figures_read_prop_and_superposition():
-    f_zero = 4.0e9
-    weights = binary_weights(100)
-    f_ac = {"zero": f_zero, "full": f_zero / math.sqrt(1 + sum(weights)),
-            "prop": f_zero / (1 + 25 * PPM)}
-    f_ac |= {f"bit{bit}": f_zero / math.sqrt(1 + weights[bit]) for bit in range(6)}
-    figures = blocks.band_figures(f_ac)
-    assert figures["prop_ppm"] == pytest.approx(25, rel=1e-6)
-    assert abs(figures["superposition_ppm"]) < 1e-6
 
 
 def test_reference_wave_has_rising_edges_where_asked():
@@ -460,25 +502,45 @@ def test_johnson_state_reads_the_bits_and_fails_outside_the_record():
 
 
 def test_unit_decode_follows_the_bank_interface():
-    live = [blocks.unit_live(unit, 0b111000, 0b000001, 0) for unit in range(27)]
-    assert [unit for unit in range(27) if live[unit]] == [0, 7, 13, 20]
-    live = [blocks.unit_live(unit, 0b010000, 0, 1) for unit in range(27)]
-    assert [unit for unit in range(27) if live[unit]] == [6, 19]
-    live = [blocks.unit_live(unit, 0b000111, 0b100000, 1) for unit in range(27)]
-    assert [unit for unit in range(27) if live[unit]] == [5, 6]
+    units = range(blocks.UNIT_COUNT)
+    assert blocks.UNIT_COUNT == 43
+    live = [blocks.unit_live(unit, 0b111000, 0b000001, 0) for unit in units]
+    assert [unit for unit in units if live[unit]] == [0, 11, 21, 32]
+    live = [blocks.unit_live(unit, 0b010000, 0, 1) for unit in units]
+    assert [unit for unit in units if live[unit]] == [10, 31]
+    live = [blocks.unit_live(unit, 0b000111, 0b100000, 1) for unit in units]
+    assert [unit for unit in units if live[unit]] == [3, 4, 5, 6, 10]
+    live = [blocks.unit_live(unit, 0b111111, 31, 0) for unit in units]
+    assert [unit for unit in units if live[unit]] == [0, 1, 2, 3, 4, 5, 11, 12, 13, 14, 15, 16, 21, 22, 23, 24, 25, 26,
+                                                      32, 33, 34, 35, 36, 37]
 
 
 def test_unit_sources_step_through_the_schedule():
     schedule = [(0.0, 0), (10e-9, 1), (16e-9, 32)]
     lines = blocks.unit_sources(0, schedule, 1.2).splitlines()
-    assert len(lines) == 54
+    assert len(lines) == 86
     on0 = next(line for line in lines if line.startswith("Von0 "))
     off0 = next(line for line in lines if line.startswith("Voff0 "))
-    on5 = next(line for line in lines if line.startswith("Von5 "))
+    on6 = next(line for line in lines if line.startswith("Von6 "))
+    on7 = next(line for line in lines if line.startswith("Von7 "))
     print(on0)
     assert on0 == "Von0 on0drive 0 pwl(0 0 1e-08 0 1.003e-08 1.2 1.6e-08 1.2 1.603e-08 0)"
     assert off0 == "Voff0 off0drive 0 pwl(0 1.2 1e-08 1.2 1.003e-08 0 1.6e-08 0 1.603e-08 1.2)"
-    assert on5.endswith("1.6e-08 0 1.603e-08 1.2)")
+    assert on6.endswith("1.6e-08 0 1.603e-08 1.2)")
+    assert on7.endswith("1.6e-08 0 1.603e-08 0)")
+
+
+def test_unit_sources_take_a_delay_and_drivers_a_load_by_line():
+    schedule = [(0.0, 31), (10e-9, 32)]
+    lines = blocks.unit_sources(0, schedule, 1.2, delays={"on6": 50e-12}).splitlines()
+    on6 = next(line for line in lines if line.startswith("Von6 "))
+    on5 = next(line for line in lines if line.startswith("Von5 "))
+    assert on6 == "Von6 on6drive 0 pwl(0 0 1.005e-08 0 1.008e-08 1.2)"
+    assert on5 == "Von5 on5drive 0 pwl(0 1.2 1e-08 1.2 1.003e-08 1.2)"
+    drivers = blocks.line_drivers({"off2": 27e-15}).splitlines()
+    assert len([line for line in drivers if line.startswith("Xdrive_")]) == 86
+    assert "Xload_off2 off2 0 cparasitic c=2.7e-14" in drivers
+    assert len(drivers) == 87
 
 
 def test_calibration_step_leaves_half_a_step_each_cycle():
@@ -487,14 +549,45 @@ def test_calibration_step_leaves_half_a_step_each_cycle():
         print(f"{frequency / 1e9:.1f} GHz: {steps:.6f} steps a cycle")
         assert 50 < steps < 51
         assert steps % 1.0 == pytest.approx(0.5, abs=1e-9)
+    assert 1.0 / (4e9 * blocks.calibration_step(4e9, 100)) == pytest.approx(100.5)
 
 
-def test_calibration_windows_end_where_the_next_code_starts():
-    schedule, windows = blocks.calibration_schedule()
-    assert [code for _, code in schedule] == blocks.CALIBRATION_CODES
-    for (start, _), (window_start, window_end) in zip(schedule[1:], windows[:-1]):
+def test_carry_windows_end_where_the_next_code_starts():
+    schedule, windows = blocks.carry_schedule(blocks.CARRY_CODES)
+    assert [(fine, prop) for _, fine, prop in schedule] == blocks.CARRY_CODES
+    for (start, *_), (window_start, window_end) in zip(schedule[1:], windows[:-1]):
         assert window_end == pytest.approx(start)
-        assert window_end - window_start == pytest.approx(blocks.WINDOW_S)
+    for (start, *_), (window_start, window_end) in zip(schedule[1:], windows[1:]):
+        assert window_start == pytest.approx(start + blocks.CARRY_SETTLE_S)
+        assert window_end - window_start == pytest.approx(blocks.CARRY_DWELL_S - blocks.CARRY_SETTLE_S)
+
+
+def test_carry_chain_reads_every_carry_and_prop():
+    steps = blocks.chain_steps(blocks.CARRY_CODES, [4e9 * (1 - 1e-4 * (fine + prop / 4))
+                                                    for fine, prop in blocks.CARRY_CODES])
+    carries = sorted(code for kind, code in steps if kind == "fine")
+    print(f"carries read to {carries}, prop at {[code for kind, code in steps if kind == 'prop']}")
+    assert {1 + 1, 3 + 1} | {8 * k for k in range(1, 8)} <= set(carries)
+    assert [code for kind, code in steps if kind == "prop"] == [32]
+    assert steps[("fine", 8)] == pytest.approx(100 / (1 - 8e-4), rel=1e-9)
+
+
+def test_a_direct_step_takes_the_row_only_beyond_a_ppm_of_its_twin():
+    zero, units = ideal_bank()
+    tables = {0: blocks.compose(zero, units, 0), 1: blocks.compose(zero, units, 1)}
+    ac = blocks.step_rows(tables, {})
+    least, where = ac["fine"]["min"][0], ac["fine"]["min"][1:3]
+    print(f".ac least step {least:.3f} ppm at band {where[0]}, code {where[1]}")
+    twin = ac["ac"]["fine"][(0, 8)]
+    close = blocks.step_rows(tables, {0: {("fine", 8): twin - 0.9, ("prop", 32): ac["ac"]["prop"][(0, 32)] + 5}})
+    assert close["fine"]["min"] == ac["fine"]["min"]
+    assert close["prop"]["max"] == (pytest.approx(ac["ac"]["prop"][(0, 32)] + 5), 0, 32, "transient")
+    far = blocks.step_rows(tables, {0: {("fine", 8): twin - 1.1}})
+    assert far["fine"]["min"] == (pytest.approx(twin - 1.1), 0, 8, "transient")
+    assert far["fine"]["max"] == ac["fine"]["max"]
+    high = blocks.step_rows(tables, {0: {("fine", 8): twin + 1.5}})
+    assert high["fine"]["max"] == (pytest.approx(twin + 1.5), 0, 8, "transient")
+    assert high["fine"]["min"] == ac["fine"]["min"]
 
 
 def sine(frequency, stop, step=2e-12, amplitude=1.0):
@@ -512,19 +605,26 @@ def test_window_frequency_reads_a_sine_to_a_ppm():
     assert (second / first - 1) * 1e6 == pytest.approx(100, abs=0.5)
 
 
+def test_cubic_crossings_hold_a_distorted_wave_at_fifty_steps():
+    print("a sine with a third harmonic, 50.3 steps a cycle: crossings by a line and by a cubic")
+    frequency = 4.0e9
+    time = np.arange(0.0, 10e-9, 1.0 / (frequency * 50.3))
+    phase = 2 * np.pi * frequency * time
+    wave = np.sin(phase) + 0.1 * np.sin(3 * phase)
+    true = np.arange(1, 40) / frequency
+    linear = measure.crossings(time, wave, 0.0, "rise", "test")[:39]
+    cubic = measure.cubic_crossings(time, wave, 0.0, "rise", "test")[:39]
+    print(f"worst error: line {np.max(np.abs(linear - true)) * 1e15:.3f} fs, cubic {np.max(np.abs(cubic - true)) * 1e15:.4f} fs")
+    assert np.max(np.abs(cubic - true)) < 0.1 * np.max(np.abs(linear - true))
+    assert np.max(np.abs(cubic - true)) < 0.5e-15
+
+
 def test_window_frequency_fails_without_crossings():
     time, wave = sine(4.0e9, 20e-9)
     with pytest.raises(measure.MeasureError, match="rising crossings"):
         blocks.window_frequency(time, wave, 30e-9, 40e-9, "test")
     with pytest.raises(measure.MeasureError):
         blocks.window_frequency(time, np.zeros_like(time), 0.0, 20e-9, "test")
-
-
-def test_bit_weights_from_frequencies():
-    weights = binary_weights(100)
-    frequencies = {0: 4.0e9}
-    frequencies |= {1 << bit: 4.0e9 / math.sqrt(1 + weights[bit]) for bit in range(6)}
-    assert blocks.bit_weights(frequencies) == pytest.approx(weights, rel=1e-9)
 
 
 def test_startup_and_amplitude_of_a_growing_wave():
@@ -542,20 +642,6 @@ def test_startup_and_amplitude_of_a_growing_wave():
 
 def test_reference_band_is_the_middle_of_each_group():
     assert [blocks.reference_band(band) for band in (0, 7, 8, 63)] == [4, 4, 12, 60]
-
-
-def test_band_resonances_scale_a_fixed_capacitance_with_the_tank():
-    inductance, step = 1.2e-9, 0.3e-15
-    def resonance(capacitance):
-        return 1.0 / (2 * math.pi * math.sqrt(inductance * capacitance))
-    reference_c, band_c = 1.30e-12, 1.34e-12
-    reference = {"zero": resonance(reference_c)}
-    reference |= {f"bit{bit}": resonance(reference_c + step * (1 << bit)) for bit in range(6)}
-    reference |= {"full": resonance(reference_c + 63 * step), "prop": resonance(reference_c + step / 4)}
-    derived = blocks.band_resonances(resonance(band_c), blocks.state_weights(reference), reference["zero"])
-    assert derived["bit5"] == pytest.approx(resonance(band_c + 32 * step), rel=1e-12)
-    assert derived["prop"] == pytest.approx(resonance(band_c + step / 4), rel=1e-12)
-    assert derived["full"] < derived["bit5"] < derived["zero"]
 
 
 def test_missing_code_zero_fails_in_a_band_swept_at_code_zero_only():
@@ -591,7 +677,8 @@ def test_kick_schedule_pairs_each_change_with_its_return():
               f"{blocks.KICK_CODES[back]} to {blocks.KICK_CODES[back + 1]}")
         assert blocks.KICK_CODES[out] == blocks.KICK_CODES[back + 1]
         assert blocks.KICK_CODES[out + 1] == blocks.KICK_CODES[back]
-    assert blocks.switched_codes((31, 0), (32, 0)) == (32, 31)
+    assert blocks.switched_codes((31, 0), (32, 0)) == (8, 7)
+    assert blocks.switched_codes((31, 0), (47, 0)) == (16, 0)
     assert blocks.switched_codes((31, 0), (31, 1)) == (0.25, 0)
     assert blocks.switched_codes((30, 0), (31, 0)) == (1, 0)
 
@@ -599,7 +686,8 @@ def test_kick_schedule_pairs_each_change_with_its_return():
 def test_change_weights_price_a_code_by_the_acquire_pair():
     steps = [-1e-4, 1e-4, -16e-4, 16e-4, 1e-4, -1e-4, -0.3e-4, 0.3e-4]
     weights_in, weights_out = blocks.change_weights(steps)
-    assert weights_in[0] == pytest.approx(32e-4) and weights_out[0] == pytest.approx(31e-4)
+    assert weights_in[0] == pytest.approx(8e-4) and weights_out[0] == pytest.approx(7e-4)
+    assert weights_in[2] == pytest.approx(16e-4) and weights_out[2] == 0
     assert weights_in[6] == pytest.approx(0.3e-4) and weights_out[6] == 0
     assert weights_out[7] == pytest.approx(0.3e-4)
 
@@ -613,13 +701,6 @@ def test_still_run_takes_the_oscillator_drift_out():
     assert np.allclose(np.diff(corrected), 249.9e-12, atol=1e-18)
     with pytest.raises(blocks.measure.MeasureError):
         blocks.still_corrected(edges[:300], still)
-
-
-def test_code_frequency_adds_the_live_bits():
-    f_ac = {"zero": 4e9} | {f"bit{bit}": 4e9 / math.sqrt(1 + 2e-4 * 2 ** bit) for bit in range(6)}
-    f_ac |= {"full": 4e9 / math.sqrt(1 + 2e-4 * 63), "prop": 4e9 / math.sqrt(1 + 0.5e-4)}
-    assert blocks.code_frequency(f_ac, 0) == pytest.approx(4e9)
-    assert blocks.code_frequency(f_ac, 31) == pytest.approx(4e9 / math.sqrt(1 + 2e-4 * 31))
 
 
 def test_fit_bank_separates_groups_and_makes_bits_binary():
@@ -716,9 +797,9 @@ def kicked_record(warm_code=26, code_ppm=100.0, stop=None, step=1e-12):
     # Switch each unit at its own delay
     capacitance = np.full(time.size, float(warm_code))
     for change, before, after in zip(changes, codes, codes[1:]):
-        for bit, weight in [(bit, float(1 << bit)) for bit in range(6)] + [(None, 0.25)]:
-            old = before[1] if bit is None else (before[0] >> bit) & 1
-            new = after[1] if bit is None else (after[0] >> bit) & 1
+        live_before, live_after = tank.unit_live(0, *before), tank.unit_live(0, *after)
+        for unit in range(11):
+            weight, old, new = blocks.unit_codes(unit), live_before[unit], live_after[unit]
             if new != old:
                 delay = KICK_DELAY_IN if new else KICK_DELAY_OUT
                 capacitance[time >= change + delay] += weight if new else -weight
@@ -747,10 +828,10 @@ def test_kick_figures_give_back_known_delays(capsys):
             assert f"loop_kick_{pair}_{name} = " in printed
     assert "loop_code_delay_in_ps = " in printed and "loop_code_delay_out_ps = " in printed
 
-    # Check the carry's sum, in which 63 codes of units swap each way
+    # Check the carry's sum, in which 15 codes of units swap each way
     carry = next(float(line.split("=")[1]) for line in printed.splitlines()
                  if line.startswith("loop_kick_carry_sum_ps"))
-    expected = 63 * 100.0 * PPM * (KICK_DELAY_IN - KICK_DELAY_OUT) * 1e12
+    expected = 15 * 100.0 * PPM * (KICK_DELAY_IN - KICK_DELAY_OUT) * 1e12
     print(f"carry and return sum to {carry:.3f} ps, {expected:.3f} ps from the delays")
     assert carry == pytest.approx(expected, abs=0.03)
 
