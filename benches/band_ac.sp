@@ -8,10 +8,12 @@ Tank admittance of one band, every fine state
 * fine 0; -1 sweeps every band in every state, and a band outside the run none
 * points: with write 1, every sweep takes this many points over 3.3 to 4.8 GHz
 * and appends its imaginary admittance to a file: code 0 of each band to
-* zero.txt, each unit alone in the first band to units.txt (units 1), and the
+* zero.txt, each unit alone in the first band to units.txt (units 1), each of
+* the first band's pairs of units pair_a0 and pair_b0 to pair_a<n> and pair_b<n>
+* live together to pairs.txt (pairs: how many, each pair in run.spice), and the
 * codes check0 to check5 to checks.txt, each as twice the code plus prop
 * (checks: how many), in check_band or, with -1, in every band
-.param coarse=32 bands=1 every_state=-1 write=0 points=151 units=0 checks=0 check_band=-1
+.param coarse=32 bands=1 every_state=-1 write=0 points=151 units=0 pairs=0 checks=0 check_band=-1
 .param check0=0 check1=0 check2=0 check3=0 check4=0 check5=0
 .include run.spice
 
@@ -29,6 +31,7 @@ Tank admittance of one band, every fine state
 .csparam write={write}
 .csparam points={points}
 .csparam units={units}
+.csparam pairs={pairs}
 .csparam checks={checks}
 .csparam check_band={check_band}
 .csparam check0={check0}
@@ -353,6 +356,30 @@ while band < first_band + bands
       alter voff$&unit dc = $&high
       let unit = unit + 1
     end
+  end
+
+  * Sweep each pair of units live together once
+  setplot const
+  let pair = 0
+  while write = 1 and band = first_band and pair < pairs
+    setplot const
+    let first_unit = pair_a$&pair
+    let second_unit = pair_b$&pair
+    alter von$&first_unit dc = $&high
+    alter voff$&first_unit dc = 0
+    alter von$&second_unit dc = $&high
+    alter voff$&second_unit dc = 0
+    ac lin $&points 3.3e9 4.8e9
+    let yim = imag(1/(v(ta)-v(tb)))
+    wrdata pairs.txt yim
+    set analysis = $curplot
+    setplot const
+    destroy $analysis
+    alter von$&first_unit dc = 0
+    alter voff$&first_unit dc = $&high
+    alter von$&second_unit dc = 0
+    alter voff$&second_unit dc = $&high
+    let pair = pair + 1
   end
 
   * Sweep each check code as the logic decodes it

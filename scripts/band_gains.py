@@ -10,16 +10,14 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import blocks  # noqa: E402
+import measure  # noqa: E402
+
 OUTPUT = ROOT / "tests" / "logic" / "band_gains.csv"
 CORNERS = ("typ", "slow", "fast")
 BANDS = 64
 FINE_BITS = range(6)
-CALIBRATION_BANDS = (0, 32, 63)
-
-# band_ac.sp sweeps eight bands a run, every state in the fifth, in this order
-BANDS_PER_RUN = 8
-EVERY_STATE_OFFSET = 4
-STATES = ["zero"] + [f"bit{bit}" for bit in FINE_BITS] + ["full", "prop"]
 
 PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -44,60 +42,55 @@ def printed_values(path):
     return values
 
 
-def resonances(folder):
-    """Resonances (Hz) of every band at fine 0, and of every state in each run's reference band."""
-    zero, states = {}, {}
-    for first in range(0, BANDS, BANDS_PER_RUN):
-        log = folder / f"bands{first:02d}" / "ngspice.log"
-        values = printed_values(log)
-        for band in range(first, first + BANDS_PER_RUN):
-            wanted = STATES if band == first + EVERY_STATE_OFFSET else ["zero"]
-            found = {}
-            for index, state in enumerate(STATES):
-                if state not in wanted:
-                    continue
-                name = f"resonance_{100 * band + index}"
-                if name not in values:
-                    raise GainsError(f"{log} holds no {name} (band {band}, state {state})")
-                found[state] = values[name]
-            zero[band] = found["zero"]
-            if len(found) > 1:
-                states[band] = found
-    return zero, states
+def tables(folder):
+    """Every band's resonance at every fine code and prop (Hz), composed from the blocks run's .ac sweeps."""
+    try:
+        names = [name for name, *_ in blocks.ac_jobs()] + (["pairs"] if (folder / "pairs").is_dir() else [])
+        composed, _ = blocks.ac_tables({name: folder / name for name in names})
+    except measure.MeasureError as error:
+        raise GainsError(str(error)) from None
+    return composed
 
 
-def calibration(printed, zero):
-    """Large-signal over .ac ratios of the band frequency and of each bit's weight, by band."""
-    needed = [f"tran_band{band}_corrected_ghz" for band in CALIBRATION_BANDS]
-    needed += [f"tran_band{band}_bit{bit}_over_ac" for band in CALIBRATION_BANDS for bit in FINE_BITS]
+def direct_scale(printed, tables, kind):
+    """Mean ratio of the direct steps to their .ac twins in each carry band, interpolated over the bands."""
+    label = "step" if kind == "fine" else "prop"
+    ratios = []
+    for band in blocks.CARRY_BANDS:
+        pattern = re.compile(rf"^tran_band{band}_{label}(\d+)_ppm$")
+        codes = [int(match[1]) for match in map(pattern.match, printed) if match]
+        if not codes:
+            raise GainsError(f"the printed figures hold no direct {kind} step of band {band}")
+        steps_ac = blocks.ac_steps(tables[band])
+        twins = [steps_ac[0][code - 1] if kind == "fine" else steps_ac[1][code] for code in codes]
+        ratios.append(np.mean([printed[f"tran_band{band}_{label}{code}_ppm"] / twin
+                               for code, twin in zip(codes, twins)]))
+    return np.interp(np.arange(BANDS), blocks.CARRY_BANDS, ratios)
+
+
+def calibration(printed, tables):
+    """Large-signal over .ac ratios of the band frequency and of the fine and prop steps, by band."""
+    needed = [f"tran_band{band}_corrected_ghz" for band in blocks.RANGE_BANDS]
     missing = [name for name in needed if name not in printed]
     if missing:
         raise GainsError(f"the printed figures lack {', '.join(missing[:4])}")
-    bands = np.arange(BANDS)
-    frequency = np.interp(bands, CALIBRATION_BANDS,
-                          [printed[f"tran_band{band}_corrected_ghz"] * 1e9 / zero[band]
-                           for band in CALIBRATION_BANDS])
-    weights = np.array([np.interp(bands, CALIBRATION_BANDS,
-                                  [printed[f"tran_band{band}_bit{bit}_over_ac"] for band in CALIBRATION_BANDS])
-                        for bit in FINE_BITS]).T
-    return frequency, weights
+    frequency = np.interp(np.arange(BANDS), blocks.RANGE_BANDS,
+                          [printed[f"tran_band{band}_corrected_ghz"] * 1e9 / tables[band][0, 0]
+                           for band in blocks.RANGE_BANDS])
+    return frequency, direct_scale(printed, tables, "fine"), direct_scale(printed, tables, "prop")
 
 
 def corner_table(folder, figures):
-    """Rows of band, frequency at fine 0 and relative capacitance weights of the fine bits and prop."""
-    zero, states = resonances(folder)
-    frequency_ratio, weight_ratio = calibration(printed_values(figures), zero)
+    """Rows of band, frequency at fine 0 and relative capacitance weights of the codes of fine bits 0 to 5
+    and of prop, each scaled as the direct steps read."""
+    composed = tables(folder)
+    frequency_ratio, fine_ratio, prop_ratio = calibration(printed_values(figures), composed)
     rows = []
     for band in range(BANDS):
-        reference = band - band % BANDS_PER_RUN + EVERY_STATE_OFFSET
-        measured = states[reference]
-
-        # Scale the reference band's weights by the tank capacitance, as 1/f^2
-        scale = (zero[band] / measured["zero"]) ** 2
-        weights = [((measured["zero"] / measured[f"bit{bit}"]) ** 2 - 1.0) * scale * weight_ratio[band, bit]
-                   for bit in FINE_BITS]
-        prop = ((measured["zero"] / measured["prop"]) ** 2 - 1.0) * scale
-        f_zero = zero[band] * frequency_ratio[band]
+        table = composed[band]
+        weights = [((table[0, 0] / table[1 << bit, 0]) ** 2 - 1.0) * fine_ratio[band] for bit in FINE_BITS]
+        prop = ((table[0, 0] / table[0, 1]) ** 2 - 1.0) * prop_ratio[band]
+        f_zero = table[0, 0] * frequency_ratio[band]
         if not (math.isfinite(f_zero) and all(w > 0 for w in weights) and prop > 0):
             raise GainsError(f"band {band} of {folder} gives a bad row: {f_zero}, {weights}, {prop}")
         rows.append([band, f_zero] + weights + [prop])
@@ -117,8 +110,8 @@ def main():
         raise SystemExit(f"band_gains: give one run for each of {', '.join(CORNERS)}")
 
     lines = ["# Generated by scripts/band_gains.py; do not edit.",
-             "# Resonances of every band and fine state from the band_ac runs of the blocks bench,",
-             "# band frequencies and bit weights calibrated by that run's large-signal transients."]
+             "# Resonances of every band and code composed from the band_ac runs of the blocks bench,",
+             "# band frequencies and step weights calibrated by that run's large-signal transients."]
     if arguments.source:
         lines.append(f"# Source: {arguments.source}")
     for corner in CORNERS:

@@ -1,6 +1,7 @@
 # spilc block bench
 
 import math
+import re
 
 import numpy as np
 from scipy.interpolate import CubicSpline
@@ -263,9 +264,9 @@ def state_weights(f_ac):
     return {state: (f_ac["zero"] / f_ac[state]) ** 2 - 1.0 for state in STATES[1:]}
 
 
-def ac_jobs():
+def ac_jobs(pairs=()):
     """The .ac runs of the fine bank: eight bands a run at code 0 with the check codes in one of
-    them, and each unit alone in UNIT_BAND."""
+    them, each unit alone in UNIT_BAND, and each pair of units of pairs live together there."""
     checks = {f"check{index}": 2 * fine + prop for index, (fine, prop) in enumerate(CHECK_CODES)}
     jobs = [(f"bands{first:02d}", "band_ac.sp",
              {"coarse": first, "bands": BANDS_PER_RUN, "every_state": len(BANDS), "write": 1, "points": AC_POINTS,
@@ -273,7 +274,37 @@ def ac_jobs():
             for first in BANDS[::BANDS_PER_RUN]]
     jobs.append(("units", "band_ac.sp", {"coarse": UNIT_BAND, "bands": 1, "every_state": len(BANDS), "write": 1,
                                          "points": AC_POINTS, "units": 1}))
+    if pairs:
+        lines = "\n".join(f".csparam pair_a{index}={first}\n.csparam pair_b{index}={second}"
+                           for index, (first, second) in enumerate(pairs))
+        jobs.append(("pairs", "band_ac.sp", {"coarse": UNIT_BAND, "bands": 1, "every_state": len(BANDS), "write": 1,
+                                             "points": AC_POINTS, "pairs": len(pairs), "pair_lines": lines}))
     return jobs
+
+
+def coupled_pairs(cells):
+    """Pairs of fine bank units that an element of the bank joins directly, such as an extracted
+    coupling capacitor between their plates, in the order first met.
+
+    Such a pair's admittance is not the sum of its units' own, so the composition measures it."""
+    match = re.search(r"^\.subckt\s+fine_bank\b(.*?)^\.ends", cells, re.S | re.M | re.I)
+    if not match:
+        raise measure.MeasureError("the cells hold no fine_bank subcircuit")
+    pairs = []
+    for line in match[1].splitlines():
+        words = line.split()
+        if not words or words[0][0] in "*+.":
+            continue
+        units = {unit_of(node) for node in words[1:3]} - {None}
+        if len(units) == 2 and tuple(sorted(units)) not in pairs:
+            pairs.append(tuple(sorted(units)))
+    return pairs
+
+
+def unit_of(node):
+    """The unit whose node this is: its lines onK and offK, or any node of instance xuK."""
+    found = re.match(r"(?:on|off)(\d+)$", node, re.I) or re.match(r"xu(\d+)[._]", node, re.I)
+    return int(found[1]) if found else None
 
 
 def check_band(first):
@@ -322,29 +353,50 @@ def live_matrix(band):
     return np.array([[tank.unit_live(band, fine, prop) for prop in (0, 1)] for fine in range(64)], dtype=float)
 
 
-def compose(zero, unit_steps, band):
+def compose(zero, unit_steps, band, pair_steps=None):
     """Resonance of every fine code and prop of a band, table[fine, prop], from the band's code 0
     sweep and each unit's admittance step. The units sit in parallel on the tank and the bank is
-    linear in .ac, so the admittance of a code is code 0's plus the steps of its live units."""
-    values = zero + live_matrix(band) @ unit_steps
+    linear in .ac, so the admittance of a code is code 0's plus the steps of its live units, and
+    pair_steps, {(unit, unit): sweep}, adds what each coupled pair adds when both are live."""
+    live = live_matrix(band)
+    values = zero + live @ unit_steps
+    for (first, second), step in (pair_steps or {}).items():
+        values += (live[:, :, first] * live[:, :, second])[:, :, None] * step[None, None, :]
     return np.array([[resonance(values[fine, prop], what=f"band {band} fine {fine} prop {prop}")
                       for prop in (0, 1)] for fine in range(64)])
+
+
+def run_pairs(folder):
+    """The pairs of units that a pairs run of band_ac.sp swept, from its run.spice."""
+    text = (folder / "run.spice").read_text()
+    first = dict(re.findall(r"^\.csparam pair_a(\d+)=(\d+)$", text, re.M))
+    second = dict(re.findall(r"^\.csparam pair_b(\d+)=(\d+)$", text, re.M))
+    if sorted(first) != sorted(second) or not first:
+        raise measure.MeasureError(f"{folder / 'run.spice'} holds no whole list of unit pairs")
+    return [(int(first[index]), int(second[index])) for index in sorted(first, key=int)]
 
 
 def ac_tables(folders):
     """Every band's composed table, and each check code's composition against its direct sweep.
 
-    folders maps each run of ac_jobs() by name to its folder."""
+    folders maps each run of ac_jobs() by name to its folder, with the pairs run where the bank has one."""
     units = read_sweeps(folders["units"] / "units.txt", UNIT_COUNT)
     unit_zero = read_sweeps(folders["units"] / "zero.txt", 1)[0]
     unit_steps = units - unit_zero
+    pair_steps = {}
+    if "pairs" in folders:
+        pairs = run_pairs(folders["pairs"])
+        both = read_sweeps(folders["pairs"] / "pairs.txt", len(pairs))
+        pair_zero = read_sweeps(folders["pairs"] / "zero.txt", 1)[0]
+        pair_steps = {(first, second): values - pair_zero - unit_steps[first] - unit_steps[second]
+                      for (first, second), values in zip(pairs, both)}
     tables, checks = {}, []
     for first in BANDS[::BANDS_PER_RUN]:
         folder = folders[f"bands{first:02d}"]
         zeros = read_sweeps(folder / "zero.txt", BANDS_PER_RUN)
         direct = read_sweeps(folder / "checks.txt", len(CHECK_CODES))
         for offset, zero in enumerate(zeros):
-            tables[first + offset] = compose(zero, unit_steps, first + offset)
+            tables[first + offset] = compose(zero, unit_steps, first + offset, pair_steps)
         band = check_band(first)
         for (fine, prop), values in zip(CHECK_CODES, direct):
             f_direct = resonance(values, what=f"band {band} check code {fine} prop {prop}")
@@ -531,8 +583,11 @@ def blocks(setup):
     # Sweep every band in .ac beside the dividers
     say(f"tank .ac: code 0 of {len(BANDS)} bands and each of {UNIT_COUNT} units alone over {AC_POINTS} points, "
         f"codes {CHECK_CODES} directly in bands {[check_band(first) for first in BANDS[::BANDS_PER_RUN]]}")
-    jobs = ac_jobs() + [("cml_chain", "cml_chain.sp", {"fin": 4.0e9, "ampl": 0.45}),
-                        ("divider", "divider.sp", {"fclk": 2.0e9})]
+    pairs = coupled_pairs(setup.cells)
+    say(f"{len(pairs)} pairs of units are coupled in the bank, each swept live together")
+    ac = ac_jobs(pairs)
+    jobs = ac + [("cml_chain", "cml_chain.sp", {"fin": 4.0e9, "ampl": 0.45}),
+                 ("divider", "divider.sp", {"fclk": 2.0e9})]
     runs = simulate_many(setup, jobs)
 
     # Divider chain delays for the loop's fit
@@ -546,7 +601,7 @@ def blocks(setup):
         figure(f"divider_{name}", divider[name])
 
     # Compose every code of every band and check it against the direct sweeps
-    tables, checks = ac_tables({name: runs[name][0] for name, *_ in ac_jobs()})
+    tables, checks = ac_tables({name: runs[name][0] for name, *_ in ac})
     errors = [(f_composed / f_direct - 1.0) * 1e6 for *_, f_direct, f_composed in checks]
     worst = int(np.argmax(np.abs(errors)))
     say(f"composition against direct .ac: worst {errors[worst]:+.4f} ppm at band {checks[worst][0]}, "

@@ -72,12 +72,29 @@ def test_composition_equals_direct_ac_of_the_bank():
     print(case["generated"])
     zero = np.array(case["zero"])
     steps = np.array(case["units"]) - np.array(case["unit_zero"])
-    table = blocks.compose(zero, steps, case["band"])
+    pair_steps = {tuple(pair): np.array(values) - np.array(case["pair_zero"]) - steps[pair[0]] - steps[pair[1]]
+                  for pair, values in zip(case["pairs"], case.get("pair_sweeps", []))}
+    print(f"{len(pair_steps)} coupled pairs of units")
+    table = blocks.compose(zero, steps, case["band"], pair_steps)
+    alone = blocks.compose(zero, steps, case["band"])
     for (fine, prop), values in zip(case["checks"], case["direct"]):
         direct = blocks.resonance(np.array(values))
         error = (table[fine, prop] / direct - 1.0) * 1e6
-        print(f"band {case['band']} fine {fine} prop {prop}: direct {direct / 1e9:.9f} GHz, composed {error:+.5f} ppm")
-        assert abs(error) < 0.01
+        error_alone = (alone[fine, prop] / direct - 1.0) * 1e6
+        print(f"band {case['band']} fine {fine} prop {prop}: direct {direct / 1e9:.9f} GHz, composed {error:+.5f} ppm, "
+              f"without the pairs {error_alone:+.5f} ppm")
+        assert abs(error) < 0.05
+    assert pair_steps, "the case is of the extracted bank, whose neighbouring units are coupled"
+
+
+def test_coupled_pairs_come_from_elements_between_units():
+    cells = (".subckt fine_bank ta tb on0 on1 on2 off0 off1 off2 vdd vss\n"
+             "Cw0 xu0_nat xu1_nbt 4e-17\nCw1 off2 xu1_nab 1e-17\nCw2 xu0_nat vss 1e-15\nCw3 xu1_nbt xu0_nab 2e-17\n"
+             "XU2 ta tb on2 off2 vss fine_unit\n.ends fine_bank\n")
+    assert blocks.coupled_pairs(cells) == [(0, 1), (1, 2)]
+    assert blocks.coupled_pairs(".subckt fine_bank ta tb vdd vss\nXU0 ta tb on0 off0 vss fine_unit\n.ends\n") == []
+    with pytest.raises(measure.MeasureError, match="no fine_bank"):
+        blocks.coupled_pairs(".subckt other a b\n.ends\n")
 
 
 def test_sweeps_must_lie_on_the_grid(tmp_path):

@@ -170,27 +170,48 @@ def test_garbled_or_short_gains_fail(tmp_path):
         clock_model.read_gains(garbled)
 
 
+def write_sweeps(path, sweeps):
+    grid = band_gains.blocks.ac_grid()
+    path.write_text("".join(f" {f:.10e} {value:.12e}\n" for sweep in sweeps for f, value in zip(grid, sweep)))
+
+
 def write_run(folder, band_scale=1.0, drop=None):
-    """A blocks run folder whose bands sit 0.3% apart and whose states add known capacitance."""
+    """A blocks run folder of an ideal tank whose bands sit 0.3% apart and whose units add known
+    capacitance, a code 1e-4 and prop 2.5e-5 of band 4's tank; drop names a file left out."""
+    blocks = band_gains.blocks
     runs = folder / "run"
-    weights = [1e-4 * 2 ** bit for bit in range(6)]
+    omega = 2 * np.pi * blocks.ac_grid()
+    inductance = 1e-9
+    tank = {band: 1.0 / ((2 * np.pi * 4.4e9 * band_scale * (1 - 0.003 * band)) ** 2 * inductance)
+            for band in range(64)}
+    unit_c = np.array([blocks.unit_codes(unit) * 1e-4 * tank[4] for unit in range(blocks.UNIT_COUNT)])
+    units = unit_c[:, None] * omega[None, :]
+
+    def zero(band):
+        return omega * tank[band] - 1.0 / (omega * inductance)
+
+    for name, *_ in blocks.ac_jobs():
+        (runs / name).mkdir(parents=True)
+    write_sweeps(runs / "units" / "units.txt", zero(blocks.UNIT_BAND) + units)
+    write_sweeps(runs / "units" / "zero.txt", [zero(blocks.UNIT_BAND)])
     for first in range(0, 64, 8):
-        lines = []
-        for band in range(first, first + 8):
-            f_zero = 4.4e9 * band_scale * (1 - 0.003 * band)
-            lines.append(f"resonance_{100 * band} = {f_zero:.10e}")
-            if band == first + 4:
-                states = weights + [sum(weights), 2.5e-5]
-                for index, weight in enumerate(states, start=1):
-                    lines.append(f"resonance_{100 * band + index} = {f_zero / np.sqrt(1 + weight):.10e}")
-        text = "\n".join(line for line in lines if not (drop and line.startswith(drop)))
-        (runs / f"bands{first:02d}").mkdir(parents=True)
-        (runs / f"bands{first:02d}" / "ngspice.log").write_text(text + "\n")
+        write_sweeps(runs / f"bands{first:02d}" / "zero.txt", [zero(band) for band in range(first, first + 8)])
+        band = blocks.check_band(first)
+        write_sweeps(runs / f"bands{first:02d}" / "checks.txt",
+                     [zero(band) + blocks.live_matrix(band)[fine, prop] @ units for fine, prop in blocks.CHECK_CODES])
+    if drop:
+        (runs / drop).unlink()
+
+    # Print the transients 1 % above .ac's steps and 2 % above its prop, the band frequency 0.2 % low
     printed = folder / "printed.out"
-    figures = []
-    for band in (0, 32, 63):
-        figures.append(f"tran_band{band}_corrected_ghz = {4.4 * band_scale * (1 - 0.003 * band) * 0.998}")
-        figures += [f"tran_band{band}_bit{bit}_over_ac = 1.0" for bit in range(6)]
+    figures = [f"tran_band{band}_corrected_ghz = {4.4 * band_scale * (1 - 0.003 * band) * 0.998}"
+               for band in blocks.RANGE_BANDS]
+    if not drop:
+        table = band_gains.tables(runs)
+        for band in blocks.CARRY_BANDS:
+            fine, prop = blocks.ac_steps(table[band])
+            figures += [f"tran_band{band}_step{code}_ppm = {fine[code - 1] * 1.01:.10g}" for code in (8, 16)]
+            figures += [f"tran_band{band}_prop32_ppm = {prop[32] * 1.02:.10g}"]
     printed.write_text("\n".join(figures) + "\n")
     return runs, printed
 
@@ -201,24 +222,27 @@ def test_generator_keeps_weights_and_calibrates_frequency(tmp_path):
     rows = band_gains.corner_table(runs, printed)
     assert len(rows) == 64
     band, f_zero, *weights = rows[4]
+    print(f"band 4: {f_zero / 1e9:.6f} GHz, weights {weights}")
     assert f_zero == pytest.approx(4.4e9 * (1 - 0.012) * 0.998, rel=1e-9)
-    assert weights[0] == pytest.approx(1e-4, rel=1e-6)
-    assert weights[5] == pytest.approx(32e-4, rel=1e-6)
-    assert weights[6] == pytest.approx(2.5e-5, rel=1e-6)
+    assert weights[0] == pytest.approx(1e-4 * 1.01, rel=1e-6)
+    assert weights[5] == pytest.approx(32e-4 * 1.01, rel=1e-6)
+    assert weights[6] == pytest.approx(2.5e-5 * 1.02, rel=1e-6)
 
     # Scale another band's weights by its tank capacitance
     _, f_other, *other = rows[0]
-    assert other[0] == pytest.approx(1e-4 * (1 / (1 - 0.012)) ** 2, rel=1e-6)
+    assert other[0] == pytest.approx(1e-4 * 1.01 * (1 / (1 - 0.012)) ** 2, rel=1e-6)
 
 
 def test_generator_refuses_a_missing_resonance(tmp_path):
-    print("running the generator on a run that lacks one state")
-    runs, printed = write_run(tmp_path, drop="resonance_2003")
+    print("running the generator on a run that lacks one band_ac file")
+    runs, printed = write_run(tmp_path, drop="bands16/zero.txt")
     args = [sys.executable, str(GENERATOR), "--output", str(tmp_path / "out.csv")]
     for corner in ("typ", "slow", "fast"):
         args += ["--run", corner, str(runs), str(printed)]
     result = subprocess.run(args, capture_output=True, text=True)
     print(result.stdout, result.stderr)
     assert result.returncode != 0
-    assert "resonance_2003" in result.stderr
+    assert "bands16/zero.txt" in result.stderr
     assert not (tmp_path / "out.csv").exists()
+
+
