@@ -82,13 +82,13 @@ def detector_offset(setup):
 
 
 def fine_ac(setup):
-    """The least and greatest fine step by .ac over the reference bands, each band in every fine state."""
-    bands = [band for band in blocks.BANDS if band == blocks.reference_band(band)]
-    steps = []
-    for band in bands:
-        folder = setup.prepare(f"fine_ac{band:02d}", "band_ac.sp", {"coarse": band, "bands": 1, "every_state": band})
-        steps.extend(blocks.band_figures(blocks.resonances(spicerun.ngspice(folder, "band_ac.sp"), band))["ac_steps"])
-    return {"fine_ac_min_ppm": float(min(steps)), "fine_ac_max_ppm": float(max(steps))}
+    """The least and greatest fine step by .ac over every band, each code composed from its units."""
+    pairs = blocks.coupled_pairs(setup.cells)
+    jobs = blocks.ac_jobs(pairs)
+    runs = spicerun.simulate_many(setup, [(f"fine_ac_{name}", *job) for name, *job in jobs])
+    tables, _ = blocks.ac_tables({name: runs[f"fine_ac_{name}"][0] for name, *_ in jobs})
+    steps = blocks.step_rows(tables, {})
+    return {"fine_ac_min_ppm": float(steps["fine"]["min"][0]), "fine_ac_max_ppm": float(steps["fine"]["max"][0])}
 
 
 def fine_kick(setup):
