@@ -10,8 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import measure  # noqa: E402
-from blocks import BANDS, BANDS_PER_RUN, band_figures, band_table  # noqa: E402
+import blocks  # noqa: E402
 
 
 def main():
@@ -21,14 +20,13 @@ def main():
     # Read every band's resonances at each corner
     figure, (tuning, gain) = plt.subplots(2, 1, sharex=True, figsize=(6, 5), dpi=100)
     for corner, folder in folders.items():
-        printed = {first: measure.parse_figures((folder / f"bands{first:02d}" / "ngspice.log").read_text())
-                   for first in BANDS[::BANDS_PER_RUN]}
-        f_ac, _ = band_table(printed)
-        bands = list(BANDS)
-        top = [f_ac[band]["zero"] / 1e9 for band in bands]
-        bottom = [f_ac[band]["full"] / 1e9 for band in bands]
+        names = [name for name, *_ in blocks.ac_jobs()] + (["pairs"] if (folder / "pairs").is_dir() else [])
+        tables, _ = blocks.ac_tables({name: folder / name for name in names})
+        bands = list(blocks.BANDS)
+        top = [tables[band][0, 0] / 1e9 for band in bands]
+        bottom = [tables[band][63, 0] / 1e9 for band in bands]
         tuning.fill_between(bands, bottom, top, alpha=0.4, label=f"{corner}, fine 0 to 63")
-        steps = [band_figures(f_ac[band])["steps"] for band in bands]
+        steps = [blocks.ac_steps(tables[band])[0] for band in bands]
         gain.plot(bands, [step.mean() for step in steps], label=f"{corner} mean")
         gain.fill_between(bands, [step.min() for step in steps], [step.max() for step in steps], alpha=0.3)
         print(f"plot_tuning: {corner} read from {folder}")
