@@ -36,6 +36,9 @@ CARRY_CODES = [(0, 0), (1, 0), (2, 0), (3, 0), (4, 0), (7, 0), (8, 0), (15, 0), 
 # The range also takes band 32, at its ends only
 RANGE_BANDS = (0, 32, 63)
 RANGE_CODES = [(0, 0), (63, 0)]
+# Read each code in the last 2 ns of its 6, because after a change the plates' bias
+# relaxes over a few ns and moves the frequency by up to 5 ppm; at 50.5 steps a
+# cycle this reads a step within about 0.15 ppm of twice the steps and longer waits.
 CARRY_START_S = 14e-9
 CARRY_DWELL_S = 6e-9
 CARRY_SETTLE_S = 4e-9
@@ -56,7 +59,7 @@ KICK_GUARD_S = 20e-12
 # Budget of a change and its return, in ps: a fifth of the phase that each moves in a cycle
 KICK_BUDGET_PS = {"carry": 0.16, "code": 0.16, "prop": 0.04}
 
-# Parts shared by the oscillator transients of calibration and kick
+# Parts shared by the oscillator transients of carries and kick
 OSC_PARTS = ["benches/osc_codes.sp", "benches/osc_tank.sp"]
 
 # Worst device voltages, each against its limit
@@ -64,17 +67,10 @@ RATINGS = {"vmax_fine_switch_v": 1.32, "vmax_coarse_switch_v": 1.32,
            "vmax_div_clock_v": 1.32, "vce_max_osc_v": 1.6, "vcb_max_osc_v": 5.1}
 
 
-# One run of band_ac.sp sweeps a group of bands that share coarse bits 3 to 5, so
-# share the fine bank's state, and takes every fine state in its middle band only
+# One run of band_ac.sp sweeps a group of bands that share coarse bits 3 to 5
 BANDS_PER_RUN = 8
-EVERY_STATE_OFFSET = 4
-# band_ac.sp sweeps these states in this order
+# band_ac.sp sweeps these states in this order, where a run asks for every state
 STATES = ["zero"] + [f"bit{bit}" for bit in FINE_BITS] + ["full", "prop"]
-
-
-def reference_band(band):
-    """The band of the same group that band_ac.sp sweeps in every fine state."""
-    return band - band % BANDS_PER_RUN + EVERY_STATE_OFFSET
 
 
 def resonances(printed, band, states=STATES):
@@ -257,11 +253,6 @@ def startup_time(time, wave, amplitude, signal):
 def trap_corrected(f_measured, step):
     """Trap turns a resonance w into (2/h) atan(w h / 2); undo that for the step used."""
     return math.tan(math.pi * f_measured * step) / (math.pi * step)
-
-
-def state_weights(f_ac):
-    """Relative capacitance weight of each swept state against fine code 0 (all in Hz)."""
-    return {state: (f_ac["zero"] / f_ac[state]) ** 2 - 1.0 for state in STATES[1:]}
 
 
 def ac_jobs(pairs=()):

@@ -657,10 +657,6 @@ def test_startup_and_amplitude_of_a_growing_wave():
         blocks.amplitude_pp(time, wave, 30e-9, 40e-9, "test")
 
 
-def test_reference_band_is_the_middle_of_each_group():
-    assert [blocks.reference_band(band) for band in (0, 7, 8, 63)] == [4, 4, 12, 60]
-
-
 def test_missing_code_zero_fails_in_a_band_swept_at_code_zero_only():
     printed = {"resonance_1201": 4e9}
     with pytest.raises(measure.MeasureError, match="band 12, state zero"):
