@@ -639,8 +639,9 @@ def blocks(setup):
         figure(f"tran_band{band}_fine63_corrected_ghz", by_code[(63, 0)] / 1e9)
         figure(f"tran_band{band}_amp_vpp", amplitude)
         figure(f"tran_band{band}_startup_ns", startup * 1e9)
+        # Leave out the step from the start-up window, where the oscillator still settles by up to a ppm at slow
         if band in CARRY_BANDS:
-            direct[band] = chain_steps(codes, frequencies)
+            direct[band] = chain_steps(codes[1:], frequencies[1:])
             say_steps(band, direct[band], rows_ac)
         for name in RATINGS:
             if printed[name] > worst[name][0]:
