@@ -32,7 +32,7 @@ foreach net [$block getNets] {
 }
 puts "spilc: unrouted_nets $unrouted"
 
-# Check that every line into the analog blocks leaves through sg13g2_buf_2
+# Check that every line into the analog blocks leaves a flip-flop through its line cell
 set lines 0
 set unbuffered 0
 foreach bterm [$block getBTerms] {
@@ -43,8 +43,20 @@ foreach bterm [$block getBTerms] {
   set net [$bterm getNet]
   set inst [spilc_port_driver $bterm]
   set cell [expr {$inst == "" ? "none" : [[$inst getMaster] getName]}]
-  if { [llength [$net getITerms]] != 1 || $cell != "sg13g2_buf_2" } {
-    puts "spilc: line [$bterm getName] is driven by $cell with [llength [$net getITerms]] pins on its net"
+  set flop [expr {$inst == "" ? "" : [spilc_input_driver $inst]}]
+  set flop_cell [expr {$flop == "" ? "none" : [[$flop getMaster] getName]}]
+  set flop_loads 0
+  if { $flop != "" } {
+    foreach iterm [$flop getITerms] {
+      if { [$iterm isOutputSignal] && [$iterm getNet] != "NULL" } {
+        incr flop_loads [expr {[llength [[$iterm getNet] getITerms]] - 1}]
+      }
+    }
+  }
+  if { [llength [$net getITerms]] != 1 || $cell != [spilc_line_cell [$bterm getName]]
+       || ![string match "*df*" $flop_cell] || $flop_loads != 1 } {
+    puts "spilc: line [$bterm getName] is driven by $cell with [llength [$net getITerms]] pins on its net,\
+          from $flop_cell with $flop_loads loads"
     incr unbuffered
   }
 }

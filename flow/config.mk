@@ -11,7 +11,8 @@ export SPILC_RTL  := $(abspath $(SPILC_FLOW)/../rtl)
 # The co-simulation wrapper is a bench, not part of the product.
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = $(addprefix $(SPILC_RTL)/,early_capture.sv bb_filter.sv lock_detect.sv \
-                         band_search.sv spilc_seq.sv spilc_regs.sv fine_decode.sv spilc_top.sv)
+                         band_search.sv spilc_seq.sv spilc_regs.sv fine_decode.sv bank_lines.sv \
+                         spilc_top.sv)
 export SDC_FILE      = $(SPILC_FLOW)/spilc_top.sdc
 export ABC_CLOCK_PERIOD_IN_PS = 8000
 

@@ -1,11 +1,11 @@
-# Restore sg13g2_buf_2 on the analog lines after the last repair
+# Restore the line cells after the last repair
 
 source $::env(SPILC_FLOW)/line_cells.tcl
 
 # Put back the cell that the loop and blocks benches model
 # The repairs may resize a port buffer to meet their margins. Every line into
-# the analog blocks must leave through sg13g2_buf_2, so each resized one is
-# put back before detailed routing, and its routes are renewed.
+# the analog blocks must leave through its own line cell, so each resized one
+# is put back before detailed routing, and its routes are renewed.
 global_route -start_incremental
 set restored 0
 foreach bterm [[ord::get_db_block] getBTerms] {
@@ -13,9 +13,10 @@ foreach bterm [[ord::get_db_block] getBTerms] {
     continue
   }
   set inst [spilc_port_driver $bterm]
-  if { $inst != "" && [[$inst getMaster] getName] != "sg13g2_buf_2" } {
-    puts "spilc: [$bterm getName] put back from [[$inst getMaster] getName] to sg13g2_buf_2"
-    replace_cell [$inst getName] sg13g2_buf_2
+  set cell [spilc_line_cell [$bterm getName]]
+  if { $inst != "" && [[$inst getMaster] getName] != $cell } {
+    puts "spilc: [$bterm getName] put back from [[$inst getMaster] getName] to $cell"
+    replace_cell [$inst getName] $cell
     incr restored
   }
 }

@@ -10,7 +10,38 @@ proc spilc_port_driver { bterm } {
   return ""
 }
 
+# Return the instance that drives a cell's input
+proc spilc_input_driver { inst } {
+  foreach iterm [$inst getITerms] {
+    if { [$iterm isInputSignal] && [$iterm getNet] != "NULL" } {
+      foreach other [[$iterm getNet] getITerms] {
+        if { [$other isOutputSignal] } {
+          return [$other getInst]
+        }
+      }
+    }
+  }
+  return ""
+}
+
 # Tell the ports that drive a bank line, the bias or the divider
 proc spilc_analog_port { name } {
   return [regexp {^(coarse|on_units|off_units)\[\d+\]$|^(en|div_rst_n)$} $name]
+}
+
+# Name the line ports in the bank's order
+proc spilc_line_ports {} {
+  set names {en div_rst_n}
+  for {set bit 5} {$bit >= 0} {incr bit -1} {
+    lappend names "coarse\[$bit\]"
+  }
+  for {set unit 0} {$unit < 43} {incr unit} {
+    lappend names "on_units\[$unit\]" "off_units\[$unit\]"
+  }
+  return $names
+}
+
+# Name the cell that drives each line
+proc spilc_line_cell { name } {
+  return sg13g2_buf_2
 }

@@ -1,5 +1,7 @@
 # Timing of the routed logic at one corner
 
+source [file join [file dirname [info script]] line_cells.tcl]
+
 set results $::env(SPILC_RESULTS)
 
 # Load the routed design with one corner's Liberty
@@ -28,3 +30,26 @@ puts "spilc: line arrivals, latest"
 report_checks -path_delay max -to $lines -group_path_count 100 -endpoint_path_count 1 -format end -digits 3
 puts "spilc: line arrivals, earliest"
 report_checks -path_delay min -to $lines -group_path_count 100 -endpoint_path_count 1 -format end -digits 3
+
+# Report each line's rise and fall at its port
+# The arrival is at half of vdd and the slew from 20 to 80 %, both of the
+# latest path of each edge.
+foreach name [spilc_line_ports] {
+  set port [get_ports $name]
+  foreach edge {rise fall} {
+    with_output_to_variable text {
+      report_checks -path_delay max -${edge}_to $port -format full -fields {slew} -digits 4
+    }
+    set read 0
+    foreach row [split $text "\n"] {
+      if { [regexp {^\s*(\S+)\s+(\S+)\s+(\S+)\s+[\^v]\s+(\S+) \(out\)$} $row -> slew delay arrival pin]
+           && $pin == $name } {
+        puts "spilc: line $name $edge arrival $arrival slew $slew"
+        set read 1
+      }
+    }
+    if { !$read } {
+      puts "spilc: line $name $edge unread"
+    }
+  }
+}

@@ -32,6 +32,8 @@ module band_search #(
     output logic        rail_high,
     output logic [5:0]  coarse,
     output logic [5:0]  fine,
+    output logic [5:0]  coarse_next,
+    output logic [5:0]  fine_next,
     output logic [11:0] count,
     output logic [11:0] check_count
 );
@@ -105,6 +107,34 @@ module band_search #(
         end
     end
 
+    // Form the next codes
+    // The bank's line flip-flops take them a cycle ahead, so the lines change
+    // on the same edge as the codes.
+    always_comb begin
+        coarse_next = coarse;
+        fine_next   = fine;
+        if (start) begin
+            if (search_coarse) begin
+                coarse_next = 6'd32;
+                fine_next   = COARSE_FINE;
+            end else if (search_fine) begin
+                coarse_next = coarse_start;
+                fine_next   = 6'd32;
+            end else begin
+                coarse_next = coarse_start;
+                fine_next   = fine_start;
+            end
+        end else if (phase != IDLE && !unused && !ignore_div && !(counting && stalled)
+                     && cycle == LAST_CYCLE) begin
+            if (phase == COARSE) begin
+                coarse_next = (keep ? coarse : coarse & ~trial_bit) | next_bit;
+                if (bit_index == 3'd0) fine_next = 6'd32;
+            end else if (phase == FINE) begin
+                fine_next = (keep ? fine : fine & ~trial_bit) | next_bit;
+            end
+        end
+    end
+
     // Step the search
     // A code that keeps the oscillator at or above 4.0 GHz keeps its bit, so
     // each search ends on the highest code, the most capacitance, still at or
@@ -133,7 +163,9 @@ module band_search #(
             count         <= '0;
             check_count   <= '0;
         end else begin
-            done <= 1'b0;
+            done   <= 1'b0;
+            coarse <= coarse_next;
+            fine   <= fine_next;
 
             if (start) begin
                 bit_index     <= 3'd5;
@@ -144,19 +176,9 @@ module band_search #(
                 rail_low      <= 1'b0;
                 rail_high     <= 1'b0;
                 fine_searched <= search_coarse || search_fine;
-                if (search_coarse) begin
-                    phase  <= COARSE;
-                    coarse <= 6'd32;
-                    fine   <= COARSE_FINE;
-                end else if (search_fine) begin
-                    phase  <= FINE;
-                    coarse <= coarse_start;
-                    fine   <= 6'd32;
-                end else begin
-                    phase  <= CHECK;
-                    coarse <= coarse_start;
-                    fine   <= fine_start;
-                end
+                if (search_coarse)    phase <= COARSE;
+                else if (search_fine) phase <= FINE;
+                else                  phase <= CHECK;
             end else if (phase != IDLE) begin
                 if (unused && int'(restarts) == RESTART_LIMIT - 1) begin
                     // Abandon the search on a divider that keeps leaving its cycle
@@ -180,17 +202,14 @@ module band_search #(
                     count    <= total_next;
                     case (phase)
                         COARSE: begin
-                            coarse <= (keep ? coarse : coarse & ~trial_bit) | next_bit;
                             if (bit_index == 3'd0) begin
                                 phase     <= FINE;
                                 bit_index <= 3'd5;
-                                fine      <= 6'd32;
                             end else begin
                                 bit_index <= bit_index - 3'd1;
                             end
                         end
                         FINE: begin
-                            fine <= (keep ? fine : fine & ~trial_bit) | next_bit;
                             if (bit_index == 3'd0) phase <= CHECK;
                             else                   bit_index <= bit_index - 3'd1;
                         end

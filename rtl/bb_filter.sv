@@ -22,7 +22,11 @@ module bb_filter #(
     output logic        rail_low,
     output logic        rail_high,
     output logic [5:0]  fine,
-    output logic        prop
+    output logic        prop,
+    output logic [5:0]  fine_up,
+    output logic [5:0]  fine_down,
+    output logic        prop_up,
+    output logic        prop_down
 );
 
     // Integral in 1/256 code, rails at codes 0 and 63
@@ -115,6 +119,12 @@ module bb_filter #(
             prop        <= track & decision;
         end
     end
+
+    // Give both outcomes of the next codes to the bank's line flip-flops
+    assign fine_up   = load ? load_code : state_up.fine;
+    assign fine_down = load ? load_code : state_down.fine;
+    assign prop_up   = !load && track;
+    assign prop_down = 1'b0;
 
     assign rail_low  = integral == '0;
     assign rail_high = integral == 14'(INTEGRAL_MAXIMUM);

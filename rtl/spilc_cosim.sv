@@ -3,10 +3,11 @@
 `timescale 1ps / 1ps
 
 // The d_cosim bridge maps its pins in port order. Icarus's co-simulation
-// shim hangs on a port wider than 32 bits, so the outputs are three vectors,
-// taken in declaration order: the codes, then the bank's on and off lines.
-// Verilator's vlnggen would reorder them. The first pin of each d_cosim list
-// is the top bit of the first vector.
+// shim hangs on a port wider than 32 bits, so the outputs are five vectors,
+// taken in declaration order: the codes, then the bank's on lines of units
+// 42 to 32 and 31 to 0, then its off lines split the same way. Verilator's
+// vlnggen would reorder them. The first pin of each d_cosim list is the top
+// bit of the first vector, so the lines run on42 to on0, then off42 to off0.
 //
 // The presets put the whole logic in a loop state after a search taken as
 // done: enabled, the codes found, and the sequencer in acquire, pull-in,
@@ -33,8 +34,10 @@ module spilc_cosim #(
 ) (
     input  logic [6:0]  pins_in,
     output logic [28:0] pins_out,
-    output logic [26:0] on_out,
-    output logic [26:0] off_out
+    output logic [10:0] on_high,
+    output logic [31:0] on_low,
+    output logic [10:0] off_high,
+    output logic [31:0] off_low
 );
 
     // Sequencer states of the loop
@@ -61,8 +64,8 @@ module spilc_cosim #(
     logic        fail;
     logic        track;
     logic [13:0] integral;
-    logic [26:0] on_units;
-    logic [26:0] off_units;
+    logic [42:0] on_units;
+    logic [42:0] off_units;
 
     assign ref_clk = pins_in[6];
     assign rst_n   = pins_in[5];
@@ -122,7 +125,7 @@ module spilc_cosim #(
     assign integral = top.integral;
 
     assign pins_out = {coarse, fine, prop, locked, track, integral};
-    assign on_out   = on_units;
-    assign off_out  = off_units;
+    assign {on_high, on_low}   = on_units;
+    assign {off_high, off_low} = off_units;
 
 endmodule

@@ -39,6 +39,9 @@ module spilc_seq #(
     output logic        ignore_div,
     output logic        ignore_div_fall,
     output logic        filter_load,
+    output logic        filter_load_next,
+    output logic        core_enable_next,
+    output logic        div_rst_n_next,
     output logic        pull_in,
     output logic        track,
     output logic        lock_enable,
@@ -74,6 +77,19 @@ module spilc_seq #(
     localparam logic   PRESET_DIV = PRESET != OFF && PRESET != ENABLE && PRESET != BIAS_SETTLE;
 
     state_t      current;
+    state_t      current_next;
+    logic [10:0] timer_next;
+    logic [3:0]  changes_next;
+    logic        repeated_next;
+    logic        stepped_next;
+    logic        cold_next;
+    logic        search_start_next;
+    logic        search_coarse_next;
+    logic        search_fine_next;
+    logic [5:0]  coarse_start_next;
+    logic [5:0]  fine_start_next;
+    logic        lost_next;
+    logic        dead_next;
     logic [10:0] timer;
     logic [3:0]  changes;
     logic        repeated;
@@ -105,6 +121,143 @@ module spilc_seq #(
     // search takes as its last 8 codes at either end, moves coarse by one band
     // once and searches fine again, so clk_out never leaves the two
     // neighbouring bands while it clocks the SoC.
+    always_comb begin
+        current_next       = current;
+        timer_next         = timer;
+        changes_next       = changes;
+        repeated_next      = repeated;
+        stepped_next       = stepped;
+        cold_next          = cold;
+        search_coarse_next = search_coarse;
+        search_fine_next   = search_fine;
+        coarse_start_next  = coarse_start;
+        fine_start_next    = fine_start;
+        lost_next          = lost;
+        dead_next          = dead;
+        search_start_next  = 1'b0;
+
+        if (!enable) begin
+            current_next = OFF;
+        end else begin
+            case (current)
+                OFF: begin
+                    current_next  = ENABLE;
+                    repeated_next = 1'b0;
+                    lost_next     = 1'b0;
+                    dead_next     = 1'b0;
+                end
+
+                ENABLE: begin
+                    current_next = BIAS_SETTLE;
+                    timer_next   = '0;
+                end
+
+                BIAS_SETTLE: begin
+                    timer_next = timer + 11'd1;
+                    if (int'(timer) == BIAS_CYCLES - 1) begin
+                        current_next = DIV_RELEASE;
+                        timer_next   = '0;
+                    end
+                end
+
+                DIV_RELEASE: begin
+                    timer_next = timer + 11'd1;
+                    if (int'(timer) == RELEASE_CYCLES - 1) begin
+                        current_next       = COARSE_SEARCH;
+                        cold_next          = 1'b1;
+                        stepped_next       = 1'b0;
+                        search_start_next  = 1'b1;
+                        search_coarse_next = !override;
+                        search_fine_next   = !override;
+                        coarse_start_next  = manual_coarse;
+                        fine_start_next    = manual_fine;
+                    end
+                end
+
+                COARSE_SEARCH, FINE_SEARCH: begin
+                    if (search_fine_phase) current_next = FINE_SEARCH;
+
+                    if (search_start) begin
+                        // Wait for the search to take its start
+                    end else if (search_done && search_dead) begin
+                        current_next = FAIL;
+                        dead_next    = 1'b1;
+                    end else if (search_done && (step_up || step_down)) begin
+                        current_next       = FINE_SEARCH;
+                        stepped_next       = 1'b1;
+                        search_start_next  = 1'b1;
+                        search_coarse_next = 1'b0;
+                        search_fine_next   = 1'b1;
+                        coarse_start_next  = step_up ? search_coarse_code + 6'd1
+                                                     : search_coarse_code - 6'd1;
+                    end else if (search_done && count_off) begin
+                        current_next = FAIL;
+                    end else if (search_done) begin
+                        current_next = ACQUIRE;
+                        timer_next   = '0;
+                        changes_next = '0;
+                    end
+                end
+
+                LOCKED: begin
+                    if (!lock_found) begin
+                        current_next = LOST;
+                        lost_next    = 1'b1;
+                    end
+                end
+
+                LOST: begin
+                    current_next       = FINE_SEARCH;
+                    cold_next          = 1'b0;
+                    stepped_next       = 1'b0;
+                    search_start_next  = 1'b1;
+                    search_coarse_next = 1'b0;
+                    search_fine_next   = !override;
+                    coarse_start_next  = override ? manual_coarse : search_coarse_code;
+                    fine_start_next    = manual_fine;
+                end
+
+                FAIL: begin
+                    // Hold until enable falls
+                end
+
+                default: begin
+                    // Acquire, pull-in and track under the watchdog
+                    // A reset of div8 from an unused state moves its edge
+                    // by up to half a reference cycle, which the track
+                    // gear cannot slew, so acquisition starts again after
+                    // a fine search, as after a loss of lock.
+                    timer_next = timer + 11'd1;
+                    if (decision_changed && current != TRACK) begin
+                        changes_next = changes + 4'd1;
+                        if (changes == 4'd15 && current == ACQUIRE) current_next = PULL_IN;
+                        if (changes == 4'd15 && current == PULL_IN) current_next = TRACK;
+                    end
+
+                    if (div_unused) begin
+                        current_next = LOST;
+                    end else if (current == TRACK && lock_found) begin
+                        current_next  = LOCKED;
+                        repeated_next = 1'b0;
+                    end else if (int'(timer) == WATCHDOG_CYCLES - 1 && repeated) begin
+                        current_next = FAIL;
+                    end else if (int'(timer) == WATCHDOG_CYCLES - 1) begin
+                        if (cold) current_next = COARSE_SEARCH;
+                        else      current_next = FINE_SEARCH;
+                        repeated_next      = 1'b1;
+                        stepped_next       = 1'b0;
+                        search_start_next  = 1'b1;
+                        search_coarse_next = cold && !override;
+                        search_fine_next   = !override;
+                        coarse_start_next  = override ? manual_coarse : search_coarse_code;
+                        fine_start_next    = manual_fine;
+                    end
+                end
+            endcase
+        end
+    end
+
+    // Register the state
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             current       <= PRESET;
@@ -121,137 +274,31 @@ module spilc_seq #(
             lost          <= 1'b0;
             dead          <= 1'b0;
         end else begin
-            search_start <= 1'b0;
-
-            if (!enable) begin
-                current <= OFF;
-            end else begin
-                case (current)
-                    OFF: begin
-                        current  <= ENABLE;
-                        repeated <= 1'b0;
-                        lost     <= 1'b0;
-                        dead     <= 1'b0;
-                    end
-
-                    ENABLE: begin
-                        current <= BIAS_SETTLE;
-                        timer   <= '0;
-                    end
-
-                    BIAS_SETTLE: begin
-                        timer <= timer + 11'd1;
-                        if (int'(timer) == BIAS_CYCLES - 1) begin
-                            current <= DIV_RELEASE;
-                            timer   <= '0;
-                        end
-                    end
-
-                    DIV_RELEASE: begin
-                        timer <= timer + 11'd1;
-                        if (int'(timer) == RELEASE_CYCLES - 1) begin
-                            current       <= COARSE_SEARCH;
-                            cold          <= 1'b1;
-                            stepped       <= 1'b0;
-                            search_start  <= 1'b1;
-                            search_coarse <= !override;
-                            search_fine   <= !override;
-                            coarse_start  <= manual_coarse;
-                            fine_start    <= manual_fine;
-                        end
-                    end
-
-                    COARSE_SEARCH, FINE_SEARCH: begin
-                        if (search_fine_phase) current <= FINE_SEARCH;
-
-                        if (search_start) begin
-                            // Wait for the search to take its start
-                        end else if (search_done && search_dead) begin
-                            current <= FAIL;
-                            dead    <= 1'b1;
-                        end else if (search_done && (step_up || step_down)) begin
-                            current       <= FINE_SEARCH;
-                            stepped       <= 1'b1;
-                            search_start  <= 1'b1;
-                            search_coarse <= 1'b0;
-                            search_fine   <= 1'b1;
-                            coarse_start  <= step_up ? search_coarse_code + 6'd1
-                                                     : search_coarse_code - 6'd1;
-                        end else if (search_done && count_off) begin
-                            current <= FAIL;
-                        end else if (search_done) begin
-                            current <= ACQUIRE;
-                            timer   <= '0;
-                            changes <= '0;
-                        end
-                    end
-
-                    LOCKED: begin
-                        if (!lock_found) begin
-                            current <= LOST;
-                            lost    <= 1'b1;
-                        end
-                    end
-
-                    LOST: begin
-                        current       <= FINE_SEARCH;
-                        cold          <= 1'b0;
-                        stepped       <= 1'b0;
-                        search_start  <= 1'b1;
-                        search_coarse <= 1'b0;
-                        search_fine   <= !override;
-                        coarse_start  <= override ? manual_coarse : search_coarse_code;
-                        fine_start    <= manual_fine;
-                    end
-
-                    FAIL: begin
-                        // Hold until enable falls
-                    end
-
-                    default: begin
-                        // Acquire, pull-in and track under the watchdog
-                        // A reset of div8 from an unused state moves its edge
-                        // by up to half a reference cycle, which the track
-                        // gear cannot slew, so acquisition starts again after
-                        // a fine search, as after a loss of lock.
-                        timer <= timer + 11'd1;
-                        if (decision_changed && current != TRACK) begin
-                            changes <= changes + 4'd1;
-                            if (changes == 4'd15 && current == ACQUIRE) current <= PULL_IN;
-                            if (changes == 4'd15 && current == PULL_IN) current <= TRACK;
-                        end
-
-                        if (div_unused) begin
-                            current <= LOST;
-                        end else if (current == TRACK && lock_found) begin
-                            current  <= LOCKED;
-                            repeated <= 1'b0;
-                        end else if (int'(timer) == WATCHDOG_CYCLES - 1 && repeated) begin
-                            current <= FAIL;
-                        end else if (int'(timer) == WATCHDOG_CYCLES - 1) begin
-                            if (cold) current <= COARSE_SEARCH;
-                            else      current <= FINE_SEARCH;
-                            repeated      <= 1'b1;
-                            stepped       <= 1'b0;
-                            search_start  <= 1'b1;
-                            search_coarse <= cold && !override;
-                            search_fine   <= !override;
-                            coarse_start  <= override ? manual_coarse : search_coarse_code;
-                            fine_start    <= manual_fine;
-                        end
-                    end
-                endcase
-            end
+            current       <= current_next;
+            timer         <= timer_next;
+            changes       <= changes_next;
+            repeated      <= repeated_next;
+            stepped       <= stepped_next;
+            cold          <= cold_next;
+            search_start  <= search_start_next;
+            search_coarse <= search_coarse_next;
+            search_fine   <= search_fine_next;
+            coarse_start  <= coarse_start_next;
+            fine_start    <= fine_start_next;
+            lost          <= lost_next;
+            dead          <= dead_next;
         end
     end
 
     // Drive the loop from the state
     always_comb begin
-        state       = current;
-        filter_load = !(acquiring || current == LOCKED);
-        pull_in     = current == PULL_IN;
-        track       = current == TRACK || current == LOCKED;
-        lock_enable = current == TRACK || current == LOCKED;
+        state            = current;
+        filter_load      = !(acquiring || current == LOCKED);
+        filter_load_next = !(current_next == ACQUIRE || current_next == PULL_IN || current_next == TRACK
+                             || current_next == LOCKED);
+        pull_in          = current == PULL_IN;
+        track            = current == TRACK || current == LOCKED;
+        lock_enable      = current == TRACK || current == LOCKED;
     end
 
     // Register the outputs that leave the logic
@@ -261,7 +308,9 @@ module spilc_seq #(
     // div8's Johnson cycle and every loss of lock reset div8 for one cycle,
     // because a ring in its unused cycle reads as counting at 4 GHz and never
     // leaves it alone.
-    assign div_running = current != OFF && current != ENABLE && current != BIAS_SETTLE;
+    assign div_running      = current != OFF && current != ENABLE && current != BIAS_SETTLE;
+    assign core_enable_next = current != OFF;
+    assign div_rst_n_next   = div_running && !div_unused && current != LOST;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -270,8 +319,8 @@ module spilc_seq #(
             in_locked   <= PRESET == LOCKED;
             fail        <= PRESET == FAIL;
         end else begin
-            core_enable <= current != OFF;
-            div_rst_n   <= div_running && !div_unused && current != LOST;
+            core_enable <= core_enable_next;
+            div_rst_n   <= div_rst_n_next;
             in_locked   <= current == LOCKED;
             fail        <= current == FAIL;
         end

@@ -43,11 +43,20 @@ module spilc_top #(
     output logic [5:0]  coarse,
     output logic [5:0]  fine,
     output logic        prop,
-    output logic [26:0] on_units,
-    output logic [26:0] off_units,
+    output logic [42:0] on_units,
+    output logic [42:0] off_units,
     output logic        locked,
     output logic        fail
 );
+
+    // Line levels as the preset state drives them
+    // The sequencer's states 6 to 9 (acquire, pull-in, track, locked) run the
+    // filter's code, the others the search's; states 0 to 2 (off, enable,
+    // bias settling) hold div8 in reset, and state 0 the core.
+    localparam logic        PRESET_RUNS      = PRESET_STATE >= 4'd6 && PRESET_STATE <= 4'd9;
+    localparam logic [5:0]  PRESET_LINE_FINE = PRESET_RUNS ? PRESET_FINE : PRESET_SEARCH_FINE;
+    localparam logic [42:0] PRESET_ON        = fine_units::live(PRESET_LINE_FINE, PRESET_PROP,
+                                                                PRESET_COARSE[5:3]);
 
     logic        enable;
     logic        override;
@@ -83,6 +92,18 @@ module spilc_top #(
     logic [11:0] count;
     logic [11:0] check_count;
     logic        filter_load;
+    logic        filter_load_next;
+    logic        core_enable_next;
+    logic        div_rst_n_next;
+    logic [5:0]  coarse_code;
+    logic [5:0]  coarse_next;
+    logic [5:0]  search_fine_next;
+    logic [5:0]  filter_fine_up;
+    logic [5:0]  filter_fine_down;
+    logic        prop_up;
+    logic        prop_down;
+    logic [5:0]  fine_up;
+    logic [5:0]  fine_down;
     logic        pull_in;
     logic        track;
     logic        lock_enable;
@@ -114,7 +135,7 @@ module spilc_top #(
         .track_shift   (track_shift),
         .window        (window),
         .state         (state),
-        .coarse        (coarse),
+        .coarse        (coarse_code),
         .fine          (fine),
         .prop          (prop),
         .integral      (integral),
@@ -143,7 +164,7 @@ module spilc_top #(
         .search_dead        (search_dead),
         .search_rail_low    (search_rail_low),
         .search_rail_high   (search_rail_high),
-        .search_coarse_code (coarse),
+        .search_coarse_code (coarse_code),
         .search_check_count (check_count),
         .div_unused         (div_unused),
         .search_start       (search_start),
@@ -151,11 +172,14 @@ module spilc_top #(
         .search_fine        (search_fine),
         .coarse_start       (coarse_start),
         .fine_start         (fine_start),
-        .core_enable        (en),
-        .div_rst_n          (div_rst_n),
+        .core_enable        (),
+        .div_rst_n          (),
         .ignore_div         (ignore_div),
         .ignore_div_fall    (ignore_div_fall),
         .filter_load        (filter_load),
+        .filter_load_next   (filter_load_next),
+        .core_enable_next   (core_enable_next),
+        .div_rst_n_next     (div_rst_n_next),
         .pull_in            (pull_in),
         .track              (track),
         .lock_enable        (lock_enable),
@@ -186,8 +210,10 @@ module spilc_top #(
         .dead          (search_dead),
         .rail_low      (search_rail_low),
         .rail_high     (search_rail_high),
-        .coarse        (coarse),
+        .coarse        (coarse_code),
         .fine          (search_fine_code),
+        .coarse_next   (coarse_next),
+        .fine_next     (search_fine_next),
         .count         (count),
         .check_count   (check_count)
     );
@@ -223,7 +249,11 @@ module spilc_top #(
         .rail_low      (rail_low),
         .rail_high     (rail_high),
         .fine          (filter_fine),
-        .prop          (prop)
+        .prop          (prop),
+        .fine_up       (filter_fine_up),
+        .fine_down     (filter_fine_down),
+        .prop_up       (prop_up),
+        .prop_down     (prop_down)
     );
 
     lock_detect #(
@@ -255,13 +285,35 @@ module spilc_top #(
     // Drive fine from the search until the loop runs
     assign fine = filter_load ? search_fine_code : filter_fine;
 
-    // Decode the codes into the fine bank's lines
-    fine_decode decode (
-        .fine      (fine),
-        .prop      (prop),
-        .coarse    (coarse[5:3]),
-        .on_units  (on_units),
-        .off_units (off_units)
+    // Drive the lines into the analog blocks from flip-flops of their own
+    // Each takes its code's next value, so every line changes on the edge
+    // that changes its code.
+    assign fine_up   = filter_load_next ? search_fine_next : filter_fine_up;
+    assign fine_down = filter_load_next ? search_fine_next : filter_fine_down;
+
+    bank_lines #(
+        .PRESET_COARSE (PRESET_COARSE),
+        .PRESET_ON     (PRESET_ON),
+        .PRESET_EN     (PRESET_STATE != 4'd0),
+        .PRESET_DIV    (PRESET_STATE > 4'd2),
+        .PRESET_EARLY  (PRESET_EARLY)
+    ) lines (
+        .ref_clk        (ref_clk),
+        .rst_n          (rst_n),
+        .early          (early),
+        .filter_runs    (!filter_load),
+        .coarse_next    (coarse_next),
+        .fine_up        (fine_up),
+        .fine_down      (fine_down),
+        .prop_up        (prop_up),
+        .prop_down      (prop_down),
+        .en_next        (core_enable_next),
+        .div_rst_n_next (div_rst_n_next),
+        .coarse         (coarse),
+        .on_units       (on_units),
+        .off_units      (off_units),
+        .en             (en),
+        .div_rst_n      (div_rst_n)
     );
 
 endmodule

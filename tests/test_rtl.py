@@ -11,14 +11,14 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
-import blocks  # noqa: E402
 import logic  # noqa: E402
 import loop  # noqa: E402
+from model import tank  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "rtl"
 TOP_LOGIC = [ROOT / "rtl" / f"{name}.sv"
              for name in ("early_capture", "bb_filter", "lock_detect", "band_search", "spilc_seq",
-                          "spilc_regs", "fine_decode", "spilc_top")]
+                          "spilc_regs", "fine_decode", "bank_lines", "spilc_top")]
 DECODE = ROOT / "rtl" / "fine_decode.sv"
 WRAPPER = ROOT / "rtl" / "spilc_cosim.sv"
 LOGIC = TOP_LOGIC + [WRAPPER]
@@ -365,7 +365,7 @@ def test_kick_logic_steps_through_its_schedule(tmp_path):
     labels = ["in reset", "entry 0"] + [f"edge {k}" for k in range(1, edges + 1)]
     for label, (fine, prop) in zip(labels, expected):
         found_coarse, found_fine, found_prop, rest, on_units, off_units = shown[label]
-        live = "".join(str(blocks.unit_live(unit, coarse, fine, prop)) for unit in reversed(range(27)))
+        live = "".join(str(int(unit)) for unit in reversed(tank.unit_live(coarse, fine, prop)))
         assert (int(found_coarse), int(found_fine), int(found_prop)) == (coarse, fine, prop), label
         assert rest == "0" * 16, label
         assert on_units == live, label

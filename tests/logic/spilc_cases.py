@@ -1,5 +1,6 @@
 # Logic bench cases around the clock model
 
+import functools
 import json
 import os
 import sys
@@ -13,6 +14,7 @@ from cocotb.clock import Clock  # noqa: E402
 from cocotb.triggers import ReadOnly, RisingEdge, Timer  # noqa: E402
 
 import clock_model  # noqa: E402
+from model import tank  # noqa: E402
 from clock_model import UNUSED_CYCLE, ClockModel, T_REF_PS, excursion, placed  # noqa: E402
 
 # Register addresses and fields
@@ -57,6 +59,21 @@ def report(name, passed, detail, error=False):
         Path(path).write_text(json.dumps(RESULTS, indent=1))
 
 
+@functools.cache
+def unit_lines(coarse, fine, prop):
+    """The on lines of every unit as one word, unit 0 in bit 0."""
+    return sum(1 << unit for unit, on in enumerate(tank.unit_live(coarse, fine, prop)) if on)
+
+
+def check_lines(dut, values):
+    """Refuse bank lines that are not the decode of the codes read in the same cycle."""
+    expected = unit_lines(values["coarse"], values["fine"], values["prop"])
+    on_lines, off_lines = int(dut.on_units.value), int(dut.off_units.value)
+    if on_lines != expected or off_lines != expected ^ ((1 << len(tank.FINE_UNITS)) - 1):
+        raise AssertionError(f"bank lines on {on_lines:043b} off {off_lines:043b} are not the decode of "
+                             f"coarse {values['coarse']}, fine {values['fine']}, prop {values['prop']}")
+
+
 class Bench:
     """The logic, clocked by ref, with the clock model stepped around it."""
 
@@ -90,6 +107,7 @@ class Bench:
                   "coarse": int(dut.coarse.value), "fine": int(dut.fine.value),
                   "prop": int(dut.prop.value), "locked": int(dut.locked.value),
                   "fail": int(dut.fail.value)}
+        check_lines(dut, values)
         if self.watch_state:
             values["state"] = int(dut.sequencer.current.value)
         return values

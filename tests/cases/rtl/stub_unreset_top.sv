@@ -24,8 +24,8 @@ module spilc_top (
     output logic [5:0]  coarse,
     output logic [5:0]  fine,
     output logic        prop,
-    output logic [26:0] on_units,
-    output logic [26:0] off_units,
+    output logic [42:0] on_units,
+    output logic [42:0] off_units,
     output logic        locked,
     output logic        fail
 );

@@ -7,8 +7,8 @@ module tb_fine_decode;
     logic [5:0]  fine;
     logic        prop;
     logic [5:3]  coarse;
-    logic [26:0] on_units;
-    logic [26:0] off_units;
+    logic [42:0] on_units;
+    logic [42:0] off_units;
     int          errors = 0;
     int          checked = 0;
 
@@ -20,16 +20,23 @@ module tb_fine_decode;
         .off_units (off_units)
     );
 
-    // Expected control of unit k, from the bank's unit table
+    // Expected control of one group's unit j, from the bank's unit table
+    // Units 0 to 2 are fine bits 0 to 2, units 3 to 9 the thermometer of
+    // fine[5:3], and unit 10 prop.
+    function automatic logic group_unit(input int j, input logic [5:0] f, input logic p);
+        if (j <= 2) return f[j];
+        if (j <= 9) return int'(f[5:3]) > j - 3;
+        return p;
+    endfunction
+
+    // Expected control of unit k: base group 0 to 10, coarse bit 3 group 11 to 20
+    // (no prop unit), coarse bit 4 group 21 to 31, coarse bit 5 group 32 to 42
     function automatic logic unit_live(input int k, input logic [5:0] f, input logic p,
                                        input logic [5:3] c);
-        if (k <= 5)  return f[k];
-        if (k == 6)  return p;
-        if (k <= 12) return c[3] & f[k - 7];
-        if (k <= 18) return c[4] & f[k - 13];
-        if (k == 19) return c[4] & p;
-        if (k <= 25) return c[5] & f[k - 20];
-        return c[5] & p;
+        if (k <= 10) return group_unit(k, f, p);
+        if (k <= 20) return c[3] & group_unit(k - 11, f, p);
+        if (k <= 31) return c[4] & group_unit(k - 21, f, p);
+        return c[5] & group_unit(k - 32, f, p);
     endfunction
 
     initial begin
@@ -39,7 +46,7 @@ module tb_fine_decode;
                 coarse = 3'(c);
                 {prop, fine} = 7'(code);
                 #10;
-                for (int k = 0; k < 27; k++) begin
+                for (int k = 0; k < 43; k++) begin
                     if (on_units[k] !== unit_live(k, fine, prop, coarse)) begin
                         errors++;
                         if (errors <= 10)
@@ -58,9 +65,9 @@ module tb_fine_decode;
 
         // Show one group of each kind for the log
         coarse = 3'b000; {prop, fine} = 7'b1101101; #10;
-        $display("decode: coarse 000 prop 1 fine 45 on %027b", on_units);
+        $display("decode: coarse 000 prop 1 fine 45 on %043b", on_units);
         coarse = 3'b110; #10;
-        $display("decode: coarse 110 prop 1 fine 45 on %027b", on_units);
+        $display("decode: coarse 110 prop 1 fine 45 on %043b", on_units);
 
         $display("decode: %0d settings checked", checked);
         if (errors == 0 && checked == 1024) $display("PASS decode");

@@ -10,13 +10,13 @@ module tb_kick_cosim;
     logic        ref_clk = 1'b0;
     logic        rst_n = 1'b1;
     logic [28:0] pins;
-    logic [26:0] on_units;
-    logic [26:0] off_units;
+    logic [42:0] on_units;
+    logic [42:0] off_units;
     int          edges;
 
     assign pins = kick_cosim.pins_out;
-    assign on_units = kick_cosim.on_out;
-    assign off_units = kick_cosim.off_out;
+    assign on_units = {kick_cosim.on_high, kick_cosim.on_low};
+    assign off_units = {kick_cosim.off_high, kick_cosim.off_low};
 
     // Drive the input vector with ref on top and a decision that never changes
     assign kick_cosim.pins_in = {ref_clk, rst_n, 1'b1, 4'b0011};

@@ -11,8 +11,8 @@ module tb_spilc_cosim;
     logic        early = 1'b1;
     logic [3:0]  div_state = 4'b0011;
     logic [28:0] pins;
-    logic [26:0] on_units;
-    logic [26:0] off_units;
+    logic [42:0] on_units;
+    logic [42:0] off_units;
     int          errors = 0;
     int          expected_coarse;
     int          expected_integral;
@@ -20,8 +20,8 @@ module tb_spilc_cosim;
     int          expected_state;
 
     assign pins = spilc_cosim.pins_out;
-    assign on_units = spilc_cosim.on_out;
-    assign off_units = spilc_cosim.off_out;
+    assign on_units = {spilc_cosim.on_high, spilc_cosim.on_low};
+    assign off_units = {spilc_cosim.off_high, spilc_cosim.off_low};
 
     // Run the 125 MHz reference
     always #4000 ref_clk = ~ref_clk;
@@ -49,7 +49,8 @@ module tb_spilc_cosim;
         check(int'(pins[22:17]) == expected_integral / 256, "fine field is not the preset");
         check(int'(pins[13:0]) == expected_integral, "integral field is not the preset");
         check(pins[16:14] == 3'b000, "prop, locked or track set after reset");
-        check(on_units[6:0] == {pins[16], pins[22:17]}, "base group's units are not the fine and prop fields");
+        check(on_units == fine_units::live(pins[22:17], pins[16], pins[28:26]),
+              "bank lines are not the decode of the coarse, fine and prop fields");
         check(off_units == ~on_units, "off units are not the complement of the on units");
         first_fine = int'(pins[22:17]);
 
@@ -67,6 +68,9 @@ module tb_spilc_cosim;
         check(int'(pins[13:0]) == expected_integral + 16 * 32, "integral did not rise by 1/8 code a cycle");
         check(int'(pins[22:17]) > first_fine, "fine did not rise with early held at 1");
         check(int'(spilc_cosim.top.state) == expected_state, "sequencer left its preset state");
+        check(on_units == fine_units::live(pins[22:17], pins[16], pins[28:26]),
+              "bank lines do not follow the fields in the same cycle");
+        check(off_units == ~on_units, "off units are not the complement of the on units");
 
         if (errors == 0) $display("PASS cosim");
         else $display("FAIL cosim with %0d errors", errors);

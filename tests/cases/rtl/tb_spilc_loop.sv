@@ -87,8 +87,10 @@ module tb_spilc_loop #(
     ) dut (
         .pins_in  ({ref_clk, rst_n, early, div_state}),
         .pins_out ({coarse, fine, prop, locked, track, integral}),
-        .on_out   (),
-        .off_out  ()
+        .on_high  (),
+        .on_low   (),
+        .off_high (),
+        .off_low  ()
     );
 
     // Run the 125 MHz reference

@@ -27,13 +27,13 @@ module tb_spilc_reset;
     logic [5:0]  coarse;
     logic [5:0]  fine;
     logic        prop;
-    logic [26:0] on_units;
-    logic [26:0] off_units;
+    logic [42:0] on_units;
+    logic [42:0] off_units;
     logic        locked;
     logic        fail;
 
-    logic [108:0] outputs;
-    logic [108:0] ever_unknown = '0;
+    logic [140:0] outputs;
+    logic [140:0] ever_unknown = '0;
     logic        watching = 1'b0;
     int          samples = 0;
     int          count = 0;
