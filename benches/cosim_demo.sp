@@ -5,8 +5,8 @@
 *   iverilog -g2012 -s spilc_cosim -o RUN/spilc_cosim.vvp
 *     [-P spilc_cosim.PRESET_TRACK=1 -P spilc_cosim.PRESET_INTEGRAL=8320 ...]
 *     rtl/early_capture.sv rtl/bb_filter.sv rtl/lock_detect.sv rtl/band_search.sv
-*     rtl/spilc_seq.sv rtl/spilc_regs.sv rtl/spilc_top.sv rtl/fine_decode.sv
-*     rtl/spilc_cosim.sv
+*     rtl/spilc_seq.sv rtl/spilc_regs.sv rtl/fine_decode.sv rtl/line_flop.sv
+*     rtl/bank_lines.sv rtl/spilc_top.sv rtl/spilc_cosim.sv
 *   cd RUN && SPICE_USERINIT_DIR=$PWD ngspice -b cosim_demo.sp
 
 .include header.spice
@@ -60,12 +60,14 @@ Ain [ref rst_n early s3 s2 s1 s0] [ref_d rst_d early_d s3_d s2_d s1_d s0_d] to_l
 Alogic [ref_d rst_d early_d s3_d s2_d s1_d s0_d]
 + [c5_d c4_d c3_d c2_d c1_d c0_d f5_d f4_d f3_d f2_d f1_d f0_d prop_d locked_d track_d
 +  i13_d i12_d i11_d i10_d i9_d i8_d i7_d i6_d i5_d i4_d i3_d i2_d i1_d i0_d
-+ on26_d on25_d on24_d on23_d on22_d on21_d on20_d on19_d on18_d on17_d on16_d on15_d
-+ on14_d on13_d on12_d on11_d on10_d on9_d on8_d on7_d on6_d on5_d on4_d on3_d on2_d
-+ on1_d on0_d
-+ off26_d off25_d off24_d off23_d off22_d off21_d off20_d off19_d off18_d off17_d
-+ off16_d off15_d off14_d off13_d off12_d off11_d off10_d off9_d off8_d off7_d off6_d
-+ off5_d off4_d off3_d off2_d off1_d off0_d] spilc
++ on42_d on41_d on40_d on39_d on38_d on37_d on36_d on35_d on34_d on33_d on32_d on31_d
++ on30_d on29_d on28_d on27_d on26_d on25_d on24_d on23_d on22_d on21_d on20_d on19_d
++ on18_d on17_d on16_d on15_d on14_d on13_d on12_d on11_d on10_d on9_d on8_d on7_d on6_d
++ on5_d on4_d on3_d on2_d on1_d on0_d
++ off42_d off41_d off40_d off39_d off38_d off37_d off36_d off35_d off34_d off33_d off32_d
++ off31_d off30_d off29_d off28_d off27_d off26_d off25_d off24_d off23_d off22_d off21_d
++ off20_d off19_d off18_d off17_d off16_d off15_d off14_d off13_d off12_d off11_d off10_d
++ off9_d off8_d off7_d off6_d off5_d off4_d off3_d off2_d off1_d off0_d] spilc
 .model spilc d_cosim simulation="ivlng" sim_args=["spilc_cosim.vvp"] delay=10p
 
 * Bridges out of the logic

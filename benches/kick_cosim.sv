@@ -14,8 +14,10 @@ module kick_cosim #(
 ) (
     input  logic [6:0]  pins_in,
     output logic [28:0] pins_out,
-    output logic [26:0] on_out,
-    output logic [26:0] off_out
+    output logic [10:0] on_high,
+    output logic [31:0] on_low,
+    output logic [10:0] off_high,
+    output logic [31:0] off_low
 );
 
     logic        ref_clk;
@@ -25,8 +27,8 @@ module kick_cosim #(
     logic [5:0]  fine;
     logic        prop;
     logic [15:0] held;
-    logic [26:0] on_units;
-    logic [26:0] off_units;
+    logic [42:0] on_units;
+    logic [42:0] off_units;
 
     assign ref_clk = pins_in[6];
     assign rst_n   = pins_in[5];
@@ -61,7 +63,7 @@ module kick_cosim #(
 
     // Drive the codes, with locked, track and the integral held at zero
     assign pins_out = {coarse, fine, prop, held};
-    assign on_out   = on_units;
-    assign off_out  = off_units;
+    assign {on_high, on_low}   = on_units;
+    assign {off_high, off_low} = off_units;
 
 endmodule

@@ -1,16 +1,17 @@
-* Output cell of the logic into the fine bank's lines
+* Registered line of the logic into the fine bank
 .include header.spice
 .include sg13g2_stdcell.spice
 .include cells.spice
 .include run.spice
 .include logic_lines.sp
+* wire_on31, wire_off31, wire_on41, wire_off41: each line's routed wire, from the flow's table of loads
 
-.param tbit=0.1n
-.param tback=0.9n
-.param tstop=1.7n
+.param tclk1=0.6n
+.param tclk2=1.5n
+.param tstop=2.4n
 .csparam vdd_level={vdd}
-.csparam tbit={tbit}
-.csparam tback={tback}
+.csparam tclk1={tclk1}
+.csparam tclk2={tclk2}
 .csparam tstop={tstop}
 
 * supplies
@@ -21,50 +22,74 @@ Vvdda vdda 0 {vdda}
 Vta ta 0 {vdda}
 Vtb tb 0 {vdda}
 
-* fine and prop bits, with the edge of a register's output stage
-Vbit bit_source 0 PWL(0 {vdd} {tbit} {vdd} {tbit+30p} 0 {tback} 0 {tback+30p} {vdd})
-Rbit bit_source bit_n 100
-Xregister bit bit_n vdd 0 sg13g2_inv_1 ; drive 1, as in the kit's flip-flops
+* Reference edges at the logic's clock pin, each 40 ps as from ref_buf
+Vclk clk_source 0 PWL(0 0 {tclk1} 0 {tclk1+40p} {vdd} {tclk1+0.5n} {vdd} {tclk1+0.54n} 0
++ {tclk2} 0 {tclk2+40p} {vdd})
+Rclk clk_source clk_pin 100
 
-* Decode and output cells
-* The flow must put sg13g2_buf_2 on every output port of the logic. A bank
-* switch closes where its rising gate crosses its threshold and opens where its
-* falling gate crosses it, and that threshold sits below half of vdd at fast
-* and near it at slow, so the time between the two grows with the line's edge.
-* buf_2 halves buf_1's edges; buf_4's shorter edges gave the major carry a
-* larger kick of the other sign, as the fine bank's failure notes record.
-Xand19 n_on19 bit vdd vdd 0 sg13g2_and2_1 ; on line of unit 19, prop gated by coarse bit 4
-Xnand19 n_off19 bit vdd vdd 0 sg13g2_nand2_1 ; its complement
-Xand25 n_on25 bit vdd vdd 0 sg13g2_and2_1 ; on line of unit 25, fine bit 5 gated by coarse bit 5
-Xnand25 n_off25 bit vdd vdd 0 sg13g2_nand2_1 ; its complement
-Xbon19 on19 n_on19 vdd 0 sg13g2_buf_2
-Xboff19 off19 n_off19 vdd 0 sg13g2_buf_2
-Xbon25 on25 n_on25 vdd 0 sg13g2_buf_2
-Xboff25 off25 n_off25 vdd 0 sg13g2_buf_2
-Xron19 on19 0 logic_route
-Xroff19 off19 0 logic_route
-Xron25 on25 0 logic_route
-Xroff25 off25 0 logic_route
+* Routed clock path from the pin to the line flip-flops
+* The flow's clock tree holds five sg13g2_buf_16 from ref_clk to a line
+* flip-flop. Each stage carries the load that the routed tree gives it at
+* slow, less the next stage's input.
+Xtree0 tree0 clk_pin vdd 0 sg13g2_buf_16 ; root buffer
+Ctree0 tree0 0 48f ; three more buf_16 and the wire, 65 fF in all
+Xtree1 tree1 tree0 vdd 0 sg13g2_buf_16 ; second level
+Ctree1 tree1 0 15f ; one more buf_16 and the wire, 32 fF in all
+Xtree2 tree2 tree1 vdd 0 sg13g2_buf_16 ; third level
+Ctree2 tree2 0 15f ; one more buf_16 and the wire, 32 fF in all
+Xtree3 tree3 tree2 vdd 0 sg13g2_buf_16 ; fourth level
+Ctree3 tree3 0 51f ; four more buf_16 and the wire, 68 fF in all
+Xtree4 clk_leaf tree3 vdd 0 sg13g2_buf_16 ; leaf buffer of up to eight line flip-flops
+Cleaf clk_leaf 0 11.5f ; four more flip-flops' clock pins and the wire, 22 fF in all
 
-* Bank with units 19 and 25 driven and every other unit dead
-* Unit 19 is the smallest prop unit, whose lines toggle every cycle in the
-* track gear, and unit 25 is the largest load.
+* Data of the line flip-flops: each line rises at the first edge and falls at the second
+Von_data on_data 0 PWL(0 0 {tclk1-0.5n} 0 {tclk1-0.47n} {vdd} {tclk2-0.5n} {vdd} {tclk2-0.47n} 0)
+Voff_data off_data 0 PWL(0 {vdd} {tclk1-0.5n} {vdd} {tclk1-0.47n} 0 {tclk2-0.5n} 0 {tclk2-0.47n} {vdd})
+
+* Reset of the line flip-flops before the first edge
+Vrst rst_n 0 PWL(0 0 0.2n 0 0.23n {vdd})
+
+* Line flip-flops, line cells and routed lines of units 31 and 41
+* Unit 31 is the coarse bit 4 group's prop unit, whose lines toggle in the
+* track gear, and unit 41 the coarse bit 5 group's last thermometer unit,
+* the largest load. The on lines reset low and the off lines high, and the
+* scan input is unused, as in the logic.
+Xff_on31 q_on31 qn_on31 clk_leaf on_data rst_n 0 0 vdd vdd 0 sg13g2_sdfbbp_1 ; line flip-flop
+Xff_off31 q_off31 qn_off31 clk_leaf off_data vdd 0 0 rst_n vdd 0 sg13g2_sdfbbp_1 ; line flip-flop
+Xff_on41 q_on41 qn_on41 clk_leaf on_data rst_n 0 0 vdd vdd 0 sg13g2_sdfbbp_1 ; line flip-flop
+Xff_off41 q_off41 qn_off41 clk_leaf off_data vdd 0 0 rst_n vdd 0 sg13g2_sdfbbp_1 ; line flip-flop
+Xcell_on31 on31 q_on31 vdd 0 sg13g2_buf_2 ; line cell
+Xcell_off31 off31 q_off31 vdd 0 sg13g2_buf_2 ; line cell
+Xcell_on41 on41 q_on41 vdd 0 sg13g2_buf_2 ; line cell
+Xcell_off41 off41 q_off41 vdd 0 sg13g2_buf_2 ; line cell
+Xron31 on31 0 logic_route c_wire={wire_on31}
+Xroff31 off31 0 logic_route c_wire={wire_off31}
+Xron41 on41 0 logic_route c_wire={wire_on41}
+Xroff41 off41 0 logic_route c_wire={wire_off41}
+
+* Bank with units 31 and 41 driven and every other unit dead
 Xfine ta tb
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 on19 0 0 0 0 0 on25 0
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd off19 vdd vdd vdd vdd vdd off25 vdd
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 on31 0 0 0 0 0 0 0 0 0 on41 0
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd vdd vdd vdd vdd vdd vdd off31 vdd vdd vdd vdd vdd vdd vdd vdd vdd off41 vdd
 + vdd 0 fine_bank
 
 * Output cells alone, held high and held low, for their own admittance
 Xhigh out_high vdd vdd 0 sg13g2_buf_2
 Xlow out_low 0 vdd 0 sg13g2_buf_2
 
+* Switch of the bank alone, for its threshold
+Vgate gate 0 0
+Vdrain drain 0 50m
+XMswitch drain gate 0 0 sg13_lv_nmos w=2.2u l=0.13u ng=1 ; a bank switch of the typical width
+
 * test currents of the .ac runs
 Ihigh 0 out_high dc 0 ac 1
 Ilow 0 out_low dc 0 ac 1
-Ion19 0 on19 dc 0 ac 1
-Ion25 0 on25 dc 0 ac 1
-Ioff19 0 off19 dc 0 ac 0
-Ioff25 0 off25 dc 0 ac 0
+Ion31 0 on31 dc 0 ac 1
+Ion41 0 on41 dc 0 ac 1
+Ioff31 0 off31 dc 0 ac 0
+Ioff41 0 off41 dc 0 ac 0
 
 .option method=trap noinit
 .control
@@ -81,37 +106,48 @@ echo "line_r_low = $&r_low"
 ac lin 1 2g 2g
 let c_out_high = imag(1 / v(out_high)) / omega
 let c_out_low = imag(1 / v(out_low)) / omega
-let c_low19 = imag(1 / v(on19)) / omega
-let c_low25 = imag(1 / v(on25)) / omega
+let c_low31 = imag(1 / v(on31)) / omega
+let c_low41 = imag(1 / v(on41)) / omega
 echo "line_c_out_high = $&c_out_high"
 echo "line_c_out_low = $&c_out_low"
-echo "line_c_low_19 = $&c_low19"
-echo "line_c_low_25 = $&c_low25"
-alter @ion19[acmag] = 0
-alter @ion25[acmag] = 0
-alter @ioff19[acmag] = 1
-alter @ioff25[acmag] = 1
+echo "line_c_low_31 = $&c_low31"
+echo "line_c_low_41 = $&c_low41"
+alter @ion31[acmag] = 0
+alter @ion41[acmag] = 0
+alter @ioff31[acmag] = 1
+alter @ioff41[acmag] = 1
 ac lin 1 2g 2g
-let c_high19 = imag(1 / v(off19)) / omega
-let c_high25 = imag(1 / v(off25)) / omega
-echo "line_c_high_19 = $&c_high19"
-echo "line_c_high_25 = $&c_high25"
-rusage time
+let c_high31 = imag(1 / v(off31)) / omega
+let c_high41 = imag(1 / v(off41)) / omega
+echo "line_c_high_31 = $&c_high31"
+echo "line_c_high_41 = $&c_high41"
 
-* Edges of every driven line
-tran 5p $&tstop 0 5p
-let bit_half = vdd_level / 2
-let t_in_rise = -1
-let t_in_fall = -1
-meas tran t_in_rise when v(bit)=$&bit_half rise=1
-meas tran t_in_fall when v(bit)=$&bit_half fall=1
-if t_in_rise < 0 or t_in_fall < 0
-  echo "error: the bit source did not switch"
+* Find the switch's threshold, the gate voltage at 100 nA times W/L
+dc vgate 0 1.2 2m
+let switch_current = -i(vdrain)
+let vth = -1
+meas dc vth when switch_current=1.69e-6 rise=1
+if vth < 0
+  echo "error: the switch did not reach its threshold current"
   quit 1
 end
-let t_settled_first = tback - 20p
+echo "line_switch_threshold = $&vth"
+rusage time
+
+* Edges and delays of every driven line
+tran 2p $&tstop 0 2p
+let clk_half = vdd_level / 2
+let t_clk1 = -1
+let t_clk2 = -1
+meas tran t_clk1 when v(clk_pin)=$&clk_half rise=1
+meas tran t_clk2 when v(clk_pin)=$&clk_half rise=2
+if t_clk1 < 0 or t_clk2 < 0
+  echo "error: the clock did not switch"
+  quit 1
+end
+let t_settled_first = tclk2 - 20p
 let t_settled_last = tstop - 20p
-foreach line on19 off19 on25 off25
+foreach line on31 off31 on41 off41
   let level_first = -1
   let level_last = -1
   meas tran level_first find v($line) at=$&t_settled_first
@@ -125,28 +161,27 @@ foreach line on19 off19 on25 off25
     quit 1
   end
   let v10 = low + 0.1 * span
-  let v50 = low + 0.5 * span
   let v90 = low + 0.9 * span
   let r10 = -1
   let r90 = -1
-  let r50 = -1
+  let rth = -1
   let f90 = -1
   let f10 = -1
-  let f50 = -1
+  let fth = -1
   meas tran r10 when v($line)=$&v10 rise=1
-  meas tran r50 when v($line)=$&v50 rise=1
+  meas tran rth when v($line)=$&vth rise=1
   meas tran r90 when v($line)=$&v90 rise=1
   meas tran f90 when v($line)=$&v90 fall=1
-  meas tran f50 when v($line)=$&v50 fall=1
+  meas tran fth when v($line)=$&vth fall=1
   meas tran f10 when v($line)=$&v10 fall=1
-  if r10 < 0 or r50 < 0 or r90 < 0 or f90 < 0 or f50 < 0 or f10 < 0
+  if r10 < 0 or rth < 0 or r90 < 0 or f90 < 0 or fth < 0 or f10 < 0
     echo "error: line $line lacks an edge"
     quit 1
   end
   let rise = r90 - r10
   let fall = f10 - f90
-  let delay_rise = (r50 - t_in_rise) * up + (r50 - t_in_fall) * (1 - up)
-  let delay_fall = (f50 - t_in_fall) * up + (f50 - t_in_rise) * (1 - up)
+  let delay_rise = (rth - t_clk1) * up + (rth - t_clk2) * (1 - up)
+  let delay_fall = (fth - t_clk2) * up + (fth - t_clk1) * (1 - up)
   echo "line_rise_$line = $&rise"
   echo "line_fall_$line = $&fall"
   echo "line_delay_rise_$line = $&delay_rise"

@@ -4,20 +4,21 @@
 * line_rise, line_fall: the dac_bridge's ramps, the cell's edge before its output resistance
 * The output cell bench measures all five at the run's own corner.
 
-* route from the logic's output pins to the bank's edge
-.subckt logic_route line vss
-Xw line vss cparasitic c=20f ; 120 um of Metal2 and Metal3 at the flow's 0.17 fF/um
+* route from the line cell to the bank's edge
+* c_wire: the line's routed wire inside the logic, from the flow's table of loads
+.subckt logic_route line vss c_wire=0
+Xw line vss cparasitic c={20e-15+c_wire} ; 120 um of Metal2 and Metal3 from the logic's edge at the flow's 0.17 fF/um, and the wire inside the logic
 .ends logic_route
 
 * One line driven from a dac_bridge output at drive
 * Move the resistance with the ramp from the pull-down's to the pull-up's,
 * because the pull-up's is nearly twice the pull-down's and a held line meets
 * the tank's kickback through the one that holds it.
-.subckt logic_line drive line vdd vss
+.subckt logic_line drive line vdd vss c_wire=0
 Vsense drive out 0
 Rout out line r={line_r_low+(line_r_high-line_r_low)*v(drive,vss)/vdd} ; the cell's channels, measured
 Cout line vss {line_c_out} ; the cell's drains, measured
-Xroute line vss logic_route
+Xroute line vss logic_route c_wire={c_wire}
 
 * Draw the current that the cell sources into its line from vdd, so that the
 * run's supply current holds it. vdd is an ideal source in the benches, so

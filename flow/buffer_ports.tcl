@@ -4,8 +4,8 @@
 buffer_ports -inputs
 
 # Drive every output through sg13g2_buf_2
-# The loop and blocks benches model each line into the analog blocks with this
-# cell, so the net from the buffer to the port is kept from rebuffering. A
+# The loop and blocks benches model each line into the analog blocks with its
+# line cell, so the net from the buffer to the port is kept from rebuffering. A
 # dont_touch buffer stops the resizer whenever it buffers the net into it
 # (RSZ-3006), so keep_line_cells.tcl restores any resized one after the last
 # repair.

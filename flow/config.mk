@@ -11,8 +11,9 @@ export SPILC_RTL  := $(abspath $(SPILC_FLOW)/../rtl)
 # The co-simulation wrapper is a bench, not part of the product.
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = $(addprefix $(SPILC_RTL)/,early_capture.sv bb_filter.sv lock_detect.sv \
-                         band_search.sv spilc_seq.sv spilc_regs.sv fine_decode.sv bank_lines.sv \
-                         spilc_top.sv)
+                         band_search.sv spilc_seq.sv spilc_regs.sv fine_decode.sv line_flop.sv \
+                         bank_lines.sv spilc_top.sv)
+export VERILOG_DEFINES = -D SPILC_KIT_CELLS
 export SDC_FILE      = $(SPILC_FLOW)/spilc_top.sdc
 export ABC_CLOCK_PERIOD_IN_PS = 8000
 
@@ -28,10 +29,13 @@ export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60
 
 # Output ports
-# Every line into the analog blocks leaves through sg13g2_buf_2, the cell that
-# the loop and blocks benches drive them with.
+# Every line into the analog blocks leaves a flip-flop of its own through its
+# line cell, the cell that the loop and blocks benches drive them with. The
+# lines leave by the top edge, each flip-flop and cell placed by its pin.
 export DONT_BUFFER_PORTS      = 1
 export POST_FLOORPLAN_TCL     = $(SPILC_FLOW)/buffer_ports.tcl
+export IO_CONSTRAINTS         = $(SPILC_FLOW)/line_pins.tcl
+export PRE_GLOBAL_PLACE_TCL   = $(SPILC_FLOW)/place_lines.tcl
 export POST_GLOBAL_ROUTE_TCL  = $(SPILC_FLOW)/keep_line_cells.tcl
 
 # Clock tree

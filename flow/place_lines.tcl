@@ -2,6 +2,10 @@
 
 source $::env(SPILC_FLOW)/line_cells.tcl
 
+# Take out the buffers that synthesis put between the line flip-flops and
+# their ports, as the placer would right after
+remove_buffers
+
 set block [ord::get_db_block]
 set die_top [[$block getDieArea] yMax]
 
@@ -50,7 +54,7 @@ proc spilc_place { inst row_entry wanted free } {
 # The cells keep their pins' order, and each takes the free site nearest
 # its pin; both are fixed so that the placer puts the rest around them.
 set cell_free 0
-set flop_rows [lrange $rows 1 6]
+set flop_rows [lrange $rows 1 10]
 set flop_free [lrepeat [llength $flop_rows] 0]
 foreach line $lines {
   lassign $line pin_x cell flop

@@ -11,6 +11,14 @@ reports=$work/reports/ihp-sg13g2/spilc/base
 say() { echo "flow: $*" >&2; }
 fail() { echo "flow: $*" >&2; exit 1; }
 
+# Write the table of routed loads only when asked
+write_loads=()
+case "${1:-}" in
+    "") ;;
+    --write-loads) write_loads=(--write-loads) ;;
+    *) fail "unknown option $1; the only option is --write-loads" ;;
+esac
+
 # Check the tools and the flow
 for tool in make yosys openroad klayout python3; do
     command -v "$tool" >/dev/null 2>&1 || fail "$tool is missing, and the flow cannot run without it"
@@ -49,7 +57,8 @@ SPILC_RESULTS=$results openroad -no_init -no_splash -threads 1 -exit "$root/flow
 
 # Print the figures
 python3 "$root/flow/figures.py" --work "$work" --route-log "$logs/5_2_route.log" \
-    --drc-report "$reports/5_route_drc.rpt"
+    --drc-report "$reports/5_route_drc.rpt" --spef "$results/6_final.spef" \
+    --loads "$root/flow/line_loads.txt" "${write_loads[@]}"
 
 # Print the CPU time of every tool that the flow ran
 times >"$work/times.txt"

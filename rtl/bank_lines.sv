@@ -46,7 +46,8 @@ module bank_lines #(
     assign on_down = fine_units::live(fine_down, prop_down, coarse_next[5:3]);
 
     // Capture early on the falling edge, once for each group of units
-    // keep stops synthesis from merging the copies into one flip-flop.
+    // keep stops synthesis from merging the copies with each other and with
+    // the capture that the filter reads.
     for (genvar c = 0; c < COPIES; c++) begin : capture
         (* keep *)
         always_ff @(negedge ref_clk or negedge rst_n) begin
@@ -61,35 +62,46 @@ module bank_lines #(
     assign select = decision & {COPIES{filter_runs}};
 
     // Select each unit's lines by the decision
-    // keep also holds the on and off flip-flops that share their input with
-    // a register elsewhere in the logic.
     for (genvar k = 0; k < UNITS; k++) begin : unit
         localparam int COPY = k * COPIES / UNITS;
 
-        (* keep *)
-        always_ff @(posedge ref_clk or negedge rst_n) begin
-            if (!rst_n) begin
-                on_units[k]  <= PRESET_ON[k];
-                off_units[k] <= !PRESET_ON[k];
-            end else begin
-                on_units[k]  <= select[COPY] ? on_up[k] : on_down[k];
-                off_units[k] <= select[COPY] ? !on_up[k] : !on_down[k];
-            end
-        end
+        line_flop #(.RESET(PRESET_ON[k])) on_line (
+            .ref_clk (ref_clk),
+            .rst_n   (rst_n),
+            .d       (select[COPY] ? on_up[k] : on_down[k]),
+            .q       (on_units[k])
+        );
+
+        line_flop #(.RESET(!PRESET_ON[k])) off_line (
+            .ref_clk (ref_clk),
+            .rst_n   (rst_n),
+            .d       (select[COPY] ? !on_up[k] : !on_down[k]),
+            .q       (off_units[k])
+        );
     end
 
     // Register the coarse code and the controls
-    (* keep *)
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n) begin
-            coarse    <= PRESET_COARSE;
-            en        <= PRESET_EN;
-            div_rst_n <= PRESET_DIV;
-        end else begin
-            coarse    <= coarse_next;
-            en        <= en_next;
-            div_rst_n <= div_rst_n_next;
-        end
+    for (genvar bit_index = 0; bit_index < 6; bit_index++) begin : coarse_bit
+        line_flop #(.RESET(PRESET_COARSE[bit_index])) line (
+            .ref_clk (ref_clk),
+            .rst_n   (rst_n),
+            .d       (coarse_next[bit_index]),
+            .q       (coarse[bit_index])
+        );
     end
+
+    line_flop #(.RESET(PRESET_EN)) en_line (
+        .ref_clk (ref_clk),
+        .rst_n   (rst_n),
+        .d       (en_next),
+        .q       (en)
+    );
+
+    line_flop #(.RESET(PRESET_DIV)) div_line (
+        .ref_clk (ref_clk),
+        .rst_n   (rst_n),
+        .d       (div_rst_n_next),
+        .q       (div_rst_n)
+    );
 
 endmodule

@@ -19,6 +19,8 @@ module early_capture #(
     // early moves 250 to 400 ps after the rising edge of ref, so the falling edge
     // samples it 4 ns clear of that change and the rising-edge logic acts on it
     // one cycle after the detector decided.
+    // keep holds it apart from its copies at the bank's line flip-flops.
+    (* keep *)
     always_ff @(negedge ref_clk or negedge rst_n) begin
         if (!rst_n) decision <= PRESET_EARLY;
         else        decision <= early;

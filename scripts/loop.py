@@ -79,8 +79,9 @@ KICK_LOGIC = [ROOT / "rtl" / "fine_decode.sv", ROOT / "benches" / "kick_cosim.sv
 # Icarus takes a parameter of at most 64 bits, six for each fine code of the schedule
 KICK_STEPS_MAX = 10
 KICK_KEYS = ("delay_in", "delay_out", "kick_offsets", "kick_steps", "kick_cpu_s", "kick_run_ns", "logic_lead")
-# d_cosim's output delay in loop_tran.sp and loop_settle.sp
+# d_cosim's output delay in loop_tran.sp and loop_settle.sp, and the adc_bridge's into the logic
 COSIM_DELAY = 10e-12
+LOGIC_BRIDGE_DELAY = 10e-12
 # The probe only finds the code near lock, so a coarser step serves
 # At 50 steps a cycle the start from the coarse bank's operating point stops
 # for a too small time step at slow, so the probe takes 100.
@@ -99,7 +100,7 @@ COARSE_NODES = ("sa", "sb", "off", "gate")
 REFERENCE_SHIFT = float(os.environ.get("SPILC_REFERENCE_SHIFT_PS", "0")) * 1e-12
 STEP_SCALE = float(os.environ.get("SPILC_STEP_SCALE", "1"))
 RTL = ["early_capture.sv", "bb_filter.sv", "lock_detect.sv", "band_search.sv", "spilc_seq.sv", "spilc_regs.sv",
-       "fine_decode.sv", "bank_lines.sv", "spilc_top.sv", "spilc_cosim.sv"]
+       "fine_decode.sv", "line_flop.sv", "bank_lines.sv", "spilc_top.sv", "spilc_cosim.sv"]
 LOGIC_BITS = ["ref_d", "early_d", "locked_d", "track_d", "prop_d"]
 FINE_BITS = [f"f{bit}_d" for bit in range(5, -1, -1)]
 INTEGRAL_BITS = [f"i{bit}_d" for bit in range(13, -1, -1)]
@@ -399,21 +400,58 @@ def reference_wave(edges, vdd, period=T_REF, low_points=()):
 
 @functools.cache
 def line_driver(setup):
-    """Driver model of the bank and code lines, from the logic's output cell at this corner."""
+    """Driver model of the bank and code lines, from the line bench at this corner.
+
+    The bench clocks the line flip-flops from the reference edge at the logic's
+    clock pin through the routed clock tree, and drives each line through its
+    line cell into its routed wire and the bank, so the model also holds the
+    delay from that edge to the switch threshold and each line's routed wire.
+    """
     before = cpu_seconds()
-    _, printed = simulate(setup, "line_driver", "line_driver.sp", {}, extra=["benches/logic_lines.sp"])
-    model = measure.line_driver_model(printed)
+    wires = measure.line_wires()
+    params = {f"wire_{sense}{unit}": wires[f"{sense}{unit}"]
+              for unit in measure.LINE_UNITS for sense in measure.LINE_SENSES}
+    _, printed = simulate(setup, "line_driver", "line_driver.sp", params, extra=["benches/logic_lines.sp"])
+    model = measure.line_driver_model(printed) | {"wires": wires}
     cpu = cpu_seconds() - before
+    unit = measure.LINE_UNITS[0]
+    gap_in, gap_out = model["line_gaps"][measure.LINE_UNITS[-1]]
     say(f"output cell: {printed['line_r_high']:.0f} ohm high, {printed['line_r_low']:.0f} ohm low, "
         f"{model['line_capacitance'] * 1e15:.1f} fF on the prop line, edges "
-        f"{printed['line_rise_on19'] * 1e12:.1f} ps up and {printed['line_fall_on19'] * 1e12:.1f} ps down, "
+        f"{printed[f'line_rise_on{unit}'] * 1e12:.1f} ps up and {printed[f'line_fall_on{unit}'] * 1e12:.1f} ps down, "
         f"ramps {model['line_rise'] * 1e12:.1f} and {model['line_fall'] * 1e12:.1f} ps; {cpu:.1f} CPU-s")
+    say(f"registered lines: {model['line_delay_rise'] * 1e12:.0f} ps rising and {model['line_delay_fall'] * 1e12:.0f} ps "
+        f"falling from the reference edge at the logic's clock pin to the switch threshold of "
+        f"{model['line_threshold']:.3f} V; unit {measure.LINE_UNITS[-1]}'s on line crosses it {gap_in * 1e12:+.1f} ps "
+        f"after its off line switched in and its off line {gap_out * 1e12:+.1f} ps after its on line switched out")
     figure("line_r_high_ohm", printed["line_r_high"])
     figure("line_r_low_ohm", printed["line_r_low"])
-    figure("line_rise_ps", printed["line_rise_on19"] * 1e12)
-    figure("line_fall_ps", printed["line_fall_on19"] * 1e12)
+    figure("line_rise_ps", printed[f"line_rise_on{unit}"] * 1e12)
+    figure("line_fall_ps", printed[f"line_fall_on{unit}"] * 1e12)
+    figure("line_delay_rise_ps", model["line_delay_rise"] * 1e12)
+    figure("line_delay_fall_ps", model["line_delay_fall"] * 1e12)
+    figure("line_gap_in_ps", gap_in * 1e12)
+    figure("line_gap_out_ps", gap_out * 1e12)
     figure("line_driver_cpu_s", cpu)
     return model
+
+
+def deck_line_delays(driver, vdd):
+    """The registered lines' delay left to the loop deck's d_buffer after its bridges and the ramp's own time.
+
+    The logic changes a line one adc_bridge and one d_cosim delay after the
+    clock crosses half of vdd, and the ramp through logic_line takes its own
+    time to the switch threshold, so the rest of the bench's delay waits in
+    the deck's d_buffer.
+    """
+    rise, fall = measure.ramp_threshold_times(driver, vdd)
+    ahead = LOGIC_BRIDGE_DELAY + COSIM_DELAY
+    delays = (driver["line_delay_rise"] - ahead - rise, driver["line_delay_fall"] - ahead - fall)
+    if min(delays) < 1e-12:
+        raise measure.MeasureError(f"the line bench's delays {driver['line_delay_rise'] * 1e12:.1f} and "
+                                   f"{driver['line_delay_fall'] * 1e12:.1f} ps are shorter than the deck's bridges "
+                                   f"and ramps ({ahead * 1e12:.0f} ps, {rise * 1e12:.1f} and {fall * 1e12:.1f} ps)")
+    return delays
 
 
 def write_transistor_run(setup, name, fit, presets, ref_edges, tstop, tsave, logic_release=0.5e-9, driver=None,
@@ -423,6 +461,8 @@ def write_transistor_run(setup, name, fit, presets, ref_edges, tstop, tsave, log
     params = {"tmax": fit["step"], "tstop": tstop, "tsave": tsave, "ta_start": TANK_KICK, "div_release": 0.6e-9,
               "logic_release": logic_release, "coarse_start": fit["coarse_start"]}
     params |= {key: driver[key] for key in ("line_r_high", "line_r_low", "line_c_out", "line_rise", "line_fall")}
+    params |= dict(zip(("line_delay_rise", "line_delay_fall"), deck_line_delays(driver, setup.vdd)))
+    params |= {f"wire_{name}": wire for name, wire in driver["wires"].items()}
     folder = setup.prepare(name, "loop_tran.sp", params, extra=["spice/spilc_core.sp", "benches/logic_lines.sp"])
     deck = (folder / "loop_tran.sp").read_text()
     wave = reference_wave(ref_edges, setup.vdd, period, low_points)
