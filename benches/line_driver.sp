@@ -7,8 +7,8 @@
 * wire_on31, wire_off31, wire_on41, wire_off41: each line's routed wire, from the flow's table of loads
 
 .param tclk1=0.6n
-.param tclk2=1.5n
-.param tstop=2.4n
+.param tclk2=2.6n
+.param tstop=4.6n
 .csparam vdd_level={vdd}
 .csparam tclk1={tclk1}
 .csparam tclk2={tclk2}
@@ -23,7 +23,7 @@ Vta ta 0 {vdda}
 Vtb tb 0 {vdda}
 
 * Reference edges at the logic's clock pin, each 40 ps as from ref_buf
-Vclk clk_source 0 PWL(0 0 {tclk1} 0 {tclk1+40p} {vdd} {tclk1+0.5n} {vdd} {tclk1+0.54n} 0
+Vclk clk_source 0 PWL(0 0 {tclk1} 0 {tclk1+40p} {vdd} {tclk1+1n} {vdd} {tclk1+1.04n} 0
 + {tclk2} 0 {tclk2+40p} {vdd})
 Rclk clk_source clk_pin 100
 
@@ -58,10 +58,10 @@ Xff_on31 q_on31 qn_on31 clk_leaf on_data rst_n 0 0 vdd vdd 0 sg13g2_sdfbbp_1 ; l
 Xff_off31 q_off31 qn_off31 clk_leaf off_data vdd 0 0 rst_n vdd 0 sg13g2_sdfbbp_1 ; line flip-flop
 Xff_on41 q_on41 qn_on41 clk_leaf on_data rst_n 0 0 vdd vdd 0 sg13g2_sdfbbp_1 ; line flip-flop
 Xff_off41 q_off41 qn_off41 clk_leaf off_data vdd 0 0 rst_n vdd 0 sg13g2_sdfbbp_1 ; line flip-flop
-Xcell_on31 on31 q_on31 vdd 0 sg13g2_buf_2 ; line cell
-Xcell_off31 off31 q_off31 vdd 0 sg13g2_buf_2 ; line cell
-Xcell_on41 on41 q_on41 vdd 0 sg13g2_buf_2 ; line cell
-Xcell_off41 off41 q_off41 vdd 0 sg13g2_buf_2 ; line cell
+Xcell_on31 on31 qn_on31 vdd 0 sg13g2_inv_1 ; line cell on the inverted output, as in the logic
+Xcell_off31 off31 qn_off31 vdd 0 sg13g2_inv_1 ; line cell on the inverted output, as in the logic
+Xcell_on41 on41 qn_on41 vdd 0 sg13g2_inv_1 ; line cell on the inverted output, as in the logic
+Xcell_off41 off41 qn_off41 vdd 0 sg13g2_inv_1 ; line cell on the inverted output, as in the logic
 Xron31 on31 0 logic_route c_wire={wire_on31}
 Xroff31 off31 0 logic_route c_wire={wire_off31}
 Xron41 on41 0 logic_route c_wire={wire_on41}
@@ -74,9 +74,9 @@ Xfine ta tb
 + vdd vdd vdd vdd vdd vdd vdd vdd off31 vdd vdd vdd vdd vdd vdd vdd vdd vdd off41 vdd
 + vdd 0 fine_bank
 
-* Output cells alone, held high and held low, for their own admittance
-Xhigh out_high vdd vdd 0 sg13g2_buf_2
-Xlow out_low 0 vdd 0 sg13g2_buf_2
+* Line cells alone, held high and held low, for their own admittance
+Xhigh out_high 0 vdd 0 sg13g2_inv_1
+Xlow out_low vdd vdd 0 sg13g2_inv_1
 
 * Switch of the bank alone, for its threshold
 Vgate gate 0 0
@@ -132,10 +132,11 @@ if vth < 0
   quit 1
 end
 echo "line_switch_threshold = $&vth"
+set switch_threshold = $&vth
 rusage time
 
 * Edges and delays of every driven line
-tran 2p $&tstop 0 2p
+tran 5p $&tstop 0 5p
 let clk_half = vdd_level / 2
 let t_clk1 = -1
 let t_clk2 = -1
@@ -169,10 +170,10 @@ foreach line on31 off31 on41 off41
   let f10 = -1
   let fth = -1
   meas tran r10 when v($line)=$&v10 rise=1
-  meas tran rth when v($line)=$&vth rise=1
+  meas tran rth when v($line)=$switch_threshold rise=1
   meas tran r90 when v($line)=$&v90 rise=1
   meas tran f90 when v($line)=$&v90 fall=1
-  meas tran fth when v($line)=$&vth fall=1
+  meas tran fth when v($line)=$switch_threshold fall=1
   meas tran f10 when v($line)=$&v10 fall=1
   if r10 < 0 or rth < 0 or r90 < 0 or f90 < 0 or fth < 0 or f10 < 0
     echo "error: line $line lacks an edge"

@@ -205,9 +205,10 @@ Aout [c5_late c4_late c3_late c2_late c1_late c0_late
 
 * Output cells of the logic on the coarse code and the fine bank's unit lines
 * Each is a ramp through the cell's own output resistance, with its output
-* capacitance and route, fitted to sg13g2_buf_2 at this corner. A plain
-* resistor stands for the cell's channels, because a kit resistor would add
-* its own body capacitance and temperature law to a device that has neither.
+* capacitance and route, fitted to the line cell (sg13g2_inv_1) at this
+* corner. A plain resistor stands for the cell's channels, because a kit
+* resistor would add its own body capacitance and temperature law to a
+* device that has neither.
 Xdrive_c5 c5_ramp c5 vdd 0 logic_line c_wire={wire_c5}
 Xdrive_c4 c4_ramp c4 vdd 0 logic_line c_wire={wire_c4}
 Xdrive_c3 c3_ramp c3 vdd 0 logic_line c_wire={wire_c3}

@@ -23,7 +23,7 @@ SWITCH_THRESHOLD_V = {"slow": 0.434, "fast": 0.426}
 SLEW_SPAN = 0.6
 
 # Port loads of the constraints, pF
-PORT_LOAD_PF = {"on_units": 0.16, "off_units": 0.16}
+PORT_LOAD_PF = {"on_units": 0.025, "off_units": 0.025}
 OTHER_PORT_LOAD_PF = 0.05
 LOAD_TOLERANCE_FF = 0.5
 

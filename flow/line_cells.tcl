@@ -43,5 +43,5 @@ proc spilc_line_ports {} {
 
 # Name the cell that drives each line
 proc spilc_line_cell { name } {
-  return sg13g2_buf_2
+  return sg13g2_inv_1
 }

@@ -35,52 +35,62 @@ foreach bterm [$block getBTerms] {
 }
 set lines [lsort -integer -index 0 $lines]
 
-# Place an instance in a row at the first free site from a wanted x
-proc spilc_place { inst row_entry wanted free } {
-  set row [lindex $row_entry 1]
+# Place instances along one row in their order, each as near its wanted x as the others allow
+# A forward pass keeps each clear of the one before it, and a backward pass
+# pulls them in from the row's end. Every instance is fixed.
+proc spilc_place_row { row_entry entries gap } {
+  lassign $row_entry y row
   set site [[$row getSite] getWidth]
   set left [lindex [$row getOrigin] 0]
   set right [expr {$left + [$row getSiteCount] * $site}]
-  set width [[$inst getMaster] getWidth]
-  set x [expr {max($wanted - $width / 2, $free, $left)}]
-  set x [expr {$left + (($x - $left + $site - 1) / $site) * $site}]
-  if { $x + $width > $right } {
-    set x [expr {$right - $width}]
+  set xs {}
+  set free $left
+  foreach entry $entries {
+    lassign $entry wanted inst
+    set width [[$inst getMaster] getWidth]
+    set x [expr {max($wanted - $width / 2, $free)}]
+    set x [expr {$left + (($x - $left + $site - 1) / $site) * $site}]
+    lappend xs $x
+    set free [expr {$x + $width + $gap}]
   }
-  return $x
+  set limit $right
+  for {set k [expr {[llength $entries] - 1}]} {$k >= 0} {incr k -1} {
+    set inst [lindex $entries $k 1]
+    set width [[$inst getMaster] getWidth]
+    set x [expr {min([lindex $xs $k], $limit - $width)}]
+    set x [expr {$left + (($x - $left) / $site) * $site}]
+    if { $x < $left } {
+      error "spilc: the line instances do not fit in their row"
+    }
+    lset xs $k $x
+    set limit [expr {$x - $gap}]
+  }
+  foreach entry $entries x $xs {
+    set inst [lindex $entry 1]
+    $inst setOrient [$row getOrient]
+    $inst setLocation $x $y
+    $inst setPlacementStatus FIRM
+  }
 }
 
-# Place each line cell in the top row and its flip-flop in the rows below
-# The cells keep their pins' order, and each takes the free site nearest
-# its pin; both are fixed so that the placer puts the rest around them.
-set cell_free 0
-set flop_rows [lrange $rows 1 10]
-set flop_free [lrepeat [llength $flop_rows] 0]
+# Place the line cells in the top row and the flip-flops in every other row below
+# The cells keep their pins' order and the flip-flops take turns over seven
+# rows, each as near its pin as the others allow. Every other row is left to
+# the placer, and a gap of two sites follows each instance, because rows
+# packed with fixed cells leave Metal2 too few tracks to reach their pins.
+set gap [expr {2 * [[[lindex $rows 0 1] getSite] getWidth]}]
+set cells {}
+set flop_entries [lrepeat 7 {}]
+set index 0
 foreach line $lines {
   lassign $line pin_x cell flop
-  set top [lindex $rows 0]
-  set x [spilc_place $cell $top $pin_x $cell_free]
-  $cell setOrient [[lindex $top 1] getOrient]
-  $cell setLocation $x [lindex $top 0]
-  $cell setPlacementStatus FIRM
-  set cell_free [expr {$x + [[$cell getMaster] getWidth]}]
-
-  set best ""
-  for {set r 0} {$r < [llength $flop_rows]} {incr r} {
-    set x [spilc_place $flop [lindex $flop_rows $r] $pin_x [lindex $flop_free $r]]
-    set cost [expr {abs($x + [[$flop getMaster] getWidth] / 2 - $pin_x)}]
-    if { $x >= [lindex $flop_free $r] && ($best == "" || $cost < [lindex $best 0]) } {
-      set best [list $cost $r $x]
-    }
-  }
-  if { $best == "" } {
-    error "spilc: no free site for the flip-flop of a line at x $pin_x"
-  }
-  lassign $best cost r x
-  set row_entry [lindex $flop_rows $r]
-  $flop setOrient [[lindex $row_entry 1] getOrient]
-  $flop setLocation $x [lindex $row_entry 0]
-  $flop setPlacementStatus FIRM
-  lset flop_free $r [expr {$x + [[$flop getMaster] getWidth]}]
+  lappend cells [list $pin_x $cell]
+  set r [expr {$index % 7}]
+  lset flop_entries $r [concat [lindex $flop_entries $r] [list [list $pin_x $flop]]]
+  incr index
+}
+spilc_place_row [lindex $rows 0] $cells $gap
+for {set r 0} {$r < 7} {incr r} {
+  spilc_place_row [lindex $rows [expr {2 + 2 * $r}]] [lindex $flop_entries $r] $gap
 }
 puts "spilc: [llength $lines] line flip-flops and line cells placed by their pins"

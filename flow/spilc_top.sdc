@@ -16,10 +16,13 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # Input drive and output load
-# The bank lines carry their shielded route and switch gates, up to 160 fF a
-# fine line; the coarse lines and the flags carry less than 50 fF.
+# Each bank line carries its route from the logic's edge to the bank (120 um,
+# 20 fF, as the loop and blocks benches carry it) and its unit's switch
+# gates (about 5 fF in the line bench); the routed wire inside the logic
+# comes from the parasitics. The coarse lines and the flags carry less than
+# 50 fF.
 set_driving_cell -lib_cell sg13g2_buf_2 -pin X [all_inputs]
-set_load 0.16 [get_ports {on_units[*] off_units[*]}]
+set_load 0.025 [get_ports {on_units[*] off_units[*]}]
 set_load 0.05 [get_ports {coarse[*] fine[*] prop en div_rst_n locked fail}]
 set_load 0.02 [get_ports {prdata[*] pready pslverr}]
 

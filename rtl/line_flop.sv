@@ -2,12 +2,14 @@
 
 `timescale 1ps / 1ps
 
-// Every line leaves the output Q of the kit's flip-flop with both a set and a
-// clear, its scan input held off, so that lines of either reset level
-// switch through the same output stage. A flip-flop with a clear alone would
-// need an inverter, or its inverted output, for a line that resets high, and
-// that output is 85 ps faster at slow. The flow defines SPILC_KIT_CELLS;
-// simulation and the tests take the behavioural flip-flop.
+// Every line leaves the kit's flip-flop with both a set and a clear, its
+// scan input held off, through its line cell, so that lines of either reset
+// level switch through the same stages. The line cell is sg13g2_inv_1 on the
+// inverted output: at the line's load its rise and fall cross the bank
+// switch's threshold within a few ps of each other when the flip-flop's own
+// rise and fall are added, where sg13g2_buf_2 on the true output lets a
+// unit's on line rise 20 to 30 ps after its off line falls. The flow defines
+// SPILC_KIT_CELLS; simulation and the tests take the behavioural flip-flop.
 module line_flop #(
     parameter logic RESET = 1'b0
 ) (
@@ -18,6 +20,8 @@ module line_flop #(
 );
 
 `ifdef SPILC_KIT_CELLS
+    logic stored_n;
+
     sg13g2_sdfbbp_1 flop (
         .CLK     (ref_clk),
         .D       (d),
@@ -25,8 +29,13 @@ module line_flop #(
         .SCE     (1'b0),
         .SET_B   (RESET ? rst_n : 1'b1),
         .RESET_B (RESET ? 1'b1 : rst_n),
-        .Q       (q),
-        .Q_N     ()
+        .Q       (),
+        .Q_N     (stored_n)
+    );
+
+    sg13g2_inv_1 line_cell (
+        .A (stored_n),
+        .Y (q)
     );
 `else
     always_ff @(posedge ref_clk or negedge rst_n) begin
