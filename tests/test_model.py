@@ -278,11 +278,15 @@ def test_codes_need_a_fine_bank():
     print("codes: cells without a fine bank, and both interfaces")
     with pytest.raises(MeasureError):
         tank.codes_deck(".subckt other a b\n.ends\n", 32, 12, 0)
-    ports = " ".join([f"on{k}" for k in range(27)] + [f"off{k}" for k in range(27)])
-    deck = tank.codes_deck(f".subckt fine_bank ta tb {ports} vdd vss\n.ends\n", 8, 1, 1)
-    assert "Von0 on0drive 0 {vdd*1}" in deck and "Von7 on7drive 0 {vdd*1}" in deck
-    assert "Von13 on13drive 0 {vdd*0}" in deck and "Voff13 off13drive 0 {vdd*1}" in deck
-    assert "Von6 on6drive 0 {vdd*1}" in deck and "Von19 on19drive 0 {vdd*0}" in deck
+    ports = " ".join([f"on{k}" for k in range(43)] + [f"off{k}" for k in range(43)])
+    deck = tank.codes_deck(f".subckt fine_bank ta tb {ports} vdd vss\n.ends\n", 8, 9, 1)
+    print("fine 9 is fine bit 0 and the first thermometer unit, in the base group and coarse bit 3's")
+    assert "Von0 on0drive 0 {vdd*1}" in deck and "Von3 on3drive 0 {vdd*1}" in deck
+    assert "Von11 on11drive 0 {vdd*1}" in deck and "Von14 on14drive 0 {vdd*1}" in deck
+    assert "Von4 on4drive 0 {vdd*0}" in deck and "Voff4 off4drive 0 {vdd*1}" in deck
+    print("prop is unit 10 in the base group, and coarse bit 4's group is dead")
+    assert "Von10 on10drive 0 {vdd*1}" in deck and "Von31 on31drive 0 {vdd*0}" in deck
+    assert "Von21 on21drive 0 {vdd*0}" in deck
 
 
 def test_reference_step_is_corrected_in_sign():
