@@ -4,10 +4,12 @@
 
 // Every line into the analog blocks leaves a flip-flop of its own, so the
 // lines of one change switch together. Both outcomes of the next decision
-// are decoded a cycle ahead from the registered state, and the decision
-// selects between them at each flip-flop. The decision reaches them through
-// copies of the falling-edge capture of early, each serving a few units,
-// which keeps the decode out of the half-cycle path.
+// are decoded a cycle ahead from the registered state, with the search's
+// code and with the filter's, and the late signals select between them at
+// each flip-flop: the decision, through copies of the falling-edge capture
+// of early, each serving a few units, and div8's unused state and the lock
+// flag, which end the filter's run. The decode so stays out of the
+// half-cycle paths.
 module bank_lines #(
     parameter int          COPIES        = 8,
     parameter logic [5:0]  PRESET_COARSE = 6'd32,
@@ -20,9 +22,15 @@ module bank_lines #(
     input  logic        rst_n,
     input  logic        early,
     input  logic        filter_runs,
+    input  logic        load_base,
+    input  logic        load_if_unused,
+    input  logic        load_if_lost,
+    input  logic        div_unused,
+    input  logic        lock_found,
     input  logic [5:0]  coarse_next,
-    input  logic [5:0]  fine_up,
-    input  logic [5:0]  fine_down,
+    input  logic [5:0]  search_fine,
+    input  logic [5:0]  filter_up,
+    input  logic [5:0]  filter_down,
     input  logic        prop_up,
     input  logic        prop_down,
     input  logic        en_next,
@@ -36,14 +44,26 @@ module bank_lines #(
 
     localparam int UNITS = fine_units::UNITS;
 
+    logic [UNITS-1:0]  search_up;
+    logic [UNITS-1:0]  search_down;
+    logic [UNITS-1:0]  filter_on_up;
+    logic [UNITS-1:0]  filter_on_down;
     logic [UNITS-1:0]  on_up;
     logic [UNITS-1:0]  on_down;
     logic [COPIES-1:0] decision;
     logic [COPIES-1:0] select;
+    logic              load;
 
-    // Decode both outcomes
-    assign on_up   = fine_units::live(fine_up, prop_up, coarse_next[5:3]);
-    assign on_down = fine_units::live(fine_down, prop_down, coarse_next[5:3]);
+    // Decode both outcomes of the decision, with the search's code and with the filter's
+    assign search_up      = fine_units::live(search_fine, prop_up, coarse_next[5:3]);
+    assign search_down    = fine_units::live(search_fine, prop_down, coarse_next[5:3]);
+    assign filter_on_up   = fine_units::live(filter_up, prop_up, coarse_next[5:3]);
+    assign filter_on_down = fine_units::live(filter_down, prop_down, coarse_next[5:3]);
+
+    // Pick the search's code or the filter's by the late flags
+    assign load    = load_base || (load_if_unused && div_unused) || (load_if_lost && !lock_found);
+    assign on_up   = load ? search_up : filter_on_up;
+    assign on_down = load ? search_down : filter_on_down;
 
     // Capture early on the falling edge, once for each group of units
     // keep stops synthesis from merging the copies with each other and with

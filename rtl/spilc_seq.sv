@@ -39,7 +39,9 @@ module spilc_seq #(
     output logic        ignore_div,
     output logic        ignore_div_fall,
     output logic        filter_load,
-    output logic        filter_load_next,
+    output logic        load_base,
+    output logic        load_if_unused,
+    output logic        load_if_lost,
     output logic        core_enable_next,
     output logic        div_rst_n_next,
     output logic        pull_in,
@@ -90,6 +92,8 @@ module spilc_seq #(
     logic [5:0]  fine_start_next;
     logic        lost_next;
     logic        dead_next;
+    logic        watchdog_end;
+    logic        search_ends;
     logic [10:0] timer;
     logic [3:0]  changes;
     logic        repeated;
@@ -294,11 +298,26 @@ module spilc_seq #(
     always_comb begin
         state            = current;
         filter_load      = !(acquiring || current == LOCKED);
-        filter_load_next = !(current_next == ACQUIRE || current_next == PULL_IN || current_next == TRACK
-                             || current_next == LOCKED);
         pull_in          = current == PULL_IN;
         track            = current == TRACK || current == LOCKED;
         lock_enable      = current == TRACK || current == LOCKED;
+    end
+
+    // Tell the line flip-flops when the search's code drives the lines next
+    // The search's code drives them next when load_base is set, when div8's
+    // state is unused and load_if_unused is set, or when lock_found is clear
+    // and load_if_lost is set. div8's falling-edge samples and the lock
+    // detector's flag come half a cycle late, so they meet the registered
+    // state's part only at the line flip-flops, as the decision does. The
+    // gear changes keep the filter running and are left out.
+    always_comb begin
+        watchdog_end   = int'(timer) == WATCHDOG_CYCLES - 1;
+        search_ends    = (current == COARSE_SEARCH || current == FINE_SEARCH) && !search_start && search_done
+                         && !search_dead && !step_up && !step_down && !count_off;
+        load_base      = !enable || (!acquiring && current != LOCKED && !search_ends)
+                         || ((current == ACQUIRE || current == PULL_IN) && watchdog_end);
+        load_if_unused = enable && acquiring;
+        load_if_lost   = enable && (current == LOCKED || (current == TRACK && watchdog_end));
     end
 
     // Register the outputs that leave the logic

@@ -92,7 +92,9 @@ module spilc_top #(
     logic [11:0] count;
     logic [11:0] check_count;
     logic        filter_load;
-    logic        filter_load_next;
+    logic        load_base;
+    logic        load_if_unused;
+    logic        load_if_lost;
     logic        core_enable_next;
     logic        div_rst_n_next;
     logic [5:0]  coarse_code;
@@ -102,8 +104,6 @@ module spilc_top #(
     logic [5:0]  filter_fine_down;
     logic        prop_up;
     logic        prop_down;
-    logic [5:0]  fine_up;
-    logic [5:0]  fine_down;
     logic        pull_in;
     logic        track;
     logic        lock_enable;
@@ -177,7 +177,9 @@ module spilc_top #(
         .ignore_div         (ignore_div),
         .ignore_div_fall    (ignore_div_fall),
         .filter_load        (filter_load),
-        .filter_load_next   (filter_load_next),
+        .load_base          (load_base),
+        .load_if_unused     (load_if_unused),
+        .load_if_lost       (load_if_lost),
         .core_enable_next   (core_enable_next),
         .div_rst_n_next     (div_rst_n_next),
         .pull_in            (pull_in),
@@ -288,9 +290,6 @@ module spilc_top #(
     // Drive the lines into the analog blocks from flip-flops of their own
     // Each takes its code's next value, so every line changes on the edge
     // that changes its code.
-    assign fine_up   = filter_load_next ? search_fine_next : filter_fine_up;
-    assign fine_down = filter_load_next ? search_fine_next : filter_fine_down;
-
     bank_lines #(
         .PRESET_COARSE (PRESET_COARSE),
         .PRESET_ON     (PRESET_ON),
@@ -302,9 +301,15 @@ module spilc_top #(
         .rst_n          (rst_n),
         .early          (early),
         .filter_runs    (!filter_load),
+        .load_base      (load_base),
+        .load_if_unused (load_if_unused),
+        .load_if_lost   (load_if_lost),
+        .div_unused     (div_unused),
+        .lock_found     (lock_found),
         .coarse_next    (coarse_next),
-        .fine_up        (fine_up),
-        .fine_down      (fine_down),
+        .search_fine    (search_fine_next),
+        .filter_up      (filter_fine_up),
+        .filter_down    (filter_fine_down),
         .prop_up        (prop_up),
         .prop_down      (prop_down),
         .en_next        (core_enable_next),
