@@ -72,7 +72,8 @@ SETTLED_PPM = 2.0
 # bank's plate bias is down to about 20 ppm. The kick run then adds 36 ns to
 # the warm-up. The logic acts on each edge as in the loop, so the changes keep
 # their own phase in the reference cycle.
-KICK_PERIOD = 4e-9
+# The code acts a registered line's delay (up to 0.9 ns at slow) after its edge, then settles
+KICK_PERIOD = 4.5e-9
 KICK_SETTLE = 1.5e-9
 KICK_GUARD = blocks.KICK_GUARD_S
 KICK_LOGIC = [ROOT / "rtl" / "fine_decode.sv", ROOT / "benches" / "kick_cosim.sv"]
@@ -550,7 +551,10 @@ def warm_up(setup, fit, code, name="warm", kick=False):
     # Measure the kicks in the rest of the record
     codes = kick_codes(code)
     clock_edges = kick_clock_edges(setup.folder / name, kick_changes(*record, level, codes), codes)
-    return warm | kick_figures(*record, level, codes, clock_edges) | {"kick_cpu_s": cpu, "kick_run_ns": length * 1e9}
+    driver = line_driver(setup)
+    line_delay = max(driver["line_delay_rise"], driver["line_delay_fall"])
+    return warm | kick_figures(*record, level, codes, clock_edges, line_delay) | {"kick_cpu_s": cpu,
+                                                                                  "kick_run_ns": length * 1e9}
 
 
 def warm_up_run(setup, fit, code, name, length, kick=False):
@@ -627,7 +631,7 @@ def kick_clock_edges(folder, changes, codes):
     return clock_edges
 
 
-def kick_figures(time, columns, level, codes, clock_edges=None):
+def kick_figures(time, columns, level, codes, clock_edges=None, line_delay=0.0):
     """Kicks of the kick run's changes and the delays of capacitance switched in and out.
 
     Each change is timed by its reference edge at the detector pin, and the first,
@@ -641,22 +645,26 @@ def kick_figures(time, columns, level, codes, clock_edges=None):
         guard += max(0.0, float(np.max(changes - clock_edges)))
 
     # Fit the phase offsets and the delays
+    # Each window after a change starts once the registered lines have moved and the bank has settled.
+    settle = KICK_SETTLE + line_delay
     edges = measure.crossings(time, columns["osc"], 0.0, "rise", signal="tank")
-    offsets, steps, _ = measure.phase_offsets(edges, changes[1:], KICK_SETTLE, guard, changes[0] + KICK_SETTLE)
+    offsets, steps, _ = measure.phase_offsets(edges, changes[1:], settle, guard, changes[0] + settle)
     delay_in, delay_out = measure.change_delays(offsets, *blocks.change_weights(steps, codes[1:]))
 
     # Check that the acquire changes have moved before their windows start
     acquire = [changes[1 + index] for index in blocks.KICK_PAIRS["acquire"]]
-    settle90 = max(blocks.settle_fraction_time(edges, change, 0.9, KICK_SETTLE, KICK_PERIOD) for change in acquire)
-    if settle90 > KICK_SETTLE:
+    settle90 = max(blocks.settle_fraction_time(edges, change, 0.9, settle, KICK_PERIOD) for change in acquire)
+    if settle90 > settle:
         raise measure.MeasureError(f"the acquire change reaches 90 % of its step {settle90 * 1e9:.2f} ns after its "
-                                   f"edge, too late for windows that start {KICK_SETTLE * 1e9:.1f} ns after it")
+                                   f"edge, too late for windows that start {settle * 1e9:.2f} ns after it")
     say(f"kick run: reference edges at the detector pin {pin_delays.min() * 1e12:.1f} to "
         f"{pin_delays.max() * 1e12:.1f} ps after the source's, windows end {guard * 1e12:.1f} ps before them; "
         f"offsets (ps) {np.round(offsets * 1e12, 3).tolist()}, steps (ppm) {np.round(steps * 1e6, 1).tolist()}")
     blocks.report_pairs(offsets, steps, codes[1:], "loop_")
     say(f"capacitance switched in acts {delay_in * 1e12:.0f} ps and switched out {delay_out * 1e12:.0f} ps "
-        f"after the reference edge at the detector pin; the acquire changes reach 90 % within {settle90 * 1e9:.2f} ns")
+        f"after the reference edge at the detector pin, the registered lines' {line_delay * 1e12:.0f} ps included; "
+        f"the acquire changes reach 90 % within {settle90 * 1e9:.2f} ns")
+    figure("loop_code_line_delay_ps", line_delay * 1e12)
     figure("loop_code_delay_in_ps", delay_in * 1e12)
     figure("loop_code_delay_out_ps", delay_out * 1e12)
     lead = float(np.mean(changes - clock_edges)) if clock_edges is not None else 0.0

@@ -636,7 +636,7 @@ def test_kick_codes_start_from_the_warm_code():
     assert edges[0] == loop.WARM_UP
     assert np.diff(edges) == pytest.approx(loop.KICK_PERIOD)
     print(f"the kick run adds {(edges[-1] + loop.KICK_PERIOD - loop.WARM_UP) * 1e9:.1f} ns to the warm-up")
-    assert edges[-1] + loop.KICK_PERIOD - loop.WARM_UP <= 40e-9
+    assert edges[-1] + loop.KICK_PERIOD - loop.WARM_UP <= 41e-9
 
 
 def test_kick_parameters_pack_six_bits_a_code():
