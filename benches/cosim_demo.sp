@@ -6,7 +6,7 @@
 *     [-P spilc_cosim.PRESET_TRACK=1 -P spilc_cosim.PRESET_INTEGRAL=8320 ...]
 *     rtl/early_capture.sv rtl/bb_filter.sv rtl/lock_detect.sv rtl/band_search.sv
 *     rtl/spilc_seq.sv rtl/spilc_regs.sv rtl/fine_decode.sv rtl/line_flop.sv
-*     rtl/bank_lines.sv rtl/spilc_top.sv rtl/spilc_cosim.sv
+*     rtl/line_select.sv rtl/bank_lines.sv rtl/spilc_top.sv rtl/spilc_cosim.sv
 *   cd RUN && SPICE_USERINIT_DIR=$PWD ngspice -b cosim_demo.sp
 
 .include header.spice

@@ -12,7 +12,7 @@ export SPILC_RTL  := $(abspath $(SPILC_FLOW)/../rtl)
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = $(addprefix $(SPILC_RTL)/,early_capture.sv bb_filter.sv lock_detect.sv \
                          band_search.sv spilc_seq.sv spilc_regs.sv fine_decode.sv line_flop.sv \
-                         bank_lines.sv spilc_top.sv)
+                         line_select.sv bank_lines.sv spilc_top.sv)
 export VERILOG_DEFINES = -D SPILC_KIT_CELLS
 export SDC_FILE      = $(SPILC_FLOW)/spilc_top.sdc
 export ABC_CLOCK_PERIOD_IN_PS = 8000

@@ -48,8 +48,6 @@ module bank_lines #(
     logic [UNITS-1:0]  search_down;
     logic [UNITS-1:0]  filter_on_up;
     logic [UNITS-1:0]  filter_on_down;
-    logic [UNITS-1:0]  on_up;
-    logic [UNITS-1:0]  on_down;
     logic [COPIES-1:0] decision;
     logic [COPIES-1:0] select;
     logic              load;
@@ -60,10 +58,8 @@ module bank_lines #(
     assign filter_on_up   = fine_units::live(filter_up, prop_up, coarse_next[5:3]);
     assign filter_on_down = fine_units::live(filter_down, prop_down, coarse_next[5:3]);
 
-    // Pick the search's code or the filter's by the late flags
-    assign load    = load_base || (load_if_unused && div_unused) || (load_if_lost && !lock_found);
-    assign on_up   = load ? search_up : filter_on_up;
-    assign on_down = load ? search_down : filter_on_down;
+    // Take the search's code when a late flag ends the filter's run
+    assign load = load_base || (load_if_unused && div_unused) || (load_if_lost && !lock_found);
 
     // Capture early on the falling edge, once for each group of units
     // keep stops synthesis from merging the copies with each other and with
@@ -81,21 +77,38 @@ module bank_lines #(
     // capture out of the lines.
     assign select = decision & {COPIES{filter_runs}};
 
-    // Select each unit's lines by the decision
+    // Select each unit's lines by the decision and the load
     for (genvar k = 0; k < UNITS; k++) begin : unit
         localparam int COPY = k * COPIES / UNITS;
+
+        logic on_next;
+        logic off_next;
+
+        line_select on_pick (
+            .levels   ({search_up[k], search_down[k], filter_on_up[k], filter_on_down[k]}),
+            .decision (select[COPY]),
+            .load     (load),
+            .level    (on_next)
+        );
+
+        line_select off_pick (
+            .levels   ({!search_up[k], !search_down[k], !filter_on_up[k], !filter_on_down[k]}),
+            .decision (select[COPY]),
+            .load     (load),
+            .level    (off_next)
+        );
 
         line_flop #(.RESET(PRESET_ON[k])) on_line (
             .ref_clk (ref_clk),
             .rst_n   (rst_n),
-            .d       (select[COPY] ? on_up[k] : on_down[k]),
+            .d       (on_next),
             .q       (on_units[k])
         );
 
         line_flop #(.RESET(!PRESET_ON[k])) off_line (
             .ref_clk (ref_clk),
             .rst_n   (rst_n),
-            .d       (select[COPY] ? !on_up[k] : !on_down[k]),
+            .d       (off_next),
             .q       (off_units[k])
         );
     end

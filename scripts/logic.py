@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "rtl"
 TOP_SOURCES = [ROOT / "rtl" / f"{name}.sv"
                for name in ("early_capture", "bb_filter", "lock_detect", "band_search", "spilc_seq",
-                            "spilc_regs", "fine_decode", "line_flop", "bank_lines", "spilc_top")]
+                            "spilc_regs", "fine_decode", "line_flop", "line_select", "bank_lines", "spilc_top")]
 RESET_BENCH = CASES / "tb_spilc_reset.sv"
 CLOSED_LOOP = ROOT / "tests" / "logic"
 CLOSED_LOOP_MODULE = "spilc_cases"

@@ -101,7 +101,7 @@ COARSE_NODES = ("sa", "sb", "off", "gate")
 REFERENCE_SHIFT = float(os.environ.get("SPILC_REFERENCE_SHIFT_PS", "0")) * 1e-12
 STEP_SCALE = float(os.environ.get("SPILC_STEP_SCALE", "1"))
 RTL = ["early_capture.sv", "bb_filter.sv", "lock_detect.sv", "band_search.sv", "spilc_seq.sv", "spilc_regs.sv",
-       "fine_decode.sv", "line_flop.sv", "bank_lines.sv", "spilc_top.sv", "spilc_cosim.sv"]
+       "fine_decode.sv", "line_flop.sv", "line_select.sv", "bank_lines.sv", "spilc_top.sv", "spilc_cosim.sv"]
 LOGIC_BITS = ["ref_d", "early_d", "locked_d", "track_d", "prop_d"]
 FINE_BITS = [f"f{bit}_d" for bit in range(5, -1, -1)]
 INTEGRAL_BITS = [f"i{bit}_d" for bit in range(13, -1, -1)]

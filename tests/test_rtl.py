@@ -18,7 +18,7 @@ from model import tank  # noqa: E402
 CASES = ROOT / "tests" / "cases" / "rtl"
 TOP_LOGIC = [ROOT / "rtl" / f"{name}.sv"
              for name in ("early_capture", "bb_filter", "lock_detect", "band_search", "spilc_seq",
-                          "spilc_regs", "fine_decode", "line_flop", "bank_lines", "spilc_top")]
+                          "spilc_regs", "fine_decode", "line_flop", "line_select", "bank_lines", "spilc_top")]
 DECODE = ROOT / "rtl" / "fine_decode.sv"
 WRAPPER = ROOT / "rtl" / "spilc_cosim.sv"
 LOGIC = TOP_LOGIC + [WRAPPER]
