@@ -37,9 +37,9 @@ report_checks -path_delay min -to $lines -group_path_count 100 -endpoint_path_co
 foreach name [spilc_line_ports] {
   set port [get_ports $name]
   foreach edge {rise fall} {
-    with_output_to_variable text {
-      report_checks -path_delay max -${edge}_to $port -format full -fields {slew} -digits 4
-    }
+    sta::redirect_string_begin
+    report_checks -path_delay max -${edge}_to $port -format full -fields {slew} -digits 4
+    set text [sta::redirect_string_end]
     set read 0
     foreach row [split $text "\n"] {
       if { [regexp {^\s*(\S+)\s+(\S+)\s+(\S+)\s+[\^v]\s+(\S+) \(out\)$} $row -> slew delay arrival pin]
