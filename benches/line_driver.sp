@@ -51,8 +51,8 @@ Vrst rst_n 0 PWL(0 0 0.2n 0 0.23n {vdd})
 
 * Line flip-flops, line cells and routed lines of units 31 and 41
 * Unit 31 is the coarse bit 4 group's prop unit, whose lines toggle in the
-* track gear, and unit 41 the coarse bit 5 group's last thermometer unit,
-* the largest load. The on lines reset low and the off lines high, and the
+* track gear, and unit 41 the coarse bit 5 group's last thermometer unit, a
+* heavy line (about 200 fF in the drawn bank) with the logic's strongest cell. The on lines reset low and the off lines high, and the
 * scan input is unused, as in the logic.
 Xff_on31 q_on31 qn_on31 clk_leaf on_data rst_n 0 0 vdd vdd 0 sg13g2_sdfbbp_1 ; line flip-flop
 Xff_off31 q_off31 qn_off31 clk_leaf off_data vdd 0 0 rst_n vdd 0 sg13g2_sdfbbp_1 ; line flip-flop
@@ -60,8 +60,8 @@ Xff_on41 q_on41 qn_on41 clk_leaf on_data rst_n 0 0 vdd vdd 0 sg13g2_sdfbbp_1 ; l
 Xff_off41 q_off41 qn_off41 clk_leaf off_data vdd 0 0 rst_n vdd 0 sg13g2_sdfbbp_1 ; line flip-flop
 Xcell_on31 on31 qn_on31 vdd 0 sg13g2_inv_1 ; line cell on the inverted output, as in the logic
 Xcell_off31 off31 qn_off31 vdd 0 sg13g2_inv_1 ; line cell on the inverted output, as in the logic
-Xcell_on41 on41 qn_on41 vdd 0 sg13g2_inv_1 ; line cell on the inverted output, as in the logic
-Xcell_off41 off41 qn_off41 vdd 0 sg13g2_inv_1 ; line cell on the inverted output, as in the logic
+Xcell_on41 on41 qn_on41 vdd 0 sg13g2_inv_8 ; line cell of a heavy line, as in the logic
+Xcell_off41 off41 qn_off41 vdd 0 sg13g2_inv_8 ; line cell of a heavy line, as in the logic
 Xron31 on31 0 logic_route c_wire={wire_on31}
 Xroff31 off31 0 logic_route c_wire={wire_off31}
 Xron41 on41 0 logic_route c_wire={wire_on41}

@@ -26,6 +26,7 @@ foreach bterm [[ord::get_db_block] getBTerms] {
     $bterm connect $line_net
     $line_net rename [$bterm getName]
   }
+  spilc_record_line_cell [spilc_port_driver $bterm]
   [$bterm getNet] setDoNotTouch 1
 }
 

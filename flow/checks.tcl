@@ -53,7 +53,7 @@ foreach bterm [$block getBTerms] {
       }
     }
   }
-  if { [llength [$net getITerms]] != 1 || $cell != [spilc_line_cell [$bterm getName]]
+  if { [llength [$net getITerms]] != 1 || $inst == "" || $cell != [spilc_line_cell $inst]
        || ![string match "*df*" $flop_cell] || $flop_loads != 1 } {
     puts "spilc: line [$bterm getName] is driven by $cell with [llength [$net getITerms]] pins on its net,\
           from $flop_cell with $flop_loads loads"

@@ -22,8 +22,8 @@ SWITCH_THRESHOLD_V = {"slow": 0.434, "fast": 0.426}
 # Liberty's slew runs from 20 to 80 % of the swing
 SLEW_SPAN = 0.6
 
-# Port loads of the constraints, pF
-PORT_LOAD_PF = {"on_units": 0.025, "off_units": 0.025}
+# Port loads of the constraints, pF: each unit's lines, then the rest
+UNIT_LOAD_PF = [0.302, 0.258, 0.252, 0.050, 0.095, 0.102, 0.147, 0.154, 0.200, 0.208, 0.026, 0.294, 0.263, 0.243, 0.054, 0.085, 0.106, 0.137, 0.158, 0.190, 0.212, 0.288, 0.269, 0.237, 0.060, 0.079, 0.112, 0.131, 0.137, 0.184, 0.218, 0.034, 0.282, 0.276, 0.231, 0.067, 0.073, 0.119, 0.126, 0.172, 0.179, 0.225, 0.040]
 OTHER_PORT_LOAD_PF = 0.05
 LOAD_TOLERANCE_FF = 0.5
 
@@ -139,7 +139,8 @@ def spef_loads(path):
 
 
 def port_load_ff(name):
-    return 1e3 * PORT_LOAD_PF.get(name.split("[")[0], OTHER_PORT_LOAD_PF)
+    match = re.match(r"^(on|off)_units\[(\d+)\]$", name)
+    return 1e3 * (UNIT_LOAD_PF[int(match[2])] if match else OTHER_PORT_LOAD_PF)
 
 
 TABLE_COLUMNS = "line wire_ff port_ff slow_rise_ns slow_fall_ns fast_rise_ns fast_fall_ns"

@@ -13,8 +13,8 @@ foreach bterm [[ord::get_db_block] getBTerms] {
     continue
   }
   set inst [spilc_port_driver $bterm]
-  set cell [spilc_line_cell [$bterm getName]]
-  if { $inst != "" && [[$inst getMaster] getName] != $cell } {
+  set cell [expr {$inst == "" ? "none" : [spilc_line_cell $inst]}]
+  if { $inst != "" && $cell != "none" && [[$inst getMaster] getName] != $cell } {
     puts "spilc: [$bterm getName] put back from [[$inst getMaster] getName] to $cell"
     replace_cell [$inst getName] $cell
     incr restored

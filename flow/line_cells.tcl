@@ -41,7 +41,17 @@ proc spilc_line_ports {} {
   return $names
 }
 
-# Name the cell that drives each line
-proc spilc_line_cell { name } {
-  return sg13g2_inv_1
+# Record the line cell that the logic puts on a line, and read it back
+# The logic sizes each line's cell by its load, and the repairs may resize it,
+# so the cell from synthesis is kept on the instance as a property.
+proc spilc_record_line_cell { inst } {
+  odb::dbStringProperty_create $inst spilc_line_cell [[$inst getMaster] getName]
+}
+
+proc spilc_line_cell { inst } {
+  set property [odb::dbStringProperty_find $inst spilc_line_cell]
+  if { $property == "NULL" || $property == "" } {
+    return none
+  }
+  return [$property getValue]
 }

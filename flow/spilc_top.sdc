@@ -17,12 +17,54 @@ set_timing_derate -late 1.05
 
 # Input drive and output load
 # Each bank line carries its route from the logic's edge to the bank (120 um,
-# 20 fF, as the loop and blocks benches carry it) and its unit's switch
-# gates (about 5 fF in the line bench); the routed wire inside the logic
-# comes from the parasitics. The coarse lines and the flags carry less than
-# 50 fF.
+# 20 fF, as the loop and blocks benches carry it) and its lines inside the
+# drawn bank, 5 to 282 fF by .ac at typ of its extraction; the routed wire
+# inside the logic comes from the parasitics. The coarse lines and the flags
+# carry less than 50 fF.
 set_driving_cell -lib_cell sg13g2_buf_2 -pin X [all_inputs]
-set_load 0.025 [get_ports {on_units[*] off_units[*]}]
+set_load 0.302 [get_ports {on_units[0] off_units[0]}]
+set_load 0.258 [get_ports {on_units[1] off_units[1]}]
+set_load 0.252 [get_ports {on_units[2] off_units[2]}]
+set_load 0.050 [get_ports {on_units[3] off_units[3]}]
+set_load 0.095 [get_ports {on_units[4] off_units[4]}]
+set_load 0.102 [get_ports {on_units[5] off_units[5]}]
+set_load 0.147 [get_ports {on_units[6] off_units[6]}]
+set_load 0.154 [get_ports {on_units[7] off_units[7]}]
+set_load 0.200 [get_ports {on_units[8] off_units[8]}]
+set_load 0.208 [get_ports {on_units[9] off_units[9]}]
+set_load 0.026 [get_ports {on_units[10] off_units[10]}]
+set_load 0.294 [get_ports {on_units[11] off_units[11]}]
+set_load 0.263 [get_ports {on_units[12] off_units[12]}]
+set_load 0.243 [get_ports {on_units[13] off_units[13]}]
+set_load 0.054 [get_ports {on_units[14] off_units[14]}]
+set_load 0.085 [get_ports {on_units[15] off_units[15]}]
+set_load 0.106 [get_ports {on_units[16] off_units[16]}]
+set_load 0.137 [get_ports {on_units[17] off_units[17]}]
+set_load 0.158 [get_ports {on_units[18] off_units[18]}]
+set_load 0.190 [get_ports {on_units[19] off_units[19]}]
+set_load 0.212 [get_ports {on_units[20] off_units[20]}]
+set_load 0.288 [get_ports {on_units[21] off_units[21]}]
+set_load 0.269 [get_ports {on_units[22] off_units[22]}]
+set_load 0.237 [get_ports {on_units[23] off_units[23]}]
+set_load 0.060 [get_ports {on_units[24] off_units[24]}]
+set_load 0.079 [get_ports {on_units[25] off_units[25]}]
+set_load 0.112 [get_ports {on_units[26] off_units[26]}]
+set_load 0.131 [get_ports {on_units[27] off_units[27]}]
+set_load 0.137 [get_ports {on_units[28] off_units[28]}]
+set_load 0.184 [get_ports {on_units[29] off_units[29]}]
+set_load 0.218 [get_ports {on_units[30] off_units[30]}]
+set_load 0.034 [get_ports {on_units[31] off_units[31]}]
+set_load 0.282 [get_ports {on_units[32] off_units[32]}]
+set_load 0.276 [get_ports {on_units[33] off_units[33]}]
+set_load 0.231 [get_ports {on_units[34] off_units[34]}]
+set_load 0.067 [get_ports {on_units[35] off_units[35]}]
+set_load 0.073 [get_ports {on_units[36] off_units[36]}]
+set_load 0.119 [get_ports {on_units[37] off_units[37]}]
+set_load 0.126 [get_ports {on_units[38] off_units[38]}]
+set_load 0.172 [get_ports {on_units[39] off_units[39]}]
+set_load 0.179 [get_ports {on_units[40] off_units[40]}]
+set_load 0.225 [get_ports {on_units[41] off_units[41]}]
+set_load 0.040 [get_ports {on_units[42] off_units[42]}]
 set_load 0.05 [get_ports {coarse[*] fine[*] prop en div_rst_n locked fail}]
 set_load 0.02 [get_ports {prdata[*] pready pslverr}]
 

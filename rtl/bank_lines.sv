@@ -44,6 +44,14 @@ module bank_lines #(
 
     localparam int UNITS = fine_units::UNITS;
 
+    // Drive of each unit's line cells, by its lines' load
+    // The drawn bank's lines carry 5 to 282 fF (.ac at typ of its extraction),
+    // and 20 fF of route come on top: up to 80 fF take sg13g2_inv_1, up to
+    // 160 fF sg13g2_inv_4 (MIDDLE) and the rest sg13g2_inv_8 (HEAVY). Unit 0
+    // is the lowest bit.
+    localparam logic [UNITS-1:0] HEAVY  = 43'b0111000011101100000111110000011101100000111;
+    localparam logic [UNITS-1:0] MIDDLE = 43'b0000110000000011100000001111000000011110000;
+
     logic [UNITS-1:0]  search_up;
     logic [UNITS-1:0]  search_down;
     logic [UNITS-1:0]  filter_on_up;
@@ -98,14 +106,14 @@ module bank_lines #(
             .level    (off_next)
         );
 
-        line_flop #(.RESET(PRESET_ON[k])) on_line (
+        line_flop #(.RESET(PRESET_ON[k]), .DRIVE(HEAVY[k] ? 8 : MIDDLE[k] ? 4 : 1)) on_line (
             .ref_clk (ref_clk),
             .rst_n   (rst_n),
             .d       (on_next),
             .q       (on_units[k])
         );
 
-        line_flop #(.RESET(!PRESET_ON[k])) off_line (
+        line_flop #(.RESET(!PRESET_ON[k]), .DRIVE(HEAVY[k] ? 8 : MIDDLE[k] ? 4 : 1)) off_line (
             .ref_clk (ref_clk),
             .rst_n   (rst_n),
             .d       (off_next),

@@ -4,14 +4,16 @@
 
 // Every line leaves the kit's flip-flop with both a set and a clear, its
 // scan input held off, through its line cell, so that lines of either reset
-// level switch through the same stages. The line cell is sg13g2_inv_1 on the
-// inverted output: at the line's load its rise and fall cross the bank
-// switch's threshold within a few ps of each other when the flip-flop's own
-// rise and fall are added, where sg13g2_buf_2 on the true output lets a
-// unit's on line rise 20 to 30 ps after its off line falls. The flow defines
-// SPILC_KIT_CELLS; simulation and the tests take the behavioural flip-flop.
+// level switch through the same stages. The line cell is an inverter on the
+// inverted output, of the drive that its line's load needs (DRIVE of 1, 4
+// or 8): at that load the line's rise and fall, with the flip-flop's own,
+// cross the bank switch's threshold within about 20 ps of each other, where
+// sg13g2_buf_2 on the true output lets a unit's on line rise 20 to 30 ps
+// after its off line falls at light loads. The flow defines SPILC_KIT_CELLS;
+// simulation and the tests take the behavioural flip-flop.
 module line_flop #(
-    parameter logic RESET = 1'b0
+    parameter logic RESET = 1'b0,
+    parameter int   DRIVE = 1
 ) (
     input  logic ref_clk,
     input  logic rst_n,
@@ -33,10 +35,13 @@ module line_flop #(
         .Q_N     (stored_n)
     );
 
-    sg13g2_inv_1 line_cell (
-        .A (stored_n),
-        .Y (q)
-    );
+    if (DRIVE >= 8) begin : drive_8
+        sg13g2_inv_8 line_cell (.A(stored_n), .Y(q));
+    end else if (DRIVE >= 4) begin : drive_4
+        sg13g2_inv_4 line_cell (.A(stored_n), .Y(q));
+    end else begin : drive_1
+        sg13g2_inv_1 line_cell (.A(stored_n), .Y(q));
+    end
 `else
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) q <= RESET;

@@ -116,7 +116,7 @@ def test_model_from_bench_log():
     print(f"model from the typ log: {model}")
     assert model["line_r_high"] == pytest.approx(1717.17)
     assert model["line_r_low"] == pytest.approx(970.255)
-    assert model["line_capacitance"] == pytest.approx(30.40635 * FF, rel=1e-4)
+    assert model["line_capacitance"] == pytest.approx(41.46245 * FF, rel=1e-4)
     assert 0.8 * figures["line_rise_on31"] < model["line_rise"] < figures["line_rise_on31"]
     assert figures["line_fall_on31"] < model["line_fall"] < 1.25 * figures["line_fall_on31"]
     print("the delays are the mean over the four lines, and each unit's gaps are on against off")
