@@ -34,15 +34,16 @@ Vdivrst divrst_source 0 PWL(0 0 {div_release} 0 {div_release+30p} {vdd})
 Rdivrst divrst_source rst_n 1k
 
 * Analog core
-Xcore ref rst_n en c5 c4 c3 c2 c1 c0
+Xcore ref rst_n en c5 c4 c3 c2 c1 c0 early ref_clk s3 s2 s1 s0 div clk_out ta tb vdd vdda 0
++ spilc_core
+Xfine ta tb
 + on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13 on14 on15 on16 on17 on18 on19
 + on20 on21 on22 on23 on24 on25 on26 on27 on28 on29 on30 on31 on32 on33 on34 on35 on36 on37
-+ on38 on39 on40 on41 on42
-+ off0 off1 off2 off3 off4 off5 off6 off7 off8 off9 off10 off11 off12 off13 off14 off15
-+ off16 off17 off18 off19 off20 off21 off22 off23 off24 off25 off26 off27 off28 off29 off30
-+ off31 off32 off33 off34 off35 off36 off37 off38 off39 off40 off41 off42
-+ early ref_clk s3 s2 s1 s0 div clk_out vdd vdda 0 spilc_core
-.ic v(xcore.ta)={vdda+ta_start/2} v(xcore.tb)={vdda-ta_start/2}
++ on38 on39 on40 on41 on42 off0 off1 off2 off3 off4 off5 off6 off7 off8 off9 off10 off11
++ off12 off13 off14 off15 off16 off17 off18 off19 off20 off21 off22 off23 off24 off25 off26
++ off27 off28 off29 off30 off31 off32 off33 off34 off35 off36 off37 off38 off39 off40 off41
++ off42 vdd 0 fine_bank
+.ic v(ta)={vdda+ta_start/2} v(tb)={vdda-ta_start/2}
 
 * Logic input pins
 Cearly early 0 3f
@@ -303,11 +304,11 @@ Xdrive_off1 off1_ramp off1 vdd 0 logic_line c_wire={wire_off1}
 Xdrive_off0 off0_ramp off0 vdd 0 logic_line c_wire={wire_off0}
 
 .control
-save v(xcore.ref_det) v(div) v(early) v(clk_out) v(xcore.ta) v(xcore.tb) v(s3) v(s2) v(s1) v(s0) i(vvdd) i(vvdda)
+save v(xcore.ref_det) v(div) v(early) v(clk_out) v(ta) v(tb) v(s3) v(s2) v(s1) v(s0) i(vvdd) i(vvdda)
 tran $&tmax $&tstop $&tsave $&tmax
 rusage time
 eprvcd ref_d early_d f5_d f4_d f3_d f2_d f1_d f0_d prop_d locked_d track_d i13_d i12_d i11_d i10_d i9_d i8_d i7_d i6_d i5_d i4_d i3_d i2_d i1_d i0_d > logic.vcd
-let osc = v(xcore.ta) - v(xcore.tb)
+let osc = v(ta) - v(tb)
 wrdata loop.txt osc v(xcore.ref_det) v(div) v(early) v(clk_out) v(s3) v(s2) v(s1) v(s0) i(vvdd) i(vvdda)
 echo loop_done = 1
 .endc
