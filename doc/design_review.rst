@@ -603,9 +603,95 @@ logic first went through the stock OpenROAD flow, and each has its test or run.
        change 0.51 ns (fast) to 3.64 ns (slow) after ref's rising edge at its clock
        pin, a part of a cycle of loop latency that neither carries.
      - risk
-     - None yet.
-     - The flow prints ``line_delay_earliest_ns`` and ``line_delay_latest_ns``.
-     - open (``line-delay``)
+     - The lines are registered, and a transistor bench of the line flip-flop, its
+       line cell and the routed line gives their delay from the reference edge at each
+       corner, which the loop deck and the model carry (finding 50 below).
+     - ``model_agreement`` at every corner; the loop bench prints
+       ``line_delay_rise_ps`` and ``line_delay_fall_ps``.
+     - covered
+
+Review of the drawn fine bank, the loop's verdict and the flow
+--------------------------------------------------------------
+
+The project was reviewed again after the drawn fine bank and the logic's flow had
+landed. The review read the bank's netlist and layout script, the blocks bench's
+calibration, the flow's scripts and reports and the records, made a full CI run, and
+made direct oscillator transients of the extracted bank in bands that the calibration
+does not run. Numbers follow the review's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 22 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 45
+     - The least fine step (83.3 ppm at fast, band 0) came mostly from the bench's
+       bit weights, read in 3 ns windows at 50 steps a cycle, whose 1.5 % error on
+       bit 0 the binary major carry multiplies by 31. Direct 10 ns transients read
+       that carry at 96.2 ppm there and below 90 ppm in another fast band that the
+       calibration never ran.
+     - misses a row
+     - Each group's bits 3 to 5 are seven identical 8-code units driven as a
+       thermometer code, so the worst carry rests on a 7-code ratio of matched cells.
+       Every step of every band is judged by .ac and the carries of the lowest and
+       highest group by direct transients.
+     - ``fine_gain_low`` and ``fine_gain_high`` at every corner; the direct carries at twice the steps, in Recorded runs.
+     - covered
+   * - 46
+     - The bank lines left the logic through an unregistered decode whose latest
+       arrivals spread from 3.05 to 3.64 ns at slow, so a major carry passed through
+       code 63 for about 0.3 ns (about 0.9 ps of phase), which no bench saw.
+     - misses a row
+     - Every line into the analog blocks is a flip-flop output placed by its pin.
+     - The flow prints the units' spread of arrivals at each Liberty corner; the kick
+       runs apply the routed arrivals and loads.
+     - open (``line-skew``)
+   * - 47
+     - Inside a unit the on line's rise lagged the off line's fall by 31 to 75 ps into
+       an equal 160 fF, which floats both pairs of the unit, and equal loads hid route
+       differences.
+     - misses a row
+     - A gap budget of about 20 ps at the switch's threshold, met by the line cell at
+       the routed load and judged in the kick runs with each line's routed load.
+     - The flow's worst on and off gap at each Liberty corner; the kick rows; ``make
+       crossings``.
+     - open (``line-skew``)
+   * - 48
+     - A decode ahead of the line flip-flops would land in the half-cycle path from the
+       falling-edge capture of ``early``, which had 0.26 ns of slack at slow.
+     - risk
+     - Both outcomes are decoded from the registered state a cycle ahead and the
+       decision selects at the line flip-flops through copies of the capture flip-flop.
+     - ``flow_setup`` at slow and fast.
+     - covered
+   * - 49
+     - Direct transients of every carry in every group would cost 100 to 150 CPU-min a
+       corner.
+     - risk
+     - CI takes the carries of the lowest and highest groups; ``make sweep`` takes the
+       rest.
+     - Each bench's cost in reference decks in CI.
+     - open (``ci-budget``)
+   * - 50
+     - A line delay taken from the flow has no typ figure and the wrong supplies at
+       slow and fast.
+     - risk
+     - The delay comes from a transistor bench of the line's flip-flop, cell and routed
+       line at each CI corner, inside the bench that needs it.
+     - ``model_agreement`` at every corner, with the delay printed.
+     - covered
+   * - 51
+     - With 43 units the co-simulation wrapper's on and off vectors exceed 32 bits, and
+       Icarus's shim hangs on a wider port.
+     - blocks the design
+     - The lines are split over vectors of at most 32 bits.
+     - The loop bench at every corner.
+     - covered
 
 Changes since the review
 ------------------------

@@ -837,3 +837,77 @@ Line cells resized by the repairs
    routing, and renews those routes, and the flow script fails when any line leaves
    through another cell. The lines then read 0.13 ns later at slow, within their
    budget.
+
+Thermometer bank and registered lines
+-------------------------------------
+
+The runs named here are the blocks, loop and flow benches on the 43-unit bank, drawn by
+``layout/fine_bank.py`` and extracted, with the registered bank lines. Each is a
+schematic run of the other blocks.
+
+Fixed capacitance of the 43-unit bank
+   Seven 8-code units in each group each carry a floating Cb share and a Ca pair, so the
+   bank at fine 0 held 197.7 fF against 138.4 fF for the binary bank. Coarse code 0 fell
+   from 4.378 to 4.264 GHz at typ and the base step by 7 %. The coarse bank's two fixed
+   capacitors now lose the same capacitance (15.005 to 14.22 um a side), and coarse 0
+   is back at 4.379 GHz.
+
+Neighbouring units weighed more together
+   The first drawing coupled one tile's Ca plate to the next tile's Cb plate by 0.3 fF
+   across the strap, so two neighbouring units live together weighed 3 to 7 aF more than
+   each alone, against 12.6 aF for a code of the coarse bit 3 group. The fit of each unit
+   alone could not see it, and the fine_step bench read 180 ppm at the carries. A grounded
+   TopMetal1 strip over every strap cuts the interaction to under 0.5 aF, and the bank
+   grew from 537 to 592 um.
+
+Step read from one tank side
+   With three bias resistors a unit is not symmetric, and its step read 2.6 % larger from
+   ta's current than the tank sees. The fit and the fine_step bench now take the mean of
+   both sides' currents, and the trims were refitted.
+
+Composed codes without the neighbours' share
+   The blocks bench composes every code of every band from .ac of each unit alone. On the
+   extracted bank that read up to 4.05 ppm high at band 63, because the extraction still
+   couples each unit to its neighbours by about 44 aF. The bench now sweeps each pair of
+   units that an extracted element joins (42 pairs, the layout's neighbours) and adds
+   each pair's excess where both are live. 32 codes swept directly agree within 0.02 ppm.
+
+Resonances rounded by the measure statement
+   ``meas ac ... when`` keeps seven digits, so each resonance was rounded to 1 kHz
+   (0.27 ppm) and a step from two of them could be 0.5 ppm off. The bench now reads the
+   admittance with ``wrdata`` and finds each resonance by a spline.
+
+Window frequencies limited by straight-line crossings
+   Zero crossings interpolated by a straight line left 3.2 fs rms of noise on the edges
+   at 50.5 steps a cycle, about 1 ppm in a 2 ns window. A cubic through the two samples
+   on either side brings it to 0.2 fs, which lets the direct carries run at 50.5 steps a
+   cycle.
+
+Line flip-flops folded into the registers they copy
+   Yosys merged the first line flip-flops with the registers whose next values they
+   take, and the copies of the capture of ``early`` with the filter's own capture. Every
+   line is now an instance of the kit's flip-flop, and the copies carry ``keep``.
+
+Lines that reset high behind an inverter
+   The kit has no flip-flop that only sets, so a line that resets high left through an
+   inverter. Every line now uses sg13g2_sdfbbp_1, so lines of either reset level switch
+   through the same stages.
+
+On line late against the off line
+   With sg13g2_buf_2 on the flip-flop's output the on line crossed the switch threshold
+   21.5 ps (typ) to 31.1 ps (slow) after the off line, in the line bench. The line cell is
+   now an inverter on the flip-flop's inverted output, sized by the line's load in the
+   drawn bank (inv_1 up to 80 fF, inv_4 up to 160 fF, inv_8 above), and the bench reads
+   gaps of -17 to +2 ps at the three corners.
+
+Clock skew between the line flip-flops (open)
+   Clock tree synthesis hangs some line flip-flops on a level-4 buffer and others on a
+   leaf buffer below it, 127 ps apart at slow, so the flow read the unit lines' arrivals
+   over 405 ps at slow and 167 ps at fast and the worst on and off gap at 101 and 94 ps,
+   against budgets of 60 and about 20 ps.
+
+Core past ngspice's port limit
+   With 86 bank lines the analog core had 106 ports, and ngspice connected none of them
+   once the deck set any parameter: the tank sat at 0 V in the operating point and the
+   probe's oscillator died after its start-up kick. A subcircuit of 100 ports still
+   connects. The fine bank now hangs on the tank ports beside the core in the loop deck.

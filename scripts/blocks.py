@@ -101,7 +101,8 @@ def unit_sources(coarse, schedule, vdd, edge=CODE_EDGE_S, fall=None, delays=None
 
     schedule holds (start time, fine code) or (start time, fine code, prop) in
     order. Each line ramps over edge when it rises and over fall (edge unless
-    given) when it falls, delays[line] later than the schedule (none by default).
+    given) when it falls, delays[line] later than the schedule (none by default);
+    a delay given as a pair holds the rising and the falling ramp's own.
     """
     fall = edge if fall is None else fall
     delays = delays or {}
@@ -110,6 +111,7 @@ def unit_sources(coarse, schedule, vdd, edge=CODE_EDGE_S, fall=None, delays=None
     for unit in range(UNIT_COUNT):
         for name, sense in (("on", True), ("off", False)):
             delay = delays.get(f"{name}{unit}", 0.0)
+            rise_delay, fall_delay = delay if isinstance(delay, tuple) else (delay, delay)
             points = []
             for index, (start, *_) in enumerate(schedule):
                 level = vdd * (levels[index][unit] == sense)
@@ -117,6 +119,7 @@ def unit_sources(coarse, schedule, vdd, edge=CODE_EDGE_S, fall=None, delays=None
                     points.append(f"0 {level:g}")
                 else:
                     ramp = fall if level < previous else edge
+                    delay = fall_delay if level < previous else rise_delay
                     points.append(f"{start + delay:.6g} {previous:g} {start + delay + ramp:.6g} {level:g}")
                 previous = level
             lines.append(f"V{name}{unit} {name}{unit}drive 0 pwl({' '.join(points)})")
@@ -124,13 +127,11 @@ def unit_sources(coarse, schedule, vdd, edge=CODE_EDGE_S, fall=None, delays=None
 
 
 def line_drivers(loads=None):
-    """The logic's output cell on every unit line, with loads[line] of wire beside it (none by default)."""
+    """The logic's line cell on every unit line, with loads[line] of routed wire inside the logic (none by default)."""
     loads = loads or {}
     lines = []
     for line in line_names():
-        lines.append(f"Xdrive_{line} {line}drive {line} vdd 0 logic_line")
-        if loads.get(line):
-            lines.append(f"Xload_{line} {line} 0 cparasitic c={loads[line]:.6g}")
+        lines.append(f"Xdrive_{line} {line}drive {line} vdd 0 logic_line c_wire={loads.get(line, 0.0):.6g}")
     return "\n".join(lines)
 
 
@@ -495,7 +496,8 @@ def kick_jobs(setup, driver, f_band, delays=None, loads=None):
     """
     schedule, changes = kick_schedule()
     still = [(start, *KICK_CODES[0]) for start, _, _ in schedule]
-    params = {"coarse": KICK_BAND, "tstep": calibration_step(f_band), "tstop": changes[-1] + KICK_DWELL_S,
+    params = {"coarse": KICK_BAND, "tstep": calibration_step(f_band),
+              "tstop": changes[-1] + KICK_DWELL_S + common_delay(delays),
               "line_r_high": driver["line_r_high"], "line_r_low": driver["line_r_low"],
               "line_c_out": driver["line_c_out"]}
     jobs = []
@@ -504,6 +506,30 @@ def kick_jobs(setup, driver, f_band, delays=None, loads=None):
         jobs.append((name, "osc_kick.sp", params | {"units": lines + "\n" + line_drivers(loads)},
                      ["benches/logic_lines.sp"] + OSC_PARTS))
     return jobs
+
+
+def common_delay(delays):
+    """The mean of every line's ramp delays: the lines' delay from the reference edge, less their spread."""
+    if not delays:
+        return 0.0
+    return float(np.mean([value for delay in delays.values()
+                          for value in (delay if isinstance(delay, tuple) else (delay,))]))
+
+
+def routed_lines(setup, driver):
+    """Each unit line's ramp delays from the reference edge and its routed wire, from the line bench and the flow."""
+    # A crossing takes the routed lines of the Liberty corner of its own process
+    corner = setup.corner
+    if corner not in measure.LIBERTY_CORNERS:
+        corner = {"ss": "slow", "ff": "fast"}.get(getattr(setup, "process", None), corner)
+    timing = measure.unit_line_timing(corner, driver, setup.vdd)
+    delays = {line: (entry["start_rise"], entry["start_fall"]) for line, entry in timing.items()}
+    loads = {line: entry["c_wire"] for line, entry in timing.items()}
+    spread = [value for delay in delays.values() for value in delay]
+    say(f"routed lines: ramps start {min(spread) * 1e12:.0f} to {max(spread) * 1e12:.0f} ps after the reference "
+        f"edge, wires {min(loads.values()) * 1e15:.1f} to {max(loads.values()) * 1e15:.1f} fF")
+    figure("kick_line_spread_ps", (max(spread) - min(spread)) * 1e12)
+    return delays, loads
 
 
 def still_corrected(edges, still):
@@ -517,9 +543,14 @@ def still_corrected(edges, still):
     return edges[:count] - (still[:count] - line)
 
 
-def kick_figures(folder, still_folder, driver, prefix=""):
-    """Each pair's kicks, sum and lag, and the delays of capacitance switched in and out."""
+def kick_figures(folder, still_folder, driver, prefix="", line_delay=0.0):
+    """Each pair's kicks, sum and lag, and the delays of capacitance switched in and out.
+
+    Each change is read line_delay after its reference edge, where its lines move, and
+    the delays of capacitance switched in and out are given from the reference edge.
+    """
     _, changes = kick_schedule()
+    changes = np.asarray(changes) + line_delay
     records = []
     for path, name in ((folder, "kick run"), (still_folder, "still run")):
         time, columns = measure.read_wrdata(path / "osc.txt", ["vdiff"])
@@ -528,13 +559,14 @@ def kick_figures(folder, still_folder, driver, prefix=""):
     offsets, steps, _ = measure.phase_offsets(edges, changes, KICK_SETTLE_S, KICK_GUARD_S,
                                               KICK_START_S - KICK_DWELL_S + KICK_SETTLE_S)
     delay_in, delay_out = measure.change_delays(offsets, *change_weights(steps))
+    delay_in, delay_out = delay_in + line_delay, delay_out + line_delay
     settle90 = np.mean([settle_fraction_time(edges, changes[index], 0.9) for index in KICK_PAIRS["acquire"]])
     say(f"kick run at coarse {KICK_BAND}, line ramps {driver['line_rise'] * 1e12:.0f} ps up and "
         f"{driver['line_fall'] * 1e12:.0f} ps down: offsets (ps) {np.round(offsets * 1e12, 3).tolist()}, "
         f"steps (ppm) {np.round(steps * 1e6, 1).tolist()}")
     report_pairs(offsets, steps)
     say(f"capacitance switched in acts {delay_in * 1e12:.0f} ps and switched out {delay_out * 1e12:.0f} ps "
-        f"after the line's ramp starts; the acquire change reaches 90 % in {settle90 * 1e9:.2f} ns")
+        f"after the reference edge; the acquire change reaches 90 % in {settle90 * 1e9:.2f} ns")
     figure(f"{prefix}code_delay_in_ps", delay_in * 1e12)
     figure(f"{prefix}code_delay_out_ps", delay_out * 1e12)
     figure(f"{prefix}code_settle90_ns", settle90 * 1e9)
@@ -547,8 +579,9 @@ def kick(setup):
     import loop
     driver = loop.line_driver(setup)
     f_band = loop.resonance_ac(setup, "kick_ac", KICK_BAND, KICK_CODES[0][0])
-    runs = simulate_many(setup, kick_jobs(setup, driver, f_band))
-    return kick_figures(runs["kick"][0], runs["kick_still"][0], driver)
+    delays, loads = routed_lines(setup, driver)
+    runs = simulate_many(setup, kick_jobs(setup, driver, f_band, delays, loads))
+    return kick_figures(runs["kick"][0], runs["kick_still"][0], driver, line_delay=common_delay(delays))
 
 
 def say_steps(band, direct, ac):
@@ -614,7 +647,8 @@ def blocks(setup):
     # Import loop here, because it imports this module.
     import loop
     driver = loop.line_driver(setup)
-    jobs += kick_jobs(setup, driver, tables[KICK_BAND][KICK_CODES[0]])
+    delays, loads = routed_lines(setup, driver)
+    jobs += kick_jobs(setup, driver, tables[KICK_BAND][KICK_CODES[0]], delays, loads)
     runs = simulate_many(setup, jobs)
 
     # Read each chain's windows against .ac
@@ -652,7 +686,7 @@ def blocks(setup):
         figure(f"{name[:-2]}_band", band)
         if value > limit:
             say(f"{name} {value:.3f} V exceeds {limit} V at band {band}")
-    kicks = kick_figures(runs["kick"][0], runs["kick_still"][0], driver)
+    kicks = kick_figures(runs["kick"][0], runs["kick_still"][0], driver, line_delay=common_delay(delays))
 
     # Range and overlap, each end calibrated by its transients
     calibration = np.interp(list(BANDS), list(RANGE_BANDS), [ratios["zero"][band] for band in RANGE_BANDS])

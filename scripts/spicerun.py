@@ -88,6 +88,7 @@ class Setup:
             self.vdd = float(os.environ["SIGNOFF_VDD"])
             self.vdda = float(os.environ["SIGNOFF_VDDA"])
             self.temp = float(os.environ["SIGNOFF_TEMP"])
+            self.process = os.environ.get("SIGNOFF_PROCESS")
         else:
             self.corner = corner_name or "typ"
             if corner is None:
@@ -102,6 +103,7 @@ class Setup:
                 say(f"the fine bank is {bank}")
             self.folder = Path(folder or ROOT / "build/bench" / self.corner)
             self.vdd = float(corner["vdd"])
+            self.process = corner.get("process")
             self.vdda = float(corner["params"]["vdda"])
             self.temp = float(corner["temp"])
         self.folder.mkdir(parents=True, exist_ok=True)

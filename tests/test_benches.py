@@ -554,10 +554,22 @@ def test_unit_sources_take_a_delay_and_drivers_a_load_by_line():
     on5 = next(line for line in lines if line.startswith("Von5 "))
     assert on6 == "Von6 on6drive 0 pwl(0 0 1.005e-08 0 1.008e-08 1.2)"
     assert on5 == "Von5 on5drive 0 pwl(0 1.2 1e-08 1.2 1.003e-08 1.2)"
+    print("a pair of delays moves the rising and the falling ramp apart")
+    lines = blocks.unit_sources(0, schedule, 1.2, delays={"on6": (50e-12, 20e-12), "on5": (50e-12, 20e-12)}).splitlines()
+    on6 = next(line for line in lines if line.startswith("Von6 "))
+    assert on6 == "Von6 on6drive 0 pwl(0 0 1.005e-08 0 1.008e-08 1.2)"
+    lines = blocks.unit_sources(0, [(0.0, 32), (10e-9, 31)], 1.2, delays={"on6": (50e-12, 20e-12)}).splitlines()
+    on6 = next(line for line in lines if line.startswith("Von6 "))
+    assert on6 == "Von6 on6drive 0 pwl(0 1.2 1.002e-08 1.2 1.005e-08 0)"
     drivers = blocks.line_drivers({"off2": 27e-15}).splitlines()
-    assert len([line for line in drivers if line.startswith("Xdrive_")]) == 86
-    assert "Xload_off2 off2 0 cparasitic c=2.7e-14" in drivers
-    assert len(drivers) == 87
+    assert len(drivers) == 86
+    assert "Xdrive_off2 off2drive off2 vdd 0 logic_line c_wire=2.7e-14" in drivers
+    assert "Xdrive_on2 on2drive on2 vdd 0 logic_line c_wire=0" in drivers
+
+
+def test_common_delay_is_the_mean_of_every_ramp_delay():
+    assert blocks.common_delay({}) == 0.0
+    assert abs(blocks.common_delay({"on1": (1e-9, 3e-9), "off1": 2e-9, "on2": (0.0, 2e-9)}) - 1.6e-9) < 1e-21
 
 
 def test_calibration_step_leaves_half_a_step_each_cycle():
