@@ -142,7 +142,7 @@ it extracted from its layout (Fine bank layout, below).
 | coil | ta tb ct sub | 1.2 nH differential, Q of 10 at 4 GHz, centre tap to vdda |
 | osc_core | ta tb vb c5 c4 vdda vss | npn13G2 cross-coupled pair, capacitively divided base drive, rppd tail switched by coarse bits 5 and 4 to 0.7, 0.8, 0.9 and 1.0 of full current, so the swing stays within the pair's Vce limit in every band |
 | coarse_bank | ta tb coarse[5:0] vdd vss | binary cmim bank, 7.8 fF differential unit |
-| fine_bank | ta tb on[26:0] off[26:0] vdd vss | ratiometric bank of 27 units, 200 ppm of the tank a code, prop a quarter code |
+| fine_bank | ta tb on[42:0] off[42:0] vdd vss | ratiometric bank of 43 units in four groups (three binary units and seven 8-code thermometer units each), 200 ppm of the tank a code, prop a quarter code |
 | cml_div2 | ip in op on ib vdda vss | npn latches over an AC-coupled sg13_lv clock pair |
 | cml_cmos_buf | ip in ib clk_out vdda vdd vss | npn stage, AC-coupled self-biased inverters |
 | tspc_div2 | clk q vdd vss | TSPC divide-by-2 |
@@ -170,9 +170,10 @@ detector into the run's starting state, and the register bus is held idle.
 | early_capture | captures the decision on ref's falling edge |
 | bb_filter | proportional-integral filter in three gears, with a first-order ΣΔ on the integral's fraction |
 | lock_detect | declares lock after 256 cycles within one code with a sign change in every 16; loses it on a divider slip of two counts, a half cycle whose count is not 4 ± 1, or a railed integral |
-| fine_decode | gates each of the fine bank's 27 units by its fine or prop bit and its coarse bit |
+| fine_decode | decodes fine bits 0 to 2 to binary units and bits 3 to 5 to a thermometer of seven units in each group, and gates each of the 43 units by its coarse bit |
+| bank_lines | registers every line into the analog blocks in a flip-flop of its own, with both outcomes of the next decision decoded a cycle ahead and selected at the flip-flop |
 | spilc_regs | APB register block, with a request and acknowledge handshake into the ref domain |
-| spilc_cosim | wrapper for ngspice's d_cosim, one input vector and three output vectors of at most 32 bits |
+| spilc_cosim | wrapper for ngspice's d_cosim, one input vector and five output vectors of at most 32 bits |
 | spilc_top | the sequencer, search, filter, lock detector, registers and decode together, with the coarse code and the fine bank's on and off lines as its outputs |
 
 div8's state reaches the ref domain through two-flop synchronisers on both edges of
@@ -250,15 +251,21 @@ on one thread, so every machine gives the same layout.
 | `early` | 0.25 to 0.40 ns after ref's rising edge, captured on the falling edge |
 | `div_state` | asynchronous into the two-flop synchronisers |
 | `rst_n` | released within 1 ns of ref's rising edge by the SoC's reset synchroniser |
-| coarse code, bank lines, `en`, `div_rst_n` | settled within half a reference cycle, 160 fF on a fine line and 50 fF on the others |
+| coarse code, bank lines, `en`, `div_rst_n` | settled within half a reference cycle, each bank line loaded with its unit's line capacitance in the drawn bank and 20 fF of route (25 to 302 fF), 50 fF on the others |
 | `locked`, `fail` | settled within half a reference cycle of the edge that launches them |
 | bus handshake | each crossing between pclk and ref_clk within one reference cycle |
 
-Every line into the analog blocks (the coarse code, the 27 on and 27 off lines, `en`
-and `div_rst_n`) leaves through sg13g2_buf_2, the cell that the loop and blocks
-benches drive them with. The flow's setup repairs upsize some of these cells, so the
-flow puts sg13g2_buf_2 back after its last repair, and the script fails when a line
-leaves through any other cell.
+Every line into the analog blocks (the coarse code, the 43 on and 43 off lines, `en`
+and `div_rst_n`) is the output of a flip-flop of its own (sg13g2_sdfbbp_1, so lines of
+either reset level pass the same stages), placed by its pin on the top edge and driving
+an inverter from its inverted output: sg13g2_inv_1 on lines up to 80 fF, inv_4 up to
+160 fF and inv_8 above. Both outcomes of the next decision are decoded from the
+registered state a cycle ahead, and the decision selects between them at each line
+flip-flop through one of eight copies of the capture of `early`, so the decode stays out
+of the half-cycle path. The flow keeps each line's cell after its repairs, and the
+script fails when a line leaves through any other cell. It prints, at each Liberty
+corner, the spread of the unit lines' arrivals and the worst gap between a unit's on
+and off line at the switch's threshold.
 
 The routed logic reads as below in the CI run of the logic's layout (Recorded runs).
 
@@ -358,10 +365,11 @@ bands run on 0.7, 0.8, 0.9 and the full current, and the swing stays between 1.1
 A fine code change reaches the tank through the logic's output cells and the bank's
 switches, so it is neither instant nor clean. Every plate of the bank is biased to
 ground through one 26 kohm resistor, so the closed and the floating pair of a unit sit
-at the same level and a swap moves no plate's bias (108 resistors, where the first bank
-biased its floating plates from the unit lines with 216). The logic must drive the
-bank lines from sg13g2_buf_2, whose edges set how far apart the switches close and
-open.
+at the same level and a swap moves no plate's bias. A unit's four plates need three
+resistors (129 in the bank): Ca's and Cb's plates on the ta side go to ground, and the
+tb side's Ca plate to its Cb plate, so in either switch state the closed switch ties the
+fourth plate. The logic's line cells, whose edges set how far apart the switches close
+and open, are sized by each line's load.
 
 The blocks bench reads four pairs of a change and its return in band 63, with the
 lines driven through the output cell model and each change read against a still twin

@@ -23,6 +23,106 @@ AMD EPYC as /proc/cpuinfo names it) the deck took 26.0 to 27.0 CPU-s in eight ru
 to 0.54 CPU-s a ns) at a load average of 3 to 7 from other work. The records below were
 made before the reference deck and give CPU-s alone.
 
+## Runs outside CI for the thermometer bank and the registered lines
+
+These runs were made on the 8-core machine (`nproc` 8, AMD EPYC as /proc/cpuinfo names
+it) while other runs shared it, so a single CPU figure scatters by up to 15 %; costs
+compared side by side are the least of repeated runs. The fine bank is the 43-unit bank
+drawn by `layout/fine_bank.py` and extracted, unless a run says schematic.
+
+### Fine bank steps by .ac in every band
+
+`python3 scripts/fit_bank.py --steps --bank build/extracted/fine_bank_reduced.spice`
+(each unit's weight and 128 tank runs a corner, three at once, 765 to 842 CPU-s a
+corner) on the final fit:
+
+| Corner | One-code steps | Carries (7 to 8 and every eighth code) | Prop | Mean step |
+|---|---|---|---|---|
+| typ | 96.93 (band 7, code 61) to 103.47 ppm (band 48, code 3) | 96.94 to 103.03 ppm | 23.38 to 25.96 ppm | 100.30 ppm |
+| slow | 98.64 (band 7) to 105.48 ppm (band 48) | 98.93 to 105.18 ppm | 23.65 to 26.35 ppm | 102.02 ppm |
+| fast | 94.04 (band 7) to 100.97 ppm (band 56) | 94.46 to 100.40 ppm | 22.84 to 25.34 ppm | 97.65 ppm |
+
+Coarse 0 at fine 0 sits at 4.3786 GHz (typ), 4.1984 (slow) and 4.585 GHz (fast), after
+the coarse bank's fixed capacitors gave up the 43-unit bank's added 69 fF. `signoff run
+signoff/fine_bank.toml` ended SIGNOFF PASS with its layout fault (unit 38's Cb at its
+Ca's length) caught by LVS, in 214 CPU-s and 79 s of wall time; its fine_step bench read
+199.94 to 200.09 ppm (typ), 201.11 to 201.31 (slow) and 197.01 to 197.18 (fast), about
+69 CPU-s a corner. The worst thin-oxide stress, fast with coarse bits 3 to 5 set, is
+1.275 V from a switch's gate to its own plate, against 1.32 V.
+
+### Cost of the bank in an oscillator transient
+
+A 5 ns oscillator transient (coil, core, coarse bank, bias and CML divider with the
+reduced extracted bank, coarse 32, fine 32, typ, 200 steps a cycle, trap, one thread),
+least of five runs each: 0.90 CPU-s a ns without a fine bank (685 equations), 2.03 with
+the binary bank of commit 59e0db3 (1,873) and 2.54 to 2.66 with the 43-unit bank
+(2,362). The bank's own share rose 1.44 to 1.65 times from round to round (about 1.5,
++0.55 CPU-s a ns). Three bias resistors a unit instead of four saved about 0.2 CPU-s a
+ns; linear elements barely count (couplings lumped at 50 aF instead of 10 aF, or cmim
+as plain capacitors, saved under 0.15 CPU-s a ns).
+
+### Direct carries against .ac
+
+The blocks bench reads bands 0 and 63 through fine codes 0, 1, 2, 3, 4, 7, 8, 15, 16,
+and on to 55, 56, then 32 with prop and 63, at 50.5 steps a cycle, 6 ns a code read in
+its last 2 ns, edges by a cubic through four samples. Against a 200.5-step run settled
+8 ns with a 4 ns window, that reads 7 to 8 within +0.09 ppm, 31 to 32 within +0.09 and
+the prop step within 0.02 ppm (typ, schematic bank). One run at twice the steps
+(100.5 a cycle) on the extracted bank at typ read every step within 0.144 ppm (band 0)
+and 0.161 ppm (band 63) of the bench's run, and every carry and prop step within 0.17
+ppm (416 CPU-s). On the bank before its last refit (commit c7ed7fb), each direct carry
+read within +1.4 and -0.4 ppm of its .ac twin at the three corners (bands 0 and 63), the
+larger ones at band 0, and none set a row: the fine rows came from .ac.
+
+### Blocks bench with the joined bank and lines
+
+`signoff sim signoff/spilc.toml blocks --corner C` on commit 5cd1734, whose kick run
+drives each line with its routed wire and its arrival from the flow's table (the mean of
+the slow and fast Liberty corners at typ):
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| Least and greatest fine step (.ac, every band) | 96.64, 104.40 ppm | 98.64, 105.36 ppm | 94.11, 101.58 ppm |
+| Least and greatest prop step | 23.15, 26.13 ppm | 23.43, 26.46 ppm | 22.57, 25.52 ppm |
+| Spread of the lines' ramp starts | 155 ps | 374 ps | 260 ps |
+| Carry, code and prop kick sums | 0.194, 0.029, 0.026 ps | 0.429, 0.068, 0.072 ps | -0.035, -0.006, 0.012 ps |
+| Integrated jitter (model) | 0.351 ps | 0.302 ps | 0.334 ps |
+| Bandwidth (model) | 9.59 MHz | 11.09 MHz | 9.34 MHz |
+| CPU | 506 CPU-s | 571 CPU-s | 555 CPU-s |
+
+With every line switched together 10 ps after the code's edge (the parent commit) the
+kick sums read 0.100, 0.042 and 0.022 ps at typ and -0.058, -0.005 and -0.009 ps at
+fast, so the routed arrivals nearly double the carry's kick at typ, and the carry (typ
+and slow) and the prop unit (slow) miss their budgets of 0.16 and 0.04 ps. The same prop
+fault as in CI (`tests/faults/prop_unit_whole_code.patch`) read a bandwidth of 27.5 MHz
+at typ.
+
+### Loop bench at typ
+
+`signoff sim signoff/spilc.toml loop --corner typ` on commit 5cd1734's parent, with the
+fine bank hung beside the core: every row met. Static phase error 5.44 ps, deterministic
+jitter 1.09 ps, reference spur -89.7 dBc, power 9.78 mW, model agreement 4.70 % (the +15
+ps step read 2.3 % and the -15 ps step 4.7 %, with every code and every checked decision
+equal). The line bench read 665 ps rising and 669 ps falling from the reference edge to
+the switch threshold, and the loop's kick run measured capacitance switched in 752 ps and
+out 636 ps after the reference edge at the detector pin, the lines' delay included. The
+three transistor runs took 1,531 CPU-s at 5.5 CPU-s a ns (520 s of wall time), and the
+whole bench 2,142 CPU-s, against 1,997 in the CI run of the logic's layout. Before the
+bank moved out of the core, the probe's oscillator died after its start-up kick: with
+106 ports the core was left unconnected (Design failures, section Thermometer bank and
+registered lines).
+
+### Flow with the registered lines
+
+`bash flow/run.sh --write-loads` (one thread, 775 CPU-s, 12 min 54 s wall) on the lines
+as now: setup slack 0.4115 ns (slow) and 2.4216 ns (fast), hold slack 0.3672 and 0.0937
+ns, no route or antenna violation, 4,257 cells (3,247 before). The unit lines' arrivals
+spread over 405.1 ps at slow and 167.0 ps at fast, and the worst gap between a unit's on
+and off line at the switch threshold reads 101.1 and 93.9 ps, against budgets of 60 and
+about 20 ps, mostly from clock skew between the line flip-flops. Routed wires inside the
+logic are 2.1 to 9.5 fF. The logic bench ran its 73 cases with no failure and no unknown
+output in 80.8 CPU-s.
+
 ## CI run of the logic's layout
 
 The run on commit 06d9344 took 27 min 48 s of wall time and 9,786 CPU-s (163 CPU-min,
