@@ -911,3 +911,9 @@ Core past ngspice's port limit
    once the deck set any parameter: the tank sat at 0 V in the operating point and the
    probe's oscillator died after its start-up kick. A subcircuit of 100 ports still
    connects. The fine bank now hangs on the tank ports beside the core in the loop deck.
+
+Kick run stopped at one crossing (open)
+   At slow_fast_passives (slow transistors, bcs passives, hot, low supply) the kick run
+   of ``make crossings`` stopped on a time step too small at a collector node of the CML
+   divider's latch, 36.8 ns into the run. The same deck runs at the other three
+   crossings and the sign-off corners. Not yet diagnosed.

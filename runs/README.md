@@ -112,6 +112,19 @@ bank moved out of the core, the probe's oscillator died after its start-up kick:
 106 ports the core was left unconnected (Design failures, section Thermometer bank and
 registered lines).
 
+### Crossings of the thermometer bank
+
+`make crossings` (`scripts/crossings.py`, one ngspice run at a time, 1,362 CPU-s) on
+commit 5cd1734 with the reduced extraction, written to `runs/crossings.md`. The fine
+steps by .ac hold at every crossing (91.4 to 107.7 ppm). The kick run, with each line's
+routed wire and the arrivals of the Liberty corner of the crossing's process, read the
+major carry and its return at 0.674 ps (slow_cold) and -0.264 ps (fast_hot_low), and
+the prop unit at 0.043, 0.076 and 0.072 ps at slow_cold, fast_hot_low and
+fast_slow_passives, against 0.16 and 0.04 ps. At slow_fast_passives the kick run stopped
+on a time step too small at a collector node of the CML divider's latch. The bias
+currents read as before, 74 to 154 uA against 90 to 125 uA, and every other bench
+passed.
+
 ### Flow with the registered lines
 
 `bash flow/run.sh --write-loads` (one thread, 775 CPU-s, 12 min 54 s wall) on the lines

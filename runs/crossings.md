@@ -19,7 +19,7 @@ The bias currents are judged against the span that the bias bench reads at the s
 
 | Crossing | Bench | Figure | Value | Limit | Verdict | CPU-s |
 |---|---|---|---|---|---|---|
-| typ | bias | startup_ok | 1 | at least 1 | pass | 2 |
+| typ | bias | startup_ok | 1 | at least 1 | pass | 3 |
 | typ | bias | ib_div_ua | 104.7 | none | reference |  |
 | typ | bias | ib_buf_ua | 105 | none | reference |  |
 | slow | bias | startup_ok | 1 | at least 1 | pass | 2 |
@@ -33,41 +33,41 @@ The bias currents are judged against the span that the bias bench reads at the s
 
 | Crossing | Bench | Figure | Value | Limit | Verdict | CPU-s |
 |---|---|---|---|---|---|---|
-| slow_cold | bias | startup_ok | 1 | at least 1 | pass | 3 |
+| slow_cold | bias | startup_ok | 1 | at least 1 | pass | 2 |
 | slow_cold | bias | ib_div_ua | 73.75 | 90.13 to 124.9 | miss |  |
 | slow_cold | bias | ib_buf_ua | 73.93 | 90.32 to 125.5 | miss |  |
 | slow_cold | osc_band0 | started | 1 | at least 1 | pass | 20 |
-| slow_cold | osc_band0 | startup_ns | 3.55 | at most 6.667 | pass |  |
-| slow_cold | osc_band0 | f_ghz | 4.2 | at least 4.1 | pass |  |
-| slow_cold | osc_band0 | vmax_fine_switch_v | 1.142 | at most 1.32 | pass |  |
-| slow_cold | osc_band0 | vmax_coarse_switch_v | 0.7379 | at most 1.32 | pass |  |
+| slow_cold | osc_band0 | startup_ns | 3.546 | at most 6.667 | pass |  |
+| slow_cold | osc_band0 | f_ghz | 4.205 | at least 4.1 | pass |  |
+| slow_cold | osc_band0 | vmax_fine_switch_v | 1.143 | at most 1.32 | pass |  |
+| slow_cold | osc_band0 | vmax_coarse_switch_v | 0.738 | at most 1.32 | pass |  |
 | slow_cold | osc_band0 | vmax_div_clock_v | 0.9436 | at most 1.32 | pass |  |
 | slow_cold | osc_band0 | vce_max_osc_v | 1.274 | at most 1.6 | pass |  |
-| slow_cold | osc_band0 | vcb_max_osc_v | 0.5582 | at most 5.1 | pass |  |
+| slow_cold | osc_band0 | vcb_max_osc_v | 0.5584 | at most 5.1 | pass |  |
 | slow_cold | osc_band63 | started | 1 | at least 1 | pass | 14 |
-| slow_cold | osc_band63 | startup_ns | 4.881 | at most 6.667 | pass |  |
-| slow_cold | osc_band63 | f_ghz | 3.447 | at most 3.9 | pass |  |
-| slow_cold | osc_band63 | vmax_fine_switch_v | 1.146 | at most 1.32 | pass |  |
+| slow_cold | osc_band63 | startup_ns | 4.877 | at most 6.667 | pass |  |
+| slow_cold | osc_band63 | f_ghz | 3.45 | at most 3.9 | pass |  |
+| slow_cold | osc_band63 | vmax_fine_switch_v | 1.144 | at most 1.32 | pass |  |
 | slow_cold | osc_band63 | vmax_coarse_switch_v | 1.145 | at most 1.32 | pass |  |
-| slow_cold | osc_band63 | vmax_div_clock_v | 0.9187 | at most 1.32 | pass |  |
+| slow_cold | osc_band63 | vmax_div_clock_v | 0.9188 | at most 1.32 | pass |  |
 | slow_cold | osc_band63 | vce_max_osc_v | 1.26 | at most 1.6 | pass |  |
 | slow_cold | osc_band63 | vcb_max_osc_v | 0.4888 | at most 5.1 | pass |  |
-| slow_cold | fine_ac | fine_ac_min_ppm | 98.72 | at least 90 | pass | 66 |
-| slow_cold | fine_ac | fine_ac_max_ppm | 107 | at most 110 | pass |  |
-| slow_cold | fine_kick | kick_carry_sum_ps | 0.4135 | -0.16 to 0.16 | miss | 113 |
-| slow_cold | fine_kick | kick_code_sum_ps | 0.06542 | -0.16 to 0.16 | pass |  |
-| slow_cold | fine_kick | kick_prop_sum_ps | 0.02936 | -0.04 to 0.04 | pass |  |
-| slow_cold | cml_chain | div_ok | 1 | at least 1 | pass | 12 |
+| slow_cold | fine_ac | fine_ac_min_ppm | 99.17 | at least 90 | pass | 112 |
+| slow_cold | fine_ac | fine_ac_max_ppm | 106.5 | at most 110 | pass |  |
+| slow_cold | fine_kick | kick_carry_sum_ps | 0.6739 | -0.16 to 0.16 | miss | 172 |
+| slow_cold | fine_kick | kick_code_sum_ps | 0.1253 | -0.16 to 0.16 | pass |  |
+| slow_cold | fine_kick | kick_prop_sum_ps | 0.04303 | -0.04 to 0.04 | miss |  |
+| slow_cold | cml_chain | div_ok | 1 | at least 1 | pass | 11 |
 | slow_cold | cml_chain | v_lv_max_v | 1.14 | at most 1.32 | pass |  |
-| slow_cold | divider | div_ok | 1 | at least 1 | pass | 21 |
+| slow_cold | divider | div_ok | 1 | at least 1 | pass | 18 |
 | slow_cold | divider | t_div8_clk_to_div_ps | 342.3 | none | reference |  |
 | slow_cold | divider | t_div8_clk_to_state_max_ps | 284 | none | reference |  |
 | slow_cold | divider | t_div_rise_ps | 47.77 | none | reference |  |
 | slow_cold | divider | t_div_fall_ps | 43.16 | none | reference |  |
-| slow_cold | div8_hold | hold_ok | 1 | at least 1 | pass | 17 |
+| slow_cold | div8_hold | hold_ok | 1 | at least 1 | pass | 16 |
 | slow_cold | div8_hold | t_reset_clk_low_ps | 546.5 | none | reference |  |
 | slow_cold | div8_hold | t_reset_clk_high_ps | 405.5 | none | reference |  |
-| slow_cold | div8_unused | held_from_start | 1 | at least 1 | pass | 5 |
+| slow_cold | div8_unused | held_from_start | 1 | at least 1 | pass | 9 |
 | slow_cold | div8_unused | start_state | 4 | none | reference |  |
 | slow_cold | div8_unused | clocks_before_reset | 16 | at least 16 | pass |  |
 | slow_cold | div8_unused | unused_clocks_before_reset | 16 | at least 16 | pass |  |
@@ -82,7 +82,7 @@ The bias currents are judged against the span that the bias bench reads at the s
 | slow_cold | div8_unused | illegal_after_reset | 0 | at most 0 | pass |  |
 | slow_cold | div8_unused | div_rises_per_8_legal | 1 | 1 to 1 | pass |  |
 | slow_cold | div8_unused | undecided_samples | 0 | at most 0 | pass |  |
-| slow_cold | detector | offset_pin10_ps | 0.02565 | -5 to 5 | pass | 37 |
+| slow_cold | detector | offset_pin10_ps | 0.02565 | -5 to 5 | pass | 30 |
 | slow_cold | detector | offset_pin100_ps | 0.0136 | -5 to 5 | pass |  |
 | slow_cold | detector | offset_pin300_ps | 0.02255 | -5 to 5 | pass |  |
 | slow_cold | detector | offset_pin1000_ps | 0.0175 | -5 to 5 | pass |  |
@@ -90,38 +90,38 @@ The bias currents are judged against the span that the bias bench reads at the s
 | fast_hot_low | bias | startup_ok | 1 | at least 1 | pass | 2 |
 | fast_hot_low | bias | ib_div_ua | 153.3 | 90.13 to 124.9 | miss |  |
 | fast_hot_low | bias | ib_buf_ua | 153.9 | 90.32 to 125.5 | miss |  |
-| fast_hot_low | osc_band0 | started | 1 | at least 1 | pass | 17 |
-| fast_hot_low | osc_band0 | startup_ns | 2.819 | at most 6.667 | pass |  |
-| fast_hot_low | osc_band0 | f_ghz | 4.576 | at least 4.1 | pass |  |
-| fast_hot_low | osc_band0 | vmax_fine_switch_v | 1.146 | at most 1.32 | pass |  |
-| fast_hot_low | osc_band0 | vmax_coarse_switch_v | 0.9612 | at most 1.32 | pass |  |
-| fast_hot_low | osc_band0 | vmax_div_clock_v | 1.189 | at most 1.32 | pass |  |
-| fast_hot_low | osc_band0 | vce_max_osc_v | 1.342 | at most 1.6 | pass |  |
-| fast_hot_low | osc_band0 | vcb_max_osc_v | 0.9583 | at most 5.1 | pass |  |
-| fast_hot_low | osc_band63 | started | 1 | at least 1 | pass | 15 |
-| fast_hot_low | osc_band63 | startup_ns | 3.387 | at most 6.667 | pass |  |
-| fast_hot_low | osc_band63 | f_ghz | 3.791 | at most 3.9 | pass |  |
-| fast_hot_low | osc_band63 | vmax_fine_switch_v | 1.159 | at most 1.32 | pass |  |
-| fast_hot_low | osc_band63 | vmax_coarse_switch_v | 1.156 | at most 1.32 | pass |  |
-| fast_hot_low | osc_band63 | vmax_div_clock_v | 1.162 | at most 1.32 | pass |  |
-| fast_hot_low | osc_band63 | vce_max_osc_v | 1.297 | at most 1.6 | pass |  |
-| fast_hot_low | osc_band63 | vcb_max_osc_v | 0.8626 | at most 5.1 | pass |  |
-| fast_hot_low | fine_ac | fine_ac_min_ppm | 95.01 | at least 90 | pass | 25 |
-| fast_hot_low | fine_ac | fine_ac_max_ppm | 108.9 | at most 110 | pass |  |
-| fast_hot_low | fine_kick | kick_carry_sum_ps | -0.3831 | -0.16 to 0.16 | miss | 124 |
-| fast_hot_low | fine_kick | kick_code_sum_ps | -0.005598 | -0.16 to 0.16 | pass |  |
-| fast_hot_low | fine_kick | kick_prop_sum_ps | 0.0003482 | -0.04 to 0.04 | pass |  |
-| fast_hot_low | cml_chain | div_ok | 1 | at least 1 | pass | 12 |
+| fast_hot_low | osc_band0 | started | 1 | at least 1 | pass | 19 |
+| fast_hot_low | osc_band0 | startup_ns | 2.823 | at most 6.667 | pass |  |
+| fast_hot_low | osc_band0 | f_ghz | 4.571 | at least 4.1 | pass |  |
+| fast_hot_low | osc_band0 | vmax_fine_switch_v | 1.149 | at most 1.32 | pass |  |
+| fast_hot_low | osc_band0 | vmax_coarse_switch_v | 0.9603 | at most 1.32 | pass |  |
+| fast_hot_low | osc_band0 | vmax_div_clock_v | 1.187 | at most 1.32 | pass |  |
+| fast_hot_low | osc_band0 | vce_max_osc_v | 1.34 | at most 1.6 | pass |  |
+| fast_hot_low | osc_band0 | vcb_max_osc_v | 0.9555 | at most 5.1 | pass |  |
+| fast_hot_low | osc_band63 | started | 1 | at least 1 | pass | 16 |
+| fast_hot_low | osc_band63 | startup_ns | 3.39 | at most 6.667 | pass |  |
+| fast_hot_low | osc_band63 | f_ghz | 3.789 | at most 3.9 | pass |  |
+| fast_hot_low | osc_band63 | vmax_fine_switch_v | 1.153 | at most 1.32 | pass |  |
+| fast_hot_low | osc_band63 | vmax_coarse_switch_v | 1.154 | at most 1.32 | pass |  |
+| fast_hot_low | osc_band63 | vmax_div_clock_v | 1.159 | at most 1.32 | pass |  |
+| fast_hot_low | osc_band63 | vce_max_osc_v | 1.294 | at most 1.6 | pass |  |
+| fast_hot_low | osc_band63 | vcb_max_osc_v | 0.8591 | at most 5.1 | pass |  |
+| fast_hot_low | fine_ac | fine_ac_min_ppm | 92.51 | at least 90 | pass | 81 |
+| fast_hot_low | fine_ac | fine_ac_max_ppm | 100.2 | at most 110 | pass |  |
+| fast_hot_low | fine_kick | kick_carry_sum_ps | -0.2635 | -0.16 to 0.16 | miss | 199 |
+| fast_hot_low | fine_kick | kick_code_sum_ps | -0.03743 | -0.16 to 0.16 | pass |  |
+| fast_hot_low | fine_kick | kick_prop_sum_ps | 0.0755 | -0.04 to 0.04 | miss |  |
+| fast_hot_low | cml_chain | div_ok | 1 | at least 1 | pass | 10 |
 | fast_hot_low | cml_chain | v_lv_max_v | 1.14 | at most 1.32 | pass |  |
-| fast_hot_low | divider | div_ok | 1 | at least 1 | pass | 22 |
+| fast_hot_low | divider | div_ok | 1 | at least 1 | pass | 16 |
 | fast_hot_low | divider | t_div8_clk_to_div_ps | 231.3 | none | reference |  |
 | fast_hot_low | divider | t_div8_clk_to_state_max_ps | 166.8 | none | reference |  |
 | fast_hot_low | divider | t_div_rise_ps | 42.61 | none | reference |  |
 | fast_hot_low | divider | t_div_fall_ps | 37.72 | none | reference |  |
-| fast_hot_low | div8_hold | hold_ok | 1 | at least 1 | pass | 20 |
+| fast_hot_low | div8_hold | hold_ok | 1 | at least 1 | pass | 17 |
 | fast_hot_low | div8_hold | t_reset_clk_low_ps | 338.1 | none | reference |  |
 | fast_hot_low | div8_hold | t_reset_clk_high_ps | 258.9 | none | reference |  |
-| fast_hot_low | div8_unused | held_from_start | 1 | at least 1 | pass | 6 |
+| fast_hot_low | div8_unused | held_from_start | 1 | at least 1 | pass | 5 |
 | fast_hot_low | div8_unused | start_state | 4 | none | reference |  |
 | fast_hot_low | div8_unused | clocks_before_reset | 16 | at least 16 | pass |  |
 | fast_hot_low | div8_unused | unused_clocks_before_reset | 16 | at least 16 | pass |  |
@@ -136,7 +136,7 @@ The bias currents are judged against the span that the bias bench reads at the s
 | fast_hot_low | div8_unused | illegal_after_reset | 0 | at most 0 | pass |  |
 | fast_hot_low | div8_unused | div_rises_per_8_legal | 1 | 1 to 1 | pass |  |
 | fast_hot_low | div8_unused | undecided_samples | 0 | at most 0 | pass |  |
-| fast_hot_low | detector | offset_pin10_ps | 0.06745 | -5 to 5 | pass | 28 |
+| fast_hot_low | detector | offset_pin10_ps | 0.06745 | -5 to 5 | pass | 23 |
 | fast_hot_low | detector | offset_pin100_ps | 0.0775 | -5 to 5 | pass |  |
 | fast_hot_low | detector | offset_pin300_ps | 0.0871 | -5 to 5 | pass |  |
 | fast_hot_low | detector | offset_pin1000_ps | 0.105 | -5 to 5 | pass |  |
@@ -144,35 +144,32 @@ The bias currents are judged against the span that the bias bench reads at the s
 | slow_fast_passives | bias | startup_ok | 1 | at least 1 | pass | 2 |
 | slow_fast_passives | bias | ib_div_ua | 151.6 | 90.13 to 124.9 | miss |  |
 | slow_fast_passives | bias | ib_buf_ua | 152.7 | 90.32 to 125.5 | miss |  |
-| slow_fast_passives | osc_band0 | started | 1 | at least 1 | pass | 16 |
-| slow_fast_passives | osc_band0 | startup_ns | 3.483 | at most 6.667 | pass |  |
-| slow_fast_passives | osc_band0 | f_ghz | 4.568 | at least 4.1 | pass |  |
-| slow_fast_passives | osc_band0 | vmax_fine_switch_v | 1.146 | at most 1.32 | pass |  |
-| slow_fast_passives | osc_band0 | vmax_coarse_switch_v | 0.903 | at most 1.32 | pass |  |
-| slow_fast_passives | osc_band0 | vmax_div_clock_v | 1.273 | at most 1.32 | pass |  |
-| slow_fast_passives | osc_band0 | vce_max_osc_v | 1.326 | at most 1.6 | pass |  |
-| slow_fast_passives | osc_band0 | vcb_max_osc_v | 0.8907 | at most 5.1 | pass |  |
+| slow_fast_passives | osc_band0 | started | 1 | at least 1 | pass | 17 |
+| slow_fast_passives | osc_band0 | startup_ns | 3.487 | at most 6.667 | pass |  |
+| slow_fast_passives | osc_band0 | f_ghz | 4.563 | at least 4.1 | pass |  |
+| slow_fast_passives | osc_band0 | vmax_fine_switch_v | 1.148 | at most 1.32 | pass |  |
+| slow_fast_passives | osc_band0 | vmax_coarse_switch_v | 0.9009 | at most 1.32 | pass |  |
+| slow_fast_passives | osc_band0 | vmax_div_clock_v | 1.271 | at most 1.32 | pass |  |
+| slow_fast_passives | osc_band0 | vce_max_osc_v | 1.322 | at most 1.6 | pass |  |
+| slow_fast_passives | osc_band0 | vcb_max_osc_v | 0.8859 | at most 5.1 | pass |  |
 | slow_fast_passives | osc_band63 | started | 1 | at least 1 | pass | 14 |
-| slow_fast_passives | osc_band63 | startup_ns | 4.441 | at most 6.667 | pass |  |
-| slow_fast_passives | osc_band63 | f_ghz | 3.791 | at most 3.9 | pass |  |
-| slow_fast_passives | osc_band63 | vmax_fine_switch_v | 1.155 | at most 1.32 | pass |  |
+| slow_fast_passives | osc_band63 | startup_ns | 4.444 | at most 6.667 | pass |  |
+| slow_fast_passives | osc_band63 | f_ghz | 3.788 | at most 3.9 | pass |  |
+| slow_fast_passives | osc_band63 | vmax_fine_switch_v | 1.151 | at most 1.32 | pass |  |
 | slow_fast_passives | osc_band63 | vmax_coarse_switch_v | 1.153 | at most 1.32 | pass |  |
-| slow_fast_passives | osc_band63 | vmax_div_clock_v | 1.227 | at most 1.32 | pass |  |
-| slow_fast_passives | osc_band63 | vce_max_osc_v | 1.288 | at most 1.6 | pass |  |
-| slow_fast_passives | osc_band63 | vcb_max_osc_v | 0.7623 | at most 5.1 | pass |  |
-| slow_fast_passives | fine_ac | fine_ac_min_ppm | 94.03 | at least 90 | pass | 39 |
-| slow_fast_passives | fine_ac | fine_ac_max_ppm | 108.3 | at most 110 | pass |  |
-| slow_fast_passives | fine_kick | kick_carry_sum_ps | 0.06182 | -0.16 to 0.16 | pass | 106 |
-| slow_fast_passives | fine_kick | kick_code_sum_ps | -0.006347 | -0.16 to 0.16 | pass |  |
-| slow_fast_passives | fine_kick | kick_prop_sum_ps | -0.009695 | -0.04 to 0.04 | pass |  |
+| slow_fast_passives | osc_band63 | vmax_div_clock_v | 1.225 | at most 1.32 | pass |  |
+| slow_fast_passives | osc_band63 | vce_max_osc_v | 1.286 | at most 1.6 | pass |  |
+| slow_fast_passives | osc_band63 | vcb_max_osc_v | 0.7593 | at most 5.1 | pass |  |
+| slow_fast_passives | fine_ac | fine_ac_min_ppm | 91.43 | at least 90 | pass | 101 |
+| slow_fast_passives | fine_ac | fine_ac_max_ppm | 99.05 | at most 110 | pass |  |
 | slow_fast_passives | cml_chain | div_ok | 1 | at least 1 | pass | 9 |
 | slow_fast_passives | cml_chain | v_lv_max_v | 1.252 | at most 1.32 | pass |  |
-| slow_fast_passives | divider | div_ok | 1 | at least 1 | pass | 19 |
+| slow_fast_passives | divider | div_ok | 1 | at least 1 | pass | 16 |
 | slow_fast_passives | divider | t_div8_clk_to_div_ps | 344.5 | none | reference |  |
 | slow_fast_passives | divider | t_div8_clk_to_state_max_ps | 266.4 | none | reference |  |
 | slow_fast_passives | divider | t_div_rise_ps | 55.95 | none | reference |  |
 | slow_fast_passives | divider | t_div_fall_ps | 49.62 | none | reference |  |
-| slow_fast_passives | div8_hold | hold_ok | 1 | at least 1 | pass | 17 |
+| slow_fast_passives | div8_hold | hold_ok | 1 | at least 1 | pass | 16 |
 | slow_fast_passives | div8_hold | t_reset_clk_low_ps | 551.8 | none | reference |  |
 | slow_fast_passives | div8_hold | t_reset_clk_high_ps | 415.7 | none | reference |  |
 | slow_fast_passives | div8_unused | held_from_start | 1 | at least 1 | pass | 5 |
@@ -198,38 +195,38 @@ The bias currents are judged against the span that the bias bench reads at the s
 | fast_slow_passives | bias | startup_ok | 1 | at least 1 | pass | 2 |
 | fast_slow_passives | bias | ib_div_ua | 74.11 | 90.13 to 124.9 | miss |  |
 | fast_slow_passives | bias | ib_buf_ua | 74.26 | 90.32 to 125.5 | miss |  |
-| fast_slow_passives | osc_band0 | started | 1 | at least 1 | pass | 18 |
-| fast_slow_passives | osc_band0 | startup_ns | 3.298 | at most 6.667 | pass |  |
-| fast_slow_passives | osc_band0 | f_ghz | 4.211 | at least 4.1 | pass |  |
-| fast_slow_passives | osc_band0 | vmax_fine_switch_v | 1.262 | at most 1.32 | pass |  |
-| fast_slow_passives | osc_band0 | vmax_coarse_switch_v | 0.8206 | at most 1.32 | pass |  |
-| fast_slow_passives | osc_band0 | vmax_div_clock_v | 0.8515 | at most 1.32 | pass |  |
+| fast_slow_passives | osc_band0 | started | 1 | at least 1 | pass | 19 |
+| fast_slow_passives | osc_band0 | startup_ns | 3.294 | at most 6.667 | pass |  |
+| fast_slow_passives | osc_band0 | f_ghz | 4.216 | at least 4.1 | pass |  |
+| fast_slow_passives | osc_band0 | vmax_fine_switch_v | 1.263 | at most 1.32 | pass |  |
+| fast_slow_passives | osc_band0 | vmax_coarse_switch_v | 0.8208 | at most 1.32 | pass |  |
+| fast_slow_passives | osc_band0 | vmax_div_clock_v | 0.8514 | at most 1.32 | pass |  |
 | fast_slow_passives | osc_band0 | vce_max_osc_v | 1.417 | at most 1.6 | pass |  |
-| fast_slow_passives | osc_band0 | vcb_max_osc_v | 0.7462 | at most 5.1 | pass |  |
+| fast_slow_passives | osc_band0 | vcb_max_osc_v | 0.7464 | at most 5.1 | pass |  |
 | fast_slow_passives | osc_band63 | started | 1 | at least 1 | pass | 14 |
-| fast_slow_passives | osc_band63 | startup_ns | 3.718 | at most 6.667 | pass |  |
-| fast_slow_passives | osc_band63 | f_ghz | 3.45 | at most 3.9 | pass |  |
-| fast_slow_passives | osc_band63 | vmax_fine_switch_v | 1.266 | at most 1.32 | pass |  |
+| fast_slow_passives | osc_band63 | startup_ns | 3.715 | at most 6.667 | pass |  |
+| fast_slow_passives | osc_band63 | f_ghz | 3.453 | at most 3.9 | pass |  |
+| fast_slow_passives | osc_band63 | vmax_fine_switch_v | 1.264 | at most 1.32 | pass |  |
 | fast_slow_passives | osc_band63 | vmax_coarse_switch_v | 1.265 | at most 1.32 | pass |  |
 | fast_slow_passives | osc_band63 | vmax_div_clock_v | 0.8327 | at most 1.32 | pass |  |
 | fast_slow_passives | osc_band63 | vce_max_osc_v | 1.405 | at most 1.6 | pass |  |
-| fast_slow_passives | osc_band63 | vcb_max_osc_v | 0.6887 | at most 5.1 | pass |  |
-| fast_slow_passives | fine_ac | fine_ac_min_ppm | 100.2 | at least 90 | pass | 38 |
-| fast_slow_passives | fine_ac | fine_ac_max_ppm | 107 | at most 110 | pass |  |
-| fast_slow_passives | fine_kick | kick_carry_sum_ps | 0.02786 | -0.16 to 0.16 | pass | 128 |
-| fast_slow_passives | fine_kick | kick_code_sum_ps | 0.01705 | -0.16 to 0.16 | pass |  |
-| fast_slow_passives | fine_kick | kick_prop_sum_ps | 0.009057 | -0.04 to 0.04 | pass |  |
-| fast_slow_passives | cml_chain | div_ok | 1 | at least 1 | pass | 11 |
+| fast_slow_passives | osc_band63 | vcb_max_osc_v | 0.6889 | at most 5.1 | pass |  |
+| fast_slow_passives | fine_ac | fine_ac_min_ppm | 99.93 | at least 90 | pass | 59 |
+| fast_slow_passives | fine_ac | fine_ac_max_ppm | 107.7 | at most 110 | pass |  |
+| fast_slow_passives | fine_kick | kick_carry_sum_ps | 0.02565 | -0.16 to 0.16 | pass | 171 |
+| fast_slow_passives | fine_kick | kick_code_sum_ps | -0.02555 | -0.16 to 0.16 | pass |  |
+| fast_slow_passives | fine_kick | kick_prop_sum_ps | 0.07243 | -0.04 to 0.04 | miss |  |
+| fast_slow_passives | cml_chain | div_ok | 1 | at least 1 | pass | 10 |
 | fast_slow_passives | cml_chain | v_lv_max_v | 1.26 | at most 1.32 | pass |  |
-| fast_slow_passives | divider | div_ok | 1 | at least 1 | pass | 17 |
+| fast_slow_passives | divider | div_ok | 1 | at least 1 | pass | 21 |
 | fast_slow_passives | divider | t_div8_clk_to_div_ps | 184.1 | none | reference |  |
 | fast_slow_passives | divider | t_div8_clk_to_state_max_ps | 142.1 | none | reference |  |
 | fast_slow_passives | divider | t_div_rise_ps | 31.52 | none | reference |  |
 | fast_slow_passives | divider | t_div_fall_ps | 27.42 | none | reference |  |
-| fast_slow_passives | div8_hold | hold_ok | 1 | at least 1 | pass | 18 |
+| fast_slow_passives | div8_hold | hold_ok | 1 | at least 1 | pass | 23 |
 | fast_slow_passives | div8_hold | t_reset_clk_low_ps | 266.8 | none | reference |  |
 | fast_slow_passives | div8_hold | t_reset_clk_high_ps | 213.6 | none | reference |  |
-| fast_slow_passives | div8_unused | held_from_start | 1 | at least 1 | pass | 6 |
+| fast_slow_passives | div8_unused | held_from_start | 1 | at least 1 | pass | 8 |
 | fast_slow_passives | div8_unused | start_state | 4 | none | reference |  |
 | fast_slow_passives | div8_unused | clocks_before_reset | 16 | at least 16 | pass |  |
 | fast_slow_passives | div8_unused | unused_clocks_before_reset | 16 | at least 16 | pass |  |
@@ -244,23 +241,30 @@ The bias currents are judged against the span that the bias bench reads at the s
 | fast_slow_passives | div8_unused | illegal_after_reset | 0 | at most 0 | pass |  |
 | fast_slow_passives | div8_unused | div_rises_per_8_legal | 1 | 1 to 1 | pass |  |
 | fast_slow_passives | div8_unused | undecided_samples | 0 | at most 0 | pass |  |
-| fast_slow_passives | detector | offset_pin10_ps | 0.05565 | -5 to 5 | pass | 27 |
+| fast_slow_passives | detector | offset_pin10_ps | 0.05565 | -5 to 5 | pass | 26 |
 | fast_slow_passives | detector | offset_pin100_ps | 0.04205 | -5 to 5 | pass |  |
 | fast_slow_passives | detector | offset_pin300_ps | 0.05495 | -5 to 5 | pass |  |
 | fast_slow_passives | detector | offset_pin1000_ps | 0.078 | -5 to 5 | pass |  |
 | fast_slow_passives | detector | offset_pin2000_ps | 0.122 | -5 to 5 | pass |  |
 
-The 43 runs took 1127 CPU-s in all.
+The 42 runs took 1362 CPU-s in all.
 
 ## Failures
 
 - slow_cold, bias: ib_div_ua = 73.75, limit 90.13 to 124.9
 - slow_cold, bias: ib_buf_ua = 73.93, limit 90.32 to 125.5
-- slow_cold, fine_kick: kick_carry_sum_ps = 0.4135, limit -0.16 to 0.16
+- slow_cold, fine_kick: kick_carry_sum_ps = 0.6739, limit -0.16 to 0.16
+- slow_cold, fine_kick: kick_prop_sum_ps = 0.04303, limit -0.04 to 0.04
 - fast_hot_low, bias: ib_div_ua = 153.3, limit 90.13 to 124.9
 - fast_hot_low, bias: ib_buf_ua = 153.9, limit 90.32 to 125.5
-- fast_hot_low, fine_kick: kick_carry_sum_ps = -0.3831, limit -0.16 to 0.16
+- fast_hot_low, fine_kick: kick_carry_sum_ps = -0.2635, limit -0.16 to 0.16
+- fast_hot_low, fine_kick: kick_prop_sum_ps = 0.0755, limit -0.04 to 0.04
 - slow_fast_passives, bias: ib_div_ua = 151.6, limit 90.13 to 124.9
 - slow_fast_passives, bias: ib_buf_ua = 152.7, limit 90.32 to 125.5
 - fast_slow_passives, bias: ib_div_ua = 74.11, limit 90.13 to 124.9
 - fast_slow_passives, bias: ib_buf_ua = 74.26, limit 90.32 to 125.5
+- fast_slow_passives, fine_kick: kick_prop_sum_ps = 0.07243, limit -0.04 to 0.04
+
+## Benches that could not run
+
+- slow_fast_passives, fine_kick: ngspice exited with 1 in build/crossings/slow_fast_passives/kick:
