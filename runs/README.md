@@ -23,6 +23,32 @@ AMD EPYC as /proc/cpuinfo names it) the deck took 26.0 to 27.0 CPU-s in eight ru
 to 0.54 CPU-s a ns) at a load average of 3 to 7 from other work. The records below were
 made before the reference deck and give CPU-s alone.
 
+## CI run of the thermometer bank
+
+The run on commit 273437a, in a clean clone with an empty HOME, ended with exit 0 after
+1 h 0 min 37 s of wall time and 14,561 CPU-s (243 CPU-min, 530 reference decks), on the
+8-core machine (`nproc` 8, AMD EPYC as /proc/cpuinfo names it), where the reference deck
+took 27.5 CPU-s (0.550 CPU-s a ns) at the start. The machine was shared: a second CI run
+of a later branch ran beside it from its 20th to its 59th minute, and `make crossings`
+and a flow run for its first minutes, so the CPU times below are inflated; the whole
+loop deck ran 7.2 to 7.4 CPU-s a ns against 5.5 alone at typ in the loop bench at typ
+above. `signoff/fine_bank.toml` ended SIGNOFF PASS, with the 43-unit bank's area 44,399
+um^2 and its layout fault caught. `signoff/spilc.toml` ended SIGNOFF OPEN: 33 of its 35
+row items passed, and the two that failed are the carry's kick (0.429 ps at slow, 0.194
+at typ) and the prop unit's (0.072 ps at slow) with the routed arrivals, which
+`signoff/pending` lists. Its three planted faults were caught in 1,012 s. `make test`
+ran 502 tests. Every figure of the blocks and loop benches at typ, and of the blocks
+bench at slow and fast, equals the runs outside CI above to its printed digits.
+
+| Bench | typ | slow | fast |
+|---|---|---|---|
+| blocks | 703 CPU-s | 755 CPU-s | 742 CPU-s |
+| loop | 2,674 CPU-s | 2,677 CPU-s | 2,811 CPU-s |
+| detector, 31 runs | 165 CPU-s | 167 CPU-s | 122 CPU-s |
+| logic (no corner) | 98 CPU-s | | |
+| flow (no corner) | 786 CPU-s | | |
+| fine_step (`signoff/fine_bank.toml`) | 83 CPU-s | 83 CPU-s | 83 CPU-s |
+
 ## Runs outside CI for the thermometer bank and the registered lines
 
 These runs were made on the 8-core machine (`nproc` 8, AMD EPYC as /proc/cpuinfo names
