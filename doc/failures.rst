@@ -904,7 +904,16 @@ Clock skew between the line flip-flops (open)
    Clock tree synthesis hangs some line flip-flops on a level-4 buffer and others on a
    leaf buffer below it, 127 ps apart at slow, so the flow read the unit lines' arrivals
    over 405 ps at slow and 167 ps at fast and the worst on and off gap at 101 and 94 ps,
-   against budgets of 60 and about 20 ps.
+   against budgets of 60 and about 20 ps. One attempt, which the design does not hold,
+   moved the line flip-flops after clock tree synthesis to a clock branch of their own
+   (one root buffer and twelve leaves grouped by their lines' delay, each delayed to the
+   latest group) and placed each unit's two flip-flops and line cells as one mirrored
+   group under its pins. Its flow read a spread of 205 ps (slow) and 86 ps (fast) and a
+   worst gap of 47 and 63 ps, but its blocks runs read the carry's kick at 0.330 (typ),
+   0.642 (slow) and 0.075 ps (fast) and the prop unit's at 0.091 to 0.113 ps, worse than
+   without it. What is left of the gap is each line cell's own rise against its fall at
+   its load (sg13g2_inv_1 into 50 to 80 fF has 0.4 to 0.5 ns edges at slow), which no
+   clock delay lines up in both directions.
 
 Core past ngspice's port limit
    With 86 bank lines the analog core had 106 ports, and ngspice connected none of them
