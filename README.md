@@ -24,7 +24,10 @@ temperature without gain calibration.
 
 The table holds the specification's rows at the three sign-off corners. Every figure
 comes from the CI run of the drawn fine bank (Recorded runs, section CI run of the drawn
-fine bank). A schematic figure comes from every block simulated as its schematic with
+fine bank), with the binary bank and unregistered lines. The CI run of the thermometer
+bank (Recorded runs) gives the present design's figures: the least and greatest fine
+step read 96.6 and 104.4 ppm (typ), 98.6 and 105.4 (slow) and 94.1 and 101.6 ppm
+(fast), so the row that the table below misses at fast is now met. A schematic figure comes from every block simulated as its schematic with
 estimated wire loads and the fine bank as the reduced extraction of its layout (Fine
 bank layout). A model figure comes from the phase-domain model, fed with that run's own
 oscillator noise, impulse sensitivity, detector noise and band gains at the same corner.
@@ -279,14 +282,20 @@ The routed logic reads as below in the CI run of the logic's layout (Recorded ru
 | bank lines' change after ref's rising edge at the clock pin | 0.51 ns (fast, earliest) to 3.64 ns (slow, latest) |
 | CPU time on one thread | 661 CPU-s in CI, 519 CPU-s alone |
 
-The co-simulated logic in the loop deck changes the codes at the reference edge, so
-the lines' own delay is not yet carried by the loop deck or the model
-(`signoff/pending`, `line-delay`).
+The table above is the logic's layout before the lines were registered. The loop bench
+measures the registered lines' delay from the reference edge to the switch threshold on
+transistors at its own corner (the line flip-flop, its line cell, the routed wire and
+the bank), and the loop deck and the model carry it. The flow's spread of the unit
+lines' arrivals and the gap inside a unit are still over their budgets
+(`signoff/pending`, `line-skew`).
 
 ## Results
 
 The specification's rows are in the Summary of results at the top. The rows below are
-the other rows of the sign-off and the project's own. Every figure comes from the same
+the other rows of the sign-off and the project's own. They come from the binary bank
+and the unregistered lines; the figures of the thermometer bank and the registered lines
+are in Recorded runs, sections CI run of the thermometer bank and Runs outside CI for
+the thermometer bank and the registered lines. Every figure comes from the same
 CI run as the summary (Recorded runs, section CI run of the drawn fine bank), from the
 schematics with estimated wire loads and the fine bank extracted from its layout (Fine
 bank layout, below), or from the phase-domain model where a row says so.
