@@ -75,7 +75,8 @@ XRab nab nbb vss rhigh w=0.5u l=8u ; matches XRat, the tb plates reach ground th
 * Trim each unit's dc so that, by .ac of the extracted bank at typ, slow and
 * fast, a group's binary units weigh 1, 2 and 4 of its codes, each of its seven
 * thermometer units 8 codes and its prop unit its share, and so that the
-* group's mean code is its design step at typ. The seven thermometer units of a
+* group's mean code is 0.3 % over its design step at typ, which centres the
+* steps of every band between slow and fast. The seven thermometer units of a
 * group are one cell with one trim, never trimmed one by one. The factors come
 * from scripts/fit_bank.py (make fit-bank); each cx is kept from the earlier
 * fit for the same move from slow to fast.
