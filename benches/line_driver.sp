@@ -40,28 +40,30 @@ Ctree2 tree2 0 15f ; one more buf_16 and the wire, 32 fF in all
 Xtree3 tree3 tree2 vdd 0 sg13g2_buf_16 ; fourth level
 Ctree3 tree3 0 51f ; four more buf_16 and the wire, 68 fF in all
 Xtree4 clk_leaf tree3 vdd 0 sg13g2_buf_16 ; leaf buffer of up to eight line flip-flops
-Cleaf clk_leaf 0 11.5f ; four more flip-flops' clock pins and the wire, 22 fF in all
+Cleaf clk_leaf 0 11.6f ; four more flip-flops' clock pins (2.6 fF each) and the wire, 22 fF in all
 
-* Data of the line flip-flops: each line rises at the first edge and falls at the second
+* Data of the line flip-flops: each on line rises at the first edge and falls at the second,
+* and each off line, whose flip-flop stores its complement, the other way
 Von_data on_data 0 PWL(0 0 {tclk1-0.5n} 0 {tclk1-0.47n} {vdd} {tclk2-0.5n} {vdd} {tclk2-0.47n} 0)
-Voff_data off_data 0 PWL(0 {vdd} {tclk1-0.5n} {vdd} {tclk1-0.47n} 0 {tclk2-0.5n} 0 {tclk2-0.47n} {vdd})
 
 * Reset of the line flip-flops before the first edge
 Vrst rst_n 0 PWL(0 0 0.2n 0 0.23n {vdd})
 
-* Line flip-flops, line cells and routed lines of units 31 and 41
-* Unit 31 is the coarse bit 4 group's prop unit, whose lines toggle in the
-* track gear, and unit 41 the coarse bit 5 group's last thermometer unit, a
-* heavy line (about 200 fF in the drawn bank) with the logic's strongest cell. The on lines reset low and the off lines high, and the
-* scan input is unused, as in the logic.
-Xff_on31 q_on31 qn_on31 clk_leaf on_data rst_n 0 0 vdd vdd 0 sg13g2_sdfbbp_1 ; line flip-flop
-Xff_off31 q_off31 qn_off31 clk_leaf off_data vdd 0 0 rst_n vdd 0 sg13g2_sdfbbp_1 ; line flip-flop
-Xff_on41 q_on41 qn_on41 clk_leaf on_data rst_n 0 0 vdd vdd 0 sg13g2_sdfbbp_1 ; line flip-flop
-Xff_off41 q_off41 qn_off41 clk_leaf off_data vdd 0 0 rst_n vdd 0 sg13g2_sdfbbp_1 ; line flip-flop
-Xcell_on31 on31 qn_on31 vdd 0 sg13g2_inv_1 ; line cell on the inverted output, as in the logic
-Xcell_off31 off31 qn_off31 vdd 0 sg13g2_inv_1 ; line cell on the inverted output, as in the logic
-Xcell_on41 on41 qn_on41 vdd 0 sg13g2_inv_8 ; line cell of a heavy line, as in the logic
-Xcell_off41 off41 qn_off41 vdd 0 sg13g2_inv_8 ; line cell of a heavy line, as in the logic
+* Line flip-flops, line cells and routed lines of units 31 and 41, one unit
+* of each drive of the logic. Unit 31 is the coarse bit 4 group's prop unit,
+* whose lines toggle in the track gear, a light line (about 40 fF in the drawn
+* bank) on sg13g2_buf_8 and inv_8; unit 41 the coarse bit 5 group's last
+* thermometer unit, a heavy line (about 240 fF) on sg13g2_buf_16 and inv_16.
+* Every flip-flop resets low; an off line's flip-flop stores its complement
+* and leaves through an inverter, as in the logic.
+Xff_on31 q_on31 clk_leaf on_data rst_n vdd 0 sg13g2_dfrbpq_2 ; line flip-flop
+Xff_off31 q_off31 clk_leaf on_data rst_n vdd 0 sg13g2_dfrbpq_2 ; line flip-flop, stores the off line's complement
+Xff_on41 q_on41 clk_leaf on_data rst_n vdd 0 sg13g2_dfrbpq_2 ; line flip-flop
+Xff_off41 q_off41 clk_leaf on_data rst_n vdd 0 sg13g2_dfrbpq_2 ; line flip-flop, stores the off line's complement
+Xcell_on31 on31 q_on31 vdd 0 sg13g2_buf_8 ; line cell of a light line that resets low, as in the logic
+Xcell_off31 off31 q_off31 vdd 0 sg13g2_inv_8 ; line cell of a light line that resets high, as in the logic
+Xcell_on41 on41 q_on41 vdd 0 sg13g2_buf_16 ; line cell of a heavy line that resets low, as in the logic
+Xcell_off41 off41 q_off41 vdd 0 sg13g2_inv_16 ; line cell of a heavy line that resets high, as in the logic
 Xron31 on31 0 logic_route c_wire={wire_on31}
 Xroff31 off31 0 logic_route c_wire={wire_off31}
 Xron41 on41 0 logic_route c_wire={wire_on41}
@@ -75,8 +77,14 @@ Xfine ta tb
 + vdd 0 fine_bank
 
 * Line cells alone, held high and held low, for their own admittance
-Xhigh out_high 0 vdd 0 sg13g2_inv_1
-Xlow out_low vdd vdd 0 sg13g2_inv_1
+Xhigh_buf_8 out_high_buf_8 vdd vdd 0 sg13g2_buf_8
+Xlow_buf_8 out_low_buf_8 0 vdd 0 sg13g2_buf_8
+Xhigh_inv_8 out_high_inv_8 0 vdd 0 sg13g2_inv_8
+Xlow_inv_8 out_low_inv_8 vdd vdd 0 sg13g2_inv_8
+Xhigh_buf_16 out_high_buf_16 vdd vdd 0 sg13g2_buf_16
+Xlow_buf_16 out_low_buf_16 0 vdd 0 sg13g2_buf_16
+Xhigh_inv_16 out_high_inv_16 0 vdd 0 sg13g2_inv_16
+Xlow_inv_16 out_low_inv_16 vdd vdd 0 sg13g2_inv_16
 
 * Switch of the bank alone, for its threshold
 Vgate gate 0 0
@@ -84,8 +92,14 @@ Vdrain drain 0 50m
 XMswitch drain gate 0 0 sg13_lv_nmos w=2.2u l=0.13u ng=1 ; a bank switch of the typical width
 
 * test currents of the .ac runs
-Ihigh 0 out_high dc 0 ac 1
-Ilow 0 out_low dc 0 ac 1
+Ihigh_buf_8 0 out_high_buf_8 dc 0 ac 1
+Ilow_buf_8 0 out_low_buf_8 dc 0 ac 1
+Ihigh_inv_8 0 out_high_inv_8 dc 0 ac 1
+Ilow_inv_8 0 out_low_inv_8 dc 0 ac 1
+Ihigh_buf_16 0 out_high_buf_16 dc 0 ac 1
+Ilow_buf_16 0 out_low_buf_16 dc 0 ac 1
+Ihigh_inv_16 0 out_high_inv_16 dc 0 ac 1
+Ilow_inv_16 0 out_low_inv_16 dc 0 ac 1
 Ion31 0 on31 dc 0 ac 1
 Ion41 0 on41 dc 0 ac 1
 Ioff31 0 off31 dc 0 ac 0
@@ -99,17 +113,41 @@ set noaskquit
 * The on lines sit low and the off lines high, so each unit gives both states.
 let omega = 2 * pi * 2e9
 ac lin 1 10meg 10meg
-let r_high = 1 / real(1 / v(out_high))
-let r_low = 1 / real(1 / v(out_low))
-echo "line_r_high = $&r_high"
-echo "line_r_low = $&r_low"
+let r_high_buf_8 = 1 / real(1 / v(out_high_buf_8))
+let r_low_buf_8 = 1 / real(1 / v(out_low_buf_8))
+echo "line_r_high_buf_8 = $&r_high_buf_8"
+echo "line_r_low_buf_8 = $&r_low_buf_8"
+let r_high_inv_8 = 1 / real(1 / v(out_high_inv_8))
+let r_low_inv_8 = 1 / real(1 / v(out_low_inv_8))
+echo "line_r_high_inv_8 = $&r_high_inv_8"
+echo "line_r_low_inv_8 = $&r_low_inv_8"
+let r_high_buf_16 = 1 / real(1 / v(out_high_buf_16))
+let r_low_buf_16 = 1 / real(1 / v(out_low_buf_16))
+echo "line_r_high_buf_16 = $&r_high_buf_16"
+echo "line_r_low_buf_16 = $&r_low_buf_16"
+let r_high_inv_16 = 1 / real(1 / v(out_high_inv_16))
+let r_low_inv_16 = 1 / real(1 / v(out_low_inv_16))
+echo "line_r_high_inv_16 = $&r_high_inv_16"
+echo "line_r_low_inv_16 = $&r_low_inv_16"
 ac lin 1 2g 2g
-let c_out_high = imag(1 / v(out_high)) / omega
-let c_out_low = imag(1 / v(out_low)) / omega
+let c_out_high_buf_8 = imag(1 / v(out_high_buf_8)) / omega
+let c_out_low_buf_8 = imag(1 / v(out_low_buf_8)) / omega
+let c_out_high_inv_8 = imag(1 / v(out_high_inv_8)) / omega
+let c_out_low_inv_8 = imag(1 / v(out_low_inv_8)) / omega
+let c_out_high_buf_16 = imag(1 / v(out_high_buf_16)) / omega
+let c_out_low_buf_16 = imag(1 / v(out_low_buf_16)) / omega
+let c_out_high_inv_16 = imag(1 / v(out_high_inv_16)) / omega
+let c_out_low_inv_16 = imag(1 / v(out_low_inv_16)) / omega
 let c_low31 = imag(1 / v(on31)) / omega
 let c_low41 = imag(1 / v(on41)) / omega
-echo "line_c_out_high = $&c_out_high"
-echo "line_c_out_low = $&c_out_low"
+echo "line_c_out_high_buf_8 = $&c_out_high_buf_8"
+echo "line_c_out_low_buf_8 = $&c_out_low_buf_8"
+echo "line_c_out_high_inv_8 = $&c_out_high_inv_8"
+echo "line_c_out_low_inv_8 = $&c_out_low_inv_8"
+echo "line_c_out_high_buf_16 = $&c_out_high_buf_16"
+echo "line_c_out_low_buf_16 = $&c_out_low_buf_16"
+echo "line_c_out_high_inv_16 = $&c_out_high_inv_16"
+echo "line_c_out_low_inv_16 = $&c_out_low_inv_16"
 echo "line_c_low_31 = $&c_low31"
 echo "line_c_low_41 = $&c_low41"
 alter @ion31[acmag] = 0

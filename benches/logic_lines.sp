@@ -14,10 +14,11 @@ Xw line vss cparasitic c={20e-15+c_wire} ; 120 um of Metal2 and Metal3 from the 
 * Move the resistance with the ramp from the pull-down's to the pull-up's,
 * because the pull-up's is nearly twice the pull-down's and a held line meets
 * the tank's kickback through the one that holds it.
-.subckt logic_line drive line vdd vss c_wire=0
+* r_high, r_low, c_out: the line's own cell where it is not the deck's line cell
+.subckt logic_line drive line vdd vss c_wire=0 r_high={line_r_high} r_low={line_r_low} c_out={line_c_out}
 Vsense drive out 0
-Rout out line r={line_r_low+(line_r_high-line_r_low)*v(drive,vss)/vdd} ; the cell's channels, measured
-Cout line vss {line_c_out} ; the cell's drains, measured
+Rout out line r={r_low+(r_high-r_low)*v(drive,vss)/vdd} ; the cell's channels, measured
+Cout line vss {c_out} ; the cell's drains, measured
 Xroute line vss logic_route c_wire={c_wire}
 
 * Draw the current that the cell sources into its line from vdd, so that the

@@ -10,8 +10,10 @@
 * ta_start: initial differential tank voltage that kicks the oscillator
 * div_release, logic_release: ends of the divider's and the logic's resets
 * spilc_cosim.vvp: the logic, compiled with this run's presets
-* line_r_high, line_r_low, line_c_out, line_rise, line_fall: the logic's output cell at this corner
-* line_delay_rise, line_delay_fall: the rest of the registered lines' delay after the bridges
+* line_r_high_C, line_r_low_C, line_c_out_C, line_rise_C, line_fall_C: the logic's line cell C (buf_8,
+*   inv_8, buf_16 or inv_16) at this corner; line_r_high, line_r_low and line_c_out are buf_8's
+* line_delay_rise_C, line_delay_fall_C: the rest of the registered lines' delay after the bridges, by
+*   line cell
 * wire_LINE: each line's routed wire in the logic, from the flow's table of loads
 .csparam tmax={tmax}
 .csparam tstop={tstop}
@@ -84,224 +86,238 @@ Alogic [ref_d rst_d early_d s3_d s2_d s1_d s0_d]
 * the delay that the line bench measures from that crossing to the switch
 * threshold through the flip-flop, its line cell and its routed line, less
 * the ramp's own time to the threshold below.
-Adelay_c5 c5_d c5_late line_delay
-Adelay_c4 c4_d c4_late line_delay
-Adelay_c3 c3_d c3_late line_delay
-Adelay_c2 c2_d c2_late line_delay
-Adelay_c1 c1_d c1_late line_delay
-Adelay_c0 c0_d c0_late line_delay
-Adelay_on42 on42_d on42_late line_delay
-Adelay_on41 on41_d on41_late line_delay
-Adelay_on40 on40_d on40_late line_delay
-Adelay_on39 on39_d on39_late line_delay
-Adelay_on38 on38_d on38_late line_delay
-Adelay_on37 on37_d on37_late line_delay
-Adelay_on36 on36_d on36_late line_delay
-Adelay_on35 on35_d on35_late line_delay
-Adelay_on34 on34_d on34_late line_delay
-Adelay_on33 on33_d on33_late line_delay
-Adelay_on32 on32_d on32_late line_delay
-Adelay_on31 on31_d on31_late line_delay
-Adelay_on30 on30_d on30_late line_delay
-Adelay_on29 on29_d on29_late line_delay
-Adelay_on28 on28_d on28_late line_delay
-Adelay_on27 on27_d on27_late line_delay
-Adelay_on26 on26_d on26_late line_delay
-Adelay_on25 on25_d on25_late line_delay
-Adelay_on24 on24_d on24_late line_delay
-Adelay_on23 on23_d on23_late line_delay
-Adelay_on22 on22_d on22_late line_delay
-Adelay_on21 on21_d on21_late line_delay
-Adelay_on20 on20_d on20_late line_delay
-Adelay_on19 on19_d on19_late line_delay
-Adelay_on18 on18_d on18_late line_delay
-Adelay_on17 on17_d on17_late line_delay
-Adelay_on16 on16_d on16_late line_delay
-Adelay_on15 on15_d on15_late line_delay
-Adelay_on14 on14_d on14_late line_delay
-Adelay_on13 on13_d on13_late line_delay
-Adelay_on12 on12_d on12_late line_delay
-Adelay_on11 on11_d on11_late line_delay
-Adelay_on10 on10_d on10_late line_delay
-Adelay_on9 on9_d on9_late line_delay
-Adelay_on8 on8_d on8_late line_delay
-Adelay_on7 on7_d on7_late line_delay
-Adelay_on6 on6_d on6_late line_delay
-Adelay_on5 on5_d on5_late line_delay
-Adelay_on4 on4_d on4_late line_delay
-Adelay_on3 on3_d on3_late line_delay
-Adelay_on2 on2_d on2_late line_delay
-Adelay_on1 on1_d on1_late line_delay
-Adelay_on0 on0_d on0_late line_delay
-Adelay_off42 off42_d off42_late line_delay
-Adelay_off41 off41_d off41_late line_delay
-Adelay_off40 off40_d off40_late line_delay
-Adelay_off39 off39_d off39_late line_delay
-Adelay_off38 off38_d off38_late line_delay
-Adelay_off37 off37_d off37_late line_delay
-Adelay_off36 off36_d off36_late line_delay
-Adelay_off35 off35_d off35_late line_delay
-Adelay_off34 off34_d off34_late line_delay
-Adelay_off33 off33_d off33_late line_delay
-Adelay_off32 off32_d off32_late line_delay
-Adelay_off31 off31_d off31_late line_delay
-Adelay_off30 off30_d off30_late line_delay
-Adelay_off29 off29_d off29_late line_delay
-Adelay_off28 off28_d off28_late line_delay
-Adelay_off27 off27_d off27_late line_delay
-Adelay_off26 off26_d off26_late line_delay
-Adelay_off25 off25_d off25_late line_delay
-Adelay_off24 off24_d off24_late line_delay
-Adelay_off23 off23_d off23_late line_delay
-Adelay_off22 off22_d off22_late line_delay
-Adelay_off21 off21_d off21_late line_delay
-Adelay_off20 off20_d off20_late line_delay
-Adelay_off19 off19_d off19_late line_delay
-Adelay_off18 off18_d off18_late line_delay
-Adelay_off17 off17_d off17_late line_delay
-Adelay_off16 off16_d off16_late line_delay
-Adelay_off15 off15_d off15_late line_delay
-Adelay_off14 off14_d off14_late line_delay
-Adelay_off13 off13_d off13_late line_delay
-Adelay_off12 off12_d off12_late line_delay
-Adelay_off11 off11_d off11_late line_delay
-Adelay_off10 off10_d off10_late line_delay
-Adelay_off9 off9_d off9_late line_delay
-Adelay_off8 off8_d off8_late line_delay
-Adelay_off7 off7_d off7_late line_delay
-Adelay_off6 off6_d off6_late line_delay
-Adelay_off5 off5_d off5_late line_delay
-Adelay_off4 off4_d off4_late line_delay
-Adelay_off3 off3_d off3_late line_delay
-Adelay_off2 off2_d off2_late line_delay
-Adelay_off1 off1_d off1_late line_delay
-Adelay_off0 off0_d off0_late line_delay
-.model line_delay d_buffer rise_delay={line_delay_rise} fall_delay={line_delay_fall} input_load=1f
+Adelay_c5 c5_d c5_late line_delay_inv_8
+Adelay_c4 c4_d c4_late line_delay_buf_8
+Adelay_c3 c3_d c3_late line_delay_buf_8
+Adelay_c2 c2_d c2_late line_delay_buf_8
+Adelay_c1 c1_d c1_late line_delay_buf_8
+Adelay_c0 c0_d c0_late line_delay_buf_8
+Adelay_on42 on42_d on42_late line_delay_buf_8
+Adelay_on41 on41_d on41_late line_delay_buf_16
+Adelay_on40 on40_d on40_late line_delay_buf_16
+Adelay_on39 on39_d on39_late line_delay_buf_16
+Adelay_on38 on38_d on38_late line_delay_buf_16
+Adelay_on37 on37_d on37_late line_delay_buf_16
+Adelay_on36 on36_d on36_late line_delay_buf_8
+Adelay_on35 on35_d on35_late line_delay_buf_8
+Adelay_on34 on34_d on34_late line_delay_buf_16
+Adelay_on33 on33_d on33_late line_delay_buf_16
+Adelay_on32 on32_d on32_late line_delay_buf_16
+Adelay_on31 on31_d on31_late line_delay_buf_8
+Adelay_on30 on30_d on30_late line_delay_buf_16
+Adelay_on29 on29_d on29_late line_delay_buf_16
+Adelay_on28 on28_d on28_late line_delay_buf_16
+Adelay_on27 on27_d on27_late line_delay_buf_16
+Adelay_on26 on26_d on26_late line_delay_buf_16
+Adelay_on25 on25_d on25_late line_delay_buf_8
+Adelay_on24 on24_d on24_late line_delay_buf_8
+Adelay_on23 on23_d on23_late line_delay_buf_16
+Adelay_on22 on22_d on22_late line_delay_buf_16
+Adelay_on21 on21_d on21_late line_delay_buf_16
+Adelay_on20 on20_d on20_late line_delay_buf_16
+Adelay_on19 on19_d on19_late line_delay_buf_16
+Adelay_on18 on18_d on18_late line_delay_buf_16
+Adelay_on17 on17_d on17_late line_delay_buf_16
+Adelay_on16 on16_d on16_late line_delay_buf_16
+Adelay_on15 on15_d on15_late line_delay_buf_16
+Adelay_on14 on14_d on14_late line_delay_buf_8
+Adelay_on13 on13_d on13_late line_delay_buf_16
+Adelay_on12 on12_d on12_late line_delay_buf_16
+Adelay_on11 on11_d on11_late line_delay_buf_16
+Adelay_on10 on10_d on10_late line_delay_buf_8
+Adelay_on9 on9_d on9_late line_delay_buf_16
+Adelay_on8 on8_d on8_late line_delay_buf_16
+Adelay_on7 on7_d on7_late line_delay_buf_16
+Adelay_on6 on6_d on6_late line_delay_buf_16
+Adelay_on5 on5_d on5_late line_delay_buf_16
+Adelay_on4 on4_d on4_late line_delay_buf_16
+Adelay_on3 on3_d on3_late line_delay_buf_8
+Adelay_on2 on2_d on2_late line_delay_buf_16
+Adelay_on1 on1_d on1_late line_delay_buf_16
+Adelay_on0 on0_d on0_late line_delay_buf_16
+Adelay_off42 off42_d off42_late line_delay_inv_8
+Adelay_off41 off41_d off41_late line_delay_inv_16
+Adelay_off40 off40_d off40_late line_delay_inv_16
+Adelay_off39 off39_d off39_late line_delay_inv_16
+Adelay_off38 off38_d off38_late line_delay_inv_16
+Adelay_off37 off37_d off37_late line_delay_inv_16
+Adelay_off36 off36_d off36_late line_delay_inv_8
+Adelay_off35 off35_d off35_late line_delay_inv_8
+Adelay_off34 off34_d off34_late line_delay_inv_16
+Adelay_off33 off33_d off33_late line_delay_inv_16
+Adelay_off32 off32_d off32_late line_delay_inv_16
+Adelay_off31 off31_d off31_late line_delay_inv_8
+Adelay_off30 off30_d off30_late line_delay_inv_16
+Adelay_off29 off29_d off29_late line_delay_inv_16
+Adelay_off28 off28_d off28_late line_delay_inv_16
+Adelay_off27 off27_d off27_late line_delay_inv_16
+Adelay_off26 off26_d off26_late line_delay_inv_16
+Adelay_off25 off25_d off25_late line_delay_inv_8
+Adelay_off24 off24_d off24_late line_delay_inv_8
+Adelay_off23 off23_d off23_late line_delay_inv_16
+Adelay_off22 off22_d off22_late line_delay_inv_16
+Adelay_off21 off21_d off21_late line_delay_inv_16
+Adelay_off20 off20_d off20_late line_delay_inv_16
+Adelay_off19 off19_d off19_late line_delay_inv_16
+Adelay_off18 off18_d off18_late line_delay_inv_16
+Adelay_off17 off17_d off17_late line_delay_inv_16
+Adelay_off16 off16_d off16_late line_delay_inv_16
+Adelay_off15 off15_d off15_late line_delay_inv_16
+Adelay_off14 off14_d off14_late line_delay_inv_8
+Adelay_off13 off13_d off13_late line_delay_inv_16
+Adelay_off12 off12_d off12_late line_delay_inv_16
+Adelay_off11 off11_d off11_late line_delay_inv_16
+Adelay_off10 off10_d off10_late line_delay_inv_8
+Adelay_off9 off9_d off9_late line_delay_inv_16
+Adelay_off8 off8_d off8_late line_delay_inv_16
+Adelay_off7 off7_d off7_late line_delay_inv_16
+Adelay_off6 off6_d off6_late line_delay_inv_16
+Adelay_off5 off5_d off5_late line_delay_inv_16
+Adelay_off4 off4_d off4_late line_delay_inv_16
+Adelay_off3 off3_d off3_late line_delay_inv_8
+Adelay_off2 off2_d off2_late line_delay_inv_16
+Adelay_off1 off1_d off1_late line_delay_inv_16
+Adelay_off0 off0_d off0_late line_delay_inv_16
+.model line_delay_buf_8 d_buffer rise_delay={line_delay_rise_buf_8} fall_delay={line_delay_fall_buf_8} input_load=1f
+.model line_delay_inv_8 d_buffer rise_delay={line_delay_rise_inv_8} fall_delay={line_delay_fall_inv_8} input_load=1f
+.model line_delay_buf_16 d_buffer rise_delay={line_delay_rise_buf_16} fall_delay={line_delay_fall_buf_16} input_load=1f
+.model line_delay_inv_16 d_buffer rise_delay={line_delay_rise_inv_16} fall_delay={line_delay_fall_inv_16} input_load=1f
 
-* Bridges out of the line delays, into the output cells' ramps
-Aout [c5_late c4_late c3_late c2_late c1_late c0_late
-+ on42_late on41_late on40_late on39_late on38_late on37_late on36_late on35_late on34_late
-+ on33_late on32_late on31_late on30_late on29_late on28_late on27_late on26_late on25_late
-+ on24_late on23_late on22_late on21_late on20_late on19_late on18_late on17_late on16_late
-+ on15_late on14_late on13_late on12_late on11_late on10_late on9_late on8_late on7_late
-+ on6_late on5_late on4_late on3_late on2_late on1_late on0_late off42_late off41_late
-+ off40_late off39_late off38_late off37_late off36_late off35_late off34_late off33_late
-+ off32_late off31_late off30_late off29_late off28_late off27_late off26_late off25_late
-+ off24_late off23_late off22_late off21_late off20_late off19_late off18_late off17_late
-+ off16_late off15_late off14_late off13_late off12_late off11_late off10_late off9_late
-+ off8_late off7_late off6_late off5_late off4_late off3_late off2_late off1_late off0_late]
-+ [c5_ramp c4_ramp c3_ramp c2_ramp c1_ramp c0_ramp on42_ramp on41_ramp on40_ramp on39_ramp
-+ on38_ramp on37_ramp on36_ramp on35_ramp on34_ramp on33_ramp on32_ramp on31_ramp on30_ramp
-+ on29_ramp on28_ramp on27_ramp on26_ramp on25_ramp on24_ramp on23_ramp on22_ramp on21_ramp
-+ on20_ramp on19_ramp on18_ramp on17_ramp on16_ramp on15_ramp on14_ramp on13_ramp on12_ramp
-+ on11_ramp on10_ramp on9_ramp on8_ramp on7_ramp on6_ramp on5_ramp on4_ramp on3_ramp
-+ on2_ramp on1_ramp on0_ramp off42_ramp off41_ramp off40_ramp off39_ramp off38_ramp
-+ off37_ramp off36_ramp off35_ramp off34_ramp off33_ramp off32_ramp off31_ramp off30_ramp
-+ off29_ramp off28_ramp off27_ramp off26_ramp off25_ramp off24_ramp off23_ramp off22_ramp
-+ off21_ramp off20_ramp off19_ramp off18_ramp off17_ramp off16_ramp off15_ramp off14_ramp
-+ off13_ramp off12_ramp off11_ramp off10_ramp off9_ramp off8_ramp off7_ramp off6_ramp
-+ off5_ramp off4_ramp off3_ramp off2_ramp off1_ramp off0_ramp] to_analog
-.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
-+ t_rise={line_rise} t_fall={line_fall}
+* Bridges out of the line delays, into the output cells' ramps, one for each
+* line cell of the logic, whose ramps differ: on lines reset low and leave
+* sg13g2_buf_8 or buf_16, off lines reset high and leave sg13g2_inv_8 or
+* inv_16 (HEAVY in the logic's bank lines for 16), and the coarse lines
+* sg13g2_buf_8 but coarse[5], which the flow's preset of 32 resets high
+Aout_buf_8 [ c4_late c3_late c2_late c1_late c0_late on42_late on36_late on35_late on31_late
++ on25_late on24_late on14_late on10_late on3_late ]
++ [ c4_ramp c3_ramp c2_ramp c1_ramp c0_ramp on42_ramp on36_ramp on35_ramp on31_ramp on25_ramp
++ on24_ramp on14_ramp on10_ramp on3_ramp ] to_analog_buf_8
+.model to_analog_buf_8 dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
++ t_rise={line_rise_buf_8} t_fall={line_fall_buf_8}
+Aout_inv_8 [ c5_late off42_late off36_late off35_late off31_late off25_late off24_late off14_late
++ off10_late off3_late ]
++ [ c5_ramp off42_ramp off36_ramp off35_ramp off31_ramp off25_ramp off24_ramp off14_ramp off10_ramp
++ off3_ramp ] to_analog_inv_8
+.model to_analog_inv_8 dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
++ t_rise={line_rise_inv_8} t_fall={line_fall_inv_8}
+Aout_buf_16 [ on41_late on40_late on39_late on38_late on37_late on34_late on33_late on32_late
++ on30_late on29_late on28_late on27_late on26_late on23_late on22_late on21_late on20_late
++ on19_late on18_late on17_late on16_late on15_late on13_late on12_late on11_late on9_late on8_late
++ on7_late on6_late on5_late on4_late on2_late on1_late on0_late ]
++ [ on41_ramp on40_ramp on39_ramp on38_ramp on37_ramp on34_ramp on33_ramp on32_ramp on30_ramp
++ on29_ramp on28_ramp on27_ramp on26_ramp on23_ramp on22_ramp on21_ramp on20_ramp on19_ramp
++ on18_ramp on17_ramp on16_ramp on15_ramp on13_ramp on12_ramp on11_ramp on9_ramp on8_ramp on7_ramp
++ on6_ramp on5_ramp on4_ramp on2_ramp on1_ramp on0_ramp ] to_analog_buf_16
+.model to_analog_buf_16 dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
++ t_rise={line_rise_buf_16} t_fall={line_fall_buf_16}
+Aout_inv_16 [ off41_late off40_late off39_late off38_late off37_late off34_late off33_late
++ off32_late off30_late off29_late off28_late off27_late off26_late off23_late off22_late off21_late
++ off20_late off19_late off18_late off17_late off16_late off15_late off13_late off12_late off11_late
++ off9_late off8_late off7_late off6_late off5_late off4_late off2_late off1_late off0_late ]
++ [ off41_ramp off40_ramp off39_ramp off38_ramp off37_ramp off34_ramp off33_ramp off32_ramp
++ off30_ramp off29_ramp off28_ramp off27_ramp off26_ramp off23_ramp off22_ramp off21_ramp off20_ramp
++ off19_ramp off18_ramp off17_ramp off16_ramp off15_ramp off13_ramp off12_ramp off11_ramp off9_ramp
++ off8_ramp off7_ramp off6_ramp off5_ramp off4_ramp off2_ramp off1_ramp off0_ramp ] to_analog_inv_16
+.model to_analog_inv_16 dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
++ t_rise={line_rise_inv_16} t_fall={line_fall_inv_16}
 
 * Output cells of the logic on the coarse code and the fine bank's unit lines
 * Each is a ramp through the cell's own output resistance, with its output
-* capacitance and route, fitted to the line cell (sg13g2_inv_1) at this
-* corner. A plain resistor stands for the cell's channels, because a kit
-* resistor would add its own body capacitance and temperature law to a
-* device that has neither.
-Xdrive_c5 c5_ramp c5 vdd 0 logic_line c_wire={wire_c5}
-Xdrive_c4 c4_ramp c4 vdd 0 logic_line c_wire={wire_c4}
-Xdrive_c3 c3_ramp c3 vdd 0 logic_line c_wire={wire_c3}
-Xdrive_c2 c2_ramp c2 vdd 0 logic_line c_wire={wire_c2}
-Xdrive_c1 c1_ramp c1 vdd 0 logic_line c_wire={wire_c1}
-Xdrive_c0 c0_ramp c0 vdd 0 logic_line c_wire={wire_c0}
-Xdrive_on42 on42_ramp on42 vdd 0 logic_line c_wire={wire_on42}
-Xdrive_on41 on41_ramp on41 vdd 0 logic_line c_wire={wire_on41}
-Xdrive_on40 on40_ramp on40 vdd 0 logic_line c_wire={wire_on40}
-Xdrive_on39 on39_ramp on39 vdd 0 logic_line c_wire={wire_on39}
-Xdrive_on38 on38_ramp on38 vdd 0 logic_line c_wire={wire_on38}
-Xdrive_on37 on37_ramp on37 vdd 0 logic_line c_wire={wire_on37}
-Xdrive_on36 on36_ramp on36 vdd 0 logic_line c_wire={wire_on36}
-Xdrive_on35 on35_ramp on35 vdd 0 logic_line c_wire={wire_on35}
-Xdrive_on34 on34_ramp on34 vdd 0 logic_line c_wire={wire_on34}
-Xdrive_on33 on33_ramp on33 vdd 0 logic_line c_wire={wire_on33}
-Xdrive_on32 on32_ramp on32 vdd 0 logic_line c_wire={wire_on32}
-Xdrive_on31 on31_ramp on31 vdd 0 logic_line c_wire={wire_on31}
-Xdrive_on30 on30_ramp on30 vdd 0 logic_line c_wire={wire_on30}
-Xdrive_on29 on29_ramp on29 vdd 0 logic_line c_wire={wire_on29}
-Xdrive_on28 on28_ramp on28 vdd 0 logic_line c_wire={wire_on28}
-Xdrive_on27 on27_ramp on27 vdd 0 logic_line c_wire={wire_on27}
-Xdrive_on26 on26_ramp on26 vdd 0 logic_line c_wire={wire_on26}
-Xdrive_on25 on25_ramp on25 vdd 0 logic_line c_wire={wire_on25}
-Xdrive_on24 on24_ramp on24 vdd 0 logic_line c_wire={wire_on24}
-Xdrive_on23 on23_ramp on23 vdd 0 logic_line c_wire={wire_on23}
-Xdrive_on22 on22_ramp on22 vdd 0 logic_line c_wire={wire_on22}
-Xdrive_on21 on21_ramp on21 vdd 0 logic_line c_wire={wire_on21}
-Xdrive_on20 on20_ramp on20 vdd 0 logic_line c_wire={wire_on20}
-Xdrive_on19 on19_ramp on19 vdd 0 logic_line c_wire={wire_on19}
-Xdrive_on18 on18_ramp on18 vdd 0 logic_line c_wire={wire_on18}
-Xdrive_on17 on17_ramp on17 vdd 0 logic_line c_wire={wire_on17}
-Xdrive_on16 on16_ramp on16 vdd 0 logic_line c_wire={wire_on16}
-Xdrive_on15 on15_ramp on15 vdd 0 logic_line c_wire={wire_on15}
-Xdrive_on14 on14_ramp on14 vdd 0 logic_line c_wire={wire_on14}
-Xdrive_on13 on13_ramp on13 vdd 0 logic_line c_wire={wire_on13}
-Xdrive_on12 on12_ramp on12 vdd 0 logic_line c_wire={wire_on12}
-Xdrive_on11 on11_ramp on11 vdd 0 logic_line c_wire={wire_on11}
-Xdrive_on10 on10_ramp on10 vdd 0 logic_line c_wire={wire_on10}
-Xdrive_on9 on9_ramp on9 vdd 0 logic_line c_wire={wire_on9}
-Xdrive_on8 on8_ramp on8 vdd 0 logic_line c_wire={wire_on8}
-Xdrive_on7 on7_ramp on7 vdd 0 logic_line c_wire={wire_on7}
-Xdrive_on6 on6_ramp on6 vdd 0 logic_line c_wire={wire_on6}
-Xdrive_on5 on5_ramp on5 vdd 0 logic_line c_wire={wire_on5}
-Xdrive_on4 on4_ramp on4 vdd 0 logic_line c_wire={wire_on4}
-Xdrive_on3 on3_ramp on3 vdd 0 logic_line c_wire={wire_on3}
-Xdrive_on2 on2_ramp on2 vdd 0 logic_line c_wire={wire_on2}
-Xdrive_on1 on1_ramp on1 vdd 0 logic_line c_wire={wire_on1}
-Xdrive_on0 on0_ramp on0 vdd 0 logic_line c_wire={wire_on0}
-Xdrive_off42 off42_ramp off42 vdd 0 logic_line c_wire={wire_off42}
-Xdrive_off41 off41_ramp off41 vdd 0 logic_line c_wire={wire_off41}
-Xdrive_off40 off40_ramp off40 vdd 0 logic_line c_wire={wire_off40}
-Xdrive_off39 off39_ramp off39 vdd 0 logic_line c_wire={wire_off39}
-Xdrive_off38 off38_ramp off38 vdd 0 logic_line c_wire={wire_off38}
-Xdrive_off37 off37_ramp off37 vdd 0 logic_line c_wire={wire_off37}
-Xdrive_off36 off36_ramp off36 vdd 0 logic_line c_wire={wire_off36}
-Xdrive_off35 off35_ramp off35 vdd 0 logic_line c_wire={wire_off35}
-Xdrive_off34 off34_ramp off34 vdd 0 logic_line c_wire={wire_off34}
-Xdrive_off33 off33_ramp off33 vdd 0 logic_line c_wire={wire_off33}
-Xdrive_off32 off32_ramp off32 vdd 0 logic_line c_wire={wire_off32}
-Xdrive_off31 off31_ramp off31 vdd 0 logic_line c_wire={wire_off31}
-Xdrive_off30 off30_ramp off30 vdd 0 logic_line c_wire={wire_off30}
-Xdrive_off29 off29_ramp off29 vdd 0 logic_line c_wire={wire_off29}
-Xdrive_off28 off28_ramp off28 vdd 0 logic_line c_wire={wire_off28}
-Xdrive_off27 off27_ramp off27 vdd 0 logic_line c_wire={wire_off27}
-Xdrive_off26 off26_ramp off26 vdd 0 logic_line c_wire={wire_off26}
-Xdrive_off25 off25_ramp off25 vdd 0 logic_line c_wire={wire_off25}
-Xdrive_off24 off24_ramp off24 vdd 0 logic_line c_wire={wire_off24}
-Xdrive_off23 off23_ramp off23 vdd 0 logic_line c_wire={wire_off23}
-Xdrive_off22 off22_ramp off22 vdd 0 logic_line c_wire={wire_off22}
-Xdrive_off21 off21_ramp off21 vdd 0 logic_line c_wire={wire_off21}
-Xdrive_off20 off20_ramp off20 vdd 0 logic_line c_wire={wire_off20}
-Xdrive_off19 off19_ramp off19 vdd 0 logic_line c_wire={wire_off19}
-Xdrive_off18 off18_ramp off18 vdd 0 logic_line c_wire={wire_off18}
-Xdrive_off17 off17_ramp off17 vdd 0 logic_line c_wire={wire_off17}
-Xdrive_off16 off16_ramp off16 vdd 0 logic_line c_wire={wire_off16}
-Xdrive_off15 off15_ramp off15 vdd 0 logic_line c_wire={wire_off15}
-Xdrive_off14 off14_ramp off14 vdd 0 logic_line c_wire={wire_off14}
-Xdrive_off13 off13_ramp off13 vdd 0 logic_line c_wire={wire_off13}
-Xdrive_off12 off12_ramp off12 vdd 0 logic_line c_wire={wire_off12}
-Xdrive_off11 off11_ramp off11 vdd 0 logic_line c_wire={wire_off11}
-Xdrive_off10 off10_ramp off10 vdd 0 logic_line c_wire={wire_off10}
-Xdrive_off9 off9_ramp off9 vdd 0 logic_line c_wire={wire_off9}
-Xdrive_off8 off8_ramp off8 vdd 0 logic_line c_wire={wire_off8}
-Xdrive_off7 off7_ramp off7 vdd 0 logic_line c_wire={wire_off7}
-Xdrive_off6 off6_ramp off6 vdd 0 logic_line c_wire={wire_off6}
-Xdrive_off5 off5_ramp off5 vdd 0 logic_line c_wire={wire_off5}
-Xdrive_off4 off4_ramp off4 vdd 0 logic_line c_wire={wire_off4}
-Xdrive_off3 off3_ramp off3 vdd 0 logic_line c_wire={wire_off3}
-Xdrive_off2 off2_ramp off2 vdd 0 logic_line c_wire={wire_off2}
-Xdrive_off1 off1_ramp off1 vdd 0 logic_line c_wire={wire_off1}
-Xdrive_off0 off0_ramp off0 vdd 0 logic_line c_wire={wire_off0}
+* capacitance and route, fitted to the line's own cell at this corner. A plain
+* resistor stands for the cell's channels, because a kit resistor would add
+* its own body capacitance and temperature law to a device that has neither.
+Xdrive_c5 c5_ramp c5 vdd 0 logic_line c_wire={wire_c5} r_high={line_r_high_inv_8} r_low={line_r_low_inv_8} c_out={line_c_out_inv_8}
+Xdrive_c4 c4_ramp c4 vdd 0 logic_line c_wire={wire_c4} r_high={line_r_high_buf_8} r_low={line_r_low_buf_8} c_out={line_c_out_buf_8}
+Xdrive_c3 c3_ramp c3 vdd 0 logic_line c_wire={wire_c3} r_high={line_r_high_buf_8} r_low={line_r_low_buf_8} c_out={line_c_out_buf_8}
+Xdrive_c2 c2_ramp c2 vdd 0 logic_line c_wire={wire_c2} r_high={line_r_high_buf_8} r_low={line_r_low_buf_8} c_out={line_c_out_buf_8}
+Xdrive_c1 c1_ramp c1 vdd 0 logic_line c_wire={wire_c1} r_high={line_r_high_buf_8} r_low={line_r_low_buf_8} c_out={line_c_out_buf_8}
+Xdrive_c0 c0_ramp c0 vdd 0 logic_line c_wire={wire_c0} r_high={line_r_high_buf_8} r_low={line_r_low_buf_8} c_out={line_c_out_buf_8}
+Xdrive_on42 on42_ramp on42 vdd 0 logic_line c_wire={wire_on42} r_high={line_r_high_buf_8} r_low={line_r_low_buf_8} c_out={line_c_out_buf_8}
+Xdrive_on41 on41_ramp on41 vdd 0 logic_line c_wire={wire_on41} r_high={line_r_high_buf_16} r_low={line_r_low_buf_16} c_out={line_c_out_buf_16}
+Xdrive_on40 on40_ramp on40 vdd 0 logic_line c_wire={wire_on40} r_high={line_r_high_buf_16} r_low={line_r_low_buf_16} c_out={line_c_out_buf_16}
+Xdrive_on39 on39_ramp on39 vdd 0 logic_line c_wire={wire_on39} r_high={line_r_high_buf_16} r_low={line_r_low_buf_16} c_out={line_c_out_buf_16}
+Xdrive_on38 on38_ramp on38 vdd 0 logic_line c_wire={wire_on38} r_high={line_r_high_buf_16} r_low={line_r_low_buf_16} c_out={line_c_out_buf_16}
+Xdrive_on37 on37_ramp on37 vdd 0 logic_line c_wire={wire_on37} r_high={line_r_high_buf_16} r_low={line_r_low_buf_16} c_out={line_c_out_buf_16}
+Xdrive_on36 on36_ramp on36 vdd 0 logic_line c_wire={wire_on36} r_high={line_r_high_buf_8} r_low={line_r_low_buf_8} c_out={line_c_out_buf_8}
+Xdrive_on35 on35_ramp on35 vdd 0 logic_line c_wire={wire_on35} r_high={line_r_high_buf_8} r_low={line_r_low_buf_8} c_out={line_c_out_buf_8}
+Xdrive_on34 on34_ramp on34 vdd 0 logic_line c_wire={wire_on34} r_high={line_r_high_buf_16} r_low={line_r_low_buf_16} c_out={line_c_out_buf_16}
+Xdrive_on33 on33_ramp on33 vdd 0 logic_line c_wire={wire_on33} r_high={line_r_high_buf_16} r_low={line_r_low_buf_16} c_out={line_c_out_buf_16}
+Xdrive_on32 on32_ramp on32 vdd 0 logic_line c_wire={wire_on32} r_high={line_r_high_buf_16} r_low={line_r_low_buf_16} c_out={line_c_out_buf_16}
+Xdrive_on31 on31_ramp on31 vdd 0 logic_line c_wire={wire_on31} r_high={line_r_high_buf_8} r_low={line_r_low_buf_8} c_out={line_c_out_buf_8}
+Xdrive_on30 on30_ramp on30 vdd 0 logic_line c_wire={wire_on30} r_high={line_r_high_buf_16} r_low={line_r_low_buf_16} c_out={line_c_out_buf_16}
+Xdrive_on29 on29_ramp on29 vdd 0 logic_line c_wire={wire_on29} r_high={line_r_high_buf_16} r_low={line_r_low_buf_16} c_out={line_c_out_buf_16}
+Xdrive_on28 on28_ramp on28 vdd 0 logic_line c_wire={wire_on28} r_high={line_r_high_buf_16} r_low={line_r_low_buf_16} c_out={line_c_out_buf_16}
+Xdrive_on27 on27_ramp on27 vdd 0 logic_line c_wire={wire_on27} r_high={line_r_high_buf_16} r_low={line_r_low_buf_16} c_out={line_c_out_buf_16}
+Xdrive_on26 on26_ramp on26 vdd 0 logic_line c_wire={wire_on26} r_high={line_r_high_buf_16} r_low={line_r_low_buf_16} c_out={line_c_out_buf_16}
+Xdrive_on25 on25_ramp on25 vdd 0 logic_line c_wire={wire_on25} r_high={line_r_high_buf_8} r_low={line_r_low_buf_8} c_out={line_c_out_buf_8}
+Xdrive_on24 on24_ramp on24 vdd 0 logic_line c_wire={wire_on24} r_high={line_r_high_buf_8} r_low={line_r_low_buf_8} c_out={line_c_out_buf_8}
+Xdrive_on23 on23_ramp on23 vdd 0 logic_line c_wire={wire_on23} r_high={line_r_high_buf_16} r_low={line_r_low_buf_16} c_out={line_c_out_buf_16}
+Xdrive_on22 on22_ramp on22 vdd 0 logic_line c_wire={wire_on22} r_high={line_r_high_buf_16} r_low={line_r_low_buf_16} c_out={line_c_out_buf_16}
+Xdrive_on21 on21_ramp on21 vdd 0 logic_line c_wire={wire_on21} r_high={line_r_high_buf_16} r_low={line_r_low_buf_16} c_out={line_c_out_buf_16}
+Xdrive_on20 on20_ramp on20 vdd 0 logic_line c_wire={wire_on20} r_high={line_r_high_buf_16} r_low={line_r_low_buf_16} c_out={line_c_out_buf_16}
+Xdrive_on19 on19_ramp on19 vdd 0 logic_line c_wire={wire_on19} r_high={line_r_high_buf_16} r_low={line_r_low_buf_16} c_out={line_c_out_buf_16}
+Xdrive_on18 on18_ramp on18 vdd 0 logic_line c_wire={wire_on18} r_high={line_r_high_buf_16} r_low={line_r_low_buf_16} c_out={line_c_out_buf_16}
+Xdrive_on17 on17_ramp on17 vdd 0 logic_line c_wire={wire_on17} r_high={line_r_high_buf_16} r_low={line_r_low_buf_16} c_out={line_c_out_buf_16}
+Xdrive_on16 on16_ramp on16 vdd 0 logic_line c_wire={wire_on16} r_high={line_r_high_buf_16} r_low={line_r_low_buf_16} c_out={line_c_out_buf_16}
+Xdrive_on15 on15_ramp on15 vdd 0 logic_line c_wire={wire_on15} r_high={line_r_high_buf_16} r_low={line_r_low_buf_16} c_out={line_c_out_buf_16}
+Xdrive_on14 on14_ramp on14 vdd 0 logic_line c_wire={wire_on14} r_high={line_r_high_buf_8} r_low={line_r_low_buf_8} c_out={line_c_out_buf_8}
+Xdrive_on13 on13_ramp on13 vdd 0 logic_line c_wire={wire_on13} r_high={line_r_high_buf_16} r_low={line_r_low_buf_16} c_out={line_c_out_buf_16}
+Xdrive_on12 on12_ramp on12 vdd 0 logic_line c_wire={wire_on12} r_high={line_r_high_buf_16} r_low={line_r_low_buf_16} c_out={line_c_out_buf_16}
+Xdrive_on11 on11_ramp on11 vdd 0 logic_line c_wire={wire_on11} r_high={line_r_high_buf_16} r_low={line_r_low_buf_16} c_out={line_c_out_buf_16}
+Xdrive_on10 on10_ramp on10 vdd 0 logic_line c_wire={wire_on10} r_high={line_r_high_buf_8} r_low={line_r_low_buf_8} c_out={line_c_out_buf_8}
+Xdrive_on9 on9_ramp on9 vdd 0 logic_line c_wire={wire_on9} r_high={line_r_high_buf_16} r_low={line_r_low_buf_16} c_out={line_c_out_buf_16}
+Xdrive_on8 on8_ramp on8 vdd 0 logic_line c_wire={wire_on8} r_high={line_r_high_buf_16} r_low={line_r_low_buf_16} c_out={line_c_out_buf_16}
+Xdrive_on7 on7_ramp on7 vdd 0 logic_line c_wire={wire_on7} r_high={line_r_high_buf_16} r_low={line_r_low_buf_16} c_out={line_c_out_buf_16}
+Xdrive_on6 on6_ramp on6 vdd 0 logic_line c_wire={wire_on6} r_high={line_r_high_buf_16} r_low={line_r_low_buf_16} c_out={line_c_out_buf_16}
+Xdrive_on5 on5_ramp on5 vdd 0 logic_line c_wire={wire_on5} r_high={line_r_high_buf_16} r_low={line_r_low_buf_16} c_out={line_c_out_buf_16}
+Xdrive_on4 on4_ramp on4 vdd 0 logic_line c_wire={wire_on4} r_high={line_r_high_buf_16} r_low={line_r_low_buf_16} c_out={line_c_out_buf_16}
+Xdrive_on3 on3_ramp on3 vdd 0 logic_line c_wire={wire_on3} r_high={line_r_high_buf_8} r_low={line_r_low_buf_8} c_out={line_c_out_buf_8}
+Xdrive_on2 on2_ramp on2 vdd 0 logic_line c_wire={wire_on2} r_high={line_r_high_buf_16} r_low={line_r_low_buf_16} c_out={line_c_out_buf_16}
+Xdrive_on1 on1_ramp on1 vdd 0 logic_line c_wire={wire_on1} r_high={line_r_high_buf_16} r_low={line_r_low_buf_16} c_out={line_c_out_buf_16}
+Xdrive_on0 on0_ramp on0 vdd 0 logic_line c_wire={wire_on0} r_high={line_r_high_buf_16} r_low={line_r_low_buf_16} c_out={line_c_out_buf_16}
+Xdrive_off42 off42_ramp off42 vdd 0 logic_line c_wire={wire_off42} r_high={line_r_high_inv_8} r_low={line_r_low_inv_8} c_out={line_c_out_inv_8}
+Xdrive_off41 off41_ramp off41 vdd 0 logic_line c_wire={wire_off41} r_high={line_r_high_inv_16} r_low={line_r_low_inv_16} c_out={line_c_out_inv_16}
+Xdrive_off40 off40_ramp off40 vdd 0 logic_line c_wire={wire_off40} r_high={line_r_high_inv_16} r_low={line_r_low_inv_16} c_out={line_c_out_inv_16}
+Xdrive_off39 off39_ramp off39 vdd 0 logic_line c_wire={wire_off39} r_high={line_r_high_inv_16} r_low={line_r_low_inv_16} c_out={line_c_out_inv_16}
+Xdrive_off38 off38_ramp off38 vdd 0 logic_line c_wire={wire_off38} r_high={line_r_high_inv_16} r_low={line_r_low_inv_16} c_out={line_c_out_inv_16}
+Xdrive_off37 off37_ramp off37 vdd 0 logic_line c_wire={wire_off37} r_high={line_r_high_inv_16} r_low={line_r_low_inv_16} c_out={line_c_out_inv_16}
+Xdrive_off36 off36_ramp off36 vdd 0 logic_line c_wire={wire_off36} r_high={line_r_high_inv_8} r_low={line_r_low_inv_8} c_out={line_c_out_inv_8}
+Xdrive_off35 off35_ramp off35 vdd 0 logic_line c_wire={wire_off35} r_high={line_r_high_inv_8} r_low={line_r_low_inv_8} c_out={line_c_out_inv_8}
+Xdrive_off34 off34_ramp off34 vdd 0 logic_line c_wire={wire_off34} r_high={line_r_high_inv_16} r_low={line_r_low_inv_16} c_out={line_c_out_inv_16}
+Xdrive_off33 off33_ramp off33 vdd 0 logic_line c_wire={wire_off33} r_high={line_r_high_inv_16} r_low={line_r_low_inv_16} c_out={line_c_out_inv_16}
+Xdrive_off32 off32_ramp off32 vdd 0 logic_line c_wire={wire_off32} r_high={line_r_high_inv_16} r_low={line_r_low_inv_16} c_out={line_c_out_inv_16}
+Xdrive_off31 off31_ramp off31 vdd 0 logic_line c_wire={wire_off31} r_high={line_r_high_inv_8} r_low={line_r_low_inv_8} c_out={line_c_out_inv_8}
+Xdrive_off30 off30_ramp off30 vdd 0 logic_line c_wire={wire_off30} r_high={line_r_high_inv_16} r_low={line_r_low_inv_16} c_out={line_c_out_inv_16}
+Xdrive_off29 off29_ramp off29 vdd 0 logic_line c_wire={wire_off29} r_high={line_r_high_inv_16} r_low={line_r_low_inv_16} c_out={line_c_out_inv_16}
+Xdrive_off28 off28_ramp off28 vdd 0 logic_line c_wire={wire_off28} r_high={line_r_high_inv_16} r_low={line_r_low_inv_16} c_out={line_c_out_inv_16}
+Xdrive_off27 off27_ramp off27 vdd 0 logic_line c_wire={wire_off27} r_high={line_r_high_inv_16} r_low={line_r_low_inv_16} c_out={line_c_out_inv_16}
+Xdrive_off26 off26_ramp off26 vdd 0 logic_line c_wire={wire_off26} r_high={line_r_high_inv_16} r_low={line_r_low_inv_16} c_out={line_c_out_inv_16}
+Xdrive_off25 off25_ramp off25 vdd 0 logic_line c_wire={wire_off25} r_high={line_r_high_inv_8} r_low={line_r_low_inv_8} c_out={line_c_out_inv_8}
+Xdrive_off24 off24_ramp off24 vdd 0 logic_line c_wire={wire_off24} r_high={line_r_high_inv_8} r_low={line_r_low_inv_8} c_out={line_c_out_inv_8}
+Xdrive_off23 off23_ramp off23 vdd 0 logic_line c_wire={wire_off23} r_high={line_r_high_inv_16} r_low={line_r_low_inv_16} c_out={line_c_out_inv_16}
+Xdrive_off22 off22_ramp off22 vdd 0 logic_line c_wire={wire_off22} r_high={line_r_high_inv_16} r_low={line_r_low_inv_16} c_out={line_c_out_inv_16}
+Xdrive_off21 off21_ramp off21 vdd 0 logic_line c_wire={wire_off21} r_high={line_r_high_inv_16} r_low={line_r_low_inv_16} c_out={line_c_out_inv_16}
+Xdrive_off20 off20_ramp off20 vdd 0 logic_line c_wire={wire_off20} r_high={line_r_high_inv_16} r_low={line_r_low_inv_16} c_out={line_c_out_inv_16}
+Xdrive_off19 off19_ramp off19 vdd 0 logic_line c_wire={wire_off19} r_high={line_r_high_inv_16} r_low={line_r_low_inv_16} c_out={line_c_out_inv_16}
+Xdrive_off18 off18_ramp off18 vdd 0 logic_line c_wire={wire_off18} r_high={line_r_high_inv_16} r_low={line_r_low_inv_16} c_out={line_c_out_inv_16}
+Xdrive_off17 off17_ramp off17 vdd 0 logic_line c_wire={wire_off17} r_high={line_r_high_inv_16} r_low={line_r_low_inv_16} c_out={line_c_out_inv_16}
+Xdrive_off16 off16_ramp off16 vdd 0 logic_line c_wire={wire_off16} r_high={line_r_high_inv_16} r_low={line_r_low_inv_16} c_out={line_c_out_inv_16}
+Xdrive_off15 off15_ramp off15 vdd 0 logic_line c_wire={wire_off15} r_high={line_r_high_inv_16} r_low={line_r_low_inv_16} c_out={line_c_out_inv_16}
+Xdrive_off14 off14_ramp off14 vdd 0 logic_line c_wire={wire_off14} r_high={line_r_high_inv_8} r_low={line_r_low_inv_8} c_out={line_c_out_inv_8}
+Xdrive_off13 off13_ramp off13 vdd 0 logic_line c_wire={wire_off13} r_high={line_r_high_inv_16} r_low={line_r_low_inv_16} c_out={line_c_out_inv_16}
+Xdrive_off12 off12_ramp off12 vdd 0 logic_line c_wire={wire_off12} r_high={line_r_high_inv_16} r_low={line_r_low_inv_16} c_out={line_c_out_inv_16}
+Xdrive_off11 off11_ramp off11 vdd 0 logic_line c_wire={wire_off11} r_high={line_r_high_inv_16} r_low={line_r_low_inv_16} c_out={line_c_out_inv_16}
+Xdrive_off10 off10_ramp off10 vdd 0 logic_line c_wire={wire_off10} r_high={line_r_high_inv_8} r_low={line_r_low_inv_8} c_out={line_c_out_inv_8}
+Xdrive_off9 off9_ramp off9 vdd 0 logic_line c_wire={wire_off9} r_high={line_r_high_inv_16} r_low={line_r_low_inv_16} c_out={line_c_out_inv_16}
+Xdrive_off8 off8_ramp off8 vdd 0 logic_line c_wire={wire_off8} r_high={line_r_high_inv_16} r_low={line_r_low_inv_16} c_out={line_c_out_inv_16}
+Xdrive_off7 off7_ramp off7 vdd 0 logic_line c_wire={wire_off7} r_high={line_r_high_inv_16} r_low={line_r_low_inv_16} c_out={line_c_out_inv_16}
+Xdrive_off6 off6_ramp off6 vdd 0 logic_line c_wire={wire_off6} r_high={line_r_high_inv_16} r_low={line_r_low_inv_16} c_out={line_c_out_inv_16}
+Xdrive_off5 off5_ramp off5 vdd 0 logic_line c_wire={wire_off5} r_high={line_r_high_inv_16} r_low={line_r_low_inv_16} c_out={line_c_out_inv_16}
+Xdrive_off4 off4_ramp off4 vdd 0 logic_line c_wire={wire_off4} r_high={line_r_high_inv_16} r_low={line_r_low_inv_16} c_out={line_c_out_inv_16}
+Xdrive_off3 off3_ramp off3 vdd 0 logic_line c_wire={wire_off3} r_high={line_r_high_inv_8} r_low={line_r_low_inv_8} c_out={line_c_out_inv_8}
+Xdrive_off2 off2_ramp off2 vdd 0 logic_line c_wire={wire_off2} r_high={line_r_high_inv_16} r_low={line_r_low_inv_16} c_out={line_c_out_inv_16}
+Xdrive_off1 off1_ramp off1 vdd 0 logic_line c_wire={wire_off1} r_high={line_r_high_inv_16} r_low={line_r_low_inv_16} c_out={line_c_out_inv_16}
+Xdrive_off0 off0_ramp off0 vdd 0 logic_line c_wire={wire_off0} r_high={line_r_high_inv_16} r_low={line_r_low_inv_16} c_out={line_c_out_inv_16}
 
 .control
 save v(xcore.ref_det) v(div) v(early) v(clk_out) v(ta) v(tb) v(s3) v(s2) v(s1) v(s0) i(vvdd) i(vvdda)

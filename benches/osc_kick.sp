@@ -8,10 +8,10 @@ oscillator transient through fine code changes, lines driven as from the logic
 * tstep: largest time step, a 50th of a cycle
 * tstop: end of the run
 * line_r_high, line_r_low, line_c_out: the logic's output cell at this corner
-* The run's parameters also hold the 43 pairs of unit line ramps Von0 to Von42
-* and Voff0 to Voff42, whose PWL ramps from one code to the next as the
-* loop's dac_bridge does, with the output cell's own rise and fall ramps, and
-* each line's output cell, as in the loop deck.
+* The run's parameters also hold the 43 pairs of unit line ramps Bon0 to Bon42
+* and Boff0 to Boff42, behavioural sources whose PWL in time ramps from one
+* code to the next as the loop's dac_bridge does, with each line's own cell's
+* rise and fall ramps, and each line's output cell, as in the loop deck.
 .param coarse=32 tstep=5p tstop=50n
 .include run.spice
 

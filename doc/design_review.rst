@@ -743,3 +743,14 @@ and the behavioural settling apply the delays of capacitance switched in and out
 each bench measures. These changes have not had a review of their own yet, and one
 point of them is open: the major carry's kick at the fast-hot-low crossing
 (``kick-crossings``).
+
+Every line into the analog blocks now leaves sg13g2_dfrbpq_2, through sg13g2_buf_8 or
+buf_16 on its stored level where it resets low and inv_8 or inv_16 on its stored
+complement where it resets high, so that each line rises and falls in step; the benches
+drive each line through its own cell's model; and the blocks bench's kick run drives
+its lines from behavioural sources and reads its small pairs first. These changes have
+not had a review of their own yet. The flow's gap between a unit's on and off lines at
+the switch's DC threshold (finding 47) now reads up to 134 ps at slow, mostly the off
+line's extra stage, which a change and its return do not see: the kick rows hold at the
+sign-off corners, and the gap's own budget stays open (``line-skew``, Design failures,
+Capacitance switched in later than out).

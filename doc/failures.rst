@@ -913,7 +913,12 @@ Clock skew between the line flip-flops (open)
    0.642 (slow) and 0.075 ps (fast) and the prop unit's at 0.091 to 0.113 ps, worse than
    without it. What is left of the gap is each line cell's own rise against its fall at
    its load (sg13g2_inv_1 into 50 to 80 fF has 0.4 to 0.5 ns edges at slow), which no
-   clock delay lines up in both directions.
+   clock delay lines up in both directions. With the balanced line flip-flops and cells
+   of Capacitance switched in later than out below, the flow reads the spread at 221 ps
+   (slow) and 108 ps (fast), and the widest gap at the switch's DC threshold at 134 and
+   85 ps, because an off line passes one more stage than its on line. A delay between
+   a unit's two lines adds nothing to a change and its return, whose kicks now hold, so
+   the spread and the gap stay open only against their own budgets.
 
 Core past ngspice's port limit
    With 86 bank lines the analog core had 106 ports, and ngspice connected none of them
@@ -926,3 +931,49 @@ Kick run stopped at one crossing (open)
    of ``make crossings`` stopped on a time step too small at a collector node of the CML
    divider's latch, 36.8 ns into the run. The same deck runs at the other three
    crossings and the sign-off corners. Not yet diagnosed.
+
+Every line on one cell in the benches
+   The line bench fitted one driver, unit 31's sg13g2_inv_1, and the kick runs and the
+   loop deck drove all 92 lines through it, so a heavy line of 184 to 302 fF, on inv_8
+   in the logic, rose through 2.3 kohm instead of 0.29 kohm at slow. The line bench now
+   drives one unit of each of the logic's drives and measures each line cell alone, and
+   the kick runs and the loop deck drive each line through its own cell's model, which
+   they take from the logic's mask. With that alone the carry's kick at slow read
+   0.229 ps instead of 0.429.
+
+Kick run stopped on a line's breakpoint
+   With each line's own ramps, one line's PWL corner fell 0.1 ps after an accepted time
+   point at slow, and the step after it collapsed to 7e-24 s at the CML divider's hold
+   pair, 24.80 ns into the run; moving that one corner by 0.05 ps let the run pass. A
+   least breakpoint spacing of 0.5 ps (ngspice's minbreak) let slow pass but stopped
+   fast with a step of 0 at 36.4 ns. The kick runs now drive the lines from behavioural
+   sources whose PWL in time sets no breakpoints. A behavioural pwl carries its last
+   segment's slope on past its last point, which first read the prop unit's return
+   step at -94.5 ppm and stopped fast at a bias transistor; each source now holds its
+   last level to 1 s.
+
+Kick pairs read after the acquire change
+   The prop unit's change and return ran after the acquire gear's 16-code change and
+   its return, and their windows read its step at -51.9 and +8.3 ppm at slow (CI run of
+   the thermometer bank), so its kick moved by up to 0.05 ps between runs that differed
+   only in their time steps. The small pairs now run first, and the prop unit's step
+   reads -24.0 and +24.5 ppm. With the lines of that time on sg13g2_sdfbbp_1, a run at
+   twice the steps (101 a cycle) moved the carry's, the one code's and the prop unit's
+   kicks by 0.001, 0.005 and 0.002 ps at slow.
+
+Capacitance switched in later than out
+   With each line's own cell, the kick runs still read capacitance switched in acting
+   105 to 118 ps after capacitance switched out at slow (87 at typ, 42 at fast), and the
+   major carry's change and return add fifteen codes of that difference: 0.18 to 0.23
+   ps at slow against 0.16. The line bench put each line's rise and fall within 6 ps of
+   each other at the switch's DC threshold (0.43 V), but a switch passes the tank's 4
+   GHz only well above it, near half the swing, where the lines rose 80 to 115 ps after
+   they fell at slow: sg13g2_sdfbbp_1's outputs rise 79 to 89 ps late at slow in its
+   Liberty, and sg13g2_inv_1 into 50 to 80 fF gives 0.4 to 0.5 ns edges. Every line now
+   leaves sg13g2_dfrbpq_2, whose output rises and falls within 10 ps of each other at
+   both Liberty corners, through sg13g2_buf_8 or buf_16 where it resets low and inv_8
+   or inv_16 on its stored complement where it resets high, so each line rises and
+   falls in step with edges of 30 to 160 ps (fast to slow). The kick runs then read capacitance
+   switched in 44, 14 and 21 ps after capacitance switched out (slow, typ, fast), and
+   the carry's kick at 0.088, 0.008 and 0.036 ps. The line cells take four rows of the
+   logic instead of two, because 68 of them are 9 to 12 um wide.

@@ -73,27 +73,30 @@ proc spilc_place_row { row_entry entries gap } {
   }
 }
 
-# Place the line cells in the top two rows and the flip-flops in every other row below
-# The cells take turns over two rows and the flip-flops over seven, in their
-# pins' order, each as near its pin as the others allow. Every other row is left to
-# the placer, and a gap of two sites follows each instance, because rows
-# packed with fixed cells leave Metal2 too few tracks to reach their pins.
+# Place the line cells in the top four rows and the flip-flops in every other row below
+# The cells take turns over four rows (sg13g2_buf_16 and inv_16 on most lines,
+# 9 to 12 um wide, fill about 1,000 um with their gaps, against a row of 410
+# um) and the flip-flops over seven, in their pins' order, each as near its
+# pin as the others allow. Every other row below the cells is left to the
+# placer, and a gap of two sites follows each instance, because rows packed
+# with fixed cells leave Metal2 too few tracks to reach their pins.
 set gap [expr {2 * [[[lindex $rows 0 1] getSite] getWidth]}]
-set cell_entries [lrepeat 2 {}]
+set cell_rows 4
+set cell_entries [lrepeat $cell_rows {}]
 set flop_entries [lrepeat 7 {}]
 set index 0
 foreach line $lines {
   lassign $line pin_x cell flop
-  set r [expr {$index % 2}]
+  set r [expr {$index % $cell_rows}]
   lset cell_entries $r [concat [lindex $cell_entries $r] [list [list $pin_x $cell]]]
   set r [expr {$index % 7}]
   lset flop_entries $r [concat [lindex $flop_entries $r] [list [list $pin_x $flop]]]
   incr index
 }
-for {set r 0} {$r < 2} {incr r} {
+for {set r 0} {$r < $cell_rows} {incr r} {
   spilc_place_row [lindex $rows $r] [lindex $cell_entries $r] $gap
 }
 for {set r 0} {$r < 7} {incr r} {
-  spilc_place_row [lindex $rows [expr {3 + 2 * $r}]] [lindex $flop_entries $r] $gap
+  spilc_place_row [lindex $rows [expr {$cell_rows + 1 + 2 * $r}]] [lindex $flop_entries $r] $gap
 }
 puts "spilc: [llength $lines] line flip-flops and line cells placed by their pins"

@@ -46,11 +46,10 @@ module bank_lines #(
 
     // Drive of each unit's line cells, by its lines' load
     // The drawn bank's lines carry 5 to 282 fF (.ac at typ of its extraction),
-    // and 20 fF of route come on top: up to 80 fF take sg13g2_inv_1, up to
-    // 160 fF sg13g2_inv_4 (MIDDLE) and the rest sg13g2_inv_8 (HEAVY). Unit 0
-    // is the lowest bit.
-    localparam logic [UNITS-1:0] HEAVY  = 43'b0111000011101100000111110000011101100000111;
-    localparam logic [UNITS-1:0] MIDDLE = 43'b0000110000000011100000001111000000011110000;
+    // and 20 fF of route come on top: up to 80 fF take drive 8 (sg13g2_buf_8
+    // or inv_8), and the rest drive 16 (HEAVY: buf_16 or inv_16), which keep
+    // the edges within 60 to 160 ps at slow. Unit 0 is the lowest bit.
+    localparam logic [UNITS-1:0] HEAVY  = 43'b0111110011101111100111111111011101111110111;
 
     logic [UNITS-1:0]  search_up;
     logic [UNITS-1:0]  search_down;
@@ -106,17 +105,19 @@ module bank_lines #(
             .level    (off_next)
         );
 
-        line_flop #(.RESET(PRESET_ON[k]), .DRIVE(HEAVY[k] ? 8 : MIDDLE[k] ? 4 : 1)) on_line (
+        line_flop #(.RESET(PRESET_ON[k]), .DRIVE(HEAVY[k] ? 16 : 8)) on_line (
             .ref_clk (ref_clk),
             .rst_n   (rst_n),
             .d       (on_next),
+            .d_n     (off_next),
             .q       (on_units[k])
         );
 
-        line_flop #(.RESET(!PRESET_ON[k]), .DRIVE(HEAVY[k] ? 8 : MIDDLE[k] ? 4 : 1)) off_line (
+        line_flop #(.RESET(!PRESET_ON[k]), .DRIVE(HEAVY[k] ? 16 : 8)) off_line (
             .ref_clk (ref_clk),
             .rst_n   (rst_n),
             .d       (off_next),
+            .d_n     (on_next),
             .q       (off_units[k])
         );
     end
@@ -127,6 +128,7 @@ module bank_lines #(
             .ref_clk (ref_clk),
             .rst_n   (rst_n),
             .d       (coarse_next[bit_index]),
+            .d_n     (!coarse_next[bit_index]),
             .q       (coarse[bit_index])
         );
     end
@@ -135,6 +137,7 @@ module bank_lines #(
         .ref_clk (ref_clk),
         .rst_n   (rst_n),
         .d       (en_next),
+        .d_n     (!en_next),
         .q       (en)
     );
 
@@ -142,6 +145,7 @@ module bank_lines #(
         .ref_clk (ref_clk),
         .rst_n   (rst_n),
         .d       (div_rst_n_next),
+        .d_n     (!div_rst_n_next),
         .q       (div_rst_n)
     );
 

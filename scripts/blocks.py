@@ -47,11 +47,14 @@ CODE_EDGE_S = 30e-12
 DIRECT_MARGIN_PPM = 1.0
 
 # Code changes of the kick run at KICK_BAND, each the change out of the code
-# before it. The pairs are a change and its return: the major carry, the acquire
-# gear's 16-code change, a one-code change away from a carry and the prop unit.
+# before it. The pairs are a change and its return: the prop unit, a one-code change
+# away from a carry, the major carry and the acquire gear's 16-code change.
 KICK_BAND = 63
-KICK_CODES = [(31, 0), (32, 0), (31, 0), (47, 0), (31, 0), (30, 0), (31, 0), (31, 1), (31, 0)]
-KICK_PAIRS = {"carry": (0, 1), "acquire": (2, 3), "code": (5, 4), "prop": (6, 7)}
+# The small changes come first: run after the acquire gear's 16-code change, the windows
+# read the prop unit's step at -51.9 and +8.3 ppm at slow, against -24.0 and +24.5 ppm
+# when it runs first (Design failures, Kick pairs read after the acquire change)
+KICK_CODES = [(31, 0), (31, 1), (31, 0), (30, 0), (31, 0), (32, 0), (31, 0), (47, 0), (31, 0)]
+KICK_PAIRS = {"carry": (4, 5), "acquire": (6, 7), "code": (3, 2), "prop": (0, 1)}
 KICK_START_S = 24e-9
 KICK_DWELL_S = 6e-9
 KICK_SETTLE_S = 2e-9
@@ -96,42 +99,68 @@ def line_names():
     return [f"{name}{unit}" for unit in range(UNIT_COUNT) for name in ("on", "off")]
 
 
-def unit_sources(coarse, schedule, vdd, edge=CODE_EDGE_S, fall=None, delays=None):
+def unit_sources(coarse, schedule, vdd, edge=CODE_EDGE_S, fall=None, delays=None, ramps=None, breakpoints=True):
     """PWL sources of the 86 unit lines.
 
     schedule holds (start time, fine code) or (start time, fine code, prop) in
     order. Each line ramps over edge when it rises and over fall (edge unless
-    given) when it falls, delays[line] later than the schedule (none by default);
+    given) when it falls, or over its own pair ramps[line] of rising and falling
+    ramps where given, delays[line] later than the schedule (none by default);
     a delay given as a pair holds the rising and the falling ramp's own.
+
+    Without breakpoints each line is a behavioural source of the same PWL in
+    time, which sets no breakpoints: lines whose ramps start apart by fractions
+    of a picosecond would otherwise force steps that short, after which the
+    step collapsed at the CML divider's latch (Design failures, Kick run
+    stopped on a line's breakpoint).
     """
     fall = edge if fall is None else fall
     delays = delays or {}
+    ramps = ramps or {}
     levels = [tank.unit_live(coarse, fine, prop[0] if prop else 0) for _, fine, *prop in schedule]
     lines = []
     for unit in range(UNIT_COUNT):
         for name, sense in (("on", True), ("off", False)):
             delay = delays.get(f"{name}{unit}", 0.0)
             rise_delay, fall_delay = delay if isinstance(delay, tuple) else (delay, delay)
+            rise_ramp, fall_ramp = ramps.get(f"{name}{unit}", (edge, fall))
             points = []
             for index, (start, *_) in enumerate(schedule):
                 level = vdd * (levels[index][unit] == sense)
                 if index == 0:
                     points.append(f"0 {level:g}")
                 else:
-                    ramp = fall if level < previous else edge
+                    ramp = fall_ramp if level < previous else rise_ramp
                     delay = fall_delay if level < previous else rise_delay
                     points.append(f"{start + delay:.6g} {previous:g} {start + delay + ramp:.6g} {level:g}")
                 previous = level
-            lines.append(f"V{name}{unit} {name}{unit}drive 0 pwl({' '.join(points)})")
+            if breakpoints:
+                lines.append(f"V{name}{unit} {name}{unit}drive 0 pwl({' '.join(points)})")
+            else:
+                # A behavioural pwl carries its last segment's slope on past its last point, so
+                # the last level is held to a point far beyond any run
+                values = ", ".join(" ".join(points + [f"1 {previous:g}"]).split())
+                lines.append(f"B{name}{unit} {name}{unit}drive 0 V=pwl(time, {values})")
     return "\n".join(lines)
 
 
-def line_drivers(loads=None):
-    """The logic's line cell on every unit line, with loads[line] of routed wire inside the logic (none by default)."""
+def line_drivers(loads=None, cells=None):
+    """The logic's line cell on every unit line, with loads[line] of routed wire inside the logic (none by default).
+
+    cells[line], where given, is the model of the line's own cell from the line
+    bench (its output resistance high and low and its output capacitance); a
+    line without one takes the deck's line_r_high, line_r_low and line_c_out.
+    """
     loads = loads or {}
+    cells = cells or {}
     lines = []
     for line in line_names():
-        lines.append(f"Xdrive_{line} {line}drive {line} vdd 0 logic_line c_wire={loads.get(line, 0.0):.6g}")
+        instance = f"Xdrive_{line} {line}drive {line} vdd 0 logic_line c_wire={loads.get(line, 0.0):.6g}"
+        if line in cells:
+            cell = cells[line]
+            instance += (f" r_high={cell['line_r_high']:.6g} r_low={cell['line_r_low']:.6g}"
+                         f" c_out={cell['line_c_out']:.6g}")
+        lines.append(instance)
     return "\n".join(lines)
 
 
@@ -485,11 +514,12 @@ def report_pairs(offsets, steps, codes=KICK_CODES, prefix=""):
         figure(f"{prefix}kick_{name}_lag_ns", lag * 1e9)
 
 
-def kick_jobs(setup, driver, f_band, delays=None, loads=None):
-    """The kick run and its still twin, whose codes hold at the first with the same source breakpoints.
+def kick_jobs(setup, driver, f_band, delays=None, loads=None, cells=None):
+    """The kick run and its still twin, whose codes hold at the first.
 
     f_band, the band's frequency at the first code, sets a 50.5th of its period as the step.
-    delays and loads, by line name, move a line's ramps later and load it with wire.
+    delays and loads, by line name, move a line's ramps later and load it with wire,
+    and cells, by line name, give a line its own cell's model and ramps.
 
     The twin holds the oscillator's own settling and trap's grid error, and the
     kick run is read against it, so that neither enters a change's offset.
@@ -502,8 +532,10 @@ def kick_jobs(setup, driver, f_band, delays=None, loads=None):
               "line_c_out": driver["line_c_out"]}
     jobs = []
     for name, codes in (("kick", schedule), ("kick_still", still)):
-        lines = unit_sources(KICK_BAND, codes, setup.vdd, driver["line_rise"], driver["line_fall"], delays)
-        jobs.append((name, "osc_kick.sp", params | {"units": lines + "\n" + line_drivers(loads)},
+        ramps = {line: (cell["line_rise"], cell["line_fall"]) for line, cell in (cells or {}).items()}
+        lines = unit_sources(KICK_BAND, codes, setup.vdd, driver["line_rise"], driver["line_fall"], delays, ramps,
+                             breakpoints=False)
+        jobs.append((name, "osc_kick.sp", params | {"units": lines + "\n" + line_drivers(loads, cells)},
                      ["benches/logic_lines.sp"] + OSC_PARTS))
     return jobs
 
@@ -517,7 +549,10 @@ def common_delay(delays):
 
 
 def routed_lines(setup, driver):
-    """Each unit line's ramp delays from the reference edge and its routed wire, from the line bench and the flow."""
+    """Each unit line's ramp delays from the reference edge, its routed wire and its cell's model.
+
+    From the line bench and the flow, with each line's cell as the logic chose it.
+    """
     # A crossing takes the routed lines of the Liberty corner of its own process
     corner = setup.corner
     if corner not in measure.LIBERTY_CORNERS:
@@ -525,11 +560,12 @@ def routed_lines(setup, driver):
     timing = measure.unit_line_timing(corner, driver, setup.vdd)
     delays = {line: (entry["start_rise"], entry["start_fall"]) for line, entry in timing.items()}
     loads = {line: entry["c_wire"] for line, entry in timing.items()}
+    cells = {line: driver["classes"][entry["cell"]] for line, entry in timing.items()}
     spread = [value for delay in delays.values() for value in delay]
     say(f"routed lines: ramps start {min(spread) * 1e12:.0f} to {max(spread) * 1e12:.0f} ps after the reference "
         f"edge, wires {min(loads.values()) * 1e15:.1f} to {max(loads.values()) * 1e15:.1f} fF")
     figure("kick_line_spread_ps", (max(spread) - min(spread)) * 1e12)
-    return delays, loads
+    return delays, loads, cells
 
 
 def still_corrected(edges, still):
@@ -579,8 +615,8 @@ def kick(setup):
     import loop
     driver = loop.line_driver(setup)
     f_band = loop.resonance_ac(setup, "kick_ac", KICK_BAND, KICK_CODES[0][0])
-    delays, loads = routed_lines(setup, driver)
-    runs = simulate_many(setup, kick_jobs(setup, driver, f_band, delays, loads))
+    delays, loads, cells = routed_lines(setup, driver)
+    runs = simulate_many(setup, kick_jobs(setup, driver, f_band, delays, loads, cells))
     return kick_figures(runs["kick"][0], runs["kick_still"][0], driver, line_delay=common_delay(delays))
 
 
@@ -647,8 +683,8 @@ def blocks(setup):
     # Import loop here, because it imports this module.
     import loop
     driver = loop.line_driver(setup)
-    delays, loads = routed_lines(setup, driver)
-    jobs += kick_jobs(setup, driver, tables[KICK_BAND][KICK_CODES[0]], delays, loads)
+    delays, loads, cells = routed_lines(setup, driver)
+    jobs += kick_jobs(setup, driver, tables[KICK_BAND][KICK_CODES[0]], delays, loads, cells)
     runs = simulate_many(setup, jobs)
 
     # Read each chain's windows against .ac

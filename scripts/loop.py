@@ -417,7 +417,7 @@ def line_driver(setup):
     cpu = cpu_seconds() - before
     unit = measure.LINE_UNITS[0]
     gap_in, gap_out = model["line_gaps"][measure.LINE_UNITS[-1]]
-    say(f"output cell: {printed['line_r_high']:.0f} ohm high, {printed['line_r_low']:.0f} ohm low, "
+    say(f"output cell sg13g2_buf_8: {model['line_r_high']:.0f} ohm high, {model['line_r_low']:.0f} ohm low, "
         f"{model['line_capacitance'] * 1e15:.1f} fF on the prop line, edges "
         f"{printed[f'line_rise_on{unit}'] * 1e12:.1f} ps up and {printed[f'line_fall_on{unit}'] * 1e12:.1f} ps down, "
         f"ramps {model['line_rise'] * 1e12:.1f} and {model['line_fall'] * 1e12:.1f} ps; {cpu:.1f} CPU-s")
@@ -425,8 +425,19 @@ def line_driver(setup):
         f"falling from the reference edge at the logic's clock pin to the switch threshold of "
         f"{model['line_threshold']:.3f} V; unit {measure.LINE_UNITS[-1]}'s on line crosses it {gap_in * 1e12:+.1f} ps "
         f"after its off line switched in and its off line {gap_out * 1e12:+.1f} ps after its on line switched out")
-    figure("line_r_high_ohm", printed["line_r_high"])
-    figure("line_r_low_ohm", printed["line_r_low"])
+    for name, cell in model["classes"].items():
+        say(f"line cell sg13g2_{name} on unit {cell['unit']}'s {cell['sense']} line: {cell['line_r_high']:.0f} ohm "
+            f"high, {cell['line_r_low']:.0f} ohm low, {cell['line_capacitance'] * 1e15:.1f} fF on the line, ramps "
+            f"{cell['line_rise'] * 1e12:.1f} and {cell['line_fall'] * 1e12:.1f} ps, threshold "
+            f"{cell['line_delay_rise'] * 1e12:.0f} ps rising and {cell['line_delay_fall'] * 1e12:.0f} ps falling")
+        figure(f"line_{name}_delay_rise_ps", cell["line_delay_rise"] * 1e12)
+        figure(f"line_{name}_delay_fall_ps", cell["line_delay_fall"] * 1e12)
+    for number in measure.LINE_UNITS:
+        cell_in, cell_out = model["line_gaps"][number]
+        say(f"unit {number}: on line against off line {cell_in * 1e12:+.1f} ps switched in and "
+            f"{cell_out * 1e12:+.1f} ps switched out at the threshold")
+    figure("line_r_high_ohm", model["line_r_high"])
+    figure("line_r_low_ohm", model["line_r_low"])
     figure("line_rise_ps", printed[f"line_rise_on{unit}"] * 1e12)
     figure("line_fall_ps", printed[f"line_fall_on{unit}"] * 1e12)
     figure("line_delay_rise_ps", model["line_delay_rise"] * 1e12)
@@ -443,7 +454,7 @@ def deck_line_delays(driver, vdd):
     The logic changes a line one adc_bridge and one d_cosim delay after the
     clock crosses half of vdd, and the ramp through logic_line takes its own
     time to the switch threshold, so the rest of the bench's delay waits in
-    the deck's d_buffer.
+    the deck's d_buffer. driver is one line cell's model.
     """
     rise, fall = measure.ramp_threshold_times(driver, vdd)
     ahead = LOGIC_BRIDGE_DELAY + COSIM_DELAY
@@ -461,8 +472,13 @@ def write_transistor_run(setup, name, fit, presets, ref_edges, tstop, tsave, log
     driver = driver or line_driver(setup)
     params = {"tmax": fit["step"], "tstop": tstop, "tsave": tsave, "ta_start": TANK_KICK, "div_release": 0.6e-9,
               "logic_release": logic_release, "coarse_start": fit["coarse_start"]}
-    params |= {key: driver[key] for key in ("line_r_high", "line_r_low", "line_c_out", "line_rise", "line_fall")}
-    params |= dict(zip(("line_delay_rise", "line_delay_fall"), deck_line_delays(driver, setup.vdd)))
+    params |= {key: driver[key] for key in ("line_r_high", "line_r_low", "line_c_out")}
+    # Each line cell's own model, on the deck's lines of that cell
+    for name, cell in driver["classes"].items():
+        params |= {f"{key}_{name}": cell[key]
+                   for key in ("line_r_high", "line_r_low", "line_c_out", "line_rise", "line_fall")}
+        params |= dict(zip((f"line_delay_rise_{name}", f"line_delay_fall_{name}"),
+                           deck_line_delays(cell, setup.vdd)))
     params |= {f"wire_{name}": wire for name, wire in driver["wires"].items()}
     folder = setup.prepare(name, "loop_tran.sp", params, extra=["spice/spilc_core.sp", "benches/logic_lines.sp"])
     deck = (folder / "loop_tran.sp").read_text()

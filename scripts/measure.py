@@ -926,14 +926,38 @@ def line_threshold_time(ramp, r_start, r_end, capacitance, fraction):
     return float(result.t_events[0][0])
 
 
-# Units of the line bench: the coarse bit 4 group's prop unit and the coarse bit 5 group's last thermometer unit
-LINE_UNITS = (31, 41)
+# Units of the line bench, one of each drive of the logic's line cells: the coarse bit 4 group's prop unit
+# on drive 8, and the coarse bit 5 group's last thermometer unit on drive 16
+LINE_BENCH = {8: 31, 16: 41}
+LINE_UNITS = tuple(LINE_BENCH.values())
 LINE_SENSES = ("on", "off")
+# The logic's choice of drive for each unit
+BANK_LINES_RTL = Path(__file__).resolve().parents[1] / "rtl" / "bank_lines.sv"
+
+
+def line_cell(sense, drive):
+    """The line cell of a unit's on or off line of a drive: every on line resets low and leaves
+    sg13g2_buf_8 or buf_16, every off line resets high and leaves sg13g2_inv_8 or inv_16."""
+    if sense not in LINE_SENSES or drive not in LINE_BENCH:
+        raise MeasureError(f"no line cell for a {sense} line of drive {drive}")
+    return f"{'buf' if sense == 'on' else 'inv'}_{drive}"
 LINE_LOADS = Path(__file__).resolve().parents[1] / "flow" / "line_loads.txt"
 # Route from the logic's edge to the bank, in logic_lines.sp
 OUTSIDE_ROUTE_F = 20e-15
 # CI corner and the flow's Liberty corners that time it
 LIBERTY_CORNERS = {"slow": ("slow",), "fast": ("fast",), "typ": ("slow", "fast")}
+
+
+def line_drives(path=BANK_LINES_RTL):
+    """Each unit's line cell drive (8 or 16) from the logic's HEAVY mask, by unit number."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"the logic's bank lines {path} are missing")
+    text = path.read_text(errors="replace")
+    match = re.search(r"localparam\s+logic\s*\[UNITS-1:0\]\s+HEAVY\s*=\s*43'b([01]{43})\s*;", text)
+    if not match:
+        raise MeasureError(f"{path} holds no 43-bit mask HEAVY")
+    return {unit: 16 if match[1][42 - unit] == "1" else 8 for unit in range(43)}
 
 
 def read_line_loads(path=LINE_LOADS):
@@ -980,14 +1004,17 @@ def line_wires(table=None):
     return {deck_line_name(port): entry["wire"] for port, entry in table.items() if port not in ("en", "div_rst_n")}
 
 
-def line_driver_model(figures, unit=LINE_UNITS[0]):
-    """Driver model of a bank line from the line bench's figures.
+def line_driver_model(figures):
+    """Driver model of the bank lines from the line bench's figures, one for each line cell.
 
-    The ramps come from the given unit's on and off lines, each de-embedded
-    from its output resistance and the line's own capacitance, the mean of
-    its low and high states. The delays are the mean over the bench's lines
-    of the time from the reference edge at the logic's clock pin to the
-    line's crossing of the switch threshold, rising and falling.
+    Each line cell's model (by its name, line_cell) holds its output
+    resistance high and low and its output capacitance from the cell alone,
+    the ramps of its bench line, each de-embedded from that resistance and the
+    line's own capacitance (the mean of its unit's low and high states), and
+    the time from the reference edge at the logic's clock pin to the line's
+    crossing of the switch threshold, rising and falling. The model's own keys
+    are sg13g2_buf_8's, with the delays the mean over the bench's lines;
+    "classes" holds every cell's model.
     """
     def take(name):
         if name not in figures:
@@ -997,21 +1024,32 @@ def line_driver_model(figures, unit=LINE_UNITS[0]):
             raise MeasureError(f"the line bench gave {name} = {value}")
         return value
 
-    r_high = take("line_r_high")
-    r_low = take("line_r_low")
-    c_out = (take("line_c_out_high") + take("line_c_out_low")) / 2
-    capacitance = (take(f"line_c_low_{unit}") + take(f"line_c_high_{unit}")) / 2
+    timed = "line_switch_threshold" in figures
+    classes = {}
+    for drive, unit in LINE_BENCH.items():
+        capacitance = (take(f"line_c_low_{unit}") + take(f"line_c_high_{unit}")) / 2
+        for sense in LINE_SENSES:
+            name = line_cell(sense, drive)
+            r_high = take(f"line_r_high_{name}")
+            r_low = take(f"line_r_low_{name}")
+            c_out = (take(f"line_c_out_high_{name}") + take(f"line_c_out_low_{name}")) / 2
+            # De-embed the line's edges
+            cell = {"cell": name, "drive": drive, "unit": unit, "sense": sense,
+                    "line_r_high": r_high, "line_r_low": r_low, "line_c_out": c_out,
+                    "line_rise": ramp_for_edge(take(f"line_rise_{sense}{unit}"), r_low, r_high, capacitance),
+                    "line_fall": ramp_for_edge(take(f"line_fall_{sense}{unit}"), r_high, r_low, capacitance),
+                    "line_capacitance": capacitance}
+            # Delays from the reference edge to the switch threshold
+            if timed:
+                cell["line_threshold"] = take("line_switch_threshold")
+                cell["line_delay_rise"] = take(f"line_delay_rise_{sense}{unit}")
+                cell["line_delay_fall"] = take(f"line_delay_fall_{sense}{unit}")
+            classes[name] = cell
 
-    # De-embed each line's edges
-    rises = [ramp_for_edge(take(f"line_rise_{line}{unit}"), r_low, r_high, capacitance) for line in LINE_SENSES]
-    falls = [ramp_for_edge(take(f"line_fall_{line}{unit}"), r_high, r_low, capacitance) for line in LINE_SENSES]
-    model = {"line_r_high": r_high, "line_r_low": r_low, "line_c_out": c_out,
-             "line_rise": float(np.mean(rises)), "line_fall": float(np.mean(falls)), "line_capacitance": capacitance}
-
-    # Delays from the reference edge to the switch threshold
-    if "line_switch_threshold" in figures:
+    model = {key: value for key, value in classes["buf_8"].items() if key.startswith("line_")}
+    model["classes"] = classes
+    if timed:
         lines = [f"{sense}{number}" for number in LINE_UNITS for sense in LINE_SENSES]
-        model["line_threshold"] = take("line_switch_threshold")
         model["line_delay_rise"] = float(np.mean([take(f"line_delay_rise_{line}") for line in lines]))
         model["line_delay_fall"] = float(np.mean([take(f"line_delay_fall_{line}") for line in lines]))
         model["line_gaps"] = {number: (take(f"line_delay_rise_on{number}") - take(f"line_delay_fall_off{number}"),
@@ -1033,40 +1071,54 @@ def ramp_threshold_times(driver, vdd, capacitance=None):
     return rise, fall
 
 
-def unit_line_timing(corner, driver, vdd, table=None):
-    """Each unit line's routed wire and the start of its ramps for a change at a CI corner.
+def unit_line_timing(corner, driver, vdd, table=None, drives=None):
+    """Each unit line's routed wire, line cell and the start of its ramps for a change at a CI corner.
 
     For the kick runs. driver is the line bench's model at the same corner
-    (loop.line_driver), which holds the line cell's edges (line_rise and
-    line_fall, the ramps of a dac_bridge or PWL source ahead of logic_line)
-    and its delays from the reference edge to the switch threshold. Each
-    line's delay is the bench's, moved by the line's routed arrival less the
-    mean arrival of the bench's own lines at the flow's Liberty corner (the
-    mean of slow and fast at typ). Returns {node: {"c_wire", "start_rise",
-    "start_fall", "delay_rise", "delay_fall"}} with times in s from the
-    reference edge at the logic's clock pin, for nodes on0..on42 and
-    off0..off42: a rising ramp starts at start_rise and a falling one at
-    start_fall, and c_wire goes to logic_line's c_wire.
+    (loop.line_driver), whose "classes" hold each line cell's edges (line_rise
+    and line_fall, the ramps of a source ahead of logic_line), output
+    resistance and capacitance, and its delays from the reference edge to the
+    switch threshold on the bench's own line of that cell. Each line takes the
+    model of its own cell (line_cell of its sense and its unit's drive, the
+    drives from the logic's mask unless given). Its delay is its cell's bench
+    delay, moved by the line's routed arrival less the arrival of the cell's
+    bench line at the flow's Liberty corner (the mean of slow and fast at
+    typ), and its ramp starts earlier by the ramp's own time to the threshold
+    through its cell into its own load, the bench line's capacitance moved by
+    the difference of the two lines' port loads and routed wires. Returns
+    {node: {"c_wire", "cell", "start_rise", "start_fall", "delay_rise",
+    "delay_fall"}} with times in s from the reference edge at the logic's
+    clock pin, for nodes on0..on42 and off0..off42: a rising ramp starts at
+    start_rise and a falling one at start_fall, and c_wire goes to
+    logic_line's c_wire.
     """
     if corner not in LIBERTY_CORNERS:
         raise MeasureError(f"no Liberty corner times the CI corner {corner}")
+    if "classes" not in driver:
+        raise MeasureError("the driver model holds no line cells")
     table = table if table is not None else read_line_loads()
-    bench = [f"{sense}_units[{number}]" for number in LINE_UNITS for sense in LINE_SENSES]
+    drives = drives if drives is not None else line_drives()
 
     def arrival(port, edge):
         return float(np.mean([table[port][liberty][edge] for liberty in LIBERTY_CORNERS[corner]]))
 
-    reference = {edge: float(np.mean([arrival(port, edge) for port in bench])) for edge in ("rise", "fall")}
-    bench_wire = float(np.mean([table[port]["wire"] for port in bench]))
+    def load(port):
+        return table[port]["wire"] + table[port]["port"]
+
     timing = {}
     for unit in range(43):
         for sense in LINE_SENSES:
+            name = line_cell(sense, drives[unit])
+            if name not in driver["classes"]:
+                raise MeasureError(f"unit {unit}'s {sense} line on {name} has no model from the line bench")
+            cell = driver["classes"][name]
             port = f"{sense}_units[{unit}]"
-            wire = table[port]["wire"]
-            rise, fall = ramp_threshold_times(driver, vdd, driver["line_capacitance"] + wire - bench_wire)
-            delay_rise = driver["line_delay_rise"] + arrival(port, "rise") - reference["rise"]
-            delay_fall = driver["line_delay_fall"] + arrival(port, "fall") - reference["fall"]
-            timing[f"{sense}{unit}"] = {"c_wire": wire, "delay_rise": delay_rise, "delay_fall": delay_fall,
+            bench = f"{cell['sense']}_units[{cell['unit']}]"
+            rise, fall = ramp_threshold_times(cell, vdd, cell["line_capacitance"] + load(port) - load(bench))
+            delay_rise = cell["line_delay_rise"] + arrival(port, "rise") - arrival(bench, "rise")
+            delay_fall = cell["line_delay_fall"] + arrival(port, "fall") - arrival(bench, "fall")
+            timing[f"{sense}{unit}"] = {"c_wire": table[port]["wire"], "cell": name,
+                                        "delay_rise": delay_rise, "delay_fall": delay_fall,
                                         "start_rise": delay_rise - rise, "start_fall": delay_fall - fall}
     return timing
 

@@ -565,6 +565,20 @@ def test_unit_sources_take_a_delay_and_drivers_a_load_by_line():
     assert len(drivers) == 86
     assert "Xdrive_off2 off2drive off2 vdd 0 logic_line c_wire=2.7e-14" in drivers
     assert "Xdrive_on2 on2drive on2 vdd 0 logic_line c_wire=0" in drivers
+    print("a line with its own cell's model takes that cell's resistances, capacitance and ramps")
+    cell = {"line_r_high": 290.0, "line_r_low": 170.0, "line_c_out": 10e-15, "line_rise": 40e-12, "line_fall": 20e-12}
+    drivers = blocks.line_drivers({"off2": 27e-15}, {"off2": cell}).splitlines()
+    assert "Xdrive_off2 off2drive off2 vdd 0 logic_line c_wire=2.7e-14 r_high=290 r_low=170 c_out=1e-14" in drivers
+    assert "Xdrive_on2 on2drive on2 vdd 0 logic_line c_wire=0" in drivers
+    lines = blocks.unit_sources(0, schedule, 1.2, delays={"on6": 50e-12}, ramps={"on6": (40e-12, 20e-12)}).splitlines()
+    on6 = next(line for line in lines if line.startswith("Von6 "))
+    assert on6 == "Von6 on6drive 0 pwl(0 0 1.005e-08 0 1.009e-08 1.2)"
+    print("without breakpoints a line is a behavioural pwl in time that holds its last level")
+    lines = blocks.unit_sources(0, schedule, 1.2, delays={"on6": 50e-12}, ramps={"on6": (40e-12, 20e-12)},
+                                breakpoints=False).splitlines()
+    on6 = next(line for line in lines if line.startswith("Bon6 "))
+    assert on6 == "Bon6 on6drive 0 V=pwl(time, 0, 0, 1.005e-08, 0, 1.009e-08, 1.2, 1, 1.2)"
+    assert len(lines) == 86 and all(line.startswith("B") for line in lines)
 
 
 def test_common_delay_is_the_mean_of_every_ramp_delay():
@@ -709,12 +723,12 @@ def test_kick_schedule_pairs_each_change_with_its_return():
 
 
 def test_change_weights_price_a_code_by_the_acquire_pair():
-    steps = [-1e-4, 1e-4, -16e-4, 16e-4, 1e-4, -1e-4, -0.3e-4, 0.3e-4]
+    steps = [-0.3e-4, 0.3e-4, 1e-4, -1e-4, -1e-4, 1e-4, -16e-4, 16e-4]
     weights_in, weights_out = blocks.change_weights(steps)
-    assert weights_in[0] == pytest.approx(8e-4) and weights_out[0] == pytest.approx(7e-4)
-    assert weights_in[2] == pytest.approx(16e-4) and weights_out[2] == 0
-    assert weights_in[6] == pytest.approx(0.3e-4) and weights_out[6] == 0
-    assert weights_out[7] == pytest.approx(0.3e-4)
+    assert weights_in[4] == pytest.approx(8e-4) and weights_out[4] == pytest.approx(7e-4)
+    assert weights_in[6] == pytest.approx(16e-4) and weights_out[6] == 0
+    assert weights_in[0] == pytest.approx(0.3e-4) and weights_out[0] == 0
+    assert weights_out[1] == pytest.approx(0.3e-4)
 
 
 def test_still_run_takes_the_oscillator_drift_out():
@@ -735,8 +749,8 @@ def test_kick_codes_start_from_the_warm_code():
     print(f"kick codes from warm code 26: {codes}")
     assert codes[0] == (26, 0)
     assert codes[1:] == blocks.KICK_CODES
-    assert [fine for fine, _ in codes[1:]] == [31, 32, 31, 47, 31, 30, 31, 31, 31]
-    assert [prop for _, prop in codes[1:]] == [0, 0, 0, 0, 0, 0, 0, 1, 0]
+    assert [fine for fine, _ in codes[1:]] == [31, 31, 31, 30, 31, 32, 31, 47, 31]
+    assert [prop for _, prop in codes[1:]] == [0, 1, 0, 0, 0, 0, 0, 0, 0]
     edges = loop.kick_edges(loop.WARM_UP, codes)
     assert len(edges) == len(codes) - 1
     assert edges[0] == loop.WARM_UP

@@ -29,14 +29,23 @@ def ramp_through_rc(ramp, tau):
 
 
 def model_figures(rise_on, rise_off, fall_on, fall_off, r_high=1700.0, r_low=1000.0, c_low=26 * FF, c_high=30 * FF):
-    # Figures of a bench whose unit 31 lines follow the model exactly
-    capacitance = (c_low + c_high) / 2
-    return {"line_r_high": r_high, "line_r_low": r_low, "line_c_out_high": 2 * FF, "line_c_out_low": 1.6 * FF,
-            "line_c_low_31": c_low, "line_c_high_31": c_high,
-            "line_rise_on31": measure.line_edge(rise_on, r_low, r_high, capacitance),
-            "line_rise_off31": measure.line_edge(rise_off, r_low, r_high, capacitance),
-            "line_fall_on31": measure.line_edge(fall_on, r_high, r_low, capacitance),
-            "line_fall_off31": measure.line_edge(fall_off, r_high, r_low, capacitance)}
+    # Figures of a bench whose lines follow the model exactly: unit 31 on buf_8 and inv_8, unit 41
+    # on buf_16 and inv_16 with its cells' resistance halved and its load doubled
+    figures = {}
+    for drive, unit in ((8, 31), (16, 41)):
+        scale = drive // 8
+        high, low = r_high / scale, r_low / scale
+        c_line_low, c_line_high = c_low * scale, c_high * scale
+        capacitance = (c_line_low + c_line_high) / 2
+        figures |= {f"line_c_low_{unit}": c_line_low, f"line_c_high_{unit}": c_line_high,
+                    f"line_rise_on{unit}": measure.line_edge(rise_on, low, high, capacitance),
+                    f"line_rise_off{unit}": measure.line_edge(rise_off, low, high, capacitance),
+                    f"line_fall_on{unit}": measure.line_edge(fall_on, high, low, capacitance),
+                    f"line_fall_off{unit}": measure.line_edge(fall_off, high, low, capacitance)}
+        for cell in (f"buf_{drive}", f"inv_{drive}"):
+            figures |= {f"line_r_high_{cell}": high, f"line_r_low_{cell}": low,
+                        f"line_c_out_high_{cell}": 2 * FF * scale, f"line_c_out_low_{cell}": 1.6 * FF * scale}
+    return figures
 
 
 # Line edge
@@ -91,14 +100,26 @@ def test_edge_faster_than_a_step_fails():
 
 # Model from the bench's figures
 
-def test_model_takes_the_mean_of_both_lines():
+def test_model_takes_each_line_of_its_cell():
     model = measure.line_driver_model(model_figures(150 * PS, 170 * PS, 130 * PS, 110 * PS))
     print(f"model: {model}")
-    assert model["line_rise"] == pytest.approx(160 * PS, abs=0.02 * PS)
-    assert model["line_fall"] == pytest.approx(120 * PS, abs=0.02 * PS)
+    print("the model's own keys are buf_8's, on unit 31's on line")
+    assert model["line_rise"] == pytest.approx(150 * PS, abs=0.02 * PS)
+    assert model["line_fall"] == pytest.approx(130 * PS, abs=0.02 * PS)
     assert model["line_r_high"] == 1700.0 and model["line_r_low"] == 1000.0
     assert model["line_c_out"] == pytest.approx(1.8 * FF)
     assert model["line_capacitance"] == pytest.approx(28 * FF)
+    print("each line cell has its own model, whose ramps its own line's edges give back")
+    assert sorted(model["classes"]) == ["buf_16", "buf_8", "inv_16", "inv_8"]
+    for name, cell in model["classes"].items():
+        scale = cell["drive"] // 8
+        assert cell["line_r_high"] == pytest.approx(1700.0 / scale)
+        assert cell["line_c_out"] == pytest.approx(1.8 * FF * scale)
+        assert cell["line_capacitance"] == pytest.approx(28 * FF * scale)
+        rise, fall = (150 * PS, 130 * PS) if cell["sense"] == "on" else (170 * PS, 110 * PS)
+        assert cell["line_rise"] == pytest.approx(rise, abs=0.02 * PS)
+        assert cell["line_fall"] == pytest.approx(fall, abs=0.02 * PS)
+        assert name == measure.line_cell(cell["sense"], cell["drive"])
 
 
 def test_model_keeps_rise_and_fall_apart():
@@ -114,11 +135,15 @@ def test_model_from_bench_log():
     figures = measure.parse_figures((CASES / "line_driver.log").read_text())
     model = measure.line_driver_model(figures)
     print(f"model from the typ log: {model}")
-    assert model["line_r_high"] == pytest.approx(1717.17)
-    assert model["line_r_low"] == pytest.approx(970.255)
-    assert model["line_capacitance"] == pytest.approx(41.46245 * FF, rel=1e-4)
-    assert 0.8 * figures["line_rise_on31"] < model["line_rise"] < figures["line_rise_on31"]
-    assert figures["line_fall_on31"] < model["line_fall"] < 1.25 * figures["line_fall_on31"]
+    assert model["line_r_high"] == pytest.approx(214.647)
+    assert model["line_capacitance"] == pytest.approx((45.3145 + 50.1001) / 2 * FF, rel=1e-4)
+    assert 0.8 * figures["line_rise_on31"] < model["line_rise"] < 1.25 * figures["line_rise_on31"]
+    print("buf_16 and inv_16 hold their lines through about half of buf_8's and inv_8's resistance")
+    for kind in ("buf", "inv"):
+        ratio = model["classes"][f"{kind}_16"]["line_r_high"] / model["classes"][f"{kind}_8"]["line_r_high"]
+        assert 0.4 < ratio < 0.6
+    assert model["classes"]["inv_16"]["line_delay_rise"] == pytest.approx(figures["line_delay_rise_off41"])
+    assert model["classes"]["buf_8"]["line_delay_fall"] == pytest.approx(figures["line_delay_fall_on31"])
     print("the delays are the mean over the four lines, and each unit's gaps are on against off")
     lines = [f"{sense}{unit}" for unit in (31, 41) for sense in ("on", "off")]
     assert model["line_delay_rise"] == pytest.approx(np.mean([figures[f"line_delay_rise_{line}"] for line in lines]))
@@ -129,14 +154,14 @@ def test_model_from_bench_log():
 
 def test_model_refuses_missing_or_bad_figures():
     good = model_figures(150 * PS, 150 * PS, 120 * PS, 120 * PS)
-    for name in ("line_r_high", "line_c_low_31", "line_fall_off31"):
+    for name in ("line_r_high_buf_8", "line_r_high_inv_16", "line_c_low_31", "line_fall_off31"):
         figures = dict(good)
         del figures[name]
         with pytest.raises(MeasureError, match=name):
             measure.line_driver_model(figures)
     for value in (0.0, -1e3, math.nan, math.inf):
-        with pytest.raises(MeasureError, match="line_r_low"):
-            measure.line_driver_model(good | {"line_r_low": value})
+        with pytest.raises(MeasureError, match="line_r_low_inv_8"):
+            measure.line_driver_model(good | {"line_r_low_inv_8": value})
 
 
 def test_garbled_bench_log_fails():
@@ -149,26 +174,42 @@ def test_garbled_bench_log_fails():
 def test_every_bank_and_code_line_has_its_own_driver():
     deck = (ROOT / "benches" / "loop_tran.sp").read_text().replace("\n+", " ")
     lines = [f"c{k}" for k in range(6)] + [f"on{k}" for k in range(43)] + [f"off{k}" for k in range(43)]
+    units = measure.line_drives()
+    cell = {line: measure.line_cell("on" if line.startswith("on") else "off", units[int(line.lstrip("onf"))])
+            for line in lines if not line.startswith("c")}
+    print("the coarse lines leave sg13g2_buf_8, but coarse[5], which the flow's preset of 32 resets high")
+    cell |= {f"c{k}": "inv_8" if k == 5 else "buf_8" for k in range(6)}
     drivers = {}
     for statement in deck.splitlines():
         words = statement.split()
         if words and words[0].lower().startswith("xdrive"):
-            assert words[-2:] == ["logic_line", f"c_wire={{wire_{words[2]}}}"], statement
-            drivers.setdefault(words[2], []).append(words[1])
-    bridge = next(statement for statement in deck.splitlines() if statement.startswith("Aout"))
-    ramps = re.findall(r"\[([^]]*)\]", bridge)[1].split()
-    print(f"{len(drivers)} driven lines, {len(ramps)} ramps from the bridge")
+            line = words[2]
+            name = cell[line]
+            assert words[-5:] == ["logic_line", f"c_wire={{wire_{line}}}", f"r_high={{line_r_high_{name}}}",
+                                  f"r_low={{line_r_low_{name}}}", f"c_out={{line_c_out_{name}}}"], statement
+            drivers.setdefault(line, []).append(words[1])
     assert sorted(drivers) == sorted(lines)
     assert all(drivers[line] == [f"{line}_ramp"] for line in lines)
+    print("each line cell's lines leave through a bridge of that cell's ramps")
+    bridges = {statement.split()[0]: statement for statement in deck.splitlines() if statement.startswith("Aout")}
+    names = ["buf_8", "inv_8", "buf_16", "inv_16"]
+    assert sorted(bridges) == sorted(f"Aout_{name}" for name in names)
+    ramps = []
+    for name in names:
+        inputs, outputs = (group.split() for group in re.findall(r"\[([^]]*)\]", bridges[f"Aout_{name}"]))
+        assert bridges[f"Aout_{name}"].rstrip().endswith(f"to_analog_{name}")
+        assert inputs == [output.replace("_ramp", "_late") for output in outputs]
+        assert all(cell[output[:-5]] == name for output in outputs)
+        assert f"t_rise={{line_rise_{name}}} t_fall={{line_fall_{name}}}" in deck
+        ramps += outputs
+    print(f"{len(drivers)} driven lines, {len(ramps)} ramps from the bridges")
     assert sorted(ramps) == sorted(f"{line}_ramp" for line in lines)
-    assert "t_rise={line_rise} t_fall={line_fall}" in deck
-    print("every line waits in a d_buffer of the registered lines' delay ahead of its ramp")
-    delays = {words[1]: words[2] for words in map(str.split, deck.splitlines()) if words and words[0].startswith("Adelay_")}
-    assert delays == {f"{line}_d": f"{line}_late" for line in lines}
-    late = re.findall(r"\[([^]]*)\]", bridge)[0].split()
-    assert late == [f"{line}_late" for line in [f"c{k}" for k in range(5, -1, -1)] + [f"on{k}" for k in range(42, -1, -1)]
-                    + [f"off{k}" for k in range(42, -1, -1)]]
-    assert "rise_delay={line_delay_rise} fall_delay={line_delay_fall}" in deck
+    print("every line waits in a d_buffer of its cell's registered delay ahead of its ramp")
+    delays = {words[1]: (words[2], words[3]) for words in map(str.split, deck.splitlines())
+              if words and words[0].startswith("Adelay_")}
+    assert delays == {f"{line}_d": (f"{line}_late", f"line_delay_{cell[line]}") for line in lines}
+    for name in names:
+        assert f"rise_delay={{line_delay_rise_{name}}} fall_delay={{line_delay_fall_{name}}}" in deck
 
 
 def test_every_cosim_deck_lists_the_lines_in_the_wrapper_order():
@@ -203,11 +244,15 @@ def test_unit_lines_take_the_bench_delay_and_their_routed_offset(tmp_path):
     table = measure.read_line_loads(table_of_lines(tmp_path, late=("on_units[7]", 0.030)))
     for corner, shift in (("slow", 30 * PS), ("fast", 30 * PS), ("typ", 30 * PS)):
         timing = measure.unit_line_timing(corner, driver, 1.2, table)
-        print(f"{corner}: on7 {timing['on7']}, on8 {timing['on8']}")
+        print(f"{corner}: on7 {timing['on7']}, on6 {timing['on6']}, on8 {timing['on8']}")
         assert set(timing) == {f"{sense}{unit}" for unit in range(43) for sense in ("on", "off")}
-        assert timing["on8"]["delay_rise"] == pytest.approx(driver["line_delay_rise"])
-        assert timing["on7"]["delay_rise"] - timing["on8"]["delay_rise"] == pytest.approx(shift)
-        assert timing["on7"]["delay_fall"] == pytest.approx(timing["on8"]["delay_fall"])
+        assert timing["on41"]["cell"] == "buf_16" and timing["off31"]["cell"] == "inv_8"
+        assert timing["on41"]["delay_rise"] == pytest.approx(driver["classes"]["buf_16"]["line_delay_rise"])
+        assert timing["off31"]["delay_fall"] == pytest.approx(driver["classes"]["inv_8"]["line_delay_fall"])
+        print("units 6 and 7 share buf_16, and only unit 7's on line arrives late")
+        assert timing["on6"]["cell"] == timing["on7"]["cell"] == "buf_16"
+        assert timing["on7"]["delay_rise"] - timing["on6"]["delay_rise"] == pytest.approx(shift)
+        assert timing["on7"]["delay_fall"] == pytest.approx(timing["on6"]["delay_fall"])
         assert 0 < timing["on8"]["start_rise"] < timing["on8"]["delay_rise"]
         assert timing["on8"]["c_wire"] == pytest.approx(5 * FF)
 
@@ -228,3 +273,30 @@ def test_a_table_the_flow_did_not_write_fails(tmp_path):
     path.write_text("# Generated by bash flow/run.sh\non_units[0] 5.0 25.0\n")
     with pytest.raises(MeasureError, match="line 2"):
         measure.read_line_loads(path)
+
+
+# Line cells of the logic
+
+def test_line_cells_come_from_the_logic():
+    drives = measure.line_drives()
+    print(f"drive 8 on {[unit for unit, drive in drives.items() if drive == 8]}")
+    assert sorted(drives) == list(range(43))
+    assert set(drives.values()) == {8, 16}
+    print("the line bench holds one unit of each drive")
+    assert all(drives[unit] == drive for drive, unit in measure.LINE_BENCH.items())
+    assert measure.line_cell("on", 16) == "buf_16" and measure.line_cell("off", 8) == "inv_8"
+    with pytest.raises(MeasureError):
+        measure.line_cell("on", 4)
+
+
+def test_logic_without_its_mask_fails(tmp_path):
+    text = measure.BANK_LINES_RTL.read_text()
+    path = tmp_path / "bank_lines.sv"
+    path.write_text(text.replace("HEAVY  =", "HEAVY_CELLS ="))
+    with pytest.raises(MeasureError, match="HEAVY"):
+        measure.line_drives(path)
+    path.write_text(re.sub(r"HEAVY  = 43'b[01]{43}", "HEAVY  = 43'b" + "1" * 42, text))
+    with pytest.raises(MeasureError, match="HEAVY"):
+        measure.line_drives(path)
+    with pytest.raises(MeasureError, match="missing"):
+        measure.line_drives(tmp_path / "none.sv")

@@ -370,3 +370,26 @@ def test_kick_logic_steps_through_its_schedule(tmp_path):
         assert rest == "0" * 16, label
         assert on_units == live, label
         assert off_units == "".join("1" if bit == "0" else "0" for bit in live), label
+
+
+def test_every_line_flop_takes_the_complement_of_its_level():
+    # The kit's flip-flop of a line that resets high stores d_n, which the
+    # behavioural flip-flop never reads, so each instance's d_n is checked here
+    text = (ROOT / "rtl" / "bank_lines.sv").read_text()
+    instances = re.findall(r"line_flop #\(.*?\) (\w+) \((.*?)\);", text, re.S)
+    print(f"{len(instances)} line flip-flop instances: {[name for name, _ in instances]}")
+    assert len(instances) == 5
+    pairs = {"on_line": ("on_next", "off_next"), "off_line": ("off_next", "on_next")}
+    for name, ports in instances:
+        d = re.search(r"\.d\s+\(([^()]*(?:\([^()]*\))?[^()]*)\)", ports)[1].strip()
+        d_n = re.search(r"\.d_n\s+\(([^()]*(?:\([^()]*\))?[^()]*)\)", ports)[1].strip()
+        print(f"{name}: d {d}, d_n {d_n}")
+        if name in pairs:
+            assert (d, d_n) == pairs[name]
+        else:
+            assert d_n == f"!{d}"
+    print("the off line's pick takes the on line's levels inverted, so off_next is !on_next")
+    assert re.search(r"on_pick \(\s*\.levels\s+\(\{search_up\[k\], search_down\[k\], filter_on_up\[k\], "
+                     r"filter_on_down\[k\]\}\)", text)
+    assert re.search(r"off_pick \(\s*\.levels\s+\(\{!search_up\[k\], !search_down\[k\], !filter_on_up\[k\], "
+                     r"!filter_on_down\[k\]\}\)", text)

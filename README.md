@@ -259,10 +259,15 @@ on one thread, so every machine gives the same layout.
 | bus handshake | each crossing between pclk and ref_clk within one reference cycle |
 
 Every line into the analog blocks (the coarse code, the 43 on and 43 off lines, `en`
-and `div_rst_n`) is the output of a flip-flop of its own (sg13g2_sdfbbp_1, so lines of
-either reset level pass the same stages), placed by its pin on the top edge and driving
-an inverter from its inverted output: sg13g2_inv_1 on lines up to 80 fF, inv_4 up to
-160 fF and inv_8 above. Both outcomes of the next decision are decoded from the
+and `div_rst_n`) is the output of a flip-flop of its own, placed by its pin on the top
+edge: sg13g2_dfrbpq_2, whose output rises and falls within 10 ps of each other at both
+Liberty corners. A line that resets low leaves it through sg13g2_buf_8 (lines up to 80
+fF) or buf_16 (above); a line that resets high, such as every off line, stores its
+complement and leaves through sg13g2_inv_8 or inv_16. Each line's rise and fall so
+cross every level of the bank switch's gate together, with edges of 30 to 160 ps over the corners, and
+the kick of a change and its return, which follows capacitance switched in against
+capacitance switched out, stays within its budget (Design failures, Capacitance
+switched in later than out). Both outcomes of the next decision are decoded from the
 registered state a cycle ahead, and the decision selects between them at each line
 flip-flop through one of eight copies of the capture of `early`, so the decode stays out
 of the half-cycle path. The flow keeps each line's cell after its repairs, and the
@@ -285,9 +290,13 @@ The routed logic reads as below in the CI run of the logic's layout (Recorded ru
 The table above is the logic's layout before the lines were registered. The loop bench
 measures the registered lines' delay from the reference edge to the switch threshold on
 transistors at its own corner (the line flip-flop, its line cell, the routed wire and
-the bank), and the loop deck and the model carry it. The flow's spread of the unit
-lines' arrivals and the gap inside a unit are still over their budgets
-(`signoff/pending`, `line-skew`).
+the bank), and the loop deck and the model carry it. With the balanced line cells the
+flow reads setup slack 0.425 ns (slow) and hold slack 0.095 ns (fast), 3,695 cells, and
+the unit lines' arrivals spread over 221 ps (slow) and 108 ps (fast), with the widest gap
+inside a unit at the switch's DC threshold 134 and 85 ps: still over their budgets
+(`signoff/pending`, `line-skew`), mostly from the off line's extra stage, which the kick
+of a change and its return does not see (Recorded runs, Flow of the balanced line
+cells).
 
 ## Results
 
@@ -378,12 +387,13 @@ at the same level and a swap moves no plate's bias. A unit's four plates need th
 resistors (129 in the bank): Ca's and Cb's plates on the ta side go to ground, and the
 tb side's Ca plate to its Cb plate, so in either switch state the closed switch ties the
 fourth plate. The logic's line cells, whose edges set how far apart the switches close
-and open, are sized by each line's load.
+and open, are sized by each line's load, and each line rises and falls in step.
 
-The blocks bench reads four pairs of a change and its return in band 63, with the
-lines driven through the output cell model and each change read against a still twin
-of the run: the major carry (fine 31 to 32), the acquire gear's 16-code change (31 to
-47), a one-code change away from a carry (30 to 31) and the prop unit. A pair's sum is
+The blocks bench reads four pairs of a change and its return in band 63, with each
+line driven through its own cell's model, at its routed wire and arrival, and each
+change read against a still twin of the run: the prop unit, a one-code change away from
+a carry (30 to 31), the major carry (fine 31 to 32) and the acquire gear's 16-code
+change (31 to 47), the small pairs first. A pair's sum is
 the phase it moves beyond its two steps, which is what a ΣΔ pulse across that change
 adds. The bench also fits two delays from the start of a line's ramp, until
 capacitance switched in acts and until capacitance switched out acts, and the model
@@ -402,11 +412,13 @@ applies its own delays to the behavioural settling and to the model's step runs.
 | Major carry and its return | | -0.084 | +0.055 | +0.140 | loop |
 | Delays in and out from the reference edge at the detector (ps) | | -17, -5 | -6, -15 | 15, -7 | loop |
 
-The extracted bank's shielded code lines carry up to about 160 fF, so a line's edge
-lasts longer than it did on the schematic's 2 fF, and at the slow_cold and
-fast_hot_low crossings the major carry and its return read 0.414 and -0.383 ps
-(`make crossings`, Blocks at the corner crossings), outside the budget, which stays in
-`signoff/pending`.
+The table above comes from the binary bank and its unregistered lines. With the
+thermometer bank, each line registered on sg13g2_dfrbpq_2 and its balanced cell, and
+each line driven in the kick run through its own cell at its routed wire and arrival,
+the major carry and its return read 0.008, 0.088 and 0.036 ps (typ, slow, fast), the
+one-code change -0.001, 0.012 and -0.003 ps and the prop unit 0.001, 0.002 and 0.003 ps,
+and at the four crossings the carry reads -0.038 to 0.109 ps and the prop unit -0.000 to
+0.004 ps (Recorded runs, Runs outside CI for the balanced line cells; extracted bank).
 
 The first bank read 2.68 ps for the major carry and its return at slow (schematic,
 blocks kick run), because a closing switch waited for its plates to fall from vdd/2,
@@ -509,8 +521,8 @@ bench's kick run alone, and `kick_loop` the loop bench's warm-up with its kick r
 
 | Bench | What it runs |
 |---|---|
-| blocks | tank admittance in every coarse band and fine state, oscillator transients at three bands that calibrate the band frequencies and each fine bit's weight in large signal, the worst voltage of each device class on the tank, range, overlap, fine and prop steps, a kick run in band 63 with the bank lines driven through the output cell model and its still twin (the kicks of four pairs of a change and its return, and the delays of capacitance switched in and out), then the phase-domain model, which applies those delays at every code change, with its oscillator noise, impulse sensitivity and detector noise benches |
-| loop | band choice and slope by .ac, the oscillator's frequency from a probe and a warm-up of the whole transistor deck with the coarse bank started at its operating point, which goes on as the loop's own kick run (a bench logic, `benches/kick_cosim.sv`, makes the four pairs of code changes at reference edges 4 ns apart, and the delays of capacitance switched in and out are fitted from the reference edge at the detector), behavioural settling with those delays applied to every fine and prop bit with the transistor detector, driven through the reference path and through one of div8's own flip-flops and its detector driver, and the co-simulated logic, then a run of the whole deck to the first judged edge that places the reference, then three ten-reference-cycle runs of the whole transistor deck side by side, each loaded with the logic state, phase error and reference delay to the detector pin of the settling's own last cycle and primed by one reference edge before the judged cycles: quiet in the track gear, and a +15 ps and a -15 ps reference step in the acquire gear, each compared cycle by cycle with the phase-domain model started from the same logic state and stepped with the run's own decisions. The quiet run's figures are refused when its decisions never change sign and its phase stays more than 2 ps on one side of the balance. In the whole deck every bank and code line is driven through a model of the logic's output cell (sg13g2_buf_2: its edge, output resistance and capacitance, measured by a short bench at the run's corner, and a 20 fF route), and the current that the cell sources into its line is drawn from vdd |
+| blocks | tank admittance in every coarse band and fine state, oscillator transients at three bands that calibrate the band frequencies and each fine bit's weight in large signal, the worst voltage of each device class on the tank, range, overlap, fine and prop steps, a kick run in band 63 with each bank line driven through its own line cell's model at its routed wire and arrival, from behavioural sources, and its still twin (the kicks of four pairs of a change and its return, and the delays of capacitance switched in and out), then the phase-domain model, which applies those delays at every code change, with its oscillator noise, impulse sensitivity and detector noise benches |
+| loop | band choice and slope by .ac, the oscillator's frequency from a probe and a warm-up of the whole transistor deck with the coarse bank started at its operating point, which goes on as the loop's own kick run (a bench logic, `benches/kick_cosim.sv`, makes the four pairs of code changes at reference edges 4 ns apart, and the delays of capacitance switched in and out are fitted from the reference edge at the detector), behavioural settling with those delays applied to every fine and prop bit with the transistor detector, driven through the reference path and through one of div8's own flip-flops and its detector driver, and the co-simulated logic, then a run of the whole deck to the first judged edge that places the reference, then three ten-reference-cycle runs of the whole transistor deck side by side, each loaded with the logic state, phase error and reference delay to the detector pin of the settling's own last cycle and primed by one reference edge before the judged cycles: quiet in the track gear, and a +15 ps and a -15 ps reference step in the acquire gear, each compared cycle by cycle with the phase-domain model started from the same logic state and stepped with the run's own decisions. The quiet run's figures are refused when its decisions never change sign and its phase stays more than 2 ps on one side of the balance. In the whole deck every bank and code line is driven through a model of its own line cell in the logic (sg13g2_buf_8, inv_8, buf_16 or inv_16: its edge, output resistance and capacitance and its delay from the reference edge, measured by the line bench at the run's corner, its routed wire and a 20 fF route), and the current that the cell sources into its line is drawn from vdd |
 | detector | the detector's offset between its two pins, with the reference pin driven from a 50 ohm source through `ref_buf` and div through `div8_drive`: one run settles the detector just before the decision, and every trial of a ten-step bisection restarts from that state. The nominal run takes reference pin edges of 10 ps, 100 ps, 300 ps, 1 ns and 2 ns and prints the offset and the reference path's delay for each; each mismatch sample takes the 300 ps edge |
 | fine_step (`signoff/fine_bank.toml`) | the bank alone on Magic's netlist by .ac at 4 GHz, at each of the eight settings of coarse bits 3 to 5, in every fine code and with the prop unit alone; its step is read against the tank that the schematic's groups are sized for (`ctank0` and `cunit` in `spice/fine_bank.sp`), scaled with the corner's cmim |
 | flow | `flow/run.sh`: the logic through the stock OpenROAD flow, timed after routing at the slow and fast Liberty corners one at a time, with its route, antenna and output cell checks |

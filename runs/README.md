@@ -23,6 +23,86 @@ AMD EPYC as /proc/cpuinfo names it) the deck took 26.0 to 27.0 CPU-s in eight ru
 to 0.54 CPU-s a ns) at a load average of 3 to 7 from other work. The records below were
 made before the reference deck and give CPU-s alone.
 
+## Runs outside CI for the balanced line cells
+
+These runs were made on the 8-core machine (`nproc` 8, AMD EPYC as /proc/cpuinfo names
+it), with the 43-unit bank's reduced extraction, while other runs shared it (the three
+blocks benches ran side by side), so their CPU figures scatter by up to 15 %.
+
+### Kick runs, one change at a time
+
+The blocks bench's kick run alone (`python3 scripts/bench.py kick --corner C` with
+`SPILC_BANK=build/extracted/fine_bank_reduced.spice`, about 120 to 170 CPU-s a corner),
+each step of the failures Every line on one cell in the benches, Kick run stopped on a
+line's breakpoint, Kick pairs read after the acquire change and Capacitance switched in
+later than out. The sum of a change and its return, in ps (budgets 0.16, 0.16 and 0.04):
+
+| Run | Carry typ / slow / fast | One code typ / slow / fast | Prop typ / slow / fast |
+|---|---|---|---|
+| CI run of the thermometer bank: every line on inv_1's model, PWL lines, acquire pair before the prop pair | 0.194 / 0.429 / -0.035 | 0.029 / 0.068 / -0.006 | 0.026 / 0.072 / 0.012 |
+| each line on its own cell's model (inv_1, inv_4, inv_8), PWL lines, breakpoints merged within 0.5 ps (fast stopped on a step of 0 at 36.4 ns) | 0.180 / 0.229 / stopped | 0.021 / -0.011 / stopped | 0.052 / 0.073 / stopped |
+| the same, behavioural PWL lines without breakpoints, small pairs first | not run / 0.198 / not run | not run / 0.044 / not run | not run / 0.025 / not run |
+| the same at twice the steps (101 a cycle) | not run / 0.199 / not run | not run / 0.039 / not run | not run / 0.024 / not run |
+| the same with the routed table of the clock branch attempt (branch not landed) | 0.161 / 0.184 / 0.028 | 0.016 / 0.041 / 0.004 | 0.017 / 0.024 / 0.009 |
+| line bench on sg13g2_dfrbpq_2 with buf_8, inv_8, buf_16 and inv_16 (each drive's cells alone read as buf), routed table of the landed logic | -0.020 / 0.053 / 0.015 | 0.005 / 0.009 / -0.009 | -0.001 / 0.003 / 0.003 |
+| the balanced line cells with their own flow's routed table | 0.008 / 0.088 / 0.036 | -0.001 / 0.012 / -0.003 | 0.001 / 0.002 / 0.003 |
+| the same at twice the steps | not run / 0.085 / -0.007 | not run / 0.011 / 0.004 | not run / 0.006 / 0.000 |
+
+With the balanced cells, capacitance switched in acts 614, 840 and 454 ps after the
+reference edge at the logic's clock pin, and switched out 601, 796 and 434 ps (typ, slow,
+fast), against 991 and 886 ps at slow with the clock branch's table and the old cells.
+At twice the steps the carry's kick at fast moved by 0.043 ps, the largest move of any
+kick in these runs; every verdict stands.
+
+### Flow of the balanced line cells
+
+`bash flow/run.sh --write-loads` with every line on sg13g2_dfrbpq_2 and its buf or inv
+cell, the cells over four rows: setup slack 0.425 ns at slow and 2.404 ns at fast, hold
+slack 0.367 ns at slow and 0.095 ns at fast, 0 route and 0 antenna violations, 3,695
+cells, routed line wires 2.2 to 24.3 fF. The unit lines spread over 220.7 ps at slow and
+107.8 ps at fast (405.1 and 167.0 before), and the widest gap between a unit's on and off
+lines at the switch's DC threshold is unit 9's at slow (+52.7 ps switched in, -133.7 ps
+switched out) and unit 11's at fast (-44.6 and -84.7 ps). 610.1 CPU-s in OpenROAD (600.8 s
+user and 9.3 s system), 10:09 wall.
+
+### Line bench
+
+Inside the blocks bench at each corner, the registered lines of units 31 (sg13g2_buf_8
+on, inv_8 off, 47 to 52 fF) and 41 (buf_16 on, inv_16 off, 246 to 251 fF):
+
+| Corner | Edges, 10 to 90 % | Switch threshold, rising and falling | On against off, in and out |
+|---|---|---|---|
+| typ | 41 to 113 ps | 504 to 610 ps | -1.0 and -32.9 ps (unit 31), -43.9 and -19.7 ps (unit 41) |
+| slow | 59 to 159 ps | 705 to 847 ps | +1.1 and -43.8 ps, -56.8 and -24.5 ps |
+| fast | 29 to 81 ps | 371 to 449 ps | -2.3 and -25.5 ps, -36.0 and -18.5 ps |
+
+The old cells' lines crossed the threshold 634 to 705 ps (typ), about 940 ps (slow) and
+about 480 ps (fast) after the reference edge.
+
+### Blocks at the sign-off corners
+
+`signoff sim signoff/spilc.toml blocks --corner C`, the three corners side by side:
+every row met but the stretch row `bandwidth_spread` at slow (21.4 %) and
+`supply_jitter`, which has no bench yet. The kicks read as in the last rows above; the
+fine steps read 96.64 to 104.40 ppm (typ), 98.64 to 105.36 (slow) and 94.11 to 101.58
+(fast), and the prop step 23.15 to 26.13, 23.43 to 26.46 and 22.57 to 25.52 ppm, as in
+the CI run of the thermometer bank; the integrated jitter 0.348, 0.302 and 0.337 ps; the
+bandwidth 9.66, 11.13 and 9.22 MHz. 504, 560 and 557 CPU-s; 5:54, 6:07 and 6:15 wall.
+
+### Kick at the corner crossings
+
+`python3 scripts/crossings.py --bench fine_kick` with the extracted bank, without a
+record, so `runs/crossings.md` still holds the kick rows of its own earlier run:
+
+| Crossing | Carry | Prop | CPU-s |
+|---|---|---|---|
+| slow_cold | 0.109 ps | 0.002 ps | 135 |
+| fast_hot_low | -0.038 ps | 0.002 ps | 150 |
+| slow_fast_passives | 0.025 ps | 0.004 ps | 142 |
+| fast_slow_passives | 0.007 ps | -0.000 ps | 138 |
+
+Every crossing's kick run ran to its end, slow_fast_passives too.
+
 ## CI run of the thermometer bank
 
 The run on commit 273437a, in a clean clone with an empty HOME, ended with exit 0 after
