@@ -474,10 +474,10 @@ def write_transistor_run(setup, name, fit, presets, ref_edges, tstop, tsave, log
               "logic_release": logic_release, "coarse_start": fit["coarse_start"]}
     params |= {key: driver[key] for key in ("line_r_high", "line_r_low", "line_c_out")}
     # Each line cell's own model, on the deck's lines of that cell
-    for name, cell in driver["classes"].items():
-        params |= {f"{key}_{name}": cell[key]
+    for cell_name, cell in driver["classes"].items():
+        params |= {f"{key}_{cell_name}": cell[key]
                    for key in ("line_r_high", "line_r_low", "line_c_out", "line_rise", "line_fall")}
-        params |= dict(zip((f"line_delay_rise_{name}", f"line_delay_fall_{name}"),
+        params |= dict(zip((f"line_delay_rise_{cell_name}", f"line_delay_fall_{cell_name}"),
                            deck_line_delays(cell, setup.vdd)))
     params |= {f"wire_{name}": wire for name, wire in driver["wires"].items()}
     folder = setup.prepare(name, "loop_tran.sp", params, extra=["spice/spilc_core.sp", "benches/logic_lines.sp"])
