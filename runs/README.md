@@ -89,6 +89,18 @@ fine steps read 96.64 to 104.40 ppm (typ), 98.64 to 105.36 (slow) and 94.11 to 1
 the CI run of the thermometer bank; the integrated jitter 0.348, 0.302 and 0.337 ps; the
 bandwidth 9.66, 11.13 and 9.22 MHz. 504, 560 and 557 CPU-s; 5:54, 6:07 and 6:15 wall.
 
+### Loop bench at typ
+
+`signoff sim signoff/spilc.toml loop --corner typ`, alone on the machine, every line of
+the whole deck on its own cell's model: every row met. Static phase error 5.41 ps,
+deterministic jitter 1.08 ps, reference spur -74.9 dBc (-89.7 dBc with the old cells),
+power 9.80 mW, model agreement 5.34 %. The loop's own kick run reads the carry and its
+return at 0.059 ps, the one code at 0.001 ps and the prop unit at 0.011 ps, with
+capacitance switched in 493 ps and out 448 ps after the reference edge at the detector
+pin. The three transistor runs took 1,453 CPU-s (5.2 CPU-s a ns, 5.5 with the old
+cells), the warm-up 263 CPU-s (4.9 CPU-s a ns), the bench 2,014 CPU-s in all and 17:43
+of wall time.
+
 ### Kick at the corner crossings
 
 `python3 scripts/crossings.py --bench fine_kick` with the extracted bank, without a
