@@ -23,43 +23,43 @@ temperature without gain calibration.
 ## Summary of results
 
 The table holds the specification's rows at the three sign-off corners. Every figure
-comes from the CI run of the drawn fine bank (Recorded runs, section CI run of the drawn
-fine bank), with the binary bank and unregistered lines. The CI run of the thermometer
-bank (Recorded runs) gives the present design's figures: the least and greatest fine
-step read 96.6 and 104.4 ppm (typ), 98.6 and 105.4 (slow) and 94.1 and 101.6 ppm
-(fast), so the row that the table below misses at fast is now met. A schematic figure comes from every block simulated as its schematic with
-estimated wire loads and the fine bank as the reduced extraction of its layout (Fine
-bank layout). A model figure comes from the phase-domain model, fed with that run's own
-oscillator noise, impulse sensitivity, detector noise and band gains at the same corner.
-A figure in bold misses its limit and is listed in `signoff/pending`.
+comes from the CI run of the balanced line cells (Recorded runs), with the thermometer
+bank, every line registered on sg13g2_dfrbpq_2 with its balanced cell, and the flow's
+routed logic; that run ended SIGNOFF PASS for both configurations. A schematic figure
+comes from every block simulated as its schematic with estimated wire loads and the fine
+bank as the reduced extraction of its layout (Fine bank layout). A model figure comes
+from the phase-domain model, fed with that run's own oscillator noise, impulse
+sensitivity, detector noise and band gains at the same corner. A figure in bold misses
+its limit and is listed in `signoff/pending`.
 
 | Row | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
-| Lowest frequency, every bit set | at most 3.90 GHz | 3.608 | 3.447 | 3.795 | blocks bench, schematic |
-| Highest frequency, every bit clear | at least 4.10 GHz | 4.381 | 4.194 | 4.590 | blocks bench, schematic |
-| Least overlap of adjacent bands | at least 30 % | 44.8 | 44.5 | 44.4 | blocks bench, schematic |
-| Least fine step, every band, large signal | at least 90 ppm | 91.8 | 94.2 | **83.3** | blocks bench, schematic |
-| Greatest fine step, every band, large signal | at most 110 ppm | 107.1 | 107.6 | 105.2 | blocks bench, schematic |
+| Lowest frequency, every bit set | at most 3.90 GHz | 3.609 | 3.450 | 3.792 | blocks bench, schematic |
+| Highest frequency, every bit clear | at least 4.10 GHz | 4.381 | 4.200 | 4.585 | blocks bench, schematic |
+| Least overlap of adjacent bands | at least 30 % | 44.5 | 44.3 | 43.8 | blocks bench, schematic |
+| Least fine step, every band, large signal | at least 90 ppm | 96.6 | 98.6 | 94.1 | blocks bench, schematic |
+| Greatest fine step, every band, large signal | at most 110 ppm | 104.4 | 105.4 | 101.6 | blocks bench, schematic |
 | Loop reaches and holds lock | 1 | 1 | 1 | 1 | loop bench, schematic |
-| Static phase error with the detector's 5 ps | at most 10 ps | 5.41 | 5.57 | 5.32 | loop bench, schematic |
-| Deterministic jitter, quiet run | at most 4 ps | 1.07 | 1.09 | 0.89 | loop bench, schematic |
-| Reference spur | at most -42 dBc | -88.6 | -85.3 | -92.1 | loop bench, schematic |
+| Static phase error with the detector's 5 ps | at most 10 ps | 5.41 | 5.41 | 5.19 | loop bench, schematic |
+| Deterministic jitter, quiet run | at most 4 ps | 1.08 | 1.00 | 1.05 | loop bench, schematic |
+| Reference spur | at most -42 dBc | -74.9 | -76.7 | -92.0 | loop bench, schematic |
 | Power of both supplies and the bank lines' drivers in lock | at most 36 mW | 9.8 | | | loop bench, schematic |
-| Integrated jitter, 10 kHz to 62.5 MHz | at most 1.5 ps | 0.36 | 0.31 | 0.34 | blocks bench, model estimate |
-| Lock from reset, worst of 16 places | at most 60 µs | 30.0 | 29.8 | 30.3 | blocks bench, model |
-| Linearised bandwidth | at most 12.5 MHz | 9.0 | 11.1 | 8.6 | blocks bench, model |
-| Model against transistors on the ±15 ps steps, stepped with the transistors' decisions | at most 20 % | 5.1 | 8.4 | 4.3 | loop bench, model and schematic |
-| Bandwidth against its design value (stretch) | at most 15 % | 1.3 | **20.9** | 5.9 | blocks bench, model |
+| Integrated jitter, 10 kHz to 62.5 MHz | at most 1.5 ps | 0.35 | 0.30 | 0.34 | blocks bench, model estimate |
+| Lock from reset, worst of 16 places | at most 60 µs | 30.3 | 30.8 | 29.8 | blocks bench, model |
+| Linearised bandwidth | at most 12.5 MHz | 9.7 | 11.1 | 9.2 | blocks bench, model |
+| Model against transistors on the ±15 ps steps, stepped with the transistors' decisions | at most 20 % | 5.3 | 6.6 | 3.7 | loop bench, model and schematic |
+| Bandwidth against its design value (stretch) | at most 15 % | 5.4 | **21.4** | 0.6 | blocks bench, model |
 | Supply-induced jitter, 20 mV at 10 MHz (stretch) | at most 2 ps | not built | | | |
-| Worst setup slack of the routed logic, slow and fast Liberty corners | at least 0 ns | 0.259 | | | flow bench, routed layout |
-| Worst hold slack of the routed logic, slow and fast Liberty corners | at least 0 ns | 0.094 | | | flow bench, routed layout |
+| Worst setup slack of the routed logic, slow and fast Liberty corners | at least 0 ns | 0.425 | | | flow bench, routed layout |
+| Worst hold slack of the routed logic, slow and fast Liberty corners | at least 0 ns | 0.095 | | | flow bench, routed layout |
 | Detailed-route violations and unrouted nets | 0 | 0 | | | flow bench, routed layout |
 | Antenna violations | 0 | 0 | | | flow bench, routed layout |
 
-The flow rows come from the CI run of the logic's layout (Recorded runs), which gave
-every other figure above to its printed digits too. The flow times the logic at its
-own slow and fast Liberty corners, so its rows stand in the typ column. The drawn fine
-bank passes DRC and LVS (Fine bank layout).
+The flow times the logic at its own slow and fast Liberty corners, so its rows stand in
+the typ column. The drawn fine bank passes DRC and LVS (Fine bank layout). The
+integrated jitter takes the loop bench's 30 ps reference edge; the reference path's own
+jitter at slow pin edges is not yet carried (`signoff/pending`,
+`reference-edge-jitter`).
 
 ## First commands
 
@@ -303,9 +303,10 @@ cells).
 The specification's rows are in the Summary of results at the top. The rows below are
 the other rows of the sign-off and the project's own. They come from the binary bank
 and the unregistered lines; the figures of the thermometer bank and the registered lines
-are in Recorded runs, sections CI run of the thermometer bank and Runs outside CI for
-the thermometer bank and the registered lines. Every figure comes from the same
-CI run as the summary (Recorded runs, section CI run of the drawn fine bank), from the
+are in Recorded runs, sections CI run of the balanced line cells, Runs outside CI for
+the balanced line cells, CI run of the thermometer bank and Runs outside CI for the
+thermometer bank and the registered lines. Every figure below comes from the CI run of
+the drawn fine bank (Recorded runs), from the
 schematics with estimated wire loads and the fine bank extracted from its layout (Fine
 bank layout, below), or from the phase-domain model where a row says so.
 

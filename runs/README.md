@@ -23,6 +23,46 @@ AMD EPYC as /proc/cpuinfo names it) the deck took 26.0 to 27.0 CPU-s in eight ru
 to 0.54 CPU-s a ns) at a load average of 3 to 7 from other work. The records below were
 made before the reference deck and give CPU-s alone.
 
+## CI run of the balanced line cells
+
+The run on commit 6067d00, in a clean clone with an empty HOME and a read-only copy of
+`../shared` beside it, ended with exit 0 after 42 min 21 s of wall time and 14,832 CPU-s
+(247 CPU-min, 494 reference decks), on the 8-core machine (`nproc` 8, AMD EPYC as
+/proc/cpuinfo names it), where the reference deck took 30.0 CPU-s (0.601 CPU-s a ns) at
+the start. Nothing else ran on the machine. `signoff/fine_bank.toml` ended SIGNOFF PASS
+(area 44,399 um^2, its layout fault caught in 11 s). `signoff/spilc.toml` ended SIGNOFF
+PASS: all 35 row items passed and its three planted faults were caught in 686 s; the
+stretch row `bandwidth_spread` read 21.4 % at slow against 15 % and `supply_jitter` has
+no bench, both printed and both in `signoff/pending`. `make test` ran 505 tests. Every
+figure of the blocks bench at each corner and of the loop bench at typ equals the runs
+outside CI below to its printed digits.
+
+| Bench | typ | slow | fast |
+|---|---|---|---|
+| blocks | 637 CPU-s | 689 CPU-s | 686 CPU-s |
+| loop | 2,868 CPU-s | 2,887 CPU-s | 2,891 CPU-s |
+| detector, 31 runs | 176 CPU-s | 180 CPU-s | 136 CPU-s |
+| logic (no corner) | 96 CPU-s | | |
+| flow (no corner) | 744 CPU-s | | |
+| fine_step (`signoff/fine_bank.toml`) | 80 CPU-s | 86 CPU-s | 86 CPU-s |
+
+| Row | typ | slow | fast |
+|---|---|---|---|
+| Major carry and its return (blocks, budget 0.16 ps) | 0.008 ps | 0.088 ps | 0.036 ps |
+| One-code change and its return (blocks, budget 0.16 ps) | -0.001 ps | 0.012 ps | -0.003 ps |
+| Prop unit and its return (blocks, budget 0.04 ps) | 0.001 ps | 0.002 ps | 0.003 ps |
+| Major carry and its return (loop's own kick run) | 0.059 ps | 0.081 ps | 0.072 ps |
+| Static phase error | 5.41 ps | 5.41 ps | 5.19 ps |
+| Deterministic jitter | 1.08 ps | 1.00 ps | 1.05 ps |
+| Reference spur | -74.9 dBc | -76.7 dBc | -92.0 dBc |
+| Model agreement | 5.3 % | 6.6 % | 3.7 % |
+| Integrated jitter (model) | 0.348 ps | 0.302 ps | 0.337 ps |
+| Lock time (model) | 30.3 us | 30.8 us | 29.8 us |
+| Bandwidth (model) | 9.66 MHz | 11.13 MHz | 9.22 MHz |
+
+The loop bench in CI took 2,868 CPU-s at typ against 2,014 alone, because the three
+corners' transistor runs and the other benches share the eight cores.
+
 ## Runs outside CI for the balanced line cells
 
 These runs were made on the 8-core machine (`nproc` 8, AMD EPYC as /proc/cpuinfo names
