@@ -99,8 +99,8 @@ Adelay_on39 on39_d on39_late line_delay_buf_16
 Adelay_on38 on38_d on38_late line_delay_buf_16
 Adelay_on37 on37_d on37_late line_delay_buf_16
 Adelay_on36 on36_d on36_late line_delay_buf_8
-Adelay_on35 on35_d on35_late line_delay_buf_8
-Adelay_on34 on34_d on34_late line_delay_buf_16
+Adelay_on35 on35_d on35_late line_delay_inv_8
+Adelay_on34 on34_d on34_late line_delay_inv_16
 Adelay_on33 on33_d on33_late line_delay_buf_16
 Adelay_on32 on32_d on32_late line_delay_buf_16
 Adelay_on31 on31_d on31_late line_delay_buf_8
@@ -131,8 +131,8 @@ Adelay_on7 on7_d on7_late line_delay_buf_16
 Adelay_on6 on6_d on6_late line_delay_buf_16
 Adelay_on5 on5_d on5_late line_delay_buf_16
 Adelay_on4 on4_d on4_late line_delay_buf_16
-Adelay_on3 on3_d on3_late line_delay_buf_8
-Adelay_on2 on2_d on2_late line_delay_buf_16
+Adelay_on3 on3_d on3_late line_delay_inv_8
+Adelay_on2 on2_d on2_late line_delay_inv_16
 Adelay_on1 on1_d on1_late line_delay_buf_16
 Adelay_on0 on0_d on0_late line_delay_buf_16
 Adelay_off42 off42_d off42_late line_delay_inv_8
@@ -142,8 +142,8 @@ Adelay_off39 off39_d off39_late line_delay_inv_16
 Adelay_off38 off38_d off38_late line_delay_inv_16
 Adelay_off37 off37_d off37_late line_delay_inv_16
 Adelay_off36 off36_d off36_late line_delay_inv_8
-Adelay_off35 off35_d off35_late line_delay_inv_8
-Adelay_off34 off34_d off34_late line_delay_inv_16
+Adelay_off35 off35_d off35_late line_delay_buf_8
+Adelay_off34 off34_d off34_late line_delay_buf_16
 Adelay_off33 off33_d off33_late line_delay_inv_16
 Adelay_off32 off32_d off32_late line_delay_inv_16
 Adelay_off31 off31_d off31_late line_delay_inv_8
@@ -174,8 +174,8 @@ Adelay_off7 off7_d off7_late line_delay_inv_16
 Adelay_off6 off6_d off6_late line_delay_inv_16
 Adelay_off5 off5_d off5_late line_delay_inv_16
 Adelay_off4 off4_d off4_late line_delay_inv_16
-Adelay_off3 off3_d off3_late line_delay_inv_8
-Adelay_off2 off2_d off2_late line_delay_inv_16
+Adelay_off3 off3_d off3_late line_delay_buf_8
+Adelay_off2 off2_d off2_late line_delay_buf_16
 Adelay_off1 off1_d off1_late line_delay_inv_16
 Adelay_off0 off0_d off0_late line_delay_inv_16
 .model line_delay_buf_8 d_buffer rise_delay={line_delay_rise_buf_8} fall_delay={line_delay_fall_buf_8} input_load=1f
@@ -184,40 +184,42 @@ Adelay_off0 off0_d off0_late line_delay_inv_16
 .model line_delay_inv_16 d_buffer rise_delay={line_delay_rise_inv_16} fall_delay={line_delay_fall_inv_16} input_load=1f
 
 * Bridges out of the line delays, into the output cells' ramps, one for each
-* line cell of the logic, whose ramps differ: on lines reset low and leave
-* sg13g2_buf_8 or buf_16, off lines reset high and leave sg13g2_inv_8 or
-* inv_16 (HEAVY in the logic's bank lines for 16), and the coarse lines
-* sg13g2_buf_8 but coarse[5], which the flow's preset of 32 resets high
-Aout_buf_8 [ c4_late c3_late c2_late c1_late c0_late on42_late on36_late on35_late on31_late
-+ on25_late on24_late on14_late on10_late on3_late ]
-+ [ c4_ramp c3_ramp c2_ramp c1_ramp c0_ramp on42_ramp on36_ramp on35_ramp on31_ramp on25_ramp
-+ on24_ramp on14_ramp on10_ramp on3_ramp ] to_analog_buf_8
+* line cell of the logic, whose ramps differ: a line that resets low leaves
+* sg13g2_buf_8 or buf_16, a line that resets high leaves sg13g2_inv_8 or
+* inv_16 (HEAVY in the logic's bank lines for 16, 8 for the coarse lines).
+* The reset levels are those of the flow, which builds the logic with its
+* default presets: fine 12 in coarse 32 resets on2, on3, on34, on35 and c5
+* high, and every other off line.
+Aout_buf_8 [ c4_late c3_late c2_late c1_late c0_late on42_late on36_late on31_late on25_late
++ on24_late on14_late on10_late off35_late off3_late ]
++ [ c4_ramp c3_ramp c2_ramp c1_ramp c0_ramp on42_ramp on36_ramp on31_ramp on25_ramp on24_ramp
++ on14_ramp on10_ramp off35_ramp off3_ramp ] to_analog_buf_8
 .model to_analog_buf_8 dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
 + t_rise={line_rise_buf_8} t_fall={line_fall_buf_8}
-Aout_inv_8 [ c5_late off42_late off36_late off35_late off31_late off25_late off24_late off14_late
-+ off10_late off3_late ]
-+ [ c5_ramp off42_ramp off36_ramp off35_ramp off31_ramp off25_ramp off24_ramp off14_ramp off10_ramp
-+ off3_ramp ] to_analog_inv_8
+Aout_inv_8 [ c5_late on35_late on3_late off42_late off36_late off31_late off25_late off24_late
++ off14_late off10_late ]
++ [ c5_ramp on35_ramp on3_ramp off42_ramp off36_ramp off31_ramp off25_ramp off24_ramp off14_ramp
++ off10_ramp ] to_analog_inv_8
 .model to_analog_inv_8 dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
 + t_rise={line_rise_inv_8} t_fall={line_fall_inv_8}
-Aout_buf_16 [ on41_late on40_late on39_late on38_late on37_late on34_late on33_late on32_late
-+ on30_late on29_late on28_late on27_late on26_late on23_late on22_late on21_late on20_late
-+ on19_late on18_late on17_late on16_late on15_late on13_late on12_late on11_late on9_late on8_late
-+ on7_late on6_late on5_late on4_late on2_late on1_late on0_late ]
-+ [ on41_ramp on40_ramp on39_ramp on38_ramp on37_ramp on34_ramp on33_ramp on32_ramp on30_ramp
-+ on29_ramp on28_ramp on27_ramp on26_ramp on23_ramp on22_ramp on21_ramp on20_ramp on19_ramp
-+ on18_ramp on17_ramp on16_ramp on15_ramp on13_ramp on12_ramp on11_ramp on9_ramp on8_ramp on7_ramp
-+ on6_ramp on5_ramp on4_ramp on2_ramp on1_ramp on0_ramp ] to_analog_buf_16
+Aout_buf_16 [ on41_late on40_late on39_late on38_late on37_late on33_late on32_late on30_late
++ on29_late on28_late on27_late on26_late on23_late on22_late on21_late on20_late on19_late
++ on18_late on17_late on16_late on15_late on13_late on12_late on11_late on9_late on8_late on7_late
++ on6_late on5_late on4_late on1_late on0_late off34_late off2_late ]
++ [ on41_ramp on40_ramp on39_ramp on38_ramp on37_ramp on33_ramp on32_ramp on30_ramp on29_ramp
++ on28_ramp on27_ramp on26_ramp on23_ramp on22_ramp on21_ramp on20_ramp on19_ramp on18_ramp
++ on17_ramp on16_ramp on15_ramp on13_ramp on12_ramp on11_ramp on9_ramp on8_ramp on7_ramp on6_ramp
++ on5_ramp on4_ramp on1_ramp on0_ramp off34_ramp off2_ramp ] to_analog_buf_16
 .model to_analog_buf_16 dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
 + t_rise={line_rise_buf_16} t_fall={line_fall_buf_16}
-Aout_inv_16 [ off41_late off40_late off39_late off38_late off37_late off34_late off33_late
+Aout_inv_16 [ on34_late on2_late off41_late off40_late off39_late off38_late off37_late off33_late
 + off32_late off30_late off29_late off28_late off27_late off26_late off23_late off22_late off21_late
 + off20_late off19_late off18_late off17_late off16_late off15_late off13_late off12_late off11_late
-+ off9_late off8_late off7_late off6_late off5_late off4_late off2_late off1_late off0_late ]
-+ [ off41_ramp off40_ramp off39_ramp off38_ramp off37_ramp off34_ramp off33_ramp off32_ramp
++ off9_late off8_late off7_late off6_late off5_late off4_late off1_late off0_late ]
++ [ on34_ramp on2_ramp off41_ramp off40_ramp off39_ramp off38_ramp off37_ramp off33_ramp off32_ramp
 + off30_ramp off29_ramp off28_ramp off27_ramp off26_ramp off23_ramp off22_ramp off21_ramp off20_ramp
 + off19_ramp off18_ramp off17_ramp off16_ramp off15_ramp off13_ramp off12_ramp off11_ramp off9_ramp
-+ off8_ramp off7_ramp off6_ramp off5_ramp off4_ramp off2_ramp off1_ramp off0_ramp ] to_analog_inv_16
++ off8_ramp off7_ramp off6_ramp off5_ramp off4_ramp off1_ramp off0_ramp ] to_analog_inv_16
 .model to_analog_inv_16 dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
 + t_rise={line_rise_inv_16} t_fall={line_fall_inv_16}
 
@@ -239,8 +241,8 @@ Xdrive_on39 on39_ramp on39 vdd 0 logic_line c_wire={wire_on39} r_high={line_r_hi
 Xdrive_on38 on38_ramp on38 vdd 0 logic_line c_wire={wire_on38} r_high={line_r_high_buf_16} r_low={line_r_low_buf_16} c_out={line_c_out_buf_16}
 Xdrive_on37 on37_ramp on37 vdd 0 logic_line c_wire={wire_on37} r_high={line_r_high_buf_16} r_low={line_r_low_buf_16} c_out={line_c_out_buf_16}
 Xdrive_on36 on36_ramp on36 vdd 0 logic_line c_wire={wire_on36} r_high={line_r_high_buf_8} r_low={line_r_low_buf_8} c_out={line_c_out_buf_8}
-Xdrive_on35 on35_ramp on35 vdd 0 logic_line c_wire={wire_on35} r_high={line_r_high_buf_8} r_low={line_r_low_buf_8} c_out={line_c_out_buf_8}
-Xdrive_on34 on34_ramp on34 vdd 0 logic_line c_wire={wire_on34} r_high={line_r_high_buf_16} r_low={line_r_low_buf_16} c_out={line_c_out_buf_16}
+Xdrive_on35 on35_ramp on35 vdd 0 logic_line c_wire={wire_on35} r_high={line_r_high_inv_8} r_low={line_r_low_inv_8} c_out={line_c_out_inv_8}
+Xdrive_on34 on34_ramp on34 vdd 0 logic_line c_wire={wire_on34} r_high={line_r_high_inv_16} r_low={line_r_low_inv_16} c_out={line_c_out_inv_16}
 Xdrive_on33 on33_ramp on33 vdd 0 logic_line c_wire={wire_on33} r_high={line_r_high_buf_16} r_low={line_r_low_buf_16} c_out={line_c_out_buf_16}
 Xdrive_on32 on32_ramp on32 vdd 0 logic_line c_wire={wire_on32} r_high={line_r_high_buf_16} r_low={line_r_low_buf_16} c_out={line_c_out_buf_16}
 Xdrive_on31 on31_ramp on31 vdd 0 logic_line c_wire={wire_on31} r_high={line_r_high_buf_8} r_low={line_r_low_buf_8} c_out={line_c_out_buf_8}
@@ -271,8 +273,8 @@ Xdrive_on7 on7_ramp on7 vdd 0 logic_line c_wire={wire_on7} r_high={line_r_high_b
 Xdrive_on6 on6_ramp on6 vdd 0 logic_line c_wire={wire_on6} r_high={line_r_high_buf_16} r_low={line_r_low_buf_16} c_out={line_c_out_buf_16}
 Xdrive_on5 on5_ramp on5 vdd 0 logic_line c_wire={wire_on5} r_high={line_r_high_buf_16} r_low={line_r_low_buf_16} c_out={line_c_out_buf_16}
 Xdrive_on4 on4_ramp on4 vdd 0 logic_line c_wire={wire_on4} r_high={line_r_high_buf_16} r_low={line_r_low_buf_16} c_out={line_c_out_buf_16}
-Xdrive_on3 on3_ramp on3 vdd 0 logic_line c_wire={wire_on3} r_high={line_r_high_buf_8} r_low={line_r_low_buf_8} c_out={line_c_out_buf_8}
-Xdrive_on2 on2_ramp on2 vdd 0 logic_line c_wire={wire_on2} r_high={line_r_high_buf_16} r_low={line_r_low_buf_16} c_out={line_c_out_buf_16}
+Xdrive_on3 on3_ramp on3 vdd 0 logic_line c_wire={wire_on3} r_high={line_r_high_inv_8} r_low={line_r_low_inv_8} c_out={line_c_out_inv_8}
+Xdrive_on2 on2_ramp on2 vdd 0 logic_line c_wire={wire_on2} r_high={line_r_high_inv_16} r_low={line_r_low_inv_16} c_out={line_c_out_inv_16}
 Xdrive_on1 on1_ramp on1 vdd 0 logic_line c_wire={wire_on1} r_high={line_r_high_buf_16} r_low={line_r_low_buf_16} c_out={line_c_out_buf_16}
 Xdrive_on0 on0_ramp on0 vdd 0 logic_line c_wire={wire_on0} r_high={line_r_high_buf_16} r_low={line_r_low_buf_16} c_out={line_c_out_buf_16}
 Xdrive_off42 off42_ramp off42 vdd 0 logic_line c_wire={wire_off42} r_high={line_r_high_inv_8} r_low={line_r_low_inv_8} c_out={line_c_out_inv_8}
@@ -282,8 +284,8 @@ Xdrive_off39 off39_ramp off39 vdd 0 logic_line c_wire={wire_off39} r_high={line_
 Xdrive_off38 off38_ramp off38 vdd 0 logic_line c_wire={wire_off38} r_high={line_r_high_inv_16} r_low={line_r_low_inv_16} c_out={line_c_out_inv_16}
 Xdrive_off37 off37_ramp off37 vdd 0 logic_line c_wire={wire_off37} r_high={line_r_high_inv_16} r_low={line_r_low_inv_16} c_out={line_c_out_inv_16}
 Xdrive_off36 off36_ramp off36 vdd 0 logic_line c_wire={wire_off36} r_high={line_r_high_inv_8} r_low={line_r_low_inv_8} c_out={line_c_out_inv_8}
-Xdrive_off35 off35_ramp off35 vdd 0 logic_line c_wire={wire_off35} r_high={line_r_high_inv_8} r_low={line_r_low_inv_8} c_out={line_c_out_inv_8}
-Xdrive_off34 off34_ramp off34 vdd 0 logic_line c_wire={wire_off34} r_high={line_r_high_inv_16} r_low={line_r_low_inv_16} c_out={line_c_out_inv_16}
+Xdrive_off35 off35_ramp off35 vdd 0 logic_line c_wire={wire_off35} r_high={line_r_high_buf_8} r_low={line_r_low_buf_8} c_out={line_c_out_buf_8}
+Xdrive_off34 off34_ramp off34 vdd 0 logic_line c_wire={wire_off34} r_high={line_r_high_buf_16} r_low={line_r_low_buf_16} c_out={line_c_out_buf_16}
 Xdrive_off33 off33_ramp off33 vdd 0 logic_line c_wire={wire_off33} r_high={line_r_high_inv_16} r_low={line_r_low_inv_16} c_out={line_c_out_inv_16}
 Xdrive_off32 off32_ramp off32 vdd 0 logic_line c_wire={wire_off32} r_high={line_r_high_inv_16} r_low={line_r_low_inv_16} c_out={line_c_out_inv_16}
 Xdrive_off31 off31_ramp off31 vdd 0 logic_line c_wire={wire_off31} r_high={line_r_high_inv_8} r_low={line_r_low_inv_8} c_out={line_c_out_inv_8}
@@ -314,8 +316,8 @@ Xdrive_off7 off7_ramp off7 vdd 0 logic_line c_wire={wire_off7} r_high={line_r_hi
 Xdrive_off6 off6_ramp off6 vdd 0 logic_line c_wire={wire_off6} r_high={line_r_high_inv_16} r_low={line_r_low_inv_16} c_out={line_c_out_inv_16}
 Xdrive_off5 off5_ramp off5 vdd 0 logic_line c_wire={wire_off5} r_high={line_r_high_inv_16} r_low={line_r_low_inv_16} c_out={line_c_out_inv_16}
 Xdrive_off4 off4_ramp off4 vdd 0 logic_line c_wire={wire_off4} r_high={line_r_high_inv_16} r_low={line_r_low_inv_16} c_out={line_c_out_inv_16}
-Xdrive_off3 off3_ramp off3 vdd 0 logic_line c_wire={wire_off3} r_high={line_r_high_inv_8} r_low={line_r_low_inv_8} c_out={line_c_out_inv_8}
-Xdrive_off2 off2_ramp off2 vdd 0 logic_line c_wire={wire_off2} r_high={line_r_high_inv_16} r_low={line_r_low_inv_16} c_out={line_c_out_inv_16}
+Xdrive_off3 off3_ramp off3 vdd 0 logic_line c_wire={wire_off3} r_high={line_r_high_buf_8} r_low={line_r_low_buf_8} c_out={line_c_out_buf_8}
+Xdrive_off2 off2_ramp off2 vdd 0 logic_line c_wire={wire_off2} r_high={line_r_high_buf_16} r_low={line_r_low_buf_16} c_out={line_c_out_buf_16}
 Xdrive_off1 off1_ramp off1 vdd 0 logic_line c_wire={wire_off1} r_high={line_r_high_inv_16} r_low={line_r_low_inv_16} c_out={line_c_out_inv_16}
 Xdrive_off0 off0_ramp off0 vdd 0 logic_line c_wire={wire_off0} r_high={line_r_high_inv_16} r_low={line_r_low_inv_16} c_out={line_c_out_inv_16}
 

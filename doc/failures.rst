@@ -934,7 +934,7 @@ Kick run stopped at one crossing (open)
 
 Every line on one cell in the benches
    The line bench fitted one driver, unit 31's sg13g2_inv_1, and the kick runs and the
-   loop deck drove all 92 lines through it, so a heavy line of 184 to 302 fF, on inv_8
+   loop deck drove every line through it (86 in the kick runs, 92 in the loop deck), so a heavy line of 184 to 302 fF, on inv_8
    in the logic, rose through 2.3 kohm instead of 0.29 kohm at slow. The line bench now
    drives one unit of each of the logic's drives and measures each line cell alone, and
    the kick runs and the loop deck drive each line through its own cell's model, which
@@ -977,3 +977,13 @@ Capacitance switched in later than out
    switched in 44, 14 and 21 ps after capacitance switched out (slow, typ, fast), and
    the carry's kick at 0.088, 0.008 and 0.036 ps. The line cells take four rows of the
    logic instead of two, because 68 of them are 9 to 12 um wide.
+
+Line cells taken from the line's sense
+   The kick runs and the loop deck took every on line to reset low and leave a buffer,
+   and every off line an inverter. The flow builds the logic with its default presets
+   (fine 12 in coarse 32), so units 2, 3, 34 and 35 reset live: their on lines leave
+   sg13g2_inv_16 or inv_8 and their off lines buf_16 or buf_8, and the benches modelled
+   those eight lines with the other cell. Each line's cell now follows its reset level
+   in the flow, read from the logic's top and its presets. The carry's kick moved from
+   0.008 to 0.003 ps at typ and from 0.036 to 0.029 ps at fast, and held at 0.088 ps at
+   slow.

@@ -931,16 +931,43 @@ def line_threshold_time(ramp, r_start, r_end, capacitance, fraction):
 LINE_BENCH = {8: 31, 16: 41}
 LINE_UNITS = tuple(LINE_BENCH.values())
 LINE_SENSES = ("on", "off")
-# The logic's choice of drive for each unit
+# The logic's choice of drive for each unit, and the top that the flow synthesises with its default presets
 BANK_LINES_RTL = Path(__file__).resolve().parents[1] / "rtl" / "bank_lines.sv"
+SPILC_TOP_RTL = Path(__file__).resolve().parents[1] / "rtl" / "spilc_top.sv"
 
 
-def line_cell(sense, drive):
-    """The line cell of a unit's on or off line of a drive: every on line resets low and leaves
-    sg13g2_buf_8 or buf_16, every off line resets high and leaves sg13g2_inv_8 or inv_16."""
-    if sense not in LINE_SENSES or drive not in LINE_BENCH:
-        raise MeasureError(f"no line cell for a {sense} line of drive {drive}")
-    return f"{'buf' if sense == 'on' else 'inv'}_{drive}"
+def line_cell(drive, resets_high):
+    """The line cell of a line of a drive (8 or 16): a line that resets low leaves sg13g2_buf_8 or
+    buf_16, a line that resets high stores its complement and leaves sg13g2_inv_8 or inv_16."""
+    if drive not in LINE_BENCH:
+        raise MeasureError(f"no line cell of drive {drive}")
+    return f"{'inv' if resets_high else 'buf'}_{drive}"
+
+
+def flow_line_levels(path=SPILC_TOP_RTL):
+    """Reset level of every unit and coarse line as the flow builds them, by the decks' node names.
+
+    The flow synthesises spilc_top with its default presets, and each line's
+    flip-flop and cell follow its reset level (line_flop): the lines reset to
+    the search's fine code and the coarse preset.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"the logic's top {path} is missing")
+    text = path.read_text(errors="replace")
+    presets = {}
+    for name in ("PRESET_STATE", "PRESET_COARSE", "PRESET_SEARCH_FINE", "PRESET_PROP"):
+        match = re.search(rf"parameter\s+logic(?:\s*\[[^\]]*\])?\s+{name}\s*=\s*\d+'([bdh])([0-9a-fA-F_]+)\s*,",
+                          text)
+        if not match:
+            raise MeasureError(f"{path} gives {name} no plain default")
+        presets[name] = int(match[2].replace("_", ""), {"b": 2, "d": 10, "h": 16}[match[1]])
+    if 6 <= presets["PRESET_STATE"] <= 9:
+        raise MeasureError(f"{path} presets a state in which the lines reset to the filter's code")
+    # Imported here, because the tank model imports this module
+    from model import tank
+    levels = tank.port_levels(presets["PRESET_COARSE"], presets["PRESET_SEARCH_FINE"], presets["PRESET_PROP"])
+    return {name: bool(level) for name, level in levels.items() if re.match(r"^(on|off|c)\d+$", name)}
 LINE_LOADS = Path(__file__).resolve().parents[1] / "flow" / "line_loads.txt"
 # Route from the logic's edge to the bank, in logic_lines.sp
 OUTSIDE_ROUTE_F = 20e-15
@@ -1029,7 +1056,8 @@ def line_driver_model(figures):
     for drive, unit in LINE_BENCH.items():
         capacitance = (take(f"line_c_low_{unit}") + take(f"line_c_high_{unit}")) / 2
         for sense in LINE_SENSES:
-            name = line_cell(sense, drive)
+            # The bench's on lines reset low and its off lines high
+            name = line_cell(drive, sense == "off")
             r_high = take(f"line_r_high_{name}")
             r_low = take(f"line_r_low_{name}")
             c_out = (take(f"line_c_out_high_{name}") + take(f"line_c_out_low_{name}")) / 2
@@ -1071,7 +1099,7 @@ def ramp_threshold_times(driver, vdd, capacitance=None):
     return rise, fall
 
 
-def unit_line_timing(corner, driver, vdd, table=None, drives=None):
+def unit_line_timing(corner, driver, vdd, table=None, drives=None, levels=None):
     """Each unit line's routed wire, line cell and the start of its ramps for a change at a CI corner.
 
     For the kick runs. driver is the line bench's model at the same corner
@@ -1079,8 +1107,9 @@ def unit_line_timing(corner, driver, vdd, table=None, drives=None):
     and line_fall, the ramps of a source ahead of logic_line), output
     resistance and capacitance, and its delays from the reference edge to the
     switch threshold on the bench's own line of that cell. Each line takes the
-    model of its own cell (line_cell of its sense and its unit's drive, the
-    drives from the logic's mask unless given). Its delay is its cell's bench
+    model of its own cell (line_cell of its unit's drive and its reset level,
+    the drives from the logic's mask and the levels from the flow's presets
+    unless given). Its delay is its cell's bench
     delay, moved by the line's routed arrival less the arrival of the cell's
     bench line at the flow's Liberty corner (the mean of slow and fast at
     typ), and its ramp starts earlier by the ramp's own time to the threshold
@@ -1098,6 +1127,7 @@ def unit_line_timing(corner, driver, vdd, table=None, drives=None):
         raise MeasureError("the driver model holds no line cells")
     table = table if table is not None else read_line_loads()
     drives = drives if drives is not None else line_drives()
+    levels = levels if levels is not None else flow_line_levels()
 
     def arrival(port, edge):
         return float(np.mean([table[port][liberty][edge] for liberty in LIBERTY_CORNERS[corner]]))
@@ -1108,7 +1138,7 @@ def unit_line_timing(corner, driver, vdd, table=None, drives=None):
     timing = {}
     for unit in range(43):
         for sense in LINE_SENSES:
-            name = line_cell(sense, drives[unit])
+            name = line_cell(drives[unit], levels[f"{sense}{unit}"])
             if name not in driver["classes"]:
                 raise MeasureError(f"unit {unit}'s {sense} line on {name} has no model from the line bench")
             cell = driver["classes"][name]

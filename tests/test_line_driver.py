@@ -119,7 +119,7 @@ def test_model_takes_each_line_of_its_cell():
         rise, fall = (150 * PS, 130 * PS) if cell["sense"] == "on" else (170 * PS, 110 * PS)
         assert cell["line_rise"] == pytest.approx(rise, abs=0.02 * PS)
         assert cell["line_fall"] == pytest.approx(fall, abs=0.02 * PS)
-        assert name == measure.line_cell(cell["sense"], cell["drive"])
+        assert name == measure.line_cell(cell["drive"], cell["sense"] == "off")
 
 
 def test_model_keeps_rise_and_fall_apart():
@@ -175,10 +175,14 @@ def test_every_bank_and_code_line_has_its_own_driver():
     deck = (ROOT / "benches" / "loop_tran.sp").read_text().replace("\n+", " ")
     lines = [f"c{k}" for k in range(6)] + [f"on{k}" for k in range(43)] + [f"off{k}" for k in range(43)]
     units = measure.line_drives()
-    cell = {line: measure.line_cell("on" if line.startswith("on") else "off", units[int(line.lstrip("onf"))])
+    levels = measure.flow_line_levels()
+    cell = {line: measure.line_cell(units[int(line.lstrip("onf"))], levels[line])
             for line in lines if not line.startswith("c")}
     print("the coarse lines leave sg13g2_buf_8, but coarse[5], which the flow's preset of 32 resets high")
     cell |= {f"c{k}": "inv_8" if k == 5 else "buf_8" for k in range(6)}
+    print("the units live at the flow's preset, fine 12 in coarse 32, have their on line on inv")
+    assert [line for line in cell if line.startswith("on") and cell[line].startswith("inv")] == \
+        ["on2", "on3", "on34", "on35"]
     drivers = {}
     for statement in deck.splitlines():
         words = statement.split()
@@ -247,6 +251,7 @@ def test_unit_lines_take_the_bench_delay_and_their_routed_offset(tmp_path):
         print(f"{corner}: on7 {timing['on7']}, on6 {timing['on6']}, on8 {timing['on8']}")
         assert set(timing) == {f"{sense}{unit}" for unit in range(43) for sense in ("on", "off")}
         assert timing["on41"]["cell"] == "buf_16" and timing["off31"]["cell"] == "inv_8"
+        assert timing["on2"]["cell"] == "inv_16" and timing["off35"]["cell"] == "buf_8"
         assert timing["on41"]["delay_rise"] == pytest.approx(driver["classes"]["buf_16"]["line_delay_rise"])
         assert timing["off31"]["delay_fall"] == pytest.approx(driver["classes"]["inv_8"]["line_delay_fall"])
         print("units 6 and 7 share buf_16, and only unit 7's on line arrives late")
@@ -284,9 +289,26 @@ def test_line_cells_come_from_the_logic():
     assert set(drives.values()) == {8, 16}
     print("the line bench holds one unit of each drive")
     assert all(drives[unit] == drive for drive, unit in measure.LINE_BENCH.items())
-    assert measure.line_cell("on", 16) == "buf_16" and measure.line_cell("off", 8) == "inv_8"
+    assert measure.line_cell(16, False) == "buf_16" and measure.line_cell(8, True) == "inv_8"
     with pytest.raises(MeasureError):
-        measure.line_cell("on", 4)
+        measure.line_cell(4, False)
+
+
+def test_line_levels_follow_the_flows_presets(tmp_path):
+    levels = measure.flow_line_levels()
+    high = sorted(line for line, level in levels.items() if level and not line.startswith("off"))
+    print(f"lines that reset high besides the off lines: {high}")
+    assert high == ["c5", "on2", "on3", "on34", "on35"]
+    assert all(levels[f"off{unit}"] == (not levels[f"on{unit}"]) for unit in range(43))
+    print("a top whose default presets start the filter's run, or that gives no default, fails")
+    text = measure.SPILC_TOP_RTL.read_text()
+    path = tmp_path / "spilc_top.sv"
+    path.write_text(re.sub(r"PRESET_STATE(\s*)= 4'd0", r"PRESET_STATE\1= 4'd7", text))
+    with pytest.raises(MeasureError, match="filter"):
+        measure.flow_line_levels(path)
+    path.write_text(text.replace("PRESET_SEARCH_FINE     = 6'd12", "PRESET_SEARCH_FINE     = SEARCH_START"))
+    with pytest.raises(MeasureError, match="PRESET_SEARCH_FINE"):
+        measure.flow_line_levels(path)
 
 
 def test_logic_without_its_mask_fails(tmp_path):

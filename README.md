@@ -262,7 +262,7 @@ Every line into the analog blocks (the coarse code, the 43 on and 43 off lines, 
 and `div_rst_n`) is the output of a flip-flop of its own, placed by its pin on the top
 edge: sg13g2_dfrbpq_2, whose output rises and falls within 10 ps of each other at both
 Liberty corners. A line that resets low leaves it through sg13g2_buf_8 (lines up to 80
-fF) or buf_16 (above); a line that resets high, such as every off line, stores its
+fF) or buf_16 (above); a line that resets high (the off line of every unit dead at reset, and the on lines and coarse[5] that the flow's presets set) stores its
 complement and leaves through sg13g2_inv_8 or inv_16. Each line's rise and fall so
 cross every level of the bank switch's gate together, with edges of 30 to 160 ps over the corners, and
 the kick of a change and its return, which follows capacitance switched in against
@@ -416,7 +416,7 @@ applies its own delays to the behavioural settling and to the model's step runs.
 The table above comes from the binary bank and its unregistered lines. With the
 thermometer bank, each line registered on sg13g2_dfrbpq_2 and its balanced cell, and
 each line driven in the kick run through its own cell at its routed wire and arrival,
-the major carry and its return read 0.008, 0.088 and 0.036 ps (typ, slow, fast), the
+the major carry and its return read 0.003, 0.088 and 0.029 ps (typ, slow, fast), the
 one-code change -0.001, 0.012 and -0.003 ps and the prop unit 0.001, 0.002 and 0.003 ps,
 and at the four crossings the carry reads -0.038 to 0.109 ps and the prop unit -0.000 to
 0.004 ps (Recorded runs, Runs outside CI for the balanced line cells; extracted bank).

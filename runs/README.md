@@ -87,6 +87,7 @@ later than out. The sum of a change and its return, in ps (budgets 0.16, 0.16 an
 | line bench on sg13g2_dfrbpq_2 with buf_8, inv_8, buf_16 and inv_16 (each drive's cells alone read as buf), routed table of the landed logic | -0.020 / 0.053 / 0.015 | 0.005 / 0.009 / -0.009 | -0.001 / 0.003 / 0.003 |
 | the balanced line cells with their own flow's routed table | 0.008 / 0.088 / 0.036 | -0.001 / 0.012 / -0.003 | 0.001 / 0.002 / 0.003 |
 | the same at twice the steps | not run / 0.085 / -0.007 | not run / 0.011 / 0.004 | not run / 0.006 / 0.000 |
+| the balanced line cells, each line's cell from its reset level in the flow (Design failures, Line cells taken from the line's sense) | 0.003 / 0.088 / 0.029 | -0.001 / 0.012 / -0.003 | 0.001 / 0.002 / 0.003 |
 
 With the balanced cells, capacitance switched in acts 614, 840 and 454 ps after the
 reference edge at the logic's clock pin, and switched out 601, 796 and 434 ps (typ, slow,
