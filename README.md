@@ -418,7 +418,7 @@ thermometer bank, each line registered on sg13g2_dfrbpq_2 and its balanced cell,
 each line driven in the kick run through its own cell at its routed wire and arrival,
 the major carry and its return read 0.003, 0.088 and 0.029 ps (typ, slow, fast), the
 one-code change -0.001, 0.012 and -0.003 ps and the prop unit 0.001, 0.002 and 0.003 ps,
-and at the four crossings the carry reads -0.038 to 0.109 ps and the prop unit -0.000 to
+and at the four crossings the carry reads -0.037 to 0.109 ps and the prop unit -0.000 to
 0.004 ps (Recorded runs, Runs outside CI for the balanced line cells; extracted bank).
 
 The first bank read 2.68 ps for the major carry and its return at slow (schematic,

@@ -149,11 +149,13 @@ record, so `runs/crossings.md` still holds the kick rows of its own earlier run:
 
 | Crossing | Carry | Prop | CPU-s |
 |---|---|---|---|
-| slow_cold | 0.109 ps | 0.002 ps | 135 |
-| fast_hot_low | -0.038 ps | 0.002 ps | 150 |
-| slow_fast_passives | 0.025 ps | 0.004 ps | 142 |
-| fast_slow_passives | 0.007 ps | -0.000 ps | 138 |
+| slow_cold | 0.109 ps | 0.002 ps | 162 |
+| fast_hot_low | -0.037 ps | 0.002 ps | 172 |
+| slow_fast_passives | 0.025 ps | 0.004 ps | 183 |
+| fast_slow_passives | 0.001 ps | -0.000 ps | 160 |
 
+This is the run with each line's cell from its reset level in the flow; the run before
+that fix read the carry at 0.109, -0.038, 0.025 and 0.007 ps.
 Every crossing's kick run ran to its end, slow_fast_passives too.
 
 ## CI run of the thermometer bank
