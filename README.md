@@ -23,9 +23,9 @@ temperature without gain calibration.
 ## Summary of results
 
 The table holds the specification's rows at the three sign-off corners. Every figure
-comes from the CI run of the balanced line cells (Recorded runs), with the thermometer
-bank, every line registered on sg13g2_dfrbpq_2 with its balanced cell, and the flow's
-routed logic; that run ended SIGNOFF PASS for both configurations. A schematic figure
+comes from the CI run of the line cells by reset level (Recorded runs), with the
+thermometer bank, every line registered on sg13g2_dfrbpq_2 with its balanced cell, and
+the flow's routed logic; that run ended SIGNOFF PASS for both configurations. A schematic figure
 comes from every block simulated as its schematic with estimated wire loads and the fine
 bank as the reduced extraction of its layout (Fine bank layout). A model figure comes
 from the phase-domain model, fed with that run's own oscillator noise, impulse
@@ -40,15 +40,15 @@ its limit and is listed in `signoff/pending`.
 | Least fine step, every band, large signal | at least 90 ppm | 96.6 | 98.6 | 94.1 | blocks bench, schematic |
 | Greatest fine step, every band, large signal | at most 110 ppm | 104.4 | 105.4 | 101.6 | blocks bench, schematic |
 | Loop reaches and holds lock | 1 | 1 | 1 | 1 | loop bench, schematic |
-| Static phase error with the detector's 5 ps | at most 10 ps | 5.41 | 5.41 | 5.19 | loop bench, schematic |
-| Deterministic jitter, quiet run | at most 4 ps | 1.08 | 1.00 | 1.05 | loop bench, schematic |
-| Reference spur | at most -42 dBc | -74.9 | -76.7 | -92.0 | loop bench, schematic |
+| Static phase error with the detector's 5 ps | at most 10 ps | 5.24 | 5.75 | 5.52 | loop bench, schematic |
+| Deterministic jitter, quiet run | at most 4 ps | 0.95 | 0.96 | 1.20 | loop bench, schematic |
+| Reference spur | at most -42 dBc | -78.0 | -85.9 | -76.9 | loop bench, schematic |
 | Power of both supplies and the bank lines' drivers in lock | at most 36 mW | 9.8 | | | loop bench, schematic |
-| Integrated jitter, 10 kHz to 62.5 MHz | at most 1.5 ps | 0.35 | 0.30 | 0.34 | blocks bench, model estimate |
-| Lock from reset, worst of 16 places | at most 60 µs | 30.3 | 30.8 | 29.8 | blocks bench, model |
-| Linearised bandwidth | at most 12.5 MHz | 9.7 | 11.1 | 9.2 | blocks bench, model |
-| Model against transistors on the ±15 ps steps, stepped with the transistors' decisions | at most 20 % | 5.3 | 6.6 | 3.7 | loop bench, model and schematic |
-| Bandwidth against its design value (stretch) | at most 15 % | 5.4 | **21.4** | 0.6 | blocks bench, model |
+| Integrated jitter, 10 kHz to 62.5 MHz | at most 1.5 ps | 0.35 | 0.30 | 0.33 | blocks bench, model estimate |
+| Lock from reset, worst of 16 places | at most 60 µs | 30.3 | 30.8 | 29.9 | blocks bench, model |
+| Linearised bandwidth | at most 12.5 MHz | 9.6 | 11.1 | 9.3 | blocks bench, model |
+| Model against transistors on the ±15 ps steps, stepped with the transistors' decisions | at most 20 % | 5.8 | 7.6 | 4.4 | loop bench, model and schematic |
+| Bandwidth against its design value (stretch) | at most 15 % | 5.0 | **21.1** | 1.0 | blocks bench, model |
 | Supply-induced jitter, 20 mV at 10 MHz (stretch) | at most 2 ps | not built | | | |
 | Worst setup slack of the routed logic, slow and fast Liberty corners | at least 0 ns | 0.425 | | | flow bench, routed layout |
 | Worst hold slack of the routed logic, slow and fast Liberty corners | at least 0 ns | 0.095 | | | flow bench, routed layout |
@@ -416,8 +416,9 @@ applies its own delays to the behavioural settling and to the model's step runs.
 The table above comes from the binary bank and its unregistered lines. With the
 thermometer bank, each line registered on sg13g2_dfrbpq_2 and its balanced cell, and
 each line driven in the kick run through its own cell at its routed wire and arrival,
-the major carry and its return read 0.003, 0.088 and 0.029 ps (typ, slow, fast), the
-one-code change -0.001, 0.012 and -0.003 ps and the prop unit 0.001, 0.002 and 0.003 ps,
+the major carry and its return read 0.003, 0.088 and 0.030 ps (typ, slow, fast), the
+one-code change -0.001, 0.011 and -0.003 ps and the prop unit 0.001, 0.002 and 0.003 ps
+(CI run of the line cells by reset level),
 and at the four crossings the carry reads -0.037 to 0.109 ps and the prop unit -0.000 to
 0.004 ps (Recorded runs, Runs outside CI for the balanced line cells; extracted bank).
 

@@ -23,6 +23,44 @@ AMD EPYC as /proc/cpuinfo names it) the deck took 26.0 to 27.0 CPU-s in eight ru
 to 0.54 CPU-s a ns) at a load average of 3 to 7 from other work. The records below were
 made before the reference deck and give CPU-s alone.
 
+## CI run of the line cells by reset level
+
+The run on commit b27e7fc (each line's cell in the benches from its reset level in the
+flow, Design failures, Line cells taken from the line's sense), in a clean clone with an
+empty HOME and a read-only copy of `../shared` beside it, ended with exit 0 after 37 min
+7 s of wall time and 13,147 CPU-s (219 CPU-min), on the 8-core machine (`nproc` 8, AMD
+EPYC as /proc/cpuinfo names it), with nothing else running. The reference deck took
+37.0 CPU-s (0.739 CPU-s a ns) at the start, against 30.0 and 27.5 CPU-s in the two runs
+below, so CI's 356 reference decks undercount it against those runs: at 30.0 CPU-s a
+deck the same run is 438 decks. `signoff/fine_bank.toml` ended SIGNOFF PASS.
+`signoff/spilc.toml` ended SIGNOFF PASS: all 35 row items passed and its three planted
+faults were caught in 596 s; the stretch row `bandwidth_spread` read 21.1 % at slow and
+`supply_jitter` has no bench, both in `signoff/pending`. `make test` ran 506 tests.
+These figures were not repeated outside CI.
+
+| Bench | typ | slow | fast |
+|---|---|---|---|
+| blocks | 582 CPU-s | 658 CPU-s | 644 CPU-s |
+| loop | 2,424 CPU-s | 2,407 CPU-s | 2,452 CPU-s |
+| detector, 31 runs | 150 CPU-s | 175 CPU-s | 117 CPU-s |
+| logic (no corner) | 90 CPU-s | | |
+| flow (no corner) | 707 CPU-s | | |
+| fine_step (`signoff/fine_bank.toml`) | 72 CPU-s | 70 CPU-s | 71 CPU-s |
+
+| Row | typ | slow | fast |
+|---|---|---|---|
+| Major carry and its return (blocks, budget 0.16 ps) | 0.003 ps | 0.088 ps | 0.030 ps |
+| One-code change and its return (blocks, budget 0.16 ps) | -0.001 ps | 0.011 ps | -0.003 ps |
+| Prop unit and its return (blocks, budget 0.04 ps) | 0.001 ps | 0.002 ps | 0.003 ps |
+| Major carry and its return (loop's own kick run) | 0.043 ps | 0.068 ps | 0.063 ps |
+| Static phase error | 5.24 ps | 5.75 ps | 5.52 ps |
+| Deterministic jitter | 0.95 ps | 0.96 ps | 1.20 ps |
+| Reference spur | -78.0 dBc | -85.9 dBc | -76.9 dBc |
+| Model agreement | 5.8 % | 7.6 % | 4.4 % |
+| Integrated jitter (model) | 0.350 ps | 0.302 ps | 0.335 ps |
+| Lock time (model) | 30.3 us | 30.8 us | 29.9 us |
+| Bandwidth (model) | 9.62 MHz | 11.10 MHz | 9.25 MHz |
+
 ## CI run of the balanced line cells
 
 The run on commit 6067d00, in a clean clone with an empty HOME and a read-only copy of
