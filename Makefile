@@ -23,7 +23,7 @@ needs.all := $(needs.extract) $(needs.loop)
 needs.signoff := $(SIGNOFF) $(PYTHON) ngspice iverilog vvp yosys openroad klayout magic netgen pdk flowhome
 needs.flow := $(PYTHON) yosys openroad klayout flowhome
 needs.reference := $(PYTHON) ngspice pdk
-needs.settle := $(PYTHON) ngspice iverilog pdk corner
+needs.settle := $(needs.extract) ngspice iverilog corner
 needs.crossings := $(needs.extract) ngspice
 needs.fit-bank := $(needs.extract) ngspice
 
@@ -96,10 +96,10 @@ blocks loop detector logic:
 reference:
 	$(PYTHON) scripts/bench.py reference --folder build/reference
 
-# Settle the whole transistor loop from preset codes
-settle:
+# Settle the whole transistor loop from preset codes, with the extracted fine bank
+settle: extract
 	mkdir -p runs
-	$(PYTHON) scripts/bench.py settle --corner $(CORNER) --folder build/settle/$(CORNER) \
+	SPILC_BANK=build/extracted/fine_bank_reduced.spice $(PYTHON) scripts/bench.py settle --corner $(CORNER) --folder build/settle/$(CORNER) \
 		2>&1 | tee runs/settle_$(CORNER).log
 	cp build/settle/$(CORNER)/settle.json runs/settle_$(CORNER).json
 	$(PYTHON) scripts/plot_settle.py runs/settle_$(CORNER).json runs/settle_$(CORNER).png
