@@ -83,20 +83,6 @@ end
 echo ref_trip_v = $&ref_trip
 echo div_trip_v = $&div_trip
 
-* reference pin level at the restoring stage's rising threshold
-* The sweep rises, so the stage sits on the branch that a rising pin edge crosses,
-* a millivolt short of the threshold where its gain is still finite.
-let pin_trip = -1
-dc vpin 0 $&vdd_level 1m
-meas dc pin_trip when v(xref.sa)=$&half fall=1
-destroy all
-if pin_trip < 0
-  echo error: the restoring stage has no threshold
-  quit 1
-end
-let pin_bias = pin_trip - 1m
-echo pin_trip_v = $&pin_trip
-
 * white floor of each input-referred noise, over the edge bandwidth
 * The floor is taken because the stage's gain falls within that bandwidth and
 * the referred noise above its poles is not seen by a fast edge.
@@ -113,12 +99,5 @@ setplot previous
 let div_floor = vecmin(inoise_spectrum)
 let div_noise_mv = div_floor * sqrt(edge_bandwidth) * 1000
 echo div_noise_mv = $&div_noise_mv
-alter vdiv dc = 0
-alter vpin dc = pin_bias
-noise v(xref.sa) vpin dec 10 1e4 $&edge_bandwidth
-setplot previous
-let pin_floor = vecmin(inoise_spectrum)
-let pin_noise_mv = pin_floor * sqrt(edge_bandwidth) * 1000
-echo pin_noise_mv = $&pin_noise_mv
 .endc
 .end

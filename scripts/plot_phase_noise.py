@@ -11,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-SOURCES = ["reference", "detector", "oscillator", "quantisation"]
+SOURCES = ["reference", "reference path", "detector", "oscillator", "quantisation"]
 BINS_PER_DECADE = 20
 
 
@@ -31,7 +31,7 @@ def main():
     source, target = Path(sys.argv[1]), Path(sys.argv[2])
     print(f"plot: reading {source}", flush=True)
     record = json.loads(source.read_text())
-    missing = [name for name in ["offsets", "total", "sources", "figures", "corner"] if name not in record]
+    missing = [name for name in ["offsets", "total", "sources", "figures", "corner", "pin_edge_ps"] if name not in record]
     missing += [name for name in SOURCES if name not in record.get("sources", {})]
     if missing:
         raise SystemExit(f"plot: {source} has no {', '.join(missing)}")
@@ -45,9 +45,10 @@ def main():
 
     # Label the estimate
     figures = record["figures"]
-    axes.set_title(f"Output phase noise at 4 GHz, {record['corner']}, model estimate\n"
-                   f"{figures['jitter_rms_ps']:.3f} ps rms from 10 kHz to 62.5 MHz, "
-                   f"bandwidth {figures['bandwidth_mhz']:.1f} MHz", fontsize=9)
+    edge = record["pin_edge_ps"]
+    axes.set_title(f"Output phase noise at 4 GHz, {record['corner']}, {edge / 1000:g} ns reference pin edge, "
+                   f"model estimate\n{figures['jitter_rms_ps']:.3f} ps rms from 10 kHz to 62.5 MHz, "
+                   f"bandwidth {figures[f'model_bandwidth_pin{edge}_mhz']:.1f} MHz", fontsize=9)
     axes.set_xlabel("Offset frequency (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_xlim(1e4, 62.5e6)

@@ -391,14 +391,41 @@ def test_noise_on_half_the_cycle_folds_as_its_effective_isf():
 
 def test_reference_path_jitter_scales_with_the_pin_edge():
     print("reference path jitter at the loop's edge and at each datasheet pin edge")
-    printed = {"pin_noise_mv": 1.2, "pin_slew_v_per_ps": 0.04}
-    jitter = estimate.reference_path_jitter(printed, 1.2)
-    assert jitter["model_ref_path_jitter_ps"] == pytest.approx(0.03)
-    assert jitter["model_ref_path_jitter_pin100_ps"] == pytest.approx(0.125)
-    assert jitter["model_ref_path_jitter_pin2000_ps"] == pytest.approx(2.5)
-    assert jitter["model_ref_path_jitter_pin2000_ps"] == pytest.approx(20 * jitter["model_ref_path_jitter_pin100_ps"])
-    with pytest.raises(KeyError):
-        estimate.reference_path_jitter({"pin_noise_mv": 1.2}, 1.2)
+    detector = {"ref": 0.3e-12, "div": 0.4e-12, "pin_slew": 0.04e12}
+    sigmas = estimate.detector_sigmas(detector, 1.2e-3, 1.2)
+    assert sigmas["loop_edge"][1] == pytest.approx(0.03e-12)
+    assert sigmas["pin100"][1] == pytest.approx(0.125e-12)
+    assert sigmas["pin2000"][1] == pytest.approx(2.5e-12)
+    assert sigmas["pin2000"][1] == pytest.approx(20 * sigmas["pin100"][1])
+    assert sigmas["pin2000"][0] == pytest.approx(math.sqrt(0.3 ** 2 + 0.4 ** 2 + 2.5 ** 2) * 1e-12)
+    assert sigmas["pin10"][0] > 0.5e-12
+
+
+def schmitt_sweep(trip=0.78, vdd=1.2, step=0.05e-3):
+    """A rising branch whose gain grows as 1 / sqrt of the distance to its trip, then a fall."""
+    pin = np.arange(0.0, vdd, step)
+    distance = np.clip(trip - pin, 0.0, None)
+    sa = np.where(pin < trip, vdd - 0.2 * (0.1 - np.sqrt(np.minimum(distance, 0.1)) * np.sqrt(0.1)) / 0.1, 0.0)
+    return pin, {"sa": sa, "p1": sa + 0.01, "n1": np.full(pin.size, 0.4)}
+
+
+def test_unity_gain_point_lies_on_the_rising_branch():
+    print("the reference path's switching point is where its rising branch reaches a gain of one")
+    pin, nodes = schmitt_sweep()
+    level, at = estimate.unity_gain_point(pin, nodes, 1.2)
+    # The gain of sa = vdd - 0.2 + 2 sqrt(0.1 d) is sqrt(0.1 / d), one at d = 0.1 V
+    assert level == pytest.approx(0.78 - 0.1, abs=0.5e-3)
+    assert at["sa"] == pytest.approx(np.interp(level, pin, nodes["sa"]))
+    assert at["n1"] == pytest.approx(0.4)
+
+
+def test_unity_gain_point_refuses_a_sweep_without_a_switch():
+    print("a sweep that never switches, or never amplifies, has no switching point")
+    pin = np.linspace(0.0, 1.2, 200)
+    with pytest.raises(measure.MeasureError):
+        estimate.unity_gain_point(pin, {"sa": np.full(pin.size, 1.2)}, 1.2)
+    with pytest.raises(measure.MeasureError):
+        estimate.unity_gain_point(pin, {"sa": np.where(pin < 0.7, 1.2 - 0.1 * pin, 0.0)}, 1.2)
 
 
 # Code changes that act after a delay

@@ -57,32 +57,94 @@ def lock_codes(bands):
 
 # Reference pin edges of the datasheet, 10 to 90 %
 REFERENCE_PIN_EDGES_PS = (10, 100, 300, 1000, 2000)
+# Pin edges whose integrated jitter is printed; the slowest that the datasheet allows makes the row
+JITTER_PIN_EDGES_PS = (300, 1000, 2000)
+# Largest departure of the noise run's operating point from the sweep's rising branch
+BRANCH_TOLERANCE_V = 1e-3
 
-def detector_sigma(setup):
+
+def detector_noise(setup):
+    """The detector halves' timing noise (s rms) at the loop's edges, and the reference pin's slew there."""
     folder = setup.prepare("bbpd_noise", "bbpd_noise.sp", {})
     printed = ngspice(folder, "bbpd_noise.sp")
-    needed = ["ref_noise_mv", "div_noise_mv", "pin_noise_mv", "ref_slew_v_per_ps", "div_slew_v_per_ps",
-              "pin_slew_v_per_ps"]
+    needed = ["ref_noise_mv", "div_noise_mv", "ref_slew_v_per_ps", "div_slew_v_per_ps", "pin_slew_v_per_ps"]
     missing = [name for name in needed if name not in printed]
     if missing:
         raise measure.MeasureError(f"the detector noise bench printed no {', '.join(missing)}")
     if min(printed[name] for name in needed if "slew" in name) <= 0:
         raise measure.MeasureError("the detector noise bench measured a pin edge that does not rise")
-
-    # Add the reference path's restoring stage, at the loop's own reference edge
-    ref = printed["ref_noise_mv"] / printed["ref_slew_v_per_ps"]
-    div = printed["div_noise_mv"] / printed["div_slew_v_per_ps"]
-    path = printed["pin_noise_mv"] / printed["pin_slew_v_per_ps"]
-    return math.sqrt(ref ** 2 + div ** 2 + path ** 2) * 1e-15, printed
+    return {"ref": printed["ref_noise_mv"] / printed["ref_slew_v_per_ps"] * 1e-15,
+            "div": printed["div_noise_mv"] / printed["div_slew_v_per_ps"] * 1e-15,
+            "pin_slew": printed["pin_slew_v_per_ps"] * 1e12}
 
 
-def reference_path_jitter(printed, vdd):
-    """The restoring stage's jitter an edge, at the loop's reference and at each datasheet pin edge (10 to 90 %)."""
-    jitter = {"model_ref_path_jitter_ps": printed["pin_noise_mv"] / printed["pin_slew_v_per_ps"] * 1e-3}
-    for edge_ps in REFERENCE_PIN_EDGES_PS:
-        slew_mv_per_ps = 0.8 * vdd * 1e3 / edge_ps
-        jitter[f"model_ref_path_jitter_pin{edge_ps}_ps"] = printed["pin_noise_mv"] / slew_mv_per_ps
-    return jitter
+def unity_gain_point(pin, nodes, vdd):
+    """Pin level (V) and node voltages where the rising branch's gain from the pin to sa first reaches one.
+
+    pin: the dc sweep's pin levels from 0 V up; nodes: each node's voltages over it, sa first.
+    """
+    sa = nodes["sa"]
+    below = np.nonzero(sa < vdd / 2)[0]
+    if below.size == 0 or below[0] < 3:
+        raise measure.MeasureError("the dc sweep of ref_buf never crosses mid level after its start")
+    trip = below[0]
+    gain = -np.gradient(sa[:trip], pin[:trip])
+    rising = np.nonzero(gain[::-1] < 1.0)[0]
+    if rising.size == 0 or rising[0] == 0:
+        raise measure.MeasureError("the rising branch of ref_buf reaches no gain of one before its trip")
+    upper = trip - rising[0]
+    fraction = (1.0 - gain[upper - 1]) / (gain[upper] - gain[upper - 1])
+    level = pin[upper - 1] + fraction * (pin[upper] - pin[upper - 1])
+    return level, {name: float(np.interp(level, pin[:trip], values[:trip])) for name, values in nodes.items()}
+
+
+def reference_path_noise(setup):
+    """Input-referred noise (V rms) of ref_buf's restoring stage at its rising switching point.
+
+    The stage starts to switch where its rising branch first amplifies, at a gain of
+    one. Its output noise there, integrated from 10 kHz past its last pole and referred
+    to the pin by the low-frequency gain, is the pin noise over the stage's own bandwidth.
+    """
+    folder = setup.prepare("ref_trip", "ref_noise.sp", {"stage": 0})
+    printed = ngspice(folder, "ref_noise.sp")
+    pin, columns = measure.read_wrdata(folder / "ref_trip.txt", ["sa", "p1", "n1"])
+    level, nodes = unity_gain_point(pin, columns, setup.vdd)
+
+    # Hold the stage on its rising branch at that level
+    nodeset = ".nodeset " + " ".join(f"v(xref.{name})={value:.9g}" for name, value in nodes.items())
+    folder = setup.prepare("ref_noise", "ref_noise.sp", {"stage": 1, "pin_level": level, "nodeset": nodeset})
+    printed |= ngspice(folder, "ref_noise.sp")
+    missing = [name for name in ("pin_trip_v", "pin_sa_op_v", "pin_noise_out_mv", "pin_gain_low") if name not in printed]
+    if missing:
+        raise measure.MeasureError(f"the reference path noise bench printed no {', '.join(missing)}")
+    if abs(printed["pin_sa_op_v"] - nodes["sa"]) > BRANCH_TOLERANCE_V:
+        raise measure.MeasureError(f"ref_buf's operating point at {level:.4f} V left its rising branch: sa "
+                                   f"{printed['pin_sa_op_v']:.4f} V against {nodes['sa']:.4f} V in the sweep")
+    if not 0.5 < printed["pin_gain_low"] < 2.0:
+        raise measure.MeasureError(f"ref_buf's gain at 10 kHz reads {printed['pin_gain_low']:.3g} at the point "
+                                   f"of unity dc gain")
+
+    # Read the stage's bandwidth from the gain spectrum
+    frequency, spectra = measure.read_wrdata(folder / "ref_noise.txt", ["onoise", "inoise"])
+    gain = spectra["onoise"] / spectra["inoise"]
+    falling = np.nonzero(gain < gain[0] / math.sqrt(2))[0]
+    noise_in = printed["pin_noise_out_mv"] / printed["pin_gain_low"] * 1e-3
+    return noise_in, {"pin_trip_v": printed["pin_trip_v"], "pin_switch_v": level,
+                      "pin_noise_mv": noise_in * 1e3, "pin_noise_out_mv": printed["pin_noise_out_mv"],
+                      "pin_stage_bandwidth_mhz": frequency[falling[0]] / 1e6 if falling.size else float("nan")}
+
+
+def pin_slew(edge_ps, vdd):
+    """Slew (V/s) of a pin edge given 10 to 90 %."""
+    return 0.8 * vdd / (edge_ps * 1e-12)
+
+
+def detector_sigmas(detector, path_noise, vdd):
+    """Timing noise (s rms) at the detector and of the reference path alone, at the loop's edge and each pin edge."""
+    slews = {"loop_edge": detector["pin_slew"]} | {f"pin{edge}": pin_slew(edge, vdd) for edge in REFERENCE_PIN_EDGES_PS}
+    paths = {name: path_noise / slew for name, slew in slews.items()}
+    return {name: (math.sqrt(detector["ref"] ** 2 + detector["div"] ** 2 + path ** 2), path)
+            for name, path in paths.items()}
 
 
 def oscillator_noise(setup, codes, f_estimate):
@@ -136,8 +198,11 @@ def tracking(bands, coarse, fine, sources):
     return {name: values[WARMUP_CYCLES:] for name, values in run.items()}
 
 
-def model_figures(bands, oscillator_result, sigma):
-    """Every model figure from the band table, the oscillator's sensitivity and noise, and the detector."""
+def model_figures(bands, oscillator_result, sigma, path_sigma=0.0):
+    """Every model figure from the band table, the oscillator's sensitivity and noise, and the detector.
+
+    sigma: the timing noise at the detector (s rms), of which path_sigma is the reference path's own.
+    """
     rate = loop.F_REF
     coarse, fine = lock_codes(bands)
     fine_gain, prop_step = bands.relative_gain(coarse, max(fine, 1))
@@ -183,7 +248,8 @@ def model_figures(bands, oscillator_result, sigma):
     integrator = np.abs(fine_gain / rate / (np.exp(2j * np.pi * offsets / rate) - 1)) ** 2
     shares = {
         "reference": closed * reference_time_psd(offsets),
-        "detector": closed * 2 * sigma ** 2 / rate,
+        "detector": closed * 2 * (sigma ** 2 - path_sigma ** 2) / rate,
+        "reference path": closed * 2 * path_sigma ** 2 / rate,
         "oscillator": error_transfer * oscillator_time_psd(offsets),
         "quantisation": closed / detector_gain ** 2 * quantisation_psd[1:]
                         + error_transfer * integrator * code_error_psd[1:],
@@ -210,45 +276,66 @@ def figures(setup, band_gains):
     """Run the model's benches at this corner and print and return the model's figures.
 
     band_gains: loop.Bands of every band, for example from band_gains_from_resonances.
-    The benches are bbpd_noise.sp, osc_isf.sp (a probe run, then the kicked run at the
-    lock band) and osc_noise.sp, at most two at a time. phase_noise.json is left in the
-    bench's folder for the plot.
+    The benches are bbpd_noise.sp, ref_noise.sp (a sweep, then the noise run), osc_isf.sp
+    (a probe run, then the kicked run at the lock band) and osc_noise.sp, at most two at
+    a time. phase_noise.json, at the slowest pin edge, is left in the bench's folder for
+    the plot.
     """
     started, cpu_before = time.time(), cpu_seconds()
     coarse, fine = lock_codes(band_gains)
     f_estimate = band_gains.frequency(coarse, fine, 0)
     say(f"model: lock band {coarse}, fine {fine}, {f_estimate / 1e9:.5f} GHz")
 
-    # Run the detector and oscillator benches side by side
+    # Run the detector, reference path and oscillator benches side by side
     with concurrent.futures.ThreadPoolExecutor(max(1, min(2, WORKERS))) as pool:
-        detector_job = pool.submit(detector_sigma, setup)
+        detector_job = pool.submit(detector_noise, setup)
+        path_job = pool.submit(reference_path_noise, setup)
         oscillator_job = pool.submit(oscillator_noise, setup, (coarse, fine, 0), f_estimate)
-        sigma, detector_printed = detector_job.result()
+        detector = detector_job.result()
+        path_noise, path_printed = path_job.result()
         oscillator_result = oscillator_job.result()
+    sigmas = detector_sigmas(detector, path_noise, setup.vdd)
     fit = oscillator_result["fit"]
-    say(f"model: kick fit residual {fit['residual_rms'] * 1e15:.1f} fs, detector sigma {sigma * 1e12:.4f} ps")
+    say(f"model: kick fit residual {fit['residual_rms'] * 1e15:.1f} fs, detector sigma "
+        f"{sigmas['loop_edge'][0] * 1e12:.4f} ps at the loop's reference edge, reference path "
+        f"{path_noise * 1e3:.3f} mV rms at the pin over its own bandwidth of {path_printed['pin_stage_bandwidth_mhz']:.0f} MHz")
 
-    # Step the loop
-    lock = worst_lock(band_gains, sigma)
-    if not lock["locked"]:
-        raise measure.MeasureError(f"the model did not lock at place {lock['place']} of {PLACES}, align error "
-                                   f"{lock['align_error'] * 1e12:.0f} ps: {lock['reason']}")
-    result = model_figures(band_gains, oscillator_result, sigma)
+    # Step the loop at the loop's own edge and at each datasheet pin edge
+    slowest_edge = f"pin{max(JITTER_PIN_EDGES_PS)}"
+    runs = {}
+    for name in ["loop_edge"] + [f"pin{edge}" for edge in JITTER_PIN_EDGES_PS]:
+        sigma, path_sigma = sigmas[name]
+        runs[name] = model_figures(band_gains, oscillator_result, sigma, path_sigma)
+        say(f"model: at the {name.replace('_', ' ')}, detector sigma {sigma * 1e12:.4f} ps, integrated jitter "
+            f"{runs[name]['jitter'] * 1e12:.4f} ps, bandwidth {runs[name]['bandwidth'] / 1e6:.2f} MHz")
+    locks = {}
+    for name in ("loop_edge", slowest_edge):
+        locks[name] = worst_lock(band_gains, sigmas[name][0])
+        if not locks[name]["locked"]:
+            raise measure.MeasureError(f"the model did not lock at the {name.replace('_', ' ')}, place "
+                                       f"{locks[name]['place']} of {PLACES}, align error "
+                                       f"{locks[name]['align_error'] * 1e12:.0f} ps: {locks[name]['reason']}")
+    lock = max(locks.values(), key=lambda result: result["cycles"])
 
     # Print the figures
+    # The jitter row takes the slowest pin edge, and the bandwidth rows the
+    # loop's own fast edge, where the bang-bang gain and the bandwidth are highest.
     say("model: the figures below are model estimates, random jitter from device noise included")
+    result = runs["loop_edge"]
     offsets = result["offsets"]
     free_dbc = noise.dbc_from_time_psd(result["free_oscillator"], loop.F_TARGET)
     values = {
-        "jitter_rms_ps": result["jitter"] * 1e12,
+        "jitter_rms_ps": runs[slowest_edge]["jitter"] * 1e12,
         "lock_time_us": lock["cycles"] * loop.T_REF * 1e6,
         "bandwidth_mhz": result["bandwidth"] / 1e6,
         "bandwidth_error_pct": abs(result["bandwidth"] / result["design_bandwidth"] - 1.0) * 100,
+        "model_jitter_loop_edge_rms_ps": result["jitter"] * 1e12,
+        "model_lock_time_loop_edge_us": locks["loop_edge"]["cycles"] * loop.T_REF * 1e6,
         "model_design_bandwidth_mhz": result["design_bandwidth"] / 1e6,
         "model_crossover_mhz": result["crossover"] / 1e6,
         "model_peaking_db": result["peaking_db"],
         "model_lock_place": lock["place"],
-        "model_detector_sigma_ps": sigma * 1e12,
+        "model_detector_sigma_ps": sigmas["loop_edge"][0] * 1e12,
         "model_fine_gain_ppm": result["fine_gain"] * 1e6,
         "model_prop_step_ppm": result["prop_step"] * 1e6,
         "model_error_rms_ps": result["error_rms"] * 1e12,
@@ -256,16 +343,25 @@ def figures(setup, band_gains):
         "model_osc_pn_1mhz_dbc": float(np.interp(1e6, offsets, free_dbc)),
         "model_osc_pn_10mhz_dbc": float(np.interp(10e6, offsets, free_dbc)),
         "model_kick_residual_fs": fit["residual_rms"] * 1e15,
-        "model_cpu_s": cpu_seconds() - cpu_before,
     }
-    values |= {f"model_jitter_{name}_ps": rms * 1e12 for name, rms in result["share_rms"].items()}
-    values |= reference_path_jitter(detector_printed, setup.vdd)
+    values |= {f"model_jitter_{name.replace(' ', '_')}_ps": rms * 1e12
+               for name, rms in runs[slowest_edge]["share_rms"].items()}
+    for edge in JITTER_PIN_EDGES_PS:
+        run = runs[f"pin{edge}"]
+        values |= {f"model_jitter_pin{edge}_rms_ps": run["jitter"] * 1e12,
+                   f"model_bandwidth_pin{edge}_mhz": run["bandwidth"] / 1e6,
+                   f"model_detector_sigma_pin{edge}_ps": sigmas[f"pin{edge}"][0] * 1e12}
+    values |= {f"model_ref_{name}": value for name, value in path_printed.items()}
+    values |= {f"model_ref_path_jitter_{name}_ps": path * 1e12 for name, (_, path) in sigmas.items()}
+    values["model_cpu_s"] = cpu_seconds() - cpu_before
     for name, value in values.items():
         figure(name, value)
     say(f"model took {time.time() - started:.0f} s wall")
 
-    # Keep the phase noise by source for the plot
-    record = {"corner": setup.corner, "carrier": loop.F_TARGET, "offsets": offsets.tolist(),
+    # Keep the phase noise by source at the slowest pin edge for the plot
+    result = runs[slowest_edge]
+    record = {"corner": setup.corner, "carrier": loop.F_TARGET, "pin_edge_ps": max(JITTER_PIN_EDGES_PS),
+              "offsets": result["offsets"].tolist(),
               "total": noise.dbc_from_time_psd(result["output_psd"], loop.F_TARGET).tolist(),
               "sources": {name: noise.dbc_from_time_psd(psd, loop.F_TARGET).tolist()
                           for name, psd in result["shares"].items()},
