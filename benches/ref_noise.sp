@@ -32,7 +32,7 @@ let half = vdd_level / 2
 * Sweep the pin up from 0 V, which keeps the stage on the branch that a rising edge crosses
 if stage = 0
   dc vpin 0 $&vdd_level 0.05m
-  wrdata ref_trip.txt v(xref.sa) v(xref.p1) v(xref.n1)
+  wrdata ref_trip.txt v(xref.sa) v(xref.p1) v(xref.n1) v(xref.rb) v(xref.mid) v(ref_det) v(ref_clk) v(tree)
   let pin_trip = -1
   meas dc pin_trip when v(xref.sa)=$&half fall=1
   if pin_trip < 0

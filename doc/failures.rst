@@ -509,6 +509,18 @@ Solver notes broke the noise table
    ngspice's solver notes on standard error broke lines of the printed noise densities.
    The densities now go to a file of their own.
 
+Reference path noise read on the wrong branch
+   The detector noise bench took ref_buf's pin noise 1 mV short of its rising trip, but
+   the noise analysis solved its own operating point, and the Schmitt trigger settled on
+   its other branch there (sa at 0.4 uV against 1.18 V in the rising sweep), where its
+   gain from the pin is 1.6e-6. The floor of the referred density over a fixed 10 GHz
+   then stood for the pin noise. ``ref_noise.sp`` now sweeps the pin up from 0 V, holds
+   the noise run on that branch with node sets at the point where its gain first
+   reaches one, refuses a run whose sa departs from the sweep by over 1 mV, and refers
+   the stage's output noise from 10 kHz on by its gain there. In the whole detector
+   bench the detector's latch kept the node sets from holding, so the reference path has
+   a deck of its own.
+
 Closed loop
 -----------
 

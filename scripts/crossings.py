@@ -13,6 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
 import detector  # noqa: E402
+from model import estimate  # noqa: E402
 import measure  # noqa: E402
 import spicerun  # noqa: E402
 
@@ -277,6 +278,10 @@ def bench_plan(bias_limits=None):
                  "misses": ["hold_ok = 0"]})
     plan.append({"name": "div8_unused", "run": div8_unused, "decks": ["div8_unused.sp"],
                  "figures": list(DIV8_UNUSED_ROWS), "rows": DIV8_UNUSED_ROWS, "misses": []})
+    path_figures = ["pin_switch_v", "pin_noise_mv", "pin_stage_bandwidth_mhz"] + \
+        [f"ref_path_jitter_pin{edge}_ps" for edge in estimate.JITTER_PIN_EDGES_PS]
+    plan.append({"name": "ref_noise", "run": reference_noise, "decks": ["ref_noise.sp"], "figures": path_figures,
+                 "rows": {name: (None, None) for name in path_figures}, "misses": []})
     plan.append({"name": "detector", "run": detector_offset, "decks": ["detector.sp", "detector_search.sp"],
                  "figures": detector.edge_figures(),
                  "rows": {detector.offset_name(edge): (-5.0, 5.0) for edge in detector.PIN_EDGES_PS},
@@ -286,6 +291,13 @@ def bench_plan(bias_limits=None):
                             "error: early high after div lagged by 800 ps",
                             "error: early did not change"]})
     return plan
+
+
+def reference_noise(setup):
+    """The reference path's pin noise at its switching point, and the jitter it adds to each slow pin edge."""
+    path_noise, printed = estimate.reference_path_noise(setup)
+    return printed | {f"ref_path_jitter_pin{edge}_ps": path_noise / estimate.pin_slew(edge, setup.vdd) * 1e12
+                      for edge in estimate.JITTER_PIN_EDGES_PS}
 
 
 def judge(rows, printed):

@@ -61,6 +61,8 @@ REFERENCE_PIN_EDGES_PS = (10, 100, 300, 1000, 2000)
 JITTER_PIN_EDGES_PS = (300, 1000, 2000)
 # Largest departure of the noise run's operating point from the sweep's rising branch
 BRANCH_TOLERANCE_V = 1e-3
+# Nodes of the reference path that the dc sweep records, the restoring stage's output first
+REFERENCE_PATH_NODES = ["xref.sa", "xref.p1", "xref.n1", "xref.rb", "xref.mid", "ref_det", "ref_clk", "tree"]
 
 
 def detector_noise(setup):
@@ -81,9 +83,9 @@ def detector_noise(setup):
 def unity_gain_point(pin, nodes, vdd):
     """Pin level (V) and node voltages where the rising branch's gain from the pin to sa first reaches one.
 
-    pin: the dc sweep's pin levels from 0 V up; nodes: each node's voltages over it, sa first.
+    pin: the dc sweep's pin levels from 0 V up; nodes: each node's voltages over it, the stage's output first.
     """
-    sa = nodes["sa"]
+    sa = next(iter(nodes.values()))
     below = np.nonzero(sa < vdd / 2)[0]
     if below.size == 0 or below[0] < 3:
         raise measure.MeasureError("the dc sweep of ref_buf never crosses mid level after its start")
@@ -107,19 +109,19 @@ def reference_path_noise(setup):
     """
     folder = setup.prepare("ref_trip", "ref_noise.sp", {"stage": 0})
     printed = ngspice(folder, "ref_noise.sp")
-    pin, columns = measure.read_wrdata(folder / "ref_trip.txt", ["sa", "p1", "n1"])
+    pin, columns = measure.read_wrdata(folder / "ref_trip.txt", REFERENCE_PATH_NODES)
     level, nodes = unity_gain_point(pin, columns, setup.vdd)
 
-    # Hold the stage on its rising branch at that level
-    nodeset = ".nodeset " + " ".join(f"v(xref.{name})={value:.9g}" for name, value in nodes.items())
+    # Hold every node of the path on the rising branch at that level
+    nodeset = ".nodeset " + " ".join(f"v({node})={nodes[node]:.9g}" for node in REFERENCE_PATH_NODES)
     folder = setup.prepare("ref_noise", "ref_noise.sp", {"stage": 1, "pin_level": level, "nodeset": nodeset})
     printed |= ngspice(folder, "ref_noise.sp")
     missing = [name for name in ("pin_trip_v", "pin_sa_op_v", "pin_noise_out_mv", "pin_gain_low") if name not in printed]
     if missing:
         raise measure.MeasureError(f"the reference path noise bench printed no {', '.join(missing)}")
-    if abs(printed["pin_sa_op_v"] - nodes["sa"]) > BRANCH_TOLERANCE_V:
+    if abs(printed["pin_sa_op_v"] - nodes["xref.sa"]) > BRANCH_TOLERANCE_V:
         raise measure.MeasureError(f"ref_buf's operating point at {level:.4f} V left its rising branch: sa "
-                                   f"{printed['pin_sa_op_v']:.4f} V against {nodes['sa']:.4f} V in the sweep")
+                                   f"{printed['pin_sa_op_v']:.4f} V against {nodes['xref.sa']:.4f} V in the sweep")
     if not 0.5 < printed["pin_gain_low"] < 2.0:
         raise measure.MeasureError(f"ref_buf's gain at 10 kHz reads {printed['pin_gain_low']:.3g} at the point "
                                    f"of unity dc gain")
@@ -128,10 +130,15 @@ def reference_path_noise(setup):
     frequency, spectra = measure.read_wrdata(folder / "ref_noise.txt", ["onoise", "inoise"])
     gain = spectra["onoise"] / spectra["inoise"]
     falling = np.nonzero(gain < gain[0] / math.sqrt(2))[0]
+    if falling.size == 0 or falling[0] == 0:
+        raise measure.MeasureError("ref_buf's gain spectrum at its switching point has no 3 dB point")
+    k = falling[0]
+    bandwidth = float(np.exp(np.interp(math.log(gain[0] / math.sqrt(2)), np.log(gain[[k, k - 1]]),
+                                       np.log(frequency[[k, k - 1]]))))
     noise_in = printed["pin_noise_out_mv"] / printed["pin_gain_low"] * 1e-3
     return noise_in, {"pin_trip_v": printed["pin_trip_v"], "pin_switch_v": level,
                       "pin_noise_mv": noise_in * 1e3, "pin_noise_out_mv": printed["pin_noise_out_mv"],
-                      "pin_stage_bandwidth_mhz": frequency[falling[0]] / 1e6 if falling.size else float("nan")}
+                      "pin_stage_bandwidth_mhz": bandwidth / 1e6}
 
 
 def pin_slew(edge_ps, vdd):
