@@ -44,7 +44,7 @@ its limit and is listed in `signoff/pending`.
 | Deterministic jitter, quiet run | at most 4 ps | 0.95 | 0.96 | 1.20 | loop bench, schematic |
 | Reference spur | at most -42 dBc | -78.0 | -85.9 | -76.9 | loop bench, schematic |
 | Power of both supplies and the bank lines' drivers in lock | at most 36 mW | 9.8 | | | loop bench, schematic |
-| Integrated jitter, 10 kHz to 62.5 MHz | at most 1.5 ps | 0.35 | 0.30 | 0.33 | blocks bench, model estimate |
+| Integrated jitter, 10 kHz to 62.5 MHz, 2 ns reference pin edge | at most 1.5 ps | 0.85 | 0.99 | 0.74 | blocks bench, model estimate |
 | Lock from reset, worst of 16 places | at most 60 µs | 30.3 | 30.8 | 29.9 | blocks bench, model |
 | Linearised bandwidth | at most 12.5 MHz | 9.6 | 11.1 | 9.3 | blocks bench, model |
 | Model against transistors on the ±15 ps steps, stepped with the transistors' decisions | at most 20 % | 5.8 | 7.6 | 4.4 | loop bench, model and schematic |
@@ -57,9 +57,8 @@ its limit and is listed in `signoff/pending`.
 
 The flow times the logic at its own slow and fast Liberty corners, so its rows stand in
 the typ column. The drawn fine bank passes DRC and LVS (Fine bank layout). The
-integrated jitter takes the loop bench's 30 ps reference edge; the reference path's own
-jitter at slow pin edges is not yet carried (`signoff/pending`,
-`reference-edge-jitter`).
+integrated jitter takes the reference path's own jitter at a 2 ns pin edge, the slowest
+that the datasheet allows (Reference input).
 
 ## First commands
 
@@ -345,24 +344,31 @@ as they did. In the CI run the model's codes equal the logic's in every cycle of
 
 The reference pin drives `ref_buf`, whose Schmitt trigger restores edges of up to 2 ns
 (10 to 90 %) before the detector. The delay from the pin to the detector and the
-detector's offset come from the schematic detector bench with nominal devices, and the
-jitter that the reference path adds to each edge is a model estimate from the Schmitt
-trigger's input noise over 10 GHz, both from the CI run in Recorded runs.
+detector's offset come from the schematic detector bench with nominal devices. The
+jitter that the reference path adds to each edge is a model estimate: the Schmitt
+trigger's output noise from 10 kHz on, at the point where its rising branch first
+reaches a gain of one (0.77, 0.73 and 0.81 V at typ, slow and fast), referred to the pin
+by that gain, over the pin edge's slew. The stage's own bandwidth there is 100, 79 and
+204 MHz, and its noise 0.92, 1.06 and 0.81 mV rms at the pin.
 
-| Pin edge | Delay typ, slow, fast (ps) | Offset, worst corner (ps) | Added jitter typ, slow, fast (ps rms) |
-|---|---|---|---|
-| 10 ps | 259, 363, 194 | 0.07 | 0.013, 0.015, 0.012 |
-| 100 ps | 292, 395, 227 | 0.08 | 0.13, 0.15, 0.12 |
-| 300 ps | 379, 481, 314 | 0.06 | 0.39, 0.45, 0.36 |
-| 1 ns | 671, 784, 585 | 0.09 | 1.31, 1.51, 1.21 |
-| 2 ns | 1021, 1165, 903 | 0.14 | 2.62, 3.02, 2.43 |
+| Pin edge | Delay typ, slow, fast (ps) | Offset, worst corner (ps) | Added jitter typ, slow, fast (ps rms) | Integrated jitter typ, slow, fast (ps rms) |
+|---|---|---|---|---|
+| 10 ps | 259, 363, 194 | 0.07 | 0.010, 0.012, 0.008 | |
+| 100 ps | 292, 395, 227 | 0.08 | 0.10, 0.12, 0.08 | |
+| 300 ps | 379, 481, 314 | 0.06 | 0.29, 0.35, 0.24 | 0.36, 0.36, 0.35 |
+| 1 ns | 671, 784, 585 | 0.09 | 0.96, 1.17, 0.80 | 0.54, 0.60, 0.48 |
+| 2 ns | 1021, 1165, 903 | 0.14 | 1.92, 2.33, 1.60 | 0.85, 0.99, 0.74 |
 
-The integrated jitter row above takes the loop bench's 30 ps reference edge, where the
-reference path adds about 0.03 ps. With a slow crystal oscillator edge the added jitter
-is larger, and it is not yet carried into the integrated jitter, so use reference edges
-of 300 ps or less until it is. In the same run's schematic detector bench both detector
-pins receive edges of 41, 56 and 31 ps at typ, slow and fast (div and reference within
-0.9 ps of each other), and `ref_buf` draws 22 to 26 µA at 125 MHz.
+The detector's own noise adds 0.018 to 0.037 ps at each of its pins, so the reference
+path sets the detector's noise at slow pin edges. The integrated jitter row takes the
+slowest pin edge that this datasheet allows, 2 ns. The added jitter lowers the
+bang-bang detector's gain, so the bandwidth falls from 9.6 MHz at the loop bench's
+30 ps edge to 2.4 MHz at a 2 ns edge (typ), and the bandwidth rows take the 30 ps edge,
+where it is highest. At the four corner crossings the added jitter at 2 ns reads 1.59
+to 2.35 ps (Runs outside CI for the reference path's noise). In the same run's
+schematic detector bench both detector pins receive edges of 41, 56 and 31 ps at typ,
+slow and fast (div and reference within 0.9 ps of each other), and `ref_buf` draws 22
+to 26 µA at 125 MHz.
 
 The worst voltages that the tank puts across its devices are printed by the blocks
 bench over coarse 0, 32 and 63 and fine 0 and 63.
