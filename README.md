@@ -8,6 +8,9 @@ by 100 ppm, the same fraction of the tank in every coarse band, so a plain bang-
 loop keeps its slew, limit cycle and reference spur across band, process, supply and
 temperature without gain calibration.
 
+The datasheet (`doc/datasheet.rst`) gives the ports, registers, operating conditions,
+start-up, electrical characteristics and known limits that you need to integrate the IP.
+
 ```
  ref pin ──► ref_buf ──► bbpd ──early──► logic (seq, search, PI filter + ΣΔ, lock, regs)
  125 MHz       │ ref_clk  ▲               ▲    │ coarse[5:0]   │ on[26:0], off[26:0]
