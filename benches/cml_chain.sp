@@ -1,8 +1,10 @@
 CML divider and buffer chain
 .include header.spice
 .include cells.spice
+.param steps_per_cycle=200
 .include run.spice
-* run.spice: fin (tank frequency in Hz), ampl (tank swing in V, single-ended peak)
+* run.spice: fin (tank frequency in Hz), ampl (tank swing in V, single-ended peak),
+* steps_per_cycle (largest time step a tank cycle, 200 unless given)
 
 .param tin = {1/fin}
 .csparam tin = {tin}
@@ -44,7 +46,7 @@ Xosc vdda_osc vdda_osc vb vdd_logic vdd_logic vdda_osc 0 osc_core ; coarse bits 
 .ic v(xdiv.mp)={vdda-0.135} v(xdiv.mn)={vdda-0.145}
 
 .option method=trap
-.tran {tin/200} {40*tin} 0 {tin/200}
+.tran {tin/steps_per_cycle} {40*tin} 0 {tin/steps_per_cycle}
 
 .control
 run

@@ -2,14 +2,17 @@
 .include header.spice
 .include sg13g2_stdcell.spice
 .include cells.spice
+.param steps_per_cycle=200
 .include run.spice
 
 * fclk: input clock frequency (Hz)
+* steps_per_cycle: largest time step a clock cycle, 200 unless given
 .param tclk={1/fclk}
 .param tstop={2n + 2.3 * 16 / fclk}
 .csparam vdd_level={vdd}
 .csparam fclk={fclk}
 .csparam tstop={tstop}
+.csparam steps_per_cycle={steps_per_cycle}
 
 * supplies, the divider on its own source
 Vdiv vdd_div 0 {vdd}
@@ -52,7 +55,7 @@ set noaskquit
 let half = vdd_level / 2
 let tclk = 1 / fclk
 let tdiv_nominal = 16 / fclk
-let tmax = tclk / 200
+let tmax = tclk / steps_per_cycle
 tran $&tmax $&tstop 0 $&tmax
 
 * check one div period, its duty and the Johnson steps

@@ -9,8 +9,9 @@ from scipy.optimize import brentq
 
 import measure
 import model
+from model import supply as model_supply
 from model import tank
-from spicerun import figure, say, simulate_many
+from spicerun import figure, run_cpu_seconds, say, simulate_many
 
 UNIT_COUNT = len(tank.FINE_UNITS)
 
@@ -64,6 +65,25 @@ KICK_BUDGET_PS = {"carry": 0.16, "code": 0.16, "prop": 0.04}
 
 # Parts shared by the oscillator transients of carries and kick
 OSC_PARTS = ["benches/osc_codes.sp", "benches/osc_tank.sp"]
+
+# Divider benches of the loop's fit, also run at moved supplies
+CHAIN_PARAMS = {"fin": 4.0e9, "ampl": 0.45}
+DIVIDER_PARAMS = {"fclk": 2.0e9}
+
+# Supply sensitivities, each from two runs with one supply moved by SUPPLY_STEP_V either way.
+# Each delay bench is run at the supplies its blocks sit on (no device of tspc_div2, div8 or
+# ref_buf is on vdda), and the oscillator at the lock band is read in the last
+# SUPPLY_WINDOW_S of its run, after its start-up.
+SUPPLY_STEP_V = 0.02
+SUPPLY_SIGNS = {"up": 1, "down": -1}
+# Each delay: its deck, parameters, printed delay, supplies, and the deck's time step as a parameter.
+# The dividers run at a quarter of their decks' own steps a cycle, whose sensitivities read
+# within 3 % of those at 100 to 400 steps a cycle at typ.
+SUPPLY_DELAYS = {"output": ("cml_chain.sp", CHAIN_PARAMS, "t_delay_ps", ("vdda", "vdd"), ("steps_per_cycle", 50)),
+                 "divider": ("divider.sp", DIVIDER_PARAMS, "t_clk_to_div_ps", ("vdd",), ("steps_per_cycle", 50)),
+                 "reference": ("ref_delay.sp", {}, "ref_delay_ps", ("vdd",), ("steps_per_ns", 500))}
+SUPPLY_STOP_S = 7e-9
+SUPPLY_WINDOW_S = 3e-9
 
 # Worst device voltages, each against its limit
 RATINGS = {"vmax_fine_switch_v": 1.32, "vmax_coarse_switch_v": 1.32,
@@ -639,6 +659,94 @@ def print_row(name, row):
     figure(f"{name}_code", code)
 
 
+# Supply sensitivities
+
+def moved_supply(setup, supply, sign, step=SUPPLY_STEP_V):
+    """One supply's level moved by step up (sign 1) or down (-1), and the run's line that sets it."""
+    level = getattr(setup, supply) + sign * step
+    return level, f".param {supply}={level:.12g}"
+
+
+def supply_delay_jobs(setup, step=SUPPLY_STEP_V, resolution=1.0):
+    """Runs of each delay bench with each of its supplies moved either way, resolution times its own steps."""
+    jobs = []
+    for part, (deck, params, _, supplies, (step_name, steps)) in SUPPLY_DELAYS.items():
+        # Hold the reference pin at the corner's vdd, because its source is off the chip
+        own = params | {step_name: steps * resolution} | ({"pin_level": setup.vdd} if part == "reference" else {})
+        for supply in supplies:
+            for way, sign in SUPPLY_SIGNS.items():
+                _, line = moved_supply(setup, supply, sign, step)
+                jobs.append((f"supply_{part}_{supply}_{way}", deck, own | {"supply": line}))
+    return jobs
+
+
+def supply_tstep(f_ac, resolution=1.0):
+    return calibration_step(f_ac, TRAN_STEPS_PER_CYCLE * resolution)
+
+
+def supply_oscillator_jobs(setup, codes, f_ac, step=SUPPLY_STEP_V, resolution=1.0):
+    """Oscillator runs at codes (coarse, fine, prop) with each supply moved either way; vdd moves the unit lines too."""
+    coarse, fine, prop = codes
+    jobs = []
+    for supply in model_supply.SUPPLIES:
+        for way, sign in SUPPLY_SIGNS.items():
+            level, line = moved_supply(setup, supply, sign, step)
+            units = unit_sources(coarse, [(0.0, fine, prop)], level if supply == "vdd" else setup.vdd)
+            params = {"coarse": coarse, "tstep": supply_tstep(f_ac, resolution), "tstop": SUPPLY_STOP_S,
+                      "units": units, "supply": line}
+            jobs.append((f"supply_oscillator_{supply}_{way}", "osc_steps.sp", params, OSC_PARTS))
+    return jobs
+
+
+def supply_sensitivities(runs, f_ac, step=SUPPLY_STEP_V, resolution=1.0):
+    """Each delay's sensitivity (s/V) and the oscillator's pushing (Hz/V) to each supply, and its frequency.
+
+    Returns {supply: {"pushing", "output", "divider", "reference"}} and the oscillator's frequency (Hz).
+    Every path that has no device on a supply reads 0 on it.
+    """
+    sensitivities = {supply: dict.fromkeys(model_supply.PATHS, 0.0) for supply in model_supply.SUPPLIES}
+
+    # Take each delay's difference
+    for part, (_, _, name, supplies, _) in SUPPLY_DELAYS.items():
+        for supply in supplies:
+            delays = {}
+            for way in SUPPLY_SIGNS:
+                folder, printed = runs[f"supply_{part}_{supply}_{way}"]
+                if printed.get("div_ok", 1) != 1 or name not in printed:
+                    raise measure.MeasureError(f"{folder}: no {name} from a working divider")
+                delays[way] = printed[name] * 1e-12
+            sensitivities[supply][part] = (delays["up"] - delays["down"]) / (2 * step)
+
+    # Take the oscillator's frequency in the last window of each run
+    frequencies = []
+    for supply in model_supply.SUPPLIES:
+        read = {}
+        for way in SUPPLY_SIGNS:
+            folder, _ = runs[f"supply_oscillator_{supply}_{way}"]
+            time, columns = measure.read_wrdata(folder / "osc.txt", ["vdiff"])
+            measured = window_frequency(time, columns["vdiff"], SUPPLY_STOP_S - SUPPLY_WINDOW_S, SUPPLY_STOP_S,
+                                        f"oscillator at {supply} {way}")
+            read[way] = trap_corrected(measured, supply_tstep(f_ac, resolution))
+        sensitivities[supply]["pushing"] = (read["up"] - read["down"]) / (2 * step)
+        frequencies += list(read.values())
+    return sensitivities, float(np.mean(frequencies))
+
+
+def say_sensitivities(sensitivities, f_osc, step, codes):
+    """Say and print every sensitivity of each supply."""
+    for supply, paths in sensitivities.items():
+        pushing = paths["pushing"]
+        say(f"{supply}: oscillator pushing {pushing / 1e6:+.3f} MHz/V ({pushing / f_osc * 1e6:+.1f} ppm/V) at coarse "
+            f"{codes[0]}, fine {codes[1]}; delays {paths['output'] * 1e12:+.2f} ps/V oscillator to clk_out, "
+            f"{paths['divider'] * 1e12:+.2f} ps/V clk_out to div, {paths['reference'] * 1e12:+.2f} ps/V reference pin "
+            f"to ref_det, each from runs {step * 1e3:.0f} mV either side")
+        figure(f"supply_pushing_{supply}_mhz_per_v", pushing / 1e6)
+        figure(f"supply_pushing_{supply}_ppm_per_v", pushing / f_osc * 1e6)
+        for part in SUPPLY_DELAYS:
+            if supply in SUPPLY_DELAYS[part][3]:
+                figure(f"supply_{part}_{supply}_ps_per_v", paths[part] * 1e12)
+
+
 def blocks(setup):
     # Sweep every band in .ac beside the dividers
     say(f"tank .ac: code 0 of {len(BANDS)} bands and each of {UNIT_COUNT} units alone over {AC_POINTS} points, "
@@ -646,9 +754,10 @@ def blocks(setup):
     pairs = coupled_pairs(setup.cells)
     say(f"{len(pairs)} pairs of units are coupled in the bank, each swept live together")
     ac = ac_jobs(pairs)
-    jobs = ac + [("cml_chain", "cml_chain.sp", {"fin": 4.0e9, "ampl": 0.45}),
-                 ("divider", "divider.sp", {"fclk": 2.0e9})]
+    jobs = ac + [("cml_chain", "cml_chain.sp", CHAIN_PARAMS), ("divider", "divider.sp", DIVIDER_PARAMS)]
+    jobs += supply_delay_jobs(setup)
     runs = simulate_many(setup, jobs)
+    supply_runs = {name: run for name, run in runs.items() if name.startswith("supply_")}
 
     # Divider chain delays for the loop's fit
     chain, divider = runs["cml_chain"][1], runs["divider"][1]
@@ -762,5 +871,17 @@ def blocks(setup):
     # fits below zero; the difference between them, which makes the kick, stays.
     shift = max(0.0, -min(kicks["delay_in"], kicks["delay_out"]))
     code_change = model.loop.CodeChange(kicks["delay_in"] + shift, kicks["delay_out"] + shift)
-    model.figures(setup, model.loop.Bands(f_top, weights, prop_weights, code_change))
+    bands = model.loop.Bands(f_top, weights, prop_weights, code_change)
+
+    # Push the oscillator at the lock codes, known now that the bands are calibrated
+    codes = (*model.estimate.lock_codes(bands), 0)
+    f_ac = tables[codes[0]][codes[1], codes[2]]
+    supply_runs |= simulate_many(setup, supply_oscillator_jobs(setup, codes, f_ac))
+    sensitivities, f_osc = supply_sensitivities(supply_runs, f_ac)
+    say_sensitivities(sensitivities, f_osc, SUPPLY_STEP_V, codes)
+    supply_cpu = run_cpu_seconds([folder for folder, _ in supply_runs.values()])
+    say(f"supply sensitivities: {len(supply_runs)} runs took {supply_cpu:.1f} CPU-s")
+    figure("supply_cpu_s", supply_cpu)
+    relative = {supply: paths | {"pushing": paths["pushing"] / f_osc} for supply, paths in sensitivities.items()}
+    model.figures(setup, bands, supply_sensitivities=relative)
     return {"tables": tables, "calibration": calibration, "direct": direct, "rows": rows, "kicks": kicks}

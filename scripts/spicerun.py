@@ -145,6 +145,8 @@ def run_parameters(params):
 
 # Measures that search for the end of an edge list and are expected to miss
 SEARCHES = {"cml_chain.sp": ["tk"]}
+# CPU time of every run by its folder
+RUN_CPU_SECONDS = {}
 
 
 def ngspice(folder, deck, reversal_limit=None):
@@ -156,12 +158,17 @@ def ngspice(folder, deck, reversal_limit=None):
     """
     log, errors = folder / "ngspice.log", folder / "ngspice.err"
     with open(log, "w") as stream, open(errors, "w") as error_stream:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=stream, stderr=error_stream,
-                                stdin=subprocess.DEVNULL, env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=stream, stderr=error_stream,
+                                   stdin=subprocess.DEVNULL, env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+
+        # Reap the run here to keep its own CPU time, which runs side by side cannot tell apart
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    RUN_CPU_SECONDS[str(folder)] = usage.ru_utime + usage.ru_stime
     text = log.read_text(errors="replace") + "\n" + errors.read_text(errors="replace")
-    if result.returncode != 0:
+    if process.returncode != 0:
         tail = "\n".join(text.splitlines()[-15:])
-        raise measure.MeasureError(f"ngspice exited with {result.returncode} in {folder}:\n{tail}")
+        raise measure.MeasureError(f"ngspice exited with {process.returncode} in {folder}:\n{tail}")
     try:
         return measure.parse_figures(text, may_fail=SEARCHES.get(deck, ()), reversal_limit=reversal_limit)
     except measure.MeasureError as error:
@@ -178,6 +185,14 @@ def simulate_many(setup, jobs):
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         futures = {job[0]: pool.submit(simulate, setup, *job) for job in jobs}
         return {name: future.result() for name, future in futures.items()}
+
+
+def run_cpu_seconds(folders):
+    """CPU time of the runs in these folders together."""
+    missing = [str(folder) for folder in folders if str(folder) not in RUN_CPU_SECONDS]
+    if missing:
+        raise measure.MeasureError(f"no CPU time was kept for the runs in {', '.join(missing)}")
+    return sum(RUN_CPU_SECONDS[str(folder)] for folder in folders)
 
 
 def cpu_seconds():

@@ -206,10 +206,11 @@ def model_figures(bands, oscillator_result, sigma):
             "share_rms": {name: noise.integrate_rms(offsets, psd) for name, psd in shares.items()}}
 
 
-def figures(setup, band_gains):
+def figures(setup, band_gains, supply_sensitivities=None):
     """Run the model's benches at this corner and print and return the model's figures.
 
     band_gains: loop.Bands of every band, for example from band_gains_from_resonances.
+    supply_sensitivities: where given, the supply ripple's figures of supply.figures follow.
     The benches are bbpd_noise.sp, osc_isf.sp (a probe run, then the kicked run at the
     lock band) and osc_noise.sp, at most two at a time. phase_noise.json is left in the
     bench's folder for the plot.
@@ -260,6 +261,10 @@ def figures(setup, band_gains):
     }
     values |= {f"model_jitter_{name}_ps": rms * 1e12 for name, rms in result["share_rms"].items()}
     values |= reference_path_jitter(detector_printed, setup.vdd)
+    if supply_sensitivities is not None:
+        # Import supply here, because it imports this module
+        from model import supply
+        values |= supply.figures(band_gains, (coarse, fine), sigma, supply_sensitivities)
     for name, value in values.items():
         figure(name, value)
     say(f"model took {time.time() - started:.0f} s wall")
