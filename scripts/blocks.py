@@ -78,7 +78,7 @@ SUPPLY_STEP_V = 0.02
 SUPPLY_SIGNS = {"up": 1, "down": -1}
 # Each delay: its deck, parameters, printed delay, supplies, and the deck's time step as a parameter.
 # The dividers run at a quarter of their decks' own steps a cycle, whose sensitivities read
-# within 3 % of those at 100 to 400 steps a cycle at typ.
+# within 3 % of those at 100 and 200 steps a cycle at typ.
 SUPPLY_DELAYS = {"output": ("cml_chain.sp", CHAIN_PARAMS, "t_delay_ps", ("vdda", "vdd"), ("steps_per_cycle", 50)),
                  "divider": ("divider.sp", DIVIDER_PARAMS, "t_clk_to_div_ps", ("vdd",), ("steps_per_cycle", 50)),
                  "reference": ("ref_delay.sp", {}, "ref_delay_ps", ("vdd",), ("steps_per_ns", 500))}

@@ -60,6 +60,8 @@ def ripple_run(bands, codes, paths, sigma, amplitude, frequency):
     cycles = estimate.WARMUP_CYCLES + estimate.JITTER_CYCLES + 1
     times = np.arange(cycles) * loop.T_REF
     supply = ripple(times, amplitude, frequency)
+
+    # Move div later by the chain's delay and ref later by the reference path's, then step the loop
     chain = (paths["output"] + paths["divider"]) * supply
     sources = loop.Noise(reference=paths["reference"] * supply - chain,
                          oscillator=pushed_time_error(times, paths["pushing"], amplitude, frequency),
