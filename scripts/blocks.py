@@ -78,7 +78,7 @@ SUPPLY_STEP_V = 0.02
 SUPPLY_SIGNS = {"up": 1, "down": -1}
 # Each delay: its deck, parameters, printed delay, supplies, and the deck's time step as a parameter.
 # The dividers run at a quarter of their decks' own steps a cycle, whose sensitivities read
-# within 3 % of those at 100 and 200 steps a cycle at typ.
+# within 3 % of those at 100 and 200 steps a cycle at typ and at 100 at fast.
 SUPPLY_DELAYS = {"output": ("cml_chain.sp", CHAIN_PARAMS, "t_delay_ps", ("vdda", "vdd"), ("steps_per_cycle", 50)),
                  "divider": ("divider.sp", DIVIDER_PARAMS, "t_clk_to_div_ps", ("vdd",), ("steps_per_cycle", 50)),
                  "reference": ("ref_delay.sp", {}, "ref_delay_ps", ("vdd",), ("steps_per_ns", 500))}
@@ -732,19 +732,21 @@ def supply_sensitivities(runs, f_ac, step=SUPPLY_STEP_V, resolution=1.0):
     return sensitivities, float(np.mean(frequencies))
 
 
+SUPPLY_LABELS = {"output": "oscillator to clk_out", "divider": "clk_out to div", "reference": "reference pin to ref_det"}
+
+
 def say_sensitivities(sensitivities, f_osc, step, codes):
-    """Say and print every sensitivity of each supply."""
+    """Say and print every measured sensitivity of each supply."""
     for supply, paths in sensitivities.items():
         pushing = paths["pushing"]
+        measured = [part for part, (*_, supplies, _) in SUPPLY_DELAYS.items() if supply in supplies]
+        delays = ", ".join(f"{paths[part] * 1e12:+.2f} ps/V {SUPPLY_LABELS[part]}" for part in measured)
         say(f"{supply}: oscillator pushing {pushing / 1e6:+.3f} MHz/V ({pushing / f_osc * 1e6:+.1f} ppm/V) at coarse "
-            f"{codes[0]}, fine {codes[1]}; delays {paths['output'] * 1e12:+.2f} ps/V oscillator to clk_out, "
-            f"{paths['divider'] * 1e12:+.2f} ps/V clk_out to div, {paths['reference'] * 1e12:+.2f} ps/V reference pin "
-            f"to ref_det, each from runs {step * 1e3:.0f} mV either side")
+            f"{codes[0]}, fine {codes[1]}; delays {delays}; each from runs {step * 1e3:.0f} mV either side")
         figure(f"supply_pushing_{supply}_mhz_per_v", pushing / 1e6)
         figure(f"supply_pushing_{supply}_ppm_per_v", pushing / f_osc * 1e6)
-        for part in SUPPLY_DELAYS:
-            if supply in SUPPLY_DELAYS[part][3]:
-                figure(f"supply_{part}_{supply}_ps_per_v", paths[part] * 1e12)
+        for part in measured:
+            figure(f"supply_{part}_{supply}_ps_per_v", paths[part] * 1e12)
 
 
 def blocks(setup):

@@ -114,3 +114,14 @@ def test_sensitivities_refuse_a_run_without_its_delay():
     del runs["supply_divider_vdd_up"][1]["t_clk_to_div_ps"]
     with pytest.raises(MeasureError):
         blocks.supply_sensitivities(runs, 4.0e9)
+
+
+def test_oscillator_runs_move_the_unit_lines_with_vdd_alone():
+    print("oscillator runs: the unit lines follow vdd and hold it when vdda moves")
+    setup = SimpleNamespace(vdd=1.2, vdda=1.5)
+    jobs = {name: params for name, _, params, _ in blocks.supply_oscillator_jobs(setup, (27, 63, 0), 4.0e9)}
+    assert jobs["supply_oscillator_vdd_up"]["supply"] == ".param vdd=1.22"
+    assert " 1.22)" in jobs["supply_oscillator_vdd_up"]["units"]
+    assert jobs["supply_oscillator_vdda_down"]["supply"] == ".param vdda=1.48"
+    assert " 1.2)" in jobs["supply_oscillator_vdda_down"]["units"]
+    assert " 1.22)" not in jobs["supply_oscillator_vdda_down"]["units"]
