@@ -19,11 +19,10 @@ SLOW_HZ = 100e3
 AMPLITUDE_V = 0.01
 
 
-def nominal_bands(ppm=100.0):
-    codes = np.arange(64)
-    f_zero = 4.40e9 / np.sqrt(1 + 0.0055 * codes)
-    weights = 2e-6 * ppm * 2.0 ** np.arange(6)
-    return loop.Bands(f_zero, np.tile(weights, (64, 1)), np.full(64, 0.5e-6 * ppm))
+def geometric_bands(ppm=100.0):
+    """Bands 0.3 % apart from 4.4 GHz down, binary fine bits of ppm a code and a quarter-code prop."""
+    fine = np.tile(2e-6 * ppm * 2.0 ** np.arange(6), (64, 1))
+    return loop.Bands(4.40e9 * 0.997 ** np.arange(64), fine, np.full(64, 0.5e-6 * ppm))
 
 
 def only(path, value):
@@ -31,7 +30,7 @@ def only(path, value):
 
 
 def slow_pp(paths):
-    bands = nominal_bands()
+    bands = geometric_bands()
     return supply.ripple_pp(bands, estimate.lock_codes(bands), paths, 0.0, AMPLITUDE_V, SLOW_HZ)
 
 
@@ -75,7 +74,7 @@ def test_slow_frequency_disturbance_is_suppressed():
 
 def test_quiet_loop_shows_no_ripple_tone():
     print("floor: no ripple, quiet detector")
-    bands = nominal_bands()
+    bands = geometric_bands()
     silent = dict.fromkeys(supply.PATHS, 0.0)
     assert supply.ripple_pp(bands, estimate.lock_codes(bands), silent, 0.0) < 0.02e-12
 
@@ -91,7 +90,7 @@ def test_sensitivities_refuse_a_gap(broken):
     else:
         sensitivities["vdd"]["divider"] = math.nan
     with pytest.raises(MeasureError):
-        supply.figures(nominal_bands(), (37, 27), 0.0, sensitivities)
+        supply.figures(geometric_bands(), (37, 27), 0.0, sensitivities)
 
 
 def test_delay_runs_move_one_supply_and_hold_the_reference_pin():
@@ -108,9 +107,8 @@ def test_delay_runs_move_one_supply_and_hold_the_reference_pin():
 def test_sensitivities_refuse_a_run_without_its_delay():
     print("delay runs: a run that printed no delay")
     setup = SimpleNamespace(vdd=1.2, vdda=1.5)
-    runs = {name: (Path(name), {"div_ok": 1, params_name: 100.0})
-            for name, deck, _ in blocks.supply_delay_jobs(setup)
-            for params_name in [next(entry[2] for entry in blocks.SUPPLY_DELAYS.values() if entry[0] == deck)]}
+    printed = {deck: name for deck, _, name, *_ in blocks.SUPPLY_DELAYS.values()}
+    runs = {job: (Path(job), {"div_ok": 1, printed[deck]: 100.0}) for job, deck, _ in blocks.supply_delay_jobs(setup)}
     del runs["supply_divider_vdd_up"][1]["t_clk_to_div_ps"]
     with pytest.raises(MeasureError):
         blocks.supply_sensitivities(runs, 4.0e9)
