@@ -279,10 +279,11 @@ def model_figures(bands, oscillator_result, sigma, path_sigma=0.0):
             "share_rms": {name: noise.integrate_rms(offsets, psd) for name, psd in shares.items()}}
 
 
-def figures(setup, band_gains):
+def figures(setup, band_gains, supply_sensitivities=None):
     """Run the model's benches at this corner and print and return the model's figures.
 
     band_gains: loop.Bands of every band, for example from band_gains_from_resonances.
+    supply_sensitivities: where given, the supply ripple's figures of supply.figures follow.
     The benches are bbpd_noise.sp, ref_noise.sp (a sweep, then the noise run), osc_isf.sp
     (a probe run, then the kicked run at the lock band) and osc_noise.sp, at most two at
     a time. phase_noise.json, at the slowest pin edge, is left in the bench's folder for
@@ -360,6 +361,10 @@ def figures(setup, band_gains):
                    f"model_detector_sigma_pin{edge}_ps": sigmas[f"pin{edge}"][0] * 1e12}
     values |= {f"model_ref_{name}": value for name, value in path_printed.items()}
     values |= {f"model_ref_path_jitter_{name}_ps": path * 1e12 for name, (_, path) in sigmas.items()}
+    if supply_sensitivities is not None:
+        # Import supply here, because it imports this module
+        from model import supply
+        values |= supply.figures(band_gains, (coarse, fine), sigmas["loop_edge"][0], supply_sensitivities)
     values["model_cpu_s"] = cpu_seconds() - cpu_before
     for name, value in values.items():
         figure(name, value)
