@@ -337,6 +337,17 @@ Self-heating broke the bias operating point
    bias npn devices carry 25 to 70 uA and heat by under 1 K, so they run with
    ``selft=0``.
 
+Buffer delay on vdd reaches the output (open)
+   The supply-ripple estimate of the blocks bench reads 6.6, 9.2 and 4.8 ps peak to
+   peak at typ, slow and fast for 20 mV peak to peak at 10 MHz, against 2 ps. Nearly all
+   of it is the CML-to-CMOS buffer's CMOS stages on vdd, whose delay from the tank to
+   clk_out moves by -283 ps/V at typ (-383 at slow, -188 at fast) and reaches clk_out
+   directly: 5.7 ps peak to peak at typ. The bang-bang loop moves the phase by about
+   0.5 ps in half a ripple period, so it cannot follow 10 MHz, and the divider's larger
+   -744 ps/V adds only about 0.5 ps. The row needs that delay to move by under about 60
+   ps/V, from a quiet or regulated supply for the buffer's CMOS stages or from less
+   CMOS delay before clk_out. No attempt has been made yet.
+
 Dividers and detector
 ---------------------
 
