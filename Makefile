@@ -9,7 +9,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .DEFAULT_GOAL := all
 
-.PHONY: all test lock signoff layout extract flow blocks loop detector logic reference settle crossings fit-bank ci clean
+.PHONY: all test lock signoff layout extract flow blocks loop detector logic reference settle crossings sweep fit-bank ci clean
 
 # Tools, kit and corner that each target needs
 needs.test := $(PYTHON) ngspice iverilog vvp yosys
@@ -26,6 +26,7 @@ needs.reference := $(PYTHON) ngspice pdk
 needs.settle := $(needs.extract) ngspice iverilog corner
 needs.crossings := $(needs.extract) ngspice
 needs.fit-bank := $(needs.extract) ngspice
+needs.sweep := $(needs.extract) ngspice iverilog
 
 # Stop before any run when one of them is missing
 goals := $(or $(MAKECMDGOALS),$(.DEFAULT_GOAL))
@@ -111,6 +112,13 @@ crossings: extract
 	SPILC_BANK=build/extracted/fine_bank_reduced.spice \
 		$(PYTHON) scripts/crossings.py --folder build/crossings --record runs/crossings.md \
 		2>&1 | tee build/crossings.log
+
+# Run the model in every coarse band and the transistor quiet runs in five, at every corner, with the
+# extracted fine bank; the records are runs/sweep.md, runs/sweep.json and runs/sweep.png
+sweep: extract
+	mkdir -p runs build/sweep
+	$(PYTHON) scripts/sweep.py --folder build/sweep --record runs --bank build/extracted/fine_bank_reduced.spice \
+		2>&1 | tee build/sweep/sweep.log
 
 # Refit the fine bank's trims by .ac at three corners on its extracted netlist, and write them
 # and the unit sizes solved for them into its schematic; make extract then draws the new sizes

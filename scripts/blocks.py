@@ -1,5 +1,6 @@
 # spilc block bench
 
+import json
 import math
 import re
 
@@ -762,5 +763,10 @@ def blocks(setup):
     # fits below zero; the difference between them, which makes the kick, stays.
     shift = max(0.0, -min(kicks["delay_in"], kicks["delay_out"]))
     code_change = model.loop.CodeChange(kicks["delay_in"] + shift, kicks["delay_out"] + shift)
+
+    # Keep the model's band table for the sweep of every band, before the model can fail
+    table = {"corner": setup.corner, "f_top": f_top.tolist(), "weights": weights, "prop_weights": prop_weights,
+             "delay_in": code_change.delay_in, "delay_out": code_change.delay_out, "kicks": kicks}
+    (setup.folder / "bands.json").write_text(json.dumps(table, indent=1))
     model.figures(setup, model.loop.Bands(f_top, weights, prop_weights, code_change))
     return {"tables": tables, "calibration": calibration, "direct": direct, "rows": rows, "kicks": kicks}

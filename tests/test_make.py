@@ -79,11 +79,21 @@ def assert_stopped(result, message):
     assert message in lines[0]
 
 
-@pytest.mark.parametrize("goal", [[], ["blocks"], ["loop"], ["test"], ["signoff"], ["flow"]])
+@pytest.mark.parametrize("goal", [[], ["blocks"], ["loop"], ["test"], ["signoff"], ["flow"], ["sweep"]])
 def test_every_goal_passes_its_checks_with_every_tool_there(project, goal):
     result = project("-n", *goal)
     assert result.returncode == 0
     assert result.stderr == ""
+
+
+def test_the_sweep_extracts_the_bank_then_runs_every_stage(project):
+    result = project("-n", "sweep")
+    lines = result.stdout.splitlines()
+    extract = next(index for index, line in enumerate(lines) if line.startswith("signoff extract signoff/fine_bank.toml"))
+    sweep = next(index for index, line in enumerate(lines) if "scripts/sweep.py" in line)
+    assert extract < sweep
+    assert lines[sweep].startswith("python3 scripts/sweep.py --folder build/sweep --record runs")
+    assert "--corners" not in lines[sweep] and "--no-transistors" not in lines[sweep]
 
 
 def test_the_default_goal_is_the_extract_and_both_benches(project):
@@ -97,6 +107,7 @@ def test_the_default_goal_is_the_extract_and_both_benches(project):
     ([], "ngspice"), ([], "signoff"), ([], "iverilog"), ([], "klayout"), ([], "magic"), ([], "python3"),
     (["blocks"], "ngspice"), (["loop"], "iverilog"), (["test"], "yosys"), (["test"], "python3"),
     (["signoff"], "netgen"), (["extract"], "magic"), (["flow"], "openroad"), (["signoff"], "openroad"),
+    (["sweep"], "iverilog"), (["sweep"], "ngspice"), (["sweep"], "magic"), (["sweep"], "python3"),
 ])
 def test_a_missing_tool_stops_make_with_its_name(project, goal, tool):
     result = project(*goal, without=tool)
@@ -108,7 +119,7 @@ def test_a_tool_that_no_goal_needs_does_not_stop_it(project):
     assert result.returncode == 0
 
 
-@pytest.mark.parametrize("goal", [[], ["blocks"], ["loop"], ["extract"]])
+@pytest.mark.parametrize("goal", [[], ["blocks"], ["loop"], ["extract"], ["sweep"]])
 def test_an_unset_pdk_root_stops_make(project, goal):
     assert_stopped(project(*goal, pdk_root=None), "PDK_ROOT is not set")
     assert_stopped(project(*goal, pdk_root=""), "PDK_ROOT is not set")

@@ -553,6 +553,16 @@ outside sign-off takes the extracted bank when `SPILC_BANK` names its netlist
 detector` runs one bench alone, and `--corners slow fast` runs the chosen benches at
 those sign-off corners instead, without a record.
 
+`make sweep` runs the blocks bench at typ, slow and fast with the extracted bank, and
+the phase-domain model in every one of the 64 coarse bands on each corner's band table
+(`bands.json` in the bench's folder), each band scaled to run at the target at fine 32.
+It records each band's fine and prop steps, phase and frequency slew, limit cycle,
+deterministic jitter and largest spur, and the transistor quiet runs at coarse 0, 16,
+32, 48 and 63 beside the model, in `runs/sweep.md`, `runs/sweep.json` and
+`runs/sweep.png`. Every failure is listed there, and the sweep then exits non-zero.
+`python3 scripts/sweep.py --corners typ --no-transistors` runs the model part at one
+corner, and `--reuse-blocks` takes the band tables of an earlier sweep's blocks runs.
+
 The unused-state bench (`benches/div8_unused.sp`) starts div8 in 0100 (s0 s1 s2 s3)
 with `.ic` on every flip-flop's master and slave node, clocks it at 1 GHz for 17
 clocks, resets it for 7.5 ns with the clock running and clocks it 10 more times. A
