@@ -3,6 +3,7 @@
 
 import argparse
 import concurrent.futures
+import io
 import json
 import math
 import os
@@ -39,6 +40,7 @@ STEP_CYCLES = 512
 # The step's first cycles are left out of the slew's fit: the code acts a cycle after the decision
 SLEW_SKIP = 2
 SLEW_POINTS = 8
+STEP_PLACES = 32
 # Lines of the spectrum closer to DC than this many bins fall in the flat-top window's main lobe
 SPUR_GUARD_BINS = 8
 # Transistor quiet runs hold this many reference cycles unless their record says otherwise
@@ -48,7 +50,7 @@ QUIET_CYCLES = 10
 FIGURES = [("f_ref_mhz", "Reference", "MHz", ".4f"),
            ("fine_gain_ppm", "Fine step", "ppm", ".2f"),
            ("prop_step_ppm", "Prop step", "ppm", ".2f"),
-           ("lock_cycles", "Lock", "cycles", "d"),
+           ("lock_cycles", "Lock from acquire", "cycles", "d"),
            ("slew_ps", "Phase slew", "ps a cycle", ".3f"),
            ("frequency_slew_ppm_us", "Frequency slew", "ppm/µs", ".1f"),
            ("limit_cycle_pp_ps", "Limit cycle", "ps pp", ".3f"),
@@ -79,6 +81,12 @@ def run_child(command, environment, log):
         _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
     return process.returncode, usage.ru_utime + usage.ru_stime
+
+
+def shown(path):
+    """A path as the records show it: from the project's root where it lies inside."""
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
 def log_tail(log, lines=5):
@@ -131,7 +139,7 @@ def blocks_runs(corners, folder, bank, jobs, reuse=False, bench=BENCH):
     def one(corner):
         work = Path(folder) / corner / "blocks"
         path = work / "bands.json"
-        entry = {"corner": corner, "folder": str(work), "run": not (reuse and path.is_file()), "cpu_s": 0.0}
+        entry = {"corner": corner, "folder": shown(work), "run": not (reuse and path.is_file()), "cpu_s": 0.0}
         if entry["run"]:
             work.mkdir(parents=True, exist_ok=True)
             path.unlink(missing_ok=True)
@@ -139,7 +147,7 @@ def blocks_runs(corners, folder, bank, jobs, reuse=False, bench=BENCH):
             command = bench + ["blocks", "--corner", corner, "--folder", str(work)]
             say(f"blocks at {corner} in {work}, {per_run} ngspice runs at a time")
             returncode, cpu = run_child(command, child_environment(bank, per_run), log)
-            entry |= {"returncode": returncode, "cpu_s": cpu, "log": str(log)}
+            entry |= {"returncode": returncode, "cpu_s": cpu, "log": shown(log)}
             say(f"blocks at {corner} exited with {returncode} after {cpu:.0f} CPU-s")
             if returncode != 0:
                 entry["bench_failure"] = f"the blocks bench exited with {returncode}: {log_tail(log)}"
@@ -220,22 +228,29 @@ def slew(table, coarse):
 
     The phase error over the saturated stretch is fitted by a + b j + c j^2 in cycles j from
     the step: b is the phase corrected a cycle at the step, 2c the integral's frequency ramp.
+    b moves by about half its value with the limit cycle's state at the step, so the step
+    is placed at each of STEP_PLACES cycles in turn and the fits are averaged.
     """
-    step_at = SETTLE_CYCLES
-    run = loop.phase_step(table, coarse, loop.Logic.acquiring(LOCK_FINE), ALIGN_ERROR, PHASE_STEP, step_at,
-                          step_at + STEP_CYCLES)
-    if run["locked"][step_at] != 1 or run["gears"][step_at] != 2:
-        raise measure.MeasureError(f"the loop is not locked in track at the step, cycle {step_at}")
-    decisions = run["decisions"][step_at:]
-    turned = np.nonzero(decisions != 1)[0]
-    stretch = int(turned[0]) if turned.size else decisions.size
-    if stretch - SLEW_SKIP < SLEW_POINTS:
-        raise measure.MeasureError(f"the {PHASE_STEP * 1e12:.0f} ps step held the detector saturated for "
-                                   f"{stretch} cycles, {SLEW_SKIP + SLEW_POINTS} are needed for the slew")
-    cycles = np.arange(SLEW_SKIP, stretch)
-    c, b, _ = np.polyfit(cycles, run["errors"][step_at + cycles], 2)
-    return {"slew_ps": b * 1e12, "frequency_slew_ppm_us": 2 * c / loop.T_REF / (loop.T_REF * 1e6) * 1e6,
-            "saturated_cycles": stretch}
+    fits, stretches = [], []
+    for place in range(STEP_PLACES):
+        step_at = SETTLE_CYCLES + place
+        run = loop.phase_step(table, coarse, loop.Logic.acquiring(LOCK_FINE), ALIGN_ERROR, PHASE_STEP, step_at,
+                              step_at + STEP_CYCLES)
+        if run["locked"][step_at] != 1 or run["gears"][step_at] != 2:
+            raise measure.MeasureError(f"the loop is not locked in track at the step, cycle {step_at}")
+        decisions = run["decisions"][step_at:]
+        turned = np.nonzero(decisions != 1)[0]
+        stretch = int(turned[0]) if turned.size else decisions.size
+        if stretch - SLEW_SKIP < SLEW_POINTS:
+            raise measure.MeasureError(f"the {PHASE_STEP * 1e12:.0f} ps step at cycle {step_at} held the detector "
+                                       f"saturated for {stretch} cycles, {SLEW_SKIP + SLEW_POINTS} are needed")
+        cycles = np.arange(SLEW_SKIP, stretch)
+        c, b, _ = np.polyfit(cycles, run["errors"][step_at + cycles], 2)
+        fits.append((b * 1e12, 2 * c / loop.T_REF / (loop.T_REF * 1e6) * 1e6))
+        stretches.append(stretch)
+    phase, frequency = np.array(fits).T
+    return {"slew_ps": float(phase.mean()), "slew_ps_min": float(phase.min()), "slew_ps_max": float(phase.max()),
+            "frequency_slew_ppm_us": float(frequency.mean()), "saturated_cycles": min(stretches)}
 
 
 def window_figures(output, decisions, cycles):
@@ -364,7 +379,7 @@ def quiet_runs(corners, bands, folder, bank, jobs, bench=BENCH):
         command = bench + ["quiet", "--corner", corner, "--coarse", str(coarse), "--folder", str(work)]
         say(f"quiet run at {corner}, coarse {coarse} in {work}")
         returncode, cpu = run_child(command, child_environment(bank, 1), log)
-        entry = {"corner": corner, "coarse": coarse, "folder": str(work), "log": str(log),
+        entry = {"corner": corner, "coarse": coarse, "folder": shown(work), "log": shown(log),
                  "returncode": returncode, "cpu_s": cpu}
         try:
             entry |= read_quiet(work / "quiet.json", corner, coarse)
@@ -442,7 +457,7 @@ def cell(value, form):
 
 def markdown(result):
     """sweep.md of a sweep's result."""
-    lines = [f"# Sweep of every coarse band at every corner",
+    lines = ["# Sweep of every coarse band at every corner",
              "",
              f"This file is generated by `{GENERATOR}` (`make sweep`); edit the script, not this file.",
              "",
@@ -458,12 +473,16 @@ def markdown(result):
              "",
              "- Fine step and prop step: the band's relative frequency steps from fine 31 to 32 and of "
              "prop at fine 32.",
+             "- Lock from acquire: the cycles from fine 32 in the acquire gear until lock is declared, "
+             "with the code change delays.",
              "- Limit cycle: the peak to peak of the divided output's time error at each reference edge, "
              "without code change delays, and its period from the decisions' sign changes.",
              "- Deterministic jitter: the same with the code change delays, which make the kicks.",
              f"- Phase slew: the phase corrected a cycle at a {PHASE_STEP * 1e12:.0f} ps reference step "
              "that holds the detector saturated, and the frequency slew of the integral over the same "
-             "stretch, from a quadratic fit of the phase error.",
+             "stretch, from a quadratic fit of the phase error. Each is the mean over the step placed at "
+             f"{STEP_PLACES} consecutive cycles, because the phase slew at one step moves by about half its "
+             "value with the state of the limit cycle that the step meets.",
              "- Spur: the largest line of the locked output's time error spectrum (with delays) from "
              f"{SPUR_GUARD_BINS} bins above DC to half the reference, in dBc at 4 GHz, flat-top window.",
              "",
@@ -509,8 +528,17 @@ def markdown(result):
 
     # Every band at each corner
     for corner, records in result["model"].items():
-        lines += [f"## Model at {corner}", "",
-                  "| Band | " + " | ".join(f"{heading} ({unit})" for _, heading, unit, _ in FIGURES) + " |",
+        lines += [f"## Model at {corner}", ""]
+        done = [record for record in records if "failure" not in record]
+        if done:
+            ranges = []
+            for key in ("limit_cycle_pp_ps", "dj_pp_ps", "slew_ps", "frequency_slew_ppm_us", "spur_dbc"):
+                heading, unit, form = forms[key]
+                found = spread(done, key)
+                ranges.append(f"{heading.lower()} {cell(found['min'][0], form)} to {cell(found['max'][0], form)} "
+                              f"{unit}")
+            lines += [f"Over the {len(done)} of {len(records)} bands that gave figures: {', '.join(ranges)}.", ""]
+        lines += ["| Band | " + " | ".join(f"{heading} ({unit})" for _, heading, unit, _ in FIGURES) + " |",
                   "|---|" + "---|" * len(FIGURES)]
         for record in records:
             if "failure" in record:
@@ -582,7 +610,7 @@ def markdown(result):
 
 
 def plain(value):
-    """A value for JSON: arrays as lists, band tables left out, infinities and NaN as None."""
+    """A value for JSON: arrays as lists, floats to 7 digits, band tables left out, infinities and NaN as None."""
     if isinstance(value, dict):
         return {key: plain(item) for key, item in value.items() if key not in ("table", "trace")}
     if isinstance(value, (list, tuple)):
@@ -592,7 +620,7 @@ def plain(value):
     if isinstance(value, (np.integer,)):
         return int(value)
     if isinstance(value, (float, np.floating)):
-        return float(value) if math.isfinite(value) else None
+        return float(f"{value:.7g}") if math.isfinite(value) else None
     return value
 
 
@@ -601,6 +629,7 @@ def plot(result, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    from PIL import Image
 
     panels = [("limit_cycle_pp_ps", "limit cycle (ps pp)", None),
               ("dj_pp_ps", "det. jitter (ps pp)", "dj_pp_ps"),
@@ -623,15 +652,20 @@ def plot(result, path):
                       fontsize=8)
     axes[-1].set_xlabel("coarse band", fontsize=8)
     figure.tight_layout()
-    figure.savefig(path)
+
+    # Save on a palette of 64 colours, which keeps the picture near a quarter of its RGBA size
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png")
     plt.close(figure)
+    buffer.seek(0)
+    Image.open(buffer).convert("RGB").quantize(colors=64).save(path, optimize=True)
 
 
 def write_records(result, record):
     record = Path(record)
     record.mkdir(parents=True, exist_ok=True)
     (record / "sweep.md").write_text(markdown(result))
-    (record / "sweep.json").write_text(json.dumps(plain(result), indent=1))
+    (record / "sweep.json").write_text(json.dumps(plain(result)) + "\n")
     plot(result, record / "sweep.png")
     say(f"wrote {record / 'sweep.md'}, sweep.json and sweep.png")
 
