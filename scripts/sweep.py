@@ -43,7 +43,7 @@ SLEW_POINTS = 8
 STEP_PLACES = 32
 # Lines of the spectrum closer to DC than this many bins fall in the flat-top window's main lobe
 SPUR_GUARD_BINS = 8
-# Transistor quiet runs hold this many reference cycles unless their record says otherwise
+# The model's windows are as long as a transistor quiet run, whose own length its comparison takes
 QUIET_CYCLES = 10
 
 # Figures of a band: key, heading, unit, format
@@ -121,8 +121,11 @@ def read_band_table(path, corner):
         raise measure.MeasureError(f"{path} holds no {', '.join(missing)}")
     if record["corner"] != corner:
         raise measure.MeasureError(f"{path} is the band table of {record['corner']}, not of {corner}")
-    table = loop.Bands(record["f_top"], record["weights"], record["prop_weights"],
-                       loop.CodeChange(float(record["delay_in"]), float(record["delay_out"])))
+    try:
+        table = loop.Bands(record["f_top"], record["weights"], record["prop_weights"],
+                           loop.CodeChange(float(record["delay_in"]), float(record["delay_out"])))
+    except (TypeError, ValueError) as error:
+        raise measure.MeasureError(f"{path}: {error}") from None
     if table.f_zero.size != len(BANDS):
         raise measure.MeasureError(f"{path} holds {table.f_zero.size} bands, not {len(BANDS)}")
     return table, record
@@ -157,7 +160,10 @@ def blocks_runs(corners, folder, bank, jobs, reuse=False, bench=BENCH):
             say(f"blocks at {corner} not run, its band table taken from {path}")
             earlier = work.parent / "blocks_run.json"
             if earlier.is_file():
-                entry["earlier_cpu_s"] = json.loads(earlier.read_text())["cpu_s"]
+                run = json.loads(earlier.read_text())
+                entry["earlier_cpu_s"] = run["cpu_s"]
+                if run["returncode"] != 0:
+                    entry["bench_failure"] = f"the earlier blocks bench exited with {run['returncode']}"
         try:
             entry["table"], record = read_band_table(path, corner)
         except measure.MeasureError as error:

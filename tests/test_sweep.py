@@ -77,7 +77,9 @@ def test_the_band_table_is_read_with_its_delays_and_corner():
 
 
 @pytest.mark.parametrize("broken, message", [
-    (None, "is missing"), ("{", "bands.json"), ('{"corner": "typ", "f_top": []}', "holds no weights")])
+    (None, "is missing"), ("{", "bands.json"), ('{"corner": "typ", "f_top": []}', "holds no weights"),
+    ('{"corner": "typ", "f_top": [4e9], "weights": [[1e-4], [1, 2]], "prop_weights": [5e-5], "delay_in": 0, '
+     '"delay_out": 0}', "bands.json")])
 def test_a_broken_band_table_fails(tmp_path, broken, message):
     path = tmp_path / "bands.json"
     if broken is not None:
@@ -285,3 +287,16 @@ def test_count_errors_of_a_quiet_run_are_a_failure_beside_its_comparison():
     print(found)
     assert {"stage": "quiet", "corner": "typ", "band": 0, "reason": "2 count errors in the quiet run"} in found
     assert "| quiet | typ | 0 | 2 count errors in the quiet run |" in sweep.markdown(result)
+
+
+def test_a_reused_band_table_keeps_its_bench_failure(tmp_path):
+    work = tmp_path / "sweep" / "typ" / "blocks"
+    work.mkdir(parents=True)
+    (work / "bands.json").write_text((CASES / "bands_typ.json").read_text())
+    (work.parent / "blocks_run.json").write_text('{"command": "bench", "returncode": 1, "cpu_s": 480.0}')
+    entry, = sweep.blocks_runs(["typ"], tmp_path / "sweep", tmp_path / "bank.spice", 1, reuse=True,
+                               bench=["false"])
+    print(entry)
+    assert not entry["run"] and entry["earlier_cpu_s"] == 480.0
+    assert entry["bench_failure"] == "the earlier blocks bench exited with 1"
+    assert entry["table"].f_zero.size == 64

@@ -17,15 +17,15 @@ The figures are read as follows.
 
 | Stage | Corner | Run | CPU-s | Notes |
 |---|---|---|---|---|
-| blocks bench | typ | not run, band table of an earlier run in `build/sweep/typ/blocks` that took 469 CPU-s | 0 | code change delays 613.7 ps in, 601.9 ps out |
-| blocks bench | slow | not run, band table of an earlier run in `build/sweep/slow/blocks` that took 518 CPU-s | 0 | code change delays 840.1 ps in, 796.3 ps out |
-| blocks bench | fast | not run, band table of an earlier run in `build/sweep/fast/blocks` that took 535 CPU-s | 0 | code change delays 453.4 ps in, 434.7 ps out |
-| model | typ | 64 bands | 31 | 64 bands gave figures |
+| blocks bench | typ | run | 444 | code change delays 613.7 ps in, 601.9 ps out |
+| blocks bench | slow | run | 499 | code change delays 840.1 ps in, 796.3 ps out |
+| blocks bench | fast | run | 506 | code change delays 453.4 ps in, 434.7 ps out |
+| model | typ | 64 bands | 30 | 64 bands gave figures |
 | model | slow | 64 bands | 30 | 64 bands gave figures |
 | model | fast | 64 bands | 31 | 64 bands gave figures |
 | transistor quiet runs | | not run (`--no-transistors`) | | |
 
-Command: `python3 scripts/sweep.py --no-transistors --reuse-blocks`.
+Command: `python3 scripts/sweep.py --no-transistors`.
 
 ## Spread over bands and corners
 
