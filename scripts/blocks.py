@@ -1,5 +1,6 @@
 # spilc block bench
 
+import json
 import math
 import re
 
@@ -874,6 +875,11 @@ def blocks(setup):
     shift = max(0.0, -min(kicks["delay_in"], kicks["delay_out"]))
     code_change = model.loop.CodeChange(kicks["delay_in"] + shift, kicks["delay_out"] + shift)
     bands = model.loop.Bands(f_top, weights, prop_weights, code_change)
+
+    # Keep the model's band table for the sweep of every band, before the model can fail
+    table = {"corner": setup.corner, "f_top": f_top.tolist(), "weights": weights, "prop_weights": prop_weights,
+             "delay_in": code_change.delay_in, "delay_out": code_change.delay_out, "kicks": kicks}
+    (setup.folder / "bands.json").write_text(json.dumps(table, indent=1))
 
     # Push the oscillator at the lock codes, known now that the bands are calibrated
     codes = (*model.estimate.lock_codes(bands), 0)
