@@ -11,6 +11,7 @@
 *   at the logic's digital port) until the capacitance switched in (bit rising) or out
 *   (bit falling) acts, as the loop bench measures them in its own deck
 * ref_delay: time of the first reference rising edge
+* ref_timing: the bench writes the reference's high time and period there
 * tmax, tstop, tsave: largest step, end of the run, start of the saved record
 * spilc_cosim.vvp: the logic, compiled with this run's presets
 .csparam tmax={tmax}
@@ -23,7 +24,7 @@
 Vvdd vdd 0 {vdd}
 
 * Reference through its source impedance
-Vref ref_source 0 PULSE(0 {vdd} {ref_delay} 30p 30p {4n-30p} 8n)
+Vref ref_source 0 PULSE(0 {vdd} {ref_delay} 30p 30p ref_timing)
 Rref ref_source ref 100
 
 * Behavioural oscillator

@@ -14,12 +14,9 @@ from scipy.optimize import curve_fit
 import blocks
 import measure
 from model import loop as model_loop
+from model.loop import F_REF, F_TARGET, RATIO, T_REF, reference, reference_at  # noqa: F401
 from spicerun import ROOT, WORKERS, cpu_seconds, figure, ngspice, say, simulate
 
-F_REF = 125e6
-T_REF = 1.0 / F_REF
-RATIO = 32
-F_TARGET = RATIO * F_REF
 STEPS_PER_CYCLE = 200
 DETECTOR_LIMIT_PS = 5.0
 PHASE_STEP = 15e-12
@@ -126,9 +123,10 @@ def resonance_ac(setup, name, coarse, fine, prop=0):
     return printed["f_ac_ghz"] * 1e9
 
 
-def choose_band(setup, target=F_TARGET, found=None):
+def choose_band(setup, target=None, found=None):
     """The coarse code whose fine code 32 lies nearest the target by .ac, found by binary search."""
     found = {} if found is None else found
+    target = target or reference().target
 
     def at_middle(coarse):
         if coarse not in found:
@@ -252,12 +250,14 @@ def settle_behavioural(setup, fit, fine_start, step=SETTLE_STEP, name="settle", 
     frequency = fitted_frequency(fit, fine_start)
     first_div = ref_delay + PHASE_START_ERROR
     phase_start = 16.0 - frequency * first_div
-    tstop = ref_delay + (SETTLE_CYCLES + TRACE_CYCLES) * T_REF + T_REF * 0.75
+    t_ref = reference().period
+    tstop = ref_delay + (SETTLE_CYCLES + TRACE_CYCLES) * t_ref + t_ref * 0.75
     params = {"f_fit": fit["frequency"], "code_fit": fit["code"], "slope": fit["slope"],
               "prop_codes": fit["prop_codes"], "phase_start": phase_start, "ref_delay": ref_delay,
               "tmax": step, "tstop": tstop, "tsave": 0.0, "delay_in": delay_in, "delay_out": delay_out}
     presets = {"PRESET_COARSE": fit["band"], "PRESET_INTEGRAL": fine_start * 256}
     folder = setup.prepare(name, "loop_settle.sp", params)
+    (folder / "loop_settle.sp").write_text(with_reference_pulse((folder / "loop_settle.sp").read_text(), t_ref))
     compile_logic(folder, presets)
     say(f"behavioural settling from fine {fine_start}, div {PHASE_START_ERROR * 1e12:.0f} ps late, "
         f"{SETTLE_CYCLES} cycles and {TRACE_CYCLES} more, largest step {step * 1e12:.0f} ps, code change delays "
@@ -265,6 +265,17 @@ def settle_behavioural(setup, fit, fine_start, step=SETTLE_STEP, name="settle", 
     printed = ngspice(folder, "loop_settle.sp", reversal_limit=step)
     report_reversals(name, printed)
     return settled_state(setup, folder, presets, ref_delay)
+
+
+def with_reference_pulse(deck, period):
+    """The settling deck with its reference pulse's high time and period written in, in ns.
+
+    The period is written as a number in ns rather than through a parameter,
+    because a settling run with a period of 8n and one with a parameter of
+    8e-09 took different time steps after the second reference edge."""
+    if deck.count("30p ref_timing)") != 1:
+        raise measure.MeasureError("the settling deck has no reference pulse to time")
+    return deck.replace("30p ref_timing)", f"30p {{{period / 2 * 1e9:.15g}n-30p}} {period * 1e9:.15g}n)")
 
 
 def report_reversals(name, printed):
@@ -303,17 +314,18 @@ def settled_state(setup, folder, presets, ref_delay):
     # Reference pin delay and phase errors of the preset cycle and the trace
     time, columns = measure.read_wrdata(folder / "settle.txt", ["ref_det", "div"])
     level = setup.vdd / 2
+    t_ref = reference().period
     ref_rise_all = measure.crossings(time, columns["ref_det"], level, "rise")
     delays = reference_pin_delays(ref_rise_all, ref_delay)
     pin_delay = float(np.mean(delays))
-    at_preset = delays[np.rint((ref_rise_all - ref_delay) / T_REF).astype(int) == SETTLE_CYCLES]
+    at_preset = delays[np.rint((ref_rise_all - ref_delay) / t_ref).astype(int) == SETTLE_CYCLES]
     if at_preset.size != 1:
         raise measure.MeasureError(f"{folder}: {at_preset.size} reference edges in the preset cycle {SETTLE_CYCLES}")
-    recent = time > ref_delay + (SETTLE_CYCLES - RECORD_CYCLES - 0.5) * T_REF
+    recent = time > ref_delay + (SETTLE_CYCLES - RECORD_CYCLES - 0.5) * t_ref
     ref_paired, div_paired = measure.pair_edges(measure.crossings(time[recent], columns["ref_det"][recent], level, "rise"),
                                                 measure.crossings(time[recent], columns["div"][recent], level, "rise"))
     errors = div_paired - ref_paired
-    numbers = np.rint((ref_paired - pin_delay - ref_delay) / T_REF).astype(int)
+    numbers = np.rint((ref_paired - pin_delay - ref_delay) / t_ref).astype(int)
     if numbers[0] > SETTLE_CYCLES - RECORD_CYCLES or numbers[-1] < SETTLE_CYCLES + TRACE_CYCLES:
         raise measure.MeasureError(f"{folder}: phase errors from cycle {numbers[0]} to {numbers[-1]} only")
     before = (numbers >= SETTLE_CYCLES - RECORD_CYCLES) & (numbers < SETTLE_CYCLES)
@@ -352,8 +364,9 @@ def reference_pin_delays(ref_rise, ref_delay):
     ref_rise = np.asarray(ref_rise, dtype=float)
     if ref_rise.size < 2:
         raise measure.MeasureError(f"{ref_rise.size} reference edges at the detector pin, 2 or more are needed")
-    delays = ref_rise - ref_delay - np.rint((ref_rise - ref_delay) / T_REF) * T_REF
-    if np.ptp(delays) > PIN_DELAY_SPREAD or not 0 < np.min(delays) < T_REF / 2:
+    t_ref = reference().period
+    delays = ref_rise - ref_delay - np.rint((ref_rise - ref_delay) / t_ref) * t_ref
+    if np.ptp(delays) > PIN_DELAY_SPREAD or not 0 < np.min(delays) < t_ref / 2:
         raise measure.MeasureError(f"the reference delay to the detector pin runs from {delays.min() * 1e12:.2f} to "
                                    f"{delays.max() * 1e12:.2f} ps, which is not one path")
     return delays
@@ -387,11 +400,13 @@ def replay_logic(presets, decisions, cycles, where):
 
 # Transistor run
 
-def reference_wave(edges, vdd, period=T_REF, low_points=()):
+def reference_wave(edges, vdd, period=None, low_points=()):
     """PWL points of a reference with rising edges at the given times, 30 ps edges, 50 % duty of period.
 
+    period is the reference's in force by default.
     low_points are times before the first edge at which the low reference takes a
     point of its own; ngspice lands a time step on every PWL point."""
+    period = period or reference().period
     points = [(0.0, 0.0)] + [(time, 0.0) for time in low_points]
     for edge in edges:
         points += [(edge, 0.0), (edge + 30e-12, vdd), (edge + period / 2, vdd), (edge + period / 2 + 30e-12, 0.0)]
@@ -467,7 +482,7 @@ def deck_line_delays(driver, vdd):
 
 
 def write_transistor_run(setup, name, fit, presets, ref_edges, tstop, tsave, logic_release=0.5e-9, driver=None,
-                         period=T_REF, low_points=(), kick_codes=None):
+                         period=None, low_points=(), kick_codes=None):
     """A run folder of the whole deck; kick_codes replaces the loop logic by the kick run's schedule."""
     driver = driver or line_driver(setup)
     params = {"tmax": fit["step"], "tstop": tstop, "tsave": tsave, "ta_start": TANK_KICK, "div_release": 0.6e-9,
@@ -522,18 +537,24 @@ def johnson_state(columns, time, at, level):
 LOOP_COLUMNS = ["osc", "ref_det", "div", "early", "clk_out", "s3", "s2", "s1", "s0", "i_vdd", "i_vdda"]
 
 
+def warm_up_length():
+    """The warm-up's length, drawn out with a reference slower than F_REF, whose band's divider edges come later."""
+    return WARM_UP * max(1.0, reference().period / T_REF)
+
+
 def warm_up(setup, fit, code, name="warm", kick=False):
     """The start of every transistor run with the reference held low: frequency and divider edge.
 
     With kick the run goes on as the kick run, whose delays of capacitance switched
-    in and out join the result; the warm-up's own figures come from its first WARM_UP."""
+    in and out join the result; the warm-up's own figures come from its first warm_up_length()."""
     level = setup.vdd / 2
-    time, columns, cpu = warm_up_run(setup, fit, code, name, WARM_UP, kick)
+    length_kept = warm_up_length()
+    time, columns, cpu = warm_up_run(setup, fit, code, name, length_kept, kick)
     record = (time, columns)
     length = time[-1]
 
     # Keep the warm-up's own record, which ends where the first kick edge starts
-    kept = time <= WARM_UP
+    kept = time <= length_kept
     time, columns = time[kept], {signal: values[kept] for signal, values in columns.items()}
 
     # Extrapolate the oscillator's settling to its final frequency
@@ -541,7 +562,7 @@ def warm_up(setup, fit, code, name="warm", kick=False):
     # with a time constant of a few ns, and the runs last 80 ns more.
     edges = measure.crossings(time, columns["osc"], 0.0, "rise", signal="tank")
     middles = (edges[1:] + edges[:-1]) / 2
-    inside = middles >= WARM_UP - WARM_WINDOW
+    inside = middles >= length_kept - WARM_WINDOW
     if np.count_nonzero(inside) < 10:
         raise measure.MeasureError(f"{name}: {np.count_nonzero(inside)} oscillator cycles in the warm-up's window")
     frequency, settling = settled_frequency(middles[inside], 1.0 / np.diff(edges)[inside])
@@ -552,7 +573,7 @@ def warm_up(setup, fit, code, name="warm", kick=False):
     # start is biased by its fully restored input stages.
     div_rise = measure.crossings(time, columns["div"], level, "rise")
     if len(div_rise) < 2:
-        raise measure.MeasureError(f"{name}: the divider gave {len(div_rise)} edges in {WARM_UP * 1e9:.1f} ns")
+        raise measure.MeasureError(f"{name}: the divider gave {len(div_rise)} edges in {length_kept * 1e9:.1f} ns")
     start = div_rise[1]
     div_state = johnson_state(columns, time, start + 20e-12, level)
     say(f"warm-up: {settling['last'] / 1e9:.6f} GHz at its end, settling to {frequency / 1e9:.6f} GHz "
@@ -580,13 +601,13 @@ def warm_up_run(setup, fit, code, name, length, kick=False):
     state = {"integral": code * 256, "track": 0, "locked": 0, "early": 0}
     presets = transistor_presets(fit, state, code, 0)
     if kick:
-        # Keep the warm-up's own PWL point at T_REF, because ngspice lands a step
+        # Keep the warm-up's own PWL point one reference period in, because ngspice lands a step
         # on it, so the kick run's record up to length is the warm-up's own
         codes = kick_codes(code)
         edges = kick_edges(length, codes)
         tstop = edges[-1] + KICK_PERIOD
         folder = write_transistor_run(setup, name, fit, presets, edges, tstop, 0.0, period=KICK_PERIOD,
-                                      low_points=(T_REF,), kick_codes=codes)
+                                      low_points=(reference().period,), kick_codes=codes)
         say(f"warm-up of the transistor deck at coarse {fit['band']}, fine {code}, {length * 1e9:.1f} ns, then "
             f"{len(edges)} code changes {KICK_PERIOD * 1e9:.0f} ns apart to {tstop * 1e9:.1f} ns, "
             f"at {fit['step'] * 1e12:.3f} ps")
@@ -625,7 +646,7 @@ def kick_edges(start, codes):
 def kick_changes(time, columns, level, codes):
     """The kick run's reference edges at the detector pin, one for each change of codes after the warm-up."""
     ref_rise = measure.crossings(time, columns["ref_det"], level, "rise", signal="ref_det")
-    changes = ref_rise[ref_rise > WARM_UP]
+    changes = ref_rise[ref_rise > warm_up_length()]
     if changes.size != ref_rise.size or changes.size != len(codes) - 1:
         raise measure.MeasureError(f"the kick run has {ref_rise.size - changes.size} reference edges at the detector "
                                    f"pin in the warm-up and {changes.size} after it, 0 and {len(codes) - 1} were run")
@@ -655,7 +676,7 @@ def kick_figures(time, columns, level, codes, clock_edges=None, line_delay=0.0):
     clock edges can lead the detector's, so each window before a change ends by
     that lead earlier, before a line can move."""
     changes = kick_changes(time, columns, level, codes)
-    pin_delays = changes - np.asarray(kick_edges(WARM_UP, codes))
+    pin_delays = changes - np.asarray(kick_edges(warm_up_length(), codes))
     guard = KICK_GUARD
     if clock_edges is not None:
         guard += max(0.0, float(np.max(changes - clock_edges)))
@@ -737,11 +758,11 @@ def window_frequency(edges):
 
 def probed_fit(setup, fit_ac):
     """The .ac fit moved to the probe's frequency near lock, and the probe's offset from .ac in ppm."""
-    probe_code = int(np.clip(round(code_for(fit_ac, F_TARGET)), 0, 63))
+    probe_code = int(np.clip(round(code_for(fit_ac, reference().target)), 0, 63))
     fit = corrected_fit(fit_ac, probe_code, probe(setup, fit_ac, probe_code))
     offset = (fit["frequency"] / fitted_frequency(fit_ac, probe_code) - 1.0) * 1e6
     say(f"probe runs {offset:+.1f} ppm from the .ac fit of band {fit_ac['band']} at fine {probe_code}; "
-        f"lock expected at fine {code_for(fit, F_TARGET):.2f}")
+        f"lock expected at fine {code_for(fit, reference().target):.2f}")
     return fit, offset
 
 
@@ -752,19 +773,26 @@ def fit_to_warm_up(setup, fit_ac, found=None):
 
     # Move the band by the probe's offset when lock lies near a rail
     # The step runs' acquire kick moves the code by 8, so lock must lie well inside.
-    if not LOCK_MARGIN <= code_for(fit, F_TARGET) <= 63 - LOCK_MARGIN:
-        band = choose_band(setup, F_TARGET / (1.0 + offset * 1e-6), found)
+    target = reference().target
+    if not LOCK_MARGIN <= code_for(fit, target) <= 63 - LOCK_MARGIN:
+        band = choose_band(setup, target / (1.0 + offset * 1e-6), found)
         if band != fit_ac["band"]:
             say(f"band {band} puts lock nearer fine 32 with the probe's offset of {offset:+.1f} ppm")
             fit_ac = fit_band(setup, band)
             fit, _ = probed_fit(setup, fit_ac)
-    warm_code = int(np.clip(round(code_for(fit, F_TARGET)), 0, 63))
+    return warm_up_near_lock(setup, fit, fit_ac)
+
+
+def warm_up_near_lock(setup, fit, fit_ac):
+    """The probed fit moved to the warm-up's, with the warm-up at most WARM_CODES from lock, and its offset from .ac."""
+    target = reference().target
+    warm_code = int(np.clip(round(code_for(fit, target)), 0, 63))
 
     # Warm up at the transistor runs' step nearest lock, and measure the kicks there
     warm = warm_up(setup, fit, warm_code, kick=True)
     kicks = {key: warm[key] for key in KICK_KEYS}
     fit = corrected_fit(fit, warm_code, warm["frequency"])
-    lock_code = code_for(fit, F_TARGET)
+    lock_code = code_for(fit, target)
     say(f"lock expected at fine {lock_code:.2f} after the warm-up")
 
     # Warm up again nearer lock, because the .ac slope is good to 1 % only
@@ -772,7 +800,7 @@ def fit_to_warm_up(setup, fit_ac, found=None):
         warm_code = int(np.clip(round(lock_code), 0, 63))
         warm = warm_up(setup, fit, warm_code, name="warm_near") | kicks
         fit = corrected_fit(fit, warm_code, warm["frequency"])
-        say(f"lock expected at fine {code_for(fit, F_TARGET):.2f} after the second warm-up")
+        say(f"lock expected at fine {code_for(fit, target):.2f} after the second warm-up")
     offset = (warm["frequency"] / fitted_frequency(fit_ac, warm_code) - 1.0) * 1e6
     return fit, warm, offset
 
@@ -812,7 +840,7 @@ def reference_edges(warm, state, cycles, step_after, phase_step):
 
     A priming edge one period earlier meets the divider's first edge while the logic is held in reset."""
     first_ref = warm["div_edge"] - state["phase_error"] - state["ref_pin_delay"] + state.get("placement", 0.0)
-    return [first_ref + k * T_REF + (phase_step if k >= step_after else 0.0) for k in range(-1, cycles + 1)]
+    return [first_ref + k * reference().period + (phase_step if k >= step_after else 0.0) for k in range(-1, cycles + 1)]
 
 
 def placement(ref_rise, div_rise, placed, settled_error, source):
@@ -949,7 +977,7 @@ def transistor_figures(setup, fit, state, folder, step_after, phase_step):
     clock_edges = clock_rise[(clock_rise >= window[0]) & (clock_rise < window[1])]
     jitter = measure.deterministic_jitter_pp(clock_edges)
     f_clock = (len(clock_edges) - 1) / (clock_edges[-1] - clock_edges[0])
-    spur = measure.reference_spur_dbc(clock_edges, F_REF, f_clock)
+    spur = measure.reference_spur_dbc(clock_edges, reference().frequency, f_clock)
     power = measure.average_power(time, {"vdd": columns["i_vdd"], "vdda": columns["i_vdda"]},
                                   {"vdd": setup.vdd, "vdda": setup.vdda}, *window)
     return result | {"phase_error_ps": static * 1e12,
@@ -1025,40 +1053,14 @@ def loop(setup):
     found = {}
     fit_ac = fit_band(setup, choose_band(setup, found=found))
     fit, warm, offset = fit_to_warm_up(setup, fit_ac, found)
-    figure("loop_band", fit["band"])
-    figure("loop_fit_ppm_per_code", -fit["slope"] / fit["frequency"] * 1e6)
-    figure("warm_offset_ppm", offset)
-    figure("warm_settling_ppm", warm["drift_ppm"])
-    figure("warm_cpu_s", warm["cpu_s"])
-
-    # Settle the behavioural loop at the transistor loop's balance
-    fine_start = int(np.clip(round(code_for(fit, F_TARGET)) + FINE_START_OFFSET, 0, 63))
-    before = cpu_seconds()
-    delay_in, delay_out = logic_delays(warm)
-    state, _ = settle_behavioural(setup, fit, fine_start, delay_in=delay_in, delay_out=delay_out)
-    figure("settle_cpu_s", cpu_seconds() - before)
-    figure("fit_cpu_s", cpu_seconds())
-
-    # Place the reference so that the first judged cycle starts at the settled phase error
-    state = state | {"placement": place_reference(setup, fit, state, warm)}
+    fit_figures(fit, warm, offset)
+    state = settle_and_place(setup, fit, warm)
 
     # Run the quiet and the two step runs side by side
     folders, cost = run_transistors(setup, fit, state, warm, CYCLES, RUNS, acquire=ACQUIRE_RUNS)
     results = {name: transistor_figures(setup, fit, state, folders[name], STEP_AFTER, RUNS[name])
                for name in RUNS}
-
-    # Set the quiet run beside the behavioural loop's own continuation
-    quiet_errors = np.asarray(results["quiet"]["errors_ps"])
-    trace = np.asarray(state["trace_errors"]) * 1e12
-    shared = min(quiet_errors.size, trace.size)
-    departure = quiet_errors[:shared] - trace[:shared]
-    say(f"quiet run less the behavioural trace (ps) {np.round(departure, 2).tolist()}; behavioural decisions "
-        f"{state['trace_decisions'][:shared - 1]}, the quiet run's {results['quiet']['decisions']}")
-    figure("quiet_trace_departure_ps", float(np.max(np.abs(departure))))
-    drift = departure[min(QUIET_DRIFT_CYCLES, shared - 1)] - departure[0]
-    say(f"quiet run's drift against the behavioural trace over its first {QUIET_DRIFT_CYCLES} cycles: "
-        f"{drift:+.3f} ps")
-    figure("quiet_drift_ps", float(drift))
+    quiet_against_trace(state, results["quiet"])
 
     # Step the model from each step run's own state, with the kick run's delays from the detector's edge
     code_change = model_code_change(warm)
@@ -1129,23 +1131,73 @@ def loop(setup):
     # Refuse the quiet figures of a run that stayed away from its balance
     # Lock, count and correction come from all three runs and stand on their
     # own, so only the quiet run's figures are left out, and their rows fail
-    # for want of a value. A run that comes within the dead band of the
-    # balance is at it, whether or not a decision there changed sign, because
-    # a decision that near is the detector's coin toss.
-    away = away_from_balance(np.asarray(quiet["errors_ps"][:-1]) * 1e-12, state["balance"], SIGN_DEAD_BAND)
+    # for want of a value.
+    reason = quiet_refusal(quiet, state["balance"])
+    if reason:
+        say(f"refused: {reason}, and static phase error, deterministic jitter, spur and power are not printed")
+    else:
+        quiet_figures(quiet)
+    figure("loop_cpu_s", cpu_seconds())
+
+
+def fit_figures(fit, warm, offset):
+    figure("loop_band", fit["band"])
+    figure("loop_fit_ppm_per_code", -fit["slope"] / fit["frequency"] * 1e6)
+    figure("warm_offset_ppm", offset)
+    figure("warm_settling_ppm", warm["drift_ppm"])
+    figure("warm_cpu_s", warm["cpu_s"])
+
+
+def settle_and_place(setup, fit, warm):
+    """The behavioural loop settled at the transistor loop's balance, with the transistor runs' placement."""
+    fine_start = int(np.clip(round(code_for(fit, reference().target)) + FINE_START_OFFSET, 0, 63))
+    before = cpu_seconds()
+    delay_in, delay_out = logic_delays(warm)
+    state, _ = settle_behavioural(setup, fit, fine_start, delay_in=delay_in, delay_out=delay_out)
+    figure("settle_cpu_s", cpu_seconds() - before)
+    figure("fit_cpu_s", cpu_seconds())
+
+    # Place the reference so that the first judged cycle starts at the settled phase error
+    return state | {"placement": place_reference(setup, fit, state, warm)}
+
+
+def quiet_against_trace(state, quiet):
+    """The quiet run beside the behavioural loop's own continuation: largest departure and early drift (ps)."""
+    quiet_errors = np.asarray(quiet["errors_ps"])
+    trace = np.asarray(state["trace_errors"]) * 1e12
+    shared = min(quiet_errors.size, trace.size)
+    departure = quiet_errors[:shared] - trace[:shared]
+    say(f"quiet run less the behavioural trace (ps) {np.round(departure, 2).tolist()}; behavioural decisions "
+        f"{state['trace_decisions'][:shared - 1]}, the quiet run's {quiet['decisions']}")
+    figure("quiet_trace_departure_ps", float(np.max(np.abs(departure))))
+    drift = departure[min(QUIET_DRIFT_CYCLES, shared - 1)] - departure[0]
+    say(f"quiet run's drift against the behavioural trace over its first {QUIET_DRIFT_CYCLES} cycles: "
+        f"{drift:+.3f} ps")
+    figure("quiet_drift_ps", float(drift))
+    return {"departure_ps": float(np.max(np.abs(departure))), "drift_ps": float(drift)}
+
+
+def quiet_refusal(quiet, balance):
+    """Why the quiet run holds no balance point to measure, or None when it holds one.
+
+    A run that comes within the dead band of the balance is at it, whether or
+    not a decision there changed sign, because a decision that near is the
+    detector's coin toss."""
+    away = away_from_balance(np.asarray(quiet["errors_ps"][:-1]) * 1e-12, balance, SIGN_DEAD_BAND)
     figure("quiet_nearest_balance_ps", away["nearest"] * 1e12)
     if quiet["sign_changes"] == 0 and away["away"]:
-        say(f"refused: the quiet run's {len(quiet['decisions'])} decisions never change sign "
-            f"({quiet['decisions']}) and its phase stays {away['nearest'] * 1e12:.2f} ps or more "
-            f"{away['side']} the balance, so it holds no balance point to measure, and static phase "
-            f"error, deterministic jitter, spur and power are not printed")
-    else:
-        figure("static_phase_error_ps", quiet["static_phase_error_ps"])
-        figure("measured_phase_error_ps", quiet["phase_error_ps"])
-        figure("dj_pp_ps", quiet["dj_pp_ps"])
-        figure("ref_spur_dbc", quiet["ref_spur_dbc"])
-        figure("power_mw", quiet["power_mw"])
-    figure("loop_cpu_s", cpu_seconds())
+        return (f"the quiet run's {len(quiet['decisions'])} decisions never change sign ({quiet['decisions']}) "
+                f"and its phase stays {away['nearest'] * 1e12:.2f} ps or more {away['side']} the balance, "
+                f"so it holds no balance point to measure")
+    return None
+
+
+def quiet_figures(quiet):
+    figure("static_phase_error_ps", quiet["static_phase_error_ps"])
+    figure("measured_phase_error_ps", quiet["phase_error_ps"])
+    figure("dj_pp_ps", quiet["dj_pp_ps"])
+    figure("ref_spur_dbc", quiet["ref_spur_dbc"])
+    figure("power_mw", quiet["power_mw"])
 
 
 def away_from_balance(phase_errors, balance, dead_band):
@@ -1159,6 +1211,102 @@ def away_from_balance(phase_errors, balance, dead_band):
     return {"away": above or below, "nearest": nearest, "side": "above" if above else "below" if below else "about"}
 
 
+# Quiet run in a chosen band
+CENTRE_CODE = 32
+QUIET_RECORD = "quiet.json"
+
+
+def quiet(setup, coarse):
+    """The quiet run on transistors in one band, with the reference at the band's centre over RATIO.
+
+    quiet.json holds the run's figures, or why they were refused or the run failed,
+    and a refused or failed run raises MeasureError after writing it."""
+    record = {"corner": setup.corner, "coarse": coarse}
+    try:
+        if not 0 <= coarse <= 63:
+            raise measure.MeasureError(f"coarse {coarse} is not a band from 0 to 63")
+        record |= quiet_run(setup, coarse)
+    except measure.MeasureError as error:
+        write_quiet_record(setup.folder, record | {"failed": str(error), "cpu_s": cpu_seconds()})
+        raise
+    write_quiet_record(setup.folder, record)
+    if record["refused"]:
+        raise measure.MeasureError(f"refused: {record['refused']}")
+
+
+def quiet_run(setup, coarse):
+    """The quiet run's record; its band's centre comes from .ac, then the probe, then the warm-up."""
+    # Start the reference from the band's centre by .ac
+    f_ac = resonance_ac(setup, "centre_ac", coarse, CENTRE_CODE)
+    say(f"coarse {coarse}: {f_ac / 1e9:.5f} GHz at fine {CENTRE_CODE} by .ac, so the reference starts at "
+        f"{f_ac / RATIO / 1e6:.4f} MHz")
+    fit_ac = fit_band(setup, coarse)
+    with reference_at(f_ac / RATIO):
+        probed, _ = probed_fit(setup, fit_ac)
+
+    # Move the centre to the probe's, then warm up there and move it to the warm-up's
+    f_probe = fitted_frequency(probed, CENTRE_CODE)
+    with reference_at(f_probe / RATIO):
+        fit, warm, offset = warm_up_near_lock(setup, probed, fit_ac)
+    f_centre = fitted_frequency(fit, CENTRE_CODE)
+    say(f"band {coarse}'s centre: {f_ac / 1e9:.6f} GHz by .ac, {f_probe / 1e9:.6f} GHz by the probe, "
+        f"{f_centre / 1e9:.6f} GHz by the warm-up at fine {warm['code']}")
+    fit_figures(fit, warm, offset)
+
+    # Settle, place and run the quiet run at the centre's reference
+    with reference_at(f_centre / RATIO) as clock:
+        say(f"reference {clock.frequency / 1e6:.6f} MHz, {clock.period * 1e9:.6f} ns, for lock at fine "
+            f"{code_for(fit, clock.target):.3f}")
+        state = settle_and_place(setup, fit, warm)
+        folders, cost = run_transistors(setup, fit, state, warm, CYCLES, {"quiet": RUNS["quiet"]})
+        result = transistor_figures(setup, fit, state, folders["quiet"], STEP_AFTER, RUNS["quiet"])
+        trace = quiet_against_trace(state, result)
+        reason = quiet_refusal(result, state["balance"])
+    record = quiet_record(clock, f_ac, f_probe, fit, warm, state, result, trace, reason) | {"cost": cost}
+
+    figure("quiet_band", coarse)
+    figure("f_ref_mhz", clock.frequency / 1e6)
+    figure("f_centre_ghz", f_centre / 1e9)
+    for name in ("lock_fine", "locked", "count_errors", "decision_sign_errors", "fit_error_ppm",
+                 "trace_limit_cycle_pp_ps"):
+        figure(name, record[name])
+    figure("quiet_sign_changes", record["sign_changes"])
+    if reason:
+        say(f"refused: {reason}, and static phase error, deterministic jitter, spur and power are not printed")
+    else:
+        quiet_figures(result)
+    figure("transistor_cpu_s", cost["cpu_s"])
+    record["cpu_s"] = cpu_seconds()
+    figure("quiet_cpu_s", record["cpu_s"])
+    return record
+
+
+def quiet_record(clock, f_ac, f_probe, fit, warm, state, result, trace, reason):
+    """The quiet run's figures for quiet.json; the refused figures are null and refused says why."""
+    figures = {key: None if reason else result[name] for key, name in
+               (("static_phase_error_ps", "static_phase_error_ps"), ("measured_phase_error_ps", "phase_error_ps"),
+                ("dj_pp_ps", "dj_pp_ps"), ("ref_spur_dbc", "ref_spur_dbc"), ("power_mw", "power_mw"))}
+    return {"f_ref_hz": clock.frequency, "t_ref_s": clock.period, "f_centre_hz": fitted_frequency(fit, CENTRE_CODE),
+            "f_centre_ac_hz": f_ac, "f_centre_probe_hz": f_probe, "fit": fit, "lock_fine": state["fine"],
+            "lock_code_expected": code_for(fit, clock.target), "mean_code": result["mean_code"],
+            "balance_ps": state["balance"] * 1e12,
+            "locked": int(state["held"] and result["locked_through"] and result["count_errors"] == 0),
+            **figures, "refused": reason, "sign_changes": result["sign_changes"],
+            "count_errors": result["count_errors"], "decision_sign_errors": result["wrong_sign"],
+            "phase_errors_ps": result["errors_ps"], "fine_codes": result["fine"], "prop_codes": result["prop"],
+            "decisions": result["decisions"], "counts": result["counts"], "gear": result["gear"],
+            "fit_error_ppm": result["fit_error_ppm"],
+            "trace_errors_ps": (np.asarray(state["trace_errors"]) * 1e12).tolist(),
+            "trace_limit_cycle_pp_ps": float(np.ptp(state["trace_errors"]) * 1e12),
+            "trace_departure_ps": trace["departure_ps"], "trace_drift_ps": trace["drift_ps"],
+            "warm": warm, "state": state}
+
+
+def write_quiet_record(folder, record):
+    (folder / QUIET_RECORD).write_text(json.dumps(record, indent=1))
+    say(f"quiet run's record in {folder / QUIET_RECORD}")
+
+
 SETTLE_TRANSISTOR_CYCLES = 30
 SETTLE_FINE_OFFSET = 3
 SETTLE_PHASE_ERROR = 60e-12
@@ -1169,7 +1317,7 @@ def settle(setup):
     found = {}
     fit, warm, _ = fit_to_warm_up(setup, fit_band(setup, choose_band(setup, found=found)), found)
     band = fit["band"]
-    fine_start = int(np.clip(round(code_for(fit, F_TARGET)) + SETTLE_FINE_OFFSET, 0, 63))
+    fine_start = int(np.clip(round(code_for(fit, reference().target)) + SETTLE_FINE_OFFSET, 0, 63))
     state = {"integral": fine_start * 256, "track": 0, "locked": 0, "early": 0,
              "phase_error": SETTLE_PHASE_ERROR, "ref_pin_delay": reference_delay(setup)}
     cycles = SETTLE_TRANSISTOR_CYCLES
@@ -1205,7 +1353,7 @@ def balance(setup):
     """Settling at two largest steps, and a short quiet run of the whole deck beside the behavioural trace."""
     found = {}
     fit, warm, _ = fit_to_warm_up(setup, fit_band(setup, choose_band(setup, found=found)), found)
-    fine_start = int(np.clip(round(code_for(fit, F_TARGET)) + FINE_START_OFFSET, 0, 63))
+    fine_start = int(np.clip(round(code_for(fit, reference().target)) + FINE_START_OFFSET, 0, 63))
 
     # Settle at each largest step side by side
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
@@ -1235,7 +1383,7 @@ def balance(setup):
     say(f"whole deck: phase errors (ps) {np.round(errors * 1e12, 3).tolist()}, behavioural "
         f"{np.round(trace * 1e12, 3).tolist()}")
     for edge in ref_paired[:-1]:
-        after = moves[(moves > edge) & (moves < edge + T_REF / 2)]
+        after = moves[(moves > edge) & (moves < edge + reference().period / 2)]
         say(f"reference edge at {edge * 1e9:.4f} ns: early moves "
             f"{', '.join(f'{(move - edge) * 1e12:.0f} ps' for move in after) or 'never'} after it")
     figure("balance_first_departure_ps", (errors[1] - trace[1]) * 1e12)
@@ -1249,7 +1397,7 @@ def cost(setup):
     """CPU-s a nanosecond of the whole transistor deck, from one warm-up at the band's expected lock code."""
     found = {}
     fit = fit_band(setup, choose_band(setup, found=found))
-    code = int(np.clip(round(code_for(fit, F_TARGET)), 0, 63))
+    code = int(np.clip(round(code_for(fit, reference().target)), 0, 63))
     _, _, cpu = warm_up_run(setup, fit, code, "cost", COST_RUN)
     say(f"whole deck: {cpu:.1f} CPU-s for {COST_RUN * 1e9:.1f} ns, {cpu / (COST_RUN * 1e9):.2f} CPU-s a ns")
     figure("cost_band", fit["band"])

@@ -1,5 +1,6 @@
 # Bang-bang loop stepped at the reference rate
 
+import contextlib
 import math
 from dataclasses import dataclass, field
 
@@ -11,6 +12,44 @@ F_REF = 125e6
 T_REF = 1.0 / F_REF
 RATIO = 32
 F_TARGET = RATIO * F_REF
+
+
+# Reference clock
+
+@dataclass(frozen=True)
+class Reference:
+    """The reference clock that the benches and the model run at, F_REF unless a bench sets another."""
+    frequency: float = F_REF
+
+    def __post_init__(self):
+        if not (math.isfinite(self.frequency) and self.frequency > 0):
+            raise measure.MeasureError(f"a reference of {self.frequency} Hz is not a finite positive frequency")
+
+    @property
+    def period(self):
+        return 1.0 / self.frequency
+
+    @property
+    def target(self):
+        return RATIO * self.frequency
+
+
+# The benches read the reference at call time, so set it only through reference_at
+REFERENCES = [Reference()]
+
+
+def reference():
+    return REFERENCES[-1]
+
+
+@contextlib.contextmanager
+def reference_at(frequency):
+    """Run the benches and the model within the block at another reference frequency (Hz)."""
+    REFERENCES.append(Reference(float(frequency)))
+    try:
+        yield REFERENCES[-1]
+    finally:
+        REFERENCES.pop()
 
 # bb_filter, integral in 1/256 code
 INTEGRAL_MAXIMUM = 63 * 256
@@ -195,7 +234,7 @@ class CodeChange:
     def __post_init__(self):
         for name in ("delay_in", "delay_out"):
             value = getattr(self, name)
-            if not (math.isfinite(value) and 0.0 <= value < T_REF / 2):
+            if not (math.isfinite(value) and 0.0 <= value < reference().period / 2):
                 raise measure.MeasureError(f"{name} {value * 1e12:.1f} ps is not from 0 to half a reference period")
 
     def segments(self, before, after):
@@ -295,18 +334,19 @@ class LinearBand:
 
 def window_count(bands, codes, phase):
     """div8 states counted in one search window, and the oscillator phase (cycles) after it."""
-    cycles = SEARCH_WINDOW * T_REF * bands.frequency(*codes)
+    cycles = SEARCH_WINDOW * reference().period * bands.frequency(*codes)
     quarter = phase / 4.0
     return int(math.floor(quarter + cycles / 4.0) - math.floor(quarter)), phase + cycles
 
 
 def band_search(bands, phase=0.0):
     """Binary search of coarse at fine 12, then of fine; keep a bit while the count is not below target."""
+    period = reference().period
     cycles = 0
     coarse, fine = 0, SEARCH_FINE
     for bit in reversed(range(6)):
         trial = coarse | (1 << bit)
-        phase += SEARCH_SETTLE * T_REF * bands.frequency(trial, fine, 0)
+        phase += SEARCH_SETTLE * period * bands.frequency(trial, fine, 0)
         count, phase = window_count(bands, (trial, fine, 0), phase)
         cycles += SEARCH_SETTLE + SEARCH_WINDOW
         if count >= COUNT_TARGET:
@@ -314,14 +354,14 @@ def band_search(bands, phase=0.0):
     fine = 0
     for bit in reversed(range(6)):
         trial = fine | (1 << bit)
-        phase += SEARCH_SETTLE * T_REF * bands.frequency(coarse, trial, 0)
+        phase += SEARCH_SETTLE * period * bands.frequency(coarse, trial, 0)
         count, phase = window_count(bands, (coarse, trial, 0), phase)
         cycles += SEARCH_SETTLE + SEARCH_WINDOW
         if count >= COUNT_TARGET:
             fine = trial
 
     # Judge the final codes' count
-    final = SEARCH_WINDOW * T_REF * bands.frequency(coarse, fine, 0) / 4.0
+    final = SEARCH_WINDOW * period * bands.frequency(coarse, fine, 0) / 4.0
     failed = abs(final - COUNT_TARGET) > COUNT_TOLERANCE
     return {"coarse": coarse, "fine": fine, "cycles": cycles, "count_error": final - COUNT_TARGET,
             "failed": failed}
@@ -350,12 +390,13 @@ def track_loop(bands, coarse, logic, error, cycles, noise=None, record=True, pre
     Returns per cycle the phase error at the detector, the div time error, the decision, and the
     codes, integral, lock flag and gear in force while that cycle's divided period runs.
     """
+    t_ref = reference().period
     noise = noise or Noise()
     rng = np.random.default_rng(noise.seed)
     detector = rng.normal(0.0, noise.detector_sigma, cycles) if noise.detector_sigma > 0 else np.zeros(cycles)
-    reference = noise.reference if noise.reference is not None else np.zeros(cycles + 1)
+    ref_errors = noise.reference if noise.reference is not None else np.zeros(cycles + 1)
     oscillator = noise.oscillator if noise.oscillator is not None else np.zeros(cycles + 1)
-    if reference.size < cycles + 1 or oscillator.size < cycles + 1:
+    if ref_errors.size < cycles + 1 or oscillator.size < cycles + 1:
         raise measure.MeasureError(f"noise sequences hold fewer than {cycles + 1} cycles")
     table = bands.table[coarse]
     code_change = bands.code_change
@@ -383,7 +424,7 @@ def track_loop(bands, coarse, logic, error, cycles, noise=None, record=True, pre
         gears[k] = logic.gears.track * 2 + logic.gears.pull_in
 
         # Decide on this cycle's edges, act at the next rising edge
-        measured = div_time - reference[k] + noise.detector_offset + detector[k]
+        measured = div_time - ref_errors[k] + noise.detector_offset + detector[k]
         errors[k] = measured
         output[k] = div_time
         own[k] = int(measured < 0.0)
@@ -393,7 +434,7 @@ def track_loop(bands, coarse, logic, error, cycles, noise=None, record=True, pre
 
         # Run the divided period to the next edge, from the change to this cycle's codes
         period = divided_period(table, code_change, before, (fine, prop))
-        div_time += period - T_REF + oscillator[k + 1] - oscillator[k]
+        div_time += period - t_ref + oscillator[k + 1] - oscillator[k]
         before = (fine, prop)
     return {"errors": errors, "output": output, "decisions": taken, "own_decisions": own, "codes": codes,
             "integrals": integrals, "locked": locked, "gears": gears}
