@@ -840,7 +840,8 @@ def reference_edges(warm, state, cycles, step_after, phase_step):
 
     A priming edge one period earlier meets the divider's first edge while the logic is held in reset."""
     first_ref = warm["div_edge"] - state["phase_error"] - state["ref_pin_delay"] + state.get("placement", 0.0)
-    return [first_ref + k * reference().period + (phase_step if k >= step_after else 0.0) for k in range(-1, cycles + 1)]
+    period = reference().period
+    return [first_ref + k * period + (phase_step if k >= step_after else 0.0) for k in range(-1, cycles + 1)]
 
 
 def placement(ref_rise, div_rise, placed, settled_error, source):

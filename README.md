@@ -540,6 +540,17 @@ sets neither.
 and runs three quiet cycles of the whole deck beside the behavioural record, to show
 that the transistor runs start at the loop's balance.
 
+`python3 scripts/bench.py quiet --corner typ --coarse 0 --folder build/quiet` runs the
+loop bench's quiet run alone in the band that you give, with the reference moved to
+that band's frequency at fine code 32 divided by 32, so the loop locks near fine 32.
+The centre is taken from `.ac`, then from the probe and last from the warm-up, and
+every stage of the loop bench then runs at that reference. The run writes its figures,
+its phase errors and fine codes to `quiet.json`. A run whose quiet figures the loop
+bench would refuse, or that fails, still writes `quiet.json` with the reason (under
+`refused` or `failed`) and exits non-zero. The warm-up lasts longer with a reference
+below 125 MHz, because the divider's edges come later in a slower band. `--coarse` is
+taken by this mode only.
+
 `make settle CORNER=typ` runs the whole transistor deck from preset codes with a
 phase error until it settles, and records the result in `runs/`. `make crossings` runs
 each block's shortest bench (bias, oscillator at bands 0 and 63, CML divider and
