@@ -46,6 +46,7 @@ FINE_START_OFFSET = 4
 PHASE_START_ERROR = 150e-12
 SETTLE_CYCLES = 600
 SETTLE_STEP = 50e-12
+SETTLE_REF_DELAY = 2e-9
 RECORD_CYCLES = 40
 # Settling continues past the preset cycle for the quiet run to follow
 TRACE_CYCLES = CYCLES
@@ -240,16 +241,28 @@ def logic_cycles(histories, ref_rise):
     }
 
 
+def settling_start(fit, fine_start):
+    """The settling run's first reference edge (s), and the oscillator's phase (cycles) at time 0 for div to come
+    PHASE_START_ERROR after it.
+
+    The edge comes a quarter of the reference period in, so the behavioural
+    divider's clock starts high, as it does at F_REF. Its div8_flop's slave takes
+    its state only while the clock is high, so a run whose clock starts low (below
+    about 3.7 GHz with the edge at 2 ns) puts the divider's first edge 16
+    oscillator cycles late, half a reference period off."""
+    ref_delay = SETTLE_REF_DELAY * reference().period / T_REF
+    frequency = fitted_frequency(fit, fine_start)
+    first_div = ref_delay + PHASE_START_ERROR
+    return ref_delay, 16.0 - frequency * first_div
+
+
 def settle_behavioural(setup, fit, fine_start, step=SETTLE_STEP, name="settle", delay_in=0.0, delay_out=0.0):
     """Settle the behavioural loop from fine_start.
 
     delay_in, delay_out (s): from a change of the logic's fine or prop output until the
     capacitance switched in or out acts; none by default.
     """
-    ref_delay = 2e-9
-    frequency = fitted_frequency(fit, fine_start)
-    first_div = ref_delay + PHASE_START_ERROR
-    phase_start = 16.0 - frequency * first_div
+    ref_delay, phase_start = settling_start(fit, fine_start)
     t_ref = reference().period
     tstop = ref_delay + (SETTLE_CYCLES + TRACE_CYCLES) * t_ref + t_ref * 0.75
     params = {"f_fit": fit["frequency"], "code_fit": fit["code"], "slope": fit["slope"],
