@@ -110,6 +110,24 @@ def test_scaled_reference_times_the_decks_and_edges():
     assert wave.split()[-2:] == [f"{period:.6e}", "0"]
 
 
+def test_settling_starts_with_the_divider_clock_high_in_every_band():
+    fit = {"band": 27, "code": 26, "frequency": 4.0e9, "slope": -4.0e5}
+    ref_delay, phase = loop.settling_start(fit, 30)
+    assert ref_delay == 2e-9
+    assert phase == 16.0 - loop.fitted_frequency(fit, 30) * (2e-9 + loop.PHASE_START_ERROR)
+    for centre in (3.40e9, 3.46e9, 3.7e9, 4.0e9, 4.4e9, 4.5e9):
+        band = {"band": 0, "code": 32, "frequency": centre, "slope": -centre * 1e-4}
+        with model_loop.reference_at(centre / 32) as clock:
+            ref_delay, phase = loop.settling_start(band, 36)
+        # The behavioural clock is high while sin(2 pi phase / 16) > 0
+        print(f"{centre / 1e9:.2f} GHz: first edge {ref_delay * 1e9:.4f} ns, phase {phase:.3f} cycles at 0")
+        assert 0.0 < phase % 16 < 8.0
+        assert ref_delay == pytest.approx(clock.period / 4)
+        assert phase + loop.fitted_frequency(band, 36) * (ref_delay + loop.PHASE_START_ERROR) == pytest.approx(16)
+    print("a start at 2 ns would start the clock low at 3.46 GHz")
+    assert (16.0 - 3.46e9 * (2e-9 + loop.PHASE_START_ERROR)) % 16 > 8.0
+
+
 def test_warm_up_lasts_longer_with_a_slower_reference():
     with model_loop.reference_at(3.4e9 / 32):
         assert loop.warm_up_length() == pytest.approx(loop.WARM_UP * 4.0 / 3.4)
