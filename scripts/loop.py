@@ -796,8 +796,12 @@ def fit_to_warm_up(setup, fit_ac, found=None):
     return warm_up_near_lock(setup, fit, fit_ac)
 
 
-def warm_up_near_lock(setup, fit, fit_ac):
-    """The probed fit moved to the warm-up's, with the warm-up at most WARM_CODES from lock, and its offset from .ac."""
+def warm_up_near_lock(setup, fit, fit_ac, own_logic=False):
+    """The probed fit moved to the warm-up's, with the warm-up at most WARM_CODES from lock, and its offset from .ac.
+
+    own_logic warms up a second time at any distance from lock, with the
+    transistor runs' own logic in place of the kick run's, and the runs take
+    its divider edge."""
     target = reference().target
     warm_code = int(np.clip(round(code_for(fit, target)), 0, 63))
 
@@ -809,7 +813,7 @@ def warm_up_near_lock(setup, fit, fit_ac):
     say(f"lock expected at fine {lock_code:.2f} after the warm-up")
 
     # Warm up again nearer lock, because the .ac slope is good to 1 % only
-    if abs(lock_code - warm_code) > WARM_CODES:
+    if own_logic or abs(lock_code - warm_code) > WARM_CODES:
         warm_code = int(np.clip(round(lock_code), 0, 63))
         warm = warm_up(setup, fit, warm_code, name="warm_near") | kicks
         fit = corrected_fit(fit, warm_code, warm["frequency"])
@@ -1259,9 +1263,11 @@ def quiet_run(setup, coarse):
         probed, _ = probed_fit(setup, fit_ac)
 
     # Move the centre to the probe's, then warm up there and move it to the warm-up's
+    # The second warm-up runs the loop logic, because at slow in band 63 the
+    # kick run's logic moved div8's start by 0.5 ns against the transistor runs'.
     f_probe = fitted_frequency(probed, CENTRE_CODE)
     with reference_at(f_probe / RATIO):
-        fit, warm, offset = warm_up_near_lock(setup, probed, fit_ac)
+        fit, warm, offset = warm_up_near_lock(setup, probed, fit_ac, own_logic=True)
     f_centre = fitted_frequency(fit, CENTRE_CODE)
     say(f"band {coarse}'s centre: {f_ac / 1e9:.6f} GHz by .ac, {f_probe / 1e9:.6f} GHz by the probe, "
         f"{f_centre / 1e9:.6f} GHz by the warm-up at fine {warm['code']}")

@@ -206,8 +206,9 @@ def fake_quiet_stages(monkeypatch, errors_ps, decisions):
         seen["probe"] = model_loop.reference().frequency
         return loop.corrected_fit(fit_ac, 36, 4.405e9), 400.0
 
-    def warm_up_near_lock(setup, fit, fit_ac):
+    def warm_up_near_lock(setup, fit, fit_ac, own_logic=False):
         seen["warm"] = model_loop.reference().frequency
+        seen["own_logic"] = own_logic
         return loop.corrected_fit(fit, 32, 4.4e9), {"code": 32, "drift_ppm": 1.0, "cpu_s": 1.0}, 420.0
 
     def settle_and_place(setup, fit, warm):
@@ -238,6 +239,7 @@ def test_quiet_bench_scales_the_reference_to_the_band_centre(tmp_path, monkeypat
                                          / 32)
     assert seen["settle"] == pytest.approx(4.4e9 / 32) and seen["runs"][0] == seen["settle"]
     assert seen["runs"][1:] == ({"quiet": 0.0}, ())
+    assert seen["own_logic"]
     assert model_loop.reference().frequency == loop.F_REF
     assert all(key in record for key in RECORD_KEYS)
     assert (record["corner"], record["coarse"], record["refused"]) == ("fast", 0, None)
