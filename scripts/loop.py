@@ -1072,7 +1072,10 @@ def loop(setup):
     fit_ac = fit_band(setup, choose_band(setup, found=found))
     fit, warm, offset = fit_to_warm_up(setup, fit_ac, found)
     fit_figures(fit, warm, offset)
-    state = settle_and_place(setup, fit, warm)
+    state = settle_at_balance(setup, fit, warm)
+
+    # Place the reference so that the first judged cycle starts at the settled phase error
+    state = state | {"placement": place_reference(setup, fit, state, warm)}
 
     # Run the quiet and the two step runs side by side
     folders, cost = run_transistors(setup, fit, state, warm, CYCLES, RUNS, acquire=ACQUIRE_RUNS)
@@ -1166,17 +1169,15 @@ def fit_figures(fit, warm, offset):
     figure("warm_cpu_s", warm["cpu_s"])
 
 
-def settle_and_place(setup, fit, warm):
-    """The behavioural loop settled at the transistor loop's balance, with the transistor runs' placement."""
+def settle_at_balance(setup, fit, warm):
+    """The behavioural loop settled at the transistor loop's balance."""
     fine_start = int(np.clip(round(code_for(fit, reference().target)) + FINE_START_OFFSET, 0, 63))
     before = cpu_seconds()
     delay_in, delay_out = logic_delays(warm)
     state, _ = settle_behavioural(setup, fit, fine_start, delay_in=delay_in, delay_out=delay_out)
     figure("settle_cpu_s", cpu_seconds() - before)
     figure("fit_cpu_s", cpu_seconds())
-
-    # Place the reference so that the first judged cycle starts at the settled phase error
-    return state | {"placement": place_reference(setup, fit, state, warm)}
+    return state
 
 
 def quiet_against_trace(state, quiet):
@@ -1277,7 +1278,9 @@ def quiet_run(setup, coarse):
     with reference_at(f_centre / RATIO) as clock:
         say(f"reference {clock.frequency / 1e6:.6f} MHz, {clock.period * 1e9:.6f} ns, for lock at fine "
             f"{code_for(fit, clock.target):.3f}")
-        state = settle_and_place(setup, fit, warm)
+        state = settle_at_balance(setup, fit, warm)
+        warm = own_divider(setup, fit, state, warm)
+        state = state | {"placement": place_reference(setup, fit, state, warm)}
         folders, cost = run_transistors(setup, fit, state, warm, CYCLES, {"quiet": RUNS["quiet"]})
         result = transistor_figures(setup, fit, state, folders["quiet"], STEP_AFTER, RUNS["quiet"])
         trace = quiet_against_trace(state, result)
@@ -1299,6 +1302,39 @@ def quiet_run(setup, coarse):
     record["cpu_s"] = cpu_seconds()
     figure("quiet_cpu_s", record["cpu_s"])
     return record
+
+
+def own_divider(setup, fit, state, warm):
+    """The warm-up with the divider edge and state that the transistor runs' own start gives.
+
+    At slow in band 63 div8's start after its reset moved by 0.3 to 1.2 ns between
+    warm-ups and placement runs whose logic differed only in its presets, while
+    their oscillator edges agreed within 1 ps. This run is the placement run with
+    the warm-up's edges, drawn out to half a reference period past the warm-up's
+    divider edge, so the divider edge nearest it is the transistor runs' own."""
+    presets = transistor_presets(fit, state, warm["code"], warm["div_state"])
+    edges = reference_edges(warm, state, 0, STEP_AFTER, 0.0)
+    tstop = warm["div_edge"] + reference().period / 2
+    folder = write_transistor_run(setup, "divider", fit, presets, edges, tstop, edges[0] - PLACE_AFTER,
+                                  logic_release=edges[1] - 2e-9)
+    say(f"divider run of the whole deck to {tstop * 1e9:.1f} ns, half a period past the warm-up's divider edge")
+    before = cpu_seconds()
+    report_reversals("divider", ngspice(folder, "loop_tran.sp", reversal_limit=fit["step"]))
+    cpu = cpu_seconds() - before
+    level = setup.vdd / 2
+    time, columns = measure.read_wrdata(folder / "loop.txt", LOOP_COLUMNS)
+    div_rise = measure.crossings(time, columns["div"], level, "rise")
+    near = div_rise[np.abs(div_rise - warm["div_edge"]) < reference().period / 2]
+    if near.size != 1:
+        raise measure.MeasureError(f"{folder}: {near.size} divider edges within half a period of the warm-up's")
+    edge = float(near[0])
+    div_state = johnson_state(columns, time, edge + 20e-12, level)
+    say(f"divider run: the divider's edge at {edge * 1e9:.4f} ns, {(edge - warm['div_edge']) * 1e12:+.1f} ps from "
+        f"the warm-up's, state {div_state:04b}; {cpu:.0f} CPU-s")
+    figure("divider_shift_ps", (edge - warm["div_edge"]) * 1e12)
+    figure("divider_cpu_s", cpu)
+    return warm | {"div_edge": edge, "div_state": div_state, "warm_div_edge": warm["div_edge"],
+                   "warm_div_state": warm["div_state"]}
 
 
 def quiet_record(clock, f_ac, f_probe, fit, warm, state, result, trace, reason):

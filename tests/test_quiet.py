@@ -211,9 +211,16 @@ def fake_quiet_stages(monkeypatch, errors_ps, decisions):
         seen["own_logic"] = own_logic
         return loop.corrected_fit(fit, 32, 4.4e9), {"code": 32, "drift_ppm": 1.0, "cpu_s": 1.0}, 420.0
 
-    def settle_and_place(setup, fit, warm):
+    def settle_at_balance(setup, fit, warm):
         seen["settle"] = model_loop.reference().frequency
         return quiet_state()
+
+    def own_divider(setup, fit, state, warm):
+        return warm | {"div_edge": 15.5e-9, "div_state": 15}
+
+    def place_reference(setup, fit, state, warm):
+        seen["placed"] = warm["div_edge"]
+        return -1e-12
 
     def run_transistors(setup, fit, state, warm, cycles, steps, acquire=()):
         seen["runs"] = (model_loop.reference().frequency, dict(steps), acquire)
@@ -223,7 +230,8 @@ def fake_quiet_stages(monkeypatch, errors_ps, decisions):
         return quiet_result(errors_ps, decisions)
 
     monkeypatch.setattr(loop, "resonance_ac", lambda setup, name, coarse, fine, prop=0: 4.39e9)
-    for stage in (fit_band, probed_fit, warm_up_near_lock, settle_and_place, run_transistors, transistor_figures):
+    for stage in (fit_band, probed_fit, warm_up_near_lock, settle_at_balance, own_divider, place_reference,
+                  run_transistors, transistor_figures):
         monkeypatch.setattr(loop, stage.__name__, stage)
     monkeypatch.setattr(loop, "quiet_against_trace", lambda state, quiet: {"departure_ps": 1.0, "drift_ps": 0.1})
     return seen
@@ -239,7 +247,7 @@ def test_quiet_bench_scales_the_reference_to_the_band_centre(tmp_path, monkeypat
                                          / 32)
     assert seen["settle"] == pytest.approx(4.4e9 / 32) and seen["runs"][0] == seen["settle"]
     assert seen["runs"][1:] == ({"quiet": 0.0}, ())
-    assert seen["own_logic"]
+    assert seen["own_logic"] and seen["placed"] == 15.5e-9
     assert model_loop.reference().frequency == loop.F_REF
     assert all(key in record for key in RECORD_KEYS)
     assert (record["corner"], record["coarse"], record["refused"]) == ("fast", 0, None)
@@ -263,7 +271,7 @@ def test_failed_quiet_bench_writes_why(tmp_path, monkeypatch):
     def no_edges(setup, fit, warm):
         raise measure.MeasureError("the divider gave 1 edges in 13.5 ns")
 
-    monkeypatch.setattr(loop, "settle_and_place", no_edges)
+    monkeypatch.setattr(loop, "settle_at_balance", no_edges)
     with pytest.raises(measure.MeasureError, match="divider"):
         loop.quiet(SimpleNamespace(folder=tmp_path, corner="slow"), 63)
     record = json.loads((tmp_path / "quiet.json").read_text())
