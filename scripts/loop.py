@@ -1308,9 +1308,10 @@ def own_divider(setup, fit, state, warm):
     """The warm-up with the divider edge and state that the transistor runs' own start gives.
 
     At slow in band 63 div8's start after its reset moved by 0.3 to 1.2 ns between
-    warm-ups and placement runs whose logic differed only in its presets, while
-    their oscillator edges agreed within 1 ps. This run is the placement run with
-    the warm-up's edges, drawn out to half a reference period past the warm-up's
+    the kick run, the second warm-up and the placement run, whose logic differed in
+    its program or its presets, while the oscillator edges of the kick and the
+    placement runs agreed within 1.2 ps. This run is the placement run with the
+    warm-up's edges, drawn out to half a reference period past the warm-up's
     divider edge, so the divider edge nearest it is the transistor runs' own."""
     presets = transistor_presets(fit, state, warm["code"], warm["div_state"])
     edges = reference_edges(warm, state, 0, STEP_AFTER, 0.0)
