@@ -544,7 +544,10 @@ that the transistor runs start at the loop's balance.
 loop bench's quiet run alone in the band that you give, with the reference moved to
 that band's frequency at fine code 32 divided by 32, so the loop locks near fine 32.
 The centre is taken from `.ac`, then from the probe and last from the warm-up, and
-every stage of the loop bench then runs at that reference. The run writes its figures,
+every stage of the loop bench then runs at that reference. The quiet run takes the
+divider's edge from a run of the whole deck with its own logic presets, because at slow
+in band 63 div8's start after its reset moved by up to 1.2 ns with the logic's program
+and presets, and a second warm-up with the loop logic gives the fit. The run writes its figures,
 its phase errors and fine codes to `quiet.json`. A run whose quiet figures the loop
 bench would refuse, or that fails, still writes `quiet.json` with the reason (under
 `refused` or `failed`) and exits non-zero. The warm-up lasts longer with a reference
