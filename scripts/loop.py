@@ -1159,22 +1159,24 @@ def away_from_balance(phase_errors, balance, dead_band):
     return {"away": above or below, "nearest": nearest, "side": "above" if above else "below" if below else "about"}
 
 
-SETTLE_TRANSISTOR_CYCLES = 30
-SETTLE_FINE_OFFSET = 3
-SETTLE_PHASE_ERROR = 60e-12
+# Full settling starts in the track gear at the fitted code with a phase error, and
+# runs past the lock detector's 256 stable cycles and the correction before them
+SETTLE_TRANSISTOR_CYCLES = 300
+SETTLE_PHASE_ERROR = 6e-12
 
 
 def settle(setup):
-    """Whole transistor deck from preset codes with a phase error, in the acquire gear."""
+    """Whole transistor deck from preset codes with a phase error until the lock flag."""
     found = {}
     fit, warm, _ = fit_to_warm_up(setup, fit_band(setup, choose_band(setup, found=found)), found)
     band = fit["band"]
-    fine_start = int(np.clip(round(code_for(fit, F_TARGET)) + SETTLE_FINE_OFFSET, 0, 63))
-    state = {"integral": fine_start * 256, "track": 0, "locked": 0, "early": 0,
+    code = code_for(fit, F_TARGET)
+    state = {"integral": int(round(code * 256)), "track": 1, "locked": 0, "early": 0,
              "phase_error": SETTLE_PHASE_ERROR, "ref_pin_delay": reference_delay(setup)}
     cycles = SETTLE_TRANSISTOR_CYCLES
-    say(f"transistor settling from fine {fine_start}, div {SETTLE_PHASE_ERROR * 1e12:.0f} ps late, {cycles} cycles")
-    folders, _ = run_transistors(setup, fit, state, warm, cycles, {"settle": 0.0})
+    say(f"transistor settling from the fitted code {code:.3f} in the track gear, div "
+        f"{SETTLE_PHASE_ERROR * 1e12:.0f} ps late, {cycles} cycles")
+    folders, cost = run_transistors(setup, fit, state, warm, cycles, {"settle": 0.0})
     folder = folders["settle"]
     level = setup.vdd / 2
     time, columns = measure.read_wrdata(folder / "loop.txt", LOOP_COLUMNS)
@@ -1184,16 +1186,24 @@ def settle(setup):
     errors = (div_paired - ref_paired) * 1e12
     counts = measure.period_counts(measure.crossings(time, columns["osc"], 0.0, "rise"), div_paired)
     logic = logic_cycles(histories, logic_clock_edges(histories, ref_paired))
-    record = {"corner": setup.corner, "band": band, "fine_start": fine_start, "fit": fit,
+    locked = np.asarray(logic["locked"], dtype=int)
+    rises = np.nonzero(locked)[0]
+    record = {"corner": setup.corner, "band": band, "fit": fit, "fitted_code": code,
               "phase_error_ps": errors.tolist(), "fine": logic["fine"].tolist(),
-              "integral": (logic["integral"] / 256).tolist(), "counts": counts.tolist(),
-              "cpu_s": cpu_seconds()}
+              "integral": (logic["integral"] / 256).tolist(), "locked": locked.tolist(), "counts": counts.tolist(),
+              "cpu_s": cpu_seconds(), "transistor_cpu_s": cost["cpu_s"], "transistor_wall_s": cost["wall_s"]}
     (setup.folder / "settle.json").write_text(json.dumps(record, indent=1))
     say(f"phase errors (ps) {np.round(errors, 1).tolist()}")
     say(f"fine codes {logic['fine'].tolist()}")
     figure("settle_count_errors", measure.count_errors(counts, RATIO))
     figure("settle_final_phase_error_ps", errors[-1])
+    if rises.size:
+        figure("settle_transistor_lock_cycle", int(rises[0]))
+        figure("settle_transistor_lock_held", int(np.all(locked[rises[0]:] == 1)))
+    else:
+        say(f"the lock flag did not rise in {cycles} cycles")
     figure("settle_cpu_s", cpu_seconds())
+    figure("settle_deck_cpu_s_per_ns", cost["cpu_s_per_ns"])
 
 
 # Balance check

@@ -24,6 +24,12 @@ def main():
     phase.set_title(f"Transistor settling at {record['corner']}, coarse {record['band']} (schematic)")
     code.step(range(len(record["fine"])), record["fine"], where="post", label="fine")
     code.plot(range(len(record["integral"])), record["integral"], label="integral")
+    if "locked" in record and 1 in record["locked"]:
+        first = record["locked"].index(1)
+        for axes in (phase, code):
+            axes.axvline(first, color="green", linewidth=0.8, linestyle="--")
+        phase.annotate(f"lock flag at cycle {first}", (first, 0), textcoords="offset points", xytext=(4, 8),
+                       fontsize=8, color="green")
     code.set_xlabel("reference cycle")
     code.set_ylabel("code")
     code.legend()
