@@ -875,23 +875,32 @@ def placement(ref_rise, div_rise, placed, settled_error, source):
     return error, correction
 
 
+def first_edges_run(setup, name, fit, state, warm, tstop):
+    """A run of the whole deck from the settled state with the priming and first judged reference edges.
+
+    Its folder, record and CPU-s."""
+    presets = transistor_presets(fit, state, warm["code"], warm["div_state"])
+    edges = reference_edges(warm, state, 0, STEP_AFTER, 0.0)
+    folder = write_transistor_run(setup, name, fit, presets, edges, tstop, edges[0] - PLACE_AFTER,
+                                  logic_release=edges[1] - 2e-9)
+    before = cpu_seconds()
+    report_reversals(name, ngspice(folder, "loop_tran.sp", reversal_limit=fit["step"]))
+    cpu = cpu_seconds() - before
+    time, columns = measure.read_wrdata(folder / "loop.txt", LOOP_COLUMNS)
+    return folder, time, columns, cpu
+
+
 def place_reference(setup, fit, state, warm):
     """How much later the reference must come for the first judged cycle to start at the settled phase error.
 
     The detector's pins load each other, so the div edge moves by about a ps when a
     reference edge meets it, and the warm-up has none. A run of the whole deck to the
     first judged edge measures that cycle's phase error with both edges present."""
-    presets = transistor_presets(fit, state, warm["code"], warm["div_state"])
     edges = reference_edges(warm, state, 0, STEP_AFTER, 0.0)
     tstop = edges[-1] + state["ref_pin_delay"] + PLACE_AFTER
-    folder = write_transistor_run(setup, "place", fit, presets, edges, tstop, edges[0] - PLACE_AFTER,
-                                  logic_release=edges[1] - 2e-9)
     say(f"placement run of the whole deck to the first judged edge, {tstop * 1e9:.1f} ns")
-    before = cpu_seconds()
-    report_reversals("place", ngspice(folder, "loop_tran.sp", reversal_limit=fit["step"]))
-    cpu = cpu_seconds() - before
+    folder, time, columns, cpu = first_edges_run(setup, "place", fit, state, warm, tstop)
     level = setup.vdd / 2
-    time, columns = measure.read_wrdata(folder / "loop.txt", LOOP_COLUMNS)
     error, correction = placement(measure.crossings(time, columns["ref_det"], level, "rise"),
                                   measure.crossings(time, columns["div"], level, "rise"),
                                   len(edges), state["phase_error"], folder)
@@ -1313,17 +1322,10 @@ def own_divider(setup, fit, state, warm):
     placement runs agreed within 1.2 ps. This run is the placement run with the
     warm-up's edges, drawn out to half a reference period past the warm-up's
     divider edge, so the divider edge nearest it is the transistor runs' own."""
-    presets = transistor_presets(fit, state, warm["code"], warm["div_state"])
-    edges = reference_edges(warm, state, 0, STEP_AFTER, 0.0)
     tstop = warm["div_edge"] + reference().period / 2
-    folder = write_transistor_run(setup, "divider", fit, presets, edges, tstop, edges[0] - PLACE_AFTER,
-                                  logic_release=edges[1] - 2e-9)
     say(f"divider run of the whole deck to {tstop * 1e9:.1f} ns, half a period past the warm-up's divider edge")
-    before = cpu_seconds()
-    report_reversals("divider", ngspice(folder, "loop_tran.sp", reversal_limit=fit["step"]))
-    cpu = cpu_seconds() - before
+    folder, time, columns, cpu = first_edges_run(setup, "divider", fit, state, warm, tstop)
     level = setup.vdd / 2
-    time, columns = measure.read_wrdata(folder / "loop.txt", LOOP_COLUMNS)
     div_rise = measure.crossings(time, columns["div"], level, "rise")
     near = div_rise[np.abs(div_rise - warm["div_edge"]) < reference().period / 2]
     if near.size != 1:

@@ -106,15 +106,20 @@ def side_by_side(tasks, jobs):
 
 # Band tables
 
-def read_band_table(path, corner):
-    """The model's band table that the blocks bench wrote, as loop.Bands with its code change delays."""
-    path = Path(path)
+def read_record(path):
+    """A JSON record that a bench wrote; MeasureError when it is missing or unreadable."""
     if not path.is_file():
         raise measure.MeasureError(f"{path} is missing")
     try:
-        record = json.loads(path.read_text())
+        return json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise measure.MeasureError(f"{path}: {error}") from None
+
+
+def read_band_table(path, corner):
+    """The model's band table that the blocks bench wrote, as loop.Bands with its code change delays."""
+    path = Path(path)
+    record = read_record(path)
     missing = [key for key in ("corner", "f_top", "weights", "prop_weights", "delay_in", "delay_out")
                if key not in record]
     if missing:
@@ -339,12 +344,7 @@ QUIET_KEYS = ["corner", "coarse", "f_ref_hz", "static_phase_error_ps", "dj_pp_ps
 def read_quiet(path, corner, coarse):
     """The figures of a transistor quiet run's quiet.json; MeasureError on a refused or unreadable run."""
     path = Path(path)
-    if not path.is_file():
-        raise measure.MeasureError(f"{path} is missing")
-    try:
-        record = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise measure.MeasureError(f"{path}: {error}") from None
+    record = read_record(path)
     if record.get("refused"):
         raise measure.MeasureError(f"the quiet run refused its figures: {record['refused']}")
     missing = [key for key in QUIET_KEYS if key not in record]
