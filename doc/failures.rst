@@ -824,6 +824,29 @@ Unused state while acquiring
    three div8 clocks late, which puts the relock after an unused state or a slip at
    2,877 to 2,901 cycles where the release on the edge read 2,395 to 2,427.
 
+Behavioural divider started half a period late in slow bands
+   The quiet run in band 63 at slow (3.46 GHz) never locked in the behavioural
+   settling: with the first reference edge at 2 ns, the behavioural divider's clock
+   started low, its copy of div8_flop takes its state only while the clock is high, and
+   the first divider edge came 16 oscillator cycles late. After 600 cycles the loop was
+   still 160 ps off. The settling run's first reference edge now comes a quarter period
+   in, which is 2 ns at 125 MHz, so the clock starts high in every band.
+
+div8's start moved with the logic's presets in band 63
+   At slow in band 63 div8's first edge after its reset moved by 0.3 to 1.2 ns between
+   the kick run, the second warm-up and the placement run, whose logic differed only in
+   its program or presets, while their oscillator edges agreed within 1.2 ps, and the
+   placement refused each time. The quiet run now takes the divider's edge from the
+   placement run itself, drawn out to half a reference period past the warm-up's
+   divider edge (-289 ps there, -0.3 ps at typ in band 0). Why div8's start is this
+   sensitive in that band has not been looked into.
+
+Reference period as a parameter moved the time steps
+   Passing the settling run's reference period as a parameter (8e-09) instead of the
+   literal 8n changed ngspice's time steps after the second reference edge at 125 MHz.
+   The bench writes the period into the deck as a number in ns, which gives the
+   original text at 125 MHz.
+
 Logic layout
 ------------
 
