@@ -23,6 +23,85 @@ AMD EPYC as /proc/cpuinfo names it) the deck took 26.0 to 27.0 CPU-s in eight ru
 to 0.54 CPU-s a ns) at a load average of 3 to 7 from other work. The records below were
 made before the reference deck and give CPU-s alone.
 
+## Runs outside CI for the reference path, the supply ripple and the quiet run
+
+These runs were made on the 8-core machine (`nproc` 8, AMD EPYC) beside other runs of
+the same work, two ngspice runs at a time, so their CPU-s carry some contention.
+
+### Reference path's noise (model estimates, blocks bench)
+
+`signoff sim signoff/spilc.toml blocks` at each corner on commit e6399e8's estimate
+(the reference path's noise at its switching point, Design failures, Reference path
+noise read on the wrong branch) gave the figures below. The row takes the 2 ns pin
+edge. The bench took 474, 540 and 500 CPU-s in ngspice at typ, slow and fast, of which
+the model's benches took 64 to 71.
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| ref_buf's switching point, where its rising branch's gain is one | 0.771 V | 0.729 V | 0.810 V |
+| its bandwidth there | 100 MHz | 79 MHz | 204 MHz |
+| its noise at the pin, from 10 kHz, over that bandwidth | 0.921 mV | 1.064 mV | 0.808 mV |
+| added jitter, 300 ps, 1 ns, 2 ns pin edges | 0.29, 0.96, 1.92 ps | 0.35, 1.17, 2.33 ps | 0.24, 0.80, 1.60 ps |
+| detector sigma, loop's 30 ps edge | 0.034 ps | 0.059 ps | 0.023 ps |
+| integrated jitter, 30 ps edge | 0.350 ps | 0.302 ps | 0.336 ps |
+| integrated jitter, 300 ps, 1 ns, 2 ns pin edges | 0.360, 0.541, 0.850 ps | 0.357, 0.601, 0.994 ps | 0.346, 0.482, 0.736 ps |
+| bandwidth, 30 ps edge and 2 ns edge | 9.64, 2.38 MHz | 11.13, 2.12 MHz | 9.25, 2.59 MHz |
+| lock from reset, worse of the 30 ps and 2 ns edges | 30.3 us | 31.4 us | 31.0 us |
+
+At typ the 2 ns figure is made of 0.61 ps from the reference path, 0.57 ps of
+quantisation, 0.18 ps from the oscillator and 0.05 ps from the reference. A sweep step
+of 0.1 mV in place of 0.05 mV and a noise analysis of 40 points a decade in place of 20
+moved the pin noise at typ from 0.9211 to 0.9210 and 0.9213 mV. The reference path's
+bench alone (`make crossings` with `--bench ref_noise`, 4 CPU-s a crossing) read an
+added jitter at 2 ns of 1.77 ps (slow and cold), 2.34 ps (fast, hot, low supply), 2.35
+ps (slow with bcs passives) and 1.59 ps (fast with wcs passives); at slow and cold the
+first version of the bench let the noise run leave the rising branch and refused it,
+and holding every node of the path with node sets mended that. ref_buf was not changed,
+because the integrated jitter row holds at 2 ns at every corner.
+
+### Supply ripple (model estimate from transistor sensitivities, blocks bench)
+
+The blocks bench measures each sensitivity from two runs with one supply moved 20 mV
+either side, and the model's loop takes 20 mV peak to peak at 10 MHz on each supply in
+turn (Design failures, Buffer delay on vdd reaches the output). Runs of
+`signoff sim signoff/spilc.toml blocks` on the supply branch gave:
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| oscillator pushing from vdda, from vdd | +630, +1297 ppm/V | +2034, +1891 ppm/V | +361, +609 ppm/V |
+| delay from the tank to clk_out, to vdda and to vdd | -11.9, -282.8 ps/V | -15.7, -383.2 ps/V | -10.7, -188.1 ps/V |
+| delay from clk_out to div, to vdd | -744 ps/V | -1148 ps/V | -474 ps/V |
+| delay from the reference pin to ref_det, to vdd | -60.4 ps/V | -88.1 ps/V | -32.8 ps/V |
+| jitter at clk_out from vdda, from vdd | 0.50, 6.12 ps pp | 1.09, 8.13 ps pp | 0.50, 4.26 ps pp |
+| `supply_jitter_pp_ps`, stretch row of 2 ps | 6.61 | 9.22 | 4.76 |
+| the sensitivity runs' CPU | 51 CPU-s | 51 CPU-s | 55 CPU-s |
+
+Steps of 10 and 40 mV agreed with 20 mV within 0.7 % in every sensitivity except the
+small vdda delay to clk_out, and delay decks at 50, 100 and 200 steps a cycle and
+oscillator runs at 25, 50.5 and 100.5 within 3 %; fed through the model, these moved
+the row's figure by -0.2 to +2 %.
+
+### Quiet run in one band (schematic, loop bench's quiet mode)
+
+`python3 scripts/bench.py quiet` with the extracted bank, on the quiet branch's last
+bench code, gave:
+
+| Figure | typ, coarse 0 | slow, coarse 63 |
+|---|---|---|
+| band centre at fine 32, .ac, probe, warm-up | 4.36421, 4.36613, 4.36631 GHz | 3.46508, 3.46056, 3.46078 GHz |
+| reference | 136.447 MHz | 108.149 MHz |
+| settled fine code | 32 | 32 |
+| static phase error | 5.57 ps | 5.21 ps |
+| deterministic jitter | 1.07 ps | 1.03 ps |
+| reference spur | -86.6 dBc | -81.4 dBc |
+| power | 9.45 mW | 10.42 mW |
+| sign changes in ten cycles | 2 | 0, within 0.22 ps of the balance |
+| CPU-s, wall | 1,109, 1,119 s | 1,079, 1,090 s |
+
+Three earlier runs at slow in band 63 failed (Design failures, Behavioural divider
+started half a period late in slow bands, div8's start moved with the logic's presets
+in band 63), and each wrote its reason to `quiet.json`.
+
 ## CI run of the line cells by reset level
 
 The run on commit b27e7fc (each line's cell in the benches from its reset level in the
