@@ -507,30 +507,53 @@ Reference input
 ``ref_buf`` restores pin edges of up to 2 ns before the detector. Its delay from the
 pin to the detector and the detector's offset at each pin edge come from the detector
 bench with nominal devices (schematic) in the CI run of the hand-written div8, the
-reference path and the racing detector (Recorded runs).
+reference path and the racing detector (Recorded runs). The jitter that the path adds
+to each edge, and the integrated jitter of the loop with it, are model estimates of the
+CI run of the final design (Recorded runs). The added jitter is the Schmitt trigger's
+noise at the point where its rising branch first amplifies, 0.92, 1.06 and 0.81 mV rms
+at the pin (typ, slow, fast) over the stage's own bandwidth of 80 to 200 MHz, divided
+by the pin edge's slew.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 42 42
+   :widths: 12 22 16 25 25
 
    * - Pin edge
      - Delay to the detector, typ, slow, fast (ps)
      - Detector offset, worst corner (ps)
+     - Added jitter, typ, slow, fast (ps rms)
+     - Integrated jitter, typ, slow, fast (ps rms)
    * - 10 ps
      - 259, 363, 194
      - 0.07
+     - 0.010, 0.012, 0.008
+     -
    * - 100 ps
      - 292, 395, 227
      - 0.08
+     - 0.10, 0.12, 0.08
+     -
    * - 300 ps
      - 379, 481, 314
      - 0.06
+     - 0.29, 0.35, 0.24
+     - 0.36, 0.36, 0.35
    * - 1 ns
      - 671, 784, 585
      - 0.09
+     - 0.96, 1.17, 0.80
+     - 0.54, 0.60, 0.48
    * - 2 ns
      - 1021, 1165, 903
      - 0.14
+     - 1.92, 2.33, 1.60
+     - 0.85, 0.99, 0.74
+
+The integrated jitter row of the electrical characteristics takes a 2 ns edge, the
+slowest that you may apply. The added jitter lowers the bang-bang detector's gain, so
+the loop's bandwidth falls with the pin edge, from 9.6 MHz at a 30 ps edge to 2.4 MHz
+at 2 ns (typ). A faster reference edge therefore gives less jitter and a wider loop.
+At the four crossings the added jitter at 2 ns reads 1.59 to 2.35 ps.
 
 In the same run both detector pins receive edges of 41, 56 and 31 ps (typ, slow,
 fast), div's and the reference's within 0.9 ps of each other, and ``ref_buf`` draws

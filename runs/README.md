@@ -30,8 +30,8 @@ the same work, two ngspice runs at a time, so their CPU-s carry some contention.
 
 ### Reference path's noise (model estimates, blocks bench)
 
-`signoff sim signoff/spilc.toml blocks` at each corner on commit e6399e8's estimate
-(the reference path's noise at its switching point, Design failures, Reference path
+`signoff sim signoff/spilc.toml blocks` at each corner with the reference path's new
+estimate (its noise at its switching point, Design failures, Reference path
 noise read on the wrong branch) gave the figures below. The row takes the 2 ns pin
 edge. The bench took 474, 540 and 500 CPU-s in ngspice at typ, slow and fast, of which
 the model's benches took 64 to 71.
