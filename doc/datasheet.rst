@@ -555,8 +555,8 @@ the loop's bandwidth falls with the pin edge, from 9.6 MHz at a 30 ps edge to 2.
 at 2 ns (typ). A faster reference edge therefore gives less jitter and a wider loop.
 At the four crossings the added jitter at 2 ns reads 1.59 to 2.35 ps.
 
-In the same run both detector pins receive edges of 41, 56 and 31 ps (typ, slow,
-fast), div's and the reference's within 0.9 ps of each other, and ``ref_buf`` draws
+In the detector bench of the CI run of the hand-written div8 both detector pins receive
+edges of 41, 56 and 31 ps (typ, slow, fast), div's and the reference's within 0.9 ps of each other, and ``ref_buf`` draws
 21.7 to 26.3 µA at 125 MHz. At the four crossings the detector's offset reads 0.01 to
 0.16 ps at every pin edge (Recorded runs, Runs outside CI for the hand-written div8 and
 the reference path, section Crossings).
