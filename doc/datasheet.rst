@@ -1007,19 +1007,21 @@ Typical curves
 
 The tuning curves show every coarse band's resonance range from fine 0 to 63 and the
 least, mean and greatest fine step in each band by .ac, before the large-signal
-calibration. They were drawn from the blocks bench of the CI run of the drawn fine
-bank (Recorded runs), with the binary fine bank that came before the present
-thermometer bank, whose steps are in Electrical characteristics.
+calibration. They were drawn by ``scripts/plot_tuning.py`` from the blocks benches of
+the sweep of every band on the final design (Recorded runs, Sweep of every band), with
+the extracted fine bank.
 
 .. image:: img/tuning.png
    :alt: Tank resonance and fine step of every coarse band at typ, slow and fast
    :width: 480
 
-The phase noise by source at typ is a model estimate from the same run. The
-oscillator's noise comes from .noise at 16 bias points of its cycle, weighted by the
-impulse sensitivity function from 20 charge kicks in one transient, and the reference
-is the crystal oscillator assumed under Operating conditions. The integrated jitter and
-bandwidth in the plot's title are that run's own.
+The phase noise by source at typ, with a 2 ns reference pin edge, is a model estimate
+from the same typ run. The oscillator's noise comes from .noise at 16 bias points of
+its cycle, weighted by the impulse sensitivity function from 20 charge kicks in one
+transient, the reference is the crystal oscillator assumed under Operating conditions,
+and the reference path's own noise is taken at its switching point (Reference input).
+At this slowest edge the reference path and the bang-bang quantisation set the total.
+The integrated jitter and bandwidth in the plot's title are that run's own.
 
 .. image:: img/phase_noise_typ.png
    :alt: Output phase noise at 4 GHz by source at typ, model estimate
