@@ -754,3 +754,17 @@ the switch's DC threshold (finding 47) now reads up to 134 ps at slow, mostly th
 line's extra stage, which a change and its return do not see: the kick rows hold at the
 sign-off corners, and the gap's own budget stays open (``line-skew``, Design failures,
 Capacitance switched in later than out).
+
+The reference path's noise is now read at the Schmitt trigger's rising switching point,
+where its rising branch first reaches a gain of one, over the stage's own bandwidth
+(80 to 200 MHz), and the model's integrated jitter takes it at the 2 ns pin edge, the
+slowest that the datasheet allows: 0.74 to 0.99 ps over the corners against 1.5. The
+point above on the Schmitt trigger's noise is therefore closed; the bench that the
+review's estimate came from had read the stage on its other branch (Design failures,
+Reference path noise read on the wrong branch). The blocks bench also measures the
+supply sensitivities for the supply-ripple row, `make sweep` runs the model in every
+band at every corner and the transistor quiet run in five bands with the reference
+scaled to each, and `make settle` runs the whole transistor deck from preset codes to
+the lock flag. These changes have not had a review of their own. The supply-ripple
+stretch row is missed by the CML-to-CMOS buffer's vdd sensitivity at clk_out
+(`stretch-supply_jitter`, Design failures, Buffer delay on vdd reaches the output).
