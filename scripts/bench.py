@@ -12,7 +12,7 @@ import spicerun  # noqa: E402
 
 MODES = {"blocks": "blocks", "loop": "loop", "detector": "detector", "settle": "loop", "balance": "loop",
          "cost": "loop", "kick": "blocks", "kick_loop": "loop", "reference": "reference",
-         "fine_step": "fine_step", "quiet": "loop"}
+         "fine_step": "fine_step", "quiet": "loop", "carries": "blocks"}
 # Modes that run in a band given by --coarse
 BAND_MODES = ("quiet",)
 

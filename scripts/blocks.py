@@ -211,20 +211,23 @@ def chain_codes(band):
     return CARRY_CODES if band in CARRY_BANDS else RANGE_CODES
 
 
-def carry_jobs(setup, tables, steps_per_cycle=TRAN_STEPS_PER_CYCLE, prefix="steps"):
-    """One oscillator run a band of RANGE_BANDS through its chain of codes, its step from the band's .ac code 0."""
+def carry_jobs(setup, tables, steps_per_cycle=TRAN_STEPS_PER_CYCLE, prefix="steps", bands=RANGE_BANDS, codes=None):
+    """One oscillator run a band through its chain of codes, its step from the band's .ac code 0.
+
+    bands: RANGE_BANDS by default; codes: the chain of every band, chain_codes(band) by default."""
     jobs = []
-    for band in RANGE_BANDS:
-        schedule, windows = carry_schedule(chain_codes(band))
+    for band in bands:
+        schedule, windows = carry_schedule(codes or chain_codes(band))
         params = {"coarse": band, "tstep": calibration_step(tables[band][0, 0], steps_per_cycle),
                   "tstop": windows[-1][1], "units": unit_sources(band, schedule, setup.vdd)}
         jobs.append((f"{prefix}{band:02d}", "osc_steps.sp", params, OSC_PARTS))
     return jobs
 
 
-def chain_frequencies(time, wave, band, tstep):
-    """Frequency of each code of a band's chain, read in its window and corrected for trap."""
-    codes = chain_codes(band)
+def chain_frequencies(time, wave, band, tstep, codes=None):
+    """Frequency of each code of a band's chain (chain_codes(band) by default), read in its window and corrected
+    for trap."""
+    codes = codes or chain_codes(band)
     _, windows = carry_schedule(codes)
     return [trap_corrected(window_frequency(time, wave, start, end, f"band {band} fine {fine} prop {prop}"), tstep)
             for (start, end), (fine, prop) in zip(windows, codes)]
@@ -639,6 +642,60 @@ def kick(setup):
     delays, loads, cells = routed_lines(setup, driver)
     runs = simulate_many(setup, kick_jobs(setup, driver, f_band, delays, loads, cells))
     return kick_figures(runs["kick"][0], runs["kick_still"][0], driver, line_delay=common_delay(delays))
+
+
+# Both ends of every group of eight bands, whose carries the blocks bench leaves to the sweep
+GROUP_BANDS = tuple(band for first in range(0, 64, 8) for band in (first, first + 7) if band not in CARRY_BANDS)
+FINE_STEP_PPM = (90.0, 110.0)
+PROP_STEP_PPM = (22.5, 27.5)
+
+
+def carries(setup):
+    """Direct transients through the carries of GROUP_BANDS, each step set beside its .ac twin.
+
+    carries.json in the bench's folder holds every band's steps; a step outside the
+    rows' limits is listed there and in the log, and ends the run with MeasureError.
+    """
+    pairs = coupled_pairs(setup.cells)
+    ac = ac_jobs(pairs)
+    say(f"carries: tank .ac of every band, then transients at bands {GROUP_BANDS} through fine codes "
+        f"{CARRY_CODES}, {TRAN_STEPS_PER_CYCLE + 0.5} steps a cycle")
+    runs = simulate_many(setup, ac)
+    tables, _ = ac_tables({name: runs[name][0] for name, *_ in ac})
+    runs = simulate_many(setup, carry_jobs(setup, tables, bands=GROUP_BANDS, codes=CARRY_CODES))
+    record = {"corner": setup.corner, "codes": CARRY_CODES, "bands": {}, "outside": []}
+    limits = {"fine": FINE_STEP_PPM, "prop": PROP_STEP_PPM}
+    for band in GROUP_BANDS:
+        folder, _ = runs[f"steps{band:02d}"]
+        time, columns = measure.read_wrdata(folder / "osc.txt", ["vdiff"])
+        frequencies = chain_frequencies(time, columns["vdiff"], band, calibration_step(tables[band][0, 0]),
+                                        CARRY_CODES)
+        # Leave out the step from the start-up window, as the blocks bench does
+        direct = chain_steps(CARRY_CODES[1:], frequencies[1:])
+        fine_ac, prop_ac = ac_steps(tables[band])
+        steps = [{"kind": kind, "code": code, "direct_ppm": value,
+                  "ac_ppm": float(fine_ac[code - 1] if kind == "fine" else prop_ac[code])}
+                 for (kind, code), value in direct.items()]
+        record["bands"][band] = steps
+        for step in steps:
+            low, high = limits[step["kind"]]
+            if not low <= step["direct_ppm"] <= high:
+                record["outside"].append({"band": band} | step)
+        fine = [step["direct_ppm"] for step in steps if step["kind"] == "fine"]
+        departure = max(abs(step["direct_ppm"] - step["ac_ppm"]) for step in steps)
+        say(f"band {band}: direct fine steps {min(fine):.2f} to {max(fine):.2f} ppm, largest departure from .ac "
+            f"{departure:.3f} ppm")
+    every = [step for steps in record["bands"].values() for step in steps]
+    for kind in ("fine", "prop"):
+        values = [step["direct_ppm"] for step in every if step["kind"] == kind]
+        figure(f"carries_{kind}_min_ppm", min(values))
+        figure(f"carries_{kind}_max_ppm", max(values))
+    figure("carries_departure_max_ppm", max(abs(step["direct_ppm"] - step["ac_ppm"]) for step in every))
+    (setup.folder / "carries.json").write_text(json.dumps(record, indent=1))
+    if record["outside"]:
+        raise measure.MeasureError("direct steps outside their rows: " + ", ".join(
+            f"band {step['band']} {step['kind']} {step['code']} {step['direct_ppm']:.2f} ppm"
+            for step in record["outside"]))
 
 
 def say_steps(band, direct, ac):

@@ -19,6 +19,7 @@ from scipy.signal import periodogram
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 from model import loop, noise  # noqa: E402
+from blocks import CARRY_CODES  # noqa: E402
 from spicerun import ROOT, WORKERS  # noqa: E402
 
 GENERATOR = "scripts/sweep.py"
@@ -375,18 +376,30 @@ def read_quiet(path, corner, coarse):
     return figures
 
 
-def quiet_runs(corners, bands, folder, bank, jobs, bench=BENCH):
-    """The transistor quiet run at each corner and band, jobs at a time, one run folder each."""
+def quiet_runs(corners, bands, folder, bank, jobs, bench=BENCH, reuse=False):
+    """The transistor quiet run at each corner and band, jobs at a time, one run folder each.
+
+    With reuse, a band whose folder already holds quiet.json and its run's record takes them without a run.
+    """
     def one(corner, coarse):
         work = Path(folder) / corner / f"quiet{coarse:02d}"
-        work.mkdir(parents=True, exist_ok=True)
-        (work / "quiet.json").unlink(missing_ok=True)
         log = Path(folder) / corner / f"quiet{coarse:02d}.log"
-        command = bench + ["quiet", "--corner", corner, "--coarse", str(coarse), "--folder", str(work)]
-        say(f"quiet run at {corner}, coarse {coarse} in {work}")
-        returncode, cpu = run_child(command, child_environment(bank, 1), log)
-        entry = {"corner": corner, "coarse": coarse, "folder": shown(work), "log": shown(log),
-                 "returncode": returncode, "cpu_s": cpu}
+        earlier = Path(folder) / corner / f"quiet{coarse:02d}_run.json"
+        if reuse and (work / "quiet.json").is_file() and earlier.is_file():
+            run = read_record(earlier)
+            say(f"quiet run at {corner}, coarse {coarse} not run, taken from {work}")
+            returncode, cpu = run["returncode"], 0.0
+            entry = {"run": False, "earlier_cpu_s": run["cpu_s"]}
+        else:
+            work.mkdir(parents=True, exist_ok=True)
+            (work / "quiet.json").unlink(missing_ok=True)
+            command = bench + ["quiet", "--corner", corner, "--coarse", str(coarse), "--folder", str(work)]
+            say(f"quiet run at {corner}, coarse {coarse} in {work}")
+            returncode, cpu = run_child(command, child_environment(bank, 1), log)
+            earlier.write_text(json.dumps({"command": " ".join(command), "returncode": returncode, "cpu_s": cpu}))
+            entry = {"run": True}
+        entry |= {"corner": corner, "coarse": coarse, "folder": shown(work), "log": shown(log),
+                  "returncode": returncode, "cpu_s": cpu}
         try:
             entry |= read_quiet(work / "quiet.json", corner, coarse)
             if returncode != 0:
@@ -400,6 +413,52 @@ def quiet_runs(corners, bands, folder, bank, jobs, bench=BENCH):
 
     tasks = [lambda corner=corner, coarse=coarse: one(corner, coarse) for corner in corners for coarse in bands]
     return side_by_side(tasks, jobs)
+
+
+# Direct carries in every group
+
+def carry_runs(corners, folder, bank, jobs, bench=BENCH):
+    """The blocks bench's carries mode at each corner, side by side within jobs; each corner's steps or failure."""
+    side = max(1, min(jobs, len(corners)))
+    per_run = max(1, jobs // side)
+
+    def one(corner):
+        work = Path(folder) / corner / "carries"
+        work.mkdir(parents=True, exist_ok=True)
+        (work / "carries.json").unlink(missing_ok=True)
+        log = Path(folder) / corner / "carries.log"
+        command = bench + ["carries", "--corner", corner, "--folder", str(work)]
+        say(f"carries at {corner} in {work}, {per_run} ngspice runs at a time")
+        returncode, cpu = run_child(command, child_environment(bank, per_run), log)
+        entry = {"corner": corner, "folder": shown(work), "log": shown(log), "returncode": returncode, "cpu_s": cpu}
+        try:
+            record = read_record(work / "carries.json")
+            entry |= {"bands": {int(band): steps for band, steps in record["bands"].items()},
+                      "outside": record["outside"]}
+        except (measure.MeasureError, KeyError) as error:
+            entry["failure"] = f"no steps read: {error} (exit {returncode}: {log_tail(log)})"
+            return entry
+        if returncode != 0 and not entry["outside"]:
+            entry["failure"] = f"the carries bench exited with {returncode}: {log_tail(log)}"
+        say(f"carries at {corner} exited with {returncode} after {cpu:.0f} CPU-s, "
+            f"{len(entry['outside'])} steps outside their rows")
+        return entry
+
+    return side_by_side([lambda corner=corner: one(corner) for corner in corners], jobs)
+
+
+def carry_summary(steps):
+    """Least and greatest direct fine and prop steps of a band, with their codes, and the largest departure
+    from .ac."""
+    summary = {}
+    for kind in ("fine", "prop"):
+        chosen = [step for step in steps if step["kind"] == kind]
+        low = min(chosen, key=lambda step: step["direct_ppm"])
+        high = max(chosen, key=lambda step: step["direct_ppm"])
+        summary[kind] = (low["direct_ppm"], low["code"], high["direct_ppm"], high["code"])
+    worst = max(steps, key=lambda step: abs(step["direct_ppm"] - step["ac_ppm"]))
+    summary["departure"] = (worst["direct_ppm"] - worst["ac_ppm"], worst["kind"], worst["code"])
+    return summary
 
 
 def compare(transistor, model):
@@ -451,6 +510,12 @@ def failures(result):
         if entry.get("count_errors"):
             found.append({"stage": "quiet", "corner": entry["corner"], "band": entry["coarse"],
                           "reason": f"{entry['count_errors']} count errors in the quiet run"})
+    for entry in result.get("carries", []):
+        if "failure" in entry:
+            found.append({"stage": "carries", "corner": entry["corner"], "band": None, "reason": entry["failure"]})
+        found += [{"stage": "carries", "corner": entry["corner"], "band": step["band"],
+                   "reason": f"direct {step['kind']} step at code {step['code']} reads {step['direct_ppm']:.2f} ppm, "
+                             f"outside its row"} for step in entry.get("outside", [])]
     found += result.get("comparison_failures", [])
     return found
 
@@ -510,10 +575,19 @@ def markdown(result):
                      f"| {done} bands gave figures |")
     if result["transistor_bands"]:
         for entry in result["transistors"]:
-            lines.append(f"| transistor quiet run | {entry['corner']} | coarse {entry['coarse']} | "
+            run = f"coarse {entry['coarse']}"
+            if not entry.get("run", True):
+                run += f", not run, figures of an earlier run in `{entry['folder']}` that took " \
+                       f"{entry['earlier_cpu_s']:.0f} CPU-s"
+            lines.append(f"| transistor quiet run | {entry['corner']} | {run} | "
                          f"{entry['cpu_s']:.0f} | {'failed' if 'failure' in entry else 'figures read'} |")
     else:
         lines.append("| transistor quiet runs | | not run (`--no-transistors`) | | |")
+    for entry in result.get("carries", []):
+        lines.append(f"| direct carries | {entry['corner']} | bands {', '.join(str(band) for band in entry.get('bands', {}))} "
+                     f"| {entry['cpu_s']:.0f} | {'failed' if 'failure' in entry else 'steps read'} |")
+    if not result.get("carries"):
+        lines.append("| direct carries | | not run (`--no-carries`) | | |")
     lines += ["", f"Command: `{result['command']}`.", ""]
 
     # Spread over bands and corners
@@ -601,6 +675,29 @@ def markdown(result):
         elif result["comparison"]:
             lines += ["Every transistor run lies within the model's range over its windows.", ""]
 
+    # Direct carries in every group
+    lines += ["## Direct carries in every group", ""]
+    if not result.get("carries"):
+        lines += ["The direct carries were not run in this sweep.", ""]
+    else:
+        lines += ["The blocks bench's `carries` mode runs the oscillator through fine codes "
+                  f"{', '.join(f'{fine}' + ('+prop' if prop else '') for fine, prop in CARRY_CODES)} in both end "
+                  "bands of every group of eight bands that the blocks bench leaves out (it runs bands 0 and 63), "
+                  "in large signal with the extracted bank, and reads each code's frequency in the last 2 ns of "
+                  "its 6 ns, corrected for trap. Each step stands beside its .ac twin. The fine step row is 90 to "
+                  "110 ppm and the prop step row 22.5 to 27.5 ppm.", "",
+                  "| Corner | Band | Least fine step (ppm, code) | Greatest fine step (ppm, code) "
+                  "| Prop steps (ppm) | Largest departure from .ac (ppm, step) |",
+                  "|---|---|---|---|---|---|"]
+        for entry in result["carries"]:
+            for band, steps in entry.get("bands", {}).items():
+                summary = carry_summary(steps)
+                fine, prop, departure = summary["fine"], summary["prop"], summary["departure"]
+                lines.append(f"| {entry['corner']} | {band} | {fine[0]:.2f}, {fine[1] - 1} to {fine[1]} | "
+                             f"{fine[2]:.2f}, {fine[3] - 1} to {fine[3]} | {prop[0]:.2f} to {prop[2]:.2f} | "
+                             f"{departure[0]:+.3f}, {departure[1]} {departure[2]} |")
+        lines.append("")
+
     # Failures
     lines += ["## Failures", ""]
     found = failures(result)
@@ -676,7 +773,8 @@ def write_records(result, record):
     say(f"wrote {record / 'sweep.md'}, sweep.json and sweep.png")
 
 
-def sweep(corners, bands, transistor_bands, folder, record, bank, jobs, reuse=False, command="", bench=BENCH):
+def sweep(corners, bands, transistor_bands, folder, record, bank, jobs, reuse=False, command="", bench=BENCH,
+          reuse_transistors=False, carries=True):
     """Run every stage and write the records; the result, whose failures set the exit status.
 
     bench: the command that runs a bench, scripts/bench.py by default.
@@ -704,9 +802,16 @@ def sweep(corners, bands, transistor_bands, folder, record, bank, jobs, reuse=Fa
 
     # Transistor quiet runs
     started = time.time()
-    result["transistors"] = quiet_runs(corners, transistor_bands, folder, bank, jobs, bench) if transistor_bands else []
+    result["transistors"] = quiet_runs(corners, transistor_bands, folder, bank, jobs, bench,
+                                       reuse_transistors) if transistor_bands else []
     result["cpu_s"]["quiet"] = sum(entry["cpu_s"] for entry in result["transistors"])
     result["wall_s"]["quiet"] = time.time() - started
+
+    # Direct carries at both ends of every group of bands
+    started = time.time()
+    result["carries"] = carry_runs(corners, folder, bank, jobs, bench) if carries else []
+    result["cpu_s"]["carries"] = sum(entry["cpu_s"] for entry in result["carries"])
+    result["wall_s"]["carries"] = time.time() - started
 
     # Transistors against the model in the same band
     result["comparison"], result["comparison_failures"] = [], []
@@ -738,6 +843,9 @@ def main():
     parser.add_argument("--no-transistors", action="store_true", help="leave out the transistor quiet runs")
     parser.add_argument("--reuse-blocks", action="store_true",
                         help="take a corner's band table from an earlier blocks run in its folder where there is one")
+    parser.add_argument("--reuse-transistors", action="store_true",
+                        help="take a quiet run's figures from an earlier run in its folder where there is one")
+    parser.add_argument("--no-carries", action="store_true", help="leave out the direct carries in every group")
     parser.add_argument("--folder", default=str(ROOT / "build" / "sweep"))
     parser.add_argument("--record", default=str(ROOT / "runs"))
     parser.add_argument("--bank", default=str(ROOT / BANK))
@@ -754,9 +862,11 @@ def main():
         f"{list(transistor_bands) or 'none'}, {arguments.jobs} runs at a time")
     result = sweep(arguments.corners, arguments.bands, transistor_bands, Path(arguments.folder).resolve(),
                    Path(arguments.record).resolve(), Path(arguments.bank).resolve(), arguments.jobs,
-                   arguments.reuse_blocks, command)
+                   arguments.reuse_blocks, command, reuse_transistors=arguments.reuse_transistors,
+                   carries=not arguments.no_carries)
     say(f"blocks {result['cpu_s']['blocks']:.0f} CPU-s, model "
-        f"{sum(result['cpu_s']['model'].values()):.0f} CPU-s, quiet runs {result['cpu_s']['quiet']:.0f} CPU-s")
+        f"{sum(result['cpu_s']['model'].values()):.0f} CPU-s, quiet runs {result['cpu_s']['quiet']:.0f} CPU-s, "
+        f"carries {result['cpu_s']['carries']:.0f} CPU-s")
     if result["failures"]:
         say(f"{len(result['failures'])} failures, listed in {Path(arguments.record) / 'sweep.md'}")
         sys.exit(1)
