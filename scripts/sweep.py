@@ -379,24 +379,24 @@ def read_quiet(path, corner, coarse):
 def quiet_runs(corners, bands, folder, bank, jobs, bench=BENCH, reuse=False):
     """The transistor quiet run at each corner and band, jobs at a time, one run folder each.
 
-    With reuse, a band whose folder already holds quiet.json and its run's record takes them without a run.
+    With reuse, a band whose folder already holds quiet.json takes it without a run; the
+    run's CPU-s is the one that the record holds, and a refused or failed record stands
+    for a run that exited with 1.
     """
     def one(corner, coarse):
         work = Path(folder) / corner / f"quiet{coarse:02d}"
         log = Path(folder) / corner / f"quiet{coarse:02d}.log"
-        earlier = Path(folder) / corner / f"quiet{coarse:02d}_run.json"
-        if reuse and (work / "quiet.json").is_file() and earlier.is_file():
-            run = read_record(earlier)
+        if reuse and (work / "quiet.json").is_file():
+            earlier = read_record(work / "quiet.json")
             say(f"quiet run at {corner}, coarse {coarse} not run, taken from {work}")
-            returncode, cpu = run["returncode"], 0.0
-            entry = {"run": False, "earlier_cpu_s": run["cpu_s"]}
+            returncode, cpu = (1 if earlier.get("refused") or earlier.get("failed") else 0), 0.0
+            entry = {"run": False, "earlier_cpu_s": earlier.get("cpu_s", float("nan"))}
         else:
             work.mkdir(parents=True, exist_ok=True)
             (work / "quiet.json").unlink(missing_ok=True)
             command = bench + ["quiet", "--corner", corner, "--coarse", str(coarse), "--folder", str(work)]
             say(f"quiet run at {corner}, coarse {coarse} in {work}")
             returncode, cpu = run_child(command, child_environment(bank, 1), log)
-            earlier.write_text(json.dumps({"command": " ".join(command), "returncode": returncode, "cpu_s": cpu}))
             entry = {"run": True}
         entry |= {"corner": corner, "coarse": coarse, "folder": shown(work), "log": shown(log),
                   "returncode": returncode, "cpu_s": cpu}
