@@ -52,7 +52,7 @@ its limit and is listed in `signoff/pending`.
 | Linearised bandwidth | at most 12.5 MHz | 9.6 | 11.1 | 9.3 | blocks bench, model |
 | Model against transistors on the ±15 ps steps, stepped with the transistors' decisions | at most 20 % | 5.8 | 7.6 | 4.4 | loop bench, model and schematic |
 | Bandwidth against its design value (stretch) | at most 15 % | 5.0 | **21.1** | 1.0 | blocks bench, model |
-| Supply-induced jitter, 20 mV at 10 MHz (stretch) | at most 2 ps | not built | | | |
+| Supply-induced jitter, 20 mV peak to peak at 10 MHz (stretch) | at most 2 ps | **6.61** | **9.22** | **4.76** | blocks bench, model estimate from transistor sensitivities |
 | Worst setup slack of the routed logic, slow and fast Liberty corners | at least 0 ns | 0.425 | | | flow bench, routed layout |
 | Worst hold slack of the routed logic, slow and fast Liberty corners | at least 0 ns | 0.095 | | | flow bench, routed layout |
 | Detailed-route violations and unrouted nets | 0 | 0 | | | flow bench, routed layout |
@@ -563,8 +563,9 @@ bench would refuse, or that fails, still writes `quiet.json` with the reason (un
 below 125 MHz, because the divider's edges come later in a slower band. `--coarse` is
 taken by this mode only.
 
-`make settle CORNER=typ` runs the whole transistor deck from preset codes with a
-phase error until it settles, and records the result in `runs/`. `make crossings` runs
+`make settle CORNER=typ` runs the whole transistor deck with the extracted bank from
+preset codes in the track gear with a phase error for 300 reference cycles, past the
+lock flag, and records the result and its plot in `runs/`. `make crossings` runs
 each block's shortest bench (bias, oscillator at bands 0 and 63, CML divider and
 buffer, TSPC divider and div8, div8's hold and reset with the clock stopped, div8 from
 an unused state and its reset, and the detector at every reference pin edge) once at
