@@ -92,10 +92,11 @@ value, its limit and signoff's own verdict, and then each bench's exit, wall tim
 CPU time. The verdicts are signoff's, and `make` ends with a non-zero exit when either
 `signoff sim` does, prints no row, or prints a row that is not a stretch row as not met. signoff's verdicts read "on the schematic", and
 its closing line for each bench names the cells that ran as schematics, which are all
-but the fine bank, simulated as its reduced extraction. The end of the output
-reads as below, with one line in the table for each of the 24 rows. In the recorded
-runs every figure there equals the CI run's typ figure in this README to its printed
-digits.
+but the fine bank, simulated as its reduced extraction. In the recorded run of `make`
+(Recorded runs, make and make test in a clean clone) the end of the output read as
+below, with one line in the table for each of the 24 rows, and every figure there
+equalled that CI run's typ figure to its printed digits. The supply-ripple row has had
+a bench since then, so its line now carries its figure and reads as not met (stretch).
 
 ```
 | Bench  | Row                   | Value at typ     | Limit                        | Verdict (signoff)              |
