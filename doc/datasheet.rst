@@ -1055,21 +1055,14 @@ Known limits
 The items below stand in the sign-off's pending list, which holds every row not met yet
 and every part not built yet, each with its best figure and its reason.
 
-Reference edge jitter
-   The integrated jitter is taken at the loop bench's 30 ps reference edge. The jitter
-   that the reference path adds is the Schmitt trigger's input noise divided by the
-   pin's slope, so it grows in proportion to the pin edge, and it is not yet carried
-   into the integrated jitter for slow pin edges. Use reference edges of 300 ps or less
-   until it is.
-
-Band sweep
-   The sweep of every coarse band at every corner, which shows slew, limit cycle and
-   spur holding untrimmed, has not been run. The range and fine step rows above cover
-   every band by .ac with the large-signal calibration, and the kick rows band 63.
-
 Supply-induced jitter (stretch)
-   The bench for 20 mV of supply ripple at 10 MHz, against a limit of 2 ps peak to
-   peak, is not built, so the row has no figure.
+   The model estimate from transistor sensitivities reads 6.61 ps at typ, 9.22 ps at
+   slow and 4.76 ps at fast for 20 mV peak to peak of ripple at 10 MHz, against 2 ps
+   peak to peak. Nearly all of it is the CML-to-CMOS buffer's CMOS stages on vdd, whose
+   delay from the tank to ``clk_out`` moves by -283 ps/V at typ and reaches
+   ``clk_out`` directly, because the loop cannot follow 10 MHz. Keep ripple on vdd at
+   10 MHz well below 20 mV, or filter the buffer's share of vdd. No attempt at the
+   circuit is recorded yet.
 
 Bandwidth spread (stretch)
    The model's bandwidth departs from its design value by 5.0 % at typ, 21.1 % at slow
