@@ -1060,8 +1060,9 @@ Supply-induced jitter (stretch)
    slow and 4.76 ps at fast for 20 mV peak to peak of ripple at 10 MHz, against 2 ps
    peak to peak. Nearly all of it is the CML-to-CMOS buffer's CMOS stages on vdd, whose
    delay from the tank to ``clk_out`` moves by -283 ps/V at typ and reaches
-   ``clk_out`` directly, because the loop cannot follow 10 MHz. Keep ripple on vdd at
-   10 MHz well below 20 mV, or filter the buffer's share of vdd. No attempt at the
+   ``clk_out`` directly, because the loop cannot follow 10 MHz. The jitter scales with
+   the ripple, about 0.33 ps peak to peak a millivolt at typ and 0.46 at slow, so keep
+   the ripple on vdd near 10 MHz to 4 mV peak to peak or less. No attempt at the
    circuit is recorded yet.
 
 Bandwidth spread (stretch)
