@@ -21,7 +21,9 @@ def specification_rows(configuration=CONFIGURATION):
 
 
 def read_values(path):
-    """Values of every row by where it was judged: {row: {where: (value, netlist)}}."""
+    """Values of every row by the corner where it was judged: {row: {corner: ([values], netlist)}}.
+
+    A row judged on mismatch samples gives the mean less and plus three sigma at its corner."""
     values = {}
     with open(path, newline="") as stream:
         reader = csv.DictReader(stream)
@@ -37,7 +39,9 @@ def read_values(path):
                 raise SystemExit(f"characteristics: {path} holds '{line['value']}' for {line['row']}") from None
             if not math.isfinite(value):
                 raise SystemExit(f"characteristics: {path} holds a non-finite value for {line['row']}")
-            values.setdefault(line["row"], {})[line["where"]] = (value, line["netlist"])
+            corner = line["where"].split(",")[0].strip()
+            found = values.setdefault(line["row"], {}).setdefault(corner, ([], line["netlist"]))
+            found[0].append(value)
     return values
 
 
@@ -52,10 +56,24 @@ def limit_text(row):
     return f"at least {number(low)}" if low is not None else f"at most {number(high)}"
 
 
+# Benches judged on no netlist of the analog blocks
+BENCH_BASIS = {"flow": "routed logic", "logic": "logic in Icarus"}
+
+
 def basis(row, netlists):
     about = row.get("about", "")
-    kind = "model" if "model" in about.lower() else ", ".join(sorted(netlists)) or "not measured"
+    bench = row.get("figure", "").split(".")[0]
+    if "model" in about.lower():
+        kind = "model"
+    elif bench in BENCH_BASIS:
+        kind = BENCH_BASIS[bench]
+    else:
+        kind = ", ".join(sorted(netlists)) or "not measured"
     return kind + (", stretch" if row.get("stretch") else "")
+
+
+def shown(values):
+    return number(values[0]) if len(values) == 1 else f"{number(min(values))} to {number(max(values))}"
 
 
 def table(rows, values):
@@ -65,17 +83,15 @@ def table(rows, values):
     lines += [f"   {'*' if index == 0 else ' '} - {name}" for index, name in enumerate(header)]
     for row in rows:
         found = values.get(row["name"], {})
-        cells = [found[where][0] if where in found else None for where in CORNERS]
-        others = {where: value for where, value in found.items() if where not in CORNERS}
+        cells = [shown(found[corner][0]) if corner in found else "" for corner in CORNERS]
+        others = [corner for corner in found if corner not in CORNERS]
         if not found:
-            shown = ["not measured", "", ""]
-        elif others and not any(cell is not None for cell in cells):
+            cells = ["not measured", "", ""]
+        elif others and not any(cells):
             # Rows judged once, with no corner, stand in the typ column
-            shown = [number(value[0]) for value in list(others.values())[:1]] + ["", ""]
-        else:
-            shown = [number(cell) if cell is not None else "" for cell in cells]
-        judged = [value for value, _ in found.values()]
-        entries = [row.get("about", row["name"]), row.get("unit", "")] + shown
+            cells = [shown(found[others[0]][0]), "", ""]
+        judged = [value for values_at, _ in found.values() for value in values_at]
+        entries = [row.get("about", row["name"]), row.get("unit", "")] + cells
         entries += [number(min(judged)) if judged else "", number(max(judged)) if judged else ""]
         entries += [limit_text(row), basis(row, {netlist for _, netlist in found.values()})]
         lines += [f"   {'*' if index == 0 else ' '} - {entry}" if entry else f"   {'*' if index == 0 else ' '} -"

@@ -25,6 +25,12 @@ def test_each_row_takes_its_corners_and_its_extremes(tmp_path):
     text = "\n".join(characteristics.table(rows, values))
     assert "- 3.609\n     - 3.45\n     - 3.792\n     - 3.45\n     - 3.792\n     - at most 3.9\n     - schematic" in text
     assert "- model" in text
+    samples = characteristics.read_values(write_values(tmp_path / "samples.csv", [
+        'detector_offset,"typ, 3sigma of 30 samples",-1.2,ps,schematic',
+        'detector_offset,"typ, 3sigma of 30 samples",1.3,ps,schematic']))
+    sampled = "\n".join(characteristics.table([{"name": "detector_offset", "about": "Offset", "unit": "ps",
+                                                 "min": -5, "max": 5}], samples))
+    assert "- -1.2 to 1.3\n" in sampled and "- -5 to 5" in sampled
     assert "- not measured\n" in text and "- not measured, stretch" in text
 
 
