@@ -657,8 +657,9 @@ Electrical characteristics
 --------------------------
 
 Each row gives its figure at typ, slow and fast, and Min and Max over the three
-corners. The typical value is the typ corner's. Runs are named by their section in
-Recorded runs. A schematic figure comes from every block simulated as its schematic
+corners. The typical value is the typ corner's. A row judged on 30 mismatch samples
+gives the mean less and plus three sigma. Runs are named by their section in Recorded
+runs. A schematic figure comes from every block simulated as its schematic
 with estimated wire loads and the fine bank as the reduced extraction of its layout.
 An extracted figure comes from the drawn fine bank alone (Magic's netlist) or from the
 routed logic with its parasitics. A model figure comes from the phase-domain model, fed
@@ -669,338 +670,14 @@ transistor run is never random jitter. The logic's timing is read at its own slo
 fast Liberty corners (1.08 V at 125 °C and 1.32 V at -40 °C, 5 % derate), which stand
 in the slow and fast columns of its rows.
 
-The record of the CI run of the line cells by reset level does not list the range,
-step and power rows, so they are named after the CI run before it, of the balanced line
-cells. The later run changed only the cell that drives each bank line in the kick run
-and in the loop deck.
+.. include:: characteristics.rst
 
-.. list-table::
-   :header-rows: 1
-   :widths: 22 8 8 8 8 7 7 10 14 8
-
-   * - Parameter
-     - Unit
-     - typ
-     - slow
-     - fast
-     - Min
-     - Max
-     - Limit
-     - Run
-     - Basis
-   * - Lowest frequency, every bit set
-     - GHz
-     - 3.609
-     - 3.450
-     - 3.792
-     - 3.450
-     - 3.792
-     - at most 3.90
-     - CI run of the balanced line cells, blocks bench
-     - schematic
-   * - Highest frequency, every bit clear
-     - GHz
-     - 4.381
-     - 4.200
-     - 4.585
-     - 4.200
-     - 4.585
-     - at least 4.10
-     - CI run of the balanced line cells, blocks bench
-     - schematic
-   * - Least overlap of adjacent coarse bands, share of a band
-     - %
-     - 44.5
-     - 44.3
-     - 43.8
-     - 43.8
-     - 44.5
-     - at least 30
-     - CI run of the balanced line cells, blocks bench
-     - schematic
-   * - Least fine step, every band, large signal
-     - ppm
-     - 96.6
-     - 98.6
-     - 94.1
-     - 94.1
-     - 98.6
-     - at least 90
-     - CI run of the balanced line cells, blocks bench
-     - schematic
-   * - Greatest fine step, every band, large signal
-     - ppm
-     - 104.4
-     - 105.4
-     - 101.6
-     - 101.6
-     - 105.4
-     - at most 110
-     - CI run of the balanced line cells, blocks bench
-     - schematic
-   * - Least proportional step, every band
-     - ppm
-     - 23.15
-     - 23.43
-     - 22.57
-     - 22.57
-     - 23.43
-     - at least 22.5
-     - CI run of the balanced line cells, blocks bench
-     - schematic
-   * - Greatest proportional step, every band
-     - ppm
-     - 26.13
-     - 26.46
-     - 25.52
-     - 25.52
-     - 26.46
-     - at most 27.5
-     - CI run of the balanced line cells, blocks bench
-     - schematic
-   * - Fine bank step against its design tank, eight coarse settings
-     - ppm
-     - 199.94 to 200.09
-     - 201.11 to 201.31
-     - 197.01 to 197.18
-     - 197.01
-     - 201.31
-     - 180 to 220
-     - Runs outside CI for the thermometer bank and the registered lines, Fine bank
-       steps by .ac in every band
-     - extracted
-   * - Major carry (fine 31 to 32) and its return, phase beyond their steps
-     - ps
-     - 0.003
-     - 0.088
-     - 0.030
-     - 0.003
-     - 0.088
-     - within ±0.16
-     - CI run of the line cells by reset level, blocks bench
-     - schematic
-   * - One-code change (fine 30 to 31) and its return
-     - ps
-     - -0.001
-     - 0.011
-     - -0.003
-     - -0.003
-     - 0.011
-     - within ±0.16
-     - CI run of the line cells by reset level, blocks bench
-     - schematic
-   * - Proportional unit and its return
-     - ps
-     - 0.001
-     - 0.002
-     - 0.003
-     - 0.001
-     - 0.003
-     - within ±0.04
-     - CI run of the line cells by reset level, blocks bench
-     - schematic
-   * - Detector offset, mean ± 3σ of 30 mismatch samples
-     - ps
-     - 0.05 ± 1.25
-     - 0.10 ± 1.88
-     - 0.04 ± 0.89
-     - -1.78
-     - 1.98
-     - within ±5
-     - CI run of the hand-written div8, the reference path and the racing detector,
-       detector bench
-     - schematic
-   * - Detector offset, pin edges of 10 ps to 2 ns, nominal devices
-     - ps
-     - 0.04 to 0.10
-     - 0.06 to 0.14
-     - 0.04 to 0.11
-     - 0.04
-     - 0.14
-     - within ±5
-     - CI run of the hand-written div8, the reference path and the racing detector,
-       detector bench
-     - schematic
-   * - Loop reaches and holds lock from preset codes with a phase error
-     -
-     - yes
-     - yes
-     - yes
-     -
-     -
-     - yes
-     - CI run of the line cells by reset level, loop bench
-     - schematic
-   * - Divided periods not 32 oscillator periods, three ten-cycle runs
-     -
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - CI run of the line cells by reset level, loop bench
-     - schematic
-   * - Decisions of wrong sign or code step, and uncorrected steps
-     -
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - CI run of the line cells by reset level, loop bench
-     - schematic
-   * - Static phase error, the detector's 5 ps allowance included
-     - ps
-     - 5.24
-     - 5.75
-     - 5.52
-     - 5.24
-     - 5.75
-     - at most 10
-     - CI run of the line cells by reset level, loop bench
-     - schematic
-   * - Deterministic jitter, locked noiseless run
-     - ps pp
-     - 0.95
-     - 0.96
-     - 1.20
-     - 0.95
-     - 1.20
-     - at most 4
-     - CI run of the line cells by reset level, loop bench
-     - schematic
-   * - Reference spur
-     - dBc
-     - -78.0
-     - -85.9
-     - -76.9
-     - -85.9
-     - -76.9
-     - at most -42
-     - CI run of the line cells by reset level, loop bench
-     - schematic
-   * - Power of both supplies and the bank lines' drivers in lock
-     - mW
-     - 9.80
-     -
-     -
-     -
-     -
-     - at most 36 at typ
-     - CI run of the balanced line cells, loop bench
-     - schematic
-   * - Model against transistors on the ±15 ps reference steps
-     - %
-     - 5.8
-     - 7.6
-     - 4.4
-     - 4.4
-     - 7.6
-     - at most 20
-     - CI run of the line cells by reset level, loop bench
-     - model and schematic
-   * - Integrated jitter, 10 kHz to 62.5 MHz, bang-bang quantisation included, 30 ps
-       reference edge
-     - ps rms
-     - 0.350
-     - 0.302
-     - 0.335
-     - 0.302
-     - 0.350
-     - at most 1.5
-     - CI run of the line cells by reset level, blocks bench
-     - model estimate
-   * - Lock from reset, band search included, worst of 16 places in a band
-     - µs
-     - 30.3
-     - 30.8
-     - 29.9
-     - 29.9
-     - 30.8
-     - at most 60
-     - CI run of the line cells by reset level, blocks bench
-     - model
-   * - Linearised loop bandwidth in lock
-     - MHz
-     - 9.62
-     - 11.10
-     - 9.25
-     - 9.25
-     - 11.10
-     - at most 12.5
-     - CI run of the line cells by reset level, blocks bench
-     - model
-   * - Bandwidth against its design value (stretch)
-     - %
-     - 5.0
-     - 21.1
-     - 1.0
-     - 1.0
-     - 21.1
-     - at most 15
-     - CI run of the line cells by reset level, blocks bench
-     - model
-   * - Failed checks of the self-checking logic bench
-     -
-     - 0
-     -
-     -
-     -
-     -
-     - 0
-     - CI run of the line cells by reset level, logic bench
-     - RTL in Icarus
-   * - Logic outputs unknown after reset
-     -
-     - 0
-     -
-     -
-     -
-     -
-     - 0
-     - CI run of the line cells by reset level, logic bench
-     - RTL in Icarus
-   * - Worst setup slack of the routed logic
-     - ns
-     -
-     - 0.425
-     - 2.404
-     - 0.425
-     - 2.404
-     - at least 0
-     - Runs outside CI for the balanced line cells, Flow of the balanced line cells
-     - extracted
-   * - Worst hold slack of the routed logic
-     - ns
-     -
-     - 0.367
-     - 0.095
-     - 0.095
-     - 0.367
-     - at least 0
-     - Runs outside CI for the balanced line cells, Flow of the balanced line cells
-     - extracted
-   * - Route and antenna violations, unrouted nets
-     -
-     - 0
-     -
-     -
-     -
-     -
-     - 0
-     - Runs outside CI for the balanced line cells, Flow of the balanced line cells
-     - extracted
-
-The lock time is the worst over 16 places of the lock frequency within one coarse band,
-each with four phase errors that divider alignment may leave. The phase step rows
-start from the loop's settled state and step the reference by +15 ps and by -15 ps in
-the acquire gear, and the model is stepped with the transistors' own decisions. A
-change and its return is read in band 63 with each bank line driven through its own
-line cell at its routed wire and arrival, and its sum is the phase that a ΣΔ pulse
-across that change adds. The integrated jitter takes the loop bench's 30 ps reference
-edge (Known limits).
+The table is generated by ``scripts/characteristics.py`` from the values that the
+sign-off printed for every row of ``signoff/spilc.toml``. The fine bank's own step
+against its design tank, by .ac on its extraction alone at eight coarse settings, is
+199.94 to 200.09 ppm at typ, 201.11 to 201.31 at slow and 197.01 to 197.18 at fast
+against 180 to 220 (``signoff/fine_bank.toml``; Runs outside CI for the thermometer bank
+and the registered lines, Fine bank steps by .ac in every band).
 
 Typical curves
 --------------
