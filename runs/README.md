@@ -23,6 +23,22 @@ AMD EPYC as /proc/cpuinfo names it) the deck took 26.0 to 27.0 CPU-s in eight ru
 to 0.54 CPU-s a ns) at a load average of 3 to 7 from other work. The records below were
 made before the reference deck and give CPU-s alone.
 
+## Release check of the final design
+
+`signoff run signoff/spilc.toml --release` was run once, on commit 8fab348 in a fresh
+clone after `make extract`, with an empty HOME, confined to three cores of the 8-core
+machine (`nproc` 8, AMD EPYC) beside the sweep and the settling run. It ended SIGNOFF
+PASS with exit 0 after 67 min 26 s of wall time and 10,678 CPU-s: all 35 row items
+passed, the three planted faults were caught in 830 s, and signoff's release bars found
+nothing open. The stretch rows `supply_jitter` (9.22 ps at slow against 2) and
+`bandwidth_spread` (21.4 % at slow against 15) were printed as missed and gate nothing.
+signoff's release bars read only its own checks, and `signoff/pending` still holds the
+project's own rows (`loop-budget`, `ci-budget`, `bias-crossings`, `line-skew` and the two
+stretch rows), so by the specification no release is cut while they stand. Every
+blocks, loop and detector figure of the run equals the blocks runs outside CI and the
+last CI run of the loop to its printed digit; the datasheet's electrical characteristics
+(`doc/characteristics.rst`) are generated from its values.
+
 ## Runs outside CI for the reference path, the supply ripple and the quiet run
 
 These runs were made on the 8-core machine (`nproc` 8, AMD EPYC) beside other runs of
