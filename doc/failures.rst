@@ -847,6 +847,16 @@ Reference period as a parameter moved the time steps
    The bench writes the period into the deck as a number in ns, which gives the
    original text at 125 MHz.
 
+Warm-up stopped at slow in band 16 (open)
+   In the sweep's quiet run at slow in band 16 the warm-up that goes on as the kick run
+   stopped 0.2 ns in, where the logic's reset falls: the thermal node of the
+   oscillator's npn took NaN and the time step fell to 1.6e-24 s. The probe run before
+   it, from the same start at twice the step, ran through. The same quiet run with
+   every transient's step 1 % longer (``SPILC_STEP_SCALE=1.01``) ran to its end and
+   read 5.45 ps of static phase error, 1.09 ps of deterministic jitter and -75.2 dBc,
+   so the stop is the solver's at that step and not the circuit's. The sweep keeps the
+   failure in its record; the bench has no guard against it yet.
+
 Logic layout
 ------------
 
