@@ -389,6 +389,39 @@ The oscillator's tail is switched by coarse bits 5 and 4, so the four groups of 
 bands run on 0.7, 0.8, 0.9 and the full current, and the swing stays between 1.1 and
 1.7 V pp over bands 0, 32 and 63 at every corner.
 
+### Sweep of every band
+
+`make sweep` ran the model in all 64 coarse bands at typ, slow and fast on each
+corner's band table from its blocks bench, with each band scaled to lock at its own
+centre, and the whole transistor loop's quiet run in coarse bands 0, 16, 32, 48 and 63
+at each corner with the reference moved to the band's centre over 32 (108 to 143 MHz).
+`runs/sweep.md` holds every band's figures, and Recorded runs (Sweep of every band) the
+runs. Nothing was trimmed between bands or corners.
+
+| Figure, over 64 bands | typ | slow | fast | Source |
+|---|---|---|---|---|
+| fine step at fine 32 (ppm) | 98.8 to 104.4 | 100.5 to 106.3 | 96.4 to 101.6 | model's band table |
+| limit cycle (ps pp) | 0.98 to 1.04 | 0.99 to 1.06 | 0.95 to 1.02 | model |
+| deterministic jitter with the code changes' kicks (ps pp) | 1.05 to 1.11 | 1.27 to 1.35 | 1.06 to 1.14 | model |
+| phase slew with the detector saturated (ps a cycle) | 0.087 to 0.109 | 0.104 to 0.129 | 0.089 to 0.111 | model |
+| frequency slew of the integral (ppm/µs) | 192 to 202 | 195 to 205 | 187 to 197 | model |
+| largest line below the reference (dBc) | -46.2 to -45.2 | -44.9 to -43.8 | -46.0 to -45.2 | model, noiseless |
+
+| Quiet run, bands 0, 16, 32, 48, 63 | typ | slow | fast | Source |
+|---|---|---|---|---|
+| static phase error with the detector's 5 ps (ps) | 5.27 to 5.57 | 5.21 to 5.32 | 5.14 to 5.30 | schematic |
+| deterministic jitter (ps pp) | 1.01 to 1.26 | 1.03 to 1.23 | 0.95 to 1.19 | schematic |
+| reference spur (dBc) | -86.6 to -77.0 | -111.4 to -75.8 | -82.1 to -73.2 | schematic |
+| power (mW) | 9.45 to 11.26 | 9.19 to 10.60 | 9.60 to 11.43 | schematic |
+
+Every quiet run locked with no count error. At slow the run in band 16 stopped in its
+warm-up on a solver step (Design failures, Warm-up stopped at slow in band 16), so its
+slow column holds four bands; the same run with every step 1 % longer read 5.45 ps,
+1.09 ps, -75.2 dBc and 9.68 mW. The model's largest line below the reference is the
+noiseless loop's own limit cycle near an eighth of the reference; with the detector's
+noise it spreads into the integrated jitter above. The direct carries in both end
+bands of every group of eight bands are in `runs/sweep.md`.
+
 ### Fine code step
 
 A fine code change reaches the tank through the logic's output cells and the bank's
