@@ -743,9 +743,9 @@ Supply-induced jitter (stretch)
    circuit is recorded yet.
 
 Bandwidth spread (stretch)
-   The model's bandwidth departs from its design value by 5.0 % at typ, 21.1 % at slow
-   and 1.0 % at fast against 15 % (CI run of the line cells by reset level). The row is
-   printed and gates nothing.
+   The model's bandwidth at a 30 ps reference edge departs from its design value by
+   5.2 % at typ, 21.4 % at slow and 0.9 % at fast against 15 % (release check of the
+   final design). The row is printed and gates nothing.
 
 Bias at the corner crossings
    The bias currents read 74 to 154 µA at the crossings against 90 to 125 µA at the
