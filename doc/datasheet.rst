@@ -692,6 +692,18 @@ the extracted fine bank.
    :alt: Tank resonance and fine step of every coarse band at typ, slow and fast
    :width: 480
 
+The loop's behaviour does not move with the band. In the sweep of every band the
+model's limit cycle reads 0.95 to 1.06 ps peak to peak and its deterministic jitter
+1.05 to 1.35 ps over all 64 bands at the three corners, and the whole transistor loop,
+run in bands 0, 16, 32, 48 and 63 at each corner with the reference at each band's
+centre, reads 5.1 to 5.6 ps of static phase error, 0.95 to 1.26 ps of deterministic
+jitter and -73 dBc or less of reference spur, with no trim between bands (Recorded
+runs, Sweep of every band; one run at slow stopped on a solver step).
+
+.. image:: ../runs/sweep.png
+   :alt: Limit cycle, deterministic jitter, slew and spur against coarse band at typ, slow and fast
+   :width: 480
+
 The phase noise by source at typ, with a 2 ns reference pin edge, is a model estimate
 from the same typ run. The oscillator's noise comes from .noise at 16 bias points of
 its cycle, weighted by the impulse sensitivity function from 20 charge kicks in one
