@@ -756,8 +756,7 @@ Supply-induced jitter (stretch)
 
 Bandwidth spread (stretch)
    The model's bandwidth at a 30 ps reference edge departs from its design value by
-   5.2 % at typ, 21.4 % at slow and 0.9 % at fast against 15 % (release check of the
-   final design). The row is printed and gates nothing.
+   5.2 % at typ, 21.4 % at slow and 0.9 % at fast against 15 % (CI run of the final design). The row is printed and gates nothing.
 
 Bias at the corner crossings
    The bias currents read 74 to 154 µA at the crossings against 90 to 125 µA at the

@@ -17,15 +17,32 @@ The figures are read as follows.
 
 | Stage | Corner | Run | CPU-s | Notes |
 |---|---|---|---|---|
-| blocks bench | typ | run | 444 | code change delays 613.7 ps in, 601.9 ps out |
-| blocks bench | slow | run | 499 | code change delays 840.1 ps in, 796.3 ps out |
-| blocks bench | fast | run | 506 | code change delays 453.4 ps in, 434.7 ps out |
-| model | typ | 64 bands | 30 | 64 bands gave figures |
+| blocks bench | typ | not run, band table of an earlier run in `build/sweep/typ/blocks` that took 487 CPU-s | 0 | code change delays 613.7 ps in, 601.9 ps out |
+| blocks bench | slow | not run, band table of an earlier run in `build/sweep/slow/blocks` that took 541 CPU-s | 0 | code change delays 840.1 ps in, 796.3 ps out |
+| blocks bench | fast | not run, band table of an earlier run in `build/sweep/fast/blocks` that took 543 CPU-s | 0 | code change delays 453.4 ps in, 434.7 ps out |
+| model | typ | 64 bands | 33 | 64 bands gave figures |
 | model | slow | 64 bands | 30 | 64 bands gave figures |
-| model | fast | 64 bands | 31 | 64 bands gave figures |
-| transistor quiet runs | | not run (`--no-transistors`) | | |
+| model | fast | 64 bands | 34 | 64 bands gave figures |
+| transistor quiet run | typ | coarse 0, not run, figures of an earlier run in `build/sweep/typ/quiet00` that took 1099 CPU-s | 0 | figures read |
+| transistor quiet run | typ | coarse 16, not run, figures of an earlier run in `build/sweep/typ/quiet16` that took 1090 CPU-s | 0 | figures read |
+| transistor quiet run | typ | coarse 32, not run, figures of an earlier run in `build/sweep/typ/quiet32` that took 1077 CPU-s | 0 | figures read |
+| transistor quiet run | typ | coarse 48, not run, figures of an earlier run in `build/sweep/typ/quiet48` that took 1085 CPU-s | 0 | figures read |
+| transistor quiet run | typ | coarse 63, not run, figures of an earlier run in `build/sweep/typ/quiet63` that took 1059 CPU-s | 0 | figures read |
+| transistor quiet run | slow | coarse 0, not run, figures of an earlier run in `build/sweep/slow/quiet00` that took 1083 CPU-s | 0 | figures read |
+| transistor quiet run | slow | coarse 16, not run, figures of an earlier run in `build/sweep/slow/quiet16` that took 47 CPU-s | 0 | failed |
+| transistor quiet run | slow | coarse 32, not run, figures of an earlier run in `build/sweep/slow/quiet32` that took 1044 CPU-s | 0 | figures read |
+| transistor quiet run | slow | coarse 48, not run, figures of an earlier run in `build/sweep/slow/quiet48` that took 1033 CPU-s | 0 | figures read |
+| transistor quiet run | slow | coarse 63, not run, figures of an earlier run in `build/sweep/slow/quiet63` that took 1040 CPU-s | 0 | figures read |
+| transistor quiet run | fast | coarse 0, not run, figures of an earlier run in `build/sweep/fast/quiet00` that took 1134 CPU-s | 0 | figures read |
+| transistor quiet run | fast | coarse 16, not run, figures of an earlier run in `build/sweep/fast/quiet16` that took 1091 CPU-s | 0 | figures read |
+| transistor quiet run | fast | coarse 32, not run, figures of an earlier run in `build/sweep/fast/quiet32` that took 1107 CPU-s | 0 | figures read |
+| transistor quiet run | fast | coarse 48, not run, figures of an earlier run in `build/sweep/fast/quiet48` that took 1330 CPU-s | 0 | figures read |
+| transistor quiet run | fast | coarse 63, not run, figures of an earlier run in `build/sweep/fast/quiet63` that took 1309 CPU-s | 0 | figures read |
+| direct carries | typ | bands 7, 8, 15, 16, 23, 24, 31, 32, 39, 40, 47, 48, 55, 56 | 1311 | steps read |
+| direct carries | slow | bands 7, 8, 15, 16, 23, 24, 31, 32, 39, 40, 47, 48, 55, 56 | 1361 | steps read |
+| direct carries | fast | bands 7, 8, 15, 16, 23, 24, 31, 32, 39, 40, 47, 48, 55, 56 | 1541 | steps read |
 
-Command: `python3 scripts/sweep.py --no-transistors`.
+Command: `python3 scripts/sweep.py --folder build/sweep --record runs --bank build/extracted/fine_bank_reduced.spice --reuse-blocks --reuse-transistors --jobs 3`.
 
 ## Spread over bands and corners
 
@@ -257,10 +274,83 @@ Over the 64 of 64 bands that gave figures: limit cycle 0.953 to 1.016 ps pp, det
 
 ## Transistor quiet runs beside the model
 
-The transistor quiet runs were not run in this sweep.
+Each quiet run is a short stretch of the locked transistor loop, so it is set against the model's figures over every window of the same number of reference cycles in the same band and corner: its deterministic jitter (line fit, peak to peak) against the model's with code change delays, and its sign changes against the model's in each window. A figure differs where it lies outside the model's range over the windows, and the difference is given from the nearer end. The model is stepped once a reference cycle, so it holds no line at the reference, and the transistors' reference spur is listed beside the model's largest line below it without a comparison.
+
+| Corner | Coarse | Cycles | DJ (ps pp) | Model DJ over windows (ps pp) | Model DJ, whole record (ps pp) | DJ outside by (ps) | Sign changes | Model sign changes over windows | Outside by | Period, transistor and model (cycles) | Reference against the model's (ppm) | Reference spur, model's largest line (dBc) | Power (mW) | Count errors | Verdict |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 0 | 10 | 1.070 | 0.797 to 1.186 | 1.111 | +0.000 | 2 | 1 to 3 | +0 | 9.00, 8.80 | -57.5 | -86.6, -45.3 | 9.45 | 0 | within the model |
+| typ | 16 | 10 | 1.023 | 0.792 to 1.178 | 1.113 | +0.000 | 2 | 1 to 3 | +0 | 9.00, 8.87 | -126.7 | -82.6, -45.3 | 10.03 | 0 | within the model |
+| typ | 32 | 10 | 1.263 | 0.794 to 1.181 | 1.112 | +0.082 | 2 | 1 to 3 | +0 | 9.00, 8.79 | -75.8 | -77.0, -45.2 | 10.59 | 0 | differs |
+| typ | 48 | 10 | 1.013 | 0.789 to 1.174 | 1.109 | +0.000 | 3 | 1 to 3 | +0 | 6.00, 8.82 | -292.5 | -79.1, -45.4 | 11.26 | 0 | within the model |
+| typ | 63 | 10 | 1.113 | 0.420 to 1.116 | 1.057 | +0.000 | 3 | 1 to 3 | +0 | 6.00, 9.13 | -85.8 | -80.2, -45.9 | 10.92 | 0 | within the model |
+| slow | 0 | 10 | 1.231 | 0.405 to 1.335 | 1.352 | +0.000 | 2 | 1 to 3 | +0 | 9.00, 10.79 | -76.2 | -75.8, -43.8 | 9.19 | 0 | within the model |
+| slow | 32 | 10 | 1.175 | 0.402 to 1.326 | 1.343 | +0.000 | 2 | 1 to 3 | +0 | 9.00, 10.80 | -74.3 | -111.4, -43.9 | 10.13 | 0 | within the model |
+| slow | 48 | 10 | 1.148 | 0.397 to 1.318 | 1.335 | +0.000 | 3 | 1 to 3 | +0 | 6.00, 10.87 | -262.6 | -78.4, -44.0 | 10.60 | 0 | within the model |
+| slow | 63 | 10 | 1.034 | 0.366 to 1.254 | 1.275 | +0.000 | 0 | 1 to 3 | -1 | none, 11.29 | -74.3 | -81.4, -44.4 | 10.42 | 0 | differs |
+| fast | 0 | 10 | 0.946 | 0.453 to 1.199 | 1.135 | +0.000 | 2 | 1 to 3 | +0 | 9.00, 9.17 | -37.9 | -82.1, -45.3 | 9.60 | 0 | within the model |
+| fast | 16 | 10 | 1.189 | 0.445 to 1.192 | 1.129 | +0.000 | 1 | 1 to 3 | +0 | 18.00, 9.29 | -119.0 | -76.8, -45.3 | 10.17 | 0 | within the model |
+| fast | 32 | 10 | 1.121 | 0.447 to 1.195 | 1.132 | +0.000 | 2 | 1 to 3 | +0 | 9.00, 9.28 | -74.1 | -73.2, -45.3 | 10.85 | 0 | within the model |
+| fast | 48 | 10 | 0.990 | 0.441 to 1.188 | 1.126 | +0.000 | 2 | 1 to 3 | +0 | 9.00, 9.35 | -335.1 | -80.4, -45.4 | 11.43 | 0 | within the model |
+| fast | 63 | 10 | 0.984 | 0.405 to 1.130 | 1.074 | +0.000 | 3 | 1 to 3 | +0 | 6.00, 9.75 | -93.1 | -77.0, -45.9 | 11.26 | 0 | within the model |
+
+The transistors differ from the model here:
+
+- typ, coarse 32: deterministic jitter +0.082 ps outside the model's range.
+- slow, coarse 63: -1 sign changes outside the model's range.
+
+## Direct carries in every group
+
+The blocks bench's `carries` mode runs the oscillator through fine codes 0, 1, 2, 3, 4, 7, 8, 15, 16, 23, 24, 31, 32, 32+prop, 39, 40, 47, 48, 55, 56, 63 in both end bands of every group of eight bands that the blocks bench leaves out (it runs bands 0 and 63), in large signal with the extracted bank, and reads each code's frequency in the last 2 ns of its 6 ns, corrected for trap. Each step stands beside its .ac twin. The fine step row is 90 to 110 ppm and the prop step row 22.5 to 27.5 ppm.
+
+| Corner | Band | Least fine step (ppm, code) | Greatest fine step (ppm, code) | Prop steps (ppm) | Largest departure from .ac (ppm, step) |
+|---|---|---|---|---|---|
+| typ | 7 | 97.75, 47 to 48 | 99.36, 3 to 4 | 24.82 to 24.82 | +1.191, fine 3 |
+| typ | 8 | 101.79, 47 to 48 | 104.30, 2 to 3 | 24.56 to 24.56 | +1.109, fine 4 |
+| typ | 15 | 97.41, 47 to 48 | 99.63, 2 to 3 | 23.47 to 23.47 | +0.993, fine 3 |
+| typ | 16 | 102.28, 47 to 48 | 104.12, 3 to 4 | 25.49 to 25.49 | +1.028, fine 8 |
+| typ | 23 | 97.80, 47 to 48 | 99.68, 3 to 4 | 24.47 to 24.47 | +0.838, fine 2 |
+| typ | 24 | 101.43, 47 to 48 | 104.26, 2 to 3 | 24.40 to 24.40 | +0.920, fine 3 |
+| typ | 31 | 97.09, 55 to 56 | 100.01, 2 to 3 | 23.52 to 23.52 | +0.817, fine 3 |
+| typ | 32 | 102.05, 47 to 48 | 104.04, 3 to 4 | 26.11 to 26.11 | +0.837, fine 56 |
+| typ | 39 | 98.21, 47 to 48 | 99.92, 2 to 3 | 25.15 to 25.15 | +0.695, fine 3 |
+| typ | 40 | 101.22, 55 to 56 | 104.11, 2 to 3 | 24.90 to 24.90 | +0.642, fine 3 |
+| typ | 47 | 97.96, 47 to 48 | 100.23, 2 to 3 | 23.95 to 23.95 | +0.696, fine 56 |
+| typ | 48 | 101.55, 47 to 48 | 103.76, 2 to 3 | 25.97 to 25.97 | +0.483, fine 16 |
+| typ | 55 | 98.09, 55 to 56 | 100.04, 3 to 4 | 24.95 to 24.95 | +0.474, fine 16 |
+| typ | 56 | 101.00, 47 to 48 | 104.08, 2 to 3 | 24.86 to 24.86 | +0.434, fine 3 |
+| slow | 7 | 99.69, 47 to 48 | 100.93, 3 to 4 | 25.12 to 25.12 | +0.632, fine 48 |
+| slow | 8 | 103.98, 47 to 48 | 105.82, 3 to 4 | 24.93 to 24.93 | +0.683, fine 48 |
+| slow | 15 | 99.12, 47 to 48 | 101.01, 3 to 4 | 23.80 to 23.80 | +0.576, fine 40 |
+| slow | 16 | 103.78, 55 to 56 | 105.56, 3 to 4 | 25.96 to 25.96 | +0.517, fine 48 |
+| slow | 23 | 99.54, 47 to 48 | 101.07, 3 to 4 | 24.83 to 24.83 | +0.411, fine 56 |
+| slow | 24 | 103.26, 47 to 48 | 105.41, 3 to 4 | 24.73 to 24.73 | +0.458, fine 56 |
+| slow | 31 | 99.05, 47 to 48 | 101.05, 3 to 4 | 23.65 to 23.65 | +0.365, fine 48 |
+| slow | 32 | 103.90, 47 to 48 | 105.38, 3 to 4 | 26.34 to 26.34 | +0.271, fine 48 |
+| slow | 39 | 99.71, 47 to 48 | 101.28, 3 to 4 | 25.31 to 25.31 | +0.143, fine 56 |
+| slow | 40 | 103.20, 55 to 56 | 105.18, 3 to 4 | 25.17 to 25.17 | +0.248, fine 24 |
+| slow | 47 | 99.28, 47 to 48 | 101.30, 3 to 4 | 24.27 to 24.27 | +0.167, fine 56 |
+| slow | 48 | 103.16, 47 to 48 | 105.09, 3 to 4 | 26.07 to 26.07 | -0.226, fine 2 |
+| slow | 55 | 99.50, 55 to 56 | 101.33, 3 to 4 | 25.15 to 25.15 | -0.181, fine 8 |
+| slow | 56 | 102.59, 47 to 48 | 104.90, 2 to 3 | 25.07 to 25.07 | -0.340, fine 2 |
+| fast | 7 | 95.46, 55 to 56 | 96.66, 23 to 24 | 23.96 to 23.96 | +1.217, fine 4 |
+| fast | 8 | 99.27, 47 to 48 | 101.24, 2 to 3 | 23.80 to 23.80 | +1.280, fine 2 |
+| fast | 15 | 94.53, 47 to 48 | 96.83, 2 to 3 | 22.62 to 22.62 | +1.203, fine 4 |
+| fast | 16 | 99.36, 55 to 56 | 101.25, 2 to 3 | 25.03 to 25.03 | +1.161, fine 3 |
+| fast | 23 | 95.28, 47 to 48 | 97.22, 2 to 3 | 23.86 to 23.86 | +1.266, fine 3 |
+| fast | 24 | 98.50, 47 to 48 | 101.86, 2 to 3 | 23.78 to 23.78 | +1.247, fine 3 |
+| fast | 31 | 94.63, 47 to 48 | 97.54, 2 to 3 | 22.83 to 22.83 | +1.095, fine 24 |
+| fast | 32 | 99.02, 47 to 48 | 101.42, 2 to 3 | 25.62 to 25.62 | +1.150, fine 56 |
+| fast | 39 | 96.36, 1 to 2 | 97.50, 2 to 3 | 24.25 to 24.25 | +1.799, fine 56 |
+| fast | 40 | 99.11, 39 to 40 | 101.54, 3 to 4 | 24.37 to 24.37 | +1.311, fine 48 |
+| fast | 47 | 95.37, 55 to 56 | 97.84, 2 to 3 | 23.38 to 23.38 | +0.994, fine 24 |
+| fast | 48 | 98.34, 47 to 48 | 101.53, 2 to 3 | 25.55 to 25.55 | +0.737, fine 3 |
+| fast | 55 | 95.73, 47 to 48 | 97.89, 2 to 3 | 24.39 to 24.39 | +0.799, fine 8 |
+| fast | 56 | 98.38, 55 to 56 | 101.73, 2 to 3 | 24.11 to 24.11 | +1.713, fine 40 |
 
 ## Failures
 
-No band, bench or run failed.
+| Stage | Corner | Band | Reason |
+|---|---|---|---|
+| quiet | slow | 16 | /work/main/build/sweep/slow/quiet16/quiet.json holds no f_ref_hz, static_phase_error_ps, dj_pp_ps, ref_spur_dbc, power_mw, sign_changes, count_errors (exit 1:  / tran simulation(s) aborted / Error: incomplete or empty netlist /        or no ".plot", ".print", or ".fourier" lines in batch mode; / no simulations run!) |
 
 ![Figures against band](sweep.png)
