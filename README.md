@@ -26,9 +26,9 @@ start-up, electrical characteristics and known limits that you need to integrate
 ## Summary of results
 
 The table holds the specification's rows at the three sign-off corners. Every figure
-comes from the CI run of the line cells by reset level (Recorded runs), with the
-thermometer bank, every line registered on sg13g2_dfrbpq_2 with its balanced cell, and
-the flow's routed logic; that run ended SIGNOFF PASS for both configurations. A schematic figure
+comes from the CI run of the final design (Recorded runs), with the thermometer bank,
+every line registered on sg13g2_dfrbpq_2 with its balanced cell, and the flow's routed
+logic; that run ended SIGNOFF PASS for both configurations. A schematic figure
 comes from every block simulated as its schematic with estimated wire loads and the fine
 bank as the reduced extraction of its layout (Fine bank layout). A model figure comes
 from the phase-domain model, fed with that run's own oscillator noise, impulse
@@ -48,10 +48,10 @@ its limit and is listed in `signoff/pending`.
 | Reference spur | at most -42 dBc | -78.0 | -85.9 | -76.9 | loop bench, schematic |
 | Power of both supplies and the bank lines' drivers in lock | at most 36 mW | 9.8 | | | loop bench, schematic |
 | Integrated jitter, 10 kHz to 62.5 MHz, 2 ns reference pin edge | at most 1.5 ps | 0.85 | 0.99 | 0.74 | blocks bench, model estimate |
-| Lock from reset, worst of 16 places | at most 60 µs | 30.3 | 30.8 | 29.9 | blocks bench, model |
-| Linearised bandwidth | at most 12.5 MHz | 9.6 | 11.1 | 9.3 | blocks bench, model |
+| Lock from reset, worst of 16 places, 30 ps and 2 ns pin edges | at most 60 µs | 30.3 | 31.4 | 31.0 | blocks bench, model |
+| Linearised bandwidth, 30 ps reference edge | at most 12.5 MHz | 9.6 | 11.1 | 9.2 | blocks bench, model |
 | Model against transistors on the ±15 ps steps, stepped with the transistors' decisions | at most 20 % | 5.8 | 7.6 | 4.4 | loop bench, model and schematic |
-| Bandwidth against its design value (stretch) | at most 15 % | 5.0 | **21.1** | 1.0 | blocks bench, model |
+| Bandwidth against its design value (stretch) | at most 15 % | 5.2 | **21.4** | 0.9 | blocks bench, model |
 | Supply-induced jitter, 20 mV peak to peak at 10 MHz (stretch) | at most 2 ps | **6.61** | **9.22** | **4.76** | blocks bench, model estimate from transistor sensitivities |
 | Worst setup slack of the routed logic, slow and fast Liberty corners | at least 0 ns | 0.425 | | | flow bench, routed layout |
 | Worst hold slack of the routed logic, slow and fast Liberty corners | at least 0 ns | 0.095 | | | flow bench, routed layout |
@@ -113,7 +113,7 @@ decks and logs in `build/signoff/spilc.sim.blocks/` and `build/signoff/spilc.sim
 `make CORNER=slow` (or `fast`) runs the same benches at another corner. The whole
 sign-off is `make signoff` after `make extract` (Verification), and `make ci` runs CI.
 
-`make test` runs 479 tests of the model, the measurements, the scripts, the logic in
+`make test` runs 567 tests of the model, the measurements, the scripts, the logic in
 Icarus and Yosys, and the Makefile's own checks. It needs Python with the packages of
 `requirements.txt`, ngspice, Icarus Verilog and Yosys, but no PDK, and it runs none of
 the sign-off's benches.

@@ -23,6 +23,66 @@ AMD EPYC as /proc/cpuinfo names it) the deck took 26.0 to 27.0 CPU-s in eight ru
 to 0.54 CPU-s a ns) at a load average of 3 to 7 from other work. The records below were
 made before the reference deck and give CPU-s alone.
 
+## CI run of the final design
+
+The run on commit 8c2f2c6 (the reference path's jitter at its switching point, the
+supply sensitivities, the quiet run in any band, the sweep and the settling to the lock
+flag), in a clean clone with an empty HOME and a read-only copy of `../shared` beside
+it, ended with exit 0 after 41 min 59 s of wall time and 11,940 CPU-s (199 CPU-min), on
+the 8-core machine (`nproc` 8, AMD EPYC as /proc/cpuinfo names it). It was confined to
+seven cores, because the settling run held the eighth, and for its first half the
+sweep's last quiet runs and its direct carries ran beside it, so its wall time is
+longer than alone. The reference deck took 25.9 CPU-s (0.519 CPU-s a ns), so the run is
+460 reference decks. `signoff/fine_bank.toml` ended SIGNOFF PASS. `signoff/spilc.toml`
+ended SIGNOFF PASS: all 35 row items passed and its three planted faults were caught in
+561 s; the stretch rows `supply_jitter` (9.22 ps at slow) and `bandwidth_spread` (21.4 %
+at slow) were printed as missed. `make test` ran 567 tests. Every value that signoff
+printed equals the release check's below, line for line.
+
+| Bench | typ | slow | fast |
+|---|---|---|---|
+| blocks | 577 CPU-s | 630 CPU-s | 634 CPU-s |
+| loop | 2,201 CPU-s | 2,198 CPU-s | 2,204 CPU-s |
+| detector, 31 runs | 142 CPU-s | 173 CPU-s | 126 CPU-s |
+| logic (no corner) | 80 CPU-s | | |
+| flow (no corner) | 652 CPU-s | | |
+| fine_step (`signoff/fine_bank.toml`) | 72 CPU-s | 72 CPU-s | 71 CPU-s |
+
+| Row | typ | slow | fast |
+|---|---|---|---|
+| Major carry and its return (blocks, budget 0.16 ps) | 0.003 ps | 0.088 ps | 0.030 ps |
+| Static phase error | 5.24 ps | 5.75 ps | 5.52 ps |
+| Deterministic jitter | 0.95 ps | 0.96 ps | 1.20 ps |
+| Reference spur | -78.0 dBc | -85.9 dBc | -76.9 dBc |
+| Model agreement | 5.8 % | 7.6 % | 4.4 % |
+| Integrated jitter at a 2 ns pin edge (model) | 0.850 ps | 0.994 ps | 0.736 ps |
+| Lock from reset (model) | 30.3 us | 31.4 us | 31.0 us |
+| Bandwidth at the 30 ps edge (model) | 9.64 MHz | 11.13 MHz | 9.25 MHz |
+| Supply ripple, stretch (model from transistor sensitivities) | 6.61 ps | 9.22 ps | 4.76 ps |
+
+The loop's figures equal those of the CI run of the line cells by reset level, so the
+quiet run's reference threading left the loop bench at 125 MHz as it was. The whole
+deck ran at 5.7 CPU-s a nanosecond in the three transistor runs at typ, against 5.2
+alone in earlier runs, because of the runs beside it.
+
+## Sweep of every band
+
+`make sweep` (scripts/sweep.py) ran on commit 8fab348 with four runs at a time beside
+the release check: the blocks bench at typ, slow and fast (487, 541 and 543 CPU-s), the
+model in every band (90 CPU-s) and the fifteen transistor quiet runs (15,675 CPU-s,
+1,033 to 1,334 CPU-s each). It exited 1 with one failure, the quiet run at slow in band
+16, which stopped in its warm-up on a solver step (Design failures, Warm-up stopped at
+slow in band 16). The sweep then gained the direct carries, and `python3 scripts/sweep.py
+--reuse-blocks --reuse-transistors --jobs 3` took those band tables and quiet runs, ran
+the model again (97 CPU-s, the same figures) and the direct carries at both end bands of
+every group of eight bands (1,311, 1,361 and 1,541 CPU-s at typ, slow and fast, beside
+CI), and wrote `sweep.md`, `sweep.json` and `sweep.png`, which say so. The direct fine
+steps read 97.1 to 104.3 ppm at typ, 99.1 to 105.8 at slow and 94.5 to 101.9 at fast,
+the prop steps 22.6 to 26.3 ppm, all inside their rows, and no step departs from its
+.ac twin by more than 1.8 ppm. The quiet run at slow in band 16 with every step 1 %
+longer (`SPILC_STEP_SCALE=1.01`, 1,332 CPU-s) ran to its end and locked. The figures are
+summarised in the README (Sweep of every band).
+
 ## Release check of the final design
 
 `signoff run signoff/spilc.toml --release` was run once, on commit 8fab348 in a fresh
