@@ -857,6 +857,16 @@ Warm-up stopped at slow in band 16 (open)
    so the stop is the solver's at that step and not the circuit's. The sweep keeps the
    failure in its record; the bench has no guard against it yet.
 
+Full settling ended before the lock flag (open)
+   The settling run of 300 cycles started in the track gear at the fitted code with div
+   6 ps late. The track gear corrects about 0.2 ps a cycle at first, so the phase took
+   27 equal decisions to cross its balance and 29 more to come back, and each run of 16
+   equal decisions restarts the lock detector's count. From cycle 56 the decisions
+   change sign in at least every 12 cycles and the integral stays within 0.12 code, so
+   the count's 256 stable cycles would end near cycle 312, twelve cycles after the run.
+   A run of about 330 cycles, some 3.4 CPU-hours on one thread, would show the flag; it
+   has not been made.
+
 Logic layout
 ------------
 

@@ -83,6 +83,33 @@ the prop steps 22.6 to 26.3 ppm, all inside their rows, and no step departs from
 longer (`SPILC_STEP_SCALE=1.01`, 1,332 CPU-s) ran to its end and locked. The figures are
 summarised in the README (Sweep of every band).
 
+## Full transistor settling on the final design
+
+`make settle CORNER=typ` ran on commit 0909b5c's circuits (the extracted bank, div8 and
+the reference path as they stand in the CI run of the final design) with the bench of
+commit 9221849, alone on one core of the 8-core machine. It chose coarse band 27, took
+the warm-up's fitted code 18.365 into the integral, started in the track gear with div
+6 ps late, and ran the whole transistor deck for 300 reference cycles (2.41 us) at
+1.247 ps a step: 10,943 CPU-s and 10,981 s of wall time in ngspice (4.5 CPU-s a ns),
+11,246 CPU-s in all. No cycle held a count error. The phase error fell from 4.7 ps
+through zero at cycle 26 and came back to the balance by cycle 56, with 27 and then 29
+equal decisions in a row, and from there held between -0.9 and +0.4 ps (-0.39 ps on
+average over the last 40 cycles, 1.21 ps peak to peak), with a sign change in at least
+every 12 cycles and the integral between 18.21 and 18.33 codes. The lock flag did not
+rise within the 300 cycles: each run of 16 equal decisions restarts the lock detector's
+count, so its 256 stable cycles began again at cycle 56 and would end near cycle 312
+(Design failures, Full settling ended before the lock flag). `settle_typ.log`,
+`settle_typ.json` and `settle_typ.png` are the run's record; the plot is drawn by
+`scripts/plot_settle.py`.
+
+![Transistor settling at typ](settle_typ.png)
+
+Before the bench was changed to run to the lock flag, the same deck ran 30 cycles from
+fine code 21, three codes above the fitted code, with div 60 ps late in the acquire gear
+(1,621 CPU-s, 1,340 s wall, 5.0 CPU-s a ns): the phase error fell from 59.7 ps to zero
+in 12 cycles and then held the acquire gear's limit cycle of -7.2 to +14.0 ps with no
+count error. `settle_acquire_typ.log`, `.json` and `.png` are that run's record.
+
 ## Release check of the final design
 
 `signoff run signoff/spilc.toml --release` was run once, on commit 8fab348 in a fresh
