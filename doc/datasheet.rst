@@ -641,13 +641,17 @@ watchdog finds no lock 16 µs into acquisition twice in a row. STATUS.dead tells
 divider apart. The fail flag clears with enable, and the lost and dead flags when the
 next enable starts.
 
-The lock transient below is the run of the whole transistor deck at typ from fine code
-40, three codes above the lock code, with div 60 ps late, in the acquire gear
-(Recorded runs, Earlier runs, section Full transistor settling). It was made on the
-first loop's design, every block as its schematic, and has not been repeated with the
-present fine bank and logic. The phase error falls from 59 ps to zero in 14 reference
-cycles and then holds the acquire gear's limit cycle of -10.7 to +10.5 ps, with 32
-oscillator periods in every reference cycle. The run ends before the gear shifts.
+The lock transient below is the whole transistor deck at typ, with the extracted fine
+bank, from the fitted code in the track gear with div 6 ps late, for 300 reference
+cycles (Recorded runs, Full transistor settling on the final design). Every reference
+cycle counts 32 oscillator periods. The phase error crosses its balance after 26 cycles
+and settles by cycle 56, and then holds within -0.9 to +0.4 ps, with the fine code
+dithering between 18 and 19 and the integral within 0.12 code. The correction's runs of
+27 and 29 equal decisions restart the lock detector's count, so ``locked`` would rise
+near cycle 312, after the run's end (Known limits). An earlier run of 30 cycles from
+three codes above lock with div 60 ps late, in the acquire gear, fell from 60 ps to zero
+in 12 cycles and then held the acquire gear's limit cycle of -7 to +14 ps. The lock
+time from reset, band search included, is the model's (Electrical characteristics).
 
 .. image:: ../runs/settle_typ.png
    :alt: Phase error and fine code of the whole transistor loop settling at typ
@@ -753,6 +757,12 @@ Supply-induced jitter (stretch)
    the ripple, about 0.33 ps peak to peak a millivolt at typ and 0.46 at slow, so keep
    the ripple on vdd near 10 MHz to 4 mV peak to peak or less. No attempt at the
    circuit is recorded yet.
+
+Lock flag on transistors
+   The whole transistor deck settles from preset codes with a phase error at typ, but
+   the 300-cycle run ends about 12 cycles before the lock detector's count would
+   complete, so ``locked`` has been shown rising only in the model and in the loop
+   bench's behavioural settling, not on transistors.
 
 Bandwidth spread (stretch)
    The model's bandwidth at a 30 ps reference edge departs from its design value by

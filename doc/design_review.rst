@@ -764,7 +764,7 @@ review's estimate came from had read the stage on its other branch (Design failu
 Reference path noise read on the wrong branch). The blocks bench also measures the
 supply sensitivities for the supply-ripple row, `make sweep` runs the model in every
 band at every corner and the transistor quiet run in five bands with the reference
-scaled to each, and `make settle` runs the whole transistor deck from preset codes to
-the lock flag. These changes have not had a review of their own. The supply-ripple
+scaled to each, and `make settle` runs the whole transistor deck from preset codes for
+300 cycles, which ended about 12 cycles before the lock flag (`settle-lock-flag`). These changes have not had a review of their own. The supply-ripple
 stretch row is missed by the CML-to-CMOS buffer's vdd sensitivity at clk_out
 (`stretch-supply_jitter`, Design failures, Buffer delay on vdd reaches the output).

@@ -598,8 +598,10 @@ below 125 MHz, because the divider's edges come later in a slower band. `--coars
 taken by this mode only.
 
 `make settle CORNER=typ` runs the whole transistor deck with the extracted bank from
-preset codes in the track gear with a phase error for 300 reference cycles, past the
-lock flag, and records the result and its plot in `runs/`. `make crossings` runs
+preset codes in the track gear with a phase error for 300 reference cycles, and records
+the result and its plot in `runs/`. On the final design the run settled without a count
+error but ended about 12 cycles before the lock flag (`signoff/pending`,
+`settle-lock-flag`). `make crossings` runs
 each block's shortest bench (bias, oscillator at bands 0 and 63, CML divider and
 buffer, TSPC divider and div8, div8's hold and reset with the clock stopped, div8 from
 an unused state and its reset, and the detector at every reference pin edge) once at
