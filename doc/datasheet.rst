@@ -784,18 +784,18 @@ Bank line skew
    attempts are recorded in Design failures.
 
 Loop deck cost
-   The whole transistor deck costs 5.2 CPU-s a nanosecond in the three transistor runs
-   at typ, and the loop bench 2,014 CPU-s at typ (Runs outside CI for the balanced line
-   cells, Loop bench at typ). The budget of 8 CPU-s a nanosecond and 41 CPU-min was set
-   on a machine that ran the deck 2.3 times slower than this one, and read there this
-   is over both. Five attempts are recorded in Design failures.
+   The whole transistor deck costs 5.7 CPU-s a nanosecond in the three transistor runs
+   at typ in the CI run of the final design, which shared the machine, and 4.5 in the
+   settling run alone; the loop bench takes 2,198 to 2,204 CPU-s a corner. The budget
+   of 8 CPU-s a nanosecond and 41 CPU-min was set on a machine that ran the deck 2.3
+   times slower than this one, and read there this is over both. Five attempts are
+   recorded in Design failures.
 
 CI budget
-   CI took 37 min 7 s of wall time and 219 CPU-min in the CI run of the line cells by
-   reset level, alone on the 8-core machine. Its reference deck read 37.0 CPU-s against
-   27.5 to 30.0 in earlier runs, so its 356 reference decks undercount it. At 30.0 CPU-s
-   a deck it is 438, over the ceiling of 380 and the aim of 200. The three loop benches
-   are about 55 % of it.
+   The CI run of the final design took 41 min 59 s of wall time and 11,940 CPU-s (199
+   CPU-min) on seven cores of the 8-core machine, 460 times its reference deck of 25.9
+   CPU-s, over the ceiling of 380 and the aim of 200 read on the slower machine. The
+   three loop benches are 55 % of it.
 
 Fractional-N operation through a phase interpolator in the feedback path is not part
 of this IP.
