@@ -189,8 +189,9 @@ Every port of ``spilc_top`` is a standard-cell pin at vdd (1.2 V).
    * - ``early``
      - input
      - ref_clk
-     - Detector decision, which changes 0.25 to 0.40 ns after ref's rising edge and is
-       captured on its falling edge
+     - Detector decision, which changes from 0.25 ns after ref's rising edge, later for
+       decisions near the balance (536 ps after the reference edge in the balance run
+       at typ), and is captured on its falling edge
    * - ``div_state[3:0]``
      - input
      - none
@@ -652,6 +653,10 @@ near cycle 312, after the run's end (Known limits). An earlier run of 30 cycles 
 three codes above lock with div 60 ps late, in the acquire gear, fell from 60 ps to zero
 in 12 cycles and then held the acquire gear's limit cycle of -7 to +14 ps. The lock
 time from reset, band search included, is the model's (Electrical characteristics).
+The model takes 16 cycles of start-up and 2 settling cycles before each search window,
+where the sequencer takes 137 and 8, and starts acquisition within 1 ns of the balance,
+where the search can leave up to half a reference cycle, so lock can come several
+microseconds later than this figure.
 
 .. image:: ../runs/settle_typ.png
    :alt: Phase error and fine code of the whole transistor loop settling at typ

@@ -53,13 +53,14 @@ First review of the plan
      - ``tests/test_rtl.py`` with decision patterns of period 4, 6 and 8; lock rows.
      - covered by ``tests/test_rtl.py``; lock rows open
    * - 5
-     - ``early`` changes 250 to 400 ps after ref, inside the capture flop's window at
-       the end of the clock tree.
+     - ``early`` changes from 0.25 ns after ref's rising edge, later for decisions near
+       the balance (536 ps after the reference edge in the balance run at typ), inside
+       the capture flop's window at the end of the clock tree.
      - risk
      - Capture ``early`` on the falling edge of ref, one cycle of latency.
      - ``transistor_correction`` and ``model_agreement`` rows at slow and fast; the
        flow's setup and hold on that path.
-     - covered: the flow's SDC takes ``early`` 0.25 to 0.40 ns after ref's rising edge
+     - covered: the flow's SDC takes ``early`` 0.25 to 1.0 ns after ref's rising edge
        into the falling-edge flop, and the routed logic meets setup and hold at slow
        and fast (``flow_setup``, ``flow_hold``)
    * - 6

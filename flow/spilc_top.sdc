@@ -69,9 +69,12 @@ set_load 0.05 [get_ports {coarse[*] fine[*] prop en div_rst_n locked fail}]
 set_load 0.02 [get_ports {prdata[*] pready pslverr}]
 
 # Detector decision
-# early moves 250 to 400 ps after the rising edge of ref and is captured on
-# the falling edge; the rising-edge logic takes it half a cycle later.
-set_input_delay -clock ref_clk -max 0.40 [get_ports early]
+# early changes from 0.25 ns after ref's rising edge, later for decisions near
+# the balance (536 ps after the reference edge in the balance run at typ). The
+# 1.0 ns maximum is a bound with margin over the slow decisions near the
+# balance. early is captured on the falling edge, and the rising-edge logic
+# takes it half a cycle later.
+set_input_delay -clock ref_clk -max 1.0 [get_ports early]
 set_input_delay -clock ref_clk -min 0.25 [get_ports early]
 
 # Reference-domain reset

@@ -16,9 +16,10 @@ module early_capture #(
     logic decision_previous;
 
     // Capture on the falling edge
-    // early moves 250 to 400 ps after the rising edge of ref, so the falling edge
-    // samples it 4 ns clear of that change and the rising-edge logic acts on it
-    // one cycle after the detector decided.
+    // early changes from 0.25 ns after ref's rising edge, later for decisions near
+    // the balance (536 ps after the reference edge in the balance run at typ), so
+    // the falling edge samples it more than 2 ns clear of that change and the
+    // rising-edge logic acts on it one cycle after the detector decided.
     // keep holds it apart from its copies at the bank's line flip-flops.
     (* keep *)
     always_ff @(negedge ref_clk or negedge rst_n) begin

@@ -63,6 +63,11 @@ the typ column. The drawn fine bank passes DRC and LVS (Fine bank layout). The
 integrated jitter takes the reference path's own jitter at a 2 ns pin edge, the slowest
 that the datasheet allows (Reference input).
 
+The lock time from reset is the model's. The model takes 16 cycles of start-up and 2
+settling cycles before each search window, where the sequencer takes 137 and 8, and
+starts acquisition within 1 ns of the balance, where the search can leave up to half a
+reference cycle, so lock can come several microseconds later than this figure.
+
 ## First commands
 
 On a fresh machine you need the tools listed under Verification on the path, the
@@ -254,7 +259,7 @@ on one thread, so every machine gives the same layout.
 | ref_clk | 125 MHz |
 | pclk (register bus) | up to 100 MHz, asynchronous to ref_clk |
 | derate | 5 % on every delay, early and late |
-| `early` | 0.25 to 0.40 ns after ref's rising edge, captured on the falling edge |
+| `early` | changes from 0.25 ns after ref's rising edge, later for decisions near the balance (536 ps after the reference edge in the balance run at typ); timed from 0.25 to 1.0 ns, captured on the falling edge |
 | `div_state` | asynchronous into the two-flop synchronisers |
 | `rst_n` | released within 1 ns of ref's rising edge by the SoC's reset synchroniser |
 | coarse code, bank lines, `en`, `div_rst_n` | settled within half a reference cycle, each bank line loaded with its unit's line capacitance in the drawn bank and 20 fF of route (25 to 302 fF), 50 fF on the others |
@@ -321,7 +326,7 @@ bank layout, below), or from the phase-domain model where a row says so.
 | Divided periods not 32 oscillator periods, three runs | 0 | 0 | 0 | 0 | loop |
 | Decisions of wrong sign or code step, and uncorrected steps | 0 | 0 | 0 | 0 | loop |
 | Model's codes unlike the co-simulated logic's, and its decisions unlike the transistors' more than 3 ps from the balance (14, 15 and 14 checked) | 0 | 0 | 0 | 0 | loop |
-| Fine bank area, drawn (project row) | | 27,815 µm² | | | fine_bank lvs |
+| Fine bank area, drawn (project row) | | 44,399 µm² (74.86 × 593.09 µm) | | | fine_bank lvs |
 | Fine bank wiring capacitance, extracted by Magic (project row) | | 5,469 fF | | | fine_bank pex |
 | Fine bank step against its design tank, extracted | 180 to 220 ppm | 201.7 to 202.3 | 202.4 to 202.9 | 199.6 to 200.2 | fine_bank fine_step |
 | Failed checks of the logic bench | 0 | 0 | | | logic |
@@ -496,7 +501,7 @@ bench, while `signoff/fine_bank.toml` judges the layout and Magic's own netlist.
 
 | Figure (extracted) | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
-| Area | | 27,815 µm² (79.94 × 347.95 µm) | | | fine_bank lvs |
+| Area | | 44,399 µm² (74.86 × 593.09 µm) | | | fine_bank lvs |
 | Wiring capacitance, Magic's netlist | | 5,469 fF | | | fine_bank pex |
 | DRC (PDK's KLayout deck, no density rules), LVS (378 devices, 58 ports) | clean | clean | | | fine_bank drc, lvs |
 | Fine step as a share of the design tank, 8 coarse settings | 180 to 220 ppm | 201.7 to 202.3 | 202.4 to 202.9 | 199.6 to 200.2 | fine_bank fine_step |
