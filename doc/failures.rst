@@ -612,13 +612,13 @@ Loop bench over its time limit
    still costs 16.6 to 16.8 CPU-s a nanosecond against 8 on the loaded machine.
 
 Logic bench over its time limit
-   The logic bench's 56 closed-loop cases cost 80 CPU-s on the 8-core machine whose
+   The logic bench's 73 cases cost 80 CPU-s in Icarus on the 8-core machine whose
    reference deck takes 26 CPU-s. In a CI run on an 8-core machine whose reference deck
-   took 52.7 CPU-s, with every bench running beside it, the bench was still in its last
-   case when its time-out of 5 minutes stopped it, so the logic rows and the fault that
+   took 52.7 CPU-s, with the other benches beside it, the bench had finished 55 of its
+   cases when its time-out of 5 minutes stopped it, so the logic rows and the fault that
    the logic bench catches failed on the machine's speed alone. The time-out is now 30
-   minutes, six times that run's wall time; the bench's length is set by its count of
-   cases and cycles.
+   minutes; the bench's length is set by its count of cases and cycles. In the next CI
+   run (reference deck 37.9 CPU-s) the bench took 199.5 CPU-s and 345 s of wall time.
 
 Loop deck over its CPU budget (open)
    Three attempts are recorded. Moving the bank's gating into the logic cut the bank

@@ -23,6 +23,40 @@ AMD EPYC as /proc/cpuinfo names it) the deck took 26.0 to 27.0 CPU-s in eight ru
 to 0.54 CPU-s a ns) at a load average of 3 to 7 from other work. The records below were
 made before the reference deck and give CPU-s alone.
 
+## CI run of the document corrections
+
+The run on commit 3d599cf (the SDC's input delay on ``early`` raised to 1.0 ns, the
+logic bench's time-out raised to 30 minutes, and documents), in a clean clone with an
+empty HOME and a read-only copy of `../shared` beside it, ended with exit 0 after 73 min
+10 s of wall time and 26,530 CPU-s (442 CPU-min), on an 8-core machine (`nproc` 8, AMD
+EPYC as /proc/cpuinfo names it) that ran the loop bench 2.25 times slower than the
+machine of the CI run of the final design. Nothing else ran on the machine. The
+reference deck took 37.9 CPU-s (0.758 CPU-s a ns), so the run is 700 reference decks;
+on the same machine an hour earlier the deck took 52.7 CPU-s while the loop and blocks
+benches cost within 8 % of this run's, so the deck's reading moved more than they did.
+`signoff/fine_bank.toml` ended SIGNOFF PASS (area 44,399 um^2). `signoff/spilc.toml`
+ended SIGNOFF PASS: all 35 row items passed and its three planted faults were caught in
+1,149 s; the stretch rows `supply_jitter` (9.22 ps at slow) and `bandwidth_spread`
+(21.4 % at slow) were printed as missed. `make test` ran 567 tests. Every row's figure
+in the spec table equals the CI run of the final design's to its printed digits, the
+flow's too: setup slack 0.4249 ns, hold slack 0.0951 ns, 3,695 cells.
+
+| Bench | typ | slow | fast |
+|---|---|---|---|
+| blocks | 1,328 CPU-s | 1,439 CPU-s | 1,499 CPU-s |
+| loop | 4,954 CPU-s | 4,977 CPU-s | 4,942 CPU-s |
+| detector, 31 runs | 224 CPU-s | 314 CPU-s | 244 CPU-s |
+| logic (no corner) | 200 CPU-s, 345 s of wall time | | |
+| flow (no corner) | 1,551 CPU-s | | |
+| fine_step (`signoff/fine_bank.toml`) | 83 CPU-s | 82 CPU-s | 83 CPU-s |
+
+The run before it, on commit 741c043 (the documents and the SDC alone), on the same
+machine, failed: the logic bench had finished 55 of its 73 cases when its time-out of 5
+minutes stopped it, so `logic_bench`, `logic_reset` and the fault `coarse_step_reversed`
+failed (Design failures, Logic bench over its time limit). Its other 33 rows passed with
+the same figures, and it took 73 min 27 s and 26,763 CPU-s, with the reference deck at
+52.7 CPU-s.
+
 ## CI run of the final design
 
 The run on commit 8c2f2c6 (the reference path's jitter at its switching point, the
